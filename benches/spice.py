@@ -1,0 +1,132 @@
+#------------------------------------------------------------------------------
+# spice.py  Corner headers and single-thread ngspice runs
+#------------------------------------------------------------------------------
+"""Corner headers and batch ngspice runs shared by every bench."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# Corners of the specification
+CORNERS = {
+    "tt":   dict(process="tt", vdd=1.2,  temp=27,  res="typ", cap="typ", hbt="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(corner, seed=1):
+    """Model lines for a corner, as signoff writes them."""
+    c = CORNERS[corner]
+    lines = [
+        f"* {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{c['process']}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".option seed={seed}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist():
+    """Every cell file of the project, parents included."""
+    parts = [f"* cells of {ROOT.name}\n"]
+    for path in sorted((ROOT / "cells").glob("*.sp")):
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def prepare(folder, corner="tt", header=None, netlist=None):
+    """Lay out a run folder: .spiceinit, header.spice and cells.spice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    if header:
+        shutil.copyfile(header, folder / "header.spice")
+    else:
+        (folder / "header.spice").write_text(corner_header(corner))
+    if netlist:
+        shutil.copyfile(netlist, folder / "cells.spice")
+    else:
+        (folder / "cells.spice").write_text(cell_netlist())
+    return folder
+
+
+def run(deck, folder, name="deck", timeout=None):
+    """Run one deck in batch mode, one thread, and return its log text."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("PDK_ROOT", str(KIT.parent))
+    env["OMP_NUM_THREADS"] = "1"
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"(^|\s)(error|fatal)\b|doAnalyses: |simulation\(s\) aborted|measure.*failed",
+                        line, re.IGNORECASE)
+           and "no error" not in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: exit {done.returncode}; " + "; ".join(bad[:5]))
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of a log, last value kept."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def with_includes(deck_text):
+    """Insert the header and cell includes after a deck's title line."""
+    lines = deck_text.splitlines()
+    return "\n".join([lines[0], ".include header.spice", ".include cells.spice",
+                      f".include {STDCELLS}"] + lines[1:]) + "\n"
+
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(description="Run a block deck at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--run", help="run folder (default build/runs/DECK/CORNER)")
+    args = parser.parse_args(argv)
+    deck = Path(args.deck)
+    folder = Path(args.run or ROOT / "build" / "runs" / deck.stem / args.corner)
+    prepare(folder, args.corner)
+    text = run(with_includes(deck.read_text()), folder, name=deck.stem)
+    for key, value in figures(text).items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,159 @@
+#------------------------------------------------------------------------------
+# test_measure.py  Known answers for the loop bench measurements
+#------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+F_OSC = 4.0e9
+T_REF = 8e-9
+
+
+def sine(freq, delay=0.0, stop=20e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    return time, np.sin(2 * np.pi * freq * (time - delay))
+
+
+# Crossings
+
+def test_rising_crossings_of_a_sine():
+    time, value = sine(F_OSC, delay=30e-12)
+    rises = measure.crossings(time, value, 0.0, "rise")
+    assert rises[0] == pytest.approx(30e-12, abs=0.05e-12)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, 250e-12), abs=0.05e-12)
+
+
+def test_falling_crossings_lie_half_a_period_after():
+    time, value = sine(F_OSC, delay=30e-12)
+    falls = measure.crossings(time, value, 0.0, "fall")
+    assert falls[0] == pytest.approx(155e-12, abs=0.05e-12)
+
+
+def test_crossing_level_is_honoured():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 2.0])
+    assert measure.crossings(time, value, 1.5, "rise") == pytest.approx([1.5])
+    assert measure.crossings(time, value, 1.5, "fall").size == 0
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0], [0.0, np.nan]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0], [0.0]),
+])
+def test_garbled_waveforms_fail(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.5)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+# Grid phase error
+
+def grid_case(late, pulse_delay=60e-12):
+    ref = np.arange(10) * T_REF
+    pulses = ref + pulse_delay
+    rises = np.arange(0, 10 * 32) * 250e-12 + 20e-12
+    for number in range(10):
+        rises[number * 32] += late[number]
+    return rises, pulses, ref
+
+
+def test_grid_error_of_a_late_oscillator():
+    late = np.linspace(0, 9e-12, 10)
+    rises, pulses, ref = grid_case(late)
+    errors = measure.grid_errors(rises, pulses, ref)
+    assert errors == pytest.approx(20e-12 + late, abs=1e-16)
+
+
+def test_grid_error_sign_of_an_early_oscillator():
+    rises, pulses, ref = grid_case(np.full(10, -50e-12))
+    errors = measure.grid_errors(rises, pulses, ref)
+    assert errors == pytest.approx(np.full(10, -30e-12), abs=1e-16)
+
+
+def test_grid_error_wraps_into_half_a_period():
+    rises, pulses, ref = grid_case(np.full(10, 120e-12), pulse_delay=200e-12)
+    errors = measure.grid_errors(rises, pulses, ref)
+    assert errors == pytest.approx(np.full(10, -110e-12), abs=1e-16)
+
+
+def test_grid_without_a_crossing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.grid_errors([5e-9], [1e-9, 9e-9], [0.0, 8e-9])
+
+
+def test_grid_needs_two_reference_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.grid_errors([1e-9], [2e-9], [0.0])
+
+
+# Peak-to-peak
+
+@pytest.mark.parametrize("errors", [[1.0, 5.0, 2.0, 3.0], [5.0, 1.0, 3.0, 2.0]])
+def test_peak_to_peak_takes_both_orders(errors):
+    assert measure.peak_to_peak([100.0] + errors, last=4) == pytest.approx(4.0)
+
+
+def test_peak_to_peak_ignores_early_cycles():
+    assert measure.peak_to_peak([-50.0, 0.0, 1.0, 2.0], last=3) == pytest.approx(2.0)
+
+
+def test_peak_to_peak_needs_enough_values():
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak([1.0, 2.0], last=10)
+
+
+# Supply power
+
+def test_power_of_a_steady_current():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(time.size, -5e-3)
+    assert measure.average_power(time, current, 1.2, 2e-9, 8e-9) == pytest.approx(6e-3)
+
+
+def test_power_window_is_honoured():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert measure.average_power(time, current, 1.2, 5e-9, 10e-9) == pytest.approx(3.6e-3, rel=5e-3)
+    assert measure.average_power(time, current, 1.2, 0.0, 5e-9) == pytest.approx(1.2e-3, rel=5e-3)
+
+
+def test_power_window_outside_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, np.zeros(11), 1.2, 5e-9, 20e-9)
+
+
+# FTL sign
+
+def test_ftl_sign_met():
+    assert measure.ftl_sign([-1, -1], 512.5, 512.25, cancel=-1) == 1
+
+
+def test_ftl_sign_wrong_decision():
+    assert measure.ftl_sign([-1, 1], 512.5, 512.25, cancel=-1) == 0
+    assert measure.ftl_sign([1, -1], 512.5, 512.25, cancel=-1) == 0
+
+
+def test_ftl_sign_accumulator_wrong_way():
+    assert measure.ftl_sign([1, 1], 512.5, 512.25, cancel=1) == 0
+
+
+def test_ftl_sign_needs_a_decision():
+    with pytest.raises(measure.MeasureError):
+        measure.ftl_sign([], 0, 1, cancel=1)
+
+
+def test_ftl_sign_garbled_decision_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ftl_sign([0], 0, 1, cancel=1)

@@ -130,7 +130,7 @@ def read_table(path):
 # vtune comes from a bench source through the rdac's own output network.
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.05, 0.28, 0.50
 RDAC_R, RDAC_C = "150k", 200e-15
-TUNE_STOP = 12e-9
+TUNE_STOP = 30e-9
 
 
 def front_deck(run, band, vtune, name, cycles=None, release_edge=None, wcode=1):
@@ -213,7 +213,7 @@ def oscillator_frequency(path, start):
 def frequency(run, band, vtune):
     name = f"tune_b{band}_v{int(round(vtune * 1e4))}"
     run.simulate(front_deck(run, band, vtune, name), name)
-    return oscillator_frequency(run.folder / f"{name}.txt", start=TUNE_STOP / 2)[0]
+    return oscillator_frequency(run.folder / f"{name}.txt", start=TUNE_STOP - 12e-9)[0]
 
 
 def tune(run, target):

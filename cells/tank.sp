@@ -20,8 +20,8 @@ xvn     vtune tank_n vtune vss            sg13_lv_nmos   w=50u l=0.25u ng=25 rfm
 +                                         as=5.4p ad=5.4p ps=56u pd=56u
 
 * centre-tap bias
-xrtop   vdd ct vss                        rppd           w=0.5u l=200u                                       $ 100 kOhm each, 6 uA, also drawn in standby
-xrbot   ct vss vss                        rppd           w=0.5u l=200u
+xrtop   vdd ct vss                        rppd           w=0.5u l=9.5u                                       $ 5 kOhm each, so the common mode settles in about 11 ns
+xrbot   ct vss vss                        rppd           w=0.5u l=9.5u
 xcct    ct vss                            cap_cmim       w=36u l=36u                                         $ 2 pF, holds ct so the common mode sees the coil
 
 * band units

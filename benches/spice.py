@@ -62,14 +62,15 @@ def prepare(folder, corner="tt", header=None, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
     init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    if header:
-        shutil.copyfile(header, folder / "header.spice")
-    else:
-        (folder / "header.spice").write_text(corner_header(corner))
-    if netlist:
-        shutil.copyfile(netlist, folder / "cells.spice")
-    else:
-        (folder / "cells.spice").write_text(cell_netlist())
+    for given, name, default in ((header, "header.spice", corner_header),
+                                 (netlist, "cells.spice", cell_netlist)):
+        target = folder / name
+        if not given:
+            target.write_text(default(corner) if default is corner_header else default())
+        elif Path(given).resolve() != target.resolve():
+            shutil.copyfile(given, target)
+        elif not target.is_file():
+            raise SimulationError(f"{given}: no such file")
     return folder
 
 

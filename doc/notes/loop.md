@@ -54,3 +54,4 @@ The logic's own core is not in power_mw. Its share comes from the flow, which is
 | the DTC's fine bits had no effect when driven through 1 kohm or a kit inverter | each code latch's keeper (0.3 um / 0.13 um) was stronger than the write path, so the latch never flipped | keepers cut to 0.15 um / 1 um in cells/dtc.sp; the delays then run 623 to 1365 ps at tt |
 | the DTC sweep lost edges above about 1 ns of delay | the sweep's reference was high for only 1 ns, shorter than the longest delay | the sweep's reference period is 4 ns |
 | the DAC's vtune range missed most of the varactor's tuning | the string ends were a first guess of 0.15 to 0.75 V, while the varactor tunes between about 0.0 and 0.5 V at the tank's 0.6 V DC | rbottom and rtop of cells/rdac.sp now put the ends at 0.053 and 0.503 V at tt |
+| the injected run drifted about 15 MHz below the tuned frequency over its first 80 ns, out of the lock range | the tank's centre tap was biased by 100 kohm / 100 kohm with 2 pF, a common-mode time constant near 250 ns, and the start-up charge through C2 and Cc moved the tank's DC level and the varactor with it | the divider is 5 kohm / 5 kohm (about 11 ns, 120 uA), and tuning runs measure the frequency from 18 to 30 ns |

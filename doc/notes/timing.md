@@ -160,6 +160,7 @@ The following problems were met while sizing and were fixed or are still open.
 | pulsegen | With an rhigh in the stop path, the slow corner gave no pulse at code 00 and fast gave the widest | The start path is MOS only, so rhigh made the gap shrink at slow and grow at fast | Width set by MOS drive and switched capacitance alone |
 | dtc | Coarse steps of 145, 208 and 152 ps at fast | The unselected branches of the tap tree loaded the line differently for each code | One buffer per tap |
 | dtc | A carry change 0.8 ns after ref moved the edge by 1.12 ps | The code lines switching at the pins coupled through the open latch gates while the edge was in the tap tree | Latch pass gates reduced to 0.3 µm and 0.5 µm, after which the worst error is 0.54 ps |
+| dtc | In the loop bench's DTC sweep, where the code pins are driven through 1 kohm, the fine bits had no effect | Each code latch's keeper (0.3 µm / 0.13 µm) was stronger than the pass gate and the pin's driver, so the latch never flipped. The first benches drove the pins from ideal nodes | Keepers cut to 0.15 µm / 1 µm. The loop bench's sweep then gave 623 to 1365 ps at tt |
 | dtc | Fine steps of 1.9 to 2.7 ps at the carries into the two upper bits | Each capacitor group gives a little more delay than its finger count predicts, at every corner. Variants with m=, with ng= and with stronger code drivers behaved alike | Upper groups use narrower fingers (fixed for tt, see section 5) |
 
 ## 5 Open items

@@ -19,9 +19,11 @@ Fifteen band units are switched in by a thermometer code. A unit is two cap_cmim
 with the band index) with an NMOS switch between them (124 ohm, unit Q near 25) and a small pull-down that holds
 the closed unit at vss. The graded units keep every band step near the same ratio. A fixed 35 fF cap_cmim across the tank trims the top
 band. The varactor pair is sg13_lv_nmos with rfmode = 1 (W 50 um, L 0.25 um, 25 fingers), gate on the tank and
-source and drain on vtune, so that a higher vtune gives less capacitance and a higher frequency. Two 100 kohm rppd
-resistors set ct to vdd/2 (6 uA, drawn in standby too because the tank has no en pin), and a 2 pF cap_cmim holds
-ct, so the common mode sees the coil's small inductance instead of a floating node.
+source and drain on vtune, so that a higher vtune gives less capacitance and a higher frequency. Two 5 kohm rppd
+resistors set ct to vdd/2 (120 uA, drawn in standby too because the tank has no en pin), and a 2 pF cap_cmim holds
+ct, so the common mode sees the coil's small inductance instead of a floating node. The divider was 100 kohm at
+first, which gave the common mode a time constant near 250 ns, and the loop run drifted out of lock (doc/notes/loop.md).
+The figures of section 3 were run with the 100 kohm divider.
 
 ### 1.3 gblc
 
@@ -202,4 +204,4 @@ The items below are not met yet or were not run.
 5. **Device count.** gblc, tank and injpair hold 105 kit devices (53 MOS, 11 rppd, 41 cap_cmim), against about 90.
    The excess is all cap_cmim, which ngspice models as a plain capacitor and resistor.
 6. **Corners and mismatch.** Only tt was run. The start-up margin of 2.16 leaves little room at slow.
-7. **Standby.** Leakage was not measured. The 6 uA centre-tap divider stays on in standby.
+7. **Standby.** Leakage was not measured. The 120 uA centre-tap divider stays on in standby.

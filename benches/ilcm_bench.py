@@ -41,7 +41,7 @@ REF_EDGE = 40e-12          # reference rise and fall, 10 to 90 %
 REF_R = 50                 # reference source impedance
 FIRST_EDGE = 2e-9          # first reference rising edge
 CYCLES = 40                # reference cycles of the loop run
-PROBE_CYCLES = 10          # reference cycles of the alignment run
+PROBE_CYCLES = 14          # reference cycles of the alignment run
 STEP_CYCLE = 12            # cycle at which the reference steps
 MEASURED = 10              # last cycles judged for lock_err_ps
 LANE_LOAD = 60e-15
@@ -79,7 +79,7 @@ class Run:
                              int(steps.group(1)) if steps else 0))
 
 
-def setup(corner):
+def setup(corner, folder=None):
     """Run folder from signoff's environment, or a hand run's own."""
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -87,7 +87,7 @@ def setup(corner):
         spice.prepare(folder, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
-        folder = ROOT / "build" / "runs" / "loop" / corner
+        folder = Path(folder) if folder else ROOT / "build" / "runs" / "loop" / corner
         if folder.exists():
             shutil.rmtree(folder)
         spice.prepare(folder, corner)
@@ -138,7 +138,7 @@ def front_deck(run, band, vtune, name, cycles=None, release_edge=None, wcode=1):
     is released on a reference edge as the logic does."""
     injected = cycles is not None
     stop = FIRST_EDGE + cycles * T_REF if injected else TUNE_STOP
-    ref = reference_pwl(cycles if injected else 2, None, 0.0)
+    ref = reference_pwl(cycles, STEP_EDGE, STEP_PS * 1e-12) if injected else reference_pwl(2, None, 0.0)
     lines = [
         "ilcm front-end run",
         run.includes(),
@@ -178,6 +178,7 @@ def front_deck(run, band, vtune, name, cycles=None, release_edge=None, wcode=1):
         # released 1 ps after the reference crossing, through a 20 ps ramp and a kit
         # inverter, as the logic's bridge and driver do
         edge = FIRST_EDGE + release_edge * T_REF + 0.5 * REF_EDGE / 0.8 + 1e-12
+        edge += STEP_PS * 1e-12 if release_edge >= STEP_EDGE else 0.0
         lines += [f"vrst rst_b 0 pwl(0 0 {edge:.6g} 0 {edge + 20e-12:.6g} {run.vdd})",
                   "xdrv_rst div_rst rst_b vdd 0 sg13g2_inv_1"]
     else:
@@ -541,7 +542,8 @@ def dtc_code_for(run, target):
 # ------------------------------------------------------------------------------
 DIV_RELEASE = 1            # active edge after which tspc16 is released
 TRACK_CYCLE = 4            # first active cycle whose decision is used
-STEP_EDGE = 8              # reference edge that carries the phase step
+STEP_EDGE = 3              # reference edge that carries the phase step
+FIRST_SKIP = 12            # first active cycle whose pulse may be skipped
 HELD_EDGES = 2             # reference edges held by the wrapper's reset
 
 
@@ -578,7 +580,7 @@ def probe(run, band, vtune):
     ref = measure.crossings(time, ref_wave, 0.5 * run.vdd, "rise")
     div = measure.crossings(time, div_wave, 0.5 * run.vdd, "rise")
     offsets = []
-    for edge in ref[-4:]:
+    for edge in ref[-3:]:
         near = div[np.abs(div - edge) < T_REF / 2]
         if near.size:
             offsets.append(near[0] - edge)
@@ -649,7 +651,7 @@ def loop(run, plot_path=None):
         raise measure.MeasureError(f"div lands {offset * 1e12:.0f} ps after ref, outside the DTC's "
                                    f"{low * 1e12:.0f} to {high * 1e12:.0f} ps")
     active = CYCLES - HELD_EDGES
-    seed, skips = choose_seed(active, first=STEP_EDGE - HELD_EDGES + 6, last_clear=active - MEASURED - 1)
+    seed, skips = choose_seed(active, first=FIRST_SKIP, last_clear=active - MEASURED - 1)
     presets = Presets(band=band, dac=dac, frac=32, dtc=code, wcode=1, lfsr=seed,
                       div_release=DIV_RELEASE, track_cycle=TRACK_CYCLE)
     name = "loop"
@@ -682,8 +684,9 @@ def main(argv):
     parser.add_argument("role", choices=("loop", "tune"))
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--plot", help="PNG of the loop run's phase error and DTC code")
+    parser.add_argument("--run", help="run folder of a hand run (default build/runs/loop/CORNER)")
     args = parser.parse_args(argv)
-    run = setup(args.corner)
+    run = setup(args.corner, args.run)
     if args.role == "tune":
         band, vtune, freq, slope = tune(run, F_TARGET + DF_PRESET)
         dac, dac_vtune = dac_code_for(run, vtune)

@@ -21,6 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice
+from vco_tune import TANK_LOADS
 
 ROOT = spice.ROOT
 
@@ -45,25 +46,7 @@ rref    refs  ref   50
 * 50 uA bias into the core's diode, until the bias cell exists
 xrib    vdd   ibias vss   rppd  w=0.5u l=30u
 
-* lane and feedback quaddiv on the tank, each output into 20 fF (cml2cmos input estimate)
-vsupq   vddq  0     {{vdd}}
-xrqdl   vddq  ibqdl vss   rppd  w=0.5u l=30u
-xqdl    tank_p tank_n qdl_i qdl_ib qdl_q qdl_qb ibqdl en vddq vss  quaddiv
-cqdl1   qdl_i  0    20f
-cqdl2   qdl_ib 0    20f
-cqdl3   qdl_q  0    20f
-cqdl4   qdl_qb 0    20f
-xrqdf   vddq  ibqdf vss   rppd  w=0.5u l=30u
-xqdf    tank_p tank_n qdf_i qdf_ib qdf_q qdf_qb ibqdf en vddq vss  quaddiv
-cqdf1   qdf_i  0    20f
-cqdf2   qdf_ib 0    20f
-cqdf3   qdf_q  0    20f
-cqdf4   qdf_qb 0    20f
-
-* one-sided kick, about 10 mV on tank_p
-vkick   kick  0     pwl 0 0 0.5n 0 0.55n 0.2
-ckick   kick  tank_p 50f
-
+{loads}
 xpg     ref   w0    w1    inj_en inj vdd vss  pulsegen
 xvco    tank_p tank_n bhi bhi bhi bhi bhi bhi bhi blo blo blo blo blo blo blo blo
 +       vtune inj ibias en vdd vss  vco
@@ -102,7 +85,7 @@ def rising(time, value, level):
 def simulate(root, corner, wcode, vtune, ref_period_ps, pulses, tag, ref_start=START_NS):
     folder = spice.prepare(Path(root) / f"{tag}_w{wcode}_v{int(round(vtune * 1e4)):05d}", corner)
     stop = START_NS + pulses * ref_period_ps * 1e-3 + 1.0
-    deck = DECK.format(wcode=wcode, vtune=vtune, w0=wcode & 1 and "{vdd}" or "0",
+    deck = DECK.format(loads=TANK_LOADS, wcode=wcode, vtune=vtune, w0=wcode & 1 and "{vdd}" or "0",
                        w1=wcode >> 1 and "{vdd}" or "0", ref_start=ref_start,
                        ref_high=round(ref_period_ps / 2 - 40, 3), ref_period=round(ref_period_ps, 3),
                        stop=round(stop, 3), wave="wave.txt")

@@ -14,24 +14,8 @@ import spice
 
 ROOT = spice.ROOT
 
-DECK = """vco_tune band {band} vtune {vtune}
-*------------------------------------------------------------------------------
-* vco_tune  Free-running vco, one band and vtune
-*------------------------------------------------------------------------------
-{temp_line}
-vsup    vdd   0     {{vdd}}
-ven     en    0     {{vdd}}
-vtn     vtune 0     {vtune}
-vinj    inj   0     0
-vhi     bhi   0     {{vdd}}
-vlo     blo   0     0
-
-* 50 uA bias into the core's diode, until the bias cell exists
-xrib    vdd   ibias vss   rppd  w=0.5u l=30u
-vss     vss   0     0
-
-* lane and feedback quaddiv on the tank, each output into 20 fF (cml2cmos input estimate)
-vsupq   vddq  0     {{vdd}}
+TANK_LOADS = """* lane and feedback quaddiv on the tank, each output into 20 fF (cml2cmos input estimate)
+vsupq   vddq  0     {vdd}
 xrqdl   vddq  ibqdl vss   rppd  w=0.5u l=30u
 xqdl    tank_p tank_n qdl_i qdl_ib qdl_q qdl_qb ibqdl en vddq vss  quaddiv
 cqdl1   qdl_i  0    20f
@@ -48,7 +32,25 @@ cqdf4   qdf_qb 0    20f
 * one-sided kick, about 10 mV on tank_p
 vkick   kick  0     pwl 0 0 0.5n 0 0.55n 0.2
 ckick   kick  tank_p 50f
+"""
 
+DECK = """vco_tune band {band} vtune {vtune}
+*------------------------------------------------------------------------------
+* vco_tune  Free-running vco, one band and vtune
+*------------------------------------------------------------------------------
+{temp_line}
+vsup    vdd   0     {{vdd}}
+ven     en    0     {{vdd}}
+vtn     vtune 0     {vtune}
+vinj    inj   0     0
+vhi     bhi   0     {{vdd}}
+vlo     blo   0     0
+
+* 50 uA bias into the core's diode, until the bias cell exists
+xrib    vdd   ibias vss   rppd  w=0.5u l=30u
+vss     vss   0     0
+
+{loads}
 xvco    tank_p tank_n {bands} vtune inj ibias en vdd vss  vco
 
 .option method=trap
@@ -177,7 +179,7 @@ def band_nodes(band):
 def one_run(root, corner, band, vtune, temp=None):
     name = f"b{band:02d}_v{int(round(vtune * 1000)):04d}" + ("" if temp is None else f"_t{temp:+d}")
     folder = spice.prepare(Path(root) / name, corner)
-    deck = DECK.format(band=band, vtune=vtune, bands=band_nodes(band), stop=STOP_NS,
+    deck = DECK.format(loads=TANK_LOADS, band=band, vtune=vtune, bands=band_nodes(band), stop=STOP_NS,
                        window0=WINDOW_NS, cycles=CYCLES,
                        temp_line="" if temp is None else f".temp {temp}")
     found = spice.figures(spice.run(spice.with_includes(deck), folder, "vco_tune"))

@@ -36,7 +36,7 @@ it.
        than one step, so the FTL stalls up to 2.5 MHz off.
      - blocker
      - Fine DTC step of 1 ps or less at every corner, and the skip cycle chosen by an LFSR.
-     - benches/r2_dtc_step.py at tt (make r2): largest fine step R2_STEP ps, range R2_RANGE ps. Not yet run at slow, where an earlier sizing gave 1.35 ps, so the finding stays open in signoff/pending.
+     - benches/r2_dtc_step.py at tt (make r2): largest fine step 0.932 ps, range 749.9 ps. Not yet run at slow, where an earlier sizing gave 1.35 ps, so the finding stays open in signoff/pending.
    * - R3
      - A transistor loop that waits for the FTL to settle takes hours a corner.
      - blocker

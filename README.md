@@ -20,7 +20,29 @@ bias (beta multiplier) feeds gblc, both quaddivs and the five cml2cmos buffers
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with the kit's models, junction areas and estimated wire loads, and
+names the run that made it. No layout has been extracted, and no run contains device noise, so no random-jitter
+figure is given. signoff/pending lists every row of the specification that is not met or not built yet.
+
+| figure | value | run |
+|---|---|---|
+| loop: phase error, peak-to-peak over the last ten reference cycles (lock_tt, at most 5 ps) | LOOP_LOCK ps | loop bench at tt (`signoff run`, or `make`) |
+| loop: FTL decisions and accumulator against the +2 MHz preset (ftl_sign) | LOOP_SIGN | loop bench at tt |
+| loop: power of the IP with four 60 fF lanes (at most 20 mW) | LOOP_POWER mW | loop bench at tt |
+| loop: CPU time and steps of the 40-cycle transistor run | LOOP_CPU | loop bench at tt, one thread |
+| loop: band, DAC code and free-running frequency found by the block runs | LOOP_TUNE | loop bench at tt |
+| loop: slow and fast corners | LOOP_CORNERS | loop bench at slow and fast |
+| oscillator bands at vtune 0.25 V | 4.431 GHz (band 0) to 3.645 GHz (band 15), steps 1.29 to 1.33 % | benches/vco_tune.py at tt |
+| oscillator drift at fixed codes, −40 to 105 °C | −214 ppm/°C | benches/vco_tune.py --drift |
+| common-mode to differential amplitude, tank phase (R1) | 0.96 %, 179.45° | benches/r1_modes.sp at tt, nominal sample |
+| injection lock range at wcode 1 | −0.13 to +4.27 MHz (β 0.17) | benches/r7_injector.py at tt |
+| pulse widths, wcode 00 to 11 | 66.6 to 81.4 ps | benches/pulsegen_width.sp at tt |
+| DTC fine step, range (R2) | 0.932 ps, 749.9 ps | benches/r2_dtc_step.py at tt |
+| detector offset (refd to div) | 21.1 ps | benches/bbpd_offset.py at tt |
+| lane duty cycle, quadrature error, no mismatch | 49.88 %, below 0.01° | benches/div_chain.sp at tt |
+| tspc16 reset and slip (R9) | div low in reset, one ck cycle to the first div edge, one cycle per slip | benches/r9_tspc_reset.sp at tt, slow, fast |
+| bias restart, output | 19.3 ns, 50.2 µA | benches/bias_restart.py at tt |
+| rdac ends | 0.053 to 0.503 V | rdac operating points at tt |
 
 ## 2 Tools
 

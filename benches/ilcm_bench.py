@@ -129,7 +129,6 @@ def read_table(path):
 # every load that the tank sees in the loop, the pulse generator and both dividers.
 # vtune comes from a bench source through the rdac's own output network.
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.05, 0.28, 0.50
-RDAC_R, RDAC_C = "150k", 200e-15
 TUNE_STOP = 30e-9
 
 
@@ -167,8 +166,8 @@ def front_deck(run, band, vtune, name, cycles=None, release_edge=None, wcode=1):
         "ccnt cnt 0 5f", "cdiv div 0 3f",
         "* vtune through the rdac's output network",
         f"vvt vt_s 0 {vtune:.5g}",
-        f"xrvt vt_s vtune 0 rppd w=0.5u l={150e3 / 260 * 0.5:.4g}u",
-        "xcvt vtune 0 cap_cmim w=11.5u l=11.5u",
+        "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u",
+        "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
     ]
     lines += [f"xload_{lane} {lane} 0 cap_cmim w=6.27u l=6.27u" for lane in LANES]
     lines += pins("band", thermometer(band), run.vdd)

@@ -211,38 +211,38 @@ XNtop5_1   top4_1    dac9   top       vss  sg13_lv_nmos w=6u l=0.26u ng=1 as=2.0
 *------------------------------------------------------------------------------
 * Each unit is far above the two tree paths that feed it, so the step across
 * a coarse boundary stays near one LSB.
-XRf0       f1        bottom vss            rppd         w=0.5u l=157u  $ 80 kOhm
-XRf1       f2        f1     vss            rppd         w=0.5u l=157u
-XRf2       f3        f2     vss            rppd         w=0.5u l=157u
-XRf3       f4        f3     vss            rppd         w=0.5u l=157u
-XRf4       f5        f4     vss            rppd         w=0.5u l=157u
-XRf5       f6        f5     vss            rppd         w=0.5u l=157u
-XRf6       f7        f6     vss            rppd         w=0.5u l=157u
-XRf7       f8        f7     vss            rppd         w=0.5u l=157u
-XRf8       f9        f8     vss            rppd         w=0.5u l=157u
-XRf9       f10       f9     vss            rppd         w=0.5u l=157u
-XRf10      f11       f10    vss            rppd         w=0.5u l=157u
-XRf11      f12       f11    vss            rppd         w=0.5u l=157u
-XRf12      f13       f12    vss            rppd         w=0.5u l=157u
-XRf13      f14       f13    vss            rppd         w=0.5u l=157u
-XRf14      f15       f14    vss            rppd         w=0.5u l=157u
-XRf15      f16       f15    vss            rppd         w=0.5u l=157u
-XRf16      f17       f16    vss            rppd         w=0.5u l=157u
-XRf17      f18       f17    vss            rppd         w=0.5u l=157u
-XRf18      f19       f18    vss            rppd         w=0.5u l=157u
-XRf19      f20       f19    vss            rppd         w=0.5u l=157u
-XRf20      f21       f20    vss            rppd         w=0.5u l=157u
-XRf21      f22       f21    vss            rppd         w=0.5u l=157u
-XRf22      f23       f22    vss            rppd         w=0.5u l=157u
-XRf23      f24       f23    vss            rppd         w=0.5u l=157u
-XRf24      f25       f24    vss            rppd         w=0.5u l=157u
-XRf25      f26       f25    vss            rppd         w=0.5u l=157u
-XRf26      f27       f26    vss            rppd         w=0.5u l=157u
-XRf27      f28       f27    vss            rppd         w=0.5u l=157u
-XRf28      f29       f28    vss            rppd         w=0.5u l=157u
-XRf29      f30       f29    vss            rppd         w=0.5u l=157u
-XRf30      f31       f30    vss            rppd         w=0.5u l=157u
-XRf31      top       f31    vss            rppd         w=0.5u l=157u
+XRf0       f1        bottom vss            rppd         w=0.5u l=4.67u  $ 2.5 kOhm, keeps vtune's source low; 0.4 % load on a segment
+XRf1       f2        f1     vss            rppd         w=0.5u l=4.67u
+XRf2       f3        f2     vss            rppd         w=0.5u l=4.67u
+XRf3       f4        f3     vss            rppd         w=0.5u l=4.67u
+XRf4       f5        f4     vss            rppd         w=0.5u l=4.67u
+XRf5       f6        f5     vss            rppd         w=0.5u l=4.67u
+XRf6       f7        f6     vss            rppd         w=0.5u l=4.67u
+XRf7       f8        f7     vss            rppd         w=0.5u l=4.67u
+XRf8       f9        f8     vss            rppd         w=0.5u l=4.67u
+XRf9       f10       f9     vss            rppd         w=0.5u l=4.67u
+XRf10      f11       f10    vss            rppd         w=0.5u l=4.67u
+XRf11      f12       f11    vss            rppd         w=0.5u l=4.67u
+XRf12      f13       f12    vss            rppd         w=0.5u l=4.67u
+XRf13      f14       f13    vss            rppd         w=0.5u l=4.67u
+XRf14      f15       f14    vss            rppd         w=0.5u l=4.67u
+XRf15      f16       f15    vss            rppd         w=0.5u l=4.67u
+XRf16      f17       f16    vss            rppd         w=0.5u l=4.67u
+XRf17      f18       f17    vss            rppd         w=0.5u l=4.67u
+XRf18      f19       f18    vss            rppd         w=0.5u l=4.67u
+XRf19      f20       f19    vss            rppd         w=0.5u l=4.67u
+XRf20      f21       f20    vss            rppd         w=0.5u l=4.67u
+XRf21      f22       f21    vss            rppd         w=0.5u l=4.67u
+XRf22      f23       f22    vss            rppd         w=0.5u l=4.67u
+XRf23      f24       f23    vss            rppd         w=0.5u l=4.67u
+XRf24      f25       f24    vss            rppd         w=0.5u l=4.67u
+XRf25      f26       f25    vss            rppd         w=0.5u l=4.67u
+XRf26      f27       f26    vss            rppd         w=0.5u l=4.67u
+XRf27      f28       f27    vss            rppd         w=0.5u l=4.67u
+XRf28      f29       f28    vss            rppd         w=0.5u l=4.67u
+XRf29      f30       f29    vss            rppd         w=0.5u l=4.67u
+XRf30      f31       f30    vss            rppd         w=0.5u l=4.67u
+XRf31      top       f31    vss            rppd         w=0.5u l=4.67u
 
 *------------------------------------------------------------------------------
 * Fine tree
@@ -315,8 +315,8 @@ XNfine5_1  fine4_1   dac4   tap       vss  sg13_lv_nmos w=1u l=0.26u ng=1 as=0.3
 *------------------------------------------------------------------------------
 * Output filter
 *------------------------------------------------------------------------------
-XRfilter   tap       vtune  vss            rppd         w=0.5u l=295u  $ 150 kOhm
-XCfilter   vtune     vss                   cap_cmim     w=11.5u l=11.5u  $ 5 MHz with XRfilter
+XRfilter   tap       vtune  vss            rppd         w=0.5u l=19.1u  $ 10 kOhm
+XCfilter   vtune     vss                   cap_cmim     w=25.8u l=25.8u  $ 1 pF, near 5 MHz with XRfilter and the string
 
 *------------------------------------------------------------------------------
 * Wire estimates

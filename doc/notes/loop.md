@@ -14,6 +14,7 @@ The block runs are listed below in the order the script makes them.
 | tune_bB_vV | front end (the IP less rdac, dtc, bbpd and logic, with every load the tank sees in the loop), injection off, vtune from a source through the rdac's output network | free-running frequency at band B and vtune V |
 | rdac_N | rdac alone, operating point | vtune at DAC code N, for the bisection on the code |
 | probe | front end with injection on and the divider released on the logic's edge | where div's rising edge lands after the reference |
+| bbpd_round0, bbpd_round1 | nine detectors with div stepped against refd | the time by which div may follow refd and still read early |
 | dtc_sweep, dtc_fine | dtc alone, one code a reference cycle | delay against code near the probe's offset |
 | loop | the ilcm top, logic in d_cosim, 40 reference cycles | the figures |
 
@@ -23,10 +24,12 @@ is the one whose operating point lies nearest that vtune.
 
 The loop run starts at the operating point with every logic line held at its preset (the logic's lines are unknown
 in the operating point otherwise), the tank nodes 40 mV apart, each quaddiv with one output high, and vtune at its
-DAC value. The reference has 40 ps edges behind 50 ohm. Its first edge is at 2 ns, and edge 8 carries a 20 ps phase
-step. The wrapper holds edges 0 and 1 in reset. The divider is released on edge 3, decisions start at edge 6, and
-the LFSR seed is chosen so that every skip falls between edge 14 and edge 29, two or more of them, so that each FTL
-decision lies inside the run and the last ten cycles hold none. lock_err_ps is judged on edges 30 to 39.
+DAC value. The reference has 40 ps edges behind 50 ohm. Its first edge is at 2 ns, and from edge 3 on every edge is
+20 ps late, which is the reference phase error of the run. The wrapper holds edges 0 and 1 in reset, the divider is
+released on edge 3, and decisions start at edge 6. The probe run has the same reference, release and loads, so its
+div edges at edges 11 to 13 give the DTC preset less the detector's own offset. The LFSR seed is chosen so that every
+skip falls between edge 14 and edge 29, two or more of them, so that each FTL decision lies inside the run and the
+last ten cycles hold none. lock_err_ps is judged on edges 30 to 39.
 
 Logic outputs pass an inverting dac_bridge (20 ps edges) and a kit inverter (sg13g2_inv_1) to the IP's pins. The
 inverter instead of a buffer halves the device count of the 41 lines, because the run's CPU time follows its device
@@ -55,3 +58,4 @@ The logic's own core is not in power_mw. Its share comes from the flow, which is
 | the DTC sweep lost edges above about 1 ns of delay | the sweep's reference was high for only 1 ns, shorter than the longest delay | the sweep's reference period is 4 ns |
 | the DAC's vtune range missed most of the varactor's tuning | the string ends were a first guess of 0.15 to 0.75 V, while the varactor tunes between about 0.0 and 0.5 V at the tank's 0.6 V DC | rbottom and rtop of cells/rdac.sp now put the ends at 0.053 and 0.503 V at tt |
 | the injected run drifted about 15 MHz below the tuned frequency over its first 80 ns, out of the lock range | the tank's centre tap was biased by 100 kohm / 100 kohm with 2 pF, a common-mode time constant near 250 ns, and the start-up charge through C2 and Cc moved the tank's DC level and the varactor with it | the divider is 5 kohm / 5 kohm (about 11 ns, 120 uA), and tuning runs measure the frequency from 18 to 30 ns |
+| the injected run still drifted, about 16 MHz down over 70 ns and still moving | vtune's source was the fine string's tap (up to 640 kohm) and a 150 kohm filter, so the varactor's rectified current shifted vtune by tens of millivolts with a time constant near 100 ns | fine string units of 2.5 kohm and a 10 kohm, 1 pF filter in cells/rdac.sp, and the same network in the front-end deck |

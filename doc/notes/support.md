@@ -101,9 +101,9 @@ rdac is a 10-bit two-level string of kit rppd. The coarse string has 32 segments
 resistors, rbottom and rtop, which are parameters of the subcircuit and place code 0 and code 1023. They put the
 ends at 0.05 V and 0.50 V at tt, on the varactor's live range at the tank's 0.6 V DC, and about 45 uA flows through
 the string. dac[9:5] selects segment k. The bottom tree connects coarse node k and the top tree connects
-node k + 1 to the two ends of a fine string of 32 units of 80 kohm, and the fine tree picks one of its 32 taps with
+node k + 1 to the two ends of a fine string of 32 units of 2.5 kohm, and the fine tree picks one of its 32 taps with
 dac[4:0]. Every tree is a binary tree of NMOS switches, decoded directly from the code and its complement, so
-there is no decoder. The tap drives vtune through a 150 kohm rppd and a 200 fF cap_cmim (5.3 MHz on their own).
+there is no decoder. The tap drives vtune through a 10 kohm rppd and a 1 pF cap_cmim. The fine units were 80 kohm and the filter 150 kohm and 200 fF at first, which left vtune a source resistance of several hundred kohm, and the varactor's rectified current then moved vtune by tens of millivolts within the loop run (doc/notes/loop.md). The table of section 3.2 was run with those first values.
 
 The transfer curve is monotonic by construction. Within a segment the taps divide one resistor chain. Across a
 boundary, code 32k + 31 lies below node k + 1 as loaded by segment k, and code 32(k + 1) lies above node k + 1 as

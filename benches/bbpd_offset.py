@@ -54,9 +54,16 @@ def deck(offsets):
     return "\n".join(lines) + "\n"
 
 
-def measure(folder, corner, offsets, name, vdd):
-    """Skew (ps) and decision of each detector; raises on a missing or unsettled one."""
-    text = spice.run(spice.with_includes(deck(offsets)), folder, name)
+def measure(folder, corner, offsets, name, vdd, includes=None):
+    """Skew (ps) and decision of each detector; raises on a missing or unsettled one.
+
+    includes: the model and cell lines to use in place of the run folder's usual ones.
+    """
+    if includes is None:
+        text = spice.run(spice.with_includes(deck(offsets)), folder, name)
+    else:
+        title, rest = deck(offsets).split("\n", 1)
+        text = spice.run(f"{title}\n{includes}\n{rest}", folder, name)
     found = spice.figures(text)
     results = []
     for index in range(len(offsets)):

@@ -48,6 +48,7 @@ LANE_LOAD = 60e-15
 
 LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "tspc16", "dtc",
           "bbpd", "rdac", "bias")
+BENCH_CELL = "gblc"        # the cell that signoff/ilcm.toml names for the loop bench
 
 
 @dataclass
@@ -59,8 +60,12 @@ class Run:
     records: list = field(default_factory=list)
 
     def includes(self):
+        """The corner, signoff's netlist, every other leaf and the parents."""
+        given = set(re.findall(r"^\.subckt\s+(\S+)", (self.folder / "cells.spice").read_text(),
+                               re.IGNORECASE | re.MULTILINE))
         lines = [".include header.spice", ".include cells.spice"]
-        lines += [f".include {ROOT / 'cells' / (name + '.sp')}" for name in PARENTS]
+        lines += [f".include {ROOT / 'cells' / (name + '.sp')}" for name in LEAVES + PARENTS
+                  if name not in given]
         lines.append(f".include {spice.STDCELLS}")
         return "\n".join(lines)
 
@@ -91,8 +96,7 @@ def setup(corner, folder=None):
         if folder.exists():
             shutil.rmtree(folder)
         spice.prepare(folder, corner)
-        leaves = "\n".join((ROOT / "cells" / f"{name}.sp").read_text() for name in LEAVES)
-        (folder / "cells.spice").write_text(leaves)
+        (folder / "cells.spice").write_text((ROOT / "cells" / f"{BENCH_CELL}.sp").read_text())
         vdd = spice.CORNERS[corner]["vdd"]
     return Run(folder=folder, corner=corner, vdd=vdd)
 
@@ -595,7 +599,7 @@ def detector_offset(run):
     for round_index in range(2):
         offsets = list(np.linspace(low, high, 9))
         name = f"bbpd_round{round_index}"
-        results = bbpd_offset.measure(run.folder, run.corner, offsets, name, run.vdd)
+        results = bbpd_offset.measure(run.folder, run.corner, offsets, name, run.vdd, run.includes())
         run.record(name)
         settled = [(skew, decision) for skew, decision in results if decision is not None]
         early, late = bbpd_offset.bracket(settled)

@@ -633,7 +633,7 @@ def plot(path, errors, trace, corner):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(np.arange(errors.size), errors * 1e12, "o-", markersize=3)
     top.set_ylabel("grid error (ps)")
-    top.set_title(f"Loop run on transistors, {corner}: oscillator edge before each pulse")
+    top.set_title(f"Loop run, schematic transistors at {corner}: oscillator edge before each pulse", fontsize=9)
     top.grid(True, alpha=0.3)
     edges = [int(row["edge"]) for row in trace]
     bottom.step(edges, [int(row["dtc_code"]) for row in trace], where="post")

@@ -69,7 +69,7 @@ it.
      - A DTC code that changes while the edge is still inside the DTC gives a double edge or an in-between delay.
      - major
      - The code is registered on ref's falling edge, and the coarse select is glitch-free.
-     - benches/r8_dtc_update.py at tt (make r8): R8_FIGURE. Not yet run at slow and fast.
+     - benches/r8_dtc_update.py at tt (make r8): one refd edge, within 0.545 ps of the old or new delay, and the new code exact on the next edge. Not yet run at slow and fast.
    * - R9
      - After a reset with div low, ALIGN can stop on div's falling edge and invert both loops.
      - major

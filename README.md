@@ -38,6 +38,7 @@ figure is given. signoff/pending lists every row of the specification that is no
 | injection lock range at wcode 1 | −0.13 to +4.27 MHz (β 0.17) | benches/r7_injector.py at tt |
 | pulse widths, wcode 00 to 11 | 66.6 to 81.4 ps | benches/pulsegen_width.sp at tt |
 | DTC fine step, range (R2) | 0.932 ps, 749.9 ps | benches/r2_dtc_step.py at tt |
+| DTC code change while the edge is inside (R8) | one refd edge, within 0.545 ps | benches/r8_dtc_update.py at tt |
 | detector offset (refd to div) | 21.1 ps | benches/bbpd_offset.py at tt |
 | lane duty cycle, quadrature error, no mismatch | 49.88 %, below 0.01° | benches/div_chain.sp at tt |
 | tspc16 reset and slip (R9) | div low in reset, one ck cycle to the first div edge, one cycle per slip | benches/r9_tspc_reset.sp at tt, slow, fast |

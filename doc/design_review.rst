@@ -42,7 +42,7 @@ it.
      - blocker
      - The loop run is 40 reference cycles from near lock with a 2 MHz preset offset, and FTL settling belongs to
        the model.
-     - The loop bench at tt prints the CPU time and step count of every run: R3_FIGURE. This misses the 15-minute aim, and the finding stays open in signoff/pending.
+     - The loop bench at tt prints the CPU time and step count of every run: 2916 s and 96466 steps for the 40-cycle transistor run at tt, and 19 min for the block runs before it. This misses the 15-minute aim, and the finding stays open in signoff/pending.
    * - R4
      - An 8-bit rail-to-rail DAC on a MOS varactor leaves LSBs of 1.5 to 2.3 MHz.
      - major

@@ -26,12 +26,12 @@ figure is given. signoff/pending lists every row of the specification that is no
 
 | figure | value | run |
 |---|---|---|
-| loop: phase error, peak-to-peak over the last ten reference cycles (lock_tt, at most 5 ps) | LOOP_LOCK ps | loop bench at tt (`signoff run`, or `make`) |
-| loop: FTL decisions and accumulator against the +2 MHz preset (ftl_sign) | LOOP_SIGN | loop bench at tt |
-| loop: power of the IP with four 60 fF lanes (at most 20 mW) | LOOP_POWER mW | loop bench at tt |
-| loop: CPU time and steps of the 40-cycle transistor run | LOOP_CPU | loop bench at tt, one thread |
-| loop: band, DAC code and free-running frequency found by the block runs | LOOP_TUNE | loop bench at tt |
-| loop: slow and fast corners | LOOP_CORNERS | loop bench at slow and fast |
+| loop: phase error, peak-to-peak over the last ten reference cycles (lock_tt, at most 5 ps) | 5.20 ps, over the 5 ps limit (listed in signoff/pending) | loop bench at tt, hand run of the same script as `make` |
+| loop: FTL decisions and accumulator against the +2 MHz preset (ftl_sign) | 1, from two FTL decisions that both lowered the accumulator | loop bench at tt |
+| loop: power of the IP with four 60 fF lanes (at most 20 mW) | 11.58 mW | loop bench at tt |
+| loop: CPU time and steps of the 40-cycle transistor run | 2916 s and 96466 steps; the block runs before it take 19 min more | loop bench at tt, one thread |
+| loop: band, DAC code and free-running frequency found by the block runs | band 8, DAC 386 (vtune 0.2233 V), 4.00209 GHz with injection off | loop bench at tt |
+| loop: slow and fast corners | slow stops in its first tuning run, where the oscillator does not start within 30 ns; fast was not finished when this table was written | loop bench at slow and fast |
 | oscillator bands at vtune 0.25 V | 4.431 GHz (band 0) to 3.645 GHz (band 15), steps 1.29 to 1.33 % | benches/vco_tune.py at tt |
 | oscillator drift at fixed codes, −40 to 105 °C | −214 ppm/°C | benches/vco_tune.py --drift |
 | common-mode to differential amplitude, tank phase (R1) | 0.96 %, 179.45° | benches/r1_modes.sp at tt, nominal sample |
@@ -44,6 +44,13 @@ figure is given. signoff/pending lists every row of the specification that is no
 | tspc16 reset and slip (R9) | div low in reset, one ck cycle to the first div edge, one cycle per slip | benches/r9_tspc_reset.sp at tt, slow, fast |
 | bias restart, output | 19.3 ns, 50.2 µA | benches/bias_restart.py at tt |
 | rdac ends | 0.053 to 0.503 V | rdac operating points at tt |
+
+The phase error of the loop run at tt, and the DTC code that the align loop drives, are shown below. The run starts
+from the operating point, the reference is 20 ps late from edge 3 on, and pulses are skipped at edges 15 and 29
+(doc/notes/loop.md). Each skip moves the error by about 5 ps, and its recovery at a β near 0.15 is still under way in
+the last ten cycles, which is why lock_err_ps lands at 5.20 ps.
+
+![Loop run at tt](doc/lock_transient.png)
 
 ## 2 Tools
 

@@ -28,8 +28,9 @@ DAC value. The reference has 40 ps edges behind 50 ohm. Its first edge is at 2 n
 20 ps late, which is the reference phase error of the run. The wrapper holds edges 0 and 1 in reset, the divider is
 released on edge 3, and decisions start at edge 6. The probe run has the same reference, release and loads, so its
 div edges at edges 11 to 13 give the DTC preset less the detector's own offset. The LFSR seed is chosen so that every
-skip falls between edge 14 and edge 29, two or more of them, so that each FTL decision lies inside the run and the
-last ten cycles hold none. lock_err_ps is judged on edges 30 to 39.
+skip falls between edge 14 and edge 29, two or more of them, so that each FTL decision lies inside the run and no
+skipped edge lies in the last ten cycles. lock_err_ps is judged on edges 30 to 39. A skip acts on the edge after it,
+so a skip at edge 29 still disturbs the judged window (section 4).
 
 Logic outputs pass an inverting dac_bridge (20 ps edges) and a kit inverter (sg13g2_inv_1) to the IP's pins. The
 inverter instead of a buffer halves the device count of the 41 lines, because the run's CPU time follows its device
@@ -59,3 +60,25 @@ The logic's own core is not in power_mw. Its share comes from the flow, which is
 | the DAC's vtune range missed most of the varactor's tuning | the string ends were a first guess of 0.15 to 0.75 V, while the varactor tunes between about 0.0 and 0.5 V at the tank's 0.6 V DC | rbottom and rtop of cells/rdac.sp now put the ends at 0.053 and 0.503 V at tt |
 | the injected run drifted about 15 MHz below the tuned frequency over its first 80 ns, out of the lock range | the tank's centre tap was biased by 100 kohm / 100 kohm with 2 pF, a common-mode time constant near 250 ns, and the start-up charge through C2 and Cc moved the tank's DC level and the varactor with it | the divider is 5 kohm / 5 kohm (about 11 ns, 120 uA), and tuning runs measure the frequency from 18 to 30 ns |
 | the injected run still drifted, about 16 MHz down over 70 ns and still moving | vtune's source was the fine string's tap (up to 640 kohm) and a 150 kohm filter, so the varactor's rectified current shifted vtune by tens of millivolts with a time constant near 100 ns | fine string units of 2.5 kohm and a 10 kohm, 1 pF filter in cells/rdac.sp, and the same network in the front-end deck |
+
+## 4 Results at tt
+
+The figures below come from one hand run of benches/ilcm_bench.py at tt on the schematic, the same script and deck
+that signoff runs.
+
+| figure | value |
+|---|---|
+| lock_err_ps | 5.20 (limit 5) |
+| ftl_sign | 1 (two decisions, edges 17 and 31, both lowering the accumulator) |
+| power_mw | 11.58 |
+| loop run | 2916 s of CPU, 96466 steps |
+| block runs | 7 tuning runs (70 to 100 s each), probe 319 s, two detector rounds 92 s, two DTC runs 130 s |
+| codes | band 8, DAC 386, DTC preset 611, LFSR seed 13 |
+| probe | div 1088 ps after the reference (spread 1.5 ps over three edges), detector offset 21.1 ps |
+
+The align loop moved the DTC from 611 to about 622 by edge 16, so the preset was 11 ps off. The probe's front end
+lacks the rdac's real source and the detector's load on div, and at a β near 0.15 a small frequency difference moves
+the locked phase by several picoseconds. lock_err_ps misses because the skip of edge 29 acts on the pulse of edge
+30, the first judged edge, and the error then recovers by about 5 ps over the judged window. The seed plan counted
+the skip's own edge instead of the edge that it acts on. Keeping the last skip eight or more edges ahead of the
+window, and a larger β, are the two ways out, and neither has been run yet.

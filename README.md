@@ -22,7 +22,10 @@ bias (beta multiplier) feeds gblc, both quaddivs and the five cml2cmos buffers
 
 Every figure below comes from the schematic with the kit's models, junction areas and estimated wire loads, and
 names the run that made it. No layout has been extracted, and no run contains device noise, so no random-jitter
-figure is given. signoff/pending lists every row of the specification that is not met or not built yet.
+figure is given. signoff/pending lists every row of the specification that is not met or not built yet. The block
+figures come from each block's own bench on the cells as they stood during that block's design. The tank's
+centre-tap bias and the rdac's output network changed afterwards (doc/notes/loop.md), and those benches have not been
+rerun since, except the R2 and R8 DTC benches, which ran on the final cells.
 
 | figure | value | run |
 |---|---|---|

@@ -34,7 +34,7 @@ rerun since, except the R2 and R8 DTC benches, which ran on the final cells.
 | loop: power of the IP with four 60 fF lanes (at most 20 mW) | 11.58 mW | loop bench at tt |
 | loop: CPU time and steps of the 40-cycle transistor run | 2916 s and 96466 steps; the block runs before it take 19 min more | loop bench at tt, one thread |
 | loop: band, DAC code and free-running frequency found by the block runs | band 8, DAC 386 (vtune 0.2233 V), 4.00209 GHz with injection off | loop bench at tt |
-| loop: slow and fast corners | slow stops in its first tuning run, where the oscillator does not start within 30 ns; fast was not finished when this table was written | loop bench at slow and fast |
+| loop: slow and fast corners | slow stops in its first tuning run, where the oscillator does not start within 30 ns; fast gives lock_err_ps 2.81 ps, ftl_sign 1 and 4718 s of CPU (155673 steps) for its loop run | loop bench at slow and fast (hand runs) |
 | oscillator bands at vtune 0.25 V | 4.431 GHz (band 0) to 3.645 GHz (band 15), steps 1.29 to 1.33 % | benches/vco_tune.py at tt |
 | oscillator drift at fixed codes, −40 to 105 °C | −214 ppm/°C | benches/vco_tune.py --drift |
 | common-mode to differential amplitude, tank phase (R1) | 0.96 %, 179.45° | benches/r1_modes.sp at tt, nominal sample |

@@ -62,11 +62,11 @@ def prepare(folder, corner="tt", header=None, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
     init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    for given, name, default in ((header, "header.spice", corner_header),
-                                 (netlist, "cells.spice", cell_netlist)):
+    for given, name, text in ((header, "header.spice", lambda: corner_header(corner)),
+                              (netlist, "cells.spice", cell_netlist)):
         target = folder / name
         if not given:
-            target.write_text(default(corner) if default is corner_header else default())
+            target.write_text(text())
         elif Path(given).resolve() != target.resolve():
             shutil.copyfile(given, target)
         elif not target.is_file():

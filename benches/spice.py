@@ -20,7 +20,13 @@ CORNERS = {
     "tt":   dict(process="tt", vdd=1.2,  temp=27,  res="typ", cap="typ", hbt="typ"),
     "slow": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs"),
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+    # crossings of the ranges, for each block's shortest bench outside CI
+    "slow_cold":    dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_hot_low": dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_passive_bcs": dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_passive_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
 }
+CROSSINGS = ("slow_cold", "fast_hot_low", "ss_passive_bcs", "ff_passive_wcs")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

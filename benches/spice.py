@@ -80,6 +80,53 @@ def prepare(folder, corner="tt", header=None, netlist=None):
     return folder
 
 
+PARENTS = ("coil", "vco", "div32", "frontend", "ilcm")
+
+
+def subcircuits(path):
+    """Names of the subcircuits that a netlist defines."""
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(), re.IGNORECASE | re.MULTILINE))
+
+
+def bench_folder(bench, corner, leaves, folder=None):
+    """Run folder of a command bench, as (folder, corner, vdd).
+
+    Under signoff the folder, corner and netlist are signoff's, and every leaf that
+    the bench simulates must come from $SIGNOFF_NETLIST. A hand run takes every cell
+    from cells/ into build/runs/BENCH/CORNER.
+    """
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", corner)
+        prepare(folder, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        source = "$SIGNOFF_NETLIST"
+    else:
+        folder = Path(folder) if folder else ROOT / "build" / "runs" / bench / corner
+        if folder.exists():
+            shutil.rmtree(folder)
+        prepare(folder, corner)
+        vdd = CORNERS[corner]["vdd"]
+        source = "cells/, hand run"
+    given = subcircuits(folder / "cells.spice")
+    missing = [leaf for leaf in leaves if leaf not in given]
+    if missing:
+        raise SimulationError(f"{bench}: no netlist of {' '.join(missing)} in {source}")
+    for leaf in leaves:
+        print(f"leaf {leaf} from {source}")
+    return folder, corner, vdd
+
+
+def includes(folder):
+    """Include lines of a deck: corner, leaves, the parents that the netlist lacks, kit cells."""
+    given = subcircuits(Path(folder) / "cells.spice")
+    lines = [".include header.spice", ".include cells.spice"]
+    lines += [f".include {ROOT / 'cells' / (name + '.sp')}" for name in PARENTS
+              if name not in given and (ROOT / 'cells' / (name + '.sp')).is_file()]
+    lines.append(f".include {STDCELLS}")
+    return "\n".join(lines)
+
+
 def run(deck, folder, name="deck", timeout=None):
     """Run one deck in batch mode, one thread, and return its log text."""
     folder = Path(folder)

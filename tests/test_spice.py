@@ -1,0 +1,43 @@
+#------------------------------------------------------------------------------
+# test_spice.py  Run folders of the command benches
+#------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spice  # noqa: E402
+
+
+def signoff_env(monkeypatch, folder, netlist_text):
+    netlist = folder / "given.spice"
+    netlist.write_text(netlist_text)
+    header = folder / "given_header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+
+
+def test_signoff_netlist_with_every_leaf(tmp_path, monkeypatch, capsys):
+    signoff_env(monkeypatch, tmp_path, ".subckt gblc a b\n.ends\n.SUBCKT tank a b\n.ends\n")
+    folder, corner, vdd = spice.bench_folder("osc", "tt", ["gblc", "tank"])
+    assert (folder, corner, vdd) == (tmp_path, "slow", 1.14)
+    assert "leaf tank from $SIGNOFF_NETLIST" in capsys.readouterr().out
+
+
+def test_missing_leaf_fails(tmp_path, monkeypatch):
+    signoff_env(monkeypatch, tmp_path, ".subckt gblc a b\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="tank"):
+        spice.bench_folder("osc", "tt", ["gblc", "tank"])
+
+
+def test_parents_come_from_cells_only_when_missing(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt vco a\n.ends\n")
+    lines = spice.includes(tmp_path).splitlines()
+    assert ".include cells.spice" in lines
+    assert not any(line.endswith("/vco.sp") for line in lines)
+    assert any(line.endswith("/coil.sp") for line in lines)

@@ -3,38 +3,53 @@ r1_modes vco start-up from the symmetric state
 * r1_modes.sp  Common-mode against differential start-up of the vco
 *------------------------------------------------------------------------------
 vsup    vdd   0     {vdd}
-vss     vss   0     0
 ven     en    0     pwl 0 0 1n 0 3n {vdd}
-vtn     vtune 0     0.25
-vinj    inj   0     0
+vinj    inj_s 0     0
+rinj    inj_s inj   1k
 vhi     bhi   0     {vdd}
 vlo     blo   0     0
 
-* 50 uA bias into the core's diode, until the bias cell exists
-xrib    vdd   ibias vss   rppd  w=0.5u l=30u
+* vref and vtune stand in for the bias block and the rdac
+vvref   vref_s 0    0.30
+xrvref  vref_s vref 0 rppd w=1u l=3.6u
+vvt     vt_s  0     0.70
+xrvt    vt_s  vtune 0 rppd w=0.5u l=19.1u
+xcvt    vtune 0       cap_cmim w=25.8u l=25.8u
 
-* lane and feedback quaddiv on the tank, each output into 20 fF (cml2cmos input estimate)
-vsupq   vddq  0     {vdd}
-xrqdl   vddq  ibqdl vss   rppd  w=0.5u l=30u
-xqdl    tank_p tank_n qdl_i qdl_ib qdl_q qdl_qb ibqdl en vddq vss  quaddiv
+* bias block
+xbias   en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3
++       ibias_c2cf ibias_c2cd vdd 0  bias
+.nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38
+
+* quaddiv loads, AC-coupled, outputs into 20 fF
+vqbias  qbias 0     0.6
+xcqlp   tank_p qlp        cap_cmim w=18u l=18u
+xcqln   tank_n qln        cap_cmim w=18u l=18u
+xrqlp   qlp   qbias 0     rppd  w=0.5u l=40u
+xrqln   qln   qbias 0     rppd  w=0.5u l=40u
+xqdl    qlp qln qdl_i qdl_ib qdl_q qdl_qb ibias_qdl en vdd 0  quaddiv
+xcqfp   tank_p qfp        cap_cmim w=18u l=18u
+xcqfn   tank_n qfn        cap_cmim w=18u l=18u
+xrqfp   qfp   qbias 0     rppd  w=0.5u l=40u
+xrqfn   qfn   qbias 0     rppd  w=0.5u l=40u
+xqdf    qfp qfn qdf_i qdf_ib qdf_q qdf_qb ibias_qdf en vdd 0  quaddiv
 cqdl1   qdl_i  0    20f
 cqdl2   qdl_ib 0    20f
 cqdl3   qdl_q  0    20f
 cqdl4   qdl_qb 0    20f
-xrqdf   vddq  ibqdf vss   rppd  w=0.5u l=30u
-xqdf    tank_p tank_n qdf_i qdf_ib qdf_q qdf_qb ibqdf en vddq vss  quaddiv
 cqdf1   qdf_i  0    20f
 cqdf2   qdf_ib 0    20f
 cqdf3   qdf_q  0    20f
 cqdf4   qdf_qb 0    20f
+cwtp    tank_p 0    12f
+cwtn    tank_n 0    12f
 
 * one-sided kick of about 1 mV on tank_p, 20 ns after enable
-vkick   kick  0     pwl 0 0 20n 0 20.05n 0.04
-ckick   kick  tank_p 20f
+ikick   0     tank_p pwl(0 0 20n 0 20.01n 50u 20.03n 50u 20.04n 0)
 
 * band 7
 xvco    tank_p tank_n bhi bhi bhi bhi bhi bhi bhi blo blo blo blo blo blo blo blo
-+       vtune inj ibias en vdd vss  vco
++       vtune vref inj ibias_gblc en vdd 0  vco
 
 .option method=trap
 .tran 5p 300n 0 5p

@@ -1,73 +1,73 @@
 *------------------------------------------------------------------------------
 * gblc.sp  Gain-boosted LC core, two halves with shared tails
 *------------------------------------------------------------------------------
-* Topology after "A 167 uW 915 MHz Gain-Boosted LC VCO", section II.A (Fig. 5):
-* a self-biased A-cell inverter with rf drives a Gm-cell, which is coupled to
-* the tank through c2. The two Gm-cells share one NMOS and one PMOS tail, and
-* no capacitor is placed on a shared source node, so the common mode meets
-* the tails' impedance and only the differential mode has loop gain.
-* The Gm gates are AC-coupled from the A-cell output, because a DC-coupled
-* complementary pair with both tails leaves under 0.1 V across each tail at
-* 1.2 V. The NMOS gates sit on vbn, the PMOS gates on the Gm output common
-* mode (vcm).
-* The Gm output common mode is held by xm5 (section II.B), a PMOS beside the
-* fixed PMOS tail whose gate is vcm. Its gate capacitor makes that loop's
-* pole dominant, because the Gm output node has a low-frequency pole too.
+* Topology after "A 167 uW 915 MHz Gain-Boosted LC VCO", section II.A (Fig. 5).
+* The Gm gates are AC-coupled from the A-cell output because a DC-coupled
+* complementary pair with both tails leaves under 0.1 V across each tail.
+* The PMOS tail is fixed and the NMOS side is trimmed to it by xm5, whose gate
+* is the Gm output common mode (section II.B). Referred to vss, that level
+* sits near 0.5 V at every corner, so M3 and M4 each keep about 0.3 V.
+* No capacitor is placed on nsrc or psrc, so the common mode meets the tails'
+* impedance and only the differential mode has loop gain.
 
 .subckt gblc tank_p tank_n ibias en vdd vss
 
 * enable
-xpoff   pbias en    vdd   vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xvoff   vcm   en    vdd   vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=11p   ad=10p   ps=82u  pd=76u  $ footer, 11 mV at 1.04 mA
+xeni    enb   en    vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenp    enb   en    vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpoff   pbias en    vdd   vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvoff   vcm   enb   vss   vss   sg13_lv_nmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u $ footer, 15 mV at 1.3 mA
 
 * bias mirrors
-xnd     ibias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.7u pd=8.7u  $ 50 uA diode
-xnleg   pbias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.7u pd=8.7u
-xpd     pbias pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=1.36p ad=1.36p ps=12u  pd=12u
-xpleg   vbn   pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=1.36p ad=1.36p ps=12u  pd=12u
-xnb     vbn   vbn   vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.7u pd=1.7u  $ 50 uA, vbn near 0.8 V
+xnd     ibias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 50 uA diode
+xnleg   pbias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpd     pbias pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xpleg   vbn   pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xnb     vbn   vbn   vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vbn near 0.83 V, nsrc near 0.18 V
 
 * Gm-cell tails
-xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=104u l=0.5u  ng=26 as=19p   ad=18p   ps=140u pd=134u $ 26 x the diode, 1.05 mA at 0.18 V
-xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=76u  l=0.26u ng=19 as=14p   ad=13p   ps=102u pd=96u  $ 0.66 mA at 0.23 V, xm5 adds the rest
-xm5     psrc  vcm   vdd   vdd   sg13_lv_pmos  w=16u  l=0.26u ng=4  as=3.1p  ad=2.7p  ps=22u  pd=20u  $ trims the PMOS side to the NMOS tail
-xcfm5   vcm   vdd               cap_cmim      w=29u  l=29u                                              $ 1.3 pF, dominant pole of the CM loop
+xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=150u l=0.26u ng=30 as=27.2p ad=27.2p ps=171u pd=171u  $ 1.43 mA, sets the Gm current
+xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=104u l=0.5u  ng=26 as=19p   ad=19p   ps=122u pd=122u  $ 1.08 mA, three quarters of xpt
+xm5     nsrc  vcm   vss   vss   sg13_lv_nmos  w=32u  l=0.26u ng=8  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u $ takes the rest, vcm near 0.48 V
+xcfm5   vcm   vss               cap_cmim      w=29u  l=29u                                            $ 1.3 pF, dominant pole of the CM loop
 
 * Gm-cells
-xm3p    gmo_p bn_p  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=4.4p  ad=4.1p  ps=34u  pd=32u  $ gm/ID 9.4 at 0.53 mA, small gate C for the A-cell
-xm4p    gmo_p bp_p  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=7.5p  ad=6.8p  ps=54u  pd=50u
-xm3n    gmo_n bn_n  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=4.4p  ad=4.1p  ps=34u  pd=32u
-xm4n    gmo_n bp_n  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=7.5p  ad=6.8p  ps=54u  pd=50u
+xm3p    gmo_p bn_p  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=5.44p ad=5.44p ps=34.7u pd=34.7u $ gm/ID 9 at 0.72 mA, tables/gmid_nmos_tt.csv
+xm4p    gmo_p bp_p  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=8.16p ad=8.16p ps=52.1u pd=52.1u $ gm/ID 8 at 0.72 mA, tables/gmid_pmos_tt.csv
+xm3n    gmo_n bn_n  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=5.44p ad=5.44p ps=34.7u pd=34.7u
+xm4n    gmo_n bp_n  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=8.16p ad=8.16p ps=52.1u pd=52.1u
 
 * Gm gate coupling
-xcnp    ax_p  bn_p              cap_cmim      w=10u  l=10u                                              $ 0.15 pF, about 3 x the M3 gate C
-xcnn    ax_n  bn_n              cap_cmim      w=10u  l=10u
-xrnp    bn_p  vbn   vss         rppd          w=0.5u l=40u                                              $ 20 kOhm
+* The PMOS gates take their DC from nsrc, so that psrc sits one VSG above it
+* and the PMOS tail keeps about 0.3 V.
+xcnp    ax_p  bn_p              cap_cmim      w=14u  l=14u                                            $ 0.3 pF, about 4 x the M3 gate
+xcnn    ax_n  bn_n              cap_cmim      w=14u  l=14u
+xrnp    bn_p  vbn   vss         rppd          w=0.5u l=40u                                            $ 20 kOhm
 xrnn    bn_n  vbn   vss         rppd          w=0.5u l=40u
-xcbp    ax_p  bp_p              cap_cmim      w=12u  l=12u                                              $ 0.2 pF, about 3 x the M4 gate C
-xcbn    ax_n  bp_n              cap_cmim      w=12u  l=12u
-xrbp    bp_p  vcm   vss         rppd          w=0.5u l=40u
-xrbn    bp_n  vcm   vss         rppd          w=0.5u l=40u
+xcbp    ax_p  bp_p              cap_cmim      w=16u  l=16u                                            $ 0.4 pF, about 4 x the M4 gate
+xcbn    ax_n  bp_n              cap_cmim      w=16u  l=16u
+xrbp    bp_p  nsrc  vss         rppd          w=0.5u l=40u
+xrbn    bp_n  nsrc  vss         rppd          w=0.5u l=40u
 
 * Gm output common mode sense
-xrcp    gmo_p vcm   vss         rppd          w=0.5u l=40u                                              $ 20 kOhm, light on the tank
+xrcp    gmo_p vcm   vss         rppd          w=0.5u l=40u                                            $ 20 kOhm, light on the tank
 xrcn    gmo_n vcm   vss         rppd          w=0.5u l=40u
 
 * coupling to the tank
-xc2p    gmo_p tank_p            cap_cmim      w=16u  l=16u                                              $ 0.4 pF, well above the Gm drain C
+xc2p    gmo_p tank_p            cap_cmim      w=16u  l=16u                                            $ 0.4 pF, well above the Gm drain C
 xc2n    gmo_n tank_n            cap_cmim      w=16u  l=16u
 
 * A-cells
-xccp    tank_p ain_p            cap_cmim      w=14u  l=14u                                              $ 0.3 pF, about 3 x the A-cell input
-xccn    tank_n ain_n            cap_cmim      w=14u  l=14u
-xrfp    ax_p  ain_p vss         rppd          w=0.5u l=10u                                              $ about 5 kOhm
-xrfn    ax_n  ain_n vss         rppd          w=0.5u l=10u
-xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=25u  l=0.13u ng=6  as=4.7p  ad=4.4p  ps=34u  pd=32u  $ gm/ID 10 at 0.52 mA, self-biased
-xm2p    ax_p  ain_p vdd   vdd   sg13_lv_pmos  w=38u  l=0.13u ng=10 as=7.1p  ad=6.5p  ps=52u  pd=48u
-xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=25u  l=0.13u ng=6  as=4.7p  ad=4.4p  ps=34u  pd=32u
-xm2n    ax_n  ain_n vdd   vdd   sg13_lv_pmos  w=38u  l=0.13u ng=10 as=7.1p  ad=6.5p  ps=52u  pd=48u
-xral    ax_p  ax_n  vss         rppd          w=1.2u l=4u                                               $ about 0.9 kOhm, f_c near 1.2 f_osc
+xccp    tank_p ain_p            cap_cmim      w=20u  l=20u                                            $ 0.6 pF, 0.8 of the tank swing on ain
+xccn    tank_n ain_n            cap_cmim      w=20u  l=20u
+xrfp    ax_p  ain_p vss         rppd          w=0.5u l=20u                                            $ about 10 kOhm, light on the tank
+xrfn    ax_n  ain_n vss         rppd          w=0.5u l=20u
+xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u $ 20 uA/um at tt, still 0.38 mA at slow
+xm2p    ax_p  ain_p vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
+xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u
+xm2n    ax_n  ain_n vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
+xral    ax_p  ax_n  vss         rppd          w=1.2u l=4u                                             $ about 0.9 kOhm, sets the A-cell f_c
 
 * wire loads
 cwgp    gmo_p vss   10f
@@ -87,4 +87,5 @@ cwcm    vcm   vss   2f
 cwvb    vbn   vss   2f
 cwpb    pbias vss   5f
 cwib    ibias vss   5f
+cwen    enb   vss   1f
 .ends gblc

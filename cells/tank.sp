@@ -8,21 +8,25 @@
 * the switch no longer conducts.
 
 .subckt tank tank_p tank_n ct band0 band1 band2 band3 band4 band5 band6 band7
-+ band8 band9 band10 band11 band12 band13 band14 vtune vdd vss
++ band8 band9 band10 band11 band12 band13 band14 vtune vref vdd vss
 
 * fixed capacitance
 xcf     tank_p tank_n                     cap_cmim       w=4.83u l=4.83u                                     $ trims band 0 to 4.43 GHz
 
 * varactor pair
-xvp     vtune tank_p vtune vss            sg13_lv_nmos   w=50u l=0.25u ng=25 rfmode=1                        $ L 0.25, Cmax/Cmin 2.7, Q near 7 at Cmax
+* Gate on vtune, source and drain on the tank, so a higher vtune gives more
+* capacitance and a lower frequency.
+xvp     tank_p vtune tank_p vss           sg13_lv_nmos   w=50u l=0.25u ng=25 rfmode=1                        $ L 0.25, Cmax/Cmin 2.8
 +                                         as=5.4p ad=5.4p ps=56u pd=56u
-xvn     vtune tank_n vtune vss            sg13_lv_nmos   w=50u l=0.25u ng=25 rfmode=1
+xvn     tank_n vtune tank_n vss           sg13_lv_nmos   w=50u l=0.25u ng=25 rfmode=1
 +                                         as=5.4p ad=5.4p ps=56u pd=56u
 
 * centre-tap bias
-xrtop   vdd ct vss                        rppd           w=0.5u l=9.5u                                       $ 5 kOhm each, so the common mode settles in about 11 ns
-xrbot   ct vss vss                        rppd           w=0.5u l=9.5u
-xcct    ct vss                            cap_cmim       w=36u l=36u                                         $ 2 pF, holds ct so the common mode sees the coil
+* The centre tap hangs from vref, so the tank's DC is vref's 0.30 V. The 10 pF
+* holds the common mode of both nodes down to about 50 MHz, where the core's
+* common-mode conductance turns negative.
+xrct    vref ct vss                       rppd           w=2u l=3.6u                                         $ 0.5 kOhm
+xcct    ct vss                            cap_cmim       w=80u l=80u                                         $ 10 pF
 
 * band units
 xcp0    tank_p ua0                        cap_cmim       w=4.11u l=4.11u                                     $ 25.4 fF

@@ -1,0 +1,194 @@
+#------------------------------------------------------------------------------
+# test_osc_bench.py  Known answers for the oscillator bench measurements
+#------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import osc_bench  # noqa: E402
+import vco_tune  # noqa: E402
+
+BenchError = osc_bench.BenchError
+
+
+# Waves
+
+def sine(frequency=3.9e9, amplitude=0.4, stop=10e-9, growth=0.0):
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(1e-12, 5e-12, int(stop / 2e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= stop]
+    return time, amplitude * np.exp(growth * time) * np.sin(2 * math.pi * frequency * time + 0.3)
+
+
+def test_oscillation_known_sine():
+    time, diff = sine()
+    frequency, amplitude = osc_bench.oscillation(time, diff, 2e-9)
+    assert frequency == pytest.approx(3.9e9, rel=2e-5)
+    assert amplitude == pytest.approx(0.4, rel=2e-3)
+
+
+def test_oscillation_needs_cycles():
+    time, diff = sine(frequency=0.5e9)
+    with pytest.raises(BenchError, match="crossings"):
+        osc_bench.oscillation(time, diff, 2e-9)
+
+
+def test_oscillation_window_outside():
+    time, diff = sine()
+    with pytest.raises(BenchError, match="window"):
+        osc_bench.oscillation(time, diff, 12e-9)
+
+
+def test_read_waves_missing(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        osc_bench.read_waves(tmp_path / "none.txt", 3)
+
+
+@pytest.mark.parametrize("text", ["1 2 3\n4 5 x\n", "1 2\n" * 20, ""])
+def test_read_waves_garbled(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        osc_bench.read_waves(path, 3)
+
+
+def test_growth_rate_sign():
+    time, diff = sine(growth=2e8, stop=30e-9)
+    rate = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9))
+    assert rate == pytest.approx(2e8, rel=0.05)
+    time, diff = sine(growth=-2e8, stop=30e-9)
+    assert osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9)) < 0
+
+
+# Bands
+
+BANDS = [(4.30e9, 4.50e9), (4.14e9, 4.34e9), (3.98e9, 4.18e9), (3.83e9, 4.03e9), (3.70e9, 3.88e9)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_cover_known(order):
+    low, high, overlap = osc_bench.band_cover(BANDS[::order])
+    assert (low, high) == (3.70e9, 4.50e9)
+    # steps 160, 160, 150, 140 MHz; overlaps 40, 40, 50, 50 MHz
+    assert overlap == pytest.approx(100 * 40 / 160)
+
+
+def test_band_cover_stops_at_a_gap():
+    bands = BANDS[:3] + [(3.70e9, 3.95e9)]
+    low, high, overlap = osc_bench.band_cover(bands)
+    assert (low, high) == (3.98e9, 4.50e9)
+    assert overlap < 0
+
+
+def test_band_cover_least_overlap_either_order():
+    bands = [(4.0e9, 4.2e9), (3.85e9, 4.05e9), (3.70e9, 3.95e9)]
+    forward = osc_bench.band_cover(bands)[2]
+    backward = osc_bench.band_cover(bands[::-1])[2]
+    assert forward == backward == pytest.approx(100 * 50 / 150)
+
+
+def test_band_cover_without_centre():
+    with pytest.raises(BenchError, match="reaches"):
+        osc_bench.band_cover([(4.2e9, 4.4e9), (4.3e9, 4.5e9)])
+
+
+@pytest.mark.parametrize("bands", [[(4.1e9, 3.9e9), (4.0e9, 4.2e9)], [(3.9e9, float("nan")), (4.0e9, 4.2e9)],
+                                   [(3.9e9, 4.1e9)]])
+def test_band_cover_garbled(bands):
+    with pytest.raises(BenchError):
+        osc_bench.band_cover(bands)
+
+
+# Tank and A-cell
+
+def test_parallel_rlc_known():
+    resistance, inductance, capacitance = 600.0, 3.2e-9, 0.5e-12
+    frequency = np.linspace(3.5e9, 4.5e9, 41)
+    omega = 2 * math.pi * frequency
+    admittance = 1 / resistance + 1j * (omega * capacitance - 1 / (omega * inductance))
+    fitted = osc_bench.parallel_rlc(frequency, admittance, 4.0e9)
+    assert fitted[0] == pytest.approx(resistance, rel=1e-6)
+    assert fitted[1] == pytest.approx(inductance, rel=1e-6)
+    assert fitted[2] == pytest.approx(capacitance, rel=1e-6)
+    assert fitted[3] == pytest.approx(1 / (2 * math.pi * math.sqrt(inductance * capacitance)), rel=1e-6)
+
+
+def test_parallel_rlc_rejects_a_capacitor():
+    frequency = np.linspace(3.5e9, 4.5e9, 11)
+    with pytest.raises(BenchError):
+        osc_bench.parallel_rlc(frequency, 1e-3 + 1j * 2 * math.pi * frequency * 1e-12, 4.0e9)
+
+
+def test_single_pole_known():
+    frequency = np.array([1e9, 2e9, 4e9, 6e9])
+    gain = 4.0 / np.sqrt(1 + (frequency / 5e9) ** 2)
+    a0, corner = osc_bench.single_pole(frequency, gain)
+    assert a0 == pytest.approx(4.0, rel=1e-9)
+    assert corner == pytest.approx(5e9, rel=1e-9)
+
+
+def test_phase_balance_known():
+    # wc R C = 10, so the frequency is 1/sqrt(1.1) of the tank's own resonance
+    inductance, resistance, capacitance = 1.6e-9, 250.0, 1.0e-12
+    corner = 10 / (2 * math.pi * resistance * capacitance)
+    resonance = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    expected = resonance / math.sqrt(1.1)
+    assert osc_bench.phase_balance(inductance, resistance, capacitance, corner) == pytest.approx(expected, rel=1e-12)
+
+
+def test_startup_excess_known():
+    # needed gm R = (1 + 1/4)(1 + 0.25) = 1.5625; gm A R = 3.125 is twice that
+    assert osc_bench.startup_excess(12.5e-3, 250.0, 2e9, 4e9, 0.25) == pytest.approx(1.0)
+    assert osc_bench.startup_excess(6.25e-3, 250.0, 2e9, 4e9, 0.25) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_either_order(order):
+    currents = [20e-6, 40e-6, 80e-6]
+    values = [-0.5, -0.25, 0.75]
+    found = osc_bench.threshold(currents[::order], values[::order])
+    assert found == pytest.approx(math.exp(math.log(40e-6) + 0.25 * math.log(2)))
+
+
+def test_threshold_without_crossing():
+    with pytest.raises(BenchError):
+        osc_bench.threshold([20e-6, 40e-6], [0.1, 0.2])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_start_either_order(order):
+    results = [(10e-6, False), (20e-6, False), (40e-6, True), (80e-6, True)]
+    middle, below, above = osc_bench.least_start(results[::order])
+    assert (below, above) == (20e-6, 40e-6)
+    assert middle == pytest.approx(math.sqrt(800e-12))
+
+
+@pytest.mark.parametrize("results", [[(10e-6, True), (20e-6, True)], [(10e-6, False), (20e-6, False)],
+                                     [(10e-6, False), (20e-6, True), (40e-6, False), (80e-6, True)]])
+def test_least_start_unbracketed(results):
+    with pytest.raises(BenchError):
+        osc_bench.least_start(results)
+
+
+# Varactor live range
+
+def test_live_range_known():
+    vtunes = np.linspace(0.3, 1.2, 19)
+    frequencies = 3.9e9 - 0.15e9 * np.tanh((vtunes - 0.75) / 0.15)
+    low, high, mean, peak = vco_tune.live_range(vtunes, frequencies)
+    swing = frequencies[0] - frequencies[-1]
+    assert np.interp(low, vtunes, frequencies) == pytest.approx(frequencies[0] - 0.1 * swing, rel=1e-4)
+    assert low == pytest.approx(1.5 - high, abs=1e-3)
+    assert low < 0.75 < high
+    assert peak > mean > 0
+
+
+@pytest.mark.parametrize("frequencies", [np.linspace(3.7e9, 4.1e9, 19), np.full(19, 4e9)])
+def test_live_range_rejects_a_rising_or_flat_curve(frequencies):
+    with pytest.raises(ValueError):
+        vco_tune.live_range(np.linspace(0.3, 1.2, 19), frequencies)

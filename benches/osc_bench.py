@@ -6,6 +6,7 @@
 
 import argparse
 import math
+import re
 import sys
 import warnings
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +30,8 @@ VREF = 0.30                # stands in for the bias block's vref until it lands
 VTUNE_LOW, VTUNE_HIGH = 0.45, 0.95
 TAIL_RATIO = 1.43e-3 / 50e-6
 WORKERS = 4
+F_AC = (2.5e9, 6.0e9)
+F_WIDE = (5e7, 3e10)
 
 
 class BenchError(RuntimeError):
@@ -91,19 +94,10 @@ def pins(names, levels, vdd):
     return lines
 
 
-def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, kick=0.2e-12,
-              vtune_step=None):
-    """Free-running vco with its loads.
-
-    kick is the differential charge (C) of a 40 ps bench current pulse at 20 ps:
-    0.2 pC starts the tank near 0.2 V and skips most of the start-up, 1 fC gives
-    the 1 mV kick of a start-up run. The pulse source loads nothing once it ends. gm_bias replaces the bias block's
-    feed to gblc by a bench current, for the start-up search. vtune_step (time,
-    volts) moves vtune once during the run.
-    """
+def frame(run, band, vtune, title, vdd=None, temp=None, vtune_step=None):
+    """Supplies, vref, vtune, band pins and the bias block of every deck."""
     vdd = run.vdd if vdd is None else vdd
-    band_pins, levels = thermometer(band)
-    lines = [f"vco free run, band {band}", spice.includes(run.folder), ".option method=trap"]
+    lines = [title, spice.includes(run.folder), ".option method=trap"]
     if temp is not None:
         lines.append(f".temp {temp}")
     lines += [
@@ -122,25 +116,47 @@ def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, k
     else:
         moment, value = vtune_step
         lines += ["* vtune through the rdac's output network, stepped once",
-                  f"vvt     vt_s  0     pwl(0 {vtune:.5g} {moment:.4g} {vtune:.5g} {moment + 20e-12:.4g} {value:.5g})"]
+                  f"vvt     vt_s  0     pwl(0 {vtune:.5g} {moment:.4g} {vtune:.5g} "
+                  f"{moment + 20e-12:.4g} {value:.5g})"]
     lines += ["xrvt    vt_s  vtune 0  rppd w=0.5u l=19.1u",
               "xcvt    vtune 0       cap_cmim w=25.8u l=25.8u"]
-    lines += pins([f"band{index}" for index in range(15)], levels, vdd)
+    lines += pins([f"band{index}" for index in range(15)], thermometer(band)[1], vdd)
     lines.append(BIAS)
-    if gm_bias is not None:
-        lines += ["* bench feed of the core's diode in place of the bias block's",
-                  f"iib     vdd   ibias 0 {gm_bias:.6g}"]
-        core_bias = "ibias"
-        lines.append("cib     ibias_gblc 0 10f")
-    else:
-        core_bias = "ibias_gblc"
+    return lines
+
+
+def core_feed(lines, gm_bias, node="ibias"):
+    """The core's bias feed: the bias block's output, or a bench current for the search."""
+    if gm_bias is None:
+        return "ibias_gblc"
+    lines += ["* bench feed of the core's diode in place of the bias block's",
+              f"i{node}   vdd   {node} {gm_bias:.6g}",
+              "cib     ibias_gblc 0 10f"]
+    return node
+
+
+def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, kick=0.2e-12,
+              vtune_step=None):
+    """Free-running vco with its loads.
+
+    kick is the differential charge (C) of a 40 ps bench current pulse at 20 ps:
+    0.2 pC starts the tank near 0.2 V and skips most of the start-up, 1 fC gives
+    the 1 mV kick of a start-up run. The pulse source loads nothing once it ends.
+    gm_bias replaces the bias block's feed to gblc by a bench current, for the
+    start-up search. vtune_step (time, volts) moves vtune once during the run.
+    """
+    lines = frame(run, band, vtune, f"vco free run, band {band}", vdd, temp, vtune_step)
+    feed = core_feed(lines, gm_bias)
     lines.append(LOADS)
-    lines.append(f"xvco    tank_p tank_n {band_pins} vtune vref inj {core_bias} en vdd 0  vco")
+    lines.append(f"xvco    tank_p tank_n {thermometer(band)[0]} vtune vref inj {feed} en vdd 0  vco")
     pulse = kick / 40e-12
     lines += [
         "* differential kick",
         f"ikick   tank_n tank_p pwl(0 0 20p 0 30p {pulse:.4g} 50p {pulse:.4g} 60p 0)",
         ".control",
+        "op",
+        "let gm_current = @n.xvco.xcore.xm4p.nsg13_lv_pmos[ids] + @n.xvco.xcore.xm4n.nsg13_lv_pmos[ids]",
+        'echo "gm_current = $&gm_current"',
         f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
         "rusage all",
         "set wr_singlescale",
@@ -150,7 +166,91 @@ def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, k
         ".endc",
         ".end",
     ]
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join(lines) + "\n"
+
+
+def tank_copy(suffix, bands, feeds):
+    """The tank, coil, injection pair and quaddiv loads on nodes tp{suffix}, tn{suffix}."""
+    text = LOADS.replace("tank_p", f"tp{suffix}").replace("tank_n", f"tn{suffix}")
+    for old in ("qlp", "qln", "qfp", "qfn", "xcqlp", "xcqln", "xrqlp", "xrqln", "xqdl", "xcqfp", "xcqfn",
+                "xrqfp", "xrqfn", "xqdf", "cwtp", "cwtn", "vqbias", "qbias"):
+        text = re.sub(rf"\b{old}\b", f"{old}{suffix}", text)
+    text = re.sub(r"\b(qd[lf]_i|qd[lf]_ib|qd[lf]_q|qd[lf]_qb|cqd[lf]\d)\b", lambda match: match.group(1) + suffix, text)
+    text = text.replace("ibias_qdl", feeds[0]).replace("ibias_qdf", feeds[1])
+    return "\n".join([text,
+                      f"xtank{suffix} tp{suffix} tn{suffix} ct{suffix} {bands} vtune vref vdd 0  tank",
+                      f"xcoil{suffix} tp{suffix} tn{suffix} ct{suffix}  coil",
+                      f"xinj{suffix}  tp{suffix} tn{suffix} inj 0  injpair"])
+
+
+DEVICES = {"m3": "xm3p.nsg13_lv_nmos", "m4": "xm4p.nsg13_lv_pmos"}
+
+
+def ac_deck(run, band, vtune, name, gm_bias=None, off_bias=0.5e-6):
+    """Small-signal copies at the operating point.
+
+    xcore and xcorec are the core with its tank nodes held by sources at vref,
+    driven in differential and in common mode. tp/tn and tp2/tn2 are the tank with
+    its loads and no core, fed by currents. xoff is the whole vco with the Gm-cell
+    starved to off_bias, whose admittance gives the paper's L, C and R.
+    """
+    bands = thermometer(band)[0]
+    lines = frame(run, band, vtune, f"vco small-signal copies, band {band}")
+    feed = core_feed(lines, gm_bias)
+    lines += [
+        "* core, differential and common mode",
+        f"vcp     cp    0     dc {VREF} ac 0.5",
+        f"vcn     cn    0     dc {VREF} ac -0.5",
+        f"xcore   cp cn {feed} en vdd 0  gblc",
+    ]
+    if gm_bias is None:
+        lines.append("xcorec  cpc cnc ibias_c2c0 en vdd 0  gblc")
+    else:
+        lines += [f"ifeedc  vdd   feedc {gm_bias:.6g}", "xcorec  cpc cnc feedc en vdd 0  gblc"]
+    lines += [
+        f"vcpc    cpc   0     dc {VREF} ac 0.5",
+        f"vcnc    cnc   0     dc {VREF} ac 0.5",
+        "* passive tank, differential and common mode",
+        tank_copy("1", bands, ("ibias_c2c1", "ibias_c2c2")),
+        "itp1    0     tp1   dc 0 ac 0.5",
+        "itn1    tn1   0     dc 0 ac 0.5",
+        tank_copy("2", bands, ("ibias_c2c3", "ibias_c2cf")),
+        "itp2    0     tp2   dc 0 ac 0.5",
+        "itn2    0     tn2   dc 0 ac 0.5",
+        "* whole vco with the Gm-cell starved",
+        tank_copy("3", bands, ("ibias_c2cd", "ibias_qdl")).split("\nxtank3")[0],
+        f"ioff    vdd   feedoff {off_bias:.6g}",
+        f"xoff    tp3 tn3 {bands} vtune vref inj feedoff en vdd 0  vco",
+        "itp3    0     tp3   dc 0 ac 0.5",
+        "itn3    tn3   0     dc 0 ac 0.5",
+        ".control",
+        "op",
+    ]
+    for key, device in DEVICES.items():
+        for quantity in ("gm", "gds", "ids"):
+            lines += [f"let {key}_{quantity} = @n.xcore.{device}[{quantity}]",
+                      f'echo "{key}_{quantity} = $&{key}_{quantity}"']
+    lines += [
+        "set wr_singlescale",
+        f"ac lin 141 {F_AC[0]:.4g} {F_AC[1]:.4g}",
+        "let ycore = -i(vcp)",
+        "let ytank = 0.5 / (v(tp1) - v(tn1))",
+        "let yoff = 0.5 / (v(tp3) - v(tn3))",
+        "let ratio_c2 = v(xoff.xcore.gmo_p) / v(tp3)",
+        f"wrdata {name}_dm.txt real(ycore) imag(ycore) real(ytank) imag(ytank) real(yoff) imag(yoff)"
+        " real(ratio_c2) imag(ratio_c2)",
+        f"ac dec 40 {F_WIDE[0]:.4g} {F_WIDE[1]:.4g}",
+        "let ycm = -(i(vcpc) + i(vcnc))",
+        "let ytcm = 1 / v(tp2)",
+        "let again = v(xcore.ax_p) / v(xcore.ain_p)",
+        "let an = v(xcore.bn_p) / v(cp)",
+        "let ap = v(xcore.bp_p) / v(cp)",
+        f"wrdata {name}_wide.txt real(ycm) imag(ycm) real(ytcm) imag(ytcm) real(again) imag(again)"
+        " real(an) imag(an) real(ap) imag(ap)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -305,7 +405,8 @@ def threshold(currents, values):
 
 
 def growth_rate(time, diff, early, late):
-    """Envelope growth rate (1/s) between two windows, from the peak |diff| in each."""
+    """Envelope growth rate (1/s) between two windows, from the peak |diff| in each,
+    and the late window's peak."""
     time = np.asarray(time, dtype=float)
     diff = np.asarray(diff, dtype=float)
     peaks = []
@@ -316,7 +417,8 @@ def growth_rate(time, diff, early, late):
         peaks.append(np.abs(diff[inside]).max())
     if min(peaks) <= 0:
         raise BenchError("a window holds no signal")
-    return math.log(peaks[1] / peaks[0]) / (0.5 * (late[0] + late[1]) - 0.5 * (early[0] + early[1]))
+    rate = math.log(peaks[1] / peaks[0]) / (0.5 * (late[0] + late[1]) - 0.5 * (early[0] + early[1]))
+    return rate, float(peaks[1])
 
 
 def least_start(results):
@@ -332,3 +434,276 @@ def least_start(results):
     if not all(starts[edge:]) or any(starts[:edge]):
         raise BenchError("start-up is not monotonic in the current")
     return math.sqrt(results[edge - 1][0] * results[edge][0]), results[edge - 1][0], results[edge][0]
+
+
+# ------------------------------------------------------------------------------
+# Small-signal figures
+# ------------------------------------------------------------------------------
+
+def zero_crossings(frequency, values):
+    """Frequencies at which values change sign, linearly interpolated."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    index = np.nonzero(np.sign(values[:-1]) * np.sign(values[1:]) < 0)[0]
+    share = values[index] / (values[index] - values[index + 1])
+    return frequency[index] + share * (frequency[index + 1] - frequency[index])
+
+
+def cm_loop_gain(frequency, core, tank):
+    """Largest common-mode negative conductance of the core over the tank's admittance.
+
+    core and tank are complex common-mode admittances over frequency. The core's
+    negative real part, divided by the magnitude of the tank's admittance, bounds
+    the common-mode loop gain from above wherever the loop could close.
+    """
+    core = np.asarray(core, dtype=complex)
+    tank = np.asarray(tank, dtype=complex)
+    if core.size < 2 or core.shape != tank.shape or core.shape != np.shape(frequency):
+        raise BenchError("common-mode admittances need equal sweeps")
+    if np.any(np.abs(tank) == 0) or not np.all(np.isfinite(core)):
+        raise BenchError("common-mode admittance holds a zero or non-finite point")
+    ratio = np.maximum(0.0, -core.real) / np.abs(tank)
+    worst = int(np.argmax(ratio))
+    return float(ratio[worst]), float(frequency[worst])
+
+
+def small_signal(folder, name):
+    """Figures of one ac_deck run: margin, tank fit, A-cell and common mode."""
+    dm = read_waves(Path(folder) / f"{name}_dm.txt", 8)
+    wide = read_waves(Path(folder) / f"{name}_wide.txt", 10)
+    frequency = dm[:, 0]
+    core = dm[:, 1] + 1j * dm[:, 2]
+    tank = dm[:, 3] + 1j * dm[:, 4]
+    off = dm[:, 5] + 1j * dm[:, 6]
+    ratio_c2 = dm[:, 7] + 1j * dm[:, 8]
+    found = {}
+
+    # small-signal oscillation and margin
+    crossings = zero_crossings(frequency, (core + tank).imag)
+    if crossings.size != 1:
+        raise BenchError(f"{name}: {crossings.size} differential resonances between "
+                         f"{frequency[0] / 1e9:.2f} and {frequency[-1] / 1e9:.2f} GHz")
+    found["f_small"] = float(crossings[0])
+    found["conductance_ratio"] = float(-np.interp(crossings[0], frequency, core.real) /
+                                       np.interp(crossings[0], frequency, tank.real))
+
+    # the paper's tank: L, C_eff and R from the vco with its Gm-cell starved
+    resonance = zero_crossings(frequency, off.imag)
+    if resonance.size != 1:
+        raise BenchError(f"{name}: the starved vco shows {resonance.size} resonances")
+    near = np.abs(frequency / resonance[0] - 1) <= 0.1
+    found["r_diff"], found["l_diff"], found["c_diff"], found["f_tank"] = parallel_rlc(
+        frequency[near], off[near], resonance[0])
+    found["c2_share"] = float(np.abs(np.interp(resonance[0], frequency, ratio_c2)))
+
+    # A-cell: gain and corner, and the gains from the tank to the Gm gates
+    wide_f = wide[:, 0]
+    band = (wide_f >= 1e9) & (wide_f <= 8e9)
+    again = wide[:, 5] + 1j * wide[:, 6]
+    found["acell_gain"], found["acell_fc"] = single_pole(wide_f[band], again[band])
+    found["gain_n"] = single_pole(wide_f[band], (wide[:, 7] + 1j * wide[:, 8])[band])[0]
+    found["gain_p"] = single_pole(wide_f[band], (wide[:, 9] + 1j * wide[:, 10])[band])[0]
+    lag = 180 - np.degrees(np.unwrap(np.angle(again)))
+    found["acell_lag"] = float(np.interp(found["f_small"], wide_f, lag))
+
+    # common mode
+    found["cm_loop_gain"], found["cm_worst_f"] = cm_loop_gain(
+        wide_f, wide[:, 1] + 1j * wide[:, 2], wide[:, 3] + 1j * wide[:, 4])
+    return found
+
+
+def paper_figures(found, op):
+    """The paper's node resistance, phase-balance frequency and start-up excess.
+
+    Every quantity is per tank node, so L and C of the differential fit become L/2
+    and 2C. R adds the Gm devices' output conductance, seen through the C1-C2
+    divider, to the paper's R_P || R_F / (1 + |A|), because M3 runs with 0.3 V
+    across it and its r_o is not negligible here.
+    """
+    share = found["c2_share"]
+    if not 0 < share < 1:
+        raise BenchError(f"C2 share {share:.3f} lies outside 0 to 1")
+    resistance = 1 / (2 / found["r_diff"] + (op["m3_gds"] + op["m4_gds"]) * share ** 2)
+    inductance = found["l_diff"] / 2
+    capacitance = 2 * found["c_diff"]
+    frequency = phase_balance(inductance, resistance, capacitance, found["acell_fc"])
+    gm_gain = op["m3_gm"] * found["gain_n"] + op["m4_gm"] * found["gain_p"]
+    excess = startup_excess(gm_gain, resistance, frequency, found["acell_fc"], 1 / share - 1)
+    return {"r_node": resistance, "f_balance": frequency, "startup_excess": excess}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+GROWTH_WINDOWS = ((4e-9, 8e-9), (24e-9, 28e-9))
+START_STOP = 28e-9
+STARTED = 0.05
+FREE_STOP, FREE_WINDOW = 10e-9, 3e-9
+
+
+def simulate(run, deck, name):
+    """One deck in its own subfolder of the run folder, so that workers never share files."""
+    folder = run.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in (".spiceinit", "header.spice", "cells.spice"):
+        target = folder / item
+        if not target.exists():
+            target.symlink_to(run.folder / item)
+    text = spice.run(deck, folder, name)
+    return folder, text
+
+
+def free_run(run, band, vtune, name, **options):
+    """Frequency, amplitude, supply current and Gm current of one free run."""
+    stop = options.pop("stop", FREE_STOP)
+    window = options.pop("window", FREE_WINDOW)
+    folder, text = simulate(run, free_deck(run, band, vtune, name, stop, **options), name)
+    waves = read_waves(folder / f"{name}.txt", 3)
+    frequency, amplitude = oscillation(waves[:, 0], waves[:, 1], window)
+    current = -float(waves[waves[:, 0] >= window, 3].mean())
+    gm_current = spice.figures(text).get("gm_current")
+    if gm_current is None:
+        raise BenchError(f"{name}: no Gm-cell current in the log")
+    return {"frequency": frequency, "amplitude": amplitude, "supply": current, "gm_current": gm_current}
+
+
+def start_run(run, band, vtune, gm_bias, name):
+    """Whether a 1 mV kick grows at a bench Gm feed, and the Gm current it gives."""
+    folder, text = simulate(run, free_deck(run, band, vtune, name, START_STOP, gm_bias=gm_bias, kick=1e-15), name)
+    waves = read_waves(folder / f"{name}.txt", 3)
+    rate, late = growth_rate(waves[:, 0], waves[:, 1], *GROWTH_WINDOWS)
+    gm_current = spice.figures(text).get("gm_current")
+    if gm_current is None:
+        raise BenchError(f"{name}: no Gm-cell current in the log")
+    # A fast start saturates before the late window and shows no growth there.
+    return gm_bias, rate > 0 or late > STARTED, gm_current, rate
+
+
+def parallel(run, function, cases):
+    with ThreadPoolExecutor(max_workers=run.workers) as pool:
+        return list(pool.map(lambda case: function(*case), cases))
+
+
+def band_table(run):
+    """Frequency of every band at both ends of the DAC."""
+    cases = [(band, vtune) for band in range(16) for vtune in (VTUNE_LOW, VTUNE_HIGH)]
+    results = parallel(run, lambda band, vtune: free_run(run, band, vtune, f"band{band:02d}_{int(vtune * 1000)}"),
+                       cases)
+    table = {}
+    for (band, vtune), result in zip(cases, results):
+        table.setdefault(band, {})[vtune] = result
+    return table
+
+
+def small_signal_run(run, band, vtune, name, gm_bias=None):
+    """ac_deck at one feed: its figures, the paper's figures and the operating point."""
+    folder, text = simulate(run, ac_deck(run, band, vtune, name, gm_bias=gm_bias), name)
+    op = spice.figures(text)
+    missing = [f"{key}_{quantity}" for key in DEVICES for quantity in ("gm", "gds", "ids")
+               if f"{key}_{quantity}" not in op]
+    if missing:
+        raise BenchError(f"{name}: no {' '.join(missing)} in the log")
+    found = small_signal(folder, name)
+    found.update(paper_figures(found, op))
+    found["gm_current"] = 2 * op["m4_ids"]
+    found.update(op)
+    return found
+
+
+def startup_search(run, band, vtune, feed_op):
+    """Least Gm feed that starts, by transient, and the start-up condition's prediction."""
+    first = [feed_op * share for share in (0.2, 0.3, 0.45, 0.65)]
+    results = parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
+                       [(feed,) for feed in first])
+    if all(started for _, started, _, _ in results):
+        extra = [feed_op * share for share in (0.08, 0.12, 0.16)]
+    elif not any(started for _, started, _, _ in results):
+        extra = [feed_op * share for share in (0.8, 1.0, 1.25)]
+    else:
+        edge = min(feed for feed, started, _, _ in results if started)
+        below = max(feed for feed, started, _, _ in results if not started)
+        extra = [below * (edge / below) ** (step / 4) for step in (1, 2, 3)]
+    results += parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
+                        [(feed,) for feed in extra])
+    middle, below, above = least_start([(feed, started) for feed, started, _, _ in results])
+    gm_of = {feed: gm for feed, _, gm, _ in results}
+    gm_least = math.sqrt(gm_of[below] * gm_of[above])
+
+    feeds = sorted(set(first + extra))
+    paper = parallel(run, lambda feed: small_signal_run(run, band, vtune, f"paper_{feed * 1e9:.0f}n", feed),
+                     [(feed,) for feed in feeds])
+    predicted_feed = threshold(feeds, [found["startup_excess"] for found in paper])
+    gm_predicted = float(np.exp(np.interp(math.log(predicted_feed), np.log(feeds),
+                                          np.log([found["gm_current"] for found in paper]))))
+    return {"gm_least": gm_least, "gm_predicted": gm_predicted, "feed_least": middle,
+            "feed_predicted": predicted_feed, "runs": sorted(results)}
+
+
+def figures(run):
+    """Every figure of the bench at the run's corner."""
+    found = {}
+    table = band_table(run)
+    ranges = [(table[band][VTUNE_HIGH]["frequency"], table[band][VTUNE_LOW]["frequency"]) for band in range(16)]
+    found["cover_lo_ghz"], found["cover_hi_ghz"], found["overlap_min_pct"] = band_cover(ranges)
+    found["cover_lo_ghz"] /= 1e9
+    found["cover_hi_ghz"] /= 1e9
+    middles = [0.5 * (low + high) for low, high in ranges]
+    steps = [100 * (middles[band] / middles[band + 1] - 1) for band in range(15)]
+    found["band_top_ghz"] = ranges[0][1] / 1e9
+    found["band_bottom_ghz"] = ranges[15][0] / 1e9
+    found["band_step_max_pct"] = max(steps)
+    found["span_min_pct"] = min(100 * (high / low - 1) for low, high in ranges)
+
+    # operating point and the phase-balance equation
+    band = int(np.argmin([abs(middle - F_CENTRE) for middle in middles]))
+    operating = table[band][VTUNE_LOW]
+    small = small_signal_run(run, band, VTUNE_LOW, "operating")
+    found["operating_band"] = band
+    found["f_sim_ghz"] = operating["frequency"] / 1e9
+    found["f_balance_ghz"] = small["f_balance"] / 1e9
+    found["phase_balance_err_pct"] = 100 * abs(small["f_balance"] / operating["frequency"] - 1)
+    found["acell_fc_ghz"] = small["acell_fc"] / 1e9
+    found["acell_phase_deg"] = math.degrees(math.atan(operating["frequency"] / small["acell_fc"]))
+    found["cm_loop_gain"] = small["cm_loop_gain"]
+    found["amplitude_v"] = operating["amplitude"]
+    found["supply_ma"] = operating["supply"] * 1e3
+
+    # start-up at the most loaded tank: every unit in, varactor at its largest
+    feed_op = 50e-6 * table[15][VTUNE_HIGH]["gm_current"] / small["gm_current"]
+    search = startup_search(run, 15, VTUNE_HIGH, feed_op)
+    gm_op = table[15][VTUNE_HIGH]["gm_current"]
+    found["gm_op_ma"] = gm_op * 1e3
+    found["gm_least_ma"] = search["gm_least"] * 1e3
+    found["gm_predicted_ma"] = search["gm_predicted"] * 1e3
+    found["startup_margin"] = gm_op / search["gm_least"]
+    found["startup_err_pct"] = 100 * abs(search["gm_predicted"] / search["gm_least"] - 1)
+
+    # pushing and drift at fixed codes
+    vtune_mid = 0.5 * (VTUNE_LOW + VTUNE_HIGH)
+    cases = [("push_low", {"vdd": 0.99 * run.vdd}), ("push_high", {"vdd": 1.01 * run.vdd}),
+             ("mid", {}), ("cold", {"temp": -40}), ("hot", {"temp": 105})]
+    results = parallel(run, lambda name, options: free_run(run, band, vtune_mid, name, **options), cases)
+    by_name = {name: result["frequency"] for (name, _), result in zip(cases, results)}
+    found["pushing_mhz_per_v"] = (by_name["push_high"] - by_name["push_low"]) / (0.02 * run.vdd) / 1e6
+    found["drift_ppm_per_c"] = (by_name["hot"] - by_name["cold"]) / by_name["mid"] / 145 * 1e6
+    return found
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--run", help="run folder of a hand run (default build/runs/osc/CORNER)")
+    parser.add_argument("--jobs", type=int, default=WORKERS)
+    args = parser.parse_args(argv)
+    folder, corner, vdd = spice.bench_folder("osc", args.corner, LEAVES, args.run)
+    run = Run(Path(folder), corner, vdd, workers=args.jobs)
+    print(f"osc bench at {corner}, vdd {vdd} V, {run.workers} workers")
+    print(f"vref and vtune from bench sources through 1 kohm and the rdac's output network")
+    found = figures(run)
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -27,9 +27,9 @@ xpleg   vbn   pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p ad=2
 xnb     vbn   vbn   vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vbn near 0.83 V, nsrc near 0.18 V
 
 * Gm-cell tails
-xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=150u l=0.26u ng=30 as=27.2p ad=27.2p ps=171u pd=171u  $ 1.43 mA, sets the Gm current
-xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=104u l=0.5u  ng=26 as=19p   ad=19p   ps=122u pd=122u  $ 1.08 mA, three quarters of xpt
-xm5     nsrc  vcm   vss   vss   sg13_lv_nmos  w=32u  l=0.26u ng=8  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u $ takes the rest, vcm near 0.48 V
+xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=210u l=0.26u ng=42 as=37.5p ad=37.5p ps=234u pd=234u  $ 2.0 mA, sets the Gm current
+xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=146u l=0.5u  ng=36 as=26.2p ad=26.2p ps=168u pd=168u  $ 1.5 mA, three quarters of xpt
+xm5     nsrc  vcm   vss   vss   sg13_lv_nmos  w=44u  l=0.26u ng=11 as=9.2p  ad=9.2p  ps=58u   pd=58u   $ takes the rest, vcm near 0.48 V
 xcfm5   vcm   vss               cap_cmim      w=29u  l=29u                                            $ 1.3 pF, dominant pole of the CM loop
 
 * Gm-cells

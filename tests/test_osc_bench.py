@@ -59,10 +59,17 @@ def test_read_waves_garbled(tmp_path, text):
 
 def test_growth_rate_sign():
     time, diff = sine(growth=2e8, stop=30e-9)
-    rate = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9))
+    rate, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9))
     assert rate == pytest.approx(2e8, rel=0.05)
+    assert late == pytest.approx(0.4 * math.exp(2e8 * 28e-9), rel=0.05)
     time, diff = sine(growth=-2e8, stop=30e-9)
-    assert osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9)) < 0
+    assert osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9))[0] < 0
+
+
+def test_growth_rate_empty_window():
+    time, diff = sine(stop=30e-9)
+    with pytest.raises(BenchError, match="too few"):
+        osc_bench.growth_rate(time, diff, (5e-9, 5.001e-9), (25e-9, 28e-9))
 
 
 # Bands

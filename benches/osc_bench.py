@@ -136,7 +136,7 @@ def core_feed(lines, gm_bias, node="ibias"):
 
 
 def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, kick=0.2e-12,
-              vtune_step=None):
+              vtune_step=None, enable_at=None, kick_at=20e-12):
     """Free-running vco with its loads.
 
     kick is the differential charge (C) of a 40 ps bench current pulse at 20 ps:
@@ -144,15 +144,22 @@ def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, k
     the 1 mV kick of a start-up run. The pulse source loads nothing once it ends.
     gm_bias replaces the bias block's feed to gblc by a bench current, for the
     start-up search. vtune_step (time, volts) moves vtune once during the run.
+    enable_at starts the run in standby and raises en then, with a 40 ps edge.
     """
     lines = frame(run, band, vtune, f"vco free run, band {band}", vdd, temp, vtune_step)
+    if enable_at is not None:
+        high = run.vdd if vdd is None else vdd
+        lines = [line if not line.startswith("ven ") else
+                 f"ven     en_s  0     pwl(0 0 {enable_at:.4g} 0 {enable_at + 50e-12:.4g} {high:.5g})"
+                 for line in lines]
     feed = core_feed(lines, gm_bias)
     lines.append(LOADS)
     lines.append(f"xvco    tank_p tank_n {thermometer(band)[0]} vtune vref inj {feed} en vdd 0  vco")
     pulse = kick / 40e-12
     lines += [
         "* differential kick",
-        f"ikick   tank_n tank_p pwl(0 0 20p 0 30p {pulse:.4g} 50p {pulse:.4g} 60p 0)",
+        f"ikick   tank_n tank_p pwl(0 0 {kick_at:.4g} 0 {kick_at + 10e-12:.4g} {pulse:.4g} "
+        f"{kick_at + 30e-12:.4g} {pulse:.4g} {kick_at + 40e-12:.4g} 0)",
         ".control",
         "op",
         "let gm_current = @n.xvco.xcore.xm4p.nsg13_lv_pmos[ids] + @n.xvco.xcore.xm4n.nsg13_lv_pmos[ids]",
@@ -201,7 +208,8 @@ def ac_deck(run, band, vtune, name, gm_bias=None, off_bias=0.5e-6):
         "* core, differential and common mode",
         f"vcp     cp    0     dc {VREF} ac 0.5",
         f"vcn     cn    0     dc {VREF} ac -0.5",
-        f"xcore   cp cn {feed} en vdd 0  gblc",
+        "vmcore  vdd   vddc  0",
+        f"xcore   cp cn {feed} en vddc 0  gblc",
     ]
     if gm_bias is None:
         lines.append("xcorec  cpc cnc ibias_c2c0 en vdd 0  gblc")
@@ -226,6 +234,7 @@ def ac_deck(run, band, vtune, name, gm_bias=None, off_bias=0.5e-6):
         ".control",
         "op",
     ]
+    lines += ["let core_current = i(vmcore)", 'echo "core_current = $&core_current"']
     for key, device in DEVICES.items():
         for quantity in ("gm", "gds", "ids"):
             lines += [f"let {key}_{quantity} = @n.xcore.{device}[{quantity}]",
@@ -538,6 +547,7 @@ def paper_figures(found, op):
 GROWTH_WINDOWS = ((4e-9, 8e-9), (24e-9, 28e-9))
 START_STOP = 28e-9
 STARTED = 0.05
+SEARCH_ROUNDS = 3
 FREE_STOP, FREE_WINDOW = 10e-9, 3e-9
 
 
@@ -611,25 +621,38 @@ def small_signal_run(run, band, vtune, name, gm_bias=None):
 
 
 def startup_search(run, band, vtune, feed_op):
-    """Least Gm feed that starts, by transient, and the start-up condition's prediction."""
-    first = [feed_op * share for share in (0.2, 0.3, 0.45, 0.65)]
-    results = parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
-                       [(feed,) for feed in first])
-    if all(started for _, started, _, _ in results):
-        extra = [feed_op * share for share in (0.08, 0.12, 0.16)]
-    elif not any(started for _, started, _, _ in results):
-        extra = [feed_op * share for share in (0.8, 1.0, 1.25)]
-    else:
-        edge = min(feed for feed, started, _, _ in results if started)
-        below = max(feed for feed, started, _, _ in results if not started)
-        extra = [below * (edge / below) ** (step / 4) for step in (1, 2, 3)]
-    results += parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
-                        [(feed,) for feed in extra])
-    middle, below, above = least_start([(feed, started) for feed, started, _, _ in results])
+    """Least Gm feed that starts, by transient, and the start-up condition's prediction.
+
+    Rounds of parallel runs step down (or up) by a factor until a run that starts
+    and one that does not bracket the least feed, then one round splits the bracket.
+    """
+    def batch(shares):
+        feeds = [feed_op * share for share in shares]
+        return parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
+                        [(feed,) for feed in feeds])
+
+    results = batch((0.15, 0.25, 0.4, 0.6))
+    for _ in range(SEARCH_ROUNDS):
+        started = [feed for feed, ok, _, _ in results if ok]
+        stopped = [feed for feed, ok, _, _ in results if not ok]
+        if started and stopped:
+            break
+        if started:
+            low = min(started) / feed_op
+            results += batch([low * 0.6 ** step for step in (1, 2, 3)])
+        else:
+            high = max(stopped) / feed_op
+            results += batch([high * 1.4 ** step for step in (1, 2, 3)])
+    started = [feed for feed, ok, _, _ in results if ok]
+    stopped = [feed for feed, ok, _, _ in results if not ok]
+    if started and stopped and min(started) > max(stopped):
+        below, above = max(stopped), min(started)
+        results += batch([below / feed_op * (above / below) ** (step / 4) for step in (1, 2, 3)])
+    middle, below, above = least_start([(feed, ok) for feed, ok, _, _ in results])
     gm_of = {feed: gm for feed, _, gm, _ in results}
     gm_least = math.sqrt(gm_of[below] * gm_of[above])
 
-    feeds = sorted(set(first + extra))
+    feeds = sorted({below, above, below / 1.5, above * 1.5})
     paper = parallel(run, lambda feed: small_signal_run(run, band, vtune, f"paper_{feed * 1e9:.0f}n", feed),
                      [(feed,) for feed in feeds])
     predicted_feed = threshold(feeds, [found["startup_excess"] for found in paper])
@@ -667,6 +690,7 @@ def figures(run):
     found["cm_loop_gain"] = small["cm_loop_gain"]
     found["amplitude_v"] = operating["amplitude"]
     found["supply_ma"] = operating["supply"] * 1e3
+    found["gblc_mw"] = small["core_current"] * run.vdd * 1e3
 
     # start-up at the most loaded tank: every unit in, varactor at its largest
     feed_op = 50e-6 * table[15][VTUNE_HIGH]["gm_current"] / small["gm_current"]

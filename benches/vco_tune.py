@@ -53,6 +53,47 @@ def live_range(vtunes, frequencies, share=0.1):
     return low, high, (1 - 2 * share) * swing / (high - low), float(slopes.max())
 
 
+ENABLE_AT, ENABLE_STOP = 5e-9, 105e-9
+
+
+def settling(time, value, start, tolerance):
+    """Largest deviation from the final value after start, and the time after start
+    from which value stays within tolerance of that final value (the last tenth of
+    the wave)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 20 or time.shape != value.shape or not time[0] <= start < time[-1]:
+        raise ValueError("settling needs a wave of 20 or more points that spans its start")
+    tail = time[-1] - 0.1 * (time[-1] - time[0])
+    final = value[time >= tail].mean()
+    after = time >= start
+    error = np.abs(value[after] - final)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size and time[after][outside[-1]] >= tail:
+        raise ValueError("the wave has not settled before its last tenth")
+    settled = time[after][outside[-1] + 1] - start if outside.size else 0.0
+    return float(error.max()), float(settled)
+
+
+def enable_common_mode(root, corner, band, vtune):
+    """Tank common mode after en rises from standby, with a kick 20 ns later."""
+    folder = spice.prepare(Path(root) / "enable", corner)
+    run = osc_bench.Run(folder, corner, spice.CORNERS[corner]["vdd"])
+    deck = osc_bench.free_deck(run, band, vtune, "enable", ENABLE_STOP, enable_at=ENABLE_AT, kick=2e-15,
+                               kick_at=ENABLE_AT + 20e-9)
+    spice.run(deck, folder, "enable")
+    waves = osc_bench.read_waves(folder / "enable.txt", 3)
+    time, common = waves[:, 0], waves[:, 2]
+    before = common[time < ENABLE_AT].mean()
+    peak, settled = settling(time, common, ENABLE_AT, 2e-3)
+    frequency, amplitude = osc_bench.oscillation(time, waves[:, 1], ENABLE_STOP - 20e-9)
+    print(f"cm_standby_v = {before:.4f}")
+    print(f"cm_final_v = {common[time >= ENABLE_STOP - 10e-9].mean():.4f}")
+    print(f"cm_peak_mv = {peak * 1e3:.1f}")
+    print(f"cm_settle_ns = {settled * 1e9:.1f}")
+    print(f"amplitude_v = {amplitude:.3f}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -60,7 +101,7 @@ def main(argv):
     parser.add_argument("--band", type=int, default=7)
     parser.add_argument("--vtune", type=float, default=0.70)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--mode", default="live", choices=("live", "bands", "drift"))
+    parser.add_argument("--mode", default="live", choices=("live", "bands", "drift", "enable"))
     args = parser.parse_args(argv)
     root = Path(args.run) / args.corner
     pool = ThreadPoolExecutor(max_workers=args.jobs)
@@ -82,6 +123,8 @@ def main(argv):
         print(f"{'band':>4} {'vtune':>6} {'f_GHz':>8} {'amp_V':>6}")
         for (band, vtune), (frequency, amplitude, _) in zip(cases, runs):
             print(f"{band:>4} {vtune:>6.2f} {frequency / 1e9:>8.4f} {amplitude:>6.3f}")
+    elif args.mode == "enable":
+        enable_common_mode(root, args.corner, args.band, args.vtune)
     else:
         temps = (-40, 27, 105)
         runs = list(pool.map(lambda temp: one_run(root, args.corner, args.band, args.vtune, temp), temps))

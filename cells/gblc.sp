@@ -6,7 +6,7 @@
 * complementary pair with both tails leaves under 0.1 V across each tail.
 * The PMOS tail is fixed and the NMOS side is trimmed to it by xm5, whose gate
 * is the Gm output common mode (section II.B). Referred to vss, that level
-* sits near 0.5 V at every corner, so M3 and M4 each keep about 0.3 V.
+* sits near 0.5 V at every corner, so M3 and M4 each keep 0.3 to 0.4 V.
 * No capacitor is placed on nsrc or psrc, so the common mode meets the tails'
 * impedance and only the differential mode has loop gain.
 
@@ -17,24 +17,24 @@ xeni    enb   en    vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0
 xenp    enb   en    vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpoff   pbias en    vdd   vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvoff   vcm   enb   vss   vss   sg13_lv_nmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u $ footer, 15 mV at 1.3 mA
+xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u $ footer, 14 mV at 1.3 mA
 
 * bias mirrors
 xnd     ibias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 50 uA diode
 xnleg   pbias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpd     pbias pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xpleg   vbn   pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xnb     vbn   vbn   vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vbn near 0.83 V, nsrc near 0.18 V
+xnb     vbn   vbn   vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vbn near 0.83 V, nsrc near 0.12 V
 
 * Gm-cell tails
-xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=210u l=0.26u ng=42 as=37.5p ad=37.5p ps=234u pd=234u  $ 2.0 mA, sets the Gm current
-xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=146u l=0.5u  ng=36 as=26.2p ad=26.2p ps=168u pd=168u  $ 1.5 mA, three quarters of xpt
-xm5     nsrc  vcm   vss   vss   sg13_lv_nmos  w=44u  l=0.26u ng=11 as=9.2p  ad=9.2p  ps=58u   pd=58u   $ takes the rest, vcm near 0.48 V
+xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=252u l=0.26u ng=50 as=44.6p ad=44.6p ps=280u pd=280u  $ 2.4 mA, sets the Gm current
+xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=176u l=0.5u  ng=44 as=31.3p ad=31.3p ps=200u pd=200u  $ 1.6 mA, two thirds of xpt
+xm5     nsrc  vcm   vss   vss   sg13_lv_nmos  w=52u  l=0.26u ng=13 as=9.52p ad=9.52p ps=60.8u pd=60.8u $ takes the rest, vcm near 0.52 V
 xcfm5   vcm   vss               cap_cmim      w=29u  l=29u                                            $ 1.3 pF, dominant pole of the CM loop
 
 * Gm-cells
-xm3p    gmo_p bn_p  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=5.44p ad=5.44p ps=34.7u pd=34.7u $ gm/ID 9 at 0.72 mA, tables/gmid_nmos_tt.csv
-xm4p    gmo_p bp_p  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=8.16p ad=8.16p ps=52.1u pd=52.1u $ gm/ID 8 at 0.72 mA, tables/gmid_pmos_tt.csv
+xm3p    gmo_p bn_p  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=5.44p ad=5.44p ps=34.7u pd=34.7u $ gm/ID 7.4 at 1.19 mA, tables/gmid_nmos_tt.csv
+xm4p    gmo_p bp_p  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=8.16p ad=8.16p ps=52.1u pd=52.1u $ gm/ID 5.8 at 1.19 mA, tables/gmid_pmos_tt.csv
 xm3n    gmo_n bn_n  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=5.44p ad=5.44p ps=34.7u pd=34.7u
 xm4n    gmo_n bp_n  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=8.16p ad=8.16p ps=52.1u pd=52.1u
 
@@ -63,11 +63,20 @@ xccp    tank_p ain_p            cap_cmim      w=20u  l=20u                      
 xccn    tank_n ain_n            cap_cmim      w=20u  l=20u
 xrfp    ax_p  ain_p vss         rppd          w=0.5u l=20u                                            $ about 10 kOhm, light on the tank
 xrfn    ax_n  ain_n vss         rppd          w=0.5u l=20u
-xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u $ 20 uA/um at tt, still 0.38 mA at slow
+xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p ad=6.8p ps=43.4u pd=43.4u $ 20 uA/um at tt, still 0.38 mA at slow
 xm2p    ax_p  ain_p vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
-xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u
+xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p ad=6.8p ps=43.4u pd=43.4u
 xm2n    ax_n  ain_n vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
-xral    ax_p  ax_n  vss         rppd          w=1.2u l=4u                                             $ about 0.9 kOhm, sets the A-cell f_c
+xral    ax_p  ax_n  vss         rppd          w=1.6u l=4u                                             $ about 0.7 kOhm, sets the A-cell f_c
+
+* Miller neutralisation
+* Each A-cell input also sees the opposite output through about the A-cell's
+* own Cgd, which cancels most of the Miller capacitance in the differential
+* mode. Without it the tank saw a Miller capacitance that shrinks as the
+* A-cell saturates, and the frequency sat 4.7 to 8.6 % above the phase-balance
+* equation at tt and fast.
+xcxp    ax_n  ain_p             cap_cmim      w=5u   l=5u                                             $ 40 fF
+xcxn    ax_p  ain_n             cap_cmim      w=5u   l=5u
 
 * wire loads
 cwgp    gmo_p vss   10f

@@ -16,10 +16,10 @@ xcf     tank_p tank_n                     cap_cmim       w=4.83u l=4.83u        
 * varactor pair
 * Gate on vtune, source and drain on the tank, so a higher vtune gives more
 * capacitance and a lower frequency.
-xvp     tank_p vtune tank_p vss           sg13_lv_nmos   w=50u l=0.25u ng=25 rfmode=1                        $ L 0.25, Cmax/Cmin 2.8
-+                                         as=5.4p ad=5.4p ps=56u pd=56u
-xvn     tank_n vtune tank_n vss           sg13_lv_nmos   w=50u l=0.25u ng=25 rfmode=1
-+                                         as=5.4p ad=5.4p ps=56u pd=56u
+xvp     tank_p vtune tank_p vss           sg13_lv_nmos   w=50u l=0.25u ng=5 rfmode=1                         $ Q 6.5 at Cmax, 4.5 with 2 um fingers
++                                         as=10.2p ad=10.2p ps=62u pd=62u
+xvn     tank_n vtune tank_n vss           sg13_lv_nmos   w=50u l=0.25u ng=5 rfmode=1
++                                         as=10.2p ad=10.2p ps=62u pd=62u
 
 * centre-tap bias
 * The centre tap hangs from vref, so the tank's DC is vref's 0.30 V. The 10 pF

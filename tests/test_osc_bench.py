@@ -199,3 +199,35 @@ def test_live_range_known():
 def test_live_range_rejects_a_rising_or_flat_curve(frequencies):
     with pytest.raises(ValueError):
         vco_tune.live_range(np.linspace(0.3, 1.2, 19), frequencies)
+
+
+# Enable settling
+
+def step_response(peak=-0.03, tau=5e-9, start=5e-9):
+    time = np.linspace(0, 100e-9, 2001)
+    value = 0.3 + np.where(time < start, 0.0, peak * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settling_known_exponential():
+    time, value = step_response()
+    peak, settled = vco_tune.settling(time, value, 5e-9, 2e-3)
+    assert peak == pytest.approx(0.03, rel=2e-2)
+    assert settled == pytest.approx(5e-9 * math.log(0.03 / 2e-3), abs=0.1e-9)
+
+
+def test_settling_either_sign():
+    time, value = step_response(peak=+0.03)
+    assert vco_tune.settling(time, value, 5e-9, 2e-3)[1] == pytest.approx(5e-9 * math.log(15), abs=0.1e-9)
+
+
+def test_settling_unsettled_fails():
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(ValueError):
+        vco_tune.settling(time, 0.3 + 0.01 * np.sin(2 * math.pi * 1e8 * time), 5e-9, 2e-3)
+
+
+def test_settling_start_outside_fails():
+    time, value = step_response()
+    with pytest.raises(ValueError):
+        vco_tune.settling(time, value, 200e-9, 2e-3)

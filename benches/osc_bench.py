@@ -6,6 +6,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import warnings
@@ -544,11 +545,13 @@ def paper_figures(found, op):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-GROWTH_WINDOWS = ((4e-9, 8e-9), (24e-9, 28e-9))
-START_STOP = 28e-9
+GROWTH_WINDOWS = ((3e-9, 6e-9), (18e-9, 21e-9))
+START_STOP = 21e-9
 STARTED = 0.05
 SEARCH_ROUNDS = 3
-FREE_STOP, FREE_WINDOW = 10e-9, 3e-9
+FREE_STOP, FREE_WINDOW = 6.5e-9, 2.5e-9
+BAND_KICK = 0.5e-12
+OPERATING_STOP, OPERATING_WINDOW = 14e-9, 6e-9
 
 
 def simulate(run, deck, name):
@@ -597,8 +600,8 @@ def parallel(run, function, cases):
 def band_table(run):
     """Frequency of every band at both ends of the DAC."""
     cases = [(band, vtune) for band in range(16) for vtune in (VTUNE_LOW, VTUNE_HIGH)]
-    results = parallel(run, lambda band, vtune: free_run(run, band, vtune, f"band{band:02d}_{int(vtune * 1000)}"),
-                       cases)
+    results = parallel(run, lambda band, vtune: free_run(run, band, vtune, f"band{band:02d}_{int(vtune * 1000)}",
+                                                         kick=BAND_KICK), cases)
     table = {}
     for (band, vtune), result in zip(cases, results):
         table.setdefault(band, {})[vtune] = result
@@ -631,7 +634,7 @@ def startup_search(run, band, vtune, feed_op):
         return parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
                         [(feed,) for feed in feeds])
 
-    results = batch((0.15, 0.25, 0.4, 0.6))
+    results = batch((0.1, 0.2, 0.35, 0.55))
     for _ in range(SEARCH_ROUNDS):
         started = [feed for feed, ok, _, _ in results if ok]
         stopped = [feed for feed, ok, _, _ in results if not ok]
@@ -679,8 +682,8 @@ def figures(run):
 
     # operating point and the phase-balance equation
     band = int(np.argmin([abs(middle - F_CENTRE) for middle in middles]))
-    operating = table[band][VTUNE_LOW]
-    small = small_signal_run(run, band, VTUNE_LOW, "operating")
+    operating = free_run(run, band, VTUNE_LOW, "operating", stop=OPERATING_STOP, window=OPERATING_WINDOW)
+    small = small_signal_run(run, band, VTUNE_LOW, "operating_ac")
     found["operating_band"] = band
     found["f_sim_ghz"] = operating["frequency"] / 1e9
     found["f_balance_ghz"] = small["f_balance"] / 1e9
@@ -706,7 +709,8 @@ def figures(run):
     vtune_mid = 0.5 * (VTUNE_LOW + VTUNE_HIGH)
     cases = [("push_low", {"vdd": 0.99 * run.vdd}), ("push_high", {"vdd": 1.01 * run.vdd}),
              ("mid", {}), ("cold", {"temp": -40}), ("hot", {"temp": 105})]
-    results = parallel(run, lambda name, options: free_run(run, band, vtune_mid, name, **options), cases)
+    results = parallel(run, lambda name, options: free_run(run, band, vtune_mid, name, kick=BAND_KICK, **options),
+                       cases)
     by_name = {name: result["frequency"] for (name, _), result in zip(cases, results)}
     found["pushing_mhz_per_v"] = (by_name["push_high"] - by_name["push_low"]) / (0.02 * run.vdd) / 1e6
     found["drift_ppm_per_c"] = (by_name["hot"] - by_name["cold"]) / by_name["mid"] / 145 * 1e6
@@ -717,7 +721,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder of a hand run (default build/runs/osc/CORNER)")
-    parser.add_argument("--jobs", type=int, default=WORKERS)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("OSC_WORKERS", WORKERS)),
+                        help="parallel ngspice runs, one thread each (default $OSC_WORKERS or 4)")
     args = parser.parse_args(argv)
     folder, corner, vdd = spice.bench_folder("osc", args.corner, LEAVES, args.run)
     run = Run(Path(folder), corner, vdd, workers=args.jobs)

@@ -67,7 +67,7 @@ xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p ad=6.
 xm2p    ax_p  ain_p vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
 xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p ad=6.8p ps=43.4u pd=43.4u
 xm2n    ax_n  ain_n vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
-xral    ax_p  ax_n  vss         rppd          w=1.6u l=4u                                             $ about 0.7 kOhm, sets the A-cell f_c
+xral    ax_p  ax_n  vss         rhigh         w=4u   l=2u                                             $ about 0.7 kOhm, sets the A-cell f_c
 
 * Miller neutralisation
 * Each A-cell input also sees the opposite output through about the A-cell's

@@ -10,16 +10,13 @@
 .subckt tank tank_p tank_n ct band0 band1 band2 band3 band4 band5 band6 band7
 + band8 band9 band10 band11 band12 band13 band14 vtune vref vdd vss
 
-* fixed capacitance
-xcf     tank_p tank_n                     cap_cmim       w=4.83u l=4.83u                                     $ trims band 0 to 4.43 GHz
-
 * varactor pair
 * Gate on vtune, source and drain on the tank, so a higher vtune gives more
 * capacitance and a lower frequency.
-xvp     tank_p vtune tank_p vss           sg13_lv_nmos   w=50u l=0.25u ng=5 rfmode=1                         $ Q 6.5 at Cmax, 4.5 with 2 um fingers
-+                                         as=10.2p ad=10.2p ps=62u pd=62u
-xvn     tank_n vtune tank_n vss           sg13_lv_nmos   w=50u l=0.25u ng=5 rfmode=1
-+                                         as=10.2p ad=10.2p ps=62u pd=62u
+xvp     tank_p vtune tank_p vss           sg13_lv_nmos   w=74u l=0.25u ng=8 rfmode=1                         $ Q 6.5 at Cmax, 4.5 with 2 um fingers
++                                         as=14.2p ad=14.2p ps=93u pd=93u
+xvn     tank_n vtune tank_n vss           sg13_lv_nmos   w=74u l=0.25u ng=8 rfmode=1
++                                         as=14.2p ad=14.2p ps=93u pd=93u
 
 * centre-tap bias
 * The centre tap hangs from vref, so the tank's DC is vref's 0.30 V. The 10 pF

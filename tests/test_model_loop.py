@@ -1,0 +1,89 @@
+#------------------------------------------------------------------------------
+# test_model_loop.py  Phase equation, step response and settling
+#------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import laws, loop
+from test_model_cases import synthetic
+
+
+def test_step_response_is_one_less_beta_to_the_n():
+    params = synthetic(beta=0.3)
+    step = 0.05e-12
+    response = loop.step_response(params, step, 12)
+    expected = -step * (1 - 0.3) ** np.arange(12)
+    assert response == pytest.approx(expected, rel=2e-3, abs=1e-18)
+
+
+def test_step_response_sign_and_size_follow_the_step():
+    params = synthetic(beta=0.5)
+    later = loop.step_response(params, 0.05e-12, 4)
+    earlier = loop.step_response(params, -0.1e-12, 4)
+    assert later[0] == pytest.approx(-0.05e-12)
+    assert earlier[0] == pytest.approx(0.1e-12)
+    assert later[1] == pytest.approx(-0.025e-12, rel=2e-3)
+
+
+def test_locked_error_is_drift_over_beta():
+    params = synthetic(beta=0.25)
+    injection = loop.Injection(params)
+    drift = laws.offset_drift(params, params.f_target + 0.1e6)
+    assert loop.locked_error(injection, drift) == pytest.approx(drift / 0.25, rel=1e-2)
+
+
+def test_out_of_range_offset_fails():
+    params = synthetic(beta=0.3)
+    with pytest.raises(ValueError):
+        loop.step_response(params, 1e-12, 5, df_hz=50e6)
+
+
+def test_settle_cycles_count():
+    params = synthetic(beta=0.5)
+    # 16 ps halves each pulse: 8, 4, 2 (still outside), 1 within 2 ps
+    assert loop.settle_cycles(params, 16.2e-12) == 4
+    assert loop.settle_cycles(synthetic(beta=0.25), 16.2e-12) > 4
+
+
+def test_lfsr_matches_the_rtl_sequence():
+    state, seen = 1, set()
+    for _ in range(255):
+        seen.add(state)
+        state = loop.lfsr_step(state)
+    assert state == 1 and len(seen) == 255
+
+
+def test_track_ftl_cancels_a_positive_offset():
+    params = synthetic(beta=0.3, detector_offset_s=0.0)
+    band, acc = 8, 512 << loop.FRAC_BITS
+    track = loop.Track(params, band, acc, dtc=500, path_s=600e-12 + 500 * 0.7e-12, df_extra_hz=2e6)
+    start_df = track.df()
+    for _ in range(4000):
+        track.edge()
+    assert start_df > 1.9e6
+    assert track.acc < acc
+    assert abs(track.df()) < abs(start_df)
+
+
+def test_track_ftl_cancels_a_negative_offset():
+    params = synthetic(beta=0.3)
+    acc = 512 << loop.FRAC_BITS
+    track = loop.Track(params, 8, acc, dtc=500, path_s=600e-12 + 500 * 0.7e-12, df_extra_hz=-2e6)
+    for _ in range(4000):
+        track.edge()
+    assert track.acc > acc
+
+
+def test_track_slips_away_from_the_low_end():
+    params = synthetic(beta=0.3)
+    track = loop.Track(params, 8, 512 << loop.FRAC_BITS, dtc=20, path_s=600e-12 + 20 * 0.7e-12)
+    for _ in range(200):
+        track.edge()
+    assert track.slips >= 1
+    assert track.dtc_code > track.margin_low

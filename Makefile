@@ -8,7 +8,8 @@ VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
 .PHONY: all rtl loop tables test pytest rtl-test signoff pending clean blocks \
-        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check
+        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
+        synth reset-test cocotb logic
 
 # main job
 all: rtl loop
@@ -62,6 +63,20 @@ test: pytest rtl-test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# logic
+RTL       := rtl/ilcm_ctrl.sv rtl/ilcm_regs.sv rtl/ilcm_watchdog.sv
+SYNTH_DIR := build/synth
+
+# Any latch, before or after mapping, fails the target. read_slang turns an
+# always_comb that misses a branch into a logic loop instead, so check -assert
+# fails on that too.
+synth:
+	mkdir -p $(SYNTH_DIR)
+	TERM=dumb yosys -q -l $(SYNTH_DIR)/ilcm_ctrl.log -p "read_slang $(RTL) --top ilcm_ctrl; \
+	    hierarchy -check -top ilcm_ctrl; proc; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; \
+	    check -assert; synth -top ilcm_ctrl -flatten; select -assert-none t:\$$_DLATCH* t:\$$_SR_*; stat; \
+	    write_json $(SYNTH_DIR)/ilcm_ctrl.json"
 
 rtl-test:
 	mkdir -p $(VVP_DIR)

@@ -37,6 +37,12 @@ module loop_logic #(
 
     localparam int FRAC_BITS = 6;
 
+    // A bring-up start from the registers' codes. The loop runs last tens of
+    // cycles, so the band hop and the relock timer stay off, and cnt is tied
+    // low, which keeps the watchdog quiet and lock low.
+    localparam int CONTROL = (ALIGN_EN != 0) << 3 | (FTL_EN != 0) << 4 | (SKIP_EN != 0) << 5
+                             | (SLIP_EN != 0) << 6 | 1 << 2;
+
     //--------------------------------------------------------------------------
     // Power-on reset
     //--------------------------------------------------------------------------
@@ -55,34 +61,44 @@ module loop_logic #(
     // Control
     //--------------------------------------------------------------------------
 
+    logic [15:0] read_data;
+    logic        lock;
+    logic        cal_fail;
+
     ilcm_ctrl #(
-        .FRAC_BITS (FRAC_BITS)
+        .FRAC_BITS          (FRAC_BITS),
+        .RESET_CONTROL      (CONTROL),
+        .RESET_BAND         (BAND),
+        .RESET_DAC          (DAC),
+        .RESET_FRAC         (FRAC),
+        .RESET_DTC          (DTC),
+        .RESET_WCODE        (WCODE),
+        .RESET_LFSR         (LFSR),
+        .RESET_SLIP_CODES   (SLIP_CODES),
+        .RESET_SLIP_MARGIN  (SLIP_MARGIN),
+        .RESET_DIV_RELEASE  (DIV_RELEASE),
+        .RESET_TRACK_CYCLE  (TRACK_CYCLE),
+        .RESET_RELOCK_LIMIT (0),
+        .RESET_BAND_STEP    (0)
     ) ctrl (
-        .clk                (clk),
-        .rst_n              (rst_n),
-        .early              (early),
-        .preset_band        (4'(BAND)),
-        .preset_dac         (10'(DAC)),
-        .preset_frac        (FRAC_BITS'(FRAC)),
-        .preset_dtc         (10'(DTC)),
-        .preset_wcode       (2'(WCODE)),
-        .preset_lfsr        (8'(LFSR)),
-        .preset_div_release (8'(DIV_RELEASE)),
-        .preset_slip_codes  (10'(SLIP_CODES)),
-        .preset_slip_margin (10'(SLIP_MARGIN)),
-        .preset_track_cycle (8'(TRACK_CYCLE)),
-        .align_en           (ALIGN_EN != 0),
-        .ftl_en             (FTL_EN != 0),
-        .skip_en            (SKIP_EN != 0),
-        .slip_en            (SLIP_EN != 0),
-        .band               (band),
-        .dac                (dac),
-        .dtc                (dtc),
-        .wcode              (wcode),
-        .inj_en             (inj_en),
-        .slip               (slip),
-        .div_rst            (div_rst),
-        .en                 (en)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .early          (early),
+        .cnt            (1'b0),
+        .reg_write      (1'b0),
+        .reg_address    (5'd0),
+        .reg_write_data (16'd0),
+        .reg_read_data  (read_data),
+        .band           (band),
+        .dac            (dac),
+        .dtc            (dtc),
+        .wcode          (wcode),
+        .inj_en         (inj_en),
+        .slip           (slip),
+        .div_rst        (div_rst),
+        .en             (en),
+        .lock           (lock),
+        .cal_fail       (cal_fail)
     );
 
     //--------------------------------------------------------------------------

@@ -32,6 +32,12 @@ module ctrl_tb;
     logic                 skip_en;
     logic                 slip_en;
 
+    logic                 cnt = 1'b0;
+    logic                 reg_write = 1'b0;
+    logic [4:0]           reg_address = 5'd0;
+    logic [15:0]          reg_write_data = 16'd0;
+    logic [15:0]          reg_read_data;
+
     logic [14:0]          band;
     logic [9:0]           dac;
     logic [9:0]           dtc;
@@ -40,8 +46,29 @@ module ctrl_tb;
     logic                 slip;
     logic                 div_rst;
     logic                 en;
+    logic                 lock;
+    logic                 cal_fail;
 
-    ilcm_ctrl #(.FRAC_BITS(FRAC_BITS)) dut (.*);
+    ilcm_ctrl #(.FRAC_BITS(FRAC_BITS)) dut (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .early          (early),
+        .cnt            (cnt),
+        .reg_write      (reg_write),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (reg_read_data),
+        .band           (band),
+        .dac            (dac),
+        .dtc            (dtc),
+        .wcode          (wcode),
+        .inj_en         (inj_en),
+        .slip           (slip),
+        .div_rst        (div_rst),
+        .en             (en),
+        .lock           (lock),
+        .cal_fail       (cal_fail)
+    );
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -95,7 +122,7 @@ module ctrl_tb;
     // Icarus 13 can return 1 from $isunknown on a concatenation of nets whose
     // bits are all known, so the reduction XOR is used instead
     function automatic bit outputs_known();
-        logic [40:0] all = {band, dac, dtc, wcode, inj_en, slip, div_rst, en};
+        logic [42:0] all = {band, dac, dtc, wcode, inj_en, slip, div_rst, en, lock, cal_fail};
         return (^all) !== 1'bx;
     endfunction
 
@@ -116,23 +143,61 @@ module ctrl_tb;
         slip_en            = 1'b0;
     endtask
 
-    // Reset in the middle of a high phase, released two cycles later. On
-    // return the next rising edge is active edge 0.
+    // One write, taken on the next rising edge
+    task automatic write_register(input int address, input int data);
+        @(negedge clk);
+        reg_write      = 1'b1;
+        reg_address    = 5'(address);
+        reg_write_data = 16'(data);
+        @(posedge clk);
+        #1;
+        reg_write = 1'b0;
+    endtask
+
+    function automatic int control_word(input bit restart);
+        return int'(restart) | 1 << 2 | int'(align_en) << 3 | int'(ftl_en) << 4 | int'(skip_en) << 5
+               | int'(slip_en) << 6;
+    endfunction
+
+    // Reset in the middle of a high phase, the presets written, and a
+    // bring-up restart. On return the next rising edge is active edge 0.
     task automatic reset_dut();
         @(posedge clk);
         #(PERIOD / 4) rst_n = 1'b0;
         #1;
         check(outputs_known(), "no unknown output in reset");
-        check(dac == preset_dac && dtc == preset_dtc && wcode == preset_wcode,
-              "codes follow their presets in reset");
-        check(band == 15'((1 << preset_band) - 1), "band thermometer in reset");
-        check(div_rst && !slip && en, "div_rst high, slip low, en high in reset");
+        check(dac == 10'd512 && dtc == 10'd512 && wcode == 2'd1, "codes at their reset values in reset");
+        check(band == 15'h00ff, "band thermometer in reset");
+        check(div_rst && !slip && !en && !inj_en && !lock && !cal_fail,
+              "div_rst high and everything else low in reset");
         repeat (2) @(posedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
         repeat (2) @(posedge clk);
         #1;
         check(outputs_known(), "no unknown output after release");
-        check(dac == preset_dac && dtc == preset_dtc, "codes kept on release");
+
+        write_register(2, preset_band);
+        write_register(3, preset_dac);
+        write_register(4, preset_frac);
+        write_register(5, preset_dtc);
+        write_register(6, preset_wcode);
+        write_register(7, preset_lfsr);
+        write_register(8, preset_slip_codes);
+        write_register(9, preset_slip_margin);
+        write_register(10, preset_div_release);
+        write_register(11, preset_track_cycle);
+        write_register(12, 0);
+        write_register(0, control_word(1'b0));
+        write_register(0, control_word(1'b1));
+        @(posedge clk);
+        #1;
+        check(outputs_known(), "no unknown output after the bring-up start");
+        check(dac == preset_dac && wcode == preset_wcode && band == 15'((1 << preset_band) - 1),
+              "codes follow their registers at the bring-up start");
+        check(div_rst && !slip && en, "div_rst high, slip low, en high at the bring-up start");
+        @(negedge clk);
+        #1;
+        check(dtc == preset_dtc, "DTC pins take the register's code");
     endtask
 
     //--------------------------------------------------------------------------

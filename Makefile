@@ -59,7 +59,7 @@ cosim-check:
 blocks: r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps
 
 # tests
-test: pytest rtl-test
+test: pytest rtl-test reset-test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -77,6 +77,19 @@ synth:
 	    hierarchy -check -top ilcm_ctrl; proc; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; \
 	    check -assert; synth -top ilcm_ctrl -flatten; select -assert-none t:\$$_DLATCH* t:\$$_SR_*; stat; \
 	    write_json $(SYNTH_DIR)/ilcm_ctrl.json"
+
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -s reset_test -o build/reset/reset_test.vvp $(RTL) benches/loop_logic.sv tb/reset_test.sv
+	cd build/reset && vvp -n reset_test.vvp | tee reset_test.log
+	grep -q '^reset_unknowns = 0$$' build/reset/reset_test.log
+
+# cocotb cases around the model, then both figures of the logic bench
+cocotb:
+	$(MAKE) -C tb
+
+logic:
+	$(PYTHON) tb/logic_bench.py
 
 rtl-test:
 	mkdir -p $(VVP_DIR)

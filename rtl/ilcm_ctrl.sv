@@ -74,6 +74,10 @@ module ilcm_ctrl #(
     // read on edge n+2. One more edge covers a detector that answers late.
     localparam int DWELL_CYCLES   = 3;
 
+    // ALIGN only has to land near the edge, and the align loop finishes the
+    // job in TRACK, so the sweep steps 8 codes at a time.
+    localparam int SWEEP_STRIDE   = 8;
+
     localparam int WINDOW         = 64;
     localparam int BALANCE        = 16;
     localparam int RUNAWAY        = 64;
@@ -698,7 +702,7 @@ module ilcm_ctrl #(
     assign dwell_end = state_q == STATE_ALIGN && align_phase_q == ALIGN_SWEEP && timer_q == 13'd0;
     assign found     = dwell_end && !level_q && early;
     assign falling   = dwell_end && level_q && !early;
-    assign swept     = dwell_end && !found && !falling && dtc_code == 10'(DTC_MAX);
+    assign swept     = dwell_end && !found && !falling && dtc_code > 10'(DTC_MAX - SWEEP_STRIDE);
 
     // Of the found edge and its copies one slip either way, keep the one
     // nearest the middle of the DTC
@@ -785,7 +789,7 @@ module ilcm_ctrl #(
         else if (enter_align || falling || swept)
             dtc_code <= 10'd0;
         else if (state_q == STATE_ALIGN && align_phase_q == ALIGN_SWEEP && dwell_end && !found)
-            dtc_code <= dtc_code + 10'd1;
+            dtc_code <= dtc_code + 10'(SWEEP_STRIDE);
         else if (slip_last && slip_last_jump == JUMP_UP)
             dtc_code <= code_up[10] ? 10'(DTC_MAX) : code_up[9:0];
         else if (slip_last && slip_last_jump == JUMP_DOWN)
@@ -820,6 +824,8 @@ module ilcm_ctrl #(
     logic [7:0] ftl_sum_q;
     logic [1:0] ftl_ok_q;
     logic       count_ok_q;
+    logic       disturbed_q;
+    logic       steady_q;
     logic       count_miss;
     logic       dtc_clear;
     logic       runaway;
@@ -850,8 +856,10 @@ module ilcm_ctrl #(
             ftl_sum_q     <= 8'd0;
             ftl_ok_q      <= 2'b00;
             count_ok_q    <= 1'b0;
+            disturbed_q   <= 1'b0;
+            steady_q      <= 1'b0;
             lock_q        <= 1'b0;
-        end else if (enter_track || state_q != STATE_TRACK) begin
+        end else if (enter_track || state_next != STATE_TRACK) begin
             align_count_q <= 6'd0;
             align_sum_q   <= 8'd0;
             align_ok_q    <= 1'b0;
@@ -860,6 +868,8 @@ module ilcm_ctrl #(
             ftl_sum_q     <= 8'd0;
             ftl_ok_q      <= 2'b00;
             count_ok_q    <= 1'b0;
+            disturbed_q   <= 1'b0;
+            steady_q      <= 1'b0;
             lock_q        <= 1'b0;
         end else begin
             if (align_decision) begin
@@ -887,12 +897,20 @@ module ilcm_ctrl #(
                 end
             end
 
-            if (window_end)
-                count_ok_q <= !count_miss;
+            // Out of the lock range the decisions come in long one-way runs,
+            // and a window can still balance by chance, so a count window
+            // with a runaway or a slip in it never qualifies.
+            if (window_end) begin
+                count_ok_q  <= !count_miss;
+                steady_q    <= !disturbed_q && !runaway && !slip_start;
+                disturbed_q <= 1'b0;
+            end else if (runaway || slip_start) begin
+                disturbed_q <= 1'b1;
+            end
 
             if (loss || ref_lost_event)
                 lock_q <= 1'b0;
-            else if (align_ok_q && ftl_ok_q == 2'b11 && count_ok_q && dtc_clear)
+            else if (align_ok_q && ftl_ok_q == 2'b11 && count_ok_q && steady_q && dtc_clear)
                 lock_q <= 1'b1;
         end
     end
@@ -1093,7 +1111,10 @@ module ilcm_ctrl #(
             div_rst_q <= 1'b1;
             en_q      <= RESET_BRINGUP;
         end else if (!hold) begin
-            en_q <= state_next != STATE_STANDBY;
+            // en follows inj_en by one cycle out of standby, because pulsegen
+            // takes inj_en on the falling edge and the first pulse must meet
+            // the starting oscillator.
+            en_q <= state_next != STATE_STANDBY && state_q != STATE_STANDBY;
 
             case (state_next)
                 STATE_TRACK:                    inj_en_q <= enter_track ? !skip_first : !skip_next;

@@ -79,7 +79,8 @@ module loop_logic #(
         .RESET_DIV_RELEASE  (DIV_RELEASE),
         .RESET_TRACK_CYCLE  (TRACK_CYCLE),
         .RESET_RELOCK_LIMIT (0),
-        .RESET_BAND_STEP    (0)
+        .RESET_STEP_TOP     (0),
+        .RESET_STEP_BOTTOM  (0)
     ) ctrl (
         .clk            (clk),
         .rst_n          (rst_n),

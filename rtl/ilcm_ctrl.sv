@@ -18,7 +18,8 @@ module ilcm_ctrl #(
     parameter int RESET_DIV_RELEASE  = 2,
     parameter int RESET_TRACK_CYCLE  = 0,
     parameter int RESET_RELOCK_LIMIT = 16,
-    parameter int RESET_BAND_STEP    = 0
+    parameter int RESET_STEP_TOP     = 0,
+    parameter int RESET_STEP_BOTTOM  = 0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -67,6 +68,12 @@ module ilcm_ctrl #(
     localparam int LONG_TARGET    = 1024;
     localparam int COUNT_LIMIT    = 1;
 
+    // The hop steps are timed, not counted: 1024 cnt periods in ref cycles
+    // resolve about 1 MHz where a 4096-cycle count resolves 3.9 MHz.
+    localparam int SPAN_EDGES     = 1024;
+    localparam int SPAN_LIMIT     = 8191;
+    localparam int ARM_CYCLES     = 64;
+
     localparam int RESET_CYCLES   = 4;
     localparam int RELEASE_CYCLES = 8;
 
@@ -81,7 +88,8 @@ module ilcm_ctrl #(
     localparam int WINDOW         = 64;
     localparam int BALANCE        = 16;
     localparam int RUNAWAY        = 64;
-    localparam int HOP_MARGIN     = 128;
+    localparam int HOP_TOP        = 896;
+    localparam int HOP_BOTTOM     = 127;
     localparam int HOP_HOLDOFF    = 4095;
 
     localparam logic [3:0] STATE_BIAS     = 4'd0;
@@ -134,7 +142,8 @@ module ilcm_ctrl #(
     logic [7:0]           div_release;
     logic [7:0]           track_cycle;
     logic [7:0]           relock_limit;
-    logic [9:0]           band_step;
+    logic [9:0]           step_top;
+    logic [9:0]           step_bottom;
 
     logic [3:0]           state_q;
     logic [3:0]           band_q;
@@ -145,8 +154,10 @@ module ilcm_ctrl #(
     logic                 ref_lost;
     logic                 lost_event;
     logic                 recal_event;
-    logic                 band_step_write;
-    logic [9:0]           band_step_value;
+    logic                 step_top_write;
+    logic                 step_bottom_write;
+    logic [9:0]           step_top_value;
+    logic [9:0]           step_bottom_value;
 
     ilcm_regs #(
         .FRAC_BITS          (FRAC_BITS),
@@ -162,7 +173,8 @@ module ilcm_ctrl #(
         .RESET_DIV_RELEASE  (RESET_DIV_RELEASE),
         .RESET_TRACK_CYCLE  (RESET_TRACK_CYCLE),
         .RESET_RELOCK_LIMIT (RESET_RELOCK_LIMIT),
-        .RESET_BAND_STEP    (RESET_BAND_STEP)
+        .RESET_STEP_TOP     (RESET_STEP_TOP),
+        .RESET_STEP_BOTTOM  (RESET_STEP_BOTTOM)
     ) registers (
         .clk             (clk),
         .rst_n           (rst_n),
@@ -189,15 +201,18 @@ module ilcm_ctrl #(
         .div_release     (div_release),
         .track_cycle     (track_cycle),
         .relock_limit    (relock_limit),
-        .band_step       (band_step),
+        .step_top        (step_top),
+        .step_bottom     (step_bottom),
         .lock            (lock),
         .cal_fail        (cal_fail),
         .ref_lost        (ref_lost),
         .state           (state_q),
         .lost_event      (lost_event),
         .recal_event     (recal_event),
-        .band_step_write (band_step_write),
-        .band_step_value (band_step_value),
+        .step_top_write    (step_top_write),
+        .step_bottom_write (step_bottom_write),
+        .step_top_value    (step_top_value),
+        .step_bottom_value (step_bottom_value),
         .band_live       (band_q),
         .dac_live        (acc[ACC_BITS-1 -: 10]),
         .frac_live       (acc[FRAC_BITS-1:0]),
@@ -269,12 +284,17 @@ module ilcm_ctrl #(
     // Sequencer
     //--------------------------------------------------------------------------
 
-    localparam logic [1:0] PHASE_SETTLE   = 2'd0;
-    localparam logic [1:0] PHASE_COUNT    = 2'd1;
+    localparam logic [1:0] PHASE_SETTLE       = 2'd0;
+    localparam logic [1:0] PHASE_COUNT        = 2'd1;
+    localparam logic [1:0] PHASE_ARM          = 2'd2;
+    localparam logic [1:0] PHASE_SPAN         = 2'd3;
 
-    localparam logic [1:0] FINE_SEARCH    = 2'd0;
-    localparam logic [1:0] FINE_VERIFY    = 2'd1;
-    localparam logic [1:0] FINE_NEIGHBOUR = 2'd2;
+    localparam logic [2:0] FINE_SEARCH        = 3'd0;
+    localparam logic [2:0] FINE_VERIFY        = 3'd1;
+    localparam logic [2:0] FINE_TOP_SPAN      = 3'd2;
+    localparam logic [2:0] FINE_TOP_SEARCH    = 3'd3;
+    localparam logic [2:0] FINE_BOTTOM_SPAN   = 3'd4;
+    localparam logic [2:0] FINE_BOTTOM_SEARCH = 3'd5;
 
     localparam logic [2:0] ALIGN_RESET    = 3'd0;
     localparam logic [2:0] ALIGN_RELEASE  = 3'd1;
@@ -394,7 +414,7 @@ module ilcm_ctrl #(
     //--------------------------------------------------------------------------
 
     logic [1:0]  phase_q;
-    logic [1:0]  fine_mode_q;
+    logic [2:0]  fine_mode_q;
     logic [3:0]  bit_q;
     logic [9:0]  sar_q;
     logic        pick_q;
@@ -403,9 +423,16 @@ module ilcm_ctrl #(
     logic [3:0]  other_band_q;
     logic [9:0]  fine_result_q;
     logic [3:0]  fine_band_q;
+    logic [12:0] span_q;
+    logic [12:0] span_reference_q;
 
     logic        settle_end;
     logic        count_end;
+    logic        timed;
+    logic        arm_timeout;
+    logic        span_end;
+    logic [12:0] span_value;
+    logic        measure_end;
     logic [9:0]  trial;
     logic [3:0]  band_trial;
     logic        band_kept;
@@ -415,13 +442,25 @@ module ilcm_ctrl #(
     logic        fine_kept;
     logic [9:0]  fine_sar_next;
     logic        fine_verified;
-    logic [3:0]  neighbour;
-    logic [9:0]  neighbour_step;
+    logic        searching;
+    logic        search_end;
+    logic        hop_search_end;
 
     assign settle_end    = phase_q == PHASE_SETTLE && timer_q == 13'd0;
     assign count_end     = phase_q == PHASE_COUNT && timer_q == 13'd0;
     assign trial         = sar_q | (10'd1 << bit_q);
     assign band_trial    = trial[3:0];
+
+    // Timed windows: wait for a cnt edge, then count ref cycles over
+    // SPAN_EDGES cnt periods. A dead oscillator reads as the slowest one.
+    assign timed       = fine_mode_q != FINE_SEARCH && fine_mode_q != FINE_VERIFY;
+    assign arm_timeout = phase_q == PHASE_ARM && !cnt_rise && timer_q == 13'd0;
+    assign span_end    = arm_timeout
+                         || phase_q == PHASE_SPAN && (edges_q + 13'(cnt_rise) == 13'(SPAN_EDGES)
+                                                      || span_q == 13'(SPAN_LIMIT - 1));
+    assign span_value  = (arm_timeout || edges_q + 13'(cnt_rise) != 13'(SPAN_EDGES))
+                         ? 13'(SPAN_LIMIT) : span_q + 13'd1;
+    assign measure_end = state_q == STATE_FINE && (timed ? span_end : count_end);
 
     // Band index up means more capacitance, so a fast count keeps the bit
     assign band_kept     = count_value > 13'(SHORT_TARGET);
@@ -434,35 +473,46 @@ module ilcm_ctrl #(
                            <= distance({last_count_q[10:0], 2'b00}, 13'(LONG_TARGET))
                            ? other_band_q : last_trial_q;
 
-    assign fine_kept     = count_value <= 13'(LONG_TARGET);
+    // DAC searches: a slow count keeps the bit. The hop searches look for the
+    // code of a neighbouring band whose timed span matches the reference one.
+    assign fine_kept     = timed ? span_value >= span_reference_q : count_value <= 13'(LONG_TARGET);
     assign fine_sar_next = fine_kept ? trial : sar_q;
     assign fine_verified = distance(count_value, 13'(LONG_TARGET)) <= 13'(COUNT_LIMIT);
 
-    // The band step is measured on the neighbour that the DAC can reach
-    assign neighbour      = (acc[ACC_BITS-1 -: 10] >= 10'(DAC_MID))
-                            ? (band_q == 4'd0 ? 4'd1 : band_q - 4'd1)
-                            : (band_q == 4'd15 ? 4'd14 : band_q + 4'd1);
-    assign neighbour_step = (fine_sar_next >= fine_result_q) ? fine_sar_next - fine_result_q
-                                                             : fine_result_q - fine_sar_next;
+    assign searching      = fine_mode_q == FINE_SEARCH || fine_mode_q == FINE_TOP_SEARCH
+                            || fine_mode_q == FINE_BOTTOM_SEARCH;
+    assign search_end     = measure_end && searching && bit_q == 4'd0;
+    assign hop_search_end = search_end && fine_mode_q != FINE_SEARCH;
 
-    assign band_done       = state_q == STATE_BAND && count_end && pick_q;
-    assign fine_fail       = state_q == STATE_FINE && count_end && fine_mode_q == FINE_VERIFY && !fine_verified;
-    assign fine_done       = state_q == STATE_FINE && count_end && fine_mode_q == FINE_NEIGHBOUR && bit_q == 4'd0;
-    assign band_step_write = fine_done && fine_sar_next != 10'd0 && fine_sar_next != 10'(DAC_MAX);
-    assign band_step_value = neighbour_step;
+    assign band_done = state_q == STATE_BAND && count_end && pick_q;
+    assign fine_fail = measure_end && fine_mode_q == FINE_VERIFY && !fine_verified;
+    assign fine_done = hop_search_end && (fine_mode_q == FINE_BOTTOM_SEARCH || fine_band_q == 4'd15);
+
+    // Step of each hop, from the code where the hop happens to the code of the
+    // neighbouring band at the same frequency. A search that ends at a DAC end,
+    // or a band with no neighbour on that side, writes 0 and so disables it.
+    assign step_top_write    = hop_search_end && fine_mode_q == FINE_TOP_SEARCH
+                               || measure_end && fine_mode_q == FINE_VERIFY && fine_verified && band_q == 4'd0;
+    assign step_bottom_write = hop_search_end && (fine_mode_q == FINE_BOTTOM_SEARCH || fine_band_q == 4'd15);
+    assign step_top_value    = (fine_mode_q == FINE_TOP_SEARCH && fine_sar_next != 10'd0
+                                && fine_sar_next < 10'(HOP_TOP)) ? 10'(HOP_TOP) - fine_sar_next : 10'd0;
+    assign step_bottom_value = (fine_mode_q == FINE_BOTTOM_SEARCH && fine_sar_next != 10'(DAC_MAX)
+                                && fine_sar_next > 10'(HOP_BOTTOM)) ? fine_sar_next - 10'(HOP_BOTTOM) : 10'd0;
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
-            phase_q       <= PHASE_SETTLE;
-            fine_mode_q   <= FINE_SEARCH;
-            bit_q         <= 4'd0;
-            sar_q         <= 10'd0;
-            pick_q        <= 1'b0;
-            last_count_q  <= 13'd0;
-            last_trial_q  <= 4'd0;
-            other_band_q  <= 4'd0;
-            fine_result_q <= 10'd0;
-            fine_band_q   <= 4'd0;
+            phase_q          <= PHASE_SETTLE;
+            fine_mode_q      <= FINE_SEARCH;
+            bit_q            <= 4'd0;
+            sar_q            <= 10'd0;
+            pick_q           <= 1'b0;
+            last_count_q     <= 13'd0;
+            last_trial_q     <= 4'd0;
+            other_band_q     <= 4'd0;
+            fine_result_q    <= 10'd0;
+            fine_band_q      <= 4'd0;
+            span_q           <= 13'd0;
+            span_reference_q <= 13'd0;
         end else if (enter_band) begin
             phase_q <= PHASE_SETTLE;
             bit_q   <= 4'd3;
@@ -474,8 +524,13 @@ module ilcm_ctrl #(
             bit_q       <= 4'd9;
             sar_q       <= 10'd0;
         end else if (state_q == STATE_BAND || state_q == STATE_FINE) begin
+            span_q <= span_q + 13'd1;
             if (settle_end)
-                phase_q <= PHASE_COUNT;
+                phase_q <= (state_q == STATE_FINE && timed) ? PHASE_ARM : PHASE_COUNT;
+            if (phase_q == PHASE_ARM && cnt_rise) begin
+                phase_q <= PHASE_SPAN;
+                span_q  <= 13'd0;
+            end
 
             // band search
             if (count_end && state_q == STATE_BAND && !pick_q) begin
@@ -491,23 +546,31 @@ module ilcm_ctrl #(
                 end
             end
 
-            // DAC search, check and neighbour search
-            if (count_end && state_q == STATE_FINE) begin
+            // DAC search, its check and the two hop searches
+            if (measure_end) begin
                 phase_q <= PHASE_SETTLE;
-                if (fine_mode_q == FINE_VERIFY) begin
-                    fine_result_q <= acc[ACC_BITS-1 -: 10];
-                    fine_band_q   <= band_q;
-                    fine_mode_q   <= FINE_NEIGHBOUR;
-                    bit_q         <= 4'd9;
-                    sar_q         <= 10'd0;
-                end else if (bit_q == 4'd0) begin
-                    sar_q <= fine_sar_next;
-                    if (fine_mode_q == FINE_SEARCH)
-                        fine_mode_q <= FINE_VERIFY;
-                end else begin
-                    sar_q <= fine_sar_next;
-                    bit_q <= bit_q - 4'd1;
-                end
+                case (fine_mode_q)
+                    FINE_VERIFY: begin
+                        fine_result_q <= acc[ACC_BITS-1 -: 10];
+                        fine_band_q   <= band_q;
+                        fine_mode_q   <= (band_q != 4'd0) ? FINE_TOP_SPAN : FINE_BOTTOM_SPAN;
+                    end
+                    FINE_TOP_SPAN, FINE_BOTTOM_SPAN: begin
+                        span_reference_q <= span_value;
+                        fine_mode_q      <= (fine_mode_q == FINE_TOP_SPAN) ? FINE_TOP_SEARCH : FINE_BOTTOM_SEARCH;
+                        bit_q            <= 4'd9;
+                        sar_q            <= 10'd0;
+                    end
+                    default: begin
+                        sar_q <= fine_sar_next;
+                        if (bit_q != 4'd0)
+                            bit_q <= bit_q - 4'd1;
+                        else if (fine_mode_q == FINE_SEARCH)
+                            fine_mode_q <= FINE_VERIFY;
+                        else if (fine_mode_q == FINE_TOP_SEARCH)
+                            fine_mode_q <= FINE_BOTTOM_SPAN;
+                    end
+                endcase
             end
         end
     end
@@ -983,13 +1046,20 @@ module ilcm_ctrl #(
             end else if (enter_track) begin
                 timer_q <= 13'(LONG_CYCLES - 1);
                 edges_q <= 13'd0;
-            end else if (enter_band || enter_fine || (state_q == STATE_FINE && count_end)) begin
+            end else if (enter_band || enter_fine || measure_end) begin
                 timer_q <= 13'(SETTLE_CYCLES - 1);
+                if (!timed)
+                    count_q <= count_value;
             end else if (state_q == STATE_BAND && count_end) begin
                 timer_q <= 13'(SETTLE_CYCLES - 1);
                 count_q <= count_value;
             end else if ((state_q == STATE_BAND || state_q == STATE_FINE) && settle_end) begin
-                timer_q <= (state_q == STATE_BAND && !pick_q) ? 13'(SHORT_CYCLES - 1) : 13'(LONG_CYCLES - 1);
+                if (state_q == STATE_FINE && timed)
+                    timer_q <= 13'(ARM_CYCLES - 1);
+                else
+                    timer_q <= (state_q == STATE_BAND && !pick_q) ? 13'(SHORT_CYCLES - 1) : 13'(LONG_CYCLES - 1);
+                edges_q <= 13'd0;
+            end else if (state_q == STATE_FINE && phase_q == PHASE_ARM && cnt_rise) begin
                 edges_q <= 13'd0;
             end else if (state_q == STATE_ALIGN) begin
                 if (align_phase_q == ALIGN_RESLIP)
@@ -1004,8 +1074,6 @@ module ilcm_ctrl #(
                 count_q <= count_value;
             end
 
-            if (state_q == STATE_FINE && count_end)
-                count_q <= count_value;
         end
     end
 
@@ -1016,6 +1084,7 @@ module ilcm_ctrl #(
     logic [ACC_BITS-1:0] good_acc_q;
     logic [3:0]          good_band_q;
     logic [11:0]         hop_wait_q;
+    logic                hop_ready;
     logic                hop_up;
     logic                hop_down;
     logic [ACC_BITS:0]   acc_hop_up;
@@ -1025,15 +1094,17 @@ module ilcm_ctrl #(
     localparam logic [FRAC_BITS-1:0] FRAC_MID = FRAC_BITS'(1) << (FRAC_BITS - 1);
 
     assign dac_code     = acc[ACC_BITS-1 -: 10];
-    assign acc_hop_up   = {1'b0, acc} + {1'b0, band_step, {FRAC_BITS{1'b0}}};
-    assign acc_hop_down = {1'b0, acc} - {1'b0, band_step, {FRAC_BITS{1'b0}}};
+    assign acc_hop_up   = {1'b0, acc} + {1'b0, step_bottom, {FRAC_BITS{1'b0}}};
+    assign acc_hop_down = {1'b0, acc} - {1'b0, step_top, {FRAC_BITS{1'b0}}};
 
-    // Near the top of the DAC a faster band (one index down) takes over, with
-    // the DAC lowered by one band step; near the bottom the reverse.
-    assign hop_down = decide && !ftl_decision && hop_en && hop_wait_q == 12'd0 && band_step != 10'd0
-                      && dac_code > 10'(DAC_MAX - HOP_MARGIN) && band_q != 4'd0 && !acc_hop_down[ACC_BITS];
-    assign hop_up   = decide && !ftl_decision && hop_en && hop_wait_q == 12'd0 && band_step != 10'd0
-                      && dac_code < 10'(HOP_MARGIN) && band_q != 4'd15 && !acc_hop_up[ACC_BITS];
+    // In the top eighth of the DAC the next faster band (index down) takes
+    // over, with the DAC lowered by the step measured at that code; in the
+    // bottom eighth the reverse.
+    assign hop_ready = decide && !ftl_decision && hop_en && hop_wait_q == 12'd0;
+    assign hop_down  = hop_ready && dac_code >= 10'(HOP_TOP) && band_q != 4'd0 && step_top != 10'd0
+                       && !acc_hop_down[ACC_BITS];
+    assign hop_up    = hop_ready && dac_code <= 10'(HOP_BOTTOM) && band_q != 4'd15 && step_bottom != 10'd0
+                       && !acc_hop_up[ACC_BITS];
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -1068,18 +1139,33 @@ module ilcm_ctrl #(
                 band_q <= good_band_q;
             end else if (state_q == STATE_BAND && count_end && !pick_q) begin
                 band_q <= (bit_q == 4'd0) ? band_other : (band_sar_next | (4'd1 << (bit_q - 4'd1)));
-            end else if (state_q == STATE_FINE && count_end) begin
-                if (fine_mode_q == FINE_VERIFY) begin
-                    band_q <= neighbour;
-                    acc    <= {10'(DAC_MID), {FRAC_BITS{1'b0}}};
-                end else if (bit_q != 4'd0) begin
-                    acc <= {fine_sar_next | (10'd1 << (bit_q - 4'd1)), {FRAC_BITS{1'b0}}};
-                end else if (fine_mode_q == FINE_SEARCH) begin
-                    acc <= {fine_sar_next, {FRAC_BITS{1'b0}}};
-                end else begin
-                    acc    <= {fine_result_q, FRAC_MID};
-                    band_q <= fine_band_q;
-                end
+            end else if (fine_done) begin
+                acc    <= {fine_result_q, FRAC_MID};
+                band_q <= fine_band_q;
+            end else if (measure_end) begin
+                case (fine_mode_q)
+                    FINE_VERIFY: begin
+                        acc <= {(band_q != 4'd0) ? 10'(HOP_TOP) : 10'(HOP_BOTTOM), {FRAC_BITS{1'b0}}};
+                    end
+                    FINE_TOP_SPAN: begin
+                        acc    <= {10'(DAC_MID), {FRAC_BITS{1'b0}}};
+                        band_q <= fine_band_q - 4'd1;
+                    end
+                    FINE_BOTTOM_SPAN: begin
+                        acc    <= {10'(DAC_MID), {FRAC_BITS{1'b0}}};
+                        band_q <= fine_band_q + 4'd1;
+                    end
+                    default: begin
+                        if (bit_q != 4'd0) begin
+                            acc <= {fine_sar_next | (10'd1 << (bit_q - 4'd1)), {FRAC_BITS{1'b0}}};
+                        end else if (fine_mode_q == FINE_SEARCH) begin
+                            acc <= {fine_sar_next, {FRAC_BITS{1'b0}}};
+                        end else begin
+                            acc    <= {10'(HOP_BOTTOM), {FRAC_BITS{1'b0}}};
+                            band_q <= fine_band_q;
+                        end
+                    end
+                endcase
             end else if (hop_down) begin
                 acc        <= acc_hop_down[ACC_BITS-1:0];
                 band_q     <= band_q - 4'd1;

@@ -18,7 +18,8 @@ module ilcm_regs #(
     parameter int RESET_DIV_RELEASE   = 2,
     parameter int RESET_TRACK_CYCLE   = 0,
     parameter int RESET_RELOCK_LIMIT  = 16,
-    parameter int RESET_BAND_STEP     = 0
+    parameter int RESET_STEP_TOP      = 0,
+    parameter int RESET_STEP_BOTTOM   = 0
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -51,7 +52,8 @@ module ilcm_regs #(
     output logic [7:0]           div_release,
     output logic [7:0]           track_cycle,
     output logic [7:0]           relock_limit,
-    output logic [9:0]           band_step,
+    output logic [9:0]           step_top,
+    output logic [9:0]           step_bottom,
 
     // status and live codes
     input  logic                 lock,
@@ -60,8 +62,10 @@ module ilcm_regs #(
     input  logic [3:0]           state,
     input  logic                 lost_event,
     input  logic                 recal_event,
-    input  logic                 band_step_write,
-    input  logic [9:0]           band_step_value,
+    input  logic                 step_top_write,
+    input  logic                 step_bottom_write,
+    input  logic [9:0]           step_top_value,
+    input  logic [9:0]           step_bottom_value,
     input  logic [3:0]           band_live,
     input  logic [9:0]           dac_live,
     input  logic [FRAC_BITS-1:0] frac_live,
@@ -86,7 +90,8 @@ module ilcm_regs #(
     localparam logic [4:0] ADDRESS_DIV_RELEASE  = 5'd10;
     localparam logic [4:0] ADDRESS_TRACK_CYCLE  = 5'd11;
     localparam logic [4:0] ADDRESS_RELOCK_LIMIT = 5'd12;
-    localparam logic [4:0] ADDRESS_BAND_STEP    = 5'd13;
+    localparam logic [4:0] ADDRESS_STEP_TOP     = 5'd13;
+    localparam logic [4:0] ADDRESS_STEP_BOTTOM  = 5'd14;
     localparam logic [4:0] ADDRESS_BAND_LIVE    = 5'd16;
     localparam logic [4:0] ADDRESS_DAC_LIVE     = 5'd17;
     localparam logic [4:0] ADDRESS_FRAC_LIVE    = 5'd18;
@@ -112,7 +117,8 @@ module ilcm_regs #(
     logic [7:0]           div_release_q;
     logic [7:0]           track_cycle_q;
     logic [7:0]           relock_limit_q;
-    logic [9:0]           band_step_q;
+    logic [9:0]           step_top_q;
+    logic [9:0]           step_bottom_q;
 
     logic write_status;
 
@@ -133,7 +139,8 @@ module ilcm_regs #(
             div_release_q  <= 8'(RESET_DIV_RELEASE);
             track_cycle_q  <= 8'(RESET_TRACK_CYCLE);
             relock_limit_q <= 8'(RESET_RELOCK_LIMIT);
-            band_step_q    <= 10'(RESET_BAND_STEP);
+            step_top_q     <= 10'(RESET_STEP_TOP);
+            step_bottom_q  <= 10'(RESET_STEP_BOTTOM);
         end else begin
             restart_q <= write && address == ADDRESS_CONTROL && write_data[0];
 
@@ -156,11 +163,16 @@ module ilcm_regs #(
                 endcase
             end
 
-            // The calibration's own figure wins over a write on the same edge
-            if (band_step_write)
-                band_step_q <= band_step_value;
-            else if (write && address == ADDRESS_BAND_STEP)
-                band_step_q <= write_data[9:0];
+            // The calibration's own figures win over a write on the same edge
+            if (step_top_write)
+                step_top_q <= step_top_value;
+            else if (write && address == ADDRESS_STEP_TOP)
+                step_top_q <= write_data[9:0];
+
+            if (step_bottom_write)
+                step_bottom_q <= step_bottom_value;
+            else if (write && address == ADDRESS_STEP_BOTTOM)
+                step_bottom_q <= write_data[9:0];
         end
     end
 
@@ -205,7 +217,8 @@ module ilcm_regs #(
             ADDRESS_DIV_RELEASE:  read_data[7:0] = div_release_q;
             ADDRESS_TRACK_CYCLE:  read_data[7:0] = track_cycle_q;
             ADDRESS_RELOCK_LIMIT: read_data[7:0] = relock_limit_q;
-            ADDRESS_BAND_STEP:    read_data[9:0] = band_step_q;
+            ADDRESS_STEP_TOP:     read_data[9:0] = step_top_q;
+            ADDRESS_STEP_BOTTOM:  read_data[9:0] = step_bottom_q;
             ADDRESS_BAND_LIVE:    read_data[3:0] = band_live;
             ADDRESS_DAC_LIVE:     read_data[9:0] = dac_live;
             ADDRESS_FRAC_LIVE:    read_data[FRAC_BITS-1:0] = frac_live;
@@ -240,6 +253,7 @@ module ilcm_regs #(
     assign div_release  = div_release_q;
     assign track_cycle  = track_cycle_q;
     assign relock_limit = relock_limit_q;
-    assign band_step    = band_step_q;
+    assign step_top     = step_top_q;
+    assign step_bottom  = step_bottom_q;
 
 endmodule

@@ -25,7 +25,7 @@ DTC_ENDS = (0, 1023)
 ADDRESS = {
     "control": 0, "status": 1, "band": 2, "dac": 3, "frac": 4, "dtc": 5, "wcode": 6, "lfsr": 7,
     "slip_codes": 8, "slip_margin": 9, "div_release": 10, "track_cycle": 11, "relock_limit": 12,
-    "band_step": 13, "band_live": 16, "dac_live": 17, "frac_live": 18, "dtc_live": 19, "count_live": 20,
+    "step_top": 13, "step_bottom": 14, "band_live": 16, "dac_live": 17, "frac_live": 18, "dtc_live": 19, "count_live": 20,
 }
 CONTROL_BITS = {"restart": 0, "standby": 1, "bringup": 2, "align_en": 3, "ftl_en": 4, "skip_en": 5,
                 "slip_en": 6, "hop_en": 7}
@@ -432,6 +432,21 @@ def band_truth(params, temp_c, dac):
     """Free-running frequency of every band at one DAC code."""
     from model import laws
     return np.array([float(laws.dac_frequency(params, band, dac, temp_c)) for band in range(params.bands)])
+
+
+def hop_errors(params, temp_c, band, step_top, step_bottom, top=896, bottom=127):
+    """Frequency jump (Hz) of a hop from each end of the DAC with the measured steps, or None
+    where a step is 0 or the band has no neighbour on that side."""
+    from model import laws
+    errors = []
+    for step, code, neighbour, sign in ((step_top, top, band - 1, -1), (step_bottom, bottom, band + 1, 1)):
+        if step == 0 or not 0 <= neighbour < params.bands or not 0 <= code + sign * step <= 1023:
+            errors.append(None)
+            continue
+        before = float(laws.dac_frequency(params, band, code, temp_c))
+        after = float(laws.dac_frequency(params, neighbour, code + sign * step, temp_c))
+        errors.append(after - before)
+    return tuple(errors)
 
 
 def write_parameters(params, path):

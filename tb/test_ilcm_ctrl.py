@@ -19,7 +19,7 @@ SUMMARY = Path(os.environ.get("ILCM_CHECKS", "checks.txt"))
 # ------------------------------------------------------------------------------
 SETUP_CYCLES = 24            # register writes after reset
 BAND_CYCLES = 9000           # band search: four short counts, one long, settling
-CALIBRATION_CYCLES = 100000  # band search, DAC search, check and band step
+CALIBRATION_CYCLES = 160000  # band search, DAC search, check and both hop steps
 LOCK_CYCLES = 60000          # from TRACK to lock
 HOLD_CYCLES = 6000           # held in lock before and after each event
 STANDBY_CYCLES = 1250        # 10 us of standby
@@ -34,6 +34,7 @@ PROBE_CYCLES = 400           # div edge probe
 
 LOCK_DF_HZ = 1e6             # largest offset while lock is shown
 FINE_DF_HZ = 4e6             # largest offset that FINE hands over
+HOP_DF_HZ = 3e6              # largest jump of a hop with the measured steps
 DTC_DEAD = (0, 1023)
 
 # ------------------------------------------------------------------------------
@@ -129,6 +130,19 @@ def fine_handover(case):
     return entered[0] if entered else None
 
 
+async def check_hop_steps(case, temp_c):
+    """The hop steps written at the end of FINE, against the plant's own law."""
+    band = case.loop.last.band
+    top = await case.loop.read("step_top")
+    bottom = await case.loop.read("step_bottom")
+    errors = bench.hop_errors(case.plant.params, temp_c, band, top, bottom)
+    for name, step, error, exists in (("top", top, errors[0], band > 0), ("bottom", bottom, errors[1], band < 15)):
+        if exists:
+            case.check(error is not None and abs(error) <= HOP_DF_HZ,
+                       f"{name} hop step {step} from band {band} jumps "
+                       f"{'nothing' if error is None else f'{error / 1e6:+.2f} MHz'}, within {HOP_DF_HZ / 1e6:.0f} MHz")
+
+
 async def locked_start(case, temp_c, relock_limit=16, df_hz=0.0):
     """A bring-up start at codes found from the plant's law, then standby and wake so that
     ALIGN finds the edge. Returns the cycles that lock took after the wake, or None."""
@@ -184,6 +198,7 @@ async def cold_start_tt(dut, box):
     case.check("df" in handover and abs(handover["df"]) <= FINE_DF_HZ,
                f"FINE hands over {handover.get('df', math.nan) / 1e6:+.2f} MHz, within {FINE_DF_HZ / 1e6:.0f} MHz")
     case.check(locked_at is not None, f"lock within {CALIBRATION_CYCLES + LOCK_CYCLES} cycles")
+    await check_hop_steps(case, 27.0)
     if locked_at is not None:
         falls = len(case.history.lock_falls)
         await case.loop.run(HOLD_CYCLES)
@@ -313,6 +328,7 @@ async def temperature_ramp(dut, box, corner):
     locked_at = await cold_start(case)
     if not case.check(locked_at is not None, "lock after a cold calibration at -40 C"):
         return
+    await check_hop_steps(case, -40.0)
     await loop.run(HOLD_CYCLES)
     profile, hops, cycles = bench.ramp_profile(params, loop.last.band, -40.0, 105.0)
     dut._log.info(f"{name}: ramp of {cycles} cycles from band {loop.last.band}, hops expected at {hops}")

@@ -1,163 +1,285 @@
-# ilcm_ctrl loop logic
+# ilcm_ctrl control logic
 
 ## 1 Design
 
-ilcm_ctrl (rtl/ilcm_ctrl.sv) is the part of the control that acts while the loop runs. It is clocked by the 125 MHz
-reference and holds the align loop on the DTC code, the frequency-tracking accumulator (FTL) that drives the rdac,
-the LFSR that picks the skipped injection pulse, the DTC slip rule and the release of the divider reset. The
-sequencer, band search, lock detection and register block are not built yet. Their values reach ilcm_ctrl as
-presets and enables, so the ports are already in place for them.
+ilcm_ctrl (rtl/ilcm_ctrl.sv) is the whole control of the IP. It is clocked by the 125 MHz reference (ref) and holds
+the start-up sequencer, the band and DAC search, the alignment of div to the reference, the align loop on the DTC,
+the frequency-tracking accumulator (FTL) on the rdac, the skip LFSR, the slip rules, the band hop, lock and
+loss-of-lock detection and the register block (rtl/ilcm_regs.sv). A watchdog clocked by cnt (rtl/ilcm_watchdog.sv)
+clears lock when the reference stops.
 
-Cycle n is ref rising edge n, counted from the first edge after reset. The detector compares div with refd just after
-each ref edge and its latch holds the result, so early sampled at edge n is the decision made at refd edge n−1.
+Three clocks are in use. The register block, the reset synchroniser, the watchdog's reference counter and the clock
+gate run on ref itself. Everything else runs on a gated copy of ref, which stops in STANDBY. The watchdog's own
+registers run on cnt.
+
+Cycle n is ref rising edge n. The detector compares div with refd just after each ref edge and its latch holds the
+result, so early sampled at edge n is the decision made at edge n−1. A DTC code set at edge n reaches the pins at the
+falling edge that follows, moves refd at edge n+1, and its decision is read at edge n+2.
 
 ## 2 Ports
 
-The ports of ilcm_ctrl are listed below. Every code is CMOS, 0 or vdd.
+The ports of ilcm_ctrl are listed below. Every analog control is a CMOS level.
 
 | port | dir | width | function |
 |---|---|---|---|
 | clk | in | 1 | ref, 125 MHz |
 | rst_n | in | 1 | reset, asserted asynchronously, released on the second ref rising edge |
 | early | in | 1 | detector decision, 1 when div was already high at refd's rising edge |
-| preset_band | in | 4 | band index 0 to 15 |
-| preset_dac | in | 10 | FTL integer part, the rdac code |
-| preset_frac | in | 6 | FTL fraction |
-| preset_dtc | in | 10 | DTC code |
-| preset_wcode | in | 2 | pulse width code |
-| preset_lfsr | in | 8 | LFSR seed (0 is replaced by 1) |
-| preset_div_release | in | 8 | active edge on which div_rst is released |
-| preset_track_cycle | in | 8 | first active cycle whose decision is used and whose pulse may be skipped |
-| preset_slip_codes | in | 10 | DTC codes in 500 ps |
-| preset_slip_margin | in | 10 | DTC codes in 50 ps, the slip threshold at either end |
-| align_en, ftl_en, skip_en, slip_en | in | 1 each | loop enables |
+| cnt | in | 1 | tspc16's count output, f_osc / 128 |
+| reg_write | in | 1 | register write, taken on ref's rising edge |
+| reg_address | in | 5 | register address |
+| reg_write_data | in | 16 | write data |
+| reg_read_data | out | 16 | read data of reg_address, combinational |
 | band | out | 15 | thermometer code, band[i] = 1 for i below the band index |
-| dac | out | 10 | rdac code |
-| dtc | out | 10 | DTC code |
+| dac | out | 10 | rdac code, the FTL's integer bits |
+| dtc | out | 10 | DTC code, registered on ref's falling edge |
 | wcode | out | 2 | pulse width code |
-| inj_en | out | 1 | 0 omits the next injection pulse |
-| slip | out | 1 | one-cycle pulse, each rising edge swallows one 2 GHz cycle in tspc16 |
-| div_rst | out | 1 | holds tspc16 with div low |
-| en | out | 1 | 1, standby comes with the sequencer |
+| inj_en | out | 1 | 0 omits the pulse at the next edge |
+| slip | out | 1 | each rising edge swallows one 2 GHz cycle in tspc16 |
+| div_rst | out | 1 | holds tspc16 with div and cnt low |
+| en | out | 1 | 0 is standby |
+| lock | out | 1 | lock status, cleared at once by the watchdog |
+| cal_fail | out | 1 | the sequencer is in CAL_FAIL |
 
-## 3 Timing
+## 3 Registers
 
-Every output is a register output. The table below gives the edge that loads each one and the edge at which the loop
-uses it.
+The register map is given below. Writable registers reset to the module's RESET_ parameters, whose defaults are
+shown. A write to a code register sets the start of a bring-up (section 10), and the live codes are read at their own
+addresses.
 
-| output | loaded on | used by |
+| address | name | access | reset | function |
+|---|---|---|---|---|
+| 0 | control | rw | 0x00f8 | bit 0 restart (write 1, reads 0), 1 standby, 2 bringup, 3 align_en, 4 ftl_en, 5 skip_en, 6 slip_en, 7 hop_en |
+| 1 | status | ro, w1c | 0 | bit 0 lock, 1 lost (sticky), 2 cal_fail, 3 ref_lost (watchdog), 4 recalibrated (sticky), 11:8 state |
+| 2 | band | rw | 8 | band index of a bring-up, and the last good band after a restart |
+| 3 | dac | rw | 512 | DAC code of BAND (its mid-frequency code) and of a bring-up |
+| 4 | frac | rw | 0 | FTL fraction of a bring-up |
+| 5 | dtc | rw | 512 | DTC code of a bring-up |
+| 6 | wcode | rw | 1 | pulse width code |
+| 7 | lfsr | rw | 0x53 | skip LFSR seed (0 is replaced by 1) |
+| 8 | slip_codes | rw | 770 | DTC codes in 500 ps, from the DTC's measured gain |
+| 9 | slip_margin | rw | 77 | DTC codes in 50 ps, the slip threshold at either end and the lock margin |
+| 10 | div_release | rw | 2 | bring-up cycle on which div_rst is released |
+| 11 | track_cycle | rw | 0 | first bring-up cycle whose decision is used and whose pulse may be skipped |
+| 12 | relock_limit | rw | 16 | time without lock before recalibration, in units of 4096 cycles, 0 never |
+| 13 | step_top | rw | 0 | DAC step of a hop from code 896 to the next faster band, written at the end of FINE, 0 disables that hop |
+| 14 | step_bottom | rw | 0 | DAC step of a hop from code 127 to the next slower band, likewise |
+| 16 | band_live | ro | | band index |
+| 17 | dac_live | ro | | DAC code |
+| 18 | frac_live | ro | | FTL fraction |
+| 19 | dtc_live | ro | | DTC code |
+| 20 | count_live | ro | | last window count of cnt edges |
+
+State codes are 0 BIAS, 1 BAND, 2 FINE, 3 INJECT, 4 ALIGN, 5 TRACK, 6 STANDBY, 7 WAKE and 8 CAL_FAIL.
+
+## 4 Sequencer
+
+The sequencer steps through the states below. Codes are held in registers and survive standby.
+
+| state | action | leaves when |
 |---|---|---|
-| dtc | ref falling edge, about 4 ns after the decision's rising edge | refd of the next rising edge |
-| inj_en | ref rising edge n | pulsegen retimes it on the falling edge, so it sets the pulse at edge n+1 |
-| dac | ref rising edge | rdac, through its 5 MHz filter |
-| slip | ref rising edge, high for one cycle | tspc16 |
-| div_rst | ref rising edge preset_div_release | tspc16, whose first div edge follows within one 2 GHz cycle |
-| band, wcode | hold their presets | tank, pulsegen |
+| BIAS | en high, injection off, div_rst high | 20 cycles, to BAND |
+| BAND | injection off, DAC at the dac register, band search (section 5) | fifth count, to FINE |
+| FINE | DAC search, its check and the band step (section 5) | to INJECT, or to CAL_FAIL when the check fails |
+| INJECT | injection on | 16 cycles, to ALIGN |
+| ALIGN | div reset and released, DTC sweep (section 6) | rising edge found, to TRACK |
+| TRACK | align loop, FTL, skip, slips, hop, lock detection (sections 7 and 8) | loss of lock to ALIGN, relock time to BAND, standby |
+| STANDBY | en low, injection off, div_rst high, codes kept, gated clock stopped | standby bit cleared, to WAKE |
+| WAKE | injection on at once, en one cycle later | 16 cycles, to ALIGN |
+| CAL_FAIL | last good codes, injection on, status bit set | restart by register |
 
-A DTC step decided at edge n is on the pins at the falling edge that follows and moves refd at edge n+1. The decision
-from that refd is sampled at edge n+2, so the align loop has two cycles of latency.
+A restart (control bit 0) leaves any state for BIAS, or for TRACK when the bringup bit is set. Standby is taken
+from ALIGN and TRACK. The last good codes are the band and dac registers after a restart, and the live codes while
+lock is shown.
 
-## 4 Skip and decisions
+## 5 Calibration
 
-Cycles are grouped in windows of 16 from cycle 0. Window w omits the pulse of cycle 16w + (L(w) mod 16), where L(0) is
-the seed and L(w+1) follows from L(w) through x^8 + x^6 + x^5 + x^4 + 1 (shift left, the new bit 0 is the XOR of bits 7,
-5, 4 and 3). With the default seed 0x53 the skipped cycles are 3, 23, 46, 61 and 75. Every seed therefore puts one skip
-in each of cycles 0 to 15 and 16 to 31. Slots of adjacent windows can fall on cycles 15 and 16, back to back.
-A slot before preset_track_cycle keeps its pulse, and no decision is used before that cycle, because div does not run
-and the DTC has not met its edge until then. The sequencer's TRACK state will drive this later.
+Counts are of cnt rising edges, synchronised into the ref domain by two registers, over a whole number of ref
+cycles. At 32 × f_ref a window of 1024 cycles holds 256 edges and one of 4096 cycles 1024, so one count of the long
+window is 3.9 MHz of oscillator. Every count follows 32 cycles of settling after a code change.
 
-To omit the pulse at edge s, inj_en is low from edge s−1 to edge s. The pulse before s+1 then follows an extra cycle of
-drift, and the decision sampled at edge s+2 is the FTL decision. Every other decision is an align decision. The signs
-are given below.
+BAND starts at band 8 and decides one bit a count, from the most significant: a count above 256 in 1024 cycles keeps
+the bit, since a higher index is slower. After four counts the two bands about 32 × f_ref are the last one tried and
+its neighbour. The neighbour gets a 4096-cycle count, and the band whose count lies nearer 1024 is kept, the short
+count being taken four times. A tie keeps the band of the long count.
+
+FINE decides the ten DAC bits the same way over 4096-cycle counts, keeping a bit while the count is 1024 or less, and
+then counts once more at the result. A check count more than one edge from 1024 means that no code brackets
+32 × f_ref, and the sequencer goes to CAL_FAIL.
+
+Otherwise FINE measures the DAC step of each band hop where the hop happens (section 7.4). It sets code 896 in the
+calibrated band and times it, then searches the ten bits of the next faster band for the code with the same timing.
+The top step is 896 less that code. The bottom step comes the same way from code 127 and the next slower band. A
+search that ends at a DAC end, and a band with no neighbour on that side, writes a step of 0, which disables that hop.
+These four measurements are timed rather than counted. The logic waits for a cnt edge and counts the ref cycles over
+the next 1024 cnt periods, about 4096 cycles at 32 × f_ref. One ref cycle is then 0.024 %, about 1 MHz, where one
+count of a 4096-cycle window is 3.9 MHz. The FTL then starts from FINE's result with its fraction at one half. A cold
+calibration takes about 145,000 cycles (1.2 ms).
+
+The step has to be measured at the hop's own code because the varactor compresses the top of the DAC. On the
+model's first tt set the step between two bands is about 240 codes near mid-range but about 350 codes from code 896,
+so a hop with one mid-range step would jump 25 to 37 MHz (section 13).
+
+## 6 Alignment
+
+ALIGN holds div_rst for 4 cycles with the DTC at code 0 and releases it on a rising edge of ref. tspc16 launches
+div's first rising edge on the first 2 GHz edge after the release. After 8 more cycles the sampled div is taken as the
+start level, and the DTC steps up 8 codes every 3 cycles, so every decision belongs to a code that refd has already
+used. The sweep stops at the first change of the sampled div from low to high, which is div's rising edge. A change
+from high to low is div's falling edge: the logic slips 8 cycles (4 ns, half a period of div), sets the code to 0 and
+sweeps again. A sweep that sees no change slips once when div stayed high (its edge lies before the window) and 15
+times when it stayed low, and sweeps again.
+
+At the found code c the logic compares c, c + slip_codes (one slip, div 500 ps later) and c − slip_codes (15 slips,
+div 500 ps earlier modulo 8 ns), and keeps the one nearest code 512, slipping as needed. TRACK starts once the slips
+have settled.
+
+The sweep steps 8 codes because the align loop finishes the search in TRACK, and because a slower sweep (one code every
+3 cycles, 3072 cycles a sweep) lost a slowly drifting edge in a loop run outside its lock range (section 13).
+
+## 7 Tracking
+
+### 7.1 Skip and decisions
+
+Cycles are grouped in windows of 16 from the first cycle of TRACK. Window w omits the pulse of cycle
+16w + (L(w) mod 16), where L(0) is the seed and L(w+1) follows from L(w) through x^8 + x^6 + x^5 + x^4 + 1 (shift
+left, the new bit 0 is the XOR of bits 7, 5, 4 and 3). With the seed 0x53 the skipped cycles are 3, 23, 46, 61 and
+75. To omit the pulse at edge s, inj_en is low from edge s−1 to edge s. The pulse before s+1 then follows an extra
+cycle of drift, and the decision sampled at edge s+2 is the FTL decision. Every other decision is an align decision,
+with the signs below.
 
 | decision | early = 1 (div early, oscillator fast) | early = 0 |
 |---|---|---|
 | align | DTC code − 1 | DTC code + 1 |
 | FTL | accumulator − 1 LSB of the fraction | accumulator + 1 LSB of the fraction |
 
-The FTL decision never steps the DTC, and an align decision never touches the accumulator. Both saturate at their
-ends.
+### 7.2 Frequency tracking
 
-## 5 Frequency tracking
-
-The accumulator is 16 bits wide, the 10 rdac bits above 6 fraction bits. With one FTL decision per 16 cycles, the DAC
+The accumulator is 16 bits wide, the 10 DAC bits above 6 fraction bits. With one FTL decision per 16 cycles, the DAC
 moves at most one LSB in 1024 cycles (8.19 µs), which makes the loop's bandwidth f_ref / (16 × 2^6 × 2π) = 19.4 kHz.
-A 40-cycle transistor run therefore shows the FTL in the fraction bits only.
 
-## 6 Slip
+### 7.3 Slips at the DTC ends
 
-With slip_en set, a DTC code at or below preset_slip_margin (refd too early) issues one slip pulse and adds
-preset_slip_codes to the code on the same edge, since the swallowed cycle moves div 500 ps later. A code within
-preset_slip_margin of 1023 issues 15 slip pulses, one cycle high and one low, which move div 500 ps earlier modulo the
-8 ns period. The code drops by preset_slip_codes on the edge of the last pulse. No decision is used during the pulse
-train or at the two edges after its last pulse, because the decision sampled one edge after the slip still saw the old
-div edge and tspc16 may act one cycle late.
+A code at or below slip_margin (refd too early) issues one slip and adds slip_codes to the code on the same edge. A
+code within slip_margin of 1023 issues 15 slips, one cycle high and one low, which move div 500 ps earlier modulo
+8 ns, and the code drops by slip_codes on the edge of the last one. No decision is used during the slips or on the two
+edges after the last one, because the decision sampled one edge after a slip still saw the old div edge and tspc16
+may act a cycle late.
 
-## 7 Reset
+### 7.4 Band hop
 
-rst_n clears a two-stage synchroniser, whose output (hold) lasts until the second ref rising edge after rst_n rises.
-While hold is asserted, every output shows its preset directly and the code registers load their presets, so no
-output is ever unknown once rst_n has fallen. Active edge 0 is the first rising edge after hold falls. div_rst is
-high through reset and until active edge preset_div_release. tspc16 launches div's first rising edge on the first
-2 GHz edge after the release, so div then rises a fixed delay after that ref edge, inside the DTC's range.
+With hop_en set, a DAC code of 896 or more (the top eighth) moves to the next faster band (index − 1) and lowers the
+accumulator by step_top, and a code of 127 or less moves to the next slower band and raises it by step_bottom. A hop
+is made on an ordinary decision cycle, never with an FTL step, and no second hop follows within 4095 cycles. A step
+of 0 disables its hop.
 
-## 8 Co-simulation in ngspice
+## 8 Lock and loss of lock
 
-### 8.1 Wrapper
+The lock detector runs in TRACK only and starts again at every entry. Lock is declared when every condition below holds.
 
-benches/loop_logic.sv wraps ilcm_ctrl with only the ports that a deck needs. It releases its own reset 1 ps into the
-run, so ref rising edges 0 and 1 are held and cycle 0 is ref rising edge 2. ref must start low. The presets are
-module parameters, listed in the table below with their defaults.
+| condition | rule |
+|---|---|
+| DTC clear of its ends | code above slip_margin and below 1023 − slip_margin (50 ps) |
+| align decisions balanced | the last window of 64 align decisions differs by 16 or less between up and down |
+| FTL decisions balanced | the last two windows of 64 FTL decisions each differ by 16 or less |
+| frequency count | the last 4096-cycle count of cnt edges is within 1 of 1024; counts repeat back to back in TRACK |
+| steady window | that count window held no run of 64 align decisions one way and no slip |
+
+Out of the lock range the align decisions come in long one-way runs while the phase walks, and a window can balance
+by chance, so the steady window is needed on top of the balance (section 13).
+
+Once lock is shown, each of the events below is a loss of lock. It clears lock, sets the sticky lost bit and returns
+to ALIGN.
+
+| event | rule |
+|---|---|
+| runaway | 64 align decisions in a row of the same sign |
+| count miss | a 4096-cycle count more than 1 from 1024 |
+| reference loss | the watchdog's flag, seen in the ref domain when the reference returns |
+
+The watchdog counts cnt periods in which a 4-bit Gray count of ref edges, taken through two cnt registers, has not
+changed. After 4 such periods it sets ref_lost, which clears the lock pin at once, and it clears ref_lost after 4
+periods with the reference running. The ref domain takes ref_lost through two registers and treats its rise as a
+reference loss, in ALIGN as well, where it restarts the alignment.
+
+A relock timer runs in ALIGN and TRACK while lock is low and restarts at every ALIGN entry. When it reaches
+relock_limit × 4096 cycles, BAND and FINE run again with injection off and the sticky recalibrated bit is set.
+
+## 9 Standby and wake
+
+Setting the standby bit in ALIGN or TRACK enters STANDBY on the next edge, with en, inj_en and lock low and div_rst
+high. The gate enable is registered on the falling edge of ref, so the gated clock stops after that edge without a
+glitch, and the codes stay in their registers. The register port, the reset synchroniser, the watchdog's reference
+counter and the gate enable keep the ungated clock, so a register write can clear the standby bit or restart the
+logic.
+
+Clearing the standby bit opens the gate on the next falling edge, and the following rising edge enters WAKE with
+inj_en high. en rises one cycle later, because pulsegen takes inj_en on the falling edge and the first pulse must meet
+the starting oscillator. After 16 cycles ALIGN and TRACK follow as after INJECT.
+
+## 10 Reset and bring-up start
+
+Every register is reset asynchronously by rst_n to a constant, and rst_n is released through a two-stage
+synchroniser, so no output is unknown once rst_n has fallen. After reset the logic starts in BIAS, unless the
+RESET_CONTROL parameter sets the bringup bit.
+
+A bring-up start enters TRACK directly from the codes in the registers: band, dac, frac, dtc, wcode and the LFSR seed.
+div_rst is released on cycle div_release, and decisions and skips start on cycle track_cycle. It is taken after reset
+when the bringup bit is set in RESET_CONTROL, and at any time by writing the codes, then control with bringup and
+restart set. Lock detection runs as in any TRACK. This is the start that the transistor loop runs use.
+
+## 11 Co-simulation in ngspice
+
+### 11.1 Wrapper
+
+benches/loop_logic.sv wraps ilcm_ctrl with only the ports that a deck needs, and starts it with a bring-up from its
+parameters, which become the register block's reset values. It releases its own reset 1 ps into the run, so ref
+rising edges 0 and 1 are held and cycle 0 is ref rising edge 2. ref must start low. cnt is tied low and the register
+port is idle, so the watchdog never fires and lock is never declared, and relock_limit and band_step are 0, so the
+logic neither recalibrates nor hops. The parameters are listed below with their defaults.
 
 | parameter | default | sets |
 |---|---|---|
-| BAND | 8 | preset_band |
-| DAC | 512 | preset_dac |
-| FRAC | 0 | preset_frac |
-| DTC | 512 | preset_dtc |
-| WCODE | 1 | preset_wcode |
-| LFSR | 8'h53 | preset_lfsr |
-| DIV_RELEASE | 2 | preset_div_release |
-| SLIP_CODES | 770 | preset_slip_codes |
-| SLIP_MARGIN | 77 | preset_slip_margin |
-| ALIGN_EN, FTL_EN, SKIP_EN, SLIP_EN | 1 | the enables |
+| BAND | 8 | band register |
+| DAC | 512 | dac register |
+| FRAC | 0 | frac register |
+| DTC | 512 | dtc register |
+| WCODE | 1 | wcode register |
+| LFSR | 8'h53 | lfsr register |
+| DIV_RELEASE | 2 | div_release register |
+| SLIP_CODES | 770 | slip_codes register |
+| SLIP_MARGIN | 77 | slip_margin register |
+| TRACK_CYCLE | 0 | track_cycle register |
+| ALIGN_EN, FTL_EN, SKIP_EN, SLIP_EN | 1 | the control register's enables (hop_en is 0) |
 | TRACE | "logic_trace.txt" | trace file, relative to the run folder |
 
-### 8.2 Compiling
+The bring-up through the register block gives the same trace and the same pins, from the first ref edge on, as the
+preset ports that it replaced. That was compared in Icarus on five sets of parameters (DTC 512, 90, 940, 500 and 80,
+track cycle 0 to 5, three seeds) over 3000 cycles of seeded random decisions each.
 
-The wrapper is compiled into the folder where ngspice runs, which for benches/spice.py is the run folder:
+### 11.2 Compiling
+
+The wrapper is compiled into the folder where ngspice runs, with every file of rtl/:
 
     iverilog -g2012 -s loop_logic -o RUN/loop_logic.vvp \
         -P loop_logic.DTC=430 -P 'loop_logic.TRACE="trace_tt.txt"' \
-        benches/loop_logic.sv rtl/ilcm_ctrl.sv
+        benches/loop_logic.sv rtl/*.sv
 
 The -s option is needed because the ivlng module connects to the first root module that it finds. A string parameter
 keeps its double quotes inside single quotes. The plusarg route does not work, because ngspice rejects a sim_args
-string that holds an equals sign. Both files carry `timescale 1ps / 1ps`, and the Icarus time unit is also the step
+string that holds an equals sign. Every file carries `timescale 1ps / 1ps`, and the Icarus time unit is also the step
 in which d_cosim advances Icarus.
 
-### 8.3 Instance
+### 11.3 Instance
 
-The logic sits between an adc_bridge and a dac_bridge, and kit buffers (sg13g2_buf_1, pins X A VDD VSS) give the
-outputs real edges. Every bridge and d_cosim delay must be set, because each defaults to 1 ns. The lines of
-benches/cosim_check.sp are:
+The logic sits between an adc_bridge and a dac_bridge, and kit cells give the outputs real edges. Every bridge and
+d_cosim delay must be set, because each defaults to 1 ns. d_cosim splits the module's ports into one input vector and
+one output vector, each in declaration order, and lists every bus MSB first. ngspice therefore sees two inputs (clk,
+early) and 41 outputs in the order band[14:0], dac[9:0], dtc[9:0], wcode[1:0], inj_en, slip, div_rst, en.
+benches/cosim_check.sp holds the lines. The adc_bridge places an edge within one time step of its crossing, so the
+deck's maximum step bounds the logic's timing error.
 
-    aref   [ref early] [d_clk d_early] to_logic
-    .model to_logic adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-    alogic [d_clk d_early] [d_band14 ... d_band0 d_dac9 ... d_dac0 d_dtc9 ... d_dtc0
-    +       d_wcode1 d_wcode0 d_inj_en d_slip d_div_rst d_en] loop_logic
-    .model loop_logic d_cosim (simulation="ivlng" sim_args=["loop_logic.vvp"] delay=1p)
-    aout   [d_band14 ... d_en] [a_band14 ... a_en] from_logic
-    .model from_logic dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-    xinj_en inj_en a_inj_en vdd vss sg13g2_buf_1
-
-d_cosim splits the module's ports into an input vector and an output vector, each in declaration order, and lists
-every bus MSB first. ngspice therefore sees two inputs (clk, early) and 41 outputs in the order band[14:0], dac[9:0],
-dtc[9:0], wcode[1:0], inj_en, slip, div_rst, en. d_cosim drives every output low until Icarus sets it, and Icarus
-sets them all at time zero. The adc_bridge places an edge within one time step of its crossing, so the deck's
-maximum step bounds the logic's timing error.
-
-### 8.4 Trace
+### 11.4 Trace
 
 The wrapper writes one line per ref rising edge to TRACE, and flushes it each time. The columns are listed below.
 
@@ -173,43 +295,61 @@ The wrapper writes one line per ref rising edge to TRACE, and flushes it each ti
 | next_skipped | 1 when the pulse at the next edge will be omitted |
 | slip, div_rst | outputs after this edge |
 
-## 9 Verification
+## 12 Verification
 
-tb/ctrl_tb.sv tests ilcm_ctrl alone and prints a pass and fail count. It covers the skip slot of every window against
-its own LFSR model, the align and FTL signs on 100 cycles of seeded random decisions, the DTC pins moving only on
-falling edges, the enables, accumulator saturation, the div_rst release edge, both slip rules and the outputs
-during and after reset. It runs with
+### 12.1 Benches
 
-    iverilog -g2012 -o ctrl_tb.vvp tb/ctrl_tb.sv rtl/ilcm_ctrl.sv && vvp -n ctrl_tb.vvp
+The logic is checked by the benches below.
 
-and printed 496 passed, 0 failed. Copies of the RTL with the align sign, the FTL sign, the DTC register edge, the FTL
-decision edge or the inj_en timing changed each failed between 7 and 128 checks.
-
-benches/cosim_check.sp runs the default wrapper through the chain of section 8.3 for 40 ref cycles, with early high
-through ref edge 19 and low after it, and decodes the buffered pins. It prints cosim_errors, the number of figures
-that differ from the values that the rules above give. The results at tt (trap, 20 ps maximum step, 72 s of CPU)
-are listed below.
-
-| figure | expected | result |
+| bench | command | checks |
 |---|---|---|
-| DTC code at 160 ns (dtc_at_160) | 495 | 495 |
-| DTC code at 319.5 ns (dtc_at_319) | 514 | 514 |
-| DAC code at 160 ns (dac_at_160) | 511 | 511 |
-| DAC code at 319.5 ns (dac_at_319) | 512 | 512 |
-| band ones, wcode | 8, 1 | 8, 1 |
-| inj_en low time (inj_low_ns) | 8 ns | 7.99 ns |
-| cycles between skips (skip2_cycles) | 20 | 20.00 |
-| inj_en fall after ref rise (inj_delay_ps) | below 200 ps | 86 ps |
-| dtc0 after ref fall (dtc_delay_ps) | below 200 ps | 82 ps |
-| div_rst fall after ref fall (div_rst_delay_ps) | below 200 ps | 72 ps |
-| cosim_errors | 0 | 0 |
+| unit testbench | make rtl-test (tb/ctrl_tb.sv) | skip slots against its own LFSR model, align and FTL signs on seeded random decisions, DTC pins moving only on falling edges, enables, saturation, div_rst release, both slip rules, reset values and the bring-up start through the register port |
+| reset test | make reset-test (tb/reset_test.sv) | every output bit of ilcm_ctrl (product reset values) and of the loop wrapper, and every register address, with the clock stopped in reset, with it running in reset and for 64 cycles after release, inputs unknown in reset; prints reset_unknowns |
+| cocotb bench | make cocotb (tb/, around model/plant.py) | the cases of section 12.2; prints each failed check |
+| logic bench | make logic (tb/logic_bench.py), the bench logic of signoff/ilcm.toml | runs the reset test and the cocotb bench, prints failures and reset_unknowns |
+| synthesis | make synth | Yosys (read_slang) synthesis of ilcm_ctrl, failing on any latch or logic loop |
 
-The deck needs loop_logic.vvp, compiled with default parameters, in its run folder. The trace of this run matched,
-line for line, a run of the same wrapper in Icarus alone.
+The cocotb bench drives ref itself, one reference period a step, so that it can stop the reference and move its
+phase and frequency. Each period it reads the logic's pins after the falling edge, runs the plant's period, and drives
+early for the next edge and cnt high for 16 ns after each of the plant's cnt edges. slip_codes and slip_margin are
+written from each plant's DTC table, as software would from the DTC's characterisation.
 
-## 10 Limitations
+### 12.2 Cases
 
-The sequencer, band search, lock detection, watchdog and register block are not built, and en is tied high. The
-slip timing assumes that tspc16 swallows its cycle before the div edge near the next ref rising edge. slip rises just
-after a ref rising edge, close to div's own rising edge, so tspc16 must take slip in safely at any phase. The logic has
-not been through the OpenROAD flow. A generic Yosys synthesis gives 729 cells and no latches.
+The cocotb cases are listed below. Every case also checks that the band pins hold a thermometer code, that lock is
+never declared with the oscillator more than 1 MHz from 32 × f_ref, that lock is never shown with the DTC at an end,
+and that a case which ends in lock ends within 1 MHz.
+
+| case | plant | checks |
+|---|---|---|
+| cold_start_tt | tt, 27 °C | BIAS, BAND, FINE, INJECT, ALIGN, TRACK in order; FINE hands over within 4 MHz (last INJECT cycle); a hop with each measured step jumps 3 MHz or less on the plant's law; lock within 220,000 cycles and held 6000 cycles; no CAL_FAIL |
+| band_search | tt, slow and fast, each at −40 and 105 °C | FINE entered within the five counts; the band is one of the two about 32 × f_ref at the DAC's start code, and the nearer one unless the two lie within 19.5 MHz of each other |
+| cal_fail | tt with every code 2 % below, then 2 % above 32 × f_ref | CAL_FAIL and its pin and status bit; injection and en on at the last good codes; no lock; a restart by register leaves CAL_FAIL |
+| reference_loss | tt | +300 ppm reference step: no CAL_FAIL, lock shown, the FTL takes the offset within 1 MHz; then 2 µs without reference edges: lock cleared within 40 cycles; back at a random phase: ALIGN reruns, lock returns, no CAL_FAIL, lost bit set |
+| temperature_ramp_slow, temperature_ramp_fast | slow and fast | cold calibration and lock at −40 °C, hop steps within 3 MHz, then a ramp to 105 °C paced at 85 % of the FTL's slew along the DAC codes that tracking needs: no loss of lock, no CAL_FAIL, no recalibration |
+| standby_wake | tt | 10 µs of standby: en low, codes kept, lock low, no gated clock edge; WAKE, ALIGN, lock again, no recalibration |
+| wake_order | tt | out of standby inj_en rises one cycle before en |
+| div_reset_low, div_reset_high | tt, and tt with div's edge half a reference period later (div leaving reset high) | from +2 MHz through WAKE: TRACK, lock (so the FTL cancelled the offset), a steady DTC and the offset within 1 MHz at the end |
+| dtc_ends | fast, with div's latency moved so that the edge lies 0, 10 and 25 ps inside each DTC end, at residues of ±7.8 MHz | from a bring-up at that code: the DTC never at code 0 or 1023 in TRACK after the first slip |
+| half_rate | tt, codes for 32.5 × f_ref | no lock in 30,000 cycles; the window count near 1040 |
+| relock_recalibrates | tt, standby, then 45 °C warmer | no lock within the relock time (set to 4 × 4096 cycles), then BAND and FINE with injection off, lock, no CAL_FAIL, recalibrated bit set |
+
+### 12.3 Results
+
+RESULTS
+
+## 13 Design failures and their fixes
+
+The failures below were met in these benches and fixed in the RTL.
+
+| failure | cause | fix |
+|---|---|---|
+| lock stayed high through standby (standby_wake and relock_recalibrates) | lock was cleared on the edge after TRACK was left, and in STANDBY the gated clock gives no such edge | the lock detector clears on the edge that leaves TRACK |
+| lock declared 7.6 MHz off, with the oscillator out of the lock range (dtc_ends) | out of range the phase walks, the decisions run one way for hundreds of cycles and a window can still balance, and a count within 1 of 1024 lets up to 7.8 MHz through | lock also needs a count window with no 64-decision runaway and no slip (section 8) |
+| ALIGN swept for ever with the oscillator just outside its lock range (first tt set of the model, −0.13 MHz) | one code every 3 cycles made a sweep 3072 cycles long, in which the drifting edge moved 500 ps, so each sweep saw only one level and slipped the edge out of reach again | the sweep steps 8 codes, 384 cycles a sweep |
+| a band hop in the temperature ramp threw the oscillator out of lock, and the relock timer recalibrated (dev plant, slow) | one band step, measured near FINE's mid-range code, was applied at code 896, where the compressed varactor needs a step about half as large again, so the hop jumped 25 to 37 MHz | each hop's step is measured at the hop's own code at the end of FINE, timed to about 1 MHz (section 5) |
+| the first pulse after standby was lost and the oscillator started at a random phase | en and inj_en rose on the same edge, and pulsegen takes inj_en on the falling edge before the first pulse | en rises one cycle after inj_en in WAKE (wake_order checks it) |
+
+## 14 Limitations
+
+LIMITATIONS

@@ -684,11 +684,15 @@ def report(run, figures):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("role", choices=("loop", "tune"))
+    parser.add_argument("role", choices=("loop", "tune", "model"))
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--plot", help="PNG of the loop run's phase error and DTC code")
     parser.add_argument("--run", help="run folder of a hand run (default build/runs/loop/CORNER)")
     args = parser.parse_args(argv)
+    if args.role == "model":
+        import model_runs
+        folder, corner, vdd = spice.bench_folder("model", args.corner, LEAVES, args.run)
+        return model_runs.bench(Run(folder=folder, corner=corner, vdd=vdd))
     run = setup(args.corner, args.run)
     if args.role == "tune":
         band, vtune, freq, slope = tune(run, F_TARGET + DF_PRESET)

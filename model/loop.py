@@ -155,8 +155,7 @@ class Track:
         self.dtc_table = laws.dtc_delay(params, self.codes)
         self.dac_table = laws.dac_vtune(params, self.codes)
         self.t_ck = 2.0 / params.f_target
-        self.margin_low = int(np.searchsorted(self.dtc_table, self.dtc_table[0] + END_MARGIN_S))
-        self.margin_high = int(DTC_MAX - np.searchsorted(-self.dtc_table[::-1], -(self.dtc_table[-1] - END_MARGIN_S)))
+        self.margin_low, self.margin_high = end_margins(params)
         self.slip_codes = int(round(self.t_ck / laws.dtc_gain(params)))
         self.slip_en = slip_en
         self.hop_en = hop_en
@@ -360,6 +359,14 @@ class Track:
             self.locked = False
 
 
+def end_margins(params, margin_s=END_MARGIN_S):
+    """Last code within margin_s of the low end and first within it of the high end."""
+    table = laws.dtc_delay(params, np.arange(1024))
+    low = int(np.nonzero(table >= table[0] + margin_s)[0][0]) - 1
+    high = int(np.nonzero(table <= table[-1] - margin_s)[0][-1]) + 1
+    return low, high
+
+
 def band_step_codes(params, band, code, direction, temp_c=None):
     """DAC codes that make up one band step at a code, as FINE's count would give it."""
     here = float(laws.dac_frequency(params, band, code, temp_c))
@@ -387,3 +394,58 @@ def align(params, band, code_dac, path_s, temp_c=None):
     if best is None:
         raise ValueError("no slip puts div's edge inside the DTC's range")
     return best
+
+
+# ------------------------------------------------------------------------------
+# Wake and dither
+# ------------------------------------------------------------------------------
+VTUNE_HELD_V = 0.2e-3           # vtune within this at wake needs no settling
+RESIDUES_HZ = (-1e6, 0.0, 1e6)  # the FTL leaves at most 1 MHz
+
+
+def relock(params, residues=RESIDUES_HZ):
+    """Relock from standby (s) and its parts: bias, vtune, start-up and injection settling
+    to 2 ps, at the worst FTL residue."""
+    vtune = 0.0 if abs(params.vtune_wake_error_v) <= VTUNE_HELD_V else params.vtune_settle_s
+    cycles = max(settle_cycles(params, params.startup_error_s, residue) for residue in residues)
+    parts = {"bias": params.bias_restart_s, "vtune": vtune, "startup": params.startup_s,
+             "settling": cycles * params.t_ref}
+    return sum(parts.values()), parts
+
+
+def operating_codes(params):
+    """Band and DAC code whose free-running frequency lies nearest 32 x f_ref, nearest mid-range."""
+    codes = np.arange(1024)
+    best = None
+    for band in range(params.bands):
+        offsets = np.abs(laws.dac_frequency(params, band, codes) - params.f_target)
+        code = int(np.argmin(offsets))
+        score = (offsets[code] > 2e6, abs(code - 511.5))
+        if best is None or score < best[0]:
+            best = (score, band, code)
+    return best[1], best[2]
+
+
+def track_at_lock(params, seed=None, df_extra_hz=0.0, **options):
+    """A Track started at the operating codes with the DTC centred by ALIGN."""
+    band, code = operating_codes(params)
+    injection = Injection(params)
+    landing = injection.landing0 / 360.0 / params.f_target
+    path = params.pulse_delay_s - landing + params.div_latency_s - params.detector_offset_s
+    slips, dtc = align(params, band, code, path)
+    track = Track(params, band, code << FRAC_BITS, dtc, path, seed=seed, df_extra_hz=df_extra_hz, **options)
+    track.slips = slips
+    return track
+
+
+def dither(params, cycles=1 << 17, warm=30000, seed=1):
+    """rms of the error before each pulse in the jitter band, with the FTL and align loop running."""
+    from . import noise
+    track = track_at_lock(params, seed=seed if params.detector_noise_s > 0 else None)
+    for _ in range(warm):
+        track.edge()
+    errors = np.empty(cycles)
+    for index in range(cycles):
+        errors[index] = seconds(params, track.error)
+        track.edge()
+    return noise.sequence_rms(errors, params.f_ref), track

@@ -81,12 +81,16 @@ class Parameters:
     startup_s: float = 40e-9            # oscillator, with the pulses' help, after the bias
     startup_error_s: float = 0.0        # grid error at the end of start-up
     vtune_wake_error_v: float = 0.0
+    vtune_settle_s: float = 0.0         # after the wake, to half an LSB
 
     # ------------------------------------------------------------------------
     # Noise
     # ------------------------------------------------------------------------
     # Filled only when the noise runs were made; each is documented in model/noise.py
     noise: dict = field(default_factory=dict)
+
+    # figures of the fits that the model does not use, kept for the notes
+    checks: dict = field(default_factory=dict)
 
     # runs that made the figures: name, CPU seconds and steps
     runs: list = field(default_factory=list)

@@ -1,0 +1,1391 @@
+#------------------------------------------------------------------------------
+# model_runs.py  Block runs and fits of the loop model
+#------------------------------------------------------------------------------
+"""Block runs at one corner and the model's fits to them.
+
+fit(run, noise) simulates the blocks at run.corner and returns
+model.params.Parameters; figures(run, params) runs the model and returns its
+figures (rj_ps, relock_ns and the jitter lines). run is the bench script's run
+object: its folder, corner and vdd, with decks included by spice.includes().
+"""
+
+import math
+import re
+import resource
+import shutil
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+from model import fit as fits  # noqa: E402
+from model import laws, loop, noise  # noqa: E402
+from model.params import Parameters  # noqa: E402
+
+ROOT = spice.ROOT
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+F_REF = 125e6
+F_TARGET = 32 * F_REF
+MAX_STEP = 5e-12            # the loop run's maximum step (R19)
+WORKERS = 4
+REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
+REF_R = 50
+TUNE_STOP = 30e-9
+TUNE_FROM = 18e-9           # the tank's common mode settles first
+TUNE_BANDS = (0, 5, 10, 15)
+TUNE_BAND = 8               # varactor sweep
+TUNE_VTUNE = (0.05, 0.15, 0.25, 0.35, 0.5)
+OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
+PRC_PULSES = 14
+PRC_START = 20e-9
+PRC_CYCLES = 24             # oscillator cycles between pulses, enough for the amplitude to recover
+PRC_SWEEP = 0.1545          # landing advance a pulse, in cycles; off simple fractions of 180 deg
+DAC_CODES = sorted({32 * k for k in range(32)} | {32 * k + 31 for k in range(32)})
+STARTUP_STOP = 100e-9
+WAKE_AT = 2e-9
+STANDBY_S = 10e-6
+
+LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "tspc16", "dtc", "bbpd", "rdac", "bias")
+BIAS_NODESET = ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist helpers
+# ------------------------------------------------------------------------------
+
+
+def ports(folder, cell):
+    """Port names of a subcircuit, from the run's netlist or, for a parent, cells/."""
+    for path in (Path(folder) / "cells.spice", ROOT / "cells" / f"{cell}.sp"):
+        if path.is_file():
+            text = re.sub(r"\n\+", " ", path.read_text())
+            match = re.search(rf"^[ \t]*\.subckt\s+{cell}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
+            if match:
+                return [word for word in match.group(1).split() if "=" not in word]
+    raise RunError(f"no subcircuit {cell}")
+
+
+def instance(folder, label, cell, **nets):
+    """An instance whose ports connect by name: nets maps a port to its net, every
+    other port takes the net of its own name, and vss is ground."""
+    names = []
+    for port in ports(folder, cell):
+        net = nets.get(port, port)
+        names.append("0" if net == "vss" else net)
+    return f"{label} {' '.join(names)} {cell}"
+
+
+def band_nets(band):
+    return {f"band{index}": ("hi" if index < band else "lo") for index in range(15)}
+
+
+def code_nets(prefix, code, bits=10):
+    return {f"{prefix}{index}": ("hi" if (code >> index) & 1 else "lo") for index in range(bits)}
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.5g}" for t, v in points) + ")"
+
+
+def reference(vdd, first, period, count, high=None):
+    """Reference edges (10 to 90 % in REF_EDGE) as PWL points."""
+    rise = REF_EDGE / 0.8
+    high = period / 2 if high is None else high
+    points = [(0.0, 0.0)]
+    for number in range(count):
+        start = first + number * period
+        points += [(start, 0.0), (start + rise, vdd), (start + high, vdd), (start + high + rise, 0.0)]
+    return points
+
+
+def supplies(vdd):
+    return [f"vsup vdd 0 {vdd}", f"vhi hi 0 {vdd}", "vlo lo 0 0"]
+
+
+def front(folder, band, vtune_net="vtune", inj="inj", div32=False, lanes=True):
+    """Bias, oscillator and both quaddivs with their buffers, as the top connects them."""
+    lines = [
+        "* bias",
+        instance(folder, "xbias", "bias"),
+        "* oscillator",
+        instance(folder, "xvco", "vco", vtune=vtune_net, inj=inj, ibias="ibias_gblc", **band_nets(band)),
+        "* lane clocks",
+        instance(folder, "xquad", "quaddiv", ckp="tank_p", ckn="tank_n", ip="lane_ip", **{"in": "lane_in"},
+                 qp="lane_qp", qn="lane_qn", ibias="ibias_qdl"),
+    ]
+    if lanes:
+        for name, plus, minus, bias in (("clk0", "lane_ip", "lane_in", "ibias_c2c0"),
+                                        ("clk90", "lane_qp", "lane_qn", "ibias_c2c1"),
+                                        ("clk180", "lane_in", "lane_ip", "ibias_c2c2"),
+                                        ("clk270", "lane_qn", "lane_qp", "ibias_c2c3")):
+            lines.append(instance(folder, f"x{name}", "cml2cmos", inp=plus, inn=minus, out=name, ibias=bias))
+            lines.append(f"xload_{name} {name} 0 cap_cmim w=6.27u l=6.27u")
+    else:
+        lines += [f"c{net} {net} 0 20f" for net in ("lane_ip", "lane_in", "lane_qp", "lane_qn")]
+    lines.append("* feedback divider")
+    if div32:
+        lines.append(instance(folder, "xdiv", "div32", ckp="tank_p", ckn="tank_n", rst="div_rst",
+                              ibias_qd="ibias_qdf", ibias_c2c="ibias_c2cf", ibias_c2cd="ibias_c2cd"))
+        lines.append("ccnt cnt 0 5f")
+        lines.append("cdiv div 0 3f")
+    else:
+        lines.append(instance(folder, "xqdf", "quaddiv", ckp="tank_p", ckn="tank_n", ip="fb_ip",
+                              **{"in": "fb_in"}, qp="fb_qp", qn="fb_qn", ibias="ibias_qdf"))
+        lines += [f"c{net} {net} 0 20f" for net in ("fb_ip", "fb_in", "fb_qp", "fb_qn")]
+        lines += ["rc2cf ibias_c2cf 0 8k", "rc2cd ibias_c2cd 0 8k"]
+    lines += [
+        "* wire loads as in the top",
+        "cw_tank_p tank_p 0 12f", "cw_tank_n tank_n 0 12f", "cw_inj inj 0 4f",
+        "cw_lane_ip lane_ip 0 6f", "cw_lane_in lane_in 0 6f", "cw_lane_qp lane_qp 0 6f", "cw_lane_qn lane_qn 0 6f",
+        BIAS_NODESET,
+        "* a noiseless quaddiv can sit balanced for tens of ns without a start",
+        ".ic v(tank_p)=0.62 v(tank_n)=0.58 v(lane_ip)=1.2 v(lane_in)=0.8",
+    ]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+
+class Workers:
+    """One run folder and one ngspice thread per worker, under the bench's folder."""
+
+    def __init__(self, run, count=WORKERS):
+        self.run = run
+        self.count = count
+        self.records = []
+        self.folders = []
+        for index in range(count):
+            folder = Path(run.folder) / f"worker{index}"
+            if folder.exists():
+                shutil.rmtree(folder)
+            spice.prepare(folder, run.corner, header=Path(run.folder) / "header.spice",
+                          netlist=Path(run.folder) / "cells.spice")
+            self.folders.append(folder)
+        self.free = list(self.folders)
+        self.lock = threading.Lock()
+
+    def take(self):
+        with self.lock:
+            return self.free.pop()
+
+    def give(self, folder):
+        with self.lock:
+            self.free.append(folder)
+
+    def deck(self, folder, deck, name):
+        """Run one deck in a worker's folder and keep its CPU time and steps."""
+        start = time.time()
+        text = spice.run(deck, folder, name=name)
+        with self.lock:
+            self.records.append(record(name, text, time.time() - start))
+        return text
+
+
+def record(name, text, wall):
+    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    steps = re.search(r"Transient timepoints\s*=\s*([0-9]+)", text)
+    elapsed = re.search(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    seconds = float(cpu.group(1)) if cpu else (float(elapsed.group(1)) if elapsed else wall)
+    return (name, seconds, int(steps.group(1)) if steps else 0)
+
+
+def read_table(path, columns):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != columns:
+        raise RunError(f"{path}: {data.shape} where {columns} columns of ten rows or more were expected")
+    return data
+
+
+# ------------------------------------------------------------------------------
+# Tuning
+# ------------------------------------------------------------------------------
+
+
+def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=False):
+    """Free-running front end at a band and vtune, vtune through the rdac's output network."""
+    lines = [
+        f"model tuning band {band} vtune {vtune:.4f}",
+        spice.includes(folder),
+        ".option method=trap",
+    ]
+    if temp_c is not None:
+        lines.append(f".temp {temp_c:g}")
+    lines += supplies(run.vdd)
+    lines += [
+        f"ven en 0 {run.vdd}",
+        "vref ref 0 0",
+        "vinjen inj_en 0 0",
+        "vslip slip 0 0",
+        f"vrst div_rst 0 {run.vdd}",
+        instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
+        f"vvt vt_s 0 {vtune:.5g}",
+        "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u",
+        "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+    ]
+    lines += front(folder, band, lanes=lanes, div32=div32)
+    lines += [
+        f".ic v(vtune)={vtune:.5g}",
+        ".control",
+        f"tran 2p {TUNE_STOP:.6g} 0 {MAX_STEP:.4g}",
+        "rusage all",
+        "set wr_singlescale",
+        "let diff = v(tank_p) - v(tank_n)",
+        f"wrdata {name}.txt diff",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tank_frequency(path):
+    data = read_table(path, 2)
+    time, diff = data[:, 0], data[:, 1]
+    keep = time >= TUNE_FROM
+    rises = measure.crossings(time[keep], diff[keep], 0.0, "rise")
+    amplitude = 0.5 * (diff[keep].max() - diff[keep].min())
+    if rises.size < 20 or amplitude < 0.05:
+        raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
+    return (rises.size - 1) / (rises[-1] - rises[0]), amplitude
+
+
+def settled_frequency(path, start=9e-9, window=3e-9):
+    """Frequency once the tank's common mode has settled: windowed frequencies, each
+    fitted to f_end + a exp(-t / tau), because a 30 ns run still drifts by a part in
+    10^4 while the centre tap settles."""
+    data = read_table(path, 2)
+    time, diff = data[:, 0], data[:, 1]
+    rises = measure.crossings(time, diff, 0.0, "rise")
+    amplitude = 0.5 * np.ptp(diff[time >= start])
+    if rises.size < 40 or amplitude < 0.05:
+        raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
+    return extrapolated_frequency(rises, start, window), amplitude
+
+
+def extrapolated_frequency(rises, start, window):
+    """Settled frequency from rising crossings, by an exponential fit of windowed frequencies."""
+    from scipy.optimize import curve_fit
+    edges = np.arange(start, rises[-1] - window / 2, window)
+    centres, values = [], []
+    for low in edges:
+        inside = rises[(rises >= low) & (rises < low + window)]
+        if inside.size >= 5:
+            centres.append(0.5 * (inside[0] + inside[-1]))
+            values.append((inside.size - 1) / (inside[-1] - inside[0]))
+    centres, values = np.array(centres), np.array(values)
+    if centres.size < 4:
+        raise RunError("too few windows to find the settled frequency")
+    last = values[-1]
+
+    def law(t, final, amount, tau):
+        return final + amount * np.exp(-(t - centres[0]) / tau)
+
+    try:
+        (final, amount, tau), _ = curve_fit(law, centres, values, p0=(last, values[0] - last, 8e-9),
+                                             bounds=([0.5 * last, -0.1 * last, 1e-9], [2 * last, 0.1 * last, 60e-9]))
+    except (RuntimeError, ValueError):
+        return float(last)
+    # an extrapolation beyond the drift seen in the run is not trusted
+    if abs(final - last) > abs(values[0] - last) + 1e-6 * last:
+        return float(last)
+    return float(final)
+
+
+# ------------------------------------------------------------------------------
+# rdac
+# ------------------------------------------------------------------------------
+
+
+def rdac_nets(folder):
+    """The rdac instance with its code bits on sources dac0 .. dac9."""
+    return instance(folder, "xrdac", "rdac")
+
+
+def rdac_deck(run, folder, name):
+    """Operating points at the ends of every coarse segment; the fine string between them is linear."""
+    lines = [f"model rdac transfer", spice.includes(folder)] + supplies(run.vdd)
+    lines += [f"ven en 0 {run.vdd}", instance(folder, "xbias", "bias"), rdac_nets(folder), "cvt vtune 0 60f",
+              BIAS_NODESET]
+    lines += [f"vdac{bit} dac{bit} 0 0" for bit in range(10)]
+    lines += ["* one LSB is about 0.5 mV, below the default tolerances at 0.5 V",
+              ".option reltol=1e-6 vntol=1e-9 abstol=1e-15", ".control"]
+    previous = None
+    for code in DAC_CODES:
+        for bit in range(10):
+            if previous is None or ((code ^ previous) >> bit) & 1:
+                level = run.vdd if (code >> bit) & 1 else 0
+                lines.append(f"alter vdac{bit} dc = {level}")
+        lines += ["op", f'echo "code {code} $&v(vtune)"', "destroy all"]
+        previous = code
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rdac_transfer(text):
+    found = {int(code): float(volts) for code, volts in re.findall(r"^code\s+(\d+)\s+([-+0-9.eE]+)\s*$", text,
+                                                                     re.MULTILINE)}
+    missing = [code for code in DAC_CODES if code not in found]
+    if missing:
+        raise RunError(f"rdac transfer lacks codes {missing[:4]}")
+    volts = np.array([found[code] for code in DAC_CODES])
+    if np.any(np.diff(volts) <= 0):
+        raise RunError("rdac transfer is not monotonic at the measured codes")
+    return list(DAC_CODES), [float(v) for v in volts]
+
+
+STEP_FROM, STEP_TO = 496, 528
+STEP_AT = 20e-9
+SLEEP_AT = 400e-9
+
+
+def rdac_wake_deck(run, folder, name):
+    """A code step, then 10 us of standby and the wake: vtune's settling and hold."""
+    wake = SLEEP_AT + STANDBY_S
+    edge = 40e-12
+    lines = [f"model rdac settling and standby", spice.includes(folder)] + supplies(run.vdd)
+    lines += [f"ven en_s 0 {pwl([(0, run.vdd), (SLEEP_AT, run.vdd), (SLEEP_AT + edge, 0), (wake, 0), (wake + edge, run.vdd)])}",
+              "ren en_s en 200", instance(folder, "xbias", "bias"), rdac_nets(folder), "cvt vtune 0 60f", BIAS_NODESET]
+    for bit in range(10):
+        before = run.vdd if (STEP_FROM >> bit) & 1 else 0
+        after = run.vdd if (STEP_TO >> bit) & 1 else 0
+        lines += [f"vdac{bit} dac{bit}_s 0 {pwl([(0, before), (STEP_AT, before), (STEP_AT + edge, after)])}",
+                  f"rdac{bit} dac{bit}_s dac{bit} 200"]
+    lines += [".option method=trap", ".control", f"tran 100p {wake + 400e-9:.6g} 0 2n", "rusage all",
+              "set wr_singlescale", "option numdgt=8", f"wrdata {name}.txt v(vtune)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rdac_wake(path, lsb_v):
+    data = read_table(path, 2)
+    time, vtune = data[:, 0], data[:, 1]
+    wake = SLEEP_AT + STANDBY_S
+    held = vtune[time <= SLEEP_AT][-1]
+    tau = fits.time_constant(time[time <= SLEEP_AT], vtune[time <= SLEEP_AT], STEP_AT)
+    at_wake = float(np.interp(wake, time, vtune))
+    tolerance = 0.5 * lsb_v
+    try:
+        settle = fits.settling_time(time, vtune, wake, tolerance, final=held)
+    except fits.FitError:
+        # still outside at the end of the run: the tail's own decay gives the rest
+        tail = time > time[-1] - 100e-9
+        left = np.abs(vtune[tail] - held)
+        rate = -np.polyfit(time[tail], np.log(np.maximum(left, 1e-9)), 1)[0]
+        if rate <= 0:
+            raise RunError("vtune moves away from its held value after the wake")
+        settle = time[-1] - wake + math.log(left[-1] / tolerance) / rate
+    return dict(vtune_tau_s=tau, standby_vtune_drift_v=at_wake - held, vtune_settle_s=float(settle))
+
+
+# ------------------------------------------------------------------------------
+# DTC and detector
+# ------------------------------------------------------------------------------
+DTC_CODES = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
+DTC_PERIOD = 4e-9
+
+
+def dtc_deck(run, folder, name, codes=DTC_CODES, temp_c=None):
+    """One DTC into a bbpd, one code a reference cycle, each code set on ref's falling edge."""
+    first = 2e-9
+    stop = first + len(codes) * DTC_PERIOD
+    lines = [f"model dtc delays", spice.includes(folder)]
+    if temp_c is not None:
+        lines.append(f".temp {temp_c:g}")
+    lines += supplies(run.vdd)
+    lines += [f"vref ref_s 0 {pwl(reference(run.vdd, first, DTC_PERIOD, len(codes)))}", f"rref ref_s ref {REF_R}",
+              instance(folder, "xdtc", "dtc", refd="refd"), instance(folder, "xbbpd", "bbpd"),
+              "vdiv div_s 0 0", "rdiv div_s div 1k", "cw_refd refd 0 3f"]
+    for bit in range(10):
+        points = [(0.0, run.vdd if (codes[0] >> bit) & 1 else 0.0)]
+        for number, code in enumerate(codes[1:], start=1):
+            change = first + (number - 0.5) * DTC_PERIOD
+            points += [(change, points[-1][1]), (change + 30e-12, run.vdd if (code >> bit) & 1 else 0.0)]
+        lines += [f"vc{bit} dtc{bit}_s 0 {pwl(points)}", f"rc{bit} dtc{bit}_s dtc{bit} 1k"]
+    lines += [".option method=trap", ".control", f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}", "rusage all",
+              "set wr_singlescale", f"wrdata {name}.txt v(ref) v(refd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dtc_delays(path, codes, vdd):
+    data = read_table(path, 3)
+    time, ref, refd = data[:, 0], data[:, 1], data[:, 2]
+    rises = measure.crossings(time, ref, 0.5 * vdd, "rise")
+    outs = measure.crossings(time, refd, 0.5 * vdd, "rise")
+    if rises.size != len(codes) or outs.size != len(codes):
+        raise RunError(f"{path}: {rises.size} ref and {outs.size} refd edges for {len(codes)} codes")
+    delays = outs - rises
+    if np.any(delays <= 0) or np.any(delays >= DTC_PERIOD / 2):
+        raise RunError(f"{path}: a DTC delay lies outside the half period")
+    return [float(value) for value in delays]
+
+
+BBPD_REFD = 2e-9
+BBPD_READ = 4.5e-9
+
+
+def bbpd_deck(run, folder, name, skews):
+    """One detector a skew; div rises at refd's edge plus the skew."""
+    lines = [f"model detector offset", spice.includes(folder)] + supplies(run.vdd)
+    for index, skew in enumerate(skews):
+        start = BBPD_REFD + skew
+        lines += [f"vrefd{index} refd_s{index} 0 {pwl(reference(run.vdd, BBPD_REFD, 8e-9, 1, high=4e-9))}",
+                  f"rrefd{index} refd_s{index} refd{index} 100",
+                  f"vdiv{index} div_s{index} 0 {pwl([(0, 0), (start, 0), (start + 30e-12 / 0.8, run.vdd)])}",
+                  f"rdiv{index} div_s{index} div{index} 500",
+                  instance(folder, f"xpd{index}", "bbpd", refd=f"refd{index}", div=f"div{index}", early=f"early{index}"),
+                  f"cload{index} early{index} 0 3f"]
+    lines += [".option method=trap", ".control", f"tran 2p {BBPD_READ + 0.2e-9:.4g} 0 {MAX_STEP:.4g}", "rusage all"]
+    for index in range(len(skews)):
+        lines += [f"meas tran trefd{index} when v(refd{index})={0.5 * run.vdd:.4g} rise=1",
+                  f"meas tran tdiv{index} when v(div{index})={0.5 * run.vdd:.4g} rise=1",
+                  f"meas tran early{index} find v(early{index}) at={BBPD_READ:.4g}",
+                  f'echo "skew {index} $&tdiv{index} $&trefd{index} $&early{index}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bbpd_decisions(text, count, vdd):
+    """(skew, early) of each detector; an unsettled output or a missing line fails."""
+    found = {}
+    for index, div, refd, level in re.findall(r"^skew\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE):
+        found[int(index)] = (float(div) - float(refd), float(level))
+    if sorted(found) != list(range(count)):
+        raise RunError(f"detector run gave {len(found)} of {count} decisions")
+    results = []
+    for index in range(count):
+        skew, level = found[index]
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise RunError(f"detector {index} is unsettled at the read time ({level:.3f} V)")
+        results.append((skew, level > 0.5 * vdd))
+    return sorted(results)
+
+
+def flip(results):
+    """Last early and first late skew of decisions in order of skew; they must change once."""
+    decisions = [early for _, early in results]
+    changes = sum(1 for a, b in zip(decisions, decisions[1:]) if a != b)
+    if changes != 1 or not decisions[0] or decisions[-1]:
+        raise RunError("no single early-to-late flip among " +
+                       ", ".join(f"{s * 1e12:.2f}:{int(e)}" for s, e in results))
+    index = decisions.index(False)
+    return results[index - 1][0], results[index][0]
+
+
+# ------------------------------------------------------------------------------
+# Injection phase response and start-up
+# ------------------------------------------------------------------------------
+
+
+def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=1):
+    """Front end with pulsegen on a reference of a given period; with wake, en rises then."""
+    lines = [f"model injected front end", spice.includes(folder), ".option method=trap"] + supplies(run.vdd)
+    if wake is None:
+        lines.append(f"ven en 0 {run.vdd}")
+    else:
+        lines += [f"ven en_s 0 {pwl([(0, 0), (wake, 0), (wake + 40e-12, run.vdd)])}", "ren en_s en 200"]
+    lines += [
+        f"vref ref_s 0 {pwl(reference(run.vdd, first_edge, ref_period, edges))}",
+        f"rref ref_s ref {REF_R}",
+        f"vinjen inj_en 0 {run.vdd}",
+        "vslip slip 0 0",
+        f"vrst div_rst 0 {run.vdd}",
+        instance(run.folder if folder is None else folder, "xpulse", "pulsegen",
+                 wcode0="hi" if wcode & 1 else "lo", wcode1="hi" if wcode & 2 else "lo"),
+        f"vvt vt_s 0 {vtune:.5g}",
+        "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u",
+        "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+    ]
+    body = front(folder, band)
+    if wake is not None:
+        # a waking core starts from its own standby state, not from a kick
+        body = [line for line in body if not line.startswith(".ic")]
+    lines += body
+    lines += [
+        f".ic v(vtune)={vtune:.5g}",
+        ".control",
+        f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
+        "rusage all",
+        "set wr_singlescale",
+        "let diff = v(tank_p) - v(tank_n)",
+        f"wrdata {name}.txt diff v(inj) v(ref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def phase_response(time, diff, inj, level):
+    """Landing phase (deg, in [0, 180)) and phase step (deg, advance positive) of each pulse.
+
+    The landing phase is the pulse's start (inj through level) after the last rising
+    crossing, as a share of the period. The step is the shift of the crossings in the
+    settled part of the period after the pulse against the line through those before it.
+    """
+    zero = measure.crossings(time, diff, 0.0, "rise")
+    pulses = measure.crossings(time, inj, level, "rise")
+    if pulses.size < 3:
+        raise RunError(f"the run holds {pulses.size} pulses")
+    points = []
+    for number, pulse in enumerate(pulses[:-1]):
+        following = pulses[number + 1]
+        before = zero[(zero > pulse - 4e-9) & (zero < pulse)]
+        after = zero[(zero > pulse + 1.5e-9) & (zero < following - 0.2e-9)]
+        if before.size < 10 or after.size < 10:
+            continue
+        count = np.arange(before.size)
+        period, offset = np.polyfit(count, before, 1)
+        landing = ((pulse - before[-1]) / period) % 0.5
+        index = np.round((after - offset) / period)
+        shift = np.mean(after - (offset + period * index))
+        points.append((360.0 * landing, -360.0 * shift / period))
+    if len(points) < 8:
+        raise RunError(f"the phase response has {len(points)} usable pulses")
+    return np.array(sorted(points))
+
+
+def pulse_delay(time, ref, inj, level):
+    refs = measure.crossings(time, ref, level, "rise")
+    pulses = measure.crossings(time, inj, level, "rise")
+    delays = [pulse - refs[refs <= pulse][-1] for pulse in pulses if np.any(refs <= pulse)]
+    if not delays:
+        raise RunError("no pulse follows a reference edge")
+    return float(np.median(delays))
+
+
+def envelope(time, diff):
+    """Peak differential amplitude of each oscillator cycle, at the cycle's rising crossing."""
+    rises = measure.crossings(time, diff, 0.0, "rise")
+    if rises.size < 4:
+        raise RunError(f"the oscillator gave {rises.size} crossings")
+    peaks = []
+    for low, high in zip(rises[:-1], rises[1:]):
+        inside = (time >= low) & (time < high)
+        peaks.append(np.ptp(diff[inside]) / 2 if inside.any() else 0.0)
+    return rises[1:], np.array(peaks)
+
+
+def startup_figures(time, diff, inj, vdd, wake, landing0, f_target):
+    """Time from wake to 90 % of the final amplitude, and the grid error at each later pulse."""
+    centres, peaks = envelope(time, diff)
+    final = np.median(peaks[centres > centres[-1] - 5e-9])
+    low = np.nonzero(peaks < 0.9 * final)[0]
+    grown = centres[low[-1] + 1] if low.size else centres[0]
+    if low.size and low[-1] == peaks.size - 1:
+        raise RunError("the oscillator never reaches 90 % of its amplitude")
+    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
+    rises = measure.crossings(time, diff, 0.0, "rise")
+    period = 1.0 / f_target
+    errors = []
+    for pulse in pulses[pulses > grown]:
+        before = rises[rises < pulse]
+        landing = ((pulse - before[-1]) / period * 360.0) % 180.0
+        lead = (landing - landing0 + 90.0) % 180.0 - 90.0
+        errors.append((pulse, -lead / 360.0 * period))
+    if len(errors) < 3:
+        raise RunError("too few pulses after the start-up")
+    return grown - wake, errors
+
+
+def relock_in_run(errors, tolerance=2e-12):
+    """Time of the first pulse from which every later grid error stays within tolerance of the last."""
+    final = errors[-1][1]
+    outside = [index for index, (_, error) in enumerate(errors) if abs(error - final) > tolerance]
+    if not outside:
+        return errors[0][0]
+    if outside[-1] >= len(errors) - 2:
+        raise RunError("the grid error does not settle within the run")
+    return errors[outside[-1] + 1][0]
+
+
+# ------------------------------------------------------------------------------
+# Detector path against temperature
+# ------------------------------------------------------------------------------
+PATH_CODE = 512
+PATH_EDGES = 3
+PATH_CLOCK_R = 100
+
+
+def path_deck(run, folder, name, temp_c, f_clock=F_TARGET, amplitude=0.4, common=0.6, snapshot=()):
+    """The path delays that the align loop tracks: ref to inj, ref to refd, and the tank
+    crossing to div, with a bench clock of the tank's swing in place of the tank."""
+    first = 2e-9
+    stop = first + (PATH_EDGES - 1) * 8e-9 + 2e-9
+    lines = [f"model detector path", spice.includes(folder), f".temp {temp_c:g}", ".option method=trap"]
+    lines += supplies(run.vdd)
+    lines += [
+        f"ven en 0 {run.vdd}",
+        f"vref ref_s 0 {pwl(reference(run.vdd, first, 8e-9, PATH_EDGES))}",
+        f"rref ref_s ref {REF_R}",
+        f"vinjen inj_en 0 {run.vdd}",
+        instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="hi"),
+        instance(folder, "xinj", "injpair", tank_p="dummy_p", tank_n="dummy_n"),
+        "xcdp dummy_p 0 cap_cmim w=25u l=25u", "xcdn dummy_n 0 cap_cmim w=25u l=25u",
+        f"vdummy dummy_s 0 {common}", "rdp dummy_s dummy_p 1k", "rdn dummy_s dummy_n 1k", "cw_inj inj 0 4f",
+        instance(folder, "xdtc", "dtc", refd="refd", **code_nets("dtc", PATH_CODE)),
+        instance(folder, "xbbpd", "bbpd"), "cw_refd refd 0 3f",
+        "* tank clock through its source resistance",
+        f"vck_p ck_ps 0 sin({common} {amplitude / 2} {f_clock:.6g} 0 0 0)",
+        f"vck_n ck_ns 0 sin({common} {-amplitude / 2} {f_clock:.6g} 0 0 0)",
+        f"rck_p ck_ps tank_p {PATH_CLOCK_R}", f"rck_n ck_ns tank_n {PATH_CLOCK_R}",
+        "vslip slip 0 0",
+        f"vrst div_rst 0 {pwl([(0, run.vdd), (0.5e-9, run.vdd), (0.5e-9 + 20e-12, 0)])}",
+        instance(folder, "xbias", "bias"),
+        instance(folder, "xdiv", "div32", ckp="tank_p", ckn="tank_n", rst="div_rst", ibias_qd="ibias_qdf",
+                 ibias_c2c="ibias_c2cf", ibias_c2cd="ibias_c2cd"),
+        "ccnt cnt 0 5f", "cdiv div 0 3f", BIAS_NODESET,
+        ".ic v(xdiv.ip)=1.2 v(xdiv.in)=0.8",
+        ".control",
+        f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
+        "rusage all",
+        "set wr_singlescale",
+        "let diff = v(tank_p) - v(tank_n)",
+        f"wrdata {name}.txt diff v(ref) v(inj) v(refd) v(div)",
+    ]
+    if snapshot:
+        lines += ["option numdgt=8", f"wrdata {name}_snap.txt {' '.join(snapshot)}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def path_delays(path, vdd, f_clock=F_TARGET):
+    """Pulse delay, DTC delay and the clock crossing to div delay (modulo one clock period)."""
+    data = read_table(path, 6)
+    time, diff, ref, inj, refd, div = data.T
+    refs = measure.crossings(time, ref, 0.5 * vdd, "rise")
+    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
+    refds = measure.crossings(time, refd, 0.5 * vdd, "rise")
+    divs = measure.crossings(time, div, 0.5 * vdd, "rise")
+    clocks = measure.crossings(time, diff, 0.0, "rise")
+    if refs.size < 2 or pulses.size < 2 or refds.size < 2 or divs.size < 1:
+        raise RunError(f"{path}: the path run lacks edges")
+    last = refs[-1]
+    pulse = pulses[pulses > last][0] - last
+    delay = refds[refds > last][0] - last
+    div_edge = divs[-1]
+    latency = (div_edge - clocks[clocks < div_edge][-1]) % (1.0 / f_clock)
+    return dict(pulse_s=float(pulse), dtc_s=float(delay), div_s=float(latency))
+
+
+# ------------------------------------------------------------------------------
+# Bias-point snapshots for .noise
+# ------------------------------------------------------------------------------
+# ngspice has no periodic noise analysis. A snapshot holds every net of a cell at
+# the voltage that the transient had at one instant: each net is tied to its
+# value through 1 MH, which is a short at DC and open at every noise frequency,
+# so the devices sit at that instant's bias while their noise moves the nets freely.
+FORCE_H = 1e6
+SNAPSHOT_R = 1.0
+PRIMITIVE_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "e": 4, "g": 4}
+
+
+def subckt_text(folder, cell):
+    for path in (Path(folder) / "cells.spice", ROOT / "cells" / f"{cell}.sp"):
+        if path.is_file():
+            text = re.sub(r"\n\+", " ", path.read_text())
+            match = re.search(rf"^[ \t]*\.subckt\s+{cell}\b.*?^[ \t]*\.ends\b[^\n]*", text,
+                              re.IGNORECASE | re.MULTILINE | re.DOTALL)
+            if match:
+                return match.group(0)
+    raise RunError(f"no subcircuit {cell}")
+
+
+def inner_nets(folder, cell):
+    """Nets of a cell's own body that are not its ports."""
+    text = subckt_text(folder, cell)
+    lines = text.splitlines()
+    port_list = [word for word in lines[0].split()[2:] if "=" not in word]
+    nets = []
+    for line in lines[1:-1]:
+        line = re.split(r"[;$]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*") or line.startswith("."):
+            continue
+        words = [word for word in line.split() if "=" not in word]
+        kind = words[0][0].lower()
+        if kind == "x":
+            nodes = words[1:-1]
+        elif kind == "m":
+            nodes = words[1:5]
+        elif kind in PRIMITIVE_NODES:
+            nodes = words[1:1 + PRIMITIVE_NODES[kind]]
+        else:
+            raise RunError(f"{cell}: element {words[0]} is not understood")
+        for node in nodes:
+            if node not in nets:
+                nets.append(node)
+    return port_list, [net for net in nets if net not in port_list and net not in ("0", "gnd")]
+
+
+def probe_cell(folder, cell):
+    """A copy of a cell with its inner nets brought out as ports, for snapshots only."""
+    port_list, inner = inner_nets(folder, cell)
+    text = subckt_text(folder, cell)
+    head, body = text.split("\n", 1)
+    params = " ".join(word for word in head.split()[2:] if "=" in word)
+    title = f".subckt {cell}_probe {' '.join(port_list + inner)} {params}".rstrip()
+    return title + "\n" + body.rsplit("\n", 1)[0] + f"\n.ends {cell}_probe\n", port_list, inner
+
+
+def snapshot_lines(label, cell, port_list, inner, values, held, measured, free=()):
+    """Probe instance with each net tied to its snapshot value.
+
+    held ports sit on a noiseless 1 ohm from their value, so that the current into
+    them can be read; measured nets are free at the noise frequencies; free nets
+    connect to nets of the same name elsewhere in the deck.
+    """
+    lines = [f"{label} {' '.join(f'{label}_{net}' if net not in free else net for net in port_list + inner)} {cell}_probe"]
+    for net in port_list + inner:
+        node = f"{label}_{net}" if net not in free else net
+        if net in free:
+            continue
+        if net not in values:
+            raise RunError(f"snapshot lacks {net} of {cell}")
+        value = values[net]
+        if net in held:
+            lines += [f"vh_{node} h_{node} 0 {value:.6g}", f"rh_{node} h_{node} {node} {SNAPSHOT_R} noisy=0"]
+        elif net in measured or net in inner:
+            lines += [f"vf_{node} f_{node} 0 {value:.6g}", f"lf_{node} f_{node} {node} {FORCE_H:g}"]
+        else:
+            lines.append(f"vp_{node} {node} 0 {value:.6g}")
+    return lines
+
+
+def noise_spectrum(path):
+    """(frequency, density in V/sqrt(Hz)) that a snapshot deck wrote."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != 2:
+        raise RunError(f"{path}: {data.shape} where a spectrum of ten rows or more was expected")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0):
+        raise RunError(f"{path}: the noise spectrum holds a non-finite or negative value")
+    return data[:, 0], data[:, 1]
+
+
+def noise_control(output, source, name, start=1e3, stop=20e9):
+    """.noise of an output against a dummy source, written to NAME_noise.txt."""
+    return [
+        "* KLU breaks .noise here",
+        ".options sparse",
+        ".control",
+        f"noise {output} {source} dec 10 {start:g} {stop:g}",
+        "setplot noise1",
+        "option numdgt=8",
+        f"wrdata {name}_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+
+
+def instance_ports(folder, parent, label):
+    """Port-to-net map of one instance inside a parent's body."""
+    text = subckt_text(folder, parent)
+    for line in text.splitlines()[1:-1]:
+        words = [word for word in re.split(r"[;$]", line, maxsplit=1)[0].split() if "=" not in word]
+        if words and words[0].lower() == label.lower():
+            child = words[-1]
+            return child, dict(zip(ports(folder, child), words[1:-1]))
+    raise RunError(f"{parent} holds no instance {label}")
+
+
+def nested_nets(folder, parent, parent_label, parent_map, label):
+    """Cell, port-to-top-net map and inner-net paths of an instance one level down."""
+    child, mapping = instance_ports(folder, parent, label)
+    parent_ports = ports(folder, parent)
+    top = {}
+    for port, net in mapping.items():
+        if net in parent_ports:
+            outer = parent_map.get(net, net)
+            top[port] = "0" if outer == "vss" else outer
+        else:
+            top[port] = "0" if net in ("0", "vss", "gnd") else f"{parent_label}.{net}"
+    return child, top
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------
+ISF_KICKS = 32
+ISF_SPACING = 6             # oscillator cycles between kicks
+ISF_SETTLE = 24e-9          # free run before the first kick, also the snapshot window
+ISF_CHARGE = 2e-15
+ISF_WIDTH = 10e-12
+SNAPSHOTS = 8
+
+
+def isf_deck(run, folder, name, band, vtune, f_osc, inner):
+    """Free-running front end with small differential charge kicks stepping through the cycle."""
+    period = 1.0 / f_osc
+    points = [(0.0, 0.0)]
+    amplitude = 2 * ISF_CHARGE / ISF_WIDTH
+    for number in range(ISF_KICKS):
+        start = ISF_SETTLE + number * (ISF_SPACING + 1.0 / ISF_KICKS) * period
+        points += [(start, 0.0), (start + ISF_WIDTH / 2, amplitude), (start + ISF_WIDTH, 0.0)]
+    stop = ISF_SETTLE + (ISF_KICKS + 1) * (ISF_SPACING + 1.0 / ISF_KICKS) * period
+    lines = [f"model impulse sensitivity", spice.includes(folder), ".option method=trap"] + supplies(run.vdd)
+    lines += [
+        f"ven en 0 {run.vdd}", "vref ref 0 0", "vinjen inj_en 0 0", "vslip slip 0 0", f"vrst div_rst 0 {run.vdd}",
+        instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
+        f"vvt vt_s 0 {vtune:.5g}", "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u", "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+        "* charge into tank_p and out of tank_n",
+        f"ikick tank_n tank_p {pwl(points)}",
+    ]
+    lines += front(folder, band)
+    saved = ["v(tank_p)", "v(tank_n)", "v(vtune)", "v(ibias_gblc)", "v(ibias_qdl)", "v(ibias_qdf)", "v(xvco.ct)"]
+    saved += [f"v(xvco.xcore.{net})" for net in inner]
+    lines += [
+        f".ic v(vtune)={vtune:.5g}",
+        ".control",
+        f"tran 1p {stop:.6g} 0 {MAX_STEP:.4g}",
+        "rusage all",
+        "set wr_singlescale",
+        "option numdgt=8",
+        f"wrdata {name}.txt {' '.join(saved)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved
+
+
+def impulse_sensitivity(time, diff, f_osc):
+    """Shift of the rising crossings (s, later positive) per coulomb, against the kick's phase (deg)."""
+    period = 1.0 / f_osc
+    rises = measure.crossings(time, diff, 0.0, "rise")
+    kicks = [ISF_SETTLE + number * (ISF_SPACING + 1.0 / ISF_KICKS) * period + ISF_WIDTH / 2
+             for number in range(ISF_KICKS)]
+    bounds = [ISF_SETTLE - ISF_SPACING * period] + kicks + [kicks[-1] + ISF_SPACING * period]
+    lines = []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        # the amplitude settles for two cycles after a kick before crossings count
+        inside = rises[(rises > low + 2 * period) & (rises < high)]
+        if inside.size < 3:
+            raise RunError(f"too few crossings between kicks near {low:.4g} s")
+        count = np.round((inside - inside[0]) / period)
+        slope, offset = np.polyfit(count, inside, 1)
+        lines.append((inside[0], slope, offset))
+    phases, shifts = [], []
+    for number, kick in enumerate(kicks):
+        before, after = lines[number], lines[number + 1]
+        last = rises[rises < kick][-1]
+        phases.append(((kick - last) / period * 360.0) % 360.0)
+        at_before = before[2] + before[1] * np.round((kick - before[0]) / before[1])
+        at_after = after[2] + after[1] * np.round((kick - after[0]) / after[1])
+        shifts.append((at_after - at_before) / ISF_CHARGE)
+    order = np.argsort(phases)
+    return np.array(phases)[order], np.array(shifts)[order]
+
+
+def snapshot_values(table, saved, when, prefix="v(xvco.xcore."):
+    """Net voltages at one instant of a written table."""
+    values = {}
+    for index, name in enumerate(saved):
+        values[name] = float(np.interp(when, table[:, 0], table[:, index + 1]))
+    return values
+
+
+def oscillator_noise_deck(run, folder, name, band, values, inner):
+    """Core held at one instant of its cycle, with every load on the tank; the tank nodes
+    sit on noiseless 1 ohm, so their differential voltage is 2 ohm times the current."""
+    probe, core_ports, core_inner = probe_cell(folder, "gblc")
+    core_values = {net: values[f"v(xvco.xcore.{net})"] for net in core_inner}
+    core_values.update({"ibias": values["v(ibias_gblc)"], "en": run.vdd, "vdd": run.vdd, "vss": 0.0})
+    lines = [f"model oscillator noise snapshot", spice.includes(folder), probe] + supplies(run.vdd)
+    lines += [
+        f"ven en 0 {run.vdd}",
+        f"vhp hp 0 {values['v(tank_p)']:.6g} ac 1", f"rhp hp tank_p {SNAPSHOT_R} noisy=0",
+        f"vhn hn 0 {values['v(tank_n)']:.6g}", f"rhn hn tank_n {SNAPSHOT_R} noisy=0",
+    ]
+    lines += snapshot_lines("xcore", "gblc", core_ports, core_inner, core_values, held=(), measured=(),
+                            free=("tank_p", "tank_n"))
+    lines += [
+        f"vvt vtune 0 {values['v(vtune)']:.6g}",
+        f"vct ct_s 0 {values['v(xvco.ct)']:.6g}", f"lct ct_s ct {FORCE_H:g}",
+        instance(folder, "xtank", "tank", **band_nets(band)),
+        "vinj inj 0 0",
+        instance(folder, "xinj", "injpair"),
+        f"vqdl ibias_qdl 0 {values['v(ibias_qdl)']:.6g}",
+        f"vqdf ibias_qdf 0 {values['v(ibias_qdf)']:.6g}",
+        instance(folder, "xquad", "quaddiv", ckp="tank_p", ckn="tank_n", ip="lane_ip", **{"in": "lane_in"},
+                 qp="lane_qp", qn="lane_qn", ibias="ibias_qdl"),
+        instance(folder, "xqdf", "quaddiv", ckp="tank_p", ckn="tank_n", ip="fb_ip", **{"in": "fb_in"},
+                 qp="fb_qp", qn="fb_qn", ibias="ibias_qdf"),
+    ]
+    lines += [f"c{net} {net} 0 20f" for net in ("lane_ip", "lane_in", "lane_qp", "lane_qn", "fb_ip", "fb_in",
+                                                  "fb_qp", "fb_qn")]
+    if "vref" in ports(folder, "tank"):
+        lines.append(f"vvref vref 0 {values.get('v(vref)', 0.0):.6g}")
+    lines += noise_control("v(tank_p,tank_n)", "vhp", name)
+    return "\n".join(lines) + "\n"
+
+
+def coil_noise_deck(run, folder, name):
+    lines = [f"model coil noise", spice.includes(folder),
+             f"vhp hp 0 0 ac 1", f"rhp hp tank_p {SNAPSHOT_R} noisy=0", f"vhn hn 0 0", f"rhn hn tank_n {SNAPSHOT_R} noisy=0",
+             instance(folder, "xcoil", "coil")]
+    lines += noise_control("v(tank_p,tank_n)", "vhp", name)
+    return "\n".join(lines) + "\n"
+
+
+def vtune_noise_deck(run, folder, name, code):
+    """rdac output noise at a code, loaded by the varactor gates."""
+    lines = [f"model vtune noise", spice.includes(folder)] + supplies(run.vdd)
+    lines += [f"ven en 0 {run.vdd}", instance(folder, "xbias", "bias"),
+              instance(folder, "xrdac", "rdac", **code_nets("dac", code)), "cvt vtune 0 60f", BIAS_NODESET,
+              "vdummy dummy 0 0 ac 1", "rdummy dummy 0 1k"]
+    lines += noise_control("v(vtune)", "vdummy", name, stop=1e9)
+    return "\n".join(lines) + "\n"
+
+
+def edge_noise_deck(run, folder, name, cell, values, output, held_inputs):
+    """One cell at the instant its output crosses mid-rail: inner nets and the output tied
+    to their values through 1 MH, every other port on a noiseless source."""
+    probe, cell_ports, cell_inner = probe_cell(folder, cell)
+    outputs = output if isinstance(output, tuple) else (output,)
+    lines = [f"model edge noise {cell}", spice.includes(folder), probe, "vdummy dummy 0 0 ac 1", "rdummy dummy 0 1k"]
+    lines += snapshot_lines("xcell", cell, cell_ports, cell_inner, values, held=(), measured=outputs)
+    probe_out = [f"xcell_{net}" for net in outputs]
+    lines += noise_control(f"v({','.join(probe_out)})", "vdummy", name, stop=50e9)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Edge snapshots of the path run
+# ------------------------------------------------------------------------------
+PULSE_PORTS = {"ref": "ref", "wcode0": "lo", "wcode1": "hi", "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
+               "vss": "0"}
+DIV32_MAP = {"ckp": "tank_p", "ckn": "tank_n", "rst": "div_rst", "ibias_qd": "ibias_qdf", "ibias_c2c": "ibias_c2cf",
+             "ibias_c2cd": "ibias_c2cd"}
+
+
+def edge_cells(folder):
+    """(key, cell, port-to-net map, inner-net prefix, output ports) of each edge whose noise counts."""
+    cells = [("pulsegen", "pulsegen", dict(PULSE_PORTS), "xpulse", "inj")]
+    for key, label, output in (("quaddiv", "xquad", ("ip", "in")), ("cml2cmos", "xbufi", "out")):
+        child, mapping = nested_nets(folder, "div32", "xdiv", DIV32_MAP, label)
+        if child != key:
+            raise RunError(f"div32's {label} is a {child}, not a {key}")
+        cells.append((key, child, mapping, f"xdiv.{label}", output))
+    return cells
+
+
+def edge_saves(folder):
+    saves = []
+    for _, cell, mapping, prefix, _ in edge_cells(folder):
+        saves += [f"v({net})" for net in mapping.values() if net not in ("0", "hi", "lo")]
+        saves += [f"v({prefix}.{net})" for net in inner_nets(folder, cell)[1]]
+    return sorted(set(saves))
+
+
+def edge_snapshots(folder, table, saves, vdd):
+    """Net values of each edge cell at its output's rising mid crossing, and its slew there."""
+    column = {name: table[:, index + 1] for index, name in enumerate(saves)}
+    time = table[:, 0]
+    found = {}
+    for key, cell, mapping, prefix, output in edge_cells(folder):
+        if isinstance(output, tuple):
+            wave = column[f"v({mapping[output[0]]})"] - column[f"v({mapping[output[1]]})"]
+            level = 0.0
+        else:
+            wave = column[f"v({mapping[output]})"]
+            level = 0.5 * vdd
+        rises = measure.crossings(time, wave, level, "rise")
+        if rises.size < 2:
+            raise RunError(f"{key}: its output gave {rises.size} rising crossings")
+        when = rises[-1]
+        slope = np.gradient(wave, time)
+        values = {}
+        for port, net in mapping.items():
+            values[port] = 0.0 if net == "0" else (vdd if net == "hi" else (0.0 if net == "lo" else
+                                                   float(np.interp(when, time, column[f"v({net})"]))))
+        for net in inner_nets(folder, cell)[1]:
+            values[net] = float(np.interp(when, time, column[f"v({prefix}.{net})"]))
+        found[key] = (cell, values, output, float(np.interp(when, time, slope)), rise_time(time, wave, when, level))
+    return found
+
+
+def rise_time(time, wave, when, level):
+    """10 to 90 % time of the edge at when, from the swing around it."""
+    near = (time > when - 0.3e-9) & (time < when + 0.3e-9)
+    low, high = wave[near].min(), wave[near].max()
+    t10 = measure.crossings(time[near], wave[near], low + 0.1 * (high - low), "rise")
+    t90 = measure.crossings(time[near], wave[near], low + 0.9 * (high - low), "rise")
+    if t10.size == 0 or t90.size == 0 or t90[-1] <= t10[0]:
+        raise RunError("an edge has no 10 to 90 % span")
+    return float(t90[-1] - t10[t10 < t90[-1]][-1])
+
+
+def edge_jitter(freq, density, slew, rise):
+    """Timing jitter of one edge from its output node's noise at the crossing.
+
+    The node integrates its noise current into its capacitance while it crosses, so
+    sigma_v^2 = S_i t / (2 C^2) over the transition time t, and sigma_t = sigma_v / slew.
+    S_i / C^2 is the plateau of S_v (2 pi f)^2 where the node is capacitive, taken
+    up to twice the edge's own rate.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if rise <= 0 or slew == 0:
+        raise RunError("an edge has no rise time or slew")
+    keep = freq <= 2.0 / rise
+    if keep.sum() < 3:
+        raise RunError("an edge has no usable noise spectrum")
+    plateau = float(np.max(density[keep] ** 2 * (2 * math.pi * freq[keep]) ** 2))
+    return math.sqrt(plateau * rise / 2.0) / abs(slew)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+class Fitter:
+    """Every block run of one corner, in parallel workers, and the fits made from them."""
+
+    def __init__(self, run, workers=WORKERS):
+        self.run = run
+        self.pool = Workers(run, workers)
+        self.temp_c = float(spice.CORNERS.get(run.corner, {}).get("temp", 27.0)) if not getattr(run, "temp_c", None) \
+            else run.temp_c
+
+    def simulate(self, tasks):
+        """tasks: {name: function(folder, simulate)}; simulate(deck, name) runs one deck."""
+        results = {}
+
+        def one(item):
+            name, function = item
+            folder = self.pool.take()
+            try:
+                return name, function(folder, lambda deck, deck_name: self.pool.deck(folder, deck, deck_name))
+            finally:
+                self.pool.give(folder)
+
+        with ThreadPoolExecutor(max_workers=self.pool.count) as executor:
+            for name, value in executor.map(one, tasks.items()):
+                results[name] = value
+        return results
+
+
+def corner_temperature(run):
+    import os
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(spice.CORNERS[run.corner]["temp"])
+
+
+def other_temperature(temp_c):
+    """The far end of the specification's range, for the drift runs."""
+    return -40.0 if temp_c > 32.0 else 105.0
+
+
+def rdac_ends(run, fitter):
+    """vtune at codes 0 and 1023, to place the tuning runs on the DAC's range."""
+    folder = fitter.pool.folders[0]
+    lines = [f"model rdac ends", spice.includes(folder)] + supplies(run.vdd)
+    lines += [f"ven en 0 {run.vdd}", instance(folder, "xbias", "bias"), rdac_nets(folder), "cvt vtune 0 60f",
+              BIAS_NODESET] + [f"vdac{bit} dac{bit} 0 0" for bit in range(10)]
+    lines += [".control", "op", 'echo "code 0 $&v(vtune)"']
+    lines += [f"alter vdac{bit} dc = {run.vdd}" for bit in range(10)]
+    lines += ["op", 'echo "code 1023 $&v(vtune)"', ".endc", ".end"]
+    text = fitter.pool.deck(folder, "\n".join(lines) + "\n", "rdac_ends")
+    found = dict(re.findall(r"^code\s+(\d+)\s+([-+0-9.eE]+)\s*$", text, re.MULTILINE))
+    if set(found) != {"0", "1023"}:
+        raise RunError("the rdac ends run printed no vtune")
+    return float(found["0"]), float(found["1023"])
+
+
+def operating_point(params, target=None):
+    """Band and vtune that put the free-running oscillator on 32 x f_ref, nearest mid-range."""
+    from scipy.optimize import brentq
+    target = params.f_target if target is None else target
+    low, high = params.dac_vtune[0], params.dac_vtune[-1]
+    best = None
+    for band in range(params.bands):
+        f_low = float(laws.frequency(params, band, low)) - target
+        f_high = float(laws.frequency(params, band, high)) - target
+        if f_low <= 0 <= f_high:
+            vtune = brentq(lambda v: float(laws.frequency(params, band, v)) - target, low, high)
+            centred = abs(vtune - 0.5 * (low + high))
+            if best is None or centred < best[2]:
+                best = (band, vtune, centred)
+    if best is None:
+        raise RunError(f"no band reaches {target / 1e9:.4f} GHz on the DAC's range")
+    return best[0], best[1]
+
+
+def fit(run, noise_runs=True, workers=WORKERS):
+    """Block runs at run.corner and the model's parameters fitted to them."""
+    fitter = Fitter(run, workers)
+    vdd = run.vdd
+    temp_c = corner_temperature(run)
+    other = other_temperature(temp_c)
+    low, high = rdac_ends(run, fitter)
+    middle = 0.5 * (low + high)
+    span = high - low
+
+    # --------------------------------------------------------------------------
+    # First round: tuning, DAC, DTC, detector, bias, path
+    # --------------------------------------------------------------------------
+    plan = [(band, middle, None) for band in (0, TUNE_BAND, 15)]
+    plan += [(TUNE_BAND, low + share * span, None) for share in (0.0, 0.25, 0.75, 1.0)]
+    plan += [(TUNE_BAND, middle, other), (TUNE_BAND, high, other)]
+
+    def tuning(band, vtune, temp):
+        def task(folder, simulate):
+            name = f"tune_b{band}_v{int(round(vtune * 1e4)):04d}" + ("" if temp is None else f"_t{int(temp):+d}")
+            simulate(tune_deck(run, folder, band, vtune, name, temp_c=temp), name)
+            return settled_frequency(folder / f"{name}.txt")[0]
+        return task
+
+    tasks = {("tune", band, round(vtune, 6), temp): tuning(band, vtune, temp) for band, vtune, temp in plan}
+
+    def rdac_task(folder, simulate):
+        return rdac_transfer(simulate(rdac_deck(run, folder, "rdac"), "rdac"))
+
+    def wake_task(folder, simulate):
+        simulate(rdac_wake_deck(run, folder, "rdac_wake"), "rdac_wake")
+        return folder / "rdac_wake.txt"
+
+    def dtc_task(folder, simulate):
+        simulate(dtc_deck(run, folder, "dtc"), "dtc")
+        return dtc_delays(folder / "dtc.txt", DTC_CODES, vdd)
+
+    def bbpd_task(folder, simulate):
+        lower, upper = -20e-12, 60e-12
+        for round_index in range(3):
+            skews = list(np.linspace(lower, upper, 9))
+            name = f"bbpd_{round_index}"
+            results = bbpd_decisions(simulate(bbpd_deck(run, folder, name, skews), name), len(skews), vdd)
+            early, late = flip(results)
+            by_skew = {skew: offset for (skew, _), offset in zip(results, sorted(skews))}
+            lower, upper = by_skew[early], by_skew[late]
+        return 0.5 * (early + late), late - early
+
+    def bias_task(folder, simulate):
+        import bias_restart
+        simulate(spice.with_includes(bias_restart.deck()), "bias_restart")
+        return bias_restart.measure(folder / "bias_restart.txt")
+
+    saves = edge_saves(fitter.pool.folders[0]) if noise_runs else []
+
+    def path_task(temp, snapshot):
+        def task(folder, simulate):
+            name = f"path_t{int(temp):+d}"
+            simulate(path_deck(run, folder, name, temp, snapshot=snapshot), name)
+            found = path_delays(folder / f"{name}.txt", vdd)
+            if snapshot:
+                found["snapshot"] = read_table(folder / f"{name}_snap.txt", len(snapshot) + 1)
+            return found
+        return task
+
+    tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "bbpd": bbpd_task,
+                  "bias": bias_task, "path": path_task(temp_c, saves), "path_other": path_task(other, ())})
+    if noise_runs:
+        def coil_task(folder, simulate):
+            simulate(coil_noise_deck(run, folder, "coil"), "coil")
+            return noise_spectrum(folder / "coil_noise.txt")
+
+        def vtune_task(folder, simulate):
+            simulate(vtune_noise_deck(run, folder, "vtune", 512), "vtune")
+            return noise_spectrum(folder / "vtune_noise.txt")
+
+        tasks.update({"coil_noise": coil_task, "vtune_noise": vtune_task})
+    first = fitter.simulate(tasks)
+
+    # tuning law and drift
+    points_tuning = [(band, vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan]
+    law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None])
+    fit_error = law.pop("fit_error_pct")
+    dac_codes, dac_vtune = first["rdac"]
+    params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
+                        temp_c=temp_c, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
+    hot = [(vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan if temp is not None]
+    params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
+
+    # DAC settling and hold
+    lsb = (dac_vtune[-1] - dac_vtune[0]) / 1023
+    wake = rdac_wake(first["rdac_wake"], lsb)
+    params.vtune_tau_s = params.band_tau_s = wake["vtune_tau_s"]
+    params.standby_vtune_drift_v = wake["standby_vtune_drift_v"]
+    params.vtune_wake_error_v = wake["standby_vtune_drift_v"]
+
+    # DTC, detector, path
+    params.dtc_codes = list(DTC_CODES)
+    params.dtc_delay_s = list(first["dtc"])
+    params.detector_offset_s, resolved = first["bbpd"]
+    here, there = first["path"], first["path_other"]
+    drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
+    params.path_tc_s_per_c = drift / (other - temp_c)
+    params.div_latency_s = here["div_s"]
+    params.bias_restart_s = first["bias"]["bias_restart_ns"] * 1e-9
+
+    # --------------------------------------------------------------------------
+    # Second round: injection, start-up, impulse sensitivity and snapshots
+    # --------------------------------------------------------------------------
+    band, vtune = operating_point(params)
+    f_free = float(laws.frequency(params, band, vtune))
+    ref_period = (PRC_CYCLES + PRC_SWEEP) / f_free
+
+    def prc_task(folder, simulate):
+        stop = PRC_START + PRC_PULSES * ref_period + 1e-9
+        simulate(injected_deck(run, folder, "prc", band, vtune, ref_period, PRC_START, PRC_PULSES, stop,
+                               wcode=params.wcode), "prc")
+        data = read_table(folder / "prc.txt", 4)
+        time, diff, inj, ref = data.T
+        return phase_response(time, diff, inj, 0.5 * vdd), pulse_delay(time, ref, inj, 0.5 * vdd)
+
+    def startup_task(folder, simulate):
+        edges = int(STARTUP_STOP / params.t_ref) + 1
+        simulate(injected_deck(run, folder, "startup", band, vtune, params.t_ref, WAKE_AT + 1e-9, edges,
+                               STARTUP_STOP, wake=WAKE_AT, wcode=params.wcode), "startup")
+        return read_table(folder / "startup.txt", 4)
+
+    second = {"prc": prc_task, "startup": startup_task}
+    if noise_runs:
+        inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
+
+        def isf_task(folder, simulate):
+            deck, saved = isf_deck(run, folder, "isf", band, vtune, f_free, inner)
+            simulate(deck, "isf")
+            table = read_table(folder / "isf.txt", len(saved) + 1)
+            time = table[:, 0]
+            diff = table[:, 1] - table[:, 2]
+            phases, sensitivity = impulse_sensitivity(time, diff, f_free)
+            rises = measure.crossings(time, diff, 0.0, "rise")
+            last = rises[rises < ISF_SETTLE - 1.0 / f_free][-1]
+            period = np.median(np.diff(rises[(rises > ISF_SETTLE - 10 / f_free) & (rises < ISF_SETTLE)]))
+            spectra = []
+            for index in range(SNAPSHOTS):
+                values = snapshot_values(table, saved, last + index / SNAPSHOTS * period)
+                name = f"snap{index}"
+                simulate(oscillator_noise_deck(run, folder, name, band, values, inner), name)
+                spectra.append(noise_spectrum(folder / f"{name}_noise.txt"))
+            return phases, sensitivity, spectra, period
+
+        def edges_task(folder, simulate):
+            snaps = edge_snapshots(folder, first["path"]["snapshot"], saves, vdd)
+            found = {}
+            for key, (cell, values, output, slew, rise) in snaps.items():
+                name = f"edge_{key}"
+                simulate(edge_noise_deck(run, folder, name, cell, values, output, ()), name)
+                freq, density = noise_spectrum(folder / f"{name}_noise.txt")
+                found[key] = edge_jitter(freq, density, slew, rise)
+            return found
+
+        second.update({"isf": isf_task, "edges": edges_task})
+    later = fitter.simulate(second)
+
+    points, params.pulse_delay_s = later["prc"]
+    response = fits.fit_prc(points[:, 0], points[:, 1])
+    params.prc_mean, params.prc_cos, params.prc_sin = response["prc_mean"], response["prc_cos"], response["prc_sin"]
+    landing0 = laws.lock_point(params)
+    if landing0 is None:
+        raise RunError("the fitted phase response never holds the oscillator")
+    data = later["startup"]
+    grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
+    params.startup_s = max(grown - params.bias_restart_s, 0.0)
+    params.startup_error_s = errors[0][1]
+    params.vtune_settle_s = wake["vtune_settle_s"]
+    params.checks = {"startup_grown_s": grown, "relock_in_run_s": relock_in_run(errors) - WAKE_AT,
+                     "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
+                     "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
+                     "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
+                     "tuning_points": [list(point) for point in points_tuning],
+                     "path": {key: value for key, value in here.items() if key != "snapshot"},
+                     "path_other": there, "other_temp_c": other}
+    if noise_runs:
+        phases, sensitivity, spectra, period = later["isf"]
+        f_osc = 1.0 / period
+        white, flicker = [], []
+        flicker_freq = [1e3, 1e4, 1e5, 1e6, 1e7]
+        for freq, density in spectra:
+            current = (density / (2 * SNAPSHOT_R)) ** 2
+            level = float(np.interp(np.log(f_osc), np.log(freq), current))
+            white.append(level)
+            flicker.append([max(float(np.interp(np.log(f), np.log(freq), current)) - level, 0.0) for f in flicker_freq])
+        coil_freq, coil_density = first["coil_noise"]
+        vt_freq, vt_density = first["vtune_noise"]
+        params.noise = {
+            "isf_phase_deg": [float(v) for v in phases], "isf_s_per_c": [float(v) for v in sensitivity],
+            "snapshot_phase_deg": [360.0 * index / SNAPSHOTS for index in range(SNAPSHOTS)],
+            "snapshot_white_a2_hz": white, "flicker_freq_hz": flicker_freq, "snapshot_flicker_a2_hz": flicker,
+            "coil_white_a2_hz": float(np.interp(np.log(f_osc), np.log(coil_freq),
+                                                (coil_density / (2 * SNAPSHOT_R)) ** 2)),
+            "vtune_freq_hz": [float(v) for v in vt_freq], "vtune_v2_hz": [float(v) ** 2 for v in vt_density],
+            "f_osc_hz": f_osc,
+            "pulse_jitter_s": later["edges"]["pulsegen"], "quaddiv_jitter_s": later["edges"]["quaddiv"],
+            "buffer_jitter_s": later["edges"]["cml2cmos"],
+        }
+    params.runs = [list(item) for item in fitter.pool.records]
+    return params.check()
+
+
+def fit_temperature(params, band, points, other):
+    """Drift at fixed codes and the varactor's threshold shift from runs at the other temperature."""
+    from scipy.optimize import least_squares
+    vtunes = np.array([vtune for vtune, _ in points])
+    measured = np.array([freq for _, freq in points])
+
+    def residual(values):
+        trial = Parameters(**{**params.__dict__, "drift_ppm_per_c": values[0], "var_shift_v_per_c": values[1]})
+        return np.asarray(laws.frequency(trial, band, vtunes, other)) / measured - 1.0
+
+    result = least_squares(residual, [-200.0, 0.0], x_scale=[100.0, 1e-3])
+    if np.max(np.abs(result.fun)) > 1e-3:
+        raise RunError("the temperature law misses the runs at the other temperature")
+    return float(result.x[0]), float(result.x[1])
+
+
+# ------------------------------------------------------------------------------
+# Model figures
+# ------------------------------------------------------------------------------
+
+
+def figures(run, params):
+    """rj_ps, relock_ns and every jitter and relock line of a fitted set."""
+    if not params.noise:
+        raise RunError("the parameter set holds no noise fits")
+    dither_s, _ = loop.dither(params)
+    jitter = noise.lines(params, dither_s)
+    relock_s, parts = loop.relock(params)
+    low, high = laws.lock_range(params)
+    found = {"rj_ps": noise.total(jitter) * 1e12, "relock_ns": relock_s * 1e9}
+    found.update({f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()})
+    found.update({f"relock_{name}_ns": value * 1e9 for name, value in parts.items()})
+    found.update({"beta": laws.beta(params), "lock_lo_mhz": low / 1e6, "lock_hi_mhz": high / 1e6,
+                  "startup_error_ps": params.startup_error_s * 1e12,
+                  "relock_transistor_ns": params.checks["relock_in_run_s"] * 1e9})
+    return found
+
+
+def report(params, found):
+    for name, seconds, steps in params.runs:
+        print(f"{name}: cpu {seconds:.1f} s, {steps} steps")
+    print(f"block runs: cpu {sum(seconds for _, seconds, _ in params.runs):.1f} s")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench(run, workers=WORKERS):
+    """The model bench: fit at the corner, run the model, print its figures."""
+    params = fit(run, noise_runs=True, workers=workers)
+    params.save(Path(run.folder) / "model_params.json", note=f"fitted by the model bench at {run.corner}")
+    found = figures(run, params)
+    report(params, found)
+    return 0

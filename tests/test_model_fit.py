@@ -1,0 +1,268 @@
+#------------------------------------------------------------------------------
+# test_model_fit.py  Fits and block-run measurements of the model bench
+#------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_runs  # noqa: E402
+from model import fit, laws  # noqa: E402
+from test_model_cases import synthetic  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Laws against synthetic curves
+# ------------------------------------------------------------------------------
+
+
+def tuning_points(params):
+    points = [(band, 0.3, float(laws.frequency(params, band, 0.3))) for band in (0, 8, 15)]
+    points += [(8, vtune, float(laws.frequency(params, 8, vtune))) for vtune in (0.1, 0.2, 0.4, 0.5)]
+    return points
+
+
+def test_tuning_law_is_recovered():
+    truth = synthetic(lc_grade=1e-25)
+    found = fit.fit_tuning(tuning_points(truth))
+    for key in ("lc_fixed", "lc_step", "lc_grade", "lc_var", "var_mid_v", "var_width_v"):
+        assert found[key] == pytest.approx(getattr(truth, key), rel=2e-2, abs=1e-27)
+    assert found["fit_error_pct"] < 1e-3
+
+
+def test_tuning_law_rejects_garbled_points():
+    points = tuning_points(synthetic())
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(points[:3])
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning([(b, v, float("nan")) for b, v, _ in points])
+    bent = [(b, v, f * (1.05 if b == 0 else 1.0)) for b, v, f in points]
+    bent[-1] = (8, 0.5, points[-1][2] * 0.95)
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(bent)
+
+
+def test_phase_response_fit_recovers_harmonics():
+    landing = np.linspace(0, 180, 17, endpoint=False) + 3.0
+    phi = np.radians(landing)
+    step = -4.0 + 3.0 * np.cos(2 * phi) - 1.5 * np.sin(2 * phi) + 0.4 * np.sin(4 * phi)
+    found = fit.fit_prc(landing, step)
+    assert found["prc_mean"] == pytest.approx(-4.0, abs=1e-9)
+    assert found["prc_cos"][0] == pytest.approx(3.0, abs=1e-9)
+    assert found["prc_sin"][0] == pytest.approx(-1.5, abs=1e-9)
+    assert found["prc_sin"][1] == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_prc(landing[:5], step[:5])
+    with pytest.raises(fit.FitError):
+        fit.fit_prc(np.full(17, 10.0) + np.arange(17) * 0.1, step)
+
+
+def test_drift_sign_and_size():
+    assert fit.fit_drift(4.0e9, 3.9e9, 27, 127) == pytest.approx(-250.0)
+    assert fit.fit_drift(3.9e9, 4.0e9, 127, 27) == pytest.approx(-250.0 * 4.0 / 3.9, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_drift(4e9, 4e9, 27, 27)
+
+
+def test_settling_and_time_constant():
+    time = np.linspace(0, 200e-9, 4001)
+    value = 1.0 - np.exp(-np.maximum(time - 10e-9, 0) / 20e-9)
+    assert fit.time_constant(time, value, 10e-9) == pytest.approx(20e-9, rel=1e-2)
+    assert fit.settling_time(time, value, 10e-9, 0.01, final=1.0) == pytest.approx(20e-9 * math.log(100), rel=1e-2)
+    with pytest.raises(fit.FitError):
+        fit.settling_time(time[:2000], value[:2000], 10e-9, 1e-6, final=1.0)
+    with pytest.raises(fit.FitError):
+        fit.time_constant(time, np.ones_like(time), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Waveform measurements
+# ------------------------------------------------------------------------------
+F0 = 4.0e9
+
+
+def wave(phase_of_time, stop, step=1e-12):
+    # sampled off the exact crossings, as a simulator's steps are
+    time = np.arange(0, stop, step) + 0.317 * step
+    return time, np.sin(2 * np.pi * phase_of_time(time))
+
+
+def test_settled_frequency_follows_the_drift_out():
+    final, amount, tau = 4.0e9, 4e6, 8e-9
+    time = np.arange(0, 30e-9, 0.5e-12)
+    phase = final * time + amount * tau * (1 - np.exp(-time / tau))
+    rises = np.interp(np.arange(np.ceil(phase[int(9e-9 / 0.5e-12)]), phase[-1]), phase, time)
+    found = model_runs.extrapolated_frequency(rises, 9e-9, 3e-9)
+    plain = (rises.size - 1) / (rises[-1] - rises[0])
+    assert found == pytest.approx(final, abs=0.05e6)
+    assert abs(plain - final) > 0.3e6
+    with pytest.raises(model_runs.RunError):
+        model_runs.extrapolated_frequency(rises[:20], 9e-9, 3e-9)
+
+
+def pulse_train(times, vdd=1.2, width=60e-12, stop=None):
+    def inj(time):
+        level = np.zeros_like(time)
+        for start in times:
+            level += np.clip((time - start) / 10e-12, 0, 1) * np.clip((start + width - time) / 10e-12 + 1, 0, 1)
+        return vdd * np.clip(level, 0, 1)
+    return inj
+
+
+def test_phase_response_of_known_steps():
+    period = (24 + 0.1545) / F0
+    pulses = 20e-9 + period * np.arange(12) + 1e-12
+    truth = lambda landing: -3.0 + 2.0 * np.sin(np.radians(2 * landing))  # noqa: E731
+
+    steps = []
+    for pulse in pulses:
+        landing = (((pulse + 5e-12 + 0.317e-12) * F0 + sum(s / 360 for s in steps)) % 0.5) * 360
+        steps.append(float(truth(landing)))
+
+    def phase(time):
+        # each step lands inside its pulse, after the pulse's mid crossing
+        value = F0 * time
+        for pulse, step in zip(pulses, steps):
+            value = value + np.where(time > pulse + 20e-12, step / 360.0, 0.0)
+        return value
+
+    time, diff = wave(phase, pulses[-1] + period)
+    inj = pulse_train(pulses)(time)
+    points = model_runs.phase_response(time, diff, inj, 0.6)
+    assert points.shape[0] == 11
+    for landing, step in points:
+        assert step == pytest.approx(truth(landing), abs=0.06)
+    assert model_runs.pulse_delay(time, pulse_train(pulses - 120e-12)(time), inj, 0.6) == pytest.approx(120e-12, abs=0.5e-12)
+
+
+def test_phase_response_needs_pulses():
+    time, diff = wave(lambda t: F0 * t, 20e-9)
+    with pytest.raises(model_runs.RunError):
+        model_runs.phase_response(time, diff, np.zeros_like(time), 0.6)
+
+
+def test_impulse_sensitivity_of_known_kicks():
+    period = 1 / F0
+    kicks = [model_runs.ISF_SETTLE + n * (model_runs.ISF_SPACING + 1 / model_runs.ISF_KICKS) * period
+             + model_runs.ISF_WIDTH / 2 for n in range(model_runs.ISF_KICKS)]
+    truth = lambda phase: 200.0 * np.cos(np.radians(phase)) + 50.0  # noqa: E731, s per coulomb
+
+    shifts = []
+    for kick in kicks:
+        landing = ((kick * F0 - sum(shift * F0 for shift in shifts)) % 1.0) * 360
+        shifts.append(truth(landing) * model_runs.ISF_CHARGE)
+
+    def phase(time):
+        value = F0 * time
+        for kick, shift in zip(kicks, shifts):
+            value = value - np.where(time > kick, shift * F0, 0.0)
+        return value
+
+    time, diff = wave(phase, kicks[-1] + 8 * period, step=0.5e-12)
+    phases, shifts = model_runs.impulse_sensitivity(time, diff, F0)
+    assert phases.size == model_runs.ISF_KICKS
+    assert shifts == pytest.approx(truth(phases), abs=2.0)
+
+
+def test_startup_time_and_errors():
+    wake, grow = 2e-9, 30e-9
+    pulses = 1e-9 + 8e-9 * np.arange(1, 12)
+    time = np.arange(0, 95e-9, 1e-12)
+    amplitude = 0.4 * np.clip((time - wake) / grow, 0.01, 1.0)
+    landing0 = 120.0
+    inj = pulse_train(pulses)(time)
+    crossing = pulses[0] + 5e-12
+    # crossings 10 ps later than the natural lock, which lies landing0 before each pulse
+    diff = amplitude * np.sin(2 * np.pi * (F0 * (time - crossing) + landing0 / 360.0 - 10e-12 * F0))
+    grown, errors = model_runs.startup_figures(time, diff, inj, 1.2, wake, landing0, F0)
+    assert grown == pytest.approx(0.9 * grow, abs=0.4e-9)
+    assert all(error == pytest.approx(10e-12, abs=0.2e-12) for _, error in errors)
+
+
+def test_relock_in_run():
+    errors = [(8e-9 * n, 20e-12 * 0.5 ** n) for n in range(12)]
+    assert model_runs.relock_in_run(errors) == pytest.approx(8e-9 * 4)
+    with pytest.raises(model_runs.RunError):
+        model_runs.relock_in_run([(8e-9 * n, 20e-12 * (-1) ** n) for n in range(12)])
+
+
+def test_detector_decisions_and_flip_in_both_orders():
+    lines = "\n".join(f"skew {i} {2e-9 + s:.6e} 2e-09 {v}" for i, (s, v) in
+                      enumerate([(30e-12, 0.0), (-10e-12, 1.2), (10e-12, 1.2), (20e-12, 0.0)]))
+    results = model_runs.bbpd_decisions(lines, 4, 1.2)
+    assert [early for _, early in results] == [True, True, False, False]
+    assert model_runs.flip(results) == pytest.approx((10e-12, 20e-12), abs=1e-18)
+    with pytest.raises(model_runs.RunError):
+        model_runs.bbpd_decisions(lines.replace("skew 3", "skwe 3"), 4, 1.2)
+    with pytest.raises(model_runs.RunError):
+        model_runs.bbpd_decisions(lines.replace("1.2\n", "0.6\n", 1), 4, 1.2)
+    with pytest.raises(model_runs.RunError):
+        model_runs.flip([(0.0, False), (1e-12, True)])
+    with pytest.raises(model_runs.RunError):
+        model_runs.flip([(0.0, True), (1e-12, False), (2e-12, True), (3e-12, False)])
+
+
+def test_rdac_transfer_parse():
+    text = "\n".join(f"code {code} {0.05 + code * 0.45 / 1023:.6f}" for code in model_runs.DAC_CODES)
+    codes, volts = model_runs.rdac_transfer(text)
+    assert codes[0] == 0 and codes[-1] == 1023 and volts[-1] == pytest.approx(0.5)
+    with pytest.raises(model_runs.RunError):
+        model_runs.rdac_transfer(text.replace("code 512 ", "code x "))
+    swapped = text.replace(f"code 31 {0.05 + 31 * 0.45 / 1023:.6f}", "code 31 0.9")
+    with pytest.raises(model_runs.RunError):
+        model_runs.rdac_transfer(swapped)
+
+
+def test_dtc_delays_from_edges(tmp_path):
+    codes = (0, 255, 256, 1023)
+    delays = [600e-12, 830e-12, 810e-12, 1400e-12]
+    time = np.arange(0, 2e-9 + len(codes) * 4e-9, 1e-12)
+    ref = np.zeros_like(time)
+    refd = np.zeros_like(time)
+    for n, delay in enumerate(delays):
+        start = 2e-9 + n * 4e-9
+        ref += 1.2 * ((time >= start) & (time < start + 2e-9))
+        refd += 1.2 * ((time >= start + delay) & (time < start + 2e-9))
+    path = tmp_path / "dtc.txt"
+    np.savetxt(path, np.column_stack([time, ref, refd]))
+    found = model_runs.dtc_delays(path, codes, 1.2)
+    assert found == pytest.approx(delays, abs=1.5e-12)
+    with pytest.raises(model_runs.RunError):
+        model_runs.dtc_delays(path, codes[:3], 1.2)
+
+
+def test_edge_jitter_of_a_single_pole_node():
+    freq = np.geomspace(1e3, 50e9, 400)
+    current, capacitance, resistance = 1e-22, 50e-15, 5e3
+    density = np.sqrt(current * resistance ** 2 / (1 + (2 * np.pi * freq * resistance * capacitance) ** 2))
+    slew, rise = 20e9, 30e-12
+    expected = math.sqrt(current * rise / 2) / capacitance / slew
+    assert model_runs.edge_jitter(freq, density, slew, rise) == pytest.approx(expected, rel=2e-2)
+    assert model_runs.edge_jitter(freq, density, -slew, rise) == pytest.approx(expected, rel=2e-2)
+    with pytest.raises(model_runs.RunError):
+        model_runs.edge_jitter(freq, density, 0.0, rise)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    path = tmp_path / "x_noise.txt"
+    path.write_text("1e3 1e-9\n1e4 nan\n")
+    with pytest.raises(model_runs.RunError):
+        model_runs.noise_spectrum(path)
+    with pytest.raises(OSError):
+        model_runs.noise_spectrum(tmp_path / "missing.txt")
+
+
+def test_subcircuit_parse(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt cellx a b\n+ vdd vss w=1\nxm1 a mid vss vss sg13_lv_nmos w=1u l=0.13u\n"
+        "xr mid b vss rppd w=0.5u l=2u $ note\nc1 mid vss 2f\n.ends cellx\n")
+    assert model_runs.ports(tmp_path, "cellx") == ["a", "b", "vdd", "vss"]
+    assert model_runs.inner_nets(tmp_path, "cellx")[1] == ["mid"]
+    assert model_runs.instance(tmp_path, "x1", "cellx", a="in", vss="vss") == "x1 in b vdd 0 cellx"
+    with pytest.raises(model_runs.RunError):
+        model_runs.ports(tmp_path, "nothere")

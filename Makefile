@@ -78,3 +78,15 @@ pending:
 
 clean:
 	rm -rf build
+
+# model bench and its runs
+MODEL_WORKERS ?= 4
+.PHONY: model plants review-model crossings-model
+model:
+	$(PYTHON) benches/model_runs.py bench --corner $(CORNER) --workers $(MODEL_WORKERS)
+plants:
+	$(PYTHON) benches/model_runs.py plants --workers $(MODEL_WORKERS)
+review-model:
+	$(PYTHON) benches/model_runs.py review
+crossings-model:
+	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)

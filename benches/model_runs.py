@@ -603,13 +603,14 @@ def startup_figures(time, diff, inj, vdd, wake, landing0, f_target):
 
 
 def relock_in_run(errors, tolerance=2e-12):
-    """Time of the first pulse from which every later grid error stays within tolerance of the last."""
+    """Time of the first pulse from which every later grid error stays within tolerance of
+    the last, or None when the run ends before that is seen."""
     final = errors[-1][1]
     outside = [index for index, (_, error) in enumerate(errors) if abs(error - final) > tolerance]
     if not outside:
         return errors[0][0]
     if outside[-1] >= len(errors) - 2:
-        raise RunError("the grid error does not settle within the run")
+        return None
     return errors[outside[-1] + 1][0]
 
 
@@ -1302,7 +1303,8 @@ def fit(run, noise_runs=True, workers=WORKERS):
     params.startup_s = max(grown - params.bias_restart_s, 0.0)
     params.startup_error_s = errors[0][1]
     params.vtune_settle_s = wake["vtune_settle_s"]
-    params.checks = {"startup_grown_s": grown, "relock_in_run_s": relock_in_run(errors) - WAKE_AT,
+    settled = relock_in_run(errors)
+    params.checks = {"startup_grown_s": grown, "relock_in_run_s": None if settled is None else settled - WAKE_AT,
                      "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
@@ -1363,14 +1365,16 @@ def figures(run, params):
         raise RunError("the parameter set holds no noise fits")
     dither_s, _ = loop.dither(params)
     jitter = noise.lines(params, dither_s)
-    relock_s, parts = loop.relock(params)
+    relock_s, parts, residues = loop.relock(params)
     low, high = laws.lock_range(params)
     found = {"rj_ps": noise.total(jitter) * 1e12, "relock_ns": relock_s * 1e9}
     found.update({f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()})
     found.update({f"relock_{name}_ns": value * 1e9 for name, value in parts.items()})
+    found["relock_residues"] = len(residues)
     found.update({"beta": laws.beta(params), "lock_lo_mhz": low / 1e6, "lock_hi_mhz": high / 1e6,
-                  "startup_error_ps": params.startup_error_s * 1e12,
-                  "relock_transistor_ns": params.checks["relock_in_run_s"] * 1e9})
+                  "startup_error_ps": params.startup_error_s * 1e12})
+    if params.checks.get("relock_in_run_s") is not None:
+        found["relock_transistor_ns"] = params.checks["relock_in_run_s"] * 1e9
     return found
 
 
@@ -1389,3 +1393,97 @@ def bench(run, workers=WORKERS):
     found = figures(run, params)
     report(params, found)
     return 0
+
+
+# ------------------------------------------------------------------------------
+# Make targets
+# ------------------------------------------------------------------------------
+PLANT_CORNERS = ("tt", "slow", "fast")
+PLANT_NOTE = ("Written by `make plants` (benches/model_runs.py plants): the model bench's block runs and fits at "
+              "{corner} on the schematic cells of this tree, without the noise runs, which the plant does not use.")
+
+
+def hand_run(corner, role="model"):
+    from ilcm_bench import Run
+    folder, corner, vdd = spice.bench_folder(role, corner, LEAVES, ROOT / "build" / "runs" / role / corner)
+    return Run(folder=folder, corner=corner, vdd=vdd)
+
+
+def plants(workers, corners=PLANT_CORNERS):
+    failed = []
+    for corner in corners:
+        try:
+            params = fit(hand_run(corner, "plants"), noise_runs=False, workers=workers)
+        except (RunError, spice.SimulationError, fits.FitError) as error:
+            print(f"plant_{corner}.json not written: {error}")
+            failed.append(corner)
+            continue
+        path = ROOT / "tests" / "cases" / f"plant_{corner}.json"
+        params.save(path, note=PLANT_NOTE.format(corner=corner))
+        low, high = laws.lock_range(params)
+        print(f"{path.relative_to(ROOT)}: beta {laws.beta(params):.3f}, lock range {low / 1e6:+.2f} to "
+              f"{high / 1e6:+.2f} MHz, block runs {sum(seconds for _, seconds, _ in params.runs):.0f} s of CPU")
+    return 1 if failed else 0
+
+
+def review_runs():
+    """R2 at slow and fast, R10 at fast, on the sets that `make plants` wrote."""
+    from model import review
+    failures = 0
+    for corner in ("slow", "fast"):
+        params = Parameters.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
+        for quarter in range(review.R2_QUARTERS):
+            found = review.run_r2(params, quarter)
+            good = found["ftl_sign"] == 1 and found["final_df_hz"] <= review.DF_LIMIT_HZ
+            failures += not good
+            print(f"R2 {corner} offset {quarter}/4 step: ftl_sign {found['ftl_sign']}, {found['decisions']} decisions, "
+                  f"final |df| {found['final_df_hz'] / 1e6:.3f} MHz, mean {found['mean_df_hz'] / 1e6:+.3f} MHz"
+                  f"{'' if good else '  MISS'}")
+    params = Parameters.load(ROOT / "tests" / "cases" / "plant_fast.json")
+    for high_end in (False, True):
+        for edge in review.R10_EDGES_S:
+            for residue in review.R10_RESIDUES_HZ:
+                found = review.run_r10(params, edge, high_end, residue)
+                good = found["end_cycles"] == 0 and found["worst_locked_df_hz"] <= review.DF_LIMIT_HZ
+                failures += not good
+                print(f"R10 fast {found['end']} end +{found['edge_ps']:.0f} ps, residue {found['residue_mhz']:+.1f} MHz"
+                      f" (in lock range {found['in_lock_range']}): ALIGN slips {found['align_slips']} code "
+                      f"{found['align_code']}, TRACK slips {found['slips']}, cycles at an end {found['end_cycles']}, "
+                      f"locked cycles {found['locked_cycles']}, worst |df| in lock "
+                      f"{found['worst_locked_df_hz'] / 1e6:.3f} MHz, final |df| {found['final_df_hz'] / 1e6:.3f} MHz"
+                      f"{'' if good else '  MISS'}")
+    print(f"review_misses = {failures}")
+    return 0
+
+
+def crossings(workers):
+    for corner in spice.CROSSINGS:
+        try:
+            run = hand_run(corner)
+            params = fit(run, noise_runs=True, workers=workers)
+            found = figures(run, params)
+            print(f"{corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
+        except (RunError, spice.SimulationError, fits.FitError, ValueError) as error:
+            print(f"{corner}: failed: {error}")
+    return 0
+
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(description="Model fits for the make targets.")
+    parser.add_argument("what", choices=("plants", "review", "crossings", "bench"))
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--corners", nargs="*", default=list(PLANT_CORNERS), help="corners of plants")
+    args = parser.parse_args(argv)
+    if args.what == "plants":
+        return plants(args.workers, args.corners)
+    if args.what == "review":
+        return review_runs()
+    if args.what == "crossings":
+        return crossings(args.workers)
+    return bench(hand_run(args.corner), args.workers)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -405,12 +405,16 @@ RESIDUES_HZ = (-1e6, 0.0, 1e6)  # the FTL leaves at most 1 MHz
 
 def relock(params, residues=RESIDUES_HZ):
     """Relock from standby (s) and its parts: bias, vtune, start-up and injection settling
-    to 2 ps, at the worst FTL residue."""
+    to 2 ps, at the worst FTL residue that lies inside the injection lock range."""
+    low, high = laws.lock_range(params)
+    inside = [residue for residue in residues if low < residue < high]
+    if not inside:
+        raise ValueError("no FTL residue lies inside the injection lock range")
     vtune = 0.0 if abs(params.vtune_wake_error_v) <= VTUNE_HELD_V else params.vtune_settle_s
-    cycles = max(settle_cycles(params, params.startup_error_s, residue) for residue in residues)
+    cycles = max(settle_cycles(params, params.startup_error_s, residue) for residue in inside)
     parts = {"bias": params.bias_restart_s, "vtune": vtune, "startup": params.startup_s,
              "settling": cycles * params.t_ref}
-    return sum(parts.values()), parts
+    return sum(parts.values()), parts, inside
 
 
 def operating_codes(params):

@@ -38,7 +38,11 @@ def deck():
         "Renable enable_source en 200",
         "Cenable en vss 5f",
         "",
-        "Xbias en " + " ".join(f"ibias_{name}" for name in OUTPUTS) + " vdd vss bias",
+        "Xbias en " + " ".join(f"ibias_{name}" for name in OUTPUTS) + " vref vdd vss bias",
+        "",
+        "* tank centre tap on vref",
+        "XRcentre vref centre vss rppd w=1u l=3.6u",
+        "XCcentre centre vss cap_cmim w=26u l=26u",
         "",
         "* consumer diodes, each with 50 fF for its mirror gates and the route",
     ]
@@ -52,6 +56,7 @@ def deck():
     saves = ["i(vsupply)", "v(vdd)"] + [f"i(vsense_{name})" for name in OUTPUTS]
     lines += [
         "",
+        ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38",
         ".option method=trap",
         ".control",
         "save " + " ".join(saves),

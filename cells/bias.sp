@@ -1,9 +1,57 @@
 *------------------------------------------------------------------------------
-* bias.sp  Beta-multiplier reference with nine 50 uA outputs
+* bias.sp  Beta-multiplier currents and the bandgap reference vref
 *------------------------------------------------------------------------------
 .subckt bias en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2
-+ ibias_c2c3 ibias_c2cf ibias_c2cd vdd vss
++ ibias_c2c3 ibias_c2cf ibias_c2cd vref vdd vss
 
+*------------------------------------------------------------------------------
+* Reference vref
+*------------------------------------------------------------------------------
+* The bandgap and its buffer stay on in standby, so the tank's DC and the rdac
+* string never move.
+
+* bandgap core, about 2.3 uA a branch at tt
+XPbg1    bga         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u  $ weak inversion, long for a low gds at 0.3 V of headroom
+XPbg2    bgb         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbg3    bgc         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XQ1      vss         vss   bga       pnpMPA       a=8p    p=12u                                           $ 8 um2 keeps VEB near 0.8 V at -40 C
+XQ8      vss         vss   bge       pnpMPA       a=64p   p=96u                                           $ eight units
+XR1      bgb         bge   vss       rhigh        w=0.5u  l=19.85u                                        $ 54 kOhm, VT ln 8 / R1 near 1 uA
+XR2a     bga         vss   vss       rhigh        w=0.5u  l=198.5u                                        $ 540 kOhm, R2 / R1 = 10 for a flat vref
+XR2b     bgb         vss   vss       rhigh        w=0.5u  l=198.5u
+* bgc sits near the emitters' 0.7 V, so XPbg3 sees the drain voltage of XPbg1
+* and the copy does not follow vdd.
+XR3top   bgc         bgr   vss       rhigh        w=0.5u  l=69.8u                                         $ 190 kOhm
+XR3      bgr         vss   vss       rhigh        w=0.5u  l=48.2u                                         $ 131 kOhm sets 0.30 V
+
+* error amplifier
+XNea1    bgd         bgb   bgt  vss  sg13_lv_nmos w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ inputs at VEB, 0.6 to 0.85 V
+XNea2    bgg         bga   bgt  vss  sg13_lv_nmos w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XPea1    bgd         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u  $ XPbg1's current density, so both drains sit alike
+XPea2    bgg         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u
+XRtail   bgt         vss   vss       rhigh        w=0.5u  l=73.5u                                         $ 200 kOhm tail, no second loop to start
+
+* start-up
+XNst1    bgg         bgs   vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XNst2    bgs         bga   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ releases once the emitters conduct
+XPst     bgs         vss   vdd  vdd  sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ well under 1 uA
+
+* buffer, unity gain
+XPbt     bft         bgg   vdd  vdd  sg13_lv_pmos w=8u    l=2u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u  $ about 2 uA tail
+XPb1     bfd         vref  bft  vdd  sg13_lv_pmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ PMOS pair for a 0.3 V input
+XPb2     bfo         bgr   bft  vdd  sg13_lv_pmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XNb3     bfd         bfd   vss  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XNb4     bfo         bfd   vss  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XNbout   vref        bfo   vss  vss  sg13_lv_nmos w=16u   l=1u    ng=2 as=5.44p  ad=3.04p  ps=33.4u pd=16.8u
+* About 12 uA in the output stage keeps the closed-loop output impedance under
+* about 6 kOhm against the centre tap's 1 pF. It is never switched, because the
+* amplifier's offset moves with that current and the tank's DC would follow.
+XPbout   vref        bgg   vdd  vdd  sg13_lv_pmos w=104u  l=2u    ng=4 as=27.6p  ad=19.8p  ps=158u  pd=106u
+XCbc     bfo         vref            cap_cmim     w=24u   l=24u                                           $ 0.86 pF Miller, 60 degrees with the centre-tap load
+
+*------------------------------------------------------------------------------
+* Beta multiplier
+*------------------------------------------------------------------------------
 * enable inverter
 XNenb    enb         en    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives six small gates
 XPenb    enb         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ twice XNenb
@@ -57,4 +105,17 @@ Cwkick   kick        vss   2f
 Cwenb    enb         vss   3f
 Cwcp     cp          vss   3f
 Cwcn     cn          vss   3f
+Cwbga    bga         vss   4f
+Cwbgb    bgb         vss   4f
+Cwbgc    bgc         vss   3f
+Cwbge    bge         vss   3f
+Cwbgr    bgr         vss   3f
+Cwbgg    bgg         vss   10f
+Cwbgd    bgd         vss   3f
+Cwbgt    bgt         vss   2f
+Cwbgs    bgs         vss   2f
+Cwbft    bft         vss   2f
+Cwbfd    bfd         vss   2f
+Cwbfo    bfo         vss   3f
+Cwvref   vref        vss   20f
 .ends bias

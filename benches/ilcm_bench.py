@@ -152,9 +152,9 @@ def front_deck(run, band, vtune, name, cycles=None, release_edge=None, wcode=1):
         f"ven en_s 0 {run.vdd}",
         "ren en_s en 1k",
         "xbias en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3",
-        "+ ibias_c2cf ibias_c2cd vdd 0 bias",
+        "+ ibias_c2cf ibias_c2cd vref vdd 0 bias",
         "xvco tank_p tank_n " + " ".join(f"band{i}" for i in range(15)) +
-        " vtune inj ibias_gblc en vdd 0 vco",
+        " vtune vref inj ibias_gblc en vdd 0 vco",
         "xpulse ref wcode0 wcode1 inj_en inj vdd 0 pulsegen",
         "xquad tank_p tank_n lane_ip lane_in lane_qp lane_qn ibias_qdl en vdd 0 quaddiv",
         "xlane0 lane_ip lane_in clk0 ibias_c2c0 en vdd 0 cml2cmos",

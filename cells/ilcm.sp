@@ -10,12 +10,12 @@
 
 * bias
 xbias      en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3
-+          ibias_c2cf ibias_c2cd vdd vss bias
++          ibias_c2cf ibias_c2cd vref vdd vss bias
 
 * oscillator and tuning
 xvco       tank_p tank_n
 +          band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14
-+          vtune inj ibias_gblc en vdd vss vco
++          vtune vref inj ibias_gblc en vdd vss vco
 xrdac      dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 vtune en vdd vss rdac
 xpulse     ref wcode0 wcode1 inj_en inj vdd vss pulsegen
 

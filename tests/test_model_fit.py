@@ -187,8 +187,7 @@ def test_startup_time_and_errors():
 def test_relock_in_run():
     errors = [(8e-9 * n, 20e-12 * 0.5 ** n) for n in range(12)]
     assert model_runs.relock_in_run(errors) == pytest.approx(8e-9 * 4)
-    with pytest.raises(model_runs.RunError):
-        model_runs.relock_in_run([(8e-9 * n, 20e-12 * (-1) ** n) for n in range(12)])
+    assert model_runs.relock_in_run([(8e-9 * n, 20e-12 * (-1) ** n) for n in range(12)]) is None
 
 
 def test_detector_decisions_and_flip_in_both_orders():

@@ -30,9 +30,13 @@ SLIPS_UP = 15
 SLIP_SETTLE = 2
 END_MARGIN_S = 50e-12           # TRACK slips before a code comes this near an end
 HOP_MARGIN = 128                # DAC codes, 1/8 of the range
-LOCK_WINDOW = 64
-ALIGN_BALANCE = 8               # align decisions: |ups - downs| over the last window
-FTL_BALANCE = 16                # FTL decisions: |ups - downs| in each of two windows
+HOP_HOLDOFF = 4095
+LOCK_WINDOW = 64                # decisions a lock window
+BALANCE = 16                    # |ups - downs| of a balanced window
+RUNAWAY = 64                    # align decisions one way that clear lock
+COUNT_CYCLES = 4096             # cnt count window in TRACK
+COUNT_TARGET = 1024
+COUNT_LIMIT = 1
 SETTLE_TOLERANCE_S = 2e-12
 
 
@@ -183,14 +187,22 @@ class Track:
         self.dtc_q = int(dtc)
         self.early = None
 
-        # lock detection
-        self.align_history = []
-        self.ftl_history = []
+        # lock detection, window by window as ilcm_ctrl counts it
+        self.align_count = self.align_sum = 0
+        self.ftl_count = self.ftl_sum = 0
+        self.align_ok = False
+        self.ftl_ok = [False, False]
         self.run_length = 0
-        self.run_sign = 0
+        self.run_early = None
+        self.count_ok = False
+        self.timer = COUNT_CYCLES - 1
+        self.window_start_error = 0.0
         self.locked = False
+        self.losses = 0
         self.cycle = 0
         self.ends_reached = 0
+        self.hop_wait = 0
+        self.band_step = band_step_codes(params, band, self.acc >> FRAC_BITS, 1, self.temp_c)
 
     # --------------------------------------------------------------------------
     # Plant
@@ -254,13 +266,15 @@ class Track:
         decide = early is not None and self.slips_left == 0 and self.blank == 0
         align_decision = decide and not ftl_decision
 
-        # FTL accumulator
-        if decide and ftl_decision:
+        # band hop near the DAC's ends, else the FTL accumulator
+        hopped = self.hop_en and decide and not ftl_decision and self.hop()
+        if not hopped and decide and ftl_decision:
             if early and self.acc > 0:
                 self.acc -= 1
             elif not early and self.acc < (1 << (10 + FRAC_BITS)) - 1:
                 self.acc += 1
-            self.note_ftl(-1 if early else 1)
+        if self.hop_wait:
+            self.hop_wait -= 1
 
         # slips near the DTC's ends
         near_low = self.dtc_code <= self.margin_low
@@ -294,13 +308,9 @@ class Track:
                 self.dtc_code -= 1
             elif not early and self.dtc_code < DTC_MAX:
                 self.dtc_code += 1
-            self.note_align(-1 if early else 1)
         if self.dtc_code in (0, DTC_MAX):
             self.ends_reached += 1
-
-        # band hop near the DAC's ends
-        if self.hop_en and decide and ftl_decision:
-            self.hop()
+        self.detect_lock(early, align_decision, decide and ftl_decision, near_low or near_high)
 
         self.slip_q = slip_now
         if slip_now:
@@ -313,50 +323,56 @@ class Track:
 
     def hop(self):
         code = self.acc >> FRAC_BITS
-        if code < HOP_MARGIN and self.band < self.params.bands - 1:
-            direction = 1
-        elif code > DAC_MAX - HOP_MARGIN and self.band > 0:
-            direction = -1
+        step = self.band_step << FRAC_BITS
+        limit = (1 << (10 + FRAC_BITS)) - 1
+        if self.hop_wait or self.band_step <= 0:
+            return False
+        if code > DAC_MAX - HOP_MARGIN and self.band > 0 and self.acc - step >= 0:
+            self.band -= 1
+            self.acc -= step
+        elif code < HOP_MARGIN and self.band < self.params.bands - 1 and self.acc + step <= limit:
+            self.band += 1
+            self.acc += step
         else:
-            return
-        jump = band_step_codes(self.params, self.band, code, direction, self.temp_c)
-        self.band += direction
-        self.acc = int(min(max(self.acc + (jump << FRAC_BITS), 0), (1 << (10 + FRAC_BITS)) - 1))
+            return False
+        self.hop_wait = HOP_HOLDOFF
+        return True
 
-    # --------------------------------------------------------------------------
-    # Lock detection
-    # --------------------------------------------------------------------------
-
-    def note_align(self, direction):
-        self.align_history.append(direction)
-        if len(self.align_history) > LOCK_WINDOW:
-            del self.align_history[0]
-        if direction == self.run_sign:
-            self.run_length += 1
+    def detect_lock(self, early, align_decision, ftl_decision, near_end):
+        """Lock as ilcm_ctrl declares it: balanced align and FTL windows, a good cnt count
+        and the DTC clear of its ends; a runaway or a bad count clears it."""
+        balanced = lambda total: abs(total) <= BALANCE  # noqa: E731
+        if align_decision:
+            self.align_count += 1
+            self.align_sum += -1 if early else 1
+            if self.align_count == LOCK_WINDOW:
+                self.align_ok = balanced(self.align_sum)
+                self.align_count = self.align_sum = 0
+            if self.run_length and early == self.run_early:
+                self.run_length += 1
+            else:
+                self.run_early, self.run_length = early, 1
+        if ftl_decision:
+            self.ftl_count += 1
+            self.ftl_sum += -1 if early else 1
+            if self.ftl_count == LOCK_WINDOW:
+                self.ftl_ok = [self.ftl_ok[1], balanced(self.ftl_sum)]
+                self.ftl_count = self.ftl_sum = 0
+        count_miss = False
+        if self.timer == 0:
+            slipped = (self.error - self.window_start_error) / (2 * math.pi)
+            count = COUNT_TARGET + int(round(slipped / 128.0))
+            count_miss = abs(count - COUNT_TARGET) > COUNT_LIMIT
+            self.count_ok = not count_miss
+            self.timer = COUNT_CYCLES - 1
+            self.window_start_error = self.error
         else:
-            self.run_sign, self.run_length = direction, 1
-        if self.run_length >= LOCK_WINDOW:
+            self.timer -= 1
+        if self.locked and (self.run_length >= RUNAWAY or count_miss):
             self.locked = False
-        self.update_lock()
-
-    def note_ftl(self, direction):
-        self.ftl_history.append(direction)
-        if len(self.ftl_history) > 2 * LOCK_WINDOW:
-            del self.ftl_history[0]
-        self.update_lock()
-
-    def update_lock(self):
-        clear = self.margin_low < self.dtc_q < self.margin_high
-        align = len(self.align_history) == LOCK_WINDOW and abs(sum(self.align_history)) <= ALIGN_BALANCE
-        windows = (self.ftl_history[:LOCK_WINDOW], self.ftl_history[LOCK_WINDOW:])
-        ftl = (len(self.ftl_history) == 2 * LOCK_WINDOW
-               and all(abs(sum(window)) <= FTL_BALANCE for window in windows))
-        if self.run_length >= LOCK_WINDOW:
-            self.locked = False
-        elif clear and align and ftl:
+            self.losses += 1
+        elif self.align_ok and all(self.ftl_ok) and self.count_ok and not near_end:
             self.locked = True
-        elif not clear:
-            self.locked = False
 
 
 def end_margins(params, margin_s=END_MARGIN_S):

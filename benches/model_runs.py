@@ -27,7 +27,8 @@ sys.path.insert(0, str(HERE.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 from model import fit as fits  # noqa: E402
-from model import laws, loop, noise  # noqa: E402
+from model import laws, loop  # noqa: E402
+from model import noise as jitter  # noqa: E402
 from model.params import Parameters  # noqa: E402
 
 ROOT = spice.ROOT
@@ -1130,7 +1131,7 @@ def operating_point(params, target=None):
     return best[0], best[1]
 
 
-def fit(run, noise_runs=True, workers=WORKERS):
+def fit(run, noise=True, workers=WORKERS):
     """Block runs at run.corner and the model's parameters fitted to them."""
     fitter = Fitter(run, workers)
     vdd = run.vdd
@@ -1183,7 +1184,7 @@ def fit(run, noise_runs=True, workers=WORKERS):
         simulate(spice.with_includes(bias_restart.deck()), "bias_restart")
         return bias_restart.measure(folder / "bias_restart.txt")
 
-    saves = edge_saves(fitter.pool.folders[0]) if noise_runs else []
+    saves = edge_saves(fitter.pool.folders[0]) if noise else []
 
     def path_task(temp, snapshot):
         def task(folder, simulate):
@@ -1197,7 +1198,7 @@ def fit(run, noise_runs=True, workers=WORKERS):
 
     tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "bbpd": bbpd_task,
                   "bias": bias_task, "path": path_task(temp_c, saves), "path_other": path_task(other, ())})
-    if noise_runs:
+    if noise:
         def coil_task(folder, simulate):
             simulate(coil_noise_deck(run, folder, "coil"), "coil")
             return noise_spectrum(folder / "coil_noise.txt")
@@ -1258,7 +1259,7 @@ def fit(run, noise_runs=True, workers=WORKERS):
         return read_table(folder / "startup.txt", 4)
 
     second = {"prc": prc_task, "startup": startup_task}
-    if noise_runs:
+    if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
         def isf_task(folder, simulate):
@@ -1311,7 +1312,7 @@ def fit(run, noise_runs=True, workers=WORKERS):
                      "tuning_points": [list(point) for point in points_tuning],
                      "path": {key: value for key, value in here.items() if key != "snapshot"},
                      "path_other": there, "other_temp_c": other}
-    if noise_runs:
+    if noise:
         phases, sensitivity, spectra, period = later["isf"]
         f_osc = 1.0 / period
         white, flicker = [], []
@@ -1364,11 +1365,11 @@ def figures(run, params):
     if not params.noise:
         raise RunError("the parameter set holds no noise fits")
     dither_s, _ = loop.dither(params)
-    jitter = noise.lines(params, dither_s)
+    lines = jitter.lines(params, dither_s)
     relock_s, parts, residues = loop.relock(params)
     low, high = laws.lock_range(params)
-    found = {"rj_ps": noise.total(jitter) * 1e12, "relock_ns": relock_s * 1e9}
-    found.update({f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()})
+    found = {"rj_ps": jitter.total(lines) * 1e12, "relock_ns": relock_s * 1e9}
+    found.update({f"jitter_{name}_ps": value * 1e12 for name, value in lines.items()})
     found.update({f"relock_{name}_ns": value * 1e9 for name, value in parts.items()})
     found["relock_residues"] = len(residues)
     found.update({"beta": laws.beta(params), "lock_lo_mhz": low / 1e6, "lock_hi_mhz": high / 1e6,
@@ -1388,7 +1389,7 @@ def report(params, found):
 
 def bench(run, workers=WORKERS):
     """The model bench: fit at the corner, run the model, print its figures."""
-    params = fit(run, noise_runs=True, workers=workers)
+    params = fit(run, noise=True, workers=workers)
     params.save(Path(run.folder) / "model_params.json", note=f"fitted by the model bench at {run.corner}")
     found = figures(run, params)
     report(params, found)
@@ -1413,7 +1414,7 @@ def plants(workers, corners=PLANT_CORNERS):
     failed = []
     for corner in corners:
         try:
-            params = fit(hand_run(corner, "plants"), noise_runs=False, workers=workers)
+            params = fit(hand_run(corner, "plants"), noise=False, workers=workers)
         except (RunError, spice.SimulationError, fits.FitError) as error:
             print(f"plant_{corner}.json not written: {error}")
             failed.append(corner)
@@ -1460,7 +1461,7 @@ def crossings(workers):
     for corner in spice.CROSSINGS:
         try:
             run = hand_run(corner)
-            params = fit(run, noise_runs=True, workers=workers)
+            params = fit(run, noise=True, workers=workers)
             found = figures(run, params)
             print(f"{corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
         except (RunError, spice.SimulationError, fits.FitError, ValueError) as error:

@@ -3,33 +3,46 @@
 *------------------------------------------------------------------------------
 .subckt quaddiv ckp ckn ip in qp qn ibias en vdd vss
 
-* The clock pairs sit on the tank's 0.6 V common mode, so the tails run near
-* 0.11 to 0.17 V in triode and the tank's DC level sets part of the current.
-* The tails are sized 24x the diode to leave 1 mA per latch at that headroom.
+* input coupling
+* The clock pairs take the tank through 400 fF and sit on their own bias vb,
+* so the tank's DC level never reaches the tails.
+xcp     ckp      gp       cap_cmim w=16u l=16u                                     ; 400 fF, 5x the clock gates, 80 % of the swing
+xcn     ckn      gn       cap_cmim w=16u l=16u
+xrgp    gp       vb       vss      rhigh w=0.5u l=3.6u                             ; 12 kohm, 6 ns with the coupling cap
+xrgn    gn       vb       vss      rhigh w=0.5u l=3.6u
+
+* clock bias
+* vb hangs about 0.2 V under vdd, like the data pairs' sources, so the on
+* clock device stays in triode and the off one turns off at every corner.
+xps     vtop     enb      vdd      vdd  sg13_lv_pmos w=2u    l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrv1    vtop     vb       vss      rhigh w=0.5u l=5u                               ; 16 kohm
+xdv     vb       vb       vx       vss  sg13_lv_nmos w=1.3u  l=0.13u       as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; clock devices' density at 14 uA
+xrv2    vx       vss      vss      rhigh w=0.5u l=9u                               ; 29 kohm
+xcv     vb       vss      cap_cmim w=8u l=8u                                       ; 100 fF, holds vb against the 8 GHz ripple
 
 * master latch, tracks while ckp is high
-xm1     mtrack   ckp      tailm    vss  sg13_lv_nmos w=32u   l=0.13u ng=6  as=7.68p ad=6.08p ps=45.5u pd=34.3u  ; gm/ID 11 at the crossing, tables/gmid_nmos_tt.csv
-xm2     mhold    ckn      tailm    vss  sg13_lv_nmos w=32u   l=0.13u ng=6  as=7.68p ad=6.08p ps=45.5u pd=34.3u
-xm3     in       qn       mtrack   vss  sg13_lv_nmos w=16u   l=0.13u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; gm/ID 9, steers fully at 0.4 V swing
-xm4     ip       qp       mtrack   vss  sg13_lv_nmos w=16u   l=0.13u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xm5     ip       in       mhold    vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; gm/ID 7, gm*R above 1 with a small load
-xm6     in       ip       mhold    vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=96u   l=0.26u ng=16 as=20p   ad=18.2p ps=115u pd=102u  ; gm/ID 11.5, 24x the diode
+xm1     mtrack   gp       tailm    vss  sg13_lv_nmos w=32u   l=0.13u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u    ; triode when on, 0.1 V at 0.9 mA
+xm2     mhold    gn       tailm    vss  sg13_lv_nmos w=32u   l=0.13u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
+xm3     in       qn       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; gm/ID 7 at 38 uA/um, tables/gmid_nmos_slow.csv
+xm4     ip       qp       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+xm5     ip       in       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; as wide as the data pair, so the latch divides from 0.2 V at slow
+xm6     in       ip       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=72u   l=0.26u ng=16 as=15p   ad=13.7p ps=87.7u pd=78.1u  ; 18x the diode, 0.9 mA
 
 * slave latch, tracks while ckn is high
-xs1     strack   ckn      tails    vss  sg13_lv_nmos w=32u   l=0.13u ng=6  as=7.68p ad=6.08p ps=45.5u pd=34.3u
-xs2     shold    ckp      tails    vss  sg13_lv_nmos w=32u   l=0.13u ng=6  as=7.68p ad=6.08p ps=45.5u pd=34.3u
-xs3     qn       ip       strack   vss  sg13_lv_nmos w=16u   l=0.13u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xs4     qp       in       strack   vss  sg13_lv_nmos w=16u   l=0.13u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xs5     qp       qn       shold    vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xs6     qn       qp       shold    vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xs7     tails    ibias    vss      vss  sg13_lv_nmos w=96u   l=0.26u ng=16 as=20p   ad=18.2p ps=115u pd=102u
+xs1     strack   gn       tails    vss  sg13_lv_nmos w=32u   l=0.13u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
+xs2     shold    gp       tails    vss  sg13_lv_nmos w=32u   l=0.13u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
+xs3     qn       ip       strack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+xs4     qp       in       strack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+xs5     qp       qn       shold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+xs6     qn       qp       shold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+xs7     tails    ibias    vss      vss  sg13_lv_nmos w=72u   l=0.26u ng=16 as=15p   ad=13.7p ps=87.7u pd=78.1u
 
 * loads
-xr1     vdd      ip       vss      rppd w=2u l=3.6u                                                   ; 500 ohm
-xr2     vdd      in       vss      rppd w=2u l=3.6u
-xr3     vdd      qp       vss      rppd w=2u l=3.6u
-xr4     vdd      qn       vss      rppd w=2u l=3.6u
+xr1     vdd      ip       vss      rppd w=2u l=4.6u                                ; 640 ohm, 0.55 V at full current
+xr2     vdd      in       vss      rppd w=2u l=4.6u
+xr3     vdd      qp       vss      rppd w=2u l=4.6u
+xr4     vdd      qn       vss      rppd w=2u l=4.6u
 
 * bias and enable
 xb1     ibias    ibias    vss      vss  sg13_lv_nmos w=4u    l=0.26u       as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID 11 at 50 uA
@@ -49,6 +62,11 @@ cw8     shold    vss      2f
 cw9     tailm    vss      3f
 cw10    tails    vss      3f
 cw11    ibias    vss      2f
-cw12    enb      vss      1f
+cw12    enb      vss      2f
+cw13    gp       vss      3f
+cw14    gn       vss      3f
+cw15    vb       vss      2f
+cw16    vtop     vss      1f
+cw17    vx       vss      1f
 
 .ends quaddiv

@@ -2,25 +2,38 @@
 
 ## 1 Design
 
-The tank drives two copies of quaddiv, DC-coupled at its 0.6 V common mode. The lane copy feeds four cml2cmos
+The tank drives two copies of quaddiv, each AC-coupled with its own input bias. The lane copy feeds four cml2cmos
 buffers that give clk0 (I), clk90 (Q), clk180 (Ib) and clk270 (Qb), each into 60 fF. The feedback copy, with a
 cml2cmos on I and an equal dummy buffer on Q, gives the 2 GHz CMOS clock ck to tspc16, which divides it by 16 for
 div (125 MHz) and by 64 for cnt (31.25 MHz). The parent div32 holds the feedback path.
 
 ### 1.1 quaddiv
 
-Two CML latches form a master-slave loop. Each has a clock pair, a data pair, a cross-coupled pair and 500 ohm rppd
+Two CML latches form a master-slave loop. Each has a clock pair, a data pair, a cross-coupled pair and 640 ohm rppd
 loads. The master tracks while ckp is high and gives I, and the slave tracks while ckn is high and gives Q, 90
-degrees later. Each tail mirrors the 50 uA diode current by 24. Because the clock pairs hang from the tank's 0.6 V
-common mode, the tails run in triode near 0.11 to 0.17 V and the tank's DC level sets part of the current. The data
-pairs are twice the size of the cross-coupled pairs, so that the latch still regenerates at 4.6 GHz at the slow
-corner. en = 0 grounds the mirror gate, and the loads then pull all four outputs to vdd.
+degrees later. Each tail mirrors the 50 uA diode current by 18 (0.9 mA).
 
-Each clock input presents about 96 fF at 4 GHz (small-signal, at the clock crossing), so the two copies add about
-0.19 pF to each tank node.
+The clock pairs take the tank through 400 fF cap_cmim and sit on their own bias vb through 12 kohm rhigh, so the
+tank's DC level never reaches the tails. vb comes from a small divider with a diode (14 uA at tt) and sits about
+0.2 V under vdd, close to the data pairs' sources, so that the on clock device runs in triode with about 0.1 V across
+it and the off device turns off. The cross-coupled pairs are as wide as the data pairs, which lets the latch divide
+from 0.2 V differential peak at the slow corner. en = 0 opens the vb divider and grounds the mirror gate, and the
+loads then pull all four outputs to vdd.
+
+The input load of one copy at each tank node is given below. It was taken from the fundamental of the input current
+in the quad bench (`python3 benches/quad.py --corner C`, schematic), with 0.2 V peak on each tank node at 4.0 GHz.
+
+| corner | capacitance (fF) | parallel resistance (kohm) |
+|---|---|---|
+| tt | 81.6 | 10.5 |
+| slow | 79.5 | 10.5 |
+| fast | 83.5 | 10.5 |
+
+The two copies therefore add about 165 fF and 5.2 kohm to each tank node, against 0.19 pF for the DC-coupled
+divider that they replace.
 
 A noiseless transient can hold the divider in its symmetric state (ip = in) for tens of nanoseconds. Every bench
-that contains a quaddiv must therefore start one output high with an initial condition.
+that contains a quaddiv must therefore start it with a small initial difference on ip and in.
 
 ### 1.2 cml2cmos
 

@@ -38,16 +38,22 @@ XPst     bgs         vss   vdd  vdd  sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p
 
 * buffer, unity gain
 XPbt     bft         bgg   vdd  vdd  sg13_lv_pmos w=8u    l=2u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u  $ about 2 uA tail
-XPb1     bfd         vref  bft  vdd  sg13_lv_pmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ PMOS pair for a 0.3 V input
-XPb2     bfo         bgr   bft  vdd  sg13_lv_pmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
-XNb3     bfd         bfd   vss  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XNb4     bfo         bfd   vss  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XNbout   vref        bfo   vss  vss  sg13_lv_nmos w=16u   l=1u    ng=2 as=5.44p  ad=3.04p  ps=33.4u pd=16.8u
-* About 12 uA in the output stage keeps the closed-loop output impedance under
-* about 6 kOhm against the centre tap's 1 pF. It is never switched, because the
-* amplifier's offset moves with that current and the tank's DC would follow.
-XPbout   vref        bgg   vdd  vdd  sg13_lv_pmos w=104u  l=2u    ng=4 as=27.6p  ad=19.8p  ps=158u  pd=106u
-XCbc     bfo         vref            cap_cmim     w=24u   l=24u                                           $ 0.86 pF Miller, 60 degrees with the centre-tap load
+XPb1     bfd         bgr   bft  vdd  sg13_lv_pmos w=8u    l=2u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u  $ PMOS pair for a 0.3 V input
+XPb2     bfg         vref  bft  vdd  sg13_lv_pmos w=8u    l=2u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u
+* cascoded mirror: its diode stack sits near bfg, so the pair is balanced
+XNb3c    bfd         bfd   bfm  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XNb3     bfm         bfm   vss  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XNb4c    bfg         bfd   bfn  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XNb4     bfn         bfm   vss  vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XCbg     bfg         vss             cap_cmim     w=20u   l=20u                                           $ dominant pole
+
+* flipped voltage follower
+* Its local loop gives vref a DC output impedance of a few ohm, so the ladder's
+* code-dependent current does not move vref. It sources up to the 12 uA of
+* XPbsrc and sinks through XNbsink without limit.
+XNbfol   bfx         bfg   vref vss  sg13_lv_nmos w=16u   l=0.5u  ng=2 as=5.44p  ad=3.04p  ps=33.4u pd=16.8u  $ L 0.5, low threshold keeps bfg under 0.8 V at -40 C
+XPbsrc   bfx         bgg   vdd  vdd  sg13_lv_pmos w=104u  l=2u    ng=4 as=27.6p  ad=19.8p  ps=158u  pd=106u  $ about 12 uA
+XNbsink  vref        bfx   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 *------------------------------------------------------------------------------
 * Beta multiplier
@@ -116,6 +122,9 @@ Cwbgt    bgt         vss   2f
 Cwbgs    bgs         vss   2f
 Cwbft    bft         vss   2f
 Cwbfd    bfd         vss   2f
-Cwbfo    bfo         vss   3f
+Cwbfg    bfg         vss   3f
+Cwbfm    bfm         vss   1f
+Cwbfn    bfn         vss   1f
+Cwbfx    bfx         vss   3f
 Cwvref   vref        vss   20f
 .ends bias

@@ -34,54 +34,105 @@ XPinv9     dac9b     dac9   vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0
 *------------------------------------------------------------------------------
 * Ladder
 *------------------------------------------------------------------------------
-* Voltage-mode R-2R between vref and vss, output at lad9 (200 kOhm). A leg goes
+* Voltage-mode R-2R between vlad and vss, output at lad9 (100 kOhm). A leg goes
 * to vref when its code bit is low, so code 0 gives the top of vtune. The arms
 * carry half a leg switch (168 Ohm) more, so each leg with its switch stays
 * twice an arm. The vss switch is half as wide as the vref switch because it
 * has no body effect, so a leg's resistance hardly depends on its state.
-* rppd 1 um wide keeps a leg's mismatch near 0.04 %, about 0.3 LSB (sigma) at
-* the major carry.
-XRterm     lad0      vss    vss            rppd         w=1u   l=1548.85u $ 400.3 kOhm
-XRser0     lad0      lad1   vss            rppd         w=1u   l=774.36u  $ 200.2 kOhm
-XRser1     lad1      lad2   vss            rppd         w=1u   l=774.36u
-XRser2     lad2      lad3   vss            rppd         w=1u   l=774.36u
-XRser3     lad3      lad4   vss            rppd         w=1u   l=774.36u
-XRser4     lad4      lad5   vss            rppd         w=1u   l=774.36u
-XRser5     lad5      lad6   vss            rppd         w=1u   l=774.36u
-XRser6     lad6      lad7   vss            rppd         w=1u   l=774.36u
-XRser7     lad7      lad8   vss            rppd         w=1u   l=774.36u
-XRser8     lad8      lad9   vss            rppd         w=1u   l=774.36u
-XRleg0     lad0      leg0   vss            rppd         w=1u   l=1547.56u $ 400 kOhm
-XRleg1     lad1      leg1   vss            rppd         w=1u   l=1547.56u
-XRleg2     lad2      leg2   vss            rppd         w=1u   l=1547.56u
-XRleg3     lad3      leg3   vss            rppd         w=1u   l=1547.56u
-XRleg4     lad4      leg4   vss            rppd         w=1u   l=1547.56u
-XRleg5     lad5      leg5   vss            rppd         w=1u   l=1547.56u
-XRleg6     lad6      leg6   vss            rppd         w=1u   l=1547.56u
-XRleg7     lad7      leg7   vss            rppd         w=1u   l=1547.56u
-XRleg8     lad8      leg8   vss            rppd         w=1u   l=1547.56u
-XRleg9     lad9      leg9   vss            rppd         w=1u   l=1547.56u
-XNhi0      leg0      dac0b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 320 Ohm at tt, 490 Ohm at slow
+* Every resistor has a capacitor across it in the same ratio, so the division
+* stays the same at every frequency. A leg's capacitor is 28 fF short of half
+* an arm's because each node already has that much to vss from its rppd, and
+* a node's capacitance to vss acts as part of its leg. Without them the
+* ladder's internal delays left a glitch of several V ns at the major carry.
+XRterm     lad0      vss    vss            rppd         w=0.5u l=389.75u  $ 200.3 kOhm
+XCterm     lad0      vss                   cap_cmim     w=9.52u l=9.52u
+XRser0     lad0      lad1   vss            rppd         w=0.5u l=194.81u  $ 100.2 kOhm
+XCser0     lad0      lad1                  cap_cmim     w=14.13u l=14.13u  $ 0.30 pF
+XRser1     lad1      lad2   vss            rppd         w=0.5u l=194.81u
+XCser1     lad1      lad2                  cap_cmim     w=14.13u l=14.13u
+XRser2     lad2      lad3   vss            rppd         w=0.5u l=194.81u
+XCser2     lad2      lad3                  cap_cmim     w=14.13u l=14.13u
+XRser3     lad3      lad4   vss            rppd         w=0.5u l=194.81u
+XCser3     lad3      lad4                  cap_cmim     w=14.13u l=14.13u
+XRser4     lad4      lad5   vss            rppd         w=0.5u l=194.81u
+XCser4     lad4      lad5                  cap_cmim     w=14.13u l=14.13u
+XRser5     lad5      lad6   vss            rppd         w=0.5u l=194.81u
+XCser5     lad5      lad6                  cap_cmim     w=14.13u l=14.13u
+XRser6     lad6      lad7   vss            rppd         w=0.5u l=194.81u
+XCser6     lad6      lad7                  cap_cmim     w=14.13u l=14.13u
+XRser7     lad7      lad8   vss            rppd         w=0.5u l=194.81u
+XCser7     lad7      lad8                  cap_cmim     w=14.13u l=14.13u
+XRser8     lad8      lad9   vss            rppd         w=0.5u l=194.81u
+XCser8     lad8      lad9                  cap_cmim     w=14.13u l=14.13u
+XRleg0     lad0      leg0   vss            rppd         w=0.5u l=389.09u  $ 200 kOhm
+XCleg0     lad0      leg0                  cap_cmim     w=9.52u l=9.52u  $ 0.14 pF, less the node's own 28 fF
+XRleg1     lad1      leg1   vss            rppd         w=0.5u l=389.09u
+XCleg1     lad1      leg1                  cap_cmim     w=8.98u l=8.98u
+XRleg2     lad2      leg2   vss            rppd         w=0.5u l=389.09u
+XCleg2     lad2      leg2                  cap_cmim     w=8.98u l=8.98u
+XRleg3     lad3      leg3   vss            rppd         w=0.5u l=389.09u
+XCleg3     lad3      leg3                  cap_cmim     w=8.98u l=8.98u
+XRleg4     lad4      leg4   vss            rppd         w=0.5u l=389.09u
+XCleg4     lad4      leg4                  cap_cmim     w=8.98u l=8.98u
+XRleg5     lad5      leg5   vss            rppd         w=0.5u l=389.09u
+XCleg5     lad5      leg5                  cap_cmim     w=8.98u l=8.98u
+XRleg6     lad6      leg6   vss            rppd         w=0.5u l=389.09u
+XCleg6     lad6      leg6                  cap_cmim     w=8.98u l=8.98u
+XRleg7     lad7      leg7   vss            rppd         w=0.5u l=389.09u
+XCleg7     lad7      leg7                  cap_cmim     w=8.98u l=8.98u
+XRleg8     lad8      leg8   vss            rppd         w=0.5u l=389.09u
+XCleg8     lad8      leg8                  cap_cmim     w=8.98u l=8.98u
+XRleg9     lad9      leg9   vss            rppd         w=0.5u l=389.09u
+XCleg9     lad9      leg9                  cap_cmim     w=8.79u l=8.79u
+XNhi0      leg0      dac0b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 320 Ohm at tt, 490 Ohm at slow
 XNlo0      leg0      dac0   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 350 Ohm at tt, 470 Ohm at slow
-XNhi1      leg1      dac1b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi1      leg1      dac1b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo1      leg1      dac1   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi2      leg2      dac2b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi2      leg2      dac2b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo2      leg2      dac2   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi3      leg3      dac3b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi3      leg3      dac3b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo3      leg3      dac3   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi4      leg4      dac4b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi4      leg4      dac4b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo4      leg4      dac4   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi5      leg5      dac5b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi5      leg5      dac5b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo5      leg5      dac5   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi6      leg6      dac6b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi6      leg6      dac6b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo6      leg6      dac6   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi7      leg7      dac7b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi7      leg7      dac7b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo7      leg7      dac7   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi8      leg8      dac8b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi8      leg8      dac8b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo8      leg8      dac8   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNhi9      leg9      dac9b  vref      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNhi9      leg9      dac9b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo9      leg9      dac9   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRoffset   vref      lad9   vss            rppd         w=1u   l=860.33u  $ 222.4 kOhm lifts code 1023 to 0.45 V
+XRoffset   vlad      lad9   vss            rppd         w=0.5u l=216.44u  $ 111.3 kOhm lifts code 1023 to 0.45 V
+XCoffset   vlad      lad9                  cap_cmim     w=13.4u l=13.4u   $ 0.27 pF, same time constant as the arms
+
+
+*------------------------------------------------------------------------------
+* Ladder rail
+*------------------------------------------------------------------------------
+* vlad copies vref for the ladder alone. Each code step pulls up to 0.12 pC
+* through the ladder's capacitors, which would move the tank's centre tap if it
+* came from vref, so vref drives only a gate here. XCreserve holds vlad while
+* the flipped follower recharges it.
+XPrtail    rtail     pbias  vdd       vdd  sg13_lv_pmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1.2 uA
+XPr1       rdiode    vref   rtail     vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPr2       rgate     vlad   rtail     vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XNr3c      rdiode    rdiode rmid      vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cascoded mirror, balanced against rgate
+XNr3       rmid      rmid   vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr4c      rgate     rdiode rfoot     vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr4       rfoot     rmid   vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCrgate    rgate     vss                   cap_cmim     w=8u  l=8u      $ dominant pole
+XNrfol     rfx       rgate  vlad      vss  sg13_lv_nmos w=16u  l=0.5u  ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XPrsrc     rfx       pbias  vdd       vdd  sg13_lv_pmos w=16u  l=2u    ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  $ eight times XPtail, about 10 uA
+XNrsink    vlad      rfx    vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCreserve  vlad      vss                   cap_cmim     w=82u  l=82u      $ reservoir
+* A step's charge is drawn within a nanosecond, much faster than XPrsrc can
+* supply it. rfx falls when vlad sags, and XCboost carries that onto rboost, so
+* XPboost sources tens of microamps only while the step lasts.
+XPboost    vlad      rboost vdd       vdd  sg13_lv_pmos w=4u   l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ twice XPbias at rest
+XCboost    rfx       rboost                cap_cmim     w=24u  l=24u
+XRboost    pbias     rboost vss            rhigh        w=0.5u l=400u
 
 *------------------------------------------------------------------------------
 * Output amplifier
@@ -146,6 +197,14 @@ Cwleg8     leg8      vss    2f
 Cwleg9     leg9      vss    2f
 Cwlad9     lad9      vss    4f
 Cwfb       fb        vss    2f
+Cwvlad     vlad      vss    10f
+Cwrtail    rtail     vss    2f
+Cwrdiode   rdiode    vss    2f
+Cwrmid     rmid      vss    1f
+Cwrfoot    rfoot     vss    1f
+Cwrgate    rgate     vss    3f
+Cwrfx      rfx       vss    3f
+Cwrboost   rboost    vss    2f
 Cwpbias    pbias     vss    2f
 Cwatail    atail     vss    2f
 Cwadiode   adiode    vss    2f

@@ -36,6 +36,8 @@ REF_EDGE = 40e-12          # reference rise and fall, 10 to 90 %
 FIRST_EDGE = 2e-9          # first reference rising edge
 FREE_STOP = 42e-9          # injection-off run
 FREE_FROM = 26e-9          # start of its frequency window
+BAND_STOP = 20e-9          # band search runs, to a few MHz
+BAND_FROM = 10e-9
 PULSES = 24                # pulses of a sweep run
 SEED = 7                   # of the reference edges' offsets
 SETTLED = 30e-9            # pulses before this are not used
@@ -49,6 +51,7 @@ LANE_LOAD = "cap_cmim w=6.27u l=6.27u"    # 60 fF
 LANES = ("clk0", "clk90", "clk180", "clk270")
 LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "tspc16", "bias")
 BIAS_NODESET = ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38"
+PROBES = ("diff", "v(inj)", "v(ref)")
 
 
 # ------------------------------------------------------------------------------
@@ -73,9 +76,12 @@ def sweep_edges(f_free, count, seed=SEED):
     return FIRST_EDGE + np.concatenate([[0.0], np.cumsum(gaps[:-1])])
 
 
-def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name):
+def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name, divider=True,
+         probes=PROBES):
     """The front end as the top holds it: bias, vco, pulsegen, both dividers and the
-    lane buffers with their 60 fF, vtune through the rdac's output network."""
+    lane buffers with their 60 fF, vtune through the rdac's output network. Without
+    divider, the feedback quaddiv and its two buffers stand in for div32 and a
+    capacitor for the tspc16 clock input."""
     bands = [1 if index < band else 0 for index in range(15)]
     codes = [(wcode >> index) & 1 for index in range(2)]
     lines = [
@@ -118,7 +124,18 @@ def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name
         "xlane90  lane_qp lane_qn clk90  ibias_c2c1 en vdd 0 cml2cmos",
         "xlane180 lane_in lane_ip clk180 ibias_c2c2 en vdd 0 cml2cmos",
         "xlane270 lane_qn lane_qp clk270 ibias_c2c3 en vdd 0 cml2cmos",
-        "xdiv     tank_p tank_n slip div_rst div cnt ibias_qdf ibias_c2cf ibias_c2cd en vdd 0 div32",
+    ]
+    if divider:
+        lines.append("xdiv     tank_p tank_n slip div_rst div cnt ibias_qdf ibias_c2cf ibias_c2cd en vdd 0 div32")
+    else:
+        lines += [
+            "xfquad   tank_p tank_n fb_ip fb_in fb_qp fb_qn ibias_qdf en vdd 0 quaddiv",
+            "xfbufi   fb_ip fb_in fb_ck ibias_c2cf en vdd 0 cml2cmos",
+            "xfbufq   fb_qp fb_qn fb_ckq ibias_c2cd en vdd 0 cml2cmos",
+            "cfck     fb_ck    0        8f                                 $ tspc16 clock input and wire",
+            "cfckq    fb_ckq   0        5f",
+        ]
+    lines += [
         "",
         "* wire and lane loads as in the top",
         "cw_tp    tank_p   0        12f",
@@ -128,16 +145,17 @@ def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name
         "cw_lin   lane_in  0        6f",
         "cw_lqp   lane_qp  0        6f",
         "cw_lqn   lane_qn  0        6f",
-        "ccnt     cnt      0        5f",
-        "cdiv     div      0        3f",
     ]
+    if divider:
+        lines += ["ccnt     cnt      0        5f", "cdiv     div      0        3f"]
     lines += [f"xload_{lane:<6} {lane:<8} 0        {LANE_LOAD}" for lane in LANES]
     lines += [
         "",
         "* start: bias in its working state, a 60 mV differential kick, one output high",
         "* in each divider so that a noiseless quaddiv does not sit balanced",
         BIAS_NODESET,
-        ".ic v(lane_ip)=1.2 v(lane_in)=0.8 v(xdiv.ip)=1.2 v(xdiv.in)=0.8",
+        ".ic v(lane_ip)=1.2 v(lane_in)=0.8 " + ("v(xdiv.ip)=1.2 v(xdiv.in)=0.8" if divider else
+                                                 "v(fb_ip)=1.2 v(fb_in)=0.8"),
         "ikick    tank_n   tank_p   pwl(0 0 0.1n 0 0.12n 1m 0.17n 1m 0.19n 0)",
         "",
         ".control",
@@ -145,22 +163,22 @@ def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name
         "rusage all",
         "set wr_singlescale",
         "let diff = v(tank_p) - v(tank_n)",
-        f"wrdata {name}.txt diff v(inj) v(ref)",
+        f"wrdata {name}.txt {' '.join(probes)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def waves(path):
-    """time, diff, inj and ref of a run's data file."""
+def waves(path, columns=len(PROBES)):
+    """time and each probe of a run's data file, as columns."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no data file")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 4 or data.shape[0] < 100:
+    if data.shape[1] != columns + 1 or data.shape[0] < 100:
         raise measure.MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    return tuple(data[:, index] for index in range(columns + 1))
 
 
 # ------------------------------------------------------------------------------
@@ -304,17 +322,18 @@ class Injection:
     curve: np.ndarray = field(repr=False)
 
 
-def free_running(folder, includes, vdd, band, vtune, max_step=MAX_STEP, name="free"):
-    """Injection-off frequency (Hz) and amplitude (V) with the reference running, so
-    that the run holds the same breakpoints as an injected one."""
-    starts = FIRST_EDGE + T_REF * np.arange(int(FREE_STOP / T_REF) + 1)
-    text = deck(includes, vdd, 1, band, vtune, starts, False, FREE_STOP, max_step, name)
+def free_running(folder, includes, vdd, band, vtune, max_step=MAX_STEP, name="free", divider=True,
+                 stop=FREE_STOP, start=FREE_FROM):
+    """Injection-off frequency (Hz), amplitude (V) and the frequency drift between the
+    halves of the window (Hz), with the reference running, so that the run holds the
+    same breakpoints as an injected one."""
+    starts = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 1)
+    text = deck(includes, vdd, 1, band, vtune, starts, False, stop, max_step, name, divider)
     spice.run(text, folder, name)
     time, diff, inj, ref = waves(Path(folder) / f"{name}.txt")
     if np.max(inj) > 0.5 * vdd:
         raise measure.MeasureError(f"{name}: a pulse reached the pair with injection off")
-    frequency, amplitude, drift = free_frequency(time, diff, FREE_FROM)
-    return frequency, amplitude, drift
+    return free_frequency(time, diff, start)
 
 
 def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=PULSES,
@@ -359,10 +378,11 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
                      curve=curve)
 
 
-def pick_band(folder, includes, vdd, vtune, target=MULTIPLE * F_REF, max_step=MAX_STEP):
-    """The band nearest a target at one vtune, from runs at the two ends of the bank,
-    because 1/f^2 grows linearly with the switched capacitance."""
-    ends = {band: free_running(folder, includes, vdd, band, vtune, max_step, f"band{band}")[0] for band in (0, 15)}
+def pick_band(folder, includes, vdd, vtune, target=MULTIPLE * F_REF, max_step=MAX_STEP, divider=True):
+    """The band nearest a target at one vtune, from short runs at the two ends of the
+    bank, because 1/f^2 grows linearly with the switched capacitance."""
+    ends = {band: free_running(folder, includes, vdd, band, vtune, max_step, f"band{band}", divider,
+                               BAND_STOP, BAND_FROM)[0] for band in (0, 15)}
     inverse = {band: frequency ** -2 for band, frequency in ends.items()}
     guess = (target ** -2 - inverse[0]) / (inverse[15] - inverse[0]) * 15
     return min(max(int(round(guess)), 0), 15)

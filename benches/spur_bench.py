@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# spur_bench.py  Reference spur of the lane clock at the residual offset
+#------------------------------------------------------------------------------
+"""Reference spur of the 2 GHz lane clock, locked at the offset that the loop leaves.
+
+The FTL holds the free-running frequency within the larger of the peak DAC step and
+the detector's resolution (0.5 MHz for each picosecond of DTC step, never less than
+the 1 ps that the detector is built to). The bench measures both on the rdac and the
+dtc, sets the oscillator that far above 32 x f_ref through the oscillator's gain, locks
+it to a 125 MHz reference and takes the spur from a spectrum of clk0 over whole
+reference periods.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+import r7_injector as injection  # noqa: E402
+import spice  # noqa: E402
+from r7_injector import F_REF, FIRST_EDGE, MAX_STEP, MULTIPLE, REF_EDGE, REF_R, T_REF  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------------
+LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "dtc", "bbpd", "rdac", "bias")
+F_LANE = MULTIPLE * F_REF / 2
+WCODE = 1                  # width code that the loop presets
+DETECTOR_FLOOR = 1e-12     # detector resolution the design is held to
+HZ_PER_SECOND = MULTIPLE / T_REF ** 2         # offset that moves the edge 1 s a period, 0.5 MHz per ps
+TUNE_STEP = 0.05           # vtune step for the oscillator's gain
+TUNE_TRIES = 3             # secant steps onto the target offset
+TUNE_TOLERANCE = 0.1       # of the residual offset
+LOCK_CYCLES = 16           # reference cycles of the locked run
+SPECTRUM_PERIODS = 4       # last reference periods in the spectrum
+SETTLED_PS = 0.2           # largest change of the lane edge's lag between those periods
+SAMPLES = 8192             # spectrum samples a reference period
+DTC_PERIOD = 4e-9
+DTC_CODES = (319, 320, 383, 384, 447, 448, 511, 512, 513)
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def spur_dbc(time, value, start, periods, t_ref=T_REF, carrier=F_LANE, samples=SAMPLES):
+    """Largest sideband 1/t_ref from the carrier, in dB below the carrier, from a
+    spectrum of the waveform over whole reference periods from start. Returns the
+    worse sideband and both of them (lower, upper)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 16:
+        raise measure.MeasureError("the waveform must be two equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise measure.MeasureError("the waveform holds a non-finite point")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise strictly")
+    stop = start + periods * t_ref
+    if periods < 1 or start < time[0] or stop > time[-1]:
+        raise measure.MeasureError("the spectrum window lies outside the waveform")
+    harmonic = carrier * t_ref
+    if abs(harmonic - round(harmonic)) > 1e-6:
+        raise measure.MeasureError("the carrier is not a whole multiple of the reference")
+    grid = start + np.arange(periods * samples) * (t_ref / samples)
+    uniform = np.interp(grid, time, value)
+    spectrum = np.abs(np.fft.rfft(uniform - uniform.mean()))
+    centre = int(round(harmonic)) * periods
+    if centre + periods >= spectrum.size:
+        raise measure.MeasureError("too few samples for the carrier")
+    near = spectrum[centre // 2:centre * 3 // 2]
+    if spectrum[centre] < near.max():
+        raise measure.MeasureError("the carrier is not the largest line near its frequency")
+    low = 20 * np.log10(spectrum[centre - periods] / spectrum[centre])
+    high = 20 * np.log10(spectrum[centre + periods] / spectrum[centre])
+    return max(low, high), low, high
+
+
+def edge_lags(time, lane, ref, vdd, period=1 / F_LANE):
+    """Lag of the lane's rising edges behind each reference rising edge, modulo the
+    lane period, from the first lane edge after it."""
+    lane_rises = measure.crossings(time, lane, 0.5 * vdd, "rise")
+    ref_rises = measure.crossings(time, ref, 0.5 * vdd, "rise")
+    lags = []
+    for edge in ref_rises:
+        after = lane_rises[lane_rises > edge]
+        if after.size:
+            lags.append((after[0] - edge) % period)
+    return ref_rises[:len(lags)], np.array(lags)
+
+
+def spread(lags, period=1 / F_LANE):
+    """Peak-to-peak of lags taken round the lane period."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.size < 2:
+        raise measure.MeasureError("fewer than two lags")
+    centred = (lags - lags[0] + period / 2) % period - period / 2
+    return float(np.ptp(centred))
+
+
+def largest_step(codes, delays):
+    """Largest delay step between consecutive codes of the list (s)."""
+    steps = [abs(delays[index + 1] - delays[index]) for index in range(len(codes) - 1)
+             if codes[index + 1] == codes[index] + 1]
+    if not steps:
+        raise measure.MeasureError("no consecutive codes")
+    return max(steps)
+
+
+# ------------------------------------------------------------------------------
+# Detector and DAC
+# ------------------------------------------------------------------------------
+
+def dtc_deck(includes, vdd, codes, name):
+    """The dtc with the detector on its output, one code a reference cycle, codes
+    changed on the falling edge as the logic does."""
+    ramp = REF_EDGE / 0.8
+    stop = FIRST_EDGE + len(codes) * DTC_PERIOD
+    points = [(0.0, 0.0)]
+    for number in range(len(codes)):
+        start = FIRST_EDGE + number * DTC_PERIOD
+        points += [(start, 0.0), (start + ramp, vdd), (start + DTC_PERIOD / 2, vdd),
+                   (start + DTC_PERIOD / 2 + ramp, 0.0)]
+    lines = [
+        f"spur_bench {name}",
+        includes,
+        ".option method=trap",
+        f"vsup     vdd      0        {vdd}",
+        "vref     ref_s    0        pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")",
+        f"rref     ref_s    ref      {REF_R}",
+        "xdtc     ref " + " ".join(f"dtc{index}" for index in range(10)) + " refd vdd 0 dtc",
+        "xbbpd    refd div early vdd 0 bbpd",
+        "vdiv     div_s    0        0",
+        "rdiv     div_s    div      1k",
+        "cw_refd  refd     0        3f",
+    ]
+    for bit in range(10):
+        levels = [((code >> bit) & 1) * vdd for code in codes]
+        pwl = [(0.0, levels[0])]
+        for number in range(1, len(codes)):
+            change = FIRST_EDGE + (number - 0.5) * DTC_PERIOD
+            pwl += [(change, levels[number - 1]), (change + 30e-12, levels[number])]
+        lines.append(f"vc{bit:<7} c{bit}_s     0        pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pwl) + ")")
+        lines.append(f"rc{bit:<7} c{bit}_s     dtc{bit:<5} 1k")
+    lines += [
+        ".control",
+        f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
+        "set wr_singlescale",
+        f"wrdata {name}.txt v(ref) v(refd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dtc_step(folder, includes, vdd, codes=DTC_CODES):
+    """Largest step of the DTC's delay over the code pairs (s)."""
+    name = "dtc_steps"
+    spice.run(dtc_deck(includes, vdd, codes, name), folder, name)
+    time, ref, refd = injection.waves(Path(folder) / f"{name}.txt", 2)
+    rises = measure.crossings(time, ref, 0.5 * vdd, "rise")
+    outs = measure.crossings(time, refd, 0.5 * vdd, "rise")
+    if rises.size != len(codes) or outs.size != len(codes):
+        raise measure.MeasureError(f"{name}: {rises.size} ref and {outs.size} refd edges for {len(codes)} codes")
+    return largest_step(codes, outs - rises)
+
+
+def dac_deck(includes, vdd, name):
+    """Every rdac code in one DC sweep, its bits decoded from one swept source."""
+    lines = [
+        f"spur_bench {name}",
+        includes,
+        f"vsup     vdd      0        {vdd}",
+        f"ven      en       0        {vdd}",
+        "vcode    code     0        0",
+    ]
+    for bit in range(10):
+        lines.append(f"bdac{bit:<4} dac{bit}     0        v = {vdd} * (floor((v(code) + 0.5) / {2 ** bit})"
+                     f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
+    lines += [
+        "xrdac    " + " ".join(f"dac{bit}" for bit in range(10)) + " vtune en vdd 0 rdac",
+        "cvt      vtune    0        60f",
+        "* one LSB is under 1 mV at 0.5 V, far below the default reltol",
+        ".option reltol=1e-5 vntol=1e-7",
+        ".control",
+        "dc vcode 0 1023 1",
+        "set wr_singlescale",
+        "option numdgt=8",
+        f"wrdata {name}.txt v(vtune)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dac_steps(folder, includes, vdd):
+    """vtune of every code (V)."""
+    name = "dac_sweep"
+    spice.run(dac_deck(includes, vdd, name), folder, name)
+    code, vtune = injection.waves(Path(folder) / f"{name}.txt", 1)
+    if code.size != 1024 or np.any(np.round(code) != np.arange(1024)):
+        raise measure.MeasureError(f"{name}: the sweep holds {code.size} codes")
+    return vtune
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+def free(folder, includes, vdd, band, vtune, name):
+    return injection.free_running(folder, includes, vdd, band, vtune, name=name, divider=False)[0]
+
+
+def gain(folder, includes, vdd, band, vtune):
+    """Injection-off frequency at vtune and at one step above it, as a dict."""
+    return {vtune: free(folder, includes, vdd, band, vtune, "tune0"),
+            vtune + TUNE_STEP: free(folder, includes, vdd, band, vtune + TUNE_STEP, "tune1")}
+
+
+def tune(folder, includes, vdd, band, points, target, tolerance):
+    """vtune whose injection-off frequency lies within tolerance of target, by secant
+    steps from the points already run. Returns vtune and its frequency."""
+    for attempt in range(TUNE_TRIES):
+        ordered = sorted(points, key=lambda v: abs(points[v] - target))
+        if abs(points[ordered[0]] - target) < tolerance:
+            break
+        slope = (points[ordered[0]] - points[ordered[1]]) / (ordered[0] - ordered[1])
+        guess = ordered[0] + (target - points[ordered[0]]) / slope
+        points[guess] = free(folder, includes, vdd, band, guess, f"tune{attempt + 2}")
+    best = min(points, key=lambda v: abs(points[v] - target))
+    if abs(points[best] - target) >= tolerance:
+        raise measure.MeasureError(f"vtune {best:.4f} V gives {(points[best] - target) / 1e3:.0f} kHz off the target "
+                                   f"after {TUNE_TRIES} steps")
+    return best, points[best]
+
+
+def locked_deck(includes, vdd, band, vtune, name):
+    starts = FIRST_EDGE + T_REF * np.arange(LOCK_CYCLES + 1)
+    stop = starts[-1]
+    return injection.deck(includes, vdd, WCODE, band, vtune, starts, True, stop, MAX_STEP, name,
+                          divider=False, probes=("diff", "v(inj)", "v(ref)", "v(clk0)"))
+
+
+def locked(folder, includes, vdd, band, vtune):
+    """Spur and the settling of the lane edge in a locked run."""
+    name = "locked"
+    spice.run(locked_deck(includes, vdd, band, vtune, name), folder, name)
+    time, diff, inj, ref, lane = injection.waves(Path(folder) / f"{name}.txt", 4)
+    edges, lags = edge_lags(time, lane, ref, vdd)
+    if edges.size < SPECTRUM_PERIODS + 1:
+        raise measure.MeasureError(f"{name}: {edges.size} reference edges with a lane edge after them")
+    moved = spread(lags[-(SPECTRUM_PERIODS + 1):])
+    if moved > SETTLED_PS * 1e-12:
+        raise measure.MeasureError(f"{name}: the lane edge still moves {moved * 1e12:.2f} ps over the spectrum, not locked")
+    start = edges[-(SPECTRUM_PERIODS + 1)]
+    worst, low, high = spur_dbc(time, lane, start, SPECTRUM_PERIODS)
+    return worst, low, high, moved
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--vtune", type=float, default=injection.VTUNE_MID)
+    parser.add_argument("--run", help="run folder (default build/runs/spur/CORNER)")
+    args = parser.parse_args(argv)
+
+    folder, corner, vdd = spice.bench_folder("spur", args.corner, LEAVES, args.run)
+    includes = spice.includes(folder)
+
+    # residual offset
+    vtunes = dac_steps(folder, includes, vdd)
+    step = dtc_step(folder, includes, vdd)
+    band = injection.pick_band(folder, includes, vdd, args.vtune, divider=False)
+    points = gain(folder, includes, vdd, band, args.vtune)
+    slope = (points[args.vtune + TUNE_STEP] - points[args.vtune]) / TUNE_STEP
+    dac_hz = np.max(np.abs(np.diff(vtunes))) * abs(slope)
+    detector_hz = max(step, DETECTOR_FLOOR) * HZ_PER_SECOND
+    residual = max(dac_hz, detector_hz)
+
+    # locked at the residual offset
+    vtune, f_free = tune(folder, includes, vdd, band, points, MULTIPLE * F_REF + residual, TUNE_TOLERANCE * residual)
+
+    worst, low, high, moved = locked(folder, includes, vdd, band, vtune)
+    print(f"spur_band = {band}")
+    print(f"spur_vtune_v = {vtune:.5g}")
+    print(f"spur_gain_mhz_per_v = {slope / 1e6:.5g}")
+    print(f"spur_dac_step_mv = {np.max(np.abs(np.diff(vtunes))) * 1e3:.4g}")
+    print(f"spur_dac_residual_mhz = {dac_hz / 1e6:.4g}")
+    print(f"spur_dtc_step_ps = {step * 1e12:.4g}")
+    print(f"spur_detector_residual_mhz = {detector_hz / 1e6:.4g}")
+    print(f"spur_offset_mhz = {(f_free - MULTIPLE * F_REF) / 1e6:.4g}")
+    print(f"spur_low_dbc = {low:.4g}")
+    print(f"spur_high_dbc = {high:.4g}")
+    print(f"spur_settle_ps = {moved * 1e12:.3g}")
+    print(f"spur_dbc = {worst:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,119 @@
+#------------------------------------------------------------------------------
+# test_spur.py  Known answers for the spur bench measurements
+#------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import spur_bench  # noqa: E402
+
+F_LANE = 2.0e9
+F_REF = 125e6
+T_REF = 8e-9
+PERIODS = 4
+
+
+def tones(low, high, stop=6 * T_REF, step=0.5e-12):
+    """A 2 GHz carrier with sidebands 125 MHz below and above it, amplitudes relative
+    to the carrier."""
+    time = np.arange(0.0, stop, step)
+    value = (np.sin(2 * np.pi * F_LANE * time) + low * np.sin(2 * np.pi * (F_LANE - F_REF) * time + 0.3)
+             + high * np.sin(2 * np.pi * (F_LANE + F_REF) * time + 1.1))
+    return time, value
+
+
+# Spur from the spectrum
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.004), (0.004, 0.01)])
+def test_worse_sideband_in_either_order(low, high):
+    time, value = tones(low, high)
+    worst, lower, upper = spur_bench.spur_dbc(time, value, 0.7e-9, PERIODS)
+    assert worst == pytest.approx(-40.0, abs=0.05)
+    assert lower == pytest.approx(20 * np.log10(low), abs=0.05)
+    assert upper == pytest.approx(20 * np.log10(high), abs=0.05)
+
+
+def test_a_factor_of_two_shows():
+    time, value = tones(0.02, 0.0)
+    assert spur_bench.spur_dbc(time, value, 0.0, PERIODS)[0] == pytest.approx(-33.98, abs=0.05)
+
+
+def test_sawtooth_phase_of_a_square_clock_follows_the_offset_rule():
+    # An offset df drifts df * t_ref cycles of 4 GHz a period, half that at 2 GHz;
+    # the spur is then near 20 log(df / f_ref) - 6 dB.
+    offset = 0.5e6
+    time = np.arange(0.0, 6 * T_REF, 0.25e-12)
+    sawtooth = (time / T_REF) % 1.0 - 0.5
+    phase = 2 * np.pi * F_LANE * time - 2 * np.pi * (offset * T_REF / 2) * sawtooth
+    value = 0.6 + 0.6 * np.tanh(np.sin(phase) / 0.1)
+    worst = spur_bench.spur_dbc(time, value, 0.0, PERIODS)[0]
+    assert worst == pytest.approx(20 * np.log10(offset / F_REF) - 6.02, abs=0.3)
+
+
+def test_window_outside_the_waveform_fails():
+    time, value = tones(0.01, 0.01, stop=3 * T_REF)
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spur_dbc(time, value, 0.0, PERIODS)
+
+
+def test_garbled_waveform_fails():
+    time, value = tones(0.01, 0.01)
+    value[1000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spur_dbc(time, value, 0.0, PERIODS)
+    time, value = tones(0.01, 0.01)
+    time[500], time[501] = time[501], time[500]
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spur_dbc(time, value, 0.0, PERIODS)
+
+
+def test_a_missing_carrier_fails():
+    time = np.arange(0.0, 6 * T_REF, 0.5e-12)
+    value = np.sin(2 * np.pi * (F_LANE + F_REF) * time)
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spur_dbc(time, value, 0.0, PERIODS)
+
+
+# Lane edge settling
+
+def test_lags_wrap_round_the_lane_period():
+    assert spur_bench.spread([499.9e-12, 0.1e-12, 499.8e-12]) == pytest.approx(0.3e-12, abs=1e-15)
+
+
+def test_lags_of_a_locked_clock():
+    time = np.arange(0.0, 5 * T_REF, 0.5e-12)
+    lane = 0.6 + 0.6 * np.tanh(np.sin(2 * np.pi * F_LANE * (time - 37e-12)) / 0.1)
+    ref = 0.6 + 0.6 * np.tanh(np.sin(2 * np.pi * F_REF * (time - 0.5e-9)) / 0.1)
+    edges, lags = spur_bench.edge_lags(time, lane, ref, 1.2)
+    assert lags == pytest.approx(np.full(lags.size, 37e-12), abs=0.05e-12)
+    assert spur_bench.spread(lags) < 0.05e-12
+
+
+def test_a_lone_lag_fails():
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spread([1e-12])
+
+
+# DTC step
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_step_in_either_order(reverse):
+    codes = [319, 320, 383, 384, 511, 512]
+    delays = [100e-12, 100.9e-12, 160e-12, 161.4e-12, 300e-12, 300.5e-12]
+    if reverse:
+        codes, delays = codes[::-1], delays[::-1]
+        codes = [1023 - code for code in codes]
+    assert spur_bench.largest_step(codes, delays) == pytest.approx(1.4e-12)
+
+
+def test_largest_step_needs_neighbours():
+    with pytest.raises(measure.MeasureError):
+        spur_bench.largest_step([100, 200, 300], [1e-12, 2e-12, 3e-12])
+
+
+def test_offset_per_picosecond():
+    assert spur_bench.HZ_PER_SECOND * 1e-12 == pytest.approx(0.5e6)

@@ -8,7 +8,8 @@ VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
 .PHONY: all rtl loop tables test pytest rtl-test signoff pending clean blocks \
-        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check
+        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
+        synth reset-test cocotb logic
 
 # main job
 all: rtl loop
@@ -58,10 +59,37 @@ cosim-check:
 blocks: r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps
 
 # tests
-test: pytest rtl-test
+test: pytest rtl-test reset-test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# logic
+RTL       := rtl/ilcm_ctrl.sv rtl/ilcm_regs.sv rtl/ilcm_watchdog.sv
+SYNTH_DIR := build/synth
+
+# Any latch, before or after mapping, fails the target. read_slang turns an
+# always_comb that misses a branch into a logic loop instead, so check -assert
+# fails on that too.
+synth:
+	mkdir -p $(SYNTH_DIR)
+	TERM=dumb yosys -q -l $(SYNTH_DIR)/ilcm_ctrl.log -p "read_slang $(RTL) --top ilcm_ctrl; \
+	    hierarchy -check -top ilcm_ctrl; proc; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; \
+	    check -assert; synth -top ilcm_ctrl -flatten; select -assert-none t:\$$_DLATCH* t:\$$_SR_*; stat; \
+	    write_json $(SYNTH_DIR)/ilcm_ctrl.json"
+
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -s reset_test -o build/reset/reset_test.vvp $(RTL) benches/loop_logic.sv tb/reset_test.sv
+	cd build/reset && vvp -n reset_test.vvp | tee reset_test.log
+	grep -q '^reset_unknowns = 0$$' build/reset/reset_test.log
+
+# cocotb cases around the model, then both figures of the logic bench
+cocotb:
+	$(MAKE) -C tb
+
+logic:
+	$(PYTHON) tb/logic_bench.py
 
 rtl-test:
 	mkdir -p $(VVP_DIR)
@@ -78,3 +106,15 @@ pending:
 
 clean:
 	rm -rf build
+
+# model bench and its runs
+MODEL_WORKERS ?= 4
+.PHONY: model plants review-model crossings-model
+model:
+	$(PYTHON) benches/model_runs.py bench --corner $(CORNER) --workers $(MODEL_WORKERS)
+plants:
+	$(PYTHON) benches/model_runs.py plants --workers $(MODEL_WORKERS)
+review-model:
+	$(PYTHON) benches/model_runs.py review
+crossings-model:
+	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)

@@ -16,7 +16,6 @@ CASES = ROOT / "tests" / "cases"
 
 REF_PERIOD_S = 8e-9
 HALF_PERIOD_PS = 4000
-CNT_HIGH_PS = 16000
 RESET_PS = 2000
 SLIP_S = 500e-12
 SLIP_MARGIN_S = 50e-12
@@ -214,7 +213,9 @@ class Loop:
         self.ref_on = True
         self.ppm = 0.0
         self.origin_ps = None
-        self.cnt_events = []
+        self.cnt_rise_s = None
+        self.cnt_high_s = 16e-9
+        self.cnt_level = 0
         self.watchers = []
         self.last = None
         self.bad_band = 0
@@ -339,16 +340,20 @@ class Loop:
         if self.ref_on:
             dut.early.value = int(observed.early)
 
-        # cnt, high for half its period after each rising edge
+        # cnt, high for half its period after each rising edge. The logic sees cnt only at
+        # ref's rising edges (its synchroniser) and at cnt's own rising edges
+        # (the watchdog, which reads a count of ref edges), and cnt rises at
+        # most once a period, so its level at the period's end, written now,
+        # gives the logic what the timed edges would.
+        end_s = self.plant.time
         for edge in observed.cnt_edges:
-            rise = self.origin_ps + round((start_s + edge) * 1e12)
-            self.cnt_events += [(rise, 1), (rise + CNT_HIGH_PS, 0)]
-        self.cnt_events.sort()
-        end_ps = self.origin_ps + round(self.plant.time * 1e12)
-        while self.cnt_events and self.cnt_events[0][0] < end_ps:
-            when, level = self.cnt_events.pop(0)
-            await self.until(when)
+            self.cnt_rise_s = start_s + edge
+        if observed.running and observed.f_osc > 0:
+            self.cnt_high_s = 64.0 / observed.f_osc
+        level = int(self.cnt_rise_s is not None and end_s - self.cnt_rise_s < self.cnt_high_s)
+        if level != self.cnt_level:
             dut.cnt.value = level
+            self.cnt_level = level
 
         df = observed.f_osc - target_hz(self.plant.params, self.ppm) if observed.running else math.nan
         self.last = Cycle(self.cycles, STATES[pins["state_q"]] if pins["state_q"] < len(STATES) else "?",

@@ -31,11 +31,13 @@ RECAL_CYCLES = 200000        # relock timer, band and DAC search and lock
 HALF_CYCLES = 30000          # oscillator near 32.5 x f_ref
 END_CYCLES = 30000           # DTC started near an end
 PROBE_CYCLES = 400           # div edge probe
+STEADY_CYCLES = 1000         # TRACK after ALIGN in which the DTC must stay put
 
 LOCK_DF_HZ = 1e6             # largest offset while lock is shown
 FINE_DF_HZ = 4e6             # largest offset that FINE hands over
 HOP_DF_HZ = 3e6              # largest jump of a hop with the measured steps
 DTC_DEAD = (0, 1023)
+STEADY_CODES = 40            # DTC span allowed right after ALIGN
 
 # ------------------------------------------------------------------------------
 # Case frame
@@ -103,7 +105,11 @@ def framed(function):
                     summary.write(f"{name} 0 1\n")
                 raise
             case.check(False, f"crashed: {type(error).__name__}: {error}")
-        case = case_box["case"]
+        case = case_box.get("case")
+        if case is None:
+            with SUMMARY.open("a") as summary:
+                summary.write(f"{name} 0 1\n")
+            raise AssertionError(f"{name}: no plant could be set up")
         case.finish()
         record(case)
     run.__name__ = function.__name__
@@ -211,13 +217,17 @@ async def cold_start_tt(dut, box):
 async def band_search(dut, box):
     """The band that BAND hands to FINE, at each corner and both ends of the temperature range."""
     case = None
+    checks = Checks("band_search", log=dut._log.info)
     for corner in ("tt", "slow", "fast"):
-        params = bench.load_params(corner)
+        try:
+            params = bench.load_params(corner)
+        except BenchError as error:
+            checks.check(False, str(error))
+            continue
         for temp_c in (-40.0, 105.0):
             if case is not None:
                 case.finish()
-            case = box["case"] = Case(dut, "band_search", params, temp_c=temp_c, seed=3,
-                                      checks=case.checks if case else None)
+            case = box["case"] = Case(dut, "band_search", params, temp_c=temp_c, seed=3, checks=checks)
             chosen = {}
 
             def at_fine(cycle, chosen=chosen):
@@ -435,9 +445,25 @@ async def reset_state(dut, box, name, shift_s):
                                      source=f"{params.source}, div leaving reset high")
     case = box["case"] = Case(dut, name, params, seed=23)
     loop = case.loop
+
+    # the first cycles of TRACK after ALIGN: an edge found on div's fall would
+    # run the align loop away and slip
+    settled = {"start": None, "low": 1023, "high": 0, "slips": 0}
+
+    def after_align(cycle):
+        if settled["start"] is None and cycle.state == "TRACK" and case.history.entered("ALIGN"):
+            settled["start"] = cycle.index
+        if settled["start"] is not None and cycle.index < settled["start"] + STEADY_CYCLES:
+            settled["low"] = min(settled["low"], cycle.dtc)
+            settled["high"] = max(settled["high"], cycle.dtc)
+            settled["slips"] += cycle.slip
+
+    loop.watchers.append(after_align)
     locked = await locked_start(case, 27.0, df_hz=2e6)
-    tracked = case.history.entered("TRACK", after=40)
-    case.check(tracked, "TRACK reached after ALIGN")
+    case.check(settled["start"] is not None, "TRACK reached after ALIGN")
+    case.check(settled["slips"] == 0 and settled["high"] - settled["low"] <= STEADY_CODES,
+               f"first {STEADY_CYCLES} cycles of TRACK: DTC {settled['low']} to {settled['high']},"
+               f" {settled['slips']} slip cycles")
     case.check(locked is not None, f"lock within {LOCK_CYCLES} cycles, so the FTL cancelled +2 MHz")
     await loop.run(HOLD_CYCLES // 2)
     low = high = loop.last.dtc

@@ -329,7 +329,7 @@ and that a case which ends in lock ends within 1 MHz.
 | temperature_ramp_slow, temperature_ramp_fast | slow and fast | cold calibration and lock at −40 °C, hop steps within 3 MHz, then a ramp to 105 °C paced at 85 % of the FTL's slew along the DAC codes that tracking needs: no loss of lock, no CAL_FAIL, no recalibration |
 | standby_wake | tt | 10 µs of standby: en low, codes kept, lock low, no gated clock edge; WAKE, ALIGN, lock again, no recalibration |
 | wake_order | tt | out of standby inj_en rises one cycle before en |
-| div_reset_low, div_reset_high | tt, and tt with div's edge half a reference period later (div leaving reset high) | from +2 MHz through WAKE: TRACK, lock (so the FTL cancelled the offset), a steady DTC and the offset within 1 MHz at the end |
+| div_reset_low, div_reset_high | tt, and tt with div's edge half a reference period later (div leaving reset high) | from +2 MHz through WAKE: the first 1000 cycles of TRACK after ALIGN with no slip and the DTC within 40 codes; lock (so the FTL cancelled the offset); a steady DTC and the offset within 1 MHz at the end |
 | dtc_ends | fast, with div's latency moved so that the edge lies 0, 10 and 25 ps inside each DTC end, at residues of ±7.8 MHz | from a bring-up at that code: the DTC never at code 0 or 1023 in TRACK after the first slip |
 | half_rate | tt, codes for 32.5 × f_ref | no lock in 30,000 cycles; the window count near 1040 |
 | relock_recalibrates | tt, standby, then 45 °C warmer | no lock within the relock time (set to 4 × 4096 cycles), then BAND and FINE with injection off, lock, no CAL_FAIL, recalibrated bit set |

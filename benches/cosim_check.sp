@@ -169,9 +169,9 @@ meas tran slip_peak max v(slip) from=10n to=320n
 meas tran ref_rise2 when v(ref)=half rise=3
 meas tran ref_fall2 when v(ref)=half fall=3
 meas tran ref_rise4 when v(ref)=half rise=5
-meas tran ref_fall4 when v(ref)=half fall=5
 
-* output edges
+* output edges; div_rst falls on the rising edge of its release cycle, ref
+* rising edge 4
 meas tran inj_fall1 when v(inj_en)=half fall=1 td=10n
 meas tran inj_rise1 when v(inj_en)=half rise=1 td=10n
 meas tran inj_fall2 when v(inj_en)=half fall=2 td=10n
@@ -181,7 +181,7 @@ meas tran dtc0_first when v(dtc0)=half cross=1 td=10n
 let inj_delay_ps     = (inj_fall1 - ref_rise4) * 1e12
 let inj_low_ns       = (inj_rise1 - inj_fall1) * 1e9
 let skip2_cycles     = (inj_fall2 - inj_fall1) / 8n
-let div_rst_delay_ps = (div_rst_fall - ref_fall4) * 1e12
+let div_rst_delay_ps = (div_rst_fall - ref_rise4) * 1e12
 let dtc_delay_ps     = (dtc0_first - ref_fall2) * 1e12
 print inj_delay_ps inj_low_ns skip2_cycles div_rst_delay_ps dtc_delay_ps
 

@@ -336,7 +336,74 @@ and that a case which ends in lock ends within 1 MHz.
 
 ### 12.3 Results
 
-RESULTS
+The results below are from the runs named in each row. The logic bench ran on the model's only committed
+parameter set, its first tt set (tests/cases/plant_tt.json, assembled from earlier block figures, with the one-sided
+lock range of −0.13 to +4.27 MHz), because the slow and fast sets are not in the project yet.
+
+| figure | result | run |
+|---|---|---|
+| unit testbench | 623 passed, 0 failed | make rtl-test (Icarus 13) |
+| reset test (reset_unknowns) | 0 unknown of 7080 output and register bits | make reset-test, and the logic bench |
+| synthesis | 3596 generic cells, 454 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
+| co-simulation (cosim_errors) | 0, every code and edge as section 12.4 lists | make cosim-check at tt, ngspice with d_cosim |
+| logic bench (failures) | 6: the five cases or corners that need the missing slow and fast sets, and cold_start_tt | python3 tb/logic_bench.py on the first tt set, 238 s of cocotb CPU time without the ramps and dtc_ends |
+| cold calibration | BAND 8352 cycles, FINE 136,606 cycles with both hop searches | cold_start_tt on the first tt set |
+
+The cases of the logic bench on the first tt set ended as listed below.
+
+| case | checks passed | failed | failure |
+|---|---|---|---|
+| cold_start_tt | 7 | 1 | no lock in 220,000 cycles: the FTL settles at Δf = 0, the low edge of the set's lock range, and dithers between +0.165 MHz (held) and −0.132 MHz (slipping), so every count window holds a slip (review finding R13) |
+| band_search | 12 | 2 | the slow and fast sets are missing; tt passes at −40 and 105 °C |
+| cal_fail | 18 | 0 | |
+| reference_loss | 14 | 0 | |
+| temperature_ramp_slow, temperature_ramp_fast | 0 | 1 each | the slow and fast sets are missing |
+| standby_wake | 11 | 0 | |
+| wake_order | 4 | 0 | |
+| div_reset_low, div_reset_high | 9 each | 0 | |
+| dtc_ends | 0 | 1 | the fast set is missing |
+| half_rate | 4 | 0 | |
+| relock_recalibrates | 11 | 0 | |
+
+The logic was also run on sets derived from the first tt set for design work, and these sets are not kept in the
+project. In them the phase response's mean was set to 0 and its two harmonic terms were tripled, which gives a
+two-sided lock range of ±6.6 MHz (β 0.66), and the slow and fast sets scaled every frequency by 0.95 and 1.05. On these
+sets every case passed except two, where lock was declared at +1.05 and +1.04 MHz (cold_start_tt and
+relock_recalibrates). That is the FTL's dead zone at this β: the skipped pulse moves the edge by (1 − β) × 2 ps per
+MHz against a threshold that hunts one DTC step (0.73 ps), so the decisions balance up to about 1.07 MHz. At β near
+0.3 the same zone is about 0.5 MHz. temperature_ramp_slow passed there with one hop (band 5 to 4 near 61 °C) over
+920,000 cycles, in 397 s of CPU.
+
+### 12.4 Co-simulation check
+
+benches/cosim_check.sp runs the default wrapper through the chain of section 11.3 for 40 ref cycles, with early high
+through ref edge 19 and low after it, and decodes the buffered pins. It prints cosim_errors, the number of figures
+that differ from the values that the rules above give. The results at tt (trap, 20 ps maximum step) are listed below.
+
+| figure | expected | result |
+|---|---|---|
+| DTC code at 160 ns (dtc_at_160) | 495 | 495 |
+| DTC code at 319.5 ns (dtc_at_319) | 514 | 514 |
+| DAC code at 160 ns (dac_at_160) | 511 | 511 |
+| DAC code at 319.5 ns (dac_at_319) | 512 | 512 |
+| band ones, wcode | 8, 1 | 8, 1 |
+| inj_en low time (inj_low_ns) | 8 ns | 7.99 ns |
+| cycles between skips (skip2_cycles) | 20 | 20.00 |
+| inj_en fall after ref rise (inj_delay_ps) | below 200 ps | 86 ps |
+| dtc0 after ref fall (dtc_delay_ps) | below 200 ps | 82 ps |
+| div_rst fall after the ref rise of its release (div_rst_delay_ps) | below 200 ps | 86 ps |
+| cosim_errors | 0 | 0 |
+
+The deck had measured div_rst from ref's falling edge, which the logic no longer uses for the release (doc/notes/loop.md
+section 3), and it read 1 error until the measure was moved to the rising edge.
+
+### 12.5 Logic fault
+
+tests/faults/align_edge_inverted.patch inverts ALIGN's edge test, so that the sweep stops on div's falling edge. The
+align loop then leaves that edge by itself and slips to a rising one, and lock still comes about 12,000 cycles later,
+so the R9 cases check the first 1000 cycles of TRACK after ALIGN. With the patch, div_reset_low and div_reset_high each
+failed that check (the DTC ran from 955 to 273 with 15 slip cycles), and both passed without it. Those runs were made on
+the derived sets above; the fault has not been run through signoff.
 
 ## 13 Design failures and their fixes
 
@@ -352,4 +419,19 @@ The failures below were met in these benches and fixed in the RTL.
 
 ## 14 Limitations
 
-LIMITATIONS
+The model's slow and fast parameter sets are not in the project, so band_search at slow and fast, both temperature
+ramps and dtc_ends fail for a missing input, and the logic bench prints failures above 0 until they come. On the
+first tt set the cold start does not lock, for the reason given in section 12.3.
+
+The model's own TRACK (model/loop.py) still hops with one band step, while the logic now measures a step at each hop
+code (section 5).
+
+The temperature ramps follow the FTL's slew (1 DAC step in 1024 cycles) along the codes that tracking needs, which
+takes 0.75 to 1 million cycles a ramp on the derived sets, and the whole bench is expected near 15 minutes of CPU,
+against the 3 minutes allotted to the logic bench. The ramp runs one way, from −40 to 105 °C, and not back.
+
+Lock cannot be declared closer to 32 × f_ref than the FTL's dead zone (section 12.3).
+
+cnt is not an input of the co-simulation wrapper, which ties it low, so the transistor loop runs exercise neither the
+watchdog nor lock detection. The gated clock is an AND of ref with a register on ref's falling edge, which the flow
+must time as a gated clock. The logic has not been through the OpenROAD flow.

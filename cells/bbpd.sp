@@ -3,51 +3,67 @@
 *------------------------------------------------------------------------------
 .subckt bbpd refd div early vdd vss
 
-* input pair split
+* input split
 * The pass gate matches the inverter delay, so divp and divn cross at mid-rail
 * close to the 50 % point of div.
-XN1   divn    div     vss     vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ FO1 into the sense pair
-XP1   divn    div     vdd     vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN2   divp    vdd     div     vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP2   divp    vss     div     vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xninv     divn    div     vss     vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ FO1 into the sense pair
+xpinv     divn    div     vdd     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnpass    divp    vdd     div     vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xppass    divp    vss     div     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sense amplifier
-XN3   tail    refd    vss     vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ tail, sized for a fast regeneration
-XN4   side_p  divp    tail    vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ input pair, wide for low offset and noise
-XN5   side_n  divn    tail    vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN6   outn    outp    side_p  vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN7   outp    outn    side_n  vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP6   outn    outp    vdd     vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP7   outp    outn    vdd     vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP8   outn    refd    vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ precharge
-XP9   outp    refd    vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP10  side_p  refd    vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP11  side_n  refd    vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xntail    tail    refd    vss     vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ tail, sized for a fast regeneration
+xninp     side_p  divp    tail    vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ input pair, wide for low offset and noise
+xninn     side_n  divn    tail    vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnlatp    outn    outp    side_p  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnlatn    outp    outn    side_n  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xplatp    outn    outp    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xplatn    outp    outn    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpreoutn  outn    refd    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ precharge
+xpreoutp  outp    refd    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpresidp  side_p  refd    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpresidn  side_n  refd    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* div swings full rail within the evaluation, so the input on the losing side
+* turns off. The short keeps a path from both sides to the tail, so the latch
+* still regenerates to the rails. Without it a late decision stalled with outp
+* near 0.55 V and outn near 1.0 V.
+xnshort   side_p  vdd     side_n  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output buffers
+* Equal inverters isolate the latch, whose input capacitance follows its held
+* state. Driven straight from outp and outn, the latch moved the flip by 1 to
+* 3 ps after an early decision.
+xnbufp    setl    outp    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpbufp    setl    outp    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbufn    sete    outn    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpbufn    sete    outn    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * set-reset latch
-XN12  hold    outn    nand1   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN13  nand1   holdb   vss     vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP12  hold    outn    vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP13  hold    holdb   vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN14  holdb   outp    nand2   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN15  nand2   hold    vss     vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP14  holdb   outp    vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP15  holdb   hold    vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN16  early   holdb   vss     vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP16  early   holdb   vdd     vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnhold_a  hold    setl    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnhold_b  hold    holdb   vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xphold_a  norh    setl    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xphold_b  hold    holdb   norh    vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnholdb_a holdb   sete    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnholdb_b holdb   hold    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpholdb_a norhb   sete    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpholdb_b holdb   hold    norhb   vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnout     early   holdb   vss     vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpout     early   holdb   vdd     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads (estimates)
-Cw1   divn    vss     1f
-Cw2   divp    vss     1f
-Cw3   tail    vss     1f
-Cw4   side_p  vss     1f
-Cw5   side_n  vss     1f
-Cw6   outn    vss     1f
-Cw7   outp    vss     1f
-Cw8   hold    vss     1f
-Cw9   holdb   vss     1f
-Cw10  nand1   vss     0.5f
-Cw11  nand2   vss     0.5f
-Cw12  early   vss     2f
+cw_divn   divn    vss     1f
+cw_divp   divp    vss     1f
+cw_tail   tail    vss     1f
+cw_side_p side_p  vss     1f
+cw_side_n side_n  vss     1f
+cw_outn   outn    vss     1f
+cw_outp   outp    vss     1f
+cw_hold   hold    vss     1f
+cw_holdb  holdb   vss     1f
+cw_setl   setl    vss     0.5f
+cw_sete   sete    vss     0.5f
+cw_norh   norh    vss     0.5f
+cw_norhb  norhb   vss     0.5f
+cw_early  early   vss     2f
 
 .ends bbpd

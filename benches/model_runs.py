@@ -49,11 +49,14 @@ TUNE_BAND = 8               # varactor sweep
 TUNE_VTUNE = (0.05, 0.15, 0.25, 0.35, 0.5)
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
 PRC_PULSES = 14
-PRC_START = 20e-9
-PRC_CYCLES = 24             # oscillator cycles between pulses, enough for the amplitude to recover
-PRC_SWEEP = 0.1545          # landing advance a pulse, in cycles; off simple fractions of 180 deg
+PRC_START = 30e-9           # pulses start here; the free-running grid comes from the run before
+PRC_FREE = 12e-9
+PRC_SKIP = 2                # first pulses, while the pulses' own rectified shift of the tank settles
+PRC_CYCLES = 32             # oscillator cycles between pulses, as in the loop
+PRC_SPREAD = 0.618034       # a strong pulse resets the phase, so each interval adds its own share of a cycle
 DAC_CODES = sorted({32 * k for k in range(32)} | {32 * k + 31 for k in range(32)})
 STARTUP_STOP = 100e-9
+DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
 STANDBY_S = 10e-6
 
@@ -105,13 +108,26 @@ def pwl(points):
 
 def reference(vdd, first, period, count, high=None):
     """Reference edges (10 to 90 % in REF_EDGE) as PWL points."""
+    return reference_edges(vdd, [first + number * period for number in range(count)],
+                           period / 2 if high is None else high)
+
+
+def reference_edges(vdd, starts, high):
     rise = REF_EDGE / 0.8
-    high = period / 2 if high is None else high
     points = [(0.0, 0.0)]
-    for number in range(count):
-        start = first + number * period
+    for start in starts:
         points += [(start, 0.0), (start + rise, vdd), (start + high, vdd), (start + high + rise, 0.0)]
     return points
+
+
+def prc_edges(f_free):
+    """Reference edges whose intervals add a spread share of half a cycle each, so that
+    the pulses land across the whole response even when each one resets the phase."""
+    starts = [PRC_START]
+    for number in range(1, PRC_PULSES + PRC_SKIP):
+        share = 0.5 * ((number * PRC_SPREAD) % 1.0)
+        starts.append(starts[-1] + (PRC_CYCLES + share) / f_free)
+    return starts
 
 
 def supplies(vdd):
@@ -493,17 +509,20 @@ def flip(results):
 # ------------------------------------------------------------------------------
 
 
-def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=1):
-    """Front end with pulsegen on a reference of a given period; with wake, en rises then."""
+def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=1,
+                  starts=None, inject_from=None):
+    """Front end with pulsegen on a reference of a given period (or given edges); with wake,
+    en rises then."""
     lines = [f"model injected front end", spice.includes(folder), ".option method=trap"] + supplies(run.vdd)
     if wake is None:
         lines.append(f"ven en 0 {run.vdd}")
     else:
         lines += [f"ven en_s 0 {pwl([(0, 0), (wake, 0), (wake + 40e-12, run.vdd)])}", "ren en_s en 200"]
     lines += [
-        f"vref ref_s 0 {pwl(reference(run.vdd, first_edge, ref_period, edges))}",
+        f"vref ref_s 0 {pwl(reference_edges(run.vdd, starts, 2e-9) if starts else reference(run.vdd, first_edge, ref_period, edges))}",
         f"rref ref_s ref {REF_R}",
-        f"vinjen inj_en 0 {run.vdd}",
+        # pulses start at inject_from; inj_en is taken while ref is low
+        f"vinjen inj_en 0 {pwl([(0, 0), (inject_from - 2e-9, 0), (inject_from - 1.96e-9, run.vdd)]) if inject_from else run.vdd}",
         "vslip slip 0 0",
         f"vrst div_rst 0 {run.vdd}",
         instance(run.folder if folder is None else folder, "xpulse", "pulsegen",
@@ -531,30 +550,37 @@ def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges,
     return "\n".join(lines) + "\n"
 
 
-def phase_response(time, diff, inj, level):
+def grid_offset(rises, f_free):
+    """Time of the free-running grid through a set of rising crossings."""
+    count = np.round((rises - rises[0]) * f_free)
+    if rises.size < 4 or np.any(np.diff(count) != 1):
+        raise RunError("crossings are missing or doubled before a pulse")
+    return float(np.mean(rises - count / f_free))
+
+
+def phase_response(time, diff, inj, level, start=PRC_START, skip=PRC_SKIP):
     """Landing phase (deg, in [0, 180)) and phase step (deg, advance positive) of each pulse.
 
-    The landing phase is the pulse's start (inj through level) after the last rising
-    crossing, as a share of the period. The step is the shift of the crossings in the
-    settled part of the period after the pulse against the line through those before it.
+    The free-running frequency comes from the crossings before the first pulse. The
+    landing phase is the pulse's start (inj through level) after the free-running grid
+    through the crossings just before it, and the step is how far the grid just before
+    the next pulse has moved, which is all that the loop sees of one reference cycle.
     """
     zero = measure.crossings(time, diff, 0.0, "rise")
     pulses = measure.crossings(time, inj, level, "rise")
-    if pulses.size < 3:
-        raise RunError(f"the run holds {pulses.size} pulses")
+    free = zero[(zero > start - PRC_FREE) & (zero < start - 0.2e-9)]
+    if pulses.size < skip + 3 or free.size < 20:
+        raise RunError(f"the run holds {pulses.size} pulses and {free.size} free crossings")
+    f_free = (free.size - 1) / (free[-1] - free[0])
+    offsets = []
+    for pulse in pulses[skip:]:
+        inside = zero[(zero > pulse - 3e-9) & (zero < pulse - 0.1e-9)]
+        offsets.append(grid_offset(inside, f_free))
     points = []
-    for number, pulse in enumerate(pulses[:-1]):
-        following = pulses[number + 1]
-        before = zero[(zero > pulse - 4e-9) & (zero < pulse)]
-        after = zero[(zero > pulse + 1.5e-9) & (zero < following - 0.2e-9)]
-        if before.size < 10 or after.size < 10:
-            continue
-        count = np.arange(before.size)
-        period, offset = np.polyfit(count, before, 1)
-        landing = ((pulse - before[-1]) / period) % 0.5
-        index = np.round((after - offset) / period)
-        shift = np.mean(after - (offset + period * index))
-        points.append((360.0 * landing, -360.0 * shift / period))
+    for number, pulse in enumerate(pulses[skip:-1]):
+        landing = ((pulse - offsets[number]) * f_free) % 0.5
+        moved = (offsets[number + 1] - offsets[number]) * f_free
+        points.append((360.0 * landing, -360.0 * (moved - np.round(moved))))
     if len(points) < 8:
         raise RunError(f"the phase response has {len(points)} usable pulses")
     return np.array(sorted(points))
@@ -584,12 +610,17 @@ def envelope(time, diff):
 def startup_figures(time, diff, inj, vdd, wake, landing0, f_target):
     """Time from wake to 90 % of the final amplitude, and the grid error at each later pulse."""
     centres, peaks = envelope(time, diff)
+    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
+    # each pulse dips the amplitude for a few cycles, which is not the start-up
+    dipped = np.zeros(centres.size, bool)
+    for pulse in pulses:
+        dipped |= (centres > pulse) & (centres < pulse + DIP_WINDOW)
+    centres, peaks = centres[~dipped], peaks[~dipped]
     final = np.median(peaks[centres > centres[-1] - 5e-9])
     low = np.nonzero(peaks < 0.9 * final)[0]
     grown = centres[low[-1] + 1] if low.size else centres[0]
     if low.size and low[-1] == peaks.size - 1:
         raise RunError("the oscillator never reaches 90 % of its amplitude")
-    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
     rises = measure.crossings(time, diff, 0.0, "rise")
     period = 1.0 / f_target
     errors = []
@@ -1121,7 +1152,7 @@ def operating_point(params, target=None):
     for band in range(params.bands):
         f_low = float(laws.frequency(params, band, low)) - target
         f_high = float(laws.frequency(params, band, high)) - target
-        if f_low <= 0 <= f_high:
+        if f_low * f_high <= 0:
             vtune = brentq(lambda v: float(laws.frequency(params, band, v)) - target, low, high)
             centred = abs(vtune - 0.5 * (low + high))
             if best is None or centred < best[2]:
@@ -1242,12 +1273,12 @@ def fit(run, noise=True, workers=WORKERS):
     # --------------------------------------------------------------------------
     band, vtune = operating_point(params)
     f_free = float(laws.frequency(params, band, vtune))
-    ref_period = (PRC_CYCLES + PRC_SWEEP) / f_free
 
     def prc_task(folder, simulate):
-        stop = PRC_START + PRC_PULSES * ref_period + 1e-9
-        simulate(injected_deck(run, folder, "prc", band, vtune, ref_period, PRC_START, PRC_PULSES, stop,
-                               wcode=params.wcode), "prc")
+        starts = [PRC_START - 8e-9 * number for number in (3, 2, 1)] + prc_edges(f_free)
+        stop = starts[-1] + (PRC_CYCLES + 0.5) / f_free
+        simulate(injected_deck(run, folder, "prc", band, vtune, None, None, None, stop, wcode=params.wcode,
+                               starts=starts, inject_from=PRC_START), "prc")
         data = read_table(folder / "prc.txt", 4)
         time, diff, inj, ref = data.T
         return phase_response(time, diff, inj, 0.5 * vdd), pulse_delay(time, ref, inj, 0.5 * vdd)

@@ -115,8 +115,7 @@ def pulse_train(times, vdd=1.2, width=60e-12, stop=None):
 
 
 def test_phase_response_of_known_steps():
-    period = (24 + 0.1545) / F0
-    pulses = 20e-9 + period * np.arange(12) + 1e-12
+    pulses = np.array(model_runs.prc_edges(F0)) + 1e-12
     truth = lambda landing: -3.0 + 2.0 * np.sin(np.radians(2 * landing))  # noqa: E731
 
     steps = []
@@ -131,12 +130,14 @@ def test_phase_response_of_known_steps():
             value = value + np.where(time > pulse + 20e-12, step / 360.0, 0.0)
         return value
 
-    time, diff = wave(phase, pulses[-1] + period)
+    time, diff = wave(phase, pulses[-1] + 1e-9)
     inj = pulse_train(pulses)(time)
     points = model_runs.phase_response(time, diff, inj, 0.6)
-    assert points.shape[0] == 11
+    assert points.shape[0] == model_runs.PRC_PULSES - 1
     for landing, step in points:
         assert step == pytest.approx(truth(landing), abs=0.06)
+    # a step of the wrong sign or twice the size would miss
+    assert np.max(np.abs(points[:, 1] - truth(points[:, 0]))) < 0.1
     assert model_runs.pulse_delay(time, pulse_train(pulses - 120e-12)(time), inj, 0.6) == pytest.approx(120e-12, abs=0.5e-12)
 
 

@@ -384,15 +384,19 @@ def end_margins(params, margin_s=END_MARGIN_S):
 
 
 def band_step_codes(params, band, code, direction, temp_c=None):
-    """DAC codes that make up one band step at a code, as FINE's count would give it."""
+    """DAC codes that make up one band step at a code, as FINE's count would give it.
+
+    The logic hops toward a faster band near the DAC's top, which holds only while a
+    higher code tunes the oscillator faster; the model keeps the logic's rule either way.
+    """
     here = float(laws.dac_frequency(params, band, code, temp_c))
     there = float(laws.dac_frequency(params, band + direction, code, temp_c))
     codes = np.arange(1024)
     curve = laws.dac_frequency(params, band + direction, codes, temp_c)
     slope = (curve[-1] - curve[0]) / 1023
-    if slope <= 0:
+    if slope == 0:
         raise ValueError("the DAC does not tune the oscillator")
-    return int(round((here - there) / slope))
+    return abs(int(round((here - there) / slope)))
 
 
 def align(params, band, code_dac, path_s, temp_c=None):

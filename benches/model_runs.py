@@ -48,13 +48,9 @@ TUNE_BANDS = (0, 5, 10, 15)
 TUNE_BAND = 8               # varactor sweep
 TUNE_VTUNE = (0.05, 0.15, 0.25, 0.35, 0.5)
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
-PRC_PULSES = 14
-PRC_START = 30e-9           # pulses start here; the free-running grid comes from the run before
-PRC_FREE = 12e-9
-PRC_SKIP = 2                # first pulses, while the pulses' own rectified shift of the tank settles
-PRC_CYCLES = 32             # oscillator cycles between pulses, as in the loop
-PRC_SPREAD = 0.618034       # a strong pulse resets the phase, so each interval adds its own share of a cycle
-DAC_CODES = sorted({32 * k for k in range(32)} | {32 * k + 31 for k in range(32)})
+PRC_PULSES = 12            # of the injector's sweep run
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
+DAC_CHECKS = (511, 1023)
 STARTUP_STOP = 100e-9
 DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
@@ -108,26 +104,13 @@ def pwl(points):
 
 def reference(vdd, first, period, count, high=None):
     """Reference edges (10 to 90 % in REF_EDGE) as PWL points."""
-    return reference_edges(vdd, [first + number * period for number in range(count)],
-                           period / 2 if high is None else high)
-
-
-def reference_edges(vdd, starts, high):
     rise = REF_EDGE / 0.8
+    high = period / 2 if high is None else high
     points = [(0.0, 0.0)]
-    for start in starts:
+    for number in range(count):
+        start = first + number * period
         points += [(start, 0.0), (start + rise, vdd), (start + high, vdd), (start + high + rise, 0.0)]
     return points
-
-
-def prc_edges(f_free):
-    """Reference edges whose intervals add a spread share of half a cycle each, so that
-    the pulses land across the whole response even when each one resets the phase."""
-    starts = [PRC_START]
-    for number in range(1, PRC_PULSES + PRC_SKIP):
-        share = 0.5 * ((number * PRC_SPREAD) % 1.0)
-        starts.append(starts[-1] + (PRC_CYCLES + share) / f_free)
-    return starts
 
 
 def supplies(vdd):
@@ -206,6 +189,12 @@ class Workers:
     def give(self, folder):
         with self.lock:
             self.free.append(folder)
+
+    def note(self, folder, name):
+        """Keep the CPU time and steps of a run that another bench's function made."""
+        text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        with self.lock:
+            self.records.append(record(name, text, 0.0))
 
     def deck(self, folder, deck, name):
         """Run one deck in a worker's folder and keep its CPU time and steps."""
@@ -356,15 +345,24 @@ def rdac_deck(run, folder, name):
 
 
 def rdac_transfer(text):
+    """vtune at every code from the measured codes.
+
+    The R-2R ladder adds its bits' weights, so each code is code 0 plus the weight of
+    every bit that is set; codes 511 and 1023 are measured as well and check the sum.
+    """
     found = {int(code): float(volts) for code, volts in re.findall(r"^code\s+(\d+)\s+([-+0-9.eE]+)\s*$", text,
                                                                      re.MULTILINE)}
     missing = [code for code in DAC_CODES if code not in found]
     if missing:
         raise RunError(f"rdac transfer lacks codes {missing[:4]}")
-    volts = np.array([found[code] for code in DAC_CODES])
-    if np.any(np.diff(volts) <= 0):
-        raise RunError("rdac transfer is not monotonic at the measured codes")
-    return list(DAC_CODES), [float(v) for v in volts]
+    weights = [found[1 << bit] - found[0] for bit in range(10)]
+    codes = np.arange(1024)
+    volts = found[0] + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    lsb = (volts[-1] - volts[0]) / 1023
+    if lsb == 0:
+        raise RunError("the rdac does not move with its code")
+    misses = {code: (found[code] - volts[code]) / lsb for code in DAC_CHECKS}
+    return [int(code) for code in codes], [float(value) for value in volts], misses
 
 
 STEP_FROM, STEP_TO = 496, 528
@@ -509,20 +507,17 @@ def flip(results):
 # ------------------------------------------------------------------------------
 
 
-def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=1,
-                  starts=None, inject_from=None):
-    """Front end with pulsegen on a reference of a given period (or given edges); with wake,
-    en rises then."""
+def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=1):
+    """Front end with pulsegen on a reference of a given period; with wake, en rises then."""
     lines = [f"model injected front end", spice.includes(folder), ".option method=trap"] + supplies(run.vdd)
     if wake is None:
         lines.append(f"ven en 0 {run.vdd}")
     else:
         lines += [f"ven en_s 0 {pwl([(0, 0), (wake, 0), (wake + 40e-12, run.vdd)])}", "ren en_s en 200"]
     lines += [
-        f"vref ref_s 0 {pwl(reference_edges(run.vdd, starts, 2e-9) if starts else reference(run.vdd, first_edge, ref_period, edges))}",
+        f"vref ref_s 0 {pwl(reference(run.vdd, first_edge, ref_period, edges))}",
         f"rref ref_s ref {REF_R}",
-        # pulses start at inject_from; inj_en is taken while ref is low
-        f"vinjen inj_en 0 {pwl([(0, 0), (inject_from - 2e-9, 0), (inject_from - 1.96e-9, run.vdd)]) if inject_from else run.vdd}",
+        f"vinjen inj_en 0 {run.vdd}",
         "vslip slip 0 0",
         f"vrst div_rst 0 {run.vdd}",
         instance(run.folder if folder is None else folder, "xpulse", "pulsegen",
@@ -548,51 +543,6 @@ def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges,
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def grid_offset(rises, f_free):
-    """Time of the free-running grid through a set of rising crossings."""
-    count = np.round((rises - rises[0]) * f_free)
-    if rises.size < 4 or np.any(np.diff(count) != 1):
-        raise RunError("crossings are missing or doubled before a pulse")
-    return float(np.mean(rises - count / f_free))
-
-
-def phase_response(time, diff, inj, level, start=PRC_START, skip=PRC_SKIP):
-    """Landing phase (deg, in [0, 180)) and phase step (deg, advance positive) of each pulse.
-
-    The free-running frequency comes from the crossings before the first pulse. The
-    landing phase is the pulse's start (inj through level) after the free-running grid
-    through the crossings just before it, and the step is how far the grid just before
-    the next pulse has moved, which is all that the loop sees of one reference cycle.
-    """
-    zero = measure.crossings(time, diff, 0.0, "rise")
-    pulses = measure.crossings(time, inj, level, "rise")
-    free = zero[(zero > start - PRC_FREE) & (zero < start - 0.2e-9)]
-    if pulses.size < skip + 3 or free.size < 20:
-        raise RunError(f"the run holds {pulses.size} pulses and {free.size} free crossings")
-    f_free = (free.size - 1) / (free[-1] - free[0])
-    offsets = []
-    for pulse in pulses[skip:]:
-        inside = zero[(zero > pulse - 3e-9) & (zero < pulse - 0.1e-9)]
-        offsets.append(grid_offset(inside, f_free))
-    points = []
-    for number, pulse in enumerate(pulses[skip:-1]):
-        landing = ((pulse - offsets[number]) * f_free) % 0.5
-        moved = (offsets[number + 1] - offsets[number]) * f_free
-        points.append((360.0 * landing, -360.0 * (moved - np.round(moved))))
-    if len(points) < 8:
-        raise RunError(f"the phase response has {len(points)} usable pulses")
-    return np.array(sorted(points))
-
-
-def pulse_delay(time, ref, inj, level):
-    refs = measure.crossings(time, ref, level, "rise")
-    pulses = measure.crossings(time, inj, level, "rise")
-    delays = [pulse - refs[refs <= pulse][-1] for pulse in pulses if np.any(refs <= pulse)]
-    if not delays:
-        raise RunError("no pulse follows a reference edge")
-    return float(np.median(delays))
 
 
 def envelope(time, diff):
@@ -666,7 +616,7 @@ def path_deck(run, folder, name, temp_c, f_clock=F_TARGET, amplitude=0.4, common
         f"vref ref_s 0 {pwl(reference(run.vdd, first, 8e-9, PATH_EDGES))}",
         f"rref ref_s ref {REF_R}",
         f"vinjen inj_en 0 {run.vdd}",
-        instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="hi"),
+        instance(folder, "xpulse", "pulsegen", wcode0="hi", wcode1="lo"),
         instance(folder, "xinj", "injpair", tank_p="dummy_p", tank_n="dummy_n"),
         "xcdp dummy_p 0 cap_cmim w=25u l=25u", "xcdn dummy_n 0 cap_cmim w=25u l=25u",
         f"vdummy dummy_s 0 {common}", "rdp dummy_s dummy_p 1k", "rdn dummy_s dummy_n 1k", "cw_inj inj 0 4f",
@@ -997,7 +947,7 @@ def edge_noise_deck(run, folder, name, cell, values, output, held_inputs):
 # ------------------------------------------------------------------------------
 # Edge snapshots of the path run
 # ------------------------------------------------------------------------------
-PULSE_PORTS = {"ref": "ref", "wcode0": "lo", "wcode1": "hi", "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
+PULSE_PORTS = {"ref": "ref", "wcode0": "hi", "wcode1": "lo", "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
                "vss": "0"}
 DIV32_MAP = {"ckp": "tank_p", "ckn": "tank_n", "rst": "div_rst", "ibias_qd": "ibias_qdf", "ibias_c2c": "ibias_c2cf",
              "ibias_c2cd": "ibias_c2cd"}
@@ -1147,7 +1097,7 @@ def operating_point(params, target=None):
     """Band and vtune that put the free-running oscillator on 32 x f_ref, nearest mid-range."""
     from scipy.optimize import brentq
     target = params.f_target if target is None else target
-    low, high = params.dac_vtune[0], params.dac_vtune[-1]
+    low, high = sorted((params.dac_vtune[0], params.dac_vtune[-1]))
     best = None
     for band in range(params.bands):
         f_low = float(laws.frequency(params, band, low)) - target
@@ -1245,14 +1195,14 @@ def fit(run, noise=True, workers=WORKERS):
     points_tuning = [(band, vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan]
     law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None])
     fit_error = law.pop("fit_error_pct")
-    dac_codes, dac_vtune = first["rdac"]
+    dac_codes, dac_vtune, dac_misses = first["rdac"]
     params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
                         temp_c=temp_c, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
     hot = [(vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan if temp is not None]
     params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
 
     # DAC settling and hold
-    lsb = (dac_vtune[-1] - dac_vtune[0]) / 1023
+    lsb = abs(dac_vtune[-1] - dac_vtune[0]) / 1023
     wake = rdac_wake(first["rdac_wake"], lsb)
     params.vtune_tau_s = params.band_tau_s = wake["vtune_tau_s"]
     params.standby_vtune_drift_v = wake["standby_vtune_drift_v"]
@@ -1275,13 +1225,12 @@ def fit(run, noise=True, workers=WORKERS):
     f_free = float(laws.frequency(params, band, vtune))
 
     def prc_task(folder, simulate):
-        starts = [PRC_START - 8e-9 * number for number in (3, 2, 1)] + prc_edges(f_free)
-        stop = starts[-1] + (PRC_CYCLES + 0.5) / f_free
-        simulate(injected_deck(run, folder, "prc", band, vtune, None, None, None, stop, wcode=params.wcode,
-                               starts=starts, inject_from=PRC_START), "prc")
-        data = read_table(folder / "prc.txt", 4)
-        time, diff, inj, ref = data.T
-        return phase_response(time, diff, inj, 0.5 * vdd), pulse_delay(time, ref, inj, 0.5 * vdd)
+        import r7_injector
+        found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
+                                     pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
+        for name in ("prc_free", "prc"):
+            fitter.pool.note(folder, name)
+        return found
 
     def startup_task(folder, simulate):
         edges = int(STARTUP_STOP / params.t_ref) + 1
@@ -1324,7 +1273,9 @@ def fit(run, noise=True, workers=WORKERS):
         second.update({"isf": isf_task, "edges": edges_task})
     later = fitter.simulate(second)
 
-    points, params.pulse_delay_s = later["prc"]
+    injection = later["prc"]
+    points = injection.curve[:, :2]
+    params.pulse_delay_s = injection.pulse_delay_s
     response = fits.fit_prc(points[:, 0], points[:, 1])
     params.prc_mean, params.prc_cos, params.prc_sin = response["prc_mean"], response["prc_cos"], response["prc_sin"]
     landing0 = laws.lock_point(params)
@@ -1339,6 +1290,10 @@ def fit(run, noise=True, workers=WORKERS):
     params.checks = {"startup_grown_s": grown, "relock_in_run_s": None if settled is None else settled - WAKE_AT,
                      "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
+                     "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
+                                  "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
+                                  "dip_pct": injection.dip_pct},
+                     "dac_sum_miss_lsb": dac_misses,
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
                      "tuning_points": [list(point) for point in points_tuning],
                      "path": {key: value for key, value in here.items() if key != "snapshot"},

@@ -114,39 +114,6 @@ def pulse_train(times, vdd=1.2, width=60e-12, stop=None):
     return inj
 
 
-def test_phase_response_of_known_steps():
-    pulses = np.array(model_runs.prc_edges(F0)) + 1e-12
-    truth = lambda landing: -3.0 + 2.0 * np.sin(np.radians(2 * landing))  # noqa: E731
-
-    steps = []
-    for pulse in pulses:
-        landing = (((pulse + 5e-12 + 0.317e-12) * F0 + sum(s / 360 for s in steps)) % 0.5) * 360
-        steps.append(float(truth(landing)))
-
-    def phase(time):
-        # each step lands inside its pulse, after the pulse's mid crossing
-        value = F0 * time
-        for pulse, step in zip(pulses, steps):
-            value = value + np.where(time > pulse + 20e-12, step / 360.0, 0.0)
-        return value
-
-    time, diff = wave(phase, pulses[-1] + 1e-9)
-    inj = pulse_train(pulses)(time)
-    points = model_runs.phase_response(time, diff, inj, 0.6)
-    assert points.shape[0] == model_runs.PRC_PULSES - 1
-    for landing, step in points:
-        assert step == pytest.approx(truth(landing), abs=0.06)
-    # a step of the wrong sign or twice the size would miss
-    assert np.max(np.abs(points[:, 1] - truth(points[:, 0]))) < 0.1
-    assert model_runs.pulse_delay(time, pulse_train(pulses - 120e-12)(time), inj, 0.6) == pytest.approx(120e-12, abs=0.5e-12)
-
-
-def test_phase_response_needs_pulses():
-    time, diff = wave(lambda t: F0 * t, 20e-9)
-    with pytest.raises(model_runs.RunError):
-        model_runs.phase_response(time, diff, np.zeros_like(time), 0.6)
-
-
 def test_impulse_sensitivity_of_known_kicks():
     period = 1 / F0
     kicks = [model_runs.ISF_SETTLE + n * (model_runs.ISF_SPACING + 1 / model_runs.ISF_KICKS) * period
@@ -207,15 +174,22 @@ def test_detector_decisions_and_flip_in_both_orders():
         model_runs.flip([(0.0, True), (1e-12, False), (2e-12, True), (3e-12, False)])
 
 
-def test_rdac_transfer_parse():
-    text = "\n".join(f"code {code} {0.05 + code * 0.45 / 1023:.6f}" for code in model_runs.DAC_CODES)
-    codes, volts = model_runs.rdac_transfer(text)
-    assert codes[0] == 0 and codes[-1] == 1023 and volts[-1] == pytest.approx(0.5)
+def test_rdac_transfer_adds_bit_weights():
+    weights = [-0.0005 * 2 ** bit * (1 + 0.01 * bit) for bit in range(10)]
+
+    def volts(code):
+        return 0.95 + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+    text = "\n".join(f"code {code} {volts(code):.7f}" for code in model_runs.DAC_CODES)
+    codes, table, misses = model_runs.rdac_transfer(text)
+    assert codes == list(range(1024))
+    assert table[0] == pytest.approx(0.95) and table[1023] == pytest.approx(volts(1023), abs=1e-6)
+    assert table[700] == pytest.approx(volts(700), abs=1e-6)
+    assert all(abs(miss) < 0.01 for miss in misses.values())
+    bent = text.replace(f"code 511 {volts(511):.7f}", f"code 511 {volts(511) + 0.002:.7f}")
+    assert abs(model_runs.rdac_transfer(bent)[2][511]) > 3
     with pytest.raises(model_runs.RunError):
         model_runs.rdac_transfer(text.replace("code 512 ", "code x "))
-    swapped = text.replace(f"code 31 {0.05 + 31 * 0.45 / 1023:.6f}", "code 31 0.9")
-    with pytest.raises(model_runs.RunError):
-        model_runs.rdac_transfer(swapped)
 
 
 def test_dtc_delays_from_edges(tmp_path):

@@ -29,7 +29,8 @@ DTC_MAX = 1023
 SLIPS_UP = 15
 SLIP_SETTLE = 2
 END_MARGIN_S = 50e-12           # TRACK slips before a code comes this near an end
-HOP_MARGIN = 128                # DAC codes, 1/8 of the range
+HOP_TOP = 896                   # top eighth of the DAC
+HOP_BOTTOM = 127
 HOP_HOLDOFF = 4095
 LOCK_WINDOW = 64                # decisions a lock window
 BALANCE = 16                    # |ups - downs| of a balanced window
@@ -202,7 +203,9 @@ class Track:
         self.cycle = 0
         self.ends_reached = 0
         self.hop_wait = 0
-        self.band_step = band_step_codes(params, band, self.acc >> FRAC_BITS, 1, self.temp_c)
+        self.steady = False
+        self.disturbed = False
+        self.step_top, self.step_bottom = hop_steps(params, band, self.temp_c)
 
     # --------------------------------------------------------------------------
     # Plant
@@ -310,7 +313,8 @@ class Track:
                 self.dtc_code += 1
         if self.dtc_code in (0, DTC_MAX):
             self.ends_reached += 1
-        self.detect_lock(early, align_decision, decide and ftl_decision, near_low or near_high)
+        self.detect_lock(early, align_decision, decide and ftl_decision, near_low or near_high,
+                         trigger_low or trigger_high)
 
         self.slip_q = slip_now
         if slip_now:
@@ -322,25 +326,28 @@ class Track:
         self.dtc_q = self.dtc_code
 
     def hop(self):
+        """A faster band (index down) in the top eighth of the DAC and a slower one in the
+        bottom eighth, by the steps that FINE measured at those codes in its own band."""
         code = self.acc >> FRAC_BITS
-        step = self.band_step << FRAC_BITS
         limit = (1 << (10 + FRAC_BITS)) - 1
-        if self.hop_wait or self.band_step <= 0:
+        if self.hop_wait:
             return False
-        if code > DAC_MAX - HOP_MARGIN and self.band > 0 and self.acc - step >= 0:
+        top = self.step_top << FRAC_BITS
+        bottom = self.step_bottom << FRAC_BITS
+        if code >= HOP_TOP and self.band > 0 and self.step_top and self.acc - top >= 0:
             self.band -= 1
-            self.acc -= step
-        elif code < HOP_MARGIN and self.band < self.params.bands - 1 and self.acc + step <= limit:
+            self.acc -= top
+        elif code <= HOP_BOTTOM and self.band < self.params.bands - 1 and self.step_bottom and self.acc + bottom <= limit:
             self.band += 1
-            self.acc += step
+            self.acc += bottom
         else:
             return False
         self.hop_wait = HOP_HOLDOFF
         return True
 
-    def detect_lock(self, early, align_decision, ftl_decision, near_end):
-        """Lock as ilcm_ctrl declares it: balanced align and FTL windows, a good cnt count
-        and the DTC clear of its ends; a runaway or a bad count clears it."""
+    def detect_lock(self, early, align_decision, ftl_decision, near_end, slip_start):
+        """Lock as ilcm_ctrl declares it: balanced align and FTL windows, a good cnt count in
+        a steady window and the DTC clear of its ends; a runaway or a bad count clears it."""
         balanced = lambda total: abs(total) <= BALANCE  # noqa: E731
         if align_decision:
             self.align_count += 1
@@ -358,20 +365,25 @@ class Track:
             if self.ftl_count == LOCK_WINDOW:
                 self.ftl_ok = [self.ftl_ok[1], balanced(self.ftl_sum)]
                 self.ftl_count = self.ftl_sum = 0
+        runaway = self.run_length >= RUNAWAY
         count_miss = False
         if self.timer == 0:
             slipped = (self.error - self.window_start_error) / (2 * math.pi)
             count = COUNT_TARGET + int(round(slipped / 128.0))
             count_miss = abs(count - COUNT_TARGET) > COUNT_LIMIT
             self.count_ok = not count_miss
+            self.steady = not self.disturbed and not runaway and not slip_start
+            self.disturbed = False
             self.timer = COUNT_CYCLES - 1
             self.window_start_error = self.error
         else:
             self.timer -= 1
-        if self.locked and (self.run_length >= RUNAWAY or count_miss):
+            if runaway or slip_start:
+                self.disturbed = True
+        if self.locked and (runaway or count_miss):
             self.locked = False
             self.losses += 1
-        elif self.align_ok and all(self.ftl_ok) and self.count_ok and not near_end:
+        elif self.align_ok and all(self.ftl_ok) and self.count_ok and self.steady and not near_end:
             self.locked = True
 
 
@@ -384,19 +396,20 @@ def end_margins(params, margin_s=END_MARGIN_S):
 
 
 def band_step_codes(params, band, code, direction, temp_c=None):
-    """DAC codes that make up one band step at a code, as FINE's count would give it.
-
-    The logic hops toward a faster band near the DAC's top, which holds only while a
-    higher code tunes the oscillator faster; the model keeps the logic's rule either way.
-    """
+    """DAC codes between a code and the code of the same frequency in the next band, or 0
+    when that code lies off the DAC, as FINE measures the hop steps."""
     here = float(laws.dac_frequency(params, band, code, temp_c))
-    there = float(laws.dac_frequency(params, band + direction, code, temp_c))
-    codes = np.arange(1024)
-    curve = laws.dac_frequency(params, band + direction, codes, temp_c)
-    slope = (curve[-1] - curve[0]) / 1023
-    if slope == 0:
-        raise ValueError("the DAC does not tune the oscillator")
-    return abs(int(round((here - there) / slope)))
+    curve = laws.dac_frequency(params, band + direction, np.arange(1024), temp_c)
+    if not min(curve[0], curve[-1]) <= here <= max(curve[0], curve[-1]):
+        return 0
+    return abs(code - int(np.argmin(np.abs(curve - here))))
+
+
+def hop_steps(params, band, temp_c=None):
+    """step_top (code 896 into the faster band) and step_bottom (code 127 into the slower one)."""
+    top = band_step_codes(params, band, HOP_TOP, -1, temp_c) if band > 0 else 0
+    bottom = band_step_codes(params, band, HOP_BOTTOM, 1, temp_c) if band < params.bands - 1 else 0
+    return top, bottom
 
 
 def align(params, band, code_dac, path_s, temp_c=None):

@@ -48,12 +48,11 @@ TUNE_BANDS = (0, 5, 10, 15)
 TUNE_BAND = 8               # varactor sweep
 TUNE_VTUNE = (0.05, 0.15, 0.25, 0.35, 0.5)
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
-PRC_PULSES = 14
-PRC_START = 20e-9
-PRC_CYCLES = 24             # oscillator cycles between pulses, enough for the amplitude to recover
-PRC_SWEEP = 0.1545          # landing advance a pulse, in cycles; off simple fractions of 180 deg
-DAC_CODES = sorted({32 * k for k in range(32)} | {32 * k + 31 for k in range(32)})
+PRC_PULSES = 12            # of the injector's sweep run
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
+DAC_CHECKS = (511, 1023)
 STARTUP_STOP = 100e-9
+DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
 STANDBY_S = 10e-6
 
@@ -190,6 +189,12 @@ class Workers:
     def give(self, folder):
         with self.lock:
             self.free.append(folder)
+
+    def note(self, folder, name):
+        """Keep the CPU time and steps of a run that another bench's function made."""
+        text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        with self.lock:
+            self.records.append(record(name, text, 0.0))
 
     def deck(self, folder, deck, name):
         """Run one deck in a worker's folder and keep its CPU time and steps."""
@@ -340,15 +345,24 @@ def rdac_deck(run, folder, name):
 
 
 def rdac_transfer(text):
+    """vtune at every code from the measured codes.
+
+    The R-2R ladder adds its bits' weights, so each code is code 0 plus the weight of
+    every bit that is set; codes 511 and 1023 are measured as well and check the sum.
+    """
     found = {int(code): float(volts) for code, volts in re.findall(r"^code\s+(\d+)\s+([-+0-9.eE]+)\s*$", text,
                                                                      re.MULTILINE)}
     missing = [code for code in DAC_CODES if code not in found]
     if missing:
         raise RunError(f"rdac transfer lacks codes {missing[:4]}")
-    volts = np.array([found[code] for code in DAC_CODES])
-    if np.any(np.diff(volts) <= 0):
-        raise RunError("rdac transfer is not monotonic at the measured codes")
-    return list(DAC_CODES), [float(v) for v in volts]
+    weights = [found[1 << bit] - found[0] for bit in range(10)]
+    codes = np.arange(1024)
+    volts = found[0] + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    lsb = (volts[-1] - volts[0]) / 1023
+    if lsb == 0:
+        raise RunError("the rdac does not move with its code")
+    misses = {code: (found[code] - volts[code]) / lsb for code in DAC_CHECKS}
+    return [int(code) for code in codes], [float(value) for value in volts], misses
 
 
 STEP_FROM, STEP_TO = 496, 528
@@ -531,44 +545,6 @@ def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges,
     return "\n".join(lines) + "\n"
 
 
-def phase_response(time, diff, inj, level):
-    """Landing phase (deg, in [0, 180)) and phase step (deg, advance positive) of each pulse.
-
-    The landing phase is the pulse's start (inj through level) after the last rising
-    crossing, as a share of the period. The step is the shift of the crossings in the
-    settled part of the period after the pulse against the line through those before it.
-    """
-    zero = measure.crossings(time, diff, 0.0, "rise")
-    pulses = measure.crossings(time, inj, level, "rise")
-    if pulses.size < 3:
-        raise RunError(f"the run holds {pulses.size} pulses")
-    points = []
-    for number, pulse in enumerate(pulses[:-1]):
-        following = pulses[number + 1]
-        before = zero[(zero > pulse - 4e-9) & (zero < pulse)]
-        after = zero[(zero > pulse + 1.5e-9) & (zero < following - 0.2e-9)]
-        if before.size < 10 or after.size < 10:
-            continue
-        count = np.arange(before.size)
-        period, offset = np.polyfit(count, before, 1)
-        landing = ((pulse - before[-1]) / period) % 0.5
-        index = np.round((after - offset) / period)
-        shift = np.mean(after - (offset + period * index))
-        points.append((360.0 * landing, -360.0 * shift / period))
-    if len(points) < 8:
-        raise RunError(f"the phase response has {len(points)} usable pulses")
-    return np.array(sorted(points))
-
-
-def pulse_delay(time, ref, inj, level):
-    refs = measure.crossings(time, ref, level, "rise")
-    pulses = measure.crossings(time, inj, level, "rise")
-    delays = [pulse - refs[refs <= pulse][-1] for pulse in pulses if np.any(refs <= pulse)]
-    if not delays:
-        raise RunError("no pulse follows a reference edge")
-    return float(np.median(delays))
-
-
 def envelope(time, diff):
     """Peak differential amplitude of each oscillator cycle, at the cycle's rising crossing."""
     rises = measure.crossings(time, diff, 0.0, "rise")
@@ -584,12 +560,17 @@ def envelope(time, diff):
 def startup_figures(time, diff, inj, vdd, wake, landing0, f_target):
     """Time from wake to 90 % of the final amplitude, and the grid error at each later pulse."""
     centres, peaks = envelope(time, diff)
+    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
+    # each pulse dips the amplitude for a few cycles, which is not the start-up
+    dipped = np.zeros(centres.size, bool)
+    for pulse in pulses:
+        dipped |= (centres > pulse) & (centres < pulse + DIP_WINDOW)
+    centres, peaks = centres[~dipped], peaks[~dipped]
     final = np.median(peaks[centres > centres[-1] - 5e-9])
     low = np.nonzero(peaks < 0.9 * final)[0]
     grown = centres[low[-1] + 1] if low.size else centres[0]
     if low.size and low[-1] == peaks.size - 1:
         raise RunError("the oscillator never reaches 90 % of its amplitude")
-    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
     rises = measure.crossings(time, diff, 0.0, "rise")
     period = 1.0 / f_target
     errors = []
@@ -635,7 +616,7 @@ def path_deck(run, folder, name, temp_c, f_clock=F_TARGET, amplitude=0.4, common
         f"vref ref_s 0 {pwl(reference(run.vdd, first, 8e-9, PATH_EDGES))}",
         f"rref ref_s ref {REF_R}",
         f"vinjen inj_en 0 {run.vdd}",
-        instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="hi"),
+        instance(folder, "xpulse", "pulsegen", wcode0="hi", wcode1="lo"),
         instance(folder, "xinj", "injpair", tank_p="dummy_p", tank_n="dummy_n"),
         "xcdp dummy_p 0 cap_cmim w=25u l=25u", "xcdn dummy_n 0 cap_cmim w=25u l=25u",
         f"vdummy dummy_s 0 {common}", "rdp dummy_s dummy_p 1k", "rdn dummy_s dummy_n 1k", "cw_inj inj 0 4f",
@@ -966,7 +947,7 @@ def edge_noise_deck(run, folder, name, cell, values, output, held_inputs):
 # ------------------------------------------------------------------------------
 # Edge snapshots of the path run
 # ------------------------------------------------------------------------------
-PULSE_PORTS = {"ref": "ref", "wcode0": "lo", "wcode1": "hi", "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
+PULSE_PORTS = {"ref": "ref", "wcode0": "hi", "wcode1": "lo", "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
                "vss": "0"}
 DIV32_MAP = {"ckp": "tank_p", "ckn": "tank_n", "rst": "div_rst", "ibias_qd": "ibias_qdf", "ibias_c2c": "ibias_c2cf",
              "ibias_c2cd": "ibias_c2cd"}
@@ -1116,12 +1097,12 @@ def operating_point(params, target=None):
     """Band and vtune that put the free-running oscillator on 32 x f_ref, nearest mid-range."""
     from scipy.optimize import brentq
     target = params.f_target if target is None else target
-    low, high = params.dac_vtune[0], params.dac_vtune[-1]
+    low, high = sorted((params.dac_vtune[0], params.dac_vtune[-1]))
     best = None
     for band in range(params.bands):
         f_low = float(laws.frequency(params, band, low)) - target
         f_high = float(laws.frequency(params, band, high)) - target
-        if f_low <= 0 <= f_high:
+        if f_low * f_high <= 0:
             vtune = brentq(lambda v: float(laws.frequency(params, band, v)) - target, low, high)
             centred = abs(vtune - 0.5 * (low + high))
             if best is None or centred < best[2]:
@@ -1214,14 +1195,14 @@ def fit(run, noise=True, workers=WORKERS):
     points_tuning = [(band, vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan]
     law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None])
     fit_error = law.pop("fit_error_pct")
-    dac_codes, dac_vtune = first["rdac"]
+    dac_codes, dac_vtune, dac_misses = first["rdac"]
     params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
                         temp_c=temp_c, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
     hot = [(vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan if temp is not None]
     params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
 
     # DAC settling and hold
-    lsb = (dac_vtune[-1] - dac_vtune[0]) / 1023
+    lsb = abs(dac_vtune[-1] - dac_vtune[0]) / 1023
     wake = rdac_wake(first["rdac_wake"], lsb)
     params.vtune_tau_s = params.band_tau_s = wake["vtune_tau_s"]
     params.standby_vtune_drift_v = wake["standby_vtune_drift_v"]
@@ -1242,15 +1223,14 @@ def fit(run, noise=True, workers=WORKERS):
     # --------------------------------------------------------------------------
     band, vtune = operating_point(params)
     f_free = float(laws.frequency(params, band, vtune))
-    ref_period = (PRC_CYCLES + PRC_SWEEP) / f_free
 
     def prc_task(folder, simulate):
-        stop = PRC_START + PRC_PULSES * ref_period + 1e-9
-        simulate(injected_deck(run, folder, "prc", band, vtune, ref_period, PRC_START, PRC_PULSES, stop,
-                               wcode=params.wcode), "prc")
-        data = read_table(folder / "prc.txt", 4)
-        time, diff, inj, ref = data.T
-        return phase_response(time, diff, inj, 0.5 * vdd), pulse_delay(time, ref, inj, 0.5 * vdd)
+        import r7_injector
+        found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
+                                     pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
+        for name in ("prc_free", "prc"):
+            fitter.pool.note(folder, name)
+        return found
 
     def startup_task(folder, simulate):
         edges = int(STARTUP_STOP / params.t_ref) + 1
@@ -1293,7 +1273,9 @@ def fit(run, noise=True, workers=WORKERS):
         second.update({"isf": isf_task, "edges": edges_task})
     later = fitter.simulate(second)
 
-    points, params.pulse_delay_s = later["prc"]
+    injection = later["prc"]
+    points = injection.curve[:, :2]
+    params.pulse_delay_s = injection.pulse_delay_s
     response = fits.fit_prc(points[:, 0], points[:, 1])
     params.prc_mean, params.prc_cos, params.prc_sin = response["prc_mean"], response["prc_cos"], response["prc_sin"]
     landing0 = laws.lock_point(params)
@@ -1308,6 +1290,10 @@ def fit(run, noise=True, workers=WORKERS):
     params.checks = {"startup_grown_s": grown, "relock_in_run_s": None if settled is None else settled - WAKE_AT,
                      "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
+                     "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
+                                  "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
+                                  "dip_pct": injection.dip_pct},
+                     "dac_sum_miss_lsb": dac_misses,
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
                      "tuning_points": [list(point) for point in points_tuning],
                      "path": {key: value for key, value in here.items() if key != "snapshot"},

@@ -157,3 +157,195 @@ def test_ftl_sign_needs_a_decision():
 def test_ftl_sign_garbled_decision_fails():
     with pytest.raises(measure.MeasureError):
         measure.ftl_sign([0], 0, 1, cancel=1)
+
+
+def test_worst_takes_both_orders():
+    assert measure.worst([3.1, 4.7]) == pytest.approx(4.7)
+    assert measure.worst([4.7, 3.1]) == pytest.approx(4.7)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan]])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values)
+
+
+# FTL sign over both presets
+
+def test_ftl_sign_runs_met():
+    runs = [([-1, -1], 512.5, 512.25, -1), ([1], 300.0, 300.1, 1)]
+    assert measure.ftl_sign_runs(runs) == 1
+    assert measure.ftl_sign_runs(runs[::-1]) == 1
+
+
+def test_ftl_sign_runs_one_bad_run_fails_the_pair():
+    good = ([-1, -1], 512.5, 512.25, -1)
+    bad = ([1, -1], 300.0, 300.1, 1)
+    assert measure.ftl_sign_runs([good, bad]) == 0
+    assert measure.ftl_sign_runs([bad, good]) == 0
+
+
+def test_ftl_sign_runs_needs_both_sides():
+    with pytest.raises(measure.MeasureError):
+        measure.ftl_sign_runs([([-1], 1.0, 0.5, -1), ([-1], 2.0, 1.5, -1)])
+
+
+def test_ftl_sign_runs_with_an_empty_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ftl_sign_runs([([-1], 1.0, 0.5, -1), ([], 2.0, 2.5, 1)])
+
+
+# Phase-domain crossings
+
+def test_phase_rises_of_a_steady_offset():
+    time = np.linspace(0, 2e-9, 101)
+    theta = np.full(time.size, -np.pi / 2)
+    rises = measure.phase_rises(time, theta, F_OSC)
+    # a quarter cycle late: rising crossings at 62.5 ps plus whole periods
+    assert rises == pytest.approx(62.5e-12 + 250e-12 * np.arange(8), abs=1e-16)
+
+
+def test_phase_rises_follow_a_frequency_offset():
+    time = np.linspace(0, 100e-9, 2001)
+    theta = 2 * np.pi * 2e6 * time
+    rises = measure.phase_rises(time, theta, F_OSC)
+    assert np.mean(np.diff(rises)) == pytest.approx(1 / (F_OSC + 2e6), rel=1e-7)
+
+
+def test_phase_that_runs_back_fails():
+    time = np.linspace(0, 1e-9, 11)
+    theta = -2 * np.pi * F_OSC * 2 * time
+    with pytest.raises(measure.MeasureError):
+        measure.phase_rises(time, theta, F_OSC)
+
+
+# Cycle slips
+
+def test_cycle_slips_of_a_clean_lock():
+    pulses = np.arange(5) * T_REF + 60e-12
+    rises = np.arange(5 * 32 + 8) * 250e-12 + 20e-12
+    assert measure.cycle_slips(rises, pulses) == 0
+
+
+def test_cycle_slips_counts_a_lost_and_a_gained_cycle():
+    pulses = np.arange(6) * T_REF + 60e-12
+    rises = list(np.arange(6 * 32 + 8) * 250e-12 + 20e-12)
+    del rises[40]
+    rises.insert(100, rises[99] + 100e-12)
+    assert measure.cycle_slips(rises, pulses) == 2
+
+
+@pytest.mark.parametrize("rises, pulses", [
+    (np.arange(100) * 250e-12, [1e-9]),
+    (np.arange(100) * 250e-12, [2e-9, 1e-9]),
+    (np.arange(10) * 250e-12 + 1e-9, [0.5e-9, 2e-9]),
+])
+def test_cycle_slips_garbled_input_fails(rises, pulses):
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_slips(rises, pulses)
+
+
+# Step left and model agreement
+
+def test_step_left_of_a_decaying_step():
+    base = 3e-12
+    errors = [base, base, base - 20e-12, base - 14e-12, base - 9.8e-12, base - 6e-12]
+    assert measure.step_left_pct(errors, 2, 20e-12) == pytest.approx(30.0)
+
+
+def test_step_left_of_a_wrong_sign_correction_exceeds_the_step():
+    errors = [0.0, -20e-12, -26e-12, -33e-12]
+    assert measure.step_left_pct(errors, 1, 20e-12) == pytest.approx(165.0)
+
+
+@pytest.mark.parametrize("errors, index, step", [
+    ([0.0, 1.0], 0, 20e-12),
+    ([0.0, 1.0], 2, 20e-12),
+    ([0.0, 1.0], 1, 0.0),
+    ([0.0, np.nan], 1, 20e-12),
+])
+def test_step_left_garbled_input_fails(errors, index, step):
+    with pytest.raises(measure.MeasureError):
+        measure.step_left_pct(errors, index, step)
+
+
+def test_model_agreement_takes_the_largest_difference_in_both_orders():
+    measured = np.array([-20.0, -14.0, -10.0, -7.0]) * 1e-12
+    model = np.array([-20.0, -15.0, -11.0, -8.2]) * 1e-12
+    assert measure.model_agree_pct(measured, model, 20e-12) == pytest.approx(6.0)
+    assert measure.model_agree_pct(measured[::-1], model[::-1], 20e-12) == pytest.approx(6.0)
+    assert measure.model_agree_pct(model, measured, -20e-12) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("measured, model", [([1.0, 2.0], [1.0]), ([], []), ([np.nan], [0.0])])
+def test_model_agreement_garbled_input_fails(measured, model):
+    with pytest.raises(measure.MeasureError):
+        measure.model_agree_pct(measured, model, 20e-12)
+
+
+# Injection phase response
+
+def response_case(beta=0.4, lock=1.0, bias=0.02):
+    """A tank at 4 GHz whose phase a pulse moves by bias - beta/2 sin 2(phi - lock)."""
+    period = 250e-12
+    pulses = 3e-9 + np.arange(24) * (8e-9 + 37e-12)
+    rises, shift, t = [], 0.0, 0.0
+    for pulse in pulses:
+        while t < pulse:
+            rises.append(t)
+            t += period
+        landing = 2 * np.pi * ((pulse - (t - period)) / period)
+        shift = bias - beta / 2 * np.sin(2 * (landing - lock))
+        t -= shift / (2 * np.pi) * period
+    while t < pulses[-1] + 8e-9:
+        rises.append(t)
+        t += period
+    return np.array(rises), pulses
+
+
+def test_phase_response_recovers_a_known_curve():
+    rises, pulses = response_case()
+    landing, steps = measure.phase_response(rises, pulses)
+    expected = 0.02 - 0.2 * np.sin(2 * (landing - 1.0))
+    assert steps == pytest.approx(expected, abs=1e-9)
+
+
+def test_lock_point_and_beta_of_a_known_curve():
+    rises, pulses = response_case(beta=0.4, lock=1.0, bias=0.0)
+    coefficients = measure.fit_response(*measure.phase_response(rises, pulses))
+    phase, beta = measure.lock_point(coefficients)
+    assert phase == pytest.approx(1.0, abs=1e-4)
+    assert beta == pytest.approx(0.4, rel=1e-3)
+
+
+def test_lock_point_moves_against_a_drift():
+    coefficients = [0.0, 0.0, -0.2]
+    phase, beta = measure.lock_point(coefficients, drift=0.1)
+    # -0.2 sin 2 phi = -0.1 on the falling side
+    assert phase == pytest.approx(np.arcsin(0.5) / 2, abs=1e-4)
+    assert beta == pytest.approx(0.4 * np.cos(np.arcsin(0.5)), rel=1e-3)
+
+
+def test_lock_point_takes_the_steeper_of_two_zeros():
+    # -0.05 sin 2 phi - 0.1 sin 4 phi falls through zero at 0 (beta 0.5) and at
+    # pi/2 (beta 0.3); the shifted curve swaps their order
+    for coefficients, steep in (([0, 0, -0.05, 0, -0.1], 0.0), ([0, 0, 0.05, 0, -0.1], np.pi / 2)):
+        phase, beta = measure.lock_point(coefficients)
+        assert beta == pytest.approx(0.5, rel=1e-3)
+        assert abs(np.angle(np.exp(2j * (phase - steep)))) < 1e-3
+
+
+def test_lock_point_out_of_range_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_point([0.0, 0.0, -0.2], drift=0.5)
+
+
+def test_phase_response_without_crossings_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_response(np.arange(10) * 250e-12, [1e-9])
+
+
+def test_fit_response_with_a_gap_fails():
+    landing = np.linspace(0.1, 0.8, 12)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_response(landing, np.zeros(12))

@@ -7,7 +7,7 @@ RUNS    := build/runs
 VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl loop tables test pytest rtl-test signoff pending clean blocks \
+.PHONY: all rtl loop loop-long loop-null crossings-loop tables test pytest rtl-test signoff pending clean blocks \
         r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check
 
 # main job
@@ -21,6 +21,20 @@ $(VVP_DIR)/ilcm_ctrl.vvp: rtl/*.sv benches/loop_logic.sv
 
 loop: rtl
 	$(PYTHON) benches/ilcm_bench.py loop --corner $(CORNER) --plot doc/lock_transient.png
+
+# the whole 40-cycle transistor run, preset to +2 MHz
+loop-long: rtl
+	$(PYTHON) benches/ilcm_bench.py long --corner $(CORNER)
+
+# settling runs at the FTL's null and 0.5 MHz below it
+loop-null: rtl
+	$(PYTHON) benches/ilcm_bench.py null --corner $(CORNER)
+
+# block and settling runs at the crossings of the ranges
+crossings-loop: rtl
+	for corner in slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs; do \
+	    $(PYTHON) benches/ilcm_bench.py settle --corner $$corner || echo "crossings-loop: $$corner failed"; \
+	done
 
 tables:
 	$(PYTHON) tables/make_tables.py

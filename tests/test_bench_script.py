@@ -1,59 +1,139 @@
 #------------------------------------------------------------------------------
-# test_bench_script.py  Trace reading and skip plan of the loop bench
+# test_bench_script.py  Plans, parsers and fits of the loop bench
 #------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import ilcm_bench  # noqa: E402
+import loop_runs  # noqa: E402
 import measure  # noqa: E402
 
 HEADER = "time_ps edge cycle early kind dtc_code dac frac pulse_skipped next_skipped slip div_rst\n"
 
 
+# Skip plan
+
 def test_skip_cycles_follow_the_rtl_lfsr():
     # slots that tb/ctrl_tb.sv and the RTL give for seed 0x53
-    assert ilcm_bench.skip_cycles(0x53, 80) == [3, 23, 46, 61, 75]
+    assert loop_runs.skip_cycles(0x53, 80) == [3, 23, 46, 61, 75]
 
 
 def test_zero_seed_acts_as_one():
-    assert ilcm_bench.skip_cycles(0, 40) == ilcm_bench.skip_cycles(1, 40)
+    assert loop_runs.skip_cycles(0, 40) == loop_runs.skip_cycles(1, 40)
 
 
-def test_chosen_seed_meets_its_plan():
-    seed, skips = ilcm_bench.choose_seed(38, first=12, last_clear=27)
-    assert len(skips) >= 2 and min(skips) >= 12 and max(skips) <= 27
-    assert skips == [s for s in ilcm_bench.skip_cycles(seed, 38) if s >= ilcm_bench.TRACK_CYCLE]
+def test_settling_seed_keeps_skips_clear_of_the_judged_window():
+    seed, skips = loop_runs.settle_plan(44)
+    assert len(skips) >= 2 and min(skips) >= loop_runs.SETTLE_FIRST_SKIP
+    assert max(skips) <= 44 - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER
+    assert skips == [s for s in loop_runs.skip_cycles(seed, 44) if s >= 1]
 
+
+def test_seed_without_skips():
+    seed, skips = loop_runs.choose_seed(13, 0, 0, decided=0)
+    assert skips == [] and [s for s in loop_runs.skip_cycles(seed, 13) if s >= 1] == []
+
+
+def test_impossible_skip_plan_fails():
+    with pytest.raises(loop_runs.BenchError):
+        loop_runs.choose_seed(44, 12, 27)
+
+
+# Logic trace
 
 def test_trace_is_read(tmp_path):
     path = tmp_path / "trace.txt"
     path.write_text(HEADER + "2031 0 -1 1 hold 512 429 32 0 0 0 1\n18031 2 0 0 ftl 512 429 33 0 0 0 0\n")
-    rows = ilcm_bench.read_trace(path)
+    rows = loop_runs.read_trace(path)
     assert [row["kind"] for row in rows] == ["hold", "ftl"]
     assert rows[1]["frac"] == "33"
 
 
-def test_garbled_trace_fails(tmp_path):
+@pytest.mark.parametrize("body", ["2031 0 -1 1 hold 512\n", ""])
+def test_garbled_or_empty_trace_fails(tmp_path, body):
     path = tmp_path / "trace.txt"
-    path.write_text(HEADER + "2031 0 -1 1 hold 512\n")
+    path.write_text(HEADER + body)
     with pytest.raises(measure.MeasureError):
-        ilcm_bench.read_trace(path)
+        loop_runs.read_trace(path)
 
 
-def test_empty_trace_fails(tmp_path):
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        loop_runs.read_trace(tmp_path / "none.txt")
+
+
+def test_ftl_moves_read_decisions_and_fraction_bits(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text(HEADER)
-    with pytest.raises(measure.MeasureError):
-        ilcm_bench.read_trace(path)
+    path.write_text(HEADER + "0 0 -1 0 hold 512 400 32 0 0 0 1\n"
+                    "8 1 0 1 ftl 512 400 32 0 0 0 0\n"
+                    "16 2 1 0 align 513 400 31 0 0 0 0\n"
+                    "24 3 2 0 ftl 513 400 31 0 0 0 0\n"
+                    "32 4 3 0 align 513 400 32 0 0 0 0\n")
+    decisions, start, end = loop_runs.ftl_moves(loop_runs.read_trace(path), 6)
+    assert decisions == [-1, 1]
+    assert start == pytest.approx(400.5) and end == pytest.approx(400.5)
 
 
-def test_reference_step_moves_later_edges_only():
-    points = ilcm_bench.reference_pwl(4, 2, 20e-12)
-    rises = [t for t, v in points[1::4]]
-    period = ilcm_bench.T_REF
-    assert rises[1] - rises[0] == pytest.approx(period)
-    assert rises[2] - rises[1] == pytest.approx(period + 20e-12)
-    assert rises[3] - rises[2] == pytest.approx(period)
+# Reference
+
+def test_reference_edges_cross_mid_rail_on_time():
+    edges = loop_runs.reference_edges(4, 2, 20e-12)
+    points = loop_runs.reference_pwl(edges)
+    rises = [(a[0] + b[0]) / 2 for a, b in zip(points[1::4], points[2::4])]
+    assert rises == pytest.approx(list(edges), abs=1e-18)
+    assert np.diff(edges) == pytest.approx([8e-9, 8e-9 + 20e-12, 8e-9])
+
+
+# Wrapper and netlist ports
+
+def test_wrapper_ports_expand_buses_msb_first(tmp_path):
+    path = tmp_path / "wrapper.sv"
+    path.write_text("module w (\n    input  wire clk,\n    input  wire early,\n    output wire [2:0] band,\n"
+                    "    output logic en\n);\nendmodule\n")
+    inputs, outputs = loop_runs.wrapper_ports(path)
+    assert inputs == ["clk", "early"] and outputs == ["band2", "band1", "band0", "en"]
+
+
+def test_wrapper_without_ports_fails(tmp_path):
+    path = tmp_path / "wrapper.sv"
+    path.write_text("module w;\nendmodule\n")
+    with pytest.raises(loop_runs.BenchError):
+        loop_runs.wrapper_ports(path)
+
+
+class Folder:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_instance_wires_ports_by_name(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt rdac dac0 dac1\n+ vtune vref vdd vss rbottom=1k\n.ends\n")
+    nodes = {"dac0": "a", "dac1": "b", "vtune": "vt", "vref": "vr", "vdd": "vdd", "vss": "0"}
+    assert loop_runs.instance(Folder(tmp_path), "rdac", "xr", nodes) == "xr a b vt vr vdd 0 rdac"
+
+
+def test_instance_with_an_unwired_port_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt rdac dac0 vtune vref vdd vss\n.ends\n")
+    with pytest.raises(loop_runs.BenchError):
+        loop_runs.instance(Folder(tmp_path), "rdac", "xr", {"dac0": "a", "vtune": "vt", "vdd": "vdd", "vss": "0"})
+
+
+# Stand-in step response
+
+def test_stand_in_response_of_a_linear_injection():
+    # a response of -beta phi about phi = 1 decays the step by 1 - beta a cycle
+    beta, lock = 0.4, 1.0
+    # -beta/2 sin 2(phi - lock), written out in cos 2 phi and sin 2 phi
+    coefficients = [0.0, beta / 2 * np.sin(2 * lock), -beta / 2 * np.cos(2 * lock)]
+    errors = loop_runs.stand_in_response(coefficients, 0.0, 2e-12, 6)
+    expected = -2e-12 * (1 - beta) ** np.arange(6)
+    assert errors == pytest.approx(expected, rel=2e-3)
+
+
+def test_stand_in_response_settles_on_the_falling_zero():
+    # 0.2 sin 2 phi rises through zero at 0 and falls at pi/2, where beta is 0.4
+    errors = loop_runs.stand_in_response([0.0, 0.0, 0.2], 0.0, 5e-12, 4)
+    assert errors == pytest.approx(-5e-12 * 0.6 ** np.arange(4), rel=2e-3)

@@ -17,7 +17,7 @@ import loop_runs  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-from loop_runs import F_TARGET, STEP, T_REF  # noqa: E402
+from loop_runs import F_TARGET, LEAVES, MAX_STEP, STEP, T_REF, Run  # noqa: E402,F401
 
 PRESETS = (2e6, -2e6)              # settling runs of the loop bench
 NULL_PRESETS = (0.0, -0.5e6)       # settling runs near the FTL's null

@@ -201,7 +201,7 @@ def read_table(path, columns):
 # ------------------------------------------------------------------------------
 FRONT = "xfe."
 FRONT_PINS = (["ref", "en"] + [f"band{i}" for i in range(15)] +
-              ["vtune", "wcode0", "wcode1", "inj_en", "slip", "div_rst", "div", "cnt"] + list(LANES) + ["vdd", "0"])
+              ["vtune", "wcode0", "wcode1", "inj_en", "slip", "div_rst", "div", "cnt"] + list(LANES) + ["vref", "vdd", "0"])
 
 
 def front_deck(run, name, band, vtune, stop, tank_cm, edges=None, release=None, signals=None):

@@ -4,16 +4,16 @@
 .subckt frontend ref en
 + band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14
 + vtune wcode0 wcode1 inj_en slip div_rst
-+ div cnt clk0 clk90 clk180 clk270 vdd vss
++ div cnt clk0 clk90 clk180 clk270 vref vdd vss
 
 * bias
 xbias      en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3
-+          ibias_c2cf ibias_c2cd vdd vss bias
++          ibias_c2cf ibias_c2cd vref vdd vss bias
 
 * oscillator and injection
 xvco       tank_p tank_n
 +          band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14
-+          vtune inj ibias_gblc en vdd vss vco
++          vtune vref inj ibias_gblc en vdd vss vco
 xpulse     ref wcode0 wcode1 inj_en inj vdd vss pulsegen
 
 * lane clocks
@@ -39,6 +39,7 @@ cw_clk90   clk90       vss  3f
 cw_clk180  clk180      vss  3f
 cw_clk270  clk270      vss  3f
 cw_cnt     cnt         vss  5f
+cw_vref    vref        vss  5f
 cw_bgblc   ibias_gblc  vss  4f
 cw_bqdl    ibias_qdl   vss  4f
 cw_bqdf    ibias_qdf   vss  4f

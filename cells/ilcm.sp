@@ -12,7 +12,7 @@
 xfront     ref en
 +          band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14
 +          vtune wcode0 wcode1 inj_en slip div_rst
-+          div cnt clk0 clk90 clk180 clk270 vdd vss frontend
++          div cnt clk0 clk90 clk180 clk270 vref vdd vss frontend
 
 * tuning
 xrdac      dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 vtune en vdd vss rdac

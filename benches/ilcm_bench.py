@@ -17,7 +17,7 @@ import loop_runs  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-from loop_runs import F_TARGET, LEAVES, MAX_STEP, STEP, T_REF, Run  # noqa: E402,F401
+from loop_runs import F_TARGET, LEAVES, MAX_STEP, T_REF, Run  # noqa: E402,F401
 
 PRESETS = (2e6, -2e6)              # settling runs of the loop bench
 NULL_PRESETS = (0.0, -0.5e6)       # settling runs near the FTL's null
@@ -35,11 +35,26 @@ LONG_FIRST_SKIP = 12
 # Figures
 # ------------------------------------------------------------------------------
 
+class Figures(dict):
+    """Figures of a run, with the reason for each that could not be measured."""
+
+    def __init__(self):
+        super().__init__()
+        self.missing = []
+
+    def take(self, key, compute):
+        try:
+            self[key] = compute()
+        except (measure.MeasureError, loop_runs.BenchError) as error:
+            self.missing.append((key, str(error)))
+
+
 def block_figures(blocks):
     inject = blocks.injection
     low, high = inject.lock_range()
     tuning = blocks.tuning
-    return {
+    figures = Figures()
+    figures.update({
         "block_tank_cm_v": blocks.tank_cm,
         "block_band": tuning.band,
         "block_vtune_v": tuning.vtune_for(F_TARGET),
@@ -57,17 +72,20 @@ def block_figures(blocks):
         "block_bbpd_offset_ps": blocks.offset * 1e12,
         "block_dtc_mid_ps": blocks.sweep[loop_runs.DTC_MID] * 1e12,
         "block_dtc_mid_step_ps": (blocks.sweep[loop_runs.DTC_MID + 8] - blocks.sweep[loop_runs.DTC_MID - 8]) / 16 * 1e12,
-    }
+    })
+    return figures
 
 
-def settle_figures(results, prefix="settle"):
-    figures = {}
+def settle_figures(figures, results, both_signs=True):
     for result in results:
         tag = result["name"].split("_", 1)[1]
-        figures[f"{prefix}_{tag}_offset_mhz"] = result["offset"] / 1e6
-        figures[f"{prefix}_{tag}_lock_err_ps"] = result["lock_err"] * 1e12
-        figures[f"{prefix}_{tag}_ftl_decisions"] = len(result["ftl"][0])
-    return figures
+        figures[f"settle_{tag}_offset_mhz"] = result["offset"] / 1e6
+        figures.take(f"settle_{tag}_lock_err_ps", lambda: measure.peak_to_peak(result["errors"], loop_runs.JUDGED) * 1e12)
+        figures[f"settle_{tag}_ftl_decisions"] = len(result["ftl"][0])
+    figures.take("lock_err_ps", lambda: measure.worst(measure.peak_to_peak(item["errors"], loop_runs.JUDGED)
+                                                      for item in results) * 1e12)
+    if both_signs:
+        figures.take("ftl_sign", lambda: measure.ftl_sign_runs([item["ftl"] + (item["cancel"],) for item in results]))
 
 
 # ------------------------------------------------------------------------------
@@ -86,18 +104,15 @@ def loop(run, plot_path=None):
         return loop_runs.transistor(run, blocks)
 
     settled, result = run.parallel([(settling, ()), (transistors, ())])
-    step = loop_runs.transistor_figures(run, blocks, result)
 
     figures = block_figures(blocks)
-    figures.update(settle_figures(settled))
-    figures.update({f"transistor_dtc_preset": result["presets"].dtc,
-                    "settle_lfsr_seed": seed, "settle_skips": len(skips)})
-    figures["lock_err_ps"] = measure.worst(item["lock_err"] for item in settled) * 1e12
-    figures["ftl_sign"] = measure.ftl_sign_runs([item["ftl"] + (item["cancel"],) for item in settled])
-    for key in ("cycle_slips", "step_left_pct", "power_mw", "model_agree_pct"):
-        figures[key] = step[key]
+    figures.update({"settle_lfsr_seed": seed, "settle_skips": len(skips),
+                    "transistor_dtc_preset": result["presets"].dtc})
+    settle_figures(figures, settled)
+    for key, compute in loop_runs.transistor_figures(run, blocks, result).items():
+        figures.take(key, compute)
     if plot_path:
-        plot(plot_path, settled, step, run.corner)
+        plot(plot_path, settled, result, run.corner)
     return figures
 
 
@@ -107,10 +122,7 @@ def settle(run, offsets, both_signs=True):
     seed, _ = loop_runs.settle_plan()
     settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in offsets])
     figures = block_figures(blocks)
-    figures.update(settle_figures(settled))
-    figures["lock_err_ps"] = measure.worst(item["lock_err"] for item in settled) * 1e12
-    if both_signs:
-        figures["ftl_sign"] = measure.ftl_sign_runs([item["ftl"] + (item["cancel"],) for item in settled])
+    settle_figures(figures, settled, both_signs)
     return figures
 
 
@@ -125,43 +137,43 @@ def long(run):
                                   after=LONG_CYCLES - LONG_STEP_EDGE - 1, seed=seed, track_cycle=LONG_TRACK,
                                   name="long")
     errors, refs, waves = result["errors"], result["refs"], result["waves"]
-    stop = refs[-1]
-    power = measure.average_power(waves["time"], waves["supply"], run.vdd, stop - loop_runs.JUDGED * T_REF, stop)
-    decisions, start, end = loop_runs.ftl_moves(result["trace"], loop_runs.frac_bits())
     code, vtune = blocks.codes[offset]
     slope = np.polyval(np.polyder(blocks.tuning.law), vtune) * blocks.dac_step
+    decisions, start, end = loop_runs.ftl_moves(result["trace"], loop_runs.frac_bits())
     figures = block_figures(blocks)
-    figures.update({
-        "long_lock_err_ps": measure.peak_to_peak(errors, loop_runs.JUDGED) * 1e12,
-        "long_ftl_sign": measure.ftl_sign(decisions, start, end, int(-np.sign(offset * slope))),
-        "long_ftl_decisions": len(decisions),
-        "long_power_mw": power * 1e3,
-        "long_cycle_slips": measure.cycle_slips(result["rises"], result["pulses"], loop_runs.MULTIPLE),
-        "long_lfsr_seed": seed,
-    })
+    figures.update({"long_lfsr_seed": seed, "long_ftl_decisions": len(decisions)})
+    figures.take("long_lock_err_ps", lambda: measure.peak_to_peak(errors, loop_runs.JUDGED) * 1e12)
+    figures.take("long_ftl_sign", lambda: measure.ftl_sign(decisions, start, end, int(-np.sign(offset * slope))))
+    figures.take("long_power_mw", lambda: measure.average_power(
+        waves["time"], waves["supply"], run.vdd, refs[-1] - loop_runs.JUDGED * T_REF, refs[-1]) * 1e3)
+    figures.take("long_cycle_slips", lambda: measure.cycle_slips(result["rises"], result["pulses"], loop_runs.MULTIPLE))
     return figures
 
 
-def plot(path, settled, step, corner):
+def plot(path, settled, result, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8))
-    for result in settled:
-        errors = result["errors"] * 1e12
-        top.plot(np.arange(errors.size), errors - errors[-1], "o-", markersize=2.5,
-                 label=f"preset {result['offset'] / 1e6:+.2f} MHz")
-    top.set_ylabel("grid error less final (ps)")
-    top.set_xlabel("reference cycle")
+    for item in settled:
+        errors = item["errors"] * 1e12
+        top.plot(np.arange(errors.size), errors, "o-", markersize=2.5,
+                 label=f"preset {item['offset'] / 1e6:+.2f} MHz")
+    top.set_ylabel("grid error (ps)")
+    top.set_xlabel("reference edge")
     top.set_title(f"Settling runs at {corner}: behavioural tank and dividers, other blocks schematic", fontsize=9)
     top.legend(fontsize=8)
     top.grid(True, alpha=0.3)
-    cycles = np.arange(step["measured"].size)
-    bottom.plot(cycles, -step["measured"] / STEP, "o-", markersize=3, label="transistor run (schematic)")
-    bottom.plot(cycles, -step["model"] / STEP, "s--", markersize=3, label="fitted injection response")
-    bottom.set_ylabel("error left / step")
-    bottom.set_xlabel("reference cycle after the 20 ps step")
-    bottom.set_title(f"Transistor run at {corner}", fontsize=9)
+    errors = result["errors"] * 1e12
+    bottom.plot(np.arange(errors.size), errors, "o-", markersize=3, label="transistor run (schematic)")
+    if "model" in result:
+        base = result["errors"][loop_runs.STEP_EDGE - 1]
+        cycles = loop_runs.STEP_EDGE + np.arange(result["model"].size)
+        bottom.plot(cycles, (base + result["model"]) * 1e12, "s--", markersize=3, label="fitted injection response")
+    bottom.axvline(loop_runs.STEP_EDGE - 0.5, color="grey", linewidth=0.8)
+    bottom.set_ylabel("grid error (ps)")
+    bottom.set_xlabel("reference edge (20 ps step before the marked edge)")
+    bottom.set_title(f"Transistor run at {corner}: every block schematic", fontsize=9)
     bottom.legend(fontsize=8)
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -175,9 +187,11 @@ def plot(path, settled, step, corner):
 def report(run, figures):
     for name, cpu, steps in run.records:
         print(f"run {name}: cpu {cpu:.1f} s, {steps} steps")
-    print(f"cpu_total_s = {sum(cpu for _, cpu, _ in run.records):.1f}")
+    print(f"cpu_total_s = {sum(cpu for _, cpu, _ in run.records if np.isfinite(cpu)):.1f}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    for key, reason in figures.missing:
+        print(f"{key} not measured: {reason}")
 
 
 def main(argv):

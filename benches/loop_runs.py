@@ -42,7 +42,7 @@ HELD_EDGES = 2             # reference edges that the wrapper's reset holds
 BIAS_NODESET = {"vbp": 0.59, "vbn": 0.38}
 
 # tuning runs
-VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.05, 0.28, 0.50
+TUNE_INSET = 0.005         # tuning points stay this far inside the rdac's ends
 TUNE_STOP = 30e-9
 TUNE_WINDOW = 10e-9        # frequency is averaged over the last part of a tuning run
 KICK = 0.035               # differential start, about the settled amplitude through the coil
@@ -252,10 +252,10 @@ def front_deck(run, name, band, vtune, stop, tank_cm, edges=None, release=None, 
     return "\n".join(lines) + "\n"
 
 
-def tank_level(run):
+def tank_level(run, vtune):
     """Common mode of the tank in the front end's operating point."""
     name = "tank_op"
-    deck = front_deck(run, name, 7, VTUNE_MID, 1e-9, 0.6).split(".control")[0]
+    deck = front_deck(run, name, 7, vtune, 1e-9, 0.6).split(".control")[0]
     deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".ic"))
     deck += "\n.control\nop\necho \"tank_cm = $&v(xfe.tank_p)\"\n.endc\n.end\n"
     found = spice.figures(run.simulate(deck, name))
@@ -305,16 +305,21 @@ def tune_points(run, points, tank_cm):
     return run.parallel([(tune_point, (run, band, level, tank_cm)) for band, level in points])
 
 
-def tune(run, targets, tank_cm):
-    """Band, then a cubic law of frequency in vtune through the points around the targets."""
-    (f_first, *_), (f_last, *_) = tune_points(run, [(0, VTUNE_MID), (15, VTUNE_MID)], tank_cm)
+def tune(run, targets, tank_cm, span):
+    """Band, then a cubic law of frequency in vtune through the points around the targets.
+
+    span: the ends of vtune that the rdac reaches.
+    """
+    vtune_low, vtune_high = min(span) + TUNE_INSET, max(span) - TUNE_INSET
+    vtune_mid = 0.5 * (vtune_low + vtune_high)
+    (f_first, *_), (f_last, *_) = tune_points(run, [(0, vtune_mid), (15, vtune_mid)], tank_cm)
 
     # 1/f^2 grows linearly with the switched capacitance
     middle = np.mean(targets)
     guess = (1 / middle ** 2 - 1 / f_first ** 2) / (1 / f_last ** 2 - 1 / f_first ** 2) * 15
     band = min(max(int(round(guess)), 0), 15)
     for _ in range(3):
-        ends = dict(zip((VTUNE_LOW, VTUNE_HIGH), tune_points(run, [(band, VTUNE_LOW), (band, VTUNE_HIGH)], tank_cm)))
+        ends = dict(zip((vtune_low, vtune_high), tune_points(run, [(band, vtune_low), (band, vtune_high)], tank_cm)))
         low, high = sorted(value[0] for value in ends.values())
         if low > min(targets) and band < 15:
             band += 1
@@ -405,25 +410,30 @@ def rdac_deck(run, name, codes):
     return {code: found[f"rdac_{code}"] for code in codes}
 
 
-def rdac_codes(run, targets):
-    """The code whose vtune lies nearest each target, from a coarse pass and a fine one."""
+def rdac_coarse(run):
+    """vtune at every 32nd code, which must rise or fall throughout."""
     coarse = rdac_deck(run, "rdac_coarse", list(range(0, 1024, 32)) + [1023])
+    steps = np.diff([coarse[code] for code in sorted(coarse)])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise measure.MeasureError("the rdac's coarse pass is not monotonic")
+    return coarse
+
+
+def rdac_codes(run, coarse, targets):
+    """The code whose vtune lies nearest each target, from the coarse pass and a fine one."""
     codes = np.array(sorted(coarse))
     values = np.array([coarse[code] for code in codes])
-    if np.any(np.diff(values) <= 0):
-        raise measure.MeasureError("the rdac's coarse pass is not monotonic")
+    order = np.argsort(values)
     candidates = set()
     for target in targets:
-        if not values[0] <= target <= values[-1]:
+        if not values.min() <= target <= values.max():
             raise measure.MeasureError(f"vtune {target:.4f} V lies outside the rdac's "
-                                       f"{values[0]:.4f} to {values[-1]:.4f} V")
-        estimate = int(round(np.interp(target, values, codes)))
+                                       f"{values.min():.4f} to {values.max():.4f} V")
+        estimate = int(round(np.interp(target, values[order], codes[order])))
         candidates.update(range(max(estimate - 3, 0), min(estimate + 4, 1024)))
     fine = rdac_deck(run, "rdac_fine", sorted(candidates))
-    chosen = []
-    for target in targets:
-        code = min(fine, key=lambda c: abs(fine[c] - target))
-        chosen.append((code, fine[code]))
+    chosen = [min(((code, fine[code]) for code in fine), key=lambda item: abs(item[1] - target))
+              for target in targets]
     slope = (values[-1] - values[0]) / (codes[-1] - codes[0])
     return chosen, slope
 
@@ -474,6 +484,17 @@ class Injection:
         return -values.max() / (2 * np.pi * T_REF), -values.min() / (2 * np.pi * T_REF)
 
 
+def landing_for(coefficients, drift):
+    """Lock phase and beta for a drift, or, where no pulse can hold it, the landing
+    phase that comes nearest, with beta as nan."""
+    try:
+        return measure.lock_point(coefficients, drift)
+    except measure.MeasureError:
+        grid = np.linspace(0.0, np.pi, 3600, endpoint=False)
+        nearest = np.argmin(np.abs(measure.response_at(coefficients, grid) + drift))
+        return float(grid[nearest]), float("nan")
+
+
 def injection_run(run, band, vtune, f_free, tank_cm, release_edge):
     """Pulses at the nominal period, then a sweep of landing phases through the tank cycle."""
     name = "injection"
@@ -499,7 +520,7 @@ def injection_run(run, band, vtune, f_free, tank_cm, release_edge):
     landing, steps = measure.phase_response(rises, pulses[pulses > PRC_FROM])
     coefficients = measure.fit_response(landing, steps, PRC_HARMONICS)
     residue = float(np.sqrt(np.mean((measure.response_at(coefficients, landing) - steps) ** 2)))
-    lock_phase, beta = measure.lock_point(coefficients)
+    lock_phase, beta = landing_for(coefficients, 0.0)
 
     # one pulse's weight, integrated between the midpoints of its neighbours' gaps
     weight = pulse_weight(time, inj, run.vdd)
@@ -916,9 +937,8 @@ def settle_result(run, name, bits_below):
     rises = measure.phase_rises(time, theta, F_TARGET)
     refs, pulses, errors = grid_run(time, ref, inj, rises, run.vdd)
     trace = read_trace(run.path(name + "_trace.txt"))
-    return {"errors": errors, "lock_err": measure.peak_to_peak(errors, JUDGED),
-            "ftl": ftl_moves(trace, bits_below), "trace": trace, "time": time, "theta": theta,
-            "vtune": signals[:, 5]}
+    return {"errors": errors, "ftl": ftl_moves(trace, bits_below), "trace": trace, "time": time,
+            "theta": theta, "vtune": signals[:, 5]}
 
 
 # ------------------------------------------------------------------------------
@@ -987,9 +1007,11 @@ class Blocks:
 
 def block_runs(run, offsets, release_edge):
     """Every block run that the settling and transistor runs take their fits and presets from."""
-    tank_cm = tank_level(run)
+    coarse = rdac_coarse(run)
+    span = (min(coarse.values()), max(coarse.values()))
+    tank_cm = tank_level(run, 0.5 * sum(span))
     targets = sorted({F_TARGET + offset for offset in offsets} | {F_TARGET})
-    tuning = tune(run, targets, tank_cm)
+    tuning = tune(run, targets, tank_cm, span)
     vtune = tuning.vtune_for(F_TARGET)
 
     def detector():
@@ -999,7 +1021,7 @@ def block_runs(run, offsets, release_edge):
         return dtc_delays(run, DTC_SWEEP, "dtc_sweep")
 
     def dac():
-        return rdac_codes(run, [tuning.vtune_for(target) for target in targets])
+        return rdac_codes(run, coarse, [tuning.vtune_for(target) for target in targets])
 
     def injection():
         return injection_run(run, tuning.band, vtune, tuning.frequency(vtune), tank_cm, release_edge)
@@ -1025,7 +1047,7 @@ def settle_model(run, blocks, offset):
     """Initial tank phase and divider phase that put div's edge on the DTC's mid code."""
     inject = blocks.injection
     drift = preset_drift(blocks, offset)
-    lock, _ = measure.lock_point(inject.coefficients, drift)
+    lock, _ = landing_for(inject.coefficients, drift)
     first_pulse = FIRST_EDGE + inject.lag
     wrapped = lock - 2 * np.pi * F_TARGET * first_pulse
     theta0 = wrapped - 2 * np.pi * np.round(wrapped / (2 * np.pi))
@@ -1105,7 +1127,7 @@ def transistor(run, blocks, offset=0.0, cycles=None, step_edge=STEP_EDGE, after=
                       div_release=blocks.release_edge - HELD_EDGES, track_cycle=track_cycle)
     first = aligned_first_edge(blocks, vtune, HELD_EDGES)
     edges = reference_edges(cycles + 1, step_edge, STEP, first=first)
-    stop = edges[cycles - 1] + blocks.injection.lag + 50e-12
+    stop = edges[cycles - 1] + blocks.injection.lag + 2 * T_OSC
     run.simulate(transistor_deck(run, name, presets, blocks.tank_cm, edges, stop), name)
     waves = transistor_waves(run, name)
     rises = measure.crossings(waves["time"], waves["diff"], 0.0, "rise")
@@ -1132,16 +1154,32 @@ def stand_in_response(coefficients, drift, step, cycles):
 
 
 def transistor_figures(run, blocks, result, step_edge=STEP_EDGE, after=AFTER_STEP):
+    """The transistor run's figures, each as a function so that one that cannot be
+    measured leaves the others."""
     errors, pulses, refs, waves = result["errors"], result["pulses"], result["refs"], result["waves"]
     last = step_edge + after
-    if errors.size <= last:
-        raise measure.MeasureError(f"the transistor run gave {errors.size} pulses, {last + 1} needed")
-    slips = measure.cycle_slips(result["rises"], pulses[step_edge - 1:last + 1], MULTIPLE)
-    left = measure.step_left_pct(errors[:last + 1], step_edge, STEP)
-    start = refs[step_edge]
-    power = measure.average_power(waves["time"], waves["supply"], run.vdd, start, start + after * T_REF)
-    measured = errors[step_edge:last + 1] - errors[step_edge - 1]
-    model = stand_in_response(blocks.injection.coefficients, result["drift"], STEP, after + 1)
-    agree = measure.model_agree_pct(measured, model, STEP)
-    return {"cycle_slips": slips, "step_left_pct": left, "power_mw": power * 1e3, "model_agree_pct": agree,
-            "measured": measured, "model": model}
+
+    def enough():
+        if errors.size <= last:
+            raise measure.MeasureError(f"the transistor run gave {errors.size} pulses, {last + 1} needed")
+
+    def slips():
+        enough()
+        return measure.cycle_slips(result["rises"], pulses[step_edge - 1:last + 1], MULTIPLE)
+
+    def left():
+        enough()
+        return measure.step_left_pct(errors[:last + 1], step_edge, STEP)
+
+    def power():
+        start = refs[step_edge]
+        return measure.average_power(waves["time"], waves["supply"], run.vdd, start, start + after * T_REF) * 1e3
+
+    def agree():
+        enough()
+        measured = errors[step_edge:last + 1] - errors[step_edge - 1]
+        model = stand_in_response(blocks.injection.coefficients, result["drift"], STEP, after + 1)
+        result["measured"], result["model"] = measured, model
+        return measure.model_agree_pct(measured, model, STEP)
+
+    return {"cycle_slips": slips, "step_left_pct": left, "power_mw": power, "model_agree_pct": agree}

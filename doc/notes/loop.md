@@ -1,52 +1,101 @@
-# Loop run notes
+# Loop bench notes
 
-## 1 Design of the run
+## 1 Design of the bench
 
-The loop bench (benches/ilcm_bench.py, role loop) closes the whole IP on transistors at one corner. It first finds
-the codes that put the loop near lock from block runs at that corner, then runs the ilcm top with the control logic
-in d_cosim for 40 reference cycles, and prints lock_err_ps, ftl_sign and power_mw with the CPU time and step count of
-every run. Nothing is cached or shared between corners or benches.
+The loop bench (benches/ilcm_bench.py, role loop, with its runs in benches/loop_runs.py) judges the closed loop at one
+corner in the specification's two-run form, because the whole transistor loop does not fit 30 minutes a corner. It
+first makes its own block runs at the corner, then a settling run at each of two preset offsets with a behavioural
+tank and dividers, and a transistor run of every block as transistors. Both kinds of run close the loop through the
+control logic in d_cosim (Icarus). Nothing is cached or shared between corners or benches, and every printed figure
+names its run by its prefix (block_, settle_, transistor_) or is one of the six figures that the limits judge.
 
-The block runs are listed below in the order the script makes them.
+The runs of one corner are listed below in the order the script makes them. Runs on the same line go to two worker
+folders at once, each ngspice on one thread.
 
 | run | deck | gives |
 |---|---|---|
-| tune_bB_vV | front end (the IP less rdac, dtc, bbpd and logic, with every load the tank sees in the loop), injection off, vtune from a source through the rdac's output network | free-running frequency at band B and vtune V |
-| rdac_N | rdac alone, operating point | vtune at DAC code N, for the bisection on the code |
-| probe | front end with injection on and the divider released on the logic's edge | where div's rising edge lands after the reference |
-| bbpd_round0, bbpd_round1 | nine detectors with div stepped against refd | the time by which div may follow refd and still read early |
-| dtc_sweep, dtc_fine | dtc alone, one code a reference cycle | delay against code near the probe's offset |
-| loop | the ilcm top, logic in d_cosim, 40 reference cycles | the figures |
+| rdac_coarse | rdac alone, an operating point at every 32nd code | vtune against code, and the ends of the DAC |
+| tank_op | front end, operating point | the tank's common mode, for the start-up kick |
+| tune_bB_vV (6 to 10) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
+| injection | front end, three pulses at the nominal period, then eleven landing 0.1545 of a tank cycle later each | phase response against landing phase, beta, lock range, pulse lag, pulse weight, div's edge rate and first edge |
+| dtc_sweep, dtc_fine | dtc into bbpd, one code a 4 ns reference cycle | delay against code |
+| bbpd_round0, bbpd_round1 | nine detectors with div stepped against refd | detector offset |
+| rdac_fine | rdac alone, the codes around each target | the DAC code of each preset |
+| settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
+| transistor | cells/ilcm.sp with the logic, 16 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
 
-The band comes from the two ends of the bank (1/f² is linear in the switched capacitance), then the ends of vtune
-in that band, then secant steps on vtune until the frequency is within 0.2 MHz of 32 × f_ref + 2 MHz. The DAC code
-is the one whose operating point lies nearest that vtune.
+The front end (cells/frontend.sp) is the IP less rdac, dtc and bbpd: bias, vco, pulsegen, both quaddivs, the four
+lane buffers and div32 with their wire loads. The block runs and the top (cells/ilcm.sp) both instantiate it, so no
+deck copies the top's wiring. Every deck that holds the bias sets the loop deck's nodeset on its vbp and vbn.
 
-The loop run starts at the operating point with every logic line held at its preset (the logic's lines are unknown
-in the operating point otherwise), the tank nodes 40 mV apart, each quaddiv with one output high, and vtune at its
-DAC value. The reference has 40 ps edges behind 50 ohm. Its first edge is at 2 ns, and from edge 3 on every edge is
-20 ps late, which is the reference phase error of the run. The wrapper holds edges 0 and 1 in reset, the divider is
-released on edge 3, and decisions start at edge 6. The probe run has the same reference, release and loads, so its
-div edges at edges 11 to 13 give the DTC preset less the detector's own offset. The LFSR seed is chosen so that every
-skip falls between edge 14 and edge 29, two or more of them, so that each FTL decision lies inside the run and no
-skipped edge lies in the last ten cycles. lock_err_ps is judged on edges 30 to 39. A skip acts on the edge after it,
-so a skip at edge 29 still disturbs the judged window (section 4).
+### 1.1 Tuning law
 
-Logic outputs pass an inverting dac_bridge (20 ps edges) and a kit inverter (sg13g2_inv_1) to the IP's pins. The
-inverter instead of a buffer halves the device count of the 41 lines, because the run's CPU time follows its device
-count. Bridge and d_cosim delays are 1 ps, against their 1 ns defaults.
+The band comes from bands 0 and 15 at the middle of the DAC's range (1/f² is linear in the switched capacitance),
+checked at both ends of the DAC's range. Two rounds of inverse interpolation then place points on the outer preset
+frequencies, and a cubic through the two points on each side of 32 × f_ref is the tuning law f(vtune). The DAC code
+of each preset is the one whose operating point lies nearest the law's vtune. The tuning runs still drift by about
+0.5 MHz across their 10 ns window at tt (block_tune_drift_mhz), which is the accuracy of the law.
+
+### 1.2 Injection response
+
+The injection run takes the phase step of each swept pulse from lines through the tank crossings 6 ns before and 3
+to 7.5 ns after it, against the landing phase (the tank's phase at inj's rising crossing at vdd/2). Pulses before
+24 ns meet the tank's start-up and are not fitted. The step is fitted by a constant and three harmonics of twice the
+landing phase, since the differential short acts alike on both half cycles. The lock phase for a drift d per cycle
+is where the response equals −d with a falling slope, and beta is minus that slope.
+
+### 1.3 Settling run
+
+The settling run replaces the tank and both dividers with a phase-domain model and keeps bias, pulsegen, rdac, dtc
+and bbpd as transistors. The tank's phase is 2π f0 t + v(th), with f0 = 32 × f_ref, and th is a 1 F node fed by
+2π (f(vtune) − f0) from the law at the transistor rdac's vtune. Each pulse adds the fitted response at its landing
+phase, spread over the pulse's own weight, a smooth step of v(inj) normalised by its integral over one pulse in the
+injection run. Two more 1 F nodes hold the time since inj rose and the part of this pulse's kick already given, so
+that the response is read at the phase the tank had when inj rose. Both forget a pulse with a 1 ns time constant
+once inj is low, which leaves 4e-4 of a pulse at the next one. Shorter constants cost more steps (section 3).
+
+div and cnt are tanh(κ sin((2π f0 t + v(th) − ψ)/32)) and the same over 128, through 200 ohm, with κ set from the
+transistor div's 10 to 90 % rise in the injection run. ψ puts div's locked edge where the detector's threshold lies
+at DTC code 544, the middle of a coarse step, and the tank starts on its lock phase for the preset drift. The
+reference then runs 20 ps late from its first edge. The injection pair and the tank (at DC through the coil's
+series resistance) load inj and vtune, and each bias output drives a diode like its consumer's. slip is not modelled,
+so slip_en is preset low. The maximum step is 40 ps; 100 ps moved the error trajectory by up to 0.8 ps and cost more
+CPU through extra Newton iterations.
+
+The LFSR seed is chosen so that both skips fall on active cycles 11 and 23: the first after the 20 ps error has
+settled, the last seven cycles before the ten judged cycles (edges 36 to 45), and each with its FTL decision inside
+the run. A skipped pulse moves the error by d, about 4 ps at 2 MHz, so a skip inside the judged window would measure
+the preset offset rather than the lock.
+
+### 1.4 Transistor run
+
+The transistor run is cells/ilcm.sp with every block as transistors and the logic in d_cosim. The tank starts from
+the same kick as the tuning runs, and the first reference edge is placed so that the pulse of edge 2 lands on the
+lock phase according to the tuning run nearest in vtune. The wrapper holds edges 0 and 1 with injection on, div is
+released on edge 2 and decisions start on edge 3. The reference steps 20 ps late at edge 5 and the run ends just
+after the pulse of edge 15. The seed puts no skip inside the run. The DTC preset comes from div's first edge after
+the release in the injection run, moved by the tank's phase difference between that run and lock. The detector
+plays no part in the run's figures, because over ten cycles only the injection moves the tank.
+
+Logic outputs pass an inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the logic's own
+supply, so power_mw holds the IP alone. Bridge and d_cosim delays are 1 ps.
 
 ## 2 Measurements
 
-benches/measure.py holds the measurements, with tests in tests/test_measure.py.
+benches/measure.py holds the measurements, with tests in tests/test_measure.py; the plans and parsers of the script
+are tested in tests/test_bench_script.py.
 
-| figure | measurement |
-|---|---|
-| lock_err_ps | peak-to-peak over the last ten reference cycles of the last rising zero crossing of tank_p − tank_n before each pulse time, less the nearest point of the grid that the latest reference edge spans (32 × f_ref). The pulse time of a cycle is its reference edge plus the median pulse delay, so a skipped cycle is measured at the same point. |
-| ftl_sign | 1 when every FTL decision in the logic's trace lowers the accumulator (the preset offset is +2 MHz) and the accumulator, fraction bits included, ends lower than it started |
-| power_mw | mean power from the IP's supply over the last ten reference cycles, with the four 60 fF lane loads and the 41 kit inverters of the logic's lines |
+| figure | run | measurement |
+|---|---|---|
+| lock_err_ps | settling | the larger of the two runs' peak-to-peak grid error over their last ten reference cycles. The grid error of a cycle is the tank's last rising crossing before the pulse time, less the nearest point of the 32 × f_ref grid that the latest reference edge spans. The pulse time is the reference edge plus the median pulse lag, so a skipped cycle is measured at the same point. |
+| ftl_sign | settling | 1 when, in both runs, every FTL decision in the logic's trace and the accumulator (fraction bits included) move the DAC the way that cancels the preset, the direction following the sign of the law's slope and the DAC's |
+| cycle_slips | transistor | pulse intervals from the one before the step to the last whose count of tank rising crossings is not 32 |
+| step_left_pct | transistor | magnitude of the grid error at edge 15 less the error just before the step, in per cent of the step |
+| power_mw | transistor | mean power of the IP's supply over the ten cycles after the step, with the four 60 fF lane loads |
+| model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and the fitted response's own map φ + d + F(φ) from the lock, in per cent of the step |
 
-The logic's own core is not in power_mw. Its share comes from the flow, which is not built yet.
+model_agree_pct compares the transistor run with the injection response that this script fits from its own injection
+run, as a stand-in for the model's step response until that is in place.
 
 ## 3 Failures met and their fixes
 
@@ -55,30 +104,9 @@ The logic's own core is not in power_mw. Its share comes from the flow, which is
 | div rose 4 ns away from the reference edge and no DTC code could reach it | the logic released div_rst on ref's falling edge, and tspc16 launches div on the first 2 GHz edge after release, not eight cycles later | div_rst is released on ref's rising edge (rtl/ilcm_ctrl.sv), and tb/ctrl_tb.sv checks that edge |
 | the oscillator stopped after its start-up kick and restarted 50 ns later | the logic's lines are unknown in the operating point, so en sat mid-rail and the beta multiplier settled in its zero-current state | the operating point holds every logic line at its preset with .ic, and nodesets start the bias in its working state |
 | the oscillator free-ran 15 MHz below the tuned frequency and never locked | the tuning deck lacked the top's tank wire loads and the lane buffers, about 0.4 % of frequency | tuning runs on the front end, which carries every load that the tank sees in the loop |
-| the DTC's fine bits had no effect when driven through 1 kohm or a kit inverter | each code latch's keeper (0.3 um / 0.13 um) was stronger than the write path, so the latch never flipped | keepers cut to 0.15 um / 1 um in cells/dtc.sp; the delays then run 623 to 1365 ps at tt |
-| the DTC sweep lost edges above about 1 ns of delay | the sweep's reference was high for only 1 ns, shorter than the longest delay | the sweep's reference period is 4 ns |
-| the DAC's vtune range missed most of the varactor's tuning | the string ends were a first guess of 0.15 to 0.75 V, while the varactor tunes between about 0.0 and 0.5 V at the tank's 0.6 V DC | rbottom and rtop of cells/rdac.sp now put the ends at 0.053 and 0.503 V at tt |
-| the injected run drifted about 15 MHz below the tuned frequency over its first 80 ns, out of the lock range | the tank's centre tap was biased by 100 kohm / 100 kohm with 2 pF, a common-mode time constant near 250 ns, and the start-up charge through C2 and Cc moved the tank's DC level and the varactor with it | the divider is 5 kohm / 5 kohm (about 11 ns, 120 uA), and tuning runs measure the frequency from 18 to 30 ns |
-| the injected run still drifted, about 16 MHz down over 70 ns and still moving | vtune's source was the fine string's tap (up to 640 kohm) and a 150 kohm filter, so the varactor's rectified current shifted vtune by tens of millivolts with a time constant near 100 ns | fine string units of 2.5 kohm and a 10 kohm, 1 pF filter in cells/rdac.sp, and the same network in the front-end deck |
-
-## 4 Results at tt
-
-The figures below come from one hand run of benches/ilcm_bench.py at tt on the schematic, the same script and deck
-that signoff runs.
-
-| figure | value |
-|---|---|
-| lock_err_ps | 5.20 (limit 5) |
-| ftl_sign | 1 (two decisions, edges 17 and 31, both lowering the accumulator) |
-| power_mw | 11.58 |
-| loop run | 2916 s of CPU, 96466 steps |
-| block runs | 7 tuning runs (70 to 100 s each), probe 319 s, two detector rounds 92 s, two DTC runs 130 s |
-| codes | band 8, DAC 386, DTC preset 611, LFSR seed 13 |
-| probe | div 1088 ps after the reference (spread 1.5 ps over three edges), detector offset 21.1 ps |
-
-The align loop moved the DTC from 611 to about 622 by edge 16, so the preset was 11 ps off. The probe's front end
-lacks the rdac's real source and the detector's load on div, and at a β near 0.15 a small frequency difference moves
-the locked phase by several picoseconds. lock_err_ps misses because the skip of edge 29 acts on the pulse of edge
-30, the first judged edge, and the error then recovers by about 5 ps over the judged window. The seed plan counted
-the skip's own edge instead of the edge that it acts on. Keeping the last skip eight or more edges ahead of the
-window, and a larger β, are the two ways out, and neither has been run yet.
+| the DTC's fine bits had no effect when driven through 1 kohm or a kit inverter | each code latch's keeper was stronger than the write path | keepers cut in cells/dtc.sp |
+| the injected run drifted about 15 MHz below the tuned frequency over its first 80 ns | a 250 ns common-mode time constant on the centre tap and a high-impedance vtune | a stiffer centre tap and a low-impedance rdac output, since replaced by the tank's DC from vref |
+| the last skip of the 40-cycle run acted on the first judged edge and lock_err_ps read 5.20 ps | the seed plan counted the skip's own edge, not the one it acts on | the settling run's seed keeps the last skip seven cycles clear of the judged window |
+| the settling run's div sat 28 ps off the detector's threshold | the reference's edge time was where its ramp began, 25 ps before its mid-rail crossing from which the pulse lag is measured | every reference edge is placed by its mid-rail crossing |
+| the align loop walked the DTC 40 codes down from its preset | at code 512 the DTC's fine range overlaps the coarse step, and 511 is 36 ps slower than 512 | the settling run presets code 544, checked monotonic against 536 and 552 |
+| the settling run took 620 steps a cycle, against 390 without the kick's nodes | the pulse integrators' reset of 200 ps; a 20 ps one behind a sharper gate took 1570 | a 1 ns reset, gated by the pulse weight: 430 steps a cycle |

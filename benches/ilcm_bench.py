@@ -196,11 +196,15 @@ def report(run, figures):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("role", choices=("loop", "settle", "null", "long"))
+    parser.add_argument("role", choices=("loop", "settle", "null", "long", "model"))
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--plot", help="PNG of the settling and transistor runs")
     parser.add_argument("--run", help="run folder of a hand run (default build/runs/ROLE/CORNER)")
     args = parser.parse_args(argv)
+    if args.role == "model":
+        import model_runs
+        folder, corner, vdd = spice.bench_folder("model", args.corner, LEAVES, args.run)
+        return model_runs.bench(Run(folder=folder, corner=corner, vdd=vdd))
     run = loop_runs.setup(args.role, args.corner, args.run, WORKERS)
     if args.role == "loop":
         figures = loop(run, args.plot)

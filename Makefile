@@ -7,8 +7,9 @@ RUNS    := build/runs
 VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl loop tables test pytest rtl-test signoff pending clean blocks \
-        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check
+.PHONY: all rtl loop loop-long loop-null crossings-loop tables test pytest rtl-test signoff pending clean blocks \
+        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
+        synth reset-test cocotb logic
 
 # main job
 all: rtl loop
@@ -21,6 +22,20 @@ $(VVP_DIR)/ilcm_ctrl.vvp: rtl/*.sv benches/loop_logic.sv
 
 loop: rtl
 	$(PYTHON) benches/ilcm_bench.py loop --corner $(CORNER) --plot doc/lock_transient.png
+
+# the whole 40-cycle transistor run, preset to +2 MHz
+loop-long: rtl
+	$(PYTHON) benches/ilcm_bench.py long --corner $(CORNER)
+
+# settling runs at the FTL's null and 0.5 MHz below it
+loop-null: rtl
+	$(PYTHON) benches/ilcm_bench.py null --corner $(CORNER)
+
+# block and settling runs at the crossings of the ranges
+crossings-loop: rtl
+	for corner in slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs; do \
+	    $(PYTHON) benches/ilcm_bench.py settle --corner $$corner || echo "crossings-loop: $$corner failed"; \
+	done
 
 tables:
 	$(PYTHON) tables/make_tables.py
@@ -58,10 +73,37 @@ cosim-check:
 blocks: r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps
 
 # tests
-test: pytest rtl-test
+test: pytest rtl-test reset-test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# logic
+RTL       := rtl/ilcm_ctrl.sv rtl/ilcm_regs.sv rtl/ilcm_watchdog.sv
+SYNTH_DIR := build/synth
+
+# Any latch, before or after mapping, fails the target. read_slang turns an
+# always_comb that misses a branch into a logic loop instead, so check -assert
+# fails on that too.
+synth:
+	mkdir -p $(SYNTH_DIR)
+	TERM=dumb yosys -q -l $(SYNTH_DIR)/ilcm_ctrl.log -p "read_slang $(RTL) --top ilcm_ctrl; \
+	    hierarchy -check -top ilcm_ctrl; proc; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; \
+	    check -assert; synth -top ilcm_ctrl -flatten; select -assert-none t:\$$_DLATCH* t:\$$_SR_*; stat; \
+	    write_json $(SYNTH_DIR)/ilcm_ctrl.json"
+
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -s reset_test -o build/reset/reset_test.vvp $(RTL) benches/loop_logic.sv tb/reset_test.sv
+	cd build/reset && vvp -n reset_test.vvp | tee reset_test.log
+	grep -q '^reset_unknowns = 0$$' build/reset/reset_test.log
+
+# cocotb cases around the model, then both figures of the logic bench
+cocotb:
+	$(MAKE) -C tb
+
+logic:
+	$(PYTHON) tb/logic_bench.py
 
 rtl-test:
 	mkdir -p $(VVP_DIR)
@@ -78,3 +120,15 @@ pending:
 
 clean:
 	rm -rf build
+
+# model bench and its runs
+MODEL_WORKERS ?= 4
+.PHONY: model plants review-model crossings-model
+model:
+	$(PYTHON) benches/model_runs.py bench --corner $(CORNER) --workers $(MODEL_WORKERS)
+plants:
+	$(PYTHON) benches/model_runs.py plants --workers $(MODEL_WORKERS)
+review-model:
+	$(PYTHON) benches/model_runs.py review
+crossings-model:
+	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)

@@ -25,10 +25,11 @@ from ilcm_bench import MAX_STEP  # noqa: E402
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
-LEAVES = ("gblc", "tank", "injpair", "quaddiv", "bias")
+LEAVES = ("gblc", "tank", "injpair", "quaddiv", "bias", "rdac")
 F_CENTRE = 4.0e9
-VREF = 0.30                # stands in for the bias block's vref until it lands
-VTUNE_LOW, VTUNE_HIGH = 0.45, 0.95
+VREF = 0.30                # DC of the core copies' tank nodes; the core is AC-coupled to the tank
+DAC_CODES = (0, 511, 512, 1023)
+DAC_MID = 512
 TAIL_RATIO = 1.43e-3 / 50e-6
 WORKERS = 4
 F_AC = (2.5e9, 6.0e9)
@@ -52,20 +53,9 @@ class Run:
 # ------------------------------------------------------------------------------
 # Every deck holds the vco with both quaddiv copies on the tank, each with its
 # outputs on 20 fF (the cml2cmos input), and the tank wires of the ilcm top.
-# The quaddiv inputs are AC-coupled here with their own 0.6 V bias, standing in
-# for the coupling that the divider cell will carry itself.
-LOADS = """* quaddiv loads, AC-coupled
-vqbias  qbias 0     0.6
-xcqlp   tank_p qlp        cap_cmim w=18u l=18u
-xcqln   tank_n qln        cap_cmim w=18u l=18u
-xrqlp   qlp   qbias 0     rppd  w=0.5u l=40u
-xrqln   qln   qbias 0     rppd  w=0.5u l=40u
-xqdl    qlp qln qdl_i qdl_ib qdl_q qdl_qb ibias_qdl en vdd 0  quaddiv
-xcqfp   tank_p qfp        cap_cmim w=18u l=18u
-xcqfn   tank_n qfn        cap_cmim w=18u l=18u
-xrqfp   qfp   qbias 0     rppd  w=0.5u l=40u
-xrqfn   qfn   qbias 0     rppd  w=0.5u l=40u
-xqdf    qfp qfn qdf_i qdf_ib qdf_q qdf_qb ibias_qdf en vdd 0  quaddiv
+LOADS = """* quaddiv loads
+xqdl    tank_p tank_n qdl_i qdl_ib qdl_q qdl_qb ibias_qdl en vdd 0  quaddiv
+xqdf    tank_p tank_n qdf_i qdf_ib qdf_q qdf_qb ibias_qdf en vdd 0  quaddiv
 cqdl1   qdl_i  0    20f
 cqdl2   qdl_ib 0    20f
 cqdl3   qdl_q  0    20f
@@ -77,14 +67,23 @@ cqdf4   qdf_qb 0    20f
 cwtp    tank_p 0    12f
 cwtn    tank_n 0    12f"""
 
-BIAS = """* bias block, with the loop deck's nodeset
+BIAS = """* bias block and vref, with the loop deck's nodeset
 xbias   en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3
-+       ibias_c2cf ibias_c2cd vdd 0  bias
++       ibias_c2cf ibias_c2cd vref vdd 0  bias
 .nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38"""
+
+# The rdac's output network, for runs that take vtune from a bench source at a
+# voltage that the rdac gives at some code
+VTUNE_NETWORK = """xrvt    vt_s  vtune 0  rppd w=1u l=38.56u
+xcvt    vtune 0       cap_cmim w=46u l=46u"""
 
 
 def thermometer(band):
     return " ".join(f"band{index}" for index in range(15)), [1 if index < band else 0 for index in range(15)]
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
 
 
 def pins(names, levels, vdd):
@@ -95,8 +94,18 @@ def pins(names, levels, vdd):
     return lines
 
 
-def frame(run, band, vtune, title, vdd=None, temp=None, vtune_step=None):
-    """Supplies, vref, vtune, band pins and the bias block of every deck."""
+@dataclass(frozen=True)
+class Code:
+    """A DAC code, for runs that hold the rdac itself."""
+    value: int
+
+
+def frame(run, band, vtune, title, vdd=None, temp=None):
+    """Supplies, bias and vref, vtune, and the band pins of every deck.
+
+    vtune is a voltage from a bench source through the rdac's output network, or a
+    Code that the rdac itself turns into vtune.
+    """
     vdd = run.vdd if vdd is None else vdd
     lines = [title, spice.includes(run.folder), ".option method=trap"]
     if temp is not None:
@@ -107,22 +116,16 @@ def frame(run, band, vtune, title, vdd=None, temp=None, vtune_step=None):
         "ren     en_s  en    1k",
         "vinj    inj_s 0     0",
         "rinj    inj_s inj   1k",
-        "* vref, standing in for the bias block's output",
-        f"vvref   vref_s 0    {VREF}",
-        "xrvref  vref_s vref 0  rppd w=1u l=3.6u",
+        BIAS,
     ]
-    if vtune_step is None:
-        lines += ["* vtune through the rdac's output network",
-                  f"vvt     vt_s  0     {vtune:.5g}"]
+    if isinstance(vtune, Code):
+        names = [f"dac{index}" for index in range(10)]
+        lines += ["* rdac at a fixed code", f"xrdac   {' '.join(names)} vtune vref en vdd 0  rdac"]
+        lines += pins(names, bits(vtune.value, 10), vdd)
     else:
-        moment, value = vtune_step
-        lines += ["* vtune through the rdac's output network, stepped once",
-                  f"vvt     vt_s  0     pwl(0 {vtune:.5g} {moment:.4g} {vtune:.5g} "
-                  f"{moment + 20e-12:.4g} {value:.5g})"]
-    lines += ["xrvt    vt_s  vtune 0  rppd w=0.5u l=19.1u",
-              "xcvt    vtune 0       cap_cmim w=25.8u l=25.8u"]
+        lines += ["* vtune from a bench source through the rdac's output network",
+                  f"vvt     vt_s  0     {vtune:.5g}", VTUNE_NETWORK]
     lines += pins([f"band{index}" for index in range(15)], thermometer(band)[1], vdd)
-    lines.append(BIAS)
     return lines
 
 
@@ -137,17 +140,17 @@ def core_feed(lines, gm_bias, node="ibias"):
 
 
 def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, kick=0.2e-12,
-              vtune_step=None, enable_at=None, kick_at=20e-12):
+              enable_at=None, kick_at=20e-12):
     """Free-running vco with its loads.
 
     kick is the differential charge (C) of a 40 ps bench current pulse at 20 ps:
     0.2 pC starts the tank near 0.2 V and skips most of the start-up, 1 fC gives
     the 1 mV kick of a start-up run. The pulse source loads nothing once it ends.
     gm_bias replaces the bias block's feed to gblc by a bench current, for the
-    start-up search. vtune_step (time, volts) moves vtune once during the run.
-    enable_at starts the run in standby and raises en then, with a 40 ps edge.
+    start-up search. enable_at starts the run in standby and raises en then,
+    with a 50 ps edge.
     """
-    lines = frame(run, band, vtune, f"vco free run, band {band}", vdd, temp, vtune_step)
+    lines = frame(run, band, vtune, f"vco free run, band {band}", vdd, temp)
     if enable_at is not None:
         high = run.vdd if vdd is None else vdd
         lines = [line if not line.startswith("ven ") else
@@ -180,8 +183,7 @@ def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, k
 def tank_copy(suffix, bands, feeds):
     """The tank, coil, injection pair and quaddiv loads on nodes tp{suffix}, tn{suffix}."""
     text = LOADS.replace("tank_p", f"tp{suffix}").replace("tank_n", f"tn{suffix}")
-    for old in ("qlp", "qln", "qfp", "qfn", "xcqlp", "xcqln", "xrqlp", "xrqln", "xqdl", "xcqfp", "xcqfn",
-                "xrqfp", "xrqfn", "xqdf", "cwtp", "cwtn", "vqbias", "qbias"):
+    for old in ("xqdl", "xqdf", "cwtp", "cwtn"):
         text = re.sub(rf"\b{old}\b", f"{old}{suffix}", text)
     text = re.sub(r"\b(qd[lf]_i|qd[lf]_ib|qd[lf]_q|qd[lf]_qb|cqd[lf]\d)\b", lambda match: match.group(1) + suffix, text)
     text = text.replace("ibias_qdl", feeds[0]).replace("ibias_qdf", feeds[1])
@@ -414,21 +416,33 @@ def threshold(currents, values):
     raise BenchError("the values do not cross zero upward over the currents given")
 
 
-def growth_rate(time, diff, early, late):
-    """Envelope growth rate (1/s) between two windows, from the peak |diff| in each,
-    and the late window's peak."""
+def tone_amplitude(time, value, start, stop, frequency, spread=0.15, points=31):
+    """Largest Hann-windowed Fourier amplitude of value within spread of frequency,
+    over one window. A tone of amplitude a reads a (to within the window's ripple)."""
     time = np.asarray(time, dtype=float)
-    diff = np.asarray(diff, dtype=float)
-    peaks = []
-    for start, stop in (early, late):
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 10:
-            raise BenchError(f"window {start:.3g} to {stop:.3g} s holds too few points")
-        peaks.append(np.abs(diff[inside]).max())
-    if min(peaks) <= 0:
-        raise BenchError("a window holds no signal")
-    rate = math.log(peaks[1] / peaks[0]) / (0.5 * (late[0] + late[1]) - 0.5 * (early[0] + early[1]))
-    return rate, float(peaks[1])
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"window {start:.3g} to {stop:.3g} s holds too few points")
+    grid = np.linspace(start, stop, 1024)
+    samples = np.interp(grid, time[inside], value[inside])
+    window = np.hanning(grid.size)
+    best = 0.0
+    for trial in np.linspace((1 - spread) * frequency, (1 + spread) * frequency, points):
+        phasor = np.sum(window * samples * np.exp(-2j * math.pi * trial * grid))
+        best = max(best, 2 * abs(phasor) / window.sum())
+    return best
+
+
+def growth_rate(time, diff, early, late, frequency):
+    """Growth rate (1/s) of the tone near frequency between two windows, and its
+    amplitude in the late one. Tones away from it, such as a quaddiv running
+    without a clock, are left out."""
+    amplitudes = [tone_amplitude(time, diff, start, stop, frequency) for start, stop in (early, late)]
+    if min(amplitudes) <= 0:
+        raise BenchError("a window holds no signal near the tank's frequency")
+    middle = [0.5 * (start + stop) for start, stop in (early, late)]
+    return math.log(amplitudes[1] / amplitudes[0]) / (middle[1] - middle[0]), float(amplitudes[1])
 
 
 def least_start(results):
@@ -580,11 +594,12 @@ def free_run(run, band, vtune, name, **options):
     return {"frequency": frequency, "amplitude": amplitude, "supply": current, "gm_current": gm_current}
 
 
-def start_run(run, band, vtune, gm_bias, name):
-    """Whether a 1 mV kick grows at a bench Gm feed, and the Gm current it gives."""
-    folder, text = simulate(run, free_deck(run, band, vtune, name, START_STOP, gm_bias=gm_bias, kick=1e-15), name)
+def start_run(run, band, vtune, gm_bias, frequency, name):
+    """Whether a 5 mV kick grows at a bench Gm feed, and the Gm current it gives.
+    frequency is the tank's small-signal frequency, where the growth is read."""
+    folder, text = simulate(run, free_deck(run, band, vtune, name, START_STOP, gm_bias=gm_bias, kick=5e-15), name)
     waves = read_waves(folder / f"{name}.txt", 3)
-    rate, late = growth_rate(waves[:, 0], waves[:, 1], *GROWTH_WINDOWS)
+    rate, late = growth_rate(waves[:, 0], waves[:, 1], *GROWTH_WINDOWS, frequency)
     gm_current = spice.figures(text).get("gm_current")
     if gm_current is None:
         raise BenchError(f"{name}: no Gm-cell current in the log")
@@ -597,9 +612,29 @@ def parallel(run, function, cases):
         return list(pool.map(lambda case: function(*case), cases))
 
 
-def band_table(run):
-    """Frequency of every band at both ends of the DAC."""
-    cases = [(band, vtune) for band in range(16) for vtune in (VTUNE_LOW, VTUNE_HIGH)]
+def rdac_levels(run):
+    """vtune at a few DAC codes, from the rdac's operating point on the bias block's vref."""
+    names = [f"dac{index}" for index in range(10)]
+    lines = ["rdac levels", spice.includes(run.folder), f"vsup    vdd   0     {run.vdd:.5g}",
+             f"ven     en    0     {run.vdd:.5g}", BIAS]
+    for index, code in enumerate(DAC_CODES):
+        lines.append(f"xrdac{index} {' '.join(f'{name}_{index}' for name in names)} vtune{index} vref en vdd 0  rdac")
+        lines += [f"v_{name}_{index} {name}_{index} 0 {level * run.vdd:.4g}"
+                  for name, level in zip(names, bits(code, 10))]
+    lines += [".control", "op"]
+    lines += [f'echo "vtune_{code} = $&v(vtune{index})"' for index, code in enumerate(DAC_CODES)]
+    lines += ['echo "vref = $&v(vref)"', ".endc", ".end"]
+    _, text = simulate(run, "\n".join(lines) + "\n", "rdac_levels")
+    found = spice.figures(text)
+    missing = [code for code in DAC_CODES if f"vtune_{code}" not in found]
+    if missing or "vref" not in found:
+        raise BenchError(f"rdac_levels: no vtune at codes {missing} or no vref in the log")
+    return {code: found[f"vtune_{code}"] for code in DAC_CODES}, found["vref"]
+
+
+def band_table(run, ends):
+    """Frequency of every band at both ends of the DAC, ends being their vtune."""
+    cases = [(band, vtune) for band in range(16) for vtune in ends]
     results = parallel(run, lambda band, vtune: free_run(run, band, vtune, f"band{band:02d}_{int(vtune * 1000)}",
                                                          kick=BAND_KICK), cases)
     table = {}
@@ -623,7 +658,7 @@ def small_signal_run(run, band, vtune, name, gm_bias=None):
     return found
 
 
-def startup_search(run, band, vtune, feed_op):
+def startup_search(run, band, vtune, feed_op, frequency):
     """Least Gm feed that starts, by transient, and the start-up condition's prediction.
 
     Rounds of parallel runs step down (or up) by a factor until a run that starts
@@ -631,7 +666,7 @@ def startup_search(run, band, vtune, feed_op):
     """
     def batch(shares):
         feeds = [feed_op * share for share in shares]
-        return parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
+        return parallel(run, lambda feed: start_run(run, band, vtune, feed, frequency, f"start_{feed * 1e9:.0f}n"),
                         [(feed,) for feed in feeds])
 
     results = batch((0.1, 0.2, 0.35, 0.55))
@@ -668,8 +703,12 @@ def startup_search(run, band, vtune, feed_op):
 def figures(run):
     """Every figure of the bench at the run's corner."""
     found = {}
-    table = band_table(run)
-    ranges = [(table[band][VTUNE_HIGH]["frequency"], table[band][VTUNE_LOW]["frequency"]) for band in range(16)]
+    levels, found["vref_v"] = rdac_levels(run)
+    low, high = sorted((levels[0], levels[1023]))
+    found["vtune_low_v"], found["vtune_high_v"] = low, high
+    found["rdac_step_mv"] = max(abs(levels[1023] - levels[0]) / 1023, abs(levels[512] - levels[511])) * 1e3
+    table = band_table(run, (low, high))
+    ranges = [(table[band][high]["frequency"], table[band][low]["frequency"]) for band in range(16)]
     found["cover_lo_ghz"], found["cover_hi_ghz"], found["overlap_min_pct"] = band_cover(ranges)
     found["cover_lo_ghz"] /= 1e9
     found["cover_hi_ghz"] /= 1e9
@@ -682,8 +721,8 @@ def figures(run):
 
     # operating point and the phase-balance equation
     band = int(np.argmin([abs(middle - F_CENTRE) for middle in middles]))
-    operating = free_run(run, band, VTUNE_LOW, "operating", stop=OPERATING_STOP, window=OPERATING_WINDOW)
-    small = small_signal_run(run, band, VTUNE_LOW, "operating_ac")
+    operating = free_run(run, band, low, "operating", stop=OPERATING_STOP, window=OPERATING_WINDOW)
+    small = small_signal_run(run, band, low, "operating_ac")
     found["operating_band"] = band
     found["f_sim_ghz"] = operating["frequency"] / 1e9
     found["f_balance_ghz"] = small["f_balance"] / 1e9
@@ -696,24 +735,27 @@ def figures(run):
     found["gblc_mw"] = small["core_current"] * run.vdd * 1e3
 
     # start-up at the most loaded tank: every unit in, varactor at its largest
-    feed_op = 50e-6 * table[15][VTUNE_HIGH]["gm_current"] / small["gm_current"]
-    search = startup_search(run, 15, VTUNE_HIGH, feed_op)
-    gm_op = table[15][VTUNE_HIGH]["gm_current"]
+    loaded = small_signal_run(run, 15, high, "loaded_ac")
+    feed_op = 50e-6 * table[15][high]["gm_current"] / loaded["gm_current"]
+    search = startup_search(run, 15, high, feed_op, loaded["f_small"])
+    gm_op = table[15][high]["gm_current"]
     found["gm_op_ma"] = gm_op * 1e3
     found["gm_least_ma"] = search["gm_least"] * 1e3
     found["gm_predicted_ma"] = search["gm_predicted"] * 1e3
     found["startup_margin"] = gm_op / search["gm_least"]
     found["startup_err_pct"] = 100 * abs(search["gm_predicted"] / search["gm_least"] - 1)
 
-    # pushing and drift at fixed codes
-    vtune_mid = 0.5 * (VTUNE_LOW + VTUNE_HIGH)
+    # pushing and drift at fixed codes, with vref and vtune from the bias block and the rdac
     cases = [("push_low", {"vdd": 0.99 * run.vdd}), ("push_high", {"vdd": 1.01 * run.vdd}),
              ("mid", {}), ("cold", {"temp": -40}), ("hot", {"temp": 105})]
-    results = parallel(run, lambda name, options: free_run(run, band, vtune_mid, name, kick=BAND_KICK, **options),
-                       cases)
+    results = parallel(run, lambda name, options: free_run(run, band, Code(DAC_MID), name, kick=BAND_KICK,
+                                                           **options), cases)
     by_name = {name: result["frequency"] for (name, _), result in zip(cases, results)}
     found["pushing_mhz_per_v"] = (by_name["push_high"] - by_name["push_low"]) / (0.02 * run.vdd) / 1e6
     found["drift_ppm_per_c"] = (by_name["hot"] - by_name["cold"]) / by_name["mid"] / 145 * 1e6
+    temps = [by_name[name] for name in ("cold", "mid", "hot")]
+    found["drift_span_pct"] = 100 * (max(temps) - min(temps)) / by_name["mid"]
+    found["span_need_pct"] = found["band_step_max_pct"] + 2 * found["drift_span_pct"]
     return found
 
 
@@ -727,7 +769,8 @@ def main(argv):
     folder, corner, vdd = spice.bench_folder("osc", args.corner, LEAVES, args.run)
     run = Run(Path(folder), corner, vdd, workers=args.jobs)
     print(f"osc bench at {corner}, vdd {vdd} V, {run.workers} workers")
-    print(f"vref and vtune from bench sources through 1 kohm and the rdac's output network")
+    print("vref from the bias block; vtune from the rdac, or at its end levels from a bench source "
+          "through its output network")
     found = figures(run)
     for key, value in found.items():
         print(f"{key} = {value:.6g}")

@@ -9,30 +9,19 @@ rinj    inj_s inj   1k
 vhi     bhi   0     {vdd}
 vlo     blo   0     0
 
-* vref and vtune stand in for the bias block and the rdac
-vvref   vref_s 0    0.30
-xrvref  vref_s vref 0 rppd w=1u l=3.6u
-vvt     vt_s  0     0.70
-xrvt    vt_s  vtune 0 rppd w=0.5u l=19.1u
-xcvt    vtune 0       cap_cmim w=25.8u l=25.8u
-
-* bias block
+* bias block and vref, with the loop deck's nodeset
 xbias   en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3
-+       ibias_c2cf ibias_c2cd vdd 0  bias
++       ibias_c2cf ibias_c2cd vref vdd 0  bias
 .nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38
 
-* quaddiv loads, AC-coupled, outputs into 20 fF
-vqbias  qbias 0     0.6
-xcqlp   tank_p qlp        cap_cmim w=18u l=18u
-xcqln   tank_n qln        cap_cmim w=18u l=18u
-xrqlp   qlp   qbias 0     rppd  w=0.5u l=40u
-xrqln   qln   qbias 0     rppd  w=0.5u l=40u
-xqdl    qlp qln qdl_i qdl_ib qdl_q qdl_qb ibias_qdl en vdd 0  quaddiv
-xcqfp   tank_p qfp        cap_cmim w=18u l=18u
-xcqfn   tank_n qfn        cap_cmim w=18u l=18u
-xrqfp   qfp   qbias 0     rppd  w=0.5u l=40u
-xrqfn   qfn   qbias 0     rppd  w=0.5u l=40u
-xqdf    qfp qfn qdf_i qdf_ib qdf_q qdf_qb ibias_qdf en vdd 0  quaddiv
+* vtune from a bench source through the rdac's output network
+vvt     vt_s  0     0.70
+xrvt    vt_s  vtune 0 rppd w=1u l=38.56u
+xcvt    vtune 0       cap_cmim w=46u l=46u
+
+* quaddiv loads, outputs into 20 fF
+xqdl    tank_p tank_n qdl_i qdl_ib qdl_q qdl_qb ibias_qdl en vdd 0  quaddiv
+xqdf    tank_p tank_n qdf_i qdf_ib qdf_q qdf_qb ibias_qdf en vdd 0  quaddiv
 cqdl1   qdl_i  0    20f
 cqdl2   qdl_ib 0    20f
 cqdl3   qdl_q  0    20f

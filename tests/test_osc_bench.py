@@ -57,19 +57,35 @@ def test_read_waves_garbled(tmp_path, text):
         osc_bench.read_waves(path, 3)
 
 
+def test_tone_amplitude_known():
+    time, diff = sine(frequency=3.4e9, amplitude=0.01, stop=10e-9)
+    assert osc_bench.tone_amplitude(time, diff, 2e-9, 8e-9, 3.5e9) == pytest.approx(0.01, rel=0.03)
+
+
+def test_tone_amplitude_leaves_a_far_tone_out():
+    time, diff = sine(frequency=4.45e9, amplitude=0.01, stop=10e-9)
+    assert osc_bench.tone_amplitude(time, diff, 2e-9, 8e-9, 3.4e9) < 0.001
+
+
 def test_growth_rate_sign():
     time, diff = sine(growth=2e8, stop=30e-9)
-    rate, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9))
+    rate, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)
     assert rate == pytest.approx(2e8, rel=0.05)
-    assert late == pytest.approx(0.4 * math.exp(2e8 * 28e-9), rel=0.05)
+    assert late == pytest.approx(0.4 * math.exp(2e8 * 26.5e-9), rel=0.05)
     time, diff = sine(growth=-2e8, stop=30e-9)
-    assert osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9))[0] < 0
+    assert osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)[0] < 0
+
+
+def test_growth_rate_ignores_a_steady_far_tone():
+    time, tank = sine(frequency=3.3e9, amplitude=1e-3, growth=-1e8, stop=30e-9)
+    _, divider = sine(frequency=4.45e9, amplitude=8e-3, stop=30e-9)
+    assert osc_bench.growth_rate(time, tank + divider, (3e-9, 6e-9), (18e-9, 21e-9), 3.3e9)[0] < 0
 
 
 def test_growth_rate_empty_window():
     time, diff = sine(stop=30e-9)
     with pytest.raises(BenchError, match="too few"):
-        osc_bench.growth_rate(time, diff, (5e-9, 5.001e-9), (25e-9, 28e-9))
+        osc_bench.growth_rate(time, diff, (5e-9, 5.001e-9), (25e-9, 28e-9), 3.9e9)
 
 
 # Bands

@@ -17,26 +17,26 @@ xeni    enb   en    vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0
 xenp    enb   en    vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpoff   pbias en    vdd   vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvoff   vcm   enb   vss   vss   sg13_lv_nmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u $ footer, 14 mV at 1.3 mA
+xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u  $ footer, 15 mV at 1.45 mA
 
 * bias mirrors
 xnd     ibias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 50 uA diode
 xnleg   pbias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpd     pbias pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xpleg   vbn   pbias vdd   vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xnb     vbn   vbn   vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vbn near 0.83 V, nsrc near 0.12 V
+xnb     vbn   vbn   vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ vbn near 0.83 V, nsrc near 0.12 V
 
 * Gm-cell tails
-xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=252u l=0.26u ng=50 as=44.6p ad=44.6p ps=280u pd=280u  $ 2.4 mA, sets the Gm current
-xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=176u l=0.5u  ng=44 as=31.3p ad=31.3p ps=200u pd=200u  $ 1.6 mA, two thirds of xpt
-xm5     nsrc  vcm   vss   vss   sg13_lv_nmos  w=52u  l=0.26u ng=13 as=9.52p ad=9.52p ps=60.8u pd=60.8u $ takes the rest, vcm near 0.52 V
+xpt     psrc  pbias vdd   vdd   sg13_lv_pmos  w=290u l=0.26u ng=58 as=51p ad=51p ps=320u pd=320u  $ 2.7 mA, sets the Gm current
+xnt     nsrc  ibias vss   vss   sg13_lv_nmos  w=202u l=0.5u ng=50 as=35.7p ad=35.7p ps=228u pd=228u  $ 1.9 mA, about 0.7 of xpt
+xm5     nsrc  vcm   vss   vss   sg13_lv_nmos  w=60u l=0.26u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u  $ takes the rest, vcm near 0.52 V
 xcfm5   vcm   vss               cap_cmim      w=29u  l=29u                                            $ 1.3 pF, dominant pole of the CM loop
 
 * Gm-cells
-xm3p    gmo_p bn_p  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=5.44p ad=5.44p ps=34.7u pd=34.7u $ gm/ID 7.4 at 1.19 mA, tables/gmid_nmos_tt.csv
-xm4p    gmo_p bp_p  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=8.16p ad=8.16p ps=52.1u pd=52.1u $ gm/ID 5.8 at 1.19 mA, tables/gmid_pmos_tt.csv
-xm3n    gmo_n bn_n  nsrc  vss   sg13_lv_nmos  w=24u  l=0.13u ng=6  as=5.44p ad=5.44p ps=34.7u pd=34.7u
-xm4n    gmo_n bp_n  psrc  vdd   sg13_lv_pmos  w=40u  l=0.13u ng=10 as=8.16p ad=8.16p ps=52.1u pd=52.1u
+xm3p    gmo_p bn_p  nsrc  vss   sg13_lv_nmos  w=28u l=0.13u ng=7 as=5.44p ad=5.44p ps=34.7u pd=34.7u  $ gm/ID 7.5 at 1.36 mA, tables/gmid_nmos_tt.csv
+xm4p    gmo_p bp_p  psrc  vdd   sg13_lv_pmos  w=46u l=0.13u ng=12 as=9.12p ad=9.12p ps=58.4u pd=58.4u  $ gm/ID 5.8 at 1.36 mA, tables/gmid_pmos_tt.csv
+xm3n    gmo_n bn_n  nsrc  vss   sg13_lv_nmos  w=28u l=0.13u ng=7 as=5.44p ad=5.44p ps=34.7u pd=34.7u
+xm4n    gmo_n bp_n  psrc  vdd   sg13_lv_pmos  w=46u l=0.13u ng=12 as=9.12p ad=9.12p ps=58.4u pd=58.4u
 
 * Gm gate coupling
 * The PMOS gates take their DC from nsrc, so that psrc sits one VSG above it
@@ -63,10 +63,10 @@ xccp    tank_p ain_p            cap_cmim      w=20u  l=20u                      
 xccn    tank_n ain_n            cap_cmim      w=20u  l=20u
 xrfp    ax_p  ain_p vss         rppd          w=0.5u l=20u                                            $ about 10 kOhm, light on the tank
 xrfn    ax_n  ain_n vss         rppd          w=0.5u l=20u
-xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p ad=6.8p ps=43.4u pd=43.4u $ 20 uA/um at tt, still 0.38 mA at slow
-xm2p    ax_p  ain_p vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
-xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p ad=6.8p ps=43.4u pd=43.4u
-xm2n    ax_n  ain_n vdd   vdd   sg13_lv_pmos  w=48u  l=0.13u ng=12 as=9.52p ad=9.52p ps=60.8u pd=60.8u
+xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=36u l=0.13u ng=9 as=6.8p ad=6.8p ps=43.4u pd=43.4u  $ 20 uA/um at tt, 0.42 mA at slow
+xm2p    ax_p  ain_p vdd   vdd   sg13_lv_pmos  w=54u l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
+xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=36u l=0.13u ng=9 as=6.8p ad=6.8p ps=43.4u pd=43.4u
+xm2n    ax_n  ain_n vdd   vdd   sg13_lv_pmos  w=54u l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
 xral    ax_p  ax_n  vss         rhigh         w=4u   l=2u                                             $ about 0.7 kOhm, sets the A-cell f_c
 
 * Miller neutralisation

@@ -416,7 +416,7 @@ def threshold(currents, values):
     raise BenchError("the values do not cross zero upward over the currents given")
 
 
-def tone_amplitude(time, value, start, stop, frequency, spread=0.15, points=31):
+def tone_amplitude(time, value, start, stop, frequency, spread=0.08, points=17):
     """Largest Hann-windowed Fourier amplitude of value within spread of frequency,
     over one window. A tone of amplitude a reads a (to within the window's ripple)."""
     time = np.asarray(time, dtype=float)
@@ -559,8 +559,9 @@ def paper_figures(found, op):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-GROWTH_WINDOWS = ((3e-9, 6e-9), (18e-9, 21e-9))
-START_STOP = 21e-9
+GROWTH_WINDOWS = ((3e-9, 8e-9), (18e-9, 23e-9))
+START_STOP = 23e-9
+START_KICK = 30e-15
 STARTED = 0.05
 SEARCH_ROUNDS = 3
 FREE_STOP, FREE_WINDOW = 6.5e-9, 2.5e-9
@@ -595,9 +596,12 @@ def free_run(run, band, vtune, name, **options):
 
 
 def start_run(run, band, vtune, gm_bias, frequency, name):
-    """Whether a 5 mV kick grows at a bench Gm feed, and the Gm current it gives.
-    frequency is the tank's small-signal frequency, where the growth is read."""
-    folder, text = simulate(run, free_deck(run, band, vtune, name, START_STOP, gm_bias=gm_bias, kick=5e-15), name)
+    """Whether a 30 mV kick grows at a bench Gm feed, and the Gm current it gives.
+    frequency is the tank's small-signal frequency, where the growth is read. The
+    kick stays well above the few millivolts that the quaddivs put on the tank
+    while they run without a clock."""
+    folder, text = simulate(run, free_deck(run, band, vtune, name, START_STOP, gm_bias=gm_bias, kick=START_KICK),
+                            name)
     waves = read_waves(folder / f"{name}.txt", 3)
     rate, late = growth_rate(waves[:, 0], waves[:, 1], *GROWTH_WINDOWS, frequency)
     gm_current = spice.figures(text).get("gm_current")

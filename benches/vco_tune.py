@@ -83,15 +83,81 @@ def enable_common_mode(root, corner, band, vtune):
                                kick_at=ENABLE_AT + 20e-9)
     spice.run(deck, folder, "enable")
     waves = osc_bench.read_waves(folder / "enable.txt", 3)
-    time, common = waves[:, 0], waves[:, 2]
+    time = waves[:, 0]
+    # common mode averaged over 1 ns, which holds four or more cycles of its 2f ripple
+    grid = np.arange(time[0], time[-1], 10e-12)
+    smooth = np.convolve(np.interp(grid, time, waves[:, 2]), np.ones(100) / 100, mode="same")
+    time, common = grid[50:-50], smooth[50:-50]
     before = common[time < ENABLE_AT].mean()
     peak, settled = settling(time, common, ENABLE_AT, 2e-3)
-    frequency, amplitude = osc_bench.oscillation(time, waves[:, 1], ENABLE_STOP - 20e-9)
+    frequency, amplitude = osc_bench.oscillation(waves[:, 0], waves[:, 1], ENABLE_STOP - 20e-9)
     print(f"cm_standby_v = {before:.4f}")
     print(f"cm_final_v = {common[time >= ENABLE_STOP - 10e-9].mean():.4f}")
     print(f"cm_peak_mv = {peak * 1e3:.1f}")
     print(f"cm_settle_ns = {settled * 1e9:.1f}")
     print(f"amplitude_v = {amplitude:.3f}")
+
+
+LSB_BANDS = (0, 15)
+CARRIES = (0, 127, 255, 383, 511, 639, 767, 895, 1022)
+
+
+def largest_lsb(root, corner, pool):
+    """Peak DAC LSB in MHz: the steepest vtune slope of each end band times the
+    rdac's largest code step, from its carries."""
+    folder = spice.prepare(Path(root) / "lsb", corner)
+    run = osc_bench.Run(folder, corner, spice.CORNERS[corner]["vdd"])
+    saved = osc_bench.DAC_CODES
+    osc_bench.DAC_CODES = tuple(sorted({code for carry in CARRIES for code in (carry, carry + 1)}))
+    try:
+        levels, _ = osc_bench.rdac_levels(run)
+    finally:
+        osc_bench.DAC_CODES = saved
+    step = max(abs(levels[carry + 1] - levels[carry]) for carry in CARRIES)
+    low, high = sorted((levels[0], levels[1023]))
+    vtunes = list(np.linspace(low, high, 11))
+    worst = 0.0
+    for band in LSB_BANDS:
+        runs = list(pool.map(lambda vtune: osc_bench.free_run(run, band, vtune, f"b{band}_v{int(vtune * 1e4)}",
+                                                              kick=osc_bench.BAND_KICK), vtunes))
+        frequencies = np.array([result["frequency"] for result in runs])
+        slope = float(np.max(np.abs(np.diff(frequencies) / np.diff(vtunes))))
+        print(f"band{band}_slope_peak_mhz_per_v = {slope / 1e6:.0f}")
+        worst = max(worst, slope * step)
+    print(f"rdac_step_max_mv = {step * 1e3:.3f}")
+    print(f"lsb_max_mhz = {worst / 1e6:.3f}")
+
+
+R1_DECK = spice.ROOT / "benches" / "r1_modes.sp"
+
+
+def mismatch_header(corner, seed):
+    """The corner's model lines with the kit's mismatch sections and a fixed seed."""
+    lines = []
+    for line in spice.corner_header(corner, seed).splitlines():
+        for kind in ("mos_", "res_", "cap_"):
+            if line.startswith(".lib") and f" {kind}" in line:
+                line += "_mismatch"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def r1_mismatch(root, corner, seeds, pool):
+    """benches/r1_modes.sp on fixed-seed mismatch samples."""
+    def one(seed):
+        folder = spice.prepare(Path(root) / f"r1_seed{seed}", corner)
+        (folder / "header.spice").write_text(mismatch_header(corner, seed))
+        return seed, spice.figures(spice.run(spice.with_includes(R1_DECK.read_text()), folder, "r1_modes"))
+    results = list(pool.map(one, seeds))
+    for seed, found in results:
+        for key in ("cm_to_diff_pct", "tank_phase_deg", "freq_ghz", "amp_diff", "startup_ns"):
+            if key not in found:
+                raise spice.SimulationError(f"r1 seed {seed}: no {key} in the log")
+        print(f"seed {seed}: cm_to_diff_pct {found['cm_to_diff_pct']:.3f}, tank_phase_deg "
+              f"{found['tank_phase_deg']:.2f}, freq_ghz {found['freq_ghz']:.4f}, amp_diff {found['amp_diff']:.3f}, "
+              f"startup_ns {found['startup_ns']:.1f}")
+    print(f"cm_to_diff_max_pct = {max(found['cm_to_diff_pct'] for _, found in results):.3f}")
+    print(f"phase_error_max_deg = {max(abs(found['tank_phase_deg'] - 180) for _, found in results):.2f}")
 
 
 def main(argv):
@@ -101,7 +167,8 @@ def main(argv):
     parser.add_argument("--band", type=int, default=7)
     parser.add_argument("--vtune", type=float, default=0.70)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--mode", default="live", choices=("live", "bands", "drift", "enable"))
+    parser.add_argument("--mode", default="live", choices=("live", "bands", "drift", "enable", "lsb", "r1"))
+    parser.add_argument("--seeds", default="1,2,3", help="mismatch seeds of the r1 mode")
     args = parser.parse_args(argv)
     root = Path(args.run) / args.corner
     pool = ThreadPoolExecutor(max_workers=args.jobs)
@@ -125,6 +192,10 @@ def main(argv):
             print(f"{band:>4} {vtune:>6.2f} {frequency / 1e9:>8.4f} {amplitude:>6.3f}")
     elif args.mode == "enable":
         enable_common_mode(root, args.corner, args.band, args.vtune)
+    elif args.mode == "lsb":
+        largest_lsb(root, args.corner, pool)
+    elif args.mode == "r1":
+        r1_mismatch(root, args.corner, [int(seed) for seed in args.seeds.split(",")], pool)
     else:
         temps = (-40, 27, 105)
         runs = list(pool.map(lambda temp: one_run(root, args.corner, args.band, args.vtune, temp), temps))

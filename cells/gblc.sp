@@ -16,8 +16,17 @@
 xeni    enb   en    vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenp    enb   en    vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpoff   pbias en    vdd   vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvoff   vcm   enb   vss   vss   sg13_lv_nmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u  $ footer, 15 mV at 1.45 mA
+xahd    ahs   enb   vdd   vdd   sg13_lv_pmos  w=150u l=0.13u ng=30 as=27.2p ad=27.2p ps=186u pd=186u  $ header, 15 mV at 1.45 mA
+
+* standby levels
+* In standby ain, ax and the Gm outputs are held near vdd/2, their levels when
+* running, so that en moves no charge through Cc and C2 onto the tank.
+xrk1    vdd   vmid  vss         rhigh         w=0.5u l=220u                                           $ 600 kOhm, 1 uA
+xrk2    vmid  vss   vss         rhigh         w=0.5u l=220u
+xkp     ain_p enb   vmid  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkn     ain_n enb   vmid  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvoff   vcm   enb   vmid  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bias mirrors
 xnd     ibias ibias vss   vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 50 uA diode
@@ -43,12 +52,12 @@ xm4n    gmo_n bp_n  psrc  vdd   sg13_lv_pmos  w=46u l=0.13u ng=12 as=9.12p ad=9.
 * and the PMOS tail keeps about 0.3 V.
 xcnp    ax_p  bn_p              cap_cmim      w=14u  l=14u                                            $ 0.3 pF, about 4 x the M3 gate
 xcnn    ax_n  bn_n              cap_cmim      w=14u  l=14u
-xrnp    bn_p  vbn   vss         rppd          w=0.5u l=40u                                            $ 20 kOhm
-xrnn    bn_n  vbn   vss         rppd          w=0.5u l=40u
+xrnp    bn_p  vbn   vss         rppd          w=0.5u l=10u                                            $ 5 kOhm, so bn follows vbn at enable
+xrnn    bn_n  vbn   vss         rppd          w=0.5u l=10u
 xcbp    ax_p  bp_p              cap_cmim      w=16u  l=16u                                            $ 0.4 pF, about 4 x the M4 gate
 xcbn    ax_n  bp_n              cap_cmim      w=16u  l=16u
-xrbp    bp_p  nsrc  vss         rppd          w=0.5u l=40u
-xrbn    bp_n  nsrc  vss         rppd          w=0.5u l=40u
+xrbp    bp_p  nsrc  vss         rppd          w=0.5u l=10u
+xrbn    bp_n  nsrc  vss         rppd          w=0.5u l=10u
 
 * Gm output common mode sense
 xrcp    gmo_p vcm   vss         rppd          w=0.5u l=40u                                            $ 20 kOhm, light on the tank
@@ -64,9 +73,9 @@ xccn    tank_n ain_n            cap_cmim      w=20u  l=20u
 xrfp    ax_p  ain_p vss         rppd          w=0.5u l=20u                                            $ about 10 kOhm, light on the tank
 xrfn    ax_n  ain_n vss         rppd          w=0.5u l=20u
 xm1p    ax_p  ain_p asrc  vss   sg13_lv_nmos  w=36u l=0.13u ng=9 as=6.8p ad=6.8p ps=43.4u pd=43.4u  $ 20 uA/um at tt, 0.42 mA at slow
-xm2p    ax_p  ain_p vdd   vdd   sg13_lv_pmos  w=54u l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
+xm2p    ax_p  ain_p ahs   ahs   sg13_lv_pmos  w=54u l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
 xm1n    ax_n  ain_n asrc  vss   sg13_lv_nmos  w=36u l=0.13u ng=9 as=6.8p ad=6.8p ps=43.4u pd=43.4u
-xm2n    ax_n  ain_n vdd   vdd   sg13_lv_pmos  w=54u l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
+xm2n    ax_n  ain_n ahs   ahs   sg13_lv_pmos  w=54u l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
 xral    ax_p  ax_n  vss         rhigh         w=4u   l=2u                                             $ about 0.7 kOhm, sets the A-cell f_c
 
 * Miller neutralisation
@@ -97,4 +106,6 @@ cwvb    vbn   vss   2f
 cwpb    pbias vss   5f
 cwib    ibias vss   5f
 cwen    enb   vss   1f
+cwah    ahs   vss   5f
+cwmd    vmid  vss   2f
 .ends gblc

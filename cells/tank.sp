@@ -22,7 +22,7 @@ xvn     tank_n vtune tank_n vss           sg13_lv_nmos   w=74u l=0.25u ng=8 rfmo
 * The centre tap hangs from vref, so the tank's DC is vref's 0.30 V. The 10 pF
 * holds the common mode of both nodes down to about 50 MHz, where the core's
 * common-mode conductance turns negative.
-xrct    vref ct vss                       rppd           w=2u l=3.6u                                         $ 0.5 kOhm
+xrct    vref ct vss                       rppd           w=10u l=3.6u                                        $ 0.1 kOhm
 xcct    ct vss                            cap_cmim       w=80u l=80u                                         $ 10 pF
 
 * band units

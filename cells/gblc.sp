@@ -17,7 +17,7 @@ xeni    enb   en    vss   vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0
 xenp    enb   en    vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpoff   pbias en    vdd   vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xaen    asrc  en    vss   vss   sg13_lv_nmos  w=60u  l=0.13u ng=15 as=10.9p ad=10.9p ps=69.4u pd=69.4u  $ footer, 15 mV at 1.45 mA
-xahd    ahs   enb   vdd   vdd   sg13_lv_pmos  w=150u l=0.13u ng=30 as=27.2p ad=27.2p ps=186u pd=186u  $ header, 15 mV at 1.45 mA
+xahd    ahs   enb   vdd   vdd   sg13_lv_pmos  w=300u l=0.13u ng=60 as=52.4p ad=52.4p ps=357u pd=357u  $ header, 8 mV at 1.45 mA
 
 * standby levels
 * In standby ain, ax and the Gm outputs are held near vdd/2, their levels when

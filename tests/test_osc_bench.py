@@ -247,3 +247,15 @@ def test_settling_start_outside_fails():
     time, value = step_response()
     with pytest.raises(ValueError):
         vco_tune.settling(time, value, 200e-9, 2e-3)
+
+
+# Mismatch header
+
+@pytest.mark.parametrize("corner, sections", [("tt", ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch")),
+                                              ("slow", ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch"))])
+def test_mismatch_header_sections(corner, sections):
+    header = vco_tune.mismatch_header(corner, 3)
+    for section in sections:
+        assert f" {section}\n" in header
+    assert ".option seed=3" in header
+    assert "hbt_" in header and "hbt_typ_mismatch" not in header

@@ -132,3 +132,22 @@ review-model:
 	$(PYTHON) benches/model_runs.py review
 crossings-model:
 	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)
+
+# oscillator bench and its sweeps
+OSC_WORKERS ?= 4
+.PHONY: osc osc-corners crossings-osc vco-live vco-enable vco-lsb r1-mismatch
+osc:
+	$(PYTHON) benches/osc_bench.py --corner $(CORNER) --jobs $(OSC_WORKERS)
+osc-corners:
+	for corner in tt slow fast; do $(PYTHON) benches/osc_bench.py --corner $$corner --jobs $(OSC_WORKERS) || exit 1; done
+crossings-osc:
+	for corner in slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs; do \
+	    $(PYTHON) benches/osc_bench.py --corner $$corner --jobs $(OSC_WORKERS) || exit 1; done
+vco-live:
+	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode live
+vco-enable:
+	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode enable
+vco-lsb:
+	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode lsb
+r1-mismatch:
+	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode r1 --seeds 1,2,3

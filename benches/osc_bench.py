@@ -563,6 +563,7 @@ GROWTH_WINDOWS = ((3e-9, 8e-9), (18e-9, 23e-9))
 START_STOP = 23e-9
 START_KICK = 30e-15
 STARTED = 0.05
+FLOOR = 1e-3
 SEARCH_ROUNDS = 3
 FREE_STOP, FREE_WINDOW = 6.5e-9, 2.5e-9
 BAND_KICK = 0.5e-12
@@ -607,8 +608,9 @@ def start_run(run, band, vtune, gm_bias, frequency, name):
     gm_current = spice.figures(text).get("gm_current")
     if gm_current is None:
         raise BenchError(f"{name}: no Gm-cell current in the log")
-    # A fast start saturates before the late window and shows no growth there.
-    return gm_bias, rate > 0 or late > STARTED, gm_current, rate
+    # A fast start saturates before the late window and shows no growth there. A
+    # rate read from a late tone under FLOOR is that of residue, not of the kick.
+    return gm_bias, late > STARTED or (rate > 0 and late > FLOOR), gm_current, rate
 
 
 def parallel(run, function, cases):

@@ -259,3 +259,54 @@ def test_mismatch_header_sections(corner, sections):
         assert f" {section}\n" in header
     assert ".option seed=3" in header
     assert "hbt_" in header and "hbt_typ_mismatch" not in header
+
+
+# Small-signal helpers
+
+def test_zero_crossings_both_directions():
+    frequency = np.linspace(1e9, 5e9, 401)
+    values = (frequency - 2.01e9) * (frequency - 3.99e9)
+    found = osc_bench.zero_crossings(frequency, values)
+    assert found == pytest.approx([2.01e9, 3.99e9], abs=1e6)
+
+
+def test_cm_loop_gain_picks_the_worst_point():
+    frequency = np.array([1e9, 2e9, 3e9])
+    core = np.array([-1e-3, -4e-3, 2e-3]) + 0j
+    tank = np.array([10e-3, 2e-3j + 4e-3, 1e-3])
+    gain, where = osc_bench.cm_loop_gain(frequency, core, tank)
+    assert gain == pytest.approx(4e-3 / abs(4e-3 + 2e-3j))
+    assert where == 2e9
+    reversed_gain, _ = osc_bench.cm_loop_gain(frequency[::-1], core[::-1], tank[::-1])
+    assert reversed_gain == pytest.approx(gain)
+
+
+def test_cm_loop_gain_positive_core_is_zero():
+    frequency = np.array([1e9, 2e9])
+    assert osc_bench.cm_loop_gain(frequency, np.array([1e-3, 2e-3]) + 0j, np.array([1e-3, 1e-3]) + 0j)[0] == 0
+
+
+def test_cm_loop_gain_garbled():
+    with pytest.raises(BenchError):
+        osc_bench.cm_loop_gain(np.array([1e9, 2e9]), np.array([1e-3, np.nan]) + 0j, np.array([1e-3, 1e-3]) + 0j)
+
+
+def test_paper_figures_known():
+    # per node: R = 1 / (2/400 + (1e-3 + 1e-3) * 0.64) = 1 / 6.28e-3, L = 1.6 nH, C = 0.8 pF
+    found = {"r_diff": 400.0, "l_diff": 3.2e-9, "c_diff": 0.4e-12, "c2_share": 0.8, "acell_fc": 5e9,
+             "gain_n": 2.0, "gain_p": 2.0}
+    op = {"m3_gds": 1e-3, "m4_gds": 1e-3, "m3_gm": 5e-3, "m4_gm": 5e-3}
+    paper = osc_bench.paper_figures(found, op)
+    resistance = 1 / 6.28e-3
+    assert paper["r_node"] == pytest.approx(resistance)
+    expected_f = osc_bench.phase_balance(1.6e-9, resistance, 0.8e-12, 5e9)
+    assert paper["f_balance"] == pytest.approx(expected_f)
+    needed = (1 + (expected_f / 5e9) ** 2) * 1.25
+    assert paper["startup_excess"] == pytest.approx(20e-3 * resistance / needed - 1)
+
+
+def test_paper_figures_bad_share():
+    found = {"r_diff": 400.0, "l_diff": 3.2e-9, "c_diff": 0.4e-12, "c2_share": 1.2, "acell_fc": 5e9,
+             "gain_n": 2.0, "gain_p": 2.0}
+    with pytest.raises(BenchError):
+        osc_bench.paper_figures(found, {"m3_gds": 1e-3, "m4_gds": 1e-3, "m3_gm": 5e-3, "m4_gm": 5e-3})

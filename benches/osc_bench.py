@@ -468,9 +468,10 @@ def zero_crossings(frequency, values):
     """Frequencies at which values change sign, linearly interpolated."""
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=float)
+    exact = frequency[values == 0]
     index = np.nonzero(np.sign(values[:-1]) * np.sign(values[1:]) < 0)[0]
     share = values[index] / (values[index] - values[index + 1])
-    return frequency[index] + share * (frequency[index + 1] - frequency[index])
+    return np.sort(np.concatenate([exact, frequency[index] + share * (frequency[index + 1] - frequency[index])]))
 
 
 def cm_loop_gain(frequency, core, tank):

@@ -416,7 +416,7 @@ def threshold(currents, values):
     raise BenchError("the values do not cross zero upward over the currents given")
 
 
-def tone_amplitude(time, value, start, stop, frequency, spread=0.08, points=17):
+def tone_amplitude(time, value, start, stop, frequency, spread=0.15, points=31):
     """Largest Hann-windowed Fourier amplitude of value within spread of frequency,
     over one window. A tone of amplitude a reads a (to within the window's ripple)."""
     time = np.asarray(time, dtype=float)
@@ -599,7 +599,8 @@ def free_run(run, band, vtune, name, **options):
 
 def start_run(run, band, vtune, gm_bias, frequency, name):
     """Whether a 30 mV kick grows at a bench Gm feed, and the Gm current it gives.
-    frequency is the tank's small-signal frequency, where the growth is read. The
+    frequency is the running oscillator's, and the growth is read within 15 % of it,
+    which holds the lower small-signal frequency near the threshold. The
     kick stays well above the few millivolts that the quaddivs put on the tank
     while they run without a clock."""
     folder, text = simulate(run, free_deck(run, band, vtune, name, START_STOP, gm_bias=gm_bias, kick=START_KICK),
@@ -697,9 +698,21 @@ def startup_search(run, band, vtune, feed_op, frequency):
     gm_of = {feed: gm for feed, _, gm, _ in results}
     gm_least = math.sqrt(gm_of[below] * gm_of[above])
 
+    def predict(feeds):
+        return parallel(run, lambda feed: small_signal_run(run, band, vtune, f"paper_{feed * 1e9:.0f}n", feed),
+                        [(feed,) for feed in feeds])
+
     feeds = sorted({below, above, below / 1.5, above * 1.5})
-    paper = parallel(run, lambda feed: small_signal_run(run, band, vtune, f"paper_{feed * 1e9:.0f}n", feed),
-                     [(feed,) for feed in feeds])
+    paper = predict(feeds)
+    for _ in range(SEARCH_ROUNDS):
+        excess = [found["startup_excess"] for found in paper]
+        if min(excess) < 0 <= max(excess):
+            break
+        extra = [feeds[0] / 2, feeds[0] / 4] if min(excess) >= 0 else [feeds[-1] * 2, feeds[-1] * 4]
+        paper += predict(extra)
+        feeds += extra
+        order = np.argsort(feeds)
+        feeds, paper = [feeds[index] for index in order], [paper[index] for index in order]
     predicted_feed = threshold(feeds, [found["startup_excess"] for found in paper])
     gm_predicted = float(np.exp(np.interp(math.log(predicted_feed), np.log(feeds),
                                           np.log([found["gm_current"] for found in paper]))))
@@ -744,7 +757,7 @@ def figures(run):
     # start-up at the most loaded tank: every unit in, varactor at its largest
     loaded = small_signal_run(run, 15, high, "loaded_ac")
     feed_op = 50e-6 * table[15][high]["gm_current"] / loaded["gm_current"]
-    search = startup_search(run, 15, high, feed_op, loaded["f_small"])
+    search = startup_search(run, 15, high, feed_op, table[15][high]["frequency"])
     gm_op = table[15][high]["gm_current"]
     found["gm_op_ma"] = gm_op * 1e3
     found["gm_least_ma"] = search["gm_least"] * 1e3

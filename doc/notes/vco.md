@@ -81,3 +81,93 @@ where the rdac's range of 0.447 to 0.944 V (tt) also has its middle, so moving t
 range holds 62 % of the swing at tt, 70 % at slow and 59 % at fast, and it is what the band table and the span of
 section 4 were measured with. An earlier table, taken with a smaller core, a 50 um varactor and 0.55 V of amplitude,
 gave ends of 0.49 to 0.97 V at tt.
+
+## 4 Oscillator bench
+
+benches/osc_bench.py is the command bench osc. At one corner it holds gblc, tank, injpair and coil (vco), both
+quaddiv copies, the bias block with the loop deck's nodeset and, for the DAC's levels and the runs at a fixed code,
+the rdac. Every transient uses trap with the loop run's 5 ps maximum step. Runs go to parallel workers of one
+ngspice thread each (four under signoff, `--jobs` or OSC_WORKERS by hand). One corner costs about 250 s of ngspice
+CPU.
+
+The figures are measured as listed below.
+
+| figure | measurement |
+|---|---|
+| vtune_low_v, vtune_high_v | rdac output at codes 1023 and 0 (operating point, vref from the bias block) |
+| cover_lo_ghz, cover_hi_ghz | contiguous range that holds 4.0 GHz over all 16 bands, each run at both rdac ends (6.5 ns runs from a 0.5 V kick, frequency from rising zero crossings after 2.5 ns) |
+| overlap_min_pct | least span that two adjacent bands share, over the distance between their centres |
+| band_step_max_pct, span_min_pct | largest step between band centres, smallest span of a band over the rdac's range |
+| phase_balance_err_pct | transient frequency of the band nearest 4.0 GHz at the rdac's high-frequency end (14 ns, last 8 ns), against eq. (11) of "A 167 uW 915 MHz Gain-Boosted LC VCO", section III.A, with the A-cell's f_c and the tank's L, C and R from the small-signal copies below |
+| startup_margin | Gm-cell current (ids of the two M4) at the operating point of band 15 at the rdac's low-frequency end, over the least current at which a 30 mV kick grows, found by transient |
+| startup_err_pct | that least current against the current at which eq. (17), section III.B, is met, interpolated between small-signal runs at bench feeds |
+| acell_fc_ghz, acell_phase_deg | single-pole fit of the A-cell's gain between 1 and 8 GHz, and atan(f_osc / f_c) |
+| cm_loop_gain | largest common-mode negative conductance of the core over the magnitude of the tank's common-mode admittance, 50 MHz to 30 GHz |
+| pushing_mhz_per_v | frequency at vdd +1 % less that at -1 %, over 2 % of vdd, with the rdac at code 512 and vref from the bias block |
+| drift_ppm_per_c, drift_span_pct | the same code at -40, 27 and 105 C with the corner's models, end to end per degree and the spread of the three |
+| span_need_pct | band_step_max_pct plus twice drift_span_pct, to be held by span_min_pct (design review R5) |
+| gblc_mw | supply current of the core alone at the operating point |
+
+The small-signal copies are one AC deck at the operating point: the core with its tank nodes held by sources in
+differential and in common mode, the tank with its loads and no core fed by currents in both modes, and the whole
+vco with the Gm-cell starved to 0.5 uA. The starved vco's admittance within 10 % of its resonance is fitted to a
+parallel R, L and C, which are the paper's R_P || R_F / (1 + |A|), L and C_eff. They are used per tank node (L / 2
+and 2C). The paper ignores the Gm devices' r_o, but M3 and M4 run with only 0.3 to 0.4 V across them, so their
+output conductance, seen through the C1-C2 divider (read from the starved vco as v(gmo) / v(tank)), is added to R.
+|A| in eq. (17) is the mid-band gain from the tank node to each Gm gate, weighted by that device's gm.
+
+The start-up runs replace the bias block's feed to gblc by a bench current. The growth of the kick is read as the
+Hann-windowed amplitude within 15 % of the running frequency over 3 to 8 ns and 18 to 23 ns. A run starts when that
+amplitude grows and stays above 1 mV, or ends above 50 mV. Both quaddivs run without a clock in these runs and put
+a few millivolts on the tank near 4.45 GHz at tt, so neither a bare peak detector nor a kick of 1 mV can be used.
+
+## 5 Failures met
+
+1. **Common mode oscillated at 250 to 360 MHz, no differential start.** The first core had DC-coupled Gm gates and
+   both shared tails, and ct was held only by a divider of two 51 kohm resistors. The tails were left with 0.09 to
+   0.13 V and ran in triode, so the common mode saw low tail impedance and the floating ct gave it a slow loop. The
+   Gm gates were AC-coupled with their own bias, which gives each tail 0.2 V, and ct was decoupled.
+2. **Negative conductance too small (-1.3 to -1.9 mS against about 1.7 mS of tank loss).** The A-cell gain at 4 GHz
+   was about 1 with 50 to 66 degrees of lag, because the large Gm devices loaded it. Once the gates were AC-coupled,
+   the Gm devices were shrunk, and the A-cell got a differential load resistor that sets f_c.
+3. **Band code had no effect.** The gate current of a closed band switch lifted its floating unit nodes until the
+   switch stopped conducting. A 0.5 um pull-down on one node of each unit, driven by the same band bit, fixed it.
+4. **Bands shifted down by about 8 % once the real dividers were used.** Each quaddiv clock input presents about
+   96 fF, not the 15 fF first estimated. The fixed tank capacitor was reduced and the units were rescaled.
+5. **Injection too weak with larger switches.** With 24 um and 48 um switches the first pulsegen driver no longer
+   reached vdd, and the correction fell below that of 12 um.
+6. **No start at slow with the tank at 0.30 V.** The small-signal ratio of core to tank conductance was 0.48 at
+   slow (1.98 at tt). The self-biased A-cell fell to 0.30 mA with 57 degrees of lag, and M3 ran in triode with
+   0.12 V across it, because the Gm output common mode was set one PMOS VSG below a 1.14 V supply (0.29 V). xm5 was
+   moved to the NMOS side, which holds the Gm output near 0.5 V at every corner, the PMOS tail became the fixed one,
+   the A-cell was widened, and Cc and R_F were doubled. The ratio rose to 1.47 at slow in a scratch AC deck with a
+   50 uA bench feed (not kept), and the current was then raised for a margin of 2 (section 6).
+7. **Common mode relaxed at about 100 MHz after the kick.** The wider A-cell has a common-mode gain of about 12,
+   since its load resistor sits between the two outputs, and the tails at 0.17 V leave the Gm cell a common-mode
+   transconductance of a few mS. With 1 pF on the centre tap the core's common-mode conductance (down to -7.7 mS
+   near 1 GHz) exceeded the tank's, and both tank nodes swung together between 0.18 and 0.47 V. The centre tap now
+   carries 10 pF, which keeps the tank's common-mode admittance above 17 mS from 0.25 to 5 GHz.
+8. **Frequency 4.7 to 8.6 % above the phase-balance equation at tt and fast.** The A-cell's Miller capacitance
+   reaches the tank through Cc, and it shrinks as the A-cell saturates, so the running oscillator saw less
+   capacitance than the small-signal tank fit. At slow, with a smaller amplitude, the error was 1.1 %. Cross-coupled
+   40 fF capacitors from each A-cell output to the opposite input cancel most of the Miller term. The error fell to
+   2.0 to 3.1 %, at the cost of about 10 % of the A-cell's bandwidth, which the Gm current made up.
+9. **Drift of -170 ppm/C at tt and -259 ppm/C at slow.** With the coil's temperature coefficient removed, the drift
+   at slow was +22 ppm/C, so the coil sets it. The oscillator runs below the tank's resonance by an offset that
+   follows R, and R falls as the coil's resistance rises. The A-cell's load resistor became rhigh (-0.23 %/C), which
+   raises the A-cell's corner with temperature and shortens the offset again. The drift became -62, +6 and
+   +40 ppm/C at tt, slow and fast in the bench of the 2.7 mA core.
+10. **Varactor Q of 4.5 at its largest capacitance.** The 50 um varactor in 25 fingers of 2 um had a Q of 4.5 at tt
+    (AC check, not kept). Five fingers of 10 um gave 6.5, two of 25 um gave 4.9 and one gave 3.0, so the varactor
+    uses fingers of about 9 um.
+11. **The start-up search found growth where there was none.** Both quaddivs run without a clock in the start-up
+    runs and put about 8 mV on the tank near 4.45 GHz at tt, which a peak detector read as a start at every feed
+    below the threshold. The growth is now read within 15 % of the running frequency, the kick is 30 mV, and a rate
+    read from less than 1 mV is ignored. At ff_passive_wcs the loaded tank's small-signal crossing fell at 2.65 GHz
+    instead of near 3.4 GHz, which hid the oscillation from a window placed there, so the window now follows the
+    running frequency.
+12. **Enable moved the tank's common mode by -30 and +84 mV for about 80 ns.** In standby the A-cell inputs rose to
+    vdd and the Gm outputs fell to 0 V, and en moved that charge through Cc and C2 onto the tank. The A-cells now
+    have a header as well as a footer, and a 1 uA divider holds the A-cell inputs and the Gm output common mode near
+    vdd/2 in standby. The PMOS tail still turns on before the NMOS Gm gates reach their bias, which lifts gmo to vdd
+    for about 10 ns, and vref itself moves by about 20 mV when the bias block is enabled (section 6).

@@ -436,13 +436,14 @@ def tone_amplitude(time, value, start, stop, frequency, spread=0.15, points=31):
 
 def growth_rate(time, diff, early, late, frequency):
     """Growth rate (1/s) of the tone near frequency between two windows, and its
-    amplitude in the late one. Tones away from it, such as a quaddiv running
-    without a clock, are left out."""
+    amplitude in the early and the late one. Tones away from it, such as a
+    quaddiv running without a clock, are left out."""
     amplitudes = [tone_amplitude(time, diff, start, stop, frequency) for start, stop in (early, late)]
     if min(amplitudes) <= 0:
         raise BenchError("a window holds no signal near the tank's frequency")
     middle = [0.5 * (start + stop) for start, stop in (early, late)]
-    return math.log(amplitudes[1] / amplitudes[0]) / (middle[1] - middle[0]), float(amplitudes[1])
+    rate = math.log(amplitudes[1] / amplitudes[0]) / (middle[1] - middle[0])
+    return rate, float(amplitudes[0]), float(amplitudes[1])
 
 
 def least_start(results):
@@ -564,7 +565,7 @@ GROWTH_WINDOWS = ((3e-9, 8e-9), (18e-9, 23e-9))
 START_STOP = 23e-9
 START_KICK = 30e-15
 STARTED = 0.05
-FLOOR = 1e-3
+FLOOR = 3e-3
 SEARCH_ROUNDS = 3
 FREE_STOP, FREE_WINDOW = 6.5e-9, 2.5e-9
 BAND_KICK = 0.5e-12
@@ -606,13 +607,14 @@ def start_run(run, band, vtune, gm_bias, frequency, name):
     folder, text = simulate(run, free_deck(run, band, vtune, name, START_STOP, gm_bias=gm_bias, kick=START_KICK),
                             name)
     waves = read_waves(folder / f"{name}.txt", 3)
-    rate, late = growth_rate(waves[:, 0], waves[:, 1], *GROWTH_WINDOWS, frequency)
+    rate, early, late = growth_rate(waves[:, 0], waves[:, 1], *GROWTH_WINDOWS, frequency)
     gm_current = spice.figures(text).get("gm_current")
     if gm_current is None:
         raise BenchError(f"{name}: no Gm-cell current in the log")
     # A fast start saturates before the late window and shows no growth there. A
-    # rate read from a late tone under FLOOR is that of residue, not of the kick.
-    return gm_bias, late > STARTED or (rate > 0 and late > FLOOR), gm_current, rate
+    # kick that has fallen under FLOOR by the early window is gone, and what grows
+    # after it is a quaddiv running without a clock.
+    return gm_bias, late > STARTED or (rate > 0 and early > FLOOR), gm_current, rate
 
 
 def parallel(run, function, cases):

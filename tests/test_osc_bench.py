@@ -69,8 +69,9 @@ def test_tone_amplitude_leaves_a_far_tone_out():
 
 def test_growth_rate_sign():
     time, diff = sine(growth=2e8, stop=30e-9)
-    rate, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)
+    rate, early, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)
     assert rate == pytest.approx(2e8, rel=0.05)
+    assert early == pytest.approx(0.4 * math.exp(2e8 * 6.5e-9), rel=0.05)
     assert late == pytest.approx(0.4 * math.exp(2e8 * 26.5e-9), rel=0.05)
     time, diff = sine(growth=-2e8, stop=30e-9)
     assert osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)[0] < 0

@@ -448,16 +448,16 @@ def growth_rate(time, diff, early, late, frequency):
 
 def least_start(results):
     """Geometric middle of the bracket between the highest current that does not
-    start and the lowest that does. results: (current, starts) pairs, any order."""
+    start and the next one above it, which does. results: (current, starts) pairs,
+    any order. A start below a run that does not start is left out, so the bracket
+    never lies under a current that fails."""
     results = sorted(results)
     if len(results) < 2:
         raise BenchError("the start-up search needs two or more runs")
     starts = [started for _, started in results]
-    if not starts[-1] or starts[0]:
+    if not starts[-1] or all(starts):
         raise BenchError("the search does not bracket the start-up current")
-    edge = starts.index(True)
-    if not all(starts[edge:]) or any(starts[:edge]):
-        raise BenchError("start-up is not monotonic in the current")
+    edge = max(index for index, started in enumerate(starts) if not started) + 1
     return math.sqrt(results[edge - 1][0] * results[edge][0]), results[edge - 1][0], results[edge][0]
 
 
@@ -693,8 +693,9 @@ def startup_search(run, band, vtune, feed_op, frequency):
             results += batch([high * 1.4 ** step for step in (1, 2, 3)])
     started = [feed for feed, ok, _, _ in results if ok]
     stopped = [feed for feed, ok, _, _ in results if not ok]
-    if started and stopped and min(started) > max(stopped):
-        below, above = max(stopped), min(started)
+    if started and stopped and max(started) > max(stopped):
+        below = max(stopped)
+        above = min(feed for feed in started if feed > below)
         results += batch([below / feed_op * (above / below) ** (step / 4) for step in (1, 2, 3)])
     middle, below, above = least_start([(feed, ok) for feed, ok, _, _ in results])
     gm_of = {feed: gm for feed, _, gm, _ in results}

@@ -192,8 +192,14 @@ def test_least_start_either_order(order):
     assert middle == pytest.approx(math.sqrt(800e-12))
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_start_keeps_above_the_highest_failure(order):
+    results = [(10e-6, False), (20e-6, True), (40e-6, False), (80e-6, True)]
+    assert osc_bench.least_start(results[::order])[1:] == (40e-6, 80e-6)
+
+
 @pytest.mark.parametrize("results", [[(10e-6, True), (20e-6, True)], [(10e-6, False), (20e-6, False)],
-                                     [(10e-6, False), (20e-6, True), (40e-6, False), (80e-6, True)]])
+                                     [(10e-6, True), (20e-6, False)]])
 def test_least_start_unbracketed(results):
     with pytest.raises(BenchError):
         osc_bench.least_start(results)

@@ -13,15 +13,15 @@
 * varactor pair
 * Gate on vtune, source and drain on the tank, so a higher vtune gives more
 * capacitance and a lower frequency.
-xvp     tank_p vtune tank_p vss           sg13_lv_nmos   w=74u l=0.25u ng=8 rfmode=1                         $ Q 6.5 at Cmax, 4.5 with 2 um fingers
+xvp     tank_p vtune tank_p vss           sg13_lv_nmos   w=74u l=0.25u ng=8 rfmode=1                         $ 9 um fingers, Q 4.8 at Cmax at slow
 +                                         as=14.2p ad=14.2p ps=93u pd=93u
 xvn     tank_n vtune tank_n vss           sg13_lv_nmos   w=74u l=0.25u ng=8 rfmode=1
 +                                         as=14.2p ad=14.2p ps=93u pd=93u
 
 * centre-tap bias
 * The centre tap hangs from vref, so the tank's DC is vref's 0.30 V. The 10 pF
-* holds the common mode of both nodes down to about 50 MHz, where the core's
-* common-mode conductance turns negative.
+* holds the common mode of both nodes from about 50 MHz upwards, where the
+* core's common-mode conductance turns negative.
 xrct    vref ct vss                       rppd           w=10u l=3.6u                                        $ 0.1 kOhm
 xcct    ct vss                            cap_cmim       w=80u l=80u                                         $ 10 pF
 

@@ -15,8 +15,8 @@ keeps at least 0.3 V of overdrive at slow. The 10 pF also holds the common mode 
 50 MHz upwards, where the core's common-mode conductance turns negative (section 4, failure 7).
 
 The varactor pair is sg13_lv_nmos with rfmode = 1 (W 74 um, L 0.25 um, 8 fingers), with its gate on vtune and its
-source and drain on the tank node, so a higher vtune gives more capacitance and a lower frequency. Fingers of about
-9 um give a Q of 4.8 at the largest capacitance at slow, against 4.5 with 2 um fingers at tt. Fifteen thermometer
+source and drain on the tank node, so a higher vtune gives more capacitance and a lower frequency. Its fingers are
+about 9 um long for the best Q (section 5, failure 10). Fifteen thermometer
 units of cap_cmim pairs with NMOS switches make the 16 bands. The coil is 3.18 nH differential (two 0.993 nH halves
 with k = 0.6), with Q = 11 at 4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
 
@@ -116,10 +116,12 @@ and 2C). The paper ignores the Gm devices' r_o, but M3 and M4 run with only 0.3 
 output conductance, seen through the C1-C2 divider (read from the starved vco as v(gmo) / v(tank)), is added to R.
 |A| in eq. (17) is the mid-band gain from the tank node to each Gm gate, weighted by that device's gm.
 
-The start-up runs replace the bias block's feed to gblc by a bench current. The growth of the kick is read as the
-Hann-windowed amplitude within 15 % of the running frequency over 3 to 8 ns and 18 to 23 ns. A run starts when that
-amplitude grows and stays above 1 mV, or ends above 50 mV. Both quaddivs run without a clock in these runs and put
-a few millivolts on the tank near 4.45 GHz at tt, so neither a bare peak detector nor a kick of 1 mV can be used.
+The start-up runs replace the bias block's feed to gblc by a bench current and start from a 30 mV differential
+kick. The growth of the kick is read as the Hann-windowed amplitude within 15 % of the running frequency over 3 to
+8 ns and 18 to 23 ns. A run starts when that amplitude ends above 50 mV, or when it grows from at least 3 mV in the
+first window. The least current is taken just above the highest current that does not start. Both quaddivs run
+without a clock in these runs and put a few millivolts on the tank, near 4.45 GHz at tt and nearer the tank's
+frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can be used.
 
 ## 5 Failures met
 
@@ -162,8 +164,9 @@ a few millivolts on the tank near 4.45 GHz at tt, so neither a bare peak detecto
     uses fingers of about 9 um.
 11. **The start-up search found growth where there was none.** Both quaddivs run without a clock in the start-up
     runs and put about 8 mV on the tank near 4.45 GHz at tt, which a peak detector read as a start at every feed
-    below the threshold. The growth is now read within 15 % of the running frequency, the kick is 30 mV, and a rate
-    read from less than 1 mV is ignored. At ff_passive_wcs the loaded tank's small-signal crossing fell at 2.65 GHz
+    below the threshold. The growth is now read within 15 % of the running frequency, the kick is 30 mV, a growth
+    counts only from a kick still above 3 mV, and the least current lies above the highest current that fails. At
+    ff_passive_wcs the loaded tank's small-signal crossing fell at 2.65 GHz
     instead of near 3.4 GHz, which hid the oscillation from a window placed there, so the window now follows the
     running frequency.
 12. **Enable moved the tank's common mode by -30 and +84 mV for about 80 ns.** In standby the A-cell inputs rose to

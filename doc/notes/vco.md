@@ -204,3 +204,95 @@ OSC_WORKERS=2. The six rows of the specification are met at all three corners.
 The bands span 3.545 to 4.512 GHz at tt. The start-up margin is taken in band 15 at the rdac's low-frequency end,
 the most lossy tank, since the coil's series resistance weighs most at the lowest frequency. The least Gm current
 there is 1.09 mA at slow against 2.48 mA running.
+
+### 6.2 Span, LSB, enable and common mode
+
+The varactor's span over the rdac's range holds the band step plus twice the temperature spread of section 6.1 in
+every band at every corner (design review R5): span_min_pct against span_need_pct is 4.02 against 3.37 % at tt,
+4.86 against 2.27 % at slow and 3.52 against 2.44 % at fast.
+
+The largest DAC step in MHz comes from `python3 benches/vco_tune.py --corner CORNER --mode lsb` on the schematic:
+the steepest slope of bands 0 and 15 over eleven vtune points between the rdac's ends, times the largest rdac step
+found at its carries (0/1, 127/128 and on to 1022/1023). The table below gives the figures.
+
+| corner | band 0 peak slope (MHz/V) | band 15 peak slope (MHz/V) | largest rdac step (mV) | lsb_max_mhz |
+|---|---|---|---|---|
+| tt | 556 | 303 | 0.585 | 0.325 |
+| slow | 682 | 366 | 0.561 | 0.383 |
+| fast | 505 | 276 | 0.622 | 0.314 |
+
+The enable run (`python3 benches/vco_tune.py --corner tt --mode enable`, band 7, vtune 0.70 V from a bench source)
+starts in standby, raises en at 5 ns with the bias block's en, kicks the tank by 2 mV at 25 ns and runs to 105 ns.
+The tank's common mode, averaged over 1 ns, moves by at most 48.9 mV and stays within 2 mV of its final value from
+63.1 ns after en. A scratch copy of the run that also saved vref and the Gm output showed vref itself moving by
+about 20 mV when the bias block is enabled, and the Gm output rising to vdd for about 10 ns while the PMOS tail
+turns on ahead of the NMOS Gm gates. The first design took about 300 ns to recover.
+
+R1 ran on three fixed-seed mismatch samples at tt (`python3 benches/vco_tune.py --corner tt --mode r1`, the kit's
+mismatch sections of the MOS, resistor and capacitor libraries, seeds 1 to 3). The table below gives each sample.
+
+| seed | common mode over differential amplitude at 300 ns (%) | tank phase (deg) | frequency (GHz) | differential amplitude (V) |
+|---|---|---|---|---|
+| 1 | 1.847 | 179.75 | 4.0138 | 1.117 |
+| 2 | 1.849 | 179.88 | 4.0070 | 1.092 |
+| 3 | 1.814 | 179.91 | 4.0140 | 1.052 |
+
+The common mode stays under 1.85 % of the differential amplitude and the phase within 0.25 degrees of 180, against
+5 % and 2 degrees.
+
+### 6.3 Crossings
+
+`make crossings-osc` ran the oscillator bench once at each crossing of the specification's ranges, on the
+schematic, with the figures below.
+
+| figure | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|
+| cover_lo_ghz, cover_hi_ghz | 3.315, 4.426 | 3.682, 4.549 | 3.638, 4.611 | 3.458, 4.461 |
+| overlap_min_pct | 429 | 245 | 295 | 200 |
+| phase_balance_err_pct | 0.34 | 2.75 | 0.49 | 4.47 |
+| startup_err_pct | 8.1 | 0.7 | 7.8 | 26.1 |
+| startup_margin | 1.16 | 7.46 | 2.14 | 9.80 |
+| Gm current running, least (mA) | 1.42, 1.22 | 3.99, 0.53 | 2.85, 1.33 | 2.35, 0.24 |
+| span_min_pct, span_need_pct | 7.20, 2.25 | 3.88, 1.79 | 4.82, 2.40 | 3.95, 3.27 |
+| pushing_mhz_per_v | 189 | 331 | 357 | 205 |
+| cm_loop_gain | 0.27 | 0.25 | 0.28 | 0.32 |
+| gblc_mw | 2.01 | 7.35 | 4.30 | 6.08 |
+
+At slow_cold the oscillator still starts, but with a margin of 1.16. The bias block gives about 31 uA there
+instead of 50 uA (doc/notes/support.md), so the Gm current falls to 1.42 mA, while the cold A-cell at ss needs
+1.22 mA. At ff_passive_wcs the start-up condition's prediction lies 26.1 % under the least current found by
+transient, where the threshold is at 0.24 mA and both Gm devices run in weak inversion.
+
+## 7 Open items
+
+1. **Pushing (design review R16).** The bench gives 266, 707 and 186 MHz/V at tt, slow and fast against 20 MHz/V,
+   with vref from the bias block and vtune from the rdac at code 512. A decomposition at tt on an earlier core, with
+   vref and vtune from bench sources, gave +338 MHz/V from the A-cells' supply, +127 MHz/V from the rest of gblc and
+   +169 MHz/V from the bias block and the dividers (scratch deck that fed each group from its own supply, not
+   kept). The oscillator runs about 45 degrees of A-cell lag below the tank's resonance, and the self-biased
+   inverter's gain and capacitances follow vdd, so each degree of A-cell phase moves the frequency by several MHz.
+   A current-biased A-cell would need about 0.15 V of headroom that the inverter does not have at 1.14 V, where each
+   of its devices already runs near 0.1 V of overdrive. The attempts are listed below.
+
+   | attempt | change | pushing at tt |
+   |---|---|---|
+   | 1 | first core on the tank at vref, bench vref and vtune | 645 MHz/V |
+   | 2 | Miller neutralisation of the A-cells, 2.4 mA Gm current | 296 MHz/V |
+   | 3 | vref from the bias block and vtune from the rdac, final core | 266 MHz/V |
+   | 4 | PMOS Gm tail at L = 0.5 um (560 um), for a higher output resistance; not kept | 228 MHz/V, with 12 % more amplitude |
+
+2. **Power.** gblc draws 5.03 mW at tt against its 3.0 mW allotment (3.86 mW at slow, 6.78 mW at fast). The start-up
+   margin of 2 at slow is set in band 15 at the rdac's low-frequency end, where the coil's series resistance
+   weighs most and the hot coil has its lowest Q, and only the Gm current buys that margin at 1.14 V.
+3. **A-cell phase.** f_c is 4.15 GHz at tt, 1.01 times f_osc, and the A-cell lags 44.6 degrees against the 40
+   degrees and 1.2 to 2 times f_osc of the architecture. A 0.59 kohm load raised f_c to 4.64 GHz (41.4 degrees at
+   tt) but dropped the start-up margin at slow to 2.06.
+4. **vtune live range.** Its high end lies at 1.00 to 1.09 V against about 0.95 V (section 3).
+5. **DAC LSB (design review R4).** The largest step is 0.325, 0.383 and 0.314 MHz at tt, slow and fast against
+   0.3 MHz (section 6.2). The rdac's carry steps are 15 to 28 % above its mean step of 0.49 mV, and the varactor is
+   sized by the span of R5: a varactor 15 % smaller would leave the span at tt only 2 % above its need and the
+   largest step at slow still near 0.33 MHz.
+6. **Enable (design review R17).** The tank's common mode still moves by up to 49 mV and settles in 63 ns (section
+   6.2), within the 40 ns start and 50 ns injection settling of the relock allotment only at its end.
+7. **Crossings.** The start-up margin is 1.16 at slow_cold, set by the bias block's current there, and the
+   start-up condition's error is 26.1 % at ff_passive_wcs (section 6.3).

@@ -71,9 +71,9 @@ frequency.
 
 | corner | low end (V) | high end (V) | mean slope (MHz/V) | peak slope (MHz/V) | swing, 0.30 to 1.20 V | amplitude (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.405 | 1.063 | -390 | -422 at 0.725 V | 321 MHz (8.4 %) | 0.96 to 1.13 |
-| slow | 0.413 | 1.000 | -452 | -518 at 0.725 V | 332 MHz (9.1 %) | 0.68 to 0.82 |
-| fast | 0.400 | 1.087 | -357 | -380 at 0.825 V | 306 MHz (7.7 %) | 1.15 to 1.35 |
+| tt | 0.405 | 1.066 | -383 | -414 at 0.725 V | 316 MHz (8.3 %) | 0.97 to 1.13 |
+| slow | 0.413 | 1.003 | -443 | -508 at 0.725 V | 327 MHz (8.9 %) | 0.68 to 0.83 |
+| fast | 0.400 | 1.088 | -351 | -374 at 0.825 V | 301 MHz (7.6 %) | 1.15 to 1.35 |
 
 The oscillator swings about 1 V differential at tt, so the varactor's C-V curve is smeared over a wider range than
 its small-signal step, and the high end lies 0.05 to 0.14 V above 0.95 V. The range has its middle near 0.73 V,

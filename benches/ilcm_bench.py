@@ -50,28 +50,23 @@ class Figures(dict):
 
 
 def block_figures(blocks):
-    inject = blocks.injection
-    low, high = inject.lock_range()
-    tuning = blocks.tuning
+    """What the model's fit gives the runs, for the record."""
+    from model import laws
+    params = blocks.params
+    low, high = laws.lock_range(params)
     figures = Figures()
     figures.update({
+        "block_band": blocks.band,
+        "block_dac_code": blocks.codes[0.0][0],
+        "block_vtune_v": blocks.codes[0.0][1],
+        "block_offset_mhz": blocks.offset(0.0) / 1e6,
         "block_tank_cm_v": blocks.tank_cm,
-        "block_band": tuning.band,
-        "block_vtune_v": tuning.vtune_for(F_TARGET),
-        "block_tune_slope_mhz_per_mv": np.polyval(np.polyder(tuning.law), tuning.vtune_for(F_TARGET)) / 1e9,
-        "block_tune_drift_mhz": tuning.drift / 1e6,
-        "block_beta": inject.beta,
-        "block_lock_phase_deg": np.degrees(inject.lock_phase),
+        "block_beta": laws.beta(params),
         "block_lock_low_mhz": low / 1e6,
         "block_lock_high_mhz": high / 1e6,
-        "block_response_points": inject.points,
-        "block_response_residue_rad": inject.residue,
-        "block_pulse_lag_ps": inject.lag * 1e12,
-        "block_pulse_width_ps": inject.width * 1e12,
-        "block_div_rise_ps": inject.div_rise * 1e12,
-        "block_bbpd_offset_ps": blocks.offset * 1e12,
-        "block_dtc_mid_ps": blocks.sweep[loop_runs.DTC_MID] * 1e12,
-        "block_dtc_mid_step_ps": (blocks.sweep[loop_runs.DTC_MID + 8] - blocks.sweep[loop_runs.DTC_MID - 8]) / 16 * 1e12,
+        "block_pulse_lag_ps": params.pulse_delay_s * 1e12,
+        "block_bbpd_offset_ps": params.detector_offset_s * 1e12,
+        "block_dtc_mid_ps": float(laws.dtc_delay(params, loop_runs.DTC_MID)) * 1e12,
     })
     return figures
 
@@ -94,7 +89,7 @@ def settle_figures(figures, results, both_signs=True):
 
 def loop(run, plot_path=None):
     """Two-run form: block runs, both settling runs and the transistor run."""
-    blocks = loop_runs.block_runs(run, PRESETS + (0.0,), loop_runs.HELD_EDGES)
+    blocks = loop_runs.block_runs(run, PRESETS, loop_runs.HELD_EDGES)
     seed, skips = loop_runs.settle_plan()
 
     def settling():
@@ -107,7 +102,8 @@ def loop(run, plot_path=None):
 
     figures = block_figures(blocks)
     figures.update({"settle_lfsr_seed": seed, "settle_skips": len(skips),
-                    "transistor_dtc_preset": result["presets"].dtc})
+                    "transistor_dtc_preset": result["presets"].dtc,
+                    "transistor_offset_mhz": blocks.offset(0.0) / 1e6})
     settle_figures(figures, settled)
     for key, compute in loop_runs.transistor_figures(run, blocks, result).items():
         figures.take(key, compute)
@@ -128,22 +124,20 @@ def settle(run, offsets, both_signs=True):
 
 def long(run):
     """The whole 40-cycle transistor run, preset to +2 MHz."""
-    offset = PRESETS[0]
-    blocks = loop_runs.block_runs(run, (offset,), LONG_RELEASE)
+    preset = PRESETS[0]
+    blocks = loop_runs.block_runs(run, (preset,), LONG_RELEASE)
     active = LONG_CYCLES - loop_runs.HELD_EDGES
     seed, skips = loop_runs.choose_seed(active, LONG_FIRST_SKIP, active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER,
                                         track=LONG_TRACK)
-    result = loop_runs.transistor(run, blocks, offset, cycles=LONG_CYCLES, step_edge=LONG_STEP_EDGE,
+    result = loop_runs.transistor(run, blocks, preset, cycles=LONG_CYCLES, step_edge=LONG_STEP_EDGE,
                                   after=LONG_CYCLES - LONG_STEP_EDGE - 1, seed=seed, track_cycle=LONG_TRACK,
                                   name="long")
     errors, refs, waves = result["errors"], result["refs"], result["waves"]
-    code, vtune = blocks.codes[offset]
-    slope = np.polyval(np.polyder(blocks.tuning.law), vtune) * blocks.dac_step
     decisions, start, end = loop_runs.ftl_moves(result["trace"], loop_runs.frac_bits())
     figures = block_figures(blocks)
     figures.update({"long_lfsr_seed": seed, "long_ftl_decisions": len(decisions)})
     figures.take("long_lock_err_ps", lambda: measure.peak_to_peak(errors, loop_runs.JUDGED) * 1e12)
-    figures.take("long_ftl_sign", lambda: measure.ftl_sign(decisions, start, end, int(-np.sign(offset * slope))))
+    figures.take("long_ftl_sign", lambda: measure.ftl_sign(decisions, start, end, blocks.cancel(preset)))
     figures.take("long_power_mw", lambda: measure.average_power(
         waves["time"], waves["supply"], run.vdd, refs[-1] - loop_runs.JUDGED * T_REF, refs[-1]) * 1e3)
     figures.take("long_cycle_slips", lambda: measure.cycle_slips(result["rises"], result["pulses"], loop_runs.MULTIPLE))
@@ -169,7 +163,7 @@ def plot(path, settled, result, corner):
     if "model" in result:
         base = result["errors"][loop_runs.STEP_EDGE - 1]
         cycles = loop_runs.STEP_EDGE + np.arange(result["model"].size)
-        bottom.plot(cycles, (base + result["model"]) * 1e12, "s--", markersize=3, label="fitted injection response")
+        bottom.plot(cycles, (base + result["model"]) * 1e12, "s--", markersize=3, label="model step response")
     bottom.axvline(loop_runs.STEP_EDGE - 0.5, color="grey", linewidth=0.8)
     bottom.set_ylabel("grid error (ps)")
     bottom.set_xlabel("reference edge (20 ps step before the marked edge)")

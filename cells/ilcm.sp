@@ -15,7 +15,7 @@ xfront     ref en
 +          div cnt clk0 clk90 clk180 clk270 vref vdd vss frontend
 
 * tuning
-xrdac      dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 vtune en vdd vss rdac
+xrdac      dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 vtune vref en vdd vss rdac
 
 * detector path
 xdtc       ref dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 refd vdd vss dtc

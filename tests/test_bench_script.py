@@ -121,19 +121,70 @@ def test_instance_with_an_unwired_port_fails(tmp_path):
         loop_runs.instance(Folder(tmp_path), "rdac", "xr", {"dac0": "a", "vtune": "vt", "vdd": "vdd", "vss": "0"})
 
 
-# Stand-in step response
+# Presets and the settling run's behaviour, on the model's first parameter set
 
-def test_stand_in_response_of_a_linear_injection():
-    # a response of -beta phi about phi = 1 decays the step by 1 - beta a cycle
-    beta, lock = 0.4, 1.0
-    # -beta/2 sin 2(phi - lock), written out in cos 2 phi and sin 2 phi
-    coefficients = [0.0, beta / 2 * np.sin(2 * lock), -beta / 2 * np.cos(2 * lock)]
-    errors = loop_runs.stand_in_response(coefficients, 0.0, 2e-12, 6)
-    expected = -2e-12 * (1 - beta) ** np.arange(6)
-    assert errors == pytest.approx(expected, rel=2e-3)
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import laws  # noqa: E402
+from model.params import Parameters  # noqa: E402
 
 
-def test_stand_in_response_settles_on_the_falling_zero():
-    # 0.2 sin 2 phi rises through zero at 0 and falls at pi/2, where beta is 0.4
-    errors = loop_runs.stand_in_response([0.0, 0.0, 0.2], 0.0, 5e-12, 4)
-    assert errors == pytest.approx(-5e-12 * 0.6 ** np.arange(4), rel=2e-3)
+@pytest.fixture
+def plant():
+    return Parameters.load(ROOT / "tests" / "cases" / "plant_tt.json")
+
+
+def evaluate(expression, vtune=None, phase=None):
+    text = expression.replace("v(vtune)", repr(vtune)) if vtune is not None else expression
+    text = text.replace("x", repr(phase)) if phase is not None else text
+    return eval(text, {"pi": np.pi, "tanh": np.tanh, "sqrt": np.sqrt, "cos": np.cos, "sin": np.sin})
+
+
+@pytest.mark.parametrize("vtune", [0.1, 0.265, 0.45])
+def test_law_expression_is_the_fitted_law(plant, vtune):
+    expression = loop_runs.law_expression(plant, 8)
+    assert evaluate(expression, vtune=vtune) == pytest.approx(float(laws.frequency(plant, 8, vtune)), rel=1e-9)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.4, 2.0, 3.0])
+def test_response_series_is_the_fitted_response(plant, phase):
+    blocks = loop_runs.Blocks(params=plant, band=8, codes={}, tank_cm=0.3, release_edge=2)
+    value = evaluate(loop_runs.series(blocks.coefficients(), "x"), phase=phase)
+    assert value == pytest.approx(np.radians(float(laws.prc_step(plant, np.degrees(phase)))), abs=1e-9)
+
+
+def test_codes_land_on_each_preset(plant):
+    band, codes = loop_runs.choose_codes(plant, [2e6, -2e6, 0.0])
+    lsb = np.max(np.abs(np.diff(laws.dac_frequency(plant, band, np.arange(1024)))))
+    for offset, (code, vtune) in codes.items():
+        assert float(laws.dac_frequency(plant, band, code)) - loop_runs.F_TARGET == pytest.approx(offset, abs=lsb)
+        assert vtune == pytest.approx(float(laws.dac_vtune(plant, code)))
+
+
+def test_out_of_range_preset_fails(plant):
+    with pytest.raises(measure.MeasureError):
+        loop_runs.choose_codes(plant, [2e9])
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_cancelling_direction_follows_both_slopes(plant, slope):
+    if slope < 0:
+        plant.dac_vtune = plant.dac_vtune[::-1]
+    band, codes = loop_runs.choose_codes(plant, [2e6, -2e6, 0.0])
+    blocks = loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2)
+    rising = float(laws.dac_frequency(plant, band, 600) - laws.dac_frequency(plant, band, 400)) > 0
+    assert blocks.cancel(2e6) == (-1 if rising else 1)
+    assert blocks.cancel(-2e6) == -blocks.cancel(2e6)
+
+
+def test_settling_start_puts_the_lock_and_div_where_planned(plant):
+    band, codes = loop_runs.choose_codes(plant, [2e6, -2e6, 0.0])
+    blocks = loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2)
+    model = loop_runs.settle_model(blocks, 2e6)
+    f0 = loop_runs.F_TARGET
+    pulse = loop_runs.FIRST_EDGE + plant.pulse_delay_s
+    landing = (2 * np.pi * f0 * pulse + model.theta0) % (2 * np.pi)
+    assert landing % np.pi == pytest.approx(blocks.lock_phase(2e6) % np.pi, abs=1e-9)
+    assert abs(model.theta0) <= np.pi
+    div = loop_runs.FIRST_EDGE + float(laws.dtc_delay(plant, loop_runs.DTC_MID)) + plant.detector_offset_s
+    assert (2 * np.pi * f0 * div + model.theta0 - model.psi_div) / 32 == pytest.approx(0.0, abs=1e-9)

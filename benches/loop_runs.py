@@ -44,6 +44,12 @@ HELD_EDGES = 2             # reference edges that the wrapper's reset holds
 BIAS_NODESET = {"vbp": 0.59, "vbn": 0.38}
 KICK = 0.035               # differential start of the tank
 
+# tuning runs that correct the fitted law about the presets
+TUNE_STOP = 30e-9
+TUNE_WINDOW = 10e-9        # frequency is averaged over the last part of a tuning run
+TUNE_ROUNDS = 2
+TUNE_CLOSE = 0.5e6
+
 # settling runs
 SETTLE_CYCLES = 44         # active reference cycles
 SETTLE_FIRST_SKIP = 10
@@ -198,26 +204,59 @@ def bias_instance(run, name):
     return "\n".join([instance(run, "bias", name, nodes)] + lines)
 
 
-def tank_level(run, band, vtune):
-    """Common mode of the tank in the front end's operating point, for the kick."""
+def front_deck(run, name, band, vtune, stop=None, tank_cm=None):
+    """The front end with injection off, the divider held and vtune from a stiff source;
+    without a stop, its operating point alone."""
     lines = [
-        "ilcm front-end operating point",
+        f"ilcm front-end run {name}",
         run.includes(),
+        ".option method=trap",
         f"vsup vdd 0 {run.vdd}",
         f"ven en 0 {run.vdd}",
         f"vvt vtune 0 {vtune:.5g}",
         "xfe ref en " + " ".join(f"band{i}" for i in range(15)) +
         " vtune wcode0 wcode1 inj_en slip div_rst div cnt " + " ".join(LANES) + " vref vdd 0 frontend",
+        *[f"xload_{lane} {lane} 0 {LANE_LOAD}" for lane in LANES],
+        "cdiv div 0 5f", "ccnt cnt 0 5f",
         "vref ref 0 0", "vw0 wcode0 0 0", "vw1 wcode1 0 0", "vie inj_en 0 0", "vsl slip 0 0",
         f"vrs div_rst 0 {run.vdd}",
         *[f"vb{i} band{i} 0 {level * run.vdd:.4g}" for i, level in enumerate(thermometer(band))],
         nodesets("xfe.xbias"),
-        ".control", "op", 'echo "tank_cm = $&v(xfe.tank_p)"', ".endc", ".end",
     ]
-    found = spice.figures(run.simulate("\n".join(lines) + "\n", "tank_op"))
+    if stop is None:
+        lines += [".control", "op", 'echo "tank_cm = $&v(xfe.tank_p)"', ".endc", ".end"]
+    else:
+        lines += [*kick(FRONT, tank_cm), ".control", f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}", "rusage all",
+                  "set wr_singlescale", f"wrdata {run.path(name + '.txt')} v(xfe.tank_p)-v(xfe.tank_n)",
+                  ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tank_level(run, band, vtune):
+    """Common mode of the tank in the front end's operating point, for the kick."""
+    found = spice.figures(run.simulate(front_deck(run, "tank_op", band, vtune), "tank_op"))
     if "tank_cm" not in found:
         raise measure.MeasureError("tank_op: no operating point")
     return found["tank_cm"]
+
+
+def tune_point(run, band, vtune, tank_cm):
+    """Free-running frequency over the last TUNE_WINDOW of a tuning run, and its drift
+    between the window's halves."""
+    name = f"tune_b{band}_v{int(round(vtune * 1e4)):04d}"
+    run.simulate(front_deck(run, name, band, vtune, TUNE_STOP, tank_cm), name)
+    time, signals = read_table(run.path(name + ".txt"), 1)
+    rises = measure.crossings(time, signals[:, 0], 0.0, "rise")
+    late = rises[rises >= TUNE_STOP - TUNE_WINDOW]
+    if late.size < 20:
+        raise measure.MeasureError(f"{name}: the oscillator gave {late.size} crossings in its window")
+    half = late.size // 2
+    first = (half - 1) / (late[half - 1] - late[0])
+    second = (late.size - half - 1) / (late[-1] - late[half])
+    return (late.size - 1) / (late[-1] - late[0]), abs(second - first)
+
+
+FRONT = "xfe."
 
 
 def kick(prefix, tank_cm):
@@ -241,9 +280,12 @@ class Blocks:
     codes: dict                # DAC code and its vtune for each frequency offset
     tank_cm: float
     release_edge: int
+    correction: tuple = (0.0, 0.0, 0.0)   # the tuning runs' offset and slope on the law, about a vtune
+    tuning: list = field(default_factory=list)
 
     def frequency(self, vtune):
-        return float(laws.frequency(self.params, self.band, vtune))
+        offset, slope, centre = self.correction
+        return float(laws.frequency(self.params, self.band, vtune)) + offset + slope * (vtune - centre)
 
     def offset(self, preset):
         """Free-running offset of a preset's DAC code by the fitted law."""
@@ -259,12 +301,34 @@ class Blocks:
                      - laws.dac_frequency(self.params, self.band, max(code - 8, 0)))
         return int(-np.sign(self.offset(preset) * step))
 
-    def coefficients(self):
-        """The fitted phase response in radians: [mean, cos 2 phi, sin 2 phi, cos 4 phi, ...]."""
-        terms = [self.params.prc_mean]
-        for a, b in zip(self.params.prc_cos, self.params.prc_sin):
-            terms += [a, b]
+    def coefficients(self, points=720, largest=8, tolerance=0.02):
+        """The fitted phase response in radians as [mean, cos 2 phi, sin 2 phi, cos 4 phi, ...],
+        projected from the model's response with as few harmonics as hold it to tolerance (deg)."""
+        landing = np.linspace(0.0, 180.0, points, endpoint=False)
+        steps = np.asarray(laws.prc_step(self.params, landing), dtype=float)
+        phi = np.radians(landing)
+        for harmonics in range(1, largest + 1):
+            terms = [steps.mean()]
+            for k in range(1, harmonics + 1):
+                terms += [2 * np.mean(steps * np.cos(2 * k * phi)), 2 * np.mean(steps * np.sin(2 * k * phi))]
+            rebuilt = np.full(points, terms[0])
+            for k in range(1, harmonics + 1):
+                rebuilt += terms[2 * k - 1] * np.cos(2 * k * phi) + terms[2 * k] * np.sin(2 * k * phi)
+            if np.max(np.abs(rebuilt - steps)) < tolerance:
+                break
+        else:
+            raise measure.MeasureError(f"the phase response needs more than {largest} harmonics")
         return np.radians(terms)
+
+    def law_polynomial(self, span, degree=3, tolerance=20e3):
+        """The corrected law as a polynomial in vtune over a span, held to tolerance (Hz)."""
+        vtune = np.linspace(min(span), max(span), 41)
+        freq = np.array([self.frequency(level) for level in vtune])
+        for order in range(degree, degree + 4):
+            polynomial = np.polyfit(vtune, freq, order)
+            if np.max(np.abs(np.polyval(polynomial, vtune) - freq)) < tolerance:
+                return polynomial
+        raise measure.MeasureError("the tuning law does not fit a polynomial over the presets' span")
 
     def lock_phase(self, preset):
         """Landing phase (rad) where a pulse cancels a preset's drift; where none can,
@@ -277,36 +341,87 @@ class Blocks:
         return math.radians(where)
 
 
-def choose_codes(params, offsets):
-    """Band and DAC codes of each offset, by the fitted law, with 32 x f_ref nearest mid-range."""
+def choose_codes(params, offsets, law=None, bands=None):
+    """Band and DAC codes of each offset, with 32 x f_ref nearest mid-range.
+
+    law(band, vtune) defaults to the fitted law; bands to all of them.
+    """
+    law = law or (lambda band, vtune: laws.frequency(params, band, vtune))
     codes = np.arange(1024)
+    vtunes = np.asarray(laws.dac_vtune(params, codes), dtype=float)
     best = None
-    for band in range(params.bands):
-        freq = np.asarray(laws.dac_frequency(params, band, codes), dtype=float)
+    for band in (range(params.bands) if bands is None else bands):
+        freq = np.asarray(law(band, vtunes), dtype=float)
         chosen = {}
         for offset in offsets:
             index = int(np.argmin(np.abs(freq - F_TARGET - offset)))
             if abs(freq[index] - F_TARGET - offset) > 0.5 * np.max(np.abs(np.diff(freq))) + 1e3:
                 break
-            chosen[offset] = (int(codes[index]), float(laws.dac_vtune(params, codes[index])))
+            chosen[offset] = (int(codes[index]), float(vtunes[index]))
         else:
             centred = abs(chosen[0.0][0] - 511.5)
             if best is None or centred < best[2]:
                 best = (band, chosen, centred)
     if best is None:
-        raise measure.MeasureError("no band holds every preset on the DAC's range by the fitted law")
+        raise measure.MeasureError("no band holds every preset on the DAC's range")
     return best[0], best[1]
 
 
+def correct_law(run, blocks, offsets):
+    """Tuning runs on the outer presets, and a straight correction of the fitted law
+    through the two that bracket 32 x f_ref most closely.
+
+    The fitted law spans every band and can miss a point by a few tenths of a per cent,
+    several MHz, which is more than a preset may be off.
+    """
+    targets = [F_TARGET + min(offsets), F_TARGET + max(offsets)]
+    points = {}
+    for _ in range(TUNE_ROUNDS):
+        levels = [float(np.clip(round(vtune_for(blocks, target), 4), min(blocks.params.dac_vtune),
+                                max(blocks.params.dac_vtune))) for target in targets]
+        levels = [level for level in dict.fromkeys(levels) if level not in points]
+        if not levels:
+            break
+        found = run.parallel([(tune_point, (run, blocks.band, level, blocks.tank_cm)) for level in levels])
+        points.update(zip(levels, found))
+        blocks.tuning = sorted((level, value[0], value[1]) for level, value in points.items())
+        level = np.array([point[0] for point in blocks.tuning])
+        error = np.array([point[1] for point in blocks.tuning]) - \
+            np.asarray(laws.frequency(blocks.params, blocks.band, level), dtype=float)
+        if level.size == 1:
+            blocks.correction = (float(error[0]), 0.0, float(level[0]))
+        else:
+            nearest = np.argsort(np.abs(np.array([point[1] for point in blocks.tuning]) - F_TARGET))[:2]
+            slope = (error[nearest[1]] - error[nearest[0]]) / (level[nearest[1]] - level[nearest[0]])
+            blocks.correction = (float(error[nearest[0]]), float(slope), float(level[nearest[0]]))
+        near = [min(abs(point[1] - target) for point in blocks.tuning) for target in targets]
+        if max(near) < TUNE_CLOSE:
+            break
+    return blocks
+
+
+def vtune_for(blocks, target):
+    """vtune on the DAC's range where the corrected law gives a target frequency."""
+    fine = np.linspace(min(blocks.params.dac_vtune), max(blocks.params.dac_vtune), 4001)
+    values = np.array([blocks.frequency(level) for level in fine])
+    return float(fine[np.argmin(np.abs(values - target))])
+
+
 def block_runs(run, offsets, release_edge):
-    """The model's fit at this corner, without its noise runs, and the presets from it."""
+    """The model's fit at this corner without its noise runs, its law corrected by
+    tuning runs about the presets, and the presets from both."""
     import model_runs
     params = model_runs.fit(run, noise=False, workers=run.workers)
     for name, cpu, steps in params.runs:
         run.records.append((f"fit {name}", float(cpu), int(steps)))
-    band, codes = choose_codes(params, sorted(set(offsets) | {0.0}))
+    offsets = sorted(set(offsets) | {0.0})
+    band, codes = choose_codes(params, offsets)
     tank_cm = tank_level(run, band, codes[0.0][1])
-    return Blocks(params=params, band=band, codes=codes, tank_cm=tank_cm, release_edge=release_edge)
+    blocks = Blocks(params=params, band=band, codes=codes, tank_cm=tank_cm, release_edge=release_edge)
+    correct_law(run, blocks, offsets)
+    _, blocks.codes = choose_codes(params, offsets, law=lambda band, vtune: np.array(
+        [blocks.frequency(level) for level in np.atleast_1d(vtune)]), bands=[band])
+    return blocks
 
 
 # ------------------------------------------------------------------------------
@@ -482,6 +597,7 @@ RESET_TIME = 1e-9
 KICK_TIME = 8e-12          # the kick follows its target this fast while inj is high
 DIV_EDGE = 30e-12          # div's 10 to 90 %, as the detector offset's runs drive it
 DIV_SOURCE_R = 500
+LAW_MARGIN = 0.02          # the settling run's law holds this far past the presets' vtune
 
 
 @dataclass
@@ -490,6 +606,7 @@ class Behaviour:
     theta0: float
     psi_div: float
     kappa: float
+    law: np.ndarray
 
 
 def series(coefficients, phase):
@@ -501,11 +618,12 @@ def series(coefficients, phase):
     return " + ".join(terms)
 
 
-def law_expression(params, band):
-    """The fitted tuning law of a band as a B-source expression of v(vtune)."""
-    lc = (f"{params.lc_fixed + params.lc_step * band + params.lc_grade * band ** 2:.12g}"
-          f"+{params.lc_var:.12g}*0.5*(1-tanh((v(vtune)-{params.var_mid_v:.12g})/{params.var_width_v:.12g}))")
-    return f"1/(2*pi*sqrt({lc}))"
+def law_expression(polynomial):
+    """A polynomial tuning law as a B-source expression of v(vtune), in Horner form."""
+    expression = f"{polynomial[0]:.12g}"
+    for coefficient in polynomial[1:]:
+        expression = f"({expression})*v(vtune)+{coefficient:.12g}"
+    return f"({expression})"
 
 
 def behaviour_lines(run, blocks, model, cnt):
@@ -526,7 +644,7 @@ def behaviour_lines(run, blocks, model, cnt):
         "* behavioural oscillator and dividers",
         "cth th 0 1",
         "rth th 0 1e15",
-        f"bfree 0 th i=2*pi*({law_expression(blocks.params, blocks.band)}-{F_TARGET:.8g})",
+        f"bfree 0 th i=2*pi*({law_expression(model.law)}-{F_TARGET:.8g})",
         f"bkick 0 th i={kick}",
         "ctp tp 0 1",
         f"btp 0 tp i={weight}-(1-{weight})*v(tp)/{RESET_TIME:.4g}",
@@ -555,7 +673,9 @@ def settle_model(blocks, preset):
     div_after_ref = float(laws.dtc_delay(params, DTC_MID)) + params.detector_offset_s
     psi_div = at_pulse + 2 * np.pi * F_TARGET * (div_after_ref - lag)
     kappa = 2.197 / (2 * np.pi * F_REF * DIV_EDGE)
-    return Behaviour(theta0=theta0, psi_div=psi_div, kappa=kappa)
+    vtunes = [vtune for _, vtune in blocks.codes.values()]
+    span = (max(min(vtunes) - LAW_MARGIN, min(params.dac_vtune)), min(max(vtunes) + LAW_MARGIN, max(params.dac_vtune)))
+    return Behaviour(theta0=theta0, psi_div=psi_div, kappa=kappa, law=blocks.law_polynomial(span))
 
 
 def settle_deck(run, name, presets, blocks, model, cycles):

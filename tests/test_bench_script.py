@@ -140,10 +140,19 @@ def evaluate(expression, vtune=None, phase=None):
     return eval(text, {"pi": np.pi, "tanh": np.tanh, "sqrt": np.sqrt, "cos": np.cos, "sin": np.sin})
 
 
-@pytest.mark.parametrize("vtune", [0.1, 0.265, 0.45])
-def test_law_expression_is_the_fitted_law(plant, vtune):
-    expression = loop_runs.law_expression(plant, 8)
-    assert evaluate(expression, vtune=vtune) == pytest.approx(float(laws.frequency(plant, 8, vtune)), rel=1e-9)
+def blocks_of(plant, correction=(0.0, 0.0, 0.0)):
+    band, codes = loop_runs.choose_codes(plant, [2e6, -2e6, 0.0])
+    return loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2, correction=correction)
+
+
+def test_law_polynomial_holds_the_corrected_law(plant):
+    blocks = blocks_of(plant, correction=(3e6, -20e6, 0.26))
+    polynomial = blocks.law_polynomial((0.24, 0.29))
+    expression = loop_runs.law_expression(polynomial)
+    for vtune in (0.24, 0.2651, 0.29):
+        assert evaluate(expression, vtune=vtune) == pytest.approx(blocks.frequency(vtune), abs=20e3)
+    assert blocks.frequency(0.26) - float(laws.frequency(plant, blocks.band, 0.26)) == pytest.approx(3e6)
+    assert blocks.frequency(0.27) - float(laws.frequency(plant, blocks.band, 0.27)) == pytest.approx(3e6 - 0.2e6)
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.4, 2.0, 3.0])

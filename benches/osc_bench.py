@@ -6,6 +6,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import warnings
@@ -136,7 +137,7 @@ def core_feed(lines, gm_bias, node="ibias"):
 
 
 def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, kick=0.2e-12,
-              vtune_step=None):
+              vtune_step=None, enable_at=None, kick_at=20e-12):
     """Free-running vco with its loads.
 
     kick is the differential charge (C) of a 40 ps bench current pulse at 20 ps:
@@ -144,15 +145,22 @@ def free_deck(run, band, vtune, name, stop, vdd=None, temp=None, gm_bias=None, k
     the 1 mV kick of a start-up run. The pulse source loads nothing once it ends.
     gm_bias replaces the bias block's feed to gblc by a bench current, for the
     start-up search. vtune_step (time, volts) moves vtune once during the run.
+    enable_at starts the run in standby and raises en then, with a 40 ps edge.
     """
     lines = frame(run, band, vtune, f"vco free run, band {band}", vdd, temp, vtune_step)
+    if enable_at is not None:
+        high = run.vdd if vdd is None else vdd
+        lines = [line if not line.startswith("ven ") else
+                 f"ven     en_s  0     pwl(0 0 {enable_at:.4g} 0 {enable_at + 50e-12:.4g} {high:.5g})"
+                 for line in lines]
     feed = core_feed(lines, gm_bias)
     lines.append(LOADS)
     lines.append(f"xvco    tank_p tank_n {thermometer(band)[0]} vtune vref inj {feed} en vdd 0  vco")
     pulse = kick / 40e-12
     lines += [
         "* differential kick",
-        f"ikick   tank_n tank_p pwl(0 0 20p 0 30p {pulse:.4g} 50p {pulse:.4g} 60p 0)",
+        f"ikick   tank_n tank_p pwl(0 0 {kick_at:.4g} 0 {kick_at + 10e-12:.4g} {pulse:.4g} "
+        f"{kick_at + 30e-12:.4g} {pulse:.4g} {kick_at + 40e-12:.4g} 0)",
         ".control",
         "op",
         "let gm_current = @n.xvco.xcore.xm4p.nsg13_lv_pmos[ids] + @n.xvco.xcore.xm4n.nsg13_lv_pmos[ids]",
@@ -201,7 +209,8 @@ def ac_deck(run, band, vtune, name, gm_bias=None, off_bias=0.5e-6):
         "* core, differential and common mode",
         f"vcp     cp    0     dc {VREF} ac 0.5",
         f"vcn     cn    0     dc {VREF} ac -0.5",
-        f"xcore   cp cn {feed} en vdd 0  gblc",
+        "vmcore  vdd   vddc  0",
+        f"xcore   cp cn {feed} en vddc 0  gblc",
     ]
     if gm_bias is None:
         lines.append("xcorec  cpc cnc ibias_c2c0 en vdd 0  gblc")
@@ -226,6 +235,7 @@ def ac_deck(run, band, vtune, name, gm_bias=None, off_bias=0.5e-6):
         ".control",
         "op",
     ]
+    lines += ["let core_current = i(vmcore)", 'echo "core_current = $&core_current"']
     for key, device in DEVICES.items():
         for quantity in ("gm", "gds", "ids"):
             lines += [f"let {key}_{quantity} = @n.xcore.{device}[{quantity}]",
@@ -535,10 +545,13 @@ def paper_figures(found, op):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-GROWTH_WINDOWS = ((4e-9, 8e-9), (24e-9, 28e-9))
-START_STOP = 28e-9
+GROWTH_WINDOWS = ((3e-9, 6e-9), (18e-9, 21e-9))
+START_STOP = 21e-9
 STARTED = 0.05
-FREE_STOP, FREE_WINDOW = 10e-9, 3e-9
+SEARCH_ROUNDS = 3
+FREE_STOP, FREE_WINDOW = 6.5e-9, 2.5e-9
+BAND_KICK = 0.5e-12
+OPERATING_STOP, OPERATING_WINDOW = 14e-9, 6e-9
 
 
 def simulate(run, deck, name):
@@ -587,8 +600,8 @@ def parallel(run, function, cases):
 def band_table(run):
     """Frequency of every band at both ends of the DAC."""
     cases = [(band, vtune) for band in range(16) for vtune in (VTUNE_LOW, VTUNE_HIGH)]
-    results = parallel(run, lambda band, vtune: free_run(run, band, vtune, f"band{band:02d}_{int(vtune * 1000)}"),
-                       cases)
+    results = parallel(run, lambda band, vtune: free_run(run, band, vtune, f"band{band:02d}_{int(vtune * 1000)}",
+                                                         kick=BAND_KICK), cases)
     table = {}
     for (band, vtune), result in zip(cases, results):
         table.setdefault(band, {})[vtune] = result
@@ -611,25 +624,38 @@ def small_signal_run(run, band, vtune, name, gm_bias=None):
 
 
 def startup_search(run, band, vtune, feed_op):
-    """Least Gm feed that starts, by transient, and the start-up condition's prediction."""
-    first = [feed_op * share for share in (0.2, 0.3, 0.45, 0.65)]
-    results = parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
-                       [(feed,) for feed in first])
-    if all(started for _, started, _, _ in results):
-        extra = [feed_op * share for share in (0.08, 0.12, 0.16)]
-    elif not any(started for _, started, _, _ in results):
-        extra = [feed_op * share for share in (0.8, 1.0, 1.25)]
-    else:
-        edge = min(feed for feed, started, _, _ in results if started)
-        below = max(feed for feed, started, _, _ in results if not started)
-        extra = [below * (edge / below) ** (step / 4) for step in (1, 2, 3)]
-    results += parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
-                        [(feed,) for feed in extra])
-    middle, below, above = least_start([(feed, started) for feed, started, _, _ in results])
+    """Least Gm feed that starts, by transient, and the start-up condition's prediction.
+
+    Rounds of parallel runs step down (or up) by a factor until a run that starts
+    and one that does not bracket the least feed, then one round splits the bracket.
+    """
+    def batch(shares):
+        feeds = [feed_op * share for share in shares]
+        return parallel(run, lambda feed: start_run(run, band, vtune, feed, f"start_{feed * 1e9:.0f}n"),
+                        [(feed,) for feed in feeds])
+
+    results = batch((0.1, 0.2, 0.35, 0.55))
+    for _ in range(SEARCH_ROUNDS):
+        started = [feed for feed, ok, _, _ in results if ok]
+        stopped = [feed for feed, ok, _, _ in results if not ok]
+        if started and stopped:
+            break
+        if started:
+            low = min(started) / feed_op
+            results += batch([low * 0.6 ** step for step in (1, 2, 3)])
+        else:
+            high = max(stopped) / feed_op
+            results += batch([high * 1.4 ** step for step in (1, 2, 3)])
+    started = [feed for feed, ok, _, _ in results if ok]
+    stopped = [feed for feed, ok, _, _ in results if not ok]
+    if started and stopped and min(started) > max(stopped):
+        below, above = max(stopped), min(started)
+        results += batch([below / feed_op * (above / below) ** (step / 4) for step in (1, 2, 3)])
+    middle, below, above = least_start([(feed, ok) for feed, ok, _, _ in results])
     gm_of = {feed: gm for feed, _, gm, _ in results}
     gm_least = math.sqrt(gm_of[below] * gm_of[above])
 
-    feeds = sorted(set(first + extra))
+    feeds = sorted({below, above, below / 1.5, above * 1.5})
     paper = parallel(run, lambda feed: small_signal_run(run, band, vtune, f"paper_{feed * 1e9:.0f}n", feed),
                      [(feed,) for feed in feeds])
     predicted_feed = threshold(feeds, [found["startup_excess"] for found in paper])
@@ -656,8 +682,8 @@ def figures(run):
 
     # operating point and the phase-balance equation
     band = int(np.argmin([abs(middle - F_CENTRE) for middle in middles]))
-    operating = table[band][VTUNE_LOW]
-    small = small_signal_run(run, band, VTUNE_LOW, "operating")
+    operating = free_run(run, band, VTUNE_LOW, "operating", stop=OPERATING_STOP, window=OPERATING_WINDOW)
+    small = small_signal_run(run, band, VTUNE_LOW, "operating_ac")
     found["operating_band"] = band
     found["f_sim_ghz"] = operating["frequency"] / 1e9
     found["f_balance_ghz"] = small["f_balance"] / 1e9
@@ -667,6 +693,7 @@ def figures(run):
     found["cm_loop_gain"] = small["cm_loop_gain"]
     found["amplitude_v"] = operating["amplitude"]
     found["supply_ma"] = operating["supply"] * 1e3
+    found["gblc_mw"] = small["core_current"] * run.vdd * 1e3
 
     # start-up at the most loaded tank: every unit in, varactor at its largest
     feed_op = 50e-6 * table[15][VTUNE_HIGH]["gm_current"] / small["gm_current"]
@@ -682,7 +709,8 @@ def figures(run):
     vtune_mid = 0.5 * (VTUNE_LOW + VTUNE_HIGH)
     cases = [("push_low", {"vdd": 0.99 * run.vdd}), ("push_high", {"vdd": 1.01 * run.vdd}),
              ("mid", {}), ("cold", {"temp": -40}), ("hot", {"temp": 105})]
-    results = parallel(run, lambda name, options: free_run(run, band, vtune_mid, name, **options), cases)
+    results = parallel(run, lambda name, options: free_run(run, band, vtune_mid, name, kick=BAND_KICK, **options),
+                       cases)
     by_name = {name: result["frequency"] for (name, _), result in zip(cases, results)}
     found["pushing_mhz_per_v"] = (by_name["push_high"] - by_name["push_low"]) / (0.02 * run.vdd) / 1e6
     found["drift_ppm_per_c"] = (by_name["hot"] - by_name["cold"]) / by_name["mid"] / 145 * 1e6
@@ -693,7 +721,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder of a hand run (default build/runs/osc/CORNER)")
-    parser.add_argument("--jobs", type=int, default=WORKERS)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("OSC_WORKERS", WORKERS)),
+                        help="parallel ngspice runs, one thread each (default $OSC_WORKERS or 4)")
     args = parser.parse_args(argv)
     folder, corner, vdd = spice.bench_folder("osc", args.corner, LEAVES, args.run)
     run = Run(Path(folder), corner, vdd, workers=args.jobs)

@@ -4,86 +4,78 @@
 
 The loop bench (benches/ilcm_bench.py, role loop, with its runs in benches/loop_runs.py) judges the closed loop at one
 corner in the specification's two-run form, because the whole transistor loop does not fit 30 minutes a corner. It
-first makes its own block runs at the corner, then a settling run at each of two preset offsets with a behavioural
-tank and dividers, and a transistor run of every block as transistors. Both kinds of run close the loop through the
-control logic in d_cosim (Icarus). Nothing is cached or shared between corners or benches, and every printed figure
-names its run by its prefix (block_, settle_, transistor_) or is one of the six figures that the limits judge.
+first makes the model's block runs and fits at the corner (benches/model_runs.py, fit without its noise runs), then a
+settling run at each of two preset offsets with a behavioural tank and dividers, and a transistor run of every block
+as transistors. Both kinds of run close the loop through the control logic in d_cosim (Icarus). Nothing is cached
+or shared between corners or benches, and every printed figure names its run by its prefix (block_, settle_,
+transistor_) or is one of the six figures that the limits judge. The CPU time and step count of every run are
+printed with it.
 
 The runs of one corner are listed below in the order the script makes them. Runs on the same line go to two worker
 folders at once, each ngspice on one thread.
 
 | run | deck | gives |
 |---|---|---|
-| rdac_coarse | rdac alone, an operating point at every 32nd code | vtune against code, and the ends of the DAC |
+| fit (model_runs.fit) | the model's tuning, rdac, DTC, detector, path, injection and start-up runs | the tuning law, DAC transfer, phase response, pulse lag, DTC delays, detector offset and divider latency |
 | tank_op | front end, operating point | the tank's common mode, for the start-up kick |
-| tune_bB_vV (6 to 10) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
-| injection | front end, three pulses at the nominal period, then eleven landing 0.1545 of a tank cycle later each | phase response against landing phase, beta, lock range, pulse lag, pulse weight, div's edge rate and first edge |
-| dtc_sweep, dtc_fine | dtc into bbpd, one code a 4 ns reference cycle | delay against code |
-| bbpd_round0, bbpd_round1 | nine detectors with div stepped against refd | detector offset |
-| rdac_fine | rdac alone, the codes around each target | the DAC code of each preset |
+| tune_bB_vV (two to four) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
 | settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
 | transistor | cells/ilcm.sp with the logic, 16 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
 
 The front end (cells/frontend.sp) is the IP less rdac, dtc and bbpd: bias, vco, pulsegen, both quaddivs, the four
-lane buffers and div32 with their wire loads. The block runs and the top (cells/ilcm.sp) both instantiate it, so no
+lane buffers and div32 with their wire loads. The tuning runs and the top (cells/ilcm.sp) both instantiate it, so no
 deck copies the top's wiring. Every deck that holds the bias sets the loop deck's nodeset on its vbp and vbn.
 
-### 1.1 Tuning law
+### 1.1 Presets
 
-The band comes from bands 0 and 15 at the middle of the DAC's range (1/f² is linear in the switched capacitance),
-checked at both ends of the DAC's range. Two rounds of inverse interpolation then place points on the outer preset
-frequencies, and a cubic through the two points on each side of 32 × f_ref is the tuning law f(vtune). The DAC code
-of each preset is the one whose operating point lies nearest the law's vtune. The tuning runs still drift by about
-0.5 MHz across their 10 ns window at tt (block_tune_drift_mhz), which is the accuracy of the law.
+The band and DAC codes come from the fitted law, with 32 × f_ref nearest the middle of the DAC. The fitted law spans
+every band and may miss a point by a few tenths of a per cent, several MHz, so tuning runs at the band in use are
+placed on the outer presets by the corrected law, in up to two rounds, and the law is corrected by a straight line
+through the differences at the two runs nearest 32 × f_ref. The codes are then chosen again on the corrected law.
+The tuning runs drift by about 0.5 MHz across their 10 ns window at tt, which bounds the correction's accuracy.
 
-### 1.2 Injection response
-
-The injection run takes the phase step of each swept pulse from lines through the tank crossings 6 ns before and 3
-to 7.5 ns after it, against the landing phase (the tank's phase at inj's rising crossing at vdd/2). Pulses before
-24 ns meet the tank's start-up and are not fitted. The step is fitted by a constant and three harmonics of twice the
-landing phase, since the differential short acts alike on both half cycles. The lock phase for a drift d per cycle
-is where the response equals −d with a falling slope, and beta is minus that slope.
-
-### 1.3 Settling run
+### 1.2 Settling run
 
 The settling run replaces the tank and both dividers with a phase-domain model and keeps bias, pulsegen, rdac, dtc
 and bbpd as transistors. The tank's phase is 2π f0 t + v(th), with f0 = 32 × f_ref, and th is a 1 F node fed by
-2π (f(vtune) − f0) from the law at the transistor rdac's vtune. Each pulse adds the fitted response at its landing
-phase, spread over the pulse's own weight, a smooth step of v(inj) normalised by its integral over one pulse in the
-injection run. Two more 1 F nodes hold the time since inj rose and the part of this pulse's kick already given, so
-that the response is read at the phase the tank had when inj rose. Both forget a pulse with a 1 ns time constant
-once inj is low, which leaves 4e-4 of a pulse at the next one. Shorter constants cost more steps (section 3).
+2π (f(vtune) − f0). f is the corrected law as a polynomial held within 20 kHz over the presets' vtune and 20 mV
+past them, at the transistor rdac's vtune. While inj is high, a second node thp follows the fitted phase response
+at the landing phase with an 8 ps time constant, and th takes the same change, so a whole pulse gives the whole
+response whatever its width. A third node tp counts the time since inj rose, so that the response is read at the
+phase the tank had when inj crossed vdd/2, less the part of the kick already given. The response is the model's,
+projected on the fewest harmonics of twice the landing phase that hold it within 0.02°. tp and thp forget a pulse
+with a 1 ns time constant once inj is low, which leaves 4e-4 of a pulse at the next one.
 
-div and cnt are tanh(κ sin((2π f0 t + v(th) − ψ)/32)) and the same over 128, through 200 ohm, with κ set from the
-transistor div's 10 to 90 % rise in the injection run. ψ puts div's locked edge where the detector's threshold lies
-at DTC code 544, the middle of a coarse step, and the tank starts on its lock phase for the preset drift. The
-reference then runs 20 ps late from its first edge. The injection pair and the tank (at DC through the coil's
-series resistance) load inj and vtune, and each bias output drives a diode like its consumer's. slip is not modelled,
-so slip_en is preset low. The maximum step is 40 ps; 100 ps moved the error trajectory by up to 0.8 ps and cost more
-CPU through extra Newton iterations.
+div is tanh(κ sin((2π f0 t + v(th) − ψ)/32)) through 500 ohm, with κ for a 30 ps rise, the edge with which the
+model's runs measure the detector's offset. ψ puts div's locked edge on the detector's threshold at DTC code 640,
+the middle of a segment of the DTC, and the tank starts on its lock phase for the preset's drift. The reference then
+runs 20 ps late from its first edge. The injection pair and the tank (at DC through the coil's series resistance)
+load inj and vtune, and each bias output drives a diode like its consumer's. slip is not modelled, so slip_en is
+preset low. The maximum step is 40 ps; 100 ps moved the error trajectory by up to 0.8 ps and cost more CPU through
+extra Newton iterations.
 
 The LFSR seed is chosen so that both skips fall on active cycles 11 and 23: the first after the 20 ps error has
 settled, the last seven cycles before the ten judged cycles (edges 36 to 45), and each with its FTL decision inside
 the run. A skipped pulse moves the error by d, about 4 ps at 2 MHz, so a skip inside the judged window would measure
 the preset offset rather than the lock.
 
-### 1.4 Transistor run
+### 1.3 Transistor run
 
 The transistor run is cells/ilcm.sp with every block as transistors and the logic in d_cosim. The tank starts from
-the same kick as the tuning runs, and the first reference edge is placed so that the pulse of edge 2 lands on the
-lock phase according to the tuning run nearest in vtune. The wrapper holds edges 0 and 1 with injection on, div is
-released on edge 2 and decisions start on edge 3. The reference steps 20 ps late at edge 5 and the run ends just
-after the pulse of edge 15. The seed puts no skip inside the run. The DTC preset comes from div's first edge after
-the release in the injection run, moved by the tank's phase difference between that run and lock. The detector
-plays no part in the run's figures, because over ten cycles only the injection moves the tank.
+the same kick as the tuning runs and the first reference edge is at 2 ns. The wrapper holds edges 0 and 1 with
+injection on, div is released on edge 2 and decisions start on edge 3. Five pulses pull the tank in before the
+reference steps 20 ps late at edge 5, and the run ends just after the pulse of edge 15. transistor_preroll_change_ps
+prints how much the error still moved between edges 3 and 4. The seed puts no skip inside the run, and the DTC
+preset comes from the model's path (lock phase, divider latency and detector offset). Over ten cycles only the
+injection moves the tank, so the detector plays no part in the run's figures.
 
 Logic outputs pass an inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the logic's own
 supply, so power_mw holds the IP alone. Bridge and d_cosim delays are 1 ps.
 
 ## 2 Measurements
 
-benches/measure.py holds the measurements, with tests in tests/test_measure.py; the plans and parsers of the script
-are tested in tests/test_bench_script.py.
+benches/measure.py holds the measurements, with tests in tests/test_measure.py; the plans, parsers and presets of
+the script are tested in tests/test_bench_script.py.
 
 | figure | run | measurement |
 |---|---|---|
@@ -92,10 +84,7 @@ are tested in tests/test_bench_script.py.
 | cycle_slips | transistor | pulse intervals from the one before the step to the last whose count of tank rising crossings is not 32 |
 | step_left_pct | transistor | magnitude of the grid error at edge 15 less the error just before the step, in per cent of the step |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles after the step, with the four 60 fF lane loads |
-| model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and the fitted response's own map φ + d + F(φ) from the lock, in per cent of the step |
-
-model_agree_pct compares the transistor run with the injection response that this script fits from its own injection
-run, as a stand-in for the model's step response until that is in place.
+| model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and model.loop.step_response at the preset's offset on the corrected law, in per cent of the step |
 
 ## 3 Failures met and their fixes
 
@@ -108,5 +97,6 @@ run, as a stand-in for the model's step response until that is in place.
 | the injected run drifted about 15 MHz below the tuned frequency over its first 80 ns | a 250 ns common-mode time constant on the centre tap and a high-impedance vtune | a stiffer centre tap and a low-impedance rdac output, since replaced by the tank's DC from vref |
 | the last skip of the 40-cycle run acted on the first judged edge and lock_err_ps read 5.20 ps | the seed plan counted the skip's own edge, not the one it acts on | the settling run's seed keeps the last skip seven cycles clear of the judged window |
 | the settling run's div sat 28 ps off the detector's threshold | the reference's edge time was where its ramp began, 25 ps before its mid-rail crossing from which the pulse lag is measured | every reference edge is placed by its mid-rail crossing |
-| the align loop walked the DTC 40 codes down from its preset | at code 512 the DTC's fine range overlaps the coarse step, and 511 is 36 ps slower than 512 | the settling run presets code 544, checked monotonic against 536 and 552 |
+| the align loop walked the DTC 40 codes down from its preset | at code 512 the first DTC's fine range overlapped the coarse step, and 511 was 36 ps slower than 512 | the settling run presets a code in the middle of a segment (640 on the present DTC) |
 | the settling run took 620 steps a cycle, against 390 without the kick's nodes | the pulse integrators' reset of 200 ps; a 20 ps one behind a sharper gate took 1570 | a 1 ns reset, gated by the pulse weight: 430 steps a cycle |
+| the bench's own injection fit and the model's fitted the same response twice | the two-run form was built before the model's fit landed | the settling and transistor runs take the model's fit, and only the tuning correction about the presets is the bench's own |

@@ -21,7 +21,7 @@ from loop_runs import F_TARGET, LEAVES, MAX_STEP, T_REF, Run  # noqa: E402,F401
 
 PRESETS = (2e6, -2e6)              # settling runs of the loop bench
 NULL_PRESETS = (0.0, -0.5e6)       # settling runs near the FTL's null
-WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
+WORKERS = int(os.environ.get("LOOP_WORKERS", "4"))
 
 # the 40-cycle transistor run
 LONG_CYCLES = 40
@@ -61,7 +61,8 @@ def block_figures(blocks):
         "block_vtune_v": blocks.codes[0.0][1],
         "block_offset_mhz": blocks.offset(0.0) / 1e6,
         "block_tank_cm_v": blocks.tank_cm,
-        "block_law_correction_mhz": blocks.correction[0] / 1e6,
+        "block_law_miss_mhz": (blocks.frequency(blocks.codes[0.0][1]) - float(laws.frequency(
+            params, blocks.band, blocks.codes[0.0][1]))) / 1e6,
         "block_tune_runs": len(blocks.tuning),
         "block_tune_drift_mhz": max((drift for _, _, drift in blocks.tuning), default=float("nan")) / 1e6,
         "block_beta": laws.beta(params),

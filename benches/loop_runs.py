@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 import measure
 import spice
@@ -44,10 +45,10 @@ HELD_EDGES = 2             # reference edges that the wrapper's reset holds
 BIAS_NODESET = {"vbp": 0.59, "vbn": 0.38}
 KICK = 0.035               # differential start of the tank
 
-# tuning runs that correct the fitted law about the presets
+# tuning runs that place the band and a local law about the presets
 TUNE_STOP = 30e-9
 TUNE_WINDOW = 10e-9        # frequency is averaged over the last part of a tuning run
-TUNE_ROUNDS = 2
+TUNE_ROUNDS = 3
 TUNE_CLOSE = 0.5e6
 
 # settling runs
@@ -60,6 +61,10 @@ DTC_MID = 640              # middle of a DTC segment, away from its ends
 # transistor run
 STEP_EDGE = 5
 AFTER_STEP = 10
+
+
+# wrdata keeps six digits by default, which is a picosecond at 300 ns
+WRITE = ("set wr_singlescale", "set numdgt=12")
 
 
 class BenchError(RuntimeError):
@@ -227,8 +232,7 @@ def front_deck(run, name, band, vtune, stop=None, tank_cm=None):
         lines += [".control", "op", 'echo "tank_cm = $&v(xfe.tank_p)"', ".endc", ".end"]
     else:
         lines += [*kick(FRONT, tank_cm), ".control", f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}", "rusage all",
-                  "set wr_singlescale", f"wrdata {run.path(name + '.txt')} v(xfe.tank_p)-v(xfe.tank_n)",
-                  ".endc", ".end"]
+                  *WRITE, f"wrdata {run.path(name + '.txt')} v(xfe.tank_p)-v(xfe.tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -280,12 +284,14 @@ class Blocks:
     codes: dict                # DAC code and its vtune for each frequency offset
     tank_cm: float
     release_edge: int
-    correction: tuple = (0.0, 0.0, 0.0)   # the tuning runs' offset and slope on the law, about a vtune
-    tuning: list = field(default_factory=list)
+    local: np.ndarray = None   # cubic of frequency in vtune from the tuning runs at the band in use
+    tuning: list = field(default_factory=list)   # (vtune, frequency, drift) of each tuning run
 
     def frequency(self, vtune):
-        offset, slope, centre = self.correction
-        return float(laws.frequency(self.params, self.band, vtune)) + offset + slope * (vtune - centre)
+        """The local law where the tuning runs made one, else the fitted law."""
+        if self.local is not None:
+            return float(np.polyval(self.local, vtune))
+        return float(laws.frequency(self.params, self.band, vtune))
 
     def offset(self, preset):
         """Free-running offset of a preset's DAC code by the fitted law."""
@@ -321,7 +327,9 @@ class Blocks:
         return np.radians(terms)
 
     def law_polynomial(self, span, degree=3, tolerance=20e3):
-        """The corrected law as a polynomial in vtune over a span, held to tolerance (Hz)."""
+        """The law in use as a polynomial in vtune over a span, held to tolerance (Hz)."""
+        if self.local is not None:
+            return self.local
         vtune = np.linspace(min(span), max(span), 41)
         freq = np.array([self.frequency(level) for level in vtune])
         for order in range(degree, degree + 4):
@@ -367,49 +375,66 @@ def choose_codes(params, offsets, law=None, bands=None):
     return best[0], best[1]
 
 
-def correct_law(run, blocks, offsets):
-    """Tuning runs on the outer presets, and a straight correction of the fitted law
-    through the two that bracket 32 x f_ref most closely.
+def tune(run, blocks, offsets):
+    """Tuning runs that place the band and a local law about the presets.
 
-    The fitted law spans every band and can miss a point by a few tenths of a per cent,
-    several MHz, which is more than a preset may be off.
+    The fitted law spans every band and can miss a point near the presets by tens of
+    MHz, so it gives only the first band. The band is checked at both ends of the
+    DAC's range, then up to TUNE_ROUNDS rounds of inverse interpolation place runs on
+    the outer presets, and a cubic through the two runs on each side of 32 x f_ref is
+    the local law.
     """
-    targets = [F_TARGET + min(offsets), F_TARGET + max(offsets)]
+    targets = (F_TARGET + min(offsets), F_TARGET + max(offsets))
+    ends = (min(blocks.params.dac_vtune), max(blocks.params.dac_vtune))
     points = {}
-    for _ in range(TUNE_ROUNDS):
-        levels = [float(np.clip(round(vtune_for(blocks, target), 4), min(blocks.params.dac_vtune),
-                                max(blocks.params.dac_vtune))) for target in targets]
-        levels = [level for level in dict.fromkeys(levels) if level not in points]
-        if not levels:
-            break
+
+    def measure_at(levels):
+        levels = [level for level in dict.fromkeys(round(level, 4) for level in levels) if level not in points]
         found = run.parallel([(tune_point, (run, blocks.band, level, blocks.tank_cm)) for level in levels])
         points.update(zip(levels, found))
-        blocks.tuning = sorted((level, value[0], value[1]) for level, value in points.items())
-        level = np.array([point[0] for point in blocks.tuning])
-        error = np.array([point[1] for point in blocks.tuning]) - \
-            np.asarray(laws.frequency(blocks.params, blocks.band, level), dtype=float)
-        if level.size == 1:
-            blocks.correction = (float(error[0]), 0.0, float(level[0]))
+
+    for _ in range(3):
+        points.clear()
+        measure_at(ends)
+        low, high = sorted(points[level][0] for level in points)
+        if low > min(targets) and blocks.band < blocks.params.bands - 1:
+            blocks.band += 1
+        elif high < max(targets) and blocks.band > 0:
+            blocks.band -= 1
         else:
-            nearest = np.argsort(np.abs(np.array([point[1] for point in blocks.tuning]) - F_TARGET))[:2]
-            slope = (error[nearest[1]] - error[nearest[0]]) / (level[nearest[1]] - level[nearest[0]])
-            blocks.correction = (float(error[nearest[0]]), float(slope), float(level[nearest[0]]))
-        near = [min(abs(point[1] - target) for point in blocks.tuning) for target in targets]
+            break
+    if not (low <= min(targets) and max(targets) <= high):
+        raise measure.MeasureError(f"no band holds {min(targets) / 1e9:.5f} to {max(targets) / 1e9:.5f} GHz: "
+                                   f"band {blocks.band} spans {low / 1e9:.5f} to {high / 1e9:.5f} GHz")
+
+    for _ in range(TUNE_ROUNDS):
+        levels = np.array(sorted(points))
+        freq = np.array([points[level][0] for level in levels])
+        order = np.argsort(freq)
+        inverse = PchipInterpolator(freq[order], levels[order])
+        measure_at([float(inverse(target)) for target in targets])
+        near = [min(abs(points[level][0] - target) for level in points) for target in targets]
         if max(near) < TUNE_CLOSE:
             break
+
+    levels = np.array(sorted(points))
+    freq = np.array([points[level][0] for level in levels])
+    steps = np.diff(freq)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise measure.MeasureError(f"band {blocks.band} does not tune monotonically: " +
+                                   ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freq)))
+    order = np.argsort(freq)
+    split = int(np.searchsorted(freq[order], F_TARGET))
+    start = min(max(split - 2, 0), order.size - 4)
+    nearest = np.sort(order[start:start + 4])
+    blocks.local = np.polyfit(levels[nearest], freq[nearest], 3)
+    blocks.tuning = [(float(level), float(points[level][0]), float(points[level][1])) for level in levels]
     return blocks
 
 
-def vtune_for(blocks, target):
-    """vtune on the DAC's range where the corrected law gives a target frequency."""
-    fine = np.linspace(min(blocks.params.dac_vtune), max(blocks.params.dac_vtune), 4001)
-    values = np.array([blocks.frequency(level) for level in fine])
-    return float(fine[np.argmin(np.abs(values - target))])
-
-
 def block_runs(run, offsets, release_edge):
-    """The model's fit at this corner without its noise runs, its law corrected by
-    tuning runs about the presets, and the presets from both."""
+    """The model's fit at this corner without its noise runs, tuning runs about the
+    presets, and the presets from both."""
     import model_runs
     params = model_runs.fit(run, noise=False, workers=run.workers)
     for name, cpu, steps in params.runs:
@@ -418,9 +443,9 @@ def block_runs(run, offsets, release_edge):
     band, codes = choose_codes(params, offsets)
     tank_cm = tank_level(run, band, codes[0.0][1])
     blocks = Blocks(params=params, band=band, codes=codes, tank_cm=tank_cm, release_edge=release_edge)
-    correct_law(run, blocks, offsets)
-    _, blocks.codes = choose_codes(params, offsets, law=lambda band, vtune: np.array(
-        [blocks.frequency(level) for level in np.atleast_1d(vtune)]), bands=[band])
+    tune(run, blocks, offsets)
+    _, blocks.codes = choose_codes(params, offsets, law=lambda band, vtune: np.polyval(blocks.local, vtune),
+                                   bands=[blocks.band])
     return blocks
 
 
@@ -718,7 +743,7 @@ def settle_deck(run, name, presets, blocks, model, cycles):
         ".control",
         f"tran 2p {stop:.6g} 0 {SETTLE_STEP:.4g}",
         "rusage all",
-        "set wr_singlescale",
+        *WRITE,
         f"wrdata {run.path(name + '.txt')} v(th) v(inj) v(ref) v(div) v(refd) v(vtune)",
         ".endc",
         ".end",
@@ -795,7 +820,7 @@ def transistor_deck(run, name, presets, tank_cm, edges, stop):
         ".control",
         f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
         "rusage all",
-        "set wr_singlescale",
+        *WRITE,
         f"wrdata {run.path(name + '.txt')} v({TOP}tank_p)-v({TOP}tank_n) v({TOP}inj) v(ref) "
         "v(xilcm.refd) v(div) i(vip) v(early)",
         ".endc",

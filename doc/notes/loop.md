@@ -18,7 +18,7 @@ folders at once, each ngspice on one thread.
 |---|---|---|
 | fit (model_runs.fit) | the model's tuning, rdac, DTC, detector, path, injection and start-up runs | the tuning law, DAC transfer, phase response, pulse lag, DTC delays, detector offset and divider latency |
 | tank_op | front end, operating point | the tank's common mode, for the start-up kick |
-| tune_bB_vV (two to four) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
+| tune_bB_vV (four to ten) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
 | settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
 | transistor | cells/ilcm.sp with the logic, 16 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
 
@@ -28,18 +28,18 @@ deck copies the top's wiring. Every deck that holds the bias sets the loop deck'
 
 ### 1.1 Presets
 
-The band and DAC codes come from the fitted law, with 32 × f_ref nearest the middle of the DAC. The fitted law spans
-every band and may miss a point by a few tenths of a per cent, several MHz, so tuning runs at the band in use are
-placed on the outer presets by the corrected law, in up to two rounds, and the law is corrected by a straight line
-through the differences at the two runs nearest 32 × f_ref. The codes are then chosen again on the corrected law.
-The tuning runs drift by about 0.5 MHz across their 10 ns window at tt, which bounds the correction's accuracy.
+The fitted law spans every band and can miss a point near the presets by tens of MHz, far more than a preset may be
+off, so it gives only the first band. The band is checked by tuning runs at both ends of the DAC's range and moved
+until it holds both outer presets. Up to three rounds of inverse interpolation then place runs on the outer presets,
+until both lie within 0.5 MHz, and a cubic through the two runs on each side of 32 × f_ref is the local law f(vtune)
+that sets the DAC codes and drives the settling run's tank. The tuning runs drift by about 0.5 MHz across their
+10 ns window at tt (block_tune_drift_mhz), which bounds the local law's accuracy.
 
 ### 1.2 Settling run
 
 The settling run replaces the tank and both dividers with a phase-domain model and keeps bias, pulsegen, rdac, dtc
 and bbpd as transistors. The tank's phase is 2π f0 t + v(th), with f0 = 32 × f_ref, and th is a 1 F node fed by
-2π (f(vtune) − f0). f is the corrected law as a polynomial held within 20 kHz over the presets' vtune and 20 mV
-past them, at the transistor rdac's vtune. While inj is high, a second node thp follows the fitted phase response
+2π (f(vtune) − f0), with f the local law at the transistor rdac's vtune. While inj is high, a second node thp follows the fitted phase response
 at the landing phase with an 8 ps time constant, and th takes the same change, so a whole pulse gives the whole
 response whatever its width. A third node tp counts the time since inj rose, so that the response is read at the
 phase the tank had when inj crossed vdd/2, less the part of the kick already given. The response is the model's,
@@ -84,7 +84,7 @@ the script are tested in tests/test_bench_script.py.
 | cycle_slips | transistor | pulse intervals from the one before the step to the last whose count of tank rising crossings is not 32 |
 | step_left_pct | transistor | magnitude of the grid error at edge 15 less the error just before the step, in per cent of the step |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles after the step, with the four 60 fF lane loads |
-| model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and model.loop.step_response at the preset's offset on the corrected law, in per cent of the step |
+| model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and model.loop.step_response at the preset's offset by the local law, in per cent of the step |
 
 ## 3 Failures met and their fixes
 
@@ -99,4 +99,5 @@ the script are tested in tests/test_bench_script.py.
 | the settling run's div sat 28 ps off the detector's threshold | the reference's edge time was where its ramp began, 25 ps before its mid-rail crossing from which the pulse lag is measured | every reference edge is placed by its mid-rail crossing |
 | the align loop walked the DTC 40 codes down from its preset | at code 512 the first DTC's fine range overlapped the coarse step, and 511 was 36 ps slower than 512 | the settling run presets a code in the middle of a segment (640 on the present DTC) |
 | the settling run took 620 steps a cycle, against 390 without the kick's nodes | the pulse integrators' reset of 200 ps; a 20 ps one behind a sharper gate took 1570 | a 1 ns reset, gated by the pulse weight: 430 steps a cycle |
-| the bench's own injection fit and the model's fitted the same response twice | the two-run form was built before the model's fit landed | the settling and transistor runs take the model's fit, and only the tuning correction about the presets is the bench's own |
+| the bench's own injection fit and the model's fitted the same response twice | the two-run form was built before the model's fit landed | the settling and transistor runs take the model's fit; only the local tuning law about the presets is the bench's own |
+| every figure of a run past 100 ns was read from times rounded to 1 ps, and the settling run's crossings failed on repeated times | wrdata writes six digits unless told otherwise | numdgt=12 in every deck that writes data |

@@ -127,11 +127,17 @@ def ftl_sign_runs(runs):
 # ------------------------------------------------------------------------------
 
 def phase_rises(time, theta, f0):
-    """Rising zero crossings of a tank whose phase is 2 pi f0 t + theta."""
+    """Rising zero crossings of a tank whose phase is 2 pi f0 t + theta.
+
+    A strong pulse can pull the phase back faster than it advances, so each crossing
+    is the first time that the phase reaches its whole cycle.
+    """
     time, theta = _checked(time, theta)
     cycles = f0 * time + theta / (2 * np.pi)
-    if np.any(np.diff(cycles) <= 0):
-        raise MeasureError("the oscillator phase does not advance at every point")
+    ahead = np.concatenate(([True], cycles[1:] > np.maximum.accumulate(cycles)[:-1]))
+    time, cycles = time[ahead], cycles[ahead]
+    if cycles.size < 2:
+        raise MeasureError("the oscillator phase never advances")
     first, last = int(np.floor(cycles[0])) + 1, int(np.floor(cycles[-1]))
     targets = np.arange(first, last + 1, dtype=float)
     return np.interp(targets, cycles, time)

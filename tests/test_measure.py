@@ -212,9 +212,27 @@ def test_phase_rises_follow_a_frequency_offset():
     assert np.mean(np.diff(rises)) == pytest.approx(1 / (F_OSC + 2e6), rel=1e-7)
 
 
-def test_phase_that_runs_back_fails():
+def test_phase_pulled_back_counts_each_crossing_once():
+    time = np.linspace(0, 1e-9, 1001)
+    theta = np.zeros(time.size)
+    # a kick at 300 ps pulls the phase back by a third of a cycle within 10 ps
+    kick = (time > 300e-12) & (time < 310e-12)
+    theta[kick] = -2 * np.pi / 3 * (time[kick] - 300e-12) / 10e-12
+    theta[time >= 310e-12] = -2 * np.pi / 3
+    rises = measure.phase_rises(time, theta, F_OSC)
+    assert rises == pytest.approx([250e-12, 500e-12 + 250e-12 / 3, 750e-12 + 250e-12 / 3], abs=0.5e-12)
+
+
+def test_phase_that_never_advances_fails():
     time = np.linspace(0, 1e-9, 11)
-    theta = -2 * np.pi * F_OSC * 2 * time
+    with pytest.raises(measure.MeasureError):
+        measure.phase_rises(time, -2 * np.pi * F_OSC * 2 * time, F_OSC)
+
+
+def test_phase_with_a_bad_point_fails():
+    time = np.linspace(0, 1e-9, 11)
+    theta = np.zeros(11)
+    theta[4] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.phase_rises(time, theta, F_OSC)
 

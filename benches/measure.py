@@ -148,16 +148,27 @@ def phase_rises(time, theta, f0):
 # ------------------------------------------------------------------------------
 
 def cycle_slips(osc_rises, pulse_times, multiple=32):
-    """Pulse intervals whose count of oscillator rising crossings is not the multiple."""
+    """Pulse intervals whose count of oscillator rising crossings is not the multiple.
+
+    A lock can put a crossing right at the pulse, where a picosecond decides which
+    interval counts it, so each interval is counted between points half a period
+    away from the crossings' median place before the pulses.
+    """
     osc_rises = np.asarray(osc_rises, dtype=float)
     pulse_times = np.asarray(pulse_times, dtype=float)
     if pulse_times.ndim != 1 or pulse_times.size < 2:
         raise MeasureError("cycle count needs at least two pulses")
     if np.any(np.diff(pulse_times) <= 0):
         raise MeasureError("pulse times must rise strictly")
-    if osc_rises.size == 0 or osc_rises[0] > pulse_times[0] or osc_rises[-1] < pulse_times[-1]:
+    if osc_rises.size < 3:
+        raise MeasureError("too few oscillator crossings")
+    period = float(np.median(np.diff(osc_rises)))
+    turns = np.exp(2j * np.pi * pulse_times[:, None] / period) * np.exp(-2j * np.pi * osc_rises[None, :] / period)
+    lead = np.angle(np.mean(turns)) / (2 * np.pi) * period
+    marks = pulse_times - lead + period / 2
+    if osc_rises[0] > marks[0] or osc_rises[-1] < marks[-1]:
         raise MeasureError("oscillator crossings do not span the pulses")
-    counts = np.diff(np.searchsorted(osc_rises, pulse_times))
+    counts = np.diff(np.searchsorted(osc_rises, marks))
     return int(np.count_nonzero(counts != multiple))
 
 

@@ -253,6 +253,15 @@ def test_cycle_slips_counts_a_lost_and_a_gained_cycle():
     assert measure.cycle_slips(rises, pulses) == 2
 
 
+def test_cycle_slips_ignore_a_crossing_that_sits_on_the_pulse():
+    pulses = np.arange(8) * T_REF + 60e-12
+    rises = np.arange(8 * 32 + 8) * 250e-12 + 60e-12
+    # each crossing at a pulse wanders 1 ps either side of it
+    for number in range(8):
+        rises[number * 32] += (-1) ** number * 1e-12
+    assert measure.cycle_slips(rises, pulses) == 0
+
+
 @pytest.mark.parametrize("rises, pulses", [
     (np.arange(100) * 250e-12, [1e-9]),
     (np.arange(100) * 250e-12, [2e-9, 1e-9]),

@@ -148,7 +148,8 @@ def long(run):
     return figures
 
 
-def plot(path, settled, result, corner):
+def plot(path, settled, result, corner, caption=None):
+    """Both settling runs and the transistor run, under a caption that names the run."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -174,6 +175,7 @@ def plot(path, settled, result, corner):
     bottom.set_title(f"Transistor run at {corner}: every block schematic", fontsize=9)
     bottom.legend(fontsize=8)
     bottom.grid(True, alpha=0.3)
+    figure.suptitle(caption or f"benches/ilcm_bench.py loop --corner {corner}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

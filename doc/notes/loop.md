@@ -101,3 +101,45 @@ the script are tested in tests/test_bench_script.py.
 | the settling run took 620 steps a cycle, against 390 without the kick's nodes | the pulse integrators' reset of 200 ps; a 20 ps one behind a sharper gate took 1570 | a 1 ns reset, gated by the pulse weight: 430 steps a cycle |
 | the bench's own injection fit and the model's fitted the same response twice | the two-run form was built before the model's fit landed | the settling and transistor runs take the model's fit; only the local tuning law about the presets is the bench's own |
 | every figure of a run past 100 ns was read from times rounded to 1 ps, and the settling run's crossings failed on repeated times | wrdata writes six digits unless told otherwise | numdgt=12 in every deck that writes data |
+| the +2 MHz settling run's FTL raised the DAC on its first decision (ftl_sign 0 at tt) | div lands about 1.8 ns after the reference, after that edge's pulse. The FTL decision two edges after a skip therefore reads the tank after the first pulse that follows the skip, which has taken back half of d at β near 0.5, and the align decision on the edge between has moved the DTC two codes toward the drift | not fixed here: the decision one edge after the skip, read before the align loop acts on it, carries the whole d (rtl/ilcm_ctrl.sv) |
+| the transistor run's error still moved 6 ps a cycle before the step, and step_left_pct and model_agree_pct read 67 % | the front end's free-running frequency at band 7 and 0.776 V rose from 3.984 to 4.008 GHz over the first 120 ns at tt and still moved 0.2 MHz every 8 ns after 100 ns. The Gm-cell's PMOS source (psrc) crept with it while vcm and nsrc had settled by 30 ns | not fixed here: the oscillator's start-up tail. transistor_preroll_change_ps shows how far the run is from lock at the step |
+
+## 4 Results
+
+The figures below come from one hand run at tt on the schematic cells of this branch after its last merge of main,
+with the bench's script as it stands. The model's fit in main stops at tt on these cells (its tuning law misses a
+point by 0.29 %, and the injector deck that it calls lacks the bias's vref), so this run took its parameters from
+the same fit with its tuning tolerance set to 5 % and vref wired into the injector deck by the run's own wrapper. They
+show what the bench does; they are not sign-off figures. doc/lock_transient.png shows the same run.
+
+| figure | value | run |
+|---|---|---|
+| lock_err_ps | 0.39 (+2 MHz: 0.23, −1.97 MHz: 0.39) | settling runs, preset offsets by the local law |
+| ftl_sign | 0: the −1.97 MHz run's two decisions both raised the DAC, the +2.02 MHz run's raised it once and lowered it once | settling runs |
+| cycle_slips | 0 | transistor run |
+| step_left_pct | 66.8 | transistor run |
+| power_mw | 14.47 | transistor run |
+| model_agree_pct | 66.8 | transistor run against model.loop.step_response |
+| transistor_preroll_change_ps | 6.1 | transistor run |
+| band, DAC code, offset at the code | 7, 334, −0.04 MHz | tuning runs (the fitted law missed them by 80 MHz) |
+| fitted beta, lock range | 0.62, −4.49 to +27.29 MHz | model fit |
+
+The CPU time of each run, on one thread each with two workers on a shared machine, is listed below.
+
+| runs | CPU (s) | steps |
+|---|---|---|
+| model fit, 22 runs | 990 | |
+| six tuning runs | 388 | 51 700 |
+| settling runs, +2 and −2 MHz | 130 and 133 | 20 977 and 21 130 |
+| transistor run | 830 | 70 617 |
+| all | 2471 | |
+
+The fit took 641 s of wall time in a run of its own and the rest of this run 1043 s, 28 minutes together with two
+workers on a machine that other runs kept loaded, against the 30 allowed. The transistor run lies on the critical
+path after the fit and the tuning runs. It takes 70 617 steps for 122 ns, a 1.7 ps mean step against 24 400 steps at
+the 5 ps maximum, because the front end's own edges set the step.
+
+An earlier form of the bench, with its own injection fit, ran on the cells before the vref tank, the new injection
+pair and the AC-coupled dividers: lock_err_ps 0.13 at +2 MHz, 208.6 at −2 MHz (no lock below the one-sided range),
+ftl_sign 0, cycle_slips 0, step_left_pct 26.9, power_mw 7.92, and no model_agree_pct because the fitted response
+held no lock at the preset.

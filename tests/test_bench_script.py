@@ -140,19 +140,28 @@ def evaluate(expression, vtune=None, phase=None):
     return eval(text, {"pi": np.pi, "tanh": np.tanh, "sqrt": np.sqrt, "cos": np.cos, "sin": np.sin})
 
 
-def blocks_of(plant, correction=(0.0, 0.0, 0.0)):
+def blocks_of(plant, local=None):
     band, codes = loop_runs.choose_codes(plant, [2e6, -2e6, 0.0])
-    return loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2, correction=correction)
+    return loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2, local=local)
 
 
-def test_law_polynomial_holds_the_corrected_law(plant):
-    blocks = blocks_of(plant, correction=(3e6, -20e6, 0.26))
+def test_law_polynomial_holds_the_fitted_law(plant):
+    blocks = blocks_of(plant)
     polynomial = blocks.law_polynomial((0.24, 0.29))
     expression = loop_runs.law_expression(polynomial)
     for vtune in (0.24, 0.2651, 0.29):
-        assert evaluate(expression, vtune=vtune) == pytest.approx(blocks.frequency(vtune), abs=20e3)
-    assert blocks.frequency(0.26) - float(laws.frequency(plant, blocks.band, 0.26)) == pytest.approx(3e6)
-    assert blocks.frequency(0.27) - float(laws.frequency(plant, blocks.band, 0.27)) == pytest.approx(3e6 - 0.2e6)
+        assert evaluate(expression, vtune=vtune) == pytest.approx(float(laws.frequency(plant, blocks.band, vtune)),
+                                                                  abs=20e3)
+
+
+def test_local_law_takes_over_from_the_fitted_one(plant):
+    local = np.array([0.0, 0.0, -5e8, 4.1e9])
+    blocks = blocks_of(plant, local=local)
+    assert blocks.frequency(0.2) == pytest.approx(4.0e9)
+    assert list(blocks.law_polynomial((0.1, 0.3))) == list(local)
+    band, codes = loop_runs.choose_codes(plant, [2e6, 0.0], law=lambda band, vtune: np.polyval(local, vtune),
+                                         bands=[blocks.band])
+    assert np.polyval(local, codes[2e6][1]) - 4.0e9 == pytest.approx(2e6, abs=0.5e6)
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.4, 2.0, 3.0])
@@ -197,3 +206,14 @@ def test_settling_start_puts_the_lock_and_div_where_planned(plant):
     assert abs(model.theta0) <= np.pi
     div = loop_runs.FIRST_EDGE + float(laws.dtc_delay(plant, loop_runs.DTC_MID)) + plant.detector_offset_s
     assert (2 * np.pi * f0 * div + model.theta0 - model.psi_div) / 32 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_transistor_dtc_puts_the_threshold_on_a_tank_crossing_after_the_latency(plant):
+    blocks = blocks_of(plant)
+    code = loop_runs.transistor_dtc(blocks)
+    threshold = float(laws.dtc_delay(plant, code)) + plant.detector_offset_s
+    crossing = plant.pulse_delay_s - blocks.lock_phase(0.0) / (2 * np.pi * loop_runs.F_TARGET)
+    cycles = (threshold - crossing - plant.div_latency_s) / loop_runs.T_OSC
+    assert cycles == pytest.approx(round(cycles), abs=0.05)
+    middle = 0.5 * (plant.dtc_delay_s[0] + plant.dtc_delay_s[-1]) + plant.detector_offset_s
+    assert abs(threshold - middle) <= loop_runs.T_OSC / 2 + 2e-12

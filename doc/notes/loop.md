@@ -139,6 +139,9 @@ workers on a machine that other runs kept loaded, against the 30 allowed. The tr
 path after the fit and the tuning runs. It takes 70 617 steps for 122 ns, a 1.7 ps mean step against 24 400 steps at
 the 5 ps maximum, because the front end's own edges set the step.
 
+The settling runs near the FTL's null (`make loop-null`, design review R13) ran the same way at tt, from the same
+fit: lock_err_ps 0.10 at +0.06 MHz (the code nearest 0) and 0.10 at −0.47 MHz, both within the 5 ps limit.
+
 An earlier form of the bench, with its own injection fit, ran on the cells before the vref tank, the new injection
 pair and the AC-coupled dividers: lock_err_ps 0.13 at +2 MHz, 208.6 at −2 MHz (no lock below the one-sided range),
 ftl_sign 0, cycle_slips 0, step_left_pct 26.9, power_mw 7.92, and no model_agree_pct because the fitted response

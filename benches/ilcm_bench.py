@@ -28,7 +28,7 @@ LONG_CYCLES = 40
 LONG_STEP_EDGE = 3
 LONG_RELEASE = 3
 LONG_TRACK = 4
-LONG_FIRST_SKIP = 12
+LONG_FIRST_SKIP = 10
 
 
 # ------------------------------------------------------------------------------
@@ -129,10 +129,10 @@ def settle(run, offsets, both_signs=True):
 def long(run):
     """The whole 40-cycle transistor run, preset to +2 MHz."""
     preset = PRESETS[0]
-    blocks = loop_runs.block_runs(run, (preset,), LONG_RELEASE)
     active = LONG_CYCLES - loop_runs.HELD_EDGES
     seed, skips = loop_runs.choose_seed(active, LONG_FIRST_SKIP, active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER,
                                         track=LONG_TRACK)
+    blocks = loop_runs.block_runs(run, (preset,), LONG_RELEASE)
     result = loop_runs.transistor(run, blocks, preset, cycles=LONG_CYCLES, step_edge=LONG_STEP_EDGE,
                                   after=LONG_CYCLES - LONG_STEP_EDGE - 1, seed=seed, track_cycle=LONG_TRACK,
                                   name="long")

@@ -62,7 +62,6 @@ DTC_MID = 640              # middle of a DTC segment, away from its ends
 STEP_EDGE = 5
 AFTER_STEP = 10
 
-
 # wrdata keeps six digits by default, which is a picosecond at 300 ns
 WRITE = ("set wr_singlescale", "set numdgt=12")
 

@@ -217,3 +217,11 @@ def test_transistor_dtc_puts_the_threshold_on_a_tank_crossing_after_the_latency(
     assert cycles == pytest.approx(round(cycles), abs=0.05)
     middle = 0.5 * (plant.dtc_delay_s[0] + plant.dtc_delay_s[-1]) + plant.detector_offset_s
     assert abs(threshold - middle) <= loop_runs.T_OSC / 2 + 2e-12
+
+
+def test_long_run_seed_keeps_its_skips_clear_of_the_judged_window():
+    import ilcm_bench
+    active = ilcm_bench.LONG_CYCLES - loop_runs.HELD_EDGES
+    seed, skips = loop_runs.choose_seed(active, ilcm_bench.LONG_FIRST_SKIP,
+                                        active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER, track=ilcm_bench.LONG_TRACK)
+    assert len(skips) == 2 and max(skips) <= active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER

@@ -93,8 +93,8 @@ def settle_figures(figures, results, both_signs=True):
 
 def loop(run, plot_path=None):
     """Two-run form: block runs, both settling runs and the transistor run."""
-    blocks = loop_runs.block_runs(run, PRESETS, loop_runs.HELD_EDGES)
     seed, skips = loop_runs.settle_plan()
+    blocks = loop_runs.block_runs(run, PRESETS, loop_runs.HELD_EDGES)
 
     def settling():
         return [loop_runs.settle(run, blocks, offset, seed) for offset in PRESETS]
@@ -118,8 +118,8 @@ def loop(run, plot_path=None):
 
 def settle(run, offsets, both_signs=True):
     """Block runs and settling runs alone."""
-    blocks = loop_runs.block_runs(run, offsets, loop_runs.HELD_EDGES)
     seed, _ = loop_runs.settle_plan()
+    blocks = loop_runs.block_runs(run, offsets, loop_runs.HELD_EDGES)
     settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in offsets])
     figures = block_figures(blocks)
     settle_figures(figures, settled, both_signs)

@@ -8,7 +8,8 @@ VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
 .PHONY: all rtl loop tables test pytest rtl-test signoff pending clean blocks \
-        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check
+        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
+        r2-half-step crossings-dtc
 
 # main job
 all: rtl loop
@@ -34,6 +35,8 @@ r7:
 	$(PYTHON) benches/r7_injector.py --corner $(CORNER)
 r8:
 	$(PYTHON) benches/r8_dtc_update.py --corner $(CORNER)
+r2-half-step:
+	$(PYTHON) benches/r2_dtc_step.py --corner $(CORNER) --max-step 2.5e-12 --run $(RUNS)/r2_half_step/$(CORNER)
 r9:
 	$(PYTHON) benches/spice.py benches/r9_tspc_reset.sp --corner $(CORNER)
 
@@ -54,6 +57,13 @@ cosim-check:
 	mkdir -p $(RUNS)/cosim_check/$(CORNER)
 	iverilog -g2012 -s loop_logic -o $(RUNS)/cosim_check/$(CORNER)/loop_logic.vvp rtl/*.sv benches/loop_logic.sv
 	$(PYTHON) benches/spice.py benches/cosim_check.sp --corner $(CORNER)
+
+# shortest bench of the DTC at the crossings of the ranges
+DTC_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+crossings-dtc:
+	status=0; for corner in $(DTC_CROSSINGS); do \
+	    $(PYTHON) benches/r2_dtc_step.py --corner $$corner || status=1; \
+	done; exit $$status
 
 blocks: r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps
 

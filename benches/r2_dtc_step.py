@@ -174,15 +174,77 @@ def characterise(folder, includes, vdd, name="dtc_delays"):
 
 
 # ------------------------------------------------------------------------------
+# Supply power
+# ------------------------------------------------------------------------------
+POWER_CODE = 512
+POWER_CYCLES = 4
+
+
+def power_deck(includes, vdd, code=POWER_CODE):
+    """One DTC and its detector at 125 MHz, each on its own supply, div toggling
+    at the reference rate with its edge near refd."""
+    rise = REF_EDGE / 0.8
+    period = 2 * HALF_PERIOD
+    pins = " ".join("high" if (code >> bit) & 1 else "low" for bit in range(BITS))
+    stop = FIRST_EDGE + POWER_CYCLES * period
+    lines = [
+        "dtc and bbpd supply power",
+        includes,
+        "",
+        "* options",
+        ".option method=trap",
+        "",
+        "* sources",
+        f"vdtc vdd_dtc 0 {vdd}",
+        f"vbbpd vdd_bbpd 0 {vdd}",
+        f"vhigh high 0 {vdd}",
+        "vlow low 0 0",
+        f"vref ref_s 0 pulse(0 {vdd} {FIRST_EDGE:.4g} {rise:.4g} {rise:.4g} {HALF_PERIOD - rise:.4g} {period:.4g})",
+        f"rref ref_s ref {REF_R}",
+        f"vdiv div_s 0 pulse(0 {vdd} {FIRST_EDGE + 1.7e-9:.4g} {rise:.4g} {rise:.4g} {HALF_PERIOD - rise:.4g} {period:.4g})",
+        "rdiv div_s div 500",
+        "",
+        "* devices under test",
+        f"xdut ref {pins} refd vdd_dtc 0 dtc",
+        "xpd refd div early vdd_bbpd 0 bbpd",
+        "",
+        "* analysis",
+        ".control",
+        f"tran 1p {stop:.4g} 0 {MAX_STEP:.4g}",
+        "rusage all",
+        f"meas tran dtc_uw avg i(vdtc) from={stop - 2 * period:.4g} to={stop:.4g}",
+        f"meas tran bbpd_uw avg i(vbbpd) from={stop - 2 * period:.4g} to={stop:.4g}",
+        f"let dtc_power_uw = -dtc_uw * {vdd} * 1e6",
+        f"let bbpd_power_uw = -bbpd_uw * {vdd} * 1e6",
+        "print dtc_power_uw bbpd_power_uw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def power(folder, includes, vdd, name="dtc_power"):
+    """Mean supply power (W) of the DTC and of the detector over two reference periods."""
+    found = spice.figures(spice.run(power_deck(includes, vdd), folder, name))
+    if "dtc_power_uw" not in found or "bbpd_power_uw" not in found:
+        raise spice.SimulationError(f"{name}: no power figures")
+    return found["dtc_power_uw"] * 1e-6, found["bbpd_power_uw"] * 1e-6
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder (default build/runs/r2_dtc_step/CORNER)")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step (s), for the check at half the step")
+    parser.add_argument("--power", action="store_true", help="also run the supply power deck")
     args = parser.parse_args(argv)
     folder, corner, vdd = spice.bench_folder("r2_dtc_step", args.corner, LEAVES, args.run)
-    found, figures = characterise(folder, spice.includes(folder), vdd)
+    includes = spice.includes(folder)
+    found = delays(folder, includes, vdd, step_codes(), max_step=args.max_step)
+    figures = steps(found)
 
     print(f"corner = {corner}")
     for code in TABLE:
@@ -198,6 +260,11 @@ def main(argv):
     print(f"dtc_fine_step_min_ps = {figures['step_min'] * 1e12:.3f}")
     print(f"dtc_fine_step_min_code = {figures['step_min_code']}")
     print(f"dtc_monotonic = {figures['monotonic']}")
+    print(f"dtc_max_step_ps = {args.max_step * 1e12:.2f}")
+    if args.power:
+        dtc_power, bbpd_power = power(folder, includes, vdd)
+        print(f"dtc_power_uw = {dtc_power * 1e6:.1f}")
+        print(f"bbpd_power_uw = {bbpd_power * 1e6:.1f}")
     return 0
 
 

@@ -341,7 +341,7 @@ def main(argv):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder (default build/runs/bbpd_offset/CORNER)")
     args = parser.parse_args(argv)
-    folder, corner, vdd = spice.bench_folder("bbpd_offset", args.corner, LEAVES, args.run)
+    folder, _, vdd = spice.bench_folder("bbpd_offset", args.corner, LEAVES, args.run)
     includes = spice.includes(folder)
 
     flip = offset(folder, includes, vdd)
@@ -350,7 +350,6 @@ def main(argv):
     noisy = noise(folder, includes, vdd, found["tau"], slope)
     total = math.hypot(noisy["seconds"], found["window"] / math.sqrt(12))
 
-    print(f"corner = {corner}")
     print(f"bbpd_offset_ps = {flip['offset'] * 1e12:.4f}")
     print(f"bbpd_resolved_ps = {flip['resolved'] * 1e12:.4f}")
     print(f"bbpd_unsettled = {flip['unsettled']}")

@@ -241,12 +241,11 @@ def main(argv):
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step (s), for the check at half the step")
     parser.add_argument("--power", action="store_true", help="also run the supply power deck")
     args = parser.parse_args(argv)
-    folder, corner, vdd = spice.bench_folder("r2_dtc_step", args.corner, LEAVES, args.run)
+    folder, _, vdd = spice.bench_folder("r2_dtc_step", args.corner, LEAVES, args.run)
     includes = spice.includes(folder)
     found = delays(folder, includes, vdd, step_codes(), max_step=args.max_step)
     figures = steps(found)
 
-    print(f"corner = {corner}")
     for code in TABLE:
         print(f"dtc_delay_ps_{code} = {found[code] * 1e12:.3f}")
     for low, high in STEP_PAIRS:

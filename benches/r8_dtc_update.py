@@ -175,10 +175,9 @@ def main(argv):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder (default build/runs/r8_dtc_update/CORNER)")
     args = parser.parse_args(argv)
-    folder, corner, vdd = spice.bench_folder("r8_dtc_update", args.corner, LEAVES, args.run)
+    folder, _, vdd = spice.bench_folder("r8_dtc_update", args.corner, LEAVES, args.run)
     rows, found, (figures, static) = run(folder, spice.includes(folder), vdd)
 
-    print(f"corner = {corner}")
     for (kind, case, code), (delay, _) in sorted(static.items()):
         print(f"r8_static_ps_{kind}_{code} = {delay * 1e12:.3f}")
     for row, (edges, delay, later) in zip(rows, found):

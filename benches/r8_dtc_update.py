@@ -7,7 +7,8 @@
 The code passes the logic's register on the falling edge of ref (kit flip-flops),
 as in the loop. Two more cases change the DTC pins themselves just after the
 falling edge and late in the low half, to show that the line hides the change
-and settles before the next rising edge.
+and settles before the next rising edge. The carry is also changed at the pins
+under the rising edge, without the register, to show what the register prevents.
 """
 
 import argparse
@@ -36,18 +37,22 @@ STOP = CHANGED + PERIOD + 3.5e-9
 CASES = {"carry": (255, 256), "fine": (300, 301)}
 REGISTER_CHANGES = (0.3e-9, 0.55e-9, 0.8e-9)     # after the rising edge, at the register's input
 PIN_CHANGES = (0.1e-9, 1.0e-9)                   # after the falling edge, at the DTC pins
+UNREGISTERED_CASE = "carry"                      # changed at the pins after the rising edge
 LEAVES = ("dtc", "bbpd")
 
 
 def plan():
     """Instances as (case, old, new, kind, change). kind is register or pin, each
     with its own static references, because the pins' drive moves the delay by
-    up to 0.2 ps."""
+    up to 0.2 ps, or unregistered, which shares the pin references. A pin change
+    is timed from the falling edge of the changed cycle."""
     found = []
     for case, (old, new) in CASES.items():
         for kind, changes in (("register", REGISTER_CHANGES), ("pin", PIN_CHANGES)):
             found += [(case, old, old, "static_" + kind, 0.0), (case, new, new, "static_" + kind, 0.0)]
             found += [(case, old, new, kind, change) for change in changes]
+    old, new = CASES[UNREGISTERED_CASE]
+    found += [(UNREGISTERED_CASE, old, new, "unregistered", change - PERIOD / 2) for change in REGISTER_CHANGES]
     return found
 
 
@@ -84,7 +89,7 @@ def deck(instances, includes, vdd):
                 code = f"code{index}_{bit}"
                 lines += step_source(f"c{index}_{bit}", code, before, after, CHANGED + change, vdd)
                 lines.append(f"xreg{index}_{bit} {pin} clkn{index} {code} reset vdd 0 sg13g2_dfrbpq_1")
-            elif kind == "pin":
+            elif kind in ("pin", "unregistered"):
                 start = CHANGED + PERIOD / 2 + change
                 lines += step_source(f"c{index}_{bit}", pin, before, after, start, vdd)
             else:
@@ -138,10 +143,11 @@ def judge(found, plan_rows):
     for (case, old, new, kind, change), (edges, delay, later) in zip(plan_rows, found):
         if kind.startswith("static_"):
             continue
-        if (kind, case, old) not in static or (kind, case, new) not in static:
+        drive = "pin" if kind == "unregistered" else kind
+        if (drive, case, old) not in static or (drive, case, new) not in static:
             raise measure.MeasureError(f"no static delay for case {case} of kind {kind}")
-        error = min(abs(delay - static[(kind, case, old)][0]), abs(delay - static[(kind, case, new)][0]))
-        late_error = abs(later - static[(kind, case, new)][1])
+        error = min(abs(delay - static[(drive, case, old)][0]), abs(delay - static[(drive, case, new)][0]))
+        late_error = abs(later - static[(drive, case, new)][1])
         worst = figures.setdefault(kind, {"edges": 0, "err": 0.0, "next_err": 0.0})
         worst["edges"] = max(worst["edges"], edges)
         worst["err"] = max(worst["err"], error)
@@ -183,10 +189,11 @@ def main(argv):
     for row, (edges, delay, later) in zip(rows, found):
         case, old, new, kind, change = row
         if not kind.startswith("static_"):
-            tag = f"{case}_{kind}_{int(round(change * 1e12))}"
+            after_rise = change + PERIOD / 2 if kind == "unregistered" else change
+            tag = f"{case}_{kind}_{int(round(after_rise * 1e12))}"
             print(f"r8_delay_ps_{tag} = {delay * 1e12:.3f}")
             print(f"r8_edges_{tag} = {edges}")
-    for kind in ("register", "pin"):
+    for kind in ("register", "pin", "unregistered"):
         worst = figures[kind]
         print(f"r8_{kind}_edges = {worst['edges']}")
         print(f"r8_{kind}_fewest_edges = {worst['fewest_edges']}")

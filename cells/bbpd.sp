@@ -27,19 +27,19 @@ xpresidn  side_n  refd    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0
 * turns off. The short keeps a path from both sides to the tail, so the latch
 * still regenerates to the rails. Without it a late decision stalled with outp
 * near 0.55 V and outn near 1.0 V.
-xnshort   side_p  vdd     side_n  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnshort   side_p  vdd     side_n  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ an eighth of the input pair, so the pair still integrates the difference
 
 * output buffers
 * Equal inverters isolate the latch, whose input capacitance follows its held
 * state. Driven straight from outp and outn, the latch moved the flip by 1 to
 * 3 ps after an early decision.
-xnbufp    setl    outp    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnbufp    setl    outp    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ small, to keep outp and outn light
 xpbufp    setl    outp    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnbufn    sete    outn    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpbufn    sete    outn    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * set-reset latch
-xnhold_a  hold    setl    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnhold_a  hold    setl    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ NOR latch, PMOS stacks four times wider
 xnhold_b  hold    holdb   vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xphold_a  norh    setl    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xphold_b  hold    holdb   norh    vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -8,7 +8,7 @@
 .subckt dtc ref dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 refd vdd vss
 
 * reference buffer
-xninb         refb         ref          vss          vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xninb         refb         ref          vss          vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ the tables/fo4.csv inverter, light on the ref net
 xpinb         refb         ref          vdd          vdd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xnina         refa         refb         vss          vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ same as a regenerating inverter
 xpina         refa         refb         vdd          vdd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
@@ -20,7 +20,7 @@ xpina         refa         refb         vdd          vdd  sg13_lv_pmos w=2u    l
 xndrive_fine  drive_fine   refa         vss          vss  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ about 430 ohm at 0.6 V (tables/gmid_nmos_tt.csv), a quarter of the rppd
 xpdrive_fine  drive_fine   refa         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xr_fine       drive_fine   node_fine    vss               rppd         w=0.5u  l=3u                                               $ 1.7 kohm, rppd for its small corner spread
-xnregen_fine  tap_fine     node_fine    vss          vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xnregen_fine  tap_fine     node_fine    vss          vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ light on the node, trip point near mid-rail
 xpregen_fine  tap_fine     node_fine    vdd          vdd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 xndrive_bit8  drive_bit8   tap_fine     vss          vss  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u

@@ -282,3 +282,11 @@ def test_balance_without_a_crossing_fails():
     level = np.linspace(0.3, 0.9, 61)
     with pytest.raises(measure.MeasureError):
         bbpd_offset.balance_level(np.column_stack([level, level, level - 1.0]))
+
+
+def test_unregistered_change_uses_the_pin_references():
+    rows = [("carry", 255, 255, "static_pin", 0.0), ("carry", 256, 256, "static_pin", 0.0),
+            ("carry", 255, 256, "unregistered", -3.7e-9)]
+    found = [(1, 1000e-12, 1000e-12), (1, 1010e-12, 1010e-12), (1, 1080e-12, 1010e-12)]
+    worst = r8_dtc_update.judge(found, rows)[0]["unregistered"]
+    assert worst["err"] == pytest.approx(70e-12)

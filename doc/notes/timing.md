@@ -183,7 +183,8 @@ step 300 to 301, at the input of the logic's falling-edge register. The register
 sg13g2_dfrbpq_1 on each changing bit, clocked through sg13g2_inv_2 from the same ref pin, and its input is driven
 through 200 ohm with 40 ps edges. Two more cases drive the DTC pins directly, changing 0.1 and 1.0 ns after the
 falling edge of ref. Each kind of drive has its own static references, because the pins' drive moves the delay by up
-to 0.2 ps. A changed cycle counts every refd rising edge from its ref rising edge to the next, the low half
+to 0.2 ps. A last case changes the carry at the pins 0.3, 0.55 and 0.8 ns after the rising edge, without the
+register. A changed cycle counts every refd rising edge from its ref rising edge to the next, the low half
 included. The table below gives the worst case of `make r8 CORNER=...`.
 
 | figure | tt | slow | fast |
@@ -193,8 +194,11 @@ included. The table below gives the worst case of `make r8 CORNER=...`.
 | next cycle against the new static delay, through the register, ps | 0.024 | 0.103 | 0.005 |
 | refd edges in the changed cycle, pins changed (most, fewest) | 1, 1 | 1, 1 | 1, 1 |
 | next cycle against the new static delay, pins changed up to 1.0 ns after the fall, ps | 0.078 | 0.140 | 0.039 |
+| carry at the pins under the rising edge, against the nearer static delay, ps | 105.3 | 94.3 | 19.2 |
 
-Every changed cycle gave exactly one refd edge at the old delay, and the next cycle the new delay. A carry that
+Every changed cycle through the register gave exactly one refd edge at the old delay, and the next cycle the new
+delay. The carry changed at the pins under the edge gave one edge at a delay that belongs to neither code (1551,
+1365 and 1470 ps at tt against 1470.3 and 1471.0 ps), which is the error that the register prevents. A carry that
 reaches the pins 2.0 ns after the falling edge left the next cycle 1.1 ps short at tt, because the switched lines
 kick the nodes and they recover with the cells' RC. The code must therefore reach the pins within about 1 ns of the
 falling edge, which the logic's register does with its clock-to-output delay.

@@ -11,22 +11,27 @@
 * string never move.
 
 * bandgap core, about 2.3 uA a branch at tt
-XPbg1    bga         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u  $ weak inversion, long for a low gds at 0.3 V of headroom
-XPbg2    bgb         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
-XPbg3    bgc         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbg1    bka         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u  $ weak inversion, long for a low gds
+XPbg2    bkb         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbg3    bkc         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+* The cascodes give the three copies the same drain voltage, about 0.2 V below
+* vdd, whatever the emitters do with temperature, so vref does not follow vdd.
+XPbk1    bga         bgk   bka  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbk2    bgb         bgk   bkb  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbk3    bgc         bgk   bkc  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbkd    bgk         bgk   vdd  vdd  sg13_lv_pmos w=1u    l=8u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ cascode bias, about 0.75 V below vdd
+XRbk     bgk         vss   vss       rhigh        w=0.5u  l=169.1u                                        $ 500 kOhm, about 1 uA
 XQ1      vss         vss   bga       pnpMPA       a=8p    p=12u                                           $ 8 um2 keeps VEB near 0.8 V at -40 C
-XQ8      vss         vss   bge       pnpMPA       a=64p   p=96u                                           $ eight units
-XR1      bgb         bge   vss       rhigh        w=0.5u  l=19.85u                                        $ 54 kOhm, VT ln 8 / R1 near 1 uA
+XQ8      vss         vss   bge       pnpMPA       a=192p  p=288u                                          $ 24 units, VT ln 24 = 82 mV
+XR1      bgb         bge   vss       rhigh        w=0.5u  l=30.33u                                        $ 82 kOhm, VT ln 24 / R1 near 1 uA
 XR2a     bga         vss   vss       rhigh        w=0.5u  l=198.5u                                        $ 540 kOhm, R2 / R1 = 10 for a flat vref
 XR2b     bgb         vss   vss       rhigh        w=0.5u  l=198.5u
-* bgc sits near the emitters' 0.7 V, so XPbg3 sees the drain voltage of XPbg1
-* and the copy does not follow vdd.
 XR3top   bgc         bgr   vss       rhigh        w=0.5u  l=69.8u                                         $ 190 kOhm
 XR3      bgr         vss   vss       rhigh        w=0.5u  l=48.2u                                         $ 131 kOhm sets 0.30 V
 
 * error amplifier
-XNea1    bgd         bgb   bgt  vss  sg13_lv_nmos w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ inputs at VEB, 0.6 to 0.85 V
-XNea2    bgg         bga   bgt  vss  sg13_lv_nmos w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XNea1    bgd         bgb   bgt  vss  sg13_lv_nmos w=16u   l=8u    ng=2 as=5.44p  ad=3.04p  ps=33.4u pd=16.8u  $ inputs at VEB, 0.6 to 0.85 V
+XNea2    bgg         bga   bgt  vss  sg13_lv_nmos w=16u   l=8u    ng=2 as=5.44p  ad=3.04p  ps=33.4u pd=16.8u
 XPea1    bgd         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u  $ XPbg1's current density, so both drains sit alike
 XPea2    bgg         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u
 XRtail   bgt         vss   vss       rhigh        w=0.5u  l=73.5u                                         $ 200 kOhm tail, no second loop to start
@@ -117,6 +122,10 @@ Cwbgc    bgc         vss   3f
 Cwbge    bge         vss   3f
 Cwbgr    bgr         vss   3f
 Cwbgg    bgg         vss   10f
+Cwbgk    bgk         vss   3f
+Cwbka    bka         vss   2f
+Cwbkb    bkb         vss   2f
+Cwbkc    bkc         vss   2f
 Cwbgd    bgd         vss   3f
 Cwbgt    bgt         vss   2f
 Cwbgs    bgs         vss   2f

@@ -105,7 +105,7 @@ XNlo8      leg8      dac8   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6
 XNhi9      leg9      dac9b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNlo9      leg9      dac9   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRoffset   vlad      lad9   vss            rppd         w=0.5u l=216.44u  $ 111.3 kOhm lifts code 1023 to 0.45 V
-XCoffset   vlad      lad9                  cap_cmim     w=13.4u l=13.4u   $ 0.27 pF, same time constant as the arms
+XCoffset   vlad      lad9                  cap_cmim     w=13.41u l=13.41u   $ 0.27 pF, same time constant as the arms
 
 
 *------------------------------------------------------------------------------
@@ -115,24 +115,25 @@ XCoffset   vlad      lad9                  cap_cmim     w=13.4u l=13.4u   $ 0.27
 * through the ladder's capacitors, which would move the tank's centre tap if it
 * came from vref, so vref drives only a gate here. XCreserve holds vlad while
 * the flipped follower recharges it.
-XPrtail    rtail     pbias  vdd       vdd  sg13_lv_pmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1.2 uA
-XPr1       rdiode    vref   rtail     vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XPr2       rgate     vlad   rtail     vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPrtail    rtail     pbias  vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ one unit
+XPr1       rdiode    vref   rtail     vdd  sg13_lv_pmos w=16u  l=8u    ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  $ long, so the offset hardly moves with vdd
+XPr2       rgate     vlad   rtail     vdd  sg13_lv_pmos w=16u  l=8u    ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XNr3c      rdiode    rdiode rmid      vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cascoded mirror, balanced against rgate
 XNr3       rmid      rmid   vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNr4c      rgate     rdiode rfoot     vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNr4       rfoot     rmid   vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCrgate    rgate     vss                   cap_cmim     w=8u  l=8u      $ dominant pole
+XCrgate    rgate     vss                   cap_cmim     w=14u  l=14u       $ dominant pole
 XNrfol     rfx       rgate  vlad      vss  sg13_lv_nmos w=16u  l=0.5u  ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XPrsrc     rfx       pbias  vdd       vdd  sg13_lv_pmos w=16u  l=2u    ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  $ eight times XPtail, about 10 uA
-XNrsink    vlad      rfx    vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCreserve  vlad      vss                   cap_cmim     w=82u  l=82u      $ reservoir
+XPrsrc     rfx       pbias  vdd       vdd  sg13_lv_pmos w=96u  l=2u    ng=12 as=20.6p ad=18.2p ps=117u pd=101u  $ twelve units, above the ladder's 4.5 uA at -40 C
+XNrsink    vlad      rfx    vss       vss  sg13_lv_nmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCreserve  vlad      vss                   cap_cmim     w=115u  l=115u       $ reservoir
 * A step's charge is drawn within a nanosecond, much faster than XPrsrc can
 * supply it. rfx falls when vlad sags, and XCboost carries that onto rboost, so
 * XPboost sources tens of microamps only while the step lasts.
-XPboost    vlad      rboost vdd       vdd  sg13_lv_pmos w=4u   l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ twice XPbias at rest
-XCboost    rfx       rboost                cap_cmim     w=24u  l=24u
+XPboost    vlad      rboost vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ one unit at rest
+XCboost    rfx       rboost                cap_cmim     w=24u  l=24u 
 XRboost    pbias     rboost vss            rhigh        w=0.5u l=400u
+XCpbias    vdd       pbias                 cap_cmim     w=20u  l=20u
 
 *------------------------------------------------------------------------------
 * Output amplifier
@@ -141,20 +142,26 @@ XRboost    pbias     rboost vss            rhigh        w=0.5u l=400u
 * feedback is taken after the output filter, so the varactor's rectified
 * current leaves no DC error.
 
-* bias, about 1.2 uA
-XPbias     pbias     pbias  vdd       vdd  sg13_lv_pmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRbias     pbias     vss    vss            rhigh        w=0.5u l=169.1u     $ 500 kOhm
-XPtail     atail     pbias  vdd       vdd  sg13_lv_pmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias, a beta multiplier of about 0.8 uA, so no current in the cell follows vdd
+XPbias     pbias     pbias  vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ weak inversion, so every copy saturates at 0.1 V
+XPbm       nbias     pbias  vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XNbm1      nbias     nbias  vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNbm4      pbias     nbias  nsrc      vss  sg13_lv_nmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ K = 4, n VT ln 4 across XRbm
+XRbm       nsrc      vss    vss            rppd         w=0.5u l=227.6u   $ 117 kOhm
+XPsu       nsu       vss    vdd       vdd  sg13_lv_pmos w=0.15u l=20u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ tens of nA
+XNsu       nsu       nbias  vss       vss  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNkick     pbias     nsu    vss       vss  sg13_lv_nmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pulls pbias down until nbias rises
+XPtail     atail     pbias  vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * input stage, PMOS pair for inputs of 0.14 to 0.30 V
-XPin1      adiode    fb     atail     vdd  sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ weak inversion
-XPin2      afirst    lad9   atail     vdd  sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPin1      adiode    fb     atail     vdd  sg13_lv_pmos w=16u  l=4u    ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  $ weak inversion
+XPin2      afirst    lad9   atail     vdd  sg13_lv_pmos w=16u  l=4u    ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XNmir1     adiode    adiode vss       vss  sg13_lv_nmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNmir2     afirst    adiode vss       vss  sg13_lv_nmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output stage
-XNout      aout      afirst vss       vss  sg13_lv_nmos w=8u   l=2u    ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ XNmir1's current density at 4.8 uA
-XPout      aout      pbias  vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ four times XPtail
+XNout      aout      afirst vss       vss  sg13_lv_nmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ XNmir1's current density at four times its current
+XPout      aout      pbias  vdd       vdd  sg13_lv_pmos w=32u  l=2u    ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u  $ four times XPtail, saturated at 0.18 V
 XCmiller   aout      afirst                cap_cmim     w=20u  l=20u      $ 0.6 pF
 
 * filter and feedback
@@ -206,6 +213,9 @@ Cwrgate    rgate     vss    3f
 Cwrfx      rfx       vss    3f
 Cwrboost   rboost    vss    2f
 Cwpbias    pbias     vss    2f
+Cwnbias    nbias     vss    2f
+Cwnsrc     nsrc      vss    1f
+Cwnsu      nsu       vss    1f
 Cwatail    atail     vss    2f
 Cwadiode   adiode    vss    2f
 Cwafirst   afirst    vss    2f

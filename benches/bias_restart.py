@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# bias_restart.py  Bias start-up, standby and restart testbench
+# bias_restart.py  Bias restart, power and vref testbench
 #------------------------------------------------------------------------------
-"""Toggle the bias enable and print its restart time, power and output current."""
+"""Wake the bias from both leakage extremes of its filter capacitors, and print restart, power and vref."""
 
 import argparse
-import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,49 +14,77 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
+LEAVES = ["bias"]
 OUTPUTS = ("gblc", "qdl", "qdf", "c2c0", "c2c1", "c2c2", "c2c3", "c2cf", "c2cd")
 
-# Enable timeline (ns)
-START_NS = 50
-SLEEP_NS = 450
-WAKE_NS = 650
-STOP_NS = 1000
+# Each output feeds its consumer's diode (W, L in um)
+DIODES = {"gblc": (4, 0.5), "qdl": (4, 0.26), "qdf": (4, 0.26)}
+C2C_DIODE = (4, 0.26)
+
+# Isolated filter nodes and the levels that a long standby can leave on them
+FILTER_NODES = ("cp", "cn")
+EXTREMES = {"low": "0", "high": "{vdd}"}
+
+# Timeline (ns)
+WAKE_NS = 20
+ACTIVE_NS = 220
+SLEEP_NS = 300
+STOP_NS = 340
 EDGE_PS = 40
 SETTLE_TOLERANCE = 0.01
+SUPPLY_STEP = 0.01
+
+DC_LINE = re.compile(r"^dc\s+(nominal|high|low|standby)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
-def deck():
-    lines = ["bias restart testbench", ""]
+def loads():
+    lines = ["* consumer diodes, each with 20 fF for its mirror gates and the route"]
+    for name in OUTPUTS:
+        width, length = DIODES.get(name, C2C_DIODE)
+        area = width * 0.34
+        perimeter = 2 * (width + 0.34)
+        lines += [
+            f"Vsense_{name} ibias_{name} load_{name} 0",
+            f"XNload_{name} load_{name} load_{name} vss vss sg13_lv_nmos w={width}u l={length}u ng=1 "
+            f"as={area:.3g}p ad={area:.3g}p ps={perimeter:.3g}u pd={perimeter:.3g}u",
+            f"Cload_{name} load_{name} vss 20f",
+        ]
+    lines += [
+        "",
+        "* tank centre tap and the rdac's ladder rail buffer on vref",
+        "XRcentre vref centre vss rppd w=1u l=3.6u",
+        "XCcentre centre vss cap_cmim w=26u l=26u",
+        "Cgate vref vss 30f",
+    ]
+    return lines
+
+
+def bias_instance():
+    return "Xbias en " + " ".join(f"ibias_{name}" for name in OUTPUTS) + " vref vdd vss bias"
+
+
+def restart_deck(includes, extreme):
+    level = EXTREMES[extreme]
+    lines = [f"bias restart from {extreme} filter nodes", includes, ""]
     lines += [
         "Vsupply vdd 0 {vdd}",
         "Vground vss 0 0",
         "",
-        "* enable from a logic gate",
-        f"Venable enable_source 0 pwl(0 0 {START_NS}n 0 "
-        f"{START_NS * 1000 + EDGE_PS}p {{vdd}} {SLEEP_NS}n {{vdd}} {SLEEP_NS * 1000 + EDGE_PS}p 0 "
-        f"{WAKE_NS}n 0 {WAKE_NS * 1000 + EDGE_PS}p {{vdd}})",
+        "* enable from a logic gate: standby, wake, standby",
+        f"Venable enable_source 0 pwl(0 0 {WAKE_NS}n 0 {WAKE_NS * 1000 + EDGE_PS}p {{vdd}} "
+        f"{SLEEP_NS}n {{vdd}} {SLEEP_NS * 1000 + EDGE_PS}p 0)",
         "Renable enable_source en 200",
         "Cenable en vss 5f",
         "",
-        "Xbias en " + " ".join(f"ibias_{name}" for name in OUTPUTS) + " vref vdd vss bias",
+        bias_instance(),
         "",
-        "* tank centre tap on vref",
-        "XRcentre vref centre vss rppd w=1u l=3.6u",
-        "XCcentre centre vss cap_cmim w=26u l=26u",
-        "",
-        "* consumer diodes, each with 50 fF for its mirror gates and the route",
     ]
-    for name in OUTPUTS:
-        lines += [
-            f"Vsense_{name} ibias_{name} load_{name} 0",
-            f"XNload_{name} load_{name} load_{name} vss vss sg13_lv_nmos w=10u l=0.5u ng=2 "
-            "as=3.4p ad=1.9p ps=21.4u pd=10.8u",
-            f"Cload_{name} load_{name} vss 50f",
-        ]
-    saves = ["i(vsupply)", "v(vdd)"] + [f"i(vsense_{name})" for name in OUTPUTS]
+    lines += loads()
+    saves = ["i(vsupply)", "v(vdd)", "v(vref)"] + [f"i(vsense_{name})" for name in OUTPUTS]
     lines += [
         "",
-        ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38",
+        "* a long standby leaves the isolated filter nodes anywhere between the rails",
+        ".ic " + " ".join(f"v(xbias.{node})={level}" for node in FILTER_NODES),
         ".option method=trap",
         ".control",
         "save " + " ".join(saves),
@@ -64,7 +92,41 @@ def deck():
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        "wrdata bias_restart.txt " + " ".join(saves),
+        f"wrdata bias_restart_{extreme}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dc_deck(includes):
+    lines = ["bias operating points", includes, "", "Vsupply vdd 0 {vdd}", "Vground vss 0 0",
+             "Venable en 0 {vdd}", "", bias_instance(), ""]
+    lines += loads()
+    high, low = 1 + SUPPLY_STEP, 1 - SUPPLY_STEP
+    probe = "$&v(vref) $&v(vdd) $&i(vsupply)"
+    lines += [
+        "",
+        ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38",
+        ".control",
+        "op",
+        "let supply = v(vdd)",
+        "set level = $&supply",
+        f'echo "dc nominal {probe}"',
+        f"let high = supply * {high}",
+        "set high = $&high",
+        f"let low = supply * {low}",
+        "set low = $&low",
+        "alter Vsupply dc = $high",
+        "op",
+        f'echo "dc high {probe}"',
+        "alter Vsupply dc = $low",
+        "op",
+        f'echo "dc low {probe}"',
+        "alter Vsupply dc = $level",
+        "alter Venable dc = 0",
+        "op",
+        f'echo "dc standby {probe}"',
         ".endc",
         ".end",
     ]
@@ -87,59 +149,106 @@ def settling_time(time, current, start, stop, tolerance=SETTLE_TOLERANCE):
     outside = np.nonzero(np.abs(i / final - 1) > tolerance)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(t) - 1:
+    settled = t[outside[-1] + 1]
+    # a tail shorter than a tenth of the window means the value was still moving
+    if t[-1] - settled < 0.1 * (t[-1] - t[0]):
         raise ValueError("current never settles inside the window")
-    return t[outside[-1] + 1] - start
+    return settled - start
 
 
 def average(time, value, start, stop):
     window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise ValueError("averaging window holds too few samples")
     return np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def measure(path):
-    rows = path.read_text().split("\n")
+def read_table(path):
+    """Columns of an ngspice wrdata file with vector names, keyed by lower-case name."""
+    rows = Path(path).read_text().splitlines()
+    if len(rows) < 3:
+        raise ValueError(f"{path}: no data")
     names = [name.lower() for name in rows[0].split()]
-    data = np.array([list(map(float, row.split())) for row in rows[1:] if row.strip()])
-    column = {name: data[:, index] for index, name in enumerate(names)}
-    time = data[:, 0]
-    vdd = column["v(vdd)"].mean()
-    outputs = np.array([column[f"i(vsense_{name})"] for name in OUTPUTS])
+    data = np.array([[float(value) for value in row.split()] for row in rows[1:] if row.strip()])
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: rows do not match the header")
+    return {name: data[:, index] for index, name in enumerate(names)}
 
-    start = START_NS * 1e-9 + EDGE_PS * 0.5e-12
-    wake = WAKE_NS * 1e-9 + EDGE_PS * 0.5e-12
-    start_ns = max(settling_time(time, current, start, SLEEP_NS * 1e-9) for current in outputs) * 1e9
-    restart_ns = max(settling_time(time, current, wake, STOP_NS * 1e-9) for current in outputs) * 1e9
 
-    active = (SLEEP_NS - 40) * 1e-9, (SLEEP_NS - 5) * 1e-9
-    sleep = (WAKE_NS - 40) * 1e-9, (WAKE_NS - 5) * 1e-9
-    supply = -column["i(vsupply)"]
+def restart(columns):
+    """Restart time (ns), delivered current (uA) and power (uW) of one wake."""
+    time = columns["time"]
+    outputs = [columns[f"i(vsense_{name})"] for name in OUTPUTS]
+    wake = (WAKE_NS + EDGE_PS * 0.5e-3) * 1e-9
+    settle_stop = ACTIVE_NS * 1e-9
+    times = [settling_time(time, current, wake, settle_stop) for current in outputs]
+    active = (ACTIVE_NS - 40) * 1e-9, ACTIVE_NS * 1e-9
+    sleep = (STOP_NS - 20) * 1e-9, STOP_NS * 1e-9
+    vdd = columns["v(vdd)"].mean()
+    supply = -columns["i(vsupply)"]
     delivered = np.array([average(time, current, *active) for current in outputs])
     total_uw = vdd * average(time, supply, *active) * 1e6
     return {
-        "bias_restart_ns": restart_ns,
-        "bias_start_ns": start_ns,
-        "bias_power_uw": total_uw - vdd * delivered.sum() * 1e6,
-        "bias_total_uw": total_uw,
-        "bias_standby_uw": vdd * average(time, supply, *sleep) * 1e6,
-        "bias_out_ua": delivered.mean() * 1e6,
+        "restart_ns": max(times) * 1e9,
+        "out_ua": delivered,
+        "total_uw": total_uw,
+        "core_uw": total_uw - vdd * delivered.sum() * 1e6,
+        "standby_uw": vdd * average(time, supply, *sleep) * 1e6,
     }
+
+
+def dc_figures(text):
+    """vref, its supply sensitivity (mV/V), and active and standby power from the DC runs."""
+    found = {}
+    for case, vref, vdd, current in DC_LINE.findall(text):
+        found[case] = (float(vref), float(vdd), float(current))
+    for case in ("nominal", "high", "low", "standby"):
+        if case not in found:
+            raise ValueError(f"DC run {case} missing")
+    (v_high, s_high, _), (v_low, s_low, _) = found["high"], found["low"]
+    if not s_high > s_low:
+        raise ValueError("supply run did not move the supply")
+    vref, vdd, _ = found["nominal"]
+    return {
+        "vref_v": vref,
+        "vref_supply_mv_per_v": (v_high - v_low) / (s_high - s_low) * 1e3,
+        "vref_standby_v": found["standby"][0],
+    }
+
+
+def worst_restart(runs):
+    """The longest restart over the extremes, with its name."""
+    if not runs:
+        raise ValueError("no restart runs")
+    name = max(runs, key=lambda key: runs[key]["restart_ns"])
+    return name, runs[name]["restart_ns"]
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder (default build/runs/bias_restart/CORNER)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="corner header to use instead of the built-in one")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="cell netlist to use instead of cells/*.sp")
     args = parser.parse_args(argv)
-    args.run = args.run or spice.ROOT / "build" / "runs" / "bias_restart" / args.corner
 
-    folder = spice.prepare(args.run, args.corner, header=args.header, netlist=args.netlist)
-    spice.run(spice.with_includes(deck()), folder, "bias_restart")
-    figures = measure(Path(folder) / "bias_restart.txt")
+    folder, corner, _ = spice.bench_folder("bias_restart", args.corner, LEAVES, args.run)
+    includes = spice.includes(folder)
+
+    figures = dc_figures(spice.run(dc_deck(includes), folder, "bias_dc"))
+    runs = {}
+    for extreme in EXTREMES:
+        spice.run(restart_deck(includes, extreme), folder, f"bias_restart_{extreme}")
+        runs[extreme] = restart(read_table(Path(folder) / f"bias_restart_{extreme}.txt"))
+        figures[f"bias_restart_{extreme}_ns"] = runs[extreme]["restart_ns"]
+    worst, figures["bias_restart_ns"] = worst_restart(runs)
+    run = runs[worst]
+    figures["bias_out_gblc_ua"] = run["out_ua"][0] * 1e6
+    figures["bias_out_c2c_ua"] = run["out_ua"][3] * 1e6
+    figures["bias_core_uw"] = run["core_uw"]
+    figures["bias_total_uw"] = run["total_uw"]
+    figures["bias_standby_uw"] = run["standby_uw"]
+
+    print(f"corner = {corner}")
+    print(f"worst extreme = {worst}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

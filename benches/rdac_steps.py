@@ -23,8 +23,8 @@ SUPPLY_STEP = 0.01
 
 # Carry timeline (ns)
 UP_AT_NS = 20
-DOWN_AT_NS = 620
-STOP_NS = 1220
+DOWN_AT_NS = 1020
+STOP_NS = 2020
 EDGE_PS = 40
 SETTLE_LSB = 0.5
 
@@ -210,9 +210,11 @@ def settling(time, volts, start, stop, tolerance):
     outside = np.nonzero(np.abs(v - v[-1]) > tolerance)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(t) - 1:
+    settled = t[outside[-1] + 1]
+    # a tail shorter than a tenth of the window means the value was still moving
+    if t[-1] - settled < 0.1 * (t[-1] - t[0]):
         raise ValueError("output never settles inside the window")
-    return t[outside[-1] + 1] - start
+    return settled - start
 
 
 def glitch(time, volts, start, stop):

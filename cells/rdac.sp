@@ -111,7 +111,7 @@ XCoffset   vlad      lad9                  cap_cmim     w=13.41u l=13.41u   $ 0.
 *------------------------------------------------------------------------------
 * Ladder rail
 *------------------------------------------------------------------------------
-* vlad copies vref for the ladder alone. Each code step pulls up to 0.12 pC
+* vlad copies vref for the ladder alone. Each code step pulls up to 0.15 pC
 * through the ladder's capacitors, which would move the tank's centre tap if it
 * came from vref, so vref drives only a gate here. XCreserve holds vlad while
 * the flipped follower recharges it.
@@ -122,18 +122,18 @@ XNr3c      rdiode    rdiode rmid      vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0
 XNr3       rmid      rmid   vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNr4c      rgate     rdiode rfoot     vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNr4       rfoot     rmid   vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCrgate    rgate     vss                   cap_cmim     w=14u  l=14u       $ dominant pole
+XCrgate    rgate     vss                   cap_cmim     w=20u  l=20u      $ 0.6 pF dominant pole; 0.3 pF rang at fast
 XNrfol     rfx       rgate  vlad      vss  sg13_lv_nmos w=16u  l=0.5u  ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XPrsrc     rfx       pbias  vdd       vdd  sg13_lv_pmos w=96u  l=2u    ng=12 as=20.6p ad=18.2p ps=117u pd=101u  $ twelve units, above the ladder's 4.5 uA at -40 C
-XNrsink    vlad      rfx    vss       vss  sg13_lv_nmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCreserve  vlad      vss                   cap_cmim     w=115u  l=115u       $ reservoir
+XNrsink    vlad      rfx    vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCreserve  vlad      vss                   cap_cmim     w=115u l=115u     $ 20 pF, 7 mV for the 0.15 pC of a major carry
 * A step's charge is drawn within a nanosecond, much faster than XPrsrc can
 * supply it. rfx falls when vlad sags, and XCboost carries that onto rboost, so
 * XPboost sources tens of microamps only while the step lasts.
 XPboost    vlad      rboost vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ one unit at rest
-XCboost    rfx       rboost                cap_cmim     w=24u  l=24u 
-XRboost    pbias     rboost vss            rhigh        w=0.5u l=400u
-XCpbias    vdd       pbias                 cap_cmim     w=20u  l=20u
+XCboost    rfx       rboost                cap_cmim     w=24u  l=24u      $ 0.86 pF
+XRboost    pbias     rboost vss            rhigh        w=0.5u l=400u     $ 1.2 MOhm, restores rboost in about 1 us
+XCpbias    vdd       pbias                 cap_cmim     w=20u  l=20u      $ keeps the boost's kick off the bias
 
 *------------------------------------------------------------------------------
 * Output amplifier

@@ -52,8 +52,8 @@ def loads():
     lines += [
         "",
         "* tank centre tap and the rdac's ladder rail buffer on vref",
-        "XRcentre vref centre vss rppd w=1u l=3.6u",
-        "XCcentre centre vss cap_cmim w=26u l=26u",
+        "XRcentre vref centre vss rppd w=2u l=3.6u",
+        "XCcentre centre vss cap_cmim w=80u l=80u",
         "Cgate vref vss 30f",
     ]
     return lines

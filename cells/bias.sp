@@ -19,7 +19,7 @@ XPbg3    bkc         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p 
 XPbk1    bga         bgk   bka  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
 XPbk2    bgb         bgk   bkb  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
 XPbk3    bgc         bgk   bkc  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
-XPbkd    bgk         bgk   vdd  vdd  sg13_lv_pmos w=1u    l=8u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ cascode bias, about 0.75 V below vdd
+XPbkd    bgk         bgk   vdd  vdd  sg13_lv_pmos w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ cascode bias, about 0.6 V below vdd
 XRbk     bgk         vss   vss       rhigh        w=0.5u  l=169.1u                                        $ 500 kOhm, about 1 uA
 XQ1      vss         vss   bga       pnpMPA       a=8p    p=12u                                           $ 8 um2 keeps VEB near 0.8 V at -40 C
 XQ8      vss         vss   bge       pnpMPA       a=192p  p=288u                                          $ 24 units, VT ln 24 = 82 mV
@@ -30,8 +30,8 @@ XR3top   bgc         bgr   vss       rhigh        w=0.5u  l=69.8u               
 XR3      bgr         vss   vss       rhigh        w=0.5u  l=48.2u                                         $ 131 kOhm sets 0.30 V
 
 * error amplifier
-XNea1    bgd         bgb   bgt  vss  sg13_lv_nmos w=16u   l=8u    ng=2 as=5.44p  ad=3.04p  ps=33.4u pd=16.8u  $ inputs at VEB, 0.6 to 0.85 V
-XNea2    bgg         bga   bgt  vss  sg13_lv_nmos w=16u   l=8u    ng=2 as=5.44p  ad=3.04p  ps=33.4u pd=16.8u
+XNea1    bgd         bgb   bgt  vss  sg13_lv_nmos w=8u    l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u  $ inputs at VEB, 0.6 to 0.85 V
+XNea2    bgg         bga   bgt  vss  sg13_lv_nmos w=8u    l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u
 XPea1    bgd         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u  $ XPbg1's current density, so both drains sit alike
 XPea2    bgg         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u
 XRtail   bgt         vss   vss       rhigh        w=0.5u  l=73.5u                                         $ 200 kOhm tail, no second loop to start

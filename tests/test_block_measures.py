@@ -60,18 +60,7 @@ def test_bias_settling_that_never_ends_fails():
         bias_restart.settling_time(time, 1e-4 * (1 + 0.1 * np.sin(time * 1e8)), 0.0, 1e-6)
 
 
-@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
-def test_worst_restart_in_either_order(order):
-    runs = {order[0]: {"restart_ns": 12.0}, order[1]: {"restart_ns": 27.0}}
-    assert bias_restart.worst_restart(runs) == (order[1], 27.0)
-
-
-def test_worst_restart_of_nothing_fails():
-    with pytest.raises(ValueError):
-        bias_restart.worst_restart({})
-
-
-def restart_columns(tau):
+def restart_columns(tau, slow=None, slow_tau=None):
     """A wake from 0 to 50 uA at WAKE_NS with one time constant, as a wrdata table."""
     time = np.linspace(0, bias_restart.STOP_NS * 1e-9, 6801)
     wake = (bias_restart.WAKE_NS + bias_restart.EDGE_PS * 0.5e-3) * 1e-9
@@ -81,6 +70,8 @@ def restart_columns(tau):
                "i(vsupply)": -(len(bias_restart.OUTPUTS) * current + np.where(on, 100e-6, 5e-6))}
     for name in bias_restart.OUTPUTS:
         columns[f"i(vsense_{name})"] = current
+    if slow is not None:
+        columns[f"i(vsense_{slow})"] = np.where(on, 50e-6 * (1 - np.exp(-(time - wake) / slow_tau)), 0.0)
     return columns
 
 
@@ -94,6 +85,13 @@ def test_restart_of_a_known_wake():
     assert found["standby_uw"] == pytest.approx(1.2 * 5, rel=1e-3)
 
 
+@pytest.mark.parametrize("slow", ["gblc", "c2cd"])
+def test_restart_keeps_the_slowest_output_wherever_it_is(slow):
+    found = bias_restart.restart(restart_columns(2e-9, slow=slow, slow_tau=5e-9))
+    assert bias_restart.OUTPUTS[found["slowest"]] == slow
+    assert found["restart_ns"] == pytest.approx(5 * np.log(100), rel=0.02)
+
+
 def test_restart_time_doubles_with_the_time_constant():
     short = bias_restart.restart(restart_columns(3e-9))["restart_ns"]
     long = bias_restart.restart(restart_columns(6e-9))["restart_ns"]
@@ -101,7 +99,7 @@ def test_restart_time_doubles_with_the_time_constant():
 
 
 def test_read_table_of_a_garbled_file_fails(tmp_path):
-    path = tmp_path / "bias_restart_low.txt"
+    path = tmp_path / "bias_restart.txt"
     path.write_text("time v(vdd)\n0 1.2\n1e-9 1.2 7\n2e-9 1.2\n")
     with pytest.raises(ValueError):
         bias_restart.read_table(path)

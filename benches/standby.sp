@@ -31,8 +31,8 @@ Vsupply  vdd      0  {vdd}
 Vground  vss      0  0
 Vlogic   vlogic   0  {vdd}
 
-* reference keeps running through standby
-Vref     ref_src  0  pulse(0 {vdd} 1n {edge} {edge} {tref/2-edge} {tref})
+* reference held for 40 ns, then running as it does through standby
+Vref     ref_src  0  pulse(0 {vdd} 40n {edge} {edge} {tref/2-edge} {tref})
 Rref     ref_src  ref  50
 
 * standby asserted, codes held at mid values
@@ -100,9 +100,11 @@ Cearly   early   vss  5f
 *------------------------------------------------------------------------------
 * Measures
 *------------------------------------------------------------------------------
-* Four reference cycles after 40 ns, so the operating point's own settling has
-* passed and every figure spans whole periods of the reference.
+* The operating point is the settled standby state. The static figure is read
+* before the reference starts and power_uw over four of its cycles.
 .tran 10p 80n 0 50p
+.meas tran static_a avg i(vsupply) from=5n to=35n
+.meas tran power_static_uw param='-static_a*vdd*1e6'
 .meas tran supply_a avg i(vsupply) from=48n to=80n
 .meas tran power_uw param='-supply_a*vdd*1e6'
 .meas tran vtune_v avg v(xdut.vtune) from=48n to=80n

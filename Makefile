@@ -32,7 +32,7 @@ r1:
 r2:
 	$(PYTHON) benches/r2_dtc_step.py --corner $(CORNER)
 r7:
-	$(PYTHON) benches/r7_injector.py --corner $(CORNER)
+	$(PYTHON) benches/r7_injector.py --corner $(CORNER) --jobs $(INJECT_JOBS)
 r8:
 	$(PYTHON) benches/r8_dtc_update.py --corner $(CORNER)
 r9:
@@ -118,3 +118,19 @@ review-model:
 	$(PYTHON) benches/model_runs.py review
 crossings-model:
 	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)
+
+# injection and spur benches
+INJECT_JOBS ?= 2
+INJECT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+.PHONY: spur r19-inject crossings-inject
+spur:
+	$(PYTHON) benches/spur_bench.py --corner $(CORNER)
+r19-inject:
+	$(PYTHON) benches/r7_injector.py --corner tt --codes 0 --run $(RUNS)/r7_injector/tt_step5
+	$(PYTHON) benches/r7_injector.py --corner tt --codes 0 --max-step 2.5e-12 --run $(RUNS)/r7_injector/tt_step2p5
+crossings-inject:
+	for corner in $(INJECT_CROSSINGS); do \
+	  echo "# $$corner"; \
+	  $(PYTHON) benches/r7_injector.py --corner $$corner --codes 0 --run $(RUNS)/r7_injector/$$corner \
+	    || echo "# $$corner failed"; \
+	done

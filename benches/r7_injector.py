@@ -14,6 +14,7 @@ its slope there beta.
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,7 +47,7 @@ GUARD = 0.1e-9             # gap between that window and the pulse
 MIN_POINTS = 8             # of a curve
 MAX_GAP = 0.125            # largest landing gap, cycles
 LOCAL = 0.03               # landing span of the beta fit, cycles
-VTUNE_MID = 0.28           # middle of the varactor's live range
+VTUNE_MID = 0.72           # middle of the varactor's live range at tt
 LANE_LOAD = "cap_cmim w=6.27u l=6.27u"    # 60 fF
 LANES = ("clk0", "clk90", "clk180", "clk270")
 LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "tspc16", "bias")
@@ -79,9 +80,10 @@ def sweep_edges(f_free, count, seed=SEED):
 def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name, divider=True,
          probes=PROBES):
     """The front end as the top holds it: bias, vco, pulsegen, both dividers and the
-    lane buffers with their 60 fF, vtune through the rdac's output network. Without
-    divider, the feedback quaddiv and its two buffers stand in for div32 and a
-    capacitor for the tspc16 clock input."""
+    lane buffers with their 60 fF, vtune through the rdac's output network. inject is
+    True, False or the time at which inj_en rises. Without divider, the feedback
+    quaddiv and its two buffers stand in for div32 and a capacitor for the tspc16
+    clock input."""
     bands = [1 if index < band else 0 for index in range(15)]
     codes = [(wcode >> index) & 1 for index in range(2)]
     lines = [
@@ -95,17 +97,22 @@ def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name
         "ren      en_s     en       1k",
         "",
         "* reference through 50 ohm",
-        f"vref     ref_s    0        pwl({reference_pwl(starts, vdd)})",
+        f"vclk     ref_s    0        pwl({reference_pwl(starts, vdd)})",
         f"rref     ref_s    ref      {REF_R}",
         "",
         "* static pins through 1 kohm",
     ]
     pins = [(f"band{index}", level) for index, level in enumerate(bands)]
     pins += [(f"wcode{index}", level) for index, level in enumerate(codes)]
-    pins += [("inj_en", int(inject)), ("div_rst", 1), ("slip", 0)]
+    pins += [("div_rst", 1), ("slip", 0)]
     for pin, level in pins:
         lines.append(f"v_{pin:<8} {pin}_s {'0':>8} {level * vdd:.4g}")
         lines.append(f"r_{pin:<8} {pin}_s {pin:>8} 1k")
+    if isinstance(inject, bool):
+        lines.append(f"v_inj_en  inj_en_s        0 {int(inject) * vdd:.4g}")
+    else:
+        lines.append(f"v_inj_en  inj_en_s        0 pwl(0 0 {inject:.6g} 0 {inject + 40e-12:.6g} {vdd:.4g})")
+    lines.append("r_inj_en  inj_en_s   inj_en 1k")
     lines += [
         "",
         "* vtune through the rdac's output network",
@@ -115,9 +122,9 @@ def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name
         "",
         "* front end",
         "xbias    en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3",
-        "+        ibias_c2cf ibias_c2cd vdd 0 bias",
+        "+        ibias_c2cf ibias_c2cd vref vdd 0 bias",
         "xvco     tank_p tank_n " + " ".join(f"band{index}" for index in range(15)),
-        "+        vtune inj ibias_gblc en vdd 0 vco",
+        "+        vtune vref inj ibias_gblc en vdd 0 vco",
         "xpulse   ref wcode0 wcode1 inj_en inj vdd 0 pulsegen",
         "xquad    tank_p tank_n lane_ip lane_in lane_qp lane_qn ibias_qdl en vdd 0 quaddiv",
         "xlane0   lane_ip lane_in clk0   ibias_c2c0 en vdd 0 cml2cmos",
@@ -400,6 +407,7 @@ def main(argv):
     parser.add_argument("--band", type=int, default=None, help="bank code, default the band nearest 4 GHz")
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     parser.add_argument("--pulses", type=int, default=PULSES)
+    parser.add_argument("--jobs", type=int, default=1, help="codes run side by side, one ngspice each")
     parser.add_argument("--run", help="run folder (default build/runs/r7_injector/CORNER)")
     args = parser.parse_args(argv)
 
@@ -413,8 +421,10 @@ def main(argv):
     print(f"f_free_ghz = {f_free / 1e9:.6f}")
     print(f"amplitude_v = {amplitude:.4g}")
     print(f"free_drift_mhz = {drift / 1e6:.4g}")
-    for code in args.codes:
-        found = injector(folder, includes, vdd, code, band, vtune, f_free, args.pulses, args.max_step)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda code: injector(folder, includes, vdd, code, band, vtune, f_free, args.pulses,
+                                                      args.max_step), args.codes))
+    for code, found in zip(args.codes, results):
         np.savetxt(folder / f"prc_w{code}.txt", found.curve, fmt="%.4f",
                    header="landing_deg step_deg dip_pct")
         print(f"w{code}_beta = {found.beta:.4g}")

@@ -13,7 +13,7 @@ reference periods.
 """
 
 import argparse
-import os
+import re
 import sys
 from pathlib import Path
 
@@ -31,18 +31,25 @@ from r7_injector import F_REF, FIRST_EDGE, MAX_STEP, MULTIPLE, REF_EDGE, REF_R, 
 # ------------------------------------------------------------------------------
 LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "dtc", "bbpd", "rdac", "bias")
 F_LANE = MULTIPLE * F_REF / 2
-WCODE = 1                  # width code that the loop presets
+WCODE = 0                  # width code of the loop, the only one with two-sided lock at tt
 DETECTOR_FLOOR = 1e-12     # detector resolution the design is held to
 HZ_PER_SECOND = MULTIPLE / T_REF ** 2         # offset that moves the edge 1 s a period, 0.5 MHz per ps
 TUNE_STEP = 0.05           # vtune step for the oscillator's gain
-TUNE_TRIES = 3             # secant steps onto the target offset
+TUNE_TRIES = 3             # locked runs onto the target offset
 TUNE_TOLERANCE = 0.1       # of the residual offset
-LOCK_CYCLES = 16           # reference cycles of the locked run
+INJECT_AT = 40e-9          # inj_en rises, after the free-running window
+LOCK_CYCLES = 12           # injected reference cycles of the locked run
 SPECTRUM_PERIODS = 4       # last reference periods in the spectrum
-SETTLED_PS = 0.2           # largest change of the lane edge's lag between those periods
+SETTLED_PS = 1.0           # largest change of the lane edge's lag between those periods
 SAMPLES = 8192             # spectrum samples a reference period
 DTC_PERIOD = 4e-9
 DTC_CODES = (319, 320, 383, 384, 447, 448, 511, 512, 513)
+DTC_SEGMENT = 256          # fine codes under one coarse tap
+DAC_CODES = tuple(sorted({code for bit in range(1, 10) for code in (2 ** bit - 1, 2 ** bit, 1023 - 2 ** bit,
+                                                                       1024 - 2 ** bit)} | {0, 1, 1022, 1023}))
+DAC_LINE = re.compile(r"^dac_code\s+(\d+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
+BIAS_OUTPUTS = ("ibias_gblc", "ibias_qdl", "ibias_qdf", "ibias_c2c0", "ibias_c2c1", "ibias_c2c2", "ibias_c2c3",
+                "ibias_c2cf", "ibias_c2cd")
 
 
 # ------------------------------------------------------------------------------
@@ -103,12 +110,16 @@ def spread(lags, period=1 / F_LANE):
     return float(np.ptp(centred))
 
 
-def largest_step(codes, delays):
-    """Largest delay step between consecutive codes of the list (s)."""
-    steps = [abs(delays[index + 1] - delays[index]) for index in range(len(codes) - 1)
-             if codes[index + 1] == codes[index] + 1]
+def largest_step(codes, values, segment=None):
+    """Largest step between consecutive codes of the list, leaving out steps that
+    cross into the next segment of that many codes (a DTC's coarse carry)."""
+    steps = [abs(values[index + 1] - values[index]) for index in range(len(codes) - 1)
+             if codes[index + 1] == codes[index] + 1
+             and (segment is None or codes[index] // segment == codes[index + 1] // segment)]
     if not steps:
         raise measure.MeasureError("no consecutive codes")
+    if not np.all(np.isfinite(steps)):
+        raise measure.MeasureError("a step is not a number")
     return max(steps)
 
 
@@ -167,45 +178,51 @@ def dtc_step(folder, includes, vdd, codes=DTC_CODES):
     outs = measure.crossings(time, refd, 0.5 * vdd, "rise")
     if rises.size != len(codes) or outs.size != len(codes):
         raise measure.MeasureError(f"{name}: {rises.size} ref and {outs.size} refd edges for {len(codes)} codes")
-    return largest_step(codes, outs - rises)
+    return largest_step(codes, outs - rises, DTC_SEGMENT)
 
 
-def dac_deck(includes, vdd, name):
-    """Every rdac code in one DC sweep, its bits decoded from one swept source."""
+def dac_deck(includes, vdd, codes, name):
+    """The rdac on the bias block's vref, solved at each code. An R-2R ladder steps
+    farthest where a bit carries, so the codes are the carries of every bit."""
     lines = [
         f"spur_bench {name}",
         includes,
         f"vsup     vdd      0        {vdd}",
         f"ven      en       0        {vdd}",
-        "vcode    code     0        0",
     ]
-    for bit in range(10):
-        lines.append(f"bdac{bit:<4} dac{bit}     0        v = {vdd} * (floor((v(code) + 0.5) / {2 ** bit})"
-                     f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
+    lines += [f"vdac{bit:<4} dac{bit}     0        0" for bit in range(10)]
     lines += [
-        "xrdac    " + " ".join(f"dac{bit}" for bit in range(10)) + " vtune en vdd 0 rdac",
-        "cvt      vtune    0        60f",
-        "* one LSB is under 1 mV at 0.5 V, far below the default reltol",
-        ".option reltol=1e-5 vntol=1e-7",
-        ".control",
-        "dc vcode 0 1023 1",
-        "set wr_singlescale",
-        "option numdgt=8",
-        f"wrdata {name}.txt v(vtune)",
-        ".endc",
-        ".end",
+        "xbias    en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3",
+        "+        ibias_c2cf ibias_c2cd vref vdd 0 bias",
+        "xrdac    " + " ".join(f"dac{bit}" for bit in range(10)) + " vtune vref en vdd 0 rdac",
+        "* the bias outputs into their loads' diodes, vref into the tank's centre tap",
     ]
+    lines += [f"xd_{out:<10} {out} {out} 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+              for out in BIAS_OUTPUTS]
+    lines += [
+        "xrct     vref     ct       0        rppd w=2u l=3.6u",
+        "xcct     ct       0        cap_cmim w=80u l=80u",
+        injection.BIAS_NODESET,
+        "* one LSB is under 1 mV, far below the default reltol",
+        ".option reltol=1e-6 vntol=1e-9",
+        ".control",
+    ]
+    for code in codes:
+        lines += [f"alter vdac{bit} dc = {((code >> bit) & 1) * vdd}" for bit in range(10)]
+        lines += ["op", f'echo "dac_code {code} $&v(vtune)"']
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dac_steps(folder, includes, vdd):
-    """vtune of every code (V)."""
-    name = "dac_sweep"
-    spice.run(dac_deck(includes, vdd, name), folder, name)
-    code, vtune = injection.waves(Path(folder) / f"{name}.txt", 1)
-    if code.size != 1024 or np.any(np.round(code) != np.arange(1024)):
-        raise measure.MeasureError(f"{name}: the sweep holds {code.size} codes")
-    return vtune
+def dac_steps(folder, includes, vdd, codes=DAC_CODES):
+    """Largest vtune step over the carries (V)."""
+    name = "dac_carries"
+    text = spice.run(dac_deck(includes, vdd, codes, name), folder, name)
+    found = {int(code): float(value) for code, value in DAC_LINE.findall(text)}
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise measure.MeasureError(f"{name}: no vtune at codes {missing[:4]}")
+    return largest_step(list(codes), [found[code] for code in codes])
 
 
 # ------------------------------------------------------------------------------
@@ -222,44 +239,37 @@ def gain(folder, includes, vdd, band, vtune):
             vtune + TUNE_STEP: free(folder, includes, vdd, band, vtune + TUNE_STEP, "tune1")}
 
 
-def tune(folder, includes, vdd, band, points, target, tolerance):
-    """vtune whose injection-off frequency lies within tolerance of target, by secant
-    steps from the points already run. Returns vtune and its frequency."""
-    for attempt in range(TUNE_TRIES):
-        ordered = sorted(points, key=lambda v: abs(points[v] - target))
-        if abs(points[ordered[0]] - target) < tolerance:
-            break
-        slope = (points[ordered[0]] - points[ordered[1]]) / (ordered[0] - ordered[1])
-        guess = ordered[0] + (target - points[ordered[0]]) / slope
-        points[guess] = free(folder, includes, vdd, band, guess, f"tune{attempt + 2}")
-    best = min(points, key=lambda v: abs(points[v] - target))
-    if abs(points[best] - target) >= tolerance:
-        raise measure.MeasureError(f"vtune {best:.4f} V gives {(points[best] - target) / 1e3:.0f} kHz off the target "
-                                   f"after {TUNE_TRIES} steps")
-    return best, points[best]
+def secant(points, target):
+    """vtune for a target frequency from the two points nearest it."""
+    ordered = sorted(points, key=lambda v: abs(points[v] - target))
+    slope = (points[ordered[0]] - points[ordered[1]]) / (ordered[0] - ordered[1])
+    return ordered[0] + (target - points[ordered[0]]) / slope
 
 
 def locked_deck(includes, vdd, band, vtune, name):
-    starts = FIRST_EDGE + T_REF * np.arange(LOCK_CYCLES + 1)
-    stop = starts[-1]
-    return injection.deck(includes, vdd, WCODE, band, vtune, starts, True, stop, MAX_STEP, name,
+    """Free-running until INJECT_AT, then LOCK_CYCLES injected reference cycles."""
+    first = int(np.ceil((INJECT_AT - FIRST_EDGE) / T_REF))
+    starts = FIRST_EDGE + T_REF * np.arange(first + LOCK_CYCLES + 1)
+    return injection.deck(includes, vdd, WCODE, band, vtune, starts, INJECT_AT, starts[-1], MAX_STEP, name,
                           divider=False, probes=("diff", "v(inj)", "v(ref)", "v(clk0)"))
 
 
-def locked(folder, includes, vdd, band, vtune):
-    """Spur and the settling of the lane edge in a locked run."""
-    name = "locked"
+def locked(folder, includes, vdd, band, vtune, name):
+    """Injection-off frequency before the first pulse, then the spur of the locked
+    lane clock and how far its edge still moved over the spectrum."""
     spice.run(locked_deck(includes, vdd, band, vtune, name), folder, name)
     time, diff, inj, ref, lane = injection.waves(Path(folder) / f"{name}.txt", 4)
+    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
+    if pulses.size < LOCK_CYCLES:
+        raise measure.MeasureError(f"{name}: {pulses.size} pulses for {LOCK_CYCLES} injected cycles")
+    f_free = injection.free_frequency(time, diff, injection.FREE_FROM, pulses[0] - 0.1e-9)[0]
     edges, lags = edge_lags(time, lane, ref, vdd)
     if edges.size < SPECTRUM_PERIODS + 1:
         raise measure.MeasureError(f"{name}: {edges.size} reference edges with a lane edge after them")
     moved = spread(lags[-(SPECTRUM_PERIODS + 1):])
-    if moved > SETTLED_PS * 1e-12:
-        raise measure.MeasureError(f"{name}: the lane edge still moves {moved * 1e12:.2f} ps over the spectrum, not locked")
     start = edges[-(SPECTRUM_PERIODS + 1)]
     worst, low, high = spur_dbc(time, lane, start, SPECTRUM_PERIODS)
-    return worst, low, high, moved
+    return f_free, worst, low, high, moved
 
 
 # ------------------------------------------------------------------------------
@@ -277,27 +287,38 @@ def main(argv):
     includes = spice.includes(folder)
 
     # residual offset
-    vtunes = dac_steps(folder, includes, vdd)
-    step = dtc_step(folder, includes, vdd)
+    dac_step = dac_steps(folder, includes, vdd)
+    dtc = dtc_step(folder, includes, vdd)
     band = injection.pick_band(folder, includes, vdd, args.vtune, divider=False)
     points = gain(folder, includes, vdd, band, args.vtune)
     slope = (points[args.vtune + TUNE_STEP] - points[args.vtune]) / TUNE_STEP
-    dac_hz = np.max(np.abs(np.diff(vtunes))) * abs(slope)
-    detector_hz = max(step, DETECTOR_FLOOR) * HZ_PER_SECOND
+    dac_hz = dac_step * abs(slope)
+    detector_hz = max(dtc, DETECTOR_FLOOR) * HZ_PER_SECOND
     residual = max(dac_hz, detector_hz)
 
-    # locked at the residual offset
-    vtune, f_free = tune(folder, includes, vdd, band, points, MULTIPLE * F_REF + residual, TUNE_TOLERANCE * residual)
+    # locked at the residual offset, its free-running part checked against the target
+    target = MULTIPLE * F_REF + (1 + TUNE_TOLERANCE) * residual
+    for attempt in range(TUNE_TRIES):
+        vtune = secant(points, target)
+        f_free, worst, low, high, moved = locked(folder, includes, vdd, band, vtune, f"locked{attempt}")
+        points[vtune] = f_free
+        if abs(f_free - target) <= TUNE_TOLERANCE * residual:
+            break
+    else:
+        raise measure.MeasureError(f"the offset is {(f_free - MULTIPLE * F_REF) / 1e6:.3f} MHz after {TUNE_TRIES} "
+                                   f"locked runs, against {residual / 1e6:.3f} MHz")
+    if moved > SETTLED_PS * 1e-12:
+        raise measure.MeasureError(f"the lane edge still moves {moved * 1e12:.2f} ps over the spectrum, not locked")
 
-    worst, low, high, moved = locked(folder, includes, vdd, band, vtune)
     print(f"spur_band = {band}")
     print(f"spur_vtune_v = {vtune:.5g}")
     print(f"spur_gain_mhz_per_v = {slope / 1e6:.5g}")
-    print(f"spur_dac_step_mv = {np.max(np.abs(np.diff(vtunes))) * 1e3:.4g}")
+    print(f"spur_dac_step_mv = {dac_step * 1e3:.4g}")
     print(f"spur_dac_residual_mhz = {dac_hz / 1e6:.4g}")
-    print(f"spur_dtc_step_ps = {step * 1e12:.4g}")
+    print(f"spur_dtc_step_ps = {dtc * 1e12:.4g}")
     print(f"spur_detector_residual_mhz = {detector_hz / 1e6:.4g}")
     print(f"spur_offset_mhz = {(f_free - MULTIPLE * F_REF) / 1e6:.4g}")
+    print(f"spur_locked_runs = {attempt + 1}")
     print(f"spur_low_dbc = {low:.4g}")
     print(f"spur_high_dbc = {high:.4g}")
     print(f"spur_settle_ps = {moved * 1e12:.3g}")

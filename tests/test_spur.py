@@ -110,6 +110,13 @@ def test_largest_step_in_either_order(reverse):
     assert spur_bench.largest_step(codes, delays) == pytest.approx(1.4e-12)
 
 
+def test_a_coarse_carry_is_left_out():
+    codes = [254, 255, 256, 257]
+    delays = [100e-12, 101e-12, 80e-12, 80.8e-12]
+    assert spur_bench.largest_step(codes, delays, 256) == pytest.approx(1e-12)
+    assert spur_bench.largest_step(codes, delays) == pytest.approx(21e-12)
+
+
 def test_largest_step_needs_neighbours():
     with pytest.raises(measure.MeasureError):
         spur_bench.largest_step([100, 200, 300], [1e-12, 2e-12, 3e-12])

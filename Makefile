@@ -8,7 +8,8 @@ VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
 .PHONY: all rtl loop tables test pytest rtl-test signoff pending clean blocks \
-        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check
+        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
+        quad r9-corners crossings-divider
 
 # main job
 all: rtl loop
@@ -46,6 +47,14 @@ bbpd-offset:
 	$(PYTHON) benches/bbpd_offset.py --corner $(CORNER)
 div-chain:
 	$(PYTHON) benches/spice.py benches/div_chain.sp --corner $(CORNER)
+quad:
+	$(PYTHON) benches/quad.py --corner $(CORNER)
+r9-corners:
+	for corner in tt slow fast; do \
+	  $(PYTHON) benches/spice.py benches/r9_tspc_reset.sp --corner $$corner || exit 1; done
+crossings-divider:
+	for corner in slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs; do \
+	  $(PYTHON) benches/spice.py benches/div_chain.sp --corner $$corner || exit 1; done
 bias-restart:
 	$(PYTHON) benches/bias_restart.py --corner $(CORNER)
 rdac-steps:

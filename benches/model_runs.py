@@ -42,11 +42,10 @@ MAX_STEP = 5e-12            # the loop run's maximum step (R19)
 WORKERS = 4
 REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
 REF_R = 50
-TUNE_STOP = 30e-9
-TUNE_FROM = 18e-9           # the tank's common mode settles first
-TUNE_BANDS = (0, 5, 10, 15)
-TUNE_BAND = 8               # varactor sweep
-TUNE_VTUNE = (0.05, 0.15, 0.25, 0.35, 0.5)
+TUNE_STOP = 24e-9
+TUNE_BANDS = (0, 4, 8, 12, 15)          # at the middle of the DAC's range
+TUNE_BAND = 8                           # varactor sweep
+TUNE_SHARES = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)   # of the DAC's range, besides the middle
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
 PRC_PULSES = 12            # of the injector's sweep run
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
@@ -153,8 +152,10 @@ def front(folder, band, vtune_net="vtune", inj="inj", div32=False, lanes=True):
         "cw_tank_p tank_p 0 12f", "cw_tank_n tank_n 0 12f", "cw_inj inj 0 4f",
         "cw_lane_ip lane_ip 0 6f", "cw_lane_in lane_in 0 6f", "cw_lane_qp lane_qp 0 6f", "cw_lane_qn lane_qn 0 6f",
         BIAS_NODESET,
+        "* a charge kick starts the tank about its own DC, which hangs from vref",
+        "istart tank_n tank_p pwl(0 0 0.1n 0 0.11n 2m 0.12n 0)",
         "* a noiseless quaddiv can sit balanced for tens of ns without a start",
-        ".ic v(tank_p)=0.62 v(tank_n)=0.58 v(lane_ip)=1.2 v(lane_in)=0.8",
+        ".ic v(lane_ip)=1.2 v(lane_in)=0.8",
     ]
     return lines
 
@@ -226,7 +227,7 @@ def read_table(path, columns):
 
 
 def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=False):
-    """Free-running front end at a band and vtune, vtune through the rdac's output network."""
+    """Free-running front end at a band and vtune, vtune held as the rdac's amplifier holds it."""
     lines = [
         f"model tuning band {band} vtune {vtune:.4f}",
         spice.includes(folder),
@@ -242,9 +243,10 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
         "vslip slip 0 0",
         f"vrst div_rst 0 {run.vdd}",
         instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
+        "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
         f"vvt vt_s 0 {vtune:.5g}",
-        "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u",
-        "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+        "xrvt vt_s vtune 0 rppd w=2u l=0.76u",
+        "xcvt vtune 0 cap_cmim w=46u l=46u",
     ]
     lines += front(folder, band, lanes=lanes, div32=div32)
     lines += [
@@ -259,17 +261,6 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def tank_frequency(path):
-    data = read_table(path, 2)
-    time, diff = data[:, 0], data[:, 1]
-    keep = time >= TUNE_FROM
-    rises = measure.crossings(time[keep], diff[keep], 0.0, "rise")
-    amplitude = 0.5 * (diff[keep].max() - diff[keep].min())
-    if rises.size < 20 or amplitude < 0.05:
-        raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
-    return (rises.size - 1) / (rises[-1] - rises[0]), amplitude
 
 
 def settled_frequency(path, start=9e-9, window=3e-9):
@@ -522,14 +513,15 @@ def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges,
         f"vrst div_rst 0 {run.vdd}",
         instance(run.folder if folder is None else folder, "xpulse", "pulsegen",
                  wcode0="hi" if wcode & 1 else "lo", wcode1="hi" if wcode & 2 else "lo"),
+        "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
         f"vvt vt_s 0 {vtune:.5g}",
-        "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u",
-        "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+        "xrvt vt_s vtune 0 rppd w=2u l=0.76u",
+        "xcvt vtune 0 cap_cmim w=46u l=46u",
     ]
     body = front(folder, band)
     if wake is not None:
         # a waking core starts from its own standby state, not from a kick
-        body = [line for line in body if not line.startswith(".ic")]
+        body = [line for line in body if not line.startswith((".ic", "istart"))]
     lines += body
     lines += [
         f".ic v(vtune)={vtune:.5g}",
@@ -822,7 +814,7 @@ def isf_deck(run, folder, name, band, vtune, f_osc, inner):
     lines += [
         f"ven en 0 {run.vdd}", "vref ref 0 0", "vinjen inj_en 0 0", "vslip slip 0 0", f"vrst div_rst 0 {run.vdd}",
         instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
-        f"vvt vt_s 0 {vtune:.5g}", "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u", "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+        f"vvt vt_s 0 {vtune:.5g}", "xrvt vt_s vtune 0 rppd w=2u l=0.76u", "xcvt vtune 0 cap_cmim w=46u l=46u",
         "* charge into tank_p and out of tank_n",
         f"ikick tank_n tank_p {pwl(points)}",
     ]
@@ -1125,9 +1117,9 @@ def fit(run, noise=True, workers=WORKERS):
     # --------------------------------------------------------------------------
     # First round: tuning, DAC, DTC, detector, bias, path
     # --------------------------------------------------------------------------
-    plan = [(band, middle, None) for band in (0, TUNE_BAND, 15)]
-    plan += [(TUNE_BAND, low + share * span, None) for share in (0.0, 0.25, 0.75, 1.0)]
-    plan += [(TUNE_BAND, middle, other), (TUNE_BAND, high, other)]
+    plan = [(band, middle, None) for band in TUNE_BANDS]
+    plan += [(TUNE_BAND, low + share * span, None) for share in TUNE_SHARES]
+    plan += [(TUNE_BAND, middle, other), (TUNE_BAND, low, other)]
 
     def tuning(band, vtune, temp):
         def task(folder, simulate):
@@ -1193,7 +1185,8 @@ def fit(run, noise=True, workers=WORKERS):
 
     # tuning law and drift
     points_tuning = [(band, vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan]
-    law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None])
+    law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None], TUNE_BAND,
+                          middle)
     fit_error = law.pop("fit_error_pct")
     dac_codes, dac_vtune, dac_misses = first["rdac"]
     params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,

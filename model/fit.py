@@ -25,14 +25,13 @@ def _finite(name, *arrays):
 # ------------------------------------------------------------------------------
 
 
-def fit_tuning(points, tolerance=2e-3):
-    """Fit L C = lc_fixed + lc_step b + lc_grade b^2 + lc_var s(v) to (band, vtune, f) points.
+def fit_tuning(points, sweep_band, middle, tolerance=2e-3):
+    """Fit L C = lc_fixed + lc_step b + lc_grade b^2 + var(v) to (band, vtune, f) points.
 
-    The bank's units grow with the band index, so its capacitance is quadratic in
-    the band. The varactor switches its span in along a tanh step in vtune. The
-    four capacitances enter linearly and are solved for each trial of the step's
-    middle and width. Raises when the law misses any point by more than
-    tolerance (relative frequency).
+    The bank's units grow with their index, so its capacitance is quadratic in the
+    band; it is fitted to the bands run at the middle vtune, and the law must meet
+    each of them within tolerance (relative frequency). The varactor's share is the
+    same in every band and comes from the sweep of one band, relative to the middle.
     """
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or points.shape[1] != 3:
@@ -41,34 +40,26 @@ def fit_tuning(points, tolerance=2e-3):
     band, vtune, freq = points.T
     if np.any(freq <= 0):
         raise FitError("a tuning frequency is not positive")
-    if np.unique(band).size < 3 or np.unique(vtune).size < 4:
-        raise FitError("the tuning law needs three bands and four vtune values or more")
     lc = 1.0 / (2 * math.pi * freq) ** 2
-
-    def linear(mid, width):
-        share = 0.5 * (1.0 - np.tanh((vtune - mid) / width))
-        matrix = np.column_stack([np.ones_like(band), band, band ** 2, share])
-        solution, *_ = np.linalg.lstsq(matrix / lc[:, None], np.ones_like(lc), rcond=None)
-        return solution, matrix @ solution
-
-    def residual(shape):
-        _, model = linear(*shape)
-        return model / lc - 1.0
-
-    span = vtune.max() - vtune.min()
-    best = None
-    for mid in np.linspace(vtune.min(), vtune.max(), 9):
-        for width in span * np.array([0.1, 0.2, 0.4, 0.8]):
-            result = least_squares(residual, [mid, width],
-                                   bounds=([vtune.min() - span, 0.02 * span], [vtune.max() + span, 4 * span]))
-            if best is None or result.cost < best.cost:
-                best = result
-    (lc_fixed, lc_step, lc_grade, lc_var), model = linear(*best.x)
-    error = np.max(np.abs(np.sqrt(lc / model) - 1.0))
+    at_middle = np.isclose(vtune, middle)
+    sweep = band == sweep_band
+    if np.unique(band[at_middle]).size < 4 or not np.any(at_middle & sweep):
+        raise FitError("the bank law needs four bands or more at the middle vtune, the swept band among them")
+    if np.unique(vtune[sweep]).size < 4:
+        raise FitError("the varactor needs four vtune values or more in the swept band")
+    matrix = np.column_stack([np.ones(at_middle.sum()), band[at_middle], band[at_middle] ** 2])
+    (lc_fixed, lc_step, lc_grade), *_ = np.linalg.lstsq(matrix / lc[at_middle, None], np.ones(at_middle.sum()),
+                                                         rcond=None)
+    error = np.max(np.abs(np.sqrt(lc[at_middle] / (matrix @ [lc_fixed, lc_step, lc_grade])) - 1.0))
     if error > tolerance:
-        raise FitError(f"the tuning law misses a point by {100 * error:.2f} %")
+        raise FitError(f"the bank law misses a band by {100 * error:.2f} %")
+    order = np.argsort(vtune[sweep])
+    bank = lc_fixed + lc_step * sweep_band + lc_grade * sweep_band ** 2
+    table = lc[sweep][order] - bank
+    if np.any(np.diff(vtune[sweep][order]) <= 0):
+        raise FitError("a vtune of the sweep appears twice")
     return dict(lc_fixed=float(lc_fixed), lc_step=float(lc_step), lc_grade=float(lc_grade),
-                lc_var=float(lc_var), var_mid_v=float(best.x[0]), var_width_v=float(best.x[1]),
+                var_vtune=[float(v) for v in vtune[sweep][order]], var_lc=[float(v) for v in table],
                 fit_error_pct=float(100 * error))
 
 

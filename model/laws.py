@@ -12,18 +12,27 @@ import numpy as np
 # ------------------------------------------------------------------------------
 
 
-def varactor(vtune, mid, width):
-    """Share of the varactor's capacitance span that is switched in (1 at low vtune)."""
-    return 0.5 * (1.0 - np.tanh((np.asarray(vtune, dtype=float) - mid) / width))
+_CURVES = {}
+
+
+def varactor(params, vtune, temp_c=None):
+    """The varactor's share of L C at a vtune, monotone between the measured points and
+    shifted with its threshold against temperature."""
+    from scipy.interpolate import PchipInterpolator
+    key = (tuple(params.var_vtune), tuple(params.var_lc))
+    curve = _CURVES.get(key)
+    if curve is None:
+        curve = _CURVES[key] = PchipInterpolator(params.var_vtune, params.var_lc, extrapolate=True)
+    temp_c = params.temp_c if temp_c is None else temp_c
+    shift = params.var_shift_v_per_c * (temp_c - params.temp_c)
+    low, high = params.var_vtune[0], params.var_vtune[-1]
+    return curve(np.clip(np.asarray(vtune, dtype=float) - shift, low, high))
 
 
 def lc_product(params, band, vtune, temp_c=None):
     """L C of the tank at a band and vtune, from the fitted law."""
-    temp_c = params.temp_c if temp_c is None else temp_c
-    mid = params.var_mid_v + params.var_shift_v_per_c * (temp_c - params.temp_c)
     band = np.asarray(band, dtype=float)
-    return (params.lc_fixed + params.lc_step * band + params.lc_grade * band ** 2
-            + params.lc_var * varactor(vtune, mid, params.var_width_v))
+    return params.lc_fixed + params.lc_step * band + params.lc_grade * band ** 2 + varactor(params, vtune, temp_c)
 
 
 def frequency(params, band, vtune, temp_c=None):

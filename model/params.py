@@ -32,14 +32,14 @@ class Parameters:
     # ------------------------------------------------------------------------
     # Tuning law
     # ------------------------------------------------------------------------
-    # 1 / (2 pi f)^2 = L C, with C the fixed capacitance, the graded bank and the
-    # varactor: lc_fixed + lc_step b + lc_grade b^2 + lc_var (1 - tanh((v - var_mid_v) / var_width_v)) / 2
+    # 1 / (2 pi f)^2 = L C: the fixed capacitance and the graded bank, quadratic in the
+    # band because the units grow with their index, plus the varactor's share, which
+    # is the same in every band and is kept as a table against vtune
     lc_fixed: float = 0.0
     lc_step: float = 0.0
     lc_grade: float = 0.0
-    lc_var: float = 0.0
-    var_mid_v: float = 0.25
-    var_width_v: float = 0.1
+    var_vtune: list = field(default_factory=lambda: [0.0, 1.0])
+    var_lc: list = field(default_factory=lambda: [0.0, 0.0])
     drift_ppm_per_c: float = 0.0       # at fixed codes, away from the varactor
     var_shift_v_per_c: float = 0.0     # varactor threshold against temperature
     bands: int = 16
@@ -120,8 +120,10 @@ class Parameters:
             raise ParameterError("code tables must be in rising order")
         if len(self.prc_cos) != len(self.prc_sin):
             raise ParameterError("prc_cos and prc_sin must be of equal length")
-        if self.var_width_v <= 0 or self.lc_fixed <= 0:
+        if self.lc_fixed <= 0 or len(self.var_vtune) != len(self.var_lc) or len(self.var_vtune) < 2:
             raise ParameterError("the tuning law is not fitted")
+        if sorted(self.var_vtune) != list(self.var_vtune) or len(set(self.var_vtune)) != len(self.var_vtune):
+            raise ParameterError("var_vtune must rise")
         return self
 
     def save(self, path, note=None):

@@ -18,12 +18,12 @@ def synthetic(beta=0.3, lock_deg=120.0, mean_deg=0.0, kvco_hz_per_v=200e6, **cha
     # step = mean - A sin(2 (phi - lock)) falls through its mean at the lock phase
     phase = math.radians(2 * lock_deg)
     lc_target = 1 / (2 * math.pi * F_TARGET) ** 2
-    # d f / d vtune near the middle: f = 1/(2 pi sqrt(LC)), dLC = -lc_var / (2 width) at the middle
-    width = 0.15
-    lc_var = 2 * width * 2 * lc_target * kvco_hz_per_v / F_TARGET
+    # a varactor whose L C falls linearly with vtune: d f / d vtune = kvco about 0.3 V
+    slope = -2 * lc_target * kvco_hz_per_v / F_TARGET
+    vtunes = [0.0, 0.15, 0.3, 0.45, 0.6]
     values = dict(corner="tt", source="synthetic", vdd=1.2, temp_c=27.0,
-                  lc_fixed=lc_target * (1 - 0.02 * 8) - 0.5 * lc_var, lc_step=0.02 * lc_target, lc_grade=0.0,
-                  lc_var=lc_var, var_mid_v=0.3, var_width_v=width,
+                  lc_fixed=lc_target * (1 - 0.02 * 8), lc_step=0.02 * lc_target, lc_grade=0.0,
+                  var_vtune=vtunes, var_lc=[slope * (v - 0.3) for v in vtunes],
                   dac_codes=[0, 1023], dac_vtune=[0.1, 0.5], vtune_tau_s=30e-9, band_tau_s=30e-9,
                   prc_mean=mean_deg, prc_cos=[amplitude * math.sin(phase)],
                   prc_sin=[-amplitude * math.cos(phase)],

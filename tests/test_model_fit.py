@@ -22,29 +22,33 @@ from test_model_cases import synthetic  # noqa: E402
 
 
 def tuning_points(params):
-    points = [(band, 0.3, float(laws.frequency(params, band, 0.3))) for band in (0, 8, 15)]
+    points = [(band, 0.3, float(laws.frequency(params, band, 0.3))) for band in (0, 4, 8, 12, 15)]
     points += [(8, vtune, float(laws.frequency(params, 8, vtune))) for vtune in (0.1, 0.2, 0.4, 0.5)]
     return points
 
 
 def test_tuning_law_is_recovered():
     truth = synthetic(lc_grade=1e-25)
-    found = fit.fit_tuning(tuning_points(truth))
-    for key in ("lc_fixed", "lc_step", "lc_grade", "lc_var", "var_mid_v", "var_width_v"):
-        assert found[key] == pytest.approx(getattr(truth, key), rel=2e-2, abs=1e-27)
-    assert found["fit_error_pct"] < 1e-3
+    found = fit.fit_tuning(tuning_points(truth), 8, 0.3)
+    for key in ("lc_fixed", "lc_step", "lc_grade"):
+        assert found[key] == pytest.approx(getattr(truth, key), rel=1e-6, abs=1e-30)
+    assert found["fit_error_pct"] < 1e-6
+    trial = synthetic(**{key: value for key, value in found.items() if key != "fit_error_pct"})
+    for band, vtune in ((3, 0.25), (14, 0.45), (8, 0.1)):
+        assert laws.frequency(trial, band, vtune) == pytest.approx(laws.frequency(truth, band, vtune), rel=1e-4)
 
 
 def test_tuning_law_rejects_garbled_points():
     points = tuning_points(synthetic())
     with pytest.raises(fit.FitError):
-        fit.fit_tuning(points[:3])
+        fit.fit_tuning(points[:3] + points[5:], 8, 0.3)
     with pytest.raises(fit.FitError):
-        fit.fit_tuning([(b, v, float("nan")) for b, v, _ in points])
-    bent = [(b, v, f * (1.05 if b == 0 else 1.0)) for b, v, f in points]
-    bent[-1] = (8, 0.5, points[-1][2] * 0.95)
+        fit.fit_tuning(points[:6], 8, 0.3)
     with pytest.raises(fit.FitError):
-        fit.fit_tuning(bent)
+        fit.fit_tuning([(b, v, float("nan")) for b, v, _ in points], 8, 0.3)
+    bent = [(b, v, f * (1.05 if b == 12 else 1.0)) for b, v, f in points]
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(bent, 8, 0.3)
 
 
 def test_phase_response_fit_recovers_harmonics():

@@ -35,7 +35,7 @@ def test_lock_range_signs():
 
 def test_frequency_law_and_drift():
     params = synthetic()
-    assert laws.frequency(params, 8, params.var_mid_v) == pytest.approx(F_TARGET, rel=1e-9)
+    assert laws.frequency(params, 8, 0.3) == pytest.approx(F_TARGET, rel=1e-9)
     assert laws.frequency(params, 9, 0.3) < laws.frequency(params, 8, 0.3)
     assert laws.frequency(params, 8, 0.4) > laws.frequency(params, 8, 0.2)
     drifting = synthetic(drift_ppm_per_c=-200.0)

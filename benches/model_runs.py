@@ -977,8 +977,9 @@ def edge_snapshots(folder, table, saves, vdd):
             wave = column[f"v({mapping[output]})"]
             level = 0.5 * vdd
         rises = measure.crossings(time, wave, level, "rise")
+        rises = rises[rises < time[-1] - 0.3e-9]
         if rises.size < 2:
-            raise RunError(f"{key}: its output gave {rises.size} rising crossings")
+            raise RunError(f"{key}: its output gave {rises.size} whole rising edges")
         when = rises[-1]
         slope = np.gradient(wave, time)
         values = {}

@@ -11,7 +11,6 @@ object: its folder, corner and vdd, with decks included by spice.includes().
 
 import math
 import re
-import resource
 import shutil
 import sys
 import threading
@@ -346,14 +345,10 @@ def rdac_transfer(text):
     missing = [code for code in DAC_CODES if code not in found]
     if missing:
         raise RunError(f"rdac transfer lacks codes {missing[:4]}")
-    weights = [found[1 << bit] - found[0] for bit in range(10)]
-    codes = np.arange(1024)
-    volts = found[0] + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    volts, _ = bit_table(found)
     lsb = (volts[-1] - volts[0]) / 1023
-    if lsb == 0:
-        raise RunError("the rdac does not move with its code")
     misses = {code: (found[code] - volts[code]) / lsb for code in DAC_CHECKS}
-    return [int(code) for code in codes], [float(value) for value in volts], misses
+    return list(range(1024)), [float(value) for value in volts], misses
 
 
 STEP_FROM, STEP_TO = 496, 528
@@ -402,95 +397,21 @@ def rdac_wake(path, lsb_v):
 # ------------------------------------------------------------------------------
 # DTC and detector
 # ------------------------------------------------------------------------------
-DTC_CODES = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
-DTC_PERIOD = 4e-9
+DTC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1023)  # the line adds its bits' delays
+DETECTOR_ROUNDS = 3
 
 
-def dtc_deck(run, folder, name, codes=DTC_CODES, temp_c=None):
-    """One DTC into a bbpd, one code a reference cycle, each code set on ref's falling edge."""
-    first = 2e-9
-    stop = first + len(codes) * DTC_PERIOD
-    lines = [f"model dtc delays", spice.includes(folder)]
-    if temp_c is not None:
-        lines.append(f".temp {temp_c:g}")
-    lines += supplies(run.vdd)
-    lines += [f"vref ref_s 0 {pwl(reference(run.vdd, first, DTC_PERIOD, len(codes)))}", f"rref ref_s ref {REF_R}",
-              instance(folder, "xdtc", "dtc", refd="refd"), instance(folder, "xbbpd", "bbpd"),
-              "vdiv div_s 0 0", "rdiv div_s div 1k", "cw_refd refd 0 3f"]
-    for bit in range(10):
-        points = [(0.0, run.vdd if (codes[0] >> bit) & 1 else 0.0)]
-        for number, code in enumerate(codes[1:], start=1):
-            change = first + (number - 0.5) * DTC_PERIOD
-            points += [(change, points[-1][1]), (change + 30e-12, run.vdd if (code >> bit) & 1 else 0.0)]
-        lines += [f"vc{bit} dtc{bit}_s 0 {pwl(points)}", f"rc{bit} dtc{bit}_s dtc{bit} 1k"]
-    lines += [".option method=trap", ".control", f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}", "rusage all",
-              "set wr_singlescale", f"wrdata {name}.txt v(ref) v(refd)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def dtc_delays(path, codes, vdd):
-    data = read_table(path, 3)
-    time, ref, refd = data[:, 0], data[:, 1], data[:, 2]
-    rises = measure.crossings(time, ref, 0.5 * vdd, "rise")
-    outs = measure.crossings(time, refd, 0.5 * vdd, "rise")
-    if rises.size != len(codes) or outs.size != len(codes):
-        raise RunError(f"{path}: {rises.size} ref and {outs.size} refd edges for {len(codes)} codes")
-    delays = outs - rises
-    if np.any(delays <= 0) or np.any(delays >= DTC_PERIOD / 2):
-        raise RunError(f"{path}: a DTC delay lies outside the half period")
-    return [float(value) for value in delays]
-
-
-BBPD_REFD = 2e-9
-BBPD_READ = 4.5e-9
-
-
-def bbpd_deck(run, folder, name, skews):
-    """One detector a skew; div rises at refd's edge plus the skew."""
-    lines = [f"model detector offset", spice.includes(folder)] + supplies(run.vdd)
-    for index, skew in enumerate(skews):
-        start = BBPD_REFD + skew
-        lines += [f"vrefd{index} refd_s{index} 0 {pwl(reference(run.vdd, BBPD_REFD, 8e-9, 1, high=4e-9))}",
-                  f"rrefd{index} refd_s{index} refd{index} 100",
-                  f"vdiv{index} div_s{index} 0 {pwl([(0, 0), (start, 0), (start + 30e-12 / 0.8, run.vdd)])}",
-                  f"rdiv{index} div_s{index} div{index} 500",
-                  instance(folder, f"xpd{index}", "bbpd", refd=f"refd{index}", div=f"div{index}", early=f"early{index}"),
-                  f"cload{index} early{index} 0 3f"]
-    lines += [".option method=trap", ".control", f"tran 2p {BBPD_READ + 0.2e-9:.4g} 0 {MAX_STEP:.4g}", "rusage all"]
-    for index in range(len(skews)):
-        lines += [f"meas tran trefd{index} when v(refd{index})={0.5 * run.vdd:.4g} rise=1",
-                  f"meas tran tdiv{index} when v(div{index})={0.5 * run.vdd:.4g} rise=1",
-                  f"meas tran early{index} find v(early{index}) at={BBPD_READ:.4g}",
-                  f'echo "skew {index} $&tdiv{index} $&trefd{index} $&early{index}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bbpd_decisions(text, count, vdd):
-    """(skew, early) of each detector; an unsettled output or a missing line fails."""
-    found = {}
-    for index, div, refd, level in re.findall(r"^skew\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE):
-        found[int(index)] = (float(div) - float(refd), float(level))
-    if sorted(found) != list(range(count)):
-        raise RunError(f"detector run gave {len(found)} of {count} decisions")
-    results = []
-    for index in range(count):
-        skew, level = found[index]
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise RunError(f"detector {index} is unsettled at the read time ({level:.3f} V)")
-        results.append((skew, level > 0.5 * vdd))
-    return sorted(results)
-
-
-def flip(results):
-    """Last early and first late skew of decisions in order of skew; they must change once."""
-    decisions = [early for _, early in results]
-    changes = sum(1 for a, b in zip(decisions, decisions[1:]) if a != b)
-    if changes != 1 or not decisions[0] or decisions[-1]:
-        raise RunError("no single early-to-late flip among " +
-                       ", ".join(f"{s * 1e12:.2f}:{int(e)}" for s, e in results))
-    index = decisions.index(False)
-    return results[index - 1][0], results[index][0]
+def bit_table(found, bits=10):
+    """Value at every code of a binary-weighted block from code 0 and each single bit,
+    and the miss at the all-ones code, in units of the mean step."""
+    weights = [found[1 << bit] - found[0] for bit in range(bits)]
+    codes = np.arange(1 << bits)
+    table = found[0] + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    step = (table[-1] - table[0]) / (codes[-1])
+    if step == 0:
+        raise RunError("the block does not move with its code")
+    top = int(codes[-1])
+    return table, (found[top] - table[top]) / step if top in found else float("nan")
 
 
 # ------------------------------------------------------------------------------
@@ -1027,10 +948,6 @@ def edge_jitter(freq, density, slew, rise):
 # ------------------------------------------------------------------------------
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 class Fitter:
     """Every block run of one corner, in parallel workers, and the fits made from them."""
 
@@ -1139,19 +1056,25 @@ def fit(run, noise=True, workers=WORKERS):
         return folder / "rdac_wake.txt"
 
     def dtc_task(folder, simulate):
-        simulate(dtc_deck(run, folder, "dtc"), "dtc")
-        return dtc_delays(folder / "dtc.txt", DTC_CODES, vdd)
+        import r2_dtc_step
+        found = r2_dtc_step.delays(folder, spice.includes(folder), vdd, DTC_CODES, name="dtc")
+        fitter.pool.note(folder, "dtc_0")
+        return found
 
-    def bbpd_task(folder, simulate):
-        lower, upper = -20e-12, 60e-12
-        for round_index in range(3):
-            skews = list(np.linspace(lower, upper, 9))
-            name = f"bbpd_{round_index}"
-            results = bbpd_decisions(simulate(bbpd_deck(run, folder, name, skews), name), len(skews), vdd)
-            early, late = flip(results)
-            by_skew = {skew: offset for (skew, _), offset in zip(results, sorted(skews))}
-            lower, upper = by_skew[early], by_skew[late]
-        return 0.5 * (early + late), late - early
+    def detector_task(folder, simulate):
+        import bbpd_offset
+        includes = spice.includes(folder)
+        flip = bbpd_offset.offset(folder, includes, vdd, name="bbpd", rounds=DETECTOR_ROUNDS)
+        last = f"bbpd_{DETECTOR_ROUNDS - 1}"
+        slope = bbpd_offset.div_slope(bbpd_offset.read_table(folder / f"{last}.txt", 1 + 3 * bbpd_offset.POINTS),
+                                      bbpd_offset.POINTS, vdd)
+        found = bbpd_offset.aperture(folder, includes, vdd, flip["source"], name="bbpd_aperture")
+        noisy = bbpd_offset.noise(folder, includes, vdd, found["tau"], slope, name="bbpd_noise")
+        for name in [f"bbpd_{number}" for number in range(DETECTOR_ROUNDS)] + [
+                "bbpd_aperture_late", "bbpd_aperture_early", "bbpd_noise"] + [
+                f"bbpd_aperture_after_{side}_{number}" for side in ("late", "early") for number in range(3)]:
+            fitter.pool.note(folder, name)
+        return flip, found, noisy
 
     def bias_task(folder, simulate):
         import bias_restart
@@ -1170,7 +1093,7 @@ def fit(run, noise=True, workers=WORKERS):
             return found
         return task
 
-    tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "bbpd": bbpd_task,
+    tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "detector": detector_task,
                   "bias": bias_task, "path": path_task(temp_c, saves), "path_other": path_task(other, ())})
     if noise:
         def coil_task(folder, simulate):
@@ -1203,9 +1126,14 @@ def fit(run, noise=True, workers=WORKERS):
     params.vtune_wake_error_v = wake["standby_vtune_drift_v"]
 
     # DTC, detector, path
-    params.dtc_codes = list(DTC_CODES)
-    params.dtc_delay_s = list(first["dtc"])
-    params.detector_offset_s, resolved = first["bbpd"]
+    table, dtc_miss = bit_table(first["dtc"])
+    params.dtc_codes = list(range(1024))
+    params.dtc_delay_s = [float(value) for value in table]
+    flip, aperture, detector_noise = first["detector"]
+    params.detector_offset_s = flip["offset"]
+    params.detector_hysteresis_s = aperture["hysteresis"]
+    params.detector_noise_s = math.hypot(detector_noise["seconds"], aperture["window"] / math.sqrt(12))
+    resolved = flip["resolved"]
     here, there = first["path"], first["path_other"]
     drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
     params.path_tc_s_per_c = drift / (other - temp_c)
@@ -1287,7 +1215,9 @@ def fit(run, noise=True, workers=WORKERS):
                      "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
                                   "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
                                   "dip_pct": injection.dip_pct},
-                     "dac_sum_miss_lsb": dac_misses,
+                     "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
+                     "detector": {"tau_s": aperture["tau"], "window_s": aperture["window"],
+                                  "dead_zone_s": aperture["dead_zone"], "noise_s": detector_noise["seconds"]},
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
                      "tuning_points": [list(point) for point in points_tuning],
                      "path": {key: value for key, value in here.items() if key != "snapshot"},

@@ -222,6 +222,8 @@ class Track:
         t_ref = self.params.t_ref
         t_div = self.path_s + self.path_shift_s + self.slips * self.t_ck + seconds(self.params, error_after)
         t_sample = self.dtc_table[self.dtc_q]
+        if self.early:
+            t_sample += self.params.detector_hysteresis_s
         if self.rng is not None and self.params.detector_noise_s > 0:
             t_sample += self.rng.normal(0.0, self.params.detector_noise_s)
         return ((t_sample - t_div) % t_ref) < 0.5 * t_ref

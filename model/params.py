@@ -71,6 +71,7 @@ class Parameters:
     dtc_delay_s: list = field(default_factory=lambda: [620e-12, 1370e-12])
     detector_offset_s: float = 21e-12   # div may follow refd by this and still read early
     detector_noise_s: float = 0.0
+    detector_hysteresis_s: float = 0.0  # the flip after an early decision less the flip after a late one
     div_latency_s: float = 322e-12      # tank rising crossing to div rising edge
     path_tc_s_per_c: float = 0.0        # drift of the detector path against temperature
 

@@ -204,6 +204,8 @@ class Plant:
         # detector
         if ref_edge:
             sample = start + float(self.dtc_table[self.dtc_latched]) + params.detector_offset_s
+            if self.early:
+                sample += params.detector_hysteresis_s
             if params.detector_noise_s > 0:
                 sample += float(self.rng.normal(0.0, params.detector_noise_s))
             self.early = self.div_high(sample)

@@ -162,22 +162,6 @@ def test_relock_in_run():
     assert model_runs.relock_in_run([(8e-9 * n, 20e-12 * (-1) ** n) for n in range(12)]) is None
 
 
-def test_detector_decisions_and_flip_in_both_orders():
-    lines = "\n".join(f"skew {i} {2e-9 + s:.6e} 2e-09 {v}" for i, (s, v) in
-                      enumerate([(30e-12, 0.0), (-10e-12, 1.2), (10e-12, 1.2), (20e-12, 0.0)]))
-    results = model_runs.bbpd_decisions(lines, 4, 1.2)
-    assert [early for _, early in results] == [True, True, False, False]
-    assert model_runs.flip(results) == pytest.approx((10e-12, 20e-12), abs=1e-18)
-    with pytest.raises(model_runs.RunError):
-        model_runs.bbpd_decisions(lines.replace("skew 3", "skwe 3"), 4, 1.2)
-    with pytest.raises(model_runs.RunError):
-        model_runs.bbpd_decisions(lines.replace("1.2\n", "0.6\n", 1), 4, 1.2)
-    with pytest.raises(model_runs.RunError):
-        model_runs.flip([(0.0, False), (1e-12, True)])
-    with pytest.raises(model_runs.RunError):
-        model_runs.flip([(0.0, True), (1e-12, False), (2e-12, True), (3e-12, False)])
-
-
 def test_rdac_transfer_adds_bit_weights():
     weights = [-0.0005 * 2 ** bit * (1 + 0.01 * bit) for bit in range(10)]
 
@@ -196,22 +180,18 @@ def test_rdac_transfer_adds_bit_weights():
         model_runs.rdac_transfer(text.replace("code 512 ", "code x "))
 
 
-def test_dtc_delays_from_edges(tmp_path):
-    codes = (0, 255, 256, 1023)
-    delays = [600e-12, 830e-12, 810e-12, 1400e-12]
-    time = np.arange(0, 2e-9 + len(codes) * 4e-9, 1e-12)
-    ref = np.zeros_like(time)
-    refd = np.zeros_like(time)
-    for n, delay in enumerate(delays):
-        start = 2e-9 + n * 4e-9
-        ref += 1.2 * ((time >= start) & (time < start + 2e-9))
-        refd += 1.2 * ((time >= start + delay) & (time < start + 2e-9))
-    path = tmp_path / "dtc.txt"
-    np.savetxt(path, np.column_stack([time, ref, refd]))
-    found = model_runs.dtc_delays(path, codes, 1.2)
-    assert found == pytest.approx(delays, abs=1.5e-12)
-    with pytest.raises(model_runs.RunError):
-        model_runs.dtc_delays(path, codes[:3], 1.2)
+def test_bit_table_adds_weights_and_checks_the_top():
+    found = {0: 600e-12}
+    for bit in range(10):
+        found[1 << bit] = 600e-12 + 0.7e-12 * (1 << bit) * (1 + 0.02 * bit)
+    table, miss = model_runs.bit_table(found)
+    assert table[5] == pytest.approx(found[1] + found[4] - found[0])
+    assert table[1023] - table[1022] == pytest.approx(found[1] - found[0])
+    assert np.isnan(miss)
+    found[1023] = table[1023] + 2 * (table[1023] - table[0]) / 1023
+    assert model_runs.bit_table(found)[1] == pytest.approx(2.0)
+    with pytest.raises(KeyError):
+        model_runs.bit_table({0: 1.0, 1: 2.0})
 
 
 def test_edge_jitter_of_a_single_pole_node():

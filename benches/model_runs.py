@@ -173,7 +173,7 @@ class Workers:
         self.records = []
         self.folders = []
         for index in range(count):
-            folder = Path(run.folder) / f"worker{index}"
+            folder = Path(run.folder) / f"model{index}"
             if folder.exists():
                 shutil.rmtree(folder)
             spice.prepare(folder, run.corner, header=Path(run.folder) / "header.spice",

@@ -115,7 +115,8 @@ def scaled(params, factor, label):
     """A set whose every frequency is factor times the original one."""
     share = 1.0 / factor ** 2
     return dataclasses.replace(params, lc_fixed=params.lc_fixed * share, lc_step=params.lc_step * share,
-                               lc_grade=params.lc_grade * share, lc_var=params.lc_var * share,
+                               lc_grade=params.lc_grade * share,
+                               var_lc=[value * share for value in params.var_lc],
                                source=f"{params.source}, {label}")
 
 

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# measure.py  Crossings, grid phase error and supply power
+# measure.py  Loop bench waveform measurements
 #------------------------------------------------------------------------------
 """Waveform measurements of the loop bench."""
 
@@ -85,6 +85,14 @@ def average_power(time, current, supply, start, stop):
     return float(-supply * np.trapezoid(i, t) / (stop - start))
 
 
+def worst(values):
+    """Largest of a run's figures, failing on an empty or non-finite set."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite figure to take the worst of")
+    return float(values.max())
+
+
 def ftl_sign(decisions, accumulator_start, accumulator_end, cancel):
     """1 when every FTL decision and the accumulator move the way that cancels the error.
 
@@ -100,3 +108,77 @@ def ftl_sign(decisions, accumulator_start, accumulator_end, cancel):
         raise MeasureError("a decision is neither +1 nor -1")
     moved = (accumulator_end - accumulator_start) * cancel
     return int(all(d == cancel for d in decisions) and moved > 0)
+
+
+def ftl_sign_runs(runs):
+    """ftl_sign over several preset runs: 1 only when each run gives 1.
+
+    runs: (decisions, accumulator_start, accumulator_end, cancel) for each run, and
+    the cancelling directions must include both signs.
+    """
+    runs = list(runs)
+    if {run[3] for run in runs} != {1, -1}:
+        raise MeasureError("ftl_sign needs a run preset on each side")
+    return min(ftl_sign(*run) for run in runs)
+
+
+# ------------------------------------------------------------------------------
+# Phase-domain oscillator
+# ------------------------------------------------------------------------------
+
+def phase_rises(time, theta, f0):
+    """Rising zero crossings of a tank whose phase is 2 pi f0 t + theta."""
+    time, theta = _checked(time, theta)
+    cycles = f0 * time + theta / (2 * np.pi)
+    if np.any(np.diff(cycles) <= 0):
+        raise MeasureError("the oscillator phase does not advance at every point")
+    first, last = int(np.floor(cycles[0])) + 1, int(np.floor(cycles[-1]))
+    targets = np.arange(first, last + 1, dtype=float)
+    return np.interp(targets, cycles, time)
+
+
+# ------------------------------------------------------------------------------
+# Step response on transistors
+# ------------------------------------------------------------------------------
+
+def cycle_slips(osc_rises, pulse_times, multiple=32):
+    """Pulse intervals whose count of oscillator rising crossings is not the multiple."""
+    osc_rises = np.asarray(osc_rises, dtype=float)
+    pulse_times = np.asarray(pulse_times, dtype=float)
+    if pulse_times.ndim != 1 or pulse_times.size < 2:
+        raise MeasureError("cycle count needs at least two pulses")
+    if np.any(np.diff(pulse_times) <= 0):
+        raise MeasureError("pulse times must rise strictly")
+    if osc_rises.size == 0 or osc_rises[0] > pulse_times[0] or osc_rises[-1] < pulse_times[-1]:
+        raise MeasureError("oscillator crossings do not span the pulses")
+    counts = np.diff(np.searchsorted(osc_rises, pulse_times))
+    return int(np.count_nonzero(counts != multiple))
+
+
+def step_left_pct(errors, step_index, step):
+    """Error left at the last cycle after a phase step, in per cent of the step.
+
+    errors: grid error before each pulse (s); step_index: the first pulse after the
+    step; step: the reference step (s). The baseline is the error just before it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError("the step must be a non-zero number")
+    if not 1 <= step_index < errors.size:
+        raise MeasureError(f"step index {step_index} outside {errors.size} errors")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("an error value is not finite")
+    return float(abs(errors[-1] - errors[step_index - 1]) / abs(step) * 100)
+
+
+def model_agree_pct(measured, model, step):
+    """Largest difference of two step responses after the step, in per cent of it."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or measured.shape != model.shape or measured.size == 0:
+        raise MeasureError("the two responses must be of equal, non-zero length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("a response value is not finite")
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError("the step must be a non-zero number")
+    return float(np.max(np.abs(measured - model)) / abs(step) * 100)

@@ -1,0 +1,226 @@
+#------------------------------------------------------------------------------
+# test_model_fit.py  Fits and block-run measurements of the model bench
+#------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_runs  # noqa: E402
+from model import fit, laws  # noqa: E402
+from test_model_cases import synthetic  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Laws against synthetic curves
+# ------------------------------------------------------------------------------
+
+
+def tuning_points(params):
+    points = [(band, 0.3, float(laws.frequency(params, band, 0.3))) for band in (0, 4, 8, 12, 15)]
+    points += [(8, vtune, float(laws.frequency(params, 8, vtune))) for vtune in (0.1, 0.2, 0.4, 0.5)]
+    return points
+
+
+def test_tuning_law_is_recovered():
+    truth = synthetic(lc_grade=1e-25)
+    found = fit.fit_tuning(tuning_points(truth), 8, 0.3)
+    for key in ("lc_fixed", "lc_step", "lc_grade"):
+        assert found[key] == pytest.approx(getattr(truth, key), rel=1e-6, abs=1e-30)
+    assert found["fit_error_pct"] < 1e-6
+    trial = synthetic(**{key: value for key, value in found.items() if key != "fit_error_pct"})
+    for band, vtune in ((3, 0.25), (14, 0.45), (8, 0.1)):
+        assert laws.frequency(trial, band, vtune) == pytest.approx(laws.frequency(truth, band, vtune), rel=1e-4)
+
+
+def test_tuning_law_rejects_garbled_points():
+    points = tuning_points(synthetic())
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(points[:3] + points[5:], 8, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(points[:6], 8, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning([(b, v, float("nan")) for b, v, _ in points], 8, 0.3)
+    bent = [(b, v, f * (1.05 if b == 12 else 1.0)) for b, v, f in points]
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(bent, 8, 0.3)
+
+
+def test_phase_response_fit_recovers_harmonics():
+    landing = np.linspace(0, 180, 17, endpoint=False) + 3.0
+    phi = np.radians(landing)
+    step = -4.0 + 3.0 * np.cos(2 * phi) - 1.5 * np.sin(2 * phi) + 0.4 * np.sin(4 * phi)
+    found = fit.fit_prc(landing, step)
+    assert found["prc_mean"] == pytest.approx(-4.0, abs=1e-9)
+    assert found["prc_cos"][0] == pytest.approx(3.0, abs=1e-9)
+    assert found["prc_sin"][0] == pytest.approx(-1.5, abs=1e-9)
+    assert found["prc_sin"][1] == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_prc(landing[:5], step[:5])
+    with pytest.raises(fit.FitError):
+        fit.fit_prc(np.full(17, 10.0) + np.arange(17) * 0.1, step)
+
+
+def test_drift_sign_and_size():
+    assert fit.fit_drift(4.0e9, 3.9e9, 27, 127) == pytest.approx(-250.0)
+    assert fit.fit_drift(3.9e9, 4.0e9, 127, 27) == pytest.approx(-250.0 * 4.0 / 3.9, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_drift(4e9, 4e9, 27, 27)
+
+
+def test_settling_and_time_constant():
+    time = np.linspace(0, 200e-9, 4001)
+    value = 1.0 - np.exp(-np.maximum(time - 10e-9, 0) / 20e-9)
+    assert fit.time_constant(time, value, 10e-9) == pytest.approx(20e-9, rel=1e-2)
+    assert fit.settling_time(time, value, 10e-9, 0.01, final=1.0) == pytest.approx(20e-9 * math.log(100), rel=1e-2)
+    with pytest.raises(fit.FitError):
+        fit.settling_time(time[:2000], value[:2000], 10e-9, 1e-6, final=1.0)
+    with pytest.raises(fit.FitError):
+        fit.time_constant(time, np.ones_like(time), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Waveform measurements
+# ------------------------------------------------------------------------------
+F0 = 4.0e9
+
+
+def wave(phase_of_time, stop, step=1e-12):
+    # sampled off the exact crossings, as a simulator's steps are
+    time = np.arange(0, stop, step) + 0.317 * step
+    return time, np.sin(2 * np.pi * phase_of_time(time))
+
+
+def test_settled_frequency_follows_the_drift_out():
+    final, amount, tau = 4.0e9, 4e6, 8e-9
+    time = np.arange(0, 30e-9, 0.5e-12)
+    phase = final * time + amount * tau * (1 - np.exp(-time / tau))
+    rises = np.interp(np.arange(np.ceil(phase[int(9e-9 / 0.5e-12)]), phase[-1]), phase, time)
+    found = model_runs.extrapolated_frequency(rises, 9e-9, 3e-9)
+    plain = (rises.size - 1) / (rises[-1] - rises[0])
+    assert found == pytest.approx(final, abs=0.05e6)
+    assert abs(plain - final) > 0.3e6
+    with pytest.raises(model_runs.RunError):
+        model_runs.extrapolated_frequency(rises[:20], 9e-9, 3e-9)
+
+
+def pulse_train(times, vdd=1.2, width=60e-12, stop=None):
+    def inj(time):
+        level = np.zeros_like(time)
+        for start in times:
+            level += np.clip((time - start) / 10e-12, 0, 1) * np.clip((start + width - time) / 10e-12 + 1, 0, 1)
+        return vdd * np.clip(level, 0, 1)
+    return inj
+
+
+def test_impulse_sensitivity_of_known_kicks():
+    period = 1 / F0
+    kicks = [model_runs.ISF_SETTLE + n * (model_runs.ISF_SPACING + 1 / model_runs.ISF_KICKS) * period
+             + model_runs.ISF_WIDTH / 2 for n in range(model_runs.ISF_KICKS)]
+    truth = lambda phase: 200.0 * np.cos(np.radians(phase)) + 50.0  # noqa: E731, s per coulomb
+
+    shifts = []
+    for kick in kicks:
+        landing = ((kick * F0 - sum(shift * F0 for shift in shifts)) % 1.0) * 360
+        shifts.append(truth(landing) * model_runs.ISF_CHARGE)
+
+    def phase(time):
+        value = F0 * time
+        for kick, shift in zip(kicks, shifts):
+            value = value - np.where(time > kick, shift * F0, 0.0)
+        return value
+
+    time, diff = wave(phase, kicks[-1] + 8 * period, step=0.5e-12)
+    phases, shifts = model_runs.impulse_sensitivity(time, diff, F0)
+    assert phases.size == model_runs.ISF_KICKS
+    assert shifts == pytest.approx(truth(phases), abs=2.0)
+
+
+def test_startup_time_and_errors():
+    wake, grow = 2e-9, 30e-9
+    pulses = 1e-9 + 8e-9 * np.arange(1, 12)
+    time = np.arange(0, 95e-9, 1e-12)
+    amplitude = 0.4 * np.clip((time - wake) / grow, 0.01, 1.0)
+    landing0 = 120.0
+    inj = pulse_train(pulses)(time)
+    crossing = pulses[0] + 5e-12
+    # crossings 10 ps later than the natural lock, which lies landing0 before each pulse
+    diff = amplitude * np.sin(2 * np.pi * (F0 * (time - crossing) + landing0 / 360.0 - 10e-12 * F0))
+    grown, errors = model_runs.startup_figures(time, diff, inj, 1.2, wake, landing0, F0)
+    assert grown == pytest.approx(0.9 * grow, abs=0.4e-9)
+    assert all(error == pytest.approx(10e-12, abs=0.2e-12) for _, error in errors)
+
+
+def test_relock_in_run():
+    errors = [(8e-9 * n, 20e-12 * 0.5 ** n) for n in range(12)]
+    assert model_runs.relock_in_run(errors) == pytest.approx(8e-9 * 4)
+    assert model_runs.relock_in_run([(8e-9 * n, 20e-12 * (-1) ** n) for n in range(12)]) is None
+
+
+def test_rdac_transfer_adds_bit_weights():
+    weights = [-0.0005 * 2 ** bit * (1 + 0.01 * bit) for bit in range(10)]
+
+    def volts(code):
+        return 0.95 + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+    text = "\n".join(f"code {code} {volts(code):.7f}" for code in model_runs.DAC_CODES)
+    codes, table, misses = model_runs.rdac_transfer(text)
+    assert codes == list(range(1024))
+    assert table[0] == pytest.approx(0.95) and table[1023] == pytest.approx(volts(1023), abs=1e-6)
+    assert table[700] == pytest.approx(volts(700), abs=1e-6)
+    assert all(abs(miss) < 0.01 for miss in misses.values())
+    bent = text.replace(f"code 511 {volts(511):.7f}", f"code 511 {volts(511) + 0.002:.7f}")
+    assert abs(model_runs.rdac_transfer(bent)[2][511]) > 3
+    with pytest.raises(model_runs.RunError):
+        model_runs.rdac_transfer(text.replace("code 512 ", "code x "))
+
+
+def test_bit_table_adds_weights_and_checks_the_top():
+    found = {0: 600e-12}
+    for bit in range(10):
+        found[1 << bit] = 600e-12 + 0.7e-12 * (1 << bit) * (1 + 0.02 * bit)
+    table, miss = model_runs.bit_table(found)
+    assert table[5] == pytest.approx(found[1] + found[4] - found[0])
+    assert table[1023] - table[1022] == pytest.approx(found[1] - found[0])
+    assert np.isnan(miss)
+    found[1023] = table[1023] + 2 * (table[1023] - table[0]) / 1023
+    assert model_runs.bit_table(found)[1] == pytest.approx(2.0)
+    with pytest.raises(KeyError):
+        model_runs.bit_table({0: 1.0, 1: 2.0})
+
+
+def test_edge_jitter_of_a_single_pole_node():
+    freq = np.geomspace(1e3, 50e9, 400)
+    current, capacitance, resistance = 1e-22, 50e-15, 5e3
+    density = np.sqrt(current * resistance ** 2 / (1 + (2 * np.pi * freq * resistance * capacitance) ** 2))
+    slew, rise = 20e9, 30e-12
+    expected = math.sqrt(current * rise / 2) / capacitance / slew
+    assert model_runs.edge_jitter(freq, density, slew, rise) == pytest.approx(expected, rel=2e-2)
+    assert model_runs.edge_jitter(freq, density, -slew, rise) == pytest.approx(expected, rel=2e-2)
+    with pytest.raises(model_runs.RunError):
+        model_runs.edge_jitter(freq, density, 0.0, rise)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    path = tmp_path / "x_noise.txt"
+    path.write_text("1e3 1e-9\n1e4 nan\n")
+    with pytest.raises(model_runs.RunError):
+        model_runs.noise_spectrum(path)
+    with pytest.raises(OSError):
+        model_runs.noise_spectrum(tmp_path / "missing.txt")
+
+
+def test_subcircuit_parse(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt cellx a b\n+ vdd vss w=1\nxm1 a mid vss vss sg13_lv_nmos w=1u l=0.13u\n"
+        "xr mid b vss rppd w=0.5u l=2u $ note\nc1 mid vss 2f\n.ends cellx\n")
+    assert model_runs.ports(tmp_path, "cellx") == ["a", "b", "vdd", "vss"]
+    assert model_runs.inner_nets(tmp_path, "cellx")[1] == ["mid"]
+    assert model_runs.instance(tmp_path, "x1", "cellx", a="in", vss="vss") == "x1 in b vdd 0 cellx"
+    with pytest.raises(model_runs.RunError):
+        model_runs.ports(tmp_path, "nothere")

@@ -1,26 +1,13 @@
-# Timing blocks: pulsegen, dtc and bbpd
+# Timing blocks: dtc and bbpd
 
 ## 1 Design
 
-The three blocks sit on the reference side of the loop. pulsegen turns each rising edge of ref into a pulse on inj
-that drives the injection pair. dtc delays the same edge by a code-set amount to give refd, and bbpd samples div on
-the rising edge of refd. Every figure below comes from schematic simulation with the kit models, junction areas and
-estimated wire loads, with no device noise in any transient and no mismatch.
+dtc and bbpd sit on the reference side of the loop. dtc delays each rising edge of ref by a code-set amount to give
+refd, and bbpd samples div on the rising edge of refd. pulsegen, which takes the same reference edge, is described
+with the injection pair in the injection notes. Every figure below comes from schematic simulation with the kit
+models, junction areas and estimated wire loads, with no device noise in any transient and no mismatch.
 
-### 1.1 pulsegen
-
-The rising edge of ref starts the pulse through two inverters (refa) into a two-input NAND, and a slower
-path ends it. That path is a deliberately weak inverter loaded by two bottom-plate switched cap_cmim
-plates (wcode0 and wcode1), followed by a NOR that also takes the enable. The NAND drives a single output
-inverter into the injection pair gates. A single PMOS pulls inj up, because a stacked PMOS output (a NOR
-output stage was tried first) could not charge the pair within the pulse.
-
-inj_en passes through a latch of its own that is transparent while ref is low. The logic moves inj_en
-just after a rising edge of ref, so the latch holds the old value through that pulse and hands the new
-value over at the falling edge. A skipped pulse is therefore never cut short, and the pulse at the next
-rising edge follows the new value.
-
-### 1.2 dtc
+### 1.1 dtc
 
 The DTC is a chain of five equal RC cells. Each cell is an inverter (4 µm / 4 µm) that drives a 1.7 kohm rppd into
 a node loaded by NMOS capacitors, and a follower inverter (1 µm / 2 µm) that regenerates the edge for the next cell.
@@ -47,11 +34,11 @@ gives less delay at slow. With rppd this offsets most of the resistance's rise, 
 
 The DTC holds no code register. The logic registers dtc[9:0] on the falling edge of ref (rtl/ilcm_ctrl.sv), after
 the edge has left the line, and the code then has the whole low half of ref to settle. A code change under a rising
-edge gives a delay that belongs to neither code (section 4.4). The output stage sets refd on the replica's rising edge while the buffered ref
-(refa) is high and clears it with refa, so a glitch of the line while ref is low, when the code changes, never
-reaches the detector.
+edge gives a delay that belongs to neither code (section 4.3). The output stage sets refd on the replica's rising
+edge while the buffered ref (refa) is high and clears it with refa, so a glitch of the line while ref is low, when
+the code changes, never reaches the detector.
 
-### 1.3 bbpd
+### 1.2 bbpd
 
 div is split into a true (pass gate) and a complement (inverter) input of matched delay. A StrongARM sense
 amplifier clocked by refd compares them. Two equal inverters buffer its outputs into a NOR set-reset latch, which
@@ -69,7 +56,6 @@ The port order of each subcircuit follows the block interface of the top level, 
 
 | cell | ports | devices |
 |---|---|---|
-| pulsegen | ref wcode0 wcode1 inj_en inj vdd vss | 28 |
 | dtc | ref dtc0 ... dtc9 refd vdd vss | 71 (66 MOS and 5 rppd) |
 | bbpd | refd div early vdd vss | 30 |
 
@@ -113,29 +99,7 @@ The benches were run by hand with the cells of this tree (cells/, through spice.
 each. The dtc bench also ran under `signoff sim signoff/ilcm.toml dtc --corner tt`, with both leaves from
 $SIGNOFF_NETLIST and the same figures.
 
-### 4.1 pulsegen (benches/pulsegen_width.sp)
-
-The bench drives four pulsegen instances, one per width code, from 40 ps reference edges behind 50 ohm,
-each loaded by the real injpair across a dummy tank of two 1 pF capacitors held at 0.6 V plus 4 fF of
-route. inj_en falls 80 ps after the second rising edge, while that pulse is high, and rises again 300 ps
-after the third.
-
-| Figure | wcode 00 | 01 | 10 | 11 | Corner |
-|---|---|---|---|---|---|
-| width at 50 %, ps | 66.6 | 72.3 | 77.0 | 81.4 | tt |
-| width at 50 %, ps | 46.9 | 50.5 | 53.5 | 56.3 | fast |
-| width at 50 %, ps | 92.0 | 101.6 | 109.2 | 116.0 | slow |
-| delay ref to inj (50 % rising), ps | 126.3 | 126.0 | 125.9 | 125.8 | tt |
-| delay ref to inj (50 % rising), ps | 95.4 | 95.2 | 95.1 | 95.0 | fast |
-| delay ref to inj (50 % rising), ps | 173.9 | 173.3 | 173.0 | 172.8 | slow |
-| peak of inj, V | 1.13 | 1.17 | 1.20 | 1.21 | tt |
-| supply power, µW | 55.4 | 56.5 | 57.3 | 58.0 | tt |
-
-At every corner the pulse that inj_en drops during its own high time has the same width as the first
-pulse within 0.7 ps (0.1 ps at tt), the skipped pulse peaks below 3 mV, and the pulse after
-re-enable matches the first within 0.01 ps.
-
-### 4.2 dtc delay against code (benches/r2_dtc_step.py)
+### 4.1 dtc delay against code (benches/r2_dtc_step.py)
 
 The bench runs one DTC per code, each from its own 50 ohm reference source with 40 ps edges and loaded by a bbpd.
 The table below gives the figures of `make r2 CORNER=...` (with --power) at each corner.
@@ -161,7 +125,7 @@ The same bench at fast with a 2.5 ps maximum step (`make r2-half-step CORNER=fas
 largest step of 0.799 ps and a smallest of 0.553 ps, within 0.12 ps of the 5 ps run on the range and 0.012 ps on the
 steps.
 
-### 4.3 dtc at the crossings (make crossings-dtc)
+### 4.2 dtc at the crossings (make crossings-dtc)
 
 The same bench ran once at each crossing of the ranges.
 
@@ -176,7 +140,7 @@ The same bench ran once at each crossing of the ranges.
 Every crossing meets the step bound and is monotonic. ff_passive_wcs comes closest, because its resistors are at
 their high end while the loads keep the fast corner's low threshold.
 
-### 4.4 dtc code update (benches/r8_dtc_update.py)
+### 4.3 dtc code update (benches/r8_dtc_update.py)
 
 The bench changes the code 0.3, 0.55 and 0.8 ns after a rising edge of ref, at the carry 255 to 256 and at the fine
 step 300 to 301, at the input of the logic's falling-edge register. The register is the kit flip-flop
@@ -203,7 +167,7 @@ reaches the pins 2.0 ns after the falling edge left the next cycle 1.1 ps short 
 kick the nodes and they recover with the cells' RC. The code must therefore reach the pins within about 1 ns of the
 falling edge, which the logic's register does with its clock-to-output delay.
 
-### 4.5 bbpd (benches/bbpd_offset.py)
+### 4.4 bbpd (benches/bbpd_offset.py)
 
 The bench drives refd with 30 ps edges behind 100 ohm and div with 30 ps edges behind 500 ohm, and loads early with
 the kit flip-flop sg13g2_dfrbp_1 clocked 5.5 ns after refd, as the logic samples early on the next edge of ref. A
@@ -245,13 +209,10 @@ The following problems were met while sizing and were fixed.
 
 | block | failure | cause | fix |
 |---|---|---|---|
-| pulsegen | Narrow codes gave no pulse or a pulse that peaked near 0.4 to 0.9 V | Each CMOS stage here needs 40 to 50 ps to swing fully (FO4 of 69 ps at tt), so a pulse of about 60 ps or less collapses inside the gate | Codes placed above the collapse point. The 35 ps code is not reached (section 6) |
-| pulsegen | The NOR output stage rose 50 to 65 ps after its input even with 48 µm PMOS | Stacked PMOS plus the self-loading of the driver | NAND and a single inverter at the output |
-| pulsegen | With an rhigh in the stop path, the slow corner gave no pulse at code 00 and fast gave the widest | The start path is MOS only, so rhigh made the gap shrink at slow and grow at fast | Width set by MOS drive and switched capacitance alone |
-| dtc | The first cut (coarse taps, a tap multiplexer, a capacitor-loaded fine stage and a latch on every code bit) gave fine steps of 1.35 ps at slow, 0.92 ps at tt, and a range near 630 ps at fast by estimate | The fine groups stepped by more than their finger counts at the carries, by an amount that changed with the corner, and the coarse step moved 1.45 times from fast to slow while the fine range moved little | Five equal RC cells carry all ten bits, so a carry is one unit step, and rppd with NMOS loads keeps the unit step within 0.73 to 0.85 ps over the corners |
+| dtc | The first cut (coarse taps, a tap multiplexer, a capacitor-loaded fine stage and a latch on every code bit) gave fine steps of 1.35 ps at slow, 0.92 ps at tt, and a range at fast estimated near 620 to 650 ps | The fine groups stepped by more than their finger counts at the carries, by an amount that changed with the corner, and the coarse step moved 1.45 times from fast to slow while the fine range moved little | Five equal RC cells carry all ten bits, so a carry is one unit step, and rppd with NMOS loads keeps the unit step within 0.73 to 0.85 ps over the corners |
 | dtc | Carries 255 to 256 stepped 0.75 ps and 511 to 512 stepped −0.33 ps against a unit of 0.38 ps, in an early version of the equal cells | Driver widths that were proportional to the group but not built of equal slices (a 38 µm device against a 0.15 µm one) bounced their lines unequally, and the last cell drove the output stage instead of a cell | Lines of equal slices through m= on the kit devices, and the replica cell. The carries then matched the unit step within 0.02 ps at tt |
 | dtc | dtc9 on one shared line stepped −1.9 ps at 511 to 512 | bit9a's line bounce reached bit9b's loads while its node was still high | One line for each cell |
-| dtc | With rhigh, equal cells gave unit steps of 0.35 ps at slow and 0.40 ps at fast. Scaled to the range, the step at ff_passive_wcs was estimated near 1.2 ps (not run) | The kit's rhigh spreads from 1020 to 1700 ohm/sq between bcs and wcs, and ff_passive_wcs puts its high end on the fast corner's loads | rppd, which spreads from 234 to 286 ohm/sq. ff_passive_wcs then gave 0.94 ps (section 4.3) |
+| dtc | With rhigh, equal cells gave unit steps of 0.35 ps at slow and 0.40 ps at fast. Scaled to the range, the step at ff_passive_wcs was estimated near 1.2 ps (not run) | The kit's rhigh spreads from 1020 to 1700 ohm/sq between bcs and wcs, and ff_passive_wcs puts its high end on the fast corner's loads | rppd, which spreads from 234 to 286 ohm/sq. ff_passive_wcs then gave 0.94 ps (section 4.2) |
 | dtc | A carry that reached the pins 2.0 ns after the falling edge left the next edge 1.1 ps short at tt | Switching lines kick the nodes, which recover with the cells' RC | The logic's register changes the code within its clock-to-output delay of the falling edge. The bench checks 0.1 and 1.0 ns |
 | bbpd | A late decision stalled with outp near 0.55 V and outn near 1.0 V, and a decision 0.1 ps from the flip took 1.4 ns | div reached the rail within the evaluation and turned off the losing side's input device, so that output had no path to the tail | An always-on NMOS between the side nodes. early then settles 190 to 660 ps after refd for decisions 0.3 to 10 ps from the flip, over the three corners |
 | bbpd | The flip moved by 1 to 3 ps after an early decision | The NAND latch on outp and outn loaded them by a capacitance that follows its held state | Equal inverters between the sense amplifier and a NOR latch. The hysteresis is now under 0.001 ps |
@@ -259,19 +220,6 @@ The following problems were met while sizing and were fixed.
 
 ## 6 Open items
 
-The following rows of pulsegen are not met by its first cut, each with its best figure. The dtc and bbpd meet
-every row of their own.
-
-| row | required | best figure | note |
-|---|---|---|---|
-| pulsegen width at tt | 35 to 70 ps in four steps | 66.6 to 81.4 ps | The narrowest full-swing pulse into the 28 fF pair is about 60 ps at tt |
-| pulsegen width at slow | at most 100 ps | 92.0 ps (wcode 00) to 116.0 ps | Only wcode 00 meets it |
-| pulsegen width at fast | at least 28 ps | 46.9 ps | Met |
-
-The injection pair conducts only near the top of the pulse, because its sources sit on the tank at about 0.6 V and
-its threshold rises with the body effect. The widths above are 50 % widths at inj and overstate the time that the
-pair is on.
-
-The DTC's delay now runs from 1.27 to 2.08 ns at tt and up to 2.48 ns at slow, above the first cut's 0.62 to 1.37 ns.
-A bench that steps the code once a cycle must give ref its full 4 ns high time, or the last edges arrive after ref
-falls and refd never rises.
+The dtc and bbpd meet every row of their own. The DTC's delay now runs from 1.27 to 2.08 ns at tt and up to 2.48 ns
+at slow, above the first cut's 0.62 to 1.37 ns. A bench that steps the code once a cycle must give ref its full 4 ns
+high time, or the last edges arrive after ref falls and refd never rises.

@@ -65,6 +65,10 @@ bias-restart:
 	$(PYTHON) benches/bias_restart.py --corner $(CORNER)
 rdac-steps:
 	$(PYTHON) benches/rdac_steps.py --corner $(CORNER)
+wake:
+	$(PYTHON) benches/wake.py --corner $(CORNER)
+standby:
+	signoff sim signoff/ilcm.toml standby --corner $(CORNER)
 cosim-check:
 	mkdir -p $(RUNS)/cosim_check/$(CORNER)
 	iverilog -g2012 -s loop_logic -o $(RUNS)/cosim_check/$(CORNER)/loop_logic.vvp rtl/*.sv benches/loop_logic.sv
@@ -132,3 +136,12 @@ review-model:
 	$(PYTHON) benches/model_runs.py review
 crossings-model:
 	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)
+
+# bias and rdac at the crossings of the ranges, each corner's failure reported
+SUPPORT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+.PHONY: wake standby crossings-support
+crossings-support:
+	status=0; for corner in $(SUPPORT_CROSSINGS); do \
+	    $(PYTHON) benches/bias_restart.py --corner $$corner || { echo "bias_restart: $$corner failed"; status=1; }; \
+	    $(PYTHON) benches/rdac_steps.py --corner $$corner --skip-step || { echo "rdac_steps: $$corner failed"; status=1; }; \
+	done; exit $$status

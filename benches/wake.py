@@ -25,12 +25,27 @@ WAKE_NS = SLEEP_NS + 10_000
 STOP_NS = WAKE_NS + 100
 EDGE_PS = 40
 BEFORE_NS = 10           # vtune before standby is averaged over this window
+HOLD_NS = 2000           # standby is judged from here, once the idle tank has settled
 RELOCK_NS = 100          # deviation after wake is judged over this window
-MAX_STEP = "1n"          # only vtune is measured; the oscillator's steps follow the solver's error control
+MAX_STEP = "1n"          # idle standby only; the oscillating windows are held to FINE_STEP_PS
+FINE_STEP_PS = 5
 
 
 def levels(code, width):
     return ["{vdd}" if (code >> bit) & 1 else "0" for bit in range(width)]
+
+
+def step_marks():
+    """A PWL source whose corners cap the time step at FINE_STEP_PS while the oscillator runs."""
+    points = []
+    for start, stop in ((0, SLEEP_NS + 5), (WAKE_NS, STOP_NS)):
+        count = int((stop - start) * 1000 / FINE_STEP_PS)
+        for index in range(count + 1):
+            points.append(f"{start + index * FINE_STEP_PS * 1e-3:.4f}n {index % 2}m")
+    rows = []
+    for first in range(0, len(points), 8):
+        rows.append("+ " + " ".join(points[first:first + 8]))
+    return ["Vmarks marks 0 pwl("] + rows + ["+ )", "Rmarks marks 0 1meg"]
 
 
 def deck(includes):
@@ -57,6 +72,11 @@ def deck(includes):
         "* injection held off by the pulse generator's output stage",
         "Rinj inj 0 100",
         "",
+        "* a 40 ps differential kick starts the oscillator, as in the oscillator bench,",
+        "* at the start and again once the bias has restarted after wake",
+        f"Ikick tank_n tank_p pwl(0 0 20p 0 30p 5m 50p 5m 60p 0 {WAKE_NS + 25}n 0 {WAKE_NS + 25.01}n 5m "
+        f"{WAKE_NS + 25.03}n 5m {WAKE_NS + 25.04}n 0)",
+        "",
         "Xbias en " + " ".join(f"ibias_{name}" for name in OUTPUTS) + " vref vdd vss bias",
         "Xdac " + " ".join(f"dac{bit}" for bit in range(10)) + " vtune vref en vdd vss rdac",
         "Xvco tank_p tank_n " + " ".join(f"band{bit}" for bit in range(15))
@@ -75,15 +95,18 @@ def deck(includes):
     for name in ("c2c0", "c2c1", "c2c2", "c2c3", "c2cf", "c2cd"):
         lines.append(f"XNload_{name} ibias_{name} ibias_{name} vss vss sg13_lv_nmos w=4u l=0.26u ng=1 "
                      "as=1.36p ad=1.36p ps=8.68u pd=8.68u")
+    lines += ["", "* time-step marks"] + step_marks()
     saves = ["v(vtune)", "v(xvco.ct)", "v(tank_p)", "v(tank_n)", "v(vref)"]
     lines += [
         "",
         ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38",
-        ".ic v(tank_p)=0.32 v(tank_n)=0.28",
-        ".option method=trap",
+        "* Gear, with the step held to 5 ps while the oscillator runs and free in idle",
+        "* standby, because a 1 ns maximum step failed to converge at fast and a 5 ps one",
+        "* makes 10 us of standby too long. No frequency is read from this run.",
+        ".option method=gear",
         ".control",
         "save " + " ".join(saves),
-        f"tran 5p {STOP_NS}n 0 {MAX_STEP}",
+        f"tran 2p {STOP_NS}n 0 {MAX_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
@@ -137,10 +160,13 @@ def figures(columns):
     sleep, wake, stop = SLEEP_NS * 1e-9, (WAKE_NS + EDGE_PS * 0.5e-3) * 1e-9, STOP_NS * 1e-9
     before = window_average(time, vtune, sleep - BEFORE_NS * 1e-9, sleep)
     centre_before = window_average(time, centre, sleep - BEFORE_NS * 1e-9, sleep)
+    held = sleep + HOLD_NS * 1e-9
     return {
         "wake_vtune_before_v": before,
+        "wake_vtune_hold_mv": (value_at(time, vtune, wake) - value_at(time, vtune, held)) * 1e3,
         "wake_vtune_step_mv": (value_at(time, vtune, wake) - before) * 1e3,
         "wake_vtune_relock_mv": largest_deviation(time, vtune, before, wake, wake + RELOCK_NS * 1e-9) * 1e3,
+        "wake_vtune_late_mv": (window_average(time, vtune, stop - BEFORE_NS * 1e-9, stop) - before) * 1e3,
         "wake_centre_step_mv": (value_at(time, centre, wake) - centre_before) * 1e3,
         "wake_swing_before_v": swing(time, differential, sleep - BEFORE_NS * 1e-9, sleep),
         "wake_swing_after_v": swing(time, differential, stop - 10e-9, stop),

@@ -46,7 +46,7 @@ WINDOW = 3.5e-9            # crossings before a pulse that fix its phase
 GUARD = 0.1e-9             # gap between that window and the pulse
 MIN_POINTS = 8             # of a curve
 MAX_GAP = 0.125            # largest landing gap, cycles
-LOCAL = 0.03               # landing span of the beta fit, cycles
+LOCAL = 0.06               # landing span of the beta fit, cycles
 VTUNE_MID = 0.72           # middle of the varactor's live range at tt
 LANE_LOAD = "cap_cmim w=6.27u l=6.27u"    # 60 fF
 LANES = ("clk0", "clk90", "clk180", "clk270")
@@ -300,12 +300,14 @@ def lock_figures(curve, t_ref=T_REF):
     span = (landing[after] - landing[index]) % 0.5
     share = step[index] / (step[index] - step[after])
     lock = (landing[index] + share * span) % 0.5
+    # A cubic through the points near the lock point where there are enough of them,
+    # else the line through the two that bracket it.
     distance = (landing - lock + 0.25) % 0.5 - 0.25
     near = np.abs(distance) <= LOCAL
-    if near.sum() < 3:
-        near = np.zeros(landing.size, bool)
-        near[[index, after]] = True
-    slope = np.polyfit(distance[near], step[near], 1)[0]
+    if near.sum() >= 6:
+        slope = np.polyfit(distance[near], step[near], 3)[2]
+    else:
+        slope = (step[after] - step[index]) / span
     found.update(beta=-float(slope), lock_phase=lock, dip=dip[index] + share * (dip[after] - dip[index]))
     return found
 

@@ -85,7 +85,9 @@ ccnt     cnt       0  5f
 * with a small difference on I.
 .ic v(ip)=0.93 v(in)=0.87 v(xfeed.ip)=0.93 v(xfeed.in)=0.87
 
-.option method=trap
+* The operating point at ss and -40 C fails with the default iteration and
+* gmin-step counts, so both are raised.
+.option method=trap itl1=400 gminsteps=20
 
 .control
 let vsup = 0

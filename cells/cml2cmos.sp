@@ -28,14 +28,14 @@ xn2     vss      an       vss      vss  sg13_lv_nmos w=4u    l=0.26u       as=1.
 xp2     vdd      an       vdd      vdd  sg13_lv_pmos w=10.8u l=0.13u ng=2  as=3.67p ad=2.05p ps=23u pd=11.6u
 
 * restoring inverter, on a foot like the input inverter
-xn5     ca       bp       foota    vss  sg13_lv_nmos w=3u    l=0.26u       as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; trip point near the input inverter's
+xn5     ca       bp       foota    vss  sg13_lv_nmos w=3u    l=0.26u       as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xn6     foota    en       vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xp5     ca       bp       vdd      vdd  sg13_lv_pmos w=9.1u  l=0.13u ng=2  as=3.09p ad=1.73p ps=19.6u pd=9.86u  ; centres the lane duty at tt
+xp5     ca       bp       vdd      vdd  sg13_lv_pmos w=8.1u  l=0.13u ng=2  as=2.75p ad=1.54p ps=17.6u pd=8.86u  ; the input inverter's ratio, so the trip points track when cold
 
 * output gate and driver, out parked low while en is low
 xn8     nd       ca       mid      vss  sg13_lv_nmos w=4u    l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn9     mid      en       vss      vss  sg13_lv_nmos w=4u    l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp8     nd       ca       vdd      vdd  sg13_lv_pmos w=7u    l=0.13u ng=2  as=2.38p ad=1.33p ps=15.4u pd=7.76u  ; against the 4 um stack, keeps the duty flat over the corners
+xp8     nd       ca       vdd      vdd  sg13_lv_pmos w=6u    l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u  ; against the 4 um stack, centres the lane duty
 xp9     nd       en       vdd      vdd  sg13_lv_pmos w=4u    l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn10    out      nd       vss      vss  sg13_lv_nmos w=4.9u  l=0.13u ng=2  as=1.67p ad=0.931p ps=11.2u pd=5.66u
 xp10    out      nd       vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; 60 fF lane load

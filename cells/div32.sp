@@ -8,14 +8,13 @@ xquad    ckp   ckn   ip    in    qp    qn    ibias_qd    en    vdd  vss  quaddiv
 xbufi    ip    in    ck    ibias_c2c   en    vdd   vss   cml2cmos
 
 * Q loaded like I
-* Each Q output carries the series equivalent of a cml2cmos input at 2 GHz
-* (29 fF with 5.1 kohm across it), in place of a second buffer that would
-* draw 0.6 mW for nothing. ibias_c2cd, which fed that buffer, is left open, so
-* its bias output rests at vdd and carries no current.
-xdcp     qp    dqp   cap_cmim w=4.87u l=4.87u                                  ; 37 fF
-xdrp     dqp   vss   vss   rppd w=1u l=4.15u                                    ; 1.14 kohm
-xdcn     qn    dqn   cap_cmim w=4.87u l=4.87u
-xdrn     dqn   vss   vss   rppd w=1u l=4.15u
+* qp carries the series form of a cml2cmos inp at 2 GHz (27.7 fF with 5.3 kohm
+* across it) and qn the gate load of its inn (25.5 fF), in place of a second
+* buffer that would draw 0.6 mW for nothing. ibias_c2cd, which fed that buffer,
+* is left open, so its bias output rests at vdd and carries no current.
+xdcp     qp    dqp   cap_cmim w=4.79u l=4.79u                                  ; 36 fF
+xdrp     dqp   vss   vss   rppd w=1u l=4.38u                                    ; 1.2 kohm
+xdcn     qn    vss   cap_cmim w=4.04u l=4.04u                                  ; 25.5 fF
 
 * counter
 xcount   ck    slip  rst   div   cnt   vdd   vss   tspc16
@@ -23,6 +22,5 @@ xcount   ck    slip  rst   div   cnt   vdd   vss   tspc16
 * wire load estimates
 cw1      ck    vss   3f
 cw2      dqp   vss   1f
-cw3      dqn   vss   1f
 
 .ends div32

@@ -6,7 +6,7 @@
 * input coupling
 * The clock pairs take the tank through 400 fF and sit on their own bias vb,
 * so the tank's DC level never reaches the tails.
-xcp     ckp      gp       cap_cmim w=16u l=16u                                     ; 400 fF, 5x the clock gates, 80 % of the swing
+xcp     ckp      gp       cap_cmim w=16u l=16u                                     ; 400 fF, about 4x the clock gates
 xcn     ckn      gn       cap_cmim w=16u l=16u
 xrgp    gp       vb       vss      rhigh w=0.5u l=3.6u                             ; 12 kohm, 6 ns with the coupling cap
 xrgn    gn       vb       vss      rhigh w=0.5u l=3.6u
@@ -16,18 +16,18 @@ xrgn    gn       vb       vss      rhigh w=0.5u l=3.6u
 * clock device stays in triode and the off one turns off at every corner.
 xps     vtop     enb      vdd      vdd  sg13_lv_pmos w=2u    l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrv1    vtop     vb       vss      rhigh w=0.5u l=5u                               ; 16 kohm
-xdv     vb       vb       vx       vss  sg13_lv_nmos w=1.3u  l=0.13u       as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; clock devices' density at 14 uA
+xdv     vb       vb       vx       vss  sg13_lv_nmos w=1.3u  l=0.13u       as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; 13 uA, lifts vb with the NMOS threshold
 xrv2    vx       vss      vss      rhigh w=0.5u l=9u                               ; 29 kohm
 xcv     vb       vss      cap_cmim w=8u l=8u                                       ; 100 fF, holds vb against the 8 GHz ripple
 
 * master latch, tracks while ckp is high
-xm1     mtrack   gp       tailm    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u  ; 0.18 um halves the length mismatch of 0.13 um, triode when on
+xm1     mtrack   gp       tailm    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u  ; 0.18 um for less length mismatch than 0.13 um, triode when on
 xm2     mhold    gn       tailm    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
 xm3     in       qn       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; gm/ID 7 at 38 uA/um, tables/gmid_nmos_slow.csv
 xm4     ip       qp       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
 xm5     ip       in       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; as wide as the data pair, so the latch divides from 0.2 V at slow
 xm6     in       ip       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=16 as=17.5p ad=16p ps=101u pd=90.1u  ; 18x the diode, 0.9 mA; 0.5 um keeps the master and slave currents within 0.5 %
+xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=16 as=17.5p ad=16p ps=101u pd=90.1u  ; 18x the diode, 0.9 mA, 0.5 um long for matching
 
 * slave latch, tracks while ckn is high
 xs1     strack   gn       tails    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u

@@ -3,9 +3,9 @@
 ## 1 Design
 
 The tank drives two copies of quaddiv, each AC-coupled with its own input bias. The lane copy feeds four cml2cmos
-buffers that give clk0 (I), clk90 (Q), clk180 (Ib) and clk270 (Qb), each into 60 fF. The feedback copy, with a
-cml2cmos on I and an equal dummy buffer on Q, gives the 2 GHz CMOS clock ck to tspc16, which divides it by 16 for
-div (125 MHz) and by 64 for cnt (31.25 MHz). The parent div32 holds the feedback path.
+buffers that give clk0 (I), clk90 (Q), clk180 (Ib) and clk270 (Qb), each into 60 fF. The feedback copy, with one
+cml2cmos on I and a passive copy of that buffer's input on Q, gives the 2 GHz CMOS clock ck to tspc16, which divides
+it by 16 for div (125 MHz) and by 64 for cnt (31.25 MHz). The parent div32 holds the feedback path.
 
 ### 1.1 quaddiv
 
@@ -14,23 +14,25 @@ loads. The master tracks while ckp is high and gives I, and the slave tracks whi
 degrees later. Each tail mirrors the 50 uA diode current by 18 (0.9 mA).
 
 The clock pairs take the tank through 400 fF cap_cmim and sit on their own bias vb through 12 kohm rhigh, so the
-tank's DC level never reaches the tails. vb comes from a small divider with a diode (14 uA at tt) and sits about
-0.2 V under vdd, close to the data pairs' sources, so that the on clock device runs in triode with about 0.1 V across
+tank's DC level never reaches the tails. vb comes from a small divider with a diode (13 uA at tt) and sits about
+0.23 V under vdd, close to the data pairs' sources, so that the on clock device runs in triode with about 0.1 V across
 it and the off device turns off. The cross-coupled pairs are as wide as the data pairs, which lets the latch divide
-from 0.2 V differential peak at the slow corner. en = 0 opens the vb divider and grounds the mirror gate, and the
-loads then pull all four outputs to vdd.
+from 0.2 V differential peak at the slow corner. The clock pairs are 0.18 um long and the tails and their diode
+0.5 um, because the kit's 2 nm length mismatch moves a 0.13 um device's current by about 2 % whatever its width.
+en = 0 opens the vb divider and grounds the mirror gate, and the loads then pull all four outputs to vdd.
 
 The input load of one copy at each tank node is given below. It was taken from the fundamental of the input current
 in the quad bench (`python3 benches/quad.py --corner C`, schematic), with 0.2 V peak on each tank node at 4.0 GHz.
 
 | corner | capacitance (fF) | parallel resistance (kohm) |
 |---|---|---|
-| tt | 81.6 | 10.5 |
-| slow | 79.5 | 10.5 |
-| fast | 83.5 | 10.5 |
+| tt | 100.8 | 16.4 |
+| slow | 100.6 | 30.4 |
+| fast | 101.8 | 12.9 |
 
-The two copies therefore add about 165 fF and 5.2 kohm to each tank node, against 0.19 pF for the DC-coupled
-divider that they replace.
+The two copies add about 0.20 pF to each tank node, against 0.19 pF for the DC-coupled divider that they replace.
+The clock pairs were 0.13 um long in the first AC-coupled cell (82 fF a copy); the longer pairs of 1.1 cost 19 fF a
+copy and cut their share of the quadrature error by about a third.
 
 A noiseless transient can hold the divider in its symmetric state (ip = in) for tens of nanoseconds. Every bench
 that contains a quaddiv must therefore start it with a small initial difference on ip and in.
@@ -38,14 +40,15 @@ that contains a quaddiv must therefore start it with a small initial difference 
 ### 1.2 cml2cmos
 
 An NMOS pair under the divider's 0.9 V output common mode cannot pull its output below about 0.7 V, so the buffer is
-AC-coupled instead. Each input passes a 100 fF cap_cmim to an inverter that is held at its own trip point by a
-50 kohm rhigh feedback resistor. A restoring inverter follows the inp side (bp). It has the input inverters' P/N
-ratio and a similar foot switch, so that its trip point tracks theirs across corners. It drives a NAND with en and a
-4.9 um / 8 um output inverter. The inn side (bn) carries a dummy gate load equal to the restoring inverter, so that
-inp and inn load the divider equally. en = 0 opens the foot switches and the NAND parks out low.
+AC-coupled instead. inp passes a 100 fF cap_cmim to an inverter that is held at its own trip point by a 50 kohm rhigh
+feedback resistor. A restoring inverter with the same P/N ratio follows, so that the two trip points track at ss and
+-40 C, and then a NAND with en and a 4.9 um / 8 um output inverter. The input inverter's and restoring inverter's
+NMOS are 0.26 um long, where the kit's length mismatch hardly moves their current near the trip point.
 
-The ibias pin only terminates the bias line in the cell's diode. The inverters are self-biased and their current is
-set by their own sizes (0.59 mW a buffer at tt).
+inn sees a second coupling capacitor into the gates of an equal inverter whose drains are tied to the rails, so
+the complementary side draws no current. Each lane divider output drives one inp and one inn, so both are loaded
+alike. At 2 GHz and tt an inp presents 27.7 fF with 5.3 kohm across it, and an inn 25.5 fF. en = 0 opens the foot switches and the NAND parks out low. The ibias pin only terminates the bias
+line in the cell's diode.
 
 ### 1.3 tspc16
 
@@ -61,13 +64,14 @@ stage output are held low with no static current. After rst falls, the first ck 
 once, and div rises one ripple delay after that edge. An edge that comes less than the clock insertion delay (about
 0.1 ns) before rst's fall can also launch div, because the first stage sees ck through two gates.
 
-The stages are dynamic. While ck is stopped in standby, rst must be held high, because the outputs otherwise float
-and the counter draws about 20 uA.
+The stages are dynamic. While ck is stopped in standby, rst must be held high, because the outputs otherwise float.
 
 ### 1.4 div32
 
-The parent contains the feedback quaddiv, the I buffer (ck), the dummy Q buffer and tspc16. The dummy buffer's
-output carries a 5 fF estimate of a tspc16 clock input.
+The parent contains the feedback quaddiv, the I buffer (ck) and tspc16. qp carries a 36 fF cap_cmim in series with
+1.2 kohm of rppd, the series form of a cml2cmos inp at 2 GHz, and qn a 25.5 fF cap_cmim like an inn. Both loads
+come from the fundamental of a buffer's input current at tt. They replace a second buffer that drew 0.6 mW. The ibias_c2cd port that
+fed that buffer is left open, so its bias output rests at vdd and carries no current.
 
 ## 2 Timing for the logic
 
@@ -79,12 +83,10 @@ The counter and buffer behaviour that the sequencer relies on is summarised belo
 | ck edge that launches div's first rising edge after rst falls | the first ck rising edge after the fall |
 | delay from that ck edge to div's rising edge | 0.48 ns (fast), 0.66 ns (tt), 0.93 ns (slow) |
 | effect of one rising edge of slip | exactly one ck cycle removed, div 500 ps later |
-| delay from a tank crossing to div's rising edge | 0.61 ns (fast), 0.83 ns (tt), 1.17 ns (slow) |
-| div period variation with the state of the cnt stages | about 1 ps |
-| buffer output after en rises (tt) | one long pulse, then regular after 4.2 ns, duty within 50 +- 2 % after 5.2 ns |
+| delay from a tank crossing to div's rising edge | 0.67 ns (fast), 0.89 ns (tt), 1.21 ns (slow) |
 
-The buffers need about 4 ns after en to settle their self-bias and emit one long pulse first, so tspc16 must be
-held in reset through wake. It must also stay in reset through standby, as 1.3 says.
+tspc16 must be held in reset through standby and wake, as 1.3 says. The wake timing of the buffers was measured on
+the first cells only (about 4 ns to settle their self-bias) and has not been rerun on the cells of section 1.
 
 ## 3 Devices
 
@@ -92,46 +94,109 @@ The device counts below are MOS transistors, with the kit's resistors and capaci
 
 | cell | MOS | resistors and capacitors |
 |---|---|---|
-| quaddiv | 18 | 4 rppd |
-| cml2cmos | 17 | 2 rhigh, 2 cap_cmim |
+| quaddiv | 20 | 4 rppd, 4 rhigh, 3 cap_cmim |
+| cml2cmos | 15 | 2 rhigh, 2 cap_cmim |
 | tspc16 | 90 | none |
-| div32 | 142 | 4 rppd, 4 rhigh, 4 cap_cmim |
+| div32 | 125 | 5 rppd, 6 rhigh, 7 cap_cmim |
 
-The sizes came from quick runs of the cells themselves, made before tables/ existed. The gm/ID values in the device
-comments were read back from tables/gmid_nmos_tt.csv at each device's current density afterwards. Every device
-carries junction areas from the kit's own formulas, and every internal net carries an estimated wire capacitance.
-Until the bias cell is in the benches, each ibias pin is fed 50 uA through a 26 um by 0.5 um rppd from a separate
-supply.
+Every device carries junction areas from the kit's own formulas, and every internal net carries an estimated wire
+capacitance. The gm/ID values in the device comments were read from tables/gmid_nmos_CORNER.csv at each device's
+current density.
 
 ## 4 Results
 
-The figures below come from the schematic with no mismatch. div_chain drives both dividers with a 4.0 GHz
-differential sine of 0.6 V peak on a 0.6 V common mode behind 50 ohm, and takes logic edges at half the supply.
-r9_tspc_reset drives two counters from a 2 GHz CMOS clock with 40 ps edges behind 100 ohm. The two crossings were run
-with the same decks and a header of their own (ss at 1.14 V and -40 C with wcs passives, ff at 1.14 V and 105 C with
-bcs passives).
+Every figure in this section comes from the schematic.
 
-| figure | fast | tt | slow | ss, 1.14 V, -40 C | ff, 1.14 V, 105 C | deck |
-|---|---|---|---|---|---|---|
-| lane duty cycle, each of four phases (%) | 49.14 | 49.88 | 50.60 | 50.34 | 50.12 | div_chain |
-| largest quadrature spacing error (degrees) | 0.000 | 0.000 | 0.007 | 0.000 | 0.000 | div_chain |
-| lane quaddiv power (mW) | 3.21 | 2.38 | 1.74 | 1.55 | 2.70 | div_chain |
-| each lane cml2cmos with 60 fF (mW) | 0.70 | 0.59 | 0.47 | 0.42 | 0.65 | div_chain |
-| div32 power (mW) | 4.49 | 3.44 | 2.63 | 2.33 | 3.89 | div_chain |
-| quaddiv delay, tank crossing to I (ps) | 40 | 43 | 43 | 49 | 36 | div_chain |
-| cml2cmos delay, I crossing to ck (ps) | 108 | 149 | 230 | 280 | 127 | div_chain |
-| tspc16 delay, ck to div (ps) | 462 | 636 | 892 | 860 | 585 | div_chain |
-| div period (ns) | 8.001 | 8.001 | 8.002 | 8.001 | 8.001 | div_chain |
-| r9_div_low | 1 | 1 | 1 | 1 | 1 | r9_tspc_reset |
-| r9_ck_cycles (rst falling in a ck high and a ck low phase) | 1 | 1 | 1 | 1 | 1 | r9_tspc_reset |
-| slip_cycles (slip rising before a ck fall and mid-way through ck low) | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | r9_tspc_reset |
-| tspc16 power (mW) | 0.25 | 0.22 | 0.19 | 0.19 | 0.21 | r9_tspc_reset |
+### 4.1 Quad bench
 
-The following scratch runs were not kept as benches. The div_chain deck at slow with a 4.6 GHz clock divided
-correctly (div period 6.958 ns), with lane duty cycles of 51.6 %. A quaddiv alone at 4.6 GHz at slow, loaded by
-10 fF, toggled with 0.41 V single-ended swing and a 0.11 V average tail. With en = 0 and the clock still running at
-tt, the lane quaddiv drew 1.5 uA, a lane buffer 0.4 nA with its output at 0 V, and div32 3.2 uA with rst held high.
-A quaddiv and one buffer woken by en at tt, with a 20 uA, 30 ps kick into ip, gave the wake timing of section 2.
+The quad bench (`benches/quad.py`, bench quad in signoff/ilcm.toml) holds the lane quaddiv, its four cml2cmos with
+60 fF of cap_cmim each and the bias cell with the loop deck's nodeset. A tank-like source drives it: two sine sources
+at exactly 4.000 GHz, 180 degrees apart, each behind 1 kohm into the project's coil model with a capacitor that tunes
+it, and the centre tap held at 0.30 V through 1 kohm. The source peak gives 0.2 V on each tank node at tt. It runs
+40 ns with trap at a 5 ps maximum step and judges the last 5 ns. The lane clocks' crossings of vdd/2 give each
+spacing from one lane's rising edge to the next lane's, and each lane's high time, both averaged over the window. A
+window that drifts by more than 0.5 degrees, a lane period more than 1 % from 500 ps, or a lane with missing edges
+stops the bench with an error.
+
+The vco itself is not used, because its bands are being retuned for the lower tank DC, the oscillator on main does
+not start at slow within 30 ns, and a free-running sample would not run at exactly 4.000 GHz. A vco-driven sample was
+not run, so its CPU time is not known. A tank-like sample takes 11 to 21 s of CPU.
+
+The nominal figures are given below, from `python3 benches/quad.py --corner C` (the same results as
+`signoff sim signoff/ilcm.toml quad --corner tt,slow,fast --samples 0` at the three corners).
+
+| corner | quad_err_deg | duty min / max (%) | tail average / minimum (V) | tank peak, differential (mV) | quaddiv output peak (mV) | quaddiv (mW) | lane buffer with 60 fF (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.013 | 49.81 / 49.81 | 0.355 / 0.349 | 403 | 356 | 2.12 | 0.60 |
+| slow | 0.022 | 51.03 / 51.04 | 0.276 / 0.271 | 341 | 335 | 1.94 | 0.50 |
+| fast | 0.004 | 49.08 / 49.08 | 0.427 / 0.421 | 479 | 383 | 2.39 | 0.76 |
+| slow_cold | 0.130 | 52.69 / 52.74 | 0.321 / 0.308 | 469 | 242 | 1.20 | 0.43 |
+| fast_hot_low | 0.000 | 49.73 / 49.73 | 0.301 / 0.295 | 337 | 434 | 2.89 | 0.60 |
+| ss_passive_bcs | 0.000 | 51.37 / 51.37 | 0.263 / 0.259 | 337 | 376 | 2.40 | 0.47 |
+| ff_passive_wcs | 0.078 | 48.54 / 48.55 | 0.434 / 0.426 | 471 | 335 | 1.92 | 0.80 |
+
+At tt the same run at a 2.5 ps maximum step gave quad_err_deg 0.013 and duty 49.81 %.
+
+The mismatch figures come from `signoff sim signoff/ilcm.toml quad --corner tt --samples 30 -j 2` (fixed seeds
+1 to 30), with the statistic of the specification's rows (mean plus three standard deviations).
+
+| figure | mean | standard deviation | range | 3 sigma statistic | limit |
+|---|---|---|---|---|---|
+| quad_err_deg | 3.13 | 1.28 | 0.17 to 5.35 | 6.98 | 2.5 |
+| duty_min_pct | 49.35 | 0.27 | 48.69 to 50.16 | 48.54 | 48 |
+| duty_max_pct | 50.18 | 0.24 | 49.80 to 50.72 | 50.90 | 52 |
+
+### 4.2 Divider chain
+
+div_chain (`make div-chain CORNER=C`, `make crossings-divider`) drives both dividers, the lane buffers and tspc16
+from the same kind of tank-like source (0.2 V on each tank node at tt, centre tap at 0.30 V) at 3.9, 4.0, 4.1 and
+4.6 GHz, retuning the tank for each. Both dividers divided at every corner, crossing and frequency: div spans 32.00
+tank cycles (32.001 to 32.007, the last digits from the cnt stages' load) and every lane clock spans 2.000. The only
+exception is slow_cold at 4.6 GHz, where the lane buffers stop while both dividers still divide. The lane duty
+cycles and the tails are given below.
+
+| corner | lane duty at 3.9 / 4.0 / 4.1 GHz (%) | lane duty at 4.6 GHz (%) | tail at 4.0 GHz (V) | div32 (mW) |
+|---|---|---|---|---|
+| tt | 49.82 to 49.89 / 49.78 to 49.84 / 49.73 to 49.79 | 49.46 to 49.53 | 0.355 | 2.80 |
+| slow | 50.89 to 50.98 / 50.97 to 51.06 / 51.08 to 51.17 | 52.60 to 52.71 | 0.275 | 2.49 |
+| fast | 49.14 to 49.18 / 49.06 to 49.11 / 49.00 to 49.04 | 48.70 to 48.76 | 0.427 | 3.24 |
+| slow_cold | 51.57 to 51.75 / 52.66 to 52.86 / 54.20 to 54.43 | lanes stop | 0.321 | 1.68 |
+| fast_hot_low | 49.73 to 49.78 / 49.71 to 49.76 / 49.70 to 49.76 | 49.72 to 49.78 | 0.300 | 3.58 |
+| ss_passive_bcs | 51.30 to 51.39 / 51.35 to 51.43 / 51.40 to 51.49 | 52.03 to 52.13 | 0.263 | 2.94 |
+| ff_passive_wcs | 48.58 to 48.65 / 48.52 to 48.59 / 48.46 to 48.53 | 48.01 to 48.05 | 0.435 | 2.79 |
+
+div_chain at tt ran on the div32 of 1.4. At the other corners and crossings it ran with the first passive Q load
+(37 fF with 1.14 kohm on both Q outputs), before the load was matched to inp and inn separately.
+
+The delays along the feedback path at 4.0 GHz are given below.
+
+| corner | tank crossing to I (ps) | I crossing to ck (ps) | ck to div (ps) | tank crossing to div (ps) |
+|---|---|---|---|---|
+| tt | 72 | 182 | 636 | 891 |
+| slow | 76 | 240 | 892 | 1208 |
+| fast | 70 | 136 | 462 | 668 |
+| slow_cold | 86 | 279 | 860 | 1226 |
+
+### 4.3 Counter reset and slip
+
+r9_tspc_reset (`make r9-corners`) drives two counters from a 2 GHz CMOS clock with 40 ps edges behind 100 ohm.
+
+| figure | fast | tt | slow |
+|---|---|---|---|
+| r9_div_low | 1 | 1 | 1 |
+| r9_ck_cycles (rst falling in a ck high and a ck low phase) | 1 | 1 | 1 |
+| slip_cycles (slip rising before a ck fall and mid-way through ck low) | 1.000 | 1.000 | 1.000 |
+| tspc16 power (mW) | 0.25 | 0.22 | 0.19 |
+
+### 4.4 Power at tt
+
+The power of each block at tt is compared with its allotment below.
+
+| block | power (mW) | allotment (mW) | run |
+|---|---|---|---|
+| quaddiv, each | 2.12 | 2.5 | quad and div_chain at tt |
+| lane cml2cmos with 60 fF, each | 0.60 | 1.3 | quad at tt |
+| feedback cml2cmos and tspc16 (div32 less the lane quaddiv's 2.12 mW) | 0.68 | 0.8 | div_chain at 4.0 GHz, tt |
 
 ## 5 Failures and fixes
 
@@ -139,40 +204,69 @@ The first quaddiv, with 8 um data and cross-coupled pairs and tails 16 times the
 single-ended swing at tt. The tails sat at 0.14 V in triode and the data pairs could not steer fully. Doubling the
 data pairs and raising the tails to 24 times the diode gave 0.58 V.
 
-With 420 ohm loads, or with tails 20 times the diode, the latch stopped regenerating at 4.6 GHz at slow (0.1 V
-swing). The 500 ohm loads and 24 times tails keep 0.41 V there, at 2.38 mW at tt.
+The DC-coupled quaddiv left its tails at 0.11 to 0.17 V under the tank's 0.6 V common mode, and raising the clock
+common mode alone did not help. The AC-coupled cell fixed it, but its first sizing (0.9 mA a latch, 640 ohm, 16 um
+cross-coupled pairs) stayed in its symmetric state with a 0.24 V differential tank at tt and at 0.26 V at slow.
+Cross-coupled pairs as wide as the data pairs made it divide from 0.20 V at slow and raised the slow tail to
+0.27 V. A higher vb did not help, because the tail then follows the data pairs' sources rather than vb.
 
-A DC-coupled mirror-load amplifier for cml2cmos was rejected by hand analysis before any run, because of the output
-floor given in 1.2. The first AC-coupled buffer ran its input inverters from a foot that mirrored ibias by 8 and
-drove the NAND directly. Tuned to 49.9 % duty at tt, it gave 39 % at ss, 1.14 V, -40 C, because the foot sat in
-deep triode (0.04 V) and starved the inverters to a 0.26 to 0.81 V swing. Plain foot switches and a restoring
-inverter with the input inverters' ratio and foot fixed it (50.3 % there).
+The first AC-coupled buffer ran its input inverters from a foot that mirrored ibias by 8. Tuned to 49.9 % duty at
+tt, it gave 39 % at ss, 1.14 V, -40 C, because the foot sat in deep triode and starved the inverters. Plain foot
+switches fixed it. With the smaller swing of the AC-coupled quaddiv, the NAND's stack then skewed the duty by 2.5 %
+across the corners, which a wider NAND PMOS (6 um) flattened.
+
+Quadrature error over mismatch is the row that is still missed. The attempts, each judged by the 30-sample run of
+4.1, are listed below.
+
+| attempt | change | quad_err_deg, 3 sigma | duty_low / duty_high, 3 sigma (%) |
+|---|---|---|---|
+| 1 | first AC-coupled quaddiv and the earlier buffer | 8.87 | 48.09 / 51.24 |
+| 2 | tails and their diode 0.5 um long, clock pairs 0.18 um | 8.34 | 48.32 / 51.46 |
+| 3 | buffer NMOS 0.26 um in the input and restoring inverters, both larger | 7.29 | 48.21 / 50.97 |
+| 4 | gate-only load on inn, restoring inverter at the input ratio, duty centred | 6.98 | 48.54 / 50.90 |
+
+Runs with mismatch switched off device by device (mm_ok = 0, eight seeds) showed where the error comes from. The
+buffers of attempt 3 give about 1.5 ps of delay spread a lane (1.9 ps before it), from the kit's 2 nm length mismatch
+(about 2 % of a 0.13 um device's current whatever its width) over some 200 ps of buffer delay, and from the input
+inverter, which senses one side of a 0.17 V signal whose slope is only 2.4 V/ns. The quaddiv gives about 0.9
+degrees rms of spacing error, most of it from its clock pairs and tails. Three further changes gave nothing. Doubling the
+buffer's devices cut its spread to 1.2 ps but loaded the quaddiv so far that its swing fell to 145 mV and it no
+longer toggled at 4.6 GHz at slow. Cross-coupling the two input inverters slowed the buffer and left the spread at
+1.4 ps. Output and restoring PMOS 0.2 um long gave 1.5 ps at 40 ps more delay. Meeting 2.5 degrees needs about
+0.75 degrees rms of spacing error, so roughly 0.5 ps a lane in the buffers and half the quaddiv's present share,
+which these devices reach only with input devices several times larger than the quaddiv can drive at 2.5 mW.
+
+At slow_cold the lane duty was 56.1 % with a restoring inverter sized to centre the duty at tt, because the input
+inverter's gain falls there and the two trip points drifted apart. Giving the restoring inverter the input
+inverter's P/N ratio brought it to 52.7 % at 4.0 GHz (quad bench), still over 52 %. A longer input PMOS made every
+corner worse.
+
+The div_chain operating point at slow_cold failed with ngspice's default iteration and gmin-step counts. The deck now
+sets itl1 = 400 and gminsteps = 20.
+
+The second Q buffer of div32 drew 0.6 mW for nothing and put the feedback path at 1.45 mW. The passive copy of its
+input load, and the gate-only inn load in every buffer, bring it to 0.68 mW.
 
 In tspc16, the first reset held x1 low against the first stage's PMOS pull-up, which drew 100 uA in div32 while rst
-was high and ck was stopped. A PMOS in series with that pull-up, gated by rst, removed the fight (3.2 uA).
+was high and ck was stopped. A PMOS in series with that pull-up, gated by rst, removed the fight.
 
 The first div_chain traced div's edge back by one ck period and gave 139 ps for tspc16. The ripple delay is longer
-than one ck cycle, so the deck now steps back through each stage output. At ss, 1.14 V, -40 C the buffer's delay
-passed half a ck period, and tracing I through either crossing direction put the tank edge 250 ps late, so the deck
-now takes I's rising crossing only. Counting ck edges up to div's rising edge gave 2 at tt and slow but 1 at fast,
-so r9_ck_cycles now counts up to the edge that launches div.
+than one ck cycle, so the deck now steps back through each stage output and takes I's rising crossing only. Counting
+ck edges up to div's rising edge gave 2 at tt and slow but 1 at fast, so r9_ck_cycles now counts up to the edge that
+launches div. Comparing adjacent div periods gave slip_cycles of 0.993 to 0.996, because the two cnt stages load div
+differently in each of their four states, so the deck compares div edges four periods apart.
 
-Comparing adjacent div periods gave slip_cycles of 0.993 to 0.996, because the two cnt stages load div differently
-in each of their four states. The deck now compares div edges four periods apart.
+## 6 Planted fault
 
-A div_chain run at slow with the final buffer failed its duty measurements, because the lane quaddiv had stayed in
-its symmetric state for 30 ns of a noiseless run. The deck now starts one output of each divider high.
+tests/faults/quaddiv_qp_load.patch gives the load resistor on qp the 3.6 um length of the first cell (500 ohm
+against 640 ohm on qn). With the patch, quad bench runs on a patched copy (`signoff sim signoff/ilcm.toml quad --corner tt,slow,fast
+--samples 0`) gave quad_err_deg 4.75 at tt, 9.06 at slow and 3.62 at fast, so the row quad_error_corners fails at
+every corner, and duty_high_corners fails at slow (52.22 %).
+The same row passes at every corner without the patch (4.1). `signoff run --only faults` was stopped unfinished,
+because its clean run also started the 150-minute loop bench.
 
-## 6 Open items
+## 7 Open items
 
-The tails do not reach a 0.25 V minimum at slow. They sit near 0.11 to 0.17 V at every corner, because the clock
-pairs hang from the tank's 0.6 V common mode and the latch needs its swing above them. Raising the clock common mode
-alone did not help in a scratch run at slow and 4.6 GHz. At 0.75 V the tail averaged 0.16 V, and at 0.8 V it
-averaged 0.17 V and the divider failed. The latch works at 4.6 GHz at slow as it stands, but its current follows
-the tank's DC level.
-
-The feedback buffers and tspc16 take 1.06 mW at tt (div32 less one quaddiv), against an allotment of 0.8 mW that
-did not count the dummy Q buffer. quaddiv power at fast is 3.21 mW, against an allotment of 2.5 mW that is set at tt.
-cml2cmos has 17 transistors against a budget of about 12, and tspc16 has 90 against about 80.
-
-No run yet has mismatch, the extracted divider or the bias cell.
+quad_error is missed at 6.98 degrees (section 5). duty at slow_cold is 52.7 % at 4.0 GHz and 54.4 % at 4.1 GHz, and
+the lane buffers stop at 4.6 GHz there. The bias cell's output falls to about 31 uA at slow_cold, which leaves the
+quaddiv 1.2 mW and a 242 mV swing. The figures are on the schematic only, as quaddiv is not drawn yet.

@@ -7,9 +7,9 @@ RUNS    := build/runs
 VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl loop tables test pytest rtl-test signoff pending clean blocks \
-        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
-        quad r9-corners crossings-divider
+.PHONY: all rtl loop loop-long loop-null crossings-loop tables test pytest rtl-test signoff pending clean \
+        blocks r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
+        synth reset-test cocotb logic quad r9-corners crossings-divider r2-half-step crossings-dtc
 
 # main job
 all: rtl loop
@@ -23,6 +23,20 @@ $(VVP_DIR)/ilcm_ctrl.vvp: rtl/*.sv benches/loop_logic.sv
 loop: rtl
 	$(PYTHON) benches/ilcm_bench.py loop --corner $(CORNER) --plot doc/lock_transient.png
 
+# the whole 40-cycle transistor run, preset to +2 MHz
+loop-long: rtl
+	$(PYTHON) benches/ilcm_bench.py long --corner $(CORNER)
+
+# settling runs at the FTL's null and 0.5 MHz below it
+loop-null: rtl
+	$(PYTHON) benches/ilcm_bench.py null --corner $(CORNER)
+
+# block and settling runs at the crossings of the ranges
+crossings-loop: rtl
+	for corner in slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs; do \
+	    $(PYTHON) benches/ilcm_bench.py settle --corner $$corner || echo "crossings-loop: $$corner failed"; \
+	done
+
 tables:
 	$(PYTHON) tables/make_tables.py
 
@@ -32,9 +46,11 @@ r1:
 r2:
 	$(PYTHON) benches/r2_dtc_step.py --corner $(CORNER)
 r7:
-	$(PYTHON) benches/r7_injector.py --corner $(CORNER)
+	$(PYTHON) benches/r7_injector.py --corner $(CORNER) --jobs $(INJECT_JOBS)
 r8:
 	$(PYTHON) benches/r8_dtc_update.py --corner $(CORNER)
+r2-half-step:
+	$(PYTHON) benches/r2_dtc_step.py --corner $(CORNER) --max-step 2.5e-12 --run $(RUNS)/r2_half_step/$(CORNER)
 r9:
 	$(PYTHON) benches/spice.py benches/r9_tspc_reset.sp --corner $(CORNER)
 
@@ -64,13 +80,47 @@ cosim-check:
 	iverilog -g2012 -s loop_logic -o $(RUNS)/cosim_check/$(CORNER)/loop_logic.vvp rtl/*.sv benches/loop_logic.sv
 	$(PYTHON) benches/spice.py benches/cosim_check.sp --corner $(CORNER)
 
+# shortest bench of the DTC at the crossings of the ranges
+DTC_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+crossings-dtc:
+	status=0; for corner in $(DTC_CROSSINGS); do \
+	    $(PYTHON) benches/r2_dtc_step.py --corner $$corner || status=1; \
+	done; exit $$status
+
 blocks: r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps
 
 # tests
-test: pytest rtl-test
+test: pytest rtl-test reset-test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# logic
+RTL       := rtl/ilcm_ctrl.sv rtl/ilcm_regs.sv rtl/ilcm_watchdog.sv
+SYNTH_DIR := build/synth
+
+# Any latch, before or after mapping, fails the target. read_slang turns an
+# always_comb that misses a branch into a logic loop instead, so check -assert
+# fails on that too.
+synth:
+	mkdir -p $(SYNTH_DIR)
+	TERM=dumb yosys -q -l $(SYNTH_DIR)/ilcm_ctrl.log -p "read_slang $(RTL) --top ilcm_ctrl; \
+	    hierarchy -check -top ilcm_ctrl; proc; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; \
+	    check -assert; synth -top ilcm_ctrl -flatten; select -assert-none t:\$$_DLATCH* t:\$$_SR_*; stat; \
+	    write_json $(SYNTH_DIR)/ilcm_ctrl.json"
+
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -s reset_test -o build/reset/reset_test.vvp $(RTL) benches/loop_logic.sv tb/reset_test.sv
+	cd build/reset && vvp -n reset_test.vvp | tee reset_test.log
+	grep -q '^reset_unknowns = 0$$' build/reset/reset_test.log
+
+# cocotb cases around the model, then both figures of the logic bench
+cocotb:
+	$(MAKE) -C tb
+
+logic:
+	$(PYTHON) tb/logic_bench.py
 
 rtl-test:
 	mkdir -p $(VVP_DIR)
@@ -87,3 +137,31 @@ pending:
 
 clean:
 	rm -rf build
+
+# model bench and its runs
+MODEL_WORKERS ?= 4
+.PHONY: model plants review-model crossings-model
+model:
+	$(PYTHON) benches/model_runs.py bench --corner $(CORNER) --workers $(MODEL_WORKERS)
+plants:
+	$(PYTHON) benches/model_runs.py plants --workers $(MODEL_WORKERS)
+review-model:
+	$(PYTHON) benches/model_runs.py review
+crossings-model:
+	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)
+
+# injection and spur benches
+INJECT_JOBS ?= 2
+INJECT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+.PHONY: spur r19-inject crossings-inject
+spur:
+	$(PYTHON) benches/spur_bench.py --corner $(CORNER)
+r19-inject:
+	$(PYTHON) benches/r7_injector.py --corner tt --codes 0 --run $(RUNS)/r7_injector/tt_step5
+	$(PYTHON) benches/r7_injector.py --corner tt --codes 0 --max-step 2.5e-12 --run $(RUNS)/r7_injector/tt_step2p5
+crossings-inject:
+	for corner in $(INJECT_CROSSINGS); do \
+	  echo "# $$corner"; \
+	  $(PYTHON) benches/r7_injector.py --corner $$corner --codes 0 --run $(RUNS)/r7_injector/$$corner \
+	    || echo "# $$corner failed"; \
+	done

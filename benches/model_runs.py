@@ -41,15 +41,15 @@ MAX_STEP = 5e-12            # the loop run's maximum step (R19)
 WORKERS = 4
 REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
 REF_R = 50
-TUNE_STOP = 24e-9
-TUNE_BANDS = (0, 4, 8, 12, 15)          # at the middle of the DAC's range
+TUNE_STOP = 20e-9
+TUNE_BANDS = (0, 4, 8, 15)              # at the middle of the DAC's range
 TUNE_BAND = 8                           # varactor sweep
-TUNE_SHARES = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)   # of the DAC's range, besides the middle
+TUNE_SHARES = (0.0, 0.25, 0.75, 1.0)    # of the DAC's range, besides the middle
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
-PRC_PULSES = 12            # of the injector's sweep run
+PRC_PULSES = 10            # of the injector's sweep run, enough for the fit's seven terms
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
-STARTUP_STOP = 100e-9
+STARTUP_STOP = 75e-9
 DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
 STANDBY_S = 10e-6
@@ -262,7 +262,7 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
     return "\n".join(lines) + "\n"
 
 
-def settled_frequency(path, start=9e-9, window=3e-9):
+def settled_frequency(path, start=6e-9, window=2.5e-9):
     """Frequency once the tank's common mode has settled: windowed frequencies, each
     fitted to f_end + a exp(-t / tau), because a 30 ns run still drifts by a part in
     10^4 while the centre tap settles."""
@@ -270,7 +270,7 @@ def settled_frequency(path, start=9e-9, window=3e-9):
     time, diff = data[:, 0], data[:, 1]
     rises = measure.crossings(time, diff, 0.0, "rise")
     amplitude = 0.5 * np.ptp(diff[time >= start])
-    if rises.size < 40 or amplitude < 0.05:
+    if rises.size < 30 or amplitude < 0.05:
         raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
     return extrapolated_frequency(rises, start, window), amplitude
 
@@ -352,45 +352,42 @@ def rdac_transfer(text):
 
 
 STEP_FROM, STEP_TO = 496, 528
-STEP_AT = 20e-9
-SLEEP_AT = 400e-9
+SLEEP_AT = 100e-9
+STEP_AFTER_WAKE = 100e-9
+STEP_WINDOW = 800e-9
 
 
 def rdac_wake_deck(run, folder, name):
-    """A code step, then 10 us of standby and the wake: vtune's settling and hold."""
+    """10 us of standby at a steady code and the wake, then a code step: vtune's hold
+    and its settling."""
     wake = SLEEP_AT + STANDBY_S
+    step = wake + STEP_AFTER_WAKE
     edge = 40e-12
-    lines = [f"model rdac settling and standby", spice.includes(folder)] + supplies(run.vdd)
+    lines = [f"model rdac standby and settling", spice.includes(folder)] + supplies(run.vdd)
     lines += [f"ven en_s 0 {pwl([(0, run.vdd), (SLEEP_AT, run.vdd), (SLEEP_AT + edge, 0), (wake, 0), (wake + edge, run.vdd)])}",
               "ren en_s en 200", instance(folder, "xbias", "bias"), rdac_nets(folder), "cvt vtune 0 60f", BIAS_NODESET]
     for bit in range(10):
         before = run.vdd if (STEP_FROM >> bit) & 1 else 0
         after = run.vdd if (STEP_TO >> bit) & 1 else 0
-        lines += [f"vdac{bit} dac{bit}_s 0 {pwl([(0, before), (STEP_AT, before), (STEP_AT + edge, after)])}",
+        lines += [f"vdac{bit} dac{bit}_s 0 {pwl([(0, before), (step, before), (step + edge, after)])}",
                   f"rdac{bit} dac{bit}_s dac{bit} 200"]
-    lines += [".option method=trap", ".control", f"tran 100p {wake + 400e-9:.6g} 0 2n", "rusage all",
+    lines += [".option method=trap", ".control", f"tran 100p {step + STEP_WINDOW:.6g} 0 2n", "rusage all",
               "set wr_singlescale", "option numdgt=8", f"wrdata {name}.txt v(vtune)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def rdac_wake(path, lsb_v):
+    """vtune's change over standby, its settling to half an LSB after the wake (none
+    when it moved less), and the time constant of a code step."""
     data = read_table(path, 2)
     time, vtune = data[:, 0], data[:, 1]
     wake = SLEEP_AT + STANDBY_S
-    held = vtune[time <= SLEEP_AT][-1]
-    tau = fits.time_constant(time[time <= SLEEP_AT], vtune[time <= SLEEP_AT], STEP_AT)
+    step = wake + STEP_AFTER_WAKE
+    held = float(np.interp(SLEEP_AT, time, vtune))
     at_wake = float(np.interp(wake, time, vtune))
     tolerance = 0.5 * lsb_v
-    try:
-        settle = fits.settling_time(time, vtune, wake, tolerance, final=held)
-    except fits.FitError:
-        # still outside at the end of the run: the tail's own decay gives the rest
-        tail = time > time[-1] - 100e-9
-        left = np.abs(vtune[tail] - held)
-        rate = -np.polyfit(time[tail], np.log(np.maximum(left, 1e-9)), 1)[0]
-        if rate <= 0:
-            raise RunError("vtune moves away from its held value after the wake")
-        settle = time[-1] - wake + math.log(left[-1] / tolerance) / rate
+    settle = fits.settling_time(time[time <= step], vtune[time <= step], wake, tolerance, final=held)
+    tau = fits.time_constant(time[time >= step], vtune[time >= step], step)
     return dict(vtune_tau_s=tau, standby_vtune_drift_v=at_wake - held, vtune_settle_s=float(settle))
 
 
@@ -398,7 +395,7 @@ def rdac_wake(path, lsb_v):
 # DTC and detector
 # ------------------------------------------------------------------------------
 DTC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1023)  # the line adds its bits' delays
-DETECTOR_ROUNDS = 3
+DETECTOR_ROUNDS = 2
 
 
 def bit_table(found, bits=10):
@@ -513,7 +510,7 @@ def relock_in_run(errors, tolerance=2e-12):
 # Detector path against temperature
 # ------------------------------------------------------------------------------
 PATH_CODE = 512
-PATH_EDGES = 3
+PATH_EDGES = 2
 PATH_CLOCK_R = 100
 
 
@@ -521,7 +518,7 @@ def path_deck(run, folder, name, temp_c, f_clock=F_TARGET, amplitude=0.4, common
     """The path delays that the align loop tracks: ref to inj, ref to refd, and the tank
     crossing to div, with a bench clock of the tank's swing in place of the tank."""
     first = 2e-9
-    stop = first + (PATH_EDGES - 1) * 8e-9 + 2e-9
+    stop = first + (PATH_EDGES - 1) * 8e-9 + 3e-9
     lines = [f"model detector path", spice.includes(folder), f".temp {temp_c:g}", ".option method=trap"]
     lines += supplies(run.vdd)
     lines += [
@@ -714,9 +711,9 @@ def nested_nets(folder, parent, parent_label, parent_map, label):
 # ------------------------------------------------------------------------------
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
-ISF_KICKS = 32
+ISF_KICKS = 24
 ISF_SPACING = 6             # oscillator cycles between kicks
-ISF_SETTLE = 24e-9          # free run before the first kick, also the snapshot window
+ISF_SETTLE = 16e-9          # free run before the first kick, also the snapshot window
 ISF_CHARGE = 2e-15
 ISF_WIDTH = 10e-12
 SNAPSHOTS = 8
@@ -1022,8 +1019,13 @@ def operating_point(params, target=None):
     return best[0], best[1]
 
 
-def fit(run, noise=True, workers=WORKERS):
-    """Block runs at run.corner and the model's parameters fitted to them."""
+def fit(run, noise=True, workers=WORKERS, aperture=False):
+    """Block runs at run.corner and the model's parameters fitted to them.
+
+    noise adds the impulse-sensitivity and .noise runs that the jitter lines need;
+    aperture adds the detector's regeneration, dead zone and noise runs, which cost
+    about four CPU-minutes and are left to the make targets.
+    """
     fitter = Fitter(run, workers)
     vdd = run.vdd
     temp_c = corner_temperature(run)
@@ -1065,14 +1067,17 @@ def fit(run, noise=True, workers=WORKERS):
         import bbpd_offset
         includes = spice.includes(folder)
         flip = bbpd_offset.offset(folder, includes, vdd, name="bbpd", rounds=DETECTOR_ROUNDS)
-        last = f"bbpd_{DETECTOR_ROUNDS - 1}"
-        slope = bbpd_offset.div_slope(bbpd_offset.read_table(folder / f"{last}.txt", 1 + 3 * bbpd_offset.POINTS),
-                                      bbpd_offset.POINTS, vdd)
-        found = bbpd_offset.aperture(folder, includes, vdd, flip["source"], name="bbpd_aperture")
-        noisy = bbpd_offset.noise(folder, includes, vdd, found["tau"], slope, name="bbpd_noise")
-        for name in [f"bbpd_{number}" for number in range(DETECTOR_ROUNDS)] + [
-                "bbpd_aperture_late", "bbpd_aperture_early", "bbpd_noise"] + [
-                f"bbpd_aperture_after_{side}_{number}" for side in ("late", "early") for number in range(3)]:
+        names = [f"bbpd_{number}" for number in range(DETECTOR_ROUNDS)]
+        found = noisy = None
+        if aperture:
+            last = f"bbpd_{DETECTOR_ROUNDS - 1}"
+            slope = bbpd_offset.div_slope(bbpd_offset.read_table(folder / f"{last}.txt",
+                                                                 1 + 3 * bbpd_offset.POINTS), bbpd_offset.POINTS, vdd)
+            found = bbpd_offset.aperture(folder, includes, vdd, flip["source"], name="bbpd_aperture")
+            noisy = bbpd_offset.noise(folder, includes, vdd, found["tau"], slope, name="bbpd_noise")
+            names += ["bbpd_aperture_late", "bbpd_aperture_early", "bbpd_noise"]
+            names += [f"bbpd_aperture_after_{side}_{number}" for side in ("late", "early") for number in range(3)]
+        for name in names:
             fitter.pool.note(folder, name)
         return flip, found, noisy
 
@@ -1129,10 +1134,11 @@ def fit(run, noise=True, workers=WORKERS):
     table, dtc_miss = bit_table(first["dtc"])
     params.dtc_codes = list(range(1024))
     params.dtc_delay_s = [float(value) for value in table]
-    flip, aperture, detector_noise = first["detector"]
+    flip, window, detector_noise = first["detector"]
     params.detector_offset_s = flip["offset"]
-    params.detector_hysteresis_s = aperture["hysteresis"]
-    params.detector_noise_s = math.hypot(detector_noise["seconds"], aperture["window"] / math.sqrt(12))
+    if aperture:
+        params.detector_hysteresis_s = window["hysteresis"]
+        params.detector_noise_s = math.hypot(detector_noise["seconds"], window["window"] / math.sqrt(12))
     resolved = flip["resolved"]
     here, there = first["path"], first["path_other"]
     drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
@@ -1148,10 +1154,12 @@ def fit(run, noise=True, workers=WORKERS):
 
     def prc_task(folder, simulate):
         import r7_injector
+        # The response is measured against the tuning law's frequency, which the model's
+        # drift d also takes, so the pair is consistent; the injector's own free run would
+        # cost as much again.
         found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
-                                     pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
-        for name in ("prc_free", "prc"):
-            fitter.pool.note(folder, name)
+                                     f_free_hz=f_free, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
+        fitter.pool.note(folder, "prc")
         return found
 
     def startup_task(folder, simulate):
@@ -1216,8 +1224,9 @@ def fit(run, noise=True, workers=WORKERS):
                                   "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
                                   "dip_pct": injection.dip_pct},
                      "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
-                     "detector": {"tau_s": aperture["tau"], "window_s": aperture["window"],
-                                  "dead_zone_s": aperture["dead_zone"], "noise_s": detector_noise["seconds"]},
+                     "detector": {"tau_s": window["tau"], "window_s": window["window"],
+                                  "dead_zone_s": window["dead_zone"], "noise_s": detector_noise["seconds"]}
+                     if aperture else None,
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
                      "tuning_points": [list(point) for point in points_tuning],
                      "path": {key: value for key, value in here.items() if key != "snapshot"},
@@ -1324,7 +1333,7 @@ def plants(workers, corners=PLANT_CORNERS):
     failed = []
     for corner in corners:
         try:
-            params = fit(hand_run(corner, "plants"), noise=False, workers=workers)
+            params = fit(hand_run(corner, "plants"), noise=False, workers=workers, aperture=True)
         except (RunError, spice.SimulationError, fits.FitError) as error:
             print(f"plant_{corner}.json not written: {error}")
             failed.append(corner)

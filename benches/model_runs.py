@@ -46,7 +46,7 @@ TUNE_BANDS = (0, 4, 8, 15)              # at the middle of the DAC's range
 TUNE_BAND = 8                           # varactor sweep
 TUNE_SHARES = (0.0, 0.25, 0.75, 1.0)    # of the DAC's range, besides the middle
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
-PRC_PULSES = 10            # of the injector's sweep run, enough for the fit's seven terms
+PRC_PULSES = 16            # of the injector's sweep run, so that the landings leave no gap over 45 deg
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
 STARTUP_STOP = 75e-9
@@ -1334,7 +1334,7 @@ def plants(workers, corners=PLANT_CORNERS):
     for corner in corners:
         try:
             params = fit(hand_run(corner, "plants"), noise=False, workers=workers, aperture=True)
-        except (RunError, spice.SimulationError, fits.FitError) as error:
+        except (RunError, spice.SimulationError, fits.FitError, measure.MeasureError) as error:
             print(f"plant_{corner}.json not written: {error}")
             failed.append(corner)
             continue
@@ -1383,7 +1383,7 @@ def crossings(workers):
             params = fit(run, noise=True, workers=workers)
             found = figures(run, params)
             print(f"{corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
-        except (RunError, spice.SimulationError, fits.FitError, ValueError) as error:
+        except (RunError, spice.SimulationError, fits.FitError, measure.MeasureError, ValueError) as error:
             print(f"{corner}: failed: {error}")
     return 0
 

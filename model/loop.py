@@ -120,8 +120,13 @@ def step_response(params, step_s, cycles, df_hz=0.0):
     return np.array(response)
 
 
-def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cycles=400):
-    """Pulses until the grid error stays within tolerance of its locked value."""
+def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cycles=400, wake=False):
+    """Pulses until the grid error stays within tolerance of its locked value.
+
+    With wake, the drift also carries the fitted transient of the oscillator's frequency
+    after a start-up, d = 2 pi df T_ref + wake_drift_rad exp(-t / wake_drift_tau_s),
+    t counted from the first pulse after the start-up.
+    """
     injection = Injection(params)
     drift = laws.offset_drift(params, params.f_target + df_hz)
     locked = locked_error(injection, drift)
@@ -132,10 +137,39 @@ def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cy
     for number in range(cycles):
         if abs(seconds(params, error - locked)) > tolerance_s:
             last_outside = number
-        error = next_error(error, injection.beta(error), drift)
+        extra = 0.0
+        if wake and params.wake_drift_tau_s > 0:
+            extra = params.wake_drift_rad * math.exp(-number * params.t_ref / params.wake_drift_tau_s)
+        error = next_error(error, injection.beta(error), drift + extra)
     if last_outside == cycles - 1:
         raise ValueError(f"the error does not settle within {cycles} cycles")
     return last_outside + 1
+
+
+def wake_drift(params, errors_s):
+    """Frequency transient after a start-up, from the grid errors at successive pulses.
+
+    Each pulse's drift is what the error gained over and above the pulse's correction,
+    d[n] = e[n+1] - e[n] + beta(e[n]) e[n]; d[n] is fitted to d_end + a exp(-n T / tau).
+    Returns (a, tau, d_end) in rad, s, rad.
+    """
+    from scipy.optimize import curve_fit
+    injection = Injection(params)
+    leads = [radians(params, error) for error in errors_s]
+    if len(leads) < 6:
+        raise ValueError("the wake transient needs six pulses or more")
+    drifts = np.array([after - before + injection.correction(before) for before, after in zip(leads, leads[1:])])
+    times = np.arange(drifts.size) * params.t_ref
+
+    def law(t, end, amount, tau):
+        return end + amount * np.exp(-t / tau)
+
+    try:
+        (end, amount, tau), _ = curve_fit(law, times, drifts, p0=(drifts[-1], drifts[0] - drifts[-1], 20e-9),
+                                          bounds=([-np.inf, -np.inf, 1e-9], [np.inf, np.inf, 1e-6]))
+    except RuntimeError as error:
+        raise ValueError(f"the wake transient does not fit: {error}") from error
+    return float(amount), float(tau), float(end)
 
 
 # ------------------------------------------------------------------------------
@@ -440,13 +474,14 @@ RESIDUES_HZ = (-1e6, 0.0, 1e6)  # the FTL leaves at most 1 MHz
 
 def relock(params, residues=RESIDUES_HZ):
     """Relock from standby (s) and its parts: bias, vtune, start-up and injection settling
-    to 2 ps, at the worst FTL residue that lies inside the injection lock range."""
+    to 2 ps with the frequency's own transient after the wake, at the worst FTL residue
+    that lies inside the injection lock range."""
     low, high = laws.lock_range(params)
     inside = [residue for residue in residues if low < residue < high]
     if not inside:
         raise ValueError("no FTL residue lies inside the injection lock range")
     vtune = 0.0 if abs(params.vtune_wake_error_v) <= VTUNE_HELD_V else params.vtune_settle_s
-    cycles = max(settle_cycles(params, params.startup_error_s, residue) for residue in inside)
+    cycles = max(settle_cycles(params, params.startup_error_s, residue, wake=True) for residue in inside)
     parts = {"bias": params.bias_restart_s, "vtune": vtune, "startup": params.startup_s,
              "settling": cycles * params.t_ref}
     return sum(parts.values()), parts, inside

@@ -81,6 +81,8 @@ class Parameters:
     bias_restart_s: float = 20e-9
     startup_s: float = 40e-9            # oscillator, with the pulses' help, after the bias
     startup_error_s: float = 0.0        # grid error at the end of start-up
+    wake_drift_rad: float = 0.0         # drift a cycle over the steady one, at the first pulse after start-up
+    wake_drift_tau_s: float = 0.0       # and its time constant
     vtune_wake_error_v: float = 0.0
     vtune_settle_s: float = 0.0         # after the wake, to half an LSB
 

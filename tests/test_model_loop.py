@@ -87,3 +87,26 @@ def test_track_slips_away_from_the_low_end():
         track.edge()
     assert track.slips >= 1
     assert track.dtc_code > track.margin_low
+
+
+def test_wake_drift_is_recovered_from_its_errors():
+    params = synthetic(beta=0.5)
+    injection = loop.Injection(params)
+    amount, tau = 0.02, 30e-9
+    error, leads = 0.01, []
+    for number in range(14):
+        leads.append(error)
+        error = loop.next_error(error, injection.beta(error), amount * math.exp(-number * params.t_ref / tau))
+    found = loop.wake_drift(params, [loop.seconds(params, lead) for lead in leads])
+    assert found[0] == pytest.approx(amount, rel=1e-3)
+    assert found[1] == pytest.approx(tau, rel=1e-3)
+    assert found[2] == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        loop.wake_drift(params, [0.0, 1e-12, 2e-12])
+
+
+def test_a_wake_transient_lengthens_the_settling():
+    steady = synthetic(beta=0.5)
+    # a drift that makes the oscillator later each cycle, as the late start error is
+    waking = synthetic(beta=0.5, wake_drift_rad=-0.1, wake_drift_tau_s=40e-9)
+    assert loop.settle_cycles(waking, 4e-12, wake=True) > loop.settle_cycles(steady, 4e-12, wake=True)

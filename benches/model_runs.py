@@ -1150,13 +1150,13 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     # Second round: injection, start-up, impulse sensitivity and snapshots
     # --------------------------------------------------------------------------
     band, vtune = operating_point(params)
-    f_free = float(laws.frequency(params, band, vtune))
+    law_free = float(laws.frequency(params, band, vtune))
+    f_free = law_free
 
     def prc_task(folder, simulate):
         import r7_injector
-        # The response is measured against the tuning law's frequency, which the model's
-        # drift d also takes, so the pair is consistent; the injector's own free run would
-        # cost as much again.
+        # The response is measured against the loaded law's frequency, which the model's
+        # drift also takes; the injector's own free run would cost as much again.
         found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
                                      f_free_hz=f_free, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
         fitter.pool.note(folder, "prc")
@@ -1168,7 +1168,12 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
                                STARTUP_STOP, wake=WAKE_AT, wcode=params.wcode), "startup")
         return read_table(folder / "startup.txt", 4)
 
-    second = {"prc": prc_task, "startup": startup_task}
+    def loaded_task(folder, simulate):
+        name = "tune_loaded"
+        simulate(tune_deck(run, folder, band, vtune, name, lanes=True, div32=True), name)
+        return settled_frequency(folder / f"{name}.txt")[0]
+
+    second = {"loaded": loaded_task, "startup": startup_task}
     if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
@@ -1203,6 +1208,16 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         second.update({"isf": isf_task, "edges": edges_task})
     later = fitter.simulate(second)
 
+    # The tuning runs load the quaddivs with capacitors for speed. One run with the lane
+    # buffers and div32 scales the law onto the loads of the loop, so that the injector's
+    # grid and the model's drift both stand on the loaded frequency.
+    scale = later["loaded"] / law_free
+    for name in ("lc_fixed", "lc_step", "lc_grade"):
+        setattr(params, name, getattr(params, name) / scale ** 2)
+    params.var_lc = [value / scale ** 2 for value in params.var_lc]
+    f_free = law_free * scale
+    later.update(fitter.simulate({"prc": prc_task}))
+
     injection = later["prc"]
     points = injection.curve[:, :2]
     params.pulse_delay_s = injection.pulse_delay_s
@@ -1229,7 +1244,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
                                   "dead_zone_s": window["dead_zone"], "noise_s": detector_noise["seconds"]}
                      if aperture else None,
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
-                     "tuning_points": [list(point) for point in points_tuning],
+                     "tuning_points": [list(point) for point in points_tuning], "loaded_scale": scale,
                      "path": {key: value for key, value in here.items() if key != "snapshot"},
                      "path_other": there, "other_temp_c": other}
     if noise:

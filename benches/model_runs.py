@@ -1073,10 +1073,15 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
             last = f"bbpd_{DETECTOR_ROUNDS - 1}"
             slope = bbpd_offset.div_slope(bbpd_offset.read_table(folder / f"{last}.txt",
                                                                  1 + 3 * bbpd_offset.POINTS), bbpd_offset.POINTS, vdd)
-            found = bbpd_offset.aperture(folder, includes, vdd, flip["source"], name="bbpd_aperture")
-            noisy = bbpd_offset.noise(folder, includes, vdd, found["tau"], slope, name="bbpd_noise")
-            names += ["bbpd_aperture_late", "bbpd_aperture_early", "bbpd_noise"]
-            names += [f"bbpd_aperture_after_{side}_{number}" for side in ("late", "early") for number in range(3)]
+            try:
+                found = bbpd_offset.aperture(folder, includes, vdd, flip["source"], name="bbpd_aperture")
+                noisy = bbpd_offset.noise(folder, includes, vdd, found["tau"], slope, name="bbpd_noise")
+            except measure.MeasureError as error:
+                # kept in the set's checks; the model then takes the detector as noiseless
+                found = {"failed": str(error)}
+            names += [name for name in ["bbpd_aperture_late", "bbpd_aperture_early", "bbpd_noise"] +
+                      [f"bbpd_aperture_after_{side}_{number}" for side in ("late", "early") for number in range(3)]
+                      if (folder / f"{name}.log").is_file()]
         for name in names:
             fitter.pool.note(folder, name)
         return flip, found, noisy
@@ -1136,7 +1141,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     params.dtc_delay_s = [float(value) for value in table]
     flip, window, detector_noise = first["detector"]
     params.detector_offset_s = flip["offset"]
-    if aperture:
+    if aperture and "failed" not in window:
         params.detector_hysteresis_s = window["hysteresis"]
         params.detector_noise_s = math.hypot(detector_noise["seconds"], window["window"] / math.sqrt(12))
     resolved = flip["resolved"]
@@ -1240,9 +1245,9 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
                                   "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
                                   "dip_pct": injection.dip_pct},
                      "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
-                     "detector": {"tau_s": window["tau"], "window_s": window["window"],
-                                  "dead_zone_s": window["dead_zone"], "noise_s": detector_noise["seconds"]}
-                     if aperture else None,
+                     "detector": window if not aperture or "failed" in window else
+                     {"tau_s": window["tau"], "window_s": window["window"], "dead_zone_s": window["dead_zone"],
+                      "noise_s": detector_noise["seconds"]},
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
                      "tuning_points": [list(point) for point in points_tuning], "loaded_scale": scale,
                      "path": {key: value for key, value in here.items() if key != "snapshot"},

@@ -91,3 +91,34 @@ Relock from standby adds the lines below, each from its own run at the corner.
 | vtune | the rdac deck: vtune's change over 10 us of standby; none when it stays within 0.2 mV, else its settling to half an LSB |
 | start-up | the wake deck: time from en to 90 % of the final amplitude, with the pulses on, less the bias restart |
 | settling | the model: pulses from the grid error at the end of the start-up until it stays within 2 ps, at the worst FTL residue of -1, 0 and +1 MHz that lies inside the lock range |
+
+## 5 Block runs and CPU time
+
+The bench runs its decks on four workers of one ngspice thread each, in two rounds, because the operating point of
+the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
+injection response or a lock edge uses the loop run's 5 ps maximum step.
+
+| round | runs |
+|---|---|
+| first | rdac ends; ten tuning runs (20 ns each, the quaddivs loaded by 20 fF for speed); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
+| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads; the wake deck (130 ns); the impulse-sensitivity run and its eight snapshots; the three edge snapshots; then the injector sweep of 16 pulses (injector() of the injector bench) at the loaded frequency |
+
+`make plants` also runs the detector's regeneration, dead zone and noise (aperture() and noise() of the dtc bench),
+which cost about four CPU-minutes and are left out of the bench.
+
+## 8 Failures met
+
+Each failure below was met while the bench was built, with its cause and fix.
+
+| failure | cause | fix |
+|---|---|---|
+| the tuning runs drifted by 125 MHz in 24 ns | the tank was started with `.ic` at 0.62 and 0.58 V; with the tank's DC now hung from vref, the held nodes pulled vref up through the coil and ct, and vref then fell for tens of ns | a 20 fC differential charge kick starts the tank about its own DC |
+| vtune sat 13 mV above its source in the tuning runs | the varactor's rectified current through the 10 kohm of the first rdac's output network | vtune is held through 100 ohm with the rdac's 3.2 pF, as the new rdac's amplifier, whose feedback is taken after the filter, holds it once settled |
+| the tanh varactor law missed a point by 0.57 % | the turned varactor's C-V is steep near 0.75 V and flat on both sides, which one tanh cannot follow | the varactor's share is a table from one band's sweep, read with monotone cubic interpolation |
+| the first injection sweeps showed steps of -110 deg landing at one phase | a steady reference offset falls into a repeating orbit once a pulse nearly resets the phase | the injector bench's sweep, whose intervals add a spread share of half a cycle |
+| a sweep of 10 pulses left a 65 deg gap in the landing phases | too few pulses for the injector's coverage check | 16 pulses |
+| the start-up's 90 % point came at the end of the run | each pulse dips the amplitude by about 6 %, which the envelope took for an unfinished start-up | the envelope leaves out 2 ns after each pulse |
+| the relock's vtune line came out at 0.15 s | a code step 380 ns before standby had not settled through the rdac's amplifier (92 ns time constant), which the line took for a drift in standby | standby at a steady code; the code step follows the wake |
+| the model relocked in 2 pulses where the transistor wake run took about 8 | after the wake the oscillator's frequency settles for tens of ns (tank common mode, core bias), which a drift of 2 ps a cycle turns into a lasting error | the wake run is 130 ns long, and the drift over the pulse correction is fitted to an exponential that the relock iteration carries |
+| the rdac transfer was read wrongly | the segment-end interpolation of the two-level string did not fit the new R-2R ladder | code 0 and each single bit, summed, with 511 and 1023 as checks |
+| the bench took 23 CPU-minutes at tt | the detector's aperture runs, a 12-pulse injector sweep with its own free run, and 13 tuning runs | aperture left to `make plants`, the injector on the loaded law's frequency, 10 shorter tuning runs |

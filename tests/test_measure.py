@@ -212,9 +212,27 @@ def test_phase_rises_follow_a_frequency_offset():
     assert np.mean(np.diff(rises)) == pytest.approx(1 / (F_OSC + 2e6), rel=1e-7)
 
 
-def test_phase_that_runs_back_fails():
+def test_phase_pulled_back_counts_each_crossing_once():
+    time = np.linspace(0, 1e-9, 1001)
+    theta = np.zeros(time.size)
+    # a kick at 300 ps pulls the phase back by a third of a cycle within 10 ps
+    kick = (time > 300e-12) & (time < 310e-12)
+    theta[kick] = -2 * np.pi / 3 * (time[kick] - 300e-12) / 10e-12
+    theta[time >= 310e-12] = -2 * np.pi / 3
+    rises = measure.phase_rises(time, theta, F_OSC)
+    assert rises == pytest.approx([250e-12, 500e-12 + 250e-12 / 3, 750e-12 + 250e-12 / 3], abs=0.5e-12)
+
+
+def test_phase_that_never_advances_fails():
     time = np.linspace(0, 1e-9, 11)
-    theta = -2 * np.pi * F_OSC * 2 * time
+    with pytest.raises(measure.MeasureError):
+        measure.phase_rises(time, -2 * np.pi * F_OSC * 2 * time, F_OSC)
+
+
+def test_phase_with_a_bad_point_fails():
+    time = np.linspace(0, 1e-9, 11)
+    theta = np.zeros(11)
+    theta[4] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.phase_rises(time, theta, F_OSC)
 
@@ -233,6 +251,15 @@ def test_cycle_slips_counts_a_lost_and_a_gained_cycle():
     del rises[40]
     rises.insert(100, rises[99] + 100e-12)
     assert measure.cycle_slips(rises, pulses) == 2
+
+
+def test_cycle_slips_ignore_a_crossing_that_sits_on_the_pulse():
+    pulses = np.arange(8) * T_REF + 60e-12
+    rises = np.arange(8 * 32 + 8) * 250e-12 + 60e-12
+    # each crossing at a pulse wanders 1 ps either side of it
+    for number in range(8):
+        rises[number * 32] += (-1) ** number * 1e-12
+    assert measure.cycle_slips(rises, pulses) == 0
 
 
 @pytest.mark.parametrize("rises, pulses", [

@@ -154,8 +154,6 @@ review-model:
 crossings-model:
 	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)
 
-<<<<<<< HEAD
-<<<<<<< HEAD
 # injection and spur benches
 INJECT_JOBS ?= 2
 INJECT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
@@ -171,7 +169,7 @@ crossings-inject:
 	  $(PYTHON) benches/r7_injector.py --corner $$corner --codes 0 --run $(RUNS)/r7_injector/$$corner \
 	    || echo "# $$corner failed"; \
 	done
-=======
+
 # oscillator bench and its sweeps
 OSC_WORKERS ?= 4
 .PHONY: osc osc-corners crossings-osc vco-live vco-enable vco-lsb r1-mismatch
@@ -190,8 +188,7 @@ vco-lsb:
 	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode lsb
 r1-mismatch:
 	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode r1 --seeds 1,2,3
->>>>>>> osc
-=======
+
 # bias and rdac at the crossings of the ranges, each corner's failure reported
 SUPPORT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
 .PHONY: wake standby crossings-support
@@ -200,4 +197,3 @@ crossings-support:
 	    $(PYTHON) benches/bias_restart.py --corner $$corner || { echo "bias_restart: $$corner failed"; status=1; }; \
 	    $(PYTHON) benches/rdac_steps.py --corner $$corner --skip-step || { echo "rdac_steps: $$corner failed"; status=1; }; \
 	done; exit $$status
->>>>>>> support

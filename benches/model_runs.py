@@ -11,7 +11,6 @@ object: its folder, corner and vdd, with decks included by spice.includes().
 
 import math
 import re
-import resource
 import shutil
 import sys
 import threading
@@ -42,16 +41,15 @@ MAX_STEP = 5e-12            # the loop run's maximum step (R19)
 WORKERS = 4
 REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
 REF_R = 50
-TUNE_STOP = 30e-9
-TUNE_FROM = 18e-9           # the tank's common mode settles first
-TUNE_BANDS = (0, 5, 10, 15)
-TUNE_BAND = 8               # varactor sweep
-TUNE_VTUNE = (0.05, 0.15, 0.25, 0.35, 0.5)
+TUNE_STOP = 20e-9
+TUNE_BANDS = (0, 4, 8, 15)              # at the middle of the DAC's range
+TUNE_BAND = 8                           # varactor sweep
+TUNE_SHARES = (0.0, 0.25, 0.75, 1.0)    # of the DAC's range, besides the middle
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
-PRC_PULSES = 12            # of the injector's sweep run
+PRC_PULSES = 16            # of the injector's sweep run, so that the landings leave no gap over 45 deg
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
-STARTUP_STOP = 100e-9
+STARTUP_STOP = 130e-9
 DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
 STANDBY_S = 10e-6
@@ -153,8 +151,10 @@ def front(folder, band, vtune_net="vtune", inj="inj", div32=False, lanes=True):
         "cw_tank_p tank_p 0 12f", "cw_tank_n tank_n 0 12f", "cw_inj inj 0 4f",
         "cw_lane_ip lane_ip 0 6f", "cw_lane_in lane_in 0 6f", "cw_lane_qp lane_qp 0 6f", "cw_lane_qn lane_qn 0 6f",
         BIAS_NODESET,
+        "* a charge kick starts the tank about its own DC, which hangs from vref",
+        "istart tank_n tank_p pwl(0 0 0.1n 0 0.11n 2m 0.12n 0)",
         "* a noiseless quaddiv can sit balanced for tens of ns without a start",
-        ".ic v(tank_p)=0.62 v(tank_n)=0.58 v(lane_ip)=1.2 v(lane_in)=0.8",
+        ".ic v(lane_ip)=1.2 v(lane_in)=0.8",
     ]
     return lines
 
@@ -173,7 +173,7 @@ class Workers:
         self.records = []
         self.folders = []
         for index in range(count):
-            folder = Path(run.folder) / f"worker{index}"
+            folder = Path(run.folder) / f"model{index}"
             if folder.exists():
                 shutil.rmtree(folder)
             spice.prepare(folder, run.corner, header=Path(run.folder) / "header.spice",
@@ -226,7 +226,7 @@ def read_table(path, columns):
 
 
 def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=False):
-    """Free-running front end at a band and vtune, vtune through the rdac's output network."""
+    """Free-running front end at a band and vtune, vtune held as the rdac's amplifier holds it."""
     lines = [
         f"model tuning band {band} vtune {vtune:.4f}",
         spice.includes(folder),
@@ -242,9 +242,10 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
         "vslip slip 0 0",
         f"vrst div_rst 0 {run.vdd}",
         instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
+        "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
         f"vvt vt_s 0 {vtune:.5g}",
-        "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u",
-        "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+        "xrvt vt_s vtune 0 rppd w=2u l=0.76u",
+        "xcvt vtune 0 cap_cmim w=46u l=46u",
     ]
     lines += front(folder, band, lanes=lanes, div32=div32)
     lines += [
@@ -261,18 +262,7 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
     return "\n".join(lines) + "\n"
 
 
-def tank_frequency(path):
-    data = read_table(path, 2)
-    time, diff = data[:, 0], data[:, 1]
-    keep = time >= TUNE_FROM
-    rises = measure.crossings(time[keep], diff[keep], 0.0, "rise")
-    amplitude = 0.5 * (diff[keep].max() - diff[keep].min())
-    if rises.size < 20 or amplitude < 0.05:
-        raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
-    return (rises.size - 1) / (rises[-1] - rises[0]), amplitude
-
-
-def settled_frequency(path, start=9e-9, window=3e-9):
+def settled_frequency(path, start=6e-9, window=2.5e-9):
     """Frequency once the tank's common mode has settled: windowed frequencies, each
     fitted to f_end + a exp(-t / tau), because a 30 ns run still drifts by a part in
     10^4 while the centre tap settles."""
@@ -280,7 +270,7 @@ def settled_frequency(path, start=9e-9, window=3e-9):
     time, diff = data[:, 0], data[:, 1]
     rises = measure.crossings(time, diff, 0.0, "rise")
     amplitude = 0.5 * np.ptp(diff[time >= start])
-    if rises.size < 40 or amplitude < 0.05:
+    if rises.size < 30 or amplitude < 0.05:
         raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
     return extrapolated_frequency(rises, start, window), amplitude
 
@@ -355,151 +345,70 @@ def rdac_transfer(text):
     missing = [code for code in DAC_CODES if code not in found]
     if missing:
         raise RunError(f"rdac transfer lacks codes {missing[:4]}")
-    weights = [found[1 << bit] - found[0] for bit in range(10)]
-    codes = np.arange(1024)
-    volts = found[0] + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    volts, _ = bit_table(found)
     lsb = (volts[-1] - volts[0]) / 1023
-    if lsb == 0:
-        raise RunError("the rdac does not move with its code")
     misses = {code: (found[code] - volts[code]) / lsb for code in DAC_CHECKS}
-    return [int(code) for code in codes], [float(value) for value in volts], misses
+    return list(range(1024)), [float(value) for value in volts], misses
 
 
 STEP_FROM, STEP_TO = 496, 528
-STEP_AT = 20e-9
-SLEEP_AT = 400e-9
+SLEEP_AT = 100e-9
+STEP_AFTER_WAKE = 100e-9
+STEP_WINDOW = 800e-9
 
 
 def rdac_wake_deck(run, folder, name):
-    """A code step, then 10 us of standby and the wake: vtune's settling and hold."""
+    """10 us of standby at a steady code and the wake, then a code step: vtune's hold
+    and its settling."""
     wake = SLEEP_AT + STANDBY_S
+    step = wake + STEP_AFTER_WAKE
     edge = 40e-12
-    lines = [f"model rdac settling and standby", spice.includes(folder)] + supplies(run.vdd)
+    lines = [f"model rdac standby and settling", spice.includes(folder)] + supplies(run.vdd)
     lines += [f"ven en_s 0 {pwl([(0, run.vdd), (SLEEP_AT, run.vdd), (SLEEP_AT + edge, 0), (wake, 0), (wake + edge, run.vdd)])}",
               "ren en_s en 200", instance(folder, "xbias", "bias"), rdac_nets(folder), "cvt vtune 0 60f", BIAS_NODESET]
     for bit in range(10):
         before = run.vdd if (STEP_FROM >> bit) & 1 else 0
         after = run.vdd if (STEP_TO >> bit) & 1 else 0
-        lines += [f"vdac{bit} dac{bit}_s 0 {pwl([(0, before), (STEP_AT, before), (STEP_AT + edge, after)])}",
+        lines += [f"vdac{bit} dac{bit}_s 0 {pwl([(0, before), (step, before), (step + edge, after)])}",
                   f"rdac{bit} dac{bit}_s dac{bit} 200"]
-    lines += [".option method=trap", ".control", f"tran 100p {wake + 400e-9:.6g} 0 2n", "rusage all",
+    lines += [".option method=trap", ".control", f"tran 100p {step + STEP_WINDOW:.6g} 0 2n", "rusage all",
               "set wr_singlescale", "option numdgt=8", f"wrdata {name}.txt v(vtune)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def rdac_wake(path, lsb_v):
+    """vtune's change over standby, its settling to half an LSB after the wake (none
+    when it moved less), and the time constant of a code step."""
     data = read_table(path, 2)
     time, vtune = data[:, 0], data[:, 1]
     wake = SLEEP_AT + STANDBY_S
-    held = vtune[time <= SLEEP_AT][-1]
-    tau = fits.time_constant(time[time <= SLEEP_AT], vtune[time <= SLEEP_AT], STEP_AT)
+    step = wake + STEP_AFTER_WAKE
+    held = float(np.interp(SLEEP_AT, time, vtune))
     at_wake = float(np.interp(wake, time, vtune))
     tolerance = 0.5 * lsb_v
-    try:
-        settle = fits.settling_time(time, vtune, wake, tolerance, final=held)
-    except fits.FitError:
-        # still outside at the end of the run: the tail's own decay gives the rest
-        tail = time > time[-1] - 100e-9
-        left = np.abs(vtune[tail] - held)
-        rate = -np.polyfit(time[tail], np.log(np.maximum(left, 1e-9)), 1)[0]
-        if rate <= 0:
-            raise RunError("vtune moves away from its held value after the wake")
-        settle = time[-1] - wake + math.log(left[-1] / tolerance) / rate
+    settle = fits.settling_time(time[time <= step], vtune[time <= step], wake, tolerance, final=held)
+    tau = fits.time_constant(time[time >= step], vtune[time >= step], step)
     return dict(vtune_tau_s=tau, standby_vtune_drift_v=at_wake - held, vtune_settle_s=float(settle))
 
 
 # ------------------------------------------------------------------------------
 # DTC and detector
 # ------------------------------------------------------------------------------
-DTC_CODES = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
-DTC_PERIOD = 4e-9
+DTC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1023)  # the line adds its bits' delays
+DETECTOR_ROUNDS = 2
 
 
-def dtc_deck(run, folder, name, codes=DTC_CODES, temp_c=None):
-    """One DTC into a bbpd, one code a reference cycle, each code set on ref's falling edge."""
-    first = 2e-9
-    stop = first + len(codes) * DTC_PERIOD
-    lines = [f"model dtc delays", spice.includes(folder)]
-    if temp_c is not None:
-        lines.append(f".temp {temp_c:g}")
-    lines += supplies(run.vdd)
-    lines += [f"vref ref_s 0 {pwl(reference(run.vdd, first, DTC_PERIOD, len(codes)))}", f"rref ref_s ref {REF_R}",
-              instance(folder, "xdtc", "dtc", refd="refd"), instance(folder, "xbbpd", "bbpd"),
-              "vdiv div_s 0 0", "rdiv div_s div 1k", "cw_refd refd 0 3f"]
-    for bit in range(10):
-        points = [(0.0, run.vdd if (codes[0] >> bit) & 1 else 0.0)]
-        for number, code in enumerate(codes[1:], start=1):
-            change = first + (number - 0.5) * DTC_PERIOD
-            points += [(change, points[-1][1]), (change + 30e-12, run.vdd if (code >> bit) & 1 else 0.0)]
-        lines += [f"vc{bit} dtc{bit}_s 0 {pwl(points)}", f"rc{bit} dtc{bit}_s dtc{bit} 1k"]
-    lines += [".option method=trap", ".control", f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}", "rusage all",
-              "set wr_singlescale", f"wrdata {name}.txt v(ref) v(refd)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def dtc_delays(path, codes, vdd):
-    data = read_table(path, 3)
-    time, ref, refd = data[:, 0], data[:, 1], data[:, 2]
-    rises = measure.crossings(time, ref, 0.5 * vdd, "rise")
-    outs = measure.crossings(time, refd, 0.5 * vdd, "rise")
-    if rises.size != len(codes) or outs.size != len(codes):
-        raise RunError(f"{path}: {rises.size} ref and {outs.size} refd edges for {len(codes)} codes")
-    delays = outs - rises
-    if np.any(delays <= 0) or np.any(delays >= DTC_PERIOD / 2):
-        raise RunError(f"{path}: a DTC delay lies outside the half period")
-    return [float(value) for value in delays]
-
-
-BBPD_REFD = 2e-9
-BBPD_READ = 4.5e-9
-
-
-def bbpd_deck(run, folder, name, skews):
-    """One detector a skew; div rises at refd's edge plus the skew."""
-    lines = [f"model detector offset", spice.includes(folder)] + supplies(run.vdd)
-    for index, skew in enumerate(skews):
-        start = BBPD_REFD + skew
-        lines += [f"vrefd{index} refd_s{index} 0 {pwl(reference(run.vdd, BBPD_REFD, 8e-9, 1, high=4e-9))}",
-                  f"rrefd{index} refd_s{index} refd{index} 100",
-                  f"vdiv{index} div_s{index} 0 {pwl([(0, 0), (start, 0), (start + 30e-12 / 0.8, run.vdd)])}",
-                  f"rdiv{index} div_s{index} div{index} 500",
-                  instance(folder, f"xpd{index}", "bbpd", refd=f"refd{index}", div=f"div{index}", early=f"early{index}"),
-                  f"cload{index} early{index} 0 3f"]
-    lines += [".option method=trap", ".control", f"tran 2p {BBPD_READ + 0.2e-9:.4g} 0 {MAX_STEP:.4g}", "rusage all"]
-    for index in range(len(skews)):
-        lines += [f"meas tran trefd{index} when v(refd{index})={0.5 * run.vdd:.4g} rise=1",
-                  f"meas tran tdiv{index} when v(div{index})={0.5 * run.vdd:.4g} rise=1",
-                  f"meas tran early{index} find v(early{index}) at={BBPD_READ:.4g}",
-                  f'echo "skew {index} $&tdiv{index} $&trefd{index} $&early{index}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bbpd_decisions(text, count, vdd):
-    """(skew, early) of each detector; an unsettled output or a missing line fails."""
-    found = {}
-    for index, div, refd, level in re.findall(r"^skew\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE):
-        found[int(index)] = (float(div) - float(refd), float(level))
-    if sorted(found) != list(range(count)):
-        raise RunError(f"detector run gave {len(found)} of {count} decisions")
-    results = []
-    for index in range(count):
-        skew, level = found[index]
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise RunError(f"detector {index} is unsettled at the read time ({level:.3f} V)")
-        results.append((skew, level > 0.5 * vdd))
-    return sorted(results)
-
-
-def flip(results):
-    """Last early and first late skew of decisions in order of skew; they must change once."""
-    decisions = [early for _, early in results]
-    changes = sum(1 for a, b in zip(decisions, decisions[1:]) if a != b)
-    if changes != 1 or not decisions[0] or decisions[-1]:
-        raise RunError("no single early-to-late flip among " +
-                       ", ".join(f"{s * 1e12:.2f}:{int(e)}" for s, e in results))
-    index = decisions.index(False)
-    return results[index - 1][0], results[index][0]
+def bit_table(found, bits=10):
+    """Value at every code of a binary-weighted block from code 0 and each single bit,
+    and the miss at the all-ones code, in units of the mean step."""
+    weights = [found[1 << bit] - found[0] for bit in range(bits)]
+    codes = np.arange(1 << bits)
+    table = found[0] + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    step = (table[-1] - table[0]) / (codes[-1])
+    if step == 0:
+        raise RunError("the block does not move with its code")
+    top = int(codes[-1])
+    return table, (found[top] - table[top]) / step if top in found else float("nan")
 
 
 # ------------------------------------------------------------------------------
@@ -522,14 +431,15 @@ def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges,
         f"vrst div_rst 0 {run.vdd}",
         instance(run.folder if folder is None else folder, "xpulse", "pulsegen",
                  wcode0="hi" if wcode & 1 else "lo", wcode1="hi" if wcode & 2 else "lo"),
+        "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
         f"vvt vt_s 0 {vtune:.5g}",
-        "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u",
-        "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+        "xrvt vt_s vtune 0 rppd w=2u l=0.76u",
+        "xcvt vtune 0 cap_cmim w=46u l=46u",
     ]
     body = front(folder, band)
     if wake is not None:
         # a waking core starts from its own standby state, not from a kick
-        body = [line for line in body if not line.startswith(".ic")]
+        body = [line for line in body if not line.startswith((".ic", "istart"))]
     lines += body
     lines += [
         f".ic v(vtune)={vtune:.5g}",
@@ -600,7 +510,7 @@ def relock_in_run(errors, tolerance=2e-12):
 # Detector path against temperature
 # ------------------------------------------------------------------------------
 PATH_CODE = 512
-PATH_EDGES = 3
+PATH_EDGES = 2
 PATH_CLOCK_R = 100
 
 
@@ -608,7 +518,7 @@ def path_deck(run, folder, name, temp_c, f_clock=F_TARGET, amplitude=0.4, common
     """The path delays that the align loop tracks: ref to inj, ref to refd, and the tank
     crossing to div, with a bench clock of the tank's swing in place of the tank."""
     first = 2e-9
-    stop = first + (PATH_EDGES - 1) * 8e-9 + 2e-9
+    stop = first + (PATH_EDGES - 1) * 8e-9 + 3e-9
     lines = [f"model detector path", spice.includes(folder), f".temp {temp_c:g}", ".option method=trap"]
     lines += supplies(run.vdd)
     lines += [
@@ -801,9 +711,9 @@ def nested_nets(folder, parent, parent_label, parent_map, label):
 # ------------------------------------------------------------------------------
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
-ISF_KICKS = 32
+ISF_KICKS = 24
 ISF_SPACING = 6             # oscillator cycles between kicks
-ISF_SETTLE = 24e-9          # free run before the first kick, also the snapshot window
+ISF_SETTLE = 16e-9          # free run before the first kick, also the snapshot window
 ISF_CHARGE = 2e-15
 ISF_WIDTH = 10e-12
 SNAPSHOTS = 8
@@ -822,7 +732,7 @@ def isf_deck(run, folder, name, band, vtune, f_osc, inner):
     lines += [
         f"ven en 0 {run.vdd}", "vref ref 0 0", "vinjen inj_en 0 0", "vslip slip 0 0", f"vrst div_rst 0 {run.vdd}",
         instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
-        f"vvt vt_s 0 {vtune:.5g}", "xrvt vt_s vtune 0 rppd w=0.5u l=19.1u", "xcvt vtune 0 cap_cmim w=25.8u l=25.8u",
+        f"vvt vt_s 0 {vtune:.5g}", "xrvt vt_s vtune 0 rppd w=2u l=0.76u", "xcvt vtune 0 cap_cmim w=46u l=46u",
         "* charge into tank_p and out of tank_n",
         f"ikick tank_n tank_p {pwl(points)}",
     ]
@@ -985,8 +895,9 @@ def edge_snapshots(folder, table, saves, vdd):
             wave = column[f"v({mapping[output]})"]
             level = 0.5 * vdd
         rises = measure.crossings(time, wave, level, "rise")
+        rises = rises[rises < time[-1] - 0.3e-9]
         if rises.size < 2:
-            raise RunError(f"{key}: its output gave {rises.size} rising crossings")
+            raise RunError(f"{key}: its output gave {rises.size} whole rising edges")
         when = rises[-1]
         slope = np.gradient(wave, time)
         values = {}
@@ -1032,10 +943,6 @@ def edge_jitter(freq, density, slew, rise):
 # ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
-
-
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 class Fitter:
@@ -1112,8 +1019,13 @@ def operating_point(params, target=None):
     return best[0], best[1]
 
 
-def fit(run, noise=True, workers=WORKERS):
-    """Block runs at run.corner and the model's parameters fitted to them."""
+def fit(run, noise=True, workers=WORKERS, aperture=False):
+    """Block runs at run.corner and the model's parameters fitted to them.
+
+    noise adds the impulse-sensitivity and .noise runs that the jitter lines need;
+    aperture adds the detector's regeneration, dead zone and noise runs, which cost
+    about four CPU-minutes and are left to the make targets.
+    """
     fitter = Fitter(run, workers)
     vdd = run.vdd
     temp_c = corner_temperature(run)
@@ -1125,9 +1037,9 @@ def fit(run, noise=True, workers=WORKERS):
     # --------------------------------------------------------------------------
     # First round: tuning, DAC, DTC, detector, bias, path
     # --------------------------------------------------------------------------
-    plan = [(band, middle, None) for band in (0, TUNE_BAND, 15)]
-    plan += [(TUNE_BAND, low + share * span, None) for share in (0.0, 0.25, 0.75, 1.0)]
-    plan += [(TUNE_BAND, middle, other), (TUNE_BAND, high, other)]
+    plan = [(band, middle, None) for band in TUNE_BANDS]
+    plan += [(TUNE_BAND, low + share * span, None) for share in TUNE_SHARES]
+    plan += [(TUNE_BAND, middle, other), (TUNE_BAND, low, other)]
 
     def tuning(band, vtune, temp):
         def task(folder, simulate):
@@ -1146,19 +1058,33 @@ def fit(run, noise=True, workers=WORKERS):
         return folder / "rdac_wake.txt"
 
     def dtc_task(folder, simulate):
-        simulate(dtc_deck(run, folder, "dtc"), "dtc")
-        return dtc_delays(folder / "dtc.txt", DTC_CODES, vdd)
+        import r2_dtc_step
+        found = r2_dtc_step.delays(folder, spice.includes(folder), vdd, DTC_CODES, name="dtc")
+        fitter.pool.note(folder, "dtc_0")
+        return found
 
-    def bbpd_task(folder, simulate):
-        lower, upper = -20e-12, 60e-12
-        for round_index in range(3):
-            skews = list(np.linspace(lower, upper, 9))
-            name = f"bbpd_{round_index}"
-            results = bbpd_decisions(simulate(bbpd_deck(run, folder, name, skews), name), len(skews), vdd)
-            early, late = flip(results)
-            by_skew = {skew: offset for (skew, _), offset in zip(results, sorted(skews))}
-            lower, upper = by_skew[early], by_skew[late]
-        return 0.5 * (early + late), late - early
+    def detector_task(folder, simulate):
+        import bbpd_offset
+        includes = spice.includes(folder)
+        flip = bbpd_offset.offset(folder, includes, vdd, name="bbpd", rounds=DETECTOR_ROUNDS)
+        names = [f"bbpd_{number}" for number in range(DETECTOR_ROUNDS)]
+        found = noisy = None
+        if aperture:
+            last = f"bbpd_{DETECTOR_ROUNDS - 1}"
+            slope = bbpd_offset.div_slope(bbpd_offset.read_table(folder / f"{last}.txt",
+                                                                 1 + 3 * bbpd_offset.POINTS), bbpd_offset.POINTS, vdd)
+            try:
+                found = bbpd_offset.aperture(folder, includes, vdd, flip["source"], name="bbpd_aperture")
+                noisy = bbpd_offset.noise(folder, includes, vdd, found["tau"], slope, name="bbpd_noise")
+            except measure.MeasureError as error:
+                # kept in the set's checks; the model then takes the detector as noiseless
+                found = {"failed": str(error)}
+            names += [name for name in ["bbpd_aperture_late", "bbpd_aperture_early", "bbpd_noise"] +
+                      [f"bbpd_aperture_after_{side}_{number}" for side in ("late", "early") for number in range(3)]
+                      if (folder / f"{name}.log").is_file()]
+        for name in names:
+            fitter.pool.note(folder, name)
+        return flip, found, noisy
 
     def bias_task(folder, simulate):
         import bias_restart
@@ -1177,7 +1103,7 @@ def fit(run, noise=True, workers=WORKERS):
             return found
         return task
 
-    tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "bbpd": bbpd_task,
+    tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "detector": detector_task,
                   "bias": bias_task, "path": path_task(temp_c, saves), "path_other": path_task(other, ())})
     if noise:
         def coil_task(folder, simulate):
@@ -1193,7 +1119,8 @@ def fit(run, noise=True, workers=WORKERS):
 
     # tuning law and drift
     points_tuning = [(band, vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan]
-    law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None])
+    law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None], TUNE_BAND,
+                          middle)
     fit_error = law.pop("fit_error_pct")
     dac_codes, dac_vtune, dac_misses = first["rdac"]
     params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
@@ -1209,9 +1136,15 @@ def fit(run, noise=True, workers=WORKERS):
     params.vtune_wake_error_v = wake["standby_vtune_drift_v"]
 
     # DTC, detector, path
-    params.dtc_codes = list(DTC_CODES)
-    params.dtc_delay_s = list(first["dtc"])
-    params.detector_offset_s, resolved = first["bbpd"]
+    table, dtc_miss = bit_table(first["dtc"])
+    params.dtc_codes = list(range(1024))
+    params.dtc_delay_s = [float(value) for value in table]
+    flip, window, detector_noise = first["detector"]
+    params.detector_offset_s = flip["offset"]
+    if aperture and "failed" not in window:
+        params.detector_hysteresis_s = window["hysteresis"]
+        params.detector_noise_s = math.hypot(detector_noise["seconds"], window["window"] / math.sqrt(12))
+    resolved = flip["resolved"]
     here, there = first["path"], first["path_other"]
     drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
     params.path_tc_s_per_c = drift / (other - temp_c)
@@ -1222,14 +1155,16 @@ def fit(run, noise=True, workers=WORKERS):
     # Second round: injection, start-up, impulse sensitivity and snapshots
     # --------------------------------------------------------------------------
     band, vtune = operating_point(params)
-    f_free = float(laws.frequency(params, band, vtune))
+    law_free = float(laws.frequency(params, band, vtune))
+    f_free = law_free
 
     def prc_task(folder, simulate):
         import r7_injector
+        # The response is measured against the loaded law's frequency, which the model's
+        # drift also takes; the injector's own free run would cost as much again.
         found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
-                                     pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
-        for name in ("prc_free", "prc"):
-            fitter.pool.note(folder, name)
+                                     f_free_hz=f_free, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
+        fitter.pool.note(folder, "prc")
         return found
 
     def startup_task(folder, simulate):
@@ -1238,7 +1173,12 @@ def fit(run, noise=True, workers=WORKERS):
                                STARTUP_STOP, wake=WAKE_AT, wcode=params.wcode), "startup")
         return read_table(folder / "startup.txt", 4)
 
-    second = {"prc": prc_task, "startup": startup_task}
+    def loaded_task(folder, simulate):
+        name = "tune_loaded"
+        simulate(tune_deck(run, folder, band, vtune, name, lanes=True, div32=True), name)
+        return settled_frequency(folder / f"{name}.txt")[0]
+
+    second = {"loaded": loaded_task, "startup": startup_task}
     if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
@@ -1273,6 +1213,16 @@ def fit(run, noise=True, workers=WORKERS):
         second.update({"isf": isf_task, "edges": edges_task})
     later = fitter.simulate(second)
 
+    # The tuning runs load the quaddivs with capacitors for speed. One run with the lane
+    # buffers and div32 scales the law onto the loads of the loop, so that the injector's
+    # grid and the model's drift both stand on the loaded frequency.
+    scale = later["loaded"] / law_free
+    for name in ("lc_fixed", "lc_step", "lc_grade"):
+        setattr(params, name, getattr(params, name) / scale ** 2)
+    params.var_lc = [value / scale ** 2 for value in params.var_lc]
+    f_free = law_free * scale
+    later.update(fitter.simulate({"prc": prc_task}))
+
     injection = later["prc"]
     points = injection.curve[:, :2]
     params.pulse_delay_s = injection.pulse_delay_s
@@ -1285,17 +1235,21 @@ def fit(run, noise=True, workers=WORKERS):
     grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
     params.startup_s = max(grown - params.bias_restart_s, 0.0)
     params.startup_error_s = errors[0][1]
+    params.wake_drift_rad, params.wake_drift_tau_s, steady_drift = loop.wake_drift(params, [e for _, e in errors])
     params.vtune_settle_s = wake["vtune_settle_s"]
     settled = relock_in_run(errors)
-    params.checks = {"startup_grown_s": grown, "relock_in_run_s": None if settled is None else settled - WAKE_AT,
+    params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift, "relock_in_run_s": None if settled is None else settled - WAKE_AT,
                      "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
                      "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
                                   "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
                                   "dip_pct": injection.dip_pct},
-                     "dac_sum_miss_lsb": dac_misses,
+                     "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
+                     "detector": window if not aperture or "failed" in window else
+                     {"tau_s": window["tau"], "window_s": window["window"], "dead_zone_s": window["dead_zone"],
+                      "noise_s": detector_noise["seconds"]},
                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
-                     "tuning_points": [list(point) for point in points_tuning],
+                     "tuning_points": [list(point) for point in points_tuning], "loaded_scale": scale,
                      "path": {key: value for key, value in here.items() if key != "snapshot"},
                      "path_other": there, "other_temp_c": other}
     if noise:
@@ -1400,8 +1354,8 @@ def plants(workers, corners=PLANT_CORNERS):
     failed = []
     for corner in corners:
         try:
-            params = fit(hand_run(corner, "plants"), noise=False, workers=workers)
-        except (RunError, spice.SimulationError, fits.FitError) as error:
+            params = fit(hand_run(corner, "plants"), noise=False, workers=workers, aperture=True)
+        except (RunError, spice.SimulationError, fits.FitError, measure.MeasureError) as error:
             print(f"plant_{corner}.json not written: {error}")
             failed.append(corner)
             continue
@@ -1450,7 +1404,7 @@ def crossings(workers):
             params = fit(run, noise=True, workers=workers)
             found = figures(run, params)
             print(f"{corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
-        except (RunError, spice.SimulationError, fits.FitError, ValueError) as error:
+        except (RunError, spice.SimulationError, fits.FitError, measure.MeasureError, ValueError) as error:
             print(f"{corner}: failed: {error}")
     return 0
 

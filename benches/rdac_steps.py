@@ -23,8 +23,8 @@ SUPPLY_STEP = 0.01
 
 # Carry timeline (ns)
 UP_AT_NS = 20
-DOWN_AT_NS = 620
-STOP_NS = 1220
+DOWN_AT_NS = 1020
+STOP_NS = 2020
 EDGE_PS = 40
 SETTLE_LSB = 0.5
 
@@ -64,10 +64,10 @@ def circuit(sources):
         "Rtie9 ibias9 vss 1",
         "",
         "* tank centre tap and the varactor pair, gates on vtune",
-        "XRcentre vref centre vss rppd w=1u l=3.6u",
-        "XCcentre centre vss cap_cmim w=26u l=26u",
-        "XVarp centre vtune centre vss sg13_lv_nmos w=50u l=0.25u ng=25 rfmode=1 as=5.4p ad=5.4p ps=56u pd=56u",
-        "XVarn centre vtune centre vss sg13_lv_nmos w=50u l=0.25u ng=25 rfmode=1 as=5.4p ad=5.4p ps=56u pd=56u",
+        "XRcentre vref centre vss rppd w=2u l=3.6u",
+        "XCcentre centre vss cap_cmim w=80u l=80u",
+        "XVarp centre vtune centre vss sg13_lv_nmos w=50u l=0.25u ng=5 rfmode=1 as=10.2p ad=10.2p ps=62u pd=62u",
+        "XVarn centre vtune centre vss sg13_lv_nmos w=50u l=0.25u ng=5 rfmode=1 as=10.2p ad=10.2p ps=62u pd=62u",
         "",
         ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38",
     ]
@@ -210,9 +210,11 @@ def settling(time, volts, start, stop, tolerance):
     outside = np.nonzero(np.abs(v - v[-1]) > tolerance)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(t) - 1:
+    settled = t[outside[-1] + 1]
+    # a tail shorter than a tenth of the window means the value was still moving
+    if t[-1] - settled < 0.1 * (t[-1] - t[0]):
         raise ValueError("output never settles inside the window")
-    return t[outside[-1] + 1] - start
+    return settled - start
 
 
 def glitch(time, volts, start, stop):

@@ -11,22 +11,27 @@
 * string never move.
 
 * bandgap core, about 2.3 uA a branch at tt
-XPbg1    bga         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u  $ weak inversion, long for a low gds at 0.3 V of headroom
-XPbg2    bgb         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
-XPbg3    bgc         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbg1    bka         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u  $ weak inversion, long for a low gds
+XPbg2    bkb         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbg3    bkc         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+* The cascodes give the three copies the same drain voltage, about 0.2 V below
+* vdd, whatever the emitters do with temperature, so vref does not follow vdd.
+XPbk1    bga         bgk   bka  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbk2    bgb         bgk   bkb  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbk3    bgc         bgk   bkc  vdd  sg13_lv_pmos w=32u   l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u
+XPbkd    bgk         bgk   vdd  vdd  sg13_lv_pmos w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ cascode bias, about 0.6 V below vdd
+XRbk     bgk         vss   vss       rhigh        w=0.5u  l=169.1u                                        $ 500 kOhm, about 1 uA
 XQ1      vss         vss   bga       pnpMPA       a=8p    p=12u                                           $ 8 um2 keeps VEB near 0.8 V at -40 C
-XQ8      vss         vss   bge       pnpMPA       a=64p   p=96u                                           $ eight units
-XR1      bgb         bge   vss       rhigh        w=0.5u  l=19.85u                                        $ 54 kOhm, VT ln 8 / R1 near 1 uA
+XQ8      vss         vss   bge       pnpMPA       a=192p  p=288u                                          $ 24 units, VT ln 24 = 82 mV
+XR1      bgb         bge   vss       rhigh        w=0.5u  l=30.33u                                        $ 82 kOhm, VT ln 24 / R1 near 1 uA
 XR2a     bga         vss   vss       rhigh        w=0.5u  l=198.5u                                        $ 540 kOhm, R2 / R1 = 10 for a flat vref
 XR2b     bgb         vss   vss       rhigh        w=0.5u  l=198.5u
-* bgc sits near the emitters' 0.7 V, so XPbg3 sees the drain voltage of XPbg1
-* and the copy does not follow vdd.
 XR3top   bgc         bgr   vss       rhigh        w=0.5u  l=69.8u                                         $ 190 kOhm
 XR3      bgr         vss   vss       rhigh        w=0.5u  l=48.2u                                         $ 131 kOhm sets 0.30 V
 
 * error amplifier
-XNea1    bgd         bgb   bgt  vss  sg13_lv_nmos w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ inputs at VEB, 0.6 to 0.85 V
-XNea2    bgg         bga   bgt  vss  sg13_lv_nmos w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XNea1    bgd         bgb   bgt  vss  sg13_lv_nmos w=8u    l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u  $ inputs at VEB, 0.6 to 0.85 V
+XNea2    bgg         bga   bgt  vss  sg13_lv_nmos w=8u    l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.7u pd=16.7u
 XPea1    bgd         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u  $ XPbg1's current density, so both drains sit alike
 XPea2    bgg         bgd   vdd  vdd  sg13_lv_pmos w=18u   l=8u    ng=2 as=6.12p  ad=3.42p  ps=37.4u pd=18.8u
 XRtail   bgt         vss   vss       rhigh        w=0.5u  l=73.5u                                         $ 200 kOhm tail, no second loop to start
@@ -62,12 +67,12 @@ XNbsink  vref        bfx   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1 as=0.68p 
 XNenb    enb         en    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives six small gates
 XPenb    enb         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ twice XNenb
 
-* beta multiplier, 50 uA a branch
-XP3      vbp         vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u  $ gm/ID 8 at 50 uA, tables/gmid_pmos_tt.csv
+* beta multiplier, 20 uA a branch
+XP3      vbp         vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u  $ gm/ID 12 at 20 uA, tables/gmid_pmos_tt.csv
 XP4      vbn         vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u  $ matches XP3
-XN1      vbn         vbn   vss  vss  sg13_lv_nmos w=10u   l=0.5u  ng=2 as=3.4p   ad=1.9p   ps=21.4u pd=10.8u  $ gm/ID 12 at 50 uA, tables/gmid_nmos_tt.csv
+XN1      vbn         vbn   vss  vss  sg13_lv_nmos w=10u   l=0.5u  ng=2 as=3.4p   ad=1.9p   ps=21.4u pd=10.8u  $ gm/ID 17 at 20 uA, tables/gmid_nmos_tt.csv
 XN2      vbp         vbn   rs   vss  sg13_lv_nmos w=40u   l=0.5u  ng=8 as=9.1p   ad=7.6p   ps=53.6u pd=43u    $ K = 4 against XN1
-XR       rs          vss   vss       rppd         w=2u    l=13u                                           $ 1.7 kOhm sets 50 uA at tt
+XR       rs          vss   vss       rppd         w=2u    l=29u                                           $ 3.8 kOhm sets 20 uA at tt
 
 * start-up
 * XNkick pulls vbp into vbn until vbn turns XNsense on. XPweak is long so that its
@@ -81,27 +86,19 @@ XNkick   vbp         kick  vbn  vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p 
 XPoff    vbp         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps vbp in a few ns
 XNoff    vbn         enb   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps vbn in a few ns
 
-* filter capacitors
-* Both capacitors are switched off the core in standby and keep their charge.
-* They are kept small because the charge they share with the clamped gates on
-* wake is what sets the restart time (0.6 pF on vbp gave 34 ns at tt).
-XNcapp   vbp         en    cp   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ transmission gate at mid-rail
-XPcapp   vbp         enb   cp   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ transmission gate at mid-rail
-XCp      vdd         cp              cap_cmim     w=8u    l=8u                                            $ 96 fF
-XNcapn   vbn         en    cn   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ vbn near 0.4 V, NMOS suffices
-XCn      cn          vss             cap_cmim     w=14u   l=14u                                           $ 294 fF
-
-* outputs, each a copy of XP4
-* An output copies XP4 best when its consumer's diode sits near vbn (0.38 V at tt).
-XPogblc  ibias_gblc  vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoqdl   ibias_qdl   vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoqdf   ibias_qdf   vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoc2c0  ibias_c2c0  vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoc2c1  ibias_c2c1  vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoc2c2  ibias_c2c2  vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoc2c3  ibias_c2c3  vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoc2cf  ibias_c2cf  vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
-XPoc2cd  ibias_c2cd  vbp   vdd  vdd  sg13_lv_pmos w=6u    l=0.26u ng=2 as=2.04p  ad=1.14p  ps=13.4u pd=6.76u
+* outputs
+* gblc and both quaddivs mirror 50 uA, 2.5 times XP4. The six cml2cmos inputs
+* only terminate their lines in a diode, so they get 5 uA, a quarter of XP4.
+* An output copies XP4 best when its consumer's diode sits near vbn.
+XPogblc  ibias_gblc  vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
+XPoqdl   ibias_qdl   vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
+XPoqdf   ibias_qdf   vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
+XPoc2c0  ibias_c2c0  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XPoc2c1  ibias_c2c1  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XPoc2c2  ibias_c2c2  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XPoc2c3  ibias_c2c3  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XPoc2cf  ibias_c2cf  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XPoc2cd  ibias_c2cd  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
 
 * wire estimates
 Cwvbp    vbp         vss   30f
@@ -109,14 +106,16 @@ Cwvbn    vbn         vss   10f
 Cwrs     rs          vss   5f
 Cwkick   kick        vss   2f
 Cwenb    enb         vss   3f
-Cwcp     cp          vss   3f
-Cwcn     cn          vss   3f
 Cwbga    bga         vss   4f
 Cwbgb    bgb         vss   4f
 Cwbgc    bgc         vss   3f
 Cwbge    bge         vss   3f
 Cwbgr    bgr         vss   3f
 Cwbgg    bgg         vss   10f
+Cwbgk    bgk         vss   3f
+Cwbka    bka         vss   2f
+Cwbkb    bkb         vss   2f
+Cwbkc    bkc         vss   2f
 Cwbgd    bgd         vss   3f
 Cwbgt    bgt         vss   2f
 Cwbgs    bgs         vss   2f

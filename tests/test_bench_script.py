@@ -155,9 +155,10 @@ def test_law_polynomial_holds_the_fitted_law(plant):
 
 
 def test_local_law_takes_over_from_the_fitted_one(plant):
-    local = np.array([0.0, 0.0, -5e8, 4.1e9])
+    middle = 0.5 * (plant.dac_vtune[0] + plant.dac_vtune[-1])
+    local = np.array([0.0, 0.0, -5e8, 4.0e9 + 5e8 * middle])
     blocks = blocks_of(plant, local=local)
-    assert blocks.frequency(0.2) == pytest.approx(4.0e9)
+    assert blocks.frequency(middle + 0.01) == pytest.approx(4.0e9 - 5e6)
     assert list(blocks.law_polynomial((0.1, 0.3))) == list(local)
     band, codes = loop_runs.choose_codes(plant, [2e6, 0.0], law=lambda band, vtune: np.polyval(local, vtune),
                                          bands=[blocks.band])

@@ -29,6 +29,7 @@ LONG_STEP_EDGE = 3
 LONG_RELEASE = 3
 LONG_TRACK = 4
 LONG_FIRST_SKIP = 10
+LONG_REACH_PS = 5
 
 
 # ------------------------------------------------------------------------------
@@ -141,7 +142,16 @@ def long(run):
     figures = block_figures(blocks)
     figures.update({"long_lfsr_seed": seed, "long_ftl_decisions": len(decisions)})
     figures.take("long_lock_err_ps", lambda: measure.peak_to_peak(errors, loop_runs.JUDGED) * 1e12)
-    figures.take("long_ftl_sign", lambda: measure.ftl_sign(decisions, start, end, blocks.cancel(preset)))
+    figures.take("long_threshold_miss_ps", lambda: loop_runs.threshold_miss(run, blocks, result) * 1e12)
+
+    def sign():
+        # An FTL decision means nothing while the align loop has not brought the
+        # threshold onto div, which it can cross at one code a cycle.
+        if abs(figures.get("long_threshold_miss_ps", float("inf"))) > LONG_REACH_PS:
+            raise measure.MeasureError("the detector's threshold never met div in the run")
+        return measure.ftl_sign(decisions, start, end, blocks.cancel(preset))
+
+    figures.take("long_ftl_sign", sign)
     figures.take("long_power_mw", lambda: measure.average_power(
         waves["time"], waves["supply"], run.vdd, refs[-1] - loop_runs.JUDGED * T_REF, refs[-1]) * 1e3)
     figures.take("long_cycle_slips", lambda: measure.cycle_slips(result["rises"], result["pulses"], loop_runs.MULTIPLE))

@@ -872,6 +872,18 @@ def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=
             "trace": trace, "presets": presets, "preset": preset}
 
 
+def threshold_miss(run, blocks, result):
+    """How far the detector's threshold (refd plus its offset) lay from div over the
+    run's last reference edge, late positive."""
+    waves = result["waves"]
+    refd = measure.crossings(waves["time"], waves["refd"], run.vdd / 2, "rise")
+    div = measure.crossings(waves["time"], waves["div"], run.vdd / 2, "rise")
+    if refd.size == 0 or div.size == 0:
+        raise measure.MeasureError("the run holds no refd or div edge")
+    nearest = div[np.argmin(np.abs(div - refd[-1]))]
+    return float(refd[-1] + blocks.params.detector_offset_s - nearest)
+
+
 def transistor_figures(run, blocks, result, step_edge=STEP_EDGE, after=AFTER_STEP):
     """The transistor run's figures, each as a function so that one that cannot be
     measured leaves the others."""
@@ -908,4 +920,5 @@ def transistor_figures(run, blocks, result, step_edge=STEP_EDGE, after=AFTER_STE
         return abs(errors[step_edge - 1] - errors[step_edge - 2]) * 1e12
 
     return {"cycle_slips": slips, "step_left_pct": left, "power_mw": power, "model_agree_pct": agree,
-            "transistor_preroll_change_ps": settled_before}
+            "transistor_preroll_change_ps": settled_before,
+            "transistor_threshold_miss_ps": lambda: threshold_miss(run, blocks, result) * 1e12}

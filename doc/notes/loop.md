@@ -66,8 +66,10 @@ the same kick as the tuning runs and the first reference edge is at 2 ns. The wr
 injection on, div is released on edge 2 and decisions start on edge 3. Five pulses pull the tank in before the
 reference steps 20 ps late at edge 5, and the run ends just after the pulse of edge 15. transistor_preroll_change_ps
 prints how much the error still moved between edges 3 and 4. The seed puts no skip inside the run, and the DTC
-preset comes from the model's path (lock phase, divider latency and detector offset). Over ten cycles only the
-injection moves the tank, so the detector plays no part in the run's figures.
+preset comes from the model's path (lock phase, divider latency and detector offset), taking the tank crossing
+that puts the threshold nearest the DTC's middle, since which crossing the release picks is not known before the
+run. transistor_threshold_miss_ps prints how far the threshold lay from div at the last edge. Over ten cycles only
+the injection moves the tank, so the detector plays no part in the run's figures.
 
 Logic outputs pass an inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the logic's own
 supply, so power_mw holds the IP alone. Bridge and d_cosim delays are 1 ps.
@@ -138,6 +140,14 @@ The fit took 641 s of wall time in a run of its own and the rest of this run 104
 workers on a machine that other runs kept loaded, against the 30 allowed. The transistor run lies on the critical
 path after the fit and the tuning runs. It takes 70 617 steps for 122 ns, a 1.7 ps mean step against 24 400 steps at
 the 5 ps maximum, because the front end's own edges set the step.
+
+The whole 40-cycle transistor run (`make loop-long`), preset to +2 MHz with the reference 20 ps late from edge 3,
+ran at tt from the same fit: long_lock_err_ps 0.88 over edges 30 to 39, long_power_mw 14.47, long_cycle_slips 0,
+2275 s of CPU and 182 721 steps. Its two FTL decisions both lowered the DAC, but that says nothing: div landed
+808 ps after the reference, below the DTC's range at these codes, so the detector read early on every edge while the
+align loop walked the DTC down one code a cycle and the threshold still lay 1.23 ns from div at the end. The
+sequencer's ALIGN slips the divider into range, which a run started from presets does not do. The script now leaves
+long_ftl_sign unmeasured when long_threshold_miss_ps exceeds 5 ps.
 
 The settling runs near the FTL's null (`make loop-null`, design review R13) ran the same way at tt, from the same
 fit: lock_err_ps 0.10 at +0.06 MHz (the code nearest 0) and 0.10 at −0.47 MHz, both within the 5 ps limit.

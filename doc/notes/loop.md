@@ -11,8 +11,9 @@ or shared between corners or benches, and every printed figure names its run by 
 transistor_) or is one of the six figures that the limits judge. The CPU time and step count of every run are
 printed with it.
 
-The runs of one corner are listed below in the order the script makes them. Runs on the same line go to two worker
-folders at once, each ngspice on one thread.
+The runs of one corner are listed below in the order the script makes them. The tuning runs of one round, the two
+settling runs and the transistor run go to parallel worker folders (four by default, LOOP_WORKERS sets the count),
+each ngspice on one thread.
 
 | run | deck | gives |
 |---|---|---|
@@ -32,19 +33,20 @@ The fitted law spans every band and can miss a point near the presets by tens of
 off, so it gives only the first band. The band is checked by tuning runs at both ends of the DAC's range and moved
 until it holds both outer presets. Up to three rounds of inverse interpolation then place runs on the outer presets,
 until both lie within 0.5 MHz, and a cubic through the two runs on each side of 32 × f_ref is the local law f(vtune)
-that sets the DAC codes and drives the settling run's tank. The tuning runs drift by about 0.5 MHz across their
-10 ns window at tt (block_tune_drift_mhz), which bounds the local law's accuracy.
+that sets the DAC codes and drives the settling run's tank. The tuning runs drifted by up to 1.3 MHz between the
+halves of their 10 ns window at tt (block_tune_drift_mhz), which bounds the local law's accuracy while the
+oscillator's start-up tail lasts (section 3).
 
 ### 1.2 Settling run
 
 The settling run replaces the tank and both dividers with a phase-domain model and keeps bias, pulsegen, rdac, dtc
-and bbpd as transistors. The tank's phase is 2π f0 t + v(th), with f0 = 32 × f_ref, and th is a 1 F node fed by
-2π (f(vtune) − f0), with f the local law at the transistor rdac's vtune. While inj is high, a second node thp follows the fitted phase response
-at the landing phase with an 8 ps time constant, and th takes the same change, so a whole pulse gives the whole
-response whatever its width. A third node tp counts the time since inj rose, so that the response is read at the
-phase the tank had when inj crossed vdd/2, less the part of the kick already given. The response is the model's,
-projected on the fewest harmonics of twice the landing phase that hold it within 0.02°. tp and thp forget a pulse
-with a 1 ns time constant once inj is low, which leaves 4e-4 of a pulse at the next one.
+and bbpd as transistors. The tank's phase is 2π f0 t + v(th), with f0 = 32 × f_ref, and th is a 1 F node fed by 2π
+(f(vtune) − f0), with f the local law at the transistor rdac's vtune. While inj is high, a second node thp follows
+the fitted phase response at the landing phase with an 8 ps time constant, and th takes the same change, so a whole
+pulse gives the whole response whatever its width. A third node tp counts the time since inj rose, so that the
+response is read at the phase the tank had when inj crossed vdd/2, less the part of the kick already given. The
+response is the model's, projected on the fewest harmonics of twice the landing phase that hold it within 0.02°. tp
+and thp forget a pulse with a 1 ns time constant once inj is low, which leaves 4e-4 of a pulse at the next one.
 
 div is tanh(κ sin((2π f0 t + v(th) − ψ)/32)) through 500 ohm, with κ for a 30 ps rise, the edge with which the
 model's runs measure the detector's offset. ψ puts div's locked edge on the detector's threshold at DTC code 640,
@@ -151,6 +153,10 @@ long_ftl_sign unmeasured when long_threshold_miss_ps exceeds 5 ps.
 
 The settling runs near the FTL's null (`make loop-null`, design review R13) ran the same way at tt, from the same
 fit: lock_err_ps 0.10 at +0.06 MHz (the code nearest 0) and 0.10 at −0.47 MHz, both within the 5 ps limit.
+
+`make crossings-loop` (block and settling runs at slow_cold, fast_hot_low, ss_passive_bcs and ff_passive_wcs) has
+not run: the model's fit in main stops before the settling runs at every corner tried so far, and the hand run's
+relaxed fit is not a sign-off fit. The loop bench has not run at slow or fast for the same reason.
 
 An earlier form of the bench, with its own injection fit, ran on the cells before the vref tank, the new injection
 pair and the AC-coupled dividers: lock_err_ps 0.13 at +2 MHz, 208.6 at −2 MHz (no lock below the one-sided range),

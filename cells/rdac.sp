@@ -125,7 +125,7 @@ XNr4       rfoot     rmid   vss       vss  sg13_lv_nmos w=2u   l=2u    ng=1 as=0
 XCrgate    rgate     vss                   cap_cmim     w=20u  l=20u      $ 0.6 pF dominant pole; 0.3 pF rang at fast
 XNrfol     rfx       rgate  vlad      vss  sg13_lv_nmos w=16u  l=0.5u  ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XPrsrc     rfx       pbias  vdd       vdd  sg13_lv_pmos w=96u  l=2u    ng=12 as=20.6p ad=18.2p ps=117u pd=101u  $ twelve units, above the ladder's 4.5 uA at -40 C
-XNrsink    vlad      rfx    vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNrsink    vlad      rfx    vss       vss  sg13_lv_nmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, so rfx keeps XNrfol saturated at 105 C
 XCreserve  vlad      vss                   cap_cmim     w=115u l=115u     $ 20 pF, 7 mV for the 0.15 pC of a major carry
 * A step's charge is drawn within a nanosecond, much faster than XPrsrc can
 * supply it. rfx falls when vlad sags, and XCboost carries that onto rboost, so

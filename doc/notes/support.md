@@ -32,164 +32,280 @@ mid-rail.
 
 ### 2.1 Design
 
-bias is a beta-multiplier reference. XN1 and XN2 (K = 4) share their gates at vbn, and a 1.7 kohm rppd under XN2
-sets 50 uA in each branch at tt. The PMOS pair XP3 and XP4 closes the loop at vbp, and each of the nine outputs is
-a copy of XP4 that sources 50 uA into its consumer's diode. An output matches XP4 best when the consumer's diode
-sits near vbn (0.38 V at tt). The current is set for constant gm of the NMOS pair, not for constant current, so it
-moves with temperature and process (section 2.3).
+bias holds two references. A bandgap gives vref, the IP's one supply-independent voltage, from which the tank's
+centre tap and the rdac hang. A beta multiplier gives the currents of the core, the dividers and the lane buffers.
+vref stays on through standby, so the tank's DC and vtune never move, and only the beta multiplier stops.
 
-A start-up branch senses vbn. While the core is off, XPweak pulls node kick high and XNkick draws current from vbp
-into vbn until XNsense turns on and pulls kick back below 0.15 V.
+The bandgap is a current-mode (Banba) core on two pnpMPA emitters of 8 um2 and 192 um2 (24 units). Its error
+amplifier holds both emitter nodes equal, so VT ln 24 lies across R1 (82 kohm) and VEB across each R2 (540 kohm). The
+sum of the two currents, about 2.3 uA a branch at tt, is copied into R3 (131 kohm) to give 0.30 V. The three copies
+are cascoded and biased about 0.2 V below vdd, so they see the same drain voltage whatever the emitters do with
+temperature. A weak start-up pulls the mirror gate down until the emitters conduct.
 
-### 2.2 Standby
+A unity-gain buffer drives vref. Its input stage is a PMOS pair at 0.3 V with a cascoded NMOS mirror, and its output
+is a flipped voltage follower (XNbfol, XPbsrc, XNbsink) that sources up to about 12 uA and sinks without limit. The
+follower's local loop gives vref an output impedance of a few ohm at DC, so the rdac's and the tank's currents do
+not move it.
 
-en = 0 clamps vbp to vdd and vbn to vss, which stops the core and every output, and it holds kick low. The filter
-capacitors on vbp (96 fF) and vbn (294 fF) are switched off the core and keep their charge. On wake they are
-switched back, and the core restarts from the shared charge with help from the start-up branch.
+The beta multiplier runs 20 uA a branch (XN1 and XN2 at K = 4 over a 3.8 kohm rppd). gblc and both quaddivs mirror
+50 uA from 2.5 copies of XP4. The six cml2cmos inputs only terminate their lines in a diode, so they get 5 uA each.
+en = 0 clamps vbp to vdd and vbn to vss. The cell holds no filter capacitor, so no node is left floating in standby.
 
-### 2.3 Results
+The ports are listed below.
 
-The figures below come from benches/bias_restart.py, with each output loaded by a 10 um / 0.5 um diode NMOS and
-50 fF. en is low until 50 ns, high until 450 ns, low until 650 ns and high again, with 40 ps edges behind 200 ohm.
-Restart is the time from the last en edge until every output stays within 1 % of its final value. Core power
-excludes the nine output currents, and total power includes them.
+| port | direction | function |
+|---|---|---|
+| en | in | 1 active, 0 standby |
+| ibias_gblc, ibias_qdl, ibias_qdf | out | 50 uA into the consumer's diode |
+| ibias_c2c0 to ibias_c2c3, ibias_c2cf, ibias_c2cd | out | 5 uA into the cml2cmos terminations |
+| vref | out | 0.30 V, on in standby |
+| vdd, vss | supply | 1.2 V, ground |
 
-| corner | restart (ns) | first start (ns) | output (uA) | core power (uW) | total power (uW) | standby (uW) |
-|---|---|---|---|---|---|---|
-| tt | 19.3 | 19.0 | 50.2 | 120.2 | 662.5 | 0.027 |
-| slow | 23.1 | 27.5 | 51.2 | 116.8 | 642.0 | 0.134 |
-| fast | 13.4 | 13.0 | 51.0 | 127.8 | 706.4 | 0.008 |
+### 2.2 Results
 
-An output's current depends on the voltage of its consumer's diode. A DC sweep of one output, with the other eight
-on diode loads, gave the figures below (scratch deck, not kept).
+The figures below come from `python3 benches/bias_restart.py --corner C` on the schematic. Each output feeds its
+consumer's diode (4 um / 0.5 um for gblc, 4 um / 0.26 um for the others) with 20 fF, and vref carries the tank's
+centre tap (0.5 kohm and 10 pF) and 30 fF for the rdac's rail buffer gate. en rises at 20 ns with 40 ps edges
+behind 200 ohm from the standby operating point, and restart is the time until every output stays within 1 % of its
+value at 220 ns. Total power includes the nine output currents, and core power leaves them out. vref's supply
+sensitivity comes from operating points at vdd +-1 %.
 
-| output voltage (V) | 0.2 | 0.4 | 0.6 | 0.7 | 0.9 |
-|---|---|---|---|---|---|
-| tt (uA) | 51.5 | 50.1 | 48.4 | 47.4 | 44.4 |
-| slow (uA) | 52.5 | 51.2 | 49.5 | 48.4 | 44.0 |
-
-benches/bias_restart.py was also run once at four crossings of the specification's ranges, with the figures
-below.
-
-| crossing | restart (ns) | output (uA) | core power (uW) |
+| figure | tt | slow | fast |
 |---|---|---|---|
-| ss, 1.14 V, -40 C, res/cap wcs | 26.5 | 31.0 | 71.5 |
-| ff, 1.14 V, 105 C, res/cap bcs | 15.8 | 73.7 | 166.7 |
-| ff, 1.26 V, -40 C, res/cap wcs | 14.0 | 40.6 | 101.7 |
-| ss, 1.14 V, 105 C, res/cap bcs | 20.3 | 64.3 | 147.0 |
+| vref (V) | 0.3010 | 0.3018 | 0.2998 |
+| vref supply sensitivity (mV/V) | 1.50 | 4.43 | 0.36 |
+| vref in standby (V) | 0.3010 | 0.3018 | 0.2998 |
+| restart (ns) | 13.7 | 20.8 | 10.0 |
+| gblc output (uA) | 50.3 | 51.3 | 52.5 |
+| cml2cmos output (uA) | 5.29 | 5.41 | 5.54 |
+| core power (uW) | 75.9 | 72.6 | 85.6 |
+| total power (uW) | 294.9 | 285.2 | 325.7 |
+| standby power (uW) | 26.5 | 24.9 | 31.5 |
 
-The output ranges from 31 to 74 uA over the crossings although it stays within 2.5 % of 50 uA at the three named
-corners, where the process and temperature shifts cancel. Consumers that need a fixed current rather than a fixed gm
-must allow for this range.
+The slowest output is a cml2cmos line at tt and the gblc line at slow and fast. vref's output impedance was checked
+by AC current injection on the same cell with the centre-tap load (scratch deck, not kept): 8 to 28 ohm at DC and a
+peak of 0.8 to 1.3 kohm near 10 MHz over tt, fast, slow and cold, and fast, hot and low. The old centre-tap divider
+had 2.5 kohm at every frequency. At power-up the bandgap needs about 2 us to reach 0.30 V, because the error
+amplifier slews the large mirror gates. This happens once, since vref never stops.
 
-### 2.4 Failures and fixes
+### 2.3 Crossings
+
+`make crossings-support` ran the same bench at the four crossings, with the figures below.
+
+| crossing | vref (V) | sensitivity (mV/V) | restart (ns) | gblc output (uA) | total power (uW) | standby (uW) |
+|---|---|---|---|---|---|---|
+| slow_cold | 0.2982 | -4.87 | 13.8 | 31.0 | 171.8 | 15.0 |
+| fast_hot_low | 0.3055 | 7.06 | 14.5 | 73.6 | 419.4 | 46.3 |
+| ss_passive_bcs | 0.3065 | -1.40 | 20.6 | 63.6 | 367.2 | 43.7 |
+| ff_passive_wcs | 0.2968 | 0.36 | 9.0 | 47.2 | 282.3 | 17.9 |
+
+vref stays inside 0.27 to 0.34 V everywhere. The output current follows the beta multiplier's constant gm and ranges
+from 31 to 74 uA over the crossings, as it did before.
+
+### 2.4 Power
+
+The 0.3 mW allotment is met at tt (294.9 uW) and at slow, and missed at fast by 26 uW. Of the total, 150 uA
+(180 uW) are the three 50 uA outputs that gblc and the quaddivs mirror, 30 uA the cml2cmos terminations, 40 uA the
+core and about 22 uA the bandgap and its buffer. The 50 uA outputs can only shrink if their consumers scale their
+diodes. Before the cut the nine outputs carried 50 uA each and the core 50 uA a branch, 682 uW in all.
+
+### 2.5 Failures and fixes
+
+The failures met and their fixes are listed below.
 
 | failure | cause | fix |
 |---|---|---|
-| Restart took 34 ns at tt with 0.6 pF on vbp | The capacitor shares its charge with about 0.35 pF of clamped mirror gates, which leaves vbp 0.1 V high, and the loop then settles with a time constant near 8 ns | Filter capacitors cut to 96 fF (vbp) and 294 fF (vbn), restart 22 ns |
-| Restart took 33.8 ns at ss, 1.14 V, -40 C | The core current falls to 31 uA there and restart was set by the start-up branch | XPweak shortened to 4 um and XNkick widened to 2 um, restart 26.5 ns |
-
-The vbp filter is now small, so the mirror gate line is filtered mainly by its own gate capacitance. Total power
-at tt is 662.5 uW once the nine 50 uA outputs are counted, which is above the 0.3 mW allotment if those currents are
-booked to bias.
+| vref followed vdd by up to 24 mV/V | a systematic offset of the bandgap's amplifier, from the drain voltages of its mirror load, moved with vdd | load sized at the copies' current density, pair lengthened to 4 um, copies cascoded, 24 emitters for 82 mV across R1; 0.4 to 4.4 mV/V at the three corners |
+| vref settled in 400 to 700 ns with ringing after a 0.1 pC kick on the centre tap | the two-stage buffer's class-A output had up to 12 kohm near 10 MHz and 184 ohm at DC | flipped-follower output: 8 to 28 ohm at DC, 0.1 pC kicks settle to 1 mV in 56 to 126 ns (scratch deck, not kept) |
+| the bandgap relaxed with a 1.2 us period at -40 C | the cascode bias left the copies' cascodes without headroom at VEB = 0.8 V, and an 8 um pair slowed the amplifier | cascode bias 0.6 V below vdd, pair 8 um / 4 um |
+| restart took 92 ns at fast and never ended in 200 ns at ff_passive_wcs | the isolated filter capacitors, left at a rail by a long standby, were switched back onto vbp and vbn at wake (case C5) | the filter capacitors (96 fF on vbp, 294 fF on vbn) are removed; the mirror gates, an estimated 140 fF on vbp, filter the line at much the same corner; restart 9 to 21 ns |
+| total power 0.66 mW | nine outputs of 50 uA and a 50 uA core | 20 uA core, 5 uA for the six cml2cmos terminations |
 
 ## 3 rdac
 
 ### 3.1 Design
 
-rdac is a 10-bit two-level string of kit rppd. The coarse string has 32 segments of 310 ohm between two end
-resistors, rbottom and rtop, which are parameters of the subcircuit and place code 0 and code 1023. They put the
-ends at 0.05 V and 0.50 V at tt, on the varactor's live range at the tank's 0.6 V DC, and about 45 uA flows through
-the string. dac[9:5] selects segment k. The bottom tree connects coarse node k and the top tree connects
-node k + 1 to the two ends of a fine string of 32 units of 2.5 kohm, and the fine tree picks one of its 32 taps with
-dac[4:0]. Every tree is a binary tree of NMOS switches, decoded directly from the code and its complement, so
-there is no decoder. The tap drives vtune through a 10 kohm rppd and a 1 pF cap_cmim. The fine units were 80 kohm and the filter 150 kohm and 200 fF at first, which left vtune a source resistance of several hundred kohm, and the varactor's rectified current then moved vtune by tens of millivolts within the loop run (doc/notes/loop.md). The table of section 3.2 was run with those first values.
+rdac is a ten-bit voltage-mode R-2R ladder of rppd (arms 100 kohm, legs 200 kohm, 0.5 um wide) followed by a
+non-inverting amplifier of gain 3.18. The ladder runs between vlad, a local copy of vref, and vss. A leg goes to vlad
+when its code bit is low, so code 0 gives the top of vtune. An offset resistor from vlad to the ladder's output
+lifts code 1023 to 0.45 V. vtune is therefore vlad (1.50 + 1.67 D / 1024) with D the inverted code, a ratio of
+vref and of rppd only.
 
-The transfer curve is monotonic by construction. Within a segment the taps divide one resistor chain. Across a
-boundary, code 32k + 31 lies below node k + 1 as loaded by segment k, and code 32(k + 1) lies above node k + 1 as
-loaded by segment k + 1, because moving the fine string's load up the string raises that node. The series resistance
-of the two tree paths only widens the boundary step.
+Every ladder resistor has a cap_cmim across it in the same ratio (0.30 pF on an arm), less each node's own 28 fF to
+vss from its rppd, so the division is the same at every frequency and a code step leaves no internal skew. The
+capacitors draw up to 0.15 pC from the rail at a major carry. vlad therefore comes from its own buffer (a PMOS pair
+with a cascoded mirror and a flipped follower, as in bias) with a 20 pF reservoir and an AC-coupled PMOS that
+sources tens of microamps while a step lasts. vref drives only that buffer's gate, so a code step does not reach the
+tank's centre tap.
 
-The tree switches above 0.45 V are 6 um / 0.26 um, because their gate drive falls to about 0.4 V at the top of the
-range at the slow corner, and those below are 2 um / 0.13 um. The fine tree switches are 1 um / 0.26 um. Their gate
-tunnelling current flows out through the fine string and bows each segment by about 0.1 LSB, and narrower switches
-would slow the output at the top of the range. en = 0 opens XNfoot under the string, which stops its current, and
-vtune then drifts upwards.
+The output amplifier is a two-stage Miller amplifier with a PMOS input pair. Its feedback divider (435 and 200 kohm
+of rppd) is taken from vtune after the output filter (10 kohm and 3.2 pF, 5 MHz), so the varactor's rectified
+current leaves no DC error. A beta multiplier of about 0.8 uA a unit biases both amplifiers, so no current in the
+cell follows vdd. en is not used: the cell stays on in standby.
 
-The cell holds 207 MOS devices and 67 rppd (274 PSP and OSDI devices) and one cap_cmim.
+The cell holds 65 MOS devices and 26 rppd and rhigh, 91 PSP and OSDI devices against 274 before, and 27 cap_cmim.
 
-### 3.2 Results
+### 3.2 Range and linearity
 
-The figures below come from benches/rdac_steps.py. The transfer curve is 1024 operating points, one per code, with
-60 fF on vtune for the varactor gates and their route. The step is from code 511 to 512, driven through 200 ohm
-with 40 ps edges. Settling is to 0.5 LSB, and the glitch is the peak deviation and the area of vtune against its
-final value after that step.
+The ends are 0.45 and 0.95 V at tt. The oscillator's live range (oscillator notes, section 3) is 0.486 to 0.968 V
+at tt, 0.545 to 0.960 V at slow and 0.423 to 0.984 V at fast, with peak slopes of 622, 669 and 568 MHz/V. Those
+ranges move by more than 0.1 V between corners, and a small-signal C-V check of the varactor (scratch deck, not kept)
+put its steepest 0.2 V at 0.60 to 0.80 V at tt, 0.70 to 0.90 V at ss, -40 C and 0.45 to 0.65 V at ff, 105 C, 1.14 V.
+A DAC whose steps were shaped to the tt curve would have its finest steps in the wrong place at the crossings, so the
+transfer is kept linear over the union of the live ranges.
+
+### 3.3 Results
+
+The figures below come from `python3 benches/rdac_steps.py --corner C` on the schematic, with vref from the bias
+cell, the tank's centre tap and both varactors on vtune. The transfer is 1024 operating points. The carry run steps
+511 to 512 at 20 ns and back at 1020 ns, each code line driven through 200 ohm with 40 ps edges and a 50 ps
+maximum step. Settling is to 0.5 LSB, and the peak and area are those of vtune against its final value, the worse
+of the two steps. Supply sensitivity is vtune's change at fixed codes for vdd +-1 %, bias and rdac together.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vtune at code 0 (V) | 0.151 | 0.145 | 0.157 |
-| vtune at code 1023 (V) | 0.753 | 0.713 | 0.793 |
-| mean LSB (mV) | 0.588 | 0.555 | 0.622 |
-| largest step (mV) | 0.776 | 0.812 | 0.822 |
-| smallest step (mV) | 0.525 | 0.534 | 0.449 |
-| largest DNL (LSB) | 0.32 | 0.46 | 0.32 |
-| largest INL (LSB) | 0.90 | 0.52 | 2.38 |
-| power (uW) | 73.3 | 59.6 | 89.9 |
-| standby (uW) | 0.002 | 0.004 | 0.002 |
-| settling, 511 to 512 (ns) | 158 | 194 | 131 |
-| glitch peak (mV) | 8.4 | 7.5 | 9.6 |
-| glitch area (mV ns) | 490 | 537 | 458 |
+| vtune at code 0 (V) | 0.9470 | 0.9466 | 0.9457 |
+| vtune at code 1023 (V) | 0.4478 | 0.4474 | 0.4474 |
+| mean LSB (mV) | 0.4879 | 0.4880 | 0.4871 |
+| largest step (mV, code) | 0.583 (512) | 0.556 (80) | 0.619 (512) |
+| smallest step (mV) | 0.457 | 0.419 | 0.468 |
+| DNL, largest and smallest (LSB) | +0.19, -0.06 | +0.14, -0.14 | +0.27, -0.04 |
+| INL (LSB) | 0.22 | 0.25 | 0.19 |
+| reversed steps | 0 | 0 | 0 |
+| supply sensitivity at codes 0, 512, 1023 (mV/V) | 8.4, 5.8, 3.6 | 22.6, 15.3, 9.6 | 5.1, 3.3, 1.9 |
+| power, on in standby too (uW) | 19.3 | 19.6 | 25.9 |
+| settling, 511 to 512 and back (ns) | 792 | 574 | 871 |
+| carry peak (mV) | 0.89 | 1.01 | 1.43 |
+| carry area (mV ns) | -227 | -265 | 203 |
 
-Every step is positive at all three corners. The largest step lies at code 992 at tt and slow, where the tree
-switches are weakest, and at code 1 at fast. Both ends scale with vdd because the string hangs from it.
+Every step is positive at the three corners. The largest step lies at the major carry, where vlad's DC impedance
+times the ladder's change of current adds about 0.2 LSB. The carry peak includes the one-code step itself (0.49 mV).
+Times the oscillator's peak slope at each corner (622, 669 and 568 MHz/V, oscillator notes, section 3) it gives
+0.55, 0.68 and 0.81 MHz, under 1 MHz at all three. Most of the area is the 7 mV dip of vlad at the step, which the
+reservoir and the boost recover in about 100 ns.
 
-The same bench was run once at two crossings of the specification's ranges, with the figures below. Both stay
-monotonic. At slow and cold the top-half switches conduct poorly at 0.7 V and the step at code 992 grows to 4 LSB.
-At fast and hot the gate tunnelling of the fine switches bows the segments near the bottom of the range.
+### 3.4 Crossings
 
-| crossing | code 0 (V) | code 1023 (V) | largest step (mV) | smallest step (mV) | INL (LSB) | power (uW) | glitch area (mV ns) |
-|---|---|---|---|---|---|---|---|
-| ss, 1.14 V, -40 C, res/cap wcs | 0.143 | 0.713 | 2.247 | 0.480 | 4.28 | 60.8 | 478 |
-| ff, 1.14 V, 105 C, res/cap bcs | 0.146 | 0.716 | 0.860 | 0.300 | 3.99 | 72.3 | 461 |
+`make crossings-support` ran the transfer curve at the four crossings, with the figures below.
 
-### 3.3 Failures and fixes
+| crossing | code 0 (V) | code 1023 (V) | mean LSB (mV) | DNL (LSB) | INL (LSB) | reversed steps | supply (mV/V) | power (uW) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.9420 | 0.4452 | 0.4856 | +0.15, -0.04 | 0.18 | 0 | 9.3 | 24.0 |
+| fast_hot_low | 0.9519 | 0.4523 | 0.4884 | +0.14, -0.16 | 2.21 | 0 | 42.7 | 24.9 |
+| ss_passive_bcs | 0.9614 | 0.4545 | 0.4955 | +0.17, -0.18 | 0.26 | 0 | 7.1 | 24.6 |
+| ff_passive_wcs | 0.9366 | 0.4431 | 0.4825 | +0.30, -0.03 | 0.18 | 0 | 4.2 | 25.5 |
+
+The transfer stays monotonic at every crossing. At fast_hot_low the first run (before the sink device of the ladder
+rail was lengthened) reversed 267 steps, which section 3.7 records. The bow of 2.2 LSB there and the supply
+sensitivity of 42.7 mV/V at code 0 come from vref's own 7.1 mV/V and from the rail follower, which still sits closest
+to the edge of saturation at that crossing.
+
+### 3.5 Standby and wake
+
+`python3 benches/wake.py --corner C` runs bias, rdac, vco (band 7, DAC 512) and both quaddivs: active from a 40 ps
+kick for 60 ns, standby for 10 us, then wake with a second kick 25 ns later, once the bias has restarted. Gear with
+a 1 ns maximum step, held to 5 ps by source corners while the oscillator runs, is used because trap with a 1 ns
+step did not converge at fast as the oscillator started. No frequency is read from this run. The hold is vtune at
+wake less vtune 2 us into standby, the step is vtune at wake less its running average over the 10 ns before standby,
+and the late figure is the running average over the last 10 ns, 80 to 100 ns after wake, less the same. The
+results are given below.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| vtune before standby, running average (V) | 0.6924 | 0.6939 | 0.6904 |
+| hold over 8 us of standby (mV) | 0.088 | -0.018 | 0.174 |
+| step at wake (mV) | 4.62 | 2.34 | 5.78 |
+| largest deviation in the 100 ns after wake (mV) | -11.3 | -6.5 | -18.7 |
+| late average less the value before standby (mV) | -0.31 | -0.63 | 0.43 |
+| centre tap at wake less before standby (mV) | -0.33 | 0.01 | 0.35 |
+| differential swing before standby and at the end (V) | 2.15, 2.16 | 1.44, 1.45 | 2.68, 2.70 |
+
+vtune holds to within 0.2 mV through standby at all three corners. The step at wake is not a drift: the running
+oscillator moves vtune's average by 2.3 to 5.8 mV against the idle tank, and vtune carries a 13 mV peak-to-peak
+ripple at twice the oscillator frequency through the varactors, which the largest deviation includes. 80 to 100 ns
+after wake the average is back within 0.3 to 0.6 mV of its value before standby.
+
+### 3.6 Carry glitch attempts
+
+The attempts against the carry glitch are listed below, each with its figure at tt.
+
+| attempt | change | carry glitch at tt |
+|---|---|---|
+| 0 | two-level string with trees (the previous cell) | 8.4 mV, 490 mV ns |
+| 1 | R-2R of 1 um rppd on vref, no capacitors | 60 mV, -18 V ns; the ladder's internal delays and the charge drawn from vref |
+| 2 | capacitors across every resistor, twenty times their own | 11.8 mV, -1.6 V ns; vref fell to 0.1 V at the step |
+| 3 | a complementary dummy ladder to cancel the charge | vref fell to 73 mV; the dummy doubles the charge instead |
+| 4 | ladder rail vlad with its own buffer and reservoir, capacitors less the nodes' own | 0.75 to 1.0 mV, 61 to 206 mV ns; the rail then rang at fast |
+| 5 | damped rail (0.6 pF dominant pole), class-AB boost | 0.89 mV, -227 mV ns (final) |
+
+### 3.7 Failures and fixes
+
+The other failures met and their fixes are listed below.
 
 | failure | cause | fix |
 |---|---|---|
-| A 30 mV glitch and 260 ns of settling on the 511 to 512 step with 10 um / 0.5 um coarse switches | Wide switches put several picofarads on the tree nets, which are recharged through a string of several kohm | Coarse switches cut to 2 um / 0.13 um below 0.45 V and 6 um / 0.26 um above, string current raised from 40 to 60 uA |
-| Fine steps bowed by up to 0.25 LSB at the bottom of the range | Gate tunnelling of the 2 um fine switches flows out through the 80 kohm units | Fine switches narrowed to 1 um |
+| DNL of +7 and -6 LSB with a fine R-2R between string nodes | the ladder's code-dependent current through the string's 17 kohm | single ladder between two stiff rails |
+| DNL of +-2 LSB in the low bits of a current-mode ladder | the amplifier's offset of 1.7 mV between the summing node and the dump node, against 30 uV allowed at a 0.3 V reference | voltage-mode ladder |
+| +-0.6 LSB in the low bits | vref's 184 ohm at DC times the ladder's code-dependent current | flipped-follower outputs: 12 to 22 ohm |
+| 267 steps reversed at ff, 1.14 V, 105 C | the rail follower ran in triode with 80 mV across it, so vlad's DC impedance rose to 75 ohm | longer sink device, 22 ohm |
+| vtune moved 48 mV/V at slow | the amplifiers' bias came from a resistor to vdd, so every systematic offset followed vdd | beta-multiplier bias |
+| the output amplifier rang at fast | the output filter's pole inside a 1 MHz loop | 0.6 pF Miller capacitor kept |
 
-Two drive schemes were tried against the glitch and dropped, since neither helped in both directions of the
-step: complement inverters with a weak pull-down (make before break) and an rppd in series with each true line. A
-scratch copy of the cell with its complement lines brought out as ports, driven by sources with edges exactly
-aligned to the true lines, still gave 395 mV ns on the 511 to 512 step, so the drive timing is not the cause.
+### 3.8 Open items
 
-### 3.4 Open issues
+The peak LSB in frequency is the LSB in volts times the oscillator's slope: 0.488 mV times 622, 669 and 568 MHz/V
+gives 0.30, 0.33 and 0.28 MHz in band 7 at tt, slow and fast, and more in the higher bands. Ten bits over the
+0.5 V that all corners' live ranges need cannot reach 0.3 MHz in every band, so the row stays open for the
+oscillator bench to measure with this cell.
 
-The glitch is the main open issue. Every internal net of a tree is tied to some coarse node through the switches that
-are on, and a code change that carries through several levels moves many of those nets by up to 15 segments (0.28 V).
-Their junction and wire capacitance, an estimated 1 pF in all, is recharged through the string, which has a few kohm
-of Thevenin resistance, and the area follows from that product. A single coarse bit change (code 0 to 32) moves every
-net by one segment only and shows no glitch beyond the normal step. The area of 490 mV ns at tt is about 0.6 rad of
-oscillator phase for an oscillator gain of 200 MHz/V. A Gray code from the logic, decoded by a reflected tree, would
-move the nets by about one segment on every LSB step. It changes the dac interface and has not been tried.
+Settling of a one-code step now takes 0.57 to 0.87 us, against 158 ns in the previous cell, because the reservoir's
+dip at a major carry recovers through the amplifier's 1 MHz loop. The FTL moves the DAC at most once in 16 reference
+cycles and has a bandwidth near 20 kHz, so this adds a small lag and no error.
 
-The cell is 24 devices over the 250 intended, mostly because the complements need ten inverters.
+vtune's supply sensitivity reaches 22.6 mV/V at code 0 at slow, because vtune is 3.2 times vref and vref moves
+4.4 mV/V there. The varactor sees vtune less the centre tap, which moves with vref, so the oscillator's pushing
+is smaller than vtune's figure alone. The oscillator bench prints it.
 
-The table of section 3.2 was run with the first-guess ends of 0.15 V and 0.75 V. The oscillator bench then placed
-the varactor's live range at about 0.0 to 0.5 V, so rbottom and rtop were changed to 1.0 kohm and 15.4 kohm, which
-give 0.053 V and 0.503 V at tt (an operating-point check of codes 0, 512 and 1023). The steps of the table have not
-been rerun with these ends. Above about 0.68 V the top-half switches conducted poorly at slow, which the lower top
-end avoids.
+The monotonic transfer depends on the legs' matching in silicon. A 200 kohm leg of 0.5 um rppd is about 194 um2.
+If the kit's rppd mismatch of 1.5 % scales with the square root of area in um2, a leg is matched to about 0.1 %, or
+about 0.4 LSB (sigma) at the major carry. No mismatch run was made.
 
-## 4 Runs
+## 4 Standby power
 
-Every figure above comes from the runs below, all on the cells in cells/ at the time and one ngspice thread each.
+benches/standby.sp holds the ilcm top with its four 60 fF lane loads, en held low through 1 kohm, codes at mid
+values through 1 kohm, and the reference through 50 ohm with 40 ps edges. The reference is held for 40 ns, which
+gives the static figure, and then runs, which gives power_uw over four of its cycles. signoff runs it as bench
+standby. cells/ilcm.sp does not yet pass vref to the rdac, so the figures below come from signoff's own run deck
+of `signoff sim signoff/ilcm.toml standby --corner tt` with that one instance line corrected by hand (schematic). The figures are listed below.
+
+| figure | value at tt |
+|---|---|
+| power with the reference held (uW) | 47.8 |
+| power with the reference running, power_uw (uW) | 282.8 |
+| vtune (V) | 0.697 |
+| vref (V) | 0.301 |
+
+Of the static 47.8 uW, about 26 uW are the bias (bandgap and vref buffer) and 19 uW the rdac, both of which stay on
+so that vref, the tank's DC and vtune are kept. The 235 uW that the running reference adds are drawn by the blocks
+that it clocks through standby (dtc, pulsegen and bbpd have no enable), so the stretch row of 50 uW needs the
+reference gated at their inputs in standby. The tank's centre-tap divider of 144 uW is gone, since the centre tap
+now hangs from vref.
+
+## 5 Wiring in the parents
+
+The rdac and the tank must both take vref from the bias cell: in cells/ilcm.sp the rdac instance becomes
+`xrdac dac0 ... dac9 vtune vref en vdd vss rdac`, with vref the frontend's vref port. Nothing else in the parents
+changes. The six cml2cmos terminations now draw 5 uA, which they only sink into their diodes.
+
+## 6 Runs
+
+Every figure above comes from the runs below, on the schematic, one ngspice thread each.
 
 | command | corners | figures |
 |---|---|---|
 | `python3 tables/make_tables.py` | tt, slow, fast | tables/*.csv |
-| `python3 benches/bias_restart.py --corner C --run R` | tt, slow, fast | table in 2.3 |
-| `python3 benches/bias_restart.py --header H --run R` | four crossings | table in 2.3 |
-| `python3 benches/rdac_steps.py --corner C --run R` | tt, slow, fast | tables in 3.2 |
-| `python3 benches/rdac_steps.py --header H --run R` | two crossings | table in 3.2 |
+| `python3 benches/bias_restart.py --corner C` | tt, slow, fast | section 2.2 |
+| `make crossings-support` | slow_cold, fast_hot_low, ss_passive_bcs, ff_passive_wcs | sections 2.3 and 3.4 |
+| `python3 benches/rdac_steps.py --corner C` | tt, slow, fast | section 3.3 |
+| `python3 benches/wake.py --corner C` | tt, slow, fast | section 3.5 |
+| `signoff sim signoff/ilcm.toml standby --corner tt`, run deck corrected by hand | tt | section 4 |

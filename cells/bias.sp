@@ -8,7 +8,7 @@
 * Reference vref
 *------------------------------------------------------------------------------
 * The bandgap and its buffer stay on in standby, so the tank's DC and the rdac
-* string never move.
+* ladder never move.
 
 * bandgap core, about 2.3 uA a branch at tt
 XPbg1    bka         bgg   vdd  vdd  sg13_lv_pmos w=32u   l=8u    ng=4 as=8.48p  ad=6.08p  ps=50.1u pd=33.5u  $ weak inversion, long for a low gds
@@ -64,7 +64,7 @@ XNbsink  vref        bfx   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1 as=0.68p 
 * Beta multiplier
 *------------------------------------------------------------------------------
 * enable inverter
-XNenb    enb         en    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives six small gates
+XNenb    enb         en    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives three small gates
 XPenb    enb         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ twice XNenb
 
 * beta multiplier, 20 uA a branch

@@ -2,8 +2,8 @@
 * rdac.sp  Ten-bit R-2R DAC on vref with a vtune amplifier
 *------------------------------------------------------------------------------
 * The ladder hangs from vref and the output amplifier's gain is a ratio of the
-* same rppd, so vtune does not follow vdd. en is not
-* used: the cell stays on in standby, so vtune is never lost.
+* same rppd, so vtune does not follow vdd. en is not used: the cell stays on in
+* standby, so vtune is never lost.
 
 .subckt rdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 vtune vref en vdd vss
 
@@ -35,9 +35,9 @@ XPinv9     dac9b     dac9   vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0
 * Ladder
 *------------------------------------------------------------------------------
 * Voltage-mode R-2R between vlad and vss, output at lad9 (100 kOhm). A leg goes
-* to vref when its code bit is low, so code 0 gives the top of vtune. The arms
+* to vlad when its code bit is low, so code 0 gives the top of vtune. The arms
 * carry half a leg switch (168 Ohm) more, so each leg with its switch stays
-* twice an arm. The vss switch is half as wide as the vref switch because it
+* twice an arm. The vss switch is half as wide as the vlad switch because it
 * has no body effect, so a leg's resistance hardly depends on its state.
 * Every resistor has a capacitor across it in the same ratio, so the division
 * stays the same at every frequency. A leg's capacitor is 28 fF short of half
@@ -106,7 +106,6 @@ XNhi9      leg9      dac9b  vlad      vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.3
 XNlo9      leg9      dac9   vss       vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRoffset   vlad      lad9   vss            rppd         w=0.5u l=216.44u  $ 111.3 kOhm lifts code 1023 to 0.45 V
 XCoffset   vlad      lad9                  cap_cmim     w=13.41u l=13.41u   $ 0.27 pF, same time constant as the arms
-
 
 *------------------------------------------------------------------------------
 * Ladder rail

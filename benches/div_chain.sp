@@ -9,7 +9,7 @@ div_chain  feedback divider and lane clocks from 3.9 to 4.6 GHz
 * ftank in MHz. The tank capacitance tunes the coil with both dividers to ftank,
 * as band search does in the IP.
 .param ftank = 4000
-.param ctank = {1/((2*3.14159265*ftank*1e6)**2*3.2e-9) - 0.11e-12}
+.param ctank = {1/((2*3.14159265*ftank*1e6)**2*3.18e-9) - 0.11e-12}
 .param tankdc = 0.30
 .param drive = 0.68
 
@@ -27,7 +27,8 @@ vbias    vbias     0  {vdd}
 ven      en_s      0  {vdd}
 ren      en_s      en 1k
 
-xbias    en ib_gblc ib_qdl ib_qdf ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2cf ib_c2cd vbias 0 bias
+xbias    en ib_gblc ib_qdl ib_qdf ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2cf ib_c2cd vref vbias 0 bias
+cw_vref  vref      0  5f
 xdiode   ib_gblc ib_gblc 0 0 sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38
 
@@ -83,7 +84,7 @@ ccnt     cnt       0  5f
 *------------------------------------------------------------------------------
 * A noiseless run can hold both dividers balanced for tens of ns, so each starts
 * with a small difference on I.
-.ic v(ip)=0.93 v(in)=0.87 v(xfeed.ip)=0.93 v(xfeed.in)=0.87
+.ic v(ip)={vdd-0.275} v(in)={vdd-0.325} v(xfeed.ip)={vdd-0.275} v(xfeed.in)={vdd-0.325}
 
 * The operating point at ss and -40 C fails with the default iteration and
 * gmin-step counts, so both are raised.

@@ -29,7 +29,6 @@ TANK_DC = 0.30              # centre tap, from the bias block's reference
 TANK_SWING = 0.20           # peak, each tank node
 SOURCE_R = 1e3              # each side of the drive
 SOURCE_PEAK = 0.66          # drive that gives TANK_SWING at tt
-COIL_L_DIFF = 3.2e-9        # cells/coil.sp
 TANK_C_DIFF = 0.44e-12      # tunes the coil and the divider's input to F_TANK
 CT_R = 1e3
 MAX_STEP = 5e-12            # the loop run's maximum step
@@ -159,7 +158,8 @@ def deck(vdd, includes, kick=0.05):
         "vckn    tank_n   ckn  0",
         "",
         "* bias",
-        "xbias   en ib_gblc ib_qdl ib_qdf ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2cf ib_c2cd vbs 0 bias",
+        "xbias   en ib_gblc ib_qdl ib_qdf ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2cf ib_c2cd vref vbs 0 bias",
+        "cw_vref vref 0 5f",
         ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38",
     ]
     lines += [f"xdummy_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p "

@@ -26,9 +26,9 @@ in the quad bench (`python3 benches/quad.py --corner C`, schematic), with 0.2 V 
 
 | corner | capacitance (fF) | parallel resistance (kohm) |
 |---|---|---|
-| tt | 100.8 | 16.4 |
-| slow | 100.6 | 30.4 |
-| fast | 101.8 | 12.9 |
+| tt | 100.9 | 17.1 |
+| slow | 100.6 | 34.6 |
+| fast | 102.0 | 14.0 |
 
 The two copies add about 0.20 pF to each tank node, against 0.19 pF for the DC-coupled divider that they replace.
 The clock pairs were 0.13 um long in the first AC-coupled cell (82 fF a copy); the longer pairs of 1.1 cost 19 fF a
@@ -120,62 +120,62 @@ stops the bench with an error.
 
 The vco itself is not used, because its bands are being retuned for the lower tank DC, the oscillator on main does
 not start at slow within 30 ns, and a free-running sample would not run at exactly 4.000 GHz. A vco-driven sample was
-not run, so its CPU time is not known. A tank-like sample takes 11 to 21 s of CPU.
+not run, so its CPU time is not known.
 
 The nominal figures are given below, from `python3 benches/quad.py --corner C` (the same results as
 `signoff sim signoff/ilcm.toml quad --corner tt,slow,fast --samples 0` at the three corners).
 
 | corner | quad_err_deg | duty min / max (%) | tail average / minimum (V) | tank peak, differential (mV) | quaddiv output peak (mV) | quaddiv (mW) | lane buffer with 60 fF (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.013 | 49.81 / 49.81 | 0.355 / 0.349 | 403 | 356 | 2.12 | 0.60 |
-| slow | 0.022 | 51.03 / 51.04 | 0.276 / 0.271 | 341 | 335 | 1.94 | 0.50 |
-| fast | 0.004 | 49.08 / 49.08 | 0.427 / 0.421 | 479 | 383 | 2.39 | 0.76 |
-| slow_cold | 0.130 | 52.69 / 52.74 | 0.321 / 0.308 | 469 | 242 | 1.20 | 0.43 |
-| fast_hot_low | 0.000 | 49.73 / 49.73 | 0.301 / 0.295 | 337 | 434 | 2.89 | 0.60 |
-| ss_passive_bcs | 0.000 | 51.37 / 51.37 | 0.263 / 0.259 | 337 | 376 | 2.40 | 0.47 |
-| ff_passive_wcs | 0.078 | 48.54 / 48.55 | 0.434 / 0.426 | 471 | 335 | 1.92 | 0.80 |
+| tt | 0.012 | 49.82 / 49.83 | 0.353 / 0.347 | 404 | 361 | 2.15 | 0.60 |
+| slow | 0.022 | 51.00 / 51.00 | 0.272 / 0.268 | 341 | 341 | 1.97 | 0.50 |
+| fast | 0.004 | 49.09 / 49.09 | 0.421 / 0.415 | 481 | 396 | 2.47 | 0.75 |
+| slow_cold | 0.126 | 52.35 / 52.40 | 0.320 / 0.307 | 470 | 247 | 1.22 | 0.43 |
+| fast_hot_low | 0.000 | 49.71 / 49.71 | 0.297 / 0.291 | 338 | 439 | 2.92 | 0.60 |
+| ss_passive_bcs | 0.000 | 51.36 / 51.36 | 0.262 / 0.258 | 337 | 379 | 2.41 | 0.47 |
+| ff_passive_wcs | 0.071 | 48.66 / 48.67 | 0.409 / 0.401 | 479 | 384 | 2.22 | 0.79 |
 
-At tt the same run at a 2.5 ps maximum step gave quad_err_deg 0.013 and duty 49.81 %.
+At tt the same run at a 2.5 ps maximum step gave quad_err_deg 0.013 and duty 49.81 %, on the bias cell before its
+reference output was added (0.012 and 49.81 % at 5 ps on that cell).
 
 The mismatch figures come from `signoff sim signoff/ilcm.toml quad --corner tt --samples 30 -j 2` (fixed seeds
 1 to 30), with the statistic of the specification's rows (mean plus three standard deviations).
 
 | figure | mean | standard deviation | range | 3 sigma statistic | limit |
 |---|---|---|---|---|---|
-| quad_err_deg | 3.13 | 1.28 | 0.17 to 5.35 | 6.98 | 2.5 |
-| duty_min_pct | 49.35 | 0.27 | 48.69 to 50.16 | 48.54 | 48 |
-| duty_max_pct | 50.18 | 0.24 | 49.80 to 50.72 | 50.90 | 52 |
+| quad_err_deg | 3.16 | 1.30 | 1.22 to 6.55 | 7.06 | 2.5 |
+| duty_min_pct | 49.36 | 0.28 | 48.55 to 49.95 | 48.51 | 48 |
+| duty_max_pct | 50.25 | 0.32 | 49.67 to 51.06 | 51.22 | 52 |
+
+A sample takes 15 to 25 s of CPU.
 
 ### 4.2 Divider chain
 
 div_chain (`make div-chain CORNER=C`, `make crossings-divider`) drives both dividers, the lane buffers and tspc16
 from the same kind of tank-like source (0.2 V on each tank node at tt, centre tap at 0.30 V) at 3.9, 4.0, 4.1 and
 4.6 GHz, retuning the tank for each. Both dividers divided at every corner, crossing and frequency: div spans 32.00
-tank cycles (32.001 to 32.007, the last digits from the cnt stages' load) and every lane clock spans 2.000. The only
+tank cycles (32.003 to 32.007, the last digits from the cnt stages' load) and every lane clock spans 2.000. The only
 exception is slow_cold at 4.6 GHz, where the lane buffers stop while both dividers still divide. The lane duty
 cycles and the tails are given below.
 
 | corner | lane duty at 3.9 / 4.0 / 4.1 GHz (%) | lane duty at 4.6 GHz (%) | tail at 4.0 GHz (V) | div32 (mW) |
 |---|---|---|---|---|
-| tt | 49.82 to 49.89 / 49.78 to 49.84 / 49.73 to 49.79 | 49.46 to 49.53 | 0.355 | 2.80 |
-| slow | 50.89 to 50.98 / 50.97 to 51.06 / 51.08 to 51.17 | 52.60 to 52.71 | 0.275 | 2.49 |
-| fast | 49.14 to 49.18 / 49.06 to 49.11 / 49.00 to 49.04 | 48.70 to 48.76 | 0.427 | 3.24 |
-| slow_cold | 51.57 to 51.75 / 52.66 to 52.86 / 54.20 to 54.43 | lanes stop | 0.321 | 1.68 |
-| fast_hot_low | 49.73 to 49.78 / 49.71 to 49.76 / 49.70 to 49.76 | 49.72 to 49.78 | 0.300 | 3.58 |
-| ss_passive_bcs | 51.30 to 51.39 / 51.35 to 51.43 / 51.40 to 51.49 | 52.03 to 52.13 | 0.263 | 2.94 |
-| ff_passive_wcs | 48.58 to 48.65 / 48.52 to 48.59 / 48.46 to 48.53 | 48.01 to 48.05 | 0.435 | 2.79 |
-
-div_chain at tt ran on the div32 of 1.4. At the other corners and crossings it ran with the first passive Q load
-(37 fF with 1.14 kohm on both Q outputs), before the load was matched to inp and inn separately.
+| tt | 49.83 to 49.90 / 49.79 to 49.86 / 49.73 to 49.81 | 49.48 to 49.56 | 0.353 | 2.83 |
+| slow | 50.87 to 50.96 / 50.94 to 51.04 / 51.05 to 51.14 | 52.50 to 52.60 | 0.272 | 2.52 |
+| fast | 49.15 to 49.19 / 49.08 to 49.12 / 49.01 to 49.06 | 48.75 to 48.80 | 0.421 | 3.33 |
+| slow_cold | 51.37 to 51.54 / 52.35 to 52.54 / 53.75 to 53.97 | lanes stop | 0.319 | 1.70 |
+| fast_hot_low | 49.72 to 49.76 / 49.70 to 49.75 / 49.69 to 49.74 | 49.72 to 49.78 | 0.297 | 3.61 |
+| ss_passive_bcs | 51.29 to 51.38 / 51.33 to 51.43 / 51.39 to 51.48 | 52.00 to 52.11 | 0.262 | 2.96 |
+| ff_passive_wcs | 48.68 to 48.75 / 48.65 to 48.72 / 48.61 to 48.68 | 48.39 to 48.47 | 0.409 | 3.07 |
 
 The delays along the feedback path at 4.0 GHz are given below.
 
 | corner | tank crossing to I (ps) | I crossing to ck (ps) | ck to div (ps) | tank crossing to div (ps) |
 |---|---|---|---|---|
-| tt | 72 | 182 | 636 | 891 |
-| slow | 76 | 240 | 892 | 1208 |
-| fast | 70 | 136 | 462 | 668 |
-| slow_cold | 86 | 279 | 860 | 1226 |
+| tt | 70 | 183 | 636 | 890 |
+| slow | 74 | 241 | 892 | 1208 |
+| fast | 68 | 136 | 462 | 666 |
+| slow_cold | 85 | 280 | 860 | 1225 |
 
 ### 4.3 Counter reset and slip
 
@@ -194,9 +194,9 @@ The power of each block at tt is compared with its allotment below.
 
 | block | power (mW) | allotment (mW) | run |
 |---|---|---|---|
-| quaddiv, each | 2.12 | 2.5 | quad and div_chain at tt |
+| quaddiv, each | 2.15 | 2.5 | quad at tt |
 | lane cml2cmos with 60 fF, each | 0.60 | 1.3 | quad at tt |
-| feedback cml2cmos and tspc16 (div32 less the lane quaddiv's 2.12 mW) | 0.68 | 0.8 | div_chain at 4.0 GHz, tt |
+| feedback cml2cmos and tspc16 (div32 less the lane quaddiv's 2.15 mW) | 0.68 | 0.8 | div_chain at 4.0 GHz, tt |
 
 ## 5 Failures and fixes
 
@@ -224,6 +224,7 @@ Quadrature error over mismatch is the row that is still missed. The attempts, ea
 | 2 | tails and their diode 0.5 um long, clock pairs 0.18 um | 8.34 | 48.32 / 51.46 |
 | 3 | buffer NMOS 0.26 um in the input and restoring inverters, both larger | 7.29 | 48.21 / 50.97 |
 | 4 | gate-only load on inn, restoring inverter at the input ratio, duty centred | 6.98 | 48.54 / 50.90 |
+| 4, rerun | the same cells with the bias cell that now gives vref | 7.06 | 48.51 / 51.22 |
 
 Runs with mismatch switched off device by device (mm_ok = 0, eight seeds) showed where the error comes from. The
 buffers of attempt 3 give about 1.5 ps of delay spread a lane (1.9 ps before it), from the kit's 2 nm length mismatch
@@ -238,11 +239,12 @@ which these devices reach only with input devices several times larger than the 
 
 At slow_cold the lane duty was 56.1 % with a restoring inverter sized to centre the duty at tt, because the input
 inverter's gain falls there and the two trip points drifted apart. Giving the restoring inverter the input
-inverter's P/N ratio brought it to 52.7 % at 4.0 GHz (quad bench), still over 52 %. A longer input PMOS made every
-corner worse.
+inverter's P/N ratio brought it to 52.7 % at 4.0 GHz in the quad bench (52.4 % with the present bias cell), still
+over 52 %. A longer input PMOS made every corner worse.
 
-The div_chain operating point at slow_cold failed with ngspice's default iteration and gmin-step counts. The deck now
-sets itl1 = 400 and gminsteps = 20.
+The div_chain operating point at slow_cold failed with ngspice's default iteration and gmin-step counts, so the deck
+sets itl1 = 400 and gminsteps = 20. With the bias cell that gives vref it failed again while the initial condition
+held I at fixed voltages, so the kick is now taken 0.3 V under vdd, where the divider sits.
 
 The second Q buffer of div32 drew 0.6 mW for nothing and put the feedback path at 1.45 mW. The passive copy of its
 input load, and the gate-only inn load in every buffer, bring it to 0.68 mW.
@@ -267,6 +269,6 @@ because its clean run also started the 150-minute loop bench.
 
 ## 7 Open items
 
-quad_error is missed at 6.98 degrees (section 5). duty at slow_cold is 52.7 % at 4.0 GHz and 54.4 % at 4.1 GHz, and
+quad_error is missed at 7.06 degrees (section 5). duty at slow_cold is 52.4 % at 4.0 GHz in the quad bench and 54.0 % at 4.1 GHz in div_chain, and
 the lane buffers stop at 4.6 GHz there. The bias cell's output falls to about 31 uA at slow_cold, which leaves the
 quaddiv 1.2 mW and a 242 mV swing. The figures are on the schematic only, as quaddiv is not drawn yet.

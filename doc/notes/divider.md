@@ -269,6 +269,7 @@ because its clean run also started the 150-minute loop bench.
 
 ## 7 Open items
 
-quad_error is missed at 7.06 degrees (section 5). duty at slow_cold is 52.4 % at 4.0 GHz in the quad bench and 54.0 % at 4.1 GHz in div_chain, and
-the lane buffers stop at 4.6 GHz there. The bias cell's output falls to about 31 uA at slow_cold, which leaves the
-quaddiv 1.2 mW and a 242 mV swing. The figures are on the schematic only, as quaddiv is not drawn yet.
+quad_error is missed at 7.06 degrees (section 5). The lane duty at slow_cold is 52.4 % at 4.0 GHz in the quad bench
+and 54.0 % at 4.1 GHz in div_chain, and the lane buffers stop at 4.6 GHz there. The quaddiv draws only 1.2 mW at
+slow_cold against 1.97 mW at slow, so the bias cell gives it about 31 uA, and its swing falls to 247 mV. The figures
+are on the schematic only, as quaddiv is not drawn yet.

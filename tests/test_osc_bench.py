@@ -69,8 +69,9 @@ def test_tone_amplitude_leaves_a_far_tone_out():
 
 def test_growth_rate_sign():
     time, diff = sine(growth=2e8, stop=30e-9)
-    rate, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)
+    rate, early, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)
     assert rate == pytest.approx(2e8, rel=0.05)
+    assert early == pytest.approx(0.4 * math.exp(2e8 * 6.5e-9), rel=0.05)
     assert late == pytest.approx(0.4 * math.exp(2e8 * 26.5e-9), rel=0.05)
     time, diff = sine(growth=-2e8, stop=30e-9)
     assert osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)[0] < 0
@@ -191,8 +192,14 @@ def test_least_start_either_order(order):
     assert middle == pytest.approx(math.sqrt(800e-12))
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_start_keeps_above_the_highest_failure(order):
+    results = [(10e-6, False), (20e-6, True), (40e-6, False), (80e-6, True)]
+    assert osc_bench.least_start(results[::order])[1:] == (40e-6, 80e-6)
+
+
 @pytest.mark.parametrize("results", [[(10e-6, True), (20e-6, True)], [(10e-6, False), (20e-6, False)],
-                                     [(10e-6, False), (20e-6, True), (40e-6, False), (80e-6, True)]])
+                                     [(10e-6, True), (20e-6, False)]])
 def test_least_start_unbracketed(results):
     with pytest.raises(BenchError):
         osc_bench.least_start(results)

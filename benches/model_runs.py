@@ -41,7 +41,7 @@ MAX_STEP = 5e-12            # the loop run's maximum step (R19)
 WORKERS = 4
 REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
 REF_R = 50
-TUNE_STOP = 20e-9
+TUNE_STOP = 16e-9
 TUNE_BANDS = (0, 4, 8, 15)              # at the middle of the DAC's range
 TUNE_BAND = 8                           # varactor sweep
 TUNE_SHARES = (0.0, 0.25, 0.75, 1.0)    # of the DAC's range, besides the middle
@@ -49,7 +49,7 @@ OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
 PRC_PULSES = 18            # of the injector's sweep run: its seeded shares leave no landing gap over 31 deg
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
-STARTUP_STOP = 130e-9
+STARTUP_STOP = 110e-9
 DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
 STANDBY_S = 10e-6
@@ -711,7 +711,7 @@ def nested_nets(folder, parent, parent_label, parent_map, label):
 # ------------------------------------------------------------------------------
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
-ISF_KICKS = 24
+ISF_KICKS = 20
 ISF_SPACING = 6             # oscillator cycles between kicks
 ISF_SETTLE = 16e-9          # free run before the first kick, also the snapshot window
 ISF_CHARGE = 2e-15
@@ -1341,7 +1341,7 @@ def bench(run, workers=WORKERS):
 # ------------------------------------------------------------------------------
 PLANT_CORNERS = ("tt", "slow", "fast")
 PLANT_NOTE = ("Written by `make plants` (benches/model_runs.py plants): the model bench's block runs and fits at "
-              "{corner} on the schematic cells of this tree, without the noise runs, which the plant does not use.")
+              "{corner} on the schematic cells of this tree, with the detector's aperture runs besides.")
 
 
 def hand_run(corner, role="model"):
@@ -1354,7 +1354,8 @@ def plants(workers, corners=PLANT_CORNERS):
     failed = []
     for corner in corners:
         try:
-            params = fit(hand_run(corner, "plants"), noise=False, workers=workers, aperture=True)
+            run = hand_run(corner, "plants")
+        params = fit(run, noise=True, workers=workers, aperture=True)
         except (RunError, spice.SimulationError, fits.FitError, measure.MeasureError) as error:
             print(f"plant_{corner}.json not written: {error}")
             failed.append(corner)
@@ -1364,6 +1365,7 @@ def plants(workers, corners=PLANT_CORNERS):
         low, high = laws.lock_range(params)
         print(f"{path.relative_to(ROOT)}: beta {laws.beta(params):.3f}, lock range {low / 1e6:+.2f} to "
               f"{high / 1e6:+.2f} MHz, block runs {sum(seconds for _, seconds, _ in params.runs):.0f} s of CPU")
+        report(params, figures(run, params))
     return 1 if failed else 0
 
 

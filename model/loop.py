@@ -135,7 +135,9 @@ def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cy
     error = locked + radians(params, error_s)
     last_outside = -1
     for number in range(cycles):
-        if abs(seconds(params, error - locked)) > tolerance_s:
+        # a lock on the other half cycle is as good, since ALIGN follows the wake
+        apart = (error - locked + math.pi / 2) % math.pi - math.pi / 2
+        if abs(seconds(params, apart)) > tolerance_s:
             last_outside = number
         extra = 0.0
         if wake and params.wake_drift_tau_s > 0:
@@ -146,27 +148,33 @@ def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cy
     return last_outside + 1
 
 
-def wake_drift(params, errors_s):
+WAKE_TAIL = 6
+
+
+def wake_drift(params, errors_s, tail=WAKE_TAIL):
     """Frequency transient after a start-up, from the grid errors at successive pulses.
 
     Each pulse's drift is what the error gained over and above the pulse's correction,
-    d[n] = e[n+1] - e[n] + beta(e[n]) e[n]; d[n] is fitted to d_end + a exp(-n T / tau).
-    Returns (a, tau, d_end) in rad, s, rad.
+    d[n] = e[n+1] - e[n] + beta(e[n]) e[n]. The last tail of them are fitted to
+    d_end + a exp(-n T / tau), n counted from the first pulse, because the first pulses
+    after a start-up still carry the amplitude's own settling. Returns (a, tau, d_end)
+    in rad, s, rad.
     """
     from scipy.optimize import curve_fit
     injection = Injection(params)
     leads = [radians(params, error) for error in errors_s]
-    if len(leads) < 6:
-        raise ValueError("the wake transient needs six pulses or more")
+    if len(leads) < tail + 1:
+        raise ValueError(f"the wake transient needs {tail + 1} pulses or more")
     drifts = np.array([after - before + injection.correction(before) for before, after in zip(leads, leads[1:])])
     times = np.arange(drifts.size) * params.t_ref
+    drifts, times = drifts[-tail:], times[-tail:]
 
     def law(t, end, amount, tau):
         return end + amount * np.exp(-t / tau)
 
     try:
-        (end, amount, tau), _ = curve_fit(law, times, drifts, p0=(drifts[-1], drifts[0] - drifts[-1], 20e-9),
-                                          bounds=([-np.inf, -np.inf, 1e-9], [np.inf, np.inf, 1e-6]))
+        (end, amount, tau), _ = curve_fit(law, times, drifts, p0=(drifts[-1], drifts[0] - drifts[-1], 30e-9),
+                                          bounds=([-np.inf, -np.inf, 2e-9], [np.inf, np.inf, 1e-6]))
     except RuntimeError as error:
         raise ValueError(f"the wake transient does not fit: {error}") from error
     return float(amount), float(tau), float(end)

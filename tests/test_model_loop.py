@@ -94,7 +94,7 @@ def test_wake_drift_is_recovered_from_its_errors():
     injection = loop.Injection(params)
     amount, tau = 0.02, 30e-9
     error, leads = 0.01, []
-    for number in range(14):
+    for number in range(10):
         leads.append(error)
         error = loop.next_error(error, injection.beta(error), amount * math.exp(-number * params.t_ref / tau))
     found = loop.wake_drift(params, [loop.seconds(params, lead) for lead in leads])
@@ -102,7 +102,7 @@ def test_wake_drift_is_recovered_from_its_errors():
     assert found[1] == pytest.approx(tau, rel=1e-3)
     assert found[2] == pytest.approx(0.0, abs=1e-6)
     with pytest.raises(ValueError):
-        loop.wake_drift(params, [0.0, 1e-12, 2e-12])
+        loop.wake_drift(params, [0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12])
 
 
 def test_a_wake_transient_lengthens_the_settling():

@@ -1355,7 +1355,7 @@ def plants(workers, corners=PLANT_CORNERS):
     for corner in corners:
         try:
             run = hand_run(corner, "plants")
-        params = fit(run, noise=True, workers=workers, aperture=True)
+            params = fit(run, noise=True, workers=workers, aperture=True)
         except (RunError, spice.SimulationError, fits.FitError, measure.MeasureError) as error:
             print(f"plant_{corner}.json not written: {error}")
             failed.append(corner)

@@ -28,7 +28,7 @@ LONG_CYCLES = 40
 LONG_STEP_EDGE = 3
 LONG_RELEASE = 3
 LONG_TRACK = 4
-LONG_FIRST_SKIP = 12
+LONG_FIRST_SKIP = 10
 
 
 # ------------------------------------------------------------------------------
@@ -93,8 +93,8 @@ def settle_figures(figures, results, both_signs=True):
 
 def loop(run, plot_path=None):
     """Two-run form: block runs, both settling runs and the transistor run."""
-    blocks = loop_runs.block_runs(run, PRESETS, loop_runs.HELD_EDGES)
     seed, skips = loop_runs.settle_plan()
+    blocks = loop_runs.block_runs(run, PRESETS, loop_runs.HELD_EDGES)
 
     def settling():
         return [loop_runs.settle(run, blocks, offset, seed) for offset in PRESETS]
@@ -118,8 +118,8 @@ def loop(run, plot_path=None):
 
 def settle(run, offsets, both_signs=True):
     """Block runs and settling runs alone."""
-    blocks = loop_runs.block_runs(run, offsets, loop_runs.HELD_EDGES)
     seed, _ = loop_runs.settle_plan()
+    blocks = loop_runs.block_runs(run, offsets, loop_runs.HELD_EDGES)
     settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in offsets])
     figures = block_figures(blocks)
     settle_figures(figures, settled, both_signs)
@@ -129,10 +129,10 @@ def settle(run, offsets, both_signs=True):
 def long(run):
     """The whole 40-cycle transistor run, preset to +2 MHz."""
     preset = PRESETS[0]
-    blocks = loop_runs.block_runs(run, (preset,), LONG_RELEASE)
     active = LONG_CYCLES - loop_runs.HELD_EDGES
     seed, skips = loop_runs.choose_seed(active, LONG_FIRST_SKIP, active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER,
                                         track=LONG_TRACK)
+    blocks = loop_runs.block_runs(run, (preset,), LONG_RELEASE)
     result = loop_runs.transistor(run, blocks, preset, cycles=LONG_CYCLES, step_edge=LONG_STEP_EDGE,
                                   after=LONG_CYCLES - LONG_STEP_EDGE - 1, seed=seed, track_cycle=LONG_TRACK,
                                   name="long")

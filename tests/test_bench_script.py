@@ -155,9 +155,10 @@ def test_law_polynomial_holds_the_fitted_law(plant):
 
 
 def test_local_law_takes_over_from_the_fitted_one(plant):
-    local = np.array([0.0, 0.0, -5e8, 4.1e9])
+    middle = 0.5 * (plant.dac_vtune[0] + plant.dac_vtune[-1])
+    local = np.array([0.0, 0.0, -5e8, 4.0e9 + 5e8 * middle])
     blocks = blocks_of(plant, local=local)
-    assert blocks.frequency(0.2) == pytest.approx(4.0e9)
+    assert blocks.frequency(middle + 0.01) == pytest.approx(4.0e9 - 5e6)
     assert list(blocks.law_polynomial((0.1, 0.3))) == list(local)
     band, codes = loop_runs.choose_codes(plant, [2e6, 0.0], law=lambda band, vtune: np.polyval(local, vtune),
                                          bands=[blocks.band])
@@ -217,3 +218,11 @@ def test_transistor_dtc_puts_the_threshold_on_a_tank_crossing_after_the_latency(
     assert cycles == pytest.approx(round(cycles), abs=0.05)
     middle = 0.5 * (plant.dtc_delay_s[0] + plant.dtc_delay_s[-1]) + plant.detector_offset_s
     assert abs(threshold - middle) <= loop_runs.T_OSC / 2 + 2e-12
+
+
+def test_long_run_seed_keeps_its_skips_clear_of_the_judged_window():
+    import ilcm_bench
+    active = ilcm_bench.LONG_CYCLES - loop_runs.HELD_EDGES
+    seed, skips = loop_runs.choose_seed(active, ilcm_bench.LONG_FIRST_SKIP,
+                                        active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER, track=ilcm_bench.LONG_TRACK)
+    assert len(skips) == 2 and max(skips) <= active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER

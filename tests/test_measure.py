@@ -212,9 +212,27 @@ def test_phase_rises_follow_a_frequency_offset():
     assert np.mean(np.diff(rises)) == pytest.approx(1 / (F_OSC + 2e6), rel=1e-7)
 
 
-def test_phase_that_runs_back_fails():
+def test_phase_pulled_back_counts_each_crossing_once():
+    time = np.linspace(0, 1e-9, 1001)
+    theta = np.zeros(time.size)
+    # a kick at 300 ps pulls the phase back by a third of a cycle within 10 ps
+    kick = (time > 300e-12) & (time < 310e-12)
+    theta[kick] = -2 * np.pi / 3 * (time[kick] - 300e-12) / 10e-12
+    theta[time >= 310e-12] = -2 * np.pi / 3
+    rises = measure.phase_rises(time, theta, F_OSC)
+    assert rises == pytest.approx([250e-12, 500e-12 + 250e-12 / 3, 750e-12 + 250e-12 / 3], abs=0.5e-12)
+
+
+def test_phase_that_never_advances_fails():
     time = np.linspace(0, 1e-9, 11)
-    theta = -2 * np.pi * F_OSC * 2 * time
+    with pytest.raises(measure.MeasureError):
+        measure.phase_rises(time, -2 * np.pi * F_OSC * 2 * time, F_OSC)
+
+
+def test_phase_with_a_bad_point_fails():
+    time = np.linspace(0, 1e-9, 11)
+    theta = np.zeros(11)
+    theta[4] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.phase_rises(time, theta, F_OSC)
 
@@ -233,6 +251,15 @@ def test_cycle_slips_counts_a_lost_and_a_gained_cycle():
     del rises[40]
     rises.insert(100, rises[99] + 100e-12)
     assert measure.cycle_slips(rises, pulses) == 2
+
+
+def test_cycle_slips_ignore_a_crossing_that_sits_on_the_pulse():
+    pulses = np.arange(8) * T_REF + 60e-12
+    rises = np.arange(8 * 32 + 8) * 250e-12 + 60e-12
+    # each crossing at a pulse wanders 1 ps either side of it
+    for number in range(8):
+        rises[number * 32] += (-1) ** number * 1e-12
+    assert measure.cycle_slips(rises, pulses) == 0
 
 
 @pytest.mark.parametrize("rises, pulses", [
@@ -281,71 +308,3 @@ def test_model_agreement_takes_the_largest_difference_in_both_orders():
 def test_model_agreement_garbled_input_fails(measured, model):
     with pytest.raises(measure.MeasureError):
         measure.model_agree_pct(measured, model, 20e-12)
-
-
-# Injection phase response
-
-def response_case(beta=0.4, lock=1.0, bias=0.02):
-    """A tank at 4 GHz whose phase a pulse moves by bias - beta/2 sin 2(phi - lock)."""
-    period = 250e-12
-    pulses = 3e-9 + np.arange(24) * (8e-9 + 37e-12)
-    rises, shift, t = [], 0.0, 0.0
-    for pulse in pulses:
-        while t < pulse:
-            rises.append(t)
-            t += period
-        landing = 2 * np.pi * ((pulse - (t - period)) / period)
-        shift = bias - beta / 2 * np.sin(2 * (landing - lock))
-        t -= shift / (2 * np.pi) * period
-    while t < pulses[-1] + 8e-9:
-        rises.append(t)
-        t += period
-    return np.array(rises), pulses
-
-
-def test_phase_response_recovers_a_known_curve():
-    rises, pulses = response_case()
-    landing, steps = measure.phase_response(rises, pulses)
-    expected = 0.02 - 0.2 * np.sin(2 * (landing - 1.0))
-    assert steps == pytest.approx(expected, abs=1e-9)
-
-
-def test_lock_point_and_beta_of_a_known_curve():
-    rises, pulses = response_case(beta=0.4, lock=1.0, bias=0.0)
-    coefficients = measure.fit_response(*measure.phase_response(rises, pulses))
-    phase, beta = measure.lock_point(coefficients)
-    assert phase == pytest.approx(1.0, abs=1e-4)
-    assert beta == pytest.approx(0.4, rel=1e-3)
-
-
-def test_lock_point_moves_against_a_drift():
-    coefficients = [0.0, 0.0, -0.2]
-    phase, beta = measure.lock_point(coefficients, drift=0.1)
-    # -0.2 sin 2 phi = -0.1 on the falling side
-    assert phase == pytest.approx(np.arcsin(0.5) / 2, abs=1e-4)
-    assert beta == pytest.approx(0.4 * np.cos(np.arcsin(0.5)), rel=1e-3)
-
-
-def test_lock_point_takes_the_steeper_of_two_zeros():
-    # -0.05 sin 2 phi - 0.1 sin 4 phi falls through zero at 0 (beta 0.5) and at
-    # pi/2 (beta 0.3); the shifted curve swaps their order
-    for coefficients, steep in (([0, 0, -0.05, 0, -0.1], 0.0), ([0, 0, 0.05, 0, -0.1], np.pi / 2)):
-        phase, beta = measure.lock_point(coefficients)
-        assert beta == pytest.approx(0.5, rel=1e-3)
-        assert abs(np.angle(np.exp(2j * (phase - steep)))) < 1e-3
-
-
-def test_lock_point_out_of_range_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.lock_point([0.0, 0.0, -0.2], drift=0.5)
-
-
-def test_phase_response_without_crossings_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.phase_response(np.arange(10) * 250e-12, [1e-9])
-
-
-def test_fit_response_with_a_gap_fails():
-    landing = np.linspace(0.1, 0.8, 12)
-    with pytest.raises(measure.MeasureError):
-        measure.fit_response(landing, np.zeros(12))

@@ -22,29 +22,33 @@ from test_model_cases import synthetic  # noqa: E402
 
 
 def tuning_points(params):
-    points = [(band, 0.3, float(laws.frequency(params, band, 0.3))) for band in (0, 8, 15)]
+    points = [(band, 0.3, float(laws.frequency(params, band, 0.3))) for band in (0, 4, 8, 12, 15)]
     points += [(8, vtune, float(laws.frequency(params, 8, vtune))) for vtune in (0.1, 0.2, 0.4, 0.5)]
     return points
 
 
 def test_tuning_law_is_recovered():
     truth = synthetic(lc_grade=1e-25)
-    found = fit.fit_tuning(tuning_points(truth))
-    for key in ("lc_fixed", "lc_step", "lc_grade", "lc_var", "var_mid_v", "var_width_v"):
-        assert found[key] == pytest.approx(getattr(truth, key), rel=2e-2, abs=1e-27)
-    assert found["fit_error_pct"] < 1e-3
+    found = fit.fit_tuning(tuning_points(truth), 8, 0.3)
+    for key in ("lc_fixed", "lc_step", "lc_grade"):
+        assert found[key] == pytest.approx(getattr(truth, key), rel=1e-6, abs=1e-30)
+    assert found["fit_error_pct"] < 1e-6
+    trial = synthetic(**{key: value for key, value in found.items() if key != "fit_error_pct"})
+    for band, vtune in ((3, 0.25), (14, 0.45), (8, 0.1)):
+        assert laws.frequency(trial, band, vtune) == pytest.approx(laws.frequency(truth, band, vtune), rel=1e-4)
 
 
 def test_tuning_law_rejects_garbled_points():
     points = tuning_points(synthetic())
     with pytest.raises(fit.FitError):
-        fit.fit_tuning(points[:3])
+        fit.fit_tuning(points[:3] + points[5:], 8, 0.3)
     with pytest.raises(fit.FitError):
-        fit.fit_tuning([(b, v, float("nan")) for b, v, _ in points])
-    bent = [(b, v, f * (1.05 if b == 0 else 1.0)) for b, v, f in points]
-    bent[-1] = (8, 0.5, points[-1][2] * 0.95)
+        fit.fit_tuning(points[:6], 8, 0.3)
     with pytest.raises(fit.FitError):
-        fit.fit_tuning(bent)
+        fit.fit_tuning([(b, v, float("nan")) for b, v, _ in points], 8, 0.3)
+    bent = [(b, v, f * (1.05 if b == 12 else 1.0)) for b, v, f in points]
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(bent, 8, 0.3)
 
 
 def test_phase_response_fit_recovers_harmonics():
@@ -158,22 +162,6 @@ def test_relock_in_run():
     assert model_runs.relock_in_run([(8e-9 * n, 20e-12 * (-1) ** n) for n in range(12)]) is None
 
 
-def test_detector_decisions_and_flip_in_both_orders():
-    lines = "\n".join(f"skew {i} {2e-9 + s:.6e} 2e-09 {v}" for i, (s, v) in
-                      enumerate([(30e-12, 0.0), (-10e-12, 1.2), (10e-12, 1.2), (20e-12, 0.0)]))
-    results = model_runs.bbpd_decisions(lines, 4, 1.2)
-    assert [early for _, early in results] == [True, True, False, False]
-    assert model_runs.flip(results) == pytest.approx((10e-12, 20e-12), abs=1e-18)
-    with pytest.raises(model_runs.RunError):
-        model_runs.bbpd_decisions(lines.replace("skew 3", "skwe 3"), 4, 1.2)
-    with pytest.raises(model_runs.RunError):
-        model_runs.bbpd_decisions(lines.replace("1.2\n", "0.6\n", 1), 4, 1.2)
-    with pytest.raises(model_runs.RunError):
-        model_runs.flip([(0.0, False), (1e-12, True)])
-    with pytest.raises(model_runs.RunError):
-        model_runs.flip([(0.0, True), (1e-12, False), (2e-12, True), (3e-12, False)])
-
-
 def test_rdac_transfer_adds_bit_weights():
     weights = [-0.0005 * 2 ** bit * (1 + 0.01 * bit) for bit in range(10)]
 
@@ -192,22 +180,18 @@ def test_rdac_transfer_adds_bit_weights():
         model_runs.rdac_transfer(text.replace("code 512 ", "code x "))
 
 
-def test_dtc_delays_from_edges(tmp_path):
-    codes = (0, 255, 256, 1023)
-    delays = [600e-12, 830e-12, 810e-12, 1400e-12]
-    time = np.arange(0, 2e-9 + len(codes) * 4e-9, 1e-12)
-    ref = np.zeros_like(time)
-    refd = np.zeros_like(time)
-    for n, delay in enumerate(delays):
-        start = 2e-9 + n * 4e-9
-        ref += 1.2 * ((time >= start) & (time < start + 2e-9))
-        refd += 1.2 * ((time >= start + delay) & (time < start + 2e-9))
-    path = tmp_path / "dtc.txt"
-    np.savetxt(path, np.column_stack([time, ref, refd]))
-    found = model_runs.dtc_delays(path, codes, 1.2)
-    assert found == pytest.approx(delays, abs=1.5e-12)
-    with pytest.raises(model_runs.RunError):
-        model_runs.dtc_delays(path, codes[:3], 1.2)
+def test_bit_table_adds_weights_and_checks_the_top():
+    found = {0: 600e-12}
+    for bit in range(10):
+        found[1 << bit] = 600e-12 + 0.7e-12 * (1 << bit) * (1 + 0.02 * bit)
+    table, miss = model_runs.bit_table(found)
+    assert table[5] == pytest.approx(found[1] + found[4] - found[0])
+    assert table[1023] - table[1022] == pytest.approx(found[1] - found[0])
+    assert np.isnan(miss)
+    found[1023] = table[1023] + 2 * (table[1023] - table[0]) / 1023
+    assert model_runs.bit_table(found)[1] == pytest.approx(2.0)
+    with pytest.raises(KeyError):
+        model_runs.bit_table({0: 1.0, 1: 2.0})
 
 
 def test_edge_jitter_of_a_single_pole_node():

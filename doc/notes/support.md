@@ -275,17 +275,16 @@ about 0.4 LSB (sigma) at the major carry. No mismatch run was made.
 benches/standby.sp holds the ilcm top with its four 60 fF lane loads, en held low through 1 kohm, codes at mid
 values through 1 kohm, and the reference through 50 ohm with 40 ps edges. The reference is held for 40 ns, which
 gives the static figure, and then runs, which gives power_uw over four of its cycles. signoff runs it as bench
-standby. cells/ilcm.sp does not yet pass vref to the rdac, so the figures below come from signoff's own run deck
-of `signoff sim signoff/ilcm.toml standby --corner tt` with that one instance line corrected by hand (schematic). The figures are listed below.
+standby. The figures below come from `signoff sim signoff/ilcm.toml standby --corner tt` (schematic).
 
 | figure | value at tt |
 |---|---|
-| power with the reference held (uW) | 47.8 |
-| power with the reference running, power_uw (uW) | 282.8 |
+| power with the reference held, power_static_uw (uW) | 48.8 |
+| power with the reference running, power_uw (uW) | 283.7 |
 | vtune (V) | 0.697 |
 | vref (V) | 0.301 |
 
-Of the static 47.8 uW, about 26 uW are the bias (bandgap and vref buffer) and 19 uW the rdac, both of which stay on
+Of the static 48.8 uW, about 26 uW are the bias (bandgap and vref buffer) and 19 uW the rdac, both of which stay on
 so that vref, the tank's DC and vtune are kept. The 235 uW that the running reference adds are drawn by the blocks
 that it clocks through standby (dtc, pulsegen and bbpd have no enable), so the stretch row of 50 uW needs the
 reference gated at their inputs in standby. The tank's centre-tap divider of 144 uW is gone, since the centre tap
@@ -293,9 +292,8 @@ now hangs from vref.
 
 ## 5 Wiring in the parents
 
-The rdac and the tank must both take vref from the bias cell: in cells/ilcm.sp the rdac instance becomes
-`xrdac dac0 ... dac9 vtune vref en vdd vss rdac`, with vref the frontend's vref port. Nothing else in the parents
-changes. The six cml2cmos terminations now draw 5 uA, which they only sink into their diodes.
+The rdac and the tank both take vref from the bias cell: the frontend passes vref to the vco and out, and the ilcm
+top passes it to the rdac. The six cml2cmos terminations now draw 5 uA, which they only sink into their diodes.
 
 ## 6 Runs
 
@@ -308,4 +306,4 @@ Every figure above comes from the runs below, on the schematic, one ngspice thre
 | `make crossings-support` | slow_cold, fast_hot_low, ss_passive_bcs, ff_passive_wcs | sections 2.3 and 3.4 |
 | `python3 benches/rdac_steps.py --corner C` | tt, slow, fast | section 3.3 |
 | `python3 benches/wake.py --corner C` | tt, slow, fast | section 3.5 |
-| `signoff sim signoff/ilcm.toml standby --corner tt`, run deck corrected by hand | tt | section 4 |
+| `signoff sim signoff/ilcm.toml standby --corner tt` | tt | section 4 |

@@ -7,9 +7,9 @@ RUNS    := build/runs
 VVP_DIR := build/rtl
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl loop loop-long loop-null crossings-loop tables test pytest rtl-test signoff pending clean blocks \
-        r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
-        synth reset-test cocotb logic
+.PHONY: all rtl loop loop-long loop-null crossings-loop tables test pytest rtl-test signoff pending clean \
+        blocks r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
+        synth reset-test cocotb logic quad r9-corners crossings-divider r2-half-step crossings-dtc
 
 # main job
 all: rtl loop
@@ -46,9 +46,11 @@ r1:
 r2:
 	$(PYTHON) benches/r2_dtc_step.py --corner $(CORNER)
 r7:
-	$(PYTHON) benches/r7_injector.py --corner $(CORNER)
+	$(PYTHON) benches/r7_injector.py --corner $(CORNER) --jobs $(INJECT_JOBS)
 r8:
 	$(PYTHON) benches/r8_dtc_update.py --corner $(CORNER)
+r2-half-step:
+	$(PYTHON) benches/r2_dtc_step.py --corner $(CORNER) --max-step 2.5e-12 --run $(RUNS)/r2_half_step/$(CORNER)
 r9:
 	$(PYTHON) benches/spice.py benches/r9_tspc_reset.sp --corner $(CORNER)
 
@@ -61,14 +63,33 @@ bbpd-offset:
 	$(PYTHON) benches/bbpd_offset.py --corner $(CORNER)
 div-chain:
 	$(PYTHON) benches/spice.py benches/div_chain.sp --corner $(CORNER)
+quad:
+	$(PYTHON) benches/quad.py --corner $(CORNER)
+r9-corners:
+	for corner in tt slow fast; do \
+	  $(PYTHON) benches/spice.py benches/r9_tspc_reset.sp --corner $$corner || exit 1; done
+crossings-divider:
+	for corner in slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs; do \
+	  $(PYTHON) benches/spice.py benches/div_chain.sp --corner $$corner || exit 1; done
 bias-restart:
 	$(PYTHON) benches/bias_restart.py --corner $(CORNER)
 rdac-steps:
 	$(PYTHON) benches/rdac_steps.py --corner $(CORNER)
+wake:
+	$(PYTHON) benches/wake.py --corner $(CORNER)
+standby:
+	signoff sim signoff/ilcm.toml standby --corner $(CORNER)
 cosim-check:
 	mkdir -p $(RUNS)/cosim_check/$(CORNER)
 	iverilog -g2012 -s loop_logic -o $(RUNS)/cosim_check/$(CORNER)/loop_logic.vvp rtl/*.sv benches/loop_logic.sv
 	$(PYTHON) benches/spice.py benches/cosim_check.sp --corner $(CORNER)
+
+# shortest bench of the DTC at the crossings of the ranges
+DTC_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+crossings-dtc:
+	status=0; for corner in $(DTC_CROSSINGS); do \
+	    $(PYTHON) benches/r2_dtc_step.py --corner $$corner || status=1; \
+	done; exit $$status
 
 blocks: r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps
 
@@ -133,6 +154,22 @@ review-model:
 crossings-model:
 	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)
 
+# injection and spur benches
+INJECT_JOBS ?= 2
+INJECT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+.PHONY: spur r19-inject crossings-inject
+spur:
+	$(PYTHON) benches/spur_bench.py --corner $(CORNER)
+r19-inject:
+	$(PYTHON) benches/r7_injector.py --corner tt --codes 0 --run $(RUNS)/r7_injector/tt_step5
+	$(PYTHON) benches/r7_injector.py --corner tt --codes 0 --max-step 2.5e-12 --run $(RUNS)/r7_injector/tt_step2p5
+crossings-inject:
+	for corner in $(INJECT_CROSSINGS); do \
+	  echo "# $$corner"; \
+	  $(PYTHON) benches/r7_injector.py --corner $$corner --codes 0 --run $(RUNS)/r7_injector/$$corner \
+	    || echo "# $$corner failed"; \
+	done
+
 # oscillator bench and its sweeps
 OSC_WORKERS ?= 4
 .PHONY: osc osc-corners crossings-osc vco-live vco-enable vco-lsb r1-mismatch
@@ -151,3 +188,12 @@ vco-lsb:
 	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode lsb
 r1-mismatch:
 	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode r1 --seeds 1,2,3
+
+# bias and rdac at the crossings of the ranges, each corner's failure reported
+SUPPORT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs
+.PHONY: wake standby crossings-support
+crossings-support:
+	status=0; for corner in $(SUPPORT_CROSSINGS); do \
+	    $(PYTHON) benches/bias_restart.py --corner $$corner || { echo "bias_restart: $$corner failed"; status=1; }; \
+	    $(PYTHON) benches/rdac_steps.py --corner $$corner --skip-step || { echo "rdac_steps: $$corner failed"; status=1; }; \
+	done; exit $$status

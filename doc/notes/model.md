@@ -1,0 +1,124 @@
+# Loop model notes (model)
+
+## 1 Design
+
+The model is the loop sampled once a reference cycle. Its state is the oscillator's lead e (rad) just before a pulse,
+measured from the landing phase at which a pulse neither advances nor retards the oscillator. One cycle is
+
+    e[n+1] = (1 - beta(e[n])) e[n] + d,        d = 2 pi (f_free - 32 f_ref) T_ref,
+
+where beta(e) e is the correction of one pulse, read from the injector's measured phase response, and f_free comes from
+the tuning law at the band, the DAC code and the temperature. The detector, the DTC and the logic's TRACK registers sit
+around that equation in model/loop.py, which follows rtl/ilcm_ctrl.sv register by register: the skip LFSR, the FTL
+accumulator (ten DAC bits above six fraction bits), the align loop, the slips near the DTC's ends, the band hops with
+the steps that FINE measures at codes 896 and 127, and the lock detector's windows. model/plant.py holds the same laws
+with the oscillator's phase kept in cycles and the divider edges read from it, for the logic's cocotb bench.
+
+The laws are fitted at each corner by benches/model_runs.py from block runs that the same script makes, and kept as a
+JSON parameter set (model/params.py). The model bench (`python3 benches/ilcm_bench.py model`, [[bench]] model in
+signoff/ilcm.toml) makes those runs, fits, and prints rj_ps, relock_ns, every jitter and relock line, and the CPU time
+and steps of each run. Nothing is shared between corners or benches.
+
+### 1.1 Laws
+
+The laws and their fits are listed below.
+
+| law | form | fitted from |
+|---|---|---|
+| tuning | 1/(2 pi f)^2 = lc_fixed + lc_step b + lc_grade b^2 + var(v) | bands 0, 4, 8, 12 and 15 at the middle of the DAC's range, and band 8 at seven vtune values |
+| temperature | f scales by (1 + drift (T - T_fit)), and var(v) shifts along vtune | band 8 at two vtune values at the far end of the temperature range |
+| DAC | vtune(code) = vtune(0) plus the weight of each set bit | operating points at code 0 and each single bit; 511 and 1023 check the sum |
+| injection | step(phi) = mean + sum of cos and sin of 2k phi, k = 1 to 3 | the injector bench's phase response at the width code in use |
+| DTC | delay linear between measured codes | ten codes: the ends of each coarse tap and the carry at 127 |
+| detector | early when div has risen by refd + offset | three bisection rounds of nine detectors |
+| path | pulse delay, div latency and DTC delay against temperature | a path deck at both temperatures |
+| wake | bias restart, oscillator start-up with the pulses, vtune hold | the bias restart deck, a wake deck of the front end, an rdac deck with 10 us of standby |
+
+The bank's capacitance is quadratic in the band because its units grow with their index. The varactor's share is the
+same in every band, so one band's sweep gives it for all, kept as a table and read with monotone cubic interpolation.
+
+## 2 Interfaces
+
+The functions below are used by the other parts of the project.
+
+| function | returns |
+|---|---|
+| benches/model_runs.py fit(run, noise) | Parameters at run.corner, from the block runs; noise adds the impulse-sensitivity and .noise runs |
+| benches/model_runs.py figures(run, params) | rj_ps, relock_ns and the jitter and relock lines |
+| model/loop.py step_response(params, step_s, cycles, df_hz=0) | grid error (s, late positive) before each pulse after a reference phase step, less the locked error |
+| model/plant.py Plant(params, temp_c, seed).cycle(controls, ref_edge, period_s) | early, cnt_edges, running of one reference period |
+| model/params.py Parameters.load(path), save(path) | the parameter set as JSON |
+
+## 3 Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from
+simulated sensitivities and device noise.
+
+The oscillator's impulse sensitivity comes from one transient of the free-running front end with 32 differential
+charge kicks of 2 fC, six cycles apart and each 1/32 of a cycle later in phase. The shift of the rising crossings after
+each kick, against a line through those before it, gives h(phi) in seconds per coulomb. The device noise comes from
+.noise at eight points of the same cycle. For each point every inner net of gblc is tied to its transient value
+through 1 MH, which is a short at DC and open at every noise frequency, the tank nodes sit on noiseless 1 ohm
+resistors, and the tank, the injection pair and both quaddivs hang on them as in the top. The differential voltage
+over the two resistors gives the short-circuit noise current into the tank at that point of the cycle. The coil's
+noise comes from .noise of the coil alone. The free-running timing density is
+
+    S_x(f) = <h^2 S_i> / (2 pi f)^2,
+
+averaged over the cycle, and the injection high-pass |1 - z^-1|^2 / |1 - (1 - beta) z^-1|^2 shapes it. The rdac's
+output noise reaches the oscillator as frequency noise through the tuning law's slope and is added before the high-pass.
+
+The other lines are listed below.
+
+| line | source | shaping |
+|---|---|---|
+| reference | the stated source: -130 dBc/Hz at 1 kHz, -150 dBc/Hz at 10 kHz, a -160 dBc/Hz floor over a 500 MHz input bandwidth | sampled by the pulse, every band up to 500 MHz folded in, then beta^2 / |1 - (1 - beta) z^-1|^2 and the hold |
+| pulsegen | the inj node's noise at its rising crossing over its slew | as the reference |
+| dividers | quaddiv's and cml2cmos's output nodes at their crossings, in the feedback divider, which holds the same cells as the lanes | none, white at each 2 GHz edge |
+| FTL dither | the model's own TRACK over 2^17 cycles, from lock | the error sequence's spectrum inside the band |
+
+An edge's jitter is its output node's noise current integrated into the node's capacitance over the transition,
+sigma_t = sqrt(S_i t / 2) / (C x slew). S_i / C^2 is the plateau of S_v (2 pi f)^2 in the .noise run of that node at
+its crossing, with the cell's inner nets tied to their values at that instant.
+
+## 4 Relock
+
+Relock from standby adds the lines below, each from its own run at the corner.
+
+| line | from |
+|---|---|
+| bias | the bias restart deck: time to 1 % of every output |
+| vtune | the rdac deck: vtune's change over 10 us of standby; none when it stays within 0.2 mV, else its settling to half an LSB |
+| start-up | the wake deck: time from en to 90 % of the final amplitude, with the pulses on, less the bias restart |
+| settling | the model: pulses from the grid error at the end of the start-up until it stays within 2 ps, at the worst FTL residue of -1, 0 and +1 MHz that lies inside the lock range |
+
+## 5 Block runs and CPU time
+
+The bench runs its decks on four workers of one ngspice thread each, in two rounds, because the operating point of
+the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
+injection response or a lock edge uses the loop run's 5 ps maximum step.
+
+| round | runs |
+|---|---|
+| first | rdac ends; ten tuning runs (20 ns each, the quaddivs loaded by 20 fF for speed); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
+| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads; the wake deck (130 ns); the impulse-sensitivity run and its eight snapshots; the three edge snapshots; then the injector sweep of 16 pulses (injector() of the injector bench) at the loaded frequency |
+
+`make plants` also runs the detector's regeneration, dead zone and noise (aperture() and noise() of the dtc bench),
+which cost about four CPU-minutes and are left out of the bench.
+
+## 8 Failures met
+
+Each failure below was met while the bench was built, with its cause and fix.
+
+| failure | cause | fix |
+|---|---|---|
+| the tuning runs drifted by 125 MHz in 24 ns | the tank was started with `.ic` at 0.62 and 0.58 V; with the tank's DC now hung from vref, the held nodes pulled vref up through the coil and ct, and vref then fell for tens of ns | a 20 fC differential charge kick starts the tank about its own DC |
+| vtune sat 13 mV above its source in the tuning runs | the varactor's rectified current through the 10 kohm of the first rdac's output network | vtune is held through 100 ohm with the rdac's 3.2 pF, as the new rdac's amplifier, whose feedback is taken after the filter, holds it once settled |
+| the tanh varactor law missed a point by 0.57 % | the turned varactor's C-V is steep near 0.75 V and flat on both sides, which one tanh cannot follow | the varactor's share is a table from one band's sweep, read with monotone cubic interpolation |
+| the first injection sweeps showed steps of -110 deg landing at one phase | a steady reference offset falls into a repeating orbit once a pulse nearly resets the phase | the injector bench's sweep, whose intervals add a spread share of half a cycle |
+| a sweep of 10 pulses left a 65 deg gap in the landing phases | too few pulses for the injector's coverage check | 16 pulses |
+| the start-up's 90 % point came at the end of the run | each pulse dips the amplitude by about 6 %, which the envelope took for an unfinished start-up | the envelope leaves out 2 ns after each pulse |
+| the relock's vtune line came out at 0.15 s | a code step 380 ns before standby had not settled through the rdac's amplifier (92 ns time constant), which the line took for a drift in standby | standby at a steady code; the code step follows the wake |
+| the model relocked in 2 pulses where the transistor wake run took about 8 | after the wake the oscillator's frequency settles for tens of ns (tank common mode, core bias), which a drift of 2 ps a cycle turns into a lasting error | the wake run is 130 ns long, and the drift over the pulse correction is fitted to an exponential that the relock iteration carries |
+| the rdac transfer was read wrongly | the segment-end interpolation of the two-level string did not fit the new R-2R ladder | code 0 and each single bit, summed, with 511 and 1023 as checks |
+| the bench took 23 CPU-minutes at tt | the detector's aperture runs, a 12-pulse injector sweep with its own free run, and 13 tuning runs | aperture left to `make plants`, the injector on the loaded law's frequency, 10 shorter tuning runs |

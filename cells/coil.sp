@@ -1,14 +1,14 @@
 *------------------------------------------------------------------------------
 * coil.sp  Centre-tapped differential coil, pi model
 *------------------------------------------------------------------------------
-* Differential L is 2*lhalf*(1+k) = 3.19 nH. Q = 11 at 4 GHz and 27 C with the
+* Differential L is 2*lhalf*(1+k) = 3.03 nH. Q = 11 at 4 GHz and 27 C with the
 * series R below. The series R carries aluminium's temperature coefficient so
 * that the oscillator's drift bench sees the coil's share.
 
 .subckt coil tank_p tank_n ct
-.param lhalf = 0.996n
+.param lhalf = 0.946n
 .param kcoup = 0.6
-.param rseries = 3.34
+.param rseries = 3.17
 .param cwind = 20f
 .param rshunt = 8k
 

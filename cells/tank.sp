@@ -26,92 +26,92 @@ xrct    vref ct vss                       rppd           w=10u l=3.6u           
 xcct    ct vss                            cap_cmim       w=80u l=80u                                         $ 10 pF
 
 * band units
-xcp0    tank_p ua0                        cap_cmim       w=4.17u l=4.17u                                     $ 26.1 fF
-xcn0    tank_n ub0                        cap_cmim       w=4.17u l=4.17u
+xcp0    tank_p ua0                        cap_cmim       w=4.30u l=4.30u                                     $ 27.7 fF
+xcn0    tank_n ub0                        cap_cmim       w=4.30u l=4.30u
 xsw0    ua0 band0 ub0 vss                 sg13_lv_nmos   w=5.4u l=0.13u ng=3                                 $ Ron 124 Ohm, unit Q near 25 at 4 GHz
 +                                         as=1.22p ad=1.22p ps=12.8u pd=12.8u
 xpull0  ub0 band0 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1                                 $ holds the closed unit at vss
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp1    tank_p ua1                        cap_cmim       w=4.22u l=4.22u                                     $ 26.7 fF
-xcn1    tank_n ub1                        cap_cmim       w=4.22u l=4.22u
+xcp1    tank_p ua1                        cap_cmim       w=4.35u l=4.35u                                     $ 28.4 fF
+xcn1    tank_n ub1                        cap_cmim       w=4.35u l=4.35u
 xsw1    ua1 band1 ub1 vss                 sg13_lv_nmos   w=5.6u l=0.13u ng=3
 +                                         as=1.27p ad=1.27p ps=13.2u pd=13.2u
 xpull1  ub1 band1 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp2    tank_p ua2                        cap_cmim       w=4.26u l=4.26u                                     $ 27.2 fF
-xcn2    tank_n ub2                        cap_cmim       w=4.26u l=4.26u
+xcp2    tank_p ua2                        cap_cmim       w=4.39u l=4.39u                                     $ 28.9 fF
+xcn2    tank_n ub2                        cap_cmim       w=4.39u l=4.39u
 xsw2    ua2 band2 ub2 vss                 sg13_lv_nmos   w=5.7u l=0.13u ng=3
 +                                         as=1.29p ad=1.29p ps=13.4u pd=13.4u
 xpull2  ub2 band2 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp3    tank_p ua3                        cap_cmim       w=4.30u l=4.30u                                     $ 27.7 fF
-xcn3    tank_n ub3                        cap_cmim       w=4.30u l=4.30u
+xcp3    tank_p ua3                        cap_cmim       w=4.43u l=4.43u                                     $ 29.4 fF
+xcn3    tank_n ub3                        cap_cmim       w=4.43u l=4.43u
 xsw3    ua3 band3 ub3 vss                 sg13_lv_nmos   w=5.8u l=0.13u ng=3
 +                                         as=1.31p ad=1.31p ps=13.6u pd=13.6u
 xpull3  ub3 band3 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp4    tank_p ua4                        cap_cmim       w=4.35u l=4.35u                                     $ 28.4 fF
-xcn4    tank_n ub4                        cap_cmim       w=4.35u l=4.35u
+xcp4    tank_p ua4                        cap_cmim       w=4.48u l=4.48u                                     $ 30.1 fF
+xcn4    tank_n ub4                        cap_cmim       w=4.48u l=4.48u
 xsw4    ua4 band4 ub4 vss                 sg13_lv_nmos   w=5.9u l=0.13u ng=3
 +                                         as=1.34p ad=1.34p ps=13.8u pd=13.8u
 xpull4  ub4 band4 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp5    tank_p ua5                        cap_cmim       w=4.39u l=4.39u                                     $ 28.9 fF
-xcn5    tank_n ub5                        cap_cmim       w=4.39u l=4.39u
+xcp5    tank_p ua5                        cap_cmim       w=4.52u l=4.52u                                     $ 30.6 fF
+xcn5    tank_n ub5                        cap_cmim       w=4.52u l=4.52u
 xsw5    ua5 band5 ub5 vss                 sg13_lv_nmos   w=6.0u l=0.13u ng=3
 +                                         as=1.36p ad=1.36p ps=14.0u pd=14.0u
 xpull5  ub5 band5 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp6    tank_p ua6                        cap_cmim       w=4.44u l=4.44u                                     $ 29.6 fF
-xcn6    tank_n ub6                        cap_cmim       w=4.44u l=4.44u
+xcp6    tank_p ua6                        cap_cmim       w=4.57u l=4.57u                                     $ 31.3 fF
+xcn6    tank_n ub6                        cap_cmim       w=4.57u l=4.57u
 xsw6    ua6 band6 ub6 vss                 sg13_lv_nmos   w=6.2u l=0.13u ng=3
 +                                         as=1.41p ad=1.41p ps=14.4u pd=14.4u
 xpull6  ub6 band6 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp7    tank_p ua7                        cap_cmim       w=4.49u l=4.49u                                     $ 30.2 fF
-xcn7    tank_n ub7                        cap_cmim       w=4.49u l=4.49u
+xcp7    tank_p ua7                        cap_cmim       w=4.62u l=4.62u                                     $ 32.0 fF
+xcn7    tank_n ub7                        cap_cmim       w=4.62u l=4.62u
 xsw7    ua7 band7 ub7 vss                 sg13_lv_nmos   w=6.3u l=0.13u ng=3
 +                                         as=1.43p ad=1.43p ps=14.6u pd=14.6u
 xpull7  ub7 band7 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp8    tank_p ua8                        cap_cmim       w=4.53u l=4.53u                                     $ 30.8 fF
-xcn8    tank_n ub8                        cap_cmim       w=4.53u l=4.53u
+xcp8    tank_p ua8                        cap_cmim       w=4.67u l=4.67u                                     $ 32.7 fF
+xcn8    tank_n ub8                        cap_cmim       w=4.67u l=4.67u
 xsw8    ua8 band8 ub8 vss                 sg13_lv_nmos   w=6.4u l=0.13u ng=3
 +                                         as=1.45p ad=1.45p ps=14.8u pd=14.8u
 xpull8  ub8 band8 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp9    tank_p ua9                        cap_cmim       w=4.59u l=4.59u                                     $ 31.6 fF
-xcn9    tank_n ub9                        cap_cmim       w=4.59u l=4.59u
+xcp9    tank_p ua9                        cap_cmim       w=4.73u l=4.73u                                     $ 33.6 fF
+xcn9    tank_n ub9                        cap_cmim       w=4.73u l=4.73u
 xsw9    ua9 band9 ub9 vss                 sg13_lv_nmos   w=6.6u l=0.13u ng=3
 +                                         as=1.50p ad=1.50p ps=15.2u pd=15.2u
 xpull9  ub9 band9 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp10   tank_p ua10                       cap_cmim       w=4.64u l=4.64u                                     $ 32.3 fF
-xcn10   tank_n ub10                       cap_cmim       w=4.64u l=4.64u
+xcp10   tank_p ua10                       cap_cmim       w=4.78u l=4.78u                                     $ 34.3 fF
+xcn10   tank_n ub10                       cap_cmim       w=4.78u l=4.78u
 xsw10   ua10 band10 ub10 vss              sg13_lv_nmos   w=6.7u l=0.13u ng=3
 +                                         as=1.52p ad=1.52p ps=15.4u pd=15.4u
 xpull10 ub10 band10 vss vss               sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp11   tank_p ua11                       cap_cmim       w=4.69u l=4.69u                                     $ 33.0 fF
-xcn11   tank_n ub11                       cap_cmim       w=4.69u l=4.69u
+xcp11   tank_p ua11                       cap_cmim       w=4.83u l=4.83u                                     $ 35.0 fF
+xcn11   tank_n ub11                       cap_cmim       w=4.83u l=4.83u
 xsw11   ua11 band11 ub11 vss              sg13_lv_nmos   w=6.9u l=0.13u ng=3
 +                                         as=1.56p ad=1.56p ps=15.8u pd=15.8u
 xpull11 ub11 band11 vss vss               sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp12   tank_p ua12                       cap_cmim       w=4.74u l=4.74u                                     $ 33.7 fF
-xcn12   tank_n ub12                       cap_cmim       w=4.74u l=4.74u
+xcp12   tank_p ua12                       cap_cmim       w=4.88u l=4.88u                                     $ 35.7 fF
+xcn12   tank_n ub12                       cap_cmim       w=4.88u l=4.88u
 xsw12   ua12 band12 ub12 vss              sg13_lv_nmos   w=7.0u l=0.13u ng=4
 +                                         as=1.49p ad=1.49p ps=16.0u pd=16.0u
 xpull12 ub12 band12 vss vss               sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp13   tank_p ua13                       cap_cmim       w=4.79u l=4.79u                                     $ 34.4 fF
-xcn13   tank_n ub13                       cap_cmim       w=4.79u l=4.79u
+xcp13   tank_p ua13                       cap_cmim       w=4.93u l=4.93u                                     $ 36.5 fF
+xcn13   tank_n ub13                       cap_cmim       w=4.93u l=4.93u
 xsw13   ua13 band13 ub13 vss              sg13_lv_nmos   w=7.2u l=0.13u ng=4
 +                                         as=1.53p ad=1.53p ps=16.4u pd=16.4u
 xpull13 ub13 band13 vss vss               sg13_lv_nmos   w=0.5u l=0.13u ng=1
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xcp14   tank_p ua14                       cap_cmim       w=4.85u l=4.85u                                     $ 35.3 fF
-xcn14   tank_n ub14                       cap_cmim       w=4.85u l=4.85u
+xcp14   tank_p ua14                       cap_cmim       w=5.00u l=5.00u                                     $ 37.5 fF
+xcn14   tank_n ub14                       cap_cmim       w=5.00u l=5.00u
 xsw14   ua14 band14 ub14 vss              sg13_lv_nmos   w=7.3u l=0.13u ng=4
 +                                         as=1.55p ad=1.55p ps=16.6u pd=16.6u
 xpull14 ub14 band14 vss vss               sg13_lv_nmos   w=0.5u l=0.13u ng=1

@@ -10,15 +10,16 @@ below places both of them on the tank with their outputs loaded by 20 fF each.
 
 The tank's DC comes from the bias block's reference vref (0.30 V), not from vdd. The centre tap hangs from vref
 through 0.1 kohm of rppd and is held by 10 pF of cap_cmim. The centre tap draws no DC current, so the 120 uA divider
-of the first design and its 144 uW of standby power are gone. With the tank at 0.30 V, the NMOS injection switch
-keeps at least 0.3 V of overdrive at slow. The 10 pF also holds the common mode of both tank nodes from about
-50 MHz upwards, where the core's common-mode conductance turns negative (section 4, failure 7).
+of the first design and its 144 uW of standby power are gone. With its source at 0.30 V, the NMOS injection switch
+has a threshold of 0.492 V at slow, which leaves it about 0.35 V of overdrive. The 10 pF also holds the common mode
+of both tank nodes from about 50 MHz upwards, where the core's common-mode conductance turns negative (section 5,
+failure 7).
 
 The varactor pair is sg13_lv_nmos with rfmode = 1 (W 74 um, L 0.25 um, 8 fingers), with its gate on vtune and its
 source and drain on the tank node, so a higher vtune gives more capacitance and a lower frequency. Its fingers are
-about 9 um long for the best Q (section 5, failure 10). Fifteen thermometer
-units of cap_cmim pairs with NMOS switches make the 16 bands. The coil is 3.18 nH differential (two 0.993 nH halves
-with k = 0.6), with Q = 11 at 4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
+about 9 um long for the best Q (section 5, failure 10). Fifteen thermometer units of cap_cmim pairs with NMOS
+switches make the 16 bands. The coil is 3.03 nH differential (two 0.946 nH halves with k = 0.6), with Q = 11 at
+4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
 
 ### 1.2 Core
 
@@ -37,7 +38,7 @@ shared NMOS source, which keeps the PMOS tail 0.2 to 0.4 V below vdd.
 
 The load resistor is rhigh for its temperature coefficient of -0.23 %/C. The oscillator runs below the tank's
 resonance by an offset that grows as the coil's resistance rises with temperature, and the rhigh load raises the
-A-cell's corner with temperature by about as much, which shortens that offset again (section 4, failure 10).
+A-cell's corner with temperature by about as much, which shortens that offset again (section 5, failure 9).
 
 ### 1.3 Standby
 
@@ -79,7 +80,7 @@ The oscillator swings about 1 V differential at tt, so the varactor's C-V curve 
 its small-signal step, and the high end lies 0.05 to 0.14 V above 0.95 V. The range has its middle near 0.73 V,
 where the rdac's range of 0.447 to 0.944 V (tt) also has its middle, so moving the varactor would not help. That
 range holds 62 % of the swing at tt, 70 % at slow and 59 % at fast, and it is what the band table and the span of
-section 4 were measured with. An earlier table, taken with a smaller core, a 50 um varactor and 0.55 V of amplitude,
+section 6 were measured with. An earlier table, taken with a smaller core, a 50 um varactor and 0.55 V of amplitude,
 gave ends of 0.49 to 0.97 V at tt.
 
 ## 4 Oscillator bench

@@ -49,7 +49,7 @@ OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
 PRC_PULSES = 18            # of the injector's sweep run: its seeded shares leave no landing gap over 31 deg
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
-STARTUP_STOP = 110e-9
+STARTUP_STOP = 200e-9
 DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
 STANDBY_S = 10e-6
@@ -1236,9 +1236,11 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     params.startup_s = max(grown - params.bias_restart_s, 0.0)
     params.startup_error_s = errors[0][1]
     params.wake_drift_rad, params.wake_drift_tau_s, steady_drift = loop.wake_drift(params, [e for _, e in errors])
+    law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
     params.vtune_settle_s = wake["vtune_settle_s"]
     settled = relock_in_run(errors)
-    params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift, "relock_in_run_s": None if settled is None else settled - WAKE_AT,
+    params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
+                     "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift), "relock_in_run_s": None if settled is None else settled - WAKE_AT,
                      "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
                      "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,

@@ -148,26 +148,26 @@ def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cy
     return last_outside + 1
 
 
-WAKE_TAIL = 6
+WAKE_SKIP = 2
 
 
-def wake_drift(params, errors_s, tail=WAKE_TAIL):
+def wake_drift(params, errors_s, skip=WAKE_SKIP):
     """Frequency transient after a start-up, from the grid errors at successive pulses.
 
     Each pulse's drift is what the error gained over and above the pulse's correction,
-    d[n] = e[n+1] - e[n] + beta(e[n]) e[n]. The last tail of them are fitted to
-    d_end + a exp(-n T / tau), n counted from the first pulse, because the first pulses
-    after a start-up still carry the amplitude's own settling. Returns (a, tau, d_end)
-    in rad, s, rad.
+    d[n] = e[n+1] - e[n] + beta(e[n]) e[n]. All but the first skip of them are fitted
+    to d_end + a exp(-n T / tau), n counted from the first pulse, because the first
+    pulses after a start-up still carry the amplitude's own settling. Returns
+    (a, tau, d_end) in rad, s, rad.
     """
     from scipy.optimize import curve_fit
     injection = Injection(params)
     leads = [radians(params, error) for error in errors_s]
-    if len(leads) < tail + 1:
-        raise ValueError(f"the wake transient needs {tail + 1} pulses or more")
+    if len(leads) < skip + 7:
+        raise ValueError(f"the wake transient needs {skip + 7} pulses or more")
     drifts = np.array([after - before + injection.correction(before) for before, after in zip(leads, leads[1:])])
     times = np.arange(drifts.size) * params.t_ref
-    drifts, times = drifts[-tail:], times[-tail:]
+    drifts, times = drifts[skip:], times[skip:]
 
     def law(t, end, amount, tau):
         return end + amount * np.exp(-t / tau)

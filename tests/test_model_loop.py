@@ -94,10 +94,10 @@ def test_wake_drift_is_recovered_from_its_errors():
     injection = loop.Injection(params)
     amount, tau = 0.02, 30e-9
     error, leads = 0.01, []
-    for number in range(10):
+    for number in range(12):
         leads.append(error)
         error = loop.next_error(error, injection.beta(error), amount * math.exp(-number * params.t_ref / tau))
-    found = loop.wake_drift(params, [loop.seconds(params, lead) for lead in leads])
+    found = loop.wake_drift(params, [loop.seconds(params, lead) for lead in leads], skip=0)
     assert found[0] == pytest.approx(amount, rel=1e-3)
     assert found[1] == pytest.approx(tau, rel=1e-3)
     assert found[2] == pytest.approx(0.0, abs=1e-6)

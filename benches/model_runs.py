@@ -1088,8 +1088,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
 
     def bias_task(folder, simulate):
         import bias_restart
-        simulate(spice.with_includes(bias_restart.deck()), "bias_restart")
-        return bias_restart.measure(folder / "bias_restart.txt")
+        simulate(bias_restart.restart_deck(spice.includes(folder)), "bias_restart")
+        return bias_restart.restart(bias_restart.read_table(folder / "bias_restart.txt"))
 
     saves = edge_saves(fitter.pool.folders[0]) if noise else []
 
@@ -1149,7 +1149,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
     params.path_tc_s_per_c = drift / (other - temp_c)
     params.div_latency_s = here["div_s"]
-    params.bias_restart_s = first["bias"]["bias_restart_ns"] * 1e-9
+    params.bias_restart_s = first["bias"]["restart_ns"] * 1e-9
 
     # --------------------------------------------------------------------------
     # Second round: injection, start-up, impulse sensitivity and snapshots

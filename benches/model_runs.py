@@ -494,15 +494,17 @@ def startup_figures(time, diff, inj, vdd, wake, landing0, f_target):
     return grown - wake, errors
 
 
-def relock_in_run(errors, tolerance=2e-12):
+def relock_in_run(errors, tolerance=2e-12, steady=4, spread=0.5e-12):
     """Time of the first pulse from which every later grid error stays within tolerance of
-    the last, or None when the run ends before that is seen."""
-    final = errors[-1][1]
+    the final one, or None when the run ends before that is seen: the last few errors
+    must agree within spread, or the error is still moving."""
+    tail = [error for _, error in errors[-steady:]]
+    if len(errors) < steady + 2 or max(tail) - min(tail) > spread:
+        return None
+    final = float(np.mean(tail))
     outside = [index for index, (_, error) in enumerate(errors) if abs(error - final) > tolerance]
     if not outside:
         return errors[0][0]
-    if outside[-1] >= len(errors) - 2:
-        return None
     return errors[outside[-1] + 1][0]
 
 

@@ -160,6 +160,8 @@ def test_relock_in_run():
     errors = [(8e-9 * n, 20e-12 * 0.5 ** n) for n in range(12)]
     assert model_runs.relock_in_run(errors) == pytest.approx(8e-9 * 4)
     assert model_runs.relock_in_run([(8e-9 * n, 20e-12 * (-1) ** n) for n in range(12)]) is None
+    # still drifting by 0.7 ps a pulse: not settled, though the last two lie within 2 ps
+    assert model_runs.relock_in_run([(8e-9 * n, 30e-12 - 0.7e-12 * n) for n in range(12)]) is None
 
 
 def test_rdac_transfer_adds_bit_weights():

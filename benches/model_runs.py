@@ -835,12 +835,14 @@ def coil_noise_deck(run, folder, name):
 
 
 def vtune_noise_deck(run, folder, name, code):
-    """rdac output noise at a code, loaded by the varactor gates."""
+    """Noise of the varactor's control at a code, loaded by the varactor gates: vtune on
+    its gate less vref, which sets the tank's DC on its source and drain, because the
+    rdac's ladder hangs from the same vref and much of their noise is common."""
     lines = [f"model vtune noise", spice.includes(folder)] + supplies(run.vdd)
     lines += [f"ven en 0 {run.vdd}", instance(folder, "xbias", "bias"),
               instance(folder, "xrdac", "rdac", **code_nets("dac", code)), "cvt vtune 0 60f", BIAS_NODESET,
               "vdummy dummy 0 0 ac 1", "rdummy dummy 0 1k"]
-    lines += noise_control("v(vtune)", "vdummy", name, stop=1e9)
+    lines += noise_control("v(vtune,vref)", "vdummy", name, stop=1e9)
     return "\n".join(lines) + "\n"
 
 

@@ -49,7 +49,7 @@ OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
 PRC_PULSES = 18            # of the injector's sweep run: its seeded shares leave no landing gap over 31 deg
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
-STARTUP_STOP = 110e-9
+STARTUP_STOP = 200e-9
 DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
 STANDBY_S = 10e-6
@@ -494,15 +494,17 @@ def startup_figures(time, diff, inj, vdd, wake, landing0, f_target):
     return grown - wake, errors
 
 
-def relock_in_run(errors, tolerance=2e-12):
+def relock_in_run(errors, tolerance=2e-12, steady=4, spread=0.5e-12):
     """Time of the first pulse from which every later grid error stays within tolerance of
-    the last, or None when the run ends before that is seen."""
-    final = errors[-1][1]
+    the final one, or None when the run ends before that is seen: the last few errors
+    must agree within spread, or the error is still moving."""
+    tail = [error for _, error in errors[-steady:]]
+    if len(errors) < steady + 2 or max(tail) - min(tail) > spread:
+        return None
+    final = float(np.mean(tail))
     outside = [index for index, (_, error) in enumerate(errors) if abs(error - final) > tolerance]
     if not outside:
         return errors[0][0]
-    if outside[-1] >= len(errors) - 2:
-        return None
     return errors[outside[-1] + 1][0]
 
 
@@ -833,12 +835,14 @@ def coil_noise_deck(run, folder, name):
 
 
 def vtune_noise_deck(run, folder, name, code):
-    """rdac output noise at a code, loaded by the varactor gates."""
+    """Noise of the varactor's control at a code, loaded by the varactor gates: vtune on
+    its gate less vref, which sets the tank's DC on its source and drain, because the
+    rdac's ladder hangs from the same vref and much of their noise is common."""
     lines = [f"model vtune noise", spice.includes(folder)] + supplies(run.vdd)
     lines += [f"ven en 0 {run.vdd}", instance(folder, "xbias", "bias"),
               instance(folder, "xrdac", "rdac", **code_nets("dac", code)), "cvt vtune 0 60f", BIAS_NODESET,
               "vdummy dummy 0 0 ac 1", "rdummy dummy 0 1k"]
-    lines += noise_control("v(vtune)", "vdummy", name, stop=1e9)
+    lines += noise_control("v(vtune,vref)", "vdummy", name, stop=1e9)
     return "\n".join(lines) + "\n"
 
 
@@ -1088,8 +1092,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
 
     def bias_task(folder, simulate):
         import bias_restart
-        simulate(spice.with_includes(bias_restart.deck()), "bias_restart")
-        return bias_restart.measure(folder / "bias_restart.txt")
+        simulate(bias_restart.restart_deck(spice.includes(folder)), "bias_restart")
+        return bias_restart.restart(bias_restart.read_table(folder / "bias_restart.txt"))
 
     saves = edge_saves(fitter.pool.folders[0]) if noise else []
 
@@ -1149,7 +1153,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
     params.path_tc_s_per_c = drift / (other - temp_c)
     params.div_latency_s = here["div_s"]
-    params.bias_restart_s = first["bias"]["bias_restart_ns"] * 1e-9
+    params.bias_restart_s = first["bias"]["restart_ns"] * 1e-9
 
     # --------------------------------------------------------------------------
     # Second round: injection, start-up, impulse sensitivity and snapshots
@@ -1236,9 +1240,11 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     params.startup_s = max(grown - params.bias_restart_s, 0.0)
     params.startup_error_s = errors[0][1]
     params.wake_drift_rad, params.wake_drift_tau_s, steady_drift = loop.wake_drift(params, [e for _, e in errors])
+    law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
     params.vtune_settle_s = wake["vtune_settle_s"]
     settled = relock_in_run(errors)
-    params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift, "relock_in_run_s": None if settled is None else settled - WAKE_AT,
+    params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
+                     "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift), "relock_in_run_s": None if settled is None else settled - WAKE_AT,
                      "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
                      "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# rdac_steps.py  DAC transfer curve, supply rejection and carry step
+# rdac_steps.py  DAC transfer curve, supply rejection and carry steps
 #------------------------------------------------------------------------------
-"""Solve every rdac code at DC, then step the major carry both ways, and print the rdac figures."""
+"""Solve every rdac code at DC, then step each coarse carry both ways, and print the rdac figures."""
 
 import argparse
 import re
@@ -17,7 +17,9 @@ import spice  # noqa: E402
 LEAVES = ["rdac", "bias"]
 BITS = 10
 CODES = 1 << BITS
-CARRY = (511, 512)
+COARSE = 128
+CARRIES = tuple(range(COARSE - 1, CODES - 1, COARSE))
+MAJOR = 511
 SENSE_CODES = (0, 512, 1023)
 SUPPLY_STEP = 0.01
 
@@ -110,16 +112,16 @@ def transfer_deck(includes):
     return "\n".join(lines) + "\n"
 
 
-def step_deck(includes):
+def step_deck(includes, low=MAJOR):
     edge = EDGE_PS * 1e-3
-    low, high = CARRY
+    high = low + 1
     sources = []
     for bit in range(BITS):
         first, second = code_level(low, bit), code_level(high, bit)
         sources.append(f"Vdac{bit} dac{bit}_source 0 pwl(0 {first} {UP_AT_NS}n {first} "
                        f"{UP_AT_NS + edge}n {second} {DOWN_AT_NS}n {second} {DOWN_AT_NS + edge}n {first})")
         sources.append(f"Rdac{bit} dac{bit}_source dac{bit} 200")
-    lines = ["rdac carry step", includes, ""] + circuit(sources)
+    lines = [f"rdac carry step {low} to {high}", includes, ""] + circuit(sources)
     lines += [
         "",
         ".option method=trap",
@@ -128,7 +130,7 @@ def step_deck(includes):
         f"tran 10p {STOP_NS}n 0 50p",
         "set wr_singlescale",
         "option numdgt=7",
-        "wrdata rdac_step.txt v(vtune)",
+        f"wrdata rdac_step_{low}.txt v(vtune)",
         ".endc",
         ".end",
     ]
@@ -181,6 +183,8 @@ def step_figures(volts):
         "rdac_dnl_min_lsb": steps.min() / lsb - 1,
         "rdac_inl_max_lsb": np.abs(volts - ideal).max() / lsb,
         "rdac_nonmonotonic": float(np.sum(steps <= 0)),
+        "rdac_dnl_coarse_max_lsb": steps[COARSE - 1::COARSE].max() / lsb - 1,
+        "rdac_dnl_coarse_min_lsb": steps[COARSE - 1::COARSE].min() / lsb - 1,
     }
 
 
@@ -228,7 +232,7 @@ def glitch(time, volts, start, stop):
 
 
 def carry_figures(time, volts, lsb_mv):
-    """Settling, peak and area of both carry steps; the worst of each is kept."""
+    """Settling, peak and area of both steps of one carry run; the worst of each is kept."""
     tolerance = SETTLE_LSB * lsb_mv * 1e-3
     edges = ((UP_AT_NS, DOWN_AT_NS), (DOWN_AT_NS, STOP_NS))
     settle, peak, area = [], [], []
@@ -246,12 +250,39 @@ def carry_figures(time, volts, lsb_mv):
     }
 
 
+def worst_carry(runs):
+    """Worst figures over carry runs given as {low code: carry_figures}, with the code of the worst peak."""
+    if not runs:
+        raise ValueError("no carry runs")
+    codes = sorted(runs)
+    worst = max(codes, key=lambda code: runs[code]["rdac_glitch_mv"])
+    return {
+        "rdac_settle_ns": max(runs[code]["rdac_settle_ns"] for code in codes),
+        "rdac_glitch_mv": runs[worst]["rdac_glitch_mv"],
+        "rdac_glitch_code": float(worst),
+        "rdac_glitch_mvns": max((runs[code]["rdac_glitch_mvns"] for code in codes), key=abs),
+    }
+
+
+def read_step(path):
+    """Time and vtune columns of a carry run."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: not a two-column carry run")
+    return data[:, 0], data[:, 1]
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder (default build/runs/rdac_steps/CORNER)")
     parser.add_argument("--skip-step", action="store_true", help="transfer curve only")
+    parser.add_argument("--carries", default=",".join(str(code) for code in CARRIES),
+                        help="lower codes of the coarse carries to step (default all seven)")
     args = parser.parse_args(argv)
+    carries = [int(code) for code in args.carries.split(",")]
+    if any(code not in CARRIES for code in carries):
+        parser.error(f"carries must be among {CARRIES}")
 
     folder, corner, _ = spice.bench_folder("rdac_steps", args.corner, LEAVES, args.run)
     includes = spice.includes(folder)
@@ -267,14 +298,19 @@ def main(argv):
     np.savetxt(Path(folder) / "rdac_transfer.txt", np.column_stack([np.arange(CODES), volts]),
                fmt=["%d", "%.9f"], header="code vtune_v")
 
+    runs = {}
     if not args.skip_step:
-        spice.run(step_deck(includes), folder, "rdac_step")
-        data = np.loadtxt(Path(folder) / "rdac_step.txt")
-        figures.update(carry_figures(data[:, 0], data[:, 1], figures["rdac_lsb_mv"]))
+        for low in carries:
+            spice.run(step_deck(includes, low), folder, f"rdac_step_{low}")
+            runs[low] = carry_figures(*read_step(Path(folder) / f"rdac_step_{low}.txt"), figures["rdac_lsb_mv"])
+        figures.update(worst_carry(runs))
 
     print(f"corner = {corner}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
+    for low, found in sorted(runs.items()):
+        print(f"carry {low} to {low + 1}: settle {found['rdac_settle_ns']:.4g} ns, "
+              f"peak {found['rdac_glitch_mv']:.4g} mV, area {found['rdac_glitch_mvns']:.4g} mV ns")
     return 0
 
 

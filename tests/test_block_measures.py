@@ -159,6 +159,59 @@ def test_carry_figures_keep_the_worst_step_in_either_order(dips):
     assert found["rdac_glitch_mvns"] == pytest.approx(-50.0, rel=0.02)
 
 
+def carry_run(peak, settle, area):
+    return {"rdac_glitch_mv": peak, "rdac_settle_ns": settle, "rdac_glitch_mvns": area}
+
+
+@pytest.mark.parametrize("order", [(127, 511), (511, 127)])
+def test_worst_carry_over_runs_in_either_order(order):
+    figures = {127: carry_run(0.6, 700.0, -300.0), 511: carry_run(1.2, 400.0, 150.0)}
+    runs = {code: figures[code] for code in order}
+    found = rdac_steps.worst_carry(runs)
+    assert found["rdac_glitch_mv"] == pytest.approx(1.2)
+    assert found["rdac_glitch_code"] == 511
+    assert found["rdac_settle_ns"] == pytest.approx(700.0)
+    assert found["rdac_glitch_mvns"] == pytest.approx(-300.0)
+
+
+def test_worst_carry_without_runs_fails():
+    with pytest.raises(ValueError):
+        rdac_steps.worst_carry({})
+
+
+def test_carries_are_the_seven_coarse_boundaries():
+    assert rdac_steps.CARRIES == (127, 255, 383, 511, 639, 767, 895)
+    assert rdac_steps.MAJOR in rdac_steps.CARRIES
+
+
+def test_read_step_of_a_garbled_run_fails(tmp_path):
+    path = tmp_path / "rdac_step_511.txt"
+    path.write_text("\n".join(f"{index * 1e-9} 0.7 0.2" for index in range(20)) + "\n")
+    with pytest.raises(ValueError):
+        rdac_steps.read_step(path)
+    path.write_text("0 0.7\n1e-9 nan\n" * 10)
+    with pytest.raises(ValueError):
+        rdac_steps.read_step(path)
+
+
+def test_read_step_of_a_run(tmp_path):
+    path = tmp_path / "rdac_step_511.txt"
+    path.write_text("\n".join(f"{index * 1e-9} {0.7 + index * 1e-4}" for index in range(20)) + "\n")
+    time, volts = rdac_steps.read_step(path)
+    assert len(time) == 20
+    assert volts[-1] == pytest.approx(0.7019)
+
+
+def test_step_deck_moves_only_the_carry_bits():
+    deck = rdac_steps.step_deck("* includes", 383)
+    assert "rdac carry step 383 to 384" in deck
+    # bit 7 rises, bits 0 to 6 fall, bits 8 and 9 stay at 383's levels
+    assert "Vdac7 dac7_source 0 pwl(0 0 20n 0 20.04n {vdd}" in deck
+    assert "Vdac0 dac0_source 0 pwl(0 {vdd} 20n {vdd} 20.04n 0" in deck
+    assert "Vdac8 dac8_source 0 pwl(0 {vdd} 20n {vdd} 20.04n {vdd}" in deck
+    assert "Vdac9 dac9_source 0 pwl(0 0 20n 0 20.04n 0" in deck
+
+
 # rdac transfer figures
 
 def falling_curve():
@@ -175,7 +228,22 @@ def test_rdac_step_figures_of_a_known_curve():
     assert found["rdac_lo_v"] == pytest.approx(0.45 - 0.5 * lsb)
     assert found["rdac_lsb_max_code"] == 512
     assert found["rdac_dnl_max_lsb"] == pytest.approx(0.5, rel=0.01)
+    assert found["rdac_dnl_coarse_max_lsb"] == pytest.approx(0.5, rel=0.01)
     assert found["rdac_nonmonotonic"] == 0
+
+
+@pytest.mark.parametrize("coarse, fine", [(384, 300), (300, 384)])
+def test_rdac_coarse_dnl_reads_only_the_coarse_boundaries(coarse, fine):
+    volts = falling_curve()
+    lsb = 0.50 / (rdac_steps.CODES - 1)
+    volts[coarse:] += 0.4 * lsb
+    volts[fine:] -= 0.2 * lsb
+    found = rdac_steps.step_figures(volts)
+    if coarse == 384:
+        assert found["rdac_dnl_coarse_min_lsb"] == pytest.approx(-0.4, abs=0.01)
+    else:
+        assert found["rdac_dnl_coarse_max_lsb"] == pytest.approx(0.2, abs=0.01)
+    assert found["rdac_dnl_min_lsb"] == pytest.approx(-0.4, abs=0.01)
 
 
 def test_rdac_step_figures_count_a_reversed_step():

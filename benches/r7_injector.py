@@ -13,6 +13,7 @@ its slope there beta.
 """
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -45,14 +46,18 @@ SETTLED = 30e-9            # pulses before this are not used
 WINDOW = 3.5e-9            # crossings before a pulse that fix its phase
 GUARD = 0.1e-9             # gap between that window and the pulse
 MIN_POINTS = 8             # of a curve
+SKIP_EVERY = 8             # one sweep cycle in this many drops its pulse
 MAX_GAP = 0.125            # largest landing gap, cycles
-LOCAL = 0.06               # landing span of the beta fit, cycles
+LOCAL = 0.04               # landing span of the beta fit, cycles
+HARMONICS = 3              # of the Fourier fit that places the lock point
+GRID = 3600                # points of that fit over half a cycle
 VTUNE_MID = 0.72           # middle of the varactor's live range at tt
 LANE_LOAD = "cap_cmim w=6.27u l=6.27u"    # 60 fF
 LANES = ("clk0", "clk90", "clk180", "clk270")
 LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "tspc16", "bias")
 BIAS_NODESET = ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38"
 PROBES = ("diff", "v(inj)", "v(ref)")
+NODESETS = {}
 
 
 # ------------------------------------------------------------------------------
@@ -78,10 +83,10 @@ def sweep_edges(f_free, count, seed=SEED):
 
 
 def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name, divider=True,
-         probes=PROBES):
+         probes=PROBES, nodeset=BIAS_NODESET):
     """The front end as the top holds it: bias, vco, pulsegen, both dividers and the
-    lane buffers with their 60 fF, vtune through the rdac's output network. inject is
-    True, False or the time at which inj_en rises. Without divider, the feedback
+    lane buffers with their 60 fF, vtune from a source on the rdac's filter. inject is
+    True, False or inj_en's PWL as (time, level) pairs. Without divider, the feedback
     quaddiv and its two buffers stand in for div32 and a capacitor for the tspc16
     clock input."""
     bands = [1 if index < band else 0 for index in range(15)]
@@ -111,14 +116,17 @@ def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name
     if isinstance(inject, bool):
         lines.append(f"v_inj_en  inj_en_s        0 {int(inject) * vdd:.4g}")
     else:
-        lines.append(f"v_inj_en  inj_en_s        0 pwl(0 0 {inject:.6g} 0 {inject + 40e-12:.6g} {vdd:.4g})")
+        levels = " ".join(f"{moment:.7g} {level * vdd:.4g}" for moment, level in inject)
+        lines.append(f"v_inj_en  inj_en_s        0 pwl({levels})")
     lines.append("r_inj_en  inj_en_s   inj_en 1k")
     lines += [
         "",
-        "* vtune through the rdac's output network",
+        "* vtune on the rdac's 3.2 pF filter capacitor. The rdac's feedback holds vtune's DC,",
+        "* so 1 kohm stands in for its 10 kohm, which alone would take 30 ns to recover",
+        "* from the varactor's charge at start.",
         f"vvt      vt_s     0        {vtune:.5g}",
-        "xrvt     vt_s     vtune    0        rppd w=0.5u l=19.1u",
-        "xcvt     vtune    0        cap_cmim w=25.8u l=25.8u",
+        "xrvt     vt_s     vtune    0        rppd w=1u l=3.6u",
+        "xcvt     vtune    0        cap_cmim w=46u l=46u",
         "",
         "* front end",
         "xbias    en ibias_gblc ibias_qdl ibias_qdf ibias_c2c0 ibias_c2c1 ibias_c2c2 ibias_c2c3",
@@ -160,7 +168,7 @@ def deck(includes, vdd, wcode, band, vtune, starts, inject, stop, max_step, name
         "",
         "* start: bias in its working state, a 60 mV differential kick, one output high",
         "* in each divider so that a noiseless quaddiv does not sit balanced",
-        BIAS_NODESET,
+        nodeset,
         ".ic v(lane_ip)=1.2 v(lane_in)=0.8 " + ("v(xdiv.ip)=1.2 v(xdiv.in)=0.8" if divider else
                                                  "v(fb_ip)=1.2 v(fb_in)=0.8"),
         "ikick    tank_n   tank_p   pwl(0 0 0.1n 0 0.12n 1m 0.17n 1m 0.19n 0)",
@@ -265,50 +273,69 @@ def phase_steps(time, diff, pulses, f_free):
     return np.array(rows)
 
 
+def fourier_fit(phase, value, harmonics):
+    """Coefficients of value against phase (cycles) in harmonics of half a cycle."""
+    columns = [np.ones_like(phase)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(4 * np.pi * order * phase), np.sin(4 * np.pi * order * phase)]
+    return np.linalg.lstsq(np.column_stack(columns), value, rcond=None)[0]
+
+
+def fourier_value(coefficients, phase):
+    phase = np.asarray(phase, dtype=float)
+    total = np.full_like(phase, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        total += (coefficients[2 * order - 1] * np.cos(4 * np.pi * order * phase)
+                  + coefficients[2 * order] * np.sin(4 * np.pi * order * phase))
+    return total
+
+
 def lock_figures(curve, t_ref=T_REF):
     """Lock edges, lock point and beta from a phase response curve.
 
     curve: rows of landing phase (cycles), phase step (cycles, advance positive) and dip
     (share). An oscillator that runs df fast of the reference drifts df * t_ref cycles a
     reference period, so it holds lock where the step is -df * t_ref on a falling slope,
-    and beta is minus that slope. The lock edges come from the largest and smallest
-    measured steps, because a strong pulse gives a sawtooth that no smooth fit follows.
+    and beta is minus that slope. The lock edges are the largest and smallest measured
+    steps. The lock point is the falling zero of a Fourier fit, because single points
+    near it scatter by a few degrees at some corners, and beta is the slope of a line
+    through the points near it.
     """
     curve = np.asarray(curve, dtype=float)
     if curve.ndim != 2 or curve.shape[1] != 3 or curve.shape[0] < MIN_POINTS or not np.all(np.isfinite(curve)):
         raise measure.MeasureError(f"the curve must be {MIN_POINTS} or more rows of three finite numbers")
-    order = np.argsort(curve[:, 0] % 0.5)
-    landing, step, dip = curve[order, 0] % 0.5, curve[order, 1], curve[order, 2]
-    gap = np.max(np.diff(np.concatenate([landing, [landing[0] + 0.5]])))
+    landing, step, dip = curve[:, 0] % 0.5, curve[:, 1], curve[:, 2]
+    ordered = np.sort(landing)
+    gap = np.max(np.diff(np.concatenate([ordered, [ordered[0] + 0.5]])))
     if gap > MAX_GAP:
         raise measure.MeasureError(f"landing phases leave a gap of {360 * gap:.0f} deg")
-
-    # The curve repeats every half cycle, so the last point is followed by the first.
-    following = np.roll(step, -1)
-    falling = np.nonzero((step > 0) & (following <= 0))[0]
-    if falling.size > 1:
-        raise measure.MeasureError(f"the step falls through zero {falling.size} times in half a cycle")
     low, high = -step.max() / t_ref, -step.min() / t_ref
+    fit = fourier_fit(landing, step, HARMONICS)
+    residual = step - fourier_value(fit, landing)
     found = dict(lock_low_hz=low, lock_high_hz=high, null_share=(0 - low) / (high - low),
-                 beta=float("nan"), lock_phase=float("nan"), dip=float("nan"), gap=gap)
+                 beta=float("nan"), lock_phase=float("nan"), dip=float("nan"), gap=gap,
+                 fit_rms=float(np.sqrt(np.mean(residual ** 2))))
+
+    # A curve that stays on one side of zero has no lock point at zero offset.
+    grid = np.arange(GRID) * 0.5 / GRID
+    smooth = fourier_value(fit, grid)
+    following = np.roll(smooth, -1)
+    falling = np.nonzero((smooth > 0) & (following <= 0))[0]
+    if falling.size > 1:
+        raise measure.MeasureError(f"the fitted step falls through zero {falling.size} times in half a cycle")
     if falling.size == 0:
         return found
-
-    # lock point between the bracketing points, beta from a line through its neighbours
     index = falling[0]
-    after = (index + 1) % landing.size
-    span = (landing[after] - landing[index]) % 0.5
-    share = step[index] / (step[index] - step[after])
-    lock = (landing[index] + share * span) % 0.5
-    # A cubic through the points near the lock point where there are enough of them,
-    # else the line through the two that bracket it.
+    lock = (grid[index] + smooth[index] / (smooth[index] - following[index]) * 0.5 / GRID) % 0.5
+
     distance = (landing - lock + 0.25) % 0.5 - 0.25
     near = np.abs(distance) <= LOCAL
-    if near.sum() >= 6:
-        slope = np.polyfit(distance[near], step[near], 3)[2]
+    if near.sum() >= 4:
+        slope = np.polyfit(distance[near], step[near], 1)[0]
     else:
-        slope = (step[after] - step[index]) / span
-    found.update(beta=-float(slope), lock_phase=lock, dip=dip[index] + share * (dip[after] - dip[index]))
+        slope = (fourier_value(fit, [lock + 1e-4]) - fourier_value(fit, [lock - 1e-4]))[0] / 2e-4
+    dip_fit = fourier_fit(landing, dip, HARMONICS)
+    found.update(beta=-float(slope), lock_phase=lock, dip=float(fourier_value(dip_fit, [lock])[0]))
     return found
 
 
@@ -328,7 +355,32 @@ class Injection:
     pulse_delay_s: float
     null_share: float
     gap_deg: float
+    fit_rms_deg: float
+    skip_shift_hz: float
+    skip_null_share: float
     curve: np.ndarray = field(repr=False)
+
+
+def bias_nodeset(folder, includes, vdd):
+    """Nodesets for every node of the bias block, from an operating point of the block
+    alone started from the loop deck's nodeset. Without them the front end missed the
+    bandgap's operating point at ss, 1.14 V and -40 C."""
+    key = (str(Path(folder).resolve()), vdd)
+    if key not in NODESETS:
+        outputs = ("ibias_gblc", "ibias_qdl", "ibias_qdf", "ibias_c2c0", "ibias_c2c1", "ibias_c2c2", "ibias_c2c3",
+                   "ibias_c2cf", "ibias_c2cd")
+        lines = ["r7_injector bias operating point", includes, f"vsup     vdd      0        {vdd}",
+                 f"ven      en       0        {vdd}", "xbias    en " + " ".join(outputs) + " vref vdd 0 bias"]
+        lines += [f"xd_{out:<10} {out} {out} 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+                  for out in outputs]
+        lines += ["xrct     vref     ct       0        rppd w=2u l=3.6u", BIAS_NODESET,
+                  ".control", "op", "print all", ".endc", ".end"]
+        text = spice.run("\n".join(lines) + "\n", folder, "bias_op")
+        found = re.findall(r"^xbias\.(\w+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        if len(found) < 2:
+            raise measure.MeasureError("bias_op: no node voltages of the bias block")
+        NODESETS[key] = ".nodeset " + " ".join(f"v(xbias.{node})={float(value):.4g}" for node, value in found)
+    return NODESETS[key]
 
 
 def free_running(folder, includes, vdd, band, vtune, max_step=MAX_STEP, name="free", divider=True,
@@ -337,7 +389,8 @@ def free_running(folder, includes, vdd, band, vtune, max_step=MAX_STEP, name="fr
     halves of the window (Hz), with the reference running, so that the run holds the
     same breakpoints as an injected one."""
     starts = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 1)
-    text = deck(includes, vdd, 1, band, vtune, starts, False, stop, max_step, name, divider)
+    text = deck(includes, vdd, 1, band, vtune, starts, False, stop, max_step, name, divider,
+                nodeset=bias_nodeset(folder, includes, vdd))
     spice.run(text, folder, name)
     time, diff, inj, ref = waves(Path(folder) / f"{name}.txt")
     if np.max(inj) > 0.5 * vdd:
@@ -353,38 +406,72 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     (spice.prepare or spice.bench_folder). includes: the include lines of its decks
     (spice.includes(folder)). vdd: supply (V). wcode: width code 0 to 3. band: bank
     code 0 to 15 (units switched in). vtune: varactor control (V), from a source
-    through the rdac's output network. f_free_hz: injection-off frequency at this
+    on the rdac's filter capacitor. f_free_hz: injection-off frequency at this
     band and vtune, measured at the same max_step; when None a free-running run of
     its own measures it. max_step: the transient's maximum step, the loop run's
     by default, because trap's numerical frequency follows the step.
 
     Returns an Injection: beta at zero offset, lock_low_hz and lock_high_hz (offsets
     of the free-running frequency from 32 x f_ref that still lock, negative is slow),
-    the lock phase and amplitude dip there, the pulse delay from ref to inj, and curve,
-    rows of landing phase (deg, inj's rising crossing after the last rising crossing
-    of tank_p - tank_n), phase step (deg of the oscillator, advance positive) and dip (%).
+    the lock phase and amplitude dip there, the pulse delay from ref to inj,
+    skip_shift_hz (frequency over a cycle whose pulse is dropped, as the FTL sees it,
+    less f_free), skip_null_share (where the FTL's null lies in the lock range, 0 at
+    its low edge), and curve, rows of landing phase (deg, inj's rising crossing after
+    the last rising crossing of tank_p - tank_n), phase step (deg of the oscillator,
+    advance positive) and dip (%).
     """
     folder = Path(folder)
     name = name or f"sweep_w{wcode}"
     if f_free_hz is None:
         f_free_hz = free_running(folder, includes, vdd, band, vtune, max_step, f"{name}_free")[0]
-    starts = sweep_edges(f_free_hz, int(np.ceil(SETTLED * F_REF)) + pulses + 1)
+    first = int(np.ceil(SETTLED * F_REF))
+    count = first + pulses + pulses // (SKIP_EVERY - 1) + 1
+    starts = sweep_edges(f_free_hz, count)
+    skipped = [index for index in range(first, count - 1) if (index - first) % SKIP_EVERY == SKIP_EVERY - 1]
     stop = starts[-1] + T_REF / 2
-    spice.run(deck(includes, vdd, wcode, band, vtune, starts, True, stop, max_step, name), folder, name)
+    spice.run(deck(includes, vdd, wcode, band, vtune, starts, skip_plan(starts, skipped), stop, max_step, name,
+                   nodeset=bias_nodeset(folder, includes, vdd)), folder, name)
     time, diff, inj, ref = waves(folder / f"{name}.txt")
-    pulse_times = measure.crossings(time, inj, 0.5 * vdd, "rise")
-    ref_times = measure.crossings(time, ref, 0.5 * vdd, "rise")
-    if pulse_times.size != ref_times.size:
-        raise measure.MeasureError(f"{name}: {pulse_times.size} pulses for {ref_times.size} reference edges")
-    delay = float(np.median(pulse_times - ref_times))
-    used = pulse_times[pulse_times > SETTLED]
-    rows = phase_steps(time, diff, used, f_free_hz)
-    found = lock_figures(rows)
-    curve = np.column_stack([360 * rows[:, 0], 360 * rows[:, 1], 100 * rows[:, 2]])
+    ref_times, pulsed, delay = pulse_plan(time, inj, ref, vdd, skipped)
+    used = ref_times > SETTLED
+    rows = phase_steps(time, diff, ref_times[used] + delay, f_free_hz)
+    injected = pulsed[used][:-1]
+    found = lock_figures(rows[injected])
+    shift = float(np.mean(rows[~injected, 1])) / T_REF
+    curve = np.column_stack([360 * rows[injected, 0], 360 * rows[injected, 1], 100 * rows[injected, 2]])
     return Injection(beta=found["beta"], lock_low_hz=found["lock_low_hz"], lock_high_hz=found["lock_high_hz"],
                      lock_phase_deg=360 * found["lock_phase"], dip_pct=100 * found["dip"], f_free_hz=f_free_hz,
                      pulse_delay_s=delay, null_share=found["null_share"], gap_deg=360 * found["gap"],
+                     fit_rms_deg=360 * found["fit_rms"], skip_shift_hz=shift,
+                     skip_null_share=(0 - found["lock_low_hz"] - shift) / (found["lock_high_hz"] - found["lock_low_hz"]),
                      curve=curve)
+
+
+def skip_plan(starts, skipped):
+    """inj_en as (time, level) pairs: low from 1 ns after the edge before each skipped
+    edge to 1 ns after it. The latch takes inj_en while ref is low, so exactly that
+    pulse is dropped."""
+    plan = [(0.0, 1)]
+    for index in skipped:
+        plan += [(starts[index - 1] + 1e-9, 1), (starts[index - 1] + 1.04e-9, 0),
+                 (starts[index] + 1e-9, 0), (starts[index] + 1.04e-9, 1)]
+    return plan
+
+
+def pulse_plan(time, inj, ref, vdd, skipped):
+    """Reference edges, whether each carried a pulse, and the median pulse delay. A
+    pulse where one was to be skipped, or none where one was due, fails."""
+    ref_times = measure.crossings(time, ref, 0.5 * vdd, "rise")
+    pulse_times = measure.crossings(time, inj, 0.5 * vdd, "rise")
+    pulsed = np.array([np.any((pulse_times > edge) & (pulse_times < edge + 1e-9)) for edge in ref_times])
+    expected = np.ones(ref_times.size, bool)
+    expected[[index for index in skipped if index < ref_times.size]] = False
+    if not np.array_equal(pulsed, expected) or pulse_times.size != pulsed.sum():
+        raise measure.MeasureError(f"{pulsed.sum()} of {ref_times.size} reference edges carried a pulse, "
+                                   f"{expected.sum()} were to")
+    delays = [pulse_times[(pulse_times > edge) & (pulse_times < edge + 1e-9)][0] - edge
+              for edge in ref_times[pulsed]]
+    return ref_times, pulsed, float(np.median(delays))
 
 
 def pick_band(folder, includes, vdd, vtune, target=MULTIPLE * F_REF, max_step=MAX_STEP, divider=True):
@@ -437,6 +524,11 @@ def main(argv):
         print(f"w{code}_dip_pct = {found.dip_pct:.4g}")
         print(f"w{code}_pulse_delay_ps = {found.pulse_delay_s * 1e12:.4g}")
         print(f"w{code}_gap_deg = {found.gap_deg:.3g}")
+        print(f"w{code}_fit_rms_deg = {found.fit_rms_deg:.3g}")
+        print(f"w{code}_skip_shift_mhz = {found.skip_shift_hz / 1e6:.4g}")
+        print(f"w{code}_skip_lock_low_mhz = {(found.lock_low_hz + found.skip_shift_hz) / 1e6:.4g}")
+        print(f"w{code}_skip_lock_high_mhz = {(found.lock_high_hz + found.skip_shift_hz) / 1e6:.4g}")
+        print(f"w{code}_skip_null_share = {found.skip_null_share:.4g}")
     return 0
 
 

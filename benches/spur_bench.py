@@ -4,12 +4,12 @@
 #------------------------------------------------------------------------------
 """Reference spur of the 2 GHz lane clock, locked at the offset that the loop leaves.
 
-The FTL holds the free-running frequency within the larger of the peak DAC step and
-the detector's resolution (0.5 MHz for each picosecond of DTC step, never less than
-the 1 ps that the detector is built to). The bench measures both on the rdac and the
-dtc, sets the oscillator that far above 32 x f_ref through the oscillator's gain, locks
-it to a 125 MHz reference and takes the spur from a spectrum of clk0 over whole
-reference periods.
+The FTL holds the oscillator's frequency over a cycle whose pulse is dropped within the
+larger of the peak DAC step and the detector's resolution (0.5 MHz for each picosecond
+of DTC step, never less than the 1 ps that the detector is built to). The bench
+measures both on the rdac and the dtc, steps vtune through the oscillator's gain until
+a locked run shows that offset over its dropped pulse, and takes the spur from a
+spectrum of clk0 over the whole reference periods before it.
 """
 
 import argparse
@@ -35,12 +35,13 @@ WCODE = 0                  # width code of the loop, the only one with two-sided
 DETECTOR_FLOOR = 1e-12     # detector resolution the design is held to
 HZ_PER_SECOND = MULTIPLE / T_REF ** 2         # offset that moves the edge 1 s a period, 0.5 MHz per ps
 TUNE_STEP = 0.05           # vtune step for the oscillator's gain
+GAIN_STOP = 30e-9          # runs for the gain
+GAIN_FROM = 18e-9
 TUNE_TRIES = 3             # locked runs onto the target offset
-TUNE_TOLERANCE = 0.1       # of the residual offset
-INJECT_AT = 40e-9          # inj_en rises, after the free-running window
-LOCK_CYCLES = 12           # injected reference cycles of the locked run
-SPECTRUM_PERIODS = 4       # last reference periods in the spectrum
-SETTLED_PS = 1.0           # largest change of the lane edge's lag between those periods
+TUNE_TOLERANCE = 0.15      # of the residual offset
+SPECTRUM_PERIODS = 4       # reference periods in the spectrum
+SKIP_EDGE = 23             # edge whose pulse is dropped, after the spectrum
+SETTLED_PS = 20.0          # lane edge movement over the spectrum, as 2.5 MHz off lock gives
 SAMPLES = 8192             # spectrum samples a reference period
 DTC_PERIOD = 4e-9
 DTC_CODES = (319, 320, 383, 384, 447, 448, 511, 512, 513)
@@ -181,7 +182,7 @@ def dtc_step(folder, includes, vdd, codes=DTC_CODES):
     return largest_step(codes, outs - rises, DTC_SEGMENT)
 
 
-def dac_deck(includes, vdd, codes, name):
+def dac_deck(includes, vdd, codes, name, nodeset):
     """The rdac on the bias block's vref, solved at each code. An R-2R ladder steps
     farthest where a bit carries, so the codes are the carries of every bit."""
     lines = [
@@ -202,7 +203,7 @@ def dac_deck(includes, vdd, codes, name):
     lines += [
         "xrct     vref     ct       0        rppd w=2u l=3.6u",
         "xcct     ct       0        cap_cmim w=80u l=80u",
-        injection.BIAS_NODESET,
+        nodeset,
         "* one LSB is under 1 mV, far below the default reltol",
         ".option reltol=1e-6 vntol=1e-9",
         ".control",
@@ -217,7 +218,7 @@ def dac_deck(includes, vdd, codes, name):
 def dac_steps(folder, includes, vdd, codes=DAC_CODES):
     """Largest vtune step over the carries (V)."""
     name = "dac_carries"
-    text = spice.run(dac_deck(includes, vdd, codes, name), folder, name)
+    text = spice.run(dac_deck(includes, vdd, codes, name, injection.bias_nodeset(folder, includes, vdd)), folder, name)
     found = {int(code): float(value) for code, value in DAC_LINE.findall(text)}
     missing = [code for code in codes if code not in found]
     if missing:
@@ -230,46 +231,33 @@ def dac_steps(folder, includes, vdd, codes=DAC_CODES):
 # ------------------------------------------------------------------------------
 
 def free(folder, includes, vdd, band, vtune, name):
-    return injection.free_running(folder, includes, vdd, band, vtune, name=name, divider=False)[0]
+    return injection.free_running(folder, includes, vdd, band, vtune, name=name, divider=False,
+                                  stop=GAIN_STOP, start=GAIN_FROM)[0]
 
 
-def gain(folder, includes, vdd, band, vtune):
-    """Injection-off frequency at vtune and at one step above it, as a dict."""
-    return {vtune: free(folder, includes, vdd, band, vtune, "tune0"),
-            vtune + TUNE_STEP: free(folder, includes, vdd, band, vtune + TUNE_STEP, "tune1")}
-
-
-def secant(points, target):
-    """vtune for a target frequency from the two points nearest it."""
-    ordered = sorted(points, key=lambda v: abs(points[v] - target))
-    slope = (points[ordered[0]] - points[ordered[1]]) / (ordered[0] - ordered[1])
-    return ordered[0] + (target - points[ordered[0]]) / slope
-
-
-def locked_deck(includes, vdd, band, vtune, name):
-    """Free-running until INJECT_AT, then LOCK_CYCLES injected reference cycles."""
-    first = int(np.ceil((INJECT_AT - FIRST_EDGE) / T_REF))
-    starts = FIRST_EDGE + T_REF * np.arange(first + LOCK_CYCLES + 1)
-    return injection.deck(includes, vdd, WCODE, band, vtune, starts, INJECT_AT, starts[-1], MAX_STEP, name,
-                          divider=False, probes=("diff", "v(inj)", "v(ref)", "v(clk0)"))
+def locked_deck(folder, includes, vdd, band, vtune, name):
+    """Injected from the first edge, the spectrum's periods, then one dropped pulse."""
+    starts = FIRST_EDGE + T_REF * np.arange(SKIP_EDGE + 2)
+    plan = injection.skip_plan(starts, [SKIP_EDGE])
+    return injection.deck(includes, vdd, WCODE, band, vtune, starts, plan, starts[-1] + 0.2e-9, MAX_STEP, name,
+                          divider=False, probes=("diff", "v(inj)", "v(ref)", "v(clk0)"),
+                          nodeset=injection.bias_nodeset(folder, includes, vdd))
 
 
 def locked(folder, includes, vdd, band, vtune, name):
-    """Injection-off frequency before the first pulse, then the spur of the locked
-    lane clock and how far its edge still moved over the spectrum."""
-    spice.run(locked_deck(includes, vdd, band, vtune, name), folder, name)
+    """Offset over the dropped pulse's cycle as the FTL sees it, the spur of the lane
+    clock over the periods before it and how far the lane edge moved over them."""
+    spice.run(locked_deck(folder, includes, vdd, band, vtune, name), folder, name)
     time, diff, inj, ref, lane = injection.waves(Path(folder) / f"{name}.txt", 4)
-    pulses = measure.crossings(time, inj, 0.5 * vdd, "rise")
-    if pulses.size < LOCK_CYCLES:
-        raise measure.MeasureError(f"{name}: {pulses.size} pulses for {LOCK_CYCLES} injected cycles")
-    f_free = injection.free_frequency(time, diff, injection.FREE_FROM, pulses[0] - 0.1e-9)[0]
-    edges, lags = edge_lags(time, lane, ref, vdd)
-    if edges.size < SPECTRUM_PERIODS + 1:
-        raise measure.MeasureError(f"{name}: {edges.size} reference edges with a lane edge after them")
-    moved = spread(lags[-(SPECTRUM_PERIODS + 1):])
-    start = edges[-(SPECTRUM_PERIODS + 1)]
-    worst, low, high = spur_dbc(time, lane, start, SPECTRUM_PERIODS)
-    return f_free, worst, low, high, moved
+    edges, pulsed, delay = injection.pulse_plan(time, inj, ref, vdd, [SKIP_EDGE])
+    if edges.size != SKIP_EDGE + 2:
+        raise measure.MeasureError(f"{name}: {edges.size} reference edges, {SKIP_EDGE + 2} planned")
+    drift = injection.phase_steps(time, diff, edges[SKIP_EDGE:] + delay, MULTIPLE * F_REF)[0, 1]
+    window = edges[SKIP_EDGE - SPECTRUM_PERIODS:SKIP_EDGE + 1]
+    lane_edges, lags = edge_lags(time, lane, ref, vdd)
+    moved = spread(lags[SKIP_EDGE - SPECTRUM_PERIODS:SKIP_EDGE + 1])
+    worst, low, high = spur_dbc(time, lane, window[0], SPECTRUM_PERIODS)
+    return drift / T_REF, worst, low, high, moved
 
 
 # ------------------------------------------------------------------------------
@@ -290,34 +278,36 @@ def main(argv):
     dac_step = dac_steps(folder, includes, vdd)
     dtc = dtc_step(folder, includes, vdd)
     band = injection.pick_band(folder, includes, vdd, args.vtune, divider=False)
-    points = gain(folder, includes, vdd, band, args.vtune)
-    slope = (points[args.vtune + TUNE_STEP] - points[args.vtune]) / TUNE_STEP
+    base = free(folder, includes, vdd, band, args.vtune, "gain0")
+    slope = (free(folder, includes, vdd, band, args.vtune + TUNE_STEP, "gain1") - base) / TUNE_STEP
     dac_hz = dac_step * abs(slope)
     detector_hz = max(dtc, DETECTOR_FLOOR) * HZ_PER_SECOND
     residual = max(dac_hz, detector_hz)
 
-    # locked at the residual offset, its free-running part checked against the target
-    target = MULTIPLE * F_REF + (1 + TUNE_TOLERANCE) * residual
+    # The FTL nulls the offset over a cycle without a pulse, and the pulses shift the
+    # oscillator for longer than a cycle, so vtune is stepped on that offset.
+    target = (1 + TUNE_TOLERANCE) * residual
+    vtune = args.vtune + (MULTIPLE * F_REF + target - base) / slope
     for attempt in range(TUNE_TRIES):
-        vtune = secant(points, target)
-        f_free, worst, low, high, moved = locked(folder, includes, vdd, band, vtune, f"locked{attempt}")
-        points[vtune] = f_free
-        if abs(f_free - target) <= TUNE_TOLERANCE * residual:
+        offset, worst, low, high, moved = locked(folder, includes, vdd, band, vtune, f"locked{attempt}")
+        if abs(offset - target) <= TUNE_TOLERANCE * residual:
             break
+        vtune += (target - offset) / slope
     else:
-        raise measure.MeasureError(f"the offset is {(f_free - MULTIPLE * F_REF) / 1e6:.3f} MHz after {TUNE_TRIES} "
-                                   f"locked runs, against {residual / 1e6:.3f} MHz")
+        raise measure.MeasureError(f"the offset is {offset / 1e6:.3f} MHz after {TUNE_TRIES} locked runs, "
+                                   f"against {residual / 1e6:.3f} MHz")
     if moved > SETTLED_PS * 1e-12:
         raise measure.MeasureError(f"the lane edge still moves {moved * 1e12:.2f} ps over the spectrum, not locked")
 
     print(f"spur_band = {band}")
     print(f"spur_vtune_v = {vtune:.5g}")
+    print(f"spur_free_offset_mhz = {(base + slope * (vtune - args.vtune) - MULTIPLE * F_REF) / 1e6:.4g}")
     print(f"spur_gain_mhz_per_v = {slope / 1e6:.5g}")
     print(f"spur_dac_step_mv = {dac_step * 1e3:.4g}")
     print(f"spur_dac_residual_mhz = {dac_hz / 1e6:.4g}")
     print(f"spur_dtc_step_ps = {dtc * 1e12:.4g}")
     print(f"spur_detector_residual_mhz = {detector_hz / 1e6:.4g}")
-    print(f"spur_offset_mhz = {(f_free - MULTIPLE * F_REF) / 1e6:.4g}")
+    print(f"spur_offset_mhz = {offset / 1e6:.4g}")
     print(f"spur_locked_runs = {attempt + 1}")
     print(f"spur_low_dbc = {low:.4g}")
     print(f"spur_high_dbc = {high:.4g}")

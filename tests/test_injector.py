@@ -113,7 +113,16 @@ def test_an_advancing_offset_moves_both_edges_down():
     found = r7_injector.lock_figures(curve_of(lambda x: 0.05 * np.sin(4 * np.pi * (0.2 - x)) + 0.02), T_REF)
     assert found["lock_low_hz"] == pytest.approx(-0.07 / T_REF, rel=0.01)
     assert found["lock_high_hz"] == pytest.approx(0.03 / T_REF, rel=0.02)
-    assert found["beta"] == pytest.approx(0.05 * 4 * np.pi * np.sqrt(1 - 0.4 ** 2), rel=0.03)
+    # a line through 14 degrees either side of the lock point reads a sine a few % low
+    assert found["beta"] == pytest.approx(0.05 * 4 * np.pi * np.sqrt(1 - 0.4 ** 2), rel=0.05)
+
+
+def test_scattered_points_near_the_lock_point_still_give_one_lock_point():
+    curve = curve_of(lambda x: 0.05 * np.sin(4 * np.pi * (0.2 - x)), 60)
+    curve[:, 1] += 0.004 * np.where(np.arange(60) % 2, 1, -1)
+    found = r7_injector.lock_figures(curve, T_REF)
+    assert found["lock_phase"] == pytest.approx(0.2, abs=0.005)
+    assert found["beta"] == pytest.approx(0.05 * 4 * np.pi, rel=0.1)
 
 
 def test_a_curve_below_zero_has_no_lock_point():
@@ -177,3 +186,39 @@ def test_sweep_edges_are_32_cycles_and_under_half_a_cycle_apart():
     assert np.all(extra >= 0) and np.all(extra < 0.5)
     assert np.ptp(extra) > 0.3
     assert np.array_equal(edges, r7_injector.sweep_edges(F_OSC, 50))
+
+
+# Skipped pulses
+
+def pulse_train(edges, pulsed, vdd=1.2, delay=150e-12, width=40e-12):
+    time = np.arange(0.0, edges[-1] + 2e-9, 1e-12)
+    ref = np.zeros_like(time)
+    inj = np.zeros_like(time)
+    for edge, on in zip(edges, pulsed):
+        ref[(time >= edge) & (time < edge + 4e-9)] = vdd
+        if on:
+            inj[(time >= edge + delay) & (time < edge + delay + width)] = vdd
+    return time, inj, ref
+
+
+def test_skip_plan_drops_exactly_the_planned_edge():
+    edges = 2e-9 + 8e-9 * np.arange(6)
+    plan = dict(r7_injector.skip_plan(edges, [3]))
+    low = [moment for moment, level in plan.items() if level == 0]
+    assert min(low) > edges[2] and min(low) < edges[2] + 4e-9
+    assert max(low) > edges[3] and max(low) < edges[3] + 4e-9
+
+
+def test_pulse_plan_finds_the_skipped_edge_and_the_delay():
+    edges = 2e-9 + 8e-9 * np.arange(6)
+    time, inj, ref = pulse_train(edges, [1, 1, 1, 0, 1, 1])
+    found, pulsed, delay = r7_injector.pulse_plan(time, inj, ref, 1.2, [3])
+    assert list(pulsed) == [True, True, True, False, True, True]
+    assert delay == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_a_pulse_that_should_have_been_skipped_fails():
+    edges = 2e-9 + 8e-9 * np.arange(6)
+    time, inj, ref = pulse_train(edges, [1, 1, 1, 1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        r7_injector.pulse_plan(time, inj, ref, 1.2, [3])

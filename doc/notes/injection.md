@@ -1,0 +1,194 @@
+# Injection notes (pulsegen, injpair, spur)
+
+## 1 Design
+
+### 1.1 pulsegen
+
+pulsegen makes one pulse on each rising edge of ref. The pulse starts when start falls and ends when end rises, and
+each of these edges drives its own device of the output gate: start switches XP16 under XP15, and end switches XN15
+and turns XP15 off. Both are full-swing edges of long levels, so a narrow pulse never has to pass a chain of gates as
+a runt (section 8, failure 1).
+
+The width is set by the ramp inverter (XN4, XP4), 0.45 kohm of rppd (XR1) and the cap_cmim on the delay node. XC0
+sets wcode 0, and XC1 and XC2, switched at their bottom plates by wcode0 and wcode1, add about 10 and 20 ps. The
+resistor, the capacitors and the gate of XN7 make up most of the delay, so the width moves less over corners than a
+gate delay does: wcode 3 is 28 % wider at slow and 19 % narrower at fast, against +38 % and -26 % for an FO4
+(tables/fo4.csv).
+
+inj_en passes a latch that is transparent while ref is low. A change of inj_en just after a rising edge therefore
+reaches the gate at the falling edge, so a skipped pulse is never cut short and the pulse after it is whole. While
+the latch holds inj_en low, stop stays low and end high, and the output cannot rise.
+
+### 1.2 injpair
+
+Two equal 24 um NMOS switches lie across the tank, one with its drain on tank_p and one with its drain on tank_n, so
+both nodes see the same load. With the tank's DC at 0.30 V, a 12 um switch has 104, 157 and 77 ohm at tt, slow and
+fast (gate at vdd), so the pair is near 26 ohm across the tank at tt. Half and twice that width were run (section 7).
+
+## 2 Ports
+
+The ports of the two cells are listed below.
+
+| cell | pin | direction | function |
+|---|---|---|---|
+| pulsegen | ref | in | 125 MHz reference, a pulse on each rising edge |
+| pulsegen | wcode0, wcode1 | in | width code, wcode1 is the MSB |
+| pulsegen | inj_en | in | 1 injects, taken while ref is low |
+| pulsegen | inj | out | gates of both injection switches |
+| pulsegen | vdd, vss | supply | 1.2 V, ground |
+| injpair | tank_p, tank_n | inout | tank nodes |
+| injpair | inj | in | switch gates |
+| injpair | vss | supply | bulk |
+
+## 3 Pulse widths
+
+benches/pulsegen_width.sp runs one pulsegen per width code, each loading the real injpair across a dummy tank of
+1 pF a node at 0.30 V, with a reference of 40 ps edges behind 50 ohm (`make pulse-width CORNER=...`, schematic).
+The width is taken at vdd/2 on inj, the edges from 20 to 80 % of vdd, and the power is the mean supply power over
+one reference period with one pulse. Every code gave a whole pulse 2 after inj_en fell inside it, no pulse 3 (peak
+under 2 mV) and pulse 4 back, so the skip retiming holds at every corner.
+
+| corner | wcode 0 (ps) | wcode 1 (ps) | wcode 2 (ps) | wcode 3 (ps) | limit | inj peak, wcode 0 to 3 (V) | rise, fall (ps) | power (uW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40.5 | 50.9 | 60.9 | 69.2 | 35 to 70 | 1.02 to 1.21 | 17 to 18, 22 to 24 | 205 to 220 |
+| slow | 47.3 | 62.5 | 76.7 | 88.3 | at most 100 | 0.91 to 1.14 | 23 to 30, 30 to 39 | 174 to 191 |
+| fast | 36.0 | 43.2 | 50.3 | 56.3 | at least 28 | 1.14 to 1.28 | 13, 17 to 18 | 242 to 256 |
+
+The power of pulsegen and injpair at tt is 0.22 mW against the 0.6 mW allotted. The narrowest pulse does not reach
+vdd at tt and slow, because its 20 to 80 % edges take most of its width.
+
+## 4 Injector bench
+
+### 4.1 Method
+
+benches/r7_injector.py holds the front end as the top has it: the bias block (with the loop deck's nodeset), the vco,
+pulsegen, the lane quaddiv with its four cml2cmos into 60 fF each, div32 held in reset, the top's wire loads, and
+vtune from a source through the rdac's output network. The reference has 40 ps edges behind 50 ohm. Every run uses
+trap with the loop run's 5 ps maximum step.
+
+A run without pulses but with the reference running gives the injection-off frequency from 26 to 42 ns. The sweep run
+then spaces its reference edges 32 free-running cycles plus a seeded random share of half a cycle, so that each pulse
+lands at a phase spread evenly over the cycle whatever the pulse before it did. A steady sweep was tried first and
+fell into a repeating orbit of five landings once the pulses were strong. The phase step of a pulse is the distance
+between the free-running grids fitted to the crossings 3.5 ns before it and 3.5 ns before the next pulse, so it holds
+all that the oscillator does over one reference cycle, recovery included. The landing phase is inj's rising crossing
+after the last rising crossing of tank_p - tank_n.
+
+The curve repeats every half cycle. An oscillator that runs df fast drifts df x T_ref cycles a period, so it locks
+where the step is -df x T_ref on a falling slope. The lock edges are therefore the largest and smallest measured
+steps over T_ref, and beta is minus the slope at the falling zero. The slope comes from a cubic through the points
+within 22 degrees of the zero when there are six of them, else from the two points that bracket it. With 24 pulses
+and random landings, beta is known to about 0.1. The null share is where zero offset lies in the lock range, 0 at
+its low edge and 1 at its high edge; R13 asks for 0.25 to 0.75.
+
+`injector(folder, includes, vdd, wcode, band, vtune, f_free_hz, pulses, max_step, name)` in the same file runs one
+sweep in a caller's run folder and returns beta, lock_low_hz, lock_high_hz, the lock phase, the dip and the curve
+(landing phase, phase step and dip for each pulse), for the model's fits.
+
+### 4.2 Results
+
+The table below comes from `python3 benches/r7_injector.py --corner CORNER --jobs 2` on the schematic (tt at band 6
+given on the command line, slow and fast at the band that the bench picked), vtune 0.72 V, 24 pulses a code. The
+lock edges are offsets of the injection-off frequency from 32 x f_ref that still lock, and the dip is the amplitude
+lost just after a pulse at the lock point.
+
+| corner | f_free (GHz) | wcode | width (ps) | lock range (MHz) | null share | beta | dip (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.0111 (band 6) | 0 | 40.5 | -2.16 to +17.06 | 0.11 | 0.45 | 5.0 |
+| tt | | 1 | 50.9 | -0.55 to +26.36 | 0.02 | 0.23 | 8.1 |
+| tt | | 2 | 60.9 | +1.13 to +33.98 | no lock at zero | | |
+| tt | | 3 | 69.2 | +3.23 to +36.65 | no lock at zero | | |
+| slow | 4.0211 (band 1) | 0 | 47.3 | -0.51 to +10.52 | 0.05 | 0.17 | 3.1 |
+| slow | | 1 | 62.5 | +0.79 to +21.38 | no lock at zero | | |
+| slow | | 2 | 76.7 | +4.23 to +33.25 | no lock at zero | | |
+| slow | | 3 | 88.3 | +7.25 to +42.35 | no lock at zero | | |
+| fast | 4.0099 (band 9) | 0 | 36.0 | -6.14 to +19.71 | 0.24 | 0.46 | 2.8 |
+| fast | | 1 | 43.2 | -5.57 to +26.58 | 0.17 | 0.40 | 5.7 |
+| fast | | 2 | 50.3 | -4.32 to +31.16 | 0.12 | 1.39 | 8.5 |
+| fast | | 3 | 56.3 | -1.66 to +34.57 | 0.05 | 0.63 | 14.6 |
+
+Every curve has the same shape: a long stretch where the pulse delays the oscillator, down to 45 to 55 degrees, and
+a short one near landing 110 to 140 degrees where it advances it by 3 to 8 degrees at most. The pulse that lands there
+straddles the falling zero crossing. The lock range is therefore one-sided, and the FTL's null sits within 0.05 to
+0.24 of its low edge. wcode 0 is the only code that locks at zero offset at every corner. It has beta of 0.45 at tt
+and fast and 0.17 at slow, and the low edge lies 2.2, 0.5 and 6.1 MHz below zero. No code meets R13's middle half,
+the +-10 MHz range or beta of 0.3 at slow (section 7).
+
+## 5 Step check (R19)
+
+wcode 0 at tt was run again with half the loop's maximum step (`python3 benches/r7_injector.py --corner tt --band 6
+--codes 0 --max-step 2.5e-12`, schematic) and compared below with the run of section 4.2.
+
+| figure | 5 ps | 2.5 ps | difference |
+|---|---|---|---|
+| f_free (GHz) | 4.011139 | 4.013593 | +2.45 MHz |
+| lock low edge (MHz) | -2.162 | -2.173 | -0.01 MHz |
+| lock high edge (MHz) | +17.06 | +16.99 | -0.07 MHz |
+| beta | 0.445 | 0.430 | -0.015 |
+| null share | 0.1125 | 0.1134 | +0.001 |
+| dip at the lock point (%) | 5.0 | 3.0 | -2.0 |
+
+The injection-off frequency moves by 2.45 MHz, as trap's numerical frequency does, but the lock edges are offsets
+from the frequency of the same run and move by less than 0.1 MHz. Every run that feeds the loop or the model must
+therefore take f_free and the lock edges from runs with the same maximum step, as these benches do.
+
+## 6 Spur bench
+
+benches/spur_bench.py is the command bench spur (`make spur CORNER=...`, or `signoff sim signoff/ilcm.toml spur`).
+It finds the residual offset that the loop leaves and locks the front end there:
+
+1. The rdac on the bias block's vref is solved at every bit carry (36 codes), where an R-2R ladder steps farthest,
+   and the largest step is taken.
+2. The dtc, with the detector on its output, steps through four fine-code pairs inside coarse taps (319/320,
+   383/384, 447/448, 512/513). The coarse carries are left out, because the fine range overlaps a coarse step.
+3. Two short runs at the ends of the bank pick the band, and two runs 50 mV apart give the oscillator's gain.
+4. The residual is the larger of the largest DAC step times that gain and 0.5 MHz for each picosecond of DTC step,
+   never less than the 1 ps that the detector is held to.
+5. A run of the front end (feedback quaddiv and its two buffers in place of div32) at the vtune for 1.1 times that
+   residual runs free to 40 ns, where it measures its own offset over 26 to 42 ns, and then injects at wcode 0 for 12
+   reference cycles. The spur is the larger sideband 125 MHz from 2 GHz in a rectangular-window spectrum of clk0
+   over the last four whole reference periods, and the run must show the lane edge settled to 2 ps over them.
+
+The results below come from `python3 benches/spur_bench.py --corner CORNER` on the schematic.
+
+| corner | offset (MHz) | DAC step (mV), gain (MHz/V) | DTC step (ps) | spur low, high (dBc) | spur_dbc | settle (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | +0.548 | 0.585, -452 | 0.99 | -49.93, -49.88 | -49.88 | 0.40 | 362 |
+| slow | +0.865 | 0.562, -655 | 1.65 | -49.27, -49.41 | -49.27 | 0.84 | 307 |
+
+## 7 Limits not met
+
+### 7.1 Lock range, null and beta (R13)
+
+R13 asks for beta of 0.3 or more, a lock range of at least +-10 MHz and the FTL's null in the middle half of the
+range, at every corner and every width code in use. wcode 0 meets beta at tt and fast only, and no code meets the
+range's low side or the middle half (section 4.2). The three attempts below were run at tt before the final sizing.
+
+| attempt | change | result (tt) |
+|---|---|---|
+| 1 | pair 12 um against 24 um, on a tank emulated at 0.30 V in a scratch run before the new tank landed, 51 ps pulses | -1.7 to +9.7 MHz (beta 0.34) against -2.8 to +14.2 MHz (0.45), null share 0.15 and 0.16 |
+| 2 | pair 48 um with the output stage and its drivers doubled, on the final tank, 43.5 ps | -1.97 to +29.8 MHz, null share 0.06, beta 0.39 |
+| 3 | codes moved to 35, 42, 48 and 54 ps, 24 um pair, final tank | 35 ps: -1.45 to +13.2 MHz (null 0.10, beta 0.47); at slow 38 ps: -0.31 to +6.9 MHz (beta 0.05) and 48 ps: -0.33 to +12.3 MHz (beta 0.20) |
+
+The best figures are those of the final cells at wcode 0: -2.16 to +17.06 MHz with beta 0.45 and a null share of 0.11
+at tt, -0.51 to +10.52 MHz with beta 0.17 and 0.05 at slow, and -6.14 to +19.71 MHz with beta 0.46 and 0.24 at fast.
+
+A conductance across the tank removes charge in proportion to the tank voltage. Near a voltage peak it mostly takes
+amplitude, and near a zero crossing it mostly moves the phase. The gain-boosted core runs off the tank's resonance,
+where the tank's phase cancels the A-cell's lag ("A 167 uW 915 MHz Gain-Boosted LC VCO", section III.A, and 40 to 50
+degrees in section III.C). While the amplitude recovers after a pulse, the core's larger gain at low amplitude pulls
+the frequency further down, so every dip is followed by a delay of about tan(theta) times the relative dip. Summed
+over a pulse that would take the share D of the amplitude at a peak, the largest advance is
+D (sinc(omega w) / cos(theta) - tan(theta)) and the largest delay D (sinc(omega w) / cos(theta) + tan(theta)). The
+null share is then at most (1 - sin(theta)) / 2 for short, weak pulses, 0.15 at 45 degrees, and it falls as the
+pulse widens, which is why wcode 2 and 3 never lock at zero offset. Stronger pulses do not help, because a tank that
+is damped below critical during the pulse stops turning and adds a delay of its own (attempt 2). The measured null
+shares of 0.11, 0.05 and 0.24 are what this bound gives for a phase of 51, 64 and 31 degrees at tt, slow and fast.
+A two-sided range therefore needs a core whose phase offset is under about 25 degrees, or an injection that does not
+take energy from the tank. Both lie outside these two cells.
+
+### 7.2 Spur bench CPU time
+
+The spur bench takes 5 to 6 minutes of CPU a corner against the 3 minutes allotted. The locked run alone is 138 ns of
+the front end at the loop's 5 ps step (about 200 s). Its free-running part cannot be shorter, because the oscillator
+and vtune's network still move the frequency by about 1 MHz between 18 and 40 ns, more than the residual offset.

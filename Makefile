@@ -197,3 +197,9 @@ crossings-support:
 	    $(PYTHON) benches/bias_restart.py --corner $$corner || { echo "bias_restart: $$corner failed"; status=1; }; \
 	    $(PYTHON) benches/rdac_steps.py --corner $$corner --skip-step || { echo "rdac_steps: $$corner failed"; status=1; }; \
 	done; exit $$status
+
+#------------------------------------------------------------------------------
+# Crossings of every block
+#------------------------------------------------------------------------------
+.PHONY: crossings
+crossings: crossings-osc crossings-divider crossings-dtc crossings-inject crossings-support crossings-model crossings-loop

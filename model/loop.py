@@ -222,7 +222,7 @@ class Track:
         self.lfsr = lfsr or 1
         self.index = 0
         self.inj_en_q = True
-        self.skip_pipe = [False, False, False]
+        self.skip_pipe = [False, False]
         self.slips_left = 0
         self.blank = 0
         self.slip_q = False
@@ -309,7 +309,7 @@ class Track:
         lfsr_next = lfsr_step(self.lfsr) if self.index == 15 else self.lfsr
         skip_next = index_next == (lfsr_next & 15)
 
-        ftl_decision = self.skip_pipe[2]
+        ftl_decision = self.skip_pipe[1]
         decide = early is not None and self.slips_left == 0 and self.blank == 0
         align_decision = decide and not ftl_decision
 
@@ -366,7 +366,7 @@ class Track:
         self.index = index_next
         self.lfsr = lfsr_next
         self.inj_en_q = not skip_next
-        self.skip_pipe = [skip_next, self.skip_pipe[0], self.skip_pipe[1]]
+        self.skip_pipe = [skip_next, self.skip_pipe[0]]
         self.dtc_q = self.dtc_code
 
     def hop(self):

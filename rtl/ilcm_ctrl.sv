@@ -11,7 +11,7 @@ module ilcm_ctrl #(
     parameter int RESET_DAC          = 512,
     parameter int RESET_FRAC         = 0,
     parameter int RESET_DTC          = 512,
-    parameter int RESET_WCODE        = 1,
+    parameter int RESET_WCODE        = 0,
     parameter int RESET_LFSR         = 'h53,
     parameter int RESET_SLIP_CODES   = 770,
     parameter int RESET_SLIP_MARGIN  = 77,
@@ -667,7 +667,7 @@ module ilcm_ctrl #(
     // inj_en is low for exactly the cycle before a skipped pulse.
     logic [3:0] index;
     logic [7:0] lfsr;
-    logic [2:0] skip_pipe;
+    logic [1:0] skip_pipe;
 
     logic [3:0] index_next;
     logic [7:0] lfsr_next;
@@ -696,15 +696,15 @@ module ilcm_ctrl #(
         if (!rst_n) begin
             index     <= 4'd0;
             lfsr      <= RESET_SEED;
-            skip_pipe <= {2'b00, RESET_SKIP_FIRST};
+            skip_pipe <= {1'b0, RESET_SKIP_FIRST};
         end else if (enter_track) begin
             index     <= 4'd0;
             lfsr      <= lfsr_seed;
-            skip_pipe <= {2'b00, skip_first};
+            skip_pipe <= {1'b0, skip_first};
         end else if (!hold) begin
             index     <= index_next;
             lfsr      <= lfsr_next;
-            skip_pipe <= {skip_pipe[1:0], skip_next};
+            skip_pipe <= {skip_pipe[0], skip_next};
         end
     end
 
@@ -716,8 +716,8 @@ module ilcm_ctrl #(
     logic ftl_decision;
     logic align_decision;
 
-    // The decision taken two edges after a skipped pulse carries the drift
-    assign ftl_decision   = skip_pipe[2];
+    // The skipped edge's sample, taken one edge later, carries the drift
+    assign ftl_decision   = skip_pipe[1];
     assign decide         = track && slips_left == 4'd0 && blank == 2'd0;
     assign align_decision = decide && align_en && !ftl_decision;
 

@@ -11,7 +11,7 @@ module ilcm_regs #(
     parameter int RESET_DAC           = 512,
     parameter int RESET_FRAC          = 0,
     parameter int RESET_DTC           = 512,
-    parameter int RESET_WCODE         = 1,
+    parameter int RESET_WCODE         = 0,
     parameter int RESET_LFSR          = 'h53,
     parameter int RESET_SLIP_CODES    = 770,
     parameter int RESET_SLIP_MARGIN   = 77,

@@ -166,7 +166,7 @@ module ctrl_tb;
         #(PERIOD / 4) rst_n = 1'b0;
         #1;
         check(outputs_known(), "no unknown output in reset");
-        check(dac == 10'd512 && dtc == 10'd512 && wcode == 2'd1, "codes at their reset values in reset");
+        check(dac == 10'd512 && dtc == 10'd512 && wcode == 2'd0, "codes at their reset values in reset");
         check(band == 15'h00ff, "band thermometer in reset");
         check(div_rst && !slip && !en && !inj_en && !lock && !cal_fail,
               "div_rst high and everything else low in reset");
@@ -226,7 +226,7 @@ module ctrl_tb;
                   $sformatf("pulse of cycle %0d skipped exactly when the LFSR picks it", c));
             if (skipped)
                 skips++;
-            if (is_skip(preset_lfsr, c - 2)) begin
+            if (is_skip(preset_lfsr, c - 1)) begin
                 ftl_steps++;
                 check(dut.dtc_code == code_before, $sformatf("FTL decision %0d leaves the DTC", c));
                 check(dut.acc == (early ? acc_before - 1 : acc_before + 1),
@@ -268,7 +268,7 @@ module ctrl_tb;
             if (c < start)
                 check(dut.dtc_code == code_before && dut.acc == acc_before,
                       $sformatf("no decision used before tracking, cycle %0d", c));
-            else if (!is_skip(preset_lfsr, c - 2))
+            else if (!is_skip(preset_lfsr, c - 1))
                 check(dut.dtc_code == (early ? code_before - 1 : code_before + 1),
                       $sformatf("align decisions run once tracking, cycle %0d", c));
         end

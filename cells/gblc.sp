@@ -72,11 +72,11 @@ xccp    tank_p ain_p                cap_cmim      w=20u  l=20u                  
 xccn    tank_n ain_n                cap_cmim      w=20u  l=20u
 xrfp    ax_p   ain_p  vss           rppd          w=0.5u l=20u                                                   $ about 10 kOhm, light on the tank
 xrfn    ax_n   ain_n  vss           rppd          w=0.5u l=20u
-xm1p    ax_p   ain_p  asrc   vss    sg13_lv_nmos  w=36u  l=0.13u ng=9  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u       $ 20 uA/um at tt, 0.42 mA at slow
-xm2p    ax_p   ain_p  ahs    ahs    sg13_lv_pmos  w=54u  l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
-xm1n    ax_n   ain_n  asrc   vss    sg13_lv_nmos  w=36u  l=0.13u ng=9  as=6.8p  ad=6.8p  ps=43.4u pd=43.4u
-xm2n    ax_n   ain_n  ahs    ahs    sg13_lv_pmos  w=54u  l=0.13u ng=14 as=10.5p ad=10.5p ps=67.2u pd=67.2u
-xral    ax_p   ax_n   vss           rhigh         w=4u   l=2u                                                    $ about 0.7 kOhm, sets the A-cell f_c
+xm1p    ax_p   ain_p  asrc   vss    sg13_lv_nmos  w=45u  l=0.13u ng=11 as=8.5p  ad=8.5p  ps=54.3u pd=54.3u       $ 19 uA/um at tt, 0.50 mA at slow
+xm2p    ax_p   ain_p  ahs    ahs    sg13_lv_pmos  w=68u  l=0.13u ng=17 as=13.2p ad=13.2p ps=84.6u pd=84.6u
+xm1n    ax_n   ain_n  asrc   vss    sg13_lv_nmos  w=45u  l=0.13u ng=11 as=8.5p  ad=8.5p  ps=54.3u pd=54.3u
+xm2n    ax_n   ain_n  ahs    ahs    sg13_lv_pmos  w=68u  l=0.13u ng=17 as=13.2p ad=13.2p ps=84.6u pd=84.6u
+xral    ax_p   ax_n   vss           rhigh         w=4u   l=1.15u                                                  $ 0.44 kOhm, f_c 1.2 x f_osc at slow
 
 * Miller neutralisation
 * Each A-cell input also sees the opposite output through about the A-cell's

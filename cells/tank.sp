@@ -27,7 +27,7 @@ xrct    vref ct vss                       rppd           w=10u l=3.6u           
 xcct    ct vss                            cap_cmim       w=80u l=80u                                         $ 10 pF
 
 * band bit inverters
-* Each open unit's plates are held at vdd through 200 kOhm from its inverted
+* Each open unit's plates are held at vdd through 240 kOhm from its inverted
 * bit. Left floating, they sat near 0 V and the tank's swing rectified
 * through the switch junctions, so the open units' capacitance crept and the
 * frequency rose by 14 MHz over the first 60 ns.
@@ -99,7 +99,7 @@ xsw0    ua0 band0 ub0 vss                 sg13_lv_nmos   w=5.4u l=0.13u ng=3    
 +                                         as=1.22p ad=1.22p ps=12.8u pd=12.8u
 xpull0  ub0 band0 vss vss                 sg13_lv_nmos   w=0.5u l=0.13u ng=1                                 $ holds the closed unit at vss
 +                                         as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xhua0   ua0 bandb0 vss                    rhigh          w=0.5u l=73.5u                                      $ 200 kOhm, open plates at vdd
+xhua0   ua0 bandb0 vss                    rhigh          w=0.5u l=73.5u                                      $ 240 kOhm, open plates at vdd
 xhub0   ub0 bandb0 vss                    rhigh          w=0.5u l=73.5u
 xcp1    tank_p ua1                        cap_cmim       w=4.35u l=4.35u                                     $ 28.4 fF
 xcn1    tank_n ub1                        cap_cmim       w=4.35u l=4.35u

@@ -19,7 +19,7 @@ The varactor pair is sg13_lv_nmos with rfmode = 1 (W 74 um, L 0.25 um, 8 fingers
 source and drain on the tank node, so a higher vtune gives more capacitance and a lower frequency. Its fingers are
 about 9 um long for the best Q (section 5, failure 10). Fifteen thermometer units of cap_cmim pairs with NMOS
 switches make the 16 bands. A closed unit is held at vss by a small pull-down on one plate, and an open unit has both
-plates held at vdd through 200 kohm of rhigh from its inverted band bit, so that the switch junctions stay
+plates held at vdd through 240 kohm of rhigh from its inverted band bit, so that the switch junctions stay
 reverse-biased over the whole swing (section 5, failure 13). The coil is 3.03 nH differential (two 0.946 nH halves with k = 0.6), with Q = 11 at
 4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
 
@@ -180,7 +180,7 @@ frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can b
 13. **Frequency crept up by 14 MHz over the first 60 ns.** The open units' plates floated near 0 V, and each negative
     swing forward-biased the switch junctions, so the plates charged slowly (0.014 to 0.072 V over 60 ns) and the open
     units lost capacitance. Band 7 at vtune 0.70 V from a stiff source ran at 3.9969 GHz at 2 ns and 4.0105 GHz at
-    58 ns (scratch transient at tt, not kept). Both plates of each open unit are now held at vdd through 200 kohm
+    58 ns (scratch transient at tt, not kept). Both plates of each open unit are now held at vdd through 240 kohm
     from the inverted band bit. The same run then gave 3.9843 GHz at 2 ns, 3.9870 GHz at 14 ns and 3.9880 GHz from
     40 ns on, within 0.1 MHz of its final value from 40 ns, and band 7 moved 22.5 MHz lower, because the resistors
     and the held junctions add a little capacitance to each open unit.

@@ -62,15 +62,20 @@ module ilcm_ctrl #(
     localparam int INJECT_CYCLES  = 16;
     localparam int WAKE_CYCLES    = 16;
     localparam int SETTLE_CYCLES  = 32;
+
+    // FINE's codes come back from the last hop search a band away, and the
+    // band and vtune RCs must settle before injection starts.
+    localparam int RETURN_CYCLES  = 128;
     localparam int SHORT_CYCLES   = 1024;
     localparam int LONG_CYCLES    = 4096;
     localparam int SHORT_TARGET   = 256;
     localparam int LONG_TARGET    = 1024;
     localparam int COUNT_LIMIT    = 1;
 
-    // The hop steps are timed, not counted: 1024 cnt periods in ref cycles
-    // resolve about 1 MHz where a 4096-cycle count resolves 3.9 MHz.
+    // The DAC and hop searches are timed, not counted: 1024 cnt periods in
+    // ref cycles resolve about 1 MHz where a 4096-cycle count resolves 3.9 MHz.
     localparam int SPAN_EDGES     = 1024;
+    localparam int SPAN_TARGET    = 4096;
     localparam int SPAN_LIMIT     = 8191;
     localparam int ARM_CYCLES     = 64;
 
@@ -295,6 +300,7 @@ module ilcm_ctrl #(
     localparam logic [2:0] FINE_TOP_SEARCH    = 3'd3;
     localparam logic [2:0] FINE_BOTTOM_SPAN   = 3'd4;
     localparam logic [2:0] FINE_BOTTOM_SEARCH = 3'd5;
+    localparam logic [2:0] FINE_RETURN        = 3'd6;
 
     localparam logic [2:0] ALIGN_RESET    = 3'd0;
     localparam logic [2:0] ALIGN_RELEASE  = 3'd1;
@@ -445,6 +451,7 @@ module ilcm_ctrl #(
     logic        searching;
     logic        search_end;
     logic        hop_search_end;
+    logic        fine_return;
 
     assign settle_end    = phase_q == PHASE_SETTLE && timer_q == 13'd0;
     assign count_end     = phase_q == PHASE_COUNT && timer_q == 13'd0;
@@ -453,7 +460,7 @@ module ilcm_ctrl #(
 
     // Timed windows: wait for a cnt edge, then count ref cycles over
     // SPAN_EDGES cnt periods. A dead oscillator reads as the slowest one.
-    assign timed       = fine_mode_q != FINE_SEARCH && fine_mode_q != FINE_VERIFY;
+    assign timed       = fine_mode_q != FINE_VERIFY;
     assign arm_timeout = phase_q == PHASE_ARM && !cnt_rise && timer_q == 13'd0;
     assign span_end    = arm_timeout
                          || phase_q == PHASE_SPAN && (edges_q + 13'(cnt_rise) == 13'(SPAN_EDGES)
@@ -473,9 +480,9 @@ module ilcm_ctrl #(
                            <= distance({last_count_q[10:0], 2'b00}, 13'(LONG_TARGET))
                            ? other_band_q : last_trial_q;
 
-    // DAC searches: a slow count keeps the bit. The hop searches look for the
-    // code of a neighbouring band whose timed span matches the reference one.
-    assign fine_kept     = timed ? span_value >= span_reference_q : count_value <= 13'(LONG_TARGET);
+    // DAC searches: a slow span keeps the bit. The hop searches look for the
+    // code of a neighbouring band whose span matches the reference one.
+    assign fine_kept     = span_value >= ((fine_mode_q == FINE_SEARCH) ? 13'(SPAN_TARGET) : span_reference_q);
     assign fine_sar_next = fine_kept ? trial : sar_q;
     assign fine_verified = distance(count_value, 13'(LONG_TARGET)) <= 13'(COUNT_LIMIT);
 
@@ -486,7 +493,8 @@ module ilcm_ctrl #(
 
     assign band_done = state_q == STATE_BAND && count_end && pick_q;
     assign fine_fail = measure_end && fine_mode_q == FINE_VERIFY && !fine_verified;
-    assign fine_done = hop_search_end && (fine_mode_q == FINE_BOTTOM_SEARCH || fine_band_q == 4'd15);
+    assign fine_return = hop_search_end && (fine_mode_q == FINE_BOTTOM_SEARCH || fine_band_q == 4'd15);
+    assign fine_done   = state_q == STATE_FINE && fine_mode_q == FINE_RETURN && settle_end;
 
     // Step of each hop, from the code where the hop happens to the code of the
     // neighbouring band at the same frequency. A search that ends at a DAC end,
@@ -567,7 +575,9 @@ module ilcm_ctrl #(
                             bit_q <= bit_q - 4'd1;
                         else if (fine_mode_q == FINE_SEARCH)
                             fine_mode_q <= FINE_VERIFY;
-                        else if (fine_mode_q == FINE_TOP_SEARCH)
+                        else if (fine_return)
+                            fine_mode_q <= FINE_RETURN;
+                        else
                             fine_mode_q <= FINE_BOTTOM_SPAN;
                     end
                 endcase
@@ -1047,7 +1057,7 @@ module ilcm_ctrl #(
                 timer_q <= 13'(LONG_CYCLES - 1);
                 edges_q <= 13'd0;
             end else if (enter_band || enter_fine || measure_end) begin
-                timer_q <= 13'(SETTLE_CYCLES - 1);
+                timer_q <= fine_return ? 13'(RETURN_CYCLES - 1) : 13'(SETTLE_CYCLES - 1);
                 if (!timed)
                     count_q <= count_value;
             end else if (state_q == STATE_BAND && count_end) begin
@@ -1139,7 +1149,7 @@ module ilcm_ctrl #(
                 band_q <= good_band_q;
             end else if (state_q == STATE_BAND && count_end && !pick_q) begin
                 band_q <= (bit_q == 4'd0) ? band_other : (band_sar_next | (4'd1 << (bit_q - 4'd1)));
-            end else if (fine_done) begin
+            end else if (fine_return) begin
                 acc    <= {fine_result_q, FRAC_MID};
                 band_q <= fine_band_q;
             end else if (measure_end) begin

@@ -455,6 +455,33 @@ def hop_errors(params, temp_c, band, step_top, step_bottom, top=896, bottom=127)
     return tuple(errors)
 
 
+def shifted_plant(params, temp_c, seed, counts):
+    """The model's plant with div's rising edges counts ck cycles later after each release.
+
+    div leaving reset high, or released on another ck edge, starts on a different ck edge but keeps
+    the divider's latency, so the crossing that the detector sees stays after the pulse of its own
+    period. A longer latency would move that crossing into the period before, which no divider
+    state can do."""
+    from model import plant
+
+    class Shifted(plant.Plant):
+        def dividers(self, controls, start, track, valid_from):
+            if self.running and not controls["div_rst"] and (self.div_rst or self.origin is None):
+                counts_in = track.counts(self.parity)
+                ck_times = track.times_of(2.0 * counts_in + self.parity)
+                later = counts_in[(ck_times >= valid_from) & (ck_times > start + plant.RELEASE_S)]
+                if later.size == 0:
+                    return [], []
+                self.origin = int(later[0]) + counts
+                self.swallowed = []
+                self.div_rst = 0
+            return super().dividers(controls, start, track, valid_from)
+
+    if not 0 <= counts < 16:
+        raise BenchError(f"div shift of {counts} ck cycles is outside one period of div")
+    return Shifted(params, temp_c=temp_c, seed=seed)
+
+
 def write_parameters(params, path):
     """A derived set, kept beside the run for a look afterwards."""
     Path(path).write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")

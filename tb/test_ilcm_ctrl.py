@@ -38,6 +38,7 @@ FINE_DF_HZ = 4e6             # largest offset that FINE hands over
 HOP_DF_HZ = 3e6              # largest jump of a hop with the measured steps
 DTC_DEAD = (0, 1023)
 STEADY_CODES = 40            # DTC span allowed right after ALIGN
+DIV_HALF = 8                 # ck cycles in half a period of div
 
 # ------------------------------------------------------------------------------
 # Case frame
@@ -47,12 +48,15 @@ STEADY_CODES = 40            # DTC span allowed right after ALIGN
 class Case:
     """One case: its plant, checks, loop and history, and its summary line."""
 
-    def __init__(self, dut, name, params, temp_c=27.0, seed=1, checks=None):
+    def __init__(self, dut, name, params, temp_c=27.0, seed=1, checks=None, div_shift=0):
         from model.plant import Plant
         self.name = name
         self.checks = checks if checks is not None else Checks(name, log=dut._log.info)
         self.finished = False
-        self.plant = Plant(params, temp_c=temp_c, seed=seed)
+        if div_shift:
+            self.plant = bench.shifted_plant(params, temp_c, seed, div_shift)
+        else:
+            self.plant = Plant(params, temp_c=temp_c, seed=seed)
         self.loop = Loop(dut, self.plant, self.checks)
         self.history = History(LOCK_DF_HZ)
         self.loop.watchers.append(self.history)
@@ -87,6 +91,8 @@ def record(case):
         summary.write(case.checks.line() + "\n")
     case.dut._log.info(f"{case.name}: {case.checks.passed} passed, {case.checks.failed} failed, "
                        f"{case.loop.cycles} cycles")
+    entries = ", ".join(f"{name} {index}" for index, name in case.history.states[-24:])
+    case.dut._log.info(f"{case.name}: states entered {entries}; lock rises {case.history.lock_rises[:6]}")
     if case.checks.failed:
         raise AssertionError(f"{case.name}: {case.checks.failed} checks failed")
 
@@ -437,13 +443,9 @@ async def wake_order(dut, box):
                f"first WAKE cycles (state, en, inj_en): {seen[:4]}")
 
 
-async def reset_state(dut, box, name, shift_s):
+async def reset_state(dut, box, name, div_shift):
     params = bench.load_params("tt")
-    if shift_s:
-        import dataclasses
-        params = dataclasses.replace(params, div_latency_s=params.div_latency_s + shift_s,
-                                     source=f"{params.source}, div leaving reset high")
-    case = box["case"] = Case(dut, name, params, seed=23)
+    case = box["case"] = Case(dut, name, params, seed=23, div_shift=div_shift)
     loop = case.loop
 
     # the first cycles of TRACK after ALIGN: an edge found on div's fall would
@@ -480,13 +482,13 @@ async def reset_state(dut, box, name, shift_s):
 
 @framed
 async def div_reset_low(dut, box):
-    await reset_state(dut, box, "div_reset_low", 0.0)
+    await reset_state(dut, box, "div_reset_low", 0)
 
 
 @framed
 async def div_reset_high(dut, box):
-    # div leaving reset high is div low delayed by half a reference period
-    await reset_state(dut, box, "div_reset_high", bench.REF_PERIOD_S / 2)
+    # div leaving reset high rises 8 ck cycles (half a reference period) later than div leaving it low
+    await reset_state(dut, box, "div_reset_high", DIV_HALF)
 
 
 @framed
@@ -495,7 +497,7 @@ async def dtc_ends(dut, box):
     import dataclasses
     from model import laws
     base = bench.load_params("fast")
-    probe = box["case"] = Case(dut, "dtc_ends", base, seed=29)
+    probe = box["case"] = Case(dut, "dtc_ends", base, seed=31)
     await probe.start()
     band, dac = bench.codes_for(base, 27.0, bench.target_hz(base))
     probe.loop.control(bringup=True, align_en=False, ftl_en=False, skip_en=False, slip_en=False, hop_en=False)
@@ -512,13 +514,17 @@ async def dtc_ends(dut, box):
     for end, sign in ((0, 1), (1023, -1)):
         for inside_ps, residue in ((0, 7.8e6), (10, -7.8e6), (25, 7.8e6 * sign)):
             wanted = float(ends[0 if end == 0 else 1]) + sign * inside_ps * 1e-12 + base.detector_offset_s
-            shift = wanted - edge
-            if base.div_latency_s + shift < 0:
-                shift += bench.REF_PERIOD_S
-            params = dataclasses.replace(base, div_latency_s=base.div_latency_s + shift,
+            # whole ck cycles go to the divider's start, the rest to its latency
+            ck_s = 2.0 / bench.target_hz(base)
+            counts = round((wanted - edge) / ck_s)
+            rest = wanted - edge - counts * ck_s
+            if base.div_latency_s + rest < 0:
+                rest += ck_s
+                counts -= 1
+            params = dataclasses.replace(base, div_latency_s=base.div_latency_s + rest,
                                          source=f"{base.source}, edge {inside_ps} ps inside DTC end {end}")
             box["case"].finish()
-            case = box["case"] = Case(dut, "dtc_ends", params, seed=31, checks=checks)
+            case = box["case"] = Case(dut, "dtc_ends", params, seed=31, checks=checks, div_shift=counts % 16)
             where = f"edge {inside_ps} ps inside code {end}, {residue / 1e6:+.1f} MHz"
             await case.start()
             start_code = laws.dtc_code_for(params, float(ends[0 if end == 0 else 1]) + sign * inside_ps * 1e-12)

@@ -170,3 +170,34 @@ def test_ramp_profile_paces_and_hops(params):
     assert quick < total
     # one code of drift each step takes 1024 cycles at the full slew
     assert total > 100 * 1024
+
+
+# ------------------------------------------------------------------------------
+# Divider started on another ck edge
+# ------------------------------------------------------------------------------
+def first_div_edge(plant, params):
+    band, dac = bench.codes_for(params, 27.0, bench.target_hz(params))
+    controls = dict(band=band, dac=dac, dtc=512, wcode=1, inj_en=0, slip=0, div_rst=1, en=1)
+    for _ in range(12):
+        plant.cycle(controls)
+    controls["div_rst"] = 0
+    for number in range(4):
+        seen = plant.cycle(controls)
+        if seen.div_edges:
+            return number * 8e-9 + seen.div_edges[0], seen.f_osc
+    raise AssertionError("div never rose")
+
+
+@pytest.mark.parametrize("counts", [8, 3])
+def test_shifted_plant_moves_div_by_whole_ck_cycles(params, counts):
+    from model.plant import Plant
+    plain, f_osc = first_div_edge(Plant(params, seed=5), params)
+    shifted, _ = first_div_edge(bench.shifted_plant(params, 27.0, 5, counts), params)
+    # ck is every second oscillator cycle; the latency is untouched
+    assert shifted - plain == pytest.approx(counts * 2.0 / f_osc, abs=1e-12)
+
+
+@pytest.mark.parametrize("counts", [-1, 16])
+def test_shifted_plant_rejects_a_shift_beyond_one_div_period(params, counts):
+    with pytest.raises(BenchError):
+        bench.shifted_plant(params, 27.0, 5, counts)

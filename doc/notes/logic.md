@@ -103,18 +103,21 @@ the bit, since a higher index is slower. After four counts the two bands about 3
 its neighbour. The neighbour gets a 4096-cycle count, and the band whose count lies nearer 1024 is kept, the short
 count being taken four times. A tie keeps the band of the long count.
 
-FINE decides the ten DAC bits the same way over 4096-cycle counts, keeping a bit while the count is 1024 or less, and
-then counts once more at the result. A check count more than one edge from 1024 means that no code brackets
-32 × f_ref, and the sequencer goes to CAL_FAIL.
+FINE decides the ten DAC bits from the most significant with timed windows rather than counts. The logic waits for a
+cnt edge and counts the ref cycles over the next 1024 cnt periods (the span), which is 4096 cycles at 32 × f_ref. One
+ref cycle of span is 0.024 %, about 1 MHz, where one count of a 4096-cycle window is 3.9 MHz. A bit is kept while the
+span is 4096 or more, since a higher code is faster. FINE then counts once more at the result over 4096 cycles. A
+check count more than one edge from 1024 means that no code brackets 32 × f_ref, and the sequencer goes to CAL_FAIL.
 
 Otherwise FINE measures the DAC step of each band hop where the hop happens (section 7.4). It sets code 896 in the
-calibrated band and times it, then searches the ten bits of the next faster band for the code with the same timing.
+calibrated band and times it, then searches the ten bits of the next faster band for the code with the same span.
 The top step is 896 less that code. The bottom step comes the same way from code 127 and the next slower band. A
 search that ends at a DAC end, and a band with no neighbour on that side, writes a step of 0, which disables that hop.
-These four measurements are timed rather than counted. The logic waits for a cnt edge and counts the ref cycles over
-the next 1024 cnt periods, about 4096 cycles at 32 × f_ref. One ref cycle is then 0.024 %, about 1 MHz, where one
-count of a 4096-cycle window is 3.9 MHz. The FTL then starts from FINE's result with its fraction at one half. A cold
-calibration takes about 145,000 cycles (1.2 ms).
+
+FINE finally sets its own band and code again and waits 128 cycles (1 µs) before INJECT. The last hop search leaves
+the oscillator a band away, and the band and vtune RCs (92 ns each on the tt set) must settle before injection starts.
+The FTL then starts from FINE's result with its fraction at one half. A cold calibration takes about 144,000 cycles
+(1.15 ms).
 
 The step has to be measured at the hop's own code because the varactor compresses the top of the DAC. On the
 model's first tt set the step between two bands is about 240 codes near mid-range but about 350 codes from code 896,
@@ -144,9 +147,11 @@ The sweep steps 8 codes because the align loop finishes the search in TRACK, and
 Cycles are grouped in windows of 16 from the first cycle of TRACK. Window w omits the pulse of cycle
 16w + (L(w) mod 16), where L(0) is the seed and L(w+1) follows from L(w) through x^8 + x^6 + x^5 + x^4 + 1 (shift
 left, the new bit 0 is the XOR of bits 7, 5, 4 and 3). With the seed 0x53 the skipped cycles are 3, 23, 46, 61 and
-75. To omit the pulse at edge s, inj_en is low from edge s−1 to edge s. The pulse before s+1 then follows an extra
-cycle of drift, and the decision sampled at edge s+2 is the FTL decision. Every other decision is an align decision,
-with the signs below.
+75. To omit the pulse at edge s, inj_en is low from edge s−1 to edge s. The detector's sample after edge s then meets
+a ck crossing that followed the omitted pulse's time, so it carries one more cycle of drift, and the logic reads it at
+edge s+1 as the FTL decision. The crossing that the detector sees always lies after the pulse of its own period,
+because the DTC's shortest delay (1.27 ns on the tt set) less the divider's latency (0.15 ns) is far beyond the pulse
+delay (0.14 ns). Every other decision is an align decision, with the signs below.
 
 | decision | early = 1 (div early, oscillator fast) | early = 0 |
 |---|---|---|

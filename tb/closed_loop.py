@@ -261,8 +261,10 @@ class Loop:
         self.write("control", word)
 
     def setup(self, relock_limit=16):
-        """Writes that software makes after reset: the DTC's slip codes and the relock time."""
+        """Writes that software makes after reset: the width code that the plant was fitted at,
+        the DTC's slip codes and the relock time."""
         slip_codes, slip_margin = dtc_settings(self.plant.params)
+        self.write("wcode", self.plant.params.wcode)
         self.write("slip_codes", slip_codes)
         self.write("slip_margin", slip_margin)
         self.write("relock_limit", relock_limit)

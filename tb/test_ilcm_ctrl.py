@@ -216,7 +216,8 @@ async def cold_start_tt(dut, box):
         await case.loop.run(HOLD_CYCLES)
         case.check(len(case.history.lock_falls) == falls and case.loop.last.lock,
                    f"lock held for {HOLD_CYCLES} cycles")
-        dut._log.info(f"cold start: lock at cycle {locked_at}")
+        dut._log.info(f"cold start: lock at cycle {locked_at}, FINE handed over "
+                      f"{handover.get('df', math.nan) / 1e6:+.2f} MHz")
 
 
 @framed

@@ -47,10 +47,11 @@ WINDOW = 3.5e-9            # crossings before a pulse that fix its phase
 GUARD = 0.1e-9             # gap between that window and the pulse
 MIN_POINTS = 8             # of a curve
 SKIP_EVERY = 8             # one sweep cycle in this many drops its pulse
-MAX_GAP = 0.125            # largest landing gap, cycles
+MAX_GAP = 0.25             # largest landing gap, share of the fold
 LOCAL = 0.04               # landing span of the beta fit, cycles
-HARMONICS = 3              # of the Fourier fit that places the lock point
-GRID = 3600                # points of that fit over half a cycle
+HARMONICS = {0.5: 3, 1.0: 4}                # of the Fourier fit that places the lock point, by fold
+GRID = 3600                # points of that fit over the fold
+FOLD = 0.5                 # cycles over which the phase response repeats
 VTUNE_MID = 0.72           # middle of the varactor's live range at tt
 LANE_LOAD = "cap_cmim w=6.27u l=6.27u"    # 60 fF
 LANES = ("clk0", "clk90", "clk180", "clk270")
@@ -73,11 +74,11 @@ def reference_pwl(starts, vdd, high=T_REF / 2):
     return " ".join(f"{t:.7g} {v:.4g}" for t, v in points)
 
 
-def sweep_edges(f_free, count, seed=SEED):
-    """Reference edges 32 oscillator cycles apart plus a seeded uniform share of half a
-    cycle. Each landing phase is then spread evenly whatever the pulse before it did,
+def sweep_edges(f_free, count, seed=SEED, fold=FOLD):
+    """Reference edges 32 oscillator cycles apart plus a seeded uniform share of the
+    fold. Each landing phase is then spread evenly whatever the pulse before it did,
     where a steady sweep falls into a repeating orbit once the pulses are strong."""
-    shares = np.random.default_rng(seed).uniform(0.0, 0.5, count)
+    shares = np.random.default_rng(seed).uniform(0.0, fold, count)
     gaps = (MULTIPLE + shares) / f_free
     return FIRST_EDGE + np.concatenate([[0.0], np.cumsum(gaps[:-1])])
 
@@ -273,24 +274,26 @@ def phase_steps(time, diff, pulses, f_free):
     return np.array(rows)
 
 
-def fourier_fit(phase, value, harmonics):
-    """Coefficients of value against phase (cycles) in harmonics of half a cycle."""
+def fourier_fit(phase, value, harmonics, fold=FOLD):
+    """Coefficients of value against phase (cycles) in harmonics of the fold."""
+    turn = 2 * np.pi / fold
     columns = [np.ones_like(phase)]
     for order in range(1, harmonics + 1):
-        columns += [np.cos(4 * np.pi * order * phase), np.sin(4 * np.pi * order * phase)]
+        columns += [np.cos(turn * order * phase), np.sin(turn * order * phase)]
     return np.linalg.lstsq(np.column_stack(columns), value, rcond=None)[0]
 
 
-def fourier_value(coefficients, phase):
+def fourier_value(coefficients, phase, fold=FOLD):
+    turn = 2 * np.pi / fold
     phase = np.asarray(phase, dtype=float)
     total = np.full_like(phase, coefficients[0])
     for order in range(1, (len(coefficients) - 1) // 2 + 1):
-        total += (coefficients[2 * order - 1] * np.cos(4 * np.pi * order * phase)
-                  + coefficients[2 * order] * np.sin(4 * np.pi * order * phase))
+        total += (coefficients[2 * order - 1] * np.cos(turn * order * phase)
+                  + coefficients[2 * order] * np.sin(turn * order * phase))
     return total
 
 
-def lock_figures(curve, t_ref=T_REF):
+def lock_figures(curve, t_ref=T_REF, fold=FOLD):
     """Lock edges, lock point and beta from a phase response curve.
 
     curve: rows of landing phase (cycles), phase step (cycles, advance positive) and dip
@@ -299,43 +302,50 @@ def lock_figures(curve, t_ref=T_REF):
     and beta is minus that slope. The lock edges are the largest and smallest measured
     steps. The lock point is the falling zero of a Fourier fit, because single points
     near it scatter by a few degrees at some corners, and beta is the slope of a line
-    through the points near it.
+    through the points near it. fold is the span over which the curve repeats: half a
+    cycle for a conductance across the tank, a whole cycle for a charge into one node.
+    Where the fit falls through zero more than once over a whole cycle, the lock point
+    of the smaller beta is kept.
     """
     curve = np.asarray(curve, dtype=float)
     if curve.ndim != 2 or curve.shape[1] != 3 or curve.shape[0] < MIN_POINTS or not np.all(np.isfinite(curve)):
         raise measure.MeasureError(f"the curve must be {MIN_POINTS} or more rows of three finite numbers")
-    landing, step, dip = curve[:, 0] % 0.5, curve[:, 1], curve[:, 2]
+    if fold not in HARMONICS:
+        raise measure.MeasureError(f"a fold of {fold} cycles is neither half nor a whole cycle")
+    landing, step, dip = curve[:, 0] % fold, curve[:, 1], curve[:, 2]
     ordered = np.sort(landing)
-    gap = np.max(np.diff(np.concatenate([ordered, [ordered[0] + 0.5]])))
-    if gap > MAX_GAP:
+    gap = np.max(np.diff(np.concatenate([ordered, [ordered[0] + fold]])))
+    if gap > MAX_GAP * fold:
         raise measure.MeasureError(f"landing phases leave a gap of {360 * gap:.0f} deg")
     low, high = -step.max() / t_ref, -step.min() / t_ref
-    fit = fourier_fit(landing, step, HARMONICS)
-    residual = step - fourier_value(fit, landing)
+    fit = fourier_fit(landing, step, HARMONICS[fold], fold)
+    residual = step - fourier_value(fit, landing, fold)
     found = dict(lock_low_hz=low, lock_high_hz=high, null_share=(0 - low) / (high - low),
                  beta=float("nan"), lock_phase=float("nan"), dip=float("nan"), gap=gap,
                  fit_rms=float(np.sqrt(np.mean(residual ** 2))))
 
     # A curve that stays on one side of zero has no lock point at zero offset.
-    grid = np.arange(GRID) * 0.5 / GRID
-    smooth = fourier_value(fit, grid)
+    grid = np.arange(GRID) * fold / GRID
+    smooth = fourier_value(fit, grid, fold)
     following = np.roll(smooth, -1)
     falling = np.nonzero((smooth > 0) & (following <= 0))[0]
-    if falling.size > 1:
+    if falling.size > 1 and fold < 1:
         raise measure.MeasureError(f"the fitted step falls through zero {falling.size} times in half a cycle")
     if falling.size == 0:
         return found
-    index = falling[0]
-    lock = (grid[index] + smooth[index] / (smooth[index] - following[index]) * 0.5 / GRID) % 0.5
-
-    distance = (landing - lock + 0.25) % 0.5 - 0.25
-    near = np.abs(distance) <= LOCAL
-    if near.sum() >= 4:
-        slope = np.polyfit(distance[near], step[near], 1)[0]
-    else:
-        slope = (fourier_value(fit, [lock + 1e-4]) - fourier_value(fit, [lock - 1e-4]))[0] / 2e-4
-    dip_fit = fourier_fit(landing, dip, HARMONICS)
-    found.update(beta=-float(slope), lock_phase=lock, dip=float(fourier_value(dip_fit, [lock])[0]))
+    points = []
+    for index in falling:
+        lock = (grid[index] + smooth[index] / (smooth[index] - following[index]) * fold / GRID) % fold
+        distance = (landing - lock + fold / 2) % fold - fold / 2
+        near = np.abs(distance) <= LOCAL
+        if near.sum() >= 4:
+            slope = np.polyfit(distance[near], step[near], 1)[0]
+        else:
+            slope = (fourier_value(fit, [lock + 1e-4], fold) - fourier_value(fit, [lock - 1e-4], fold))[0] / 2e-4
+        points.append((-float(slope), lock))
+    beta, lock = min(points)
+    dip_fit = fourier_fit(landing, dip, HARMONICS[fold], fold)
+    found.update(beta=beta, lock_phase=lock, dip=float(fourier_value(dip_fit, [lock], fold)[0]))
     return found
 
 
@@ -399,7 +409,7 @@ def free_running(folder, includes, vdd, band, vtune, max_step=MAX_STEP, name="fr
 
 
 def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=PULSES,
-             max_step=MAX_STEP, name=None):
+             max_step=MAX_STEP, name=None, fold=FOLD):
     """Phase response, beta and lock edges of the injector at one width code.
 
     folder: a run folder that holds .spiceinit, header.spice and cells.spice
@@ -409,7 +419,8 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     on the rdac's filter capacitor. f_free_hz: injection-off frequency at this
     band and vtune, measured at the same max_step; when None a free-running run of
     its own measures it. max_step: the transient's maximum step, the loop run's
-    by default, because trap's numerical frequency follows the step.
+    by default, because trap's numerical frequency follows the step. fold: cycles
+    over which the phase response repeats (lock_figures).
 
     Returns an Injection: beta at zero offset, lock_low_hz and lock_high_hz (offsets
     of the free-running frequency from 32 x f_ref that still lock, negative is slow),
@@ -426,7 +437,7 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
         f_free_hz = free_running(folder, includes, vdd, band, vtune, max_step, f"{name}_free")[0]
     first = int(np.ceil(SETTLED * F_REF))
     count = first + pulses + pulses // (SKIP_EVERY - 1) + 1
-    starts = sweep_edges(f_free_hz, count)
+    starts = sweep_edges(f_free_hz, count, fold=fold)
     skipped = [index for index in range(first, count - 1) if (index - first) % SKIP_EVERY == SKIP_EVERY - 1]
     stop = starts[-1] + T_REF / 2
     spice.run(deck(includes, vdd, wcode, band, vtune, starts, skip_plan(starts, skipped), stop, max_step, name,
@@ -436,7 +447,7 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     used = ref_times > SETTLED
     rows = phase_steps(time, diff, ref_times[used] + delay, f_free_hz)
     injected = pulsed[used][:-1]
-    found = lock_figures(rows[injected])
+    found = lock_figures(rows[injected], fold=fold)
     shift = float(np.mean(rows[~injected, 1])) / T_REF
     curve = np.column_stack([360 * rows[injected, 0], 360 * rows[injected, 1], 100 * rows[injected, 2]])
     return Injection(beta=found["beta"], lock_low_hz=found["lock_low_hz"], lock_high_hz=found["lock_high_hz"],
@@ -496,6 +507,8 @@ def main(argv):
     parser.add_argument("--band", type=int, default=None, help="bank code, default the band nearest 4 GHz")
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     parser.add_argument("--pulses", type=int, default=PULSES)
+    parser.add_argument("--fold", type=float, default=FOLD, choices=sorted(HARMONICS),
+                        help="cycles over which the phase response repeats")
     parser.add_argument("--jobs", type=int, default=1, help="codes run side by side, one ngspice each")
     parser.add_argument("--run", help="run folder (default build/runs/r7_injector/CORNER)")
     args = parser.parse_args(argv)
@@ -512,7 +525,7 @@ def main(argv):
     print(f"free_drift_mhz = {drift / 1e6:.4g}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda code: injector(folder, includes, vdd, code, band, vtune, f_free, args.pulses,
-                                                      args.max_step), args.codes))
+                                                      args.max_step, fold=args.fold), args.codes))
     for code, found in zip(args.codes, results):
         np.savetxt(folder / f"prc_w{code}.txt", found.curve, fmt="%.4f",
                    header="landing_deg step_deg dip_pct")

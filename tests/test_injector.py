@@ -150,6 +150,51 @@ def test_edges_do_not_depend_on_row_order(reverse):
     assert found["lock_high_hz"] == pytest.approx(0.09 / T_REF)
 
 
+def test_a_mirrored_curve_swaps_and_negates_the_edges():
+    def shape(x):
+        return 0.04 * np.sin(4 * np.pi * (0.1 - x)) - 0.015
+    ahead = r7_injector.lock_figures(curve_of(shape), T_REF)
+    behind = r7_injector.lock_figures(curve_of(lambda x: -shape(x)), T_REF)
+    assert ahead["lock_low_hz"] == pytest.approx(-0.025 / T_REF, rel=0.02)
+    assert ahead["lock_high_hz"] == pytest.approx(0.055 / T_REF, rel=0.02)
+    assert behind["lock_low_hz"] == pytest.approx(-ahead["lock_high_hz"], rel=1e-9)
+    assert behind["lock_high_hz"] == pytest.approx(-ahead["lock_low_hz"], rel=1e-9)
+    assert ahead["null_share"] == pytest.approx(0.025 / 0.08, abs=0.01)
+
+
+def test_a_short_or_empty_curve_fails():
+    with pytest.raises(measure.MeasureError):
+        r7_injector.lock_figures(np.empty((0, 3)), T_REF)
+    with pytest.raises(measure.MeasureError):
+        r7_injector.lock_figures(curve_of(lambda x: 0.05 * np.sin(4 * np.pi * x))[:5], T_REF)
+
+
+def whole_cycle(function, count=48):
+    landing = (np.arange(count) + 0.37) / count
+    return np.column_stack([landing, function(landing), np.full(count, 0.1)])
+
+
+def test_a_charge_kick_locks_once_a_cycle():
+    found = r7_injector.lock_figures(whole_cycle(lambda x: 0.08 * np.sin(2 * np.pi * (0.3 - x))), T_REF, fold=1.0)
+    assert found["lock_low_hz"] == pytest.approx(-0.08 / T_REF, rel=0.01)
+    assert found["lock_high_hz"] == pytest.approx(0.08 / T_REF, rel=0.01)
+    assert found["beta"] == pytest.approx(0.08 * 2 * np.pi, rel=0.03)
+    assert found["lock_phase"] == pytest.approx(0.3, abs=0.003)
+
+
+def test_of_two_lock_points_in_a_cycle_the_weaker_is_kept():
+    def shape(x):
+        return 0.05 * np.sin(4 * np.pi * (0.1 - x)) + 0.02 * np.sin(2 * np.pi * (0.1 - x))
+    found = r7_injector.lock_figures(whole_cycle(shape, 96), T_REF, fold=1.0)
+    assert found["lock_phase"] == pytest.approx(0.6, abs=0.005)
+    assert found["beta"] == pytest.approx(0.05 * 4 * np.pi - 0.02 * 2 * np.pi, rel=0.05)
+
+
+def test_a_fold_of_neither_half_nor_a_whole_cycle_fails():
+    with pytest.raises(measure.MeasureError):
+        r7_injector.lock_figures(curve_of(lambda x: 0.05 * np.sin(4 * np.pi * x)), T_REF, fold=0.25)
+
+
 def test_a_gap_in_landing_fails():
     curve = curve_of(lambda x: 0.05 * np.sin(4 * np.pi * x))
     keep = (curve[:, 0] < 0.1) | (curve[:, 0] > 0.3)
@@ -186,6 +231,8 @@ def test_sweep_edges_are_32_cycles_and_under_half_a_cycle_apart():
     assert np.all(extra >= 0) and np.all(extra < 0.5)
     assert np.ptp(extra) > 0.3
     assert np.array_equal(edges, r7_injector.sweep_edges(F_OSC, 50))
+    whole = np.diff(r7_injector.sweep_edges(F_OSC, 50, fold=1.0)) * F_OSC - 32
+    assert np.all(whole >= 0) and np.all(whole < 1.0) and np.ptp(whole) > 0.6
 
 
 # Skipped pulses

@@ -71,6 +71,20 @@ def test_garbled_waveform_fails():
         spur_bench.spur_dbc(time, value, 0.0, PERIODS)
 
 
+def test_unequal_or_short_arrays_fail():
+    time, value = tones(0.01, 0.01)
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spur_dbc(time, value[:-1], 0.0, PERIODS)
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spur_dbc(time[:8], value[:8], 0.0, PERIODS)
+
+
+def test_a_carrier_off_the_reference_grid_fails():
+    time, value = tones(0.01, 0.01)
+    with pytest.raises(measure.MeasureError):
+        spur_bench.spur_dbc(time, value, 0.0, PERIODS, carrier=2.01e9)
+
+
 def test_a_missing_carrier_fails():
     time = np.arange(0.0, 6 * T_REF, 0.5e-12)
     value = np.sin(2 * np.pi * (F_LANE + F_REF) * time)

@@ -10,3 +10,4 @@ signoff/ilcm.toml names the row that must fail under it. The planted faults are 
 |---|---|---|
 | align_edge_inverted.patch | ALIGN stops on a falling edge of the sampled div | logic.failures (row logic_bench) |
 | quaddiv_qp_load.patch | one quaddiv output loaded with an extra capacitor | quad.quad_err_deg (row quad_error_corners) |
+| pulsegen_wide_pulse.patch | pulsegen's width resistor drawn ten times too long | spur.spur_dbc (row ref_spur) |

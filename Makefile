@@ -143,7 +143,7 @@ clean:
 	rm -rf build
 
 # model bench and its runs
-MODEL_WORKERS ?= 4
+MODEL_WORKERS ?= 2
 .PHONY: model plants review-model crossings-model
 model:
 	$(PYTHON) benches/model_runs.py bench --corner $(CORNER) --workers $(MODEL_WORKERS)

@@ -10,6 +10,7 @@ object: its folder, corner and vdd, with decks included by spice.includes().
 """
 
 import math
+import os
 import re
 import shutil
 import sys
@@ -38,13 +39,15 @@ ROOT = spice.ROOT
 F_REF = 125e6
 F_TARGET = 32 * F_REF
 MAX_STEP = 5e-12            # the loop run's maximum step (R19)
-WORKERS = 4
+WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+WCODE = 0                   # the logic's width code out of reset
 REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
 REF_R = 50
 TUNE_STOP = 16e-9
 TUNE_BANDS = (0, 4, 8, 15)              # at the middle of the DAC's range
 TUNE_BAND = 8                           # varactor sweep
 TUNE_SHARES = (0.0, 0.25, 0.75, 1.0)    # of the DAC's range, besides the middle
+DRIFT_SHARES = (0.5, 0.25)              # at the other temperature; the code-0 end did not start at ss and -40 C
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
 PRC_PULSES = 18            # of the injector's sweep run: its seeded shares leave no landing gap over 31 deg
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
@@ -94,6 +97,10 @@ def band_nets(band):
 
 def code_nets(prefix, code, bits=10):
     return {f"{prefix}{index}": ("hi" if (code >> index) & 1 else "lo") for index in range(bits)}
+
+
+def level(code, bit):
+    return "hi" if (code >> bit) & 1 else "lo"
 
 
 def pwl(points):
@@ -416,7 +423,7 @@ def bit_table(found, bits=10):
 # ------------------------------------------------------------------------------
 
 
-def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=1):
+def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=WCODE):
     """Front end with pulsegen on a reference of a given period; with wake, en rises then."""
     lines = [f"model injected front end", spice.includes(folder), ".option method=trap"] + supplies(run.vdd)
     if wake is None:
@@ -430,7 +437,7 @@ def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges,
         "vslip slip 0 0",
         f"vrst div_rst 0 {run.vdd}",
         instance(run.folder if folder is None else folder, "xpulse", "pulsegen",
-                 wcode0="hi" if wcode & 1 else "lo", wcode1="hi" if wcode & 2 else "lo"),
+                 wcode0=level(wcode, 0), wcode1=level(wcode, 1)),
         "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
         f"vvt vt_s 0 {vtune:.5g}",
         "xrvt vt_s vtune 0 rppd w=2u l=0.76u",
@@ -528,7 +535,7 @@ def path_deck(run, folder, name, temp_c, f_clock=F_TARGET, amplitude=0.4, common
         f"vref ref_s 0 {pwl(reference(run.vdd, first, 8e-9, PATH_EDGES))}",
         f"rref ref_s ref {REF_R}",
         f"vinjen inj_en 0 {run.vdd}",
-        instance(folder, "xpulse", "pulsegen", wcode0="hi", wcode1="lo"),
+        instance(folder, "xpulse", "pulsegen", wcode0=level(WCODE, 0), wcode1=level(WCODE, 1)),
         instance(folder, "xinj", "injpair", tank_p="dummy_p", tank_n="dummy_n"),
         "xcdp dummy_p 0 cap_cmim w=25u l=25u", "xcdn dummy_n 0 cap_cmim w=25u l=25u",
         f"vdummy dummy_s 0 {common}", "rdp dummy_s dummy_p 1k", "rdn dummy_s dummy_n 1k", "cw_inj inj 0 4f",
@@ -861,7 +868,7 @@ def edge_noise_deck(run, folder, name, cell, values, output, held_inputs):
 # ------------------------------------------------------------------------------
 # Edge snapshots of the path run
 # ------------------------------------------------------------------------------
-PULSE_PORTS = {"ref": "ref", "wcode0": "hi", "wcode1": "lo", "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
+PULSE_PORTS = {"ref": "ref", "wcode0": level(WCODE, 0), "wcode1": level(WCODE, 1), "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
                "vss": "0"}
 DIV32_MAP = {"ckp": "tank_p", "ckn": "tank_n", "rst": "div_rst", "ibias_qd": "ibias_qdf", "ibias_c2c": "ibias_c2cf",
              "ibias_c2cd": "ibias_c2cd"}
@@ -1043,7 +1050,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     # --------------------------------------------------------------------------
     plan = [(band, middle, None) for band in TUNE_BANDS]
     plan += [(TUNE_BAND, low + share * span, None) for share in TUNE_SHARES]
-    plan += [(TUNE_BAND, middle, other), (TUNE_BAND, low, other)]
+    plan += [(TUNE_BAND, low + share * span, other) for share in DRIFT_SHARES]
 
     def tuning(band, vtune, temp):
         def task(folder, simulate):
@@ -1128,7 +1135,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     fit_error = law.pop("fit_error_pct")
     dac_codes, dac_vtune, dac_misses = first["rdac"]
     params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
-                        temp_c=temp_c, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
+                        temp_c=temp_c, wcode=WCODE, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
     hot = [(vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan if temp is not None]
     params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
 
@@ -1162,15 +1169,6 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     law_free = float(laws.frequency(params, band, vtune))
     f_free = law_free
 
-    def prc_task(folder, simulate):
-        import r7_injector
-        # The response is measured against the loaded law's frequency, which the model's
-        # drift also takes; the injector's own free run would cost as much again.
-        found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
-                                     f_free_hz=f_free, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
-        fitter.pool.note(folder, "prc")
-        return found
-
     def startup_task(folder, simulate):
         edges = int(STARTUP_STOP / params.t_ref) + 1
         simulate(injected_deck(run, folder, "startup", band, vtune, params.t_ref, WAKE_AT + 1e-9, edges,
@@ -1178,11 +1176,30 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         return read_table(folder / "startup.txt", 4)
 
     def loaded_task(folder, simulate):
+        """The loaded frequency, then the injector's sweep on it in the same worker.
+
+        The tuning runs load the quaddivs with capacitors for speed. One run with the
+        lane buffers and div32 scales the law onto the loads of the loop, so that the
+        injector's grid and the model's drift both stand on the loaded frequency. The
+        injector's own free run would cost as much again as the sweep.
+        """
+        import r7_injector
         name = "tune_loaded"
         simulate(tune_deck(run, folder, band, vtune, name, lanes=True, div32=True), name)
+        loaded = settled_frequency(folder / f"{name}.txt")[0]
+        found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
+                                     f_free_hz=loaded, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
+        fitter.pool.note(folder, "prc")
+        return loaded, found
+
+    def steady_task(folder, simulate):
+        """The start-up deck's own settled frequency, from a run with the core enabled
+        from the start, so that the wake transient is fitted about a measured end."""
+        name = "tune_wake"
+        simulate(tune_deck(run, folder, band, vtune, name, lanes=True), name)
         return settled_frequency(folder / f"{name}.txt")[0]
 
-    second = {"loaded": loaded_task, "startup": startup_task}
+    second = {"loaded": loaded_task, "startup": startup_task, "steady": steady_task}
     if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
@@ -1217,17 +1234,12 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         second.update({"isf": isf_task, "edges": edges_task})
     later = fitter.simulate(second)
 
-    # The tuning runs load the quaddivs with capacitors for speed. One run with the lane
-    # buffers and div32 scales the law onto the loads of the loop, so that the injector's
-    # grid and the model's drift both stand on the loaded frequency.
-    scale = later["loaded"] / law_free
+    loaded, injection = later["loaded"]
+    scale = loaded / law_free
     for name in ("lc_fixed", "lc_step", "lc_grade"):
         setattr(params, name, getattr(params, name) / scale ** 2)
     params.var_lc = [value / scale ** 2 for value in params.var_lc]
-    f_free = law_free * scale
-    later.update(fitter.simulate({"prc": prc_task}))
 
-    injection = later["prc"]
     points = injection.curve[:, :2]
     params.pulse_delay_s = injection.pulse_delay_s
     response = fits.fit_prc(points[:, 0], points[:, 1])
@@ -1239,12 +1251,15 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
     params.startup_s = max(grown - params.bias_restart_s, 0.0)
     params.startup_error_s = errors[0][1]
-    params.wake_drift_rad, params.wake_drift_tau_s, steady_drift = loop.wake_drift(params, [e for _, e in errors])
+    steady_drift = laws.offset_drift(params, later["steady"])
+    params.wake_drift_rad, params.wake_drift_tau_s, _ = loop.wake_drift(params, [e for _, e in errors], steady_drift)
     law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
     params.vtune_settle_s = wake["vtune_settle_s"]
     settled = relock_in_run(errors)
     params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
-                     "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift), "relock_in_run_s": None if settled is None else settled - WAKE_AT,
+                     "wake_steady_hz": later["steady"],
+                     "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift),
+                     "relock_in_run_s": None if settled is None else settled - WAKE_AT,
                      "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
                      "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
@@ -1307,21 +1322,31 @@ def fit_temperature(params, band, points, other):
 
 
 def figures(run, params):
-    """rj_ps, relock_ns and every jitter and relock line of a fitted set."""
+    """rj_ps, relock_ns and every jitter and relock line of a fitted set, with the reason
+    for each figure that could not be made."""
     if not params.noise:
         raise RunError("the parameter set holds no noise fits")
-    dither_s, _ = loop.dither(params)
-    lines = jitter.lines(params, dither_s)
-    relock_s, parts, residues = loop.relock(params)
     low, high = laws.lock_range(params)
-    found = {"rj_ps": jitter.total(lines) * 1e12, "relock_ns": relock_s * 1e9}
-    found.update({f"jitter_{name}_ps": value * 1e12 for name, value in lines.items()})
-    found.update({f"relock_{name}_ns": value * 1e9 for name, value in parts.items()})
-    found["relock_residues"] = len(residues)
-    found.update({"beta": laws.beta(params), "lock_lo_mhz": low / 1e6, "lock_hi_mhz": high / 1e6,
-                  "startup_error_ps": params.startup_error_s * 1e12})
+    found = {"beta": laws.beta(params), "lock_lo_mhz": low / 1e6, "lock_hi_mhz": high / 1e6,
+             "startup_error_ps": params.startup_error_s * 1e12}
+    missing = []
+    try:
+        dither_s, _ = loop.dither(params)
+        lines = jitter.lines(params, dither_s)
+        found["rj_ps"] = jitter.total(lines) * 1e12
+        found.update({f"jitter_{name}_ps": value * 1e12 for name, value in lines.items()})
+    except ValueError as error:
+        missing.append(("rj_ps", str(error)))
+    try:
+        relock_s, parts, residues = loop.relock(params)
+        found["relock_ns"] = relock_s * 1e9
+        found.update({f"relock_{name}_ns": value * 1e9 for name, value in parts.items()})
+        found["relock_residues"] = len(residues)
+    except ValueError as error:
+        missing.append(("relock_ns", str(error)))
     if params.checks.get("relock_in_run_s") is not None:
         found["relock_transistor_ns"] = params.checks["relock_in_run_s"] * 1e9
+    found["missing"] = missing
     return found
 
 
@@ -1330,7 +1355,10 @@ def report(params, found):
         print(f"{name}: cpu {seconds:.1f} s, {steps} steps")
     print(f"block runs: cpu {sum(seconds for _, seconds, _ in params.runs):.1f} s")
     for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        if name != "missing":
+            print(f"{name} = {value:.6g}")
+    for name, reason in found.get("missing", ()):
+        print(f"{name} not measured: {reason}")
 
 
 def bench(run, workers=WORKERS):
@@ -1339,7 +1367,7 @@ def bench(run, workers=WORKERS):
     params.save(Path(run.folder) / "model_params.json", note=f"fitted by the model bench at {run.corner}")
     found = figures(run, params)
     report(params, found)
-    return 0
+    return 1 if found["missing"] else 0
 
 
 # ------------------------------------------------------------------------------
@@ -1411,7 +1439,8 @@ def crossings(workers):
             run = hand_run(corner)
             params = fit(run, noise=True, workers=workers)
             found = figures(run, params)
-            print(f"{corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
+            print(f"{corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items() if key != "missing")
+                  + "".join(f", {key} not measured: {reason}" for key, reason in found["missing"]))
         except (RunError, spice.SimulationError, fits.FitError, measure.MeasureError, ValueError) as error:
             print(f"{corner}: failed: {error}")
     return 0

@@ -149,16 +149,19 @@ def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cy
 
 
 WAKE_SKIP = 2
+WAKE_TAU_MAX_S = 1e-6
+RELOCK_CYCLES = 2000           # 16 us, so that a slow relock still gives a figure
 
 
-def wake_drift(params, errors_s, skip=WAKE_SKIP):
+def wake_drift(params, errors_s, end=None, skip=WAKE_SKIP):
     """Frequency transient after a start-up, from the grid errors at successive pulses.
 
     Each pulse's drift is what the error gained over and above the pulse's correction,
     d[n] = e[n+1] - e[n] + beta(e[n]) e[n]. All but the first skip of them are fitted
     to d_end + a exp(-n T / tau), n counted from the first pulse, because the first
-    pulses after a start-up still carry the amplitude's own settling. Returns
-    (a, tau, d_end) in rad, s, rad.
+    pulses after a start-up still carry the amplitude's own settling. end (rad) is the
+    drift of the same deck once settled, measured apart; without it d_end is fitted
+    too. Returns (a, tau, d_end) in rad, s, rad.
     """
     from scipy.optimize import curve_fit
     injection = Injection(params)
@@ -172,9 +175,15 @@ def wake_drift(params, errors_s, skip=WAKE_SKIP):
     def law(t, end, amount, tau):
         return end + amount * np.exp(-t / tau)
 
+    # A transient still moving at the end of the run leaves the end and the time
+    # constant free to trade against each other, so a measured end is used when given.
     try:
-        (end, amount, tau), _ = curve_fit(law, times, drifts, p0=(drifts[-1], drifts[0] - drifts[-1], 30e-9),
-                                          bounds=([-np.inf, -np.inf, 2e-9], [np.inf, np.inf, 1e-6]))
+        if end is None:
+            (end, amount, tau), _ = curve_fit(law, times, drifts, p0=(drifts[-1], drifts[0] - drifts[-1], 30e-9),
+                                              bounds=([-np.inf, -np.inf, 2e-9], [np.inf, np.inf, WAKE_TAU_MAX_S]))
+        else:
+            (amount, tau), _ = curve_fit(lambda t, amount, tau: law(t, end, amount, tau), times, drifts,
+                                         p0=(drifts[0] - end, 30e-9), bounds=([-np.inf, 2e-9], [np.inf, WAKE_TAU_MAX_S]))
     except RuntimeError as error:
         raise ValueError(f"the wake transient does not fit: {error}") from error
     return float(amount), float(tau), float(end)
@@ -489,7 +498,8 @@ def relock(params, residues=RESIDUES_HZ):
     if not inside:
         raise ValueError("no FTL residue lies inside the injection lock range")
     vtune = 0.0 if abs(params.vtune_wake_error_v) <= VTUNE_HELD_V else params.vtune_settle_s
-    cycles = max(settle_cycles(params, params.startup_error_s, residue, wake=True) for residue in inside)
+    cycles = max(settle_cycles(params, params.startup_error_s, residue, cycles=RELOCK_CYCLES, wake=True)
+                 for residue in inside)
     parts = {"bias": params.bias_restart_s, "vtune": vtune, "startup": params.startup_s,
              "settling": cycles * params.t_ref}
     return sum(parts.values()), parts, inside

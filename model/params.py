@@ -58,7 +58,7 @@ class Parameters:
     # phi (pulse start after the last rising crossing): prc_mean + sum of
     # prc_cos[k] cos(2 (k+1) phi) + prc_sin[k] sin(2 (k+1) phi). The response
     # repeats every half cycle because the pair shorts both half cycles alike.
-    wcode: int = 1
+    wcode: int = 0                      # the logic's width code out of reset
     prc_mean: float = 0.0
     prc_cos: list = field(default_factory=list)
     prc_sin: list = field(default_factory=list)

@@ -226,3 +226,69 @@ def test_subcircuit_parse(tmp_path):
     assert model_runs.instance(tmp_path, "x1", "cellx", a="in", vss="vss") == "x1 in b vdd 0 cellx"
     with pytest.raises(model_runs.RunError):
         model_runs.ports(tmp_path, "nothere")
+
+
+# ------------------------------------------------------------------------------
+# Order of the points
+# ------------------------------------------------------------------------------
+
+
+def test_fits_do_not_depend_on_the_order_of_the_points():
+    truth = synthetic(lc_grade=1e-25)
+    points = tuning_points(truth)
+    forward = fit.fit_tuning(points, 8, 0.3)
+    backward = fit.fit_tuning(points[::-1], 8, 0.3)
+    for key in ("lc_fixed", "lc_step", "lc_grade"):
+        assert backward[key] == pytest.approx(forward[key], rel=1e-9, abs=1e-30)
+    assert backward["var_vtune"] == forward["var_vtune"]
+    assert backward["var_vtune"] == sorted(backward["var_vtune"])
+    landing = np.linspace(0, 180, 17, endpoint=False) + 3.0
+    step = -4.0 + 3.0 * np.cos(2 * np.radians(landing))
+    order = np.random.default_rng(5).permutation(landing.size)
+    assert fit.fit_prc(landing[order], step[order])["prc_cos"][0] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_a_falling_step_has_the_same_time_constant():
+    time = np.linspace(0, 200e-9, 4001)
+    rising = 0.4 + 0.1 * (1.0 - np.exp(-time / 20e-9))
+    falling = 0.4 - 0.1 * (1.0 - np.exp(-time / 20e-9))
+    assert fit.time_constant(time, falling, 0.0) == pytest.approx(fit.time_constant(time, rising, 0.0), rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.time_constant(time, np.where(time > 0, np.nan, 0.0), 0.0)
+
+
+def test_duplicate_sweep_point_fails():
+    points = tuning_points(synthetic())
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(points + [points[-1]], 8, 0.3)
+
+
+# ------------------------------------------------------------------------------
+# Figures of a set
+# ------------------------------------------------------------------------------
+
+
+def test_relock_is_the_sum_of_its_parts_at_the_worst_residue():
+    from model import loop
+    params = synthetic(beta=0.5, bias_restart_s=20e-9, startup_s=30e-9, startup_error_s=16.2e-12)
+    total, parts, inside = loop.relock(params)
+    assert inside == [-1e6, 0.0, 1e6]
+    assert total == pytest.approx(sum(parts.values()))
+    assert parts["vtune"] == 0.0
+    worst = max(loop.settle_cycles(params, 16.2e-12, residue, wake=True) for residue in inside)
+    assert parts["settling"] == pytest.approx(worst * params.t_ref)
+    drifting = synthetic(beta=0.5, vtune_wake_error_v=1e-3, vtune_settle_s=40e-9)
+    assert loop.relock(drifting)[1]["vtune"] == pytest.approx(40e-9)
+    with pytest.raises(ValueError):
+        loop.relock(synthetic(beta=0.02, prc_mean=-5.0))
+
+
+def test_figures_name_what_could_not_be_made():
+    # a response that retards every pulse holds no residue of the FTL
+    params = synthetic(beta=0.02, prc_mean=-5.0)
+    params.noise = {"present": True}
+    found = model_runs.figures(None, params)
+    names = [name for name, _ in found["missing"]]
+    assert "relock_ns" in names and "relock_ns" not in found
+    with pytest.raises(model_runs.RunError):
+        model_runs.figures(None, synthetic())

@@ -105,6 +105,21 @@ def test_wake_drift_is_recovered_from_its_errors():
         loop.wake_drift(params, [0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12])
 
 
+def test_wake_drift_about_a_measured_end():
+    params = synthetic(beta=0.5)
+    injection = loop.Injection(params)
+    end, amount, tau = 0.01, -0.03, 200e-9
+    error, leads = 0.0, []
+    for number in range(20):
+        leads.append(error)
+        error = loop.next_error(error, injection.beta(error), end + amount * math.exp(-number * params.t_ref / tau))
+    errors = [loop.seconds(params, lead) for lead in leads]
+    found = loop.wake_drift(params, errors, end, skip=0)
+    assert found == pytest.approx((amount, tau, end), rel=1e-3)
+    # a wrong end moves the fitted transient: the end is not refitted
+    assert loop.wake_drift(params, errors, end + 0.01, skip=0)[2] == pytest.approx(end + 0.01)
+
+
 def test_a_wake_transient_lengthens_the_settling():
     steady = synthetic(beta=0.5)
     # a drift that makes the oscillator later each cycle, as the late start error is

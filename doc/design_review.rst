@@ -30,36 +30,45 @@ it.
      - blocker
      - The Gm-cells share their tail sources with no capacitor on the shared nodes, and the coil halves couple
        (K = 0.6).
-     - benches/r1_modes.sp at tt, one nominal sample (make r1): common-mode to differential amplitude 0.96 % at 300 ns, tank phase 179.45°. The three mismatch samples are not yet run.
+     - benches/r1_modes.sp at tt, nominal sample (make r1): common-mode to differential amplitude 0.96 % at 300 ns,
+       tank phase 179.45°. Three fixed-seed mismatch samples at tt (make r1-mismatch): at most 1.85 % and within
+       0.25° of 180°.
    * - R2
      - A detector threshold that hunts by a 2 to 5 ps DTC step hides any frequency error that moves the edge by less
        than one step, so the FTL stalls up to 2.5 MHz off.
      - blocker
      - Fine DTC step of 1 ps or less at every corner, and the skip cycle chosen by an LFSR.
-     - benches/r2_dtc_step.py at tt (make r2): largest fine step 0.932 ps, range 749.9 ps. Not yet run at slow, where an earlier sizing gave 1.35 ps, so the finding stays open in signoff/pending.
+     - The dtc bench (benches/r2_dtc_step.py) at tt, slow and fast: largest fine step 0.875, 0.897 and 0.811 ps,
+       range 818, 874 and 748 ps, every step positive. At the four crossings of the ranges the largest step is
+       0.941 ps (ff_passive_wcs).
    * - R3
      - A transistor loop that waits for the FTL to settle takes hours a corner.
      - blocker
      - The loop run is 40 reference cycles from near lock with a 2 MHz preset offset, and FTL settling belongs to
        the model.
-     - The loop bench at tt prints the CPU time and step count of every run: 2916 s and 96466 steps for the 40-cycle transistor run at tt, and 19 min for the block runs before it. This misses the 15-minute aim, and the finding stays open in signoff/pending.
+     - The loop bench prints the CPU time and step count of every run. The two-run form of R15 replaced the
+       40-cycle transistor run in the bench, and that run stays as make loop-long (doc/notes/loop.md).
    * - R4
      - An 8-bit rail-to-rail DAC on a MOS varactor leaves LSBs of 1.5 to 2.3 MHz.
      - major
      - A 10-bit two-level string whose ends sit on the varactor's live range.
-     - Not yet run as a frequency step. The rdac's ends now sit on the varactor's live range (0.053 to 0.503 V at tt, operating points), and the oscillator bench (osc) will print the largest LSB of every band.
+     - benches/vco_tune.py --mode lsb at tt, slow and fast: largest DAC step 0.325, 0.383 and 0.314 MHz against
+       about 0.3 MHz, from the rdac's largest carry step (0.585 mV at tt) and the steepest band. Open in
+       signoff/pending (doc/notes/vco.md).
    * - R5
      - Temperature drift after calibration runs the FTL off its DAC, and a coil without a temperature coefficient
        hides it.
      - major
      - The coil's series R carries 0.39 %/°C and the varactor span is sized from the measured drift.
-     - Not yet run. The oscillator bench (osc) measures the drift, and a cocotb long run on the model ramps
-       −40 to 105 °C.
+     - The osc bench at tt, slow and fast: span 4.02, 4.86 and 3.52 % against a need of 3.37, 2.27 and 2.44 %
+       (band step plus twice the drift). The logic bench ramps −40 to 105 °C at slow and fast
+       (temperature_ramp_slow, temperature_ramp_fast).
    * - R6
      - Bands that reach 4.45 GHz at tt reach only 4.094 GHz at slow.
      - major
      - Bands cover 3.55 to 4.50 GHz at tt in steps of 1.4 % or less.
-     - benches/vco_tune.py at tt (make vco-tune): 3.52 to 4.54 GHz over the bands, steps of 1.29 to 1.33 %. Not yet run at slow, so the finding stays open until the osc bench.
+     - The osc bench at tt, slow and fast: cover 3.545 to 4.512, 3.349 to 4.390 and 3.690 to 4.583 GHz, band
+       steps of 1.34, 1.48 and 1.19 %.
    * - R7
      - Wide injection pulses weaken and then invert the correction at slow, where they widen to 148 to 165 ps.
      - major
@@ -69,7 +78,8 @@ it.
      - A DTC code that changes while the edge is still inside the DTC gives a double edge or an in-between delay.
      - major
      - The code is registered on ref's falling edge, and the coarse select is glitch-free.
-     - benches/r8_dtc_update.py at tt (make r8): one refd edge, within 0.545 ps of the old or new delay, and the new code exact on the next edge. Not yet run at slow and fast.
+     - benches/r8_dtc_update.py at tt, slow and fast: one refd edge in the changed cycle at the old or the new
+       delay, and the next cycle within 0.14 ps of the new delay.
    * - R9
      - After a reset with div low, ALIGN can stop on div's falling edge and invert both loops.
      - major
@@ -80,20 +90,80 @@ it.
      - A DTC pinned at an end balances the FTL on a wrong threshold while lock is shown.
      - major
      - DTC range of 650 ps or more at fast, slips before an end, and lock requires the DTC clear of its ends.
-     - Not yet run. The slip rule is in the logic and its testbench (tb/ctrl_tb.sv). The model bench will place
-       the edge near each end.
+     - The slip rule is in the logic and its testbench (make rtl-test). The logic bench's case dtc_ends places
+       the edge 0, 10 and 25 ps inside each DTC end on the fast set.
    * - R11
      - A stopped reference freezes the logic with lock set.
      - major
      - A watchdog clocked by cnt clears lock, and loss of lock returns to ALIGN.
-     - Not yet run. The watchdog comes with the sequencer and its cocotb bench.
+     - The logic bench's case reference_loss: 2 µs without reference edges clears lock within 40 cycles, and
+       ALIGN reruns when it returns.
    * - R12
      - The jitter budget's reference and FTL lines were about half their true size.
      - minor
      - A stated 500 MHz reference input bandwidth, and the model prints each jitter line.
-     - Not yet run. The model bench prints the lines.
+     - The model bench prints each jitter line with rj_ps (doc/notes/model.md).
 
-2 Cases of the second review
+2 Findings of the first loop's review
+=====================================
+
+The first closed loop on transistors was reviewed once it ran at tt. Its findings are entered below in the same
+form. Every run named here is on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The FTL's null sits at the low edge of a one-sided lock range, so the loop slips and β falls toward 0.02.
+     - blocker
+     - Injection two-sided about Δf = 0, with β ≥ 0.3 and a lock range of at least ±10 MHz at every corner and
+       width code in use. The reset width code is 0, the only code that locks at zero offset at every corner.
+     - @R13@
+   * - R14
+     - The tank's DC at vdd/2 starves the NMOS injection switch and the DC-coupled quaddiv, and the core does not
+       start at slow.
+     - blocker
+     - The tank's DC is vref (0.30 V) from the bias block, which leaves the switch about 0.35 V of overdrive at
+       slow. Both quaddivs are AC-coupled with their own input bias. The core was resized for a start-up margin
+       of 2 at slow.
+     - @R14@
+   * - R15
+     - The transistor loop bench takes 33 to 47 minutes a corner, over the 30 allowed.
+     - blocker
+     - The two-run form: settling runs with a phase-domain tank and dividers, and a ten-cycle transistor run
+       started in lock, with the block runs on parallel workers.
+     - @R15@
+   * - R16
+     - The varactor's bias follows vdd, about −230 MHz/V of supply pushing.
+     - major
+     - The centre tap and the rdac hang from vref, the bias block's one supply-independent reference.
+     - @R16@
+   * - R17
+     - Standby lets vtune drift to a rail, and wake cannot relock in 200 ns.
+     - major
+     - The rdac stays on through standby on vref. gblc's enable holds its inner nodes near their running levels,
+       and the rdac's ladder rail has its own buffer against the major carry.
+     - @R17@
+   * - R18
+     - The loop bench takes only gblc from signoff's netlist and fills the other leaves from cells/.
+     - major
+     - The loop and model benches list all eleven leaves. The script fails under signoff when a leaf is missing
+       from $SIGNOFF_NETLIST and prints where each leaf came from. The front end is the parent cells/frontend.sp.
+     - @R18@
+   * - R19
+     - Trap at 50 steps a cycle runs a 4 GHz tank 5 MHz slow, by an amount that follows the local step.
+     - major
+     - Every run that sets a code or measures a frequency, β or a lock edge uses the loop run's 5 ps maximum step.
+     - The injector bench at tt with 5 ps and 2.5 ps maximum steps (make r19-inject): f_free moves by +2.45 MHz,
+       the lock edges by −0.01 and −0.07 MHz, β by −0.015 (doc/notes/injection.md).
+
+3 Cases of the second review
 ============================
 
 A second reading of the plan raised the cases below. Each is entered with its state in this design.

@@ -55,7 +55,7 @@ addresses.
 | 3 | dac | rw | 512 | DAC code of BAND (its mid-frequency code) and of a bring-up |
 | 4 | frac | rw | 0 | FTL fraction of a bring-up |
 | 5 | dtc | rw | 512 | DTC code of a bring-up |
-| 6 | wcode | rw | 1 | pulse width code |
+| 6 | wcode | rw | 0 | pulse width code |
 | 7 | lfsr | rw | 0x53 | skip LFSR seed (0 is replaced by 1) |
 | 8 | slip_codes | rw | 770 | DTC codes in 500 ps, from the DTC's measured gain |
 | 9 | slip_margin | rw | 77 | DTC codes in 50 ps, the slip threshold at either end and the lock margin |
@@ -334,31 +334,34 @@ and that a case which ends in lock ends within 1 MHz.
 | temperature_ramp_slow, temperature_ramp_fast | slow and fast | cold calibration and lock at −40 °C, hop steps within 3 MHz, then a ramp to 105 °C paced at 85 % of the FTL's slew along the DAC codes that tracking needs: no loss of lock, no CAL_FAIL, no recalibration |
 | standby_wake | tt | 10 µs of standby: en low, codes kept, lock low, no gated clock edge; WAKE, ALIGN, lock again, no recalibration |
 | wake_order | tt | out of standby inj_en rises one cycle before en |
-| div_reset_low, div_reset_high | tt, and tt with div's edge half a reference period later (div leaving reset high) | from +2 MHz through WAKE: the first 1000 cycles of TRACK after ALIGN with no slip and the DTC within 40 codes; lock (so the FTL cancelled the offset); a steady DTC and the offset within 1 MHz at the end |
-| dtc_ends | fast, with div's latency moved so that the edge lies 0, 10 and 25 ps inside each DTC end, at residues of ±7.8 MHz | from a bring-up at that code: the DTC never at code 0 or 1023 in TRACK after the first slip |
+| div_reset_low, div_reset_high | tt, and tt with div's rising edges 8 ck cycles (half a reference period) later after each release (div leaving reset high) | from +2 MHz through WAKE: the first 1000 cycles of TRACK after ALIGN with no slip and the DTC within 40 codes; lock (so the FTL cancelled the offset); a steady DTC and the offset within 1 MHz at the end |
+| dtc_ends | fast, with div's start moved by whole ck cycles and its latency by the rest, so that the edge lies 0, 10 and 25 ps inside each DTC end, at residues of ±7.8 MHz | from a bring-up at that code: the DTC never at code 0 or 1023 in TRACK after the first slip |
 | half_rate | tt, codes for 32.5 × f_ref | no lock in 30,000 cycles; the window count near 1040 |
 | relock_recalibrates | tt, standby, then 45 °C warmer | no lock within the relock time (set to 4 × 4096 cycles), then BAND and FINE with injection off, lock, no CAL_FAIL, recalibrated bit set |
 
 ### 12.3 Results
 
-The results below are from the runs named in each row. The logic bench ran on the model's only committed
-parameter set, its first tt set (tests/cases/plant_tt.json, assembled from earlier block figures, with the one-sided
-lock range of −0.13 to +4.27 MHz), because the slow and fast sets are not in the project yet.
+The results below are from the runs named in each row. The logic bench ran on the model's only committed parameter
+set, tests/cases/plant_tt.json (fitted at tt on the schematic cells by benches/model_runs.py, β 0.49, lock range −9.8
+to +18.3 MHz about the injection-off frequency), because the slow and fast sets are not in the project yet. Every
+figure is from RTL in Icarus 13 around the model.
 
 | figure | result | run |
 |---|---|---|
-| unit testbench | 623 passed, 0 failed | make rtl-test (Icarus 13) |
+| unit testbench | 623 passed, 0 failed | make rtl-test |
 | reset test (reset_unknowns) | 0 unknown of 7080 output and register bits | make reset-test, and the logic bench |
-| synthesis | 3596 generic cells, 454 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
-| co-simulation (cosim_errors) | 0, every code and edge as section 12.4 lists | make cosim-check at tt, ngspice with d_cosim |
-| logic bench (failures) | 6: the five cases or corners that need the missing slow and fast sets, and cold_start_tt | python3 tb/logic_bench.py on the first tt set, 238 s of cocotb CPU time without the ramps and dtc_ends |
-| cold calibration | BAND 8352 cycles, FINE 136,606 cycles with both hop searches | cold_start_tt on the first tt set |
+| synthesis | 3574 generic cells, 453 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
+| logic bench (failures) | 5, every one a case or corner that needs the missing slow or fast set | signoff sim signoff/ilcm.toml logic --corner tt, 263 s of cocotb CPU time |
+| cold calibration | BAND 8352 cycles, FINE 135,763 cycles with both hop searches and the return | cold_start_tt |
+| FINE's handover | +0.37 MHz in the last INJECT cycle | cold_start_tt |
+| lock after a cold start | 6131 cycles after TRACK is entered | cold_start_tt |
+| lock after a recalibration | 13,309 cycles after TRACK is entered | relock_recalibrates |
 
-The cases of the logic bench on the first tt set ended as listed below.
+The cases ended as listed below.
 
 | case | checks passed | failed | failure |
 |---|---|---|---|
-| cold_start_tt | 7 | 1 | no lock in 220,000 cycles: the FTL settles at Δf = 0, the low edge of the set's lock range, and dithers between +0.165 MHz (held) and −0.132 MHz (slipping), so every count window holds a slip (review finding R13) |
+| cold_start_tt | 11 | 0 | |
 | band_search | 12 | 2 | the slow and fast sets are missing; tt passes at −40 and 105 °C |
 | cal_fail | 18 | 0 | |
 | reference_loss | 14 | 0 | |
@@ -370,14 +373,10 @@ The cases of the logic bench on the first tt set ended as listed below.
 | half_rate | 4 | 0 | |
 | relock_recalibrates | 11 | 0 | |
 
-The logic was also run on sets derived from the first tt set for design work, and these sets are not kept in the
-project. In them the phase response's mean was set to 0 and its two harmonic terms were tripled, which gives a
-two-sided lock range of ±6.6 MHz (β 0.66), and the slow and fast sets scaled every frequency by 0.95 and 1.05. On these
-sets every case passed except two, where lock was declared at +1.05 and +1.04 MHz (cold_start_tt and
-relock_recalibrates). That is the FTL's dead zone at this β: the skipped pulse moves the edge by (1 − β) × 2 ps per
-MHz against a threshold that hunts one DTC step (0.73 ps), so the decisions balance up to about 1.07 MHz. At β near
-0.3 the same zone is about 0.5 MHz. temperature_ramp_slow passed there with one hop (band 5 to 4 near 61 °C) over
-920,000 cycles, in 397 s of CPU.
+The cases that need the missing sets were also run once with the tt set copied under the slow and fast names, in a
+scratch copy of the tree that was not kept. There band_search passed 36 checks, temperature_ramp_slow passed 11
+(a ramp of 561,953 cycles with one hop, band 8 to 7 near 82 °C, and no loss of lock) and dtc_ends passed 21. These
+runs show the cases at work and say nothing about the slow and fast corners.
 
 ### 12.4 Co-simulation check
 
@@ -402,13 +401,18 @@ that differ from the values that the rules above give. The results at tt (trap, 
 The deck had measured div_rst from ref's falling edge, which the logic no longer uses for the release (doc/notes/loop.md
 section 3), and it read 1 error until the measure was moved to the rising edge.
 
-### 12.5 Logic fault
+### 12.5 Logic faults
 
-tests/faults/align_edge_inverted.patch inverts ALIGN's edge test, so that the sweep stops on div's falling edge. The
-align loop then leaves that edge by itself and slips to a rising one, and lock still comes about 12,000 cycles later,
-so the R9 cases check the first 1000 cycles of TRACK after ALIGN. With the patch, div_reset_low and div_reset_high each
-failed that check (the DTC ran from 955 to 273 with 15 slip cycles), and both passed without it. Those runs were made on
-the derived sets above; the fault has not been run through signoff.
+Two planted faults of the logic are listed in signoff/ilcm.toml. Each was applied to a copy of the tree and run by
+hand with python3 tb/logic_bench.py.
+
+| fault | what it does | row | with the patch | without it |
+|---|---|---|---|---|
+| align_edge_inverted | ALIGN's edge test is inverted, so the sweep stops on div's falling edge | logic_bench | div_reset_low and div_reset_high each fail their first 1000 cycles of TRACK (DTC 342 to 961, 15 slip cycles) | both pass, but the row is not met while the slow and fast sets are missing |
+| dtc_retime_reset_lost | the DTC's falling-edge register has no reset | logic_reset | reset_unknowns = 20 (dtc and the wrapper's dtc, with ref stopped in reset) | reset_unknowns = 0 |
+
+With the edge inverted the align loop leaves the falling edge by itself and slips to a rising one, and lock still
+comes later, so the R9 cases check the first 1000 cycles of TRACK after ALIGN.
 
 ## 13 Design failures and their fixes
 
@@ -421,21 +425,28 @@ The failures below were met in these benches and fixed in the RTL.
 | ALIGN swept for ever with the oscillator just outside its lock range (first tt set of the model, −0.13 MHz) | one code every 3 cycles made a sweep 3072 cycles long, in which the drifting edge moved 500 ps, so each sweep saw only one level and slipped the edge out of reach again | the sweep steps 8 codes, 384 cycles a sweep |
 | a band hop in the temperature ramp threw the oscillator out of lock, and the relock timer recalibrated (dev plant, slow) | one band step, measured near FINE's mid-range code, was applied at code 896, where the compressed varactor needs a step about half as large again, so the hop jumped 25 to 37 MHz | each hop's step is measured at the hop's own code at the end of FINE, timed to about 1 MHz (section 5) |
 | the first pulse after standby was lost and the oscillator started at a random phase | en and inj_en rose on the same edge, and pulsegen takes inj_en on the falling edge before the first pulse | en rises one cycle after inj_en in WAKE (wake_order checks it) |
+| FINE handed over −5.30 MHz, against 4 MHz (cold_start_tt) | FINE restored its codes from the last hop search, a band away, on the edge that entered INJECT, and 16 cycles (1.4 RC time constants) later the oscillator was still settling | FINE waits 128 cycles at its own codes before INJECT (section 5) |
+| no lock within 200,000 cycles of the wake (relock_recalibrates) | after the recalibration, lock took about 23,500 cycles of TRACK, because a 4096-cycle count leaves up to 3.9 MHz that the FTL removes at one LSB in 1024 cycles, so the relock timer (4 × 4096 cycles in this case) ran out again | FINE's DAC search is timed to about 1 MHz (section 5) |
 
 ## 14 Limitations
 
 The model's slow and fast parameter sets are not in the project, so band_search at slow and fast, both temperature
-ramps and dtc_ends fail for a missing input, and the logic bench prints failures above 0 until they come. On the
-first tt set the cold start does not lock, for the reason given in section 12.3.
+ramps and dtc_ends fail for a missing input, and the logic bench prints failures = 5 until they come. The planted
+align fault cannot show in signoff until then, because its row fails without it.
+
+The relock timer also runs after a recalibration, so a relock limit shorter than a calibration's own lock time would
+recalibrate again.
 
 The model's own TRACK (model/loop.py) still hops with one band step, while the logic now measures a step at each hop
 code (section 5).
 
 The temperature ramps follow the FTL's slew (1 DAC step in 1024 cycles) along the codes that tracking needs, which
-takes 0.75 to 1 million cycles a ramp on the derived sets, and the whole bench is expected near 15 minutes of CPU,
-against the 3 minutes allotted to the logic bench. The ramp runs one way, from −40 to 105 °C, and not back.
+took 0.56 million cycles and about 300 s of CPU on the copied tt set, so the whole bench is expected near 15 minutes
+of CPU once both ramps run, against the 3 minutes allotted to the logic bench. The ramp runs one way, from −40 to
+105 °C, and not back.
 
-Lock cannot be declared closer to 32 × f_ref than the FTL's dead zone (section 12.3).
+Lock cannot be declared closer to 32 × f_ref than the FTL's dead zone, where the drift of one skipped pulse (about
+2 ps per MHz) is smaller than the align loop's hunting of one DTC step.
 
 cnt is not an input of the co-simulation wrapper, which ties it low, so the transistor loop runs exercise neither the
 watchdog nor lock detection. The gated clock is an AND of ref with a register on ref's falling edge, which the flow

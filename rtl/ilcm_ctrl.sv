@@ -66,6 +66,7 @@ module ilcm_ctrl #(
     // FINE's codes come back from the last hop search a band away, and the
     // band and vtune RCs must settle before injection starts.
     localparam int RETURN_CYCLES  = 128;
+
     localparam int SHORT_CYCLES   = 1024;
     localparam int LONG_CYCLES    = 4096;
     localparam int SHORT_TARGET   = 256;

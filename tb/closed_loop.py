@@ -484,6 +484,17 @@ def shifted_plant(params, temp_c, seed, counts):
     return Shifted(params, temp_c=temp_c, seed=seed)
 
 
+def divider_move(move_s, latency_s, ck_s):
+    """A move of div's edge as whole ck cycles of the divider's start (0 to 15, one period of div)
+    and the rest on its latency, which stays positive. Returns (cycles, latency change)."""
+    cycles = round(move_s / ck_s)
+    rest = move_s - cycles * ck_s
+    if latency_s + rest < 0:
+        rest += ck_s
+        cycles -= 1
+    return cycles % 16, rest
+
+
 def write_parameters(params, path):
     """A derived set, kept beside the run for a look afterwards."""
     Path(path).write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")

@@ -515,17 +515,11 @@ async def dtc_ends(dut, box):
     for end, sign in ((0, 1), (1023, -1)):
         for inside_ps, residue in ((0, 7.8e6), (10, -7.8e6), (25, 7.8e6 * sign)):
             wanted = float(ends[0 if end == 0 else 1]) + sign * inside_ps * 1e-12 + base.detector_offset_s
-            # whole ck cycles go to the divider's start, the rest to its latency
-            ck_s = 2.0 / bench.target_hz(base)
-            counts = round((wanted - edge) / ck_s)
-            rest = wanted - edge - counts * ck_s
-            if base.div_latency_s + rest < 0:
-                rest += ck_s
-                counts -= 1
+            counts, rest = bench.divider_move(wanted - edge, base.div_latency_s, 2.0 / bench.target_hz(base))
             params = dataclasses.replace(base, div_latency_s=base.div_latency_s + rest,
                                          source=f"{base.source}, edge {inside_ps} ps inside DTC end {end}")
             box["case"].finish()
-            case = box["case"] = Case(dut, "dtc_ends", params, seed=31, checks=checks, div_shift=counts % 16)
+            case = box["case"] = Case(dut, "dtc_ends", params, seed=31, checks=checks, div_shift=counts)
             where = f"edge {inside_ps} ps inside code {end}, {residue / 1e6:+.1f} MHz"
             await case.start()
             start_code = laws.dtc_code_for(params, float(ends[0 if end == 0 else 1]) + sign * inside_ps * 1e-12)

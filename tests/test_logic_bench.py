@@ -201,3 +201,17 @@ def test_shifted_plant_moves_div_by_whole_ck_cycles(params, counts):
 def test_shifted_plant_rejects_a_shift_beyond_one_div_period(params, counts):
     with pytest.raises(BenchError):
         bench.shifted_plant(params, 27.0, 5, counts)
+
+
+@pytest.mark.parametrize("move_s, cycles, rest_s", [
+    (1.3e-9, 2, 0.3e-9),      # 3 cycles would leave a negative latency
+    (1.1e-9, 2, 0.1e-9),
+    (-0.7e-9, 14, 0.3e-9),    # 14 cycles later is 1 ns earlier, modulo one period of div
+    (0.05e-9, 0, 0.05e-9),
+])
+def test_divider_move_splits_whole_cycles_from_latency(move_s, cycles, rest_s):
+    found, rest = bench.divider_move(move_s, 0.15e-9, 0.5e-9)
+    assert found == cycles
+    assert rest == pytest.approx(rest_s, abs=1e-15)
+    left = found * 0.5e-9 + rest - move_s
+    assert left - round(left / 8e-9) * 8e-9 == pytest.approx(0.0, abs=1e-15)

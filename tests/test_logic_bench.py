@@ -215,3 +215,9 @@ def test_divider_move_splits_whole_cycles_from_latency(move_s, cycles, rest_s):
     assert rest == pytest.approx(rest_s, abs=1e-15)
     left = found * 0.5e-9 + rest - move_s
     assert left - round(left / 8e-9) * 8e-9 == pytest.approx(0.0, abs=1e-15)
+
+
+def test_a_missing_plant_set_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "CASES", tmp_path)
+    with pytest.raises(BenchError, match="plant_slow.json is missing"):
+        bench.load_params("slow")

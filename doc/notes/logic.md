@@ -352,7 +352,7 @@ figure is from RTL in Icarus 13 around the model.
 | reset test (reset_unknowns) | 0 unknown of 7080 output and register bits | make reset-test, and the logic bench |
 | synthesis | 3574 generic cells, 453 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
 | co-simulation (cosim_errors) | 0, every code and edge as section 12.4 lists | make cosim-check at tt, ngspice with d_cosim, 26 s of CPU |
-| logic bench (failures) | 5, every one a case or corner that needs the missing slow or fast set | signoff sim signoff/ilcm.toml logic --corner tt, 263 s of cocotb CPU time |
+| logic bench (failures) | 5, every one a case or corner that needs the missing slow or fast set | signoff sim signoff/ilcm.toml logic --corner tt, 228 s of cocotb CPU time |
 | cold calibration | BAND 8352 cycles, FINE 135,763 cycles with both hop searches and the return | cold_start_tt |
 | FINE's handover | +0.37 MHz in the last INJECT cycle | cold_start_tt |
 | lock after a cold start | 6131 cycles after TRACK is entered | cold_start_tt |

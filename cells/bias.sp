@@ -87,10 +87,11 @@ XPoff    vbp         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p 
 XNoff    vbn         enb   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps vbn in a few ns
 
 * outputs
-* gblc and both quaddivs mirror 50 uA, 2.5 times XP4. The six cml2cmos inputs
-* only terminate their lines in a diode, so they get 5 uA, a quarter of XP4.
-* An output copies XP4 best when its consumer's diode sits near vbn.
-XPogblc  ibias_gblc  vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
+* Both quaddivs mirror 50 uA, 2.5 times XP4, and gblc 18 uA with the falling
+* share below. The six cml2cmos inputs only terminate their lines in a diode,
+* so they get 5 uA, a quarter of XP4. An output copies XP4 best when its
+* consumer's diode sits near vbn.
+XPogblc  ibias_gblc  vbp   vdd  vdd  sg13_lv_pmos w=5.4u  l=0.26u ng=2 as=1.84p  ad=1.03p  ps=12.1u pd=6.16u  $ 18 uA, the rest comes from XPcfo
 XPoqdl   ibias_qdl   vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
 XPoqdf   ibias_qdf   vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
 XPoc2c0  ibias_c2c0  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
@@ -99,6 +100,21 @@ XPoc2c2  ibias_c2c2  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p 
 XPoc2c3  ibias_c2c3  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
 XPoc2cf  ibias_c2cf  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
 XPoc2cd  ibias_c2cd  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+
+*------------------------------------------------------------------------------
+* Falling share of gblc's current
+*------------------------------------------------------------------------------
+* The beta multiplier's current follows T / R, so at ss and -40 C it gave gblc
+* 31 uA and the core lacked start-up margin. vref across rsil (+3100 ppm/C)
+* gives a current that falls with temperature, and gblc takes 42 of its 61 uA
+* (tt) from it, 50 uA at slow and 53 uA at ss and -40 C. The branch is off in
+* standby.
+XNcf     cfd         bfg   cfs  vss  sg13_lv_nmos w=52u   l=0.5u  ng=6 as=10.4p  ad=8.7p   ps=64.4u pd=53.6u  $ XNbfol's density, so cfs sits near vref
+XRcf     cfs         vss   vss       rsil         w=0.5u  l=537u                                          $ 7.4 kOhm, 42 uA at tt
+XNcen    cfm         en    cfd  vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ opens the branch in standby
+XPcfd    cfm         cfm   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u
+XPcfo    ibias_gblc  cfm   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u  $ copies XPcfd
+XPcoff   cfm         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps the mirror in standby
 
 * wire estimates
 Cwvbp    vbp         vss   30f
@@ -126,4 +142,7 @@ Cwbfm    bfm         vss   1f
 Cwbfn    bfn         vss   1f
 Cwbfx    bfx         vss   3f
 Cwvref   vref        vss   20f
+Cwcfd    cfd         vss   3f
+Cwcfs    cfs         vss   20f
+Cwcfm    cfm         vss   5f
 .ends bias

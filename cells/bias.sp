@@ -107,14 +107,18 @@ XPoc2cd  ibias_c2cd  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p 
 * The beta multiplier's current follows T / R, so at ss and -40 C it gave gblc
 * 31 uA and the core lacked start-up margin. vref across rsil (+3100 ppm/C)
 * gives a current that falls with temperature, and gblc takes 42 of its 61 uA
-* (tt) from it, 50 uA at slow and 53 uA at ss and -40 C. The branch is off in
-* standby.
-XNcf     cfd         bfg   cfs  vss  sg13_lv_nmos w=52u   l=0.5u  ng=6 as=10.4p  ad=8.7p   ps=64.4u pd=53.6u  $ XNbfol's density, so cfs sits near vref
-XRcf     cfs         vss   vss       rsil         w=0.5u  l=537u                                          $ 7.4 kOhm, 42 uA at tt
-XNcen    cfm         en    cfd  vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ opens the branch in standby
-XPcfd    cfm         cfm   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u
-XPcfo    ibias_gblc  cfm   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u  $ copies XPcfd
-XPcoff   cfm         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps the mirror in standby
+* (tt) from it, 50 uA at slow and 53 uA at ss and -40 C. The branch is opened
+* at its foot in standby, so that XNcf's source stays near vref and en draws
+* little charge. XNcf's gate takes bfg through a 100 ns filter, because bfg
+* swings while the buffer recovers vref, and gblc's current followed it.
+XPcfd    cfd         cfd   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u
+XPcfo    ibias_gblc  cfd   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u  $ copies XPcfd
+XNcf     cfd         cfg   cfs  vss  sg13_lv_nmos w=52u   l=0.5u  ng=6 as=10.4p  ad=8.7p   ps=64.4u pd=53.6u  $ XNbfol's density, so cfs sits near vref
+XRcfg    bfg         cfg   vss       rhigh        w=0.5u  l=31u                                           $ 100 kOhm
+XCcfg    cfg         vss             cap_cmim     w=25u   l=25u                                           $ 1 pF, 100 ns: bfg's swings stay out of gblc
+XRcf     cfs         cfr   vss       rsil         w=0.5u  l=537u                                          $ 7.4 kOhm, 42 uA at tt
+XNcen    cfr         en    vss  vss  sg13_lv_nmos w=6u    l=0.13u ng=2 as=1.56p  ad=1.02p  ps=12.1u pd=6.68u  $ 4 mV at 42 uA
+XPcoff   cfd         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps the mirror in standby
 
 * wire estimates
 Cwvbp    vbp         vss   30f
@@ -142,7 +146,7 @@ Cwbfm    bfm         vss   1f
 Cwbfn    bfn         vss   1f
 Cwbfx    bfx         vss   3f
 Cwvref   vref        vss   20f
-Cwcfd    cfd         vss   3f
+Cwcfd    cfd         vss   5f
 Cwcfs    cfs         vss   20f
-Cwcfm    cfm         vss   5f
+Cwcfr    cfr         vss   2f
 .ends bias

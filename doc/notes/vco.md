@@ -26,13 +26,14 @@ reverse-biased over the whole swing (section 5, failure 13). The coil is 3.03 nH
 ### 1.2 Core
 
 Each half follows "A 167 uW 915 MHz Gain-Boosted LC VCO", section II.A (Fig. 5). The tank node drives the A-cell
-through Cc (0.6 pF). The A-cell is an inverter (36 um NMOS, 54 um PMOS) self-biased by a 10 kohm R_F, between a
-footer and a header switch. A 0.73 kohm rhigh between the two A-cell outputs sets the A-cell's corner frequency.
+through Cc (0.6 pF). The A-cell is an inverter (45 um NMOS, 68 um PMOS) self-biased by a 10 kohm R_F, between a
+footer and a header switch. A 0.44 kohm rhigh between the two A-cell outputs sets the A-cell's corner frequency f_c
+near 1.2 times f_osc at slow, so that the A-cell lags at most 40 degrees (section 5, failure 14).
 Each A-cell input also sees the opposite output through 40 fF, which cancels most of the A-cell's Miller capacitance
 in the differential mode. The A-cell output drives the Gm-cell gates through coupling capacitors, and the Gm-cell
 output (gmo) is coupled to the tank through C2 (0.4 pF).
 
-The two Gm-cells share one PMOS tail (2.7 mA at tt) and one NMOS tail (1.9 mA), and no capacitor sits on either
+The two Gm-cells share one PMOS tail (3.2 mA at tt) and one NMOS tail (2.3 mA), and no capacitor sits on either
 shared source node. xm5, an NMOS beside the NMOS tail with its gate on the Gm output common mode, takes the
 difference between the tails (section II.B of the paper). Because xm5 is referred to vss, the Gm output common mode
 sits near 0.5 V at every corner, and M3 and M4 each keep 0.3 to 0.4 V. The PMOS Gm gates take their DC from the
@@ -41,6 +42,11 @@ shared NMOS source, which keeps the PMOS tail 0.2 to 0.4 V below vdd.
 The load resistor is rhigh for its temperature coefficient of -0.23 %/C. The oscillator runs below the tank's
 resonance by an offset that grows as the coil's resistance rises with temperature, and the rhigh load raises the
 A-cell's corner with temperature by about as much, which shortens that offset again (section 5, failure 9).
+
+The core's diode takes 61 uA at tt from the bias block, 18 uA of it from the beta multiplier (which follows T / R)
+and 42 uA from vref across rsil (+0.31 %/C), which falls with temperature. The sum is 50 uA at slow and 53 uA at ss
+and -40 C, where the beta multiplier alone gave 31 uA and the start-up margin was 1.18 (section 5, failure 15). The
+PMOS tail copies it 53 times.
 
 ### 1.3 Standby
 
@@ -184,6 +190,18 @@ frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can b
     from the inverted band bit. The same run then gave 3.9843 GHz at 2 ns, 3.9870 GHz at 14 ns and 3.9880 GHz from
     40 ns on, within 0.1 MHz of its final value from 40 ns, and band 7 moved 22.5 MHz lower, because the resistors
     and the held junctions add a little capacitance to each open unit.
+14. **A-cell lag of 44.6 to 47.8 degrees against 40.** The A-cell's f_c was 4.15 GHz at tt and 3.75 GHz at slow,
+    with a 0.73 kohm load, and a 0.59 kohm load (41.4 degrees at tt) had cost margin at slow. Near 45 degrees the
+    start-up condition of section III.B varies little with f_c for a given A-cell, since the gain falls as f_c rises,
+    so the load was lowered to 0.44 kohm (f_c 4.62 GHz at slow with the old A-cell, margin 1.97 by eq. (17)) and the
+    A-cell was widened 1.25 times (36 to 45 um and 54 to 68 um), which adds only about 4 % to the capacitance on its
+    output. The slow run of the oscillator bench then gave f_c 5.03 GHz, 39.4 degrees and a margin of 2.29.
+15. **Start-up margin of 1.18 at ss, 1.14 V and -40 C.** The beta multiplier runs in weak inversion, so its current
+    follows T / R and gave gblc 31 uA there, while the cold A-cell at ss carries only 0.18 mA. The Gm current fell
+    to 1.44 mA against a least current of 1.22 mA by transient (hand run of the oscillator bench at slow_cold). gblc
+    now takes most of its current from vref across rsil, whose +0.31 %/C cancels most of the T / R law (section
+    1.2). The same run gave 2.29 mA running, 1.10 mA least and a margin of 2.08. The cost is 0.49 mA more Gm current
+    at tt and 1.4 mA more at fast, where the margin was not needed.
 
 ## 6 Results
 

@@ -20,8 +20,8 @@ source and drain on the tank node, so a higher vtune gives more capacitance and 
 about 9 um long for the best Q (section 5, failure 10). Fifteen thermometer units of cap_cmim pairs with NMOS
 switches make the 16 bands. A closed unit is held at vss by a small pull-down on one plate, and an open unit has both
 plates held at vdd through 240 kohm of rhigh from its inverted band bit, so that the switch junctions stay
-reverse-biased over the whole swing (section 5, failure 13). The coil is 3.03 nH differential (two 0.946 nH halves with k = 0.6), with Q = 11 at
-4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
+reverse-biased over the whole swing (section 5, failure 13). The coil is 3.03 nH differential (two 0.946 nH halves
+with k = 0.6), with Q = 11 at 4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
 
 ### 1.2 Core
 
@@ -52,7 +52,8 @@ PMOS tail copies it 53 times.
 
 en = 0 pulls the PMOS mirror gate to vdd and opens the A-cells' header and footer, so the core draws only leakage and
 the 1 uA of a vdd/2 divider. In standby that divider holds the A-cell inputs and the Gm output common mode near
-vdd/2, their levels when running, so that en moves little charge through Cc and C2 onto the tank.
+vdd/2, their levels when running, so that en moves little charge through Cc and C2 onto the tank. The bias block's
+falling-share branch for gblc (section 1.2) is opened at its foot by the same en.
 
 ## 2 Ports
 
@@ -71,7 +72,8 @@ The vco pins are listed below in order.
 
 ## 3 vtune live range
 
-The table below gives the varactor's live range in the running oscillator. Each corner ran
+The table below gives the varactor's live range in the running oscillator, measured on the core before failures 13
+to 15 of section 5. Each corner ran
 `python3 benches/vco_tune.py --corner CORNER --mode live` on the schematic: band 7, vtune from a bench source
 through the rdac's output network, 0.30 to 1.20 V in 0.05 V steps, 16 ns from a 0.2 V differential kick with the
 last 8 ns measured, a 5 ps maximum step, and vref from the bias block. The ends are where the frequency has moved
@@ -96,8 +98,8 @@ gave ends of 0.49 to 0.97 V at tt.
 benches/osc_bench.py is the command bench osc. At one corner it holds gblc, tank, injpair and coil (vco), both
 quaddiv copies, the bias block with the loop deck's nodeset and, for the DAC's levels and the runs at a fixed code,
 the rdac. Every transient uses trap with the loop run's 5 ps maximum step. Runs go to parallel workers of one
-ngspice thread each (four under signoff, `--jobs` or OSC_WORKERS by hand). One corner costs about 250 s of ngspice
-CPU.
+ngspice thread each (four under signoff, `--jobs` or OSC_WORKERS by hand). One corner costs 6 to 8 minutes of CPU
+(366 s at slow, 476 s at fast).
 
 The figures are measured as listed below.
 
@@ -202,42 +204,56 @@ frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can b
     now takes most of its current from vref across rsil, whose +0.31 %/C cancels most of the T / R law (section
     1.2). The same run gave 2.29 mA running, 1.10 mA least and a margin of 2.08. The cost is 0.49 mA more Gm current
     at tt and 1.4 mA more at fast, where the margin was not needed.
+16. **Enable moved the tank's common mode by 94 mV with the first falling-share branch.** Its switch sat at the
+    drain, so in standby the follower's source fell to 0 V, and at enable its gate capacitance drew charge from the
+    vref buffer's gate bfg. The tank, which follows vref, rose from 0.301 to 0.387 V and had not settled 100 ns
+    after en (scratch copy of the enable run at tt with vref saved, not kept). With the switch at the foot the
+    source stays near vref in standby, and the peak fell to 41.4 mV, but the common mode took 83.6 ns to come
+    within 2 mV, because gblc's current now followed bfg while the buffer recovered vref. The follower's gate now
+    takes bfg through 100 kohm and 1 pF, and the enable run gives 62.4 mV and 57.1 ns against 50.3 mV and 58.5 ns
+    before the branch. Most of the remaining move is vref itself: the buffer sources only 12 uA, so the charge
+    that the Gm outputs put on the centre tap's 10 pF through C2 while they swing to 1.18 V returns at about
+    1 mV/ns.
 
 ## 6 Results
 
 ### 6.1 Oscillator bench
 
 The figures below come from `signoff sim signoff/ilcm.toml osc --corner CORNER` on the schematic, with
-OSC_WORKERS=2. The six rows of the specification are met at all three corners.
+OSC_WORKERS=2. The six rows of the specification are met at all three corners. Each corner took 3.5 to 4.6 minutes
+of wall time with two workers (tt 242 s, slow 207 s, fast 273 s).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| cover_lo_ghz | at most 3.90 | 3.545 | 3.349 | 3.690 |
-| cover_hi_ghz | at least 4.10 | 4.512 | 4.390 | 4.583 |
-| overlap_min_pct | at least 10 | 219 | 254 | 210 |
-| phase_balance_err_pct | at most 5 | 1.64 | 0.86 | 2.67 |
-| startup_err_pct | at most 25 | 12.0 | 6.3 | 18.3 |
-| startup_margin | at least 2 | 6.01 | 2.27 | 12.0 |
-| band_step_max_pct | 1.4 at tt | 1.34 | 1.48 | 1.19 |
-| span_min_pct, span_need_pct | span at least need | 4.02, 3.37 | 4.86, 2.27 | 3.52, 2.44 |
-| drift_ppm_per_c (drift_span_pct) | | -69.8 (1.01) | -27.2 (0.39) | +42.9 (0.62) |
-| pushing_mhz_per_v | at most 20 | 266 | 707 | 186 |
-| cm_loop_gain | at most 0.5 | 0.31 | 0.34 | 0.28 |
-| acell_fc_ghz, acell_phase_deg | 40 deg at most | 4.15, 44.6 | 3.74, 47.8 | 4.75, 40.8 |
-| amplitude_v (operating band) | | 1.10 | 0.82 | 1.32 |
-| gblc_mw | 3.0 allotted at tt | 5.03 | 3.86 | 6.78 |
-| vtune at codes 1023 and 0 (V) | | 0.447, 0.944 | 0.444, 0.938 | 0.448, 0.947 |
-| largest rdac step, of the carries checked (mV) | | 0.585 | 0.542 | 0.622 |
+| cover_lo_ghz | at most 3.90 | 3.577 | 3.381 | 3.729 |
+| cover_hi_ghz | at least 4.10 | 4.464 | 4.375 | 4.528 |
+| overlap_min_pct | at least 10 | 167 | 228 | 139 |
+| phase_balance_err_pct | at most 5 | 0.22 | 2.21 | 2.07 |
+| startup_err_pct | at most 25 | 4.7 | 4.2 | 15.0 |
+| startup_margin | at least 2 | 7.21 | 2.27 | 18.5 |
+| Gm current running, least (mA) | | 3.25, 0.45 | 2.48, 1.09 | 4.43, 0.24 |
+| acell_fc_ghz, acell_phase_deg | 40 deg at most | 5.41, 37.0 | 5.03, 39.4 | 5.91, 34.4 |
+| band_step_max_pct | 1.4 at tt | 1.25 | 1.43 | 1.11 |
+| span_min_pct, span_need_pct | span at least need | 3.26, 2.46 | 4.75, 4.43 | 2.65, 1.21 |
+| drift_ppm_per_c (drift_span_pct) | | -41.6 (0.60) | -103.7 (1.50) | +3.3 (0.05) |
+| pushing_mhz_per_v | at most 20 | 243 | 403 | 191 |
+| cm_loop_gain | at most 0.5 | 0.12 | 0.12 | 0.10 |
+| amplitude_v (operating band) | | 1.28 | 0.87 | 1.54 |
+| f_sim_ghz (operating band) | | 4.082 (7) | 4.128 (4) | 4.050 (10) |
+| gblc_mw | 3.0 allotted at tt | 6.07 | 4.07 | 9.44 |
+| vtune at codes 1023 and 0 (V) | | 0.448, 0.948 | 0.450, 0.948 | 0.446, 0.947 |
 
-The bands span 3.545 to 4.512 GHz at tt. The start-up margin is taken in band 15 at the rdac's low-frequency end,
-the most lossy tank, since the coil's series resistance weighs most at the lowest frequency. The least Gm current
-there is 1.09 mA at slow against 2.48 mA running.
+The start-up margin is taken in band 15 at the rdac's low-frequency end, the most lossy tank, since the coil's
+series resistance weighs most at the lowest frequency. At fast the tank nodes swing to about -0.47 V, 0.77 V below
+their DC, which forward-biases the switch and varactor junctions lightly at -40 C.
 
 ### 6.2 Span, LSB, enable and common mode
 
 The varactor's span over the rdac's range holds the band step plus twice the temperature spread of section 6.1 in
-every band at every corner (design review R5): span_min_pct against span_need_pct is 4.02 against 3.37 % at tt,
-4.86 against 2.27 % at slow and 3.52 against 2.44 % at fast.
+every band at every corner (design review R5): span_min_pct against span_need_pct is 3.26 against 2.46 % at tt,
+4.75 against 4.43 % at slow and 2.65 against 1.21 % at fast. At slow the drift grew from -73 to -104 ppm/C once
+gblc took most of its current from the falling share (section 1.2), so the margin there is small. The LSB table and
+the R1 table below were measured on the core before failures 13 to 15 and were not run again.
 
 The largest DAC step in MHz comes from `python3 benches/vco_tune.py --corner CORNER --mode lsb` on the schematic:
 the steepest slope of bands 0 and 15 over eleven vtune points between the rdac's ends, times the largest rdac step
@@ -251,10 +267,14 @@ found at its carries (0/1, 127/128 and on to 1022/1023). The table below gives t
 
 The enable run (`python3 benches/vco_tune.py --corner tt --mode enable`, band 7, vtune 0.70 V from a bench source)
 starts in standby, raises en at 5 ns with the bias block's en, kicks the tank by 2 mV at 25 ns and runs to 105 ns.
-The tank's common mode, averaged over 1 ns, moves by at most 48.9 mV and stays within 2 mV of its final value from
-63.1 ns after en. A scratch copy of the run that also saved vref and the Gm output showed vref itself moving by
-about 20 mV when the bias block is enabled, and the Gm output rising to vdd for about 10 ns while the PMOS tail
-turns on ahead of the NMOS Gm gates. The first design took about 300 ns to recover.
+The tank's common mode, averaged over 1 ns, moves by at most 62.4 mV and stays within 2 mV of its final value from
+57.1 ns after en. It settles at 0.293 V against 0.301 V in standby. A scratch copy of the run that also saved vref
+showed the common mode following vref within 1 mV throughout (section 5, failure 16). The first design took about
+300 ns to recover.
+
+The case of design review R14 (ss, 1.14 V and -40 C, band 8, vtune 0.948 V through the rdac's output network, a
+20 fC kick) starts in a scratch free run with the final cells: the differential amplitude reaches 0.93 V by 2.5 ns
+and the frequency stays within 0.1 MHz of 3.7536 GHz from 14.5 ns.
 
 R1 ran on three fixed-seed mismatch samples at tt (`python3 benches/vco_tune.py --corner tt --mode r1`, the kit's
 mismatch sections of the MOS, resistor and capacitor libraries, seeds 1 to 3). The table below gives each sample.
@@ -270,57 +290,69 @@ The common mode stays under 1.85 % of the differential amplitude and the phase w
 
 ### 6.3 Crossings
 
-`make crossings-osc` ran the oscillator bench once at each crossing of the specification's ranges, on the
-schematic, with the figures below.
+`make crossings-osc OSC_WORKERS=2` ran the oscillator bench once at each crossing of the specification's ranges, on
+the schematic, with the figures below.
 
-| figure | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs |
-|---|---|---|---|---|
-| cover_lo_ghz, cover_hi_ghz | 3.315, 4.426 | 3.682, 4.549 | 3.638, 4.611 | 3.458, 4.461 |
-| overlap_min_pct | 429 | 245 | 295 | 200 |
-| phase_balance_err_pct | 0.34 | 2.75 | 0.49 | 4.47 |
-| startup_err_pct | 8.1 | 0.7 | 7.8 | 26.1 |
-| startup_margin | 1.16 | 7.46 | 2.14 | 9.80 |
-| Gm current running, least (mA) | 1.42, 1.22 | 3.99, 0.53 | 2.85, 1.33 | 2.35, 0.24 |
-| span_min_pct, span_need_pct | 7.20, 2.25 | 3.88, 1.79 | 4.82, 2.40 | 3.95, 3.27 |
-| pushing_mhz_per_v | 189 | 331 | 357 | 205 |
-| cm_loop_gain | 0.27 | 0.25 | 0.28 | 0.32 |
-| gblc_mw | 2.01 | 7.35 | 4.30 | 6.08 |
+| figure | slow_cold | fast_hot_low | ss_passive_bcs |
+|---|---|---|---|
+| cover_lo_ghz, cover_hi_ghz | 3.440, 4.445 | 3.686, 4.521 | 3.653, 4.592 |
+| overlap_min_pct | 204 | 234 | 322 |
+| phase_balance_err_pct | 1.35 | 1.45 | 1.38 |
+| startup_err_pct | 4.1 | 8.4 | 16.3 |
+| startup_margin | 2.10 | 6.47 | 1.70 |
+| Gm current running, least (mA) | 2.31, 1.10 | 4.00, 0.62 | 2.92, 1.72 |
+| acell_fc_ghz, acell_phase_deg | 4.03, 45.7 | 7.36, 29.1 | 7.51, 28.8 |
+| span_min_pct, span_need_pct | 4.09, 4.39 | 3.68, 1.53 | 5.02, 2.43 |
+| pushing_mhz_per_v | 542 | 321 | 542 |
+| cm_loop_gain | 0.07 | 0.13 | 0.11 |
+| gblc_mw | 3.14 | 7.91 | 4.60 |
 
-At slow_cold the oscillator still starts, but with a margin of 1.16. The bias block gives about 31 uA there
-instead of 50 uA (doc/notes/support.md), so the Gm current falls to 1.42 mA, while the cold A-cell at ss needs
-1.22 mA. At ff_passive_wcs the start-up condition's prediction lies 26.1 % under the least current found by
-transient, where the threshold is at 0.24 mA and both Gm devices run in weak inversion.
+At ss_passive_bcs the A-cell load is 25 % under its typical value, so f_c rises to 7.5 GHz and the A-cell's gain
+falls. The least Gm current rose from 1.33 mA on the 0.73 kohm load to 1.72 mA, and the margin fell from 2.14 to
+1.70. At slow_cold the span no longer holds the band step plus twice the drift (4.09 against 4.39 %).
+
+At ff_passive_wcs the bench stopped in the start-up search, since every feed down to 50 nA counted as a start.
+With a 50 nA feed the tank held a 15 mV tone at 4.00 GHz from 3 to 23 ns, which lies inside the search's window
+of 15 % about the running frequency of band 15 (3.486 GHz) and is above the 3 mV floor. It is the tone of the
+two quaddivs running without a clock (failure 11), and the window must be made narrower on its high side.
 
 ## 7 Open items
 
-1. **Pushing (design review R16).** The bench gives 266, 707 and 186 MHz/V at tt, slow and fast against 20 MHz/V,
-   with vref from the bias block and vtune from the rdac at code 512. A decomposition at tt on an earlier core, with
-   vref and vtune from bench sources, gave +338 MHz/V from the A-cells' supply, +127 MHz/V from the rest of gblc and
-   +169 MHz/V from the bias block and the dividers (scratch deck that fed each group from its own supply, not
-   kept). The oscillator runs about 45 degrees of A-cell lag below the tank's resonance, and the self-biased
-   inverter's gain and capacitances follow vdd, so each degree of A-cell phase moves the frequency by several MHz.
-   A current-biased A-cell would need about 0.15 V of headroom that the inverter does not have at 1.14 V, where each
-   of its devices already runs near 0.1 V of overdrive. The attempts are listed below.
+1. **Pushing (design review R16).** The bench gives 243, 403 and 191 MHz/V at tt, slow and fast against 20 MHz/V,
+   with vref from the bias block and vtune from the rdac at code 512, so the centre tap and the rdac string already
+   hang from one supply-independent reference. A scratch split at tt (band 7, rdac at code 512, band pins held at
+   their nominal levels, each group on its own supply moved by 1 %) gave 221 MHz/V for all supplies together,
+   193 MHz/V from gblc's supply, 5 MHz/V from the tank's (band bit inverters and open-unit hold) and 26 MHz/V from
+   the bias block, rdac and quaddivs. The oscillator runs about 37 degrees of A-cell lag below the tank's resonance,
+   and the self-biased inverter's gain and capacitances follow vdd, so each degree of A-cell phase moves the
+   frequency by several MHz. A current-biased A-cell would need about 0.15 V of headroom that the inverter does not
+   have at 1.14 V, and a regulated supply for gblc has not been designed. The attempts are listed
+   below.
 
    | attempt | change | pushing at tt |
    |---|---|---|
    | 1 | first core on the tank at vref, bench vref and vtune | 645 MHz/V |
    | 2 | Miller neutralisation of the A-cells, 2.4 mA Gm current | 296 MHz/V |
-   | 3 | vref from the bias block and vtune from the rdac, final core | 266 MHz/V |
+   | 3 | vref from the bias block and vtune from the rdac, 0.73 kohm A-cell load | 266 MHz/V |
    | 4 | PMOS Gm tail at L = 0.5 um (560 um), for a higher output resistance; not kept | 228 MHz/V, with 12 % more amplitude |
+   | 5 | open band units held at vdd (failure 13), A-cell 1.25 times wider with a 0.44 kohm load (failure 14) | 247 MHz/V |
+   | 6 | gblc's current partly from vref across rsil (failure 15) | 243 MHz/V |
 
-2. **Power.** gblc draws 5.03 mW at tt against its 3.0 mW allotment (3.86 mW at slow, 6.78 mW at fast). The start-up
-   margin of 2 at slow is set in band 15 at the rdac's low-frequency end, where the coil's series resistance
-   weighs most and the hot coil has its lowest Q, and only the Gm current buys that margin at 1.14 V.
-3. **A-cell phase.** f_c is 4.15 GHz at tt, 1.01 times f_osc, and the A-cell lags 44.6 degrees against the 40
-   degrees and 1.2 to 2 times f_osc of the architecture. A 0.59 kohm load raised f_c to 4.64 GHz (41.4 degrees at
-   tt) but dropped the start-up margin at slow to 2.06.
-4. **vtune live range.** Its high end lies at 1.00 to 1.09 V against about 0.95 V (section 3).
-5. **DAC LSB (design review R4).** The largest step is 0.325, 0.383 and 0.314 MHz at tt, slow and fast against
-   0.3 MHz (section 6.2). The rdac's carry steps are 15 to 28 % above its mean step of 0.49 mV, and the varactor is
-   sized by the span of R5: a varactor 15 % smaller would leave the span at tt only 2 % above its need and the
-   largest step at slow still near 0.33 MHz.
-6. **Enable (design review R17).** The tank's common mode still moves by up to 49 mV and settles in 63 ns (section
-   6.2), within the 40 ns start and 50 ns injection settling of the relock allotment only at its end.
-7. **Crossings.** The start-up margin is 1.16 at slow_cold, set by the bias block's current there, and the
-   start-up condition's error is 26.1 % at ff_passive_wcs (section 6.3).
+2. **Power.** gblc draws 6.07 mW at tt against its 3.0 mW allotment (4.07 mW at slow, 9.44 mW at fast). The margin
+   of 2 at slow and at ss and -40 C is bought with Gm current at 1.14 V, and the falling share that gives it at
+   -40 C also raises the current at fast, where the margin is 18.5.
+3. **A-cell phase at -40 C.** The A-cell lags 37.0, 39.4 and 34.4 degrees at tt, slow and fast, but 45.7 degrees at
+   ss and -40 C, where the rhigh load is 15 % higher and the starved inverter's output resistance is higher still.
+   An rppd load would hold f_c there, but it would undo the drift correction of failure 9.
+4. **vtune live range.** Its high end lay at 1.00 to 1.09 V against about 0.95 V (section 3, earlier core).
+5. **DAC LSB (design review R4).** The largest step was 0.325, 0.383 and 0.314 MHz at tt, slow and fast against
+   0.3 MHz (section 6.2, earlier core). The rdac's carry steps are 15 to 28 % above its mean step of 0.49 mV, and the
+   varactor is sized by the span of R5.
+6. **Enable (design review R17).** The tank's common mode moves by up to 62.4 mV and settles within 2 mV 57.1 ns after
+   en at tt (section 6.2). The move is vref's: the Gm outputs swing to about 1.18 V while the PMOS tail turns on
+   ahead of the NMOS side, C2 carries that charge onto the centre tap's 10 pF, and the vref buffer sources only
+   12 uA to restore it.
+7. **Crossings.** The start-up margin is 1.70 at ss_passive_bcs, where the A-cell's rhigh load is 25 % low. An
+   A-cell load of rhigh and rppd in series would halve that spread, at half the temperature correction of failure 9
+   (not tried). The bench cannot finish at ff_passive_wcs until the start-up window leaves out the clockless
+   quaddivs' tone, and at slow_cold the span falls 0.30 % short of its need (section 6.3).

@@ -416,9 +416,10 @@ def threshold(currents, values):
     raise BenchError("the values do not cross zero upward over the currents given")
 
 
-def tone_amplitude(time, value, start, stop, frequency, spread=0.15, points=31):
-    """Largest Hann-windowed Fourier amplitude of value within spread of frequency,
-    over one window. A tone of amplitude a reads a (to within the window's ripple)."""
+def tone_amplitude(time, value, start, stop, frequency, below=0.15, above=0.05, points=31):
+    """Largest Hann-windowed Fourier amplitude of value from (1 - below) to
+    (1 + above) times frequency, over one window. A tone of amplitude a reads a
+    (to within the window's ripple)."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     inside = (time >= start) & (time <= stop)
@@ -428,7 +429,7 @@ def tone_amplitude(time, value, start, stop, frequency, spread=0.15, points=31):
     samples = np.interp(grid, time[inside], value[inside])
     window = np.hanning(grid.size)
     best = 0.0
-    for trial in np.linspace((1 - spread) * frequency, (1 + spread) * frequency, points):
+    for trial in np.linspace((1 - below) * frequency, (1 + above) * frequency, points):
         phasor = np.sum(window * samples * np.exp(-2j * math.pi * trial * grid))
         best = max(best, 2 * abs(phasor) / window.sum())
     return best
@@ -437,7 +438,9 @@ def tone_amplitude(time, value, start, stop, frequency, spread=0.15, points=31):
 def growth_rate(time, diff, early, late, frequency):
     """Growth rate (1/s) of the tone near frequency between two windows, and its
     amplitude in the early and the late one. Tones away from it, such as a
-    quaddiv running without a clock, are left out."""
+    quaddiv running without a clock, are left out. A kick near the threshold
+    rings 1 to 9 % below the running frequency, and the clockless quaddivs'
+    tone lay 15 to 37 % above it, so the band reaches only 5 % above."""
     amplitudes = [tone_amplitude(time, diff, start, stop, frequency) for start, stop in (early, late)]
     if min(amplitudes) <= 0:
         raise BenchError("a window holds no signal near the tank's frequency")
@@ -600,7 +603,8 @@ def free_run(run, band, vtune, name, **options):
 
 def start_run(run, band, vtune, gm_bias, frequency, name):
     """Whether a 30 mV kick grows at a bench Gm feed, and the Gm current it gives.
-    frequency is the running oscillator's, and the growth is read within 15 % of it,
+    frequency is the running oscillator's, and the growth is read from 15 % below
+    it to 5 % above it,
     which holds the lower small-signal frequency near the threshold. The
     kick stays well above the few millivolts that the quaddivs put on the tank
     while they run without a clock."""

@@ -67,6 +67,13 @@ def test_tone_amplitude_leaves_a_far_tone_out():
     assert osc_bench.tone_amplitude(time, diff, 2e-9, 8e-9, 3.4e9) < 0.001
 
 
+def test_tone_amplitude_leaves_a_near_tone_above_out():
+    time, diff = sine(frequency=4.0e9, amplitude=0.015, stop=25e-9)
+    assert osc_bench.tone_amplitude(time, diff, 18e-9, 23e-9, 3.486e9) < 0.003
+    time, diff = sine(frequency=3.2e9, amplitude=0.015, stop=25e-9)
+    assert osc_bench.tone_amplitude(time, diff, 18e-9, 23e-9, 3.486e9) == pytest.approx(0.015, rel=0.05)
+
+
 def test_growth_rate_sign():
     time, diff = sine(growth=2e8, stop=30e-9)
     rate, early, late = osc_bench.growth_rate(time, diff, (5e-9, 8e-9), (25e-9, 28e-9), 3.9e9)

@@ -128,11 +128,12 @@ output conductance, seen through the C1-C2 divider (read from the starved vco as
 |A| in eq. (17) is the mid-band gain from the tank node to each Gm gate, weighted by that device's gm.
 
 The start-up runs replace the bias block's feed to gblc by a bench current and start from a 30 mV differential
-kick. The growth of the kick is read as the Hann-windowed amplitude within 15 % of the running frequency over 3 to
-8 ns and 18 to 23 ns. A run starts when that amplitude ends above 50 mV, or when it grows from at least 3 mV in the
-first window. The least current is taken just above the highest current that does not start. Both quaddivs run
-without a clock in these runs and put a few millivolts on the tank, near 4.45 GHz at tt and nearer the tank's
-frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can be used.
+kick. The growth of the kick is read as the Hann-windowed amplitude from 15 % below to 5 % above the running
+frequency over 3 to 8 ns and 18 to 23 ns. A run starts when that amplitude ends above 50 mV, or when it grows from
+at least 3 mV in the first window. The least current is taken just above the highest current that does not start.
+Both quaddivs run without a clock in these runs and put 6 to 15 mV on the tank 15 to 37 % above the running
+frequency, while a kick near the threshold rings 1 to 9 % below it, so neither a bare peak detector nor a kick of
+1 mV can be used (section 5, failure 17).
 
 ## 5 Failures met
 
@@ -214,6 +215,13 @@ frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can b
     before the branch. Most of the remaining move is vref itself: the buffer sources only 12 uA, so the charge
     that the Gm outputs put on the centre tap's 10 pF through C2 while they swing to 1.18 V returns at about
     1 mV/ns.
+17. **The start-up search found a start at every feed at ff_passive_wcs.** With a 50 nA feed the tank held a 15 mV
+    tone at 4.00 GHz from 3 to 23 ns, inside the search's window of 15 % about band 15's running frequency
+    (3.486 GHz) and above the 3 mV floor, so the search never bracketed the least current and the bench stopped.
+    It is the tone of the two quaddivs running without a clock (failure 11). In the runs of the final cells at
+    fast and at the four crossings, a kick near the threshold rang 1 to 9 % below the running frequency and the
+    quaddivs' tone lay 15 to 37 % above it, so the window now reaches from 15 % below to 5 % above. A 15 mV tone
+    at 4.0 GHz reads 1.2 mV in it about 3.486 GHz.
 
 ## 6 Results
 
@@ -311,10 +319,12 @@ At ss_passive_bcs the A-cell load is 25 % under its typical value, so f_c rises 
 falls. The least Gm current rose from 1.33 mA on the 0.73 kohm load to 1.72 mA, and the margin fell from 2.14 to
 1.70. At slow_cold the span no longer holds the band step plus twice the drift (4.09 against 4.39 %).
 
-At ff_passive_wcs the bench stopped in the start-up search, since every feed down to 50 nA counted as a start.
-With a 50 nA feed the tank held a 15 mV tone at 4.00 GHz from 3 to 23 ns, which lies inside the search's window
-of 15 % about the running frequency of band 15 (3.486 GHz) and is above the 3 mV floor. It is the tone of the
-two quaddivs running without a clock (failure 11), and the window must be made narrower on its high side.
+The first run at ff_passive_wcs stopped in the start-up search (section 5, failure 17). After the change of the
+window, `python3 benches/osc_bench.py --corner ff_passive_wcs --jobs 2` gave the bands 3.486 to 4.370 GHz, an
+overlap of 110 %, a phase-balance error of 2.70 %, a start-up margin of 16.8 (3.58 mA running, 0.21 mA least), a
+start-up error of 21.1 %, f_c 4.54 GHz and 42.0 degrees, a span of 2.66 against 2.39 %, 150 MHz/V of pushing and
+gblc at 8.33 mW. The three crossings of the table ran before that change, and their quaddiv tones lay 16 to 37 %
+above the running frequency, outside both windows.
 
 ## 7 Open items
 
@@ -342,7 +352,8 @@ two quaddivs running without a clock (failure 11), and the window must be made n
    of 2 at slow and at ss and -40 C is bought with Gm current at 1.14 V, and the falling share that gives it at
    -40 C also raises the current at fast, where the margin is 18.5.
 3. **A-cell phase at -40 C.** The A-cell lags 37.0, 39.4 and 34.4 degrees at tt, slow and fast, but 45.7 degrees at
-   ss and -40 C, where the rhigh load is 15 % higher and the starved inverter's output resistance is higher still.
+   ss and -40 C, where the rhigh load is 15 % higher and the starved inverter's output resistance is higher still,
+   and 42.0 degrees at ff_passive_wcs, where the load is 25 % high.
    An rppd load would hold f_c there, but it would undo the drift correction of failure 9.
 4. **vtune live range.** Its high end lay at 1.00 to 1.09 V against about 0.95 V (section 3, earlier core).
 5. **DAC LSB (design review R4).** The largest step was 0.325, 0.383 and 0.314 MHz at tt, slow and fast against
@@ -354,5 +365,4 @@ two quaddivs running without a clock (failure 11), and the window must be made n
    12 uA to restore it.
 7. **Crossings.** The start-up margin is 1.70 at ss_passive_bcs, where the A-cell's rhigh load is 25 % low. An
    A-cell load of rhigh and rppd in series would halve that spread, at half the temperature correction of failure 9
-   (not tried). The bench cannot finish at ff_passive_wcs until the start-up window leaves out the clockless
-   quaddivs' tone, and at slow_cold the span falls 0.30 % short of its need (section 6.3).
+   (not tried). At slow_cold the span falls 0.30 % short of its need (section 6.3).

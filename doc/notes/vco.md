@@ -20,19 +20,20 @@ source and drain on the tank node, so a higher vtune gives more capacitance and 
 about 9 um long for the best Q (section 5, failure 10). Fifteen thermometer units of cap_cmim pairs with NMOS
 switches make the 16 bands. A closed unit is held at vss by a small pull-down on one plate, and an open unit has both
 plates held at vdd through 240 kohm of rhigh from its inverted band bit, so that the switch junctions stay
-reverse-biased over the whole swing (section 5, failure 13). The coil is 3.03 nH differential (two 0.946 nH halves with k = 0.6), with Q = 11 at
-4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
+reverse-biased over the whole swing (section 5, failure 13). The coil is 3.03 nH differential (two 0.946 nH halves
+with k = 0.6), with Q = 11 at 4 GHz and 27 C and aluminium's 0.39 %/C on its series resistance.
 
 ### 1.2 Core
 
 Each half follows "A 167 uW 915 MHz Gain-Boosted LC VCO", section II.A (Fig. 5). The tank node drives the A-cell
-through Cc (0.6 pF). The A-cell is an inverter (36 um NMOS, 54 um PMOS) self-biased by a 10 kohm R_F, between a
-footer and a header switch. A 0.73 kohm rhigh between the two A-cell outputs sets the A-cell's corner frequency.
+through Cc (0.6 pF). The A-cell is an inverter (45 um NMOS, 68 um PMOS) self-biased by a 10 kohm R_F, between a
+footer and a header switch. A 0.44 kohm rhigh between the two A-cell outputs sets the A-cell's corner frequency f_c
+near 1.2 times f_osc at slow, so that the A-cell lags at most 40 degrees (section 5, failure 14).
 Each A-cell input also sees the opposite output through 40 fF, which cancels most of the A-cell's Miller capacitance
 in the differential mode. The A-cell output drives the Gm-cell gates through coupling capacitors, and the Gm-cell
 output (gmo) is coupled to the tank through C2 (0.4 pF).
 
-The two Gm-cells share one PMOS tail (2.7 mA at tt) and one NMOS tail (1.9 mA), and no capacitor sits on either
+The two Gm-cells share one PMOS tail (3.2 mA at tt) and one NMOS tail (2.3 mA), and no capacitor sits on either
 shared source node. xm5, an NMOS beside the NMOS tail with its gate on the Gm output common mode, takes the
 difference between the tails (section II.B of the paper). Because xm5 is referred to vss, the Gm output common mode
 sits near 0.5 V at every corner, and M3 and M4 each keep 0.3 to 0.4 V. The PMOS Gm gates take their DC from the
@@ -42,11 +43,17 @@ The load resistor is rhigh for its temperature coefficient of -0.23 %/C. The osc
 resonance by an offset that grows as the coil's resistance rises with temperature, and the rhigh load raises the
 A-cell's corner with temperature by about as much, which shortens that offset again (section 5, failure 9).
 
+The core's diode takes 61 uA at tt from the bias block, 18 uA of it from the beta multiplier (which follows T / R)
+and 42 uA from vref across rsil (+0.31 %/C), which falls with temperature. The sum is 50 uA at slow and 53 uA at ss
+and -40 C, where the beta multiplier alone gave 31 uA and the start-up margin was 1.18 (section 5, failure 15). The
+PMOS tail copies it 53 times.
+
 ### 1.3 Standby
 
 en = 0 pulls the PMOS mirror gate to vdd and opens the A-cells' header and footer, so the core draws only leakage and
 the 1 uA of a vdd/2 divider. In standby that divider holds the A-cell inputs and the Gm output common mode near
-vdd/2, their levels when running, so that en moves little charge through Cc and C2 onto the tank.
+vdd/2, their levels when running, so that en moves little charge through Cc and C2 onto the tank. The bias block's
+falling-share branch for gblc (section 1.2) is opened at its foot by the same en.
 
 ## 2 Ports
 
@@ -65,7 +72,8 @@ The vco pins are listed below in order.
 
 ## 3 vtune live range
 
-The table below gives the varactor's live range in the running oscillator. Each corner ran
+The table below gives the varactor's live range in the running oscillator, measured on the core before failures 13
+to 15 of section 5. Each corner ran
 `python3 benches/vco_tune.py --corner CORNER --mode live` on the schematic: band 7, vtune from a bench source
 through the rdac's output network, 0.30 to 1.20 V in 0.05 V steps, 16 ns from a 0.2 V differential kick with the
 last 8 ns measured, a 5 ps maximum step, and vref from the bias block. The ends are where the frequency has moved
@@ -90,8 +98,8 @@ gave ends of 0.49 to 0.97 V at tt.
 benches/osc_bench.py is the command bench osc. At one corner it holds gblc, tank, injpair and coil (vco), both
 quaddiv copies, the bias block with the loop deck's nodeset and, for the DAC's levels and the runs at a fixed code,
 the rdac. Every transient uses trap with the loop run's 5 ps maximum step. Runs go to parallel workers of one
-ngspice thread each (four under signoff, `--jobs` or OSC_WORKERS by hand). One corner costs about 250 s of ngspice
-CPU.
+ngspice thread each (four under signoff, `--jobs` or OSC_WORKERS by hand). One corner costs 6 to 8 minutes of CPU
+(366 s at slow, 476 s at fast).
 
 The figures are measured as listed below.
 
@@ -120,11 +128,12 @@ output conductance, seen through the C1-C2 divider (read from the starved vco as
 |A| in eq. (17) is the mid-band gain from the tank node to each Gm gate, weighted by that device's gm.
 
 The start-up runs replace the bias block's feed to gblc by a bench current and start from a 30 mV differential
-kick. The growth of the kick is read as the Hann-windowed amplitude within 15 % of the running frequency over 3 to
-8 ns and 18 to 23 ns. A run starts when that amplitude ends above 50 mV, or when it grows from at least 3 mV in the
-first window. The least current is taken just above the highest current that does not start. Both quaddivs run
-without a clock in these runs and put a few millivolts on the tank, near 4.45 GHz at tt and nearer the tank's
-frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can be used.
+kick. The growth of the kick is read as the Hann-windowed amplitude from 15 % below to 5 % above the running
+frequency over 3 to 8 ns and 18 to 23 ns. A run starts when that amplitude ends above 50 mV, or when it grows from
+at least 3 mV in the first window. The least current is taken just above the highest current that does not start.
+Both quaddivs run without a clock in these runs and put 6 to 15 mV on the tank 15 to 37 % above the running
+frequency, while a kick near the threshold rings 1 to 9 % below it, so neither a bare peak detector nor a kick of
+1 mV can be used (section 5, failure 17).
 
 ## 5 Failures met
 
@@ -184,42 +193,75 @@ frequency at slow_cold, so neither a bare peak detector nor a kick of 1 mV can b
     from the inverted band bit. The same run then gave 3.9843 GHz at 2 ns, 3.9870 GHz at 14 ns and 3.9880 GHz from
     40 ns on, within 0.1 MHz of its final value from 40 ns, and band 7 moved 22.5 MHz lower, because the resistors
     and the held junctions add a little capacitance to each open unit.
+14. **A-cell lag of 44.6 to 47.8 degrees against 40.** The A-cell's f_c was 4.15 GHz at tt and 3.75 GHz at slow,
+    with a 0.73 kohm load, and a 0.59 kohm load (41.4 degrees at tt) had cost margin at slow. Near 45 degrees the
+    start-up condition of section III.B varies little with f_c for a given A-cell, since the gain falls as f_c rises,
+    so the load was lowered to 0.44 kohm (f_c 4.62 GHz at slow with the old A-cell, margin 1.97 by eq. (17)) and the
+    A-cell was widened 1.25 times (36 to 45 um and 54 to 68 um), which adds only about 4 % to the capacitance on its
+    output. The slow run of the oscillator bench then gave f_c 5.03 GHz, 39.4 degrees and a margin of 2.29.
+15. **Start-up margin of 1.18 at ss, 1.14 V and -40 C.** The beta multiplier runs in weak inversion, so its current
+    follows T / R and gave gblc 31 uA there, while the cold A-cell at ss carries only 0.18 mA. The Gm current fell
+    to 1.44 mA against a least current of 1.22 mA by transient (hand run of the oscillator bench at slow_cold). gblc
+    now takes most of its current from vref across rsil, whose +0.31 %/C cancels most of the T / R law (section
+    1.2). The same run gave 2.29 mA running, 1.10 mA least and a margin of 2.08. The cost is 0.49 mA more Gm current
+    at tt and 1.4 mA more at fast, where the margin was not needed.
+16. **Enable moved the tank's common mode by 94 mV with the first falling-share branch.** Its switch sat at the
+    drain, so in standby the follower's source fell to 0 V, and at enable its gate capacitance drew charge from the
+    vref buffer's gate bfg. The tank, which follows vref, rose from 0.301 to 0.387 V and had not settled 100 ns
+    after en (scratch copy of the enable run at tt with vref saved, not kept). With the switch at the foot the
+    source stays near vref in standby, and the peak fell to 41.4 mV, but the common mode took 83.6 ns to come
+    within 2 mV, because gblc's current now followed bfg while the buffer recovered vref. The follower's gate now
+    takes bfg through 100 kohm and 1 pF, and the enable run gives 62.4 mV and 57.1 ns against 50.3 mV and 58.5 ns
+    before the branch. Most of the remaining move is vref itself: the buffer sources only 12 uA, so the charge
+    that the Gm outputs put on the centre tap's 10 pF through C2 while they swing to 1.18 V returns at about
+    1 mV/ns.
+17. **The start-up search found a start at every feed at ff_passive_wcs.** With a 50 nA feed the tank held a 15 mV
+    tone at 4.00 GHz from 3 to 23 ns, inside the search's window of 15 % about band 15's running frequency
+    (3.486 GHz) and above the 3 mV floor, so the search never bracketed the least current and the bench stopped.
+    It is the tone of the two quaddivs running without a clock (failure 11). In the runs of the final cells at
+    fast and at the four crossings, a kick near the threshold rang 1 to 9 % below the running frequency and the
+    quaddivs' tone lay 15 to 37 % above it, so the window now reaches from 15 % below to 5 % above. A 15 mV tone
+    at 4.0 GHz reads 1.2 mV in it about 3.486 GHz.
 
 ## 6 Results
 
 ### 6.1 Oscillator bench
 
 The figures below come from `signoff sim signoff/ilcm.toml osc --corner CORNER` on the schematic, with
-OSC_WORKERS=2. The six rows of the specification are met at all three corners.
+OSC_WORKERS=2. The six rows of the specification are met at all three corners. Each corner took 3.5 to 4.6 minutes
+of wall time with two workers (tt 242 s, slow 207 s, fast 273 s).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| cover_lo_ghz | at most 3.90 | 3.545 | 3.349 | 3.690 |
-| cover_hi_ghz | at least 4.10 | 4.512 | 4.390 | 4.583 |
-| overlap_min_pct | at least 10 | 219 | 254 | 210 |
-| phase_balance_err_pct | at most 5 | 1.64 | 0.86 | 2.67 |
-| startup_err_pct | at most 25 | 12.0 | 6.3 | 18.3 |
-| startup_margin | at least 2 | 6.01 | 2.27 | 12.0 |
-| band_step_max_pct | 1.4 at tt | 1.34 | 1.48 | 1.19 |
-| span_min_pct, span_need_pct | span at least need | 4.02, 3.37 | 4.86, 2.27 | 3.52, 2.44 |
-| drift_ppm_per_c (drift_span_pct) | | -69.8 (1.01) | -27.2 (0.39) | +42.9 (0.62) |
-| pushing_mhz_per_v | at most 20 | 266 | 707 | 186 |
-| cm_loop_gain | at most 0.5 | 0.31 | 0.34 | 0.28 |
-| acell_fc_ghz, acell_phase_deg | 40 deg at most | 4.15, 44.6 | 3.74, 47.8 | 4.75, 40.8 |
-| amplitude_v (operating band) | | 1.10 | 0.82 | 1.32 |
-| gblc_mw | 3.0 allotted at tt | 5.03 | 3.86 | 6.78 |
-| vtune at codes 1023 and 0 (V) | | 0.447, 0.944 | 0.444, 0.938 | 0.448, 0.947 |
-| largest rdac step, of the carries checked (mV) | | 0.585 | 0.542 | 0.622 |
+| cover_lo_ghz | at most 3.90 | 3.577 | 3.381 | 3.729 |
+| cover_hi_ghz | at least 4.10 | 4.464 | 4.375 | 4.528 |
+| overlap_min_pct | at least 10 | 167 | 228 | 139 |
+| phase_balance_err_pct | at most 5 | 0.22 | 2.21 | 2.07 |
+| startup_err_pct | at most 25 | 4.7 | 4.2 | 15.0 |
+| startup_margin | at least 2 | 7.21 | 2.27 | 18.5 |
+| Gm current running, least (mA) | | 3.25, 0.45 | 2.48, 1.09 | 4.43, 0.24 |
+| acell_fc_ghz, acell_phase_deg | 40 deg at most | 5.41, 37.0 | 5.03, 39.4 | 5.91, 34.4 |
+| band_step_max_pct | 1.4 at tt | 1.25 | 1.43 | 1.11 |
+| span_min_pct, span_need_pct | span at least need | 3.26, 2.46 | 4.75, 4.43 | 2.65, 1.21 |
+| drift_ppm_per_c (drift_span_pct) | | -41.6 (0.60) | -103.7 (1.50) | +3.3 (0.05) |
+| pushing_mhz_per_v | at most 20 | 243 | 403 | 191 |
+| cm_loop_gain | at most 0.5 | 0.12 | 0.12 | 0.10 |
+| amplitude_v (operating band) | | 1.28 | 0.87 | 1.54 |
+| f_sim_ghz (operating band) | | 4.082 (7) | 4.128 (4) | 4.050 (10) |
+| gblc_mw | 3.0 allotted at tt | 6.07 | 4.07 | 9.44 |
+| vtune at codes 1023 and 0 (V) | | 0.448, 0.948 | 0.450, 0.948 | 0.446, 0.947 |
 
-The bands span 3.545 to 4.512 GHz at tt. The start-up margin is taken in band 15 at the rdac's low-frequency end,
-the most lossy tank, since the coil's series resistance weighs most at the lowest frequency. The least Gm current
-there is 1.09 mA at slow against 2.48 mA running.
+The start-up margin is taken in band 15 at the rdac's low-frequency end, the most lossy tank, since the coil's
+series resistance weighs most at the lowest frequency. At fast the tank nodes swing to about -0.47 V, 0.77 V below
+their DC, which forward-biases the switch and varactor junctions lightly at -40 C.
 
 ### 6.2 Span, LSB, enable and common mode
 
 The varactor's span over the rdac's range holds the band step plus twice the temperature spread of section 6.1 in
-every band at every corner (design review R5): span_min_pct against span_need_pct is 4.02 against 3.37 % at tt,
-4.86 against 2.27 % at slow and 3.52 against 2.44 % at fast.
+every band at every corner (design review R5): span_min_pct against span_need_pct is 3.26 against 2.46 % at tt,
+4.75 against 4.43 % at slow and 2.65 against 1.21 % at fast. At slow the drift grew from -73 to -104 ppm/C once
+gblc took most of its current from the falling share (section 1.2), so the margin there is small. The LSB table and
+the R1 table below were measured on the core before failures 13 to 15 and were not run again.
 
 The largest DAC step in MHz comes from `python3 benches/vco_tune.py --corner CORNER --mode lsb` on the schematic:
 the steepest slope of bands 0 and 15 over eleven vtune points between the rdac's ends, times the largest rdac step
@@ -233,10 +275,14 @@ found at its carries (0/1, 127/128 and on to 1022/1023). The table below gives t
 
 The enable run (`python3 benches/vco_tune.py --corner tt --mode enable`, band 7, vtune 0.70 V from a bench source)
 starts in standby, raises en at 5 ns with the bias block's en, kicks the tank by 2 mV at 25 ns and runs to 105 ns.
-The tank's common mode, averaged over 1 ns, moves by at most 48.9 mV and stays within 2 mV of its final value from
-63.1 ns after en. A scratch copy of the run that also saved vref and the Gm output showed vref itself moving by
-about 20 mV when the bias block is enabled, and the Gm output rising to vdd for about 10 ns while the PMOS tail
-turns on ahead of the NMOS Gm gates. The first design took about 300 ns to recover.
+The tank's common mode, averaged over 1 ns, moves by at most 62.4 mV and stays within 2 mV of its final value from
+57.1 ns after en. It settles at 0.293 V against 0.301 V in standby. A scratch copy of the run that also saved vref
+showed the common mode following vref within 1 mV throughout (section 5, failure 16). The first design took about
+300 ns to recover.
+
+The case of design review R14 (ss, 1.14 V and -40 C, band 8, vtune 0.948 V through the rdac's output network, a
+20 fC kick) starts in a scratch free run with the final cells: the differential amplitude reaches 0.93 V by 2.5 ns
+and the frequency stays within 0.1 MHz of 3.7536 GHz from 14.5 ns.
 
 R1 ran on three fixed-seed mismatch samples at tt (`python3 benches/vco_tune.py --corner tt --mode r1`, the kit's
 mismatch sections of the MOS, resistor and capacitor libraries, seeds 1 to 3). The table below gives each sample.
@@ -252,57 +298,71 @@ The common mode stays under 1.85 % of the differential amplitude and the phase w
 
 ### 6.3 Crossings
 
-`make crossings-osc` ran the oscillator bench once at each crossing of the specification's ranges, on the
-schematic, with the figures below.
+`make crossings-osc OSC_WORKERS=2` ran the oscillator bench once at each crossing of the specification's ranges, on
+the schematic, with the figures below.
 
-| figure | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs |
-|---|---|---|---|---|
-| cover_lo_ghz, cover_hi_ghz | 3.315, 4.426 | 3.682, 4.549 | 3.638, 4.611 | 3.458, 4.461 |
-| overlap_min_pct | 429 | 245 | 295 | 200 |
-| phase_balance_err_pct | 0.34 | 2.75 | 0.49 | 4.47 |
-| startup_err_pct | 8.1 | 0.7 | 7.8 | 26.1 |
-| startup_margin | 1.16 | 7.46 | 2.14 | 9.80 |
-| Gm current running, least (mA) | 1.42, 1.22 | 3.99, 0.53 | 2.85, 1.33 | 2.35, 0.24 |
-| span_min_pct, span_need_pct | 7.20, 2.25 | 3.88, 1.79 | 4.82, 2.40 | 3.95, 3.27 |
-| pushing_mhz_per_v | 189 | 331 | 357 | 205 |
-| cm_loop_gain | 0.27 | 0.25 | 0.28 | 0.32 |
-| gblc_mw | 2.01 | 7.35 | 4.30 | 6.08 |
+| figure | slow_cold | fast_hot_low | ss_passive_bcs |
+|---|---|---|---|
+| cover_lo_ghz, cover_hi_ghz | 3.440, 4.445 | 3.686, 4.521 | 3.653, 4.592 |
+| overlap_min_pct | 204 | 234 | 322 |
+| phase_balance_err_pct | 1.35 | 1.45 | 1.38 |
+| startup_err_pct | 4.1 | 8.4 | 16.3 |
+| startup_margin | 2.10 | 6.47 | 1.70 |
+| Gm current running, least (mA) | 2.31, 1.10 | 4.00, 0.62 | 2.92, 1.72 |
+| acell_fc_ghz, acell_phase_deg | 4.03, 45.7 | 7.36, 29.1 | 7.51, 28.8 |
+| span_min_pct, span_need_pct | 4.09, 4.39 | 3.68, 1.53 | 5.02, 2.43 |
+| pushing_mhz_per_v | 542 | 321 | 542 |
+| cm_loop_gain | 0.07 | 0.13 | 0.11 |
+| gblc_mw | 3.14 | 7.91 | 4.60 |
 
-At slow_cold the oscillator still starts, but with a margin of 1.16. The bias block gives about 31 uA there
-instead of 50 uA (doc/notes/support.md), so the Gm current falls to 1.42 mA, while the cold A-cell at ss needs
-1.22 mA. At ff_passive_wcs the start-up condition's prediction lies 26.1 % under the least current found by
-transient, where the threshold is at 0.24 mA and both Gm devices run in weak inversion.
+At ss_passive_bcs the A-cell load is 25 % under its typical value, so f_c rises to 7.5 GHz and the A-cell's gain
+falls. The least Gm current rose from 1.33 mA on the 0.73 kohm load to 1.72 mA, and the margin fell from 2.14 to
+1.70. At slow_cold the span no longer holds the band step plus twice the drift (4.09 against 4.39 %).
+
+The first run at ff_passive_wcs stopped in the start-up search (section 5, failure 17). After the change of the
+window, `python3 benches/osc_bench.py --corner ff_passive_wcs --jobs 2` gave the bands 3.486 to 4.370 GHz, an
+overlap of 110 %, a phase-balance error of 2.70 %, a start-up margin of 16.8 (3.58 mA running, 0.21 mA least), a
+start-up error of 21.1 %, f_c 4.54 GHz and 42.0 degrees, a span of 2.66 against 2.39 %, 150 MHz/V of pushing and
+gblc at 8.33 mW. The three crossings of the table ran before that change, and their quaddiv tones lay 16 to 37 %
+above the running frequency, outside both windows.
 
 ## 7 Open items
 
-1. **Pushing (design review R16).** The bench gives 266, 707 and 186 MHz/V at tt, slow and fast against 20 MHz/V,
-   with vref from the bias block and vtune from the rdac at code 512. A decomposition at tt on an earlier core, with
-   vref and vtune from bench sources, gave +338 MHz/V from the A-cells' supply, +127 MHz/V from the rest of gblc and
-   +169 MHz/V from the bias block and the dividers (scratch deck that fed each group from its own supply, not
-   kept). The oscillator runs about 45 degrees of A-cell lag below the tank's resonance, and the self-biased
-   inverter's gain and capacitances follow vdd, so each degree of A-cell phase moves the frequency by several MHz.
-   A current-biased A-cell would need about 0.15 V of headroom that the inverter does not have at 1.14 V, where each
-   of its devices already runs near 0.1 V of overdrive. The attempts are listed below.
+1. **Pushing (design review R16).** The bench gives 243, 403 and 191 MHz/V at tt, slow and fast against 20 MHz/V,
+   with vref from the bias block and vtune from the rdac at code 512, so the centre tap and the rdac string already
+   hang from one supply-independent reference. A scratch split at tt (band 7, rdac at code 512, band pins held at
+   their nominal levels, each group on its own supply moved by 1 %) gave 221 MHz/V for all supplies together,
+   193 MHz/V from gblc's supply, 5 MHz/V from the tank's (band bit inverters and open-unit hold) and 26 MHz/V from
+   the bias block, rdac and quaddivs. The oscillator runs about 37 degrees of A-cell lag below the tank's resonance,
+   and the self-biased inverter's gain and capacitances follow vdd, so each degree of A-cell phase moves the
+   frequency by several MHz. A current-biased A-cell would need about 0.15 V of headroom that the inverter does not
+   have at 1.14 V, and a regulated supply for gblc has not been designed. The attempts are listed
+   below.
 
    | attempt | change | pushing at tt |
    |---|---|---|
    | 1 | first core on the tank at vref, bench vref and vtune | 645 MHz/V |
    | 2 | Miller neutralisation of the A-cells, 2.4 mA Gm current | 296 MHz/V |
-   | 3 | vref from the bias block and vtune from the rdac, final core | 266 MHz/V |
+   | 3 | vref from the bias block and vtune from the rdac, 0.73 kohm A-cell load | 266 MHz/V |
    | 4 | PMOS Gm tail at L = 0.5 um (560 um), for a higher output resistance; not kept | 228 MHz/V, with 12 % more amplitude |
+   | 5 | open band units held at vdd (failure 13), A-cell 1.25 times wider with a 0.44 kohm load (failure 14) | 247 MHz/V |
+   | 6 | gblc's current partly from vref across rsil (failure 15) | 243 MHz/V |
 
-2. **Power.** gblc draws 5.03 mW at tt against its 3.0 mW allotment (3.86 mW at slow, 6.78 mW at fast). The start-up
-   margin of 2 at slow is set in band 15 at the rdac's low-frequency end, where the coil's series resistance
-   weighs most and the hot coil has its lowest Q, and only the Gm current buys that margin at 1.14 V.
-3. **A-cell phase.** f_c is 4.15 GHz at tt, 1.01 times f_osc, and the A-cell lags 44.6 degrees against the 40
-   degrees and 1.2 to 2 times f_osc of the architecture. A 0.59 kohm load raised f_c to 4.64 GHz (41.4 degrees at
-   tt) but dropped the start-up margin at slow to 2.06.
-4. **vtune live range.** Its high end lies at 1.00 to 1.09 V against about 0.95 V (section 3).
-5. **DAC LSB (design review R4).** The largest step is 0.325, 0.383 and 0.314 MHz at tt, slow and fast against
-   0.3 MHz (section 6.2). The rdac's carry steps are 15 to 28 % above its mean step of 0.49 mV, and the varactor is
-   sized by the span of R5: a varactor 15 % smaller would leave the span at tt only 2 % above its need and the
-   largest step at slow still near 0.33 MHz.
-6. **Enable (design review R17).** The tank's common mode still moves by up to 49 mV and settles in 63 ns (section
-   6.2), within the 40 ns start and 50 ns injection settling of the relock allotment only at its end.
-7. **Crossings.** The start-up margin is 1.16 at slow_cold, set by the bias block's current there, and the
-   start-up condition's error is 26.1 % at ff_passive_wcs (section 6.3).
+2. **Power.** gblc draws 6.07 mW at tt against its 3.0 mW allotment (4.07 mW at slow, 9.44 mW at fast). The margin
+   of 2 at slow and at ss and -40 C is bought with Gm current at 1.14 V, and the falling share that gives it at
+   -40 C also raises the current at fast, where the margin is 18.5.
+3. **A-cell phase at -40 C.** The A-cell lags 37.0, 39.4 and 34.4 degrees at tt, slow and fast, but 45.7 degrees at
+   ss and -40 C, where the rhigh load is 15 % higher and the starved inverter's output resistance is higher still,
+   and 42.0 degrees at ff_passive_wcs, where the load is 25 % high.
+   An rppd load would hold f_c there, but it would undo the drift correction of failure 9.
+4. **vtune live range.** Its high end lay at 1.00 to 1.09 V against about 0.95 V (section 3, earlier core).
+5. **DAC LSB (design review R4).** The largest step was 0.325, 0.383 and 0.314 MHz at tt, slow and fast against
+   0.3 MHz (section 6.2, earlier core). The rdac's carry steps are 15 to 28 % above its mean step of 0.49 mV, and the
+   varactor is sized by the span of R5.
+6. **Enable (design review R17).** The tank's common mode moves by up to 62.4 mV and settles within 2 mV 57.1 ns after
+   en at tt (section 6.2). The move is vref's: the Gm outputs swing to about 1.18 V while the PMOS tail turns on
+   ahead of the NMOS side, C2 carries that charge onto the centre tap's 10 pF, and the vref buffer sources only
+   12 uA to restore it.
+7. **Crossings.** The start-up margin is 1.70 at ss_passive_bcs, where the A-cell's rhigh load is 25 % low. An
+   A-cell load of rhigh and rppd in series would halve that spread, at half the temperature correction of failure 9
+   (not tried). At slow_cold the span falls 0.30 % short of its need (section 6.3).

@@ -41,9 +41,10 @@ TUNE_TRIES = 3             # locked runs onto the target offset
 TUNE_TOLERANCE = 0.15      # of the residual offset
 SPECTRUM_PERIODS = 4       # reference periods in the spectrum
 SKIP_EDGE = 23             # edge whose pulse is dropped, after the spectrum
+PULSE_TAIL = 0.5e-9        # run past the last edge, which carries the slow corner's 195 ps delay
 SETTLED_PS = 20.0          # lane edge movement over the spectrum, as 2.5 MHz off lock gives
 SAMPLES = 8192             # spectrum samples a reference period
-DTC_PERIOD = T_REF          # the loop's rate, because at 4 ns a slow delay near 2 ns met the falling edge
+DTC_PERIOD = T_REF         # the loop's rate, because at 4 ns a slow delay near 2 ns met the falling edge
 DTC_CODES = (319, 320, 383, 384, 447, 448, 511, 512, 513)
 DTC_SEGMENT = 256          # fine codes under one coarse tap
 DAC_CODES = tuple(sorted({code for bit in range(1, 10) for code in (2 ** bit - 1, 2 ** bit, 1023 - 2 ** bit,
@@ -239,7 +240,7 @@ def locked_deck(folder, includes, vdd, band, vtune, name):
     """Injected from the first edge, the spectrum's periods, then one dropped pulse."""
     starts = FIRST_EDGE + T_REF * np.arange(SKIP_EDGE + 2)
     plan = injection.skip_plan(starts, [SKIP_EDGE])
-    return injection.deck(includes, vdd, WCODE, band, vtune, starts, plan, starts[-1] + 0.2e-9, MAX_STEP, name,
+    return injection.deck(includes, vdd, WCODE, band, vtune, starts, plan, starts[-1] + PULSE_TAIL, MAX_STEP, name,
                           divider=False, probes=("diff", "v(inj)", "v(ref)", "v(clk0)"),
                           nodeset=injection.bias_nodeset(folder, includes, vdd))
 

@@ -139,22 +139,35 @@ It finds the residual offset that the loop leaves and locks the front end there:
 
 1. The rdac on the bias block's vref is solved at every bit carry (36 codes), where an R-2R ladder steps farthest,
    and the largest step is taken.
-2. The dtc, with the detector on its output, steps through four fine-code pairs inside coarse taps (319/320,
-   383/384, 447/448, 512/513). The coarse carries are left out, because the fine range overlaps a coarse step.
+2. The dtc, with the detector on its output, takes one code a reference period through four fine-code pairs inside
+   coarse taps (319/320, 383/384, 447/448, 511/512/513). The coarse carries are left out, because the fine range
+   overlaps a coarse step.
 3. Two short runs at the ends of the bank pick the band, and two runs 50 mV apart give the oscillator's gain.
 4. The residual is the larger of the largest DAC step times that gain and 0.5 MHz for each picosecond of DTC step,
    never less than the 1 ps that the detector is held to.
-5. A run of the front end (feedback quaddiv and its two buffers in place of div32) at the vtune for 1.1 times that
-   residual runs free to 40 ns, where it measures its own offset over 26 to 42 ns, and then injects at wcode 0 for 12
-   reference cycles. The spur is the larger sideband 125 MHz from 2 GHz in a rectangular-window spectrum of clk0
-   over the last four whole reference periods, and the run must show the lane edge settled to 2 ps over them.
+5. A locked run injects at wcode 0 from the first reference edge and drops the pulse of edge 23. The offset over
+   that cycle is what the FTL sees, and vtune is stepped through the gain until it lies within 0.15 of the residual
+   of 1.15 times the residual (three runs at most). The spur is the larger sideband 125 MHz from 2 GHz in a
+   rectangular-window spectrum of clk0 over the four whole reference periods before the dropped pulse, and the lane
+   edge must move less than 20 ps over them.
 
-The results below come from `python3 benches/spur_bench.py --corner CORNER` on the schematic.
+The results below come from `signoff sim signoff/ilcm.toml spur --corner CORNER` on the schematic, with the wall
+time of the whole bench on one core.
 
-| corner | offset (MHz) | DAC step (mV), gain (MHz/V) | DTC step (ps) | spur low, high (dBc) | spur_dbc | settle (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | +0.548 | 0.585, -452 | 0.99 | -49.93, -49.88 | -49.88 | 0.40 | 362 |
-| slow | +0.865 | 0.562, -655 | 1.65 | -49.27, -49.41 | -49.27 | 0.84 | 307 |
+| corner | offset (MHz) | DAC step (mV), gain (MHz/V) | DTC step (ps) | spur low, high (dBc) | spur_dbc | settle (ps) | locked runs | wall (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | +0.588 | 0.519, -417 | 0.84 | -61.20, -60.92 | -60.92 | 4.25 | 3 | 14.8 |
+| slow | SLOW_ROW |
+| fast | +0.557 | 0.545, -316 | 0.77 | -53.43, -53.20 | -53.20 | 0.88 | 2 | 11.8 |
+
+At the vtune of the locked run the injection-off frequency lies 5.97, SLOW_FREE and 4.02 MHz below 32 x f_ref at
+tt, slow and fast (from the gain runs), so the cycle without a pulse runs 6.6, SLOW_SHIFT and 4.6 MHz faster than the
+oscillator does with injection off.
+
+Two faults of the bench were found in these runs. With the dtc stepped every 4 ns, its delay near 2 ns at slow met
+the falling edge, and the fine steps came out at 2.7 ps at tt and -4.5 ps at slow. The dtc is now stepped once a
+reference period, which gives 0.84 ps at tt. The locked run also stopped 0.2 ns after the last edge, before the
+195 ps pulse delay at slow, so the last pulse was missing. It now runs 0.5 ns past that edge.
 
 ## 7 Limits not met
 
@@ -189,6 +202,6 @@ take energy from the tank. Both lie outside these two cells.
 
 ### 7.2 Spur bench CPU time
 
-The spur bench takes 5 to 6 minutes of CPU a corner against the 3 minutes allotted. The locked run alone is 138 ns of
-the front end at the loop's 5 ps step (about 200 s). Its free-running part cannot be shorter, because the oscillator
-and vtune's network still move the frequency by about 1 MHz between 18 and 40 ns, more than the residual offset.
+The spur bench takes 12 to 15 minutes of one core a corner against the 3 minutes allotted. Each locked run is 194 ns
+of the front end at the loop's 5 ps step (about 3 minutes), and the vtune search takes two or three of them to bring
+the offset within 0.15 of the residual.

@@ -175,13 +175,16 @@ reference period, which gives 0.84 ps at tt. The locked run also stopped 0.2 ns 
 
 R13 asks for beta of 0.3 or more, a lock range of at least +-10 MHz and the FTL's null in the middle half of the
 range, at every corner and every width code in use. wcode 0 meets beta at tt and fast only, and no code meets the
-range's low side or the middle half (section 4.2). The three attempts below were run at tt before the final sizing.
+range's low side or the middle half (section 4.2). The attempts below were run at tt, the first three before the
+final sizing.
 
 | attempt | change | result (tt) |
 |---|---|---|
 | 1 | pair 12 um against 24 um, on a tank emulated at 0.30 V in a scratch run before the new tank landed, 51 ps pulses | -1.7 to +9.7 MHz (beta 0.34) against -2.8 to +14.2 MHz (0.45), null share 0.15 and 0.16 |
 | 2 | pair 48 um with the output stage and its drivers doubled, on the final tank, 43.5 ps | -1.97 to +29.8 MHz, null share 0.06, beta 0.39 |
 | 3 | codes moved to 35, 42, 48 and 54 ps, 24 um pair, final tank | 35 ps: -1.45 to +13.2 MHz (null 0.10, beta 0.47); at slow 38 ps: -0.31 to +6.9 MHz (beta 0.05) and 48 ps: -0.33 to +12.3 MHz (beta 0.20) |
+| 4 | a cross-coupled NMOS pair switched by the same pulse beside the 24 um pair (a branch that was not kept) | -7.31 to +12.73 MHz, beta 0.70 |
+| 5 | one-sided sink, 36 um from tank_p to vss with 36 um of dummies on tank_n, band 7 | -11.5 to +22.6 MHz from the extreme steps, no lock point placed (below) |
 
 The best figures are those of the final cells at wcode 0: -2.16 to +17.06 MHz with beta 0.45 and a null share of 0.11
 at tt, -0.51 to +10.52 MHz with beta 0.17 and 0.05 at slow, and -6.14 to +19.71 MHz with beta 0.46 and 0.24 at fast.
@@ -198,7 +201,17 @@ pulse widens, which is why wcode 2 and 3 never lock at zero offset. Stronger pul
 is damped below critical during the pulse stops turning and adds a delay of its own (attempt 2). The measured null
 shares of 0.11, 0.05 and 0.24 are what this bound gives for a phase of 51, 64 and 31 degrees at tt, slow and fast.
 A two-sided range therefore needs a core whose phase offset is under about 25 degrees, or an injection that does not
-take energy from the tank. Both lie outside these two cells.
+take energy from the tank.
+
+Attempt 5 tried the second within injpair's own pins. A switch from tank_p to vss draws charge mostly through the
+tank's 0.30 V DC, so each pulse is a kick of one sign, whose phase response repeats once a cycle and takes no energy on
+average over the landing phase. The sweep (`python3 benches/r7_injector.py --corner tt --codes 0 --fold 1`, schematic,
+cells in a scratch copy) gave steps that scatter by 18 degrees rms about a four-harmonic fit, with a mean of 22
+degrees of delay and dips up to 23 %. Pulses that landed 5 degrees apart moved the phase by -34 and +33 degrees, so
+the step depends on the pulses before it and not on the landing alone. The sink also pulls the tank's common mode
+down by about 0.15 V a pulse, and that settles through the centre tap's network over more than one reference
+cycle. A kick of this kind must come in equal and opposite parts on both nodes, which needs an inverted pulse and a
+PMOS source from vdd, so new pins on injpair and pulsegen and a change to vco.sp.
 
 ### 7.2 Spur bench CPU time
 

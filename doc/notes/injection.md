@@ -208,9 +208,9 @@ tank's 0.30 V DC, so each pulse is a kick of one sign, whose phase response repe
 average over the landing phase. The sweep (`python3 benches/r7_injector.py --corner tt --codes 0 --fold 1`, schematic,
 cells in a scratch copy) gave steps that scatter by 18 degrees rms about a four-harmonic fit, with a mean of 22
 degrees of delay and dips up to 23 %. Pulses that landed 5 degrees apart moved the phase by -34 and +33 degrees, so
-the step depends on the pulses before it and not on the landing alone. The sink also pulls the tank's common mode
-down by about 0.15 V a pulse, and that settles through the centre tap's network over more than one reference
-cycle. A kick of this kind must come in equal and opposite parts on both nodes, which needs an inverted pulse and a
+the step depends on the pulses before it and not on the landing alone. The likely carrier of that memory is the
+tank's common mode, which the sink pulls down with each pulse and which settles through the centre tap's network,
+but the run did not probe it. A kick of this kind must come in equal and opposite parts on both nodes, which needs an inverted pulse and a
 PMOS source from vdd, so new pins on injpair and pulsegen and a change to vco.sp.
 
 ### 7.2 Spur bench CPU time

@@ -157,12 +157,12 @@ time of the whole bench on one core.
 | corner | offset (MHz) | DAC step (mV), gain (MHz/V) | DTC step (ps) | spur low, high (dBc) | spur_dbc | settle (ps) | locked runs | wall (min) |
 |---|---|---|---|---|---|---|---|---|
 | tt | +0.588 | 0.519, -417 | 0.84 | -61.20, -60.92 | -60.92 | 4.25 | 3 | 14.8 |
-| slow | SLOW_ROW |
+| slow | +0.578 | 0.544, -583 | 0.86 | -54.45, -54.58 | -54.45 | 0.64 | 2 | 9.1 |
 | fast | +0.557 | 0.545, -316 | 0.77 | -53.43, -53.20 | -53.20 | 0.88 | 2 | 11.8 |
 
-At the vtune of the locked run the injection-off frequency lies 5.97, SLOW_FREE and 4.02 MHz below 32 x f_ref at
-tt, slow and fast (from the gain runs), so the cycle without a pulse runs 6.6, SLOW_SHIFT and 4.6 MHz faster than the
-oscillator does with injection off.
+At the vtune of the locked run the injection-off frequency lies 5.97 MHz below 32 x f_ref at tt, 0.38 MHz above
+it at slow and 4.02 MHz below it at fast (from the gain runs), so the cycle without a pulse runs 6.6, 0.2 and 4.6 MHz
+faster than the oscillator does with injection off.
 
 Two faults of the bench were found in these runs. With the dtc stepped every 4 ns, its delay near 2 ns at slow met
 the falling edge, and the fine steps came out at 2.7 ps at tt and -4.5 ps at slow. The dtc is now stepped once a
@@ -215,6 +215,6 @@ PMOS source from vdd, so new pins on injpair and pulsegen and a change to vco.sp
 
 ### 7.2 Spur bench CPU time
 
-The spur bench takes 12 to 15 minutes of one core a corner against the 3 minutes allotted. Each locked run is 194 ns
+The spur bench takes 9 to 15 minutes of one core a corner against the 3 minutes allotted. Each locked run is 194 ns
 of the front end at the loop's 5 ps step (about 3 minutes), and the vtune search takes two or three of them to bring
 the offset within 0.15 of the residual.

@@ -74,18 +74,38 @@ between the free-running grids fitted to the crossings 3.5 ns before it and 3.5 
 all that the oscillator does over one reference cycle, recovery included. The landing phase is inj's rising crossing
 after the last rising crossing of tank_p - tank_n.
 
-The curve repeats every half cycle. An oscillator that runs df fast drifts df x T_ref cycles a period, so it locks
-where the step is -df x T_ref on a falling slope. The lock edges are therefore the largest and smallest measured
-steps over T_ref, and beta is minus the slope at the falling zero. The slope comes from a cubic through the points
-within 22 degrees of the zero when there are six of them, else from the two points that bracket it. With 24 pulses
-and random landings, beta is known to about 0.1. The null share is where zero offset lies in the lock range, 0 at
-its low edge and 1 at its high edge; R13 asks for 0.25 to 0.75.
+The curve repeats every half cycle for a conductance across the tank. An oscillator that runs df fast drifts
+df x T_ref cycles a period, so it locks where the step is -df x T_ref on a falling slope. The lock edges are therefore
+the largest and smallest measured steps over T_ref. The lock point is the falling zero of a three-harmonic Fourier
+fit of the steps, and beta is minus the slope of a line through the points within 14 degrees of it. The null share
+is where zero offset lies in the lock range, 0 at its low edge and 1 at its high edge. One sweep cycle in eight drops
+its pulse, and the mean step of those cycles over T_ref is the skip shift, the frequency of a cycle without a pulse
+less the injection-off frequency. The FTL nulls that cycle's offset, so its null lies at minus the skip shift, and
+the skip null share places it in the lock range. R13 asks for 0.25 to 0.75.
+
+With `--fold 1` the sweep spreads its landings over a whole cycle and the fit has four harmonics of one cycle, for a
+response that repeats once a cycle (a charge into one node). Where that fit falls through zero twice, the lock point
+of the smaller beta is kept.
 
 `injector(folder, includes, vdd, wcode, band, vtune, f_free_hz, pulses, max_step, name)` in the same file runs one
 sweep in a caller's run folder and returns beta, lock_low_hz, lock_high_hz, the lock phase, the dip and the curve
 (landing phase, phase step and dip for each pulse), for the model's fits.
 
 ### 4.2 Results
+
+The command bench inject (`signoff sim signoff/ilcm.toml inject --corner CORNER`, schematic) runs
+`python3 benches/r7_injector.py --codes 0` at the band that the bench picks, vtune 0.72 V and 24 pulses. Its results
+are listed below, with the wall time of the whole bench on one core.
+
+| corner | band | f_free (GHz) | lock range (MHz) | null share | beta | skip shift (MHz) | skip null share | dip (%) | fit rms (deg) | wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 4.0501 | -7.47 to +10.69 | 0.41 | 1.01 | +4.58 | 0.16 | 3.8 | 4.3 | 9.5 |
+| slow | 3 | 4.0346 | -0.62 to +11.38 | 0.05 | 0.21 | +0.04 | 0.05 | 2.2 | 0.4 | 7.2 |
+INJECT_FAST
+
+The table below came from earlier cells (band 6 then ran at 4.0111 GHz) and the earlier fit, and it is kept for the
+width codes, which the bench above does not run.
+
 
 The table below comes from `python3 benches/r7_injector.py --corner CORNER --jobs 2` on the schematic (tt at band 6
 given on the command line, slow and fast at the band that the bench picked), vtune 0.72 V, 24 pulses a code. The

@@ -101,7 +101,7 @@ are listed below, with the wall time of the whole bench on one core.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 6 | 4.0501 | -7.47 to +10.69 | 0.41 | 1.01 | +4.58 | 0.16 | 3.8 | 4.3 | 9.5 |
 | slow | 3 | 4.0346 | -0.62 to +11.38 | 0.05 | 0.21 | +0.04 | 0.05 | 2.2 | 0.4 | 7.2 |
-INJECT_FAST
+| fast | 9 | 4.0253 | -8.51 to +15.26 | 0.36 | 0.65 | +2.77 | 0.24 | 1.1 | 2.3 | 10.1 |
 
 The table below came from earlier cells (band 6 then ran at 4.0111 GHz) and the earlier fit, and it is kept for the
 width codes, which the bench above does not run.
@@ -193,10 +193,11 @@ reference period, which gives 0.84 ps at tt. The locked run also stopped 0.2 ns 
 
 ### 7.1 Lock range, null and beta (R13)
 
-R13 asks for beta of 0.3 or more, a lock range of at least +-10 MHz and the FTL's null in the middle half of the
-range, at every corner and every width code in use. wcode 0 meets beta at tt and fast only, and no code meets the
-range's low side or the middle half (section 4.2). The attempts below were run at tt, the first three before the
-final sizing.
+R13 asks for beta of 0.3 or more, a lock range of at least +-10 MHz about the injection-off frequency and the FTL's
+null in the middle half of the range, at every corner and every width code in use. On the inject bench (section 4.2)
+wcode 0 meets beta at tt and fast, with 1.01 and 0.65, but gives 0.21 at slow. Its low edge lies 7.5, 0.6 and 8.5 MHz
+below zero at tt, slow and fast, against 10 MHz, and the FTL's null lies at a share of 0.16, 0.05 and 0.24 of the
+range, against 0.25 to 0.75. The attempts below were run at tt, the first three on earlier cells.
 
 | attempt | change | result (tt) |
 |---|---|---|
@@ -206,8 +207,7 @@ final sizing.
 | 4 | a cross-coupled NMOS pair switched by the same pulse beside the 24 um pair (a branch that was not kept) | -7.31 to +12.73 MHz, beta 0.70 |
 | 5 | one-sided sink, 36 um from tank_p to vss with 36 um of dummies on tank_n, band 7 | -11.5 to +22.6 MHz from the extreme steps, no lock point placed (below) |
 
-The best figures are those of the final cells at wcode 0: -2.16 to +17.06 MHz with beta 0.45 and a null share of 0.11
-at tt, -0.51 to +10.52 MHz with beta 0.17 and 0.05 at slow, and -6.14 to +19.71 MHz with beta 0.46 and 0.24 at fast.
+The best figures are those of the committed cells at wcode 0 in section 4.2.
 
 A conductance across the tank removes charge in proportion to the tank voltage. Near a voltage peak it mostly takes
 amplitude, and near a zero crossing it mostly moves the phase. The gain-boosted core runs off the tank's resonance,
@@ -218,8 +218,10 @@ over a pulse that would take the share D of the amplitude at a peak, the largest
 D (sinc(omega w) / cos(theta) - tan(theta)) and the largest delay D (sinc(omega w) / cos(theta) + tan(theta)). The
 null share is then at most (1 - sin(theta)) / 2 for short, weak pulses, 0.15 at 45 degrees, and it falls as the
 pulse widens, which is why wcode 2 and 3 never lock at zero offset. Stronger pulses do not help, because a tank that
-is damped below critical during the pulse stops turning and adds a delay of its own (attempt 2). The measured null
-shares of 0.11, 0.05 and 0.24 are what this bound gives for a phase of 51, 64 and 31 degrees at tt, slow and fast.
+is damped below critical during the pulse stops turning and adds a delay of its own (attempt 2). The null shares
+of 0.11, 0.05 and 0.24 measured on the earlier cells are what this bound gives for a phase of 51, 64 and 31 degrees
+at tt, slow and fast. The committed cells give 0.41, 0.05 and 0.36, which the same bound places near 10, 64 and 16
+degrees, so slow is where the core's phase offset still makes the range one-sided.
 A two-sided range therefore needs a core whose phase offset is under about 25 degrees, or an injection that does not
 take energy from the tank.
 

@@ -189,6 +189,14 @@ the falling edge, and the fine steps came out at 2.7 ps at tt and -4.5 ps at slo
 reference period, which gives 0.84 ps at tt. The locked run also stopped 0.2 ns after the last edge, before the
 195 ps pulse delay at slow, so the last pulse was missing. It now runs 0.5 ns past that edge.
 
+### 6.1 Planted fault
+
+tests/faults/pulsegen_wide_pulse.patch draws pulsegen's width resistor 6 um long in place of 0.6 um, and the
+[[fault]] pulsegen_wide_pulse expects row ref_spur to fail under it. A patched copy run by hand
+(`signoff sim signoff/ilcm.toml spur --corner tt`, schematic, 7.1 minutes) gave pulses of 211 ps, and the lane
+clock made 15 rising edges in a reference period in place of 16, with lines 125 MHz either side of 2 GHz at -9.2 dB.
+The bench stopped with "the carrier is not the largest line near its frequency", and the row was not measured.
+
 ## 7 Limits not met
 
 ### 7.1 Lock range, null and beta (R13)

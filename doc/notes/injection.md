@@ -104,10 +104,10 @@ are listed below, with the wall time of the whole bench on one core.
 | fast | 9 | 4.0253 | -8.51 to +15.26 | 0.36 | 0.65 | +2.77 | 0.24 | 1.1 | 2.3 | 10.1 |
 
 The table below is kept for the width codes, which the inject bench does not run. It came from earlier cells (band 6
-then ran at 4.0111 GHz) and the earlier fit, with `python3 benches/r7_injector.py --corner CORNER --jobs 2` on the schematic (tt at band 6
-given on the command line, slow and fast at the band that the bench picked), vtune 0.72 V, 24 pulses a code. The
-lock edges are offsets of the injection-off frequency from 32 x f_ref that still lock, and the dip is the amplitude
-lost just after a pulse at the lock point.
+then ran at 4.0111 GHz) and the earlier fit, with `python3 benches/r7_injector.py --corner CORNER --jobs 2` on the
+schematic (tt at band 6 given on the command line, slow and fast at the band that the bench picked), vtune 0.72 V, 24
+pulses a code. The lock edges are offsets of the injection-off frequency from 32 x f_ref that still lock, and the dip
+is the amplitude lost just after a pulse at the lock point.
 
 | corner | f_free (GHz) | wcode | width (ps) | lock range (MHz) | null share | beta | dip (%) |
 |---|---|---|---|---|---|---|---|

@@ -228,8 +228,9 @@ frequency, while a kick near the threshold rings 1 to 9 % below it, so neither a
 ### 6.1 Oscillator bench
 
 The figures below come from `signoff sim signoff/ilcm.toml osc --corner CORNER` on the schematic, with
-OSC_WORKERS=2. The six rows of the specification are met at all three corners. Each corner took 3.5 to 4.6 minutes
-of wall time with two workers (tt 242 s, slow 207 s, fast 273 s).
+OSC_WORKERS=2. The six rows of the specification are met at all three corners. Each corner took 3.5 to 5.6 minutes
+of wall time with two workers (tt 242 s, slow 207 s and fast 273 s, and 253 s, 269 s and 335 s with the same
+figures after the change of failure 17, on a machine with a load near 5.6).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -353,8 +354,8 @@ above the running frequency, outside both windows.
    -40 C also raises the current at fast, where the margin is 18.5.
 3. **A-cell phase at -40 C.** The A-cell lags 37.0, 39.4 and 34.4 degrees at tt, slow and fast, but 45.7 degrees at
    ss and -40 C, where the rhigh load is 15 % higher and the starved inverter's output resistance is higher still,
-   and 42.0 degrees at ff_passive_wcs, where the load is 25 % high.
-   An rppd load would hold f_c there, but it would undo the drift correction of failure 9.
+   and 42.0 degrees at ff_passive_wcs, where the load is 25 % high. An rppd load would hold f_c there, but it would
+   undo the drift correction of failure 9.
 4. **vtune live range.** Its high end lay at 1.00 to 1.09 V against about 0.95 V (section 3, earlier core).
 5. **DAC LSB (design review R4).** The largest step was 0.325, 0.383 and 0.314 MHz at tt, slow and fast against
    0.3 MHz (section 6.2, earlier core). The rdac's carry steps are 15 to 28 % above its mean step of 0.49 mV, and the

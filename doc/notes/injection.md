@@ -202,7 +202,9 @@ R13 asks for beta of 0.3 or more, a lock range of at least +-10 MHz about the in
 null in the middle half of the range, at every corner and every width code in use. On the inject bench (section 4.2)
 wcode 0 meets beta at tt and fast, with 1.01 and 0.65, but gives 0.21 at slow. Its low edge lies 7.5, 0.6 and 8.5 MHz
 below zero at tt, slow and fast, against 10 MHz, and the FTL's null lies at a share of 0.16, 0.05 and 0.24 of the
-range, against 0.25 to 0.75. The attempts below were run at tt, the first three on earlier cells.
+range, against 0.25 to 0.75. The attempts below were run at tt, the first three on earlier cells. Attempts 5 and 6 ran
+`python3 benches/r7_injector.py --corner tt --codes 0` (with `--fold 1` for attempt 5) on the schematic, with the
+changed cell in a scratch copy.
 
 | attempt | change | result (tt) |
 |---|---|---|
@@ -211,6 +213,7 @@ range, against 0.25 to 0.75. The attempts below were run at tt, the first three 
 | 3 | codes moved to 35, 42, 48 and 54 ps, 24 um pair, final tank | 35 ps: -1.45 to +13.2 MHz (null 0.10, beta 0.47); at slow 38 ps: -0.31 to +6.9 MHz (beta 0.05) and 48 ps: -0.33 to +12.3 MHz (beta 0.20) |
 | 4 | a cross-coupled NMOS pair switched by the same pulse beside the 24 um pair (a branch that was not kept) | -7.31 to +12.73 MHz, beta 0.70 |
 | 5 | one-sided sink, 36 um from tank_p to vss with 36 um of dummies on tank_n, band 7 | -11.5 to +22.6 MHz from the extreme steps, no lock point placed (below) |
+| 6 | pair 36 um against 24 um, pulsegen unchanged, band 6 | -7.20 to +16.87 MHz, null share 0.30, beta 0.21, skip null share 0.12 (against -7.47 to +10.69, 0.41, 1.01 and 0.16) |
 
 The best figures are those of the committed cells at wcode 0 in section 4.2.
 

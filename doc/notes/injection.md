@@ -234,14 +234,13 @@ A two-sided range therefore needs a core whose phase offset is under about 25 de
 take energy from the tank.
 
 Attempt 5 tried the second within injpair's own pins. A switch from tank_p to vss draws charge mostly through the
-tank's 0.30 V DC, so each pulse is a kick of one sign, whose phase response repeats once a cycle and takes no energy on
-average over the landing phase. The sweep (`python3 benches/r7_injector.py --corner tt --codes 0 --fold 1`, schematic,
-cells in a scratch copy) gave steps that scatter by 18 degrees rms about a four-harmonic fit, with a mean of 22
-degrees of delay and dips up to 23 %. Pulses that landed 5 degrees apart moved the phase by -34 and +33 degrees, so
-the step depends on the pulses before it and not on the landing alone. The likely carrier of that memory is the
-tank's common mode, which the sink pulls down with each pulse and which settles through the centre tap's network,
-but the run did not probe it. A kick of this kind must come in equal and opposite parts on both nodes, which needs an inverted pulse and a
-PMOS source from vdd, so new pins on injpair and pulsegen and a change to vco.sp.
+tank's 0.30 V DC, so each pulse is a kick of one sign, whose phase response repeats once a cycle and takes no energy
+on average over the landing phase. The sweep gave steps that scatter by 18 degrees rms about a four-harmonic fit, with
+a mean of 22 degrees of delay and dips up to 23 %. Pulses that landed 5 degrees apart moved the phase by -34 and +33
+degrees, so the step depends on the pulses before it and not on the landing alone. The likely carrier of that memory
+is the tank's common mode, which the sink pulls down with each pulse and which settles through the centre tap's
+network, but the run did not probe it. A kick of this kind must come in equal and opposite parts on both nodes, which
+needs an inverted pulse and a PMOS source from vdd, so new pins on injpair and pulsegen and a change to vco.sp.
 
 ### 7.2 Spur bench CPU time
 

@@ -213,7 +213,7 @@ changed cell in a scratch copy.
 | 3 | codes moved to 35, 42, 48 and 54 ps, 24 um pair, final tank | 35 ps: -1.45 to +13.2 MHz (null 0.10, beta 0.47); at slow 38 ps: -0.31 to +6.9 MHz (beta 0.05) and 48 ps: -0.33 to +12.3 MHz (beta 0.20) |
 | 4 | a cross-coupled NMOS pair switched by the same pulse beside the 24 um pair (a branch that was not kept) | -7.31 to +12.73 MHz, beta 0.70 |
 | 5 | one-sided sink, 36 um from tank_p to vss with 36 um of dummies on tank_n, band 7 | -11.5 to +22.6 MHz from the extreme steps, no lock point placed (below) |
-| 6 | pair 36 um against 24 um, pulsegen unchanged, band 6 | -7.20 to +16.87 MHz, null share 0.30, beta 0.21, skip null share 0.12 (against -7.47 to +10.69, 0.41, 1.01 and 0.16) |
+| 6 | pair 36 um against 24 um, pulsegen unchanged, band 6 | -7.20 to +16.87 MHz, null share 0.30, beta 0.21, skip null share 0.12 (against -7.47 to +10.69, 0.41, 1.01 and 0.16); at slow -0.76 to +11.74 MHz, null share 0.06, beta 0.20 |
 
 The best figures are those of the committed cells at wcode 0 in section 4.2.
 

@@ -1301,19 +1301,22 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
 
 
 def fit_temperature(params, band, points, other):
-    """Drift at fixed codes and the varactor's threshold shift from runs at the other temperature."""
-    from scipy.optimize import least_squares
+    """Drift at fixed codes from runs at the other temperature.
+
+    The varactor's C-V is nearly straight over the runs' span, so a shift of its
+    threshold moves both runs alike and cannot be told from the drift. Fitting both
+    gave +3.2 mV/C against -330 ppm/C at tt, which made warmer runs faster at a fixed
+    code, so the shift is held at zero and the drift must meet both runs.
+    """
     vtunes = np.array([vtune for vtune, _ in points])
     measured = np.array([freq for _, freq in points])
-
-    def residual(values):
-        trial = Parameters(**{**params.__dict__, "drift_ppm_per_c": values[0], "var_shift_v_per_c": values[1]})
-        return np.asarray(laws.frequency(trial, band, vtunes, other)) / measured - 1.0
-
-    result = least_squares(residual, [-200.0, 0.0], x_scale=[100.0, 1e-3])
-    if np.max(np.abs(result.fun)) > 1e-3:
+    base = np.asarray(laws.frequency(params, band, vtunes), dtype=float)
+    ratios = measured / base - 1.0
+    drift = float(np.mean(ratios) / (other - params.temp_c) * 1e6)
+    miss = ratios - drift * 1e-6 * (other - params.temp_c)
+    if np.max(np.abs(miss)) > 1e-3:
         raise RunError("the temperature law misses the runs at the other temperature")
-    return float(result.x[0]), float(result.x[1])
+    return drift, 0.0
 
 
 # ------------------------------------------------------------------------------

@@ -292,3 +292,17 @@ def test_figures_name_what_could_not_be_made():
     assert "relock_ns" in names and "relock_ns" not in found
     with pytest.raises(model_runs.RunError):
         model_runs.figures(None, synthetic())
+
+
+def test_temperature_drift_of_known_runs():
+    params = synthetic()
+    vtunes = (0.3, 0.4)
+    hot = [(vtune, float(laws.frequency(params, 8, vtune)) * (1 - 100e-6 * 78)) for vtune in vtunes]
+    drift, shift = model_runs.fit_temperature(params, 8, hot, 105.0)
+    assert drift == pytest.approx(-100.0, rel=1e-6)
+    assert shift == 0.0
+    cold = [(vtune, float(laws.frequency(params, 8, vtune)) * (1 + 100e-6 * 67)) for vtune in vtunes]
+    assert model_runs.fit_temperature(params, 8, cold, -40.0)[0] == pytest.approx(-100.0, rel=1e-6)
+    apart = [(0.3, hot[0][1]), (0.4, hot[1][1] * 1.01)]
+    with pytest.raises(model_runs.RunError):
+        model_runs.fit_temperature(params, 8, apart, 105.0)

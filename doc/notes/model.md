@@ -26,13 +26,13 @@ The laws and their fits are listed below.
 | law | form | fitted from |
 |---|---|---|
 | tuning | 1/(2 pi f)^2 = lc_fixed + lc_step b + lc_grade b^2 + var(v) | bands 0, 4, 8, 12 and 15 at the middle of the DAC's range, and band 8 at seven vtune values |
-| temperature | f scales by (1 + drift (T - T_fit)), and var(v) shifts along vtune | band 8 at two vtune values at the far end of the temperature range |
+| temperature | f scales by (1 + drift (T - T_fit)), and var(v) shifts along vtune | band 8 at the middle and a quarter of the DAC's range, at the far end of the temperature range |
 | DAC | vtune(code) = vtune(0) plus the weight of each set bit | operating points at code 0 and each single bit; 511 and 1023 check the sum |
-| injection | step(phi) = mean + sum of cos and sin of 2k phi, k = 1 to 3 | the injector bench's phase response at the width code in use |
+| injection | step(phi) = mean + sum of cos and sin of 2k phi, k = 1 to 3 | the injector bench's phase response at width code 0, the logic's code out of reset |
 | DTC | delay linear between measured codes | ten codes: the ends of each coarse tap and the carry at 127 |
 | detector | early when div has risen by refd + offset | three bisection rounds of nine detectors |
 | path | pulse delay, div latency and DTC delay against temperature | a path deck at both temperatures |
-| wake | bias restart, oscillator start-up with the pulses, vtune hold | the bias restart deck, a wake deck of the front end, an rdac deck with 10 us of standby |
+| wake | bias restart, oscillator start-up with the pulses, the frequency's transient after it, vtune hold | the bias restart deck, a wake deck of the front end and a tuning run of the same deck with the core on from the start, an rdac deck with 10 us of standby |
 
 The bank's capacitance is quadratic in the band because its units grow with their index. The varactor's share is the
 same in every band, so one band's sweep gives it for all, kept as a table and read with monotone cubic interpolation.
@@ -92,16 +92,21 @@ Relock from standby adds the lines below, each from its own run at the corner.
 | start-up | the wake deck: time from en to 90 % of the final amplitude, with the pulses on, less the bias restart |
 | settling | the model: pulses from the grid error at the end of the start-up until it stays within 2 ps, at the worst FTL residue of -1, 0 and +1 MHz that lies inside the lock range |
 
+The oscillator's frequency moves for a long time after the wake, because the core's enable step pulls the tank's
+common mode down and it recovers slowly. The drift that each pulse of the wake deck leaves beyond its correction is
+fitted to d_end + a exp(-t / tau), with d_end taken from a tuning run of the same deck with the core on from the
+start. The model adds a exp(-t / tau) to the FTL residue while it settles, for up to 2000 cycles.
+
 ## 5 Block runs and CPU time
 
-The bench runs its decks on four workers of one ngspice thread each, in two rounds, because the operating point of
+The bench runs its decks on two workers of one ngspice thread each (MODEL_WORKERS), in two rounds, because the operating point of
 the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
 injection response or a lock edge uses the loop run's 5 ps maximum step.
 
 | round | runs |
 |---|---|
 | first | rdac ends; ten tuning runs (20 ns each, the quaddivs loaded by 20 fF for speed); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
-| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads; the wake deck (130 ns); the impulse-sensitivity run and its eight snapshots; the three edge snapshots; then the injector sweep of 16 pulses (injector() of the injector bench) at the loaded frequency |
+| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads, followed in the same worker by the injector sweep of 18 pulses (injector() of the injector bench) at the loaded frequency; the wake deck (200 ns) and its steady tuning run; the impulse-sensitivity run and its eight snapshots; the three edge snapshots |
 
 `make plants` also runs the detector's regeneration, dead zone and noise (aperture() and noise() of the dtc bench),
 which cost about four CPU-minutes and are left out of the bench.

@@ -44,6 +44,7 @@ WCODE = 0                   # the logic's width code out of reset
 REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
 REF_R = 50
 TUNE_STOP = 16e-9
+COLD_TUNE_STOP = 36e-9     # at ss and -40 C the core takes about 25 ns to grow
 TUNE_BANDS = (0, 4, 8, 15)              # at the middle of the DAC's range
 TUNE_BAND = 8                           # varactor sweep
 TUNE_SHARES = (0.0, 0.25, 0.75, 1.0)    # of the DAC's range, besides the middle
@@ -232,7 +233,7 @@ def read_table(path, columns):
 # ------------------------------------------------------------------------------
 
 
-def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=False):
+def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=False, stop=TUNE_STOP):
     """Free-running front end at a band and vtune, vtune held as the rdac's amplifier holds it."""
     lines = [
         f"model tuning band {band} vtune {vtune:.4f}",
@@ -258,7 +259,7 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
     lines += [
         f".ic v(vtune)={vtune:.5g}",
         ".control",
-        f"tran 2p {TUNE_STOP:.6g} 0 {MAX_STEP:.4g}",
+        f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
         "rusage all",
         "set wr_singlescale",
         "let diff = v(tank_p) - v(tank_n)",
@@ -272,14 +273,26 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
 def settled_frequency(path, start=6e-9, window=2.5e-9):
     """Frequency once the tank's common mode has settled: windowed frequencies, each
     fitted to f_end + a exp(-t / tau), because a 30 ns run still drifts by a part in
-    10^4 while the centre tap settles."""
+    10^4 while the centre tap settles. The windows begin once the amplitude has grown
+    to 90 % of its last value, since a growing tank runs off its final frequency."""
     data = read_table(path, 2)
     time, diff = data[:, 0], data[:, 1]
     rises = measure.crossings(time, diff, 0.0, "rise")
-    amplitude = 0.5 * np.ptp(diff[time >= start])
+    amplitude = 0.5 * np.ptp(diff[time >= time[-1] - 2e-9])
     if rises.size < 30 or amplitude < 0.05:
         raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
-    return extrapolated_frequency(rises, start, window), amplitude
+    grown = grown_time(time, diff, amplitude)
+    if grown > time[-1] - 4 * window:
+        raise RunError(f"{path}: the amplitude grows until {grown * 1e9:.1f} ns, too near the end of the run")
+    return extrapolated_frequency(rises, max(start, grown), window), amplitude
+
+
+def grown_time(time, diff, amplitude, share=0.9, span=1e-9):
+    """First time from which the peak of every span-long window stays above share of amplitude."""
+    edges = np.arange(time[0], time[-1] - span, span)
+    peaks = np.array([np.max(np.abs(diff[(time >= low) & (time < low + span)])) for low in edges])
+    low = np.nonzero(peaks < share * amplitude)[0]
+    return float(edges[low[-1] + 1]) if low.size else float(edges[0])
 
 
 def extrapolated_frequency(rises, start, window):
@@ -528,7 +541,9 @@ def path_deck(run, folder, name, temp_c, f_clock=F_TARGET, amplitude=0.4, common
     crossing to div, with a bench clock of the tank's swing in place of the tank."""
     first = 2e-9
     stop = first + (PATH_EDGES - 1) * 8e-9 + 3e-9
-    lines = [f"model detector path", spice.includes(folder), f".temp {temp_c:g}", ".option method=trap"]
+    lines = [f"model detector path", spice.includes(folder), f".temp {temp_c:g}", ".option method=trap",
+             "* the operating point failed at ss and -40 C in the bias's pnp without the shunts",
+             ".option rshunt=1e12"]
     lines += supplies(run.vdd)
     lines += [
         f"ven en 0 {run.vdd}",
@@ -1055,7 +1070,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     def tuning(band, vtune, temp):
         def task(folder, simulate):
             name = f"tune_b{band}_v{int(round(vtune * 1e4)):04d}" + ("" if temp is None else f"_t{int(temp):+d}")
-            simulate(tune_deck(run, folder, band, vtune, name, temp_c=temp), name)
+            simulate(tune_deck(run, folder, band, vtune, name, temp_c=temp,
+                               stop=TUNE_STOP if temp is None else COLD_TUNE_STOP), name)
             return settled_frequency(folder / f"{name}.txt")[0]
         return task
 
@@ -1349,6 +1365,13 @@ def figures(run, params):
         missing.append(("relock_ns", str(error)))
     if params.checks.get("relock_in_run_s") is not None:
         found["relock_transistor_ns"] = params.checks["relock_in_run_s"] * 1e9
+    errors = params.checks.get("startup_errors_s") or []
+    if len(errors) >= 2:
+        found["wake_run_last_error_ps"] = errors[-1] * 1e12
+        found["wake_run_last_move_ps"] = (errors[-1] - errors[-2]) * 1e12
+    if params.wake_drift_tau_s:
+        found["wake_transient_mhz"] = params.wake_drift_rad / (2 * math.pi * params.t_ref) / 1e6
+        found["wake_transient_tau_ns"] = params.wake_drift_tau_s * 1e9
     found["missing"] = missing
     return found
 

@@ -306,3 +306,22 @@ def test_temperature_drift_of_known_runs():
     apart = [(0.3, hot[0][1]), (0.4, hot[1][1] * 1.01)]
     with pytest.raises(model_runs.RunError):
         model_runs.fit_temperature(params, 8, apart, 105.0)
+
+
+def test_settled_frequency_waits_for_the_amplitude(tmp_path):
+    time = np.arange(0, 36e-9, 2e-12) + 0.3e-12
+    envelope = 0.05 + 0.65 * np.clip((time - 2e-9) / 20e-9, 0, 1)
+    # the growing tank runs 20 MHz fast, the grown one at 3.7 GHz
+    frequency = 3.7e9 + 20e6 * (envelope < 0.69)
+    phase = np.cumsum(frequency) * 2e-12
+    path = tmp_path / "tune.txt"
+    np.savetxt(path, np.column_stack([time, envelope * np.sin(2 * np.pi * phase)]))
+    assert model_runs.grown_time(time, envelope * np.sin(2 * np.pi * phase), 0.7) == pytest.approx(20e-9, abs=1.1e-9)
+    found, amplitude = model_runs.settled_frequency(path)
+    assert found == pytest.approx(3.7e9, abs=1e6)
+    assert amplitude == pytest.approx(0.7, rel=0.01)
+    short = tmp_path / "short.txt"
+    keep = time < 24e-9
+    np.savetxt(short, np.column_stack([time[keep], (envelope * np.sin(2 * np.pi * phase))[keep]]))
+    with pytest.raises(model_runs.RunError):
+        model_runs.settled_frequency(short)

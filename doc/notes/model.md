@@ -127,3 +127,8 @@ Each failure below was met while the bench was built, with its cause and fix.
 | the model relocked in 2 pulses where the transistor wake run took about 8 | after the wake the oscillator's frequency settles for tens of ns (tank common mode, core bias), which a drift of 2 ps a cycle turns into a lasting error | the wake run is 130 ns long, and the drift over the pulse correction is fitted to an exponential that the relock iteration carries |
 | the rdac transfer was read wrongly | the segment-end interpolation of the two-level string did not fit the new R-2R ladder | code 0 and each single bit, summed, with 511 and 1023 as checks |
 | the bench took 23 CPU-minutes at tt | the detector's aperture runs, a 12-pulse injector sweep with its own free run, and 13 tuning runs | aperture left to `make plants`, the injector on the loaded law's frequency, 10 shorter tuning runs |
+| the model still fitted the injection at width code 1 | model/params.py kept code 1 after the logic's reset moved to code 0 | every deck and the set take code 0 from WCODE in benches/model_runs.py |
+| the relock at tt never settled in 400 cycles | the wake transient was fitted with its end free; the wake run's drift still moves at 200 ns, so the end and the time constant traded against each other and gave -0.90 rad over 1 us about an end of +0.66 rad, far outside the lock range | the end is the wake deck's own settled frequency from a tuning run with the core on from the start, and the relock may take up to 2000 cycles, so a slow relock gives a figure |
+| the temperature fit gave +3.2 mV/C of varactor shift and -330 ppm/C, so warmer runs came out faster at a fixed code | two runs at the other temperature on a nearly straight C-V leave the shift and the drift undetermined | the shift is held at zero and the drift must meet both runs within 0.1 % |
+| the tuning run at ss, 1.14 V and -40 C decayed at the code-0 end (vtune 0.948 V) | the core's gain at slow (R14) | the runs at the other temperature sit at the middle and a quarter of the DAC's range |
+| the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |

@@ -1262,7 +1262,9 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     params.prc_mean, params.prc_cos, params.prc_sin = response["prc_mean"], response["prc_cos"], response["prc_sin"]
     landing0 = laws.lock_point(params)
     if landing0 is None:
-        raise RunError("the fitted phase response never holds the oscillator")
+        low, high = laws.lock_range(params)
+        raise RunError(f"the fitted phase response never holds the oscillator at zero offset (lock range "
+                       f"{low / 1e6:+.2f} to {high / 1e6:+.2f} MHz)")
     data = later["startup"]
     grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
     params.startup_s = max(grown - params.bias_restart_s, 0.0)

@@ -92,20 +92,20 @@ Relock from standby adds the lines below, each from its own run at the corner.
 | start-up | the wake deck: time from en to 90 % of the final amplitude, with the pulses on, less the bias restart |
 | settling | the model: pulses from the grid error at the end of the start-up until it stays within 2 ps, at the worst FTL residue of -1, 0 and +1 MHz that lies inside the lock range |
 
-The oscillator's frequency moves for a long time after the wake, because the core's enable step pulls the tank's
-common mode down and it recovers slowly. The drift that each pulse of the wake deck leaves beyond its correction is
+The oscillator's frequency still moves at the end of the 200 ns wake deck (the tank's common mode recovers slowly from
+the core's enable step, pending item gblc_enable_step). The drift that each pulse of the wake deck leaves beyond its correction is
 fitted to d_end + a exp(-t / tau), with d_end taken from a tuning run of the same deck with the core on from the
 start. The model adds a exp(-t / tau) to the FTL residue while it settles, for up to 2000 cycles.
 
 ## 5 Block runs and CPU time
 
-The bench runs its decks on two workers of one ngspice thread each (MODEL_WORKERS), in two rounds, because the operating point of
-the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
+The bench runs its decks on two workers of one ngspice thread each (MODEL_WORKERS), in two rounds, because the
+operating point of the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
 injection response or a lock edge uses the loop run's 5 ps maximum step.
 
 | round | runs |
 |---|---|
-| first | rdac ends; ten tuning runs (20 ns each, the quaddivs loaded by 20 fF for speed); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
+| first | rdac ends; ten tuning runs (16 ns each and 36 ns at the other temperature, where ss at -40 C takes about 25 ns to grow; the quaddivs loaded by 20 fF for speed; the frequency is read once the amplitude has reached 90 %); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
 | second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads, followed in the same worker by the injector sweep of 18 pulses (injector() of the injector bench) at the loaded frequency; the wake deck (200 ns) and its steady tuning run; the impulse-sensitivity run and its eight snapshots; the three edge snapshots |
 
 `make plants` also runs the detector's regeneration, dead zone and noise (aperture() and noise() of the dtc bench),

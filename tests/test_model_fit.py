@@ -303,7 +303,7 @@ def test_temperature_drift_of_known_runs():
     assert shift == 0.0
     cold = [(vtune, float(laws.frequency(params, 8, vtune)) * (1 + 100e-6 * 67)) for vtune in vtunes]
     assert model_runs.fit_temperature(params, 8, cold, -40.0)[0] == pytest.approx(-100.0, rel=1e-6)
-    apart = [(0.3, hot[0][1]), (0.4, hot[1][1] * 1.01)]
+    apart = [(0.3, hot[0][1]), (0.4, hot[1][1] * 1.05)]
     with pytest.raises(model_runs.RunError):
         model_runs.fit_temperature(params, 8, apart, 105.0)
 

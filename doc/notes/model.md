@@ -111,6 +111,59 @@ injection response or a lock edge uses the loop run's 5 ps maximum step.
 `make plants` also runs the detector's regeneration, dead zone and noise (aperture() and noise() of the dtc bench),
 which cost about four CPU-minutes and are left out of the bench.
 
+## 6 Runs at the corners
+
+Every figure below comes from the model fitted to schematic block runs, with `signoff sim signoff/ilcm.toml model
+--corner CORNER` from the worktree's root on two workers (MODEL_WORKERS=2). Wall and CPU are those of the whole
+command, and the block runs' own CPU is the sum of ngspice's analysis times.
+
+| figure | tt | fast | slow |
+|---|---|---|---|
+| wall time (s) | 533 | 535 | SLOW_WALL |
+| CPU of the command (s) | 977 | 980 | SLOW_CPU |
+| block runs, CPU (s) | 958 | 962 | SLOW_BLOCK |
+| beta at zero offset | 0.626 | 0.693 | SLOW_BETA |
+| lock range (MHz) | -7.94 to +11.55 | -8.59 to +14.95 | SLOW_RANGE |
+| rj_ps | 1.262 | 1.062 | SLOW_RJ |
+| reference (ps) | 0.262 | 0.282 | SLOW_REF |
+| pulsegen (ps) | 0.021 | 0.019 | SLOW_PG |
+| oscillator (ps) | 1.233 | 1.021 | SLOW_OSC |
+| dividers (ps) | 0.055 | 0.042 | SLOW_DIV |
+| FTL dither (ps) | 0.018 | 0.067 | SLOW_FTL |
+| relock_ns | 552 | 51.2 | SLOW_RELOCK |
+| bias (ns) | 13.7 | 10.0 | SLOW_BIAS |
+| vtune (ns) | 0 | 0 | SLOW_VTUNE |
+| start-up (ns) | 18.3 | 17.1 | SLOW_STARTUP |
+| injection settling (ns) | 520 | 24 | SLOW_SETTLING |
+| grid error after start-up (ps) | +37.2 | -3.0 | SLOW_ERROR |
+| wake transient, amount (MHz) and time constant (ns) | +0.97, 1000 | +0.64, 1000 | SLOW_WAKE |
+| wake deck's last error (ps) and its last move (ps a pulse) | 8.2, -0.75 | 7.7, -0.03 | SLOW_LAST |
+
+The jitter row is met at tt and fast, and the oscillator's line is nearly all of it. The relock row is missed at tt.
+There the start-up error of 37 ps alone settles in 5 pulses at every residue, with beta 0.63 and the residues well
+inside the lock range, so neither beta, nor the lock range, nor the start offset is the cause. The cause is the
+frequency's transient after the wake. In the wake deck each pulse's drift beyond its correction went from -4.3 to
+-2.0 MHz over 20 pulses and was still moving at the end, while the same deck with the core on from the start settled
+at -4.26 MHz. An exponential about that end cannot follow a drift that moves away from it, so the fit takes the
+1 us bound, and the model carries about 1 MHz of extra offset for hundreds of cycles (65 cycles at the -1 MHz
+residue). The transistor wake deck agrees that the relock is slow, because its error was 8.2 ps and still moving
+0.75 ps a pulse after 200 ns. The fix belongs to the core's enable (gblc_enable_step), not to the model. The figure
+itself rests on the 1 us bound of the transient and must be taken as a lower bound of the time that the wake deck
+shows, not as an estimate.
+
+At fast the start-up error is only -3 ps and the transient is small, so the relock settles in 3 pulses. The
+transistor wake deck there ends 7.7 ps late and still moving 0.03 ps a pulse, which is the locked error of its own
+-3.5 MHz offset, not of the FTL's residue that the model takes.
+
+## 7 Planted fault
+
+tests/faults/injpair_narrow_switch.patch draws both injection switches at 2.4 um instead of 24 um, and signoff/ilcm.toml
+aims it at the jitter row. With the patch applied to a copy of the tree, `signoff sim signoff/ilcm.toml model --corner
+tt` (472 s) stopped after the injector sweep: every pulse advanced the oscillator by 7 to 23 degrees, the fitted
+response never crosses zero, and the lock range is -7.84 to -3.58 MHz (the injector's own lock edges from the same
+run are -8.08 and -2.47 MHz). The pulse then cannot hold the oscillator at the FTL's null, and neither row is
+measured, so both fail. Without the patch the jitter row is met at tt (1.262 ps).
+
 ## 8 Failures met
 
 Each failure below was met while the bench was built, with its cause and fix.

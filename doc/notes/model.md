@@ -119,27 +119,29 @@ command, and the block runs' own CPU is the sum of ngspice's analysis times.
 
 | figure | tt | fast | slow |
 |---|---|---|---|
-| wall time (s) | 533 | 535 | SLOW_WALL |
-| CPU of the command (s) | 977 | 980 | SLOW_CPU |
-| block runs, CPU (s) | 958 | 962 | SLOW_BLOCK |
-| beta at zero offset | 0.626 | 0.693 | SLOW_BETA |
-| lock range (MHz) | -7.94 to +11.55 | -8.59 to +14.95 | SLOW_RANGE |
-| rj_ps | 1.262 | 1.062 | SLOW_RJ |
-| reference (ps) | 0.262 | 0.282 | SLOW_REF |
-| pulsegen (ps) | 0.021 | 0.019 | SLOW_PG |
-| oscillator (ps) | 1.233 | 1.021 | SLOW_OSC |
-| dividers (ps) | 0.055 | 0.042 | SLOW_DIV |
-| FTL dither (ps) | 0.018 | 0.067 | SLOW_FTL |
-| relock_ns | 552 | 51.2 | SLOW_RELOCK |
-| bias (ns) | 13.7 | 10.0 | SLOW_BIAS |
-| vtune (ns) | 0 | 0 | SLOW_VTUNE |
-| start-up (ns) | 18.3 | 17.1 | SLOW_STARTUP |
-| injection settling (ns) | 520 | 24 | SLOW_SETTLING |
-| grid error after start-up (ps) | +37.2 | -3.0 | SLOW_ERROR |
-| wake transient, amount (MHz) and time constant (ns) | +0.97, 1000 | +0.64, 1000 | SLOW_WAKE |
-| wake deck's last error (ps) and its last move (ps a pulse) | 8.2, -0.75 | 7.7, -0.03 | SLOW_LAST |
+| wall time (s) | 533 | 535 | 455 |
+| CPU of the command (s) | 977 | 980 | 831 |
+| block runs, CPU (s) | 958 | 962 | 811 |
+| beta at zero offset | 0.626 | 0.693 | 0.386 |
+| lock range (MHz) | -7.94 to +11.55 | -8.59 to +14.95 | -2.56 to +9.05 |
+| rj_ps | 1.262 | 1.062 | 2.480 |
+| reference (ps) | 0.262 | 0.282 | 0.192 |
+| pulsegen (ps) | 0.021 | 0.019 | 0.024 |
+| oscillator (ps) | 1.233 | 1.021 | 2.470 |
+| dividers (ps) | 0.055 | 0.042 | 0.073 |
+| FTL dither (ps) | 0.018 | 0.067 | 0.066 |
+| relock_ns | 552 | 51.2 | 72.0 |
+| bias (ns) | 13.7 | 10.0 | 20.7 |
+| vtune (ns) | 0 | 0 | 0 |
+| start-up (ns) | 18.3 | 17.1 | 19.2 |
+| injection settling (ns) | 520 | 24 | 32 |
+| grid error after start-up (ps) | +37.2 | -3.0 | -8.3 |
+| wake transient, amount (MHz) and time constant (ns) | +0.97, 1000 | +0.64, 1000 | none (5 ns, no amount) |
+| wake deck's last error (ps) and its last move (ps a pulse) | 8.2, -0.75 | 7.7, -0.03 | -61, slipping |
 
-The jitter row is met at tt and fast, and the oscillator's line is nearly all of it. The relock row is missed at tt.
+The jitter row is met at tt and fast and missed at slow, and the oscillator's line is nearly all of it at every
+corner. At slow the pulse holds the oscillator less (beta 0.39, R14), so the injection's high-pass corner falls and
+more of the oscillator's noise passes. The relock row is missed at tt.
 There the start-up error of 37 ps alone settles in 5 pulses at every residue, with beta 0.63 and the residues well
 inside the lock range, so neither beta, nor the lock range, nor the start offset is the cause. The cause is the
 frequency's transient after the wake. In the wake deck each pulse's drift beyond its correction went from -4.3 to
@@ -154,6 +156,13 @@ shows, not as an estimate.
 At fast the start-up error is only -3 ps and the transient is small, so the relock settles in 3 pulses. The
 transistor wake deck there ends 7.7 ps late and still moving 0.03 ps a pulse, which is the locked error of its own
 -3.5 MHz offset, not of the FTL's residue that the model takes.
+
+At slow the wake deck runs 5.53 MHz below 32 x f_ref, outside the lock range, and slips half a cycle every 6 or 7 pulses, so
+its drift cannot be fitted and the 72 ns of the model rests on the FTL's residue alone. The second round's band and
+vtune come from the law before the loaded run scales it, so the injector and impulse-sensitivity decks run 4.4 to
+6.5 MHz below the target and the wake deck 3.5 to 5.5 MHz below it, at every corner. The loaded run must move into the first round at
+band 8, so that the operating point comes from the loaded law and the wake deck runs near the FTL's null. That
+change is not made yet.
 
 ## 7 Planted fault
 
@@ -183,5 +192,7 @@ Each failure below was met while the bench was built, with its cause and fix.
 | the model still fitted the injection at width code 1 | model/params.py kept code 1 after the logic's reset moved to code 0 | every deck and the set take code 0 from WCODE in benches/model_runs.py |
 | the relock at tt never settled in 400 cycles | the wake transient was fitted with its end free; the wake run's drift still moves at 200 ns, so the end and the time constant traded against each other and gave -0.90 rad over 1 us about an end of +0.66 rad, far outside the lock range | the end is the wake deck's own settled frequency from a tuning run with the core on from the start, and the relock may take up to 2000 cycles, so a slow relock gives a figure |
 | the temperature fit gave +3.2 mV/C of varactor shift and -330 ppm/C, so warmer runs came out faster at a fixed code | two runs at the other temperature on a nearly straight C-V leave the shift and the drift undetermined | the shift is held at zero and the drift must meet both runs within 0.1 % |
-| the tuning run at ss, 1.14 V and -40 C decayed at the code-0 end (vtune 0.948 V) | the core's gain at slow (R14) | the runs at the other temperature sit at the middle and a quarter of the DAC's range |
+| the tuning runs at ss, 1.14 V and -40 C read 3822 and 3635 MHz against 3768 and 3709 MHz at 105 C | the tank there grows for 10 to 20 ns, and the 16 ns run was read while it grew | the runs at the other temperature last 36 ns, the frequency is read once the amplitude has reached 90 %, and they sit at the middle and a quarter of the DAC's range, away from the code-0 end |
+| the path deck's operating point failed at ss and -40 C in the bias's pnp | gmin and source stepping both failed there | 1 Tohm shunts on every node (rshunt) in the path deck |
+| at ss and -40 C the drift alone missed the two runs by 0.8 %, and the threshold shift could not meet them either | the tuning slope between the two runs doubles at -40 C (-935 against -474 MHz/V), with the swing at 0.34 to 0.41 V against 0.7 V at 105 C | the drift alone is kept and its miss printed as temperature_law_miss_pct; a miss over 2 % stops the fit |
 | the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |

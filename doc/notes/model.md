@@ -164,6 +164,20 @@ vtune come from the law before the loaded run scales it, so the injector and imp
 band 8, so that the operating point comes from the loaded law and the wake deck runs near the FTL's null. That
 change is not made yet.
 
+### 6.1 Plant sets
+
+The logic bench reads tests/cases/plant_tt.json, plant_slow.json and plant_fast.json, which `make plants` writes on
+two workers with the detector's aperture runs besides. The table below lists what each set holds.
+
+| set | block runs, CPU (s) | beta | lock range (MHz) | drift at fixed codes (ppm/C) | detector aperture |
+|---|---|---|---|---|---|
+| tt | 1071 | 0.626 | -7.94 to +11.55 | -34.1 | 0.092 ps of noise |
+| fast | 987 | 0.693 | -8.59 to +14.95 | +34.3 | no clean decision 0.30 ps from the flip, taken as noiseless |
+| slow | 998 | 0.386 | -2.56 to +9.05 | +4.7, missing the -40 C runs by 0.78 % | no clean decision 0.30 ps from the flip, taken as noiseless |
+
+The tt and fast sets were written before the tuning runs at the other temperature were lengthened to 36 ns, so
+their drift comes from 16 ns runs, and they must be written again with `make plants`.
+
 ## 7 Planted fault
 
 tests/faults/injpair_narrow_switch.patch draws both injection switches at 2.4 um instead of 24 um, and signoff/ilcm.toml

@@ -884,8 +884,8 @@ def edge_noise_deck(run, folder, name, cell, values, output, held_inputs):
 # ------------------------------------------------------------------------------
 # Edge snapshots of the path run
 # ------------------------------------------------------------------------------
-PULSE_PORTS = {"ref": "ref", "wcode0": level(WCODE, 0), "wcode1": level(WCODE, 1), "inj_en": "inj_en", "inj": "inj", "vdd": "vdd",
-               "vss": "0"}
+PULSE_PORTS = {"ref": "ref", "wcode0": level(WCODE, 0), "wcode1": level(WCODE, 1), "inj_en": "inj_en", "inj": "inj",
+               "vdd": "vdd", "vss": "0"}
 DIV32_MAP = {"ckp": "tank_p", "ckn": "tank_n", "rst": "div_rst", "ibias_qd": "ibias_qdf", "ibias_c2c": "ibias_c2cf",
              "ibias_c2cd": "ibias_c2cd"}
 
@@ -1277,7 +1277,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
     params.vtune_settle_s = wake["vtune_settle_s"]
     settled = relock_in_run(errors)
-    params.checks = {"startup_grown_s": grown, "temperature_law_miss_pct": 100 * temperature_miss, "wake_steady_drift_rad": steady_drift,
+    params.checks = {"startup_grown_s": grown, "temperature_law_miss_pct": 100 * temperature_miss,
+                     "wake_steady_drift_rad": steady_drift,
                      "wake_steady_hz": later["steady"],
                      "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift),
                      "relock_in_run_s": None if settled is None else settled - WAKE_AT,

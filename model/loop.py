@@ -183,7 +183,8 @@ def wake_drift(params, errors_s, end=None, skip=WAKE_SKIP):
                                               bounds=([-np.inf, -np.inf, 2e-9], [np.inf, np.inf, WAKE_TAU_MAX_S]))
         else:
             (amount, tau), _ = curve_fit(lambda t, amount, tau: law(t, end, amount, tau), times, drifts,
-                                         p0=(drifts[0] - end, 30e-9), bounds=([-np.inf, 2e-9], [np.inf, WAKE_TAU_MAX_S]))
+                                         p0=(drifts[0] - end, 30e-9),
+                                         bounds=([-np.inf, 2e-9], [np.inf, WAKE_TAU_MAX_S]))
     except RuntimeError as error:
         raise ValueError(f"the wake transient does not fit: {error}") from error
     return float(amount), float(tau), float(end)

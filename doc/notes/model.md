@@ -176,7 +176,9 @@ two workers with the detector's aperture runs besides. The table below lists wha
 | slow | 998 | 0.386 | -2.56 to +9.05 | +4.7, missing the -40 C runs by 0.78 % | no clean decision 0.30 ps from the flip, taken as noiseless |
 
 The tt and fast sets were written before the tuning runs at the other temperature were lengthened to 36 ns, so
-their drift comes from 16 ns runs, and they must be written again with `make plants`.
+their drift comes from 16 ns runs. A tt set written again with the current script (901 s of wall time, 1392 s of block
+CPU) gave -24.1 ppm/C and the same beta, lock range, rj_ps and relock_ns, but tests/test_logic_bench.py's
+test_ramp_profile_paces_and_hops then fails, so the committed tt set is the earlier one until that test is looked at.
 
 ## 7 Planted fault
 

@@ -26,13 +26,13 @@ The laws and their fits are listed below.
 | law | form | fitted from |
 |---|---|---|
 | tuning | 1/(2 pi f)^2 = lc_fixed + lc_step b + lc_grade b^2 + var(v) | bands 0, 4, 8, 12 and 15 at the middle of the DAC's range, and band 8 at seven vtune values |
-| temperature | f scales by (1 + drift (T - T_fit)), and var(v) shifts along vtune | band 8 at two vtune values at the far end of the temperature range |
+| temperature | f scales by (1 + drift (T - T_fit)), and var(v) shifts along vtune | band 8 at the middle and a quarter of the DAC's range, at the far end of the temperature range |
 | DAC | vtune(code) = vtune(0) plus the weight of each set bit | operating points at code 0 and each single bit; 511 and 1023 check the sum |
-| injection | step(phi) = mean + sum of cos and sin of 2k phi, k = 1 to 3 | the injector bench's phase response at the width code in use |
+| injection | step(phi) = mean + sum of cos and sin of 2k phi, k = 1 to 3 | the injector bench's phase response at width code 0, the logic's code out of reset |
 | DTC | delay linear between measured codes | ten codes: the ends of each coarse tap and the carry at 127 |
 | detector | early when div has risen by refd + offset | three bisection rounds of nine detectors |
 | path | pulse delay, div latency and DTC delay against temperature | a path deck at both temperatures |
-| wake | bias restart, oscillator start-up with the pulses, vtune hold | the bias restart deck, a wake deck of the front end, an rdac deck with 10 us of standby |
+| wake | bias restart, oscillator start-up with the pulses, the frequency's transient after it, vtune hold | the bias restart deck, a wake deck of the front end and a tuning run of the same deck with the core on from the start, an rdac deck with 10 us of standby |
 
 The bank's capacitance is quadratic in the band because its units grow with their index. The varactor's share is the
 same in every band, so one band's sweep gives it for all, kept as a table and read with monotone cubic interpolation.
@@ -92,19 +92,102 @@ Relock from standby adds the lines below, each from its own run at the corner.
 | start-up | the wake deck: time from en to 90 % of the final amplitude, with the pulses on, less the bias restart |
 | settling | the model: pulses from the grid error at the end of the start-up until it stays within 2 ps, at the worst FTL residue of -1, 0 and +1 MHz that lies inside the lock range |
 
+The oscillator's frequency still moves at the end of the 200 ns wake deck (the tank's common mode recovers slowly from
+the core's enable step, pending item gblc_enable_step). The drift that each pulse of the wake deck leaves beyond its correction is
+fitted to d_end + a exp(-t / tau), with d_end taken from a tuning run of the same deck with the core on from the
+start. The model adds a exp(-t / tau) to the FTL residue while it settles, for up to 2000 cycles.
+
 ## 5 Block runs and CPU time
 
-The bench runs its decks on four workers of one ngspice thread each, in two rounds, because the operating point of
-the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
+The bench runs its decks on two workers of one ngspice thread each (MODEL_WORKERS), in two rounds, because the
+operating point of the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
 injection response or a lock edge uses the loop run's 5 ps maximum step.
 
 | round | runs |
 |---|---|
-| first | rdac ends; ten tuning runs (20 ns each, the quaddivs loaded by 20 fF for speed); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
-| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads; the wake deck (130 ns); the impulse-sensitivity run and its eight snapshots; the three edge snapshots; then the injector sweep of 16 pulses (injector() of the injector bench) at the loaded frequency |
+| first | rdac ends; ten tuning runs (16 ns each and 36 ns at the other temperature, where ss at -40 C takes about 25 ns to grow; the quaddivs loaded by 20 fF for speed; the frequency is read once the amplitude has reached 90 %); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
+| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads, followed in the same worker by the injector sweep of 18 pulses (injector() of the injector bench) at the loaded frequency; the wake deck (200 ns) and its steady tuning run; the impulse-sensitivity run and its eight snapshots; the three edge snapshots |
 
 `make plants` also runs the detector's regeneration, dead zone and noise (aperture() and noise() of the dtc bench),
 which cost about four CPU-minutes and are left out of the bench.
+
+## 6 Runs at the corners
+
+Every figure below comes from the model fitted to schematic block runs, with `signoff sim signoff/ilcm.toml model
+--corner CORNER` from the worktree's root on two workers (MODEL_WORKERS=2). Wall and CPU are those of the whole
+command, and the block runs' own CPU is the sum of ngspice's analysis times.
+
+| figure | tt | fast | slow |
+|---|---|---|---|
+| wall time (s) | 533 | 535 | 455 |
+| CPU of the command (s) | 977 | 980 | 831 |
+| block runs, CPU (s) | 958 | 962 | 811 |
+| beta at zero offset | 0.626 | 0.693 | 0.386 |
+| lock range (MHz) | -7.94 to +11.55 | -8.59 to +14.95 | -2.56 to +9.05 |
+| rj_ps | 1.262 | 1.062 | 2.480 |
+| reference (ps) | 0.262 | 0.282 | 0.192 |
+| pulsegen (ps) | 0.021 | 0.019 | 0.024 |
+| oscillator (ps) | 1.233 | 1.021 | 2.470 |
+| dividers (ps) | 0.055 | 0.042 | 0.073 |
+| FTL dither (ps) | 0.018 | 0.067 | 0.066 |
+| relock_ns | 552 | 51.2 | 72.0 |
+| bias (ns) | 13.7 | 10.0 | 20.7 |
+| vtune (ns) | 0 | 0 | 0 |
+| start-up (ns) | 18.3 | 17.1 | 19.2 |
+| injection settling (ns) | 520 | 24 | 32 |
+| grid error after start-up (ps) | +37.2 | -3.0 | -8.3 |
+| wake transient, amount (MHz) and time constant (ns) | +0.97, 1000 | +0.64, 1000 | none (5 ns, no amount) |
+| wake deck's last error (ps) and its last move (ps a pulse) | 8.2, -0.75 | 7.7, -0.03 | -61, slipping |
+
+The jitter row is met at tt and fast and missed at slow, and the oscillator's line is nearly all of it at every
+corner. At slow the pulse holds the oscillator less (beta 0.39, R14), so the injection's high-pass corner falls and
+more of the oscillator's noise passes. The relock row is missed at tt.
+There the start-up error of 37 ps alone settles in 5 pulses at every residue, with beta 0.63 and the residues well
+inside the lock range, so neither beta, nor the lock range, nor the start offset is the cause. The cause is the
+frequency's transient after the wake. In the wake deck each pulse's drift beyond its correction went from -4.3 to
+-2.0 MHz over 20 pulses and was still moving at the end, while the same deck with the core on from the start settled
+at -4.26 MHz. An exponential about that end cannot follow a drift that moves away from it, so the fit takes the
+1 us bound, and the model carries about 1 MHz of extra offset for hundreds of cycles (65 cycles at the -1 MHz
+residue). The transistor wake deck agrees that the relock is slow, because its error was 8.2 ps and still moving
+0.75 ps a pulse after 200 ns. The fix belongs to the core's enable (gblc_enable_step), not to the model. The figure
+itself rests on the 1 us bound of the transient and must be taken as a lower bound of the time that the wake deck
+shows, not as an estimate.
+
+At fast the start-up error is only -3 ps and the transient is small, so the relock settles in 3 pulses. The
+transistor wake deck there ends 7.7 ps late and still moving 0.03 ps a pulse, which is the locked error of its own
+-3.5 MHz offset, not of the FTL's residue that the model takes.
+
+At slow the wake deck runs 5.53 MHz below 32 x f_ref, outside the lock range, and slips half a cycle every 6 or 7 pulses, so
+its drift cannot be fitted and the 72 ns of the model rests on the FTL's residue alone. The second round's band and
+vtune come from the law before the loaded run scales it, so the injector and impulse-sensitivity decks run 4.4 to
+6.5 MHz below the target and the wake deck 3.5 to 5.5 MHz below it, at every corner. The loaded run must move into the first round at
+band 8, so that the operating point comes from the loaded law and the wake deck runs near the FTL's null. That
+change is not made yet.
+
+### 6.1 Plant sets
+
+The logic bench reads tests/cases/plant_tt.json, plant_slow.json and plant_fast.json, which `make plants` writes on
+two workers with the detector's aperture runs besides. The table below lists what each set holds.
+
+| set | block runs, CPU (s) | beta | lock range (MHz) | drift at fixed codes (ppm/C) | detector aperture |
+|---|---|---|---|---|---|
+| tt | 1071 | 0.626 | -7.94 to +11.55 | -34.1 | 0.092 ps of noise |
+| fast | 987 | 0.693 | -8.59 to +14.95 | +34.3 | no clean decision 0.30 ps from the flip, taken as noiseless |
+| slow | 998 | 0.386 | -2.56 to +9.05 | +4.7, missing the -40 C runs by 0.78 % | no clean decision 0.30 ps from the flip, taken as noiseless |
+
+The tt and fast sets were written before the tuning runs at the other temperature were lengthened to 36 ns, so
+their drift comes from 16 ns runs. A tt set written again with the current script (901 s of wall time, 1392 s of block
+CPU) gave -24.1 ppm/C and the same beta, lock range, rj_ps and relock_ns, but tests/test_logic_bench.py's
+test_ramp_profile_paces_and_hops then fails, so the committed tt set is the earlier one until that test is looked at.
+
+## 7 Planted fault
+
+tests/faults/injpair_narrow_switch.patch draws both injection switches at 2.4 um instead of 24 um, and signoff/ilcm.toml
+aims it at the jitter row. With the patch applied to a copy of the tree, `signoff sim signoff/ilcm.toml model --corner
+tt` (472 s) stopped after the injector sweep: every pulse advanced the oscillator by 7 to 23 degrees, the fitted
+response never crosses zero, and the lock range is -7.84 to -3.58 MHz (the injector's own lock edges from the same
+run are -8.08 and -2.47 MHz). The pulse then cannot hold the oscillator at the FTL's null, and neither row is
+measured, so both fail. Without the patch the jitter row is met at tt (1.262 ps).
 
 ## 8 Failures met
 
@@ -122,3 +205,10 @@ Each failure below was met while the bench was built, with its cause and fix.
 | the model relocked in 2 pulses where the transistor wake run took about 8 | after the wake the oscillator's frequency settles for tens of ns (tank common mode, core bias), which a drift of 2 ps a cycle turns into a lasting error | the wake run is 130 ns long, and the drift over the pulse correction is fitted to an exponential that the relock iteration carries |
 | the rdac transfer was read wrongly | the segment-end interpolation of the two-level string did not fit the new R-2R ladder | code 0 and each single bit, summed, with 511 and 1023 as checks |
 | the bench took 23 CPU-minutes at tt | the detector's aperture runs, a 12-pulse injector sweep with its own free run, and 13 tuning runs | aperture left to `make plants`, the injector on the loaded law's frequency, 10 shorter tuning runs |
+| the model still fitted the injection at width code 1 | model/params.py kept code 1 after the logic's reset moved to code 0 | every deck and the set take code 0 from WCODE in benches/model_runs.py |
+| the relock at tt never settled in 400 cycles | the wake transient was fitted with its end free; the wake run's drift still moves at 200 ns, so the end and the time constant traded against each other and gave -0.90 rad over 1 us about an end of +0.66 rad, far outside the lock range | the end is the wake deck's own settled frequency from a tuning run with the core on from the start, and the relock may take up to 2000 cycles, so a slow relock gives a figure |
+| the temperature fit gave +3.2 mV/C of varactor shift and -330 ppm/C, so warmer runs came out faster at a fixed code | two runs at the other temperature on a nearly straight C-V leave the shift and the drift undetermined | the shift is held at zero and the drift must meet both runs within 0.1 % |
+| the tuning runs at ss, 1.14 V and -40 C read 3822 and 3635 MHz against 3768 and 3709 MHz at 105 C | the tank there grows for 10 to 20 ns, and the 16 ns run was read while it grew | the runs at the other temperature last 36 ns, the frequency is read once the amplitude has reached 90 %, and they sit at the middle and a quarter of the DAC's range, away from the code-0 end |
+| the path deck's operating point failed at ss and -40 C in the bias's pnp | gmin and source stepping both failed there | 1 Tohm shunts on every node (rshunt) in the path deck |
+| at ss and -40 C the drift alone missed the two runs by 0.8 %, and the threshold shift could not meet them either | the tuning slope between the two runs doubles at -40 C (-935 against -474 MHz/V), with the swing at 0.34 to 0.41 V against 0.7 V at 105 C | the drift alone is kept and its miss printed as temperature_law_miss_pct; a miss over 2 % stops the fit |
+| the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |

@@ -5,8 +5,11 @@
 """The bench script of the loop and the model."""
 
 import argparse
+import dataclasses
 import os
 import sys
+import time
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +24,7 @@ from loop_runs import F_TARGET, LEAVES, MAX_STEP, T_REF, Run  # noqa: E402,F401
 
 PRESETS = (2e6, -2e6)              # settling runs of the loop bench
 NULL_PRESETS = (0.0, -0.5e6)       # settling runs near the FTL's null
-WORKERS = int(os.environ.get("LOOP_WORKERS", "4"))
+WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 
 # the 40-cycle transistor run
 LONG_CYCLES = 40
@@ -93,19 +96,51 @@ def settle_figures(figures, results, both_signs=True):
 # ------------------------------------------------------------------------------
 
 def loop(run, plot_path=None):
-    """Two-run form: block runs, both settling runs and the transistor run."""
-    seed, skips = loop_runs.settle_plan()
-    blocks = loop_runs.block_runs(run, PRESETS, loop_runs.HELD_EDGES)
+    """Two-run form: block runs, both settling runs and the transistor run.
 
-    def settling():
-        return [loop_runs.settle(run, blocks, offset, seed) for offset in PRESETS]
+    The transistor run sets the bench's time, so it starts as soon as the tuning runs
+    have placed its codes, from the fit's tuning law and DAC transfer alone, while
+    the rest of the fit goes on. Its DTC preset is the segment's middle, since over
+    its ten cycles the detector moves nothing that it measures. The settling runs
+    wait for the whole fit.
+    """
+    seed, skips = loop_runs.settle_plan()
+    start = time.monotonic()
+    marks = {}
+    law, tuned = Future(), Future()
+
+    def fitting():
+        try:
+            params = loop_runs.fit(run, on_law=law.set_result)
+        except BaseException as error:
+            if not law.done():
+                law.set_exception(error)
+            raise
+        marks["fit"] = time.monotonic() - start
+        return params
 
     def transistors():
-        return loop_runs.transistor(run, blocks)
+        try:
+            blocks = loop_runs.tuned_blocks(run, law.result(), PRESETS, loop_runs.HELD_EDGES)
+        except BaseException as error:
+            tuned.set_exception(error)
+            raise
+        marks["tuned"] = time.monotonic() - start
+        tuned.set_result(blocks)
+        result = loop_runs.transistor(run, blocks, dtc=loop_runs.DTC_MID)
+        marks["transistor"] = time.monotonic() - start
+        return result
 
-    settled, result = run.parallel([(settling, ()), (transistors, ())])
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        fitted = executor.submit(fitting)
+        transistor_run = executor.submit(transistors)
+        blocks = dataclasses.replace(tuned.result(), params=fitted.result())
+        settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in PRESETS])
+        marks["settled"] = time.monotonic() - start
+        result = transistor_run.result()
 
     figures = block_figures(blocks)
+    figures.update({f"wall_{key}_s": value for key, value in marks.items()})
     figures.update({"settle_lfsr_seed": seed, "settle_skips": len(skips),
                     "transistor_dtc_preset": result["presets"].dtc,
                     "transistor_offset_mhz": blocks.offset(0.0) / 1e6})

@@ -59,8 +59,9 @@ JUDGED = 10
 DTC_MID = 640              # middle of a DTC segment, away from its ends
 
 # transistor run
-STEP_EDGE = 5
+STEP_EDGE = 4
 AFTER_STEP = 10
+LAST_PULSE = 0.75e-9       # stop after the last edge, past its pulse
 
 # wrdata keeps six digits by default, which is a picosecond at 300 ns
 WRITE = ("set wr_singlescale", "set numdgt=12")
@@ -97,11 +98,14 @@ class Run:
     def path(self, name):
         return self.folder / name
 
-    def simulate(self, deck, name):
-        """One deck in a free worker folder; its data files go to the run folder."""
+    def simulate(self, deck, name, priority=1):
+        """One deck in a free worker folder; its data files go to the run folder.
+
+        The loop's own runs go ahead of the model's fit when both wait for a slot.
+        """
         worker = self.pool.get()
         try:
-            text = spice.run(deck, worker, name=name)
+            text = spice.run(deck, worker, name=name, priority=priority)
         finally:
             self.pool.put(worker)
         self.record(name, text)
@@ -121,7 +125,9 @@ class Run:
 
 
 def setup(bench, corner, folder=None, workers=2):
+    """The run folder, with every pool of the bench sharing workers slots."""
     folder, corner, vdd = spice.bench_folder(bench, corner, LEAVES, folder)
+    spice.limit(workers)
     return Run(folder=folder, corner=corner, vdd=vdd, workers=workers)
 
 
@@ -431,13 +437,28 @@ def tune(run, blocks, offsets):
     return blocks
 
 
-def block_runs(run, offsets, release_edge):
-    """The model's fit at this corner without its noise runs, tuning runs about the
-    presets, and the presets from both."""
+def reset_wcode(path=ROOT / "rtl" / "ilcm_ctrl.sv"):
+    """The pulse width code that the logic leaves reset with."""
+    match = re.search(r"parameter\s+int\s+RESET_WCODE\s*=\s*(\d+)", Path(path).read_text())
+    if not match:
+        raise BenchError(f"{path}: no RESET_WCODE")
+    return int(match.group(1))
+
+
+def fit(run, on_law=None):
+    """The model's fit at this corner, without its noise and start-up runs, at the
+    logic's width code."""
     import model_runs
-    params = model_runs.fit(run, noise=False, workers=run.workers)
+    params = model_runs.fit(run, noise=False, workers=run.workers, wcode=reset_wcode(), on_law=on_law,
+                            startup=False)
     for name, cpu, steps in params.runs:
         run.records.append((f"fit {name}", float(cpu), int(steps)))
+    return params
+
+
+def tuned_blocks(run, params, offsets, release_edge):
+    """Tuning runs about the presets from a fitted tuning law and DAC transfer, and the
+    presets from them."""
     offsets = sorted(set(offsets) | {0.0})
     band, codes = choose_codes(params, offsets)
     tank_cm = tank_level(run, band, codes[0.0][1])
@@ -446,6 +467,11 @@ def block_runs(run, offsets, release_edge):
     _, blocks.codes = choose_codes(params, offsets, law=lambda band, vtune: np.polyval(blocks.local, vtune),
                                    bands=[blocks.band])
     return blocks
+
+
+def block_runs(run, offsets, release_edge):
+    """The model's fit, then tuning runs about the presets and the presets from both."""
+    return tuned_blocks(run, fit(run), offsets, release_edge)
 
 
 # ------------------------------------------------------------------------------
@@ -848,18 +874,21 @@ def transistor_dtc(blocks):
 
 
 def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=AFTER_STEP,
-               seed=None, track_cycle=1, name="transistor"):
-    """Every block as transistors, a reference step at step_edge, then after cycles."""
+               seed=None, track_cycle=1, name="transistor", dtc=None):
+    """Every block as transistors, a reference step at step_edge, then after cycles.
+
+    dtc presets the DTC's code, by default from the model's path.
+    """
     code, vtune = blocks.codes[preset]
     cycles = cycles or step_edge + after + 1
     active = cycles - HELD_EDGES
     if seed is None:
         seed, _ = choose_seed(active, 0, 0, decided=0, track=track_cycle)
-    presets = Presets(band=blocks.band, dac=code, frac=2 ** (frac_bits() - 1), dtc=transistor_dtc(blocks),
-                      lfsr=seed, wcode=blocks.params.wcode, div_release=blocks.release_edge - HELD_EDGES,
-                      track_cycle=track_cycle)
+    presets = Presets(band=blocks.band, dac=code, frac=2 ** (frac_bits() - 1),
+                      dtc=transistor_dtc(blocks) if dtc is None else dtc, lfsr=seed, wcode=blocks.params.wcode,
+                      div_release=blocks.release_edge - HELD_EDGES, track_cycle=track_cycle)
     edges = reference_edges(cycles + 1, step_edge, STEP)
-    stop = edges[cycles - 1] + blocks.params.pulse_delay_s + 2 * T_OSC
+    stop = edges[cycles - 1] + LAST_PULSE
     run.simulate(transistor_deck(run, name, presets, blocks.tank_cm, edges, stop), name)
     time, signals = read_table(run.path(name + ".txt"), 7)
     waves = {key: signals[:, index] for index, key in

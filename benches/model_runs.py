@@ -15,7 +15,7 @@ import shutil
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -958,21 +958,30 @@ class Fitter:
         self.temp_c = float(spice.CORNERS.get(run.corner, {}).get("temp", 27.0)) if not getattr(run, "temp_c", None) \
             else run.temp_c
 
-    def simulate(self, tasks):
-        """tasks: {name: function(folder, simulate)}; simulate(deck, name) runs one deck."""
-        results = {}
+    def simulate(self, tasks, early=None):
+        """tasks: {name: function(folder, simulate)}; simulate(deck, name) runs one deck.
 
-        def one(item):
-            name, function = item
+        early: (names, function) starts those tasks first and calls function(results)
+        as soon as they are done, while the others go on.
+        """
+        results = {}
+        names, ready = early or ((), None)
+        order = [name for name in tasks if name in names] + [name for name in tasks if name not in names]
+
+        def one(name):
             folder = self.pool.take()
             try:
-                return name, function(folder, lambda deck, deck_name: self.pool.deck(folder, deck, deck_name))
+                return tasks[name](folder, lambda deck, deck_name: self.pool.deck(folder, deck, deck_name))
             finally:
                 self.pool.give(folder)
 
         with ThreadPoolExecutor(max_workers=self.pool.count) as executor:
-            for name, value in executor.map(one, tasks.items()):
-                results[name] = value
+            futures = {executor.submit(one, name): name for name in order}
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+                if ready and all(name in results for name in names):
+                    ready(results)
+                    ready = None
         return results
 
 
@@ -1023,12 +1032,15 @@ def operating_point(params, target=None):
     return best[0], best[1]
 
 
-def fit(run, noise=True, workers=WORKERS, aperture=False):
+def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=None, startup=True):
     """Block runs at run.corner and the model's parameters fitted to them.
 
     noise adds the impulse-sensitivity and .noise runs that the jitter lines need;
     aperture adds the detector's regeneration, dead zone and noise runs, which cost
-    about four CPU-minutes and are left to the make targets.
+    about four CPU-minutes and are left to the make targets. wcode sets the pulse
+    width code of the injection runs. on_law(params) is called with the tuning law and
+    the DAC's transfer alone as soon as their runs are done, before the other runs end.
+    Without startup, the wake figures keep their defaults.
     """
     fitter = Fitter(run, workers)
     vdd = run.vdd
@@ -1119,21 +1131,33 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
             return noise_spectrum(folder / "vtune_noise.txt")
 
         tasks.update({"coil_noise": coil_task, "vtune_noise": vtune_task})
-    first = fitter.simulate(tasks)
+    def law_params(found):
+        points = [(band, vtune, found[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan
+                  if temp is None]
+        law = fits.fit_tuning(points, TUNE_BAND, middle)
+        fit_error = law.pop("fit_error_pct")
+        dac_codes, dac_vtune, _ = found["rdac"]
+        params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
+                            temp_c=temp_c, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
+        if wcode is not None:
+            params.wcode = wcode
+        return params, fit_error
+
+    early = None
+    if on_law:
+        names = [("tune", band, round(vtune, 6), temp) for band, vtune, temp in plan if temp is None] + ["rdac"]
+        early = (names, lambda found: on_law(law_params(found)[0]))
+    first = fitter.simulate(tasks, early)
 
     # tuning law and drift
     points_tuning = [(band, vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan]
-    law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None], TUNE_BAND,
-                          middle)
-    fit_error = law.pop("fit_error_pct")
-    dac_codes, dac_vtune, dac_misses = first["rdac"]
-    params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
-                        temp_c=temp_c, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
+    params, fit_error = law_params(first)
+    dac_misses = first["rdac"][2]
     hot = [(vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan if temp is not None]
     params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
 
     # DAC settling and hold
-    lsb = abs(dac_vtune[-1] - dac_vtune[0]) / 1023
+    lsb = abs(params.dac_vtune[-1] - params.dac_vtune[0]) / 1023
     wake = rdac_wake(first["rdac_wake"], lsb)
     params.vtune_tau_s = params.band_tau_s = wake["vtune_tau_s"]
     params.standby_vtune_drift_v = wake["standby_vtune_drift_v"]
@@ -1182,7 +1206,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         simulate(tune_deck(run, folder, band, vtune, name, lanes=True, div32=True), name)
         return settled_frequency(folder / f"{name}.txt")[0]
 
-    second = {"loaded": loaded_task, "startup": startup_task}
+    second = {"loaded": loaded_task, "startup": startup_task} if startup else {"loaded": loaded_task}
     if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
@@ -1235,29 +1259,34 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     landing0 = laws.lock_point(params)
     if landing0 is None:
         raise RunError("the fitted phase response never holds the oscillator")
-    data = later["startup"]
-    grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
-    params.startup_s = max(grown - params.bias_restart_s, 0.0)
-    params.startup_error_s = errors[0][1]
-    params.wake_drift_rad, params.wake_drift_tau_s, steady_drift = loop.wake_drift(params, [e for _, e in errors])
-    law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
     params.vtune_settle_s = wake["vtune_settle_s"]
-    settled = relock_in_run(errors)
-    params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
-                     "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift), "relock_in_run_s": None if settled is None else settled - WAKE_AT,
-                     "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
-                     "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
-                     "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
-                                  "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
-                                  "dip_pct": injection.dip_pct},
-                     "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
-                     "detector": window if not aperture or "failed" in window else
-                     {"tau_s": window["tau"], "window_s": window["window"], "dead_zone_s": window["dead_zone"],
-                      "noise_s": detector_noise["seconds"]},
-                     "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
-                     "tuning_points": [list(point) for point in points_tuning], "loaded_scale": scale,
-                     "path": {key: value for key, value in here.items() if key != "snapshot"},
-                     "path_other": there, "other_temp_c": other}
+    params.checks = {}
+    if startup:
+        data = later["startup"]
+        grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
+        params.startup_s = max(grown - params.bias_restart_s, 0.0)
+        params.startup_error_s = errors[0][1]
+        params.wake_drift_rad, params.wake_drift_tau_s, steady_drift = loop.wake_drift(params,
+                                                                                      [e for _, e in errors])
+        law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
+        settled = relock_in_run(errors)
+        params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
+                         "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift),
+                         "relock_in_run_s": None if settled is None else settled - WAKE_AT,
+                         "startup_errors_s": [error for _, error in errors]}
+    params.checks |= {"tuning_fit_error_pct": fit_error,
+                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
+                      "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
+                                   "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
+                                   "dip_pct": injection.dip_pct},
+                      "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
+                      "detector": window if not aperture or "failed" in window else
+                      {"tau_s": window["tau"], "window_s": window["window"], "dead_zone_s": window["dead_zone"],
+                       "noise_s": detector_noise["seconds"]},
+                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
+                      "tuning_points": [list(point) for point in points_tuning], "loaded_scale": scale,
+                      "path": {key: value for key, value in here.items() if key != "snapshot"},
+                      "path_other": there, "other_temp_c": other}
     if noise:
         phases, sensitivity, spectra, period = later["isf"]
         f_osc = 1.0 / period

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,7 +128,51 @@ def includes(folder):
     return "\n".join(lines)
 
 
-def run(deck, folder, name="deck", timeout=None):
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Slots:
+    """A count of ngspice runs that may go at once, shared by every pool of a bench.
+
+    A waiting run of higher priority takes the next free slot before any of lower
+    priority, so that a bench's critical path is not queued behind its side runs.
+    """
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError("at least one slot")
+        self.free = count
+        self.waiting = {}
+        self.condition = threading.Condition()
+
+    def first(self, priority):
+        return self.free > 0 and not any(level > priority and count for level, count in self.waiting.items())
+
+    def acquire(self, priority=0):
+        with self.condition:
+            self.waiting[priority] = self.waiting.get(priority, 0) + 1
+            self.condition.wait_for(lambda: self.first(priority))
+            self.waiting[priority] -= 1
+            self.free -= 1
+
+    def release(self):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
+
+
+SLOTS = None
+
+
+def limit(count):
+    """Let at most count runs go at once from here on; None lifts the limit."""
+    global SLOTS
+    SLOTS = Slots(count) if count else None
+    return SLOTS
+
+
+def run(deck, folder, name="deck", timeout=None, priority=0):
     """Run one deck in batch mode, one thread, and return its log text."""
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
@@ -136,9 +181,16 @@ def run(deck, folder, name="deck", timeout=None):
     env["PDK"] = "ihp-sg13g2"
     env.setdefault("PDK_ROOT", str(KIT.parent))
     env["OMP_NUM_THREADS"] = "1"
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    slots = SLOTS
+    if slots:
+        slots.acquire(priority)
+    try:
+        with open(folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    finally:
+        if slots:
+            slots.release()
     text = (folder / f"{name}.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"(^|\s)(error|fatal)\b|doAnalyses: |simulation\(s\) aborted|measure.*failed",

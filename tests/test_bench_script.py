@@ -226,3 +226,67 @@ def test_long_run_seed_keeps_its_skips_clear_of_the_judged_window():
     seed, skips = loop_runs.choose_seed(active, ilcm_bench.LONG_FIRST_SKIP,
                                         active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER, track=ilcm_bench.LONG_TRACK)
     assert len(skips) == 2 and max(skips) <= active - loop_runs.JUDGED - loop_runs.SETTLE_RECOVER
+
+
+# Width code of the runs
+
+def test_width_code_is_read_from_the_logic(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module c #(\n    parameter int RESET_BAND = 7,\n    parameter int RESET_WCODE        = 2,\n")
+    assert loop_runs.reset_wcode(source) == 2
+    assert loop_runs.reset_wcode() in range(4)
+
+
+def test_logic_without_a_width_code_fails(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module c #(parameter int RESET_BAND = 7);\n")
+    with pytest.raises(loop_runs.BenchError):
+        loop_runs.reset_wcode(source)
+
+
+# Early results of the fit
+
+class FakePool:
+    count = 2
+
+    def take(self):
+        return "folder"
+
+    def give(self, folder):
+        pass
+
+    def deck(self, folder, deck, name):
+        return ""
+
+
+def test_fit_hands_on_its_early_results_before_the_rest_ends():
+    import threading
+    import model_runs
+    fitter = model_runs.Fitter.__new__(model_runs.Fitter)
+    fitter.pool = FakePool()
+    told = threading.Event()
+    seen = {}
+
+    def late(folder, simulate):
+        return told.wait(5)
+
+    def ready(results):
+        seen.update(results)
+        told.set()
+
+    tasks = {"late": late, "law": lambda folder, simulate: 1, "dac": lambda folder, simulate: 2}
+    results = fitter.simulate(tasks, (["law", "dac"], ready))
+    assert seen == {"law": 1, "dac": 2}
+    assert results == {"late": True, "law": 1, "dac": 2}
+
+
+def test_failed_early_task_fails_the_fit():
+    import model_runs
+    fitter = model_runs.Fitter.__new__(model_runs.Fitter)
+    fitter.pool = FakePool()
+
+    def broken(folder, simulate):
+        raise model_runs.RunError("no data")
+
+    with pytest.raises(model_runs.RunError):
+        fitter.simulate({"law": broken, "other": lambda folder, simulate: 0}, (["law"], lambda found: None))

@@ -41,3 +41,58 @@ def test_parents_come_from_cells_only_when_missing(tmp_path):
     assert ".include cells.spice" in lines
     assert not any(line.endswith("/vco.sp") for line in lines)
     assert any(line.endswith("/coil.sp") for line in lines)
+
+
+# Shared run slots
+
+def test_slots_hold_the_count():
+    import threading
+    import time
+    slots = spice.Slots(2)
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def job():
+        slots.acquire()
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        slots.release()
+
+    threads = [threading.Thread(target=job) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert peak[0] == 2
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_waiting_run_of_higher_priority_goes_first(first, second):
+    import threading
+    import time
+    slots = spice.Slots(1)
+    slots.acquire()
+    order = []
+
+    def job(priority):
+        slots.acquire(priority)
+        order.append(priority)
+        slots.release()
+
+    threads = []
+    for priority in (first, second):
+        threads.append(threading.Thread(target=job, args=(priority,)))
+        threads[-1].start()
+        time.sleep(0.05)
+    slots.release()
+    for thread in threads:
+        thread.join()
+    assert order == [1, 0]
+
+
+def test_no_slot_fails():
+    with pytest.raises(ValueError):
+        spice.Slots(0)

@@ -44,8 +44,9 @@ def grid_errors(osc_rises, pulse_times, ref_edges, multiple=32):
 
     For each pulse, the last oscillator rising crossing before it is compared with the
     nearest point of the grid that the latest reference edge spans (ref edge plus
-    whole oscillator periods). Returns one error per pulse, in seconds, wrapped into
-    half an oscillator period.
+    whole oscillator periods). Returns one error per pulse, in seconds: the first
+    wrapped into half an oscillator period, each later one the value nearest to the
+    one before, so that a lock near the wrap does not split a step response.
     """
     osc_rises = np.asarray(osc_rises, dtype=float)
     pulse_times = np.asarray(pulse_times, dtype=float)
@@ -62,7 +63,7 @@ def grid_errors(osc_rises, pulse_times, ref_edges, multiple=32):
             raise MeasureError(f"no oscillator crossing or reference edge before the pulse at {pulse:.4g} s")
         offset = before[-1] - edges[-1]
         errors.append(offset - step * np.round(offset / step))
-    return np.array(errors)
+    return np.unwrap(np.array(errors), period=step)
 
 
 def peak_to_peak(errors, last):

@@ -87,6 +87,17 @@ def test_grid_error_wraps_into_half_a_period():
     assert errors == pytest.approx(np.full(10, -110e-12), abs=1e-16)
 
 
+@pytest.mark.parametrize("late", [np.array([95, 100, 110, 115, 120, 110, 100, 105, 112, 118]) * 1e-12,
+                                  np.array([-135, -140, -150, -155, -160, -150, -140, -145, -152, -158]) * 1e-12])
+def test_grid_error_follows_a_lock_across_the_wrap(late):
+    rises, pulses, ref = grid_case(late, pulse_delay=200e-12)
+    errors = measure.grid_errors(rises, pulses, ref)
+    expected = 20e-12 + late
+    expected -= 250e-12 * np.round(expected[0] / 250e-12)
+    assert errors == pytest.approx(expected, abs=1e-16)
+    assert np.ptp(errors) < 30e-12
+
+
 def test_grid_without_a_crossing_fails():
     with pytest.raises(measure.MeasureError):
         measure.grid_errors([5e-9], [1e-9, 9e-9], [0.0, 8e-9])

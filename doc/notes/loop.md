@@ -4,24 +4,30 @@
 
 The loop bench (benches/ilcm_bench.py, role loop, with its runs in benches/loop_runs.py) judges the closed loop at one
 corner in the specification's two-run form, because the whole transistor loop does not fit 30 minutes a corner. It
-first makes the model's block runs and fits at the corner (benches/model_runs.py, fit without its noise runs), then a
+first makes the model's block runs and fits at the corner (benches/model_runs.py, fit without its noise and start-up runs), then a
 settling run at each of two preset offsets with a behavioural tank and dividers, and a transistor run of every block
 as transistors. Both kinds of run close the loop through the control logic in d_cosim (Icarus). Nothing is cached
 or shared between corners or benches, and every printed figure names its run by its prefix (block_, settle_,
 transistor_) or is one of the six figures that the limits judge. The CPU time and step count of every run are
 printed with it.
 
-The runs of one corner are listed below in the order the script makes them. The tuning runs of one round, the two
-settling runs and the transistor run go to parallel worker folders (four by default, LOOP_WORKERS sets the count),
-each ngspice on one thread.
+The runs of one corner are listed below. Every ngspice run of the bench takes one of three slots (LOOP_WORKERS sets
+the count), each on one thread, and the fit's pools and the loop's own share them.
 
 | run | deck | gives |
 |---|---|---|
-| fit (model_runs.fit) | the model's tuning, rdac, DTC, detector, path, injection and start-up runs | the tuning law, DAC transfer, phase response, pulse lag, DTC delays, detector offset and divider latency |
+| fit (model_runs.fit) | the model's tuning, rdac, DTC, detector, path and injection runs, at the logic's reset width code (RESET_WCODE, 0) | the tuning law, DAC transfer, phase response, pulse lag, DTC delays, detector offset and divider latency |
 | tank_op | front end, operating point | the tank's common mode, for the start-up kick |
 | tune_bB_vV (four to ten) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
 | settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
-| transistor | cells/ilcm.sp with the logic, 16 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
+| transistor | cells/ilcm.sp with the logic, 18 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
+
+The transistor run sets the bench's time, so it is started as early as its inputs allow. The fit runs its tuning and
+DAC runs first and hands the tuning law and the DAC's transfer on as soon as they are done (about 1 minute at tt).
+tank_op and the tuning runs then place the band and DAC codes, and the transistor run starts on them (about 4 minutes
+in), while the fit's other runs go on in the other slots. The settling runs wait for the whole fit, since they need
+the phase response. A waiting run of the loop's own takes the next free slot ahead of the fit's. The fit leaves out
+its 200 ns start-up run, which only the model bench's wake figures need.
 
 The front end (cells/frontend.sp) is the IP less rdac, dtc and bbpd: bias, vco, pulsegen, both quaddivs, the four
 lane buffers and div32 with their wire loads. The tuning runs and the top (cells/ilcm.sp) both instantiate it, so no
@@ -65,13 +71,18 @@ the preset offset rather than the lock.
 
 The transistor run is cells/ilcm.sp with every block as transistors and the logic in d_cosim. The tank starts from
 the same kick as the tuning runs and the first reference edge is at 2 ns. The wrapper holds edges 0 and 1 with
-injection on, div is released on edge 2 and decisions start on edge 3. Five pulses pull the tank in before the
-reference steps 20 ps late at edge 5, and the run ends just after the pulse of edge 15. transistor_preroll_change_ps
-prints how much the error still moved between edges 3 and 4. The seed puts no skip inside the run, and the DTC
-preset comes from the model's path (lock phase, divider latency and detector offset), taking the tank crossing
-that puts the threshold nearest the DTC's middle, since which crossing the release picks is not known before the
-run. transistor_threshold_miss_ps prints how far the threshold lay from div at the last edge. Over ten cycles only
-the injection moves the tank, so the detector plays no part in the run's figures.
+injection on, div is released on edge 2 and decisions start on edge 3. Seven pulses pull the tank in before the
+reference steps 20 ps late at edge 7, and the run ends 0.75 ns after edge 17, past its pulse.
+transistor_preroll_change_ps prints how much the error still moved between edges 5 and 6. The pull-in itself takes
+three pulses, but the lock point creeps with the oscillator's start-up tail (section 3), and at tt it moved 10 ps
+between edges 3 and 8, so a step at edge 4 measured the creep rather than the correction.
+
+The seed puts no skip inside the run, so the FTL makes no decision. The DTC is preset to the middle of a segment
+(640), because the model's path that would place it comes from the phase response, which the fit has not finished
+when the run starts. The align loop then walks the DTC one code a cycle, and transistor_threshold_miss_ps prints how
+far the threshold lay from div at the last edge. Over ten cycles only the injection moves the tank, so the detector
+plays no part in the run's figures. The 40-cycle run (`make loop-long`) still takes its DTC preset from the model's
+path.
 
 Logic outputs pass an inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the logic's own
 supply, so power_mw holds the IP alone. Bridge and d_cosim delays are 1 ps.
@@ -105,43 +116,55 @@ the script are tested in tests/test_bench_script.py.
 | the settling run took 620 steps a cycle, against 390 without the kick's nodes | the pulse integrators' reset of 200 ps; a 20 ps one behind a sharper gate took 1570 | a 1 ns reset, gated by the pulse weight: 430 steps a cycle |
 | the bench's own injection fit and the model's fitted the same response twice | the two-run form was built before the model's fit landed | the settling and transistor runs take the model's fit; only the local tuning law about the presets is the bench's own |
 | every figure of a run past 100 ns was read from times rounded to 1 ps, and the settling run's crossings failed on repeated times | wrdata writes six digits unless told otherwise | numdgt=12 in every deck that writes data |
-| the +2 MHz settling run's FTL raised the DAC on its first decision (ftl_sign 0 at tt) | div lands about 1.8 ns after the reference, after that edge's pulse. The FTL decision two edges after a skip therefore reads the tank after the first pulse that follows the skip, which has taken back half of d at β near 0.5, and the align decision on the edge between has moved the DTC two codes toward the drift | not fixed here: the decision one edge after the skip, read before the align loop acts on it, carries the whole d (rtl/ilcm_ctrl.sv) |
+| the +2 MHz settling run's FTL raised the DAC on its first decision (ftl_sign 0 at tt) | div lands about 1.8 ns after the reference, after that edge's pulse. The FTL decision two edges after a skip therefore reads the tank after the first pulse that follows the skip, which has taken back half of d at β near 0.5, and the align decision on the edge between has moved the DTC two codes toward the drift | the FTL decides on the sample of the skipped edge (skip_pipe[1] in rtl/ilcm_ctrl.sv, and model/loop.py likewise) |
 | the transistor run's error still moved 6 ps a cycle before the step, and step_left_pct and model_agree_pct read 67 % | the front end's free-running frequency at band 7 and 0.776 V rose from 3.984 to 4.008 GHz over the first 120 ns at tt and still moved 0.2 MHz every 8 ns after 100 ns. The Gm-cell's PMOS source (psrc) crept with it while vcm and nsrc had settled by 30 ns | not fixed here: the oscillator's start-up tail. transistor_preroll_change_ps shows how far the run is from lock at the step |
 
 ## 4 Results
 
-The figures below come from one hand run at tt on the schematic cells of this branch after its last merge of main,
-with the bench's script as it stands. The model's fit in main stops at tt on these cells (its tuning law misses a
-point by 0.29 %, and the injector deck that it calls lacks the bias's vref), so this run took its parameters from
-the same fit with its tuning tolerance set to 5 % and vref wired into the injector deck by the run's own wrapper. They
-show what the bench does; they are not sign-off figures. doc/lock_transient.png shows the same run.
+The figures below come from `signoff sim signoff/ilcm.toml loop --corner CORNER` on the schematic cells of main at
+9378ca4 with this bench, three slots, on a machine whose other runs kept six to seven of its eight cores busy. The
+settling runs use the behavioural tank and dividers (section 1.2), every other figure is from transistors.
 
-| figure | value | run |
-|---|---|---|
-| lock_err_ps | 0.39 (+2 MHz: 0.23, −1.97 MHz: 0.39) | settling runs, preset offsets by the local law |
-| ftl_sign | 0: the −1.97 MHz run's two decisions both raised the DAC, the +2.02 MHz run's raised it once and lowered it once | settling runs |
-| cycle_slips | 0 | transistor run |
-| step_left_pct | 66.8 | transistor run |
-| power_mw | 14.47 | transistor run |
-| model_agree_pct | 66.8 | transistor run against model.loop.step_response |
-| transistor_preroll_change_ps | 6.1 | transistor run |
-| band, DAC code, offset at the code | 7, 334, −0.04 MHz | tuning runs (the fitted law missed them by 80 MHz) |
-| fitted beta, lock range | 0.62, −4.49 to +27.29 MHz | model fit |
+| figure | tt | fast | slow | run |
+|---|---|---|---|---|
+| lock_err_ps | 0.154 (+2.00 MHz: 0.154, −2.04 MHz: 0.126) | 0.115 (+1.95 MHz: 0.115, −1.97 MHz: 0.084) | SLOW_LOCK | settling runs |
+| ftl_sign | 1, two decisions in each run | 1, two decisions in each run | SLOW_FTL | settling runs |
+| cycle_slips | 0 | 0 | SLOW_SLIPS | transistor run |
+| step_left_pct | 21.4 | 10.2 | SLOW_LEFT | transistor run |
+| power_mw | 14.32 | 17.30 | SLOW_POWER | transistor run |
+| model_agree_pct | 21.4 (limit 20, missed) | 12.3 | SLOW_AGREE | transistor run against model.loop.step_response |
+| transistor_preroll_change_ps | not kept | 0.28 | SLOW_PREROLL | transistor run, edges 5 to 6 |
+| transistor_threshold_miss_ps | not kept | 936 | SLOW_MISS | transistor run, DTC preset 640 |
+| band, DAC code, offset at the code | 7, 496, −0.09 MHz | 10, 630, −0.01 MHz | SLOW_BAND | tuning runs |
+| fitted beta, lock range | 0.63, −7.94 to +11.55 MHz | 0.69, −8.59 to +14.95 MHz | SLOW_BETA | model fit at width code 0 |
+| wall time | 21 min 6 s | 23 min 13 s | SLOW_WALL | whole bench |
 
-The CPU time of each run, on one thread each with two workers on a shared machine, is listed below.
+The tt run's last two lines were lost when the next corner's run cleared the folder. The transistor run's error moved
+on after the step at both corners, by 0.3 to 0.4 ps a cycle at tt and 0.17 ps at fast, while the model's response had
+settled within three cycles. That creep is the oscillator's start-up tail (section 3), and it alone sets
+step_left_pct and model_agree_pct at tt. The lock point is not measured from a twin run without the step, which would
+cancel the creep but cost another transistor run.
 
-| runs | CPU (s) | steps |
-|---|---|---|
-| model fit, 22 runs | 990 | |
-| six tuning runs | 388 | 51 700 |
-| settling runs, +2 and −2 MHz | 130 and 133 | 20 977 and 21 130 |
-| transistor run | 830 | 70 617 |
-| all | 2471 | |
+The CPU time and steps of each run are listed below. The tt row is from the first run of this form, which stepped
+the reference at edge 4 and stopped at 114.75 ns (16 min 25 s of wall). The second tt run's transistor run
+took 1010 s of CPU, from the process table while it ran.
 
-The fit took 641 s of wall time in a run of its own and the rest of this run 1043 s, 28 minutes together with two
-workers on a machine that other runs kept loaded, against the 30 allowed. The transistor run lies on the critical
-path after the fit and the tuning runs. It takes 70 617 steps for 122 ns, a 1.7 ps mean step against 24 400 steps at
-the 5 ps maximum, because the front end's own edges set the step.
+| runs | tt, CPU (s) | fast, CPU (s) | fast, steps |
+|---|---|---|---|
+| fit, 21 runs (no start-up run) | 627 | 701 | |
+| of which the injector's phase-response run (prc) | 324 | 351 | 63 206 |
+| six tuning runs | 303 | 361 | 55 411 |
+| settling runs, +2 and −2 MHz | 143 and 143 | 167 and 171 | 22 696 and 23 039 |
+| transistor run | 755 (114.75 ns, 70 632 steps) | 1130 (138.75 ns) | 99 476 |
+| all | 1971 | 2530 | |
+
+The wall time is set by the transistor run alone. At tt the fit handed on its tuning law at about 1 minute, the
+tuning runs were done at 3 min 57 s, the whole fit at 8 min 46 s, the settling runs at 11 min 57 s and the transistor
+run at 21 min 5 s. At fast the same marks were 4 min 20 s, 8 min 48 s, 11 min 39 s and 23 min 12 s. Each slot held
+one ngspice run on one thread throughout. The transistor run takes 6.6 to 7.3 s of CPU a nanosecond at tt and 8.1 s
+at fast, so each reference cycle of pre-roll costs about a minute of wall.
+
+### 4.1 Earlier runs
 
 The whole 40-cycle transistor run (`make loop-long`), preset to +2 MHz with the reference 20 ps late from edge 3,
 ran at tt from the same fit: long_lock_err_ps 0.88 over edges 30 to 39, long_power_mw 14.47, long_cycle_slips 0,

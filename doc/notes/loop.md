@@ -118,6 +118,9 @@ the script are tested in tests/test_bench_script.py.
 | every figure of a run past 100 ns was read from times rounded to 1 ps, and the settling run's crossings failed on repeated times | wrdata writes six digits unless told otherwise | numdgt=12 in every deck that writes data |
 | the +2 MHz settling run's FTL raised the DAC on its first decision (ftl_sign 0 at tt) | div lands about 1.8 ns after the reference, after that edge's pulse. The FTL decision two edges after a skip therefore reads the tank after the first pulse that follows the skip, which has taken back half of d at β near 0.5, and the align decision on the edge between has moved the DTC two codes toward the drift | the FTL decides on the sample of the skipped edge (skip_pipe[1] in rtl/ilcm_ctrl.sv, and model/loop.py likewise) |
 | the transistor run's error still moved 6 ps a cycle before the step, and step_left_pct and model_agree_pct read 67 % | the front end's free-running frequency at band 7 and 0.776 V rose from 3.984 to 4.008 GHz over the first 120 ns at tt and still moved 0.2 MHz every 8 ns after 100 ns. The Gm-cell's PMOS source (psrc) crept with it while vcm and nsrc had settled by 30 ns | not fixed here: the oscillator's start-up tail. transistor_preroll_change_ps shows how far the run is from lock at the step |
+| the bench timed out at 30 minutes at tt, with the transistor run killed at 111 of 122 ns | the fit ran first on its own, its injector and start-up runs alone in one slot each, then the tuning runs, and only then the transistor run, which alone takes 13 to 17 minutes | the transistor run starts once the tuning law and DAC transfer are fitted and the tuning runs have placed its codes, beside the rest of the fit; the fit's start-up run is left out; one set of three slots, the loop's runs first (21 to 23 minutes at tt and fast) |
+| model_agree_pct read 1234 % and step_left_pct 51 % at tt with the step at edge 4 | at width code 0 the lock put the tank's crossing 105 to 119 ps before a grid point, near the wrap at half a period, and the step carried the error across it | grid errors follow the one before them rather than wrapping each on its own (benches/measure.py) |
+| the transistor run's error kept moving after the step, 21.4 % of it left at edge 17 at tt where the model's response had settled | the oscillator's start-up tail moves the lock point by 0.3 to 0.4 ps a cycle at tt after 130 ns (0.17 ps at fast), and the lock point moved 10 ps between edges 3 and 8 | the step moved from edge 4 to edge 7; the tail itself belongs to the oscillator's cells |
 
 ## 4 Results
 

@@ -4,12 +4,13 @@
 
 The loop bench (benches/ilcm_bench.py, role loop, with its runs in benches/loop_runs.py) judges the closed loop at one
 corner in the specification's two-run form, because the whole transistor loop does not fit 30 minutes a corner. It
-first makes the model's block runs and fits at the corner (benches/model_runs.py, fit without its noise and start-up runs), then a
-settling run at each of two preset offsets with a behavioural tank and dividers, and a transistor run of every block
-as transistors. Both kinds of run close the loop through the control logic in d_cosim (Icarus). Nothing is cached
-or shared between corners or benches, and every printed figure names its run by its prefix (block_, settle_,
-transistor_) or is one of the six figures that the limits judge. The CPU time and step count of every run are
-printed with it.
+first makes the model's block runs and fits at the corner (benches/model_runs.py, fit without its noise and start-up
+runs), then a settling run at each of two preset offsets with a behavioural tank and dividers, and a transistor run of
+every block as transistors. Both kinds of run close the loop through the control logic in d_cosim (Icarus). Nothing is
+cached or shared between corners or benches, and every printed figure names its run by its prefix (block_, settle_,
+transistor_) or is one of the six figures that the limits judge. The CPU time and step count of every run are printed
+with it, and wall_tuned_s, wall_fit_s, wall_settled_s and wall_transistor_s give the time from the bench's start at
+which each part ended.
 
 The runs of one corner are listed below. Every ngspice run of the bench takes one of three slots (LOOP_WORKERS sets
 the count), each on one thread, and the fit's pools and the loop's own share them.

@@ -9,6 +9,7 @@ import dataclasses
 import os
 import sys
 import time
+import traceback
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
@@ -131,13 +132,33 @@ def loop(run, plot_path=None):
         marks["transistor"] = time.monotonic() - start
         return result
 
+    # A failed fit leaves the transistor run's own figures, which need only the tuning runs.
+    failed = None
     with ThreadPoolExecutor(max_workers=2) as executor:
         fitted = executor.submit(fitting)
         transistor_run = executor.submit(transistors)
-        blocks = dataclasses.replace(tuned.result(), params=fitted.result())
-        settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in PRESETS])
-        marks["settled"] = time.monotonic() - start
+        blocks = tuned.result()
+        try:
+            blocks = dataclasses.replace(blocks, params=fitted.result())
+            settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in PRESETS])
+            marks["settled"] = time.monotonic() - start
+        except Exception as error:  # noqa: BLE001
+            failed = f"the fit or a settling run failed ({type(error).__name__}: {error})"
+            traceback.print_exc()
         result = transistor_run.result()
+
+    if failed:
+        figures = Figures()
+        figures.update({f"wall_{key}_s": value for key, value in marks.items()})
+        figures.update({"block_band": blocks.band, "block_dac_code": blocks.codes[0.0][0],
+                        "transistor_dtc_preset": result["presets"].dtc})
+        measures = loop_runs.transistor_figures(run, blocks, result)
+        for key in ("lock_err_ps", "ftl_sign", "model_agree_pct", "transistor_threshold_miss_ps"):
+            figures.missing.append((key, failed))
+            measures.pop(key, None)
+        for key, compute in measures.items():
+            figures.take(key, compute)
+        return figures
 
     figures = block_figures(blocks)
     figures.update({f"wall_{key}_s": value for key, value in marks.items()})

@@ -446,11 +446,11 @@ def reset_wcode(path=ROOT / "rtl" / "ilcm_ctrl.sv"):
 
 
 def fit(run, on_law=None):
-    """The model's fit at this corner, without its noise and start-up runs, at the
-    logic's width code."""
+    """The model's fit at this corner at the logic's width code, without the noise,
+    start-up and far-temperature runs, which no run of the loop uses."""
     import model_runs
     params = model_runs.fit(run, noise=False, workers=run.workers, wcode=reset_wcode(), on_law=on_law,
-                            startup=False)
+                            startup=False, other_temp=False)
     for name, cpu, steps in params.runs:
         run.records.append((f"fit {name}", float(cpu), int(steps)))
     return params

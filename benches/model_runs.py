@@ -1032,7 +1032,8 @@ def operating_point(params, target=None):
     return best[0], best[1]
 
 
-def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=None, startup=True):
+def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=None, startup=True,
+        other_temp=True):
     """Block runs at run.corner and the model's parameters fitted to them.
 
     noise adds the impulse-sensitivity and .noise runs that the jitter lines need;
@@ -1040,7 +1041,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
     about four CPU-minutes and are left to the make targets. wcode sets the pulse
     width code of the injection runs. on_law(params) is called with the tuning law and
     the DAC's transfer alone as soon as their runs are done, before the other runs end.
-    Without startup, the wake figures keep their defaults.
+    Without startup, the wake figures keep their defaults, and without other_temp the
+    temperature laws keep theirs, since their runs at the far temperature are left out.
     """
     fitter = Fitter(run, workers)
     vdd = run.vdd
@@ -1055,7 +1057,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
     # --------------------------------------------------------------------------
     plan = [(band, middle, None) for band in TUNE_BANDS]
     plan += [(TUNE_BAND, low + share * span, None) for share in TUNE_SHARES]
-    plan += [(TUNE_BAND, middle, other), (TUNE_BAND, low, other)]
+    if other_temp:
+        plan += [(TUNE_BAND, middle, other), (TUNE_BAND, low, other)]
 
     def tuning(band, vtune, temp):
         def task(folder, simulate):
@@ -1120,7 +1123,9 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
         return task
 
     tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "detector": detector_task,
-                  "bias": bias_task, "path": path_task(temp_c, saves), "path_other": path_task(other, ())})
+                  "bias": bias_task, "path": path_task(temp_c, saves)})
+    if other_temp:
+        tasks["path_other"] = path_task(other, ())
     if noise:
         def coil_task(folder, simulate):
             simulate(coil_noise_deck(run, folder, "coil"), "coil")
@@ -1154,7 +1159,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
     params, fit_error = law_params(first)
     dac_misses = first["rdac"][2]
     hot = [(vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan if temp is not None]
-    params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
+    if other_temp:
+        params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
 
     # DAC settling and hold
     lsb = abs(params.dac_vtune[-1] - params.dac_vtune[0]) / 1023
@@ -1173,9 +1179,10 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
         params.detector_hysteresis_s = window["hysteresis"]
         params.detector_noise_s = math.hypot(detector_noise["seconds"], window["window"] / math.sqrt(12))
     resolved = flip["resolved"]
-    here, there = first["path"], first["path_other"]
-    drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
-    params.path_tc_s_per_c = drift / (other - temp_c)
+    here, there = first["path"], first.get("path_other")
+    if other_temp:
+        drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
+        params.path_tc_s_per_c = drift / (other - temp_c)
     params.div_latency_s = here["div_s"]
     params.bias_restart_s = first["bias"]["restart_ns"] * 1e-9
 

@@ -17,7 +17,7 @@ the count), each on one thread, and the fit's pools and the loop's own share the
 
 | run | deck | gives |
 |---|---|---|
-| fit (model_runs.fit) | the model's tuning, rdac, DTC, detector, path and injection runs, at the logic's reset width code (RESET_WCODE, 0) | the tuning law, DAC transfer, phase response, pulse lag, DTC delays, detector offset and divider latency |
+| fit (model_runs.fit) | the model's tuning, rdac, DTC, detector, path and injection runs at the corner's temperature, at the logic's reset width code (RESET_WCODE, 0) | the tuning law, DAC transfer, phase response, pulse lag, DTC delays, detector offset and divider latency |
 | tank_op | front end, operating point | the tank's common mode, for the start-up kick |
 | tune_bB_vV (four to ten) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
 | settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
@@ -28,7 +28,9 @@ DAC runs first and hands the tuning law and the DAC's transfer on as soon as the
 tank_op and the tuning runs then place the band and DAC codes, and the transistor run starts on them (about 4 minutes
 in), while the fit's other runs go on in the other slots. The settling runs wait for the whole fit, since they need
 the phase response. A waiting run of the loop's own takes the next free slot ahead of the fit's. The fit leaves out
-its 200 ns start-up run, which only the model bench's wake figures need.
+its 200 ns start-up run, which only the model bench's wake figures need, and its tuning and path runs at the far end of
+the temperature range, which only its temperature laws need. If the fit or a settling run fails, the transistor run's
+own figures are still printed, and the figures that need the fit are printed as not measured.
 
 The front end (cells/frontend.sp) is the IP less rdac, dtc and bbpd: bias, vco, pulsegen, both quaddivs, the four
 lane buffers and div32 with their wire loads. The tuning runs and the top (cells/ilcm.sp) both instantiate it, so no
@@ -122,6 +124,7 @@ the script are tested in tests/test_bench_script.py.
 | the bench timed out at 30 minutes at tt, with the transistor run killed at 111 of 122 ns | the fit ran first on its own, its injector and start-up runs alone in one slot each, then the tuning runs, and only then the transistor run, which alone takes 13 to 17 minutes | the transistor run starts once the tuning law and DAC transfer are fitted and the tuning runs have placed its codes, beside the rest of the fit; the fit's start-up run is left out; one set of three slots, the loop's runs first (21 to 23 minutes at tt and fast) |
 | model_agree_pct read 1234 % and step_left_pct 51 % at tt with the step at edge 4 | at width code 0 the lock put the tank's crossing 105 to 119 ps before a grid point, near the wrap at half a period, and the step carried the error across it | grid errors follow the one before them rather than wrapping each on its own (benches/measure.py) |
 | the transistor run's error kept moving after the step, 21.4 % of it left at edge 17 at tt where the model's response had settled | the oscillator's start-up tail moves the lock point by 0.3 to 0.4 ps a cycle at tt after 130 ns (0.17 ps at fast), and the lock point moved 10 ps between edges 3 and 8 | the step moved from edge 4 to edge 7; the tail itself belongs to the oscillator's cells |
+| the first run at slow stopped in the fit, and the bench printed nothing | the fit's path run at −40 °C (ss, 1.14 V, wcs) found no operating point: gmin and source stepping failed and the transient stopped on the bias block's pnp (xbias.xq1). The same deck ran at 105 °C, and the model bench at slow has the same run | the loop's fit leaves out the far-temperature runs, and a failed fit no longer hides the transistor run's figures. The bias block's cold operating point is not fixed here |
 
 ## 4 Results
 

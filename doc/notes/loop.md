@@ -134,23 +134,39 @@ settling runs use the behavioural tank and dividers (section 1.2), every other f
 
 | figure | tt | fast | slow | run |
 |---|---|---|---|---|
-| lock_err_ps | 0.154 (+2.00 MHz: 0.154, −2.04 MHz: 0.126) | 0.115 (+1.95 MHz: 0.115, −1.97 MHz: 0.084) | SLOW_LOCK | settling runs |
-| ftl_sign | 1, two decisions in each run | 1, two decisions in each run | SLOW_FTL | settling runs |
-| cycle_slips | 0 | 0 | SLOW_SLIPS | transistor run |
-| step_left_pct | 21.4 | 10.2 | SLOW_LEFT | transistor run |
-| power_mw | 14.32 | 17.30 | SLOW_POWER | transistor run |
-| model_agree_pct | 21.4 (limit 20, missed) | 12.3 | SLOW_AGREE | transistor run against model.loop.step_response |
-| transistor_preroll_change_ps | not kept | 0.28 | SLOW_PREROLL | transistor run, edges 5 to 6 |
-| transistor_threshold_miss_ps | not kept | 936 | SLOW_MISS | transistor run, DTC preset 640 |
-| band, DAC code, offset at the code | 7, 496, −0.09 MHz | 10, 630, −0.01 MHz | SLOW_BAND | tuning runs |
-| fitted beta, lock range | 0.63, −7.94 to +11.55 MHz | 0.69, −8.59 to +14.95 MHz | SLOW_BETA | model fit at width code 0 |
-| wall time | 21 min 6 s | 23 min 13 s | SLOW_WALL | whole bench |
+| lock_err_ps | 0.154 (+2.00 MHz: 0.154, −2.04 MHz: 0.126) | 0.115 (+1.95 MHz: 0.115, −1.97 MHz: 0.084) | 0.260 (+2.13 MHz: 0.174, −1.99 MHz: 0.260) | settling runs |
+| ftl_sign | 1, two decisions in each run | 1, two decisions in each run | 0 (missed): the −1.99 MHz run's first decision lowered the accumulator | settling runs |
+| cycle_slips | 0 | 0 | 0 | transistor run |
+| step_left_pct | 21.4 | 10.2 | 330.8 (missed) | transistor run |
+| power_mw | 14.32 | 17.30 | 12.01 | transistor run |
+| model_agree_pct | 21.4 (limit 20, missed) | 12.3 | 330.9 (missed) | transistor run against model.loop.step_response |
+| transistor_preroll_change_ps | not kept | 0.28 | 1.50 | transistor run, edges 5 to 6 |
+| transistor_threshold_miss_ps | not kept | 936 | 1102 | transistor run, DTC preset 640 |
+| band, DAC code, offset at the code | 7, 496, −0.09 MHz | 10, 630, −0.01 MHz | 4, 562, −0.09 MHz | tuning runs |
+| fitted beta, lock range | 0.63, −7.94 to +11.55 MHz | 0.69, −8.59 to +14.95 MHz | 0.39, −2.56 to +9.05 MHz | model fit at width code 0 |
+| wall time | 21 min 6 s | 23 min 13 s | 14 min 34 s | whole bench |
 
-The tt run's last two lines were lost when the next corner's run cleared the folder. The transistor run's error moved
+The tt run's last two lines were lost when the next corner's run cleared the folder. The slow column comes from the second run at slow, with the fit that leaves out the far-temperature runs (section 3). The transistor run's error moved
 on after the step at both corners, by 0.3 to 0.4 ps a cycle at tt and 0.17 ps at fast, while the model's response had
 settled within three cycles. That creep is the oscillator's start-up tail (section 3), and it alone sets
 step_left_pct and model_agree_pct at tt. The lock point is not measured from a twin run without the step, which would
 cancel the creep but cost another transistor run.
+
+At slow the transistor run held its lock before the step (the error stayed between −111.3 and −114.7 ps over edges
+0 to 6), but after the 20 ps step the error went on in the same direction, −136.9, −149.2, −161.5 ps and so on, and
+settled at −181 ps, 66 ps (95° of the tank cycle) beyond its value before the step. The injection did not pull the
+tank back to its old landing phase but on to another one, which is a correction of the wrong sign. The fit gives β
+0.39 and a one-sided lock range at slow, so this is likely the weak injection switch of design review R14, but no run
+here has shown the cause.
+
+ftl_sign missed at slow because the detector read early on every edge of both settling runs until the second skip,
+while the align loop walked the DTC down one code a cycle from 640 to 618. div followed refd by 3.5 ps at the first
+edge and by 35 ps at edge 30, above the fit's detector offset of 20.9 ps, so the settling run's detector flips well
+past that offset at slow (detector hysteresis is not in the loop's fit, whose aperture runs are left out). The +2.13 MHz
+run's two decisions both raised the DAC, which cancels its preset, and the −1.99 MHz run's first decision lowered the
+accumulator, which does not. The decisions therefore read the DTC's misplacement rather than the skip. Placing div by
+the detector's flip after an early decision, or a first skip later than edge 12, would let the align loop settle
+first.
 
 The CPU time and steps of each run are listed below. The tt row is from the first run of this form, which stepped
 the reference at edge 4 and stopped at 114.75 ns (16 min 25 s of wall). The second tt run's transistor run

@@ -162,9 +162,9 @@ here has shown the cause.
 ftl_sign missed at slow because the detector read early on every edge of both settling runs until the second skip,
 while the align loop walked the DTC down one code a cycle from 640 to 618. div followed refd by 3.5 ps at the first
 edge and by 35 ps at edge 30, above the fit's detector offset of 20.9 ps, so the settling run's detector flips well
-past that offset at slow (detector hysteresis is not in the loop's fit, whose aperture runs are left out). The +2.13 MHz
-run's two decisions both raised the DAC, which cancels its preset, and the −1.99 MHz run's first decision lowered the
-accumulator, which does not. The decisions therefore read the DTC's misplacement rather than the skip. Placing div by
+past that offset at slow (detector hysteresis is not in the loop's fit, whose aperture runs are left out). The DAC raises the
+frequency at slow (code 555 for −1.99 MHz, 570 for +2.13 MHz). The +2.13 MHz run's two decisions both lowered the
+accumulator, which cancels its preset, and the −1.99 MHz run's first decision lowered it too, which does not. The decisions therefore read the DTC's misplacement rather than the skip. Placing div by
 the detector's flip after an early decision, or a first skip later than edge 12, would let the align loop settle
 first.
 

@@ -189,6 +189,8 @@ at fast, so each reference cycle of pre-roll costs about a minute of wall.
 
 ### 4.1 Earlier runs
 
+The runs below were made with earlier forms of the bench and cells. `make loop-long` has not run with this form.
+
 The whole 40-cycle transistor run (`make loop-long`), preset to +2 MHz with the reference 20 ps late from edge 3,
 ran at tt from the same fit: long_lock_err_ps 0.88 over edges 30 to 39, long_power_mw 14.47, long_cycle_slips 0,
 2275 s of CPU and 182 721 steps. Its two FTL decisions both lowered the DAC, but that says nothing: div landed

@@ -140,13 +140,14 @@ settling runs use the behavioural tank and dividers (section 1.2), every other f
 | step_left_pct | 21.4 | 10.2 | 330.8 (missed) | transistor run |
 | power_mw | 14.32 | 17.30 | 12.01 | transistor run |
 | model_agree_pct | 21.4 (limit 20, missed) | 12.3 | 330.9 (missed) | transistor run against model.loop.step_response |
-| transistor_preroll_change_ps | not kept | 0.28 | 1.50 | transistor run, edges 5 to 6 |
-| transistor_threshold_miss_ps | not kept | 936 | 1102 | transistor run, DTC preset 640 |
+| transistor_preroll_change_ps | 1.41 | 0.28 | 1.50 | transistor run, edges 5 to 6 |
+| transistor_threshold_miss_ps | 984 | 936 | 1102 | transistor run, DTC preset 640 |
 | band, DAC code, offset at the code | 7, 496, −0.09 MHz | 10, 630, −0.01 MHz | 4, 562, −0.09 MHz | tuning runs |
 | fitted beta, lock range | 0.63, −7.94 to +11.55 MHz | 0.69, −8.59 to +14.95 MHz | 0.39, −2.56 to +9.05 MHz | model fit at width code 0 |
-| wall time | 21 min 6 s | 23 min 13 s | 14 min 34 s | whole bench |
+| wall time | 22 min 46 s (21 min 6 s in the run before) | 23 min 13 s | 14 min 34 s | whole bench |
 
-The tt run's last two lines were lost when the next corner's run cleared the folder. The slow column comes from the second run at slow, with the fit that leaves out the far-temperature runs (section 3). The transistor run's error moved
+The tt and slow columns come from runs with the fit that leaves out the far-temperature runs (section 3), the fast
+column from the run before that change. An earlier tt run with the far-temperature runs printed the same figures. The transistor run's error moved
 on after the step at both corners, by 0.3 to 0.4 ps a cycle at tt and 0.17 ps at fast, while the model's response had
 settled within three cycles. That creep is the oscillator's start-up tail (section 3), and it alone sets
 step_left_pct and model_agree_pct at tt. The lock point is not measured from a twin run without the step, which would
@@ -168,24 +169,24 @@ accumulator, which cancels its preset, and the −1.99 MHz run's first decision 
 the detector's flip after an early decision, or a first skip later than edge 12, would let the align loop settle
 first.
 
-The CPU time and steps of each run are listed below. The tt row is from the first run of this form, which stepped
-the reference at edge 4 and stopped at 114.75 ns (16 min 25 s of wall). The second tt run's transistor run
-took 1010 s of CPU, from the process table while it ran.
+The CPU time and steps of each run are listed below.
 
-| runs | tt, CPU (s) | fast, CPU (s) | fast, steps |
-|---|---|---|---|
-| fit, 21 runs (no start-up run) | 627 | 701 | |
-| of which the injector's phase-response run (prc) | 324 | 351 | 63 206 |
-| six tuning runs | 303 | 361 | 55 411 |
-| settling runs, +2 and −2 MHz | 143 and 143 | 167 and 171 | 22 696 and 23 039 |
-| transistor run | 755 (114.75 ns, 70 632 steps) | 1130 (138.75 ns) | 99 476 |
-| all | 1971 | 2530 | |
+| runs | tt, CPU (s) | fast, CPU (s) | slow, CPU (s) | steps, tt / fast / slow |
+|---|---|---|---|---|
+| fit (18 runs; 21 at fast with the far-temperature runs) | 588 | 701 | 461 | |
+| of which the injector's phase-response run (prc) | 366 | 351 | 256 | 62 022 / 63 206 / 48 181 |
+| six tuning runs | 310 | 361 | 235 | 53 723 / 55 411 / 43 758 |
+| settling runs, +2 and −2 MHz | 162 and 175 | 167 and 171 | 136 and 139 | 21 129 and 21 208 / 22 696 and 23 039 / 19 447 and 19 620 |
+| transistor run, 138.75 ns | 1141 | 1130 | 705 | 85 456 / 99 476 / 63 982 |
+| all | 2377 | 2530 | 1676 | |
 
-The wall time is set by the transistor run alone. At tt the fit handed on its tuning law at about 1 minute, the
-tuning runs were done at 3 min 57 s, the whole fit at 8 min 46 s, the settling runs at 11 min 57 s and the transistor
-run at 21 min 5 s. At fast the same marks were 4 min 20 s, 8 min 48 s, 11 min 39 s and 23 min 12 s. Each slot held
-one ngspice run on one thread throughout. The transistor run takes 6.6 to 7.3 s of CPU a nanosecond at tt and 8.1 s
-at fast, so each reference cycle of pre-roll costs about a minute of wall.
+The wall time is set by the transistor run alone, and it follows the machine's load. In the last tt run the tuning
+runs were done at 3 min 42 s, the whole fit at 8 min 13 s, the settling runs at 11 min 10 s and the transistor run at
+22 min 45 s. At fast the marks were 4 min 20 s, 8 min 48 s, 11 min 39 s and 23 min 12 s, at slow 2 min 46 s,
+6 min 12 s, 8 min 32 s and 14 min 33 s. The fit handed on its tuning law about 1 minute in. Each slot held one
+ngspice run on one thread throughout. The transistor run took 7.3 to 8.2 s of CPU a nanosecond at tt and fast and
+5.1 s at slow, so each reference cycle of pre-roll costs about a minute of wall. The same tt transistor run took
+1010 s of CPU in one run and 1141 s in the next, as the other runs on the machine changed.
 
 ### 4.1 Earlier runs
 

@@ -16,7 +16,7 @@ import shutil
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -981,21 +981,30 @@ class Fitter:
         self.temp_c = float(spice.CORNERS.get(run.corner, {}).get("temp", 27.0)) if not getattr(run, "temp_c", None) \
             else run.temp_c
 
-    def simulate(self, tasks):
-        """tasks: {name: function(folder, simulate)}; simulate(deck, name) runs one deck."""
-        results = {}
+    def simulate(self, tasks, early=None):
+        """tasks: {name: function(folder, simulate)}; simulate(deck, name) runs one deck.
 
-        def one(item):
-            name, function = item
+        early: (names, function) starts those tasks first and calls function(results)
+        as soon as they are done, while the others go on.
+        """
+        results = {}
+        names, ready = early or ((), None)
+        order = [name for name in tasks if name in names] + [name for name in tasks if name not in names]
+
+        def one(name):
             folder = self.pool.take()
             try:
-                return name, function(folder, lambda deck, deck_name: self.pool.deck(folder, deck, deck_name))
+                return tasks[name](folder, lambda deck, deck_name: self.pool.deck(folder, deck, deck_name))
             finally:
                 self.pool.give(folder)
 
         with ThreadPoolExecutor(max_workers=self.pool.count) as executor:
-            for name, value in executor.map(one, tasks.items()):
-                results[name] = value
+            futures = {executor.submit(one, name): name for name in order}
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+                if ready and all(name in results for name in names):
+                    ready(results)
+                    ready = None
         return results
 
 
@@ -1046,12 +1055,17 @@ def operating_point(params, target=None):
     return best[0], best[1]
 
 
-def fit(run, noise=True, workers=WORKERS, aperture=False):
+def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=None, startup=True,
+        other_temp=True):
     """Block runs at run.corner and the model's parameters fitted to them.
 
     noise adds the impulse-sensitivity and .noise runs that the jitter lines need;
     aperture adds the detector's regeneration, dead zone and noise runs, which cost
-    about four CPU-minutes and are left to the make targets.
+    about four CPU-minutes and are left to the make targets. wcode sets the pulse
+    width code of the injection runs. on_law(params) is called with the tuning law and
+    the DAC's transfer alone as soon as their runs are done, before the other runs end.
+    Without startup, the wake figures keep their defaults, and without other_temp the
+    temperature laws keep theirs, since their runs at the far temperature are left out.
     """
     fitter = Fitter(run, workers)
     vdd = run.vdd
@@ -1066,7 +1080,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
     # --------------------------------------------------------------------------
     plan = [(band, middle, None) for band in TUNE_BANDS]
     plan += [(TUNE_BAND, low + share * span, None) for share in TUNE_SHARES]
-    plan += [(TUNE_BAND, low + share * span, other) for share in DRIFT_SHARES]
+    if other_temp:
+        plan += [(TUNE_BAND, low + share * span, other) for share in DRIFT_SHARES]
 
     def tuning(band, vtune, temp):
         def task(folder, simulate):
@@ -1132,7 +1147,9 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         return task
 
     tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "detector": detector_task,
-                  "bias": bias_task, "path": path_task(temp_c, saves), "path_other": path_task(other, ())})
+                  "bias": bias_task, "path": path_task(temp_c, saves)})
+    if other_temp:
+        tasks["path_other"] = path_task(other, ())
     if noise:
         def coil_task(folder, simulate):
             simulate(coil_noise_deck(run, folder, "coil"), "coil")
@@ -1143,23 +1160,35 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
             return noise_spectrum(folder / "vtune_noise.txt")
 
         tasks.update({"coil_noise": coil_task, "vtune_noise": vtune_task})
-    first = fitter.simulate(tasks)
+    def law_params(found):
+        points = [(band, vtune, found[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan
+                  if temp is None]
+        law = fits.fit_tuning(points, TUNE_BAND, middle)
+        fit_error = law.pop("fit_error_pct")
+        dac_codes, dac_vtune, _ = found["rdac"]
+        params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
+                            temp_c=temp_c, wcode=WCODE if wcode is None else wcode, **law, dac_codes=dac_codes,
+                            dac_vtune=dac_vtune)
+        return params, fit_error
+
+    early = None
+    if on_law:
+        names = [("tune", band, round(vtune, 6), temp) for band, vtune, temp in plan if temp is None] + ["rdac"]
+        early = (names, lambda found: on_law(law_params(found)[0]))
+    first = fitter.simulate(tasks, early)
 
     # tuning law and drift
     points_tuning = [(band, vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan]
-    law = fits.fit_tuning([point for point, (_, _, temp) in zip(points_tuning, plan) if temp is None], TUNE_BAND,
-                          middle)
-    fit_error = law.pop("fit_error_pct")
-    dac_codes, dac_vtune, dac_misses = first["rdac"]
-    params = Parameters(corner=run.corner, source=f"fitted by benches/model_runs.py at {run.corner}", vdd=vdd,
-                        temp_c=temp_c, wcode=WCODE, **law, dac_codes=dac_codes, dac_vtune=dac_vtune)
+    params, fit_error = law_params(first)
+    dac_misses = first["rdac"][2]
     hot = [(vtune, first[("tune", band, round(vtune, 6), temp)]) for band, vtune, temp in plan if temp is not None]
-    params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
-    temperature_miss = max(abs(float(laws.frequency(params, TUNE_BAND, vtune, other)) / freq - 1.0)
-                           for vtune, freq in hot)
+    if other_temp:
+        params.drift_ppm_per_c, params.var_shift_v_per_c = fit_temperature(params, TUNE_BAND, hot, other)
+        temperature_miss = max(abs(float(laws.frequency(params, TUNE_BAND, vtune, other)) / freq - 1.0)
+                               for vtune, freq in hot)
 
     # DAC settling and hold
-    lsb = abs(dac_vtune[-1] - dac_vtune[0]) / 1023
+    lsb = abs(params.dac_vtune[-1] - params.dac_vtune[0]) / 1023
     wake = rdac_wake(first["rdac_wake"], lsb)
     params.vtune_tau_s = params.band_tau_s = wake["vtune_tau_s"]
     params.standby_vtune_drift_v = wake["standby_vtune_drift_v"]
@@ -1175,9 +1204,10 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         params.detector_hysteresis_s = window["hysteresis"]
         params.detector_noise_s = math.hypot(detector_noise["seconds"], window["window"] / math.sqrt(12))
     resolved = flip["resolved"]
-    here, there = first["path"], first["path_other"]
-    drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
-    params.path_tc_s_per_c = drift / (other - temp_c)
+    here, there = first["path"], first.get("path_other")
+    if other_temp:
+        drift = (there["pulse_s"] - here["pulse_s"]) + (there["div_s"] - here["div_s"]) - (there["dtc_s"] - here["dtc_s"])
+        params.path_tc_s_per_c = drift / (other - temp_c)
     params.div_latency_s = here["div_s"]
     params.bias_restart_s = first["bias"]["restart_ns"] * 1e-9
 
@@ -1218,7 +1248,9 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         simulate(tune_deck(run, folder, band, vtune, name, lanes=True), name)
         return settled_frequency(folder / f"{name}.txt")[0]
 
-    second = {"loaded": loaded_task, "startup": startup_task, "steady": steady_task}
+    second = {"loaded": loaded_task}
+    if startup:
+        second |= {"startup": startup_task, "steady": steady_task}
     if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
@@ -1268,33 +1300,38 @@ def fit(run, noise=True, workers=WORKERS, aperture=False):
         low, high = laws.lock_range(params)
         raise RunError(f"the fitted phase response never holds the oscillator at zero offset (lock range "
                        f"{low / 1e6:+.2f} to {high / 1e6:+.2f} MHz)")
-    data = later["startup"]
-    grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
-    params.startup_s = max(grown - params.bias_restart_s, 0.0)
-    params.startup_error_s = errors[0][1]
-    steady_drift = laws.offset_drift(params, later["steady"])
-    params.wake_drift_rad, params.wake_drift_tau_s, _ = loop.wake_drift(params, [e for _, e in errors], steady_drift)
-    law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
     params.vtune_settle_s = wake["vtune_settle_s"]
-    settled = relock_in_run(errors)
-    params.checks = {"startup_grown_s": grown, "temperature_law_miss_pct": 100 * temperature_miss,
-                     "wake_steady_drift_rad": steady_drift,
-                     "wake_steady_hz": later["steady"],
-                     "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift),
-                     "relock_in_run_s": None if settled is None else settled - WAKE_AT,
-                     "startup_errors_s": [error for _, error in errors], "tuning_fit_error_pct": fit_error,
-                     "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
-                     "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
-                                  "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
-                                  "dip_pct": injection.dip_pct},
-                     "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
-                     "detector": window if not aperture or "failed" in window else
-                     {"tau_s": window["tau"], "window_s": window["window"], "dead_zone_s": window["dead_zone"],
-                      "noise_s": detector_noise["seconds"]},
-                     "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
-                     "tuning_points": [list(point) for point in points_tuning], "loaded_scale": scale,
-                     "path": {key: value for key, value in here.items() if key != "snapshot"},
-                     "path_other": there, "other_temp_c": other}
+    params.checks = {}
+    if startup:
+        data = later["startup"]
+        grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
+        params.startup_s = max(grown - params.bias_restart_s, 0.0)
+        params.startup_error_s = errors[0][1]
+        steady_drift = laws.offset_drift(params, later["steady"])
+        params.wake_drift_rad, params.wake_drift_tau_s, _ = loop.wake_drift(params, [e for _, e in errors],
+                                                                             steady_drift)
+        law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
+        settled = relock_in_run(errors)
+        params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
+                         "wake_steady_hz": later["steady"],
+                         "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift),
+                         "relock_in_run_s": None if settled is None else settled - WAKE_AT,
+                         "startup_errors_s": [error for _, error in errors]}
+    if other_temp:
+        params.checks["temperature_law_miss_pct"] = 100 * temperature_miss
+    params.checks |= {"tuning_fit_error_pct": fit_error,
+                      "detector_resolved_s": resolved, "prc_rms_deg": response["prc_rms_deg"],
+                      "injector": {"beta": injection.beta, "lock_low_hz": injection.lock_low_hz,
+                                   "lock_high_hz": injection.lock_high_hz, "f_free_hz": injection.f_free_hz,
+                                   "dip_pct": injection.dip_pct},
+                      "dac_sum_miss_lsb": dac_misses, "dtc_sum_miss_steps": dtc_miss,
+                      "detector": window if not aperture or "failed" in window else
+                      {"tau_s": window["tau"], "window_s": window["window"], "dead_zone_s": window["dead_zone"],
+                       "noise_s": detector_noise["seconds"]},
+                      "prc_points_deg": points.tolist(), "operating_band": band, "operating_vtune_v": vtune,
+                      "tuning_points": [list(point) for point in points_tuning], "loaded_scale": scale,
+                      "path": {key: value for key, value in here.items() if key != "snapshot"},
+                      "path_other": there, "other_temp_c": other}
     if noise:
         phases, sensitivity, spectra, period = later["isf"]
         f_osc = 1.0 / period

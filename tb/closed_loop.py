@@ -163,6 +163,33 @@ def ramp_profile(params, band, low_c, high_c, step_c=0.25, slew_share=0.85, cycl
     return profile, hops, sum(cycles for _, cycles in profile)
 
 
+def relock_step(params, margin=1.5, base_c=27.0, low_c=-40.0, high_c=105.0, step_c=0.5):
+    """A temperature step, taken in standby at the codes found at its start, that leaves the
+    oscillator margin times beyond the set's own lock range. The shortest step is chosen, started
+    as near base_c as the range allows. Returns (start, end, offset at the end in Hz)."""
+    from model import laws
+    low, high = laws.lock_range(params)
+    target = target_hz(params)
+    codes = {}
+    best = None
+    for size in np.arange(step_c, high_c - low_c + step_c / 2, step_c):
+        for sign in (1, -1):
+            start_c = float(np.clip(base_c, low_c, high_c - size) if sign > 0 else np.clip(base_c, low_c + size, high_c))
+            end_c = start_c + sign * size
+            if start_c not in codes:
+                codes[start_c] = codes_for(params, start_c, target)
+            band, dac = codes[start_c]
+            offset = float(laws.dac_frequency(params, band, dac, end_c)) - target
+            if not margin * low <= offset <= margin * high:
+                score = abs(start_c - base_c)
+                if best is None or score < best[0]:
+                    best = (score, start_c, float(end_c), offset)
+        if best is not None:
+            return best[1:]
+    raise BenchError(f"no step within {low_c:+.0f} to {high_c:+.0f} C leaves the lock range"
+                     f" ({low / 1e6:+.1f} to {high / 1e6:+.1f} MHz) by {margin} times")
+
+
 def dtc_settings(params):
     """slip_codes and slip_margin from the DTC's own table, as software sets them."""
     from model import laws

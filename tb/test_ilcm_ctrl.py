@@ -27,6 +27,7 @@ STOP_CYCLES = 250            # 2 us without reference edges
 WATCHDOG_CYCLES = 40         # four cnt cycles and both synchronisers
 RAMP_LIMIT = 1500000         # longest -40 to 105 C ramp that the bench runs
 RELOCK_UNITS = 4             # relock time of the recalibration case, in 4096 cycles
+RELOCK_MARGIN = 1.5          # standby step beyond the set's lock range, as a share of its edge
 RECAL_CYCLES = 200000        # relock timer, band and DAC search and lock
 HALF_CYCLES = 30000          # oscillator near 32.5 x f_ref
 END_CYCLES = 30000           # DTC started near an end
@@ -553,13 +554,16 @@ async def half_rate(dut, box):
 async def relock_recalibrates(dut, box):
     """A wake far outside the lock range: no lock within the relock time, then BAND and FINE."""
     params = bench.load_params("tt")
-    case = box["case"] = Case(dut, "relock_recalibrates", params, seed=41)
+    start_c, end_c, offset = bench.relock_step(params, margin=RELOCK_MARGIN)
+    case = box["case"] = Case(dut, "relock_recalibrates", params, temp_c=start_c, seed=41)
     loop = case.loop
-    if not case.check(await locked_start(case, 27.0, relock_limit=RELOCK_UNITS) is not None, "lock before standby"):
+    dut._log.info(f"relock_recalibrates: {start_c:+.1f} C to {end_c:+.1f} C in standby, "
+                  f"{offset / 1e6:+.2f} MHz at the held codes")
+    if not case.check(await locked_start(case, start_c, relock_limit=RELOCK_UNITS) is not None, "lock before standby"):
         return
     loop.control(bringup=True, standby=True)
     await loop.run(STANDBY_CYCLES)
-    case.plant.set_temperature(72.0)
+    case.plant.set_temperature(end_c)
     woken = loop.cycles
     injected = Watch(lambda cycle: cycle.state in ("BAND", "FINE") and cycle.inj_en)
     loop.watchers.append(injected)

@@ -172,6 +172,39 @@ def test_ramp_profile_paces_and_hops(params):
     assert total > 100 * 1024
 
 
+def relock_offset(params, start_c, end_c):
+    band, dac = bench.codes_for(params, start_c, bench.target_hz(params))
+    return float(laws.dac_frequency(params, band, dac, end_c)) - bench.target_hz(params)
+
+
+def test_relock_step_leaves_the_lock_range(params):
+    low, high = laws.lock_range(params)
+    start_c, end_c, offset = bench.relock_step(params, margin=1.5)
+    assert -40.0 <= start_c <= 105.0 and -40.0 <= end_c <= 105.0
+    assert offset == pytest.approx(relock_offset(params, start_c, end_c))
+    assert not 1.5 * low <= offset <= 1.5 * high
+    # a negative drift slows the oscillator as it warms, past the low edge
+    assert end_c > start_c and offset < 1.5 * low
+    # twice the margin needs a longer step
+    start_wide, end_wide, _ = bench.relock_step(params, margin=2.0)
+    assert abs(end_wide - start_wide) > abs(end_c - start_c)
+
+
+def test_relock_step_follows_the_drift_sign(params):
+    turned = dataclasses.replace(params, drift_ppm_per_c=-params.drift_ppm_per_c)
+    low, high = laws.lock_range(turned)
+    start_c, end_c, offset = bench.relock_step(turned, margin=1.5)
+    # the high edge is further out, so a cooling step past the low edge is the shorter one
+    assert end_c < start_c and offset < 1.5 * low
+    assert offset == pytest.approx(relock_offset(turned, start_c, end_c))
+
+
+def test_relock_step_fails_without_drift(params):
+    still = dataclasses.replace(params, drift_ppm_per_c=0.0)
+    with pytest.raises(BenchError):
+        bench.relock_step(still)
+
+
 # ------------------------------------------------------------------------------
 # Divider started on another ck edge
 # ------------------------------------------------------------------------------

@@ -337,14 +337,22 @@ and that a case which ends in lock ends within 1 MHz.
 | div_reset_low, div_reset_high | tt, and tt with div's rising edges 8 ck cycles (half a reference period) later after each release (div leaving reset high) | from +2 MHz through WAKE: the first 1000 cycles of TRACK after ALIGN with no slip and the DTC within 40 codes; lock (so the FTL cancelled the offset); a steady DTC and the offset within 1 MHz at the end |
 | dtc_ends | fast, with div's start moved by whole ck cycles and its latency by the rest, so that the edge lies 0, 10 and 25 ps inside each DTC end, at residues of ±7.8 MHz | from a bring-up at that code: the DTC never at code 0 or 1023 in TRACK after the first slip |
 | half_rate | tt, codes for 32.5 × f_ref | no lock in 30,000 cycles; the window count near 1040 |
-| relock_recalibrates | tt, standby, then 45 °C warmer | no lock within the relock time (set to 4 × 4096 cycles), then BAND and FINE with injection off, lock, no CAL_FAIL, recalibrated bit set |
+| relock_recalibrates | tt, standby, then the shortest temperature step that leaves the held codes 1.5 times beyond the set's lock range (18 to 105 °C on the tt set) | no lock within the relock time (set to 4 × 4096 cycles), then BAND and FINE with injection off, lock, no CAL_FAIL, recalibrated bit set |
 
 ### 12.3 Results
 
-The results below are from the runs named in each row. The logic bench ran on the model's only committed parameter
-set, tests/cases/plant_tt.json (fitted at tt on the schematic cells by benches/model_runs.py, β 0.49, lock range −9.8
-to +18.3 MHz about the injection-off frequency), because the slow and fast sets are not in the project yet. Every
-figure is from RTL in Icarus 13 around the model.
+The results below are from the runs named in each row. The logic bench ran on the model's three committed sets,
+tests/cases/plant_tt.json, plant_slow.json and plant_fast.json (branch model at e15b1fe), each fitted by
+benches/model_runs.py on the schematic cells at its own corner. Their figures are listed below (lock range from
+model/laws.py, about the injection-off frequency).
+
+| set | fitted at | β | lock range | drift |
+|---|---|---|---|---|
+| tt | 27 °C | 0.63 | −7.94 to +11.55 MHz | −34.1 ppm/°C |
+| slow | 105 °C | 0.39 | −2.56 to +9.05 MHz | +4.7 ppm/°C |
+| fast | −40 °C | 0.69 | −8.59 to +14.95 MHz | +34.3 ppm/°C |
+
+Every figure below is from RTL in Icarus 13 around the model.
 
 | figure | result | run |
 |---|---|---|
@@ -352,32 +360,38 @@ figure is from RTL in Icarus 13 around the model.
 | reset test (reset_unknowns) | 0 unknown of 7080 output and register bits | make reset-test, and the logic bench |
 | synthesis | 3574 generic cells, 453 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
 | co-simulation (cosim_errors) | 0, every code and edge as section 12.4 lists | make cosim-check at tt, ngspice with d_cosim, 26 s of CPU |
-| logic bench (failures) | 5, every one a case or corner that needs the missing slow or fast set | signoff sim signoff/ilcm.toml logic --corner tt, 228 s of cocotb CPU time |
-| cold calibration | BAND 8352 cycles, FINE 135,763 cycles with both hop searches and the return | cold_start_tt |
-| FINE's handover | +0.37 MHz in the last INJECT cycle | cold_start_tt |
+| logic bench (failures) | 0 | signoff sim signoff/ilcm.toml logic --corner tt, 642 s of cocotb CPU time |
+| cold calibration | BAND 8352 cycles, FINE 136,463 cycles with both hop searches and the return | cold_start_tt |
+| FINE's handover | +0.48 MHz in the last INJECT cycle | cold_start_tt |
 | lock after a cold start | 6131 cycles after TRACK is entered | cold_start_tt |
-| lock after a recalibration | 13,309 cycles after TRACK is entered | relock_recalibrates |
+| relock step | 18 to 105 °C, −11.93 MHz at the held codes | relock_recalibrates |
+| recalibration after the relock time | BAND 16,401 cycles after the wake | relock_recalibrates |
+| lock after a recalibration | 4097 cycles after TRACK is entered | relock_recalibrates |
+| ramp at slow | 12,704 cycles, band 4 throughout, no hop | temperature_ramp_slow |
+| ramp at fast | 161,540 cycles, band 10 throughout, no hop | temperature_ramp_fast |
 
-The cases ended as listed below.
+The cases ended as listed below, in the same run.
 
-| case | checks passed | failed | failure |
-|---|---|---|---|
-| cold_start_tt | 11 | 0 | |
-| band_search | 12 | 2 | the slow and fast sets are missing; tt passes at −40 and 105 °C |
-| cal_fail | 18 | 0 | |
-| reference_loss | 14 | 0 | |
-| temperature_ramp_slow, temperature_ramp_fast | 0 | 1 each | the slow and fast sets are missing |
-| standby_wake | 11 | 0 | |
-| wake_order | 4 | 0 | |
-| div_reset_low, div_reset_high | 9 each | 0 | |
-| dtc_ends | 0 | 1 | the fast set is missing |
-| half_rate | 4 | 0 | |
-| relock_recalibrates | 11 | 0 | |
+| case | checks passed | failed |
+|---|---|---|
+| cold_start_tt | 11 | 0 |
+| band_search | 36 | 0 |
+| cal_fail | 18 | 0 |
+| reference_loss | 14 | 0 |
+| temperature_ramp_slow | 11 | 0 |
+| temperature_ramp_fast | 11 | 0 |
+| standby_wake | 11 | 0 |
+| wake_order | 4 | 0 |
+| div_reset_low, div_reset_high | 9 each | 0 |
+| dtc_ends | 21 | 0 |
+| half_rate | 4 | 0 |
+| relock_recalibrates | 11 | 0 |
 
-The cases that need the missing sets were also run once with the tt set copied under the slow and fast names, in a
-scratch copy of the tree that was not kept. There band_search passed 36 checks, temperature_ramp_slow passed 11
-(a ramp of 561,953 cycles with one hop, band 8 to 7 near 82 °C, and no loss of lock) and dtc_ends passed 21. These
-runs show the cases at work and say nothing about the slow and fast corners.
+relock_recalibrates used to warm the plant by a fixed 45 °C in standby. On an earlier tt set that step left the
+oscillator inside its lock range, so the wake relocked without a recalibration and the case failed 3 checks. The
+case now takes its step from the set's own lock range and drift (closed_loop.relock_step), so that the condition it
+names holds on every set. On the present tt set the 45 °C step had also been enough, and the case passed 11 checks
+with it before the change.
 
 ### 12.4 Co-simulation check
 
@@ -405,11 +419,11 @@ section 3), and it read 1 error until the measure was moved to the rising edge.
 ### 12.5 Logic faults
 
 Two planted faults of the logic are listed in signoff/ilcm.toml. Each was applied to a copy of the tree and run by
-hand with python3 tb/logic_bench.py.
+hand with python3 tb/logic_bench.py, the align fault on the three sets of section 12.3 (681 s of cocotb CPU time).
 
 | fault | what it does | row | with the patch | without it |
 |---|---|---|---|---|
-| align_edge_inverted | ALIGN's edge test is inverted, so the sweep stops on div's falling edge | logic_bench | div_reset_low and div_reset_high each fail their first 1000 cycles of TRACK (DTC 342 to 961, 15 slip cycles) | both pass, but the row is not met while the slow and fast sets are missing |
+| align_edge_inverted | ALIGN's edge test is inverted, so the sweep stops on div's falling edge | logic_bench | failures = 3 on the three sets: div_reset_low (DTC 62 to 803, 1 slip cycle) and div_reset_high (DTC 342 to 961, 30 slip cycles) each fail their first 1000 cycles of TRACK, and relock_recalibrates does not lock within 200,000 cycles of the wake because the relock timer recalibrates a second time | failures = 0 |
 | dtc_retime_reset_lost | the DTC's falling-edge register has no reset | logic_reset | reset_unknowns = 20 (dtc and the wrapper's dtc, with ref stopped in reset) | reset_unknowns = 0 |
 
 With the edge inverted the align loop leaves the falling edge by itself and slips to a rising one, and lock still
@@ -431,9 +445,8 @@ The failures below were met in these benches and fixed in the RTL.
 
 ## 14 Limitations
 
-The model's slow and fast parameter sets are not in the project, so band_search at slow and fast, both temperature
-ramps and dtc_ends fail for a missing input, and the logic bench prints failures = 5 until they come. The planted
-align fault cannot show in signoff until then, because its row fails without it.
+Neither ramp hops on the present sets. The slow set drifts +4.7 ppm/°C and the fast set stays in band 10, so the
+hop steps are checked only against the law at the end of FINE (check_hop_steps) and no hop is taken under lock.
 
 The relock timer also runs after a recalibration, so a relock limit shorter than a calibration's own lock time would
 recalibrate again.
@@ -441,10 +454,12 @@ recalibrate again.
 The model's own TRACK (model/loop.py) still hops with one band step, while the logic now measures a step at each hop
 code (section 5).
 
-The temperature ramps follow the FTL's slew (1 DAC step in 1024 cycles) along the codes that tracking needs, which
-took 0.56 million cycles and about 300 s of CPU on the copied tt set, so the whole bench is expected near 15 minutes
-of CPU once both ramps run, against the 3 minutes allotted to the logic bench. The ramp runs one way, from −40 to
-105 °C, and not back.
+The temperature ramps follow the FTL's slew (1 DAC step in 1024 cycles) along the codes that tracking needs. The
+whole bench took 642 s of cocotb CPU time on the three sets, within the bench's 30 minutes. The ramp runs one way,
+from −40 to 105 °C, and not back.
+
+relock_recalibrates needs a step of 87 °C on the tt set to leave its lock range 1.5 times over, so it starts at
+18 °C. A set whose drift cannot do that within −40 to 105 °C fails the case as a set-up that cannot run.
 
 Lock cannot be declared closer to 32 × f_ref than the FTL's dead zone, where the drift of one skipped pulse (about
 2 ps per MHz) is smaller than the align loop's hunting of one DTC step.

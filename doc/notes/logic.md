@@ -343,7 +343,7 @@ and that a case which ends in lock ends within 1 MHz.
 
 The results below are from the runs named in each row. The logic bench ran on the model's three committed sets,
 tests/cases/plant_tt.json, plant_slow.json and plant_fast.json (branch model at e15b1fe), each fitted by
-benches/model_runs.py on the schematic cells at its own corner. Their figures are listed below (lock range from
+benches/model_runs.py on the schematic cells at its own corner. Their figures are listed below (β and lock range from
 model/laws.py, about the injection-off frequency).
 
 | set | fitted at | β | lock range | drift |

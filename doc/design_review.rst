@@ -124,7 +124,11 @@ form. Every run named here is on the schematic.
      - blocker
      - Injection two-sided about Δf = 0, with β ≥ 0.3 and a lock range of at least ±10 MHz at every corner and
        width code in use. The reset width code is 0, the only code that locks at zero offset at every corner.
-     - @R13@
+     - The inject bench (signoff sim, width code 0) at tt, slow and fast: −7.47 to +10.69 MHz (β 1.01),
+       −0.62 to +11.38 MHz (0.21) and −8.51 to +15.26 MHz (0.65), with the FTL's null at 0.16, 0.05 and 0.24 of
+       the range. Not met, and open in signoff/pending after six recorded attempts (doc/notes/injection.md 7.1).
+       The settling runs near the null (make loop-null) held 0.10 ps at +0.06 and −0.47 MHz at tt on earlier
+       cells.
    * - R14
      - The tank's DC at vdd/2 starves the NMOS injection switch and the DC-coupled quaddiv, and the core does not
        start at slow.
@@ -132,30 +136,43 @@ form. Every run named here is on the schematic.
      - The tank's DC is vref (0.30 V) from the bias block, which leaves the switch about 0.35 V of overdrive at
        slow. Both quaddivs are AC-coupled with their own input bias. The core was resized for a start-up margin
        of 2 at slow.
-     - @R14@
+     - The osc bench at tt, slow and fast: start-up margin 7.21, 2.27 and 18.5, A-cell lag 37.0, 39.4 and
+       34.4°. The failing case (ss, 1.14 V, −40 °C, band 8, vtune 0.948 V) starts in a free run of the final
+       cells. div_chain divides 3.9 to 4.1 GHz at every corner and crossing (doc/notes/divider.md 4.2).
    * - R15
      - The transistor loop bench takes 33 to 47 minutes a corner, over the 30 allowed.
      - blocker
      - The two-run form: settling runs with a phase-domain tank and dividers, and a ten-cycle transistor run
        started in lock, with the block runs on parallel workers.
-     - @R15@
+     - The loop bench in the two-run form, by hand on three workers (signoff sim) with other runs loading the
+       machine: 22 min 46 s, 14 min 34 s and 23 min 13 s of wall at tt, slow and fast, with every run's CPU time
+       and steps printed. In this issue's CI run, where signoff ran it beside the model and spur benches, it timed
+       out at 30 minutes at all three corners. Not met, and open in signoff/pending. make loop-long keeps the
+       40-cycle transistor run (0.88 ps, 2275 s of CPU at tt on earlier cells).
    * - R16
      - The varactor's bias follows vdd, about −230 MHz/V of supply pushing.
      - major
      - The centre tap and the rdac hang from vref, the bias block's one supply-independent reference.
-     - @R16@
+     - The osc bench prints 243, 403 and 191 MHz/V at tt, slow and fast, against 20 MHz/V, with 193 MHz/V
+       of the tt figure from gblc's own supply. Not met, and open in signoff/pending after six recorded attempts.
+       The settling run with a supply step is not yet run.
    * - R17
      - Standby lets vtune drift to a rail, and wake cannot relock in 200 ns.
      - major
      - The rdac stays on through standby on vref. gblc's enable holds its inner nodes near their running levels,
        and the rdac's ladder rail has its own buffer against the major carry.
-     - @R17@
+     - benches/wake.py at tt, slow and fast: vtune holds within 0.18 mV over 8 µs of standby. gblc's enable
+       still moves the tank's common mode by 62.4 mV for 57 ns at tt (vco_tune --mode enable), and the model's
+       relock at tt misses 200 ns on the frequency transient after wake (open in signoff/pending). The rdac's
+       major carry leaves 0.89 mV and −227 mV ns at tt; a carry stepped in lock is not yet run.
    * - R18
      - The loop bench takes only gblc from signoff's netlist and fills the other leaves from cells/.
      - major
      - The loop and model benches list all eleven leaves. The script fails under signoff when a leaf is missing
        from $SIGNOFF_NETLIST and prints where each leaf came from. The front end is the parent cells/frontend.sp.
-     - @R18@
+     - This issue's CI run: the logs of the loop, model and spur benches list every leaf as taken from
+       $SIGNOFF_NETLIST, and the script stops with the missing leaf's name when one is absent (tests of
+       benches/spice.py).
    * - R19
      - Trap at 50 steps a cycle runs a 4 GHz tank 5 MHz slow, by an amount that follows the local step.
      - major
@@ -179,19 +196,21 @@ A second reading of the plan raised the cases below. Each is entered with its st
    * - C1
      - After standby or a reference loss with a temperature change, the oscillator can sit outside the lock range,
        and loss of lock returns only to ALIGN, so the loop never searches again.
-     - not built yet
-     - The sequencer must rerun BAND and FINE with injection off when lock is not reached within a set time after
-       WAKE or loss of lock. Listed in signoff/pending under the sequencer.
+     - fixed
+     - The sequencer reruns BAND and FINE with injection off when lock is not reached within the relock time after
+       WAKE or loss of lock. Covered by the logic bench's case relock_recalibrates.
    * - C2
      - An oscillator near 32.5 × f_ref can balance the align and FTL decisions and have lock declared.
-     - not built yet
-     - Lock detection must require a 4096-cycle cnt count within ±1 of 1024, repeated in TRACK, with a miss taken
-       as loss of lock. Listed under the sequencer.
+     - fixed
+     - Lock detection requires a 4096-cycle cnt count within ±1 of 1024, repeated in TRACK, with a miss taken as
+       loss of lock. Covered by the logic bench's case half_rate.
    * - C3
      - A band hop in TRACK slews the bank switch and vtune at different rates and throws the oscillator out of lock.
-     - not built yet
-     - TRACK has no band hop in this design. The varactor and DAC range must hold the whole temperature drift from
-       any post-search start, to be shown by the osc bench and the model's temperature ramp.
+     - fixed
+     - A hop in TRACK moves the DAC by a step that FINE measures at the hop's own code, so the band and vtune move
+       together. The osc bench shows the varactor's span holding the band step plus twice the drift at every
+       corner, and the logic bench ramps −40 to 105 °C at slow and fast (temperature_ramp_slow,
+       temperature_ramp_fast).
    * - C4
      - At the DTC's upper end one slip moves div 500 ps later, the wrong way.
      - fixed
@@ -200,11 +219,12 @@ A second reading of the plan raised the cases below. Each is entered with its st
    * - C5
      - After a long standby the isolated bias capacitors leak, and restart through the noise filter misses the
        200 ns relock.
-     - still open
-     - The bias cell must precharge its filter at WAKE, and restart must be measured from both leakage extremes.
-       Listed in signoff/pending under the model's relock row.
+     - fixed
+     - The bias cell holds no filter capacitor, so no node is left floating in standby, and vref stays on. Restart
+       takes 9 to 21 ns over the corners and crossings (benches/bias_restart.py, doc/notes/support.md).
    * - C6
      - A stuck or offset FTL decision passes the ftl_sign row when the run presets only +2 MHz.
-     - still open
-     - The loop run must run at +2 and −2 MHz and require opposite decisions, and the spur bench must include any
-       measured decision offset. Listed in signoff/pending.
+     - fixed at tt and fast
+     - The loop bench's settling runs are preset to +2 and −2 MHz, and ftl_sign requires both to cancel their
+       preset. At slow the −2 MHz run's first decision followed a misplaced DTC threshold (ftl_sign 0, open in
+       signoff/pending). The spur bench takes the residual from the DAC and DTC steps.

@@ -24,7 +24,103 @@ rdac, dtc and bbpd.
 
 ## 1 Results
 
-@RESULTS@
+Every figure below comes from the schematic with the kit's models, junction areas and estimated wire loads, or from
+the model fitted to schematic block runs where the run says so. No layout has been extracted yet. Each table names
+its run, and doc/notes/ holds the runs in full. signoff/pending lists every row of the specification that is not
+met or not built yet, with its reason.
+
+### 1.1 Sign-off rows
+
+The rows of the specification are listed below with their figures at the three corners (tt 1.2 V 27 °C, slow ss
+1.14 V 105 °C, fast ff 1.26 V −40 °C). Each comes from `signoff run signoff/ilcm.toml` in this issue's CI run on
+a clean clone, unless the run column says otherwise.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| range_low | at most 3.90 GHz | 3.577 | 3.381 | 3.729 | osc bench in CI |
+| range_high | at least 4.10 GHz | 4.464 | 4.375 | 4.528 | osc bench in CI |
+| band_overlap | at least 10 % | 167 | 228 | 139 | osc bench in CI |
+| phase_balance | at most 5 % | 0.22 | 2.21 | 2.07 | osc bench in CI |
+| startup_condition | at most 25 % | 4.7 | 4.2 | 15.0 | osc bench in CI |
+| startup_margin | at least 2 | 7.21 | 2.27 | 18.5 | osc bench in CI |
+| quad_error (30 samples, 3 sigma) | at most 2.5° | 7.64, missed |  |  | quad bench in CI, 30 fixed-seed samples at tt |
+| quad_error_corners | at most 2.5° | 0.013 | 0.021 | 0.004 | quad bench in CI |
+| duty_low, duty_high (30 samples, 3 sigma) | 48 to 52 % | 48.36, 51.16 |  |  | quad bench in CI, 30 fixed-seed samples at tt |
+| duty_low_corners, duty_high_corners | 48 to 52 % | 49.86, 49.86 | 51.05, 51.06 | 49.16, 49.16 | quad bench in CI |
+| ref_spur | at most −40 dBc | −60.92 | −53.04 | −53.20 | spur bench in CI at slow; tt and fast timed out in CI and come from signoff sim on the injection branch's cells |
+| jitter (model) | at most 1.5 ps | 1.40 | 2.97, missed | 0.69 | model bench in CI, model fitted to schematic block runs |
+| relock (model) | at most 200 ns | 2808, missed | 774, missed | 167 | model bench in CI |
+| lock_tt, lock (settling runs) | at most 5 ps | 0.154 | 0.260 | 0.115 | loop bench by hand (signoff sim) on the cells before the oscillator's last changes; timed out in CI |
+| ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | the same hand runs |
+| lock_transistor_count (transistor run) | 0 slips | 0 | 0 | 0 | the same hand runs |
+| lock_transistor_correction (transistor run) | at most 50 % | 21.4 | 330.8, missed | 10.2 | the same hand runs |
+| power (transistor run) | at most 20 mW at tt | 14.32 | 12.01 | 17.30 | the same hand runs |
+| model_agreement (transistor run) | at most 20 % | 21.4, missed | 330.9, missed | 12.3 | the same hand runs |
+| logic_bench (failures) | 0 | 0 |  |  | logic bench in CI, cocotb around the three fitted plant sets |
+| logic_reset (unknown bits) | 0 | 0 of 7080 |  |  | logic bench in CI |
+| route, slack_slow, slack_fast | 0, ≥ 0 ns | not built |  |  | the logic's flow comes with the next issue |
+| standby_power (stretch) | at most 50 µW | 291.0 | 257.8 | 353.4 | standby bench in CI |
+
+### 1.2 Loop bench runs
+
+The loop bench runs in the two-run form at each corner. Its settling runs hold a behavioural phase-domain tank and
+dividers, fitted at that corner to the same script's block runs, with every other block as transistors and the logic
+in d_cosim, preset to +2 MHz and to −2 MHz. Its transistor run holds every block as transistors, starts in lock,
+steps the reference 20 ps late at edge 7 and runs ten reference cycles after it. The figures below name their run.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| lock_err_ps, +2 MHz / −2 MHz preset | 0.154 / 0.126 | 0.174 / 0.260 | 0.115 / 0.084 | settling runs (behavioural tank and dividers) |
+| ftl_sign, decisions in each run | 1, two | 0, the −2 MHz run's first decision followed the misplaced DTC | 1, two | settling runs |
+| cycle_slips, step_left_pct | 0, 21.4 % | 0, 330.8 % | 0, 10.2 % | transistor run |
+| power_mw | 14.32 | 12.01 | 17.30 | transistor run |
+| model_agree_pct | 21.4 | 330.9 | 12.3 | transistor run against the model's step response |
+| band, DAC code, offset at the code | 7, 496, −0.09 MHz | 4, 562, −0.09 MHz | 10, 630, −0.01 MHz | tuning runs |
+| fitted β, lock range | 0.63, −7.94 to +11.55 MHz | 0.39, −2.56 to +9.05 MHz | 0.69, −8.59 to +14.95 MHz | model fit at width code 0 |
+| wall time, total CPU | 22 min 46 s, 2377 s | 14 min 34 s, 1676 s | 23 min 13 s, 2530 s | whole bench on three workers, by hand |
+| wall time in CI | timed out at 30 min | timed out at 30 min | timed out at 30 min | signoff run in CI, beside the other benches |
+
+These hand runs (`signoff sim signoff/ilcm.toml loop --corner C`) were made on the cells before the oscillator's last
+changes (the band units' plate hold, the wider A-cell and gblc's share from vref), while other runs kept six to seven
+of the machine's eight cores busy. In CI the loop bench shared the machine with the model and spur benches at every
+corner and timed out at all three corners, so the merged cells have no loop figures yet (signoff/pending). The
+transistor run alone takes 1000 to 1130 s of CPU. At tt and fast its error kept creeping after the step by 0.15 to
+0.4 ps a cycle with the oscillator's start-up tail, which sets step_left_pct and model_agree_pct there. At slow the
+tank settled at another landing phase after the step (doc/notes/loop.md).
+
+The lock transient below is from an earlier hand run of the loop bench at tt, with the model's tuning tolerance
+relaxed, as its caption says. `make` runs the loop bench at tt and writes it again.
+
+![Loop bench at tt](doc/lock_transient.png)
+
+### 1.3 Block figures
+
+The figures below come from each block's own bench on the cells named in its note.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| band edges over 16 bands (GHz) | 3.577 to 4.464 | 3.381 to 4.375 | 3.729 to 4.528 | osc bench, final cells (doc/notes/vco.md 6.1) |
+| A-cell corner, lag | 5.41 GHz, 37.0° | 5.03 GHz, 39.4° | 5.91 GHz, 34.4° | osc bench |
+| supply pushing at fixed codes (at most 20 MHz/V) | 243 MHz/V | 403 MHz/V | 191 MHz/V | osc bench, open (R16) |
+| temperature drift at fixed codes | −41.6 ppm/°C | −103.7 ppm/°C | +3.3 ppm/°C | osc bench |
+| varactor span against band step plus twice the drift | 3.26 / 2.46 % | 4.75 / 4.43 % | 2.65 / 1.21 % | osc bench |
+| gblc power (3.0 mW allotted) | 6.07 mW | 4.07 mW | 9.44 mW | osc bench |
+| injection lock range at width code 0, β | −7.47 to +10.69 MHz, 1.01 | −0.62 to +11.38 MHz, 0.21 | −8.51 to +15.26 MHz, 0.65 | inject bench (signoff sim), open (R13) |
+| FTL null share of the lock range (0.25 to 0.75) | 0.16 | 0.05 | 0.24 | inject bench |
+| model: β and lock range at zero offset | 0.375, −3.08 to +12.81 MHz | 0.271, −1.37 to +8.89 MHz | 0.712, −9.04 to +12.49 MHz | model bench fit in CI |
+| model: jitter lines, reference / pulsegen / oscillator / dividers / FTL | 0.189 / 0.015 / 1.381 / 0.055 / 0.042 ps | 0.157 / 0.020 / 2.825 / 0.073 / 0.891 ps | 0.287 / 0.019 / 0.628 / 0.042 / 0.024 ps | model bench in CI |
+| model: relock lines, bias / vtune / start-up / injection settling | 87.7 / 0 / 0 / 2720 ns | 45.6 / 0 / 0 / 728 ns | 111.2 / 0 / 0 / 56 ns | model bench in CI |
+| DTC fine step, range | 0.875 ps, 818 ps | 0.897 ps, 874 ps | 0.811 ps, 748 ps | dtc bench (doc/notes/timing.md) |
+| DTC code change while the edge is inside (R8) | one edge, 0.024 ps | one edge, 0.103 ps | one edge, 0.005 ps | benches/r8_dtc_update.py |
+| detector offset | 16.8 ps | 21.9 ps | 13.8 ps | benches/bbpd_offset.py |
+| reference spur at the lane clock | −60.92 dBc | −54.45 dBc | −53.20 dBc | spur bench (signoff sim, injection branch cells) |
+| vtune hold over 8 µs of standby | 0.088 mV | −0.018 mV | 0.174 mV | benches/wake.py (doc/notes/support.md 3.5) |
+| rdac major carry, peak and area | 0.89 mV, −227 mV ns | 1.01 mV, −265 mV ns | 1.43 mV, 203 mV ns | benches/rdac_steps.py |
+| logic: unit testbench, reset unknowns, synthesis | 623 checks passed, 0 of 7080 bits, no latch | | | make rtl-test, make reset-test, make synth |
+
+The injector bench at tt was run once at half the loop's maximum step (design review R19): the injection-off
+frequency moved by +2.45 MHz, the lock edges by −0.01 and −0.07 MHz and β by −0.015, so every run takes its
+frequency and lock edges from runs with the loop's own step.
 
 ## 2 Tools
 

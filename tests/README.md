@@ -9,5 +9,7 @@ signoff/ilcm.toml names the row that must fail under it. The planted faults are 
 | patch | slip | caught by |
 |---|---|---|
 | align_edge_inverted.patch | ALIGN stops on a falling edge of the sampled div | logic.failures (row logic_bench) |
-| quaddiv_qp_load.patch | one quaddiv output loaded with an extra capacitor | quad.quad_err_deg (row quad_error_corners) |
+| quaddiv_qp_load.patch | the load resistor on qp keeps the first cell's shorter length (500 ohm against 640 ohm) | quad.quad_err_deg (row quad_error_corners) |
 | pulsegen_wide_pulse.patch | pulsegen's width resistor drawn ten times too long | spur.spur_dbc (row ref_spur) |
+| dtc_retime_reset_lost.patch | the DTC's falling-edge register loses its reset | logic.reset_unknowns (row logic_reset) |
+| injpair_narrow_switch.patch | both injection switches drawn 2.4 um wide in place of 24 um | model.rj_ps (row jitter) |

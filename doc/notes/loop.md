@@ -188,7 +188,16 @@ ngspice run on one thread throughout. The transistor run took 7.3 to 8.2 s of CP
 5.1 s at slow, so each reference cycle of pre-roll costs about a minute of wall. The same tt transistor run took
 1010 s of CPU in one run and 1141 s in the next, as the other runs on the machine changed.
 
-### 4.1 Earlier runs
+### 4.1 In CI
+
+In this issue's CI run on a clean clone, signoff ran the loop bench at the three corners beside the model bench
+(three corners, two workers each) and the spur bench (three corners), some fifteen ngspice runs on eight cores. The
+loop bench timed out at 30 minutes at tt, slow and fast. At tt the tuning runs ended after 11 minutes against 4 by
+hand, and the transistor run, started at 11 minutes, was still running at the time-out. Each loop corner needs about
+40 minutes of CPU on three workers, so three corners at once take five cores for 25 minutes, which the machine did not
+have beside the other benches. The loop rows therefore have no figures on the merged cells.
+
+### 4.2 Earlier runs
 
 The runs below were made with earlier forms of the bench and cells. `make loop-long` has not run with this form.
 

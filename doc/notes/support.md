@@ -51,6 +51,11 @@ The beta multiplier runs 20 uA a branch (XN1 and XN2 at K = 4 over a 3.8 kohm rp
 50 uA from 2.5 copies of XP4. The six cml2cmos inputs only terminate their lines in a diode, so they get 5 uA each.
 en = 0 clamps vbp to vdd and vbn to vss. The cell holds no filter capacitor, so no node is left floating in standby.
 
+gblc takes only 18 uA of its 61 uA feed from the beta multiplier at tt. The other 42 uA come from vref across 7.4 kohm of
+rsil, a current that falls as the temperature rises, so that the core keeps its start-up margin at ss and -40 C
+(doc/notes/vco.md, sections 1.2 and 5). That branch is opened at its foot in standby, and its gate takes the
+buffer's bfg through a 100 ns filter, so that enable moves vref as little as it can.
+
 The ports are listed below.
 
 | port | direction | function |

@@ -122,6 +122,19 @@ The injector bench at tt was run once at half the loop's maximum step (design re
 frequency moved by +2.45 MHz, the lock edges by −0.01 and −0.07 MHz and β by −0.015, so every run takes its
 frequency and lock edges from runs with the loop's own step.
 
+### 1.4 Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy, and its row must fail under it. The
+results of this issue's CI run are listed below.
+
+| fault | row | result in CI |
+|---|---|---|
+| align_edge_inverted | logic_bench | caught |
+| dtc_retime_reset_lost | logic_reset | caught |
+| quaddiv_qp_load | quad_error_corners | caught |
+| pulsegen_wide_pulse | ref_spur | cannot show, because the row timed out at tt and fast without it |
+| injpair_narrow_switch | jitter | cannot show, because the row is missed at slow without it |
+
 ## 2 Tools
 
 The project needs the tools below on the PATH. The sign-off command `signoff` judges every bench against the

@@ -195,7 +195,8 @@ In this issue's CI run on a clean clone, signoff ran the loop bench at the three
 loop bench timed out at 30 minutes at tt, slow and fast. At tt the tuning runs ended after 11 minutes against 4 by
 hand, and the transistor run, started at 11 minutes, was still running at the time-out. Each loop corner needs about
 40 minutes of CPU on three workers, so three corners at once take five cores for 25 minutes, which the machine did not
-have beside the other benches. The loop rows therefore have no figures on the merged cells.
+have beside the other benches. The loop rows therefore have no figures on the merged cells. The whole CI run took 96 minutes (5785 s), 54 of them
+for the rows and 42 for the planted faults.
 
 ### 4.2 Earlier runs
 

@@ -147,7 +147,8 @@ form. Every run named here is on the schematic.
      - The loop bench in the two-run form, by hand on three workers (signoff sim) with other runs loading the
        machine: 22 min 46 s, 14 min 34 s and 23 min 13 s of wall at tt, slow and fast, with every run's CPU time
        and steps printed. In this issue's CI run, where signoff ran it beside the model and spur benches, it timed
-       out at 30 minutes at all three corners. Not met, and open in signoff/pending. make loop-long keeps the
+       out at 30 minutes at all three corners. On the merged cells alone at tt it took 26 min 24 s. Not met, and open
+       in signoff/pending. make loop-long keeps the
        40-cycle transistor run (0.88 ps, 2275 s of CPU at tt on earlier cells).
    * - R16
      - The varactor's bias follows vdd, about −230 MHz/V of supply pushing.

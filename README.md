@@ -79,11 +79,13 @@ steps the reference 20 ps late at edge 7 and runs ten reference cycles after it.
 | fitted β, lock range | 0.63, −7.94 to +11.55 MHz | 0.39, −2.56 to +9.05 MHz | 0.69, −8.59 to +14.95 MHz | model fit at width code 0 |
 | wall time, total CPU | 22 min 46 s, 2377 s | 14 min 34 s, 1676 s | 23 min 13 s, 2530 s | whole bench on three workers, by hand |
 | wall time in CI | timed out at 30 min | timed out at 30 min | timed out at 30 min | signoff run in CI, beside the other benches |
+| merged cells at tt: lock_err_ps (+2 / −2 MHz), ftl_sign, slips, step_left_pct, power_mw, model_agree_pct | 0.116 / 0.137, 1, 0, 45.8 %, 15.68 mW, 46.4 % | | | signoff sim at tt on the merged cells, idle machine, 26 min 24 s of wall and 2819 s of CPU |
 
 These hand runs (`signoff sim signoff/ilcm.toml loop --corner C`) were made on the cells before the oscillator's last
 changes (the band units' plate hold, the wider A-cell and gblc's share from vref), while other runs kept six to seven
 of the machine's eight cores busy. In CI the loop bench shared the machine with the model and spur benches at every
-corner and timed out at all three corners, so the merged cells have no loop figures yet (signoff/pending). The
+corner and timed out at all three corners. On the merged cells the bench was run again by hand at tt alone (last
+line of the table). The
 transistor run alone takes 1000 to 1130 s of CPU. At tt and fast its error kept creeping after the step by 0.15 to
 0.4 ps a cycle with the oscillator's start-up tail, which sets step_left_pct and model_agree_pct there. At slow the
 tank settled at another landing phase after the step (doc/notes/loop.md).

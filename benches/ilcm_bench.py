@@ -6,7 +6,6 @@
 
 import argparse
 import dataclasses
-import os
 import sys
 import time
 import traceback
@@ -25,7 +24,7 @@ from loop_runs import F_TARGET, LEAVES, MAX_STEP, T_REF, Run  # noqa: E402,F401
 
 PRESETS = (2e6, -2e6)              # settling runs of the loop bench
 NULL_PRESETS = (0.0, -0.5e6)       # settling runs near the FTL's null
-WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
+WORKERS = spice.workers("LOOP_WORKERS")
 
 # the 40-cycle transistor run
 LONG_CYCLES = 40

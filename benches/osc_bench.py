@@ -6,7 +6,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 import warnings
@@ -31,7 +30,7 @@ VREF = 0.30                # DC of the core copies' tank nodes; the core is AC-c
 DAC_CODES = (0, 511, 512, 1023)
 DAC_MID = 512
 TAIL_RATIO = 1.43e-3 / 50e-6
-WORKERS = 4
+WORKERS = spice.workers("OSC_WORKERS")
 F_AC = (2.5e9, 6.0e9)
 F_WIDE = (5e7, 3e10)
 
@@ -790,8 +789,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--run", help="run folder of a hand run (default build/runs/osc/CORNER)")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("OSC_WORKERS", WORKERS)),
-                        help="parallel ngspice runs, one thread each (default $OSC_WORKERS or 4)")
+    parser.add_argument("--jobs", type=int, default=WORKERS,
+                        help="parallel ngspice runs, one thread each (default $OSC_WORKERS, else $OMP_NUM_THREADS)")
     args = parser.parse_args(argv)
     folder, corner, vdd = spice.bench_folder("osc", args.corner, LEAVES, args.run)
     run = Run(Path(folder), corner, vdd, workers=args.jobs)

@@ -36,6 +36,19 @@ class SimulationError(RuntimeError):
     pass
 
 
+def workers(variable):
+    """Parallel ngspice runs of a bench: $variable in a hand run, else the cores that
+    signoff hands the bench ($OMP_NUM_THREADS, one), else one."""
+    for name in (variable, "OMP_NUM_THREADS"):
+        value = os.environ.get(name, "").strip()
+        if value:
+            count = int(value)
+            if count < 1:
+                raise ValueError(f"${name} = {value} leaves no worker")
+            return count
+    return 1
+
+
 def corner_header(corner, seed=1):
     """Model lines for a corner, as signoff writes them."""
     c = CORNERS[corner]

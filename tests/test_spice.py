@@ -96,3 +96,22 @@ def test_waiting_run_of_higher_priority_goes_first(first, second):
 def test_no_slot_fails():
     with pytest.raises(ValueError):
         spice.Slots(0)
+
+
+def test_workers_follow_the_hand_variable_then_signoff(monkeypatch):
+    monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+    monkeypatch.delenv("LOOP_WORKERS", raising=False)
+    assert spice.workers("LOOP_WORKERS") == 1
+    monkeypatch.setenv("OMP_NUM_THREADS", "2")
+    assert spice.workers("LOOP_WORKERS") == 2
+    monkeypatch.setenv("LOOP_WORKERS", "3")
+    assert spice.workers("LOOP_WORKERS") == 3
+
+
+def test_workers_refuse_garbled_counts(monkeypatch):
+    monkeypatch.setenv("LOOP_WORKERS", "0")
+    with pytest.raises(ValueError):
+        spice.workers("LOOP_WORKERS")
+    monkeypatch.setenv("LOOP_WORKERS", "three")
+    with pytest.raises(ValueError):
+        spice.workers("LOOP_WORKERS")

@@ -24,7 +24,9 @@ from loop_runs import F_TARGET, LEAVES, MAX_STEP, T_REF, Run  # noqa: E402,F401
 
 PRESETS = (2e6, -2e6)              # settling runs of the loop bench
 NULL_PRESETS = (0.0, -0.5e6)       # settling runs near the FTL's null
-WORKERS = spice.workers("LOOP_WORKERS")
+# The transistor run goes beside the fit and the settling runs, so the loop bench
+# keeps two workers where signoff hands it one core.
+WORKERS = max(2, spice.workers("LOOP_WORKERS"))
 
 # the 40-cycle transistor run
 LONG_CYCLES = 40
@@ -163,6 +165,7 @@ def loop(run, plot_path=None):
     figures.update({f"wall_{key}_s": value for key, value in marks.items()})
     figures.update({"settle_lfsr_seed": seed, "settle_skips": len(skips),
                     "transistor_dtc_preset": result["presets"].dtc,
+                    "transistor_first_edge_shift_ps": (result["first_edge"] - loop_runs.FIRST_EDGE) * 1e12,
                     "transistor_offset_mhz": blocks.offset(0.0) / 1e6})
     settle_figures(figures, settled)
     for key, compute in loop_runs.transistor_figures(run, blocks, result).items():

@@ -13,7 +13,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 import measure
 import spice
@@ -45,11 +44,10 @@ HELD_EDGES = 2             # reference edges that the wrapper's reset holds
 BIAS_NODESET = {"vbp": 0.59, "vbn": 0.38}
 KICK = 0.035               # differential start of the tank
 
-# tuning runs that place the band and a local law about the presets
+# tuning run that pins the fitted law at the code in use
 TUNE_STOP = 30e-9
 TUNE_WINDOW = 10e-9        # frequency is averaged over the last part of a tuning run
-TUNE_ROUNDS = 3
-TUNE_CLOSE = 0.5e6
+LAW_MISS_MAX = 10e6       # the fitted law's largest miss at the code in use
 
 # settling runs
 SETTLE_CYCLES = 44         # active reference cycles
@@ -59,7 +57,7 @@ JUDGED = 10
 DTC_MID = 640              # middle of a DTC segment, away from its ends
 
 # transistor run
-STEP_EDGE = 7
+STEP_EDGE = 5              # the step follows an aligned start by four cycles
 AFTER_STEP = 10
 LAST_PULSE = 0.75e-9       # stop after the last edge, past its pulse
 
@@ -250,8 +248,8 @@ def tank_level(run, band, vtune):
 
 
 def tune_point(run, band, vtune, tank_cm):
-    """Free-running frequency over the last TUNE_WINDOW of a tuning run, and its drift
-    between the window's halves."""
+    """Free-running frequency over the last TUNE_WINDOW of a tuning run, its drift
+    between the window's halves, and the tank's rising crossings from the kick on."""
     name = f"tune_b{band}_v{int(round(vtune * 1e4)):04d}"
     run.simulate(front_deck(run, name, band, vtune, TUNE_STOP, tank_cm), name)
     time, signals = read_table(run.path(name + ".txt"), 1)
@@ -262,7 +260,7 @@ def tune_point(run, band, vtune, tank_cm):
     half = late.size // 2
     first = (half - 1) / (late[half - 1] - late[0])
     second = (late.size - half - 1) / (late[-1] - late[half])
-    return (late.size - 1) / (late[-1] - late[0]), abs(second - first)
+    return (late.size - 1) / (late[-1] - late[0]), abs(second - first), rises
 
 
 FRONT = "xfe."
@@ -289,14 +287,13 @@ class Blocks:
     codes: dict                # DAC code and its vtune for each frequency offset
     tank_cm: float
     release_edge: int
-    local: np.ndarray = None   # cubic of frequency in vtune from the tuning runs at the band in use
+    shift: float = 0.0         # the fitted law's miss at the tuning run (Hz)
     tuning: list = field(default_factory=list)   # (vtune, frequency, drift) of each tuning run
+    free_rises: np.ndarray = None                # the tuning run's rising crossings
 
     def frequency(self, vtune):
-        """The local law where the tuning runs made one, else the fitted law."""
-        if self.local is not None:
-            return float(np.polyval(self.local, vtune))
-        return float(laws.frequency(self.params, self.band, vtune))
+        """The fitted law, pinned at the tuning run."""
+        return float(laws.frequency(self.params, self.band, vtune)) + self.shift
 
     def offset(self, preset):
         """Free-running offset of a preset's DAC code by the fitted law."""
@@ -333,8 +330,6 @@ class Blocks:
 
     def law_polynomial(self, span, degree=3, tolerance=20e3):
         """The law in use as a polynomial in vtune over a span, held to tolerance (Hz)."""
-        if self.local is not None:
-            return self.local
         vtune = np.linspace(min(span), max(span), 41)
         freq = np.array([self.frequency(level) for level in vtune])
         for order in range(degree, degree + 4):
@@ -381,59 +376,21 @@ def choose_codes(params, offsets, law=None, bands=None):
 
 
 def tune(run, blocks, offsets):
-    """Tuning runs that place the band and a local law about the presets.
+    """One tuning run at the code of zero offset, which pins the fitted law there.
 
-    The fitted law spans every band and can miss a point near the presets by tens of
-    MHz, so it gives only the first band. The band is checked at both ends of the
-    DAC's range, then up to TUNE_ROUNDS rounds of inverse interpolation place runs on
-    the outer presets, and a cubic through the two runs on each side of 32 x f_ref is
-    the local law.
+    The fitted law already carries the loaded frequency of the fit's own run, so one
+    run on the loop's front end at the code in use leaves a constant miss, which the
+    law then takes. Its crossings also give the tank's free-running phase before the
+    first pulse of the transistor run, which starts from the same kick.
     """
-    targets = (F_TARGET + min(offsets), F_TARGET + max(offsets))
-    ends = (min(blocks.params.dac_vtune), max(blocks.params.dac_vtune))
-    points = {}
-
-    def measure_at(levels):
-        levels = [level for level in dict.fromkeys(round(level, 4) for level in levels) if level not in points]
-        found = run.parallel([(tune_point, (run, blocks.band, level, blocks.tank_cm)) for level in levels])
-        points.update(zip(levels, found))
-
-    for _ in range(3):
-        points.clear()
-        measure_at(ends)
-        low, high = sorted(points[level][0] for level in points)
-        if low > min(targets) and blocks.band < blocks.params.bands - 1:
-            blocks.band += 1
-        elif high < max(targets) and blocks.band > 0:
-            blocks.band -= 1
-        else:
-            break
-    if not (low <= min(targets) and max(targets) <= high):
-        raise measure.MeasureError(f"no band holds {min(targets) / 1e9:.5f} to {max(targets) / 1e9:.5f} GHz: "
-                                   f"band {blocks.band} spans {low / 1e9:.5f} to {high / 1e9:.5f} GHz")
-
-    for _ in range(TUNE_ROUNDS):
-        levels = np.array(sorted(points))
-        freq = np.array([points[level][0] for level in levels])
-        order = np.argsort(freq)
-        inverse = PchipInterpolator(freq[order], levels[order])
-        measure_at([float(inverse(target)) for target in targets])
-        near = [min(abs(points[level][0] - target) for level in points) for target in targets]
-        if max(near) < TUNE_CLOSE:
-            break
-
-    levels = np.array(sorted(points))
-    freq = np.array([points[level][0] for level in levels])
-    steps = np.diff(freq)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise measure.MeasureError(f"band {blocks.band} does not tune monotonically: " +
-                                   ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freq)))
-    order = np.argsort(freq)
-    split = int(np.searchsorted(freq[order], F_TARGET))
-    start = min(max(split - 2, 0), order.size - 4)
-    nearest = np.sort(order[start:start + 4])
-    blocks.local = np.polyfit(levels[nearest], freq[nearest], 3)
-    blocks.tuning = [(float(level), float(points[level][0]), float(points[level][1])) for level in levels]
+    vtune = blocks.codes[0.0][1]
+    freq, drift, rises = tune_point(run, blocks.band, vtune, blocks.tank_cm)
+    blocks.shift = freq - float(laws.frequency(blocks.params, blocks.band, vtune))
+    if abs(blocks.shift) > LAW_MISS_MAX:
+        raise measure.MeasureError(f"the fitted law misses the tuning run at {vtune:.4f} V by "
+                                   f"{blocks.shift / 1e6:+.2f} MHz")
+    blocks.tuning = [(float(vtune), float(freq), float(drift))]
+    blocks.free_rises = rises
     return blocks
 
 
@@ -464,8 +421,8 @@ def tuned_blocks(run, params, offsets, release_edge):
     tank_cm = tank_level(run, band, codes[0.0][1])
     blocks = Blocks(params=params, band=band, codes=codes, tank_cm=tank_cm, release_edge=release_edge)
     tune(run, blocks, offsets)
-    _, blocks.codes = choose_codes(params, offsets, law=lambda band, vtune: np.polyval(blocks.local, vtune),
-                                   bands=[blocks.band])
+    _, blocks.codes = choose_codes(params, offsets, law=lambda band, vtune: np.asarray(
+        laws.frequency(params, band, vtune), dtype=float) + blocks.shift, bands=[blocks.band])
     return blocks
 
 
@@ -873,6 +830,35 @@ def transistor_dtc(blocks):
     return code
 
 
+def wrapped(offset):
+    """An offset from the grid, wrapped into half an oscillator period either side."""
+    return (offset + T_OSC / 2) % T_OSC - T_OSC / 2
+
+
+def aligned_first_edge(blocks, preset, resolution=0.25e-12):
+    """First reference edge that puts the tank's free-running crossing before the first
+    pulse on a locked grid error, taken from the tuning run's kick.
+
+    A pulse locks the tank at either of two crossings half a period apart, so the
+    nearer is taken. Without it the run starts tens of ps off and spends its cycles
+    before the step on the lock's own settling.
+    """
+    params, rises = blocks.params, blocks.free_rises
+    crossing = (params.pulse_delay_s - blocks.lock_phase(preset) / (2 * np.pi * F_TARGET)) % T_OSC
+    targets = np.array([wrapped(crossing), wrapped(crossing + T_OSC / 2)])
+    best = None
+    for shift in np.arange(-T_OSC / 2, T_OSC / 2, resolution):
+        edge = FIRST_EDGE + shift
+        before = rises[rises < edge + params.pulse_delay_s]
+        if before.size == 0:
+            raise measure.MeasureError("the tuning run has no crossing before the first pulse")
+        miss = np.min(np.abs(wrapped(wrapped(before[-1] - edge) - targets)))
+        key = (miss > resolution, abs(shift) if miss <= resolution else miss)
+        if best is None or key < best[0]:
+            best = (key, edge)
+    return best[1]
+
+
 def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=AFTER_STEP,
                seed=None, track_cycle=1, name="transistor", dtc=None):
     """Every block as transistors, a reference step at step_edge, then after cycles.
@@ -887,7 +873,8 @@ def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=
     presets = Presets(band=blocks.band, dac=code, frac=2 ** (frac_bits() - 1),
                       dtc=transistor_dtc(blocks) if dtc is None else dtc, lfsr=seed, wcode=blocks.params.wcode,
                       div_release=blocks.release_edge - HELD_EDGES, track_cycle=track_cycle)
-    edges = reference_edges(cycles + 1, step_edge, STEP)
+    first = FIRST_EDGE if blocks.free_rises is None else aligned_first_edge(blocks, preset)
+    edges = reference_edges(cycles + 1, step_edge, STEP, first=first)
     stop = edges[cycles - 1] + LAST_PULSE
     run.simulate(transistor_deck(run, name, presets, blocks.tank_cm, edges, stop), name)
     time, signals = read_table(run.path(name + ".txt"), 7)
@@ -898,7 +885,7 @@ def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=
     refs, pulses, errors = grid_run(time, waves["ref"], waves["inj"], rises, run.vdd)
     trace = read_trace(run.path(name + "_trace.txt"))
     return {"waves": waves, "rises": rises, "refs": refs, "pulses": pulses, "errors": errors,
-            "trace": trace, "presets": presets, "preset": preset}
+            "trace": trace, "presets": presets, "preset": preset, "first_edge": first}
 
 
 def threshold_miss(run, blocks, result):

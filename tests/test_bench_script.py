@@ -140,9 +140,9 @@ def evaluate(expression, vtune=None, phase=None):
     return eval(text, {"pi": np.pi, "tanh": np.tanh, "sqrt": np.sqrt, "cos": np.cos, "sin": np.sin})
 
 
-def blocks_of(plant, local=None):
+def blocks_of(plant, shift=0.0):
     band, codes = loop_runs.choose_codes(plant, [2e6, -2e6, 0.0])
-    return loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2, local=local)
+    return loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2, shift=shift)
 
 
 def test_law_polynomial_holds_the_fitted_law(plant):
@@ -154,15 +154,13 @@ def test_law_polynomial_holds_the_fitted_law(plant):
                                                                   abs=20e3)
 
 
-def test_local_law_takes_over_from_the_fitted_one(plant):
+def test_pinned_law_carries_the_tuning_runs_miss(plant):
     middle = 0.5 * (plant.dac_vtune[0] + plant.dac_vtune[-1])
-    local = np.array([0.0, 0.0, -5e8, 4.0e9 + 5e8 * middle])
-    blocks = blocks_of(plant, local=local)
-    assert blocks.frequency(middle + 0.01) == pytest.approx(4.0e9 - 5e6)
-    assert list(blocks.law_polynomial((0.1, 0.3))) == list(local)
-    band, codes = loop_runs.choose_codes(plant, [2e6, 0.0], law=lambda band, vtune: np.polyval(local, vtune),
-                                         bands=[blocks.band])
-    assert np.polyval(local, codes[2e6][1]) - 4.0e9 == pytest.approx(2e6, abs=0.5e6)
+    blocks = blocks_of(plant, shift=-3e6)
+    fitted = float(laws.frequency(plant, blocks.band, middle))
+    assert blocks.frequency(middle) == pytest.approx(fitted - 3e6)
+    expression = loop_runs.law_expression(blocks.law_polynomial((middle - 0.02, middle + 0.02)))
+    assert evaluate(expression, vtune=middle) == pytest.approx(fitted - 3e6, abs=20e3)
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.4, 2.0, 3.0])
@@ -290,3 +288,32 @@ def test_failed_early_task_fails_the_fit():
 
     with pytest.raises(model_runs.RunError):
         fitter.simulate({"law": broken, "other": lambda folder, simulate: 0}, (["law"], lambda found: None))
+
+
+@pytest.mark.parametrize("start", [0.0, 37e-12, 180e-12])
+def test_first_edge_puts_the_free_crossing_on_the_lock(plant, start):
+    blocks = blocks_of(plant)
+    blocks.free_rises = start + np.arange(200) * loop_runs.T_OSC
+    edge = loop_runs.aligned_first_edge(blocks, 0.0)
+    lag = plant.pulse_delay_s
+    crossing = (lag - blocks.lock_phase(0.0) / (2 * np.pi * loop_runs.F_TARGET)) % loop_runs.T_OSC
+    before = blocks.free_rises[blocks.free_rises < edge + lag][-1]
+    error = loop_runs.wrapped(before - edge)
+    misses = [abs(loop_runs.wrapped(error - loop_runs.wrapped(target)))
+              for target in (crossing, crossing + loop_runs.T_OSC / 2)]
+    assert min(misses) < 0.3e-12
+    assert abs(edge - loop_runs.FIRST_EDGE) <= loop_runs.T_OSC / 4 + 0.3e-12
+
+
+def test_first_edge_needs_a_crossing_before_the_pulse(plant):
+    blocks = blocks_of(plant)
+    blocks.free_rises = np.array([5e-9, 6e-9])
+    with pytest.raises(loop_runs.measure.MeasureError):
+        loop_runs.aligned_first_edge(blocks, 0.0)
+
+
+def test_wrapped_offsets_stay_within_half_a_period():
+    period = loop_runs.T_OSC
+    assert loop_runs.wrapped(0.3 * period) == pytest.approx(0.3 * period)
+    assert loop_runs.wrapped(0.7 * period) == pytest.approx(-0.3 * period)
+    assert loop_runs.wrapped(-0.7 * period) == pytest.approx(0.3 * period)

@@ -7,6 +7,7 @@
 import argparse
 import math
 import re
+import resource
 import sys
 import warnings
 from concurrent.futures import ThreadPoolExecutor
@@ -726,14 +727,22 @@ def startup_search(run, band, vtune, feed_op, frequency):
             "feed_predicted": predicted_feed, "runs": sorted(results)}
 
 
+def cpu_seconds():
+    """User and system time of every finished ngspice run of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def figures(run):
     """Every figure of the bench at the run's corner."""
     found = {}
+    cpu = {"start": cpu_seconds()}
     levels, found["vref_v"] = rdac_levels(run)
     low, high = sorted((levels[0], levels[1023]))
     found["vtune_low_v"], found["vtune_high_v"] = low, high
     found["rdac_step_mv"] = max(abs(levels[1023] - levels[0]) / 1023, abs(levels[512] - levels[511])) * 1e3
     table = band_table(run, (low, high))
+    cpu["bands"] = cpu_seconds()
     ranges = [(table[band][high]["frequency"], table[band][low]["frequency"]) for band in range(16)]
     found["cover_lo_ghz"], found["cover_hi_ghz"], found["overlap_min_pct"] = band_cover(ranges)
     found["cover_lo_ghz"] /= 1e9
@@ -759,6 +768,7 @@ def figures(run):
     found["amplitude_v"] = operating["amplitude"]
     found["supply_ma"] = operating["supply"] * 1e3
     found["gblc_mw"] = small["core_current"] * run.vdd * 1e3
+    cpu["operating"] = cpu_seconds()
 
     # start-up at the most loaded tank: every unit in, varactor at its largest
     loaded = small_signal_run(run, 15, high, "loaded_ac")
@@ -770,6 +780,7 @@ def figures(run):
     found["gm_predicted_ma"] = search["gm_predicted"] * 1e3
     found["startup_margin"] = gm_op / search["gm_least"]
     found["startup_err_pct"] = 100 * abs(search["gm_predicted"] / search["gm_least"] - 1)
+    cpu["startup"] = cpu_seconds()
 
     # pushing and drift at fixed codes, with vref and vtune from the bias block and the rdac
     cases = [("push_low", {"vdd": 0.99 * run.vdd}), ("push_high", {"vdd": 1.01 * run.vdd}),
@@ -782,6 +793,13 @@ def figures(run):
     temps = [by_name[name] for name in ("cold", "mid", "hot")]
     found["drift_span_pct"] = 100 * (max(temps) - min(temps)) / by_name["mid"]
     found["span_need_pct"] = found["band_step_max_pct"] + 2 * found["drift_span_pct"]
+    cpu["fixed_code"] = cpu_seconds()
+
+    # CPU of the runs, by stage
+    marks = list(cpu.items())
+    for (_, before), (stage, after) in zip(marks[:-1], marks[1:]):
+        found[f"cpu_{stage}_s"] = after - before
+    found["cpu_s"] = marks[-1][1] - marks[0][1]
     return found
 
 

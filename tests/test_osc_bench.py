@@ -324,3 +324,14 @@ def test_paper_figures_bad_share():
              "gain_n": 2.0, "gain_p": 2.0}
     with pytest.raises(BenchError):
         osc_bench.paper_figures(found, {"m3_gds": 1e-3, "m4_gds": 1e-3, "m3_gm": 5e-3, "m4_gm": 5e-3})
+
+
+# CPU tally
+
+def test_cpu_seconds_counts_a_finished_child():
+    import subprocess
+    before = osc_bench.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = osc_bench.cpu_seconds() - before
+    assert 0.25 <= spent < 1.5

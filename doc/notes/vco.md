@@ -98,8 +98,8 @@ gave ends of 0.49 to 0.97 V at tt.
 benches/osc_bench.py is the command bench osc. At one corner it holds gblc, tank, injpair and coil (vco), both
 quaddiv copies, the bias block with the loop deck's nodeset and, for the DAC's levels and the runs at a fixed code,
 the rdac. Every transient uses trap with the loop run's 5 ps maximum step. Runs go to parallel workers of one
-ngspice thread each (four under signoff, `--jobs` or OSC_WORKERS by hand). One corner costs 6 to 8 minutes of CPU
-(366 s at slow, 476 s at fast).
+ngspice thread each (as many as signoff hands the bench, one by default, or `--jobs` and OSC_WORKERS by hand). The
+bench prints the CPU of its runs by stage and in all (section 6.5).
 
 The figures are measured as listed below.
 
@@ -118,6 +118,7 @@ The figures are measured as listed below.
 | drift_ppm_per_c, drift_span_pct | the same code at -40, 27 and 105 C with the corner's models, end to end per degree and the spread of the three |
 | span_need_pct | band_step_max_pct plus twice drift_span_pct, to be held by span_min_pct (design review R5) |
 | gblc_mw | supply current of the core alone at the operating point |
+| cpu_s, cpu_STAGE_s | user and system time of the finished ngspice runs, in all and for each stage (levels, bands, operating, startup, fixed_code) |
 
 The small-signal copies are one AC deck at the operating point: the core with its tank nodes held by sources in
 differential and in common mode, the tank with its loads and no core fed by currents in both modes, and the whole
@@ -327,27 +328,72 @@ start-up error of 21.1 %, f_c 4.54 GHz and 42.0 degrees, a span of 2.66 against 
 gblc at 8.33 mW. The three crossings of the table ran before that change, and their quaddiv tones lay 16 to 37 %
 above the running frequency, outside both windows.
 
+### 6.4 Supply pushing
+
+The split below was measured on the cells of section 6.1 in a scratch copy of the bench's fixed-code run (band 7,
+rdac at code 512, 6.5 ns from a 0.5 pC kick, frequency from 2.5 ns on, not kept). Each group of devices sits on its
+own supply, and that supply alone is moved by +-1 %. gblc was split into its A-cells (header, footer, inverters,
+R_F, load, neutralisation and the standby divider) and its Gm side (mirrors, both tails, xm5, the Gm cells). The
+tank group includes the band pins, the rdac group its code pins.
+
+| supply moved | tt (MHz/V) | slow (MHz/V) | what moves with it, tt |
+|---|---|---|---|
+| all | 240 | 396 | amplitude 1.209 to 1.247 V |
+| gblc A-cells | 128 | 200 | A-cell current 1.60 to 1.78 mA (slow 0.94 to 1.05 mA) |
+| gblc Gm side | 63 | 44 | Gm current 3.22 to 3.29 mA |
+| quaddivs | 41 | 16 | nothing in gblc, their input capacitance |
+| tank (band pins, open-unit hold) | 11 | 42 | the open units' junction bias |
+| bias block | -19 | 28 | gblc's feed, Gm current +0.8 % |
+| rdac | -2 | not run | vtune by 0.04 mV |
+
+vref and vtune move by under 0.3 mV over the 2 % step at both corners, so the references of R16 are no longer the
+cause. The self-biased A-cell sits at its inverter threshold with about 0.15 V of overdrive on each device, so its
+current rises by about 5.7 % for each 1 % of vdd. Its corner f_c and its input capacitance seen through Cc move
+with it, and at 37 to 39 degrees of lag each degree moves the frequency by about 3 MHz (f / 2Q with Q near 11). The PMOS tail's current
+follows vdd through its drain, since psrc is referred to vss.
+
+The earlier attempts, all measured by the bench at tt, are listed below.
+
+| attempt | change | pushing at tt |
+|---|---|---|
+| 1 | first core on the tank at vref, bench vref and vtune | 645 MHz/V |
+| 2 | Miller neutralisation of the A-cells, 2.4 mA Gm current | 296 MHz/V |
+| 3 | vref from the bias block and vtune from the rdac, 0.73 kohm A-cell load | 266 MHz/V |
+| 4 | PMOS Gm tail at L = 0.5 um (560 um), for a higher output resistance; not kept | 228 MHz/V, with 12 % more amplitude |
+| 5 | open band units held at vdd (failure 13), A-cell 1.25 times wider with a 0.44 kohm load (failure 14) | 247 MHz/V |
+| 6 | gblc's current partly from vref across rsil (failure 15) | 243 MHz/V |
+
+The later attempts, on the A-cell's supply, are listed below. Each ran the same scratch copy with a trial gblc at band 7,
+the whole vdd moved by +-1 %, and the run lengths given. None was kept.
+
+| attempt | change in gblc | tt (MHz/V) | slow (MHz/V) |
+|---|---|---|---|
+| 7 | header as a current source, gate on the Gm mirror's pbias (140 um, L 0.26 um) | not run | 973, the header falls out of saturation at 80 mV and the A-cell current drops to 0.64 mA |
+| 8 | header held by a replica inverter (1/15) whose PMOS copy is compared with a mirror of ibias, one stage | 182 | 288 |
+| 9 | attempt 8 with 1 um copies | not run | 281 |
+| 10 | two stages, replica's NMOS copy against a PMOS reference from pbias | 168 | 266, out of regulation at -1 % |
+| 11 | attempt 10 with the reference current taken from ibias on the regulated node, and a start-up pull-up | 170 | 49 |
+| 12 | attempt 11 with 10 pF on the regulated node, 30 ns runs | 127 | not run |
+| 13 | attempt 12 with a 0.3 pF Miller capacitor, 30 ns runs | 208 | not run |
+| 14 | one low-gain stage (diode and 46 kohm load on the header gate), 22 ns runs | 186 | not run |
+| 15 | attempt 14 with a 600 um header, a 200 kohm load and a lower reference, 14.5 ns runs | 141 | 391, out of regulation |
+
+Attempt 11 holds the regulated node within 1.7 and 2.6 mV over the 2 % step at its operating point, but the
+oscillation's RF current swings that node by 90 mV without a capacitor, and its loop had not settled within the
+6.5 ns of the runs. With 10 pF the loop rang at about 125 MHz, and a slower loop rang at 60 MHz by 0.1 V. Where the
+loop was stable, the header ran in triode with 20 to 50 mV across it, so its gate had little control and the vdd
+step passed through its channel. At slow the header had no room left at vdd -1 %. A pass device in saturation
+needs about 0.1 V, and the A-cell drew 15 to 35 % less current at slow with 1.10 to 1.05 V (attempts 11 and 7),
+which costs A-cell lag and start-up margin
+at slow (39.4 degrees and 2.27 now). Reaching 20 MHz/V would also need the Gm tail (44 to 63 MHz/V), the quaddivs'
+share (16 to 41 MHz/V) and the open-unit hold at slow (42 MHz/V) to be removed.
+
 ## 7 Open items
 
-1. **Pushing (design review R16).** The bench gives 243, 403 and 191 MHz/V at tt, slow and fast against 20 MHz/V,
-   with vref from the bias block and vtune from the rdac at code 512, so the centre tap and the rdac string already
-   hang from one supply-independent reference. A scratch split at tt (band 7, rdac at code 512, band pins held at
-   their nominal levels, each group on its own supply moved by 1 %) gave 221 MHz/V for all supplies together,
-   193 MHz/V from gblc's supply, 5 MHz/V from the tank's (band bit inverters and open-unit hold) and 26 MHz/V from
-   the bias block, rdac and quaddivs. The oscillator runs about 37 degrees of A-cell lag below the tank's resonance,
-   and the self-biased inverter's gain and capacitances follow vdd, so each degree of A-cell phase moves the
-   frequency by several MHz. A current-biased A-cell would need about 0.15 V of headroom that the inverter does not
-   have at 1.14 V, and a regulated supply for gblc has not been designed. The attempts are listed
-   below.
-
-   | attempt | change | pushing at tt |
-   |---|---|---|
-   | 1 | first core on the tank at vref, bench vref and vtune | 645 MHz/V |
-   | 2 | Miller neutralisation of the A-cells, 2.4 mA Gm current | 296 MHz/V |
-   | 3 | vref from the bias block and vtune from the rdac, 0.73 kohm A-cell load | 266 MHz/V |
-   | 4 | PMOS Gm tail at L = 0.5 um (560 um), for a higher output resistance; not kept | 228 MHz/V, with 12 % more amplitude |
-   | 5 | open band units held at vdd (failure 13), A-cell 1.25 times wider with a 0.44 kohm load (failure 14) | 247 MHz/V |
-   | 6 | gblc's current partly from vref across rsil (failure 15) | 243 MHz/V |
+1. **Pushing (design review R16).** The bench gives 243, 403 and 191 MHz/V at tt, slow and fast against 20 MHz/V.
+   Two thirds of it come from the A-cells' supply and most of the rest from the Gm tail and the quaddivs (section
+   6.4). Neither a current-biased nor a regulated A-cell holds at 1.14 V, because the self-biased inverter has no
+   headroom to give to a source or a pass device.
 
 2. **Power.** gblc draws 6.07 mW at tt against its 3.0 mW allotment (4.07 mW at slow, 9.44 mW at fast). The margin
    of 2 at slow and at ss and -40 C is bought with Gm current at 1.14 V, and the falling share that gives it at

@@ -118,7 +118,7 @@ The figures are measured as listed below.
 | drift_ppm_per_c, drift_span_pct | the same code at -40, 27 and 105 C with the corner's models, end to end per degree and the spread of the three |
 | span_need_pct | band_step_max_pct plus twice drift_span_pct, to be held by span_min_pct (design review R5) |
 | gblc_mw | supply current of the core alone at the operating point |
-| cpu_s, cpu_STAGE_s | user and system time of the finished ngspice runs, in all and for each stage (levels, bands, operating, startup, fixed_code) |
+| cpu_s, cpu_STAGE_s | user and system time of the finished ngspice runs, in all and for each stage (bands with the rdac levels, operating, startup, fixed_code) |
 
 The small-signal copies are one AC deck at the operating point: the core with its tank nodes held by sources in
 differential and in common mode, the tank with its loads and no core fed by currents in both modes, and the whole
@@ -336,17 +336,17 @@ own supply, and that supply alone is moved by +-1 %. gblc was split into its A-c
 R_F, load, neutralisation and the standby divider) and its Gm side (mirrors, both tails, xm5, the Gm cells). The
 tank group includes the band pins, the rdac group its code pins.
 
-| supply moved | tt (MHz/V) | slow (MHz/V) | what moves with it, tt |
-|---|---|---|---|
-| all | 240 | 396 | amplitude 1.209 to 1.247 V |
-| gblc A-cells | 128 | 200 | A-cell current 1.60 to 1.78 mA (slow 0.94 to 1.05 mA) |
-| gblc Gm side | 63 | 44 | Gm current 3.22 to 3.29 mA |
-| quaddivs | 41 | 16 | nothing in gblc, their input capacitance |
-| tank (band pins, open-unit hold) | 11 | 42 | the open units' junction bias |
-| bias block | -19 | 28 | gblc's feed, Gm current +0.8 % |
-| rdac | -2 | not run | vtune by 0.04 mV |
+| supply moved | tt (MHz/V) | slow (MHz/V) | fast (MHz/V) | what moves with it, tt |
+|---|---|---|---|---|
+| all | 240 | 396 | 191 | amplitude 1.209 to 1.247 V |
+| gblc A-cells | 128 | 200 | 114 | A-cell current 1.60 to 1.78 mA (slow 0.94 to 1.05 mA) |
+| gblc Gm side | 63 | 44 | 66 | Gm current 3.22 to 3.29 mA |
+| quaddivs | 41 | 16 | 40 | nothing in gblc, their input capacitance |
+| tank (band pins, open-unit hold) | 11 | 42 | 6 | the open units' junction bias |
+| bias block | -19 | 28 | -35 | gblc's feed, Gm current +0.8 % |
+| rdac | -2 | not run | not run | vtune by 0.04 mV |
 
-vref and vtune move by under 0.3 mV over the 2 % step at both corners, so the references of R16 are no longer the
+vref and vtune move by under 0.3 mV over the 2 % step at every corner, so the references of R16 are no longer the
 cause. The self-biased A-cell sits at its inverter threshold with about 0.15 V of overdrive on each device, so its
 current rises by about 5.7 % for each 1 % of vdd. Its corner f_c and its input capacitance seen through Cc move
 with it, and at 37 to 39 degrees of lag each degree moves the frequency by about 3 MHz (f / 2Q with Q near 11). The PMOS tail's current
@@ -387,6 +387,28 @@ needs about 0.1 V, and the A-cell drew 15 to 35 % less current at slow with 1.10
 which costs A-cell lag and start-up margin
 at slow (39.4 degrees and 2.27 now). Reaching 20 MHz/V would also need the Gm tail (44 to 63 MHz/V), the quaddivs'
 share (16 to 41 MHz/V) and the open-unit hold at slow (42 MHz/V) to be removed.
+
+### 6.5 Bench CPU
+
+The CPU below was printed by the bench itself in `signoff sim signoff/ilcm.toml osc --corner CORNER`, with one
+worker, on the cells of section 6.1 and with the same figures. Two corners ran at a time on a machine with a load
+near 7 on its 8 cores, so a quiet core will give somewhat less.
+
+| stage | runs | tt (s) | slow (s) | fast (s) |
+|---|---|---|---|---|
+| rdac levels and band table | 1 operating point, 32 runs of 6.5 ns | 359 | 251 | 390 |
+| operating band | 14 ns run, 1 AC deck | 24 | 23 | 27 |
+| start-up | 23 ns runs (7, 7 and 10), 5 AC decks | 164 | 147 | 259 |
+| fixed code | 5 runs of 6.5 ns with the rdac | 101 | 86 | 90 |
+| all | | 649 | 507 | 767 |
+
+Five minutes a corner is not reached. The band table cannot be shortened without moving its figures: measured from
+1.5 to 4.5 ns instead of from 2.5 to 6.5 ns, the band frequencies of the last CI run at tt fell by 480 to
+1300 ppm (3 to 5 MHz), and its own window still lies 42 to 129 ppm below the last 2.5 ns of each run, because the
+amplitude and with it the varactor's mean capacitance are still settling after the kick. The start-up search's
+windows set what counts as growth, and its first four feeds guard the least current against a false start, so
+neither was cut. About 85 % of each run's time goes to the PSP devices' evaluation (matrix load), so a different
+solver would not help.
 
 ## 7 Open items
 

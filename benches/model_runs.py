@@ -51,7 +51,8 @@ TUNE_SHARES = (0.0, 0.25, 0.75, 1.0)    # of the DAC's range, besides the middle
 TEMPERATURE_MISS_MAX = 0.02
 DRIFT_SHARES = (0.5, 0.25)              # at the other temperature; the code-0 end did not start at ss and -40 C
 OTHER_TEMP = {"tt": 105.0, "slow": -40.0, "fast": 105.0}
-PRC_PULSES = 18            # of the injector's sweep run: its seeded shares leave no landing gap over 31 deg
+PRC_PULSES = 14            # of the injector's sweep run, with no skipped cycles
+PRC_SEED = 689             # of its shares, chosen for landing coverage (doc/notes/model.md)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
 STARTUP_STOP = 200e-9
@@ -277,14 +278,18 @@ def settled_frequency(path, start=6e-9, window=2.5e-9):
     10^4 while the centre tap settles. The windows begin once the amplitude has grown
     to 90 % of its last value, since a growing tank runs off its final frequency."""
     data = read_table(path, 2)
-    time, diff = data[:, 0], data[:, 1]
+    return wave_frequency(data[:, 0], data[:, 1], path, start, window)
+
+
+def wave_frequency(time, diff, label, start=6e-9, window=2.5e-9):
+    """settled_frequency() of a wave already read; label names it in errors."""
     rises = measure.crossings(time, diff, 0.0, "rise")
     amplitude = 0.5 * np.ptp(diff[time >= time[-1] - 2e-9])
     if rises.size < 30 or amplitude < 0.05:
-        raise RunError(f"{path}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
+        raise RunError(f"{label}: the oscillator does not run ({rises.size} crossings, {amplitude:.3f} V)")
     grown = grown_time(time, diff, amplitude)
     if grown > time[-1] - 4 * window:
-        raise RunError(f"{path}: the amplitude grows until {grown * 1e9:.1f} ns, too near the end of the run")
+        raise RunError(f"{label}: the amplitude grows until {grown * 1e9:.1f} ns, too near the end of the run")
     return extrapolated_frequency(rises, max(start, grown), window), amplitude
 
 
@@ -1237,7 +1242,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
         simulate(tune_deck(run, folder, band, vtune, name, lanes=True, div32=True), name)
         loaded = settled_frequency(folder / f"{name}.txt")[0]
         found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
-                                     f_free_hz=loaded, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc")
+                                     f_free_hz=loaded, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc",
+                                     seed=PRC_SEED, skip_every=None)
         fitter.pool.note(folder, "prc")
         return loaded, found
 
@@ -1250,7 +1256,9 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
 
     second = {"loaded": loaded_task}
     if startup:
-        second |= {"startup": startup_task, "steady": steady_task}
+        second["startup"] = startup_task
+        if not noise:
+            second["steady"] = steady_task
     if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
@@ -1261,6 +1269,12 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
             time = table[:, 0]
             diff = table[:, 1] - table[:, 2]
             phases, sensitivity = impulse_sensitivity(time, diff, f_free)
+
+            # settled frequency of the start-up deck
+            # Up to the first kick this deck is the start-up deck's steady tuning run, so the
+            # end of the wake transient is read here rather than from a run of its own.
+            lead = time <= ISF_SETTLE
+            steady = wave_frequency(time[lead], diff[lead], "isf before its kicks")[0]
             rises = measure.crossings(time, diff, 0.0, "rise")
             last = rises[rises < ISF_SETTLE - 1.0 / f_free][-1]
             period = np.median(np.diff(rises[(rises > ISF_SETTLE - 10 / f_free) & (rises < ISF_SETTLE)]))
@@ -1270,7 +1284,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
                 name = f"snap{index}"
                 simulate(oscillator_noise_deck(run, folder, name, band, values, inner), name)
                 spectra.append(noise_spectrum(folder / f"{name}_noise.txt"))
-            return phases, sensitivity, spectra, period
+            return phases, sensitivity, spectra, period, steady
 
         def edges_task(folder, simulate):
             snaps = edge_snapshots(folder, first["path"]["snapshot"], saves, vdd)
@@ -1284,6 +1298,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
 
         second.update({"isf": isf_task, "edges": edges_task})
     later = fitter.simulate(second)
+    if startup and noise:
+        later["steady"] = later["isf"][4]
 
     loaded, injection = later["loaded"]
     scale = loaded / law_free
@@ -1333,7 +1349,7 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
                       "path": {key: value for key, value in here.items() if key != "snapshot"},
                       "path_other": there, "other_temp_c": other}
     if noise:
-        phases, sensitivity, spectra, period = later["isf"]
+        phases, sensitivity, spectra, period, _ = later["isf"]
         f_osc = 1.0 / period
         white, flicker = [], []
         flicker_freq = [1e3, 1e4, 1e5, 1e6, 1e7]

@@ -409,7 +409,7 @@ def free_running(folder, includes, vdd, band, vtune, max_step=MAX_STEP, name="fr
 
 
 def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=PULSES,
-             max_step=MAX_STEP, name=None, fold=FOLD):
+             max_step=MAX_STEP, name=None, fold=FOLD, seed=SEED, skip_every=SKIP_EVERY):
     """Phase response, beta and lock edges of the injector at one width code.
 
     folder: a run folder that holds .spiceinit, header.spice and cells.spice
@@ -420,7 +420,9 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     band and vtune, measured at the same max_step; when None a free-running run of
     its own measures it. max_step: the transient's maximum step, the loop run's
     by default, because trap's numerical frequency follows the step. fold: cycles
-    over which the phase response repeats (lock_figures).
+    over which the phase response repeats (lock_figures). seed: of the reference
+    edges' shares. skip_every: one sweep cycle in this many drops its pulse; None
+    drops none, and the skip figures are then NaN.
 
     Returns an Injection: beta at zero offset, lock_low_hz and lock_high_hz (offsets
     of the free-running frequency from 32 x f_ref that still lock, negative is slow),
@@ -436,9 +438,13 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     if f_free_hz is None:
         f_free_hz = free_running(folder, includes, vdd, band, vtune, max_step, f"{name}_free")[0]
     first = int(np.ceil(SETTLED * F_REF))
-    count = first + pulses + pulses // (SKIP_EVERY - 1) + 1
-    starts = sweep_edges(f_free_hz, count, fold=fold)
-    skipped = [index for index in range(first, count - 1) if (index - first) % SKIP_EVERY == SKIP_EVERY - 1]
+    if skip_every:
+        count = first + pulses + pulses // (skip_every - 1) + 1
+        skipped = [index for index in range(first, count - 1) if (index - first) % skip_every == skip_every - 1]
+    else:
+        count = first + pulses + 1
+        skipped = []
+    starts = sweep_edges(f_free_hz, count, seed=seed, fold=fold)
     stop = starts[-1] + T_REF / 2
     spice.run(deck(includes, vdd, wcode, band, vtune, starts, skip_plan(starts, skipped), stop, max_step, name,
                    nodeset=bias_nodeset(folder, includes, vdd)), folder, name)
@@ -448,7 +454,7 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     rows = phase_steps(time, diff, ref_times[used] + delay, f_free_hz)
     injected = pulsed[used][:-1]
     found = lock_figures(rows[injected], fold=fold)
-    shift = float(np.mean(rows[~injected, 1])) / T_REF
+    shift = float(np.mean(rows[~injected, 1])) / T_REF if np.any(~injected) else float("nan")
     curve = np.column_stack([360 * rows[injected, 0], 360 * rows[injected, 1], 100 * rows[injected, 2]])
     return Injection(beta=found["beta"], lock_low_hz=found["lock_low_hz"], lock_high_hz=found["lock_high_hz"],
                      lock_phase_deg=360 * found["lock_phase"], dip_pct=100 * found["dip"], f_free_hz=f_free_hz,

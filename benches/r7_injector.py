@@ -437,13 +437,7 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     name = name or f"sweep_w{wcode}"
     if f_free_hz is None:
         f_free_hz = free_running(folder, includes, vdd, band, vtune, max_step, f"{name}_free")[0]
-    first = int(np.ceil(SETTLED * F_REF))
-    if skip_every:
-        count = first + pulses + pulses // (skip_every - 1) + 1
-        skipped = [index for index in range(first, count - 1) if (index - first) % skip_every == skip_every - 1]
-    else:
-        count = first + pulses + 1
-        skipped = []
+    count, skipped = sweep_plan(pulses, skip_every)
     starts = sweep_edges(f_free_hz, count, seed=seed, fold=fold)
     stop = starts[-1] + T_REF / 2
     spice.run(deck(includes, vdd, wcode, band, vtune, starts, skip_plan(starts, skipped), stop, max_step, name,
@@ -462,6 +456,16 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
                      fit_rms_deg=360 * found["fit_rms"], skip_shift_hz=shift,
                      skip_null_share=(0 - found["lock_low_hz"] - shift) / (found["lock_high_hz"] - found["lock_low_hz"]),
                      curve=curve)
+
+
+def sweep_plan(pulses, skip_every=SKIP_EVERY):
+    """Reference edges of a sweep run and the indices of those whose pulse is dropped,
+    for a count of pulses after SETTLED; the last edge only closes the last step."""
+    first = int(np.ceil(SETTLED * F_REF))
+    if not skip_every:
+        return first + pulses + 1, []
+    count = first + pulses + pulses // (skip_every - 1) + 1
+    return count, [index for index in range(first, count - 1) if (index - first) % skip_every == skip_every - 1]
 
 
 def skip_plan(starts, skipped):

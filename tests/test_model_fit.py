@@ -325,3 +325,28 @@ def test_settled_frequency_waits_for_the_amplitude(tmp_path):
     np.savetxt(short, np.column_stack([time[keep], (envelope * np.sin(2 * np.pi * phase))[keep]]))
     with pytest.raises(model_runs.RunError):
         model_runs.settled_frequency(short)
+
+
+def test_lead_in_frequency_ignores_the_kicks():
+    # 4.0 GHz up to the first kick, then a wave whose crossings move with every kick
+    time = np.arange(0, 40e-9, 2e-12)
+    phase = 4.0e9 * time + 0.3 * np.floor(np.clip(time - model_runs.ISF_SETTLE, 0, None) / 1.5e-9)
+    diff = 0.6 * np.sin(2 * np.pi * phase)
+    lead = time <= model_runs.ISF_SETTLE
+    found, amplitude = model_runs.wave_frequency(time[lead], diff[lead], "lead-in")
+    assert found == pytest.approx(4.0e9, rel=1e-6)
+    assert amplitude == pytest.approx(0.6, rel=0.01)
+    with pytest.raises(model_runs.RunError):
+        model_runs.wave_frequency(time[time < 3e-9], diff[time < 3e-9], "too short")
+
+
+def test_sweep_plan_and_its_landing_cover():
+    import r7_injector
+    assert r7_injector.sweep_plan(18) == (25, [11, 19])
+    count, skipped = r7_injector.sweep_plan(model_runs.PRC_PULSES, None)
+    assert (count, skipped) == (4 + model_runs.PRC_PULSES + 1, [])
+    # with no phase response the landings step by the shares alone (38 deg of gap)
+    starts = r7_injector.sweep_edges(4.0e9, count, seed=model_runs.PRC_SEED)
+    landing = np.sort((np.cumsum(np.diff(starts) * 4.0e9) % 0.5)[3:3 + model_runs.PRC_PULSES])
+    gap = np.max(np.diff(np.concatenate([landing, [landing[0] + 0.5]])))
+    assert 30.0 < 360 * gap < 40.0

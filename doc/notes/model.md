@@ -99,17 +99,92 @@ start. The model adds a exp(-t / tau) to the FTL residue while it settles, for u
 
 ## 5 Block runs and CPU time
 
-The bench runs its decks on two workers of one ngspice thread each (MODEL_WORKERS), in two rounds, because the
-operating point of the second round comes from the tuning law of the first. Every run that sets a code or measures a frequency, the
-injection response or a lock edge uses the loop run's 5 ps maximum step.
+The bench runs its decks in two rounds, because the operating point of the second round comes from the tuning law of
+the first. It takes as many workers of one ngspice thread each as signoff hands it ($OMP_NUM_THREADS, one in CI), or
+MODEL_WORKERS in a hand run. Every run that sets a code or measures a frequency, the injection response or a lock
+edge uses the loop run's 5 ps maximum step.
 
 | round | runs |
 |---|---|
-| first | rdac ends; ten tuning runs (16 ns each and 36 ns at the other temperature, where ss at -40 C takes about 25 ns to grow; the quaddivs loaded by 20 fF for speed; the frequency is read once the amplitude has reached 90 %); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
-| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads, followed in the same worker by the injector sweep of 18 pulses (injector() of the injector bench) at the loaded frequency; the wake deck (200 ns) and its steady tuning run; the impulse-sensitivity run and its eight snapshots; the three edge snapshots |
+| first | rdac ends; ten tuning runs (16 ns each and 36 ns at the other temperature; the quaddivs loaded by 20 fF for speed; the frequency is read once the amplitude has reached 90 %); rdac bit weights; rdac standby and code step; DTC bit delays (the dtc bench's delays()); detector offset in two bisection rounds (offset()); bias restart (the bias bench's deck); the path deck at both temperatures; coil and vtune .noise |
+| second | one tuning run with the lane buffers and div32, which scales the law onto the loop's loads, followed in the same worker by the injector sweep of 14 pulses with no skipped cycle (injector() of the injector bench, seed 3275) at the loaded frequency; the wake deck (200 ns); the impulse-sensitivity run, whose first 16 ns also give the wake deck's settled frequency, and its eight snapshots; the three edge snapshots |
 
 `make plants` also runs the detector's regeneration, dead zone and noise (aperture() and noise() of the dtc bench),
-which cost about four CPU-minutes and are left out of the bench.
+which cost about four CPU-minutes and are left out of the bench. The loop bench's own fit makes the first round
+without the runs at the other temperature, and then the loaded run and the sweep.
+
+### 5.1 CPU time at tt
+
+The architecture allots the bench 9 CPU-minutes a corner on one idle core. The table below gives the steps and the
+CPU time of each run at tt, before and after the sweep and the steady run were cut, both from `OMP_NUM_THREADS=1
+signoff sim signoff/ilcm.toml model --corner tt` on one worker. The machine ran 5 to 8 other ngspice runs beside
+them on its 8 cores, so equal step counts took up to 20 % more or less CPU from run to run, and the step counts are the
+figure to compare.
+
+| run | steps before | CPU before (s) | steps after | CPU after (s) |
+|---|---|---|---|---|
+| tuning, 8 runs at 27 C | 38800 | 211 | 38800 | 182 |
+| tuning, 2 runs at 105 C | 19085 | 88 | 19085 | 97 |
+| rdac_ends, rdac, rdac_wake | 5573 | 21 | 5573 | 24 |
+| dtc_0 | 1016 | 23 | 1016 | 30 |
+| bbpd_0, bbpd_1 | 6209 | 47 | 6209 | 69 |
+| bias_restart | 0 | 5 | 0 | 6 |
+| path_t+27, path_t+105 | 5266 | 36 | 5266 | 32 |
+| coil, vtune | 0 | 2 | 0 | 2 |
+| tune_loaded | 4838 | 46 | 4838 | 43 |
+| prc (injector sweep) | 61777 | 602 | 46788 | 424 |
+| startup (wake deck) | 59162 | 372 | 59162 | 423 |
+| tune_wake | 4827 | 35 | none | none |
+| isf | 14801 | 108 | 14801 | 117 |
+| snapshots, 8 and 3 | 0 | 5 | 0 | 7 |
+| all block runs | 221354 | 1601 | 201538 | 1455 |
+
+The steps fell by 9 %, and the bench still takes about 24 CPU-minutes at tt on this loaded machine, well over its
+allotment. The wake deck and the sweep hold 60 % of it, and neither can be shortened without changing its figure
+(section 5.3).
+
+### 5.2 Injector sweep
+
+The old sweep held 4 settling pulses, 18 used pulses, 2 skipped cycles and a closing edge. The model does not use the
+skipped cycles, so they are left out. The landing phase of each pulse follows from the one before as
+landing + share + step(landing), so the landings of a seed can be predicted from a fitted phase response. This map
+reproduced the 18 measured landings of the old sweep at tt, slow and fast within 12 deg. Seed 3275 was chosen from
+5000 seeds for its landing gaps over the three corners' phase responses from the last CI run, with the start phase
+taken at every 10 deg, the response scaled by 0.6, 1.0 and 1.4 and a drift of 0 and ±6 deg a pulse. The table below
+compares it with the old sweep, by the largest gap between landings over the 180 deg fold.
+
+| sweep | worst corner's median gap (deg) | 90th percentile at nominal scale (deg) | largest gap (deg) |
+|---|---|---|---|
+| old, seed 7, 18 pulses and 2 skips | 35.3 | 39.0 | 70.4 |
+| new, seed 3275, 14 pulses | 30.8 | 36.9 | 64.6 |
+
+The new sweep at tt landed with a largest gap of 36 deg, against 30 deg for the old one. beta moved from 0.375 to
+0.492, while the lock edges moved by 0.13 MHz or less. beta is the slope of the Fourier fit at its falling zero, and
+that slope is loosely held by either sweep. The old sweep's largest gap lay across the lock point (124 to 154 deg),
+where the new sweep has points at 127 and 145 deg. Both sets lie on one curve (156.9 deg gave -4.27 deg before and
+155.6 deg gave -4.23 deg after), and one fit of all 32 points gives beta 0.434. Fits of 16 of the old 18 points,
+with no gap over 31 deg, gave 0.335 to 0.420. beta, rj_ps and jitter_ftl_ps therefore carry about ±15 % from the
+sweep's sampling, with 14 pulses as with 18.
+
+### 5.3 Runs kept at their length
+
+Each shortening below was tried on the recorded waves of the last CI run and kept out, because its figure moved.
+
+| run | trial | result |
+|---|---|---|
+| wake deck, 200 ns | errors up to 160, 120 and 100 ns refitted | relock_ns at tt 2088, 2896 and 160 ns against 2808; at slow 4150 and 4302 ns against 774; at fast 167, 159 and 159 ns against 167 |
+| tuning at the other temperature, 36 ns | read at 24, 20 and 16 ns | 105 C at tt: +0.17, +0.24 and +0.41 MHz (up to 100 ppm, 1.3 ppm/C of drift); -40 C at slow: -0.42, -0.55 and -1.79 MHz |
+| tuning, 8 runs | each inner sweep point and each band left out of its own fit | 0.005 to 0.059 % at 0.25 and 0.75 of the DAC's range, 0.024 to 0.042 % at band 4, each above the 0.016 % fit error |
+| injector sweep, fewer pulses | 16, 14 and 12 of the old 18 kept in order | landing gaps of 35, 52 and 52 deg |
+
+The tuning runs grow within 1 to 3 ns at every corner and temperature, so the 36 ns runs are held by the frequency's
+slow drift, not by the growth that set them.
+
+The wake deck's settled frequency was a tuning run of its own deck. The impulse-sensitivity deck is that deck with a
+kick source that stays at zero until 16 ns, so its first 16 ns now give that frequency. Their window frequencies agree
+within 0.06 MHz. The exponential that extrapolates them gave 3996.22 MHz after against the 3996.54 MHz that the
+separate run kept, because its own fit fell back to the last window there. The wake transient moved from 4.89 to
+5.28 MHz with it.
 
 ## 6 Runs at the corners
 

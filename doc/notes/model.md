@@ -158,13 +158,21 @@ compares it with the old sweep, by the largest gap between landings over the 180
 | old, seed 7, 18 pulses and 2 skips | 35.3 | 39.0 | 70.4 |
 | new, seed 3275, 14 pulses | 30.8 | 36.9 | 64.6 |
 
-The new sweep at tt landed with a largest gap of 36 deg, against 30 deg for the old one. beta moved from 0.375 to
-0.492, while the lock edges moved by 0.13 MHz or less. beta is the slope of the Fourier fit at its falling zero, and
-that slope is loosely held by either sweep. The old sweep's largest gap lay across the lock point (124 to 154 deg),
-where the new sweep has points at 127 and 145 deg. Both sets lie on one curve (156.9 deg gave -4.27 deg before and
-155.6 deg gave -4.23 deg after), and one fit of all 32 points gives beta 0.434. Fits of 16 of the old 18 points,
-with no gap over 31 deg, gave 0.335 to 0.420. beta, rj_ps and jitter_ftl_ps therefore carry about ±15 % from the
-sweep's sampling, with 14 pulses as with 18.
+The new sweep landed with largest gaps of 36, 27 and 37 deg at tt, slow and fast, against 30, 34 and 38 deg for the
+old one. beta is the slope of the Fourier fit at its falling zero, and that slope is loosely held by either sweep.
+At tt the old sweep's largest gap lay across the lock point (124 to 154 deg), where the new sweep has points at 127
+and 145 deg. Both sets lie on one curve (156.9 deg gave -4.27 deg before and 155.6 deg gave -4.23 deg after), so one
+fit of all 32 points of a corner is the best estimate at hand. The table below compares the two sweeps with it.
+
+| corner | beta, old sweep | beta, new sweep | beta, both (32 points) | lock edges, old (MHz) | lock edges, new (MHz) | lock edges, both (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 0.375 | 0.492 | 0.434 | -3.08, +12.81 | -3.21, +12.80 | -3.08, +12.83 |
+| slow | 0.271 | 0.199 | 0.220 | -1.37, +8.89 | -1.26, +8.85 | -1.21, +8.86 |
+| fast | 0.712 | 0.646 | 0.640 | -9.04, +12.49 | -8.76, +12.03 | -9.13, +12.02 |
+
+The old sweep missed the joint beta by -14, +23 and +11 %, the new one by +13, -9 and +1 %. Fits of 16 of the old
+18 points at tt, with no gap over 31 deg, gave 0.335 to 0.420. beta, rj_ps and jitter_ftl_ps therefore carry 10 to
+20 % from the sweep's sampling, with 14 pulses as with 18.
 
 ### 5.3 Runs kept at their length
 
@@ -254,6 +262,39 @@ The tt and fast sets were written before the tuning runs at the other temperatur
 their drift comes from 16 ns runs. A tt set written again with the current script (901 s of wall time, 1392 s of block
 CPU) gave -24.1 ppm/C and the same beta, lock range, rj_ps and relock_ns, but tests/test_logic_bench.py's
 test_ramp_profile_paces_and_hops then fails, so the committed tt set is the earlier one until that test is looked at.
+
+### 6.2 Runs of the current tree
+
+The figures in the tables above came from an earlier tree. The table below gives the current tree's figures from the
+model fitted to schematic block runs on one worker, before the sweep and the steady run were cut (the last CI run,
+whose figures the tt hand run `OMP_NUM_THREADS=1 signoff sim signoff/ilcm.toml model --corner tt` repeated exactly)
+and after (hand runs of the same command at each corner). The CPU time of the CI run is that of an oversubscribed
+machine, the hand runs' that of a machine with 5 to 8 other runs on its 8 cores.
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| block runs, steps | 221354 | 201538 | 182856 | 167498 | 226500 | 206603 |
+| block runs, CPU (s) | 1601 (hand run) | 1455 | 2203 (CI) | 1238 | 2853 (CI) | 1640 |
+| beta | 0.375 | 0.492 | 0.271 | 0.199 | 0.712 | 0.646 |
+| lock_lo_mhz | -3.08 | -3.21 | -1.37 | -1.26 | -9.04 | -8.76 |
+| lock_hi_mhz | +12.81 | +12.80 | +8.89 | +8.85 | +12.49 | +12.03 |
+| rj_ps | 1.396 | 1.124 | 2.967 | 3.810 | 0.693 | 0.767 |
+| reference (ps) | 0.189 | 0.223 | 0.157 | 0.132 | 0.287 | 0.268 |
+| pulsegen (ps) | 0.015 | 0.018 | 0.020 | 0.017 | 0.019 | 0.018 |
+| oscillator (ps) | 1.381 | 1.060 | 2.825 | 3.807 | 0.628 | 0.691 |
+| dividers (ps) | 0.055 | 0.055 | 0.073 | 0.073 | 0.042 | 0.042 |
+| FTL dither (ps) | 0.042 | 0.292 | 0.891 | 0.036 | 0.024 | 0.192 |
+| relock_ns | 2808 | 2576 | 774 | 950 | 167 | 167 |
+| bias (ns) | 87.7 | 87.7 | 45.6 | 45.6 | 111.2 | 111.2 |
+| vtune and start-up (ns) | 0 | 0 | 0 | 0 | 0 | 0 |
+| injection settling (ns) | 2720 | 2488 | 728 | 904 | 56 | 56 |
+| startup_error_ps | 6.45 | 6.43 | 34.06 | 36.39 | 49.02 | 48.50 |
+| wake transient (MHz, ns) | 4.89, 1000 | 5.28, 1000 | 11.00, 168 | 10.75, 172 | 1.18, 14.2 | 1.36, 14.2 |
+
+The temperature law's miss and the wake deck's last move a pulse are unchanged. The wake deck's errors are read
+against the fitted lock point, so they moved with the phase response, and every other change in the table follows
+from the new sweep's beta and from the settled frequency of the wake deck (section 5.3). The jitter row stays met at
+tt and fast and missed at slow, and the relock row stays missed at tt and slow and met at fast.
 
 ## 7 Planted fault
 

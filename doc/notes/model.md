@@ -328,3 +328,4 @@ Each failure below was met while the bench was built, with its cause and fix.
 | the path deck's operating point failed at ss and -40 C in the bias's pnp | gmin and source stepping both failed there | 1 Tohm shunts on every node (rshunt) in the path deck |
 | at ss and -40 C the drift alone missed the two runs by 0.8 %, and the threshold shift could not meet them either | the tuning slope between the two runs doubles at -40 C (-935 against -474 MHz/V), with the swing at 0.34 to 0.41 V against 0.7 V at 105 C | the drift alone is kept and its miss printed as temperature_law_miss_pct; a miss over 2 % stops the fit |
 | the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |
+| the bench took 46 CPU-minutes at tt in CI and 27 in a hand run on one worker, over its 30-minute time-out | the injector sweep's 25 edges (38 % of the CPU) and the wake deck's 200 ns (23 %), with a steady run that repeated the impulse-sensitivity run's first 16 ns | a sweep of 14 pulses without skipped cycles on seed 3275 and the steady frequency read from the impulse-sensitivity run, 9 % fewer steps; the bench still needs about 24 CPU-minutes |

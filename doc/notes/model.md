@@ -180,9 +180,9 @@ Each shortening below was tried on the recorded waves of the last CI run and kep
 
 | run | trial | result |
 |---|---|---|
-| wake deck, 200 ns | errors up to 160, 120 and 100 ns refitted | relock_ns at tt 2088, 2896 and 160 ns against 2808; at slow 4150 and 4302 ns against 774; at fast 167, 159 and 159 ns against 167 |
+| wake deck, 200 ns | errors up to 160, 120 and 100 ns refitted | relock_ns at tt 2088, 2896 and 160 ns against 2808; at slow 4150 and 4302 ns against 774, and too few pulses at 100 ns; at fast 167, 159 and 159 ns against 167 |
 | tuning at the other temperature, 36 ns | read at 24, 20 and 16 ns | 105 C at tt: +0.17, +0.24 and +0.41 MHz (up to 100 ppm, 1.3 ppm/C of drift); -40 C at slow: -0.42, -0.55 and -1.79 MHz |
-| tuning, 8 runs | each inner sweep point and each band left out of its own fit | 0.005 to 0.059 % at 0.25 and 0.75 of the DAC's range, 0.024 to 0.042 % at band 4, each above the 0.016 % fit error |
+| tuning, 8 runs | each inner sweep point and each band left out of its own fit | up to 0.059 % at 0.25 and 0.75 of the DAC's range and 0.024 to 0.042 % at band 4, against fit errors of 0.013 to 0.022 % |
 | injector sweep, fewer pulses | 16, 14 and 12 of the old 18 kept in order | landing gaps of 35, 52 and 52 deg |
 
 The tuning runs grow within 1 to 3 ns at every corner and temperature, so the 36 ns runs are held by the frequency's

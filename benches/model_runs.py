@@ -39,7 +39,9 @@ ROOT = spice.ROOT
 F_REF = 125e6
 F_TARGET = 32 * F_REF
 MAX_STEP = 5e-12            # the loop run's maximum step (R19)
-WORKERS = spice.workers("MODEL_WORKERS")
+# The block runs go two at a time, as the loop bench's fit does, where signoff
+# hands the bench one core.
+WORKERS = max(2, spice.workers("MODEL_WORKERS"))
 WCODE = 0                   # the logic's width code out of reset
 REF_EDGE = 40e-12           # 10 to 90 %, behind REF_R
 REF_R = 50

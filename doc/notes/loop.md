@@ -12,21 +12,22 @@ transistor_) or is one of the six figures that the limits judge. The CPU time an
 with it, and wall_tuned_s, wall_fit_s, wall_settled_s and wall_transistor_s give the time from the bench's start at
 which each part ended.
 
-The runs of one corner are listed below. Every ngspice run of the bench takes one of three slots (LOOP_WORKERS sets
-the count), each on one thread, and the fit's pools and the loop's own share them.
+The runs of one corner are listed below. Every ngspice run of the bench takes one of two slots (LOOP_WORKERS can set
+more), each on one thread, and the fit's pools and the loop's own share them. signoff hands each bench one core, so
+the loop bench keeps one run beside it, because its transistor run alone takes most of the 30 minutes.
 
 | run | deck | gives |
 |---|---|---|
 | fit (model_runs.fit) | the model's tuning, rdac, DTC, detector, path and injection runs at the corner's temperature, at the logic's reset width code (RESET_WCODE, 0) | the tuning law, DAC transfer, phase response, pulse lag, DTC delays, detector offset and divider latency |
 | tank_op | front end, operating point | the tank's common mode, for the start-up kick |
-| tune_bB_vV (four to ten) | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick | free-running frequency over the last 10 ns at band B and vtune V |
+| tune_bB_vV | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick, at the DAC code of zero offset | free-running frequency over the last 10 ns, and the tank's crossings from the kick on |
 | settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
-| transistor | cells/ilcm.sp with the logic, 18 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
+| transistor | cells/ilcm.sp with the logic, 15 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
 
 The transistor run sets the bench's time, so it is started as early as its inputs allow. The fit runs its tuning and
 DAC runs first and hands the tuning law and the DAC's transfer on as soon as they are done (about 1 minute at tt).
-tank_op and the tuning runs then place the band and DAC codes, and the transistor run starts on them (about 4 minutes
-in), while the fit's other runs go on in the other slots. The settling runs wait for the whole fit, since they need
+tank_op and the one tuning run then pin the law at the code in use, and the transistor run starts on it (about 4
+minutes in), while the fit's other runs go on in the other slot. The settling runs wait for the whole fit, since they need
 the phase response. A waiting run of the loop's own takes the next free slot ahead of the fit's. The fit leaves out
 its 200 ns start-up run, which only the model bench's wake figures need, and its tuning and path runs at the far end of
 the temperature range, which only its temperature laws need. If the fit or a settling run fails, the transistor run's
@@ -38,13 +39,14 @@ deck copies the top's wiring. Every deck that holds the bias sets the loop deck'
 
 ### 1.1 Presets
 
-The fitted law spans every band and can miss a point near the presets by tens of MHz, far more than a preset may be
-off, so it gives only the first band. The band is checked by tuning runs at both ends of the DAC's range and moved
-until it holds both outer presets. Up to three rounds of inverse interpolation then place runs on the outer presets,
-until both lie within 0.5 MHz, and a cubic through the two runs on each side of 32 × f_ref is the local law f(vtune)
-that sets the DAC codes and drives the settling run's tank. The tuning runs drifted by up to 1.3 MHz between the
-halves of their 10 ns window at tt (block_tune_drift_mhz), which bounds the local law's accuracy while the
-oscillator's start-up tail lasts (section 3).
+The fitted law carries the loaded frequency of the fit's own run (tune_loaded), so near the operating point it misses
+the front end by a constant of about 1 MHz. The band and the DAC codes of every preset come from the fitted law, one
+tuning run on the front end at the code of zero offset measures that miss, and the law takes it as a constant shift
+(block_law_miss_mhz). The codes are then placed again on the shifted law. A miss over 10 MHz stops the bench, since it
+would mean a wrong band. The settling run's tank uses the same shifted law. Six tuning runs placed a local cubic
+before, at about 400 CPU-seconds at tt against 100 for the one run, and its cubic differed from the shifted law by
+0.6 MHz at the code of zero offset, inside the 1.3 MHz that the tuning runs drifted between the halves of their
+window (section 3).
 
 ### 1.2 Settling run
 
@@ -73,12 +75,16 @@ the preset offset rather than the lock.
 ### 1.3 Transistor run
 
 The transistor run is cells/ilcm.sp with every block as transistors and the logic in d_cosim. The tank starts from
-the same kick as the tuning runs and the first reference edge is at 2 ns. The wrapper holds edges 0 and 1 with
-injection on, div is released on edge 2 and decisions start on edge 3. Seven pulses pull the tank in before the
-reference steps 20 ps late at edge 7, and the run ends 0.75 ns after edge 17, past its pulse.
-transistor_preroll_change_ps prints how much the error still moved between edges 5 and 6. The pull-in itself takes
-three pulses, but the lock point creeps with the oscillator's start-up tail (section 3), and at tt it moved 10 ps
-between edges 3 and 8, so a step at edge 4 measured the creep rather than the correction.
+the same kick as the tuning run, whose crossings therefore give the tank's free-running phase before the first pulse.
+The first reference edge is moved by up to a quarter of the tank's period from 2 ns so that this crossing falls on
+the lock phase that the model gives for the offset (transistor_first_edge_shift_ps), since a pulse locks the tank on
+either of two crossings half a period apart. The wrapper holds edges 0 and 1 with injection on, div is released on
+edge 2 and decisions start on edge 3. The reference steps 20 ps late at edge 4, and the run ends 0.75 ns after edge
+14, past its pulse. transistor_preroll_change_ps prints how much the error still moved between edges 2 and 3.
+
+Without the aligned start the error began 25 ps from the lock point at tt and pulled in at about β a pulse, which is
+why the step sat at edge 7 before. The lock point still creeps with the oscillator's start-up tail (section 3), which
+the step's earlier place leaves inside the ten judged cycles.
 
 The seed puts no skip inside the run, so the FTL makes no decision. The DTC is preset to the middle of a segment
 (640), because the model's path that would place it comes from the phase response, which the fit has not finished
@@ -100,7 +106,7 @@ the script are tested in tests/test_bench_script.py.
 | lock_err_ps | settling | the larger of the two runs' peak-to-peak grid error over their last ten reference cycles. The grid error of a cycle is the tank's last rising crossing before the pulse time, less the nearest point of the 32 × f_ref grid that the latest reference edge spans. The pulse time is the reference edge plus the median pulse lag, so a skipped cycle is measured at the same point. |
 | ftl_sign | settling | 1 when, in both runs, every FTL decision in the logic's trace and the accumulator (fraction bits included) move the DAC the way that cancels the preset, the direction following the sign of the law's slope and the DAC's |
 | cycle_slips | transistor | pulse intervals from the one before the step to the last whose count of tank rising crossings is not 32 |
-| step_left_pct | transistor | magnitude of the grid error at edge 15 less the error just before the step, in per cent of the step |
+| step_left_pct | transistor | magnitude of the grid error at edge 14 less the error just before the step, in per cent of the step |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles after the step, with the four 60 fF lane loads |
 | model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and model.loop.step_response at the preset's offset by the local law, in per cent of the step |
 
@@ -125,6 +131,8 @@ the script are tested in tests/test_bench_script.py.
 | model_agree_pct read 1234 % and step_left_pct 51 % at tt with the step at edge 4 | at width code 0 the lock put the tank's crossing 105 to 119 ps before a grid point, near the wrap at half a period, and the step carried the error across it | grid errors follow the one before them rather than wrapping each on its own (benches/measure.py) |
 | the transistor run's error kept moving after the step, 21.4 % of it left at edge 17 at tt where the model's response had settled | the oscillator's start-up tail moves the lock point by 0.3 to 0.4 ps a cycle at tt after 130 ns (0.17 ps at fast), and the lock point moved 10 ps between edges 3 and 8 | the step moved from edge 4 to edge 7; the tail itself belongs to the oscillator's cells |
 | the first run at slow stopped in the fit, and the bench printed nothing | the fit's path run at −40 °C (ss, 1.14 V, wcs) found no operating point: gmin and source stepping failed and the transient stopped on the bias block's pnp (xbias.xq1). The same deck ran at 105 °C, and the model bench at slow has the same run | the loop's fit leaves out the far-temperature runs, and a failed fit no longer hides the transistor run's figures. The bias block's cold operating point is not fixed here |
+| the transistor run took 83197 accepted steps for 138.8 ns at tt, a median step of 1.8 ps against the 5 ps maximum | the adc_bridge that brings ref and early to the logic holds every step of the deck near 1.9 ps by its presence alone. The first 20 ns of the deck took 11896 steps as built, 10483 with only the adc_bridge left of the XSPICE parts, the same with its inputs tied to ground, with 100 ps bridge delays or with a 10 ps maximum step, and 5190 with no XSPICE part at all (hand runs at tt) | not fixed: the logic needs the bridge. The transistor run therefore costs about 9 CPU-seconds a ns at tt, and its trap steps are shorter than the tuning run's, whose median is 3.6 ps |
+| the tank's free-running frequency fell 2.2 MHz over the first 60 ns at tt and then held within 0.1 MHz | not found: the creep stayed when every quiet node of the front end (131 nodes, capacitor internals included) started at its value at 150 ns, and the amplitude settles by 15 ns. A slow mode of about 100 ns also moves the tank's DC and the A-cells' outputs by 5 to 12 mV differentially (front-end hand runs at tt, 60 and 160 ns) | not fixed here: it belongs to the oscillator's cells, and it moves the lock point by about 5 ps for each MHz |
 
 ## 4 Results
 

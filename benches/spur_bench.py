@@ -14,6 +14,7 @@ spectrum of clk0 over the whole reference periods before it.
 
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -35,8 +36,8 @@ WCODE = 0                  # width code of the loop, the only one with two-sided
 DETECTOR_FLOOR = 1e-12     # detector resolution the design is held to
 HZ_PER_SECOND = MULTIPLE / T_REF ** 2         # offset that moves the edge 1 s a period, 0.5 MHz per ps
 TUNE_STEP = 0.05           # vtune step for the oscillator's gain
-GAIN_STOP = 30e-9          # runs for the gain
-GAIN_FROM = 18e-9
+GAIN_STOP = 20e-9          # runs for the gain, as long as the band runs
+GAIN_FROM = 10e-9
 TUNE_TRIES = 3             # locked runs onto the target offset
 TUNE_TOLERANCE = 0.15      # of the residual offset
 SPECTRUM_PERIODS = 4       # reference periods in the spectrum
@@ -125,6 +126,69 @@ def largest_step(codes, values, segment=None):
     return max(steps)
 
 
+def local_gain(points, at):
+    """Slope of frequency against vtune at one vtune, from a parabola through three
+    (vtune, frequency) points, or the line through two."""
+    points = sorted((float(vtune), float(frequency)) for vtune, frequency in points)
+    if len(points) not in (2, 3) or not np.all(np.isfinite(points)):
+        raise measure.MeasureError("the gain needs two or three finite points")
+    vtunes, frequencies = np.array(points).T
+    gaps = np.diff(vtunes)
+    if np.any(gaps < 1e-3):
+        raise measure.MeasureError("two gain points share a vtune")
+    if len(points) == 2:
+        return float((frequencies[1] - frequencies[0]) / gaps[0])
+    curve = np.polyfit(vtunes, frequencies, 2)
+    return float(2 * curve[0] * at + curve[1])
+
+
+def tune_gain(tried, free_gain):
+    """Gain that places the next locked run: the secant through the last two locked
+    runs, or the free-running gain while there is one run or the secant is implausible
+    (wrong sign, or off the free gain by more than a factor 2)."""
+    if len(tried) < 2:
+        return free_gain
+    (first, before), (second, after) = tried[-2], tried[-1]
+    if abs(second - first) < 1e-5:
+        return free_gain
+    secant = (after - before) / (second - first)
+    if not 0.5 < secant / free_gain < 2.0:
+        return free_gain
+    return secant
+
+
+# ------------------------------------------------------------------------------
+# Run costs
+# ------------------------------------------------------------------------------
+STEP_LINE = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+
+
+class Ledger:
+    """CPU time of every ngspice run this process waits for, and each run's steps."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.rows = []
+
+    def __call__(self, names, job, *args, **kwargs):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = job(*args, **kwargs)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        steps = 0
+        for name in names.split("+"):
+            log = self.folder / f"{name}.log"
+            found = STEP_LINE.search(log.read_text(errors="replace")) if log.is_file() else None
+            steps += int(found.group(1)) if found else 0
+        self.rows.append((names, cpu, steps))
+        return result
+
+    def report(self):
+        for name, cpu, steps in self.rows:
+            print(f"run {name}: cpu {cpu:.1f} s, {steps} steps")
+        print(f"spur_cpu_s = {sum(cpu for _, cpu, _ in self.rows):.1f}")
+
+
 # ------------------------------------------------------------------------------
 # Detector and DAC
 # ------------------------------------------------------------------------------
@@ -163,6 +227,7 @@ def dtc_deck(includes, vdd, codes, name):
     lines += [
         ".control",
         f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
+        "rusage all",
         "set wr_singlescale",
         f"wrdata {name}.txt v(ref) v(refd)",
         ".endc",
@@ -274,29 +339,43 @@ def main(argv):
 
     folder, corner, vdd = spice.bench_folder("spur", args.corner, LEAVES, args.run)
     includes = spice.includes(folder)
+    ledger = Ledger(folder)
 
     # residual offset
-    dac_step = dac_steps(folder, includes, vdd)
-    dtc = dtc_step(folder, includes, vdd)
-    band = injection.pick_band(folder, includes, vdd, args.vtune, divider=False)
-    base = free(folder, includes, vdd, band, args.vtune, "gain0")
-    slope = (free(folder, includes, vdd, band, args.vtune + TUNE_STEP, "gain1") - base) / TUNE_STEP
+    ledger("bias_op", injection.bias_nodeset, folder, includes, vdd)
+    dac_step = ledger("dac_carries", dac_steps, folder, includes, vdd)
+    dtc = ledger("dtc_steps", dtc_step, folder, includes, vdd)
+    band = ledger("band0+band15", injection.pick_band, folder, includes, vdd, args.vtune, divider=False)
+    base = ledger("gain0", free, folder, includes, vdd, band, args.vtune, "gain0")
+    stepped = ledger("gain1", free, folder, includes, vdd, band, args.vtune + TUNE_STEP, "gain1")
+    slope = (stepped - base) / TUNE_STEP
     dac_hz = dac_step * abs(slope)
     detector_hz = max(dtc, DETECTOR_FLOOR) * HZ_PER_SECOND
     residual = max(dac_hz, detector_hz)
 
     # The FTL nulls the offset over a cycle without a pulse, and the pulses shift the
-    # oscillator for longer than a cycle, so vtune is stepped on that offset.
+    # oscillator for longer than a cycle, so vtune is stepped on that offset. The
+    # varactor bends over the step, so the gain at the first locked run's vtune comes
+    # from a third free run, and later steps take the secant of the locked runs.
     target = (1 + TUNE_TOLERANCE) * residual
     vtune = args.vtune + (MULTIPLE * F_REF + target - base) / slope
+    points = [(args.vtune, base), (args.vtune + TUNE_STEP, stepped)]
+    if min(abs(vtune - point) for point, _ in points) > TUNE_STEP / 5:
+        points.append((vtune, ledger("gain2", free, folder, includes, vdd, band, vtune, "gain2")))
+    free_gain = local_gain(points, vtune)
+    tried = []
     for attempt in range(TUNE_TRIES):
-        offset, worst, low, high, moved = locked(folder, includes, vdd, band, vtune, f"locked{attempt}")
+        name = f"locked{attempt}"
+        offset, worst, low, high, moved = ledger(name, locked, folder, includes, vdd, band, vtune, name)
+        tried.append((vtune, offset))
         if abs(offset - target) <= TUNE_TOLERANCE * residual:
             break
-        vtune += (target - offset) / slope
+        vtune += (target - offset) / tune_gain(tried, free_gain)
     else:
+        ledger.report()
         raise measure.MeasureError(f"the offset is {offset / 1e6:.3f} MHz after {TUNE_TRIES} locked runs, "
                                    f"against {residual / 1e6:.3f} MHz")
+    ledger.report()
     if moved > SETTLED_PS * 1e-12:
         raise measure.MeasureError(f"the lane edge still moves {moved * 1e12:.2f} ps over the spectrum, not locked")
 
@@ -304,10 +383,13 @@ def main(argv):
     print(f"spur_vtune_v = {vtune:.5g}")
     print(f"spur_free_offset_mhz = {(base + slope * (vtune - args.vtune) - MULTIPLE * F_REF) / 1e6:.4g}")
     print(f"spur_gain_mhz_per_v = {slope / 1e6:.5g}")
+    print(f"spur_local_gain_mhz_per_v = {free_gain / 1e6:.5g}")
     print(f"spur_dac_step_mv = {dac_step * 1e3:.4g}")
     print(f"spur_dac_residual_mhz = {dac_hz / 1e6:.4g}")
     print(f"spur_dtc_step_ps = {dtc * 1e12:.4g}")
     print(f"spur_detector_residual_mhz = {detector_hz / 1e6:.4g}")
+    for number, (tried_vtune, tried_offset) in enumerate(tried):
+        print(f"locked{number}: vtune {tried_vtune:.5f} V, offset {tried_offset / 1e6:.4f} MHz")
     print(f"spur_offset_mhz = {offset / 1e6:.4g}")
     print(f"spur_locked_runs = {attempt + 1}")
     print(f"spur_low_dbc = {low:.4g}")

@@ -138,3 +138,53 @@ def test_largest_step_needs_neighbours():
 
 def test_offset_per_picosecond():
     assert spur_bench.HZ_PER_SECOND * 1e-12 == pytest.approx(0.5e6)
+
+
+# Gain that places the locked runs
+
+def bent(vtune):
+    return 4.05e9 - 400e6 * (vtune - 0.72) - 200e6 * (vtune - 0.72) ** 2
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
+def test_local_gain_follows_the_bend_in_any_order(order):
+    vtunes = [0.72, 0.77, 0.85]
+    points = [(vtunes[index], bent(vtunes[index])) for index in order]
+    assert spur_bench.local_gain(points, 0.85) == pytest.approx(-452e6, rel=1e-6)
+    assert spur_bench.local_gain(points, 0.72) == pytest.approx(-400e6, rel=1e-6)
+
+
+def test_local_gain_of_two_points_is_their_line():
+    assert spur_bench.local_gain([(0.77, 4.03e9), (0.72, 4.05e9)], 0.9) == pytest.approx(-400e6)
+
+
+@pytest.mark.parametrize("points", [[(0.72, 4.05e9)], [(0.72, 4.05e9), (0.72, 4.03e9)],
+                                    [(0.72, 4.05e9), (0.77, float("nan"))]])
+def test_local_gain_needs_distinct_finite_points(points):
+    with pytest.raises(measure.MeasureError):
+        spur_bench.local_gain(points, 0.8)
+
+
+def test_tune_gain_takes_the_secant_of_the_locked_runs():
+    assert spur_bench.tune_gain([(0.836, 7.33e6)], -417e6) == -417e6
+    secant = spur_bench.tune_gain([(0.836, 7.33e6), (0.852, 0.37e6)], -417e6)
+    assert secant == pytest.approx(-435e6, rel=1e-3)
+    assert spur_bench.tune_gain([(0.852, 0.37e6), (0.836, 7.33e6)], -417e6) == pytest.approx(secant)
+
+
+def test_tune_gain_keeps_the_free_gain_against_a_wild_secant():
+    assert spur_bench.tune_gain([(0.80, 1e6), (0.81, 2e6)], -417e6) == -417e6
+    assert spur_bench.tune_gain([(0.80, 1e6), (0.81, -40e6)], -417e6) == -417e6
+
+
+# Run costs
+
+def test_ledger_sums_the_steps_of_each_run(tmp_path):
+    (tmp_path / "band0.log").write_text("Transient timepoints = 6447\n")
+    (tmp_path / "band15.log").write_text("Transient timepoints = 5736\n")
+    (tmp_path / "dac.log").write_text("dac_code 0 0.7\n")
+    ledger = spur_bench.Ledger(tmp_path)
+    assert ledger("band0+band15", lambda value: value * 2, 3) == 6
+    ledger("dac", lambda: None)
+    assert [(name, steps) for name, _, steps in ledger.rows] == [("band0+band15", 12183), ("dac", 0)]
+    assert all(cpu >= 0 for _, cpu, _ in ledger.rows)

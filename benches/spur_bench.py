@@ -126,22 +126,6 @@ def largest_step(codes, values, segment=None):
     return max(steps)
 
 
-def local_gain(points, at):
-    """Slope of frequency against vtune at one vtune, from a parabola through three
-    (vtune, frequency) points, or the line through two."""
-    points = sorted((float(vtune), float(frequency)) for vtune, frequency in points)
-    if len(points) not in (2, 3) or not np.all(np.isfinite(points)):
-        raise measure.MeasureError("the gain needs two or three finite points")
-    vtunes, frequencies = np.array(points).T
-    gaps = np.diff(vtunes)
-    if np.any(gaps < 1e-3):
-        raise measure.MeasureError("two gain points share a vtune")
-    if len(points) == 2:
-        return float((frequencies[1] - frequencies[0]) / gaps[0])
-    curve = np.polyfit(vtunes, frequencies, 2)
-    return float(2 * curve[0] * at + curve[1])
-
-
 def tune_gain(tried, free_gain):
     """Gain that places the next locked run: the secant through the last two locked
     runs, or the free-running gain while there is one run or the secant is implausible
@@ -354,15 +338,11 @@ def main(argv):
     residual = max(dac_hz, detector_hz)
 
     # The FTL nulls the offset over a cycle without a pulse, and the pulses shift the
-    # oscillator for longer than a cycle, so vtune is stepped on that offset. The
-    # varactor bends over the step, so the gain at the first locked run's vtune comes
-    # from a third free run, and later steps take the secant of the locked runs.
+    # oscillator for longer than a cycle, so vtune is stepped on that offset. Steps after
+    # the second locked run take the secant of the last two, because the varactor's
+    # gain bends away from the free runs' vtune.
     target = (1 + TUNE_TOLERANCE) * residual
     vtune = args.vtune + (MULTIPLE * F_REF + target - base) / slope
-    points = [(args.vtune, base), (args.vtune + TUNE_STEP, stepped)]
-    if min(abs(vtune - point) for point, _ in points) > TUNE_STEP / 5:
-        points.append((vtune, ledger("gain2", free, folder, includes, vdd, band, vtune, "gain2")))
-    free_gain = local_gain(points, vtune)
     tried = []
     for attempt in range(TUNE_TRIES):
         name = f"locked{attempt}"
@@ -370,7 +350,7 @@ def main(argv):
         tried.append((vtune, offset))
         if abs(offset - target) <= TUNE_TOLERANCE * residual:
             break
-        vtune += (target - offset) / tune_gain(tried, free_gain)
+        vtune += (target - offset) / tune_gain(tried, slope)
     else:
         ledger.report()
         raise measure.MeasureError(f"the offset is {offset / 1e6:.3f} MHz after {TUNE_TRIES} locked runs, "
@@ -383,7 +363,6 @@ def main(argv):
     print(f"spur_vtune_v = {vtune:.5g}")
     print(f"spur_free_offset_mhz = {(base + slope * (vtune - args.vtune) - MULTIPLE * F_REF) / 1e6:.4g}")
     print(f"spur_gain_mhz_per_v = {slope / 1e6:.5g}")
-    print(f"spur_local_gain_mhz_per_v = {free_gain / 1e6:.5g}")
     print(f"spur_dac_step_mv = {dac_step * 1e3:.4g}")
     print(f"spur_dac_residual_mhz = {dac_hz / 1e6:.4g}")
     print(f"spur_dtc_step_ps = {dtc * 1e12:.4g}")

@@ -142,29 +142,6 @@ def test_offset_per_picosecond():
 
 # Gain that places the locked runs
 
-def bent(vtune):
-    return 4.05e9 - 400e6 * (vtune - 0.72) - 200e6 * (vtune - 0.72) ** 2
-
-
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
-def test_local_gain_follows_the_bend_in_any_order(order):
-    vtunes = [0.72, 0.77, 0.85]
-    points = [(vtunes[index], bent(vtunes[index])) for index in order]
-    assert spur_bench.local_gain(points, 0.85) == pytest.approx(-452e6, rel=1e-6)
-    assert spur_bench.local_gain(points, 0.72) == pytest.approx(-400e6, rel=1e-6)
-
-
-def test_local_gain_of_two_points_is_their_line():
-    assert spur_bench.local_gain([(0.77, 4.03e9), (0.72, 4.05e9)], 0.9) == pytest.approx(-400e6)
-
-
-@pytest.mark.parametrize("points", [[(0.72, 4.05e9)], [(0.72, 4.05e9), (0.72, 4.03e9)],
-                                    [(0.72, 4.05e9), (0.77, float("nan"))]])
-def test_local_gain_needs_distinct_finite_points(points):
-    with pytest.raises(measure.MeasureError):
-        spur_bench.local_gain(points, 0.8)
-
-
 def test_tune_gain_takes_the_secant_of_the_locked_runs():
     assert spur_bench.tune_gain([(0.836, 7.33e6)], -417e6) == -417e6
     secant = spur_bench.tune_gain([(0.836, 7.33e6), (0.852, 0.37e6)], -417e6)

@@ -20,24 +20,24 @@ and spur_cpu_s, the sum over the runs. The runs of one corner are listed below i
 | dtc_steps | dtc and bbpd | 74 | largest fine step of the DTC, one code a reference period |
 | band0, band15 | front end, no injection | 20 | band nearest 4 GHz |
 | gain0, gain1 | front end, no injection | 20 (was 30) | gain at vtune 0.72 and 0.77 V |
-| gain2 | front end, no injection | 20 | gain at the first locked run's vtune, made only when that vtune lies more than 10 mV from both |
 | locked0 to locked2 | front end, injected at wcode 0 | 194.5 | offset over the dropped cycle, then spur and settling over the four periods before it |
 
 ## 2 Changes
 
-The changes below cut the gain runs and aim to save a locked run. The meaning of spur_dbc is kept: the spur of clk0
+The changes below cut the gain runs and guard against a third locked run. The meaning of spur_dbc is kept: the spur of clk0
 over the four whole reference periods before the dropped pulse of edge 23, with the offset over the cycle of that
 pulse within 0.15 of 1.15 times the residual.
 
 | change | before | after | reason |
 |---|---|---|---|
 | gain runs | 30 ns, frequency from 18 ns | 20 ns, from 10 ns | the slope moves by under 1 % (section 3.1) |
-| vtune placement | every step through the gain from 0.72 to 0.77 V | first step through the gain at the target vtune (parabola through three free runs), later steps through the secant of the last two locked runs | the varactor's gain bends over the 0.1 V step, so the second locked run missed at tt |
+| vtune placement | every step through the gain from 0.72 to 0.77 V | the third step through the secant of the first two locked runs | on the earlier cells at tt the second locked run missed by 0.21 MHz, because the gain between the locked runs was -430 MHz/V against the free runs' -417 MHz/V |
 | run report | CPU only in the front-end logs | one line a run, spur_cpu_s | |
 
 The DAC and DTC decks already take every code in one deck (alter and op for the DAC, one code a reference period
-for the DTC) and cost about 21 and 24 s a corner, so they were left as they are. The dropped pulse stays at edge 23,
-because a trial at edge 15 changed the spur (section 3.2).
+for the DTC) and cost about 20 s each a corner, so they were left as they are. A third free run at the first locked
+run's vtune (gain2, set N below) gave a gain within 0.3 % of the first two at tt, so it was dropped. The dropped
+pulse stays at edge 23, because edge 15 is shown to be settled at tt only (section 3.2).
 
 ## 3 Evidence
 
@@ -60,29 +60,30 @@ The residual is set by the detector's 0.5 MHz at every corner, so the DAC term (
 ### 3.2 Lock settling
 
 Each locked run gives the lag of clk0's rising edge behind each reference edge, and the spur can be taken over the
-four periods that end at any edge. The table below lists both for locked runs of the current cells (schematic, from
-`signoff sim signoff/ilcm.toml spur --corner CORNER`). Run A is the first locked run of the bench as committed before
-this work (tt, vtune 0.85269 V, offset -0.751 MHz at edge 23). Runs B and C are the final locked runs of a trial with
-the pulse of edge 15 dropped (offset +0.577 MHz at tt and +0.566 MHz at slow). The lag is given from its value at
-the dropped edge.
+four periods that end at any edge. The table below lists both for three locked runs of the current cells (schematic,
+from `signoff sim signoff/ilcm.toml spur --corner CORNER`), with the lag given from its value at the dropped edge.
+Run A is the first locked run of the bench as committed before this work (tt, vtune 0.85269 V, offset -0.751 MHz).
+Run N is the final locked run of set N (tt, 0.84872 V, +0.560 MHz). Run C is the final locked run of a trial that
+dropped the pulse of edge 15 (set T, slow, 0.72761 V, +0.566 MHz).
 
-| window end (edge) | A: lag (ps) | A: spur (dBc) | B, tt: lag (ps) | B: spur (dBc) | C, slow: lag (ps) | C: spur (dBc) |
+| window end (edge) | A, tt: lag (ps) | A: spur (dBc) | N, tt: lag (ps) | N: spur (dBc) | C, slow: lag (ps) | C: spur (dBc) |
 |---|---|---|---|---|---|---|
-| 9 | -1.8 | -51.71 | -1.6 | -47.72 | -2.2 | -47.99 |
-| 11 | -0.7 | -50.43 | -0.6 | -50.11 | -1.3 | -49.61 |
-| 13 | -0.3 | -49.59 | -0.2 | -51.44 | -0.6 | -50.98 |
-| 14 | -0.2 | -49.52 | -0.1 | -51.79 | -0.3 | -51.53 |
-| 15 | -0.1 | -49.48 | 0.0 | -52.13 | 0.0 | -52.04 |
-| 17 | 0.0 | -49.35 | | | | |
-| 19 | -0.1 | -49.44 | | | | |
-| 21 | -0.1 | -49.57 | | | | |
-| 23 | 0.0 | -49.48 | | | | |
+| 9 | -1.8 | -51.71 | -1.5 | -47.95 | -2.2 | -47.99 |
+| 11 | -0.7 | -50.43 | -0.6 | -50.45 | -1.3 | -49.61 |
+| 13 | -0.3 | -49.59 | -0.1 | -51.82 | -0.6 | -50.98 |
+| 14 | -0.2 | -49.52 | 0.0 | -52.21 | -0.3 | -51.53 |
+| 15 | -0.1 | -49.48 | 0.1 | -52.35 | 0.0 | -52.04 |
+| 17 | 0.0 | -49.35 | 0.1 | -52.56 | | |
+| 19 | -0.1 | -49.44 | 0.1 | -52.53 | | |
+| 21 | -0.1 | -49.57 | 0.0 | -52.42 | | |
+| 23 | 0.0 | -49.48 | 0.0 | -52.31 | | |
 
-At tt and -0.75 MHz the lag settles by a ratio near 0.66 a period and the spur holds within 0.25 dB from edge 13
-on. At +0.58 MHz the spur still falls by 0.35 dB a period at edge 15 at tt and by 0.5 dB a period at slow, where the
-lane edge still moves 0.3 ps a period, so a run that stops at edge 15 reports a different spur. On the
-earlier cells (hand runs at edge 23) the lag still moved about 1 ps a period at edge 23 at tt, and the spur over
-the last windows swung between -53 and -71 dBc.
+At tt the lag settles by a ratio near 0.66 a period, and from edge 15 on the spur stays within 0.25 dB in both runs.
+The offset over a dropped cycle also holds: the first locked runs of sets T and N, at the same vtune of 0.8554 V,
+gave -1.629 MHz at edge 15 and -1.597 MHz at edge 23. At slow the spur still falls by 0.5 dB a period at edge 15 and
+the lane edge still moves 0.3 ps a period, and no slow run went past edge 15, so a shorter run is not shown to keep
+spur_dbc at slow. On the earlier cells (set H, edge 23) the lag still moved about 1 ps a period at edge 23 at tt,
+and the spur over the last windows swung between -53 and -71 dBc.
 
 ## 4 Results
 
@@ -93,8 +94,8 @@ Four sets of runs are compared:
 |---|---|---|---|
 | H | as committed before this work, read from an earlier hand run's folders | before the bias change (1460 circuit equations) | tt, slow, fast |
 | A | as committed before this work, stopped after its first locked run | current (1745 equations) | tt |
-| T | the changes of section 2 with the pulse of edge 15 dropped (trial) | current | tt, slow |
-| N | this bench (section 2) | current | tt |
+| T | section 2 with a third gain run (gain2) and the pulse of edge 15 dropped (trial) | current | tt, slow |
+| N | section 2 with gain2, edge 23 | current | tt |
 
 The DAC and DTC runs of set H had no CPU report, so their CPU comes from a rerun of the tt decks under
 /usr/bin/time. The runs of sets A, T and N shared the machine with other work (load average 6 to 7 on 8 cores),
@@ -103,34 +104,49 @@ comparison. The CPU time and steps of each run are listed below (CPU in s / step
 
 | run | H tt | H slow | H fast | A tt | T tt | T slow | N tt |
 |---|---|---|---|---|---|---|---|
-| dac_carries | 21.0 | | | | 21.1 | 21.8 | N_DAC |
-| dtc_steps | 25.6 | | | | 23.7 / 14941 | 24.3 / 14941 | N_DTC |
-| band0 + band15 | 50.0 / 12183 | 41.4 / 9106 | 58.5 / 12472 | 86.9 / 12417 | 109.1 / 12417 | 95.0 / 9679 | N_BAND |
-| gain0 | 39.6 / 9350 | 31.7 / 7110 | 43.6 / 9285 | 65.1 / 9373 | 42.9 / 6254 | 42.3 / 4939 | N_GAIN0 |
-| gain1 | 37.9 / 9224 | 31.1 / 6840 | 42.8 / 9504 | 67.2 / 9323 | 46.3 / 6179 | 50.3 / 4700 | N_GAIN1 |
-| gain2 | | | | | 44.5 / 6241 | | N_GAIN2 |
-| locked0 | 236.0 / 58186 | 201.5 / 43874 | 260.8 / 60324 | 471.8 / 61110 | 312.1 / 40640 | 254.6 / 31860 | N_LOCKED0 |
-| locked1 | 234.6 / 56842 | 202.0 / 43865 | 260.6 / 61391 | | 325.8 / 41397 | 257.1 / 31776 | N_LOCKED1 |
-| locked2 | 253.2 / 56928 | | | | | | N_LOCKED2 |
-| front-end steps | 202713 | 110795 | 152976 | | 113128 | 82954 | N_STEPS |
-| whole bench, CPU (min) | 15.0 | 9.2 | 11.9 | | 15.4 | 12.4 | N_CPU |
+| bias_op | 0.5 | | | | 0.6 | 0.4 | 0.4 |
+| dac_carries | 21.0 | | | | 21.1 | 21.8 | 18.0 |
+| dtc_steps | 25.6 | | | | 23.7 / 14941 | 24.3 / 14941 | 18.5 / 14941 |
+| band0 + band15 | 50.0 / 12183 | 41.4 / 9106 | 58.5 / 12472 | 86.9 / 12417 | 109.1 / 12417 | 95.0 / 9679 | 105.6 / 12417 |
+| gain0 | 39.6 / 9350 | 31.7 / 7110 | 43.6 / 9285 | 65.1 / 9373 | 42.9 / 6254 | 42.3 / 4939 | 51.2 / 6254 |
+| gain1 | 37.9 / 9224 | 31.1 / 6840 | 42.8 / 9504 | 67.2 / 9323 | 46.3 / 6179 | 50.3 / 4700 | 51.9 / 6179 |
+| gain2 | | | | | 44.5 / 6241 | | 53.8 / 6241 |
+| locked0 | 236.0 / 58186 | 201.5 / 43874 | 260.8 / 60324 | 471.8 / 61110 | 312.1 / 40640 | 254.6 / 31860 | 440.7 / 60630 |
+| locked1 | 234.6 / 56842 | 202.0 / 43865 | 260.6 / 61391 | | 325.8 / 41397 | 257.1 / 31776 | 524.8 / 61789 |
+| locked2 | 253.2 / 56928 | | | | | |  |
+| front-end steps | 202713 | 110795 | 152976 | | 113128 | 82954 | 153510 |
+| whole bench, CPU (min) | 15.0 | 9.2 | 11.9 | | 15.4 | 12.4 | 21.1 |
 
 For set H at slow and fast the whole-bench figure adds the tt DAC and DTC runs. The figures of each run set are
 listed below.
 
 | figure | H tt | H slow | H fast | T tt | T slow | N tt |
 |---|---|---|---|---|---|---|
-| band | 6 | 3 | 9 | 6 | 4 | N_BANDNO |
-| gain (MHz/V) | -417.3 | -583.4 | -315.9 | -325.9 | -495.7 | N_SLOPE |
-| DAC step (mV), DTC step (ps) | 0.519, 0.838 | 0.544, 0.858 | 0.545, 0.769 | 0.519, 0.838 | 0.544, 0.858 | N_STEPSIZE |
-| residual (MHz) | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | N_RESIDUAL |
-| locked runs | 3 | 2 | 2 | 2 | 2 | N_RUNS |
-| offset (MHz) | 0.588 | 0.578 | 0.557 | 0.577 | 0.566 | N_OFFSET |
-| settle (ps) | 4.25 | 0.64 | 0.88 | 0.63 | 1.30 | N_SETTLE |
-| spur_dbc | -60.92 | -54.45 | -53.20 | -52.13 | -52.04 | N_SPUR |
+| band | 6 | 3 | 9 | 6 | 4 | 6 |
+| gain (MHz/V) | -417.3 | -583.4 | -315.9 | -325.9 | -495.7 | -325.9 |
+| DAC step (mV), DTC step (ps) | 0.519, 0.838 | 0.544, 0.858 | 0.545, 0.769 | 0.519, 0.838 | 0.544, 0.858 | 0.519, 0.838 |
+| residual (MHz) | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| locked runs | 3 | 2 | 2 | 2 | 2 | 2 |
+| offset (MHz) | 0.588 | 0.578 | 0.557 | 0.577 | 0.566 | 0.560 |
+| settle (ps) | 4.25 | 0.64 | 0.88 | 0.63 | 1.30 | 0.07 |
+| spur_dbc | -60.92 | -54.45 | -53.20 | -52.13 | -52.04 | -52.31 |
 
 The CI run before this work timed out at 30 minutes at tt and fast and gave -53.04 dBc at slow.
 
 ## 5 Limits not met
 
-LIMITS
+The bench is asked to take at most 5 CPU minutes at tt and 8 at slow and fast on an idle core, and it does not. As
+committed it makes the runs of set N without gain2 at tt, 147269 front-end steps, of which the two locked runs are
+83 %. The bench before this work made 153333 steps on the same cells when it needed two locked runs (set A's runs),
+and 202713 on the earlier cells, where it needed three (set H). At set H's 4.0 to 4.6 ms a step, 147269 steps are
+about 10 minutes. Two further cuts would bring tt near 5 minutes:
+
+1. One locked run. The first run lands within 0.075 MHz of the target only if the offset over the dropped cycle can
+   be told from the free runs. It lay 2.19 MHz (tt, set N) and 1.09 MHz (slow, set T) below the free runs' line at
+   the same vtune, and 6.6, 0.2 and 4.6 MHz above it on the earlier cells with the 18 to 30 ns window, so no fixed
+   correction serves.
+2. A run that drops the pulse of edge 15. It costs 40640 steps against 60630 at tt (sets T and N) and keeps the spur
+   within 0.25 dB at tt (section 3.2). One slow run to edge 23 (about 10 CPU minutes) is needed to show the same at
+   slow, and one fast run.
+
+No fast corner run of the changed bench was completed before the deadline.

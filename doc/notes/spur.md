@@ -95,7 +95,7 @@ Four sets of runs are compared:
 | H | as committed before this work, read from an earlier hand run's folders | before the bias change (1460 circuit equations) | tt, slow, fast |
 | A | as committed before this work, stopped after its first locked run | current (1745 equations) | tt |
 | T | section 2 with a third gain run (gain2) and the pulse of edge 15 dropped (trial) | current | tt, slow |
-| N | section 2 with gain2, edge 23 | current | tt |
+| N | section 2 with gain2, edge 23 | current | tt, and fast stopped after its first locked run at the deadline |
 
 The DAC and DTC runs of set H had no CPU report, so their CPU comes from a rerun of the tt decks under
 /usr/bin/time. The runs of sets A, T and N shared the machine with other work (load average 6 to 7 on 8 cores),
@@ -131,6 +131,11 @@ listed below.
 | settle (ps) | 4.25 | 0.64 | 0.88 | 0.63 | 1.30 | 0.07 |
 | spur_dbc | -60.92 | -54.45 | -53.20 | -52.13 | -52.04 | -52.31 |
 
+The fast run of set N gave, before it was stopped: band0 + band15 105.4 s / 12508 steps, gain0 49.8 s / 6258,
+gain1 50.3 s / 6229, gain2 55.6 s / 6053, dtc_steps 20.7 s / 14941 and locked0 546.7 s / 60566 (CPU from the
+logs), with -1.007 MHz at vtune 0.82992 V on the first locked run. Its lag settled within 0.1 ps by edge 13 and its
+spur moved from -46.79 dBc at edge 15 to -47.02 dBc at edge 23.
+
 The CI run before this work timed out at 30 minutes at tt and fast and gave -53.04 dBc at slow.
 
 ## 5 Limits not met
@@ -146,7 +151,7 @@ about 10 minutes. Two further cuts would bring tt near 5 minutes:
    the same vtune, and 6.6, 0.2 and 4.6 MHz above it on the earlier cells with the 18 to 30 ns window, so no fixed
    correction serves.
 2. A run that drops the pulse of edge 15. It costs 40640 steps against 60630 at tt (sets T and N) and keeps the spur
-   within 0.25 dB at tt (section 3.2). One slow run to edge 23 (about 10 CPU minutes) is needed to show the same at
-   slow, and one fast run.
+   within 0.25 dB at tt (section 3.2). The first fast locked run of set N kept it within 0.25 dB as well, at -1.0 MHz.
+   One slow run to edge 23 (about 10 CPU minutes) is needed to show the same at slow.
 
-No fast corner run of the changed bench was completed before the deadline.
+No fast run of the changed bench was completed before the deadline, so spur_dbc at fast is not measured here.

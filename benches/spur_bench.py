@@ -158,7 +158,7 @@ class Ledger:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = job(*args, **kwargs)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         steps = 0
         for name in names.split("+"):
             log = self.folder / f"{name}.log"

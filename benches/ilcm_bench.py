@@ -141,6 +141,9 @@ def loop(run, plot_path=None):
         blocks = tuned.result()
         try:
             blocks = dataclasses.replace(blocks, params=fitted.result())
+            # The law that placed the transistor run's code lacked the loaded run's scale,
+            # so the settling presets are placed again on the whole fit.
+            blocks.codes = {**blocks.place(PRESETS), 0.0: blocks.codes[0.0]}
             settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in PRESETS])
             marks["settled"] = time.monotonic() - start
         except Exception as error:  # noqa: BLE001
@@ -165,7 +168,6 @@ def loop(run, plot_path=None):
     figures.update({f"wall_{key}_s": value for key, value in marks.items()})
     figures.update({"settle_lfsr_seed": seed, "settle_skips": len(skips),
                     "transistor_dtc_preset": result["presets"].dtc,
-                    "transistor_first_edge_shift_ps": (result["first_edge"] - loop_runs.FIRST_EDGE) * 1e12,
                     "transistor_offset_mhz": blocks.offset(0.0) / 1e6})
     settle_figures(figures, settled)
     for key, compute in loop_runs.transistor_figures(run, blocks, result).items():
@@ -194,11 +196,12 @@ def long(run):
     blocks = loop_runs.block_runs(run, (preset,), LONG_RELEASE)
     result = loop_runs.transistor(run, blocks, preset, cycles=LONG_CYCLES, step_edge=LONG_STEP_EDGE,
                                   after=LONG_CYCLES - LONG_STEP_EDGE - 1, seed=seed, track_cycle=LONG_TRACK,
-                                  name="long")
+                                  name="long", aligned=True)
     errors, refs, waves = result["errors"], result["refs"], result["waves"]
     decisions, start, end = loop_runs.ftl_moves(result["trace"], loop_runs.frac_bits())
     figures = block_figures(blocks)
-    figures.update({"long_lfsr_seed": seed, "long_ftl_decisions": len(decisions)})
+    figures.update({"long_lfsr_seed": seed, "long_ftl_decisions": len(decisions),
+                    "long_first_edge_shift_ps": (result["first_edge"] - loop_runs.FIRST_EDGE) * 1e12})
     figures.take("long_lock_err_ps", lambda: measure.peak_to_peak(errors, loop_runs.JUDGED) * 1e12)
     figures.take("long_threshold_miss_ps", lambda: loop_runs.threshold_miss(run, blocks, result) * 1e12)
 

@@ -57,7 +57,7 @@ JUDGED = 10
 DTC_MID = 640              # middle of a DTC segment, away from its ends
 
 # transistor run
-STEP_EDGE = 4              # the step follows an aligned start by three cycles
+STEP_EDGE = 7
 AFTER_STEP = 10
 LAST_PULSE = 0.75e-9       # stop after the last edge, past its pulse
 
@@ -287,13 +287,27 @@ class Blocks:
     codes: dict                # DAC code and its vtune for each frequency offset
     tank_cm: float
     release_edge: int
-    shift: float = 0.0         # the fitted law's miss at the tuning run (Hz)
     tuning: list = field(default_factory=list)   # (vtune, frequency, drift) of each tuning run
     free_rises: np.ndarray = None                # the tuning run's rising crossings
+
+    @property
+    def shift(self):
+        """The fitted law's miss at the tuning run (Hz), against the parameters held now."""
+        if not self.tuning:
+            return 0.0
+        vtune, freq, _ = self.tuning[0]
+        return freq - float(laws.frequency(self.params, self.band, vtune))
 
     def frequency(self, vtune):
         """The fitted law, pinned at the tuning run."""
         return float(laws.frequency(self.params, self.band, vtune)) + self.shift
+
+    def place(self, offsets):
+        """DAC codes of the offsets on the pinned law, in the band in use."""
+        shift = self.shift
+        _, codes = choose_codes(self.params, offsets, law=lambda band, vtune: np.asarray(
+            laws.frequency(self.params, band, vtune), dtype=float) + shift, bands=[self.band])
+        return codes
 
     def offset(self, preset):
         """Free-running offset of a preset's DAC code by the fitted law."""
@@ -385,11 +399,10 @@ def tune(run, blocks, offsets):
     """
     vtune = blocks.codes[0.0][1]
     freq, drift, rises = tune_point(run, blocks.band, vtune, blocks.tank_cm)
-    blocks.shift = freq - float(laws.frequency(blocks.params, blocks.band, vtune))
+    blocks.tuning = [(float(vtune), float(freq), float(drift))]
     if abs(blocks.shift) > LAW_MISS_MAX:
         raise measure.MeasureError(f"the fitted law misses the tuning run at {vtune:.4f} V by "
                                    f"{blocks.shift / 1e6:+.2f} MHz")
-    blocks.tuning = [(float(vtune), float(freq), float(drift))]
     blocks.free_rises = rises
     return blocks
 
@@ -421,8 +434,7 @@ def tuned_blocks(run, params, offsets, release_edge):
     tank_cm = tank_level(run, band, codes[0.0][1])
     blocks = Blocks(params=params, band=band, codes=codes, tank_cm=tank_cm, release_edge=release_edge)
     tune(run, blocks, offsets)
-    _, blocks.codes = choose_codes(params, offsets, law=lambda band, vtune: np.asarray(
-        laws.frequency(params, band, vtune), dtype=float) + blocks.shift, bands=[blocks.band])
+    blocks.codes = blocks.place(offsets)
     return blocks
 
 
@@ -860,10 +872,11 @@ def aligned_first_edge(blocks, preset, resolution=0.25e-12):
 
 
 def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=AFTER_STEP,
-               seed=None, track_cycle=1, name="transistor", dtc=None):
+               seed=None, track_cycle=1, name="transistor", dtc=None, aligned=False):
     """Every block as transistors, a reference step at step_edge, then after cycles.
 
-    dtc presets the DTC's code, by default from the model's path.
+    dtc presets the DTC's code, by default from the model's path. aligned starts the
+    tank on the lock phase, which needs the fitted phase response and pulse lag.
     """
     code, vtune = blocks.codes[preset]
     cycles = cycles or step_edge + after + 1
@@ -873,7 +886,7 @@ def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=
     presets = Presets(band=blocks.band, dac=code, frac=2 ** (frac_bits() - 1),
                       dtc=transistor_dtc(blocks) if dtc is None else dtc, lfsr=seed, wcode=blocks.params.wcode,
                       div_release=blocks.release_edge - HELD_EDGES, track_cycle=track_cycle)
-    first = FIRST_EDGE if blocks.free_rises is None else aligned_first_edge(blocks, preset)
+    first = aligned_first_edge(blocks, preset) if aligned else FIRST_EDGE
     edges = reference_edges(cycles + 1, step_edge, STEP, first=first)
     stop = edges[cycles - 1] + LAST_PULSE
     run.simulate(transistor_deck(run, name, presets, blocks.tank_cm, edges, stop), name)

@@ -142,7 +142,11 @@ def evaluate(expression, vtune=None, phase=None):
 
 def blocks_of(plant, shift=0.0):
     band, codes = loop_runs.choose_codes(plant, [2e6, -2e6, 0.0])
-    return loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2, shift=shift)
+    blocks = loop_runs.Blocks(params=plant, band=band, codes=codes, tank_cm=0.3, release_edge=2)
+    if shift:
+        vtune = codes[0.0][1]
+        blocks.tuning = [(vtune, float(laws.frequency(plant, band, vtune)) + shift, 0.0)]
+    return blocks
 
 
 def test_law_polynomial_holds_the_fitted_law(plant):
@@ -317,3 +321,18 @@ def test_wrapped_offsets_stay_within_half_a_period():
     assert loop_runs.wrapped(0.3 * period) == pytest.approx(0.3 * period)
     assert loop_runs.wrapped(0.7 * period) == pytest.approx(-0.3 * period)
     assert loop_runs.wrapped(-0.7 * period) == pytest.approx(0.3 * period)
+
+
+def test_pin_follows_the_parameters_held(plant):
+    import dataclasses
+    blocks = blocks_of(plant)
+    vtune = blocks.codes[0.0][1]
+    fitted = float(laws.frequency(plant, blocks.band, vtune))
+    blocks.tuning = [(vtune, fitted + 1e6, 0.0)]
+    assert blocks.shift == pytest.approx(1e6)
+    assert blocks.frequency(vtune) == pytest.approx(fitted + 1e6)
+    scaled = dataclasses.replace(plant, lc_fixed=plant.lc_fixed * 1.001)
+    moved = dataclasses.replace(blocks, params=scaled)
+    assert moved.frequency(vtune) == pytest.approx(fitted + 1e6, abs=1.0)
+    codes = moved.place([2e6, 0.0])
+    assert moved.frequency(codes[2e6][1]) - loop_runs.F_TARGET == pytest.approx(2e6, abs=0.5e6)

@@ -22,7 +22,7 @@ the loop bench keeps one run beside it, because its transistor run alone takes m
 | tank_op | front end, operating point | the tank's common mode, for the start-up kick |
 | tune_bB_vV | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick, at the DAC code of zero offset | free-running frequency over the last 10 ns, and the tank's crossings from the kick on |
 | settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
-| transistor | cells/ilcm.sp with the logic, 15 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
+| transistor | cells/ilcm.sp with the logic, 18 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
 
 The transistor run sets the bench's time, so it is started as early as its inputs allow. The fit runs its tuning and
 DAC runs first and hands the tuning law and the DAC's transfer on as soon as they are done (about 1 minute at tt).
@@ -75,16 +75,19 @@ the preset offset rather than the lock.
 ### 1.3 Transistor run
 
 The transistor run is cells/ilcm.sp with every block as transistors and the logic in d_cosim. The tank starts from
-the same kick as the tuning run, whose crossings therefore give the tank's free-running phase before the first pulse.
-The first reference edge is moved by up to a quarter of the tank's period from 2 ns so that this crossing falls on
-the lock phase that the model gives for the offset (transistor_first_edge_shift_ps), since a pulse locks the tank on
-either of two crossings half a period apart. The wrapper holds edges 0 and 1 with injection on, div is released on
-edge 2 and decisions start on edge 3. The reference steps 20 ps late at edge 4, and the run ends 0.75 ns after edge
-14, past its pulse. transistor_preroll_change_ps prints how much the error still moved between edges 2 and 3.
+the same kick as the tuning run and the first reference edge is at 2 ns. The wrapper holds edges 0 and 1 with
+injection on, div is released on edge 2 and decisions start on edge 3. Seven pulses pull the tank in before the
+reference steps 20 ps late at edge 7, and the run ends 0.75 ns after edge 17, past its pulse.
+transistor_preroll_change_ps prints how much the error still moved between edges 5 and 6. The pull-in itself takes
+three pulses, but the lock point creeps with the oscillator's start-up tail (section 3), and at tt it moved 10 ps
+between edges 3 and 8, so a step at edge 4 measured the creep rather than the correction.
 
-Without the aligned start the error began 25 ps from the lock point at tt and pulled in at about β a pulse, which is
-why the step sat at edge 7 before. The lock point still creeps with the oscillator's start-up tail (section 3), which
-the step's earlier place leaves inside the ten judged cycles.
+The 40-cycle run (`make loop-long`) moves its first reference edge by up to a quarter of the tank's period from 2 ns,
+so that the tuning run's free-running crossing before the first pulse falls on the lock phase that the model gives
+for the offset (long_first_edge_shift_ps). A pulse locks the tank on either of two crossings half a period apart, so
+the nearer is taken. The transistor run of the two-run form cannot do so, because it starts before the fit has the
+phase response. A run with the step at edge 4 and a start aligned on the early parameters (whose phase response is
+not yet fitted) left 81 % of the step at tt, against 45.8 % with the step at edge 7 (signoff sim, hand runs).
 
 The seed puts no skip inside the run, so the FTL makes no decision. The DTC is preset to the middle of a segment
 (640), because the model's path that would place it comes from the phase response, which the fit has not finished
@@ -106,7 +109,7 @@ the script are tested in tests/test_bench_script.py.
 | lock_err_ps | settling | the larger of the two runs' peak-to-peak grid error over their last ten reference cycles. The grid error of a cycle is the tank's last rising crossing before the pulse time, less the nearest point of the 32 × f_ref grid that the latest reference edge spans. The pulse time is the reference edge plus the median pulse lag, so a skipped cycle is measured at the same point. |
 | ftl_sign | settling | 1 when, in both runs, every FTL decision in the logic's trace and the accumulator (fraction bits included) move the DAC the way that cancels the preset, the direction following the sign of the law's slope and the DAC's |
 | cycle_slips | transistor | pulse intervals from the one before the step to the last whose count of tank rising crossings is not 32 |
-| step_left_pct | transistor | magnitude of the grid error at edge 14 less the error just before the step, in per cent of the step |
+| step_left_pct | transistor | magnitude of the grid error at edge 17 less the error just before the step, in per cent of the step |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles after the step, with the four 60 fF lane loads |
 | model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and model.loop.step_response at the preset's offset by the local law, in per cent of the step |
 

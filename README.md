@@ -47,10 +47,10 @@ a clean clone, unless the run column says otherwise.
 | quad_error_corners | at most 2.5° | 0.013 | 0.021 | 0.004 | quad bench in CI |
 | duty_low, duty_high (30 samples, 3 sigma) | 48 to 52 % | 48.36, 51.16 |  |  | quad bench in CI, 30 fixed-seed samples at tt |
 | duty_low_corners, duty_high_corners | 48 to 52 % | 49.86, 49.86 | 51.05, 51.06 | 49.16, 49.16 | quad bench in CI |
-| ref_spur | at most −40 dBc | −60.92 | −53.04 | −53.20 | spur bench in CI at slow; tt and fast timed out in CI and come from signoff sim on the injection branch's cells |
-| jitter (model) | at most 1.5 ps | 1.40 | 2.97, missed | 0.69 | model bench in CI, model fitted to schematic block runs |
-| relock (model) | at most 200 ns | 2808, missed | 774, missed | 167 | model bench in CI |
-| lock_tt, lock (settling runs) | at most 5 ps | 0.154 | 0.260 | 0.115 | loop bench by hand (signoff sim) on the cells before the oscillator's last changes; timed out in CI |
+| ref_spur | at most −40 dBc | −52.31 | −53.12 | −53.20 | spur bench in CI at slow; tt and fast timed out in CI, tt comes from signoff sim on the merged cells and fast from signoff sim on the injection branch's cells |
+| jitter (model) | at most 1.5 ps | 1.12 | 3.81, missed | 0.77 | model bench in CI, model fitted to schematic block runs |
+| relock (model) | at most 200 ns | 2576, missed | 950, missed | 167 | model bench in CI |
+| lock_tt, lock (settling runs) | at most 5 ps | 0.154 | 0.260 | 0.115 | loop bench by hand (signoff sim) on the cells before the oscillator's last changes; timed out in both CI runs |
 | ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | the same hand runs |
 | lock_transistor_count (transistor run) | 0 slips | 0 | 0 | 0 | the same hand runs |
 | lock_transistor_correction (transistor run) | at most 50 % | 21.4 | 330.8, missed | 10.2 | the same hand runs |
@@ -90,6 +90,13 @@ transistor run alone takes 1000 to 1130 s of CPU. At tt and fast its error kept 
 0.4 ps a cycle with the oscillator's start-up tail, which sets step_left_pct and model_agree_pct there. At slow the
 tank settled at another landing phase after the step (doc/notes/loop.md).
 
+The loop bench was changed again after these runs. One tuning run at the code of zero offset now pins the fitted
+law, in place of six that placed a local cubic, and the settling presets are placed again once the fit is whole. The
+bench timed out at every corner in the second CI run as well (5156 s in all, exit 0, SIGNOFF OPEN), and a hand run
+at tt beside that run's fault benches timed out too, so the changed bench has not yet finished a run. Its transistor
+run sets the time: ngspice holds its step near 1.9 ps wherever the deck has an adc_bridge, against a median of 3.6 ps
+without one, and in CI it ran 2.6 times slower than on an idle core (doc/notes/loop.md section 3).
+
 The lock transient below is from an earlier hand run of the loop bench at tt, with the model's tuning tolerance
 relaxed, as its caption says. `make` runs the loop bench at tt and writes it again.
 
@@ -109,9 +116,9 @@ The figures below come from each block's own bench on the cells named in its not
 | gblc power (3.0 mW allotted) | 6.07 mW | 4.07 mW | 9.44 mW | osc bench |
 | injection lock range at width code 0, β | −7.47 to +10.69 MHz, 1.01 | −0.62 to +11.38 MHz, 0.21 | −8.51 to +15.26 MHz, 0.65 | inject bench (signoff sim), open (R13) |
 | FTL null share of the lock range (0.25 to 0.75) | 0.16 | 0.05 | 0.24 | inject bench |
-| model: β and lock range at zero offset | 0.375, −3.08 to +12.81 MHz | 0.271, −1.37 to +8.89 MHz | 0.712, −9.04 to +12.49 MHz | model bench fit in CI |
-| model: jitter lines, reference / pulsegen / oscillator / dividers / FTL | 0.189 / 0.015 / 1.381 / 0.055 / 0.042 ps | 0.157 / 0.020 / 2.825 / 0.073 / 0.891 ps | 0.287 / 0.019 / 0.628 / 0.042 / 0.024 ps | model bench in CI |
-| model: relock lines, bias / vtune / start-up / injection settling | 87.7 / 0 / 0 / 2720 ns | 45.6 / 0 / 0 / 728 ns | 111.2 / 0 / 0 / 56 ns | model bench in CI |
+| model: β and lock range at zero offset | 0.492, −3.21 to +12.80 MHz | 0.199, −1.26 to +8.85 MHz | 0.646, −8.76 to +12.03 MHz | model bench fit in CI (14-pulse sweep) |
+| model: jitter lines, reference / pulsegen / oscillator / dividers / FTL | 0.223 / 0.018 / 1.060 / 0.055 / 0.292 ps | 0.132 / 0.017 / 3.807 / 0.073 / 0.036 ps | 0.268 / 0.018 / 0.691 / 0.042 / 0.192 ps | model bench in CI |
+| model: relock lines, bias / vtune / start-up / injection settling | 87.7 / 0 / 0 / 2488 ns | 45.6 / 0 / 0 / 904 ns | 111.2 / 0 / 0 / 56 ns | model bench in CI |
 | DTC fine step, range | 0.875 ps, 818 ps | 0.897 ps, 874 ps | 0.811 ps, 748 ps | dtc bench (doc/notes/timing.md) |
 | DTC code change while the edge is inside (R8) | one edge, 0.024 ps | one edge, 0.103 ps | one edge, 0.005 ps | benches/r8_dtc_update.py |
 | detector offset | 16.8 ps | 21.9 ps | 13.8 ps | benches/bbpd_offset.py |

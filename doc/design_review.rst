@@ -147,16 +147,20 @@ form. Every run named here is on the schematic.
      - The loop bench in the two-run form, by hand on three workers (signoff sim) with other runs loading the
        machine: 22 min 46 s, 14 min 34 s and 23 min 13 s of wall at tt, slow and fast, with every run's CPU time
        and steps printed. In this issue's CI run, where signoff ran it beside the model and spur benches, it timed
-       out at 30 minutes at all three corners. On the merged cells alone at tt it took 26 min 24 s. Not met, and open
-       in signoff/pending. make loop-long keeps the
-       40-cycle transistor run (0.88 ps, 2275 s of CPU at tt on earlier cells).
+       out at 30 minutes at all three corners. On the merged cells alone at tt it took 26 min 24 s. With one tuning
+       run in place of six and two workers it timed out again at every corner in the second CI run (5156 s in all),
+       where 13 ngspice runs shared 8 cores and the transistor run ran 2.6 times slower than on an idle core. That
+       run's cost is set by the adc_bridge of the logic's inputs, which holds ngspice's step near 1.9 ps
+       (doc/notes/loop.md section 3). Not met, and open in signoff/pending. make loop-long keeps the 40-cycle
+       transistor run (0.88 ps, 2275 s of CPU at tt on earlier cells).
    * - R16
      - The varactor's bias follows vdd, about −230 MHz/V of supply pushing.
      - major
      - The centre tap and the rdac hang from vref, the bias block's one supply-independent reference.
-     - The osc bench prints 243, 403 and 191 MHz/V at tt, slow and fast, against 20 MHz/V, with 193 MHz/V
-       of the tt figure from gblc's own supply. Not met, and open in signoff/pending after six recorded attempts.
-       The settling run with a supply step is not yet run.
+     - The osc bench prints 243, 403 and 191 MHz/V at tt, slow and fast, against 20 MHz/V. Split by supply at
+       tt, the A-cells give 128, the Gm side 63, the quaddivs 41, the tank 11 and the bias −19 MHz/V
+       (doc/notes/vco.md section 6.4). Not met, and open in signoff/pending after fifteen recorded attempts, none
+       of which stays in regulation at slow. The settling run with a supply step is not yet run.
    * - R17
      - Standby lets vtune drift to a rail, and wake cannot relock in 200 ns.
      - major

@@ -143,7 +143,7 @@ def loop(run, plot_path=None):
             blocks = dataclasses.replace(blocks, params=fitted.result())
             # The law that placed the transistor run's code lacked the loaded run's scale,
             # so the settling presets are placed again on the whole fit.
-            blocks.codes = {**blocks.place(PRESETS), 0.0: blocks.codes[0.0]}
+            blocks.codes = {**blocks.place((*PRESETS, 0.0)), 0.0: blocks.codes[0.0]}
             settled = run.parallel([(loop_runs.settle, (run, blocks, offset, seed)) for offset in PRESETS])
             marks["settled"] = time.monotonic() - start
         except Exception as error:  # noqa: BLE001

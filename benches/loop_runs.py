@@ -303,7 +303,8 @@ class Blocks:
         return float(laws.frequency(self.params, self.band, vtune)) + self.shift
 
     def place(self, offsets):
-        """DAC codes of the offsets on the pinned law, in the band in use."""
+        """DAC codes of the offsets on the pinned law, in the band in use; offsets must
+        hold zero, whose code keeps the band mid-range."""
         shift = self.shift
         _, codes = choose_codes(self.params, offsets, law=lambda band, vtune: np.asarray(
             laws.frequency(self.params, band, vtune), dtype=float) + shift, bands=[self.band])

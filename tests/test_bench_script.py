@@ -334,5 +334,6 @@ def test_pin_follows_the_parameters_held(plant):
     scaled = dataclasses.replace(plant, lc_fixed=plant.lc_fixed * 1.001)
     moved = dataclasses.replace(blocks, params=scaled)
     assert moved.frequency(vtune) == pytest.approx(fitted + 1e6, abs=1.0)
-    codes = moved.place([2e6, 0.0])
+    codes = moved.place((2e6, -2e6, 0.0))
     assert moved.frequency(codes[2e6][1]) - loop_runs.F_TARGET == pytest.approx(2e6, abs=0.5e6)
+    assert moved.frequency(codes[-2e6][1]) - loop_runs.F_TARGET == pytest.approx(-2e6, abs=0.5e6)

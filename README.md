@@ -80,6 +80,7 @@ steps the reference 20 ps late at edge 7 and runs ten reference cycles after it.
 | wall time, total CPU | 22 min 46 s, 2377 s | 14 min 34 s, 1676 s | 23 min 13 s, 2530 s | whole bench on three workers, by hand |
 | wall time in CI | timed out at 30 min | timed out at 30 min | timed out at 30 min | signoff run in CI, beside the other benches |
 | merged cells at tt: lock_err_ps (+2 / −2 MHz), ftl_sign, slips, step_left_pct, power_mw, model_agree_pct | 0.116 / 0.137, 1, 0, 45.8 %, 15.68 mW, 46.4 % | | | signoff sim at tt on the merged cells, idle machine, 26 min 24 s of wall and 2819 s of CPU |
+| final bench: lock_err_ps (+2 / −2 MHz), ftl_sign, slips, step_left_pct, power_mw, model_agree_pct | 0.105 / 0.172, 1, 0, 45.8 %, 15.68 mW, 45.9 % | 0.354 / 15.13, 0, 0, 24.7 %, 12.37 mW, 29.3 % | not rerun | signoff sim of the final bench, tt beside slow: 28 min 48 s and 2878 s of CPU at tt, 20 min 38 s and 2249 s at slow |
 
 These hand runs (`signoff sim signoff/ilcm.toml loop --corner C`) were made on the cells before the oscillator's last
 changes (the band units' plate hold, the wider A-cell and gblc's share from vref), while other runs kept six to seven
@@ -92,8 +93,9 @@ tank settled at another landing phase after the step (doc/notes/loop.md).
 
 The loop bench was changed again after these runs. One tuning run at the code of zero offset now pins the fitted
 law, in place of six that placed a local cubic, and the settling presets are placed again once the fit is whole. The
-bench timed out at every corner in the second CI run as well (5156 s in all, exit 0, SIGNOFF OPEN), and a hand run
-at tt beside that run's fault benches timed out too, so the changed bench has not yet finished a run. Its transistor
+bench timed out at every corner in the second CI run as well (5156 s in all, exit 0, SIGNOFF OPEN). Run by hand
+afterwards with only the slow run beside it, it finished at tt in 28 min 48 s (last line of the table). At slow the
+−2 MHz preset lies outside the lock range (−1.26 to +8.85 MHz at β 0.20), so that settling run cannot lock (R13). Its transistor
 run sets the time: ngspice holds its step near 1.9 ps wherever the deck has an adc_bridge, against a median of 3.6 ps
 without one, and in CI it ran 2.6 times slower than on an idle core (doc/notes/loop.md section 3).
 

@@ -199,6 +199,26 @@ ngspice run on one thread throughout. The transistor run took 7.3 to 8.2 s of CP
 5.1 s at slow, so each reference cycle of pre-roll costs about a minute of wall. The same tt transistor run took
 1010 s of CPU in one run and 1141 s in the next, as the other runs on the machine changed.
 
+### 4.0 Final bench
+
+The bench as left by this issue (one tuning run, the settling presets placed again on the whole fit, the step at edge
+7) was run by hand with `signoff sim signoff/ilcm.toml loop --corner C --out ...`, tt and slow side by side on an
+otherwise idle machine. Its figures are listed below.
+
+| figure | tt | slow |
+|---|---|---|
+| lock_err_ps, +2 / −2 MHz | 0.105 / 0.172 | 0.354 / 15.13 |
+| ftl_sign | 1 | 0 |
+| cycle_slips, step_left_pct | 0, 45.8 % | 0, 24.7 % |
+| power_mw | 15.68 | 12.37 |
+| model_agree_pct | 45.9 | 29.3 |
+| block_law_miss_mhz, transistor offset | −0.59, +0.010 MHz | −0.04, +0.018 MHz |
+| fitted β, lock range | 0.49, −3.21 to +12.80 MHz | 0.20, −1.26 to +8.85 MHz |
+| wall, CPU | 28 min 48 s, 2878 s | 20 min 38 s, 2249 s |
+
+At slow the −2 MHz preset lies outside the lock range, so that settling run cannot lock within its cycles and its
+FTL decision reads an unlocked tank (R13). The same bench at fast was stopped to give tt the cores.
+
 ### 4.1 In CI
 
 In this issue's CI run on a clean clone, signoff ran the loop bench at the three corners beside the model bench

@@ -151,7 +151,8 @@ form. Every run named here is on the schematic.
        run in place of six and two workers it timed out again at every corner in the second CI run (5156 s in all),
        where 13 ngspice runs shared 8 cores and the transistor run ran 2.6 times slower than on an idle core. That
        run's cost is set by the adc_bridge of the logic's inputs, which holds ngspice's step near 1.9 ps
-       (doc/notes/loop.md section 3). Not met, and open in signoff/pending. make loop-long keeps the 40-cycle
+       (doc/notes/loop.md section 3). By hand with only the slow run beside it, the final bench took 28 min 48 s at
+       tt and 20 min 38 s at slow (doc/notes/loop.md 4.0). Not met, and open in signoff/pending. make loop-long keeps the 40-cycle
        transistor run (0.88 ps, 2275 s of CPU at tt on earlier cells).
    * - R16
      - The varactor's bias follows vdd, about −230 MHz/V of supply pushing.

@@ -311,7 +311,7 @@ class Blocks:
         return codes
 
     def offset(self, preset):
-        """Free-running offset of a preset's DAC code by the fitted law."""
+        """Free-running offset of a preset's DAC code by the pinned law."""
         return self.frequency(self.codes[preset][1]) - F_TARGET
 
     def drift(self, preset):
@@ -390,13 +390,13 @@ def choose_codes(params, offsets, law=None, bands=None):
     return best[0], best[1]
 
 
-def tune(run, blocks, offsets):
+def tune(run, blocks):
     """One tuning run at the code of zero offset, which pins the fitted law there.
 
     The fitted law already carries the loaded frequency of the fit's own run, so one
     run on the loop's front end at the code in use leaves a constant miss, which the
     law then takes. Its crossings also give the tank's free-running phase before the
-    first pulse of the transistor run, which starts from the same kick.
+    first pulse of the 40-cycle run, which starts from the same kick.
     """
     vtune = blocks.codes[0.0][1]
     freq, drift, rises = tune_point(run, blocks.band, vtune, blocks.tank_cm)
@@ -434,7 +434,7 @@ def tuned_blocks(run, params, offsets, release_edge):
     band, codes = choose_codes(params, offsets)
     tank_cm = tank_level(run, band, codes[0.0][1])
     blocks = Blocks(params=params, band=band, codes=codes, tank_cm=tank_cm, release_edge=release_edge)
-    tune(run, blocks, offsets)
+    tune(run, blocks)
     blocks.codes = blocks.place(offsets)
     return blocks
 

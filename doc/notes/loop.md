@@ -85,7 +85,7 @@ between edges 3 and 8, so a step at edge 4 measured the creep rather than the co
 The 40-cycle run (`make loop-long`) moves its first reference edge by up to a quarter of the tank's period from 2 ns,
 so that the tuning run's free-running crossing before the first pulse falls on the lock phase that the model gives
 for the offset (long_first_edge_shift_ps). A pulse locks the tank on either of two crossings half a period apart, so
-the nearer is taken. The transistor run of the two-run form cannot do so, because it starts before the fit has the
+the nearer is taken. That start has not yet run, because `make loop-long` has not been run on the final cells. The transistor run of the two-run form cannot do so, because it starts before the fit has the
 phase response. A run with the step at edge 4 and a start aligned on the early parameters (whose phase response is
 not yet fitted) left 81 % of the step at tt, against 45.8 % with the step at edge 7 (signoff sim, hand runs).
 

@@ -157,7 +157,7 @@ def loop(run, plot_path=None):
         figures.update({"block_band": blocks.band, "block_dac_code": blocks.codes[0.0][0],
                         "transistor_dtc_preset": result["presets"].dtc})
         measures = loop_runs.transistor_figures(run, blocks, result)
-        for key in ("lock_err_ps", "ftl_sign", "model_agree_pct", "transistor_threshold_miss_ps"):
+        for key in ("lock_err_ps", "ftl_sign", "model_agree_pct"):
             figures.missing.append((key, failed))
             measures.pop(key, None)
         for key, compute in measures.items():
@@ -196,7 +196,7 @@ def long(run):
     blocks = loop_runs.block_runs(run, (preset,), LONG_RELEASE)
     result = loop_runs.transistor(run, blocks, preset, cycles=LONG_CYCLES, step_edge=LONG_STEP_EDGE,
                                   after=LONG_CYCLES - LONG_STEP_EDGE - 1, seed=seed, track_cycle=LONG_TRACK,
-                                  name="long", aligned=True)
+                                  name="long", aligned=True, logic=True)
     errors, refs, waves = result["errors"], result["refs"], result["waves"]
     decisions, start, end = loop_runs.ftl_moves(result["trace"], loop_runs.frac_bits())
     figures = block_figures(blocks)

@@ -556,6 +556,34 @@ def logic_section(run, presets, name, pins_used):
     return lines
 
 
+def tie_section(run, presets):
+    """The logic's lines held at their presets by kit tie cells, one cell for each bus and level.
+
+    Over ten cycles started in lock the logic moves only the DTC, whose code reaches the
+    detector and never the tank, so the transistor run needs no d_cosim, which would
+    double its steps. div_rst sits on a low tie, so the divider runs from the start.
+    Returns the deck lines and the net of each line.
+    """
+    levels = preset_levels(presets)
+    levels["div_rst"] = 0
+    nets, cells = {}, {}
+    for pin, level in levels.items():
+        group = re.sub(r"\d+$", "", pin)
+        net = f"tie_{group}_{'hi' if level else 'lo'}"
+        nets[pin] = net
+        cells[net] = "sg13g2_tiehi" if level else "sg13g2_tielo"
+    lines = ["* logic lines on kit tie cells, on the logic's own supply", f"vlogic vlog 0 {run.vdd}"]
+    lines += [f"x{net} {net} vlog 0 {cell}" for net, cell in sorted(cells.items())]
+    lines += [
+        "* The operating point finds no solution with the divider running, so it is",
+        "* solved with div_rst held high and every tie at its level; the tie then",
+        "* releases the divider as the run starts.",
+        ".ic " + " ".join(f"v({net})={run.vdd if net.endswith('_hi') or net == 'tie_div_rst_lo' else 0:.4g}"
+                          for net in sorted(cells)),
+    ]
+    return lines, nets
+
+
 def skip_cycles(seed, cycles):
     """Active cycles whose pulse the logic skips for an LFSR seed, as ilcm_ctrl picks them."""
     state = seed or 1
@@ -794,7 +822,12 @@ IP_PINS = (["ref", "en"] + [f"band{i}" for i in range(15)] + [f"dac{i}" for i in
 TOP = "xilcm.xfront."
 
 
-def transistor_deck(run, name, presets, tank_cm, edges, stop):
+def transistor_deck(run, name, presets, tank_cm, edges, stop, logic=False):
+    """The whole IP on transistors; with logic, the logic in d_cosim, else its lines on tie cells."""
+    if logic:
+        logic_lines, nets = logic_section(run, presets, name, set(IP_PINS)), {}
+    else:
+        logic_lines, nets = tie_section(run, presets)
     lines = [
         f"ilcm transistor run {name}",
         run.includes(),
@@ -804,12 +837,13 @@ def transistor_deck(run, name, presets, tank_cm, edges, stop):
         "* reference through its source impedance",
         f"vref ref_s 0 {pwl(reference_pwl(edges), run.vdd)}",
         f"rref ref_s ref {REF_R}",
-        *logic_section(run, presets, name, set(IP_PINS)),
+        *logic_lines,
         "* the IP",
-        "xilcm " + " ".join(IP_PINS) + " ilcm",
-        "* lane loads and the logic's cnt input",
+        "xilcm " + " ".join(nets.get(pin, pin) for pin in IP_PINS) + " ilcm",
+        "* lane loads and the logic's inputs",
         *[f"xload_{lane} {lane} 0 {LANE_LOAD}" for lane in LANES],
         "ccnt cnt 0 5f",
+        *([] if logic else ["cearly early 0 5f"]),
         nodesets("xilcm.xfront.xbias"),
         *kick(TOP, tank_cm),
         ".control",
@@ -873,11 +907,12 @@ def aligned_first_edge(blocks, preset, resolution=0.25e-12):
 
 
 def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=AFTER_STEP,
-               seed=None, track_cycle=1, name="transistor", dtc=None, aligned=False):
+               seed=None, track_cycle=1, name="transistor", dtc=None, aligned=False, logic=False):
     """Every block as transistors, a reference step at step_edge, then after cycles.
 
     dtc presets the DTC's code, by default from the model's path. aligned starts the
-    tank on the lock phase, which needs the fitted phase response and pulse lag.
+    tank on the lock phase, which needs the fitted phase response and pulse lag. logic
+    runs ilcm_ctrl in d_cosim; without it the lines sit on tie cells and no trace is kept.
     """
     code, vtune = blocks.codes[preset]
     cycles = cycles or step_edge + after + 1
@@ -890,14 +925,14 @@ def transistor(run, blocks, preset=0.0, cycles=None, step_edge=STEP_EDGE, after=
     first = aligned_first_edge(blocks, preset) if aligned else FIRST_EDGE
     edges = reference_edges(cycles + 1, step_edge, STEP, first=first)
     stop = edges[cycles - 1] + LAST_PULSE
-    run.simulate(transistor_deck(run, name, presets, blocks.tank_cm, edges, stop), name)
+    run.simulate(transistor_deck(run, name, presets, blocks.tank_cm, edges, stop, logic), name)
     time, signals = read_table(run.path(name + ".txt"), 7)
     waves = {key: signals[:, index] for index, key in
              enumerate(("diff", "inj", "ref", "refd", "div", "supply", "early"))}
     waves["time"] = time
     rises = measure.crossings(time, waves["diff"], 0.0, "rise")
     refs, pulses, errors = grid_run(time, waves["ref"], waves["inj"], rises, run.vdd)
-    trace = read_trace(run.path(name + "_trace.txt"))
+    trace = read_trace(run.path(name + "_trace.txt")) if logic else None
     return {"waves": waves, "rises": rises, "refs": refs, "pulses": pulses, "errors": errors,
             "trace": trace, "presets": presets, "preset": preset, "first_edge": first}
 
@@ -950,5 +985,4 @@ def transistor_figures(run, blocks, result, step_edge=STEP_EDGE, after=AFTER_STE
         return abs(errors[step_edge - 1] - errors[step_edge - 2]) * 1e12
 
     return {"cycle_slips": slips, "step_left_pct": left, "power_mw": power, "model_agree_pct": agree,
-            "transistor_preroll_change_ps": settled_before,
-            "transistor_threshold_miss_ps": lambda: threshold_miss(run, blocks, result) * 1e12}
+            "transistor_preroll_change_ps": settled_before}

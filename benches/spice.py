@@ -3,12 +3,15 @@
 #------------------------------------------------------------------------------
 """Corner headers and batch ngspice runs shared by every bench."""
 
+import atexit
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,6 +105,13 @@ def subcircuits(path):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(), re.IGNORECASE | re.MULTILINE))
 
 
+def print_times(start):
+    """The bench's wall time and the CPU time of every simulator run that it made."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_wall_s = {time.monotonic() - start:.1f}")
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+
+
 def bench_folder(bench, corner, leaves, folder=None):
     """Run folder of a command bench, as (folder, corner, vdd).
 
@@ -128,6 +138,10 @@ def bench_folder(bench, corner, leaves, folder=None):
         raise SimulationError(f"{bench}: no netlist of {' '.join(missing)} in {source}")
     for leaf in leaves:
         print(f"leaf {leaf} from {source}")
+    # times are printed by a bench script's own process, not by a test that imports this
+    if Path(sys.argv[0]).resolve().parent == ROOT / "benches" and not getattr(bench_folder, "timed", False):
+        bench_folder.timed = True
+        atexit.register(print_times, time.monotonic())
     return folder, corner, vdd
 
 

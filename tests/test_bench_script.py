@@ -109,6 +109,34 @@ class Folder:
         self.folder = folder
 
 
+def test_tie_cells_hold_every_line_at_its_preset():
+    run = type("FakeRun", (), {"vdd": 1.2})()
+    presets = loop_runs.Presets(band=3, dac=0b1000000001, frac=0, dtc=2, lfsr=1, wcode=1)
+    lines, nets = loop_runs.tie_section(run, presets)
+    assert [nets[f"band{i}"] for i in (0, 2, 3, 14)] == ["tie_band_hi", "tie_band_hi", "tie_band_lo", "tie_band_lo"]
+    assert (nets["dac0"], nets["dac1"], nets["dac9"]) == ("tie_dac_hi", "tie_dac_lo", "tie_dac_hi")
+    assert (nets["dtc0"], nets["dtc1"]) == ("tie_dtc_lo", "tie_dtc_hi")
+    assert (nets["wcode0"], nets["wcode1"]) == ("tie_wcode_hi", "tie_wcode_lo")
+    # the divider runs and the pulses stay on, since no logic acts
+    assert (nets["div_rst"], nets["inj_en"], nets["slip"], nets["en"]) == (
+        "tie_div_rst_lo", "tie_inj_en_hi", "tie_slip_lo", "tie_en_hi")
+    cells = [line.split() for line in lines if line.startswith("x")]
+    assert all(cell[2:4] == ["vlog", "0"] for cell in cells)
+    assert {cell[1] for cell in cells} == set(nets.values())
+    assert all(cell[4] == ("sg13g2_tiehi" if cell[1].endswith("_hi") else "sg13g2_tielo") for cell in cells)
+
+
+def test_transistor_deck_without_logic_has_no_xspice_part(tmp_path):
+    run = type("FakeRun", (), {"vdd": 1.2, "includes": lambda self: "* includes",
+                                "path": lambda self, name: tmp_path / name})()
+    presets = loop_runs.Presets(band=7, dac=496, frac=0, dtc=640, lfsr=1)
+    edges = loop_runs.reference_edges(4)
+    deck = loop_runs.transistor_deck(run, "t", presets, 0.3, edges, edges[-1])
+    assert "d_cosim" not in deck and "adc_bridge" not in deck and "dac_bridge" not in deck
+    top = next(line for line in deck.splitlines() if line.startswith("xilcm "))
+    assert "band0" not in top.split() and "tie_band_hi" in top.split() and top.split()[1] == "ref"
+
+
 def test_instance_wires_ports_by_name(tmp_path):
     (tmp_path / "cells.spice").write_text(".subckt rdac dac0 dac1\n+ vtune vref vdd vss rbottom=1k\n.ends\n")
     nodes = {"dac0": "a", "dac1": "b", "vtune": "vt", "vref": "vr", "vdd": "vdd", "vss": "0"}

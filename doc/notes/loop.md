@@ -6,7 +6,8 @@ The loop bench (benches/ilcm_bench.py, role loop, with its runs in benches/loop_
 corner in the specification's two-run form, because the whole transistor loop does not fit 30 minutes a corner. It
 first makes the model's block runs and fits at the corner (benches/model_runs.py, fit without its noise and start-up
 runs), then a settling run at each of two preset offsets with a behavioural tank and dividers, and a transistor run of
-every block as transistors. Both kinds of run close the loop through the control logic in d_cosim (Icarus). Nothing is
+every block as transistors. The settling runs close the loop through the control logic in d_cosim (Icarus), and the
+transistor run holds the logic's lines on kit tie cells (section 1.3). Nothing is
 cached or shared between corners or benches, and every printed figure names its run by its prefix (block_, settle_,
 transistor_) or is one of the six figures that the limits judge. The CPU time and step count of every run are printed
 with it, and wall_tuned_s, wall_fit_s, wall_settled_s and wall_transistor_s give the time from the bench's start at
@@ -22,7 +23,7 @@ the loop bench keeps one run beside it, because its transistor run alone takes m
 | tank_op | front end, operating point | the tank's common mode, for the start-up kick |
 | tune_bB_vV | front end, injection off, vtune from a stiff source, 30 ns from a 35 mV kick, at the DAC code of zero offset | free-running frequency over the last 10 ns, and the tank's crossings from the kick on |
 | settle_p2mhz, settle_m2mhz | settling run, 46 reference edges | lock_err_ps, ftl_sign |
-| transistor | cells/ilcm.sp with the logic, 18 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
+| transistor | cells/ilcm.sp with the logic's lines on tie cells, 18 reference edges | cycle_slips, step_left_pct, power_mw, model_agree_pct |
 
 The transistor run sets the bench's time, so it is started as early as its inputs allow. The fit runs its tuning and
 DAC runs first and hands the tuning law and the DAC's transfer on as soon as they are done (about 1 minute at tt).
@@ -74,30 +75,27 @@ the preset offset rather than the lock.
 
 ### 1.3 Transistor run
 
-The transistor run is cells/ilcm.sp with every block as transistors and the logic in d_cosim. The tank starts from
-the same kick as the tuning run and the first reference edge is at 2 ns. The wrapper holds edges 0 and 1 with
-injection on, div is released on edge 2 and decisions start on edge 3. Seven pulses pull the tank in before the
-reference steps 20 ps late at edge 7, and the run ends 0.75 ns after edge 17, past its pulse.
-transistor_preroll_change_ps prints how much the error still moved between edges 5 and 6. The pull-in itself takes
-three pulses, but the lock point creeps with the oscillator's start-up tail (section 3), and at tt it moved 10 ps
-between edges 3 and 8, so a step at edge 4 measured the creep rather than the correction.
+The transistor run is cells/ilcm.sp with every block as transistors. Over its ten cycles after the step, started in
+lock, the logic would move only the DTC, whose code reaches the detector and never the tank, so the run holds no
+logic. Each of the logic's lines sits on a kit tie cell (sg13g2_tiehi or sg13g2_tielo, one for each bus and level) on
+the logic's own supply, at the code that the presets give, so power_mw holds the IP alone. div_rst sits on a low tie,
+so the divider runs from the start. The operating point finds no solution with the divider running, so it is solved
+with div_rst held high and every tie at its level, and the tie then releases the divider as the run starts. early and
+cnt are loaded with 5 fF each, for the logic's input flops.
 
-The 40-cycle run (`make loop-long`) moves its first reference edge by up to a quarter of the tank's period from 2 ns,
-so that the tuning run's free-running crossing before the first pulse falls on the lock phase that the model gives
-for the offset (long_first_edge_shift_ps). A pulse locks the tank on either of two crossings half a period apart, so
-the nearer is taken. That start has not yet run, because `make loop-long` has not been run on the final cells. The transistor run of the two-run form cannot do so, because it starts before the fit has the
-phase response. A run with the step at edge 4 and a start aligned on the early parameters (whose phase response is
-not yet fitted) left 81 % of the step at tt, against 45.8 % with the step at edge 7 (signoff sim, hand runs).
+The tank starts from the same kick as the tuning run and the first reference edge is at 2 ns, with injection on from
+the first edge. Seven pulses pull the tank in before the reference steps 20 ps late at edge 7, and the run ends
+0.75 ns after edge 17, past its pulse. transistor_preroll_change_ps prints how much the error still moved between
+edges 5 and 6. The pull-in itself takes three pulses, but the lock point creeps with the oscillator's start-up tail
+(section 3), and at tt it still moved 2.1 ps between edges 5 and 6, so the step stays at edge 7.
 
-The seed puts no skip inside the run, so the FTL makes no decision. The DTC is preset to the middle of a segment
-(640), because the model's path that would place it comes from the phase response, which the fit has not finished
-when the run starts. The align loop then walks the DTC one code a cycle, and transistor_threshold_miss_ps prints how
-far the threshold lay from div at the last edge. Over ten cycles only the injection moves the tank, so the detector
-plays no part in the run's figures. The 40-cycle run (`make loop-long`) still takes its DTC preset from the model's
-path.
-
-Logic outputs pass an inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the logic's own
-supply, so power_mw holds the IP alone. Bridge and d_cosim delays are 1 ps.
+The settling runs and the 40-cycle run (`make loop-long`) keep the logic in d_cosim. Their logic outputs pass an
+inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the logic's own supply, and bridge and
+d_cosim delays are 1 ps. The 40-cycle run moves its first reference edge by up to a quarter of the tank's period from
+2 ns, so that the tuning run's free-running crossing before the first pulse falls on the lock phase that the model
+gives for the offset (long_first_edge_shift_ps). A pulse locks the tank on either of two crossings half a period
+apart, so the nearer is taken. That start has not yet run, because `make loop-long` has not been run on the final
+cells. It takes its DTC preset from the model's path.
 
 ## 2 Measurements
 
@@ -134,7 +132,7 @@ the script are tested in tests/test_bench_script.py.
 | model_agree_pct read 1234 % and step_left_pct 51 % at tt with the step at edge 4 | at width code 0 the lock put the tank's crossing 105 to 119 ps before a grid point, near the wrap at half a period, and the step carried the error across it | grid errors follow the one before them rather than wrapping each on its own (benches/measure.py) |
 | the transistor run's error kept moving after the step, 21.4 % of it left at edge 17 at tt where the model's response had settled | the oscillator's start-up tail moves the lock point by 0.3 to 0.4 ps a cycle at tt after 130 ns (0.17 ps at fast), and the lock point moved 10 ps between edges 3 and 8 | the step moved from edge 4 to edge 7; the tail itself belongs to the oscillator's cells |
 | the first run at slow stopped in the fit, and the bench printed nothing | the fit's path run at −40 °C (ss, 1.14 V, wcs) found no operating point: gmin and source stepping failed and the transient stopped on the bias block's pnp (xbias.xq1). The same deck ran at 105 °C, and the model bench at slow has the same run | the loop's fit leaves out the far-temperature runs, and a failed fit no longer hides the transistor run's figures. The bias block's cold operating point is not fixed here |
-| the transistor run took 83197 accepted steps for 138.8 ns at tt, a median step of 1.8 ps against the 5 ps maximum | the adc_bridge that brings ref and early to the logic holds every step of the deck near 1.9 ps by its presence alone. The first 20 ns of the deck took 11896 steps as built, 10483 with only the adc_bridge left of the XSPICE parts, the same with its inputs tied to ground, with 100 ps bridge delays or with a 10 ps maximum step, and 5190 with no XSPICE part at all (hand runs at tt) | not fixed: the logic needs the bridge. The transistor run therefore costs about 9 CPU-seconds a ns at tt, and its trap steps are shorter than the tuning run's, whose median is 3.6 ps |
+| the transistor run took 83197 accepted steps for 138.8 ns at tt, a median step of 1.8 ps against the 5 ps maximum | the adc_bridge that brings ref and early to the logic holds every step of the deck near 1.9 ps by its presence alone. The first 20 ns of the deck took 11896 steps as built, 10483 with only the adc_bridge left of the XSPICE parts, the same with its inputs tied to ground, with 100 ps bridge delays or with a 10 ps maximum step, and 5190 with no XSPICE part at all (hand runs at tt) | the transistor run holds no XSPICE part: the logic's lines sit on kit tie cells, since over its cycles the logic moves only the DTC. The same deck's first 44 ns at tt took 29 189 steps and 519 s of CPU with the logic in d_cosim and 13 983 steps and 192 s on tie cells, and the whole run 43 782 steps against 85 456 before (section 4) |
 | the tank's free-running frequency fell 2.2 MHz over the first 60 ns at tt and then held within 0.1 MHz | not found: the creep stayed when every quiet node of the front end (131 nodes, capacitor internals included) started at its value at 150 ns, and the amplitude settles by 15 ns. A slow mode of about 100 ns also moves the tank's DC and the A-cells' outputs by 5 to 12 mV differentially (front-end hand runs at tt, 60 and 160 ns) | not fixed here: it belongs to the oscillator's cells, and it moves the lock point by about 5 ps for each MHz |
 
 ## 4 Results
@@ -199,7 +197,31 @@ ngspice run on one thread throughout. The transistor run took 7.3 to 8.2 s of CP
 5.1 s at slow, so each reference cycle of pre-roll costs about a minute of wall. The same tt transistor run took
 1010 s of CPU in one run and 1141 s in the next, as the other runs on the machine changed.
 
-### 4.0 Final bench
+### 4.0 Transistor run on tie cells
+
+The bench with the transistor run on tie cells was run by hand at tt (`signoff sim signoff/ilcm.toml loop --corner
+tt`, schematic) while five other workers kept nine to eleven ngspice and Icarus runs on the machine's eight cores.
+The transistor run got about 77 % of a core. Its figures are listed below beside those of the same bench with the
+logic in d_cosim (section 4.1).
+
+| figure | tie cells | d_cosim |
+|---|---|---|
+| lock_err_ps, +2 / −2 MHz | 0.105 / 0.172 | 0.105 / 0.172 |
+| ftl_sign | 1 | 1 |
+| cycle_slips, step_left_pct | 0, 46.2 % | 0, 45.8 % |
+| power_mw | 15.68 | 15.68 |
+| model_agree_pct | 46.3 | 45.9 |
+| transistor_preroll_change_ps | 2.13 | |
+| transistor run, steps and CPU | 43 782, 887 s | 83 197 to 85 456, 1141 to 1286 s |
+| whole bench, CPU and wall | 2435 s, 22 min 36 s | 2878 s, 28 min 48 s |
+
+The same transistor deck's first 44 ns took 13 983 steps and 192 s of CPU on tie cells against 29 189 steps and
+519 s with the logic in d_cosim, both run side by side at tt on the loaded machine. The grid error before the step
+moved by 4.4, 4.7, 4.1, 3.4, 2.7 and 2.1 ps a cycle, and after the step's correction it still crept by 0.4 to 0.6 ps a
+cycle, so model_agree_pct stays near 46 % as before. That creep is the oscillator's start-up tail, which the bias
+block sets (design review R21), not the logic.
+
+### 4.1 Final bench
 
 The bench as left by this issue (one tuning run, the settling presets placed again on the whole fit, the step at edge
 7) was run by hand with `signoff sim signoff/ilcm.toml loop --corner C --out ...`, tt and slow side by side on an
@@ -219,7 +241,7 @@ otherwise idle machine. Its figures are listed below.
 At slow the −2 MHz preset lies outside the lock range, so that settling run cannot lock within its cycles and its
 FTL decision reads an unlocked tank (R13). The same bench at fast was stopped to give tt the cores.
 
-### 4.1 In CI
+### 4.2 In CI
 
 In this issue's CI run on a clean clone, signoff ran the loop bench at the three corners beside the model bench
 (three corners, two workers each) and the spur bench (three corners), some fifteen ngspice runs on eight cores. The
@@ -229,7 +251,7 @@ hand, and the transistor run, started at 11 minutes, was still running at the ti
 have beside the other benches. The loop rows therefore have no figures on the merged cells. The whole CI run took 96 minutes (5785 s), 54 of them
 for the rows and 42 for the planted faults.
 
-### 4.2 Earlier runs
+### 4.3 Earlier runs
 
 The runs below were made with earlier forms of the bench and cells. `make loop-long` has not run with this form.
 

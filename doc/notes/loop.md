@@ -218,8 +218,17 @@ logic in d_cosim (section 4.1).
 The same transistor deck's first 44 ns took 13 983 steps and 192 s of CPU on tie cells against 29 189 steps and
 519 s with the logic in d_cosim, both run side by side at tt on the loaded machine. The grid error before the step
 moved by 4.4, 4.7, 4.1, 3.4, 2.7 and 2.1 ps a cycle, and after the step's correction it still crept by 0.4 to 0.6 ps a
-cycle, so model_agree_pct stays near 46 % as before. That creep is the oscillator's start-up tail, which the bias
-block sets (design review R21), not the logic.
+cycle, so model_agree_pct stays near 46 % as before. That slow mode is not the logic's.
+
+Three attempts on the slow mode were recorded at tt, each a transistor run or its first 44 ns with the logic on tie
+cells. With the bias block whose falling share of gblc's current has its own gate drive (design review R21) the whole
+bench gave transistor_preroll_change_ps 2.25, step_left_pct 48.6 % and model_agree_pct 48.9 %, with the grid error
+still moving by 0.5 ps a cycle at edges 16 and 17, so the bias block's wake is not its cause. A 1 nF capacitor on vtune
+(a diagnostic run only) moved the lock point but left the mode, with the error moving by 15.2, 9.4, 6.4, 4.5 and
+3.2 ps a cycle over the first five pulses, and 1 nF on vref left the first 44 ns as they were (7.2, 6.4, 4.8, 3.6 and
+2.8 ps against 7.2, 5.9, 4.8, 3.6 and 2.9 ps). Counted from the lock point that the run tends to, the error shrinks by
+a factor of about 0.83 a cycle before the step and 0.6 to 0.79 after it, against about 0.5 that the fitted β of 0.44
+to 0.49 gives, so the transistor loop pulls in more slowly near its lock point than the model's phase response says.
 
 ### 4.1 Final bench
 

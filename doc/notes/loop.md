@@ -226,7 +226,8 @@ bench gave transistor_preroll_change_ps 2.25, step_left_pct 48.6 % and model_agr
 still moving by 0.5 ps a cycle at edges 16 and 17, so the bias block's wake is not its cause. A 1 nF capacitor on vtune
 (a diagnostic run only) moved the lock point but left the mode, with the error moving by 15.2, 9.4, 6.4, 4.5 and
 3.2 ps a cycle over the first five pulses, and 1 nF on vref left the first 44 ns as they were (7.2, 6.4, 4.8, 3.6 and
-2.8 ps against 7.2, 5.9, 4.8, 3.6 and 2.9 ps). Counted from the lock point that the run tends to, the error shrinks by
+2.8 ps against 7.2, 5.9, 4.8, 3.6 and 2.9 ps). A further 4 pF on gblc's common-mode node vcm, which would slow its
+common-mode loop fourfold, left them as well (7.3, 6.1, 4.8, 3.6 and 3.0 ps). Counted from the lock point that the run tends to, the error shrinks by
 a factor of about 0.83 a cycle before the step and 0.6 to 0.79 after it, against about 0.5 that the fitted β of 0.44
 to 0.49 gives, so the transistor loop pulls in more slowly near its lock point than the model's phase response says.
 

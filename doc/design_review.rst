@@ -213,10 +213,11 @@ A second reading of the plan raised the cases below. Each is entered with its st
    * - C3
      - A band hop in TRACK slews the bank switch and vtune at different rates and throws the oscillator out of lock.
      - fixed
-     - A hop in TRACK moves the DAC by a step that FINE measures at the hop's own code, so the band and vtune move
-       together. The osc bench shows the varactor's span holding the band step plus twice the drift at every
-       corner, and the logic bench ramps −40 to 105 °C at slow and fast (temperature_ramp_slow,
-       temperature_ramp_fast).
+     - TRACK never hops. An FTL code at a DAC end is a loss of lock that recalibrates, and FINE moves to the
+       neighbouring band when its result lies within 64 codes of a DAC end. The osc bench shows the varactor's span
+       holding the band step plus twice the drift at every corner. Covered by the logic bench's ramps from −40 to
+       105 °C at slow and fast (temperature_ramp_slow, temperature_ramp_fast), which fail on any band change in
+       TRACK, and by its case dac_end_recalibrates.
    * - C4
      - At the DTC's upper end one slip moves div 500 ps later, the wrong way.
      - fixed
@@ -234,3 +235,64 @@ A second reading of the plan raised the cases below. Each is entered with its st
      - The loop bench's settling runs are preset to +2 and −2 MHz, and ftl_sign requires both to cancel their
        preset. At slow the −2 MHz run's first decision followed a misplaced DTC threshold (ftl_sign 0, open in
        signoff/pending). The spur bench takes the residual from the DAC and DTC steps.
+
+4 Findings of the third review
+==============================
+
+The loop at three corners was reviewed by reading its cells, benches and notes and a clean CI run, with short block
+runs to settle each point. Its findings are entered below in the same form. Every run named here is on the schematic,
+and "this CI run" is the clean-clone CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - d_cosim doubles the transistor run's steps, and the loop bench times out in CI at tt and fast.
+     - blocker
+     - The transistor run holds the logic's lines on kit tie cells and has no XSPICE part, because over its ten
+       cycles the logic moves only the DTC. The settling runs keep the logic in d_cosim. CI runs five benches at
+       once on eight cores, so that the loop and model benches' two ngspice workers each have a core, and every
+       bench prints its wall and CPU time (bench_wall_s, bench_cpu_s).
+     - The transistor deck's first 44 ns at tt: 29 189 steps and 519 s of CPU with d_cosim, 13 983 steps and 192 s
+       on tie cells. The whole transistor run at tt: 43 782 steps against 85 456 before (signoff sim by hand,
+       doc/notes/loop.md section 4.0). The loop bench at three corners in this CI run (README section 1.2).
+   * - R23
+     - Quadrature error comes from a single-ended lane buffer at minimum length, and the quad bench's weak drive hides
+       a duty miss.
+     - blocker
+     - The quad bench drives each tank at the oscillator's own amplitude (the osc bench's amplitude_v, 1.28 V at tt,
+       0.87 V at slow and 1.54 V at fast) through 1 kΩ into the coil and tank capacitance, and the restoring inverter
+       of cml2cmos is AC-coupled and held at its own trip point. Open: the three 0.13 µm PMOS of each lane buffer
+       still set about 1 ps each, and the quaddiv alone gives 2.14° over the same 30 samples.
+     - The quad bench with 30 samples at tt (signoff sim by hand): 7.25° at 3σ against 2.5°, duty 49.40 to
+       51.29 % at 3σ. Five recorded attempts and nine buffer sizing trials in doc/notes/divider.md section 5.
+   * - R24
+     - A band hop in TRACK throws the oscillator out of lock, and the model cannot see it.
+     - major
+     - TRACK hops no band (case C3). The model's band time constant comes from a band-switch run on the tank
+       (benches/band_switch.py: 0.32, 0.60 and 0.19 ns at tt, slow and fast).
+     - The logic bench's ramps at slow (12 704 cycles, band 4 throughout) and fast (161 540 cycles, band 10
+       throughout) with no hop and no loss of lock (signoff sim by hand, doc/notes/logic.md), and the logic bench in
+       this CI run.
+   * - R25
+     - Duty misses 50 ± 2 % at slow and −40 °C, and the lane buffers stop at 4.6 GHz there, unlisted.
+     - major
+     - Both quaddivs take 70 µA (50 before), which gives 367 mV of swing at ss, 1.14 V and −40 °C. The slow and cold
+       duty is a row of the project's own (duty_low_cold, duty_high_cold).
+     - The quad bench at slow and −40 °C: duty 48.74 to 48.76 % (signoff sim by hand) and the cold rows in this CI
+       run. A hand copy of the quad bench divides 4.6 GHz there (duty 49.23 to 49.25 %). div_chain finds no operating
+       point at ss, 1.14 V and −40 °C (listed in signoff/pending).
+   * - R27
+     - Two faults run long benches for nothing, and four pending entries no longer say what is true.
+     - minor
+     - A carrier that is not the largest line near its frequency is returned as a spur above 0 dBc, and a spur of
+       0 dBc or more is printed even when the clock fails its lock checks. The wide-pulse fault is judged by a
+       width row of its own on the inject bench at tt. The pending list is brought up to date from this CI run.
+     - tests/test_spur.py. The wide-pulse fault by hand on the spur bench at tt gave +43.84 dBc. This CI run's
+       faults and pending list.

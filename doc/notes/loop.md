@@ -231,6 +231,15 @@ common-mode loop fourfold, left them as well (7.3, 6.1, 4.8, 3.6 and 3.0 ps). Co
 a factor of about 0.83 a cycle before the step and 0.6 to 0.79 after it, against about 0.5 that the fitted β of 0.44
 to 0.49 gives, so the transistor loop pulls in more slowly near its lock point than the model's phase response says.
 
+On the merged cells of this issue (the injection pulse set by a replica of the switch, vtune's hold filter, the
+quaddivs at 70 µA and the bias block's own gate drive) the bench at tt gave lock_err_ps 0.360, ftl_sign 1, 0 slips,
+step_left_pct 27.5 %, power_mw 17.06 and model_agree_pct 28.4 %, with β 0.364 from the fit, 1948 s of CPU and
+17 min 42 s of wall beside four other workers (signoff sim by hand). Before the step the error settled within
+0.2 ps a cycle by edge 5 (transistor_preroll_change_ps 0.20), but after it the error passed the pre-step lock point
+and was still moving 0.35 ps a cycle at edge 17, 5.5 ps beyond it, which sets both step_left_pct and
+model_agree_pct. The same deck with 1 nF on vtune (a diagnostic run to edge 12) passed the pre-step point the same
+way, so vtune's filter is not the cause.
+
 ### 4.1 Final bench
 
 The bench as left by this issue (one tuning run, the settling presets placed again on the whole fit, the step at edge

@@ -11,7 +11,8 @@ where e is the lead of the oscillator (rad) over the phase at which a pulse
 neither advances nor retards it, and beta(e) e is the correction of one pulse,
 read from the fitted phase response. The align loop, the skip LFSR, the FTL
 accumulator and the slips follow rtl/ilcm_ctrl.sv register by register; lock
-detection and band hops follow the sequencer's rules.
+detection follows the sequencer's rules. TRACK hops no band: an FTL code at a DAC
+end is a loss of lock, which the sequencer answers with a recalibration.
 """
 
 import math
@@ -29,9 +30,6 @@ DTC_MAX = 1023
 SLIPS_UP = 15
 SLIP_SETTLE = 2
 END_MARGIN_S = 50e-12           # TRACK slips before a code comes this near an end
-HOP_TOP = 896                   # top eighth of the DAC
-HOP_BOTTOM = 127
-HOP_HOLDOFF = 4095
 LOCK_WINDOW = 64                # decisions a lock window
 BALANCE = 16                    # |ups - downs| of a balanced window
 RUNAWAY = 64                    # align decisions one way that clear lock
@@ -196,14 +194,14 @@ def wake_drift(params, errors_s, end=None, skip=WAKE_SKIP):
 
 
 class Track:
-    """Align loop, skip, FTL, slips and band hops around the phase equation.
+    """Align loop, skip, FTL and slips around the phase equation.
 
     path_s is the time from a reference edge to div's rising edge with the
     oscillator at its natural lock point and no slips, less the detector's offset.
     """
 
     def __init__(self, params, band, acc, dtc, path_s, lfsr=1, temp_c=None, seed=None,
-                 slip_en=True, hop_en=True, df_extra_hz=0.0):
+                 slip_en=True, df_extra_hz=0.0):
         self.params = params
         self.injection = Injection(params)
         self.temp_c = params.temp_c if temp_c is None else temp_c
@@ -215,7 +213,6 @@ class Track:
         self.margin_low, self.margin_high = end_margins(params)
         self.slip_codes = int(round(self.t_ck / laws.dtc_gain(params)))
         self.slip_en = slip_en
-        self.hop_en = hop_en
         self.df_extra_hz = df_extra_hz
 
         # oscillator and analog state
@@ -254,10 +251,9 @@ class Track:
         self.losses = 0
         self.cycle = 0
         self.ends_reached = 0
-        self.hop_wait = 0
+        self.dac_ends = 0
         self.steady = False
         self.disturbed = False
-        self.step_top, self.step_bottom = hop_steps(params, band, self.temp_c)
 
     # --------------------------------------------------------------------------
     # Plant
@@ -323,15 +319,17 @@ class Track:
         decide = early is not None and self.slips_left == 0 and self.blank == 0
         align_decision = decide and not ftl_decision
 
-        # band hop near the DAC's ends, else the FTL accumulator
-        hopped = self.hop_en and decide and not ftl_decision and self.hop()
-        if not hopped and decide and ftl_decision:
+        # FTL accumulator; a code at a DAC end loses lock
+        if decide and ftl_decision:
             if early and self.acc > 0:
                 self.acc -= 1
             elif not early and self.acc < (1 << (10 + FRAC_BITS)) - 1:
                 self.acc += 1
-        if self.hop_wait:
-            self.hop_wait -= 1
+            if (self.acc >> FRAC_BITS) in (0, DAC_MAX):
+                self.dac_ends += 1
+                if self.locked:
+                    self.locked = False
+                    self.losses += 1
 
         # slips near the DTC's ends
         near_low = self.dtc_code <= self.margin_low
@@ -378,26 +376,6 @@ class Track:
         self.inj_en_q = not skip_next
         self.skip_pipe = [skip_next, self.skip_pipe[0]]
         self.dtc_q = self.dtc_code
-
-    def hop(self):
-        """A faster band (index down) in the top eighth of the DAC and a slower one in the
-        bottom eighth, by the steps that FINE measured at those codes in its own band."""
-        code = self.acc >> FRAC_BITS
-        limit = (1 << (10 + FRAC_BITS)) - 1
-        if self.hop_wait:
-            return False
-        top = self.step_top << FRAC_BITS
-        bottom = self.step_bottom << FRAC_BITS
-        if code >= HOP_TOP and self.band > 0 and self.step_top and self.acc - top >= 0:
-            self.band -= 1
-            self.acc -= top
-        elif code <= HOP_BOTTOM and self.band < self.params.bands - 1 and self.step_bottom and self.acc + bottom <= limit:
-            self.band += 1
-            self.acc += bottom
-        else:
-            return False
-        self.hop_wait = HOP_HOLDOFF
-        return True
 
     def detect_lock(self, early, align_decision, ftl_decision, near_end, slip_start):
         """Lock as ilcm_ctrl declares it: balanced align and FTL windows, a good cnt count in
@@ -447,23 +425,6 @@ def end_margins(params, margin_s=END_MARGIN_S):
     low = int(np.nonzero(table >= table[0] + margin_s)[0][0]) - 1
     high = int(np.nonzero(table <= table[-1] - margin_s)[0][-1]) + 1
     return low, high
-
-
-def band_step_codes(params, band, code, direction, temp_c=None):
-    """DAC codes between a code and the code of the same frequency in the next band, or 0
-    when that code lies off the DAC, as FINE measures the hop steps."""
-    here = float(laws.dac_frequency(params, band, code, temp_c))
-    curve = laws.dac_frequency(params, band + direction, np.arange(1024), temp_c)
-    if not min(curve[0], curve[-1]) <= here <= max(curve[0], curve[-1]):
-        return 0
-    return abs(code - int(np.argmin(np.abs(curve - here))))
-
-
-def hop_steps(params, band, temp_c=None):
-    """step_top (code 896 into the faster band) and step_bottom (code 127 into the slower one)."""
-    top = band_step_codes(params, band, HOP_TOP, -1, temp_c) if band > 0 else 0
-    bottom = band_step_codes(params, band, HOP_BOTTOM, 1, temp_c) if band < params.bands - 1 else 0
-    return top, bottom
 
 
 def align(params, band, code_dac, path_s, temp_c=None):

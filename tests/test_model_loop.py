@@ -80,6 +80,17 @@ def test_track_ftl_cancels_a_negative_offset():
     assert track.acc > acc
 
 
+def test_track_loses_lock_at_a_dac_end_and_never_hops():
+    params = synthetic(beta=0.3)
+    acc = (loop.DAC_MAX << loop.FRAC_BITS) - 8
+    track = loop.Track(params, 8, acc, dtc=500, path_s=600e-12 + 500 * 0.7e-12, df_extra_hz=-2e6)
+    track.locked = True
+    for _ in range(4000):
+        track.edge()
+    assert track.band == 8
+    assert track.dac_ends >= 1 and track.losses == 1 and not track.locked
+
+
 def test_track_slips_away_from_the_low_end():
     params = synthetic(beta=0.3)
     track = loop.Track(params, 8, 512 << loop.FRAC_BITS, dtc=20, path_s=600e-12 + 20 * 0.7e-12)

@@ -10,6 +10,7 @@ the supply give the spacing and duty figures.
 """
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -26,9 +27,8 @@ from measure import MeasureError  # noqa: E402
 # ------------------------------------------------------------------------------
 F_TANK = 4.0e9
 TANK_DC = 0.30              # centre tap, from the bias block's reference
-TANK_SWING = 0.20           # peak, each tank node
 SOURCE_R = 1e3              # each side of the drive
-SOURCE_PEAK = 0.66          # drive that gives TANK_SWING at tt
+SWING_TOLERANCE = 0.05      # largest miss of the tank's differential peak
 TANK_C_DIFF = 0.44e-12      # tunes the coil and the divider's input to F_TANK
 CT_R = 1e3
 MAX_STEP = 5e-12            # the loop run's maximum step
@@ -39,6 +39,31 @@ LANE_LOAD = "cap_cmim w=6.27u l=6.27u"
 LANES = ("clk0", "clk90", "clk180", "clk270")
 LEAVES = ("quaddiv", "cml2cmos", "bias")
 OTHER_BIAS = ("gblc", "qdf", "c2cf", "c2cd")
+
+# The oscillator bench's differential amplitude in its operating band (schematic).
+# A crossing takes the figure of the main corner with its process, because the
+# oscillator bench printed none there.
+TANK_PEAK = {
+    "tt":             1.28,
+    "slow":           0.87,
+    "fast":           1.54,
+    "slow_cold":      0.87,
+    "ss_passive_bcs": 0.87,
+    "fast_hot_low":   1.54,
+    "ff_passive_wcs": 1.54,
+}
+
+# Source peak for each volt of tank peak, from the nominal runs at each corner.
+# The divider's input loads the tank differently at each corner.
+DRIVE_RATIO = {
+    "tt":             1.766,
+    "slow":           2.06,
+    "fast":           1.564,
+    "slow_cold":      1.531,
+    "ss_passive_bcs": 2.06,
+    "fast_hot_low":   2.063,
+    "ff_passive_wcs": 1.564,
+}
 
 PROBES = LANES + ("ckp", "ckn", "ip", "in", "qp", "qn", "xdut.tailm", "xdut.tails")
 SUPPLIES = ("vquad", "vbuf0", "vbuf90", "vbuf180", "vbuf270")
@@ -128,7 +153,7 @@ def input_load(time, voltage, current, frequency):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(vdd, includes, kick=0.05):
+def deck(vdd, includes, source_peak, kick=0.05):
     """Tank-like source, lane quaddiv and four loaded lane buffers."""
     lines = [
         "quad  lane quadrature and duty at 2 GHz",
@@ -145,8 +170,8 @@ def deck(vdd, includes, kick=0.05):
         "ren     en_s     en  1k",
         "",
         "* tank-like source",
-        f"vtp     tank_ps  0  sin({TANK_DC} {SOURCE_PEAK} {F_TANK:.6g} 0 0 0)",
-        f"vtn     tank_ns  0  sin({TANK_DC} {SOURCE_PEAK} {F_TANK:.6g} 0 0 180)",
+        f"vtp     tank_ps  0  sin({TANK_DC} {source_peak:.4f} {F_TANK:.6g} 0 0 0)",
+        f"vtn     tank_ns  0  sin({TANK_DC} {source_peak:.4f} {F_TANK:.6g} 0 0 180)",
         f"rtp     tank_ps  tank_p  {SOURCE_R:.6g}",
         f"rtn     tank_ns  tank_n  {SOURCE_R:.6g}",
         "xcoil   tank_p   tank_n  ct  coil",
@@ -244,6 +269,31 @@ def figures(waves, vdd):
     return found
 
 
+def drive_corner(corner):
+    """Name in spice.CORNERS of the corner that signoff runs, its temperature and supply
+    included, so that a row at another temperature takes that crossing's drive."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        return corner
+    process = os.environ.get("SIGNOFF_PROCESS")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if process is None or vdd is None or temp is None:
+        raise MeasureError("signoff gave no process, supply or temperature")
+    for name, values in spice.CORNERS.items():
+        if (values["process"] == process and abs(values["vdd"] - float(vdd)) < 1e-6
+                and abs(values["temp"] - float(temp)) < 1e-6
+                and (name == corner or name not in ("tt", "slow", "fast"))):
+            return name
+    raise MeasureError(f"no drive for {process} at {vdd} V and {temp} C")
+
+
+def check_swing(found, corner):
+    """Stop when the tank's peak misses the oscillator's own amplitude."""
+    target = TANK_PEAK[corner] * 1e3
+    if abs(found["tank_peak_mv"] / target - 1) > SWING_TOLERANCE:
+        raise MeasureError(f"tank peak {found['tank_peak_mv']:.0f} mV against {target:.0f} mV at {corner}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -251,13 +301,16 @@ def main(argv):
     args = parser.parse_args(argv)
 
     folder, corner, vdd = spice.bench_folder("quad", args.corner, LEAVES, args.run)
-    text = spice.run(deck(vdd, spice.includes(folder)), folder, name="quad")
+    drive = drive_corner(corner)
+    peak = TANK_PEAK[drive] * DRIVE_RATIO[drive]
+    text = spice.run(deck(vdd, spice.includes(folder), peak), folder, name="quad")
     found = figures(read_waves(folder / "quad.txt"), vdd)
+    check_swing(found, drive)
 
     cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
     steps = re.search(r"Transient timepoints\s*=\s*([0-9]+)", text)
     if cpu and steps:
-        print(f"quad at {corner}: cpu {float(cpu.group(1)):.1f} s, {steps.group(1)} steps")
+        print(f"quad at {corner} ({drive} drive): cpu {float(cpu.group(1)):.1f} s, {steps.group(1)} steps")
     for lane, error, duty in zip(LANES, found.pop("spacing_err_deg"), found.pop("duty_pct")):
         print(f"{lane}: spacing error to the next lane {error:+.3f} deg, duty {duty:.3f} %")
     for key, value in found.items():

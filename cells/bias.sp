@@ -87,13 +87,13 @@ XPoff    vbp         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p 
 XNoff    vbn         enb   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps vbn in a few ns
 
 * outputs
-* Both quaddivs mirror 50 uA, 2.5 times XP4, and gblc 18 uA with the falling
+* Both quaddivs mirror 70 uA, 3.5 times XP4, and gblc 18 uA with the falling
 * share below. The six cml2cmos inputs only terminate their lines in a diode,
 * so they get 5 uA, a quarter of XP4. An output copies XP4 best when its
 * consumer's diode sits near vbn.
 XPogblc  ibias_gblc  vbp   vdd  vdd  sg13_lv_pmos w=5.4u  l=0.26u ng=2 as=1.84p  ad=1.03p  ps=12.1u pd=6.16u  $ 18 uA, the rest comes from XPcfo
-XPoqdl   ibias_qdl   vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
-XPoqdf   ibias_qdf   vbp   vdd  vdd  sg13_lv_pmos w=15u   l=0.26u ng=5 as=3.3p   ad=3.3p   ps=20.2u pd=20.2u
+XPoqdl   ibias_qdl   vbp   vdd  vdd  sg13_lv_pmos w=21u   l=0.26u ng=7 as=4.62p  ad=4.62p  ps=28.3u pd=28.3u  $ 70 uA, 340 mV of divider swing at ss and -40 C
+XPoqdf   ibias_qdf   vbp   vdd  vdd  sg13_lv_pmos w=21u   l=0.26u ng=7 as=4.62p  ad=4.62p  ps=28.3u pd=28.3u
 XPoc2c0  ibias_c2c0  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
 XPoc2c1  ibias_c2c1  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
 XPoc2c2  ibias_c2c2  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u

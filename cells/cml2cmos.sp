@@ -27,10 +27,12 @@ xn4     ibias    ibias    vss      vss  sg13_lv_nmos w=4u    l=0.26u       as=1.
 xn2     vss      an       vss      vss  sg13_lv_nmos w=4u    l=0.26u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xp2     vdd      an       vdd      vdd  sg13_lv_pmos w=10.8u l=0.13u ng=2  as=3.67p ad=2.05p ps=23u pd=11.6u
 
-* restoring inverter, on a foot like the input inverter
-xn5     ca       bp       foota    vss  sg13_lv_nmos w=3u    l=0.26u       as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* restoring inverter, AC-coupled and self-biased like the input inverter
+xc3     bp       aq       cap_cmim w=8u l=8u
+xr3     ca       aq       vss      rhigh w=0.5u l=18u
+xn5     ca       aq       foota    vss  sg13_lv_nmos w=3u    l=0.26u       as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xn6     foota    en       vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xp5     ca       bp       vdd      vdd  sg13_lv_pmos w=8.1u  l=0.13u ng=2  as=2.75p ad=1.54p ps=17.6u pd=8.86u  ; the input inverter's ratio, so the trip points track when cold
+xp5     ca       aq       vdd      vdd  sg13_lv_pmos w=8.1u  l=0.13u ng=2  as=2.75p ad=1.54p ps=17.6u pd=8.86u  ; the input inverter's ratio, so the trip points track when cold
 
 * output gate and driver, out parked low while en is low
 xn8     nd       ca       mid      vss  sg13_lv_nmos w=4u    l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -38,7 +40,7 @@ xn9     mid      en       vss      vss  sg13_lv_nmos w=4u    l=0.13u       as=1.
 xp8     nd       ca       vdd      vdd  sg13_lv_pmos w=6u    l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u  ; against the 4 um stack, centres the lane duty
 xp9     nd       en       vdd      vdd  sg13_lv_pmos w=4u    l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn10    out      nd       vss      vss  sg13_lv_nmos w=4.9u  l=0.13u ng=2  as=1.67p ad=0.931p ps=11.2u pd=5.66u
-xp10    out      nd       vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; 60 fF lane load
+xp10    out      nd       vdd      vdd  sg13_lv_pmos w=9.6u  l=0.13u ng=2  as=3.26p ad=1.82p ps=20.6u pd=10.5u  ; 60 fF lane load, centres the duty over corners
 
 * wire load estimates
 cw1     ap       vss      1f
@@ -48,6 +50,7 @@ cw5     foot     vss      1f
 cw6     foota    vss      1f
 cw7     ibias    vss      2f
 cw8     ca       vss      2f
+cw11    aq       vss      1f
 cw9     nd       vss      2f
 cw10    mid      vss      1f
 

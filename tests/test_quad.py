@@ -187,3 +187,59 @@ def test_input_load_of_a_wrong_sign_fails():
     voltage = 0.2 * np.sin(2 * np.pi * frequency * time)
     with pytest.raises(MeasureError):
         quad.input_load(time, voltage, -80e-15 * np.gradient(voltage, time), frequency)
+
+
+# Drive at the oscillator's own amplitude
+
+def signoff_corner(monkeypatch, process, vdd, temp, corner):
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    return quad.drive_corner(corner)
+
+
+def test_main_corners_keep_their_own_drive(monkeypatch):
+    assert signoff_corner(monkeypatch, "tt", 1.2, 27, "tt") == "tt"
+    assert signoff_corner(monkeypatch, "ss", 1.14, 105, "slow") == "slow"
+    assert signoff_corner(monkeypatch, "ff", 1.26, -40, "fast") == "fast"
+
+
+def test_cold_slow_row_takes_the_cold_crossing(monkeypatch):
+    assert signoff_corner(monkeypatch, "ss", 1.14, -40, "slow") == "slow_cold"
+
+
+def test_unknown_temperature_fails(monkeypatch):
+    with pytest.raises(MeasureError, match="no drive"):
+        signoff_corner(monkeypatch, "ss", 1.14, 60, "slow")
+
+
+def test_missing_signoff_temperature_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError, match="temperature"):
+        quad.drive_corner("slow")
+
+
+def test_every_corner_has_a_drive():
+    for corner in quad.spice.CORNERS:
+        assert quad.TANK_PEAK[corner] > 0.5
+        assert 1.0 < quad.DRIVE_RATIO[corner] < 3.0
+
+
+def test_swing_check_fails_both_ways():
+    target = quad.TANK_PEAK["slow"] * 1e3
+    quad.check_swing({"tank_peak_mv": target * 1.04}, "slow")
+    quad.check_swing({"tank_peak_mv": target * 0.96}, "slow")
+    with pytest.raises(MeasureError, match="against"):
+        quad.check_swing({"tank_peak_mv": target * 1.06}, "slow")
+    with pytest.raises(MeasureError, match="against"):
+        quad.check_swing({"tank_peak_mv": target / 2}, "slow")
+
+
+def test_source_peak_reaches_the_deck():
+    text = quad.deck(1.2, "* includes", 2.2605)
+    assert "sin(0.3 2.2605 4e+09 0 0 0)" in text
+    assert "sin(0.3 2.2605 4e+09 0 0 180)" in text

@@ -3,8 +3,8 @@
 *------------------------------------------------------------------------------
 .subckt cml2cmos inp inn out ibias en vdd vss
 
-* The inputs are AC-coupled because an NMOS pair under the divider's 0.9 V
-* common mode cannot pull its output below about 0.7 V. The input inverter is
+* The inputs are AC-coupled because an NMOS pair under the divider's 0.8 V
+* common mode cannot pull its output near ground. The input inverter is
 * held at its own trip point by its feedback resistor (corner near 130 MHz).
 * ibias only terminates the bias line. A foot mirrored from it starved the
 * inverters at ss, 1.14 V, -40 C (39 % duty), so the feet are plain switches.
@@ -28,11 +28,13 @@ xn2     vss      an       vss      vss  sg13_lv_nmos w=4u    l=0.26u       as=1.
 xp2     vdd      an       vdd      vdd  sg13_lv_pmos w=10.8u l=0.13u ng=2  as=3.67p ad=2.05p ps=23u pd=11.6u
 
 * restoring inverter, AC-coupled and self-biased like the input inverter
-xc3     bp       aq       cap_cmim w=8u l=8u
-xr3     ca       aq       vss      rhigh w=0.5u l=18u
+* Its own feedback resistor holds it at its own trip point, so the input
+* inverter's trip-point mismatch and its drift at -40 C never reach the duty.
+xc3     bp       aq       cap_cmim w=8u l=8u                                          ; 100 fF, 4x the restoring gates
+xr3     ca       aq       vss      rhigh w=0.5u l=18u                                  ; 50 kohm
 xn5     ca       aq       foota    vss  sg13_lv_nmos w=3u    l=0.26u       as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xn6     foota    en       vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xp5     ca       aq       vdd      vdd  sg13_lv_pmos w=8.1u  l=0.13u ng=2  as=2.75p ad=1.54p ps=17.6u pd=8.86u  ; the input inverter's ratio, so the trip points track when cold
+xp5     ca       aq       vdd      vdd  sg13_lv_pmos w=8.1u  l=0.13u ng=2  as=2.75p ad=1.54p ps=17.6u pd=8.86u  ; the input inverter's ratio
 
 * output gate and driver, out parked low while en is low
 xn8     nd       ca       mid      vss  sg13_lv_nmos w=4u    l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u

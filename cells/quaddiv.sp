@@ -27,7 +27,7 @@ xm3     in       qn       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.
 xm4     ip       qp       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
 xm5     ip       in       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; as wide as the data pair, so the latch divides from 0.2 V at slow
 xm6     in       ip       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=16 as=17.5p ad=16p ps=101u pd=90.1u  ; 18x the diode, 0.9 mA, 0.5 um long for matching
+xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=16 as=17.5p ad=16p ps=101u pd=90.1u  ; 18x the diode, 1.26 mA, 0.5 um long for matching
 
 * slave latch, tracks while ckn is high
 xs1     strack   gn       tails    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
@@ -39,13 +39,13 @@ xs6     qn       qp       shold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.
 xs7     tails    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=16 as=17.5p ad=16p ps=101u pd=90.1u
 
 * loads
-xr1     vdd      ip       vss      rppd w=2u l=4.6u                                ; 640 ohm, 0.58 V at full current
+xr1     vdd      ip       vss      rppd w=2u l=4.6u                                ; 640 ohm, 0.81 V at full current
 xr2     vdd      in       vss      rppd w=2u l=4.6u
 xr3     vdd      qp       vss      rppd w=2u l=4.6u
 xr4     vdd      qn       vss      rppd w=2u l=4.6u
 
 * bias and enable
-xb1     ibias    ibias    vss      vss  sg13_lv_nmos w=4.67u l=0.5u        as=1.59p ad=1.59p ps=10u pd=10u  ; gm/ID 10 at 50 uA, tables/gmid_nmos_tt.csv
+xb1     ibias    ibias    vss      vss  sg13_lv_nmos w=4.67u l=0.5u        as=1.59p ad=1.59p ps=10u pd=10u  ; gm/ID 8 at 70 uA, tables/gmid_nmos_tt.csv
 xb2     ibias    enb      vss      vss  sg13_lv_nmos w=1u    l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb3     enb      en       vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb4     enb      en       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -11,7 +11,9 @@ it by 16 for div (125 MHz) and by 64 for cnt (31.25 MHz). The parent div32 holds
 
 Two CML latches form a master-slave loop. Each has a clock pair, a data pair, a cross-coupled pair and 640 ohm rppd
 loads. The master tracks while ckp is high and gives I, and the slave tracks while ckn is high and gives Q, 90
-degrees later. Each tail mirrors the 50 uA diode current by 18 (0.9 mA).
+degrees later. Each tail mirrors the 70 uA diode current by 18 (1.26 mA at tt). The bias cell's beta multiplier
+gives a current that falls at -40 C, and 70 uA is the least of the values tried that keeps 340 mV of output swing at
+ss, 1.14 V and -40 C (section 4.1).
 
 The clock pairs take the tank through 400 fF cap_cmim and sit on their own bias vb through 12 kohm rhigh, so the
 tank's DC level never reaches the tails. vb comes from a small divider with a diode (13 uA at tt) and sits about
@@ -22,13 +24,15 @@ from 0.2 V differential peak at the slow corner. The clock pairs are 0.18 um lon
 en = 0 opens the vb divider and grounds the mirror gate, and the loads then pull all four outputs to vdd.
 
 The input load of one copy at each tank node is given below. It was taken from the fundamental of the input current
-in the quad bench (`python3 benches/quad.py --corner C`, schematic), with 0.2 V peak on each tank node at 4.0 GHz.
+in the quad bench (`signoff sim signoff/ilcm.toml quad --corner C --samples 0`, schematic), with the oscillator's
+own amplitude on the tank at 4.0 GHz (section 4.1).
 
 | corner | capacitance (fF) | parallel resistance (kohm) |
 |---|---|---|
-| tt | 100.9 | 17.1 |
-| slow | 100.6 | 34.6 |
-| fast | 102.0 | 14.0 |
+| tt | 97.1 | 9.5 |
+| slow | 100.8 | 12.8 |
+| fast | 95.1 | 8.8 |
+| ss, 1.14 V, -40 C | 97.2 | 8.1 |
 
 The two copies add about 0.20 pF to each tank node, against 0.19 pF for the DC-coupled divider that they replace.
 The clock pairs were 0.13 um long in the first AC-coupled cell (82 fF a copy); the longer pairs of 1.1 cost 19 fF a
@@ -39,11 +43,14 @@ that contains a quaddiv must therefore start it with a small initial difference 
 
 ### 1.2 cml2cmos
 
-An NMOS pair under the divider's 0.9 V output common mode cannot pull its output below about 0.7 V, so the buffer is
+An NMOS pair under the divider's 0.8 V output common mode cannot pull its output near ground, so the buffer is
 AC-coupled instead. inp passes a 100 fF cap_cmim to an inverter that is held at its own trip point by a 50 kohm rhigh
-feedback resistor. A restoring inverter with the same P/N ratio follows, so that the two trip points track at ss and
--40 C, and then a NAND with en and a 4.9 um / 8 um output inverter. The input inverter's and restoring inverter's
-NMOS are 0.26 um long, where the kit's length mismatch hardly moves their current near the trip point.
+feedback resistor. A restoring inverter with the same P/N ratio follows through its own 100 fF and is held at its
+own trip point by a second 50 kohm rhigh. The input inverter's trip point therefore never reaches the output, and
+the duty no longer depends on how the two trip points drift apart at ss and -40 C. A NAND with en and a
+4.9 um / 9.6 um output inverter follow, and the output PMOS is sized to centre the duty over the corners. The input
+inverter's and restoring inverter's NMOS are 0.26 um long, where the kit's length mismatch hardly moves their
+current near the trip point.
 
 inn sees a second coupling capacitor into the gates of an equal inverter whose drains are tied to the rails, so
 the complementary side draws no current. Each lane divider output drives one inp and one inn, so both are loaded
@@ -112,42 +119,52 @@ Every figure in this section comes from the schematic.
 The quad bench (`benches/quad.py`, bench quad in signoff/ilcm.toml) holds the lane quaddiv, its four cml2cmos with
 60 fF of cap_cmim each and the bias cell with the loop deck's nodeset. A tank-like source drives it: two sine sources
 at exactly 4.000 GHz, 180 degrees apart, each behind 1 kohm into the project's coil model with a capacitor that tunes
-it, and the centre tap held at 0.30 V through 1 kohm. The source peak gives 0.2 V on each tank node at tt. It runs
-40 ns with trap at a 5 ps maximum step and judges the last 5 ns. The lane clocks' crossings of vdd/2 give each
-spacing from one lane's rising edge to the next lane's, and each lane's high time, both averaged over the window. A
-window that drifts by more than 0.5 degrees, a lane period more than 1 % from 500 ps, or a lane with missing edges
-stops the bench with an error.
+it, and the centre tap held at 0.30 V through 1 kohm. The divider therefore sees the coil and its tuning capacitance,
+not a stiff source. It runs 40 ns with trap at a 5 ps maximum step and judges the last 5 ns. The lane clocks'
+crossings of vdd/2 give each spacing from one lane's rising edge to the next lane's, and each lane's high time, both
+averaged over the window. A window that drifts by more than 0.5 degrees, a lane period more than 1 % from 500 ps,
+or a lane with missing edges stops the bench with an error.
 
-The vco itself is not used, because its bands are being retuned for the lower tank DC, the oscillator on main does
-not start at slow within 30 ns, and a free-running sample would not run at exactly 4.000 GHz. A vco-driven sample was
-not run, so its CPU time is not known.
+The tank is driven at the oscillator's own amplitude, the oscillator bench's amplitude_v in its operating band
+(doc/notes/vco.md, section 6.1, schematic). The oscillator bench printed no amplitude at the crossings, so each
+crossing takes the figure of the main corner with its process. The bench sets its source from a ratio measured at
+each corner and stops when the tank's differential peak lands more than 5 % from its target. Under signoff the
+corner is found from the process, supply and temperature, so a row at slow with `at = {temp = -40}` takes the
+slow_cold drive.
 
-The nominal figures are given below, from `python3 benches/quad.py --corner C` (the same results as
-`signoff sim signoff/ilcm.toml quad --corner tt,slow,fast --samples 0` at the three corners).
+| corner | tank differential peak (V) | source peak per volt of tank peak |
+|---|---|---|
+| tt | 1.28 | 1.766 |
+| slow, slow_cold, ss_passive_bcs | 0.87 | 2.06, 1.531, 2.06 |
+| fast, fast_hot_low, ff_passive_wcs | 1.54 | 1.564, 2.063, 1.564 |
+
+The vco itself is not used, because a free-running sample would not run at exactly 4.000 GHz.
+
+The nominal figures of the final cells are given below. The main corners and the cold row come from
+`signoff sim signoff/ilcm.toml quad --corner C --samples 0 -j 1` (the cold row is slow at -40 C), and the other
+crossings from `python3 benches/quad.py --corner C`, all on the schematic.
 
 | corner | quad_err_deg | duty min / max (%) | tail average / minimum (V) | tank peak, differential (mV) | quaddiv output peak (mV) | quaddiv (mW) | lane buffer with 60 fF (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.012 | 49.82 / 49.83 | 0.353 / 0.347 | 404 | 361 | 2.15 | 0.60 |
-| slow | 0.022 | 51.00 / 51.00 | 0.272 / 0.268 | 341 | 341 | 1.97 | 0.50 |
-| fast | 0.004 | 49.09 / 49.09 | 0.421 / 0.415 | 481 | 396 | 2.47 | 0.75 |
-| slow_cold | 0.126 | 52.35 / 52.40 | 0.320 / 0.307 | 470 | 247 | 1.22 | 0.43 |
-| fast_hot_low | 0.000 | 49.71 / 49.71 | 0.297 / 0.291 | 338 | 439 | 2.92 | 0.60 |
-| ss_passive_bcs | 0.000 | 51.36 / 51.36 | 0.262 / 0.258 | 337 | 379 | 2.41 | 0.47 |
-| ff_passive_wcs | 0.071 | 48.66 / 48.67 | 0.409 / 0.401 | 479 | 384 | 2.22 | 0.79 |
+| tt | 0.007 | 50.33 / 50.34 | 0.292 / 0.258 | 1280 | 571 | 2.87 | 0.60 |
+| slow | 0.008 | 51.34 / 51.35 | 0.211 / 0.193 | 876 | 521 | 2.54 | 0.51 |
+| fast | 0.002 | 49.19 / 49.19 | 0.370 / 0.326 | 1581 | 607 | 3.31 | 0.73 |
+| slow_cold | 0.030 | 48.74 / 48.76 | 0.279 / 0.252 | 875 | 367 | 1.64 | 0.47 |
+| fast_hot_low | 0.000 | 50.60 / 50.60 | 0.224 | 1534 | 656 | 3.67 | 0.59 |
+| ss_passive_bcs | 0.000 | 51.61 / 51.61 | 0.207 | 867 | 554 | 3.06 | 0.48 |
+| ff_passive_wcs | 0.362 | 48.77 / 49.03 | 0.347 | 1603 | 584 | 2.94 | 0.77 |
 
-At tt the same run at a 2.5 ps maximum step gave quad_err_deg 0.013 and duty 49.81 %, on the bias cell before its
-reference output was added (0.012 and 49.81 % at 5 ps on that cell).
+The tails sit near 0.2 V at the hot corners, where the 0.5 um tail devices are close to triode. A sample takes 16 to
+21 s of CPU.
 
 The mismatch figures come from `signoff sim signoff/ilcm.toml quad --corner tt --samples 30 -j 2` (fixed seeds
 1 to 30), with the statistic of the specification's rows (mean plus three standard deviations).
 
 | figure | mean | standard deviation | range | 3 sigma statistic | limit |
 |---|---|---|---|---|---|
-| quad_err_deg | 3.16 | 1.30 | 1.22 to 6.55 | 7.06 | 2.5 |
-| duty_min_pct | 49.36 | 0.28 | 48.55 to 49.95 | 48.51 | 48 |
-| duty_max_pct | 50.25 | 0.32 | 49.67 to 51.06 | 51.22 | 52 |
-
-A sample takes 15 to 25 s of CPU.
+| quad_err_deg | 3.17 | 1.36 | 1.33 to 7.41 | 7.25 | 2.5 |
+| duty_min_pct | 50.08 | 0.23 | 49.65 to 50.58 | 49.40 | 48 |
+| duty_max_pct | 50.69 | 0.20 | 50.35 to 51.13 | 51.29 | 52 |
 
 ### 4.2 Divider chain
 
@@ -194,9 +211,13 @@ The power of each block at tt is compared with its allotment below.
 
 | block | power (mW) | allotment (mW) | run |
 |---|---|---|---|
-| quaddiv, each | 2.15 | 2.5 | quad at tt |
+| quaddiv, each | 2.87 | 2.5 | quad at tt |
 | lane cml2cmos with 60 fF, each | 0.60 | 1.3 | quad at tt |
-| feedback cml2cmos and tspc16 (div32 less the lane quaddiv's 2.15 mW) | 0.68 | 0.8 | div_chain at 4.0 GHz, tt |
+| feedback cml2cmos and tspc16 (div32 less the lane quaddiv) | 0.68 | 0.8 | div_chain at 4.0 GHz, tt, earlier cells |
+
+The 70 uA bias of section 1.1 adds 0.72 mW to each quaddiv, 1.43 mW for the two, and the bias cell's two mirrors
+add 0.05 mW, so the IP draws about 1.5 mW more at tt than with the 50 uA bias. Each quaddiv is then 0.37 mW over its
+allotment.
 
 ## 5 Failures and fixes
 
@@ -225,6 +246,12 @@ Quadrature error over mismatch is the row that is still missed. The attempts, ea
 | 3 | buffer NMOS 0.26 um in the input and restoring inverters, both larger | 7.29 | 48.21 / 50.97 |
 | 4 | gate-only load on inn, restoring inverter at the input ratio, duty centred | 6.98 | 48.54 / 50.90 |
 | 4, rerun | the same cells with the bias cell that now gives vref | 7.06 | 48.51 / 51.22 |
+| 5 | bench at the oscillator's amplitude, restoring inverter AC-coupled and self-biased, 70 uA bias, 9.6 um output PMOS | 7.25 | 49.40 / 51.29 |
+
+Attempt 5 moved the drive from 0.2 V a tank node to the oscillator's amplitude (section 4.1). On the cells of
+attempt 4 that drive alone gave 7.42 degrees and a duty low side of 47.87 % at tt (Design review, section 3, R23),
+so the weak drive had hidden a duty miss. The self-biased restoring inverter and the output PMOS of attempt 5 bring
+the duty back inside 48 to 52 % at every corner and over mismatch, but the quadrature error hardly moves.
 
 Runs with mismatch switched off device by device (mm_ok = 0, eight seeds) showed where the error comes from. The
 buffers of attempt 3 give about 1.5 ps of delay spread a lane (1.9 ps before it), from the kit's 2 nm length mismatch
@@ -241,6 +268,14 @@ At slow_cold the lane duty was 56.1 % with a restoring inverter sized to centre 
 inverter's gain falls there and the two trip points drifted apart. Giving the restoring inverter the input
 inverter's P/N ratio brought it to 52.7 % at 4.0 GHz in the quad bench (52.4 % with the present bias cell), still
 over 52 %. A longer input PMOS made every corner worse.
+
+The quaddiv's swing fell to 247 mV at slow_cold because its 50 uA bias comes from the beta multiplier, whose
+current falls at -40 C. At the oscillator's amplitude the swing there was 318 mV with 60 uA and 367 mV with 70 uA
+(hand runs of the quad bench at slow_cold), so the bias is 70 uA. With the larger swing the earlier buffer's duty
+fell to 47.87 % at fast and 48.63 % at slow_cold, and the AC-coupled restoring inverter moved the whole spread
+lower (47.19 % at slow_cold, 48.46 % at fast). NAND NMOS 0.26 um long overshot to 52.8 to 55.3 %, and an output
+NMOS 0.26 um long alone to 51.0 to 56.9 %, because the 0.26 um NMOS gains the most current at 105 C. A 9.6 um
+output PMOS at 0.13 um, the final choice, gives 48.74 to 51.61 % over all seven corners.
 
 The div_chain operating point at slow_cold failed with ngspice's default iteration and gmin-step counts, so the deck
 sets itl1 = 400 and gminsteps = 20. With the bias cell that gives vref it failed again while the initial condition
@@ -267,9 +302,17 @@ every corner, and duty_high_corners fails at slow (52.22 %).
 The same row passes at every corner without the patch (4.1). `signoff run --only faults` was stopped unfinished,
 because its clean run also started the 150-minute loop bench.
 
+On the cells of section 1 at the oscillator's amplitude, the patch applies to a copy (`patch -p1 --dry-run`, then
+`patch -p1`), and `python3 benches/quad.py --corner tt` on that copy gave quad_err_deg 3.94 with duty 50.13 to
+50.40 %, so quad_error_corners still fails at tt. The slow and fast corners were not rerun with the patch.
+
 ## 7 Open items
 
-quad_error is missed at 7.06 degrees (section 5). The lane duty at slow_cold is 52.4 % at 4.0 GHz in the quad bench
-and 54.0 % at 4.1 GHz in div_chain, and the lane buffers stop at 4.6 GHz there. The quaddiv draws only 1.2 mW at
-slow_cold against 1.97 mW at slow, so the bias cell gives it about 31 uA, and its swing falls to 247 mV. The figures
-are on the schematic only, as quaddiv is not drawn yet.
+quad_error is missed at 7.25 degrees (section 5, attempt 5), against 2.5. The lane buffers' delay spread, about
+2 ps a lane, sets it, and the PMOS at 0.13 um in the input, restoring and output stages give most of it. The
+quaddiv's share of about 0.9 degrees rms alone would leave little room below 2.5 degrees, so its pairs need the
+longer, larger devices as well, which loads the tank and has not been tried. Every figure is on the schematic
+only, as quaddiv is not drawn yet.
+
+Each quaddiv draws 2.87 mW at tt against its 2.5 mW allotment (section 4.4), the price of the 340 mV swing at
+ss, 1.14 V and -40 C.

@@ -102,9 +102,9 @@ The device counts below are MOS transistors, with the kit's resistors and capaci
 | cell | MOS | resistors and capacitors |
 |---|---|---|
 | quaddiv | 20 | 4 rppd, 4 rhigh, 3 cap_cmim |
-| cml2cmos | 15 | 2 rhigh, 2 cap_cmim |
+| cml2cmos | 15 | 3 rhigh, 3 cap_cmim |
 | tspc16 | 90 | none |
-| div32 | 125 | 5 rppd, 6 rhigh, 7 cap_cmim |
+| div32 | 125 | 5 rppd, 7 rhigh, 8 cap_cmim |
 
 Every device carries junction areas from the kit's own formulas, and every internal net carries an estimated wire
 capacitance. The gm/ID values in the device comments were read from tables/gmid_nmos_CORNER.csv at each device's
@@ -185,7 +185,25 @@ cycles and the tails are given below.
 | ss_passive_bcs | 51.29 to 51.38 / 51.33 to 51.43 / 51.39 to 51.48 | 52.00 to 52.11 | 0.262 | 2.96 |
 | ff_passive_wcs | 48.68 to 48.75 / 48.65 to 48.72 / 48.61 to 48.68 | 48.39 to 48.47 | 0.409 | 3.07 |
 
-The delays along the feedback path at 4.0 GHz are given below.
+The table above is from the cells before section 1's last changes. On the final cells (70 uA bias, self-biased
+restoring inverter, 9.6 um output PMOS), `make div-chain CORNER=C` gave the figures below, still at 0.2 V a tank
+node. Both dividers divided at every frequency, with div spanning 32.009 to 32.016 tank cycles and every lane clock
+2.000.
+
+| corner | lane duty at 3.9 / 4.0 / 4.1 GHz (%) | lane duty at 4.6 GHz (%) | tail at 4.0 GHz (V) | div32 (mW) |
+|---|---|---|---|---|
+| tt | 50.83 to 50.90 / 50.86 to 50.89 / 50.87 to 50.90 | 50.87 to 50.91 | 0.290 | 3.56 |
+| slow | 51.55 to 51.60 / 51.55 to 51.61 / 51.55 to 51.61 | 51.63 to 51.72 | 0.208 | 3.13 |
+| fast | 50.15 to 50.18 / 50.12 to 50.16 / 50.10 to 50.13 | 50.02 to 50.06 | 0.366 | 4.16 |
+
+At slow_cold the deck's operating point now fails (gmin and source stepping, then a transient operating point that
+had not finished after 11 minutes of CPU, nor after 8 minutes without the raised iteration counts), and the earlier cells of section 1 fail there too, in the bias cell's
+bandgap (xbias.xq1, timestep too small). A hand copy of the quad bench at 4.6 GHz (tank capacitance 0.313 pF, the
+amplitude check off, 954 mV of differential tank peak) gave lane periods of 434.8 ps and duty 49.23 to 49.25 % at
+slow_cold, so the lane buffers run at 4.6 GHz there.
+
+The delays along the feedback path at 4.0 GHz are given below, from the earlier cells. On the final cells the
+tank-to-div delay is 867 ps at tt and 1189 ps at slow, and the buffer's share 169 and 230 ps.
 
 | corner | tank crossing to I (ps) | I crossing to ck (ps) | ck to div (ps) | tank crossing to div (ps) |
 |---|---|---|---|---|
@@ -213,7 +231,7 @@ The power of each block at tt is compared with its allotment below.
 |---|---|---|---|
 | quaddiv, each | 2.87 | 2.5 | quad at tt |
 | lane cml2cmos with 60 fF, each | 0.60 | 1.3 | quad at tt |
-| feedback cml2cmos and tspc16 (div32 less the lane quaddiv) | 0.68 | 0.8 | div_chain at 4.0 GHz, tt, earlier cells |
+| feedback cml2cmos and tspc16 (div32 less its quaddiv's 2.86 mW) | 0.69 | 0.8 | div_chain at 4.0 GHz, tt |
 
 The 70 uA bias of section 1.1 adds 0.72 mW to each quaddiv, 1.43 mW for the two, and the bias cell's two mirrors
 add 0.05 mW, so the IP draws about 1.5 mW more at tt than with the 50 uA bias. Each quaddiv is then 0.37 mW over its
@@ -252,6 +270,46 @@ Attempt 5 moved the drive from 0.2 V a tank node to the oscillator's amplitude (
 attempt 4 that drive alone gave 7.42 degrees and a duty low side of 47.87 % at tt (Design review, section 3, R23),
 so the weak drive had hidden a duty miss. The self-biased restoring inverter and the output PMOS of attempt 5 bring
 the duty back inside 48 to 52 % at every corner and over mismatch, but the quadrature error hardly moves.
+
+The buffer's own spread was then taken with `python3 benches/buffer_spread.py --samples 30` (tt, schematic, seeds
+1 to 30), which drives two buffers of opposite polarity through 640 ohm from a 0.18 V sine at 2 GHz into 60 fF of
+cap_cmim. With `--only DEVICE` every other MOS has its mismatch switched off. The final cell's figures are given
+below, as the standard deviation of the rising edge's delay for each of the two buffers.
+
+| mismatch on | delay spread (ps) |
+|---|---|
+| every device | 1.95, 1.63 |
+| xp1 (input PMOS, 0.13 um) | 1.02, 0.83 |
+| xp5 (restoring PMOS, 0.13 um) | 1.12, 0.99 |
+| xp10 (output PMOS, 0.13 um) | 1.00, 0.88 |
+| xn1 (input NMOS, 0.26 um) | 0.59, 0.46 |
+| xn8 (NAND NMOS, 0.13 um) | 0.53, 0.52 |
+| xn5 (restoring NMOS, 0.26 um) | 0.20, 0.17 |
+| no MOS (resistors and capacitors only) | 0.12, 0.16 |
+
+The nominal delay is 212 ps. The three PMOS at 0.13 um set most of the spread, through the kit's 2 nm length
+mismatch, which a wider device does not average. The sizing trials below ran in an earlier hand form of the same
+deck with ideal 60 fF loads and no wire capacitance, where the final cell gave 219 ps and 1.97, 1.61 ps. None was
+kept.
+
+| trial | change from the cell named | delay (ps) | delay spread (ps) | outcome |
+|---|---|---|---|---|
+| b1 | attempt 5 with the AC-coupled stage, input PMOS 17.6 um / 0.26 um | 250 | 2.05, 1.70 | xp1's share fell from 1.05 to 0.47 ps, duty 46.9 and 44.4 % at slow_cold |
+| b2 | b1, restoring PMOS 13 um / 0.26 um | 296 | 1.88, 1.69 | duty 61.9 and 36.4 % at slow_cold |
+| b3 | b2, output PMOS 13 um / 0.26 um | 335 | 1.90, 1.61 | duty 46.7 % at tt |
+| a3 | every inverter at about 4x area, 0.26 um | 357 | 3.94, 3.62 | duty 60.9 % at tt |
+| c1 | input inverter twice as wide at its lengths | 205 | 1.92, 1.56 | 0.78 mW a buffer |
+| c2 | c1, restoring inverter twice as wide, NAND 1.5x | 202 | 1.81, 1.49 | 0.89 mW a buffer |
+| e1 | final cell, output PMOS 16 um / 0.26 um, NAND NMOS 4.4 um / 0.26 um | 269 | 1.86, 1.35 | |
+| e2 | e1, restoring PMOS 13 um / 0.26 um | 312 | 1.61, 1.27 | |
+| e3 | e2, input PMOS 17.6 um / 0.26 um | 341 | 1.55, 1.24 | quad bench: lanes stop at slow_cold |
+
+A PMOS at 0.26 um needs 1.6 times the width of one at 0.13 um for the same current, so its gate area triples and the
+stage before it slows. Each trial therefore traded most of its lower mismatch for a longer delay, and the best,
+e3, cut the spread by only a fifth before the lanes stopped at slow_cold. Reaching 0.7 ps a path needs both fewer
+stages at 0.13 um and less delay, for example a differential converter whose edge is set by NMOS at 0.26 um, which
+the kit's tables show carry 1.9 times the current of 0.13 um NMOS (tables/gmid_nmos_tt.csv, 0.6 V). That has not
+been tried.
 
 Runs with mismatch switched off device by device (mm_ok = 0, eight seeds) showed where the error comes from. The
 buffers of attempt 3 give about 1.5 ps of delay spread a lane (1.9 ps before it), from the kit's 2 nm length mismatch

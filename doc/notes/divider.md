@@ -367,10 +367,11 @@ On the cells of section 1 at the oscillator's amplitude, the patch applies to a 
 ## 7 Open items
 
 quad_error is missed at 7.25 degrees (section 5, attempt 5), against 2.5. The lane buffers' delay spread, about
-2 ps a lane, sets it, and the PMOS at 0.13 um in the input, restoring and output stages give most of it. The
-quaddiv's share of about 0.9 degrees rms alone would leave little room below 2.5 degrees, so its pairs need the
-longer, larger devices as well, which loads the tank and has not been tried. Every figure is on the schematic
-only, as quaddiv is not drawn yet.
+2 ps a lane, sets it, and the PMOS at 0.13 um in the input, restoring and output stages give most of it. With the
+mismatch of every cml2cmos MOS switched off in a copy (`signoff sim signoff/ilcm.toml quad --corner tt --samples 30
+-j 2`, schematic), the quaddiv alone gave 2.14 degrees (mean 0.86, standard deviation 0.43, 0.22 to 1.67) and duty
+50.24 to 50.47 %, so the buffers must come within about 1 degree of it. The quaddiv's pairs have not been made longer,
+because that loads the tank. Every figure is on the schematic only, as quaddiv is not drawn yet.
 
 Each quaddiv draws 2.87 mW at tt against its 2.5 mW allotment (section 4.4), the price of the 340 mV swing at
 ss, 1.14 V and -40 C.

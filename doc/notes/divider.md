@@ -370,7 +370,7 @@ quad_error is missed at 7.25 degrees (section 5, attempt 5), against 2.5. The la
 2 ps a lane, sets it, and the PMOS at 0.13 um in the input, restoring and output stages give most of it. With the
 mismatch of every cml2cmos MOS switched off in a copy (`signoff sim signoff/ilcm.toml quad --corner tt --samples 30
 -j 2`, schematic), the quaddiv alone gave 2.14 degrees (mean 0.86, standard deviation 0.43, 0.22 to 1.67) and duty
-50.24 to 50.47 %, so the buffers must come within about 1 degree of it. The quaddiv's pairs have not been made longer,
+50.24 to 50.47 %, so the buffers can add little to it. The quaddiv's pairs have not been made longer,
 because that loads the tank. Every figure is on the schematic only, as quaddiv is not drawn yet.
 
 Each quaddiv draws 2.87 mW at tt against its 2.5 mW allotment (section 4.4), the price of the 340 mV swing at

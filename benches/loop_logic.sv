@@ -38,8 +38,8 @@ module loop_logic #(
     localparam int FRAC_BITS = 6;
 
     // A bring-up start from the registers' codes. The loop runs last tens of
-    // cycles, so the band hop and the relock timer stay off, and cnt is tied
-    // low, which keeps the watchdog quiet and lock low.
+    // cycles, so the relock timer stays off, and cnt is tied low, which keeps
+    // the watchdog quiet and lock low.
     localparam int CONTROL = (ALIGN_EN != 0) << 3 | (FTL_EN != 0) << 4 | (SKIP_EN != 0) << 5
                              | (SLIP_EN != 0) << 6 | 1 << 2;
 
@@ -78,9 +78,7 @@ module loop_logic #(
         .RESET_SLIP_MARGIN  (SLIP_MARGIN),
         .RESET_DIV_RELEASE  (DIV_RELEASE),
         .RESET_TRACK_CYCLE  (TRACK_CYCLE),
-        .RESET_RELOCK_LIMIT (0),
-        .RESET_STEP_TOP     (0),
-        .RESET_STEP_BOTTOM  (0)
+        .RESET_RELOCK_LIMIT (0)
     ) ctrl (
         .clk            (clk),
         .rst_n          (rst_n),

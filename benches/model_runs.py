@@ -1153,7 +1153,12 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
             return found
         return task
 
-    tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "dtc": dtc_task, "detector": detector_task,
+    def band_task(folder, simulate):
+        import band_switch
+        return band_switch.simulate(run, folder, middle, simulate)
+
+    tasks.update({"rdac": rdac_task, "rdac_wake": wake_task, "band_switch": band_task, "dtc": dtc_task,
+                  "detector": detector_task,
                   "bias": bias_task, "path": path_task(temp_c, saves)})
     if other_temp:
         tasks["path_other"] = path_task(other, ())
@@ -1197,7 +1202,8 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
     # DAC settling and hold
     lsb = abs(params.dac_vtune[-1] - params.dac_vtune[0]) / 1023
     wake = rdac_wake(first["rdac_wake"], lsb)
-    params.vtune_tau_s = params.band_tau_s = wake["vtune_tau_s"]
+    params.vtune_tau_s = wake["vtune_tau_s"]
+    params.band_tau_s = first["band_switch"]["band_tau_s"]
     params.standby_vtune_drift_v = wake["standby_vtune_drift_v"]
     params.vtune_wake_error_v = wake["standby_vtune_drift_v"]
 

@@ -45,6 +45,7 @@ SKIP_EDGE = 23             # edge whose pulse is dropped, after the spectrum
 PULSE_TAIL = 0.5e-9        # run past the last edge, which carries the slow corner's 195 ps delay
 SETTLED_PS = 20.0          # lane edge movement over the spectrum, as 2.5 MHz off lock gives
 SAMPLES = 8192             # spectrum samples a reference period
+CARRIER_FLOOR = 1e-4       # carrier line below the largest one that counts as none
 DTC_PERIOD = T_REF         # the loop's rate, because at 4 ns a slow delay near 2 ns met the falling edge
 DTC_CODES = (319, 320, 383, 384, 447, 448, 511, 512, 513)
 DTC_SEGMENT = 256          # fine codes under one coarse tap
@@ -62,7 +63,11 @@ BIAS_OUTPUTS = ("ibias_gblc", "ibias_qdl", "ibias_qdf", "ibias_c2c0", "ibias_c2c
 def spur_dbc(time, value, start, periods, t_ref=T_REF, carrier=F_LANE, samples=SAMPLES):
     """Largest sideband 1/t_ref from the carrier, in dB below the carrier, from a
     spectrum of the waveform over whole reference periods from start. Returns the
-    worse sideband and both of them (lower, upper)."""
+    worse sideband and both of them (lower, upper).
+
+    A carrier that is not the largest line within half its frequency is a wrong
+    spectrum, and the largest line is then returned as the worst spur, above 0 dBc,
+    so that the figure fails its limit rather than the bench."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 16:
@@ -84,11 +89,14 @@ def spur_dbc(time, value, start, periods, t_ref=T_REF, carrier=F_LANE, samples=S
     if centre + periods >= spectrum.size:
         raise measure.MeasureError("too few samples for the carrier")
     near = spectrum[centre // 2:centre * 3 // 2]
-    if spectrum[centre] < near.max():
-        raise measure.MeasureError("the carrier is not the largest line near its frequency")
+    if not spectrum[centre] > CARRIER_FLOOR * near.max():
+        raise measure.MeasureError("no carrier in the spectrum")
     low = 20 * np.log10(spectrum[centre - periods] / spectrum[centre])
     high = 20 * np.log10(spectrum[centre + periods] / spectrum[centre])
-    return max(low, high), low, high
+    worst = max(low, high)
+    if spectrum[centre] < near.max():
+        worst = max(worst, 20 * np.log10(near.max() / spectrum[centre]))
+    return worst, low, high
 
 
 def edge_lags(time, lane, ref, vdd, period=1 / F_LANE):

@@ -6,7 +6,7 @@
 
 module ilcm_ctrl #(
     parameter int FRAC_BITS          = 6,
-    parameter int RESET_CONTROL      = 'h00f8,
+    parameter int RESET_CONTROL      = 'h0078,
     parameter int RESET_BAND         = 8,
     parameter int RESET_DAC          = 512,
     parameter int RESET_FRAC         = 0,
@@ -17,9 +17,7 @@ module ilcm_ctrl #(
     parameter int RESET_SLIP_MARGIN  = 77,
     parameter int RESET_DIV_RELEASE  = 2,
     parameter int RESET_TRACK_CYCLE  = 0,
-    parameter int RESET_RELOCK_LIMIT = 16,
-    parameter int RESET_STEP_TOP     = 0,
-    parameter int RESET_STEP_BOTTOM  = 0
+    parameter int RESET_RELOCK_LIMIT = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -63,17 +61,13 @@ module ilcm_ctrl #(
     localparam int WAKE_CYCLES    = 16;
     localparam int SETTLE_CYCLES  = 32;
 
-    // FINE's codes come back from the last hop search a band away, and the
-    // band and vtune RCs must settle before injection starts.
-    localparam int RETURN_CYCLES  = 128;
-
     localparam int SHORT_CYCLES   = 1024;
     localparam int LONG_CYCLES    = 4096;
     localparam int SHORT_TARGET   = 256;
     localparam int LONG_TARGET    = 1024;
     localparam int COUNT_LIMIT    = 1;
 
-    // The DAC and hop searches are timed, not counted: 1024 cnt periods in
+    // The DAC search is timed, not counted: 1024 cnt periods in
     // ref cycles resolve about 1 MHz where a 4096-cycle count resolves 3.9 MHz.
     localparam int SPAN_EDGES     = 1024;
     localparam int SPAN_TARGET    = 4096;
@@ -94,9 +88,11 @@ module ilcm_ctrl #(
     localparam int WINDOW         = 64;
     localparam int BALANCE        = 16;
     localparam int RUNAWAY        = 64;
-    localparam int HOP_TOP        = 896;
-    localparam int HOP_BOTTOM     = 127;
-    localparam int HOP_HOLDOFF    = 4095;
+
+    // A DAC search that ends this close to an end leaves too little range for
+    // the drift that the FTL must follow, and is run once more in the
+    // neighbouring band.
+    localparam int END_GUARD      = 64;
 
     localparam logic [3:0] STATE_BIAS     = 4'd0;
     localparam logic [3:0] STATE_BAND     = 4'd1;
@@ -137,7 +133,6 @@ module ilcm_ctrl #(
     logic                 ftl_en;
     logic                 skip_en;
     logic                 slip_en;
-    logic                 hop_en;
     logic [3:0]           band_preset;
     logic [9:0]           dac_preset;
     logic [FRAC_BITS-1:0] frac_preset;
@@ -148,8 +143,6 @@ module ilcm_ctrl #(
     logic [7:0]           div_release;
     logic [7:0]           track_cycle;
     logic [7:0]           relock_limit;
-    logic [9:0]           step_top;
-    logic [9:0]           step_bottom;
 
     logic [3:0]           state_q;
     logic [3:0]           band_q;
@@ -160,10 +153,6 @@ module ilcm_ctrl #(
     logic                 ref_lost;
     logic                 lost_event;
     logic                 recal_event;
-    logic                 step_top_write;
-    logic                 step_bottom_write;
-    logic [9:0]           step_top_value;
-    logic [9:0]           step_bottom_value;
 
     ilcm_regs #(
         .FRAC_BITS          (FRAC_BITS),
@@ -178,9 +167,7 @@ module ilcm_ctrl #(
         .RESET_SLIP_MARGIN  (RESET_SLIP_MARGIN),
         .RESET_DIV_RELEASE  (RESET_DIV_RELEASE),
         .RESET_TRACK_CYCLE  (RESET_TRACK_CYCLE),
-        .RESET_RELOCK_LIMIT (RESET_RELOCK_LIMIT),
-        .RESET_STEP_TOP     (RESET_STEP_TOP),
-        .RESET_STEP_BOTTOM  (RESET_STEP_BOTTOM)
+        .RESET_RELOCK_LIMIT (RESET_RELOCK_LIMIT)
     ) registers (
         .clk             (clk),
         .rst_n           (rst_n),
@@ -195,7 +182,6 @@ module ilcm_ctrl #(
         .ftl_en          (ftl_en),
         .skip_en         (skip_en),
         .slip_en         (slip_en),
-        .hop_en          (hop_en),
         .band_preset     (band_preset),
         .dac_preset      (dac_preset),
         .frac_preset     (frac_preset),
@@ -207,18 +193,12 @@ module ilcm_ctrl #(
         .div_release     (div_release),
         .track_cycle     (track_cycle),
         .relock_limit    (relock_limit),
-        .step_top        (step_top),
-        .step_bottom     (step_bottom),
         .lock            (lock),
         .cal_fail        (cal_fail),
         .ref_lost        (ref_lost),
         .state           (state_q),
         .lost_event      (lost_event),
         .recal_event     (recal_event),
-        .step_top_write    (step_top_write),
-        .step_bottom_write (step_bottom_write),
-        .step_top_value    (step_top_value),
-        .step_bottom_value (step_bottom_value),
         .band_live       (band_q),
         .dac_live        (acc[ACC_BITS-1 -: 10]),
         .frac_live       (acc[FRAC_BITS-1:0]),
@@ -295,13 +275,8 @@ module ilcm_ctrl #(
     localparam logic [1:0] PHASE_ARM          = 2'd2;
     localparam logic [1:0] PHASE_SPAN         = 2'd3;
 
-    localparam logic [2:0] FINE_SEARCH        = 3'd0;
-    localparam logic [2:0] FINE_VERIFY        = 3'd1;
-    localparam logic [2:0] FINE_TOP_SPAN      = 3'd2;
-    localparam logic [2:0] FINE_TOP_SEARCH    = 3'd3;
-    localparam logic [2:0] FINE_BOTTOM_SPAN   = 3'd4;
-    localparam logic [2:0] FINE_BOTTOM_SEARCH = 3'd5;
-    localparam logic [2:0] FINE_RETURN        = 3'd6;
+    localparam logic       FINE_SEARCH        = 1'b0;
+    localparam logic       FINE_VERIFY        = 1'b1;
 
     localparam logic [2:0] ALIGN_RESET    = 3'd0;
     localparam logic [2:0] ALIGN_RELEASE  = 3'd1;
@@ -421,17 +396,14 @@ module ilcm_ctrl #(
     //--------------------------------------------------------------------------
 
     logic [1:0]  phase_q;
-    logic [2:0]  fine_mode_q;
+    logic        fine_mode_q;
     logic [3:0]  bit_q;
     logic [9:0]  sar_q;
     logic        pick_q;
     logic [12:0] last_count_q;
     logic [3:0]  last_trial_q;
     logic [3:0]  other_band_q;
-    logic [9:0]  fine_result_q;
-    logic [3:0]  fine_band_q;
     logic [12:0] span_q;
-    logic [12:0] span_reference_q;
 
     logic        settle_end;
     logic        count_end;
@@ -449,10 +421,10 @@ module ilcm_ctrl #(
     logic        fine_kept;
     logic [9:0]  fine_sar_next;
     logic        fine_verified;
-    logic        searching;
-    logic        search_end;
-    logic        hop_search_end;
-    logic        fine_return;
+    logic        fine_moved_q;
+    logic        fine_near_top;
+    logic        fine_near_bottom;
+    logic        fine_move;
 
     assign settle_end    = phase_q == PHASE_SETTLE && timer_q == 13'd0;
     assign count_end     = phase_q == PHASE_COUNT && timer_q == 13'd0;
@@ -481,32 +453,20 @@ module ilcm_ctrl #(
                            <= distance({last_count_q[10:0], 2'b00}, 13'(LONG_TARGET))
                            ? other_band_q : last_trial_q;
 
-    // DAC searches: a slow span keeps the bit. The hop searches look for the
-    // code of a neighbouring band whose span matches the reference one.
-    assign fine_kept     = span_value >= ((fine_mode_q == FINE_SEARCH) ? 13'(SPAN_TARGET) : span_reference_q);
+    // DAC search: a slow span keeps the bit
+    assign fine_kept     = span_value >= 13'(SPAN_TARGET);
     assign fine_sar_next = fine_kept ? trial : sar_q;
     assign fine_verified = distance(count_value, 13'(LONG_TARGET)) <= 13'(COUNT_LIMIT);
 
-    assign searching      = fine_mode_q == FINE_SEARCH || fine_mode_q == FINE_TOP_SEARCH
-                            || fine_mode_q == FINE_BOTTOM_SEARCH;
-    assign search_end     = measure_end && searching && bit_q == 4'd0;
-    assign hop_search_end = search_end && fine_mode_q != FINE_SEARCH;
+    // Band index down is faster, so a result near the top moves to index - 1
+    assign fine_near_top    = fine_sar_next >= 10'(DAC_MAX - END_GUARD) && band_q != 4'd0;
+    assign fine_near_bottom = fine_sar_next <= 10'(END_GUARD) && band_q != 4'd15;
+    assign fine_move        = measure_end && fine_mode_q == FINE_SEARCH && bit_q == 4'd0 && !fine_moved_q
+                              && (fine_near_top || fine_near_bottom);
 
     assign band_done = state_q == STATE_BAND && count_end && pick_q;
     assign fine_fail = measure_end && fine_mode_q == FINE_VERIFY && !fine_verified;
-    assign fine_return = hop_search_end && (fine_mode_q == FINE_BOTTOM_SEARCH || fine_band_q == 4'd15);
-    assign fine_done   = state_q == STATE_FINE && fine_mode_q == FINE_RETURN && settle_end;
-
-    // Step of each hop, from the code where the hop happens to the code of the
-    // neighbouring band at the same frequency. A search that ends at a DAC end,
-    // or a band with no neighbour on that side, writes 0 and so disables it.
-    assign step_top_write    = hop_search_end && fine_mode_q == FINE_TOP_SEARCH
-                               || measure_end && fine_mode_q == FINE_VERIFY && fine_verified && band_q == 4'd0;
-    assign step_bottom_write = hop_search_end && (fine_mode_q == FINE_BOTTOM_SEARCH || fine_band_q == 4'd15);
-    assign step_top_value    = (fine_mode_q == FINE_TOP_SEARCH && fine_sar_next != 10'd0
-                                && fine_sar_next < 10'(HOP_TOP)) ? 10'(HOP_TOP) - fine_sar_next : 10'd0;
-    assign step_bottom_value = (fine_mode_q == FINE_BOTTOM_SEARCH && fine_sar_next != 10'(DAC_MAX)
-                                && fine_sar_next > 10'(HOP_BOTTOM)) ? fine_sar_next - 10'(HOP_BOTTOM) : 10'd0;
+    assign fine_done = measure_end && fine_mode_q == FINE_VERIFY && fine_verified;
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -518,20 +478,24 @@ module ilcm_ctrl #(
             last_count_q     <= 13'd0;
             last_trial_q     <= 4'd0;
             other_band_q     <= 4'd0;
-            fine_result_q    <= 10'd0;
-            fine_band_q      <= 4'd0;
             span_q           <= 13'd0;
-            span_reference_q <= 13'd0;
+            fine_moved_q     <= 1'b0;
         end else if (enter_band) begin
             phase_q <= PHASE_SETTLE;
             bit_q   <= 4'd3;
             sar_q   <= 10'd0;
             pick_q  <= 1'b0;
         end else if (enter_fine) begin
-            phase_q     <= PHASE_SETTLE;
-            fine_mode_q <= FINE_SEARCH;
-            bit_q       <= 4'd9;
-            sar_q       <= 10'd0;
+            phase_q      <= PHASE_SETTLE;
+            fine_mode_q  <= FINE_SEARCH;
+            fine_moved_q <= 1'b0;
+            bit_q        <= 4'd9;
+            sar_q        <= 10'd0;
+        end else if (fine_move) begin
+            phase_q      <= PHASE_SETTLE;
+            fine_moved_q <= 1'b1;
+            bit_q        <= 4'd9;
+            sar_q        <= 10'd0;
         end else if (state_q == STATE_BAND || state_q == STATE_FINE) begin
             span_q <= span_q + 13'd1;
             if (settle_end)
@@ -555,33 +519,14 @@ module ilcm_ctrl #(
                 end
             end
 
-            // DAC search, its check and the two hop searches
-            if (measure_end) begin
+            // DAC search and its check
+            if (measure_end && fine_mode_q == FINE_SEARCH) begin
                 phase_q <= PHASE_SETTLE;
-                case (fine_mode_q)
-                    FINE_VERIFY: begin
-                        fine_result_q <= acc[ACC_BITS-1 -: 10];
-                        fine_band_q   <= band_q;
-                        fine_mode_q   <= (band_q != 4'd0) ? FINE_TOP_SPAN : FINE_BOTTOM_SPAN;
-                    end
-                    FINE_TOP_SPAN, FINE_BOTTOM_SPAN: begin
-                        span_reference_q <= span_value;
-                        fine_mode_q      <= (fine_mode_q == FINE_TOP_SPAN) ? FINE_TOP_SEARCH : FINE_BOTTOM_SEARCH;
-                        bit_q            <= 4'd9;
-                        sar_q            <= 10'd0;
-                    end
-                    default: begin
-                        sar_q <= fine_sar_next;
-                        if (bit_q != 4'd0)
-                            bit_q <= bit_q - 4'd1;
-                        else if (fine_mode_q == FINE_SEARCH)
-                            fine_mode_q <= FINE_VERIFY;
-                        else if (fine_return)
-                            fine_mode_q <= FINE_RETURN;
-                        else
-                            fine_mode_q <= FINE_BOTTOM_SPAN;
-                    end
-                endcase
+                sar_q   <= fine_sar_next;
+                if (bit_q != 4'd0)
+                    bit_q <= bit_q - 4'd1;
+                else
+                    fine_mode_q <= FINE_VERIFY;
             end
         end
     end
@@ -731,6 +676,18 @@ module ilcm_ctrl #(
     assign ftl_decision   = skip_pipe[1];
     assign decide         = track && slips_left == 4'd0 && blank == 2'd0;
     assign align_decision = decide && align_en && !ftl_decision;
+
+    //--------------------------------------------------------------------------
+    // DAC range
+    //--------------------------------------------------------------------------
+
+    // TRACK never hops a band, because vtune settles far slower than a band
+    // switch. An FTL code at either DAC end recalibrates instead.
+    logic [9:0] dac_code;
+    logic       dac_end;
+
+    assign dac_code = acc[ACC_BITS-1 -: 10];
+    assign dac_end  = track && ftl_en && (dac_code == 10'd0 || dac_code == 10'(DAC_MAX));
 
     //--------------------------------------------------------------------------
     // DTC ends
@@ -989,7 +946,7 @@ module ilcm_ctrl #(
         end
     end
 
-    assign lost_event = (loss || ref_lost_event) && lock_q;
+    assign lost_event = (loss || ref_lost_event || dac_end) && lock_q;
 
     //--------------------------------------------------------------------------
     // Reference loss
@@ -1013,7 +970,7 @@ module ilcm_ctrl #(
     logic [11:0] relock_cycles_q;
     logic [7:0]  relock_units_q;
 
-    assign recalibrate = relock_limit != 8'd0 && relock_units_q == relock_limit && !lock_q;
+    assign recalibrate = relock_limit != 8'd0 && relock_units_q == relock_limit && !lock_q || dac_end;
     assign recal_event = recalibrate && !hold && !standby_request && !restart
                          && (state_q == STATE_ALIGN || state_q == STATE_TRACK);
 
@@ -1050,6 +1007,7 @@ module ilcm_ctrl #(
                 timer_q <= 13'(BIAS_CYCLES - 1);
             end else if (enter_inject) begin
                 timer_q <= 13'(INJECT_CYCLES - 1);
+                count_q <= count_value;
             end else if (enter_wake) begin
                 timer_q <= 13'(WAKE_CYCLES - 1);
             end else if (enter_align) begin
@@ -1058,7 +1016,7 @@ module ilcm_ctrl #(
                 timer_q <= 13'(LONG_CYCLES - 1);
                 edges_q <= 13'd0;
             end else if (enter_band || enter_fine || measure_end) begin
-                timer_q <= fine_return ? 13'(RETURN_CYCLES - 1) : 13'(SETTLE_CYCLES - 1);
+                timer_q <= 13'(SETTLE_CYCLES - 1);
                 if (!timed)
                     count_q <= count_value;
             end else if (state_q == STATE_BAND && count_end) begin
@@ -1094,28 +1052,8 @@ module ilcm_ctrl #(
 
     logic [ACC_BITS-1:0] good_acc_q;
     logic [3:0]          good_band_q;
-    logic [11:0]         hop_wait_q;
-    logic                hop_ready;
-    logic                hop_up;
-    logic                hop_down;
-    logic [ACC_BITS:0]   acc_hop_up;
-    logic [ACC_BITS:0]   acc_hop_down;
-    logic [9:0]          dac_code;
 
     localparam logic [FRAC_BITS-1:0] FRAC_MID = FRAC_BITS'(1) << (FRAC_BITS - 1);
-
-    assign dac_code     = acc[ACC_BITS-1 -: 10];
-    assign acc_hop_up   = {1'b0, acc} + {1'b0, step_bottom, {FRAC_BITS{1'b0}}};
-    assign acc_hop_down = {1'b0, acc} - {1'b0, step_top, {FRAC_BITS{1'b0}}};
-
-    // In the top eighth of the DAC the next faster band (index down) takes
-    // over, with the DAC lowered by the step measured at that code; in the
-    // bottom eighth the reverse.
-    assign hop_ready = decide && !ftl_decision && hop_en && hop_wait_q == 12'd0;
-    assign hop_down  = hop_ready && dac_code >= 10'(HOP_TOP) && band_q != 4'd0 && step_top != 10'd0
-                       && !acc_hop_down[ACC_BITS];
-    assign hop_up    = hop_ready && dac_code <= 10'(HOP_BOTTOM) && band_q != 4'd15 && step_bottom != 10'd0
-                       && !acc_hop_up[ACC_BITS];
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -1123,11 +1061,7 @@ module ilcm_ctrl #(
             band_q      <= 4'(RESET_BAND);
             good_acc_q  <= {10'(RESET_DAC), FRAC_BITS'(RESET_FRAC)};
             good_band_q <= 4'(RESET_BAND);
-            hop_wait_q  <= 12'd0;
         end else if (!hold) begin
-            if (hop_wait_q != 12'd0)
-                hop_wait_q <= hop_wait_q - 12'd1;
-
             if (restart) begin
                 good_acc_q  <= {dac_preset, frac_preset};
                 good_band_q <= band_preset;
@@ -1150,41 +1084,16 @@ module ilcm_ctrl #(
                 band_q <= good_band_q;
             end else if (state_q == STATE_BAND && count_end && !pick_q) begin
                 band_q <= (bit_q == 4'd0) ? band_other : (band_sar_next | (4'd1 << (bit_q - 4'd1)));
-            end else if (fine_return) begin
-                acc    <= {fine_result_q, FRAC_MID};
-                band_q <= fine_band_q;
-            end else if (measure_end) begin
-                case (fine_mode_q)
-                    FINE_VERIFY: begin
-                        acc <= {(band_q != 4'd0) ? 10'(HOP_TOP) : 10'(HOP_BOTTOM), {FRAC_BITS{1'b0}}};
-                    end
-                    FINE_TOP_SPAN: begin
-                        acc    <= {10'(DAC_MID), {FRAC_BITS{1'b0}}};
-                        band_q <= fine_band_q - 4'd1;
-                    end
-                    FINE_BOTTOM_SPAN: begin
-                        acc    <= {10'(DAC_MID), {FRAC_BITS{1'b0}}};
-                        band_q <= fine_band_q + 4'd1;
-                    end
-                    default: begin
-                        if (bit_q != 4'd0) begin
-                            acc <= {fine_sar_next | (10'd1 << (bit_q - 4'd1)), {FRAC_BITS{1'b0}}};
-                        end else if (fine_mode_q == FINE_SEARCH) begin
-                            acc <= {fine_sar_next, {FRAC_BITS{1'b0}}};
-                        end else begin
-                            acc    <= {10'(HOP_BOTTOM), {FRAC_BITS{1'b0}}};
-                            band_q <= fine_band_q;
-                        end
-                    end
-                endcase
-            end else if (hop_down) begin
-                acc        <= acc_hop_down[ACC_BITS-1:0];
-                band_q     <= band_q - 4'd1;
-                hop_wait_q <= 12'(HOP_HOLDOFF);
-            end else if (hop_up) begin
-                acc        <= acc_hop_up[ACC_BITS-1:0];
-                band_q     <= band_q + 4'd1;
-                hop_wait_q <= 12'(HOP_HOLDOFF);
+            end else if (fine_done) begin
+                acc[FRAC_BITS-1:0] <= FRAC_MID;
+            end else if (fine_move) begin
+                acc    <= {10'(DAC_MID), {FRAC_BITS{1'b0}}};
+                band_q <= fine_near_top ? band_q - 4'd1 : band_q + 4'd1;
+            end else if (measure_end && fine_mode_q == FINE_SEARCH) begin
+                if (bit_q != 4'd0)
+                    acc <= {fine_sar_next | (10'd1 << (bit_q - 4'd1)), {FRAC_BITS{1'b0}}};
+                else
+                    acc <= {fine_sar_next, {FRAC_BITS{1'b0}}};
             end else if (decide && ftl_en && ftl_decision) begin
                 if (early && acc != '0)
                     acc <= acc - 1'b1;

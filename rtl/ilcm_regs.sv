@@ -6,7 +6,7 @@
 
 module ilcm_regs #(
     parameter int FRAC_BITS           = 6,
-    parameter int RESET_CONTROL       = 'h00f8,
+    parameter int RESET_CONTROL       = 'h0078,
     parameter int RESET_BAND          = 8,
     parameter int RESET_DAC           = 512,
     parameter int RESET_FRAC          = 0,
@@ -17,9 +17,7 @@ module ilcm_regs #(
     parameter int RESET_SLIP_MARGIN   = 77,
     parameter int RESET_DIV_RELEASE   = 2,
     parameter int RESET_TRACK_CYCLE   = 0,
-    parameter int RESET_RELOCK_LIMIT  = 16,
-    parameter int RESET_STEP_TOP      = 0,
-    parameter int RESET_STEP_BOTTOM   = 0
+    parameter int RESET_RELOCK_LIMIT  = 16
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -38,7 +36,6 @@ module ilcm_regs #(
     output logic                 ftl_en,
     output logic                 skip_en,
     output logic                 slip_en,
-    output logic                 hop_en,
 
     // presets
     output logic [3:0]           band_preset,
@@ -52,8 +49,6 @@ module ilcm_regs #(
     output logic [7:0]           div_release,
     output logic [7:0]           track_cycle,
     output logic [7:0]           relock_limit,
-    output logic [9:0]           step_top,
-    output logic [9:0]           step_bottom,
 
     // status and live codes
     input  logic                 lock,
@@ -62,10 +57,6 @@ module ilcm_regs #(
     input  logic [3:0]           state,
     input  logic                 lost_event,
     input  logic                 recal_event,
-    input  logic                 step_top_write,
-    input  logic                 step_bottom_write,
-    input  logic [9:0]           step_top_value,
-    input  logic [9:0]           step_bottom_value,
     input  logic [3:0]           band_live,
     input  logic [9:0]           dac_live,
     input  logic [FRAC_BITS-1:0] frac_live,
@@ -90,8 +81,6 @@ module ilcm_regs #(
     localparam logic [4:0] ADDRESS_DIV_RELEASE  = 5'd10;
     localparam logic [4:0] ADDRESS_TRACK_CYCLE  = 5'd11;
     localparam logic [4:0] ADDRESS_RELOCK_LIMIT = 5'd12;
-    localparam logic [4:0] ADDRESS_STEP_TOP     = 5'd13;
-    localparam logic [4:0] ADDRESS_STEP_BOTTOM  = 5'd14;
     localparam logic [4:0] ADDRESS_BAND_LIVE    = 5'd16;
     localparam logic [4:0] ADDRESS_DAC_LIVE     = 5'd17;
     localparam logic [4:0] ADDRESS_FRAC_LIVE    = 5'd18;
@@ -102,7 +91,7 @@ module ilcm_regs #(
     // Writable registers
     //--------------------------------------------------------------------------
 
-    logic [7:1]           control_q;
+    logic [6:1]           control_q;
     logic                 restart_q;
     logic                 lost_q;
     logic                 recal_q;
@@ -117,8 +106,6 @@ module ilcm_regs #(
     logic [7:0]           div_release_q;
     logic [7:0]           track_cycle_q;
     logic [7:0]           relock_limit_q;
-    logic [9:0]           step_top_q;
-    logic [9:0]           step_bottom_q;
 
     logic write_status;
 
@@ -126,7 +113,7 @@ module ilcm_regs #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            control_q      <= 7'(RESET_CONTROL >> 1);
+            control_q      <= 6'(RESET_CONTROL >> 1);
             restart_q      <= 1'b0;
             band_q         <= 4'(RESET_BAND);
             dac_q          <= 10'(RESET_DAC);
@@ -139,14 +126,12 @@ module ilcm_regs #(
             div_release_q  <= 8'(RESET_DIV_RELEASE);
             track_cycle_q  <= 8'(RESET_TRACK_CYCLE);
             relock_limit_q <= 8'(RESET_RELOCK_LIMIT);
-            step_top_q     <= 10'(RESET_STEP_TOP);
-            step_bottom_q  <= 10'(RESET_STEP_BOTTOM);
         end else begin
             restart_q <= write && address == ADDRESS_CONTROL && write_data[0];
 
             if (write) begin
                 case (address)
-                    ADDRESS_CONTROL:      control_q      <= write_data[7:1];
+                    ADDRESS_CONTROL:      control_q      <= write_data[6:1];
                     ADDRESS_BAND:         band_q         <= write_data[3:0];
                     ADDRESS_DAC:          dac_q          <= write_data[9:0];
                     ADDRESS_FRAC:         frac_q         <= write_data[FRAC_BITS-1:0];
@@ -162,17 +147,6 @@ module ilcm_regs #(
                     end
                 endcase
             end
-
-            // The calibration's own figures win over a write on the same edge
-            if (step_top_write)
-                step_top_q <= step_top_value;
-            else if (write && address == ADDRESS_STEP_TOP)
-                step_top_q <= write_data[9:0];
-
-            if (step_bottom_write)
-                step_bottom_q <= step_bottom_value;
-            else if (write && address == ADDRESS_STEP_BOTTOM)
-                step_bottom_q <= write_data[9:0];
         end
     end
 
@@ -204,7 +178,7 @@ module ilcm_regs #(
     always_comb begin
         read_data = 16'd0;
         case (address)
-            ADDRESS_CONTROL:      read_data[7:1] = control_q;
+            ADDRESS_CONTROL:      read_data[6:1] = control_q;
             ADDRESS_STATUS:       read_data      = {4'd0, state, 3'd0, recal_q, ref_lost, cal_fail, lost_q, lock};
             ADDRESS_BAND:         read_data[3:0] = band_q;
             ADDRESS_DAC:          read_data[9:0] = dac_q;
@@ -217,8 +191,6 @@ module ilcm_regs #(
             ADDRESS_DIV_RELEASE:  read_data[7:0] = div_release_q;
             ADDRESS_TRACK_CYCLE:  read_data[7:0] = track_cycle_q;
             ADDRESS_RELOCK_LIMIT: read_data[7:0] = relock_limit_q;
-            ADDRESS_STEP_TOP:     read_data[9:0] = step_top_q;
-            ADDRESS_STEP_BOTTOM:  read_data[9:0] = step_bottom_q;
             ADDRESS_BAND_LIVE:    read_data[3:0] = band_live;
             ADDRESS_DAC_LIVE:     read_data[9:0] = dac_live;
             ADDRESS_FRAC_LIVE:    read_data[FRAC_BITS-1:0] = frac_live;
@@ -240,7 +212,6 @@ module ilcm_regs #(
     assign ftl_en       = control_q[4];
     assign skip_en      = control_q[5];
     assign slip_en      = control_q[6];
-    assign hop_en       = control_q[7];
 
     assign band_preset  = band_q;
     assign dac_preset   = dac_q;
@@ -253,7 +224,5 @@ module ilcm_regs #(
     assign div_release  = div_release_q;
     assign track_cycle  = track_cycle_q;
     assign relock_limit = relock_limit_q;
-    assign step_top     = step_top_q;
-    assign step_bottom  = step_bottom_q;
 
 endmodule

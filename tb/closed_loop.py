@@ -24,11 +24,11 @@ DTC_ENDS = (0, 1023)
 ADDRESS = {
     "control": 0, "status": 1, "band": 2, "dac": 3, "frac": 4, "dtc": 5, "wcode": 6, "lfsr": 7,
     "slip_codes": 8, "slip_margin": 9, "div_release": 10, "track_cycle": 11, "relock_limit": 12,
-    "step_top": 13, "step_bottom": 14, "band_live": 16, "dac_live": 17, "frac_live": 18, "dtc_live": 19, "count_live": 20,
+    "band_live": 16, "dac_live": 17, "frac_live": 18, "dtc_live": 19, "count_live": 20,
 }
 CONTROL_BITS = {"restart": 0, "standby": 1, "bringup": 2, "align_en": 3, "ftl_en": 4, "skip_en": 5,
-                "slip_en": 6, "hop_en": 7}
-LOOPS_ON = ("align_en", "ftl_en", "skip_en", "slip_en", "hop_en")
+                "slip_en": 6}
+LOOPS_ON = ("align_en", "ftl_en", "skip_en", "slip_en")
 STATES = ("BIAS", "BAND", "FINE", "INJECT", "ALIGN", "TRACK", "STANDBY", "WAKE", "CAL_FAIL")
 FRAC_BITS = 6
 
@@ -141,26 +141,27 @@ def tracking_code(params, band, temp_c):
     return float(np.interp(target_hz(params), frequency, codes))
 
 
-def ramp_profile(params, band, low_c, high_c, step_c=0.25, slew_share=0.85, cycles_per_lsb=1024,
-                 hop_margin=128):
-    """Temperature steps and the cycles that each takes, paced so that the FTL moves the DAC
-    at slew_share of its slew along the codes that tracking needs, band hops included.
-    Returns [(temperature, cycles)], the hops and the total."""
+def ramp_profile(params, band, low_c, high_c, step_c=0.25, slew_share=0.85, cycles_per_lsb=1024):
+    """Temperature steps in one band and the cycles that each takes, paced so that the FTL
+    moves the DAC at slew_share of its slew along the codes that tracking needs.
+    Returns [(temperature, cycles)], the lowest and highest of those codes, and the total."""
     temperatures = np.arange(low_c, high_c + step_c / 2, step_c)
     previous = tracking_code(params, band, low_c)
-    profile, hops = [], []
+    profile, codes = [], []
     for temp_c in temperatures:
         code = tracking_code(params, band, temp_c)
-        if code > 1023 - hop_margin and band > 0 or code < hop_margin and band < params.bands - 1:
-            band += -1 if code > 1023 - hop_margin else 1
-            hops.append((float(temp_c), band))
-            code = tracking_code(params, band, temp_c)
-            moved = 0.0
-        else:
-            moved = abs(code - previous)
+        codes.append(code)
+        profile.append((float(temp_c), max(1, math.ceil(abs(code - previous) * cycles_per_lsb / slew_share))))
         previous = code
-        profile.append((float(temp_c), max(1, math.ceil(moved * cycles_per_lsb / slew_share))))
-    return profile, hops, sum(cycles for _, cycles in profile)
+    return profile, (min(codes), max(codes)), sum(cycles for _, cycles in profile)
+
+
+def end_scaled(params, band, temp_c, margin_codes, end=1023):
+    """The set scaled so that tracking needs code end -+ margin_codes in band at temp_c."""
+    from model import laws
+    code = end - margin_codes if end == 1023 else end + margin_codes
+    factor = target_hz(params) / float(laws.dac_frequency(params, band, code, temp_c))
+    return scaled(params, factor, f"band {band} on 32 x f_ref at code {code}, {temp_c:+.0f} C")
 
 
 def relock_step(params, margin=1.5, base_c=27.0, low_c=-40.0, high_c=105.0, step_c=0.5):
@@ -428,6 +429,7 @@ class History:
         self.dtc_high = 0
         self.cal_fail = False
         self.bands = set()
+        self.hops = []
         self.lock_df_hz = lock_df_hz
         self.previous = None
 
@@ -451,6 +453,8 @@ class History:
             self.dtc_high = max(self.dtc_high, cycle.dtc)
         self.cal_fail |= bool(cycle.cal_fail) or cycle.state == "CAL_FAIL"
         self.bands.add(cycle.band)
+        if previous is not None and previous.state == cycle.state == "TRACK" and cycle.band != previous.band:
+            self.hops.append(cycle.index)
         self.previous = cycle
 
     def entered(self, state, after=0):
@@ -467,21 +471,6 @@ def band_truth(params, temp_c, dac):
     """Free-running frequency of every band at one DAC code."""
     from model import laws
     return np.array([float(laws.dac_frequency(params, band, dac, temp_c)) for band in range(params.bands)])
-
-
-def hop_errors(params, temp_c, band, step_top, step_bottom, top=896, bottom=127):
-    """Frequency jump (Hz) of a hop from each end of the DAC with the measured steps, or None
-    where a step is 0 or the band has no neighbour on that side."""
-    from model import laws
-    errors = []
-    for step, code, neighbour, sign in ((step_top, top, band - 1, -1), (step_bottom, bottom, band + 1, 1)):
-        if step == 0 or not 0 <= neighbour < params.bands or not 0 <= code + sign * step <= 1023:
-            errors.append(None)
-            continue
-        before = float(laws.dac_frequency(params, band, code, temp_c))
-        after = float(laws.dac_frequency(params, neighbour, code + sign * step, temp_c))
-        errors.append(after - before)
-    return tuple(errors)
 
 
 def shifted_plant(params, temp_c, seed, counts):

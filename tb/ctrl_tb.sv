@@ -320,17 +320,48 @@ module ctrl_tb;
         check(dut.dtc_code == preset_dtc - 38, "align runs with ftl_en low");
     endtask
 
-    // Accumulator saturates at full scale
-    task automatic test_saturation();
+    // An FTL code at a DAC end recalibrates
+    task automatic test_dac_end();
+        bit reached;
+
         defaults();
-        preset_dac  = 10'd1023;
+        preset_dac  = 10'd1022;
         preset_frac = '1;
         align_en    = 1'b0;
+        reset_dut();
+        early   = 1'b0;
+        reached = 1'b0;
+        repeat (40) begin
+            @(posedge clk);
+            #1;
+            reached |= dac == 10'd1023;
+        end
+        check(reached, "the FTL reaches code 1023");
+        check(dut.state_q == 4'd1 && dac == preset_dac, "code 1023 enters BAND at the dac register");
+        check(dut.registers.recal_q && !dut.registers.lost_q, "recalibrated bit set, lost bit clear without lock");
+
+        defaults();
+        preset_dac = 10'd1;
+        align_en   = 1'b0;
+        reset_dut();
+        early   = 1'b1;
+        reached = 1'b0;
+        repeat (40) begin
+            @(posedge clk);
+            #1;
+            reached |= dac == 10'd0;
+        end
+        check(reached, "the FTL reaches code 0");
+        check(dut.state_q == 4'd1, "code 0 enters BAND");
+
+        defaults();
+        preset_dac = 10'd1023;
+        ftl_en     = 1'b0;
         reset_dut();
         early = 1'b0;
         repeat (40) @(posedge clk);
         #1;
-        check(dac == 10'd1023 && dut.acc == '1, "accumulator holds at full scale");
+        check(dut.state_q == 4'd5 && dac == 10'd1023, "a preset code at the end stays in TRACK with ftl_en low");
     endtask
 
     // div_rst falls on the falling edge after active edge P
@@ -411,7 +442,7 @@ module ctrl_tb;
         test_track_start();
         test_skip_window();
         test_enables();
-        test_saturation();
+        test_dac_end();
         test_div_release();
         test_slip_low();
         test_slip_high();

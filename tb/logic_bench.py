@@ -22,7 +22,7 @@ from closed_loop import BenchError, read_summary  # noqa: E402
 
 CASES = ("cold_start_tt", "band_search", "cal_fail", "reference_loss", "temperature_ramp_slow",
          "temperature_ramp_fast", "standby_wake", "wake_order", "div_reset_low", "div_reset_high", "dtc_ends",
-         "half_rate", "relock_recalibrates")
+         "half_rate", "relock_recalibrates", "dac_end_recalibrates")
 RTL = ("rtl/ilcm_ctrl.sv", "rtl/ilcm_regs.sv", "rtl/ilcm_watchdog.sv")
 
 

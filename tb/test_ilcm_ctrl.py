@@ -19,7 +19,7 @@ SUMMARY = Path(os.environ.get("ILCM_CHECKS", "checks.txt"))
 # ------------------------------------------------------------------------------
 SETUP_CYCLES = 24            # register writes after reset
 BAND_CYCLES = 9000           # band search: four short counts, one long, settling
-CALIBRATION_CYCLES = 160000  # band search, DAC search, check and both hop steps
+CALIBRATION_CYCLES = 80000   # band search, DAC search and its check
 LOCK_CYCLES = 60000          # from TRACK to lock
 HOLD_CYCLES = 6000           # held in lock before and after each event
 STANDBY_CYCLES = 1250        # 10 us of standby
@@ -33,10 +33,12 @@ HALF_CYCLES = 30000          # oscillator near 32.5 x f_ref
 END_CYCLES = 30000           # DTC started near an end
 PROBE_CYCLES = 400           # div edge probe
 STEADY_CYCLES = 1000         # TRACK after ALIGN in which the DTC must stay put
+END_MARGIN = 24              # DAC codes from the end at the start of the DAC end case
+END_RAMP_C = (27.0, 105.0)   # its ramp
+END_DF_HZ = 0.5e6            # shortfall of code 1023 at which that ramp stops
 
 LOCK_DF_HZ = 1e6             # largest offset while lock is shown
 FINE_DF_HZ = 4e6             # largest offset that FINE hands over
-HOP_DF_HZ = 3e6              # largest jump of a hop with the measured steps
 DTC_DEAD = (0, 1023)
 STEADY_CODES = 40            # DTC span allowed right after ALIGN
 DIV_HALF = 8                 # ck cycles in half a period of div
@@ -76,6 +78,7 @@ class Case:
             return
         self.finished = True
         self.check(self.loop.bad_band == 0, f"band pins not a thermometer code in {self.loop.bad_band} cycles")
+        self.check(not self.history.hops, f"band hopped in TRACK at cycles {self.history.hops[:4]}")
         self.check(self.history.lock_good(),
                    f"lock declared at {self.history.lock_df_worst / 1e6:+.2f} MHz (cycle {self.history.lock_df_cycle}),"
                    f" over {LOCK_DF_HZ / 1e6:.0f} MHz")
@@ -143,25 +146,12 @@ def fine_handover(case):
     return entered[0] if entered else None
 
 
-async def check_hop_steps(case, temp_c):
-    """The hop steps written at the end of FINE, against the plant's own law."""
-    band = case.loop.last.band
-    top = await case.loop.read("step_top")
-    bottom = await case.loop.read("step_bottom")
-    errors = bench.hop_errors(case.plant.params, temp_c, band, top, bottom)
-    for name, step, error, exists in (("top", top, errors[0], band > 0), ("bottom", bottom, errors[1], band < 15)):
-        if exists:
-            case.check(error is not None and abs(error) <= HOP_DF_HZ,
-                       f"{name} hop step {step} from band {band} jumps "
-                       f"{'nothing' if error is None else f'{error / 1e6:+.2f} MHz'}, within {HOP_DF_HZ / 1e6:.0f} MHz")
-
-
-async def locked_start(case, temp_c, relock_limit=16, df_hz=0.0):
-    """A bring-up start at codes found from the plant's law, then standby and wake so that
-    ALIGN finds the edge. Returns the cycles that lock took after the wake, or None."""
+async def locked_start(case, temp_c, relock_limit=16, df_hz=0.0, codes=None):
+    """A bring-up start at codes found from the plant's law (or at codes), then standby and
+    wake so that ALIGN finds the edge. Returns the cycles that lock took after the wake, or None."""
     loop = case.loop
     await case.start(relock_limit)
-    band, dac = bench.codes_for(case.plant.params, temp_c, bench.target_hz(case.plant.params) + df_hz)
+    band, dac = codes or bench.codes_for(case.plant.params, temp_c, bench.target_hz(case.plant.params) + df_hz)
     loop.bringup(band, dac, 512)
     await loop.run(8)
     loop.control(bringup=True, standby=True)
@@ -211,7 +201,6 @@ async def cold_start_tt(dut, box):
     case.check("df" in handover and abs(handover["df"]) <= FINE_DF_HZ,
                f"FINE hands over {handover.get('df', math.nan) / 1e6:+.2f} MHz, within {FINE_DF_HZ / 1e6:.0f} MHz")
     case.check(locked_at is not None, f"lock within {CALIBRATION_CYCLES + LOCK_CYCLES} cycles")
-    await check_hop_steps(case, 27.0)
     if locked_at is not None:
         falls = len(case.history.lock_falls)
         await case.loop.run(HOLD_CYCLES)
@@ -346,12 +335,13 @@ async def temperature_ramp(dut, box, corner):
     locked_at = await cold_start(case)
     if not case.check(locked_at is not None, "lock after a cold calibration at -40 C"):
         return
-    await check_hop_steps(case, -40.0)
     await loop.run(HOLD_CYCLES)
-    profile, hops, cycles = bench.ramp_profile(params, loop.last.band, -40.0, 105.0)
-    dut._log.info(f"{name}: ramp of {cycles} cycles from band {loop.last.band}, hops expected at {hops}")
+    band = loop.last.band
+    profile, (low, high), cycles = bench.ramp_profile(params, band, -40.0, 105.0)
+    dut._log.info(f"{name}: ramp of {cycles} cycles in band {band}, DAC codes {low:.0f} to {high:.0f}")
     if not case.check(cycles <= RAMP_LIMIT, f"ramp of {cycles} cycles within the bench's {RAMP_LIMIT}"):
         return
+    case.check(0 < low and high < 1023, f"band {band} holds the ramp on the DAC, codes {low:.0f} to {high:.0f}")
     falls = len(case.history.lock_falls)
     bands = set()
     case.loop.watchers.append(lambda cycle: bands.add(cycle.band))
@@ -361,9 +351,10 @@ async def temperature_ramp(dut, box, corner):
     await loop.run(HOLD_CYCLES)
     case.check(len(case.history.lock_falls) == falls and loop.last.lock,
                f"no loss of lock over the ramp, {len(case.history.lock_falls) - falls} losses")
+    case.check(bands == {band}, f"no hop over the ramp, bands {sorted(bands)}")
     case.check(not case.history.cal_fail, "no CAL_FAIL")
     case.check(not case.history.entered("BAND", after=locked_at), "no recalibration over the ramp")
-    dut._log.info(f"{name}: bands {sorted(bands)} over the ramp")
+    dut._log.info(f"{name}: bands {sorted(bands)} over the ramp, DAC {loop.last.dac} at the end")
 
 
 @framed
@@ -502,7 +493,7 @@ async def dtc_ends(dut, box):
     probe = box["case"] = Case(dut, "dtc_ends", base, seed=31)
     await probe.start()
     band, dac = bench.codes_for(base, 27.0, bench.target_hz(base))
-    probe.loop.control(bringup=True, align_en=False, ftl_en=False, skip_en=False, slip_en=False, hop_en=False)
+    probe.loop.control(bringup=True, align_en=False, ftl_en=False, skip_en=False, slip_en=False)
     probe.loop.bringup(band, dac, 512)
     edges = []
     probe.loop.watchers.append(lambda cycle: edges.append(cycle.div_edge_s))
@@ -578,3 +569,55 @@ async def relock_recalibrates(dut, box):
     case.check(not case.history.cal_fail, "no CAL_FAIL")
     status = await loop.read("status")
     case.check(status & 0x10, f"status {status:#06x} records the recalibration")
+
+
+@framed
+async def dac_end_recalibrates(dut, box):
+    """A warming ramp that carries the FTL to the top of the DAC: recalibration, not a hop."""
+    from model import laws
+    base = bench.load_params("tt")
+    start_c, end_c = END_RAMP_C
+    band, _ = bench.codes_for(base, start_c, bench.target_hz(base))
+    params = bench.end_scaled(base, band, start_c, END_MARGIN)
+    case = box["case"] = Case(dut, "dac_end_recalibrates", params, temp_c=start_c, seed=43)
+    loop = case.loop
+    needed = float(laws.dac_frequency(params, band, 1023, end_c)) - bench.target_hz(params)
+    if not case.check(needed < 0, f"code 1023 of band {band} at {end_c:+.0f} C is {needed / 1e6:+.2f} MHz,"
+                                  " below 32 x f_ref"):
+        return
+    if not case.check(await locked_start(case, start_c, codes=(band, 1023 - END_MARGIN)) is not None,
+                      "lock before the ramp"):
+        return
+    await loop.run(HOLD_CYCLES // 2)
+    profile, _, _ = bench.ramp_profile(params, band, start_c, end_c)
+    ramp_at = loop.cycles
+    top = Watch(lambda cycle: cycle.state == "TRACK" and cycle.dac == 1023)
+    injected = Watch(lambda cycle: cycle.state in ("BAND", "FINE") and cycle.inj_en)
+    loop.watchers += [top, injected]
+    # The ramp stops once code 1023 falls END_DF_HZ short, and the FTL then climbs to the end
+    for temp_c, steps in profile:
+        case.plant.set_temperature(temp_c)
+        await loop.run(steps, stop=lambda cycle: cycle.state == "BAND")
+        short = float(laws.dac_frequency(params, band, 1023, temp_c)) - bench.target_hz(params)
+        if loop.last.state == "BAND" or short < -END_DF_HZ:
+            break
+    if loop.last.state != "BAND":
+        await loop.run(END_CYCLES, stop=lambda cycle: cycle.state == "BAND")
+    band_at = case.history.entered("BAND", after=ramp_at)
+    if not case.check(band_at, f"BAND reruns within the ramp and {END_CYCLES} cycles"):
+        return
+    dut._log.info(f"dac_end_recalibrates: code 1023 at cycle {top.first}, BAND at {band_at[0]},"
+                  f" {case.plant.temp_c:+.2f} C")
+    falls = [index for index in case.history.lock_falls if index >= ramp_at]
+    case.check(top.first is not None and band_at[0] - top.first <= 2,
+               f"BAND follows code 1023 at once ({top.first} and {band_at[0]})")
+    case.check(falls and falls[0] >= band_at[0], f"lock held until the DAC end, first loss at {falls[:1]}")
+    await loop.run(RECAL_CYCLES, stop=lambda cycle: cycle.lock)
+    case.check(case.history.entered("FINE", after=band_at[0]), "FINE reruns")
+    case.check(injected.count == 0, f"injection on in {injected.count} cycles of BAND and FINE")
+    case.check(loop.last.lock, f"lock within {RECAL_CYCLES} cycles of the recalibration")
+    case.check(loop.last.band < band and 64 < loop.last.dac < 1023 - 64,
+               f"band {loop.last.band} DAC {loop.last.dac} after the recalibration, from band {band}")
+    case.check(not case.history.cal_fail, "no CAL_FAIL")
+    status = await loop.read("status")
+    case.check(status & 0x12 == 0x12, f"status {status:#06x} records the loss of lock and the recalibration")

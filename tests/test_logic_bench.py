@@ -157,19 +157,37 @@ def test_tracking_code_finds_the_crossing(params):
     assert bench.tracking_code(params, band, 37.0) > bench.tracking_code(params, band, 27.0)
 
 
-def test_ramp_profile_paces_and_hops(params):
-    profile, hops, total = bench.ramp_profile(params, 9, -40.0, 105.0)
+def test_ramp_profile_paces_in_one_band(params):
+    band, _ = bench.codes_for(params, -40.0, bench.target_hz(params))
+    profile, (low, high), total = bench.ramp_profile(params, band, -40.0, 105.0)
     temperatures = [temp for temp, _ in profile]
     assert temperatures[0] == -40.0 and temperatures[-1] == pytest.approx(105.0)
     assert all(later > earlier for earlier, later in zip(temperatures, temperatures[1:]))
     assert total == sum(cycles for _, cycles in profile)
-    # the oscillator slows as it warms, so tracking climbs the DAC and hops to faster bands
-    assert hops and all(band < 9 for _, band in hops)
-    assert [band for _, band in hops] == sorted((band for _, band in hops), reverse=True)
-    _, _, quick = bench.ramp_profile(params, 9, -40.0, 105.0, slew_share=1.0)
+    # the oscillator slows as it warms, so tracking climbs the DAC in its own band
+    assert low == pytest.approx(bench.tracking_code(params, band, -40.0))
+    assert high == pytest.approx(bench.tracking_code(params, band, 105.0))
+    assert 0 < low < high < 1023
+    _, _, quick = bench.ramp_profile(params, band, -40.0, 105.0, slew_share=1.0)
     assert quick < total
-    # one code of drift each step takes 1024 cycles at the full slew
-    assert total > 100 * 1024
+    # one code at 85 % of the slew takes 1024 / 0.85 cycles
+    assert total == pytest.approx((high - low) * 1024 / 0.85, rel=0.02)
+
+
+def test_ramp_profile_reports_a_band_that_runs_off_the_dac(params):
+    band, _ = bench.codes_for(params, -40.0, bench.target_hz(params))
+    moved = bench.end_scaled(params, band, -40.0, 20)
+    _, (low, high), _ = bench.ramp_profile(moved, band, -40.0, 105.0)
+    assert low == pytest.approx(1003, abs=0.5) and high == 1023
+
+
+@pytest.mark.parametrize("margin", [24, 60])
+def test_end_scaled_puts_the_target_near_the_top(params, margin):
+    band, _ = bench.codes_for(params, 27.0, bench.target_hz(params))
+    moved = bench.end_scaled(params, band, 27.0, margin)
+    assert bench.tracking_code(moved, band, 27.0) == pytest.approx(1023 - margin, abs=0.5)
+    bottom = bench.end_scaled(params, band, 27.0, margin, end=0)
+    assert bench.tracking_code(bottom, band, 27.0) == pytest.approx(margin, abs=0.5)
 
 
 def relock_offset(params, start_c, end_c):

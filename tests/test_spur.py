@@ -85,6 +85,29 @@ def test_a_carrier_off_the_reference_grid_fails():
         spur_bench.spur_dbc(time, value, 0.0, PERIODS, carrier=2.01e9)
 
 
+@pytest.mark.parametrize("low, high, worst", [(2.0, 0.5, 6.02), (0.5, 2.0, 6.02), (1.5, 0.01, 3.52),
+                                               (0.01, 1.5, 3.52)])
+def test_a_carrier_below_another_line_is_a_spur_above_0_dbc(low, high, worst):
+    time, value = tones(low, high)
+    found, lower, upper = spur_bench.spur_dbc(time, value, 0.0, PERIODS)
+    assert found == pytest.approx(worst, abs=0.05)
+    assert lower == pytest.approx(20 * np.log10(low), abs=0.05)
+    assert upper == pytest.approx(20 * np.log10(high), abs=0.05)
+
+
+def test_a_line_off_the_sidebands_above_the_carrier_is_the_spur():
+    time, value = tones(0.01, 0.01)
+    value = value + 3.0 * np.sin(2 * np.pi * (F_LANE + 2 * F_REF) * time)
+    found, lower, upper = spur_bench.spur_dbc(time, value, 0.0, PERIODS)
+    assert found == pytest.approx(20 * np.log10(3.0), abs=0.05)
+    assert lower == pytest.approx(-40.0, abs=0.05) and upper == pytest.approx(-40.0, abs=0.05)
+
+
+def test_a_carrier_just_above_its_sidebands_stays_below_0_dbc():
+    time, value = tones(0.9, 0.45)
+    assert spur_bench.spur_dbc(time, value, 0.0, PERIODS)[0] == pytest.approx(20 * np.log10(0.9), abs=0.05)
+
+
 def test_a_missing_carrier_fails():
     time = np.arange(0.0, 6 * T_REF, 0.5e-12)
     value = np.sin(2 * np.pi * (F_LANE + F_REF) * time)

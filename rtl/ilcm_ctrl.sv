@@ -67,8 +67,8 @@ module ilcm_ctrl #(
     localparam int LONG_TARGET    = 1024;
     localparam int COUNT_LIMIT    = 1;
 
-    // The DAC search is timed, not counted: 1024 cnt periods in
-    // ref cycles resolve about 1 MHz where a 4096-cycle count resolves 3.9 MHz.
+    // The DAC search is timed, not counted: 1024 cnt periods in ref cycles
+    // resolve about 1 MHz where a 4096-cycle count resolves 3.9 MHz.
     localparam int SPAN_EDGES     = 1024;
     localparam int SPAN_TARGET    = 4096;
     localparam int SPAN_LIMIT     = 8191;

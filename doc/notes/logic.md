@@ -4,8 +4,8 @@
 
 ilcm_ctrl (rtl/ilcm_ctrl.sv) is the whole control of the IP. It is clocked by the 125 MHz reference (ref) and holds
 the start-up sequencer, the band and DAC search, the alignment of div to the reference, the align loop on the DTC,
-the frequency-tracking accumulator (FTL) on the rdac, the skip LFSR, the slip rules, the band hop, lock and
-loss-of-lock detection and the register block (rtl/ilcm_regs.sv). A watchdog clocked by cnt (rtl/ilcm_watchdog.sv)
+the frequency-tracking accumulator (FTL) on the rdac, the skip LFSR, the slip rules, lock and loss-of-lock
+detection and the register block (rtl/ilcm_regs.sv). A watchdog clocked by cnt (rtl/ilcm_watchdog.sv)
 clears lock when the reference stops.
 
 Three clocks are in use. The register block, the reset synchroniser, the watchdog's reference counter and the clock
@@ -49,7 +49,7 @@ addresses.
 
 | address | name | access | reset | function |
 |---|---|---|---|---|
-| 0 | control | rw | 0x00f8 | bit 0 restart (write 1, reads 0), 1 standby, 2 bringup, 3 align_en, 4 ftl_en, 5 skip_en, 6 slip_en, 7 hop_en |
+| 0 | control | rw | 0x0078 | bit 0 restart (write 1, reads 0), 1 standby, 2 bringup, 3 align_en, 4 ftl_en, 5 skip_en, 6 slip_en |
 | 1 | status | ro, w1c | 0 | bit 0 lock, 1 lost (sticky), 2 cal_fail, 3 ref_lost (watchdog), 4 recalibrated (sticky), 11:8 state |
 | 2 | band | rw | 8 | band index of a bring-up, and the last good band after a restart |
 | 3 | dac | rw | 512 | DAC code of BAND (its mid-frequency code) and of a bring-up |
@@ -62,8 +62,6 @@ addresses.
 | 10 | div_release | rw | 2 | bring-up cycle on which div_rst is released |
 | 11 | track_cycle | rw | 0 | first bring-up cycle whose decision is used and whose pulse may be skipped |
 | 12 | relock_limit | rw | 16 | time without lock before recalibration, in units of 4096 cycles, 0 never |
-| 13 | step_top | rw | 0 | DAC step of a hop from code 896 to the next faster band, written at the end of FINE, 0 disables that hop |
-| 14 | step_bottom | rw | 0 | DAC step of a hop from code 127 to the next slower band, likewise |
 | 16 | band_live | ro | | band index |
 | 17 | dac_live | ro | | DAC code |
 | 18 | frac_live | ro | | FTL fraction |
@@ -83,7 +81,7 @@ The sequencer steps through the states below. Codes are held in registers and su
 | FINE | DAC search, its check and the band step (section 5) | to INJECT, or to CAL_FAIL when the check fails |
 | INJECT | injection on | 16 cycles, to ALIGN |
 | ALIGN | div reset and released, DTC sweep (section 6) | rising edge found, to TRACK |
-| TRACK | align loop, FTL, skip, slips, hop, lock detection (sections 7 and 8) | loss of lock to ALIGN, relock time to BAND, standby |
+| TRACK | align loop, FTL, skip, slips, lock detection (sections 7 and 8) | loss of lock to ALIGN, relock time or a DAC end to BAND, standby |
 | STANDBY | en low, injection off, div_rst high, codes kept, gated clock stopped | standby bit cleared, to WAKE |
 | WAKE | injection on at once, en one cycle later | 16 cycles, to ALIGN |
 | CAL_FAIL | last good codes, injection on, status bit set | restart by register |
@@ -106,22 +104,14 @@ count being taken four times. A tie keeps the band of the long count.
 FINE decides the ten DAC bits from the most significant with timed windows rather than counts. The logic waits for a
 cnt edge and counts the ref cycles over the next 1024 cnt periods (the span), which is 4096 cycles at 32 × f_ref. One
 ref cycle of span is 0.024 %, about 1 MHz, where one count of a 4096-cycle window is 3.9 MHz. A bit is kept while the
-span is 4096 or more, since a higher code is faster. FINE then counts once more at the result over 4096 cycles. A
+span is 4096 or more, since a higher code is faster.
+
+A result within 64 codes of a DAC end (END_GUARD) would leave the FTL too little range for the drift that it must
+follow, so FINE moves once to the neighbouring band on that side (index − 1 near the top) and searches again from
+code 512. The second result is kept wherever it lies. FINE then counts once more at the result over 4096 cycles. A
 check count more than one edge from 1024 means that no code brackets 32 × f_ref, and the sequencer goes to CAL_FAIL.
-
-Otherwise FINE measures the DAC step of each band hop where the hop happens (section 7.4). It sets code 896 in the
-calibrated band and times it, then searches the ten bits of the next faster band for the code with the same span.
-The top step is 896 less that code. The bottom step comes the same way from code 127 and the next slower band. A
-search that ends at a DAC end, and a band with no neighbour on that side, writes a step of 0, which disables that hop.
-
-FINE finally sets its own band and code again and waits 128 cycles (1 µs) before INJECT. The last hop search leaves
-the oscillator a band away, and the band and vtune RCs (92 ns each on the tt set) must settle before injection starts.
-The FTL then starts from FINE's result with its fraction at one half. A cold calibration takes about 144,000 cycles
-(1.15 ms).
-
-The step has to be measured at the hop's own code because the varactor compresses the top of the DAC. On the
-model's first tt set the step between two bands is about 240 codes near mid-range but about 350 codes from code 896,
-so a hop with one mid-range step would jump 25 to 37 MHz (section 13).
+Otherwise INJECT follows at once, and the FTL starts from FINE's result with its fraction at one half. A cold
+calibration takes about 54,000 cycles (0.43 ms), and about 100,000 with the move.
 
 ## 6 Alignment
 
@@ -171,12 +161,14 @@ code within slip_margin of 1023 issues 15 slips, one cycle high and one low, whi
 edges after the last one, because the decision sampled one edge after a slip still saw the old div edge and tspc16
 may act a cycle late.
 
-### 7.4 Band hop
+### 7.4 DAC ends
 
-With hop_en set, a DAC code of 896 or more (the top eighth) moves to the next faster band (index − 1) and lowers the
-accumulator by step_top, and a code of 127 or less moves to the next slower band and raises it by step_bottom. A hop
-is made on an ordinary decision cycle, never with an FTL step, and no second hop follows within 4095 cycles. A step
-of 0 disables its hop.
+TRACK never changes the band. The tank's band switch settles in well under a nanosecond (section 12.6), while an
+rdac step of one band's worth of codes leaves vtune tens of millivolts short after 700 ns, so a hop would spend
+about 90 reference cycles tens of megahertz off and lose lock. The varactor's span holds a band step plus twice the
+drift instead. With ftl_en set, an FTL code of 0 or 1023 in TRACK is taken as a loss of lock that recalibrates:
+BAND and FINE run again with injection off, the recalibrated bit is set, and the lost bit is set when lock was
+shown.
 
 ## 8 Lock and loss of lock
 
@@ -201,6 +193,7 @@ to ALIGN.
 | runaway | 64 align decisions in a row of the same sign |
 | count miss | a 4096-cycle count more than 1 from 1024 |
 | reference loss | the watchdog's flag, seen in the ref domain when the reference returns |
+| DAC end | an FTL code of 0 or 1023, which recalibrates instead (section 7.4) |
 
 The watchdog counts cnt periods in which a 4-bit Gray count of ref edges, taken through two cnt registers, has not
 changed. After 4 such periods it sets ref_lost, which clears the lock pin at once, and it clears ref_lost after 4
@@ -240,8 +233,8 @@ restart set. Lock detection runs as in any TRACK. This is the start that the tra
 benches/loop_logic.sv wraps ilcm_ctrl with only the ports that a deck needs, and starts it with a bring-up from its
 parameters, which become the register block's reset values. It releases its own reset 1 ps into the run, so ref
 rising edges 0 and 1 are held and cycle 0 is ref rising edge 2. ref must start low. cnt is tied low and the register
-port is idle, so the watchdog never fires and lock is never declared, and relock_limit and band_step are 0, so the
-logic neither recalibrates nor hops. The parameters are listed below with their defaults.
+port is idle, so the watchdog never fires and lock is never declared, and relock_limit is 0, so the relock timer
+never recalibrates. A run of tens of cycles cannot carry the FTL to a DAC end. The parameters are listed below with their defaults.
 
 | parameter | default | sets |
 |---|---|---|
@@ -255,7 +248,7 @@ logic neither recalibrates nor hops. The parameters are listed below with their 
 | SLIP_CODES | 770 | slip_codes register |
 | SLIP_MARGIN | 77 | slip_margin register |
 | TRACK_CYCLE | 0 | track_cycle register |
-| ALIGN_EN, FTL_EN, SKIP_EN, SLIP_EN | 1 | the control register's enables (hop_en is 0) |
+| ALIGN_EN, FTL_EN, SKIP_EN, SLIP_EN | 1 | the control register's enables |
 | TRACE | "logic_trace.txt" | trace file, relative to the run folder |
 
 The bring-up through the register block gives the same trace and the same pins, from the first ref edge on, as the
@@ -308,7 +301,7 @@ The logic is checked by the benches below.
 
 | bench | command | checks |
 |---|---|---|
-| unit testbench | make rtl-test (tb/ctrl_tb.sv) | skip slots against its own LFSR model, align and FTL signs on seeded random decisions, DTC pins moving only on falling edges, enables, saturation, div_rst release, both slip rules, reset values and the bring-up start through the register port |
+| unit testbench | make rtl-test (tb/ctrl_tb.sv) | skip slots against its own LFSR model, align and FTL signs on seeded random decisions, DTC pins moving only on falling edges, enables, recalibration at both DAC ends, div_rst release, both slip rules, reset values and the bring-up start through the register port |
 | reset test | make reset-test (tb/reset_test.sv) | every output bit of ilcm_ctrl (product reset values) and of the loop wrapper, and every register address, with the clock stopped in reset, with it running in reset and for 64 cycles after release, inputs unknown in reset; prints reset_unknowns |
 | cocotb bench | make cocotb (tb/, around model/plant.py) | the cases of section 12.2; prints each failed check |
 | logic bench | make logic (tb/logic_bench.py), the bench logic of signoff/ilcm.toml | runs the reset test and the cocotb bench, prints failures and reset_unknowns |
@@ -321,23 +314,24 @@ written from each plant's DTC table, as software would from the DTC's characteri
 
 ### 12.2 Cases
 
-The cocotb cases are listed below. Every case also checks that the band pins hold a thermometer code, that lock is
-never declared with the oscillator more than 1 MHz from 32 × f_ref, that lock is never shown with the DTC at an end,
-and that a case which ends in lock ends within 1 MHz.
+The cocotb cases are listed below. Every case also checks that the band pins hold a thermometer code, that the band
+never changes from one TRACK cycle to the next, that lock is never declared with the oscillator more than 1 MHz from
+32 × f_ref, that lock is never shown with the DTC at an end, and that a case which ends in lock ends within 1 MHz.
 
 | case | plant | checks |
 |---|---|---|
-| cold_start_tt | tt, 27 °C | BIAS, BAND, FINE, INJECT, ALIGN, TRACK in order; FINE hands over within 4 MHz (last INJECT cycle); a hop with each measured step jumps 3 MHz or less on the plant's law; lock within 220,000 cycles and held 6000 cycles; no CAL_FAIL |
+| cold_start_tt | tt, 27 °C | BIAS, BAND, FINE, INJECT, ALIGN, TRACK in order; FINE hands over within 4 MHz (last INJECT cycle); lock within 140,000 cycles and held 6000 cycles; no CAL_FAIL |
 | band_search | tt, slow and fast, each at −40 and 105 °C | FINE entered within the five counts; the band is one of the two about 32 × f_ref at the DAC's start code, and the nearer one unless the two lie within 19.5 MHz of each other |
 | cal_fail | tt with every code 2 % below, then 2 % above 32 × f_ref | CAL_FAIL and its pin and status bit; injection and en on at the last good codes; no lock; a restart by register leaves CAL_FAIL |
 | reference_loss | tt | +300 ppm reference step: no CAL_FAIL, lock shown, the FTL takes the offset within 1 MHz; then 2 µs without reference edges: lock cleared within 40 cycles; back at a random phase: ALIGN reruns, lock returns, no CAL_FAIL, lost bit set |
-| temperature_ramp_slow, temperature_ramp_fast | slow and fast | cold calibration and lock at −40 °C, hop steps within 3 MHz, then a ramp to 105 °C paced at 85 % of the FTL's slew along the DAC codes that tracking needs: no loss of lock, no CAL_FAIL, no recalibration |
+| temperature_ramp_slow, temperature_ramp_fast | slow and fast | cold calibration and lock at −40 °C, the codes that tracking needs in that band clear of both DAC ends, then a ramp to 105 °C paced at 85 % of the FTL's slew along them: no loss of lock, no hop, no CAL_FAIL, no recalibration |
 | standby_wake | tt | 10 µs of standby: en low, codes kept, lock low, no gated clock edge; WAKE, ALIGN, lock again, no recalibration |
 | wake_order | tt | out of standby inj_en rises one cycle before en |
 | div_reset_low, div_reset_high | tt, and tt with div's rising edges 8 ck cycles (half a reference period) later after each release (div leaving reset high) | from +2 MHz through WAKE: the first 1000 cycles of TRACK after ALIGN with no slip and the DTC within 40 codes; lock (so the FTL cancelled the offset); a steady DTC and the offset within 1 MHz at the end |
 | dtc_ends | fast, with div's start moved by whole ck cycles and its latency by the rest, so that the edge lies 0, 10 and 25 ps inside each DTC end, at residues of ±7.8 MHz | from a bring-up at that code: the DTC never at code 0 or 1023 in TRACK after the first slip |
 | half_rate | tt, codes for 32.5 × f_ref | no lock in 30,000 cycles; the window count near 1040 |
 | relock_recalibrates | tt, standby, then the shortest temperature step that leaves the held codes 1.5 times beyond the set's lock range (18 to 105 °C on the tt set) | no lock within the relock time (set to 4 × 4096 cycles), then BAND and FINE with injection off, lock, no CAL_FAIL, recalibrated bit set |
+| dac_end_recalibrates | tt scaled so that the band found at 27 °C needs code 999 there, then a warming ramp as in the temperature ramps, stopped once code 1023 falls 0.5 MHz short | lock before the ramp and held until the FTL reaches code 1023; BAND on the next edge; BAND and FINE with injection off; lock in a faster band with the DAC more than 64 codes from either end; no CAL_FAIL; lost and recalibrated bits set |
 
 ### 12.3 Results
 
@@ -356,41 +350,44 @@ Every figure below is from RTL in Icarus 13 around the model.
 
 | figure | result | run |
 |---|---|---|
-| unit testbench | 623 passed, 0 failed | make rtl-test |
+| unit testbench | 646 passed, 0 failed | make rtl-test |
 | reset test (reset_unknowns) | 0 unknown of 7080 output and register bits | make reset-test, and the logic bench |
-| synthesis | 3574 generic cells, 453 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
+| synthesis | 2904 generic cells, 392 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
 | co-simulation (cosim_errors) | 0, every code and edge as section 12.4 lists | make cosim-check at tt, ngspice with d_cosim, 26 s of CPU |
-| logic bench (failures) | 0 | signoff sim signoff/ilcm.toml logic --corner tt, 642 s of cocotb CPU time |
-| cold calibration | BAND 8352 cycles, FINE 136,463 cycles with both hop searches and the return | cold_start_tt |
-| FINE's handover | +0.48 MHz in the last INJECT cycle | cold_start_tt |
+| logic bench (failures) | 0 | signoff sim signoff/ilcm.toml logic --corner tt, 549 s of cocotb CPU time |
+| cold calibration | BAND 8352 cycles, FINE 45,518 cycles | cold_start_tt |
+| FINE's handover | +0.64 MHz in the last INJECT cycle | cold_start_tt |
 | lock after a cold start | 6131 cycles after TRACK is entered | cold_start_tt |
 | relock step | 18 to 105 °C, −11.93 MHz at the held codes | relock_recalibrates |
 | recalibration after the relock time | BAND 16,401 cycles after the wake | relock_recalibrates |
 | lock after a recalibration | 4097 cycles after TRACK is entered | relock_recalibrates |
-| ramp at slow | 12,704 cycles, band 4 throughout, no hop | temperature_ramp_slow |
-| ramp at fast | 161,540 cycles, band 10 throughout, no hop | temperature_ramp_fast |
+| ramp at slow | 12,704 cycles, band 4 throughout, DAC codes 565 to 575, no hop, no loss of lock | temperature_ramp_slow |
+| ramp at fast | 161,540 cycles, band 10 throughout, DAC codes 489 to 623, no hop, no loss of lock | temperature_ramp_fast |
+| DAC end | code 1023 at 59.5 °C with lock shown, BAND on the next edge | dac_end_recalibrates |
+| recalibration from the DAC end | FINE 86,996 cycles with the move to a faster band, lock 4097 cycles after TRACK is entered | dac_end_recalibrates |
 
 The cases ended as listed below, in the same run.
 
 | case | checks passed | failed |
 |---|---|---|
-| cold_start_tt | 11 | 0 |
-| band_search | 36 | 0 |
-| cal_fail | 18 | 0 |
-| reference_loss | 14 | 0 |
-| temperature_ramp_slow | 11 | 0 |
-| temperature_ramp_fast | 11 | 0 |
-| standby_wake | 11 | 0 |
-| wake_order | 4 | 0 |
-| div_reset_low, div_reset_high | 9 each | 0 |
-| dtc_ends | 21 | 0 |
-| half_rate | 4 | 0 |
-| relock_recalibrates | 11 | 0 |
+| cold_start_tt | 10 | 0 |
+| band_search | 42 | 0 |
+| cal_fail | 20 | 0 |
+| reference_loss | 15 | 0 |
+| temperature_ramp_slow | 12 | 0 |
+| temperature_ramp_fast | 12 | 0 |
+| standby_wake | 12 | 0 |
+| wake_order | 5 | 0 |
+| div_reset_low, div_reset_high | 10 each | 0 |
+| dtc_ends | 28 | 0 |
+| half_rate | 5 | 0 |
+| relock_recalibrates | 12 | 0 |
+| dac_end_recalibrates | 16 | 0 |
 
 relock_recalibrates used to warm the plant by a fixed 45 °C in standby. On an earlier tt set that step left the
 oscillator inside its lock range, so the wake relocked without a recalibration and the case failed 3 checks. The
 case now takes its step from the set's own lock range and drift (closed_loop.relock_step), so that the condition it
-names holds on every set. On the present tt set the 45 °C step had also been enough, and the case passed 11 checks
+names holds on every set. On the present tt set the 45 °C step had also been enough, and the case passed every check
 with it before the change.
 
 ### 12.4 Co-simulation check
@@ -418,8 +415,9 @@ section 3), and it read 1 error until the measure was moved to the rising edge.
 
 ### 12.5 Logic faults
 
-Two planted faults of the logic are listed in signoff/ilcm.toml. Each was applied to a copy of the tree and run by
-hand with python3 tb/logic_bench.py, the align fault on the three sets of section 12.3 (681 s of cocotb CPU time).
+Two planted faults of the logic are listed in signoff/ilcm.toml. Each was applied to a copy of the tree with patch
+and run by hand with python3 tb/logic_bench.py, the align fault on the three sets of section 12.3 (635 s of cocotb
+CPU time) and the reset fault with its reset test.
 
 | fault | what it does | row | with the patch | without it |
 |---|---|---|---|---|
@@ -429,33 +427,65 @@ hand with python3 tb/logic_bench.py, the align fault on the three sets of sectio
 With the edge inverted the align loop leaves the falling edge by itself and slips to a rising one, and lock still
 comes later, so the R9 cases check the first 1000 cycles of TRACK after ALIGN.
 
+### 12.6 Band switch
+
+The model's plant moves the band toward its code with its own time constant, band_tau_s. benches/band_switch.py
+measures it on the free-running front end of the tuning runs (bias, vco, both quaddivs, pulsegen idle, vtune held
+through the rdac's filter) at band 8 and vtune 0.70 V. Bit 8 is driven by sg13g2_buf_1 from a 40 ps edge through
+200 Ω, closed at 20 ns and opened again at 60 ns, and the run stops at 100 ns with the loop's 5 ps maximum step. The
+frequency of every period after each edge is fitted to f_end + a_fast exp(−t/τ_fast) + a_slow exp(−t/τ_slow), and
+band_tau_s is the larger τ_fast of the two edges, because the slow part holds a few per cent of the step. The model
+bench (benches/model_runs.py) runs the same deck and takes band_tau_s from it, and vtune_tau_s stays with the rdac's
+wake run. The results are listed below (schematic, `python3 benches/band_switch.py --corner CORNER`). A negative
+share is a tail that runs against the step.
+
+| corner | step (MHz) | close: τ_fast, τ_slow, slow share | open: τ_fast, τ_slow, slow share | band_tau_s | steps, CPU |
+|---|---|---|---|---|---|
+| tt | 48.04 | 0.320 ns, 10.2 ns, −6.6 % | 0.212 ns, 3.39 ns, +4.7 % | 0.320 ns | 31,332, 115 s |
+| tt, 2.5 ps step | 48.01 | 0.319 ns, 10.1 ns, −6.7 % | 0.343 ns, 5.68 ns, +1.1 % | 0.343 ns | 40,137, 372 s |
+| slow | 51.30 | 0.602 ns, 2.79 ns, −26.9 % | 0.124 ns, 2.65 ns, +6.0 % | 0.602 ns | 23,790, 101 s |
+| fast | 43.94 | 0.116 ns, 2.00 ns, +8.2 % | 0.189 ns, 2.35 ns, +4.9 % | 0.189 ns | 30,631, 208 s |
+
+The band settles within about a nanosecond at every corner, against vtune time constants of 189, 207 and 100 ns in
+the committed tt, slow and fast sets. At half the step band_tau_s moved by 7 % at tt. The split of the opening edge
+between its fast and slow parts moved more, and the closing edge's slow part at fast lies on the fit's lower bound
+of 2 ns, so only the fast part is used.
+
 ## 13 Design failures and their fixes
 
-The failures below were met in these benches and fixed in the RTL.
+The failures below were met in these benches and fixed in the RTL or in the bench, as each row says.
 
 | failure | cause | fix |
 |---|---|---|
 | lock stayed high through standby (standby_wake and relock_recalibrates) | lock was cleared on the edge after TRACK was left, and in STANDBY the gated clock gives no such edge | the lock detector clears on the edge that leaves TRACK |
 | lock declared 7.6 MHz off, with the oscillator out of the lock range (dtc_ends) | out of range the phase walks, the decisions run one way for hundreds of cycles and a window can still balance, and a count within 1 of 1024 lets up to 7.8 MHz through | lock also needs a count window with no 64-decision runaway and no slip (section 8) |
 | ALIGN swept for ever with the oscillator just outside its lock range (first tt set of the model, −0.13 MHz) | one code every 3 cycles made a sweep 3072 cycles long, in which the drifting edge moved 500 ps, so each sweep saw only one level and slipped the edge out of reach again | the sweep steps 8 codes, 384 cycles a sweep |
-| a band hop in the temperature ramp threw the oscillator out of lock, and the relock timer recalibrated (dev plant, slow) | one band step, measured near FINE's mid-range code, was applied at code 896, where the compressed varactor needs a step about half as large again, so the hop jumped 25 to 37 MHz | each hop's step is measured at the hop's own code at the end of FINE, timed to about 1 MHz (section 5) |
+| a band hop in the temperature ramp threw the oscillator out of lock, and the relock timer recalibrated (dev plant, slow) | one band step, measured near FINE's mid-range code, was applied at code 896, where the compressed varactor needs a step about half as large again, so the hop jumped 25 to 37 MHz | each hop's step was measured at the hop's own code at the end of FINE; TRACK has since stopped hopping (section 7.4) |
 | the first pulse after standby was lost and the oscillator started at a random phase | en and inj_en rose on the same edge, and pulsegen takes inj_en on the falling edge before the first pulse | en rises one cycle after inj_en in WAKE (wake_order checks it) |
-| FINE handed over −5.30 MHz, against 4 MHz (cold_start_tt) | FINE restored its codes from the last hop search, a band away, on the edge that entered INJECT, and 16 cycles (1.4 RC time constants) later the oscillator was still settling | FINE waits 128 cycles at its own codes before INJECT (section 5) |
+| FINE handed over −5.30 MHz, against 4 MHz (cold_start_tt) | FINE restored its codes from the last hop search, a band away, on the edge that entered INJECT, and 16 cycles (1.4 RC time constants) later the oscillator was still settling | FINE waited 128 cycles at its own codes before INJECT; with no hop search FINE now ends at its own codes (section 5) |
 | no lock within 200,000 cycles of the wake (relock_recalibrates) | after the recalibration, lock took about 23,500 cycles of TRACK, because a 4096-cycle count leaves up to 3.9 MHz that the FTL removes at one LSB in 1024 cycles, so the relock timer (4 × 4096 cycles in this case) ran out again | FINE's DAC search is timed to about 1 MHz (section 5) |
+| a band hop in TRACK would throw the oscillator out of lock (design review, schematic rdac) | the band switch settles within a nanosecond (section 12.6) and vtune in hundreds of nanoseconds, so a hop spends about 90 reference cycles 30 to 50 MHz off, while the model's plant took both time constants equal and cancelled the two steps | TRACK never hops, and an FTL code at a DAC end recalibrates (section 7.4); the model takes the band's time constant from the band-switch run |
+| the unit testbench failed "accumulator holds at full scale" (make rtl-test, 622 passed, 1 failed) | a bring-up at code 1023 with the FTL climbing now recalibrates, as section 7.4 requires | the check became the DAC end test at both ends, with ftl_en low holding an end code in TRACK |
+| dac_end_recalibrates never reached BAND and ended locked at −7.36 MHz (first set-up of the case) | the ramp followed the needed code, which stops at 1023, so once past the end it ran to 105 °C at one cycle a step and left the FTL about 50 codes behind | the ramp stops once code 1023 falls 0.5 MHz short, and the case waits up to 30,000 cycles for the FTL |
+| a DAC end recalibrated again and again, four times in 200,000 cycles (dac_end_recalibrates) | BAND counted at the dac register's code (999, from the case's bring-up) and kept the band that had run out of range, and FINE's result at the top passed its check within one count, so TRACK reached code 1023 again on its first cycle | a FINE result within 64 codes of a DAC end moves once to the neighbouring band and searches again (section 5) |
 
 ## 14 Limitations
 
-Neither ramp hops on the present sets. The slow set drifts +4.7 ppm/°C and the fast set stays in band 10, so the
-hop steps are checked only against the law at the end of FINE (check_hop_steps) and no hop is taken under lock.
+Both ramps hold one band on the present sets (band 4 at slow and band 10 at fast, section 12.3), with codes 565 to
+575 and 489 to 623 along the way. A set whose band cannot hold the whole range fails the ramp's check of the codes,
+since TRACK would recalibrate there.
+
+The committed plant sets still carry a band_tau_s equal to vtune's time constant (189, 207 and 100 ns), because
+they were fitted before the band-switch run. The logic settles 32 cycles (256 ns) after each code change in BAND and
+FINE, so the counts are only a little slower to settle on these sets than on the circuit.
 
 The relock timer also runs after a recalibration, so a relock limit shorter than a calibration's own lock time would
 recalibrate again.
 
-The model's own TRACK (model/loop.py) still hops with one band step, while the logic now measures a step at each hop
-code (section 5).
+The model's own TRACK (model/loop.py) still hops with one band step, while the logic never hops (section 7.4).
 
 The temperature ramps follow the FTL's slew (1 DAC step in 1024 cycles) along the codes that tracking needs. The
-whole bench took 642 s of cocotb CPU time on the three sets, within the bench's 30 minutes. The ramp runs one way,
+whole bench took 549 s of cocotb CPU time on the three sets (signoff sim, section 12.3), within the bench's 30 minutes. The ramp runs one way,
 from −40 to 105 °C, and not back.
 
 relock_recalibrates needs a step of 87 °C on the tt set to leave its lock range 1.5 times over, so it starts at

@@ -155,3 +155,29 @@ about 10 minutes. Two further cuts would bring tt near 5 minutes:
    One slow run to edge 23 (about 10 CPU minutes) is needed to show the same at slow.
 
 No fast run of the changed bench was completed before the deadline, so spur_dbc at fast is not measured here.
+
+## 6 A wrong spectrum
+
+spur_dbc takes the spur as the larger of the two sidebands at ±f_ref, in dB below the line at 2 GHz. When the line
+at 2 GHz is not the largest within half its frequency either side, the clock is not the one the bench set out to
+measure, and the largest line there, relative to the carrier, is also a spur. spur_dbc then returns that ratio,
+which is above 0 dBc, so the row fails on its limit and the bench still prints every figure. Before this change the
+measurement stopped the bench ("the carrier is not the largest line near its frequency"), and a fault that garbles
+the lane clock (tests/faults/pulsegen_wide_pulse.patch) showed as a bench that could not run rather than as a
+failed row. A spectrum whose carrier line lies more than 80 dB (CARRIER_FLOOR) below the largest line holds no
+carrier, and still stops the bench.
+
+The tests in tests/test_spur.py give the known answers below.
+
+| input | spur_dbc |
+|---|---|
+| sidebands of 0.01 and 0.004, in both orders | −40.0 dBc |
+| sidebands of 2.0 and 0.5, in both orders | +6.02 dBc |
+| sidebands of 1.5 and 0.01, in both orders | +3.52 dBc |
+| sidebands of 0.01 and a line of 3.0 at 2 GHz + 2 f_ref | +9.54 dBc, each sideband −40.0 dBc |
+| sidebands of 0.9 and 0.45 | −0.92 dBc |
+| no carrier, a garbled or short waveform, a window outside it | the bench stops |
+
+The bench can still stop after the spectrum, when three locked runs do not reach the residual offset or the lane
+edge still moves by more than 20 ps over the spectrum, because a figure from a clock that is not locked would not
+be the spur of the loop.

@@ -99,6 +99,23 @@ def spur_dbc(time, value, start, periods, t_ref=T_REF, carrier=F_LANE, samples=S
     return worst, low, high
 
 
+def stop_reason(worst, offset, residual, moved):
+    """Why the bench cannot give spur_dbc, or None.
+
+    An offset off its target or a lane edge that still moves leaves no locked clock to
+    measure. A spur of 0 dBc or more already fails its row, so those figures are
+    printed rather than the bench stopped."""
+    if not np.isfinite(worst):
+        return f"the spur is {worst}"
+    if worst >= 0:
+        return None
+    if not abs(offset - (1 + TUNE_TOLERANCE) * residual) <= TUNE_TOLERANCE * residual:
+        return f"the offset is {offset / 1e6:.3f} MHz after {TUNE_TRIES} locked runs, against {residual / 1e6:.3f} MHz"
+    if not moved <= SETTLED_PS * 1e-12:
+        return f"the lane edge still moves {moved * 1e12:.2f} ps over the spectrum, not locked"
+    return None
+
+
 def edge_lags(time, lane, ref, vdd, period=1 / F_LANE):
     """Lag of the lane's rising edges behind each reference rising edge, modulo the
     lane period, from the first lane edge after it."""
@@ -359,13 +376,12 @@ def main(argv):
         if abs(offset - target) <= TUNE_TOLERANCE * residual:
             break
         vtune += (target - offset) / tune_gain(tried, slope)
-    else:
-        ledger.report()
-        raise measure.MeasureError(f"the offset is {offset / 1e6:.3f} MHz after {TUNE_TRIES} locked runs, "
-                                   f"against {residual / 1e6:.3f} MHz")
     ledger.report()
-    if moved > SETTLED_PS * 1e-12:
-        raise measure.MeasureError(f"the lane edge still moves {moved * 1e12:.2f} ps over the spectrum, not locked")
+    reason = stop_reason(worst, offset, residual, moved)
+    if reason:
+        raise measure.MeasureError(reason)
+    if worst >= 0:
+        print("the lane clock's carrier is not the largest line near 2 GHz, and spur_dbc gives that line")
 
     print(f"spur_band = {band}")
     print(f"spur_vtune_v = {vtune:.5g}")
@@ -378,7 +394,7 @@ def main(argv):
     for number, (tried_vtune, tried_offset) in enumerate(tried):
         print(f"locked{number}: vtune {tried_vtune:.5f} V, offset {tried_offset / 1e6:.4f} MHz")
     print(f"spur_offset_mhz = {offset / 1e6:.4g}")
-    print(f"spur_locked_runs = {attempt + 1}")
+    print(f"spur_locked_runs = {len(tried)}")
     print(f"spur_low_dbc = {low:.4g}")
     print(f"spur_high_dbc = {high:.4g}")
     print(f"spur_settle_ps = {moved * 1e12:.3g}")

@@ -157,7 +157,8 @@ def ramp_profile(params, band, low_c, high_c, step_c=0.25, slew_share=0.85, cycl
 
 
 def end_scaled(params, band, temp_c, margin_codes, end=1023):
-    """The set scaled so that tracking needs code end -+ margin_codes in band at temp_c."""
+    """The set scaled so that tracking needs the code margin_codes inside the DAC end `end`
+    (1023 or 0) in band at temp_c."""
     from model import laws
     code = end - margin_codes if end == 1023 else end + margin_codes
     factor = target_hz(params) / float(laws.dac_frequency(params, band, code, temp_c))

@@ -188,3 +188,38 @@ def test_ledger_sums_the_steps_of_each_run(tmp_path):
     ledger("dac", lambda: None)
     assert [(name, steps) for name, _, steps in ledger.rows] == [("band0+band15", 12183), ("dac", 0)]
     assert all(cpu >= 0 for _, cpu, _ in ledger.rows)
+
+
+# When the bench stops
+
+RESIDUAL = 0.5e6
+ON_TARGET = 1.15 * RESIDUAL
+
+
+def test_a_settled_run_on_target_gives_its_spur():
+    assert spur_bench.stop_reason(-52.3, ON_TARGET, RESIDUAL, 0.1e-12) is None
+
+
+@pytest.mark.parametrize("offset, moved", [(ON_TARGET, 372e-12), (2.0e6, 0.1e-12), (2.0e6, 372e-12)])
+def test_an_unlocked_clock_with_a_clean_spectrum_stops_the_bench(offset, moved):
+    assert spur_bench.stop_reason(-52.3, offset, RESIDUAL, moved)
+
+
+@pytest.mark.parametrize("offset, moved", [(ON_TARGET, 372e-12), (2.0e6, 0.1e-12), (2.0e6, 372e-12)])
+def test_a_wrong_spectrum_is_printed_whatever_the_lock(offset, moved):
+    assert spur_bench.stop_reason(10.66, offset, RESIDUAL, moved) is None
+    assert spur_bench.stop_reason(0.0, offset, RESIDUAL, moved) is None
+
+
+def test_the_offset_window_in_either_direction():
+    assert spur_bench.stop_reason(-52.3, ON_TARGET + 0.07e6, RESIDUAL, 0.1e-12) is None
+    assert spur_bench.stop_reason(-52.3, ON_TARGET - 0.07e6, RESIDUAL, 0.1e-12) is None
+    assert spur_bench.stop_reason(-52.3, ON_TARGET + 0.08e6, RESIDUAL, 0.1e-12)
+    assert spur_bench.stop_reason(-52.3, ON_TARGET - 0.08e6, RESIDUAL, 0.1e-12)
+
+
+def test_a_garbled_spur_or_offset_stops_the_bench():
+    assert spur_bench.stop_reason(float("nan"), ON_TARGET, RESIDUAL, 0.1e-12)
+    assert spur_bench.stop_reason(float("inf"), ON_TARGET, RESIDUAL, 0.1e-12)
+    assert spur_bench.stop_reason(-52.3, float("nan"), RESIDUAL, 0.1e-12)
+    assert spur_bench.stop_reason(-52.3, ON_TARGET, RESIDUAL, float("nan"))

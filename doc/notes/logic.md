@@ -353,7 +353,7 @@ Every figure below is from RTL in Icarus 13 around the model.
 | unit testbench | 646 passed, 0 failed | make rtl-test |
 | reset test (reset_unknowns) | 0 unknown of 7080 output and register bits | make reset-test, and the logic bench |
 | synthesis | 2904 generic cells, 392 flip-flops, no latch, no logic loop | make synth (Yosys 0.69, read_slang) |
-| co-simulation (cosim_errors) | 0, every code and edge as section 12.4 lists | make cosim-check at tt, ngspice with d_cosim, 26 s of CPU |
+| co-simulation (cosim_errors) | 0, every code and edge as section 12.4 lists | make cosim-check at tt, ngspice with d_cosim, on the wrapper without its hop parameters |
 | logic bench (failures) | 0 | signoff sim signoff/ilcm.toml logic --corner tt, 549 s of cocotb CPU time |
 | cold calibration | BAND 8352 cycles, FINE 45,518 cycles | cold_start_tt |
 | FINE's handover | +0.64 MHz in the last INJECT cycle | cold_start_tt |
@@ -476,8 +476,8 @@ Both ramps hold one band on the present sets (band 4 at slow and band 10 at fast
 since TRACK would recalibrate there.
 
 The committed plant sets still carry a band_tau_s equal to vtune's time constant (189, 207 and 100 ns), because
-they were fitted before the band-switch run. The logic settles 32 cycles (256 ns) after each code change in BAND and
-FINE, so the counts are only a little slower to settle on these sets than on the circuit.
+they were fitted before the band-switch run. The logic waits 32 cycles (256 ns) after each code change in BAND and
+FINE, and on the tt set the band's remaining settling then moves a count by about 0.02 of a cnt edge.
 
 The relock timer also runs after a recalibration, so a relock limit shorter than a calibration's own lock time would
 recalibrate again.
@@ -485,8 +485,8 @@ recalibrate again.
 The model's own TRACK (model/loop.py) still hops with one band step, while the logic never hops (section 7.4).
 
 The temperature ramps follow the FTL's slew (1 DAC step in 1024 cycles) along the codes that tracking needs. The
-whole bench took 549 s of cocotb CPU time on the three sets (signoff sim, section 12.3), within the bench's 30 minutes. The ramp runs one way,
-from −40 to 105 °C, and not back.
+whole bench took 549 s of cocotb CPU time on the three sets (signoff sim, section 12.3), within the bench's 30
+minutes. The ramp runs one way, from −40 to 105 °C, and not back.
 
 relock_recalibrates needs a step of 87 °C on the tt set to leave its lock range 1.5 times over, so it starts at
 18 °C. A set whose drift cannot do that within −40 to 105 °C fails the case as a set-up that cannot run.

@@ -178,6 +178,13 @@ The tests in tests/test_spur.py give the known answers below.
 | sidebands of 0.9 and 0.45 | −0.92 dBc |
 | no carrier, a garbled or short waveform, a window outside it | the bench stops |
 
-The bench can still stop after the spectrum, when three locked runs do not reach the residual offset or the lane
-edge still moves by more than 20 ps over the spectrum, because a figure from a clock that is not locked would not
-be the spur of the loop.
+After the spectrum the bench checks that the clock was locked: the offset over the dropped cycle within 0.15 of
+1.15 times the residual after at most three locked runs, and the lane edge moving by 20 ps or less over the
+spectrum. A clean spectrum from a clock that fails either check stops the bench, because it would not be the spur of
+the loop. A spur of 0 dBc or more fails its row whatever the lock, so those figures are printed instead
+(stop_reason, tested in tests/test_spur.py).
+
+The fault was run by hand at tt on the schematic, on a patched copy (`python3 benches/spur_bench.py --corner tt`).
+With the spectrum change alone, locked0 and locked1 gave +10.66 and +43.84 dBc, the offset reached its target on
+locked1, and the bench stopped on the lane edge, which moved 372.47 ps over the spectrum (907.6 s of ngspice CPU,
+157,435 steps). The run with stop_reason is listed in section 6.1.

@@ -184,7 +184,15 @@ spectrum. A clean spectrum from a clock that fails either check stops the bench,
 the loop. A spur of 0 dBc or more fails its row whatever the lock, so those figures are printed instead
 (stop_reason, tested in tests/test_spur.py).
 
-The fault was run by hand at tt on the schematic, on a patched copy (`python3 benches/spur_bench.py --corner tt`).
+The fault (tests/faults/pulsegen_wide_pulse.patch) was run by hand at tt on the schematic, on a patched copy (`python3 benches/spur_bench.py --corner tt`).
 With the spectrum change alone, locked0 and locked1 gave +10.66 and +43.84 dBc, the offset reached its target on
 locked1, and the bench stopped on the lane edge, which moved 372.47 ps over the spectrum (907.6 s of ngspice CPU,
-157,435 steps). The run with stop_reason is listed in section 6.1.
+157,435 steps). The same run with stop_reason printed every figure and ended normally, so the row fails on its
+figure. Its figures are listed below (787.0 s of ngspice CPU, the same 157,435 steps).
+
+| figure | value |
+|---|---|
+| locked0, locked1 | vtune 0.85561 V at −1.3860 MHz, 0.84958 V at +0.5881 MHz |
+| spur_low_dbc, spur_high_dbc | −9.199, −8.843 dBc |
+| spur_settle_ps | 372 |
+| spur_dbc | +43.84 dBc |

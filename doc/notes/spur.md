@@ -196,3 +196,7 @@ figure. Its figures are listed below (787.0 s of ngspice CPU, the same 157,435 s
 | spur_low_dbc, spur_high_dbc | −9.199, −8.843 dBc |
 | spur_settle_ps | 372 |
 | spur_dbc | +43.84 dBc |
+
+Without the fault the changed bench gave spur_dbc = −52.29 dBc at tt (`signoff sim signoff/ilcm.toml spur --corner
+tt`, schematic, two locked runs, +0.5584 MHz, lane edge settled within 0.05 ps, 792.3 s of ngspice CPU), and the
+ref_spur row met.

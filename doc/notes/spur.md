@@ -155,3 +155,48 @@ about 10 minutes. Two further cuts would bring tt near 5 minutes:
    One slow run to edge 23 (about 10 CPU minutes) is needed to show the same at slow.
 
 No fast run of the changed bench was completed before the deadline, so spur_dbc at fast is not measured here.
+
+## 6 A wrong spectrum
+
+spur_dbc takes the spur as the larger of the two sidebands at ±f_ref, in dB below the line at 2 GHz. When the line
+at 2 GHz is not the largest within half its frequency either side, the clock is not the one the bench set out to
+measure, and the largest line there, relative to the carrier, is also a spur. spur_dbc then returns that ratio,
+which is above 0 dBc, so the row fails on its limit and the bench still prints every figure. Before this change the
+measurement stopped the bench ("the carrier is not the largest line near its frequency"), and a fault that garbles
+the lane clock (tests/faults/pulsegen_wide_pulse.patch) showed as a bench that could not run rather than as a
+failed row. A spectrum whose carrier line lies more than 80 dB (CARRIER_FLOOR) below the largest line holds no
+carrier, and still stops the bench.
+
+The tests in tests/test_spur.py give the known answers below.
+
+| input | spur_dbc |
+|---|---|
+| sidebands of 0.01 and 0.004, in both orders | −40.0 dBc |
+| sidebands of 2.0 and 0.5, in both orders | +6.02 dBc |
+| sidebands of 1.5 and 0.01, in both orders | +3.52 dBc |
+| sidebands of 0.01 and a line of 3.0 at 2 GHz + 2 f_ref | +9.54 dBc, each sideband −40.0 dBc |
+| sidebands of 0.9 and 0.45 | −0.92 dBc |
+| no carrier, a garbled or short waveform, a window outside it | the bench stops |
+
+After the spectrum the bench checks that the clock was locked: the offset over the dropped cycle within 0.15 of
+1.15 times the residual after at most three locked runs, and the lane edge moving by 20 ps or less over the
+spectrum. A clean spectrum from a clock that fails either check stops the bench, because it would not be the spur of
+the loop. A spur of 0 dBc or more fails its row whatever the lock, so those figures are printed instead
+(stop_reason, tested in tests/test_spur.py).
+
+The fault (tests/faults/pulsegen_wide_pulse.patch) was run by hand at tt on the schematic, on a patched copy (`python3 benches/spur_bench.py --corner tt`).
+With the spectrum change alone, locked0 and locked1 gave +10.66 and +43.84 dBc, the offset reached its target on
+locked1, and the bench stopped on the lane edge, which moved 372.47 ps over the spectrum (907.6 s of ngspice CPU,
+157,435 steps). The same run with stop_reason printed every figure and ended normally, so the row fails on its
+figure. Its figures are listed below (787.0 s of ngspice CPU, the same 157,435 steps).
+
+| figure | value |
+|---|---|
+| locked0, locked1 | vtune 0.85561 V at −1.3860 MHz, 0.84958 V at +0.5881 MHz |
+| spur_low_dbc, spur_high_dbc | −9.199, −8.843 dBc |
+| spur_settle_ps | 372 |
+| spur_dbc | +43.84 dBc |
+
+Without the fault the changed bench gave spur_dbc = −52.29 dBc at tt (`signoff sim signoff/ilcm.toml spur --corner
+tt`, schematic, two locked runs, +0.5584 MHz, lane edge settled within 0.05 ps, 792.3 s of ngspice CPU), and the
+ref_spur row met.

@@ -58,6 +58,11 @@ LANES = ("clk0", "clk90", "clk180", "clk270")
 LEAVES = ("gblc", "tank", "injpair", "pulsegen", "quaddiv", "cml2cmos", "tspc16", "bias")
 BIAS_NODESET = ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38"
 PROBES = ("diff", "v(inj)", "v(ref)")
+TANK_DC = 0.30             # vref through the centre tap
+ACROSS = 0.01              # across the pair in the integral run
+INTEGRAL_PULSES = 3        # of the integral run, one reference period apart
+INTEGRAL_SPAN = 0.6e-9     # integration window after each reference edge
+TURN_ON = 0.1              # share of the peak conductance where the switch counts as on
 NODESETS = {}
 
 
@@ -293,7 +298,7 @@ def fourier_value(coefficients, phase, fold=FOLD):
     return total
 
 
-def lock_figures(curve, t_ref=T_REF, fold=FOLD):
+def lock_figures(curve, t_ref=T_REF, fold=FOLD, offset_hz=0.0):
     """Lock edges, lock point and beta from a phase response curve.
 
     curve: rows of landing phase (cycles), phase step (cycles, advance positive) and dip
@@ -305,7 +310,8 @@ def lock_figures(curve, t_ref=T_REF, fold=FOLD):
     through the points near it. fold is the span over which the curve repeats: half a
     cycle for a conductance across the tank, a whole cycle for a charge into one node.
     Where the fit falls through zero more than once over a whole cycle, the lock point
-    of the smaller beta is kept.
+    of the smaller beta is kept. offset_hz places the lock point of an oscillator that
+    runs that far from 32 x f_ref with injection off, where the step is -offset_hz * t_ref.
     """
     curve = np.asarray(curve, dtype=float)
     if curve.ndim != 2 or curve.shape[1] != 3 or curve.shape[0] < MIN_POINTS or not np.all(np.isfinite(curve)):
@@ -326,11 +332,11 @@ def lock_figures(curve, t_ref=T_REF, fold=FOLD):
 
     # A curve that stays on one side of zero has no lock point at zero offset.
     grid = np.arange(GRID) * fold / GRID
-    smooth = fourier_value(fit, grid, fold)
+    smooth = fourier_value(fit, grid, fold) + offset_hz * t_ref
     following = np.roll(smooth, -1)
     falling = np.nonzero((smooth > 0) & (following <= 0))[0]
     if falling.size > 1 and fold < 1:
-        raise measure.MeasureError(f"the fitted step falls through zero {falling.size} times in half a cycle")
+        raise measure.MeasureError(f"the fitted step falls through its lock level {falling.size} times in half a cycle")
     if falling.size == 0:
         return found
     points = []
@@ -347,6 +353,118 @@ def lock_figures(curve, t_ref=T_REF, fold=FOLD):
     dip_fit = fourier_fit(landing, dip, HARMONICS[fold], fold)
     found.update(beta=beta, lock_phase=lock, dip=float(fourier_value(dip_fit, [lock], fold)[0]))
     return found
+
+
+def conductance_integrals(time, current, across, edges, span=INTEGRAL_SPAN):
+    """Conductance of the pair integrated over each pulse (S*s), one value per reference
+    edge: the conduction current (A) over the voltage held across the pair (V), from
+    each edge to span after it."""
+    time, current = measure._checked(time, current)
+    edges = np.asarray(edges, dtype=float)
+    if not np.isfinite(across) or across <= 0:
+        raise measure.MeasureError(f"the voltage across the pair must be positive, not {across}")
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise measure.MeasureError("no reference edges to integrate from")
+    found = []
+    for edge in edges:
+        keep = (time >= edge) & (time <= edge + span)
+        if keep.sum() < 10 or time[keep][-1] < edge + 0.9 * span:
+            raise measure.MeasureError(f"the run does not cover {1e9 * span:.1f} ns after the edge at "
+                                       f"{1e9 * edge:.3f} ns")
+        found.append(np.trapezoid(current[keep], time[keep]) / across)
+    return np.array(found)
+
+
+def on_width(time, conductance, edge, share=TURN_ON, span=INTEGRAL_SPAN):
+    """Width (s) of one pulse after an edge where the conductance is above a share of
+    its peak: at TURN_ON the width from the switch's turn-on, at 0.5 its half-peak
+    width."""
+    time, conductance = measure._checked(time, conductance)
+    if not 0 < share < 1:
+        raise measure.MeasureError(f"a share of {share} of the peak is not inside the pulse")
+    keep = (time >= edge) & (time <= edge + span)
+    if keep.sum() < 10 or conductance[keep].max() <= 0:
+        raise measure.MeasureError("no conducting pulse after the edge")
+    level = share * conductance[keep].max()
+    rises = measure.crossings(time[keep], conductance[keep], level, "rise")
+    falls = measure.crossings(time[keep], conductance[keep], level, "fall")
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise measure.MeasureError(f"{rises.size} rising and {falls.size} falling crossings of "
+                                   f"{share:g} of the peak in one pulse")
+    return float(falls[0] - rises[0])
+
+
+def integral_deck(includes, vdd, wcode, starts, stop, name):
+    """pulsegen into the pair alone, the pair's nodes held at the tank's DC plus and
+    minus half of ACROSS."""
+    codes = [(wcode >> index) & 1 for index in range(2)]
+    lines = [
+        f"r7_injector {name}",
+        includes,
+        ".option method=trap",
+        f"vsup     vdd      0        {vdd}",
+        f"vclk     ref_s    0        pwl({reference_pwl(starts, vdd)})",
+        f"rref     ref_s    ref      {REF_R}",
+        f"v_inj_en inj_en_s 0        {vdd}",
+        "r_inj_en inj_en_s inj_en   1k",
+    ]
+    for index, level in enumerate(codes):
+        lines += [f"v_wcode{index} wcode{index}_s 0 {level * vdd:.4g}", f"r_wcode{index} wcode{index}_s wcode{index} 1k"]
+    lines += [
+        f"vtp      tank_p   0        {TANK_DC + ACROSS / 2:.4g}",
+        f"vtn      tank_n   0        {TANK_DC - ACROSS / 2:.4g}",
+        "xpulse   ref wcode0 wcode1 inj_en inj vdd 0 pulsegen",
+        "xpair    tank_p tank_n inj 0 injpair",
+        "cw_inj   inj      0        4f",
+        ".control",
+        f"tran 0.5p {stop:.6g} 0 0.5p",
+        "set wr_singlescale",
+        "let conduct = (i(vtn) - i(vtp)) / 2",
+        f"wrdata {name}.txt conduct v(inj) v(ref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Strength:
+    """What switch_integral() found, for the last pulse of its run."""
+    g_integral_sps: float
+    turn_on_width_s: float
+    half_peak_width_s: float
+    g_peak_s: float
+    width_s: float
+    peak_v: float
+    integrals: np.ndarray = field(repr=False)
+
+
+def switch_integral(folder, includes, vdd, wcode, pulses=INTEGRAL_PULSES, name=None):
+    """Conductance of the pair integrated over one pulse, with ACROSS held across it at
+    the tank's DC, the pulse's width from the switch's turn-on and at half the peak
+    conductance, the width of inj at vdd/2 and inj's peak. The last pulse is taken,
+    because the code capacitors' floating plates start from the operating point."""
+    name = name or f"integral_w{wcode}"
+    starts = FIRST_EDGE + T_REF * np.arange(pulses)
+    stop = starts[-1] + INTEGRAL_SPAN + 0.1e-9
+    spice.run(integral_deck(includes, vdd, wcode, starts, stop, name), Path(folder), name)
+    time, current, inj, ref = waves(Path(folder) / f"{name}.txt")
+    edges = measure.crossings(time, ref, 0.5 * vdd, "rise")
+    if edges.size != pulses:
+        raise measure.MeasureError(f"{name}: {edges.size} reference edges, {pulses} were driven")
+    integrals = conductance_integrals(time, current, ACROSS, edges)
+    conductance = current / ACROSS
+    rises = measure.crossings(time, inj, 0.5 * vdd, "rise")
+    falls = measure.crossings(time, inj, 0.5 * vdd, "fall")
+    if rises.size != pulses or falls.size != pulses:
+        raise measure.MeasureError(f"{name}: {rises.size} pulses rose and {falls.size} fell at vdd/2 of {pulses}")
+    last = edges[-1]
+    keep = (time >= last) & (time <= last + INTEGRAL_SPAN)
+    return Strength(g_integral_sps=float(integrals[-1]) * 1e12,
+                    turn_on_width_s=on_width(time, conductance, last),
+                    half_peak_width_s=on_width(time, conductance, last, 0.5),
+                    g_peak_s=float(conductance[keep].max()), width_s=float(falls[-1] - rises[-1]),
+                    peak_v=float(inj[keep].max()), integrals=integrals)
 
 
 # ------------------------------------------------------------------------------
@@ -368,6 +486,8 @@ class Injection:
     fit_rms_deg: float
     skip_shift_hz: float
     skip_null_share: float
+    ftl_beta: float
+    ftl_lock_phase_deg: float
     curve: np.ndarray = field(repr=False)
 
 
@@ -449,12 +569,15 @@ def injector(folder, includes, vdd, wcode, band, vtune, f_free_hz=None, pulses=P
     injected = pulsed[used][:-1]
     found = lock_figures(rows[injected], fold=fold)
     shift = float(np.mean(rows[~injected, 1])) / T_REF if np.any(~injected) else float("nan")
+    held = lock_figures(rows[injected], fold=fold, offset_hz=-shift) if np.isfinite(shift) else {}
     curve = np.column_stack([360 * rows[injected, 0], 360 * rows[injected, 1], 100 * rows[injected, 2]])
     return Injection(beta=found["beta"], lock_low_hz=found["lock_low_hz"], lock_high_hz=found["lock_high_hz"],
                      lock_phase_deg=360 * found["lock_phase"], dip_pct=100 * found["dip"], f_free_hz=f_free_hz,
                      pulse_delay_s=delay, null_share=found["null_share"], gap_deg=360 * found["gap"],
                      fit_rms_deg=360 * found["fit_rms"], skip_shift_hz=shift,
                      skip_null_share=(0 - found["lock_low_hz"] - shift) / (found["lock_high_hz"] - found["lock_low_hz"]),
+                     ftl_beta=held.get("beta", float("nan")),
+                     ftl_lock_phase_deg=360 * held.get("lock_phase", float("nan")),
                      curve=curve)
 
 
@@ -509,6 +632,17 @@ def pick_band(folder, includes, vdd, vtune, target=MULTIPLE * F_REF, max_step=MA
 # Bench
 # ------------------------------------------------------------------------------
 
+def print_strength(folder, includes, vdd, codes):
+    for code in codes:
+        strength = switch_integral(folder, includes, vdd, code)
+        print(f"w{code}_g_integral_sps = {strength.g_integral_sps:.4g}")
+        print(f"w{code}_g_peak_ms = {strength.g_peak_s * 1e3:.4g}")
+        print(f"w{code}_turn_on_width_ps = {strength.turn_on_width_s * 1e12:.4g}")
+        print(f"w{code}_half_peak_width_ps = {strength.half_peak_width_s * 1e12:.4g}")
+        print(f"w{code}_half_vdd_width_ps = {strength.width_s * 1e12:.4g}")
+        print(f"w{code}_peak_share = {strength.peak_v / vdd:.4g}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -521,10 +655,14 @@ def main(argv):
                         help="cycles over which the phase response repeats")
     parser.add_argument("--jobs", type=int, default=1, help="codes run side by side, one ngspice each")
     parser.add_argument("--run", help="run folder (default build/runs/r7_injector/CORNER)")
+    parser.add_argument("--strength", action="store_true", help="the pulse's integral and widths alone, no sweep")
     args = parser.parse_args(argv)
 
     folder, corner, vdd = spice.bench_folder("r7_injector", args.corner, LEAVES, args.run)
     includes = spice.includes(folder)
+    if args.strength:
+        print_strength(folder, includes, vdd, args.codes)
+        return 0
     vtune = VTUNE_MID if args.vtune is None else args.vtune
     band = pick_band(folder, includes, vdd, vtune, max_step=args.max_step) if args.band is None else args.band
     f_free, amplitude, drift = free_running(folder, includes, vdd, band, vtune, args.max_step)
@@ -533,6 +671,7 @@ def main(argv):
     print(f"f_free_ghz = {f_free / 1e9:.6f}")
     print(f"amplitude_v = {amplitude:.4g}")
     print(f"free_drift_mhz = {drift / 1e6:.4g}")
+    print_strength(folder, includes, vdd, args.codes)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda code: injector(folder, includes, vdd, code, band, vtune, f_free, args.pulses,
                                                       args.max_step, fold=args.fold), args.codes))
@@ -552,6 +691,8 @@ def main(argv):
         print(f"w{code}_skip_lock_low_mhz = {(found.lock_low_hz + found.skip_shift_hz) / 1e6:.4g}")
         print(f"w{code}_skip_lock_high_mhz = {(found.lock_high_hz + found.skip_shift_hz) / 1e6:.4g}")
         print(f"w{code}_skip_null_share = {found.skip_null_share:.4g}")
+        print(f"w{code}_ftl_beta = {found.ftl_beta:.4g}")
+        print(f"w{code}_ftl_lock_phase_deg = {found.ftl_lock_phase_deg:.4g}")
     return 0
 
 

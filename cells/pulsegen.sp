@@ -2,10 +2,10 @@
 * pulsegen.sp  Injection pulse on each rising reference edge
 *------------------------------------------------------------------------------
 * The pulse starts on start falling and ends on end rising, each a full-swing
-* edge into its own device of the output gate. The width is the time that XN4,
-* a replica of the injection switch, takes to pull the delay node down, so it
-* stretches where the switch is weak and the charge of one pulse holds over
-* corners.
+* edge into its own device of the output gate. It ends once XN4, an NMOS driven
+* like the injection switch, has pulled the delay node through the NAND's
+* threshold, so the width follows the switch's conductance over corners and the
+* charge of one pulse holds within +-20 %.
 
 .subckt pulsegen ref wcode0 wcode1 inj_en inj vdd vss
 

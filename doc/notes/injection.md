@@ -220,7 +220,11 @@ time of the whole bench on one core. The first three rows are of the cells befor
 | slow | +0.578 | 0.544, -583 | 0.86 | -54.45, -54.58 | -54.45 | 0.64 | 2 | 9.1 |
 | fast | +0.557 | 0.545, -316 | 0.77 | -53.43, -53.20 | -53.20 | 0.88 | 2 | 11.8 |
 | fast, present cells | +0.533 | 0.546, -240 | 0.77 | -53.05, -52.80 | -52.80 | 0.13 | 2 | 15.4 |
-SPUR_TT
+| tt, present cells | +0.542 | 0.519, -320 | 0.84 | -52.59, -52.42 | -52.42 | 0.16 | 2 | 14.1 |
+
+On the present cells the spur is 8.5 dB higher at tt and 0.4 dB higher at fast, and both meet the row and its
+stretch.
+
 At the vtune of the locked run the injection-off frequency lies 5.97 MHz below 32 x f_ref at tt, 0.38 MHz above
 it at slow and 4.02 MHz below it at fast (from the gain runs), so the cycle without a pulse runs 6.6, 0.2 and 4.6 MHz
 faster than the oscillator does with injection off.
@@ -234,7 +238,9 @@ reference period, which gives 0.84 ps at tt. The locked run also stopped 0.2 ns 
 
 tests/faults/pulsegen_wide_pulse.patch draws the replica XN4 at L = 0.26 um in place of 0.13 um, and the [[fault]]
 pulsegen_wide_pulse expects the row inject_width_tt to fail under it. That row holds inject.w0_turn_on_width_ps to
-the architecture's 35 to 70 ps at tt. FAULT_RESULT
+the architecture's 35 to 70 ps at tt, where the present cells give 36.2 ps. A patched copy run by hand (`signoff sim
+signoff/ilcm.toml inject --corner tt`, schematic, 13 minutes on a loaded machine) gave 206.6 ps, and the row was
+missed. The sweep still ran to its end, with the lock range moved to +27.7 to +45.1 MHz and no lock at zero offset.
 
 ## 7 Limits not met
 

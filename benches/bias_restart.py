@@ -23,12 +23,15 @@ C2C_DIODE = (4, 0.26)
 
 # Timeline (ns)
 WAKE_NS = 20
-ACTIVE_NS = 220
-SLEEP_NS = 300
-STOP_NS = 340
+ACTIVE_NS = 2020            # settled values 2 us after wake
+SLEEP_NS = 2100
+STOP_NS = 2140
 EDGE_PS = 40
 SETTLE_TOLERANCE = 0.01
 SUPPLY_STEP = 0.01
+EARLY_NS = 50               # after wake, for the error against the settled values
+EARLY_WINDOW_NS = 2
+SETTLED_WINDOW_NS = 20
 
 DC_LINE = re.compile(r"^dc\s+(nominal|high|low|standby)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
@@ -82,7 +85,8 @@ def restart_deck(includes):
         ".option method=trap",
         ".control",
         "save " + " ".join(saves),
-        f"tran 10p {STOP_NS}n 0 50p",
+        # restart and the early errors agree within 0.4 % at 50 and 25 ps
+        f"tran 10p {STOP_NS}n 0 100p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -169,15 +173,35 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def early_error(time, value, at, settled, width=EARLY_WINDOW_NS * 1e-9):
+    """Average of value over width about time at, less its average over the settled
+    window. Trap's step-to-step ringing on the sensed currents reaches 0.2 %, so no
+    single sample is taken."""
+    start, stop = settled
+    if not time[0] <= at - width / 2 or not at + width / 2 < start:
+        raise ValueError("the early window lies outside the run or after the settled window")
+    final = average(time, value, start, stop)
+    early = average(time, value, at - width / 2, at + width / 2)
+    if not np.isfinite(early) or not np.isfinite(final):
+        raise ValueError("no value to compare")
+    return early - final, final
+
+
 def restart(columns):
-    """Restart time (ns), delivered current (uA) and power (uW) of one wake."""
+    """Restart time (ns), delivered current (uA), power (uW) and the early errors of
+    vref (V) and gblc's current (fraction) of one wake."""
     time = columns["time"]
     outputs = [columns[f"i(vsense_{name})"] for name in OUTPUTS]
     wake = (WAKE_NS + EDGE_PS * 0.5e-3) * 1e-9
     settle_stop = ACTIVE_NS * 1e-9
     times = [settling_time(time, current, wake, settle_stop) for current in outputs]
     slowest = int(np.argmax(times))
-    active = (ACTIVE_NS - 40) * 1e-9, ACTIVE_NS * 1e-9
+    active = (ACTIVE_NS - SETTLED_WINDOW_NS) * 1e-9, ACTIVE_NS * 1e-9
+    early = wake + EARLY_NS * 1e-9
+    vref_error, _ = early_error(time, columns["v(vref)"], early, active)
+    gblc_error, gblc = early_error(time, outputs[0], early, active)
+    if not abs(gblc) > 0:
+        raise ValueError("gblc's output carries no current")
     sleep = (STOP_NS - 20) * 1e-9, STOP_NS * 1e-9
     vdd = columns["v(vdd)"].mean()
     supply = -columns["i(vsupply)"]
@@ -190,6 +214,8 @@ def restart(columns):
         "total_uw": total_uw,
         "core_uw": total_uw - vdd * delivered.sum() * 1e6,
         "standby_uw": vdd * average(time, supply, *sleep) * 1e6,
+        "vref_early_v": vref_error,
+        "gblc_early": gblc_error / gblc,
     }
 
 
@@ -231,6 +257,8 @@ def main(argv):
     figures["bias_core_uw"] = run["core_uw"]
     figures["bias_total_uw"] = run["total_uw"]
     figures["bias_standby_uw"] = run["standby_uw"]
+    figures["bias_vref_early_mv"] = run["vref_early_v"] * 1e3
+    figures["bias_gblc_early_pct"] = run["gblc_early"] * 100
 
     print(f"corner = {corner}")
     print(f"slowest output = {OUTPUTS[run['slowest']]}")

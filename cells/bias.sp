@@ -64,7 +64,7 @@ XNbsink  vref        bfx   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1 as=0.68p 
 * Beta multiplier
 *------------------------------------------------------------------------------
 * enable inverter
-XNenb    enb         en    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives three small gates
+XNenb    enb         en    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives four small gates
 XPenb    enb         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ twice XNenb
 
 * beta multiplier, 20 uA a branch
@@ -107,17 +107,21 @@ XPoc2cd  ibias_c2cd  vbp   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.26u ng=1 as=0.51p 
 * The beta multiplier's current follows T / R, so at ss and -40 C it gave gblc
 * 31 uA and the core lacked start-up margin. vref across rsil (+3100 ppm/C)
 * gives a current that falls with temperature, and gblc takes 42 of its 61 uA
-* (tt) from it, 50 uA at slow and 53 uA at ss and -40 C. The branch is opened
-* at its foot in standby, so that XNcf's source stays near vref and en draws
-* little charge. XNcf's gate takes bfg through a 100 ns filter, because bfg
-* swings while the buffer recovers vref, and gblc's current followed it.
+* (tt) from it, 50 uA at slow and 53 uA at ss and -40 C.
+* XNcr is a quarter of XNbfol at XNbfol's density, so cfg sits where bfg does
+* and XNcf, at the same density, puts cfs near vref. It stays on in standby,
+* so cfg never has to be recharged. In standby the foot and the drain are both
+* opened and XNchold ties cfs to vref, so that XNcf's gate and source are
+* already at their running levels when en rises.
+XPcr     cfg         bgg   vdd  vdd  sg13_lv_pmos w=26u   l=2u    ng=1 as=8.84p  ad=8.84p  ps=52.7u pd=52.7u  $ a quarter of XPbsrc, about 2.7 uA
+XNcr     cfg         cfg   vref vss  sg13_lv_nmos w=4u    l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ a quarter of XNbfol
 XPcfd    cfd         cfd   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u
 XPcfo    ibias_gblc  cfd   vdd  vdd  sg13_lv_pmos w=13u   l=0.26u ng=4 as=2.6p   ad=2.6p   ps=17.2u pd=17.2u  $ copies XPcfd
-XNcf     cfd         cfg   cfs  vss  sg13_lv_nmos w=52u   l=0.5u  ng=6 as=10.4p  ad=8.7p   ps=64.4u pd=53.6u  $ XNbfol's density, so cfs sits near vref
-XRcfg    bfg         cfg   vss       rhigh        w=0.5u  l=31u                                           $ 100 kOhm
-XCcfg    cfg         vss             cap_cmim     w=25u   l=25u                                           $ 1 pF, 100 ns: bfg's swings stay out of gblc
+XNcd     cfd         en    cfx  vss  sg13_lv_nmos w=8u    l=0.13u ng=2 as=2.08p  ad=1.36p  ps=16.2u pd=8.68u  $ drain switch, a cascode when on
+XNcf     cfx         cfg   cfs  vss  sg13_lv_nmos w=52u   l=0.5u  ng=6 as=10.4p  ad=8.7p   ps=64.4u pd=53.6u  $ XNbfol's density, so cfs sits near vref
 XRcf     cfs         cfr   vss       rsil         w=0.5u  l=537u                                          $ 7.4 kOhm, 42 uA at tt
 XNcen    cfr         en    vss  vss  sg13_lv_nmos w=6u    l=0.13u ng=2 as=1.56p  ad=1.02p  ps=12.1u pd=6.68u  $ 4 mV at 42 uA
+XNchold  cfs         enb   vref vss  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, carries only leakage
 XPcoff   cfd         en    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ clamps the mirror in standby
 
 * wire estimates
@@ -147,6 +151,8 @@ Cwbfn    bfn         vss   1f
 Cwbfx    bfx         vss   3f
 Cwvref   vref        vss   20f
 Cwcfd    cfd         vss   5f
+Cwcfx    cfx         vss   3f
+Cwcfg    cfg         vss   3f
 Cwcfs    cfs         vss   20f
 Cwcfr    cfr         vss   2f
 .ends bias

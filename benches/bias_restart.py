@@ -85,8 +85,8 @@ def restart_deck(includes):
         ".option method=trap",
         ".control",
         "save " + " ".join(saves),
-        # restart and the early errors agree within 0.4 % at 50 and 25 ps
-        f"tran 10p {STOP_NS}n 0 100p",
+        # at 100 ps trap's step-to-step ringing on the sensed currents reached 1.1 % at fast
+        f"tran 10p {STOP_NS}n 0 50p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -135,13 +135,14 @@ def dc_deck(includes):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def settling_time(time, current, start, stop, tolerance=SETTLE_TOLERANCE):
-    """Time after start at which current last leaves tolerance of its value at stop."""
+def settling_time(time, current, start, stop, tolerance=SETTLE_TOLERANCE, final=None):
+    """Time after start at which current last leaves tolerance of final, by default its
+    value at stop."""
     window = (time >= start) & (time <= stop)
     if window.sum() < 10:
         raise ValueError("settling window holds too few samples")
     t, i = time[window], current[window]
-    final = i[-1]
+    final = i[-1] if final is None else final
     if not np.isfinite(final) or abs(final) <= 0:
         raise ValueError("no final current to settle to")
     outside = np.nonzero(np.abs(i / final - 1) > tolerance)[0]
@@ -194,9 +195,10 @@ def restart(columns):
     outputs = [columns[f"i(vsense_{name})"] for name in OUTPUTS]
     wake = (WAKE_NS + EDGE_PS * 0.5e-3) * 1e-9
     settle_stop = ACTIVE_NS * 1e-9
-    times = [settling_time(time, current, wake, settle_stop) for current in outputs]
-    slowest = int(np.argmax(times))
     active = (ACTIVE_NS - SETTLED_WINDOW_NS) * 1e-9, ACTIVE_NS * 1e-9
+    times = [settling_time(time, current, wake, settle_stop, final=average(time, current, *active))
+             for current in outputs]
+    slowest = int(np.argmax(times))
     early = wake + EARLY_NS * 1e-9
     vref_error, _ = early_error(time, columns["v(vref)"], early, active)
     gblc_error, gblc = early_error(time, outputs[0], early, active)

@@ -444,8 +444,10 @@ def bit_table(found, bits=10):
 # ------------------------------------------------------------------------------
 
 
-def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=WCODE):
-    """Front end with pulsegen on a reference of a given period; with wake, en rises then."""
+def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges, stop, wake=None, wcode=WCODE,
+                  dac_code=None):
+    """Front end with pulsegen on a reference of a given period; with wake, en rises then.
+    With dac_code, the rdac drives vtune at that code, as in the top, in place of a held vtune."""
     lines = [f"model injected front end", spice.includes(folder), ".option method=trap"] + supplies(run.vdd)
     if wake is None:
         lines.append(f"ven en 0 {run.vdd}")
@@ -459,18 +461,26 @@ def injected_deck(run, folder, name, band, vtune, ref_period, first_edge, edges,
         f"vrst div_rst 0 {run.vdd}",
         instance(run.folder if folder is None else folder, "xpulse", "pulsegen",
                  wcode0=level(wcode, 0), wcode1=level(wcode, 1)),
-        "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
-        f"vvt vt_s 0 {vtune:.5g}",
-        "xrvt vt_s vtune 0 rppd w=2u l=0.76u",
-        "xcvt vtune 0 cap_cmim w=46u l=46u",
     ]
+    if dac_code is None:
+        lines += [
+            "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
+            f"vvt vt_s 0 {vtune:.5g}",
+            "xrvt vt_s vtune 0 rppd w=2u l=0.76u",
+            "xcvt vtune 0 cap_cmim w=46u l=46u",
+        ]
+    else:
+        lines += ["* vtune from the rdac, on vref as in the top", instance(folder, "xrdac", "rdac",
+                                                                            **code_nets("dac", dac_code)),
+                  "cw_vtune vtune 0 4f"]
     body = front(folder, band)
     if wake is not None:
         # a waking core starts from its own standby state, not from a kick
         body = [line for line in body if not line.startswith((".ic", "istart"))]
     lines += body
+    if dac_code is None:
+        lines.append(f".ic v(vtune)={vtune:.5g}")
     lines += [
-        f".ic v(vtune)={vtune:.5g}",
         ".control",
         f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
         "rusage all",
@@ -1043,6 +1053,13 @@ def rdac_ends(run, fitter):
     return float(found["0"]), float(found["1023"])
 
 
+def dac_point(params, target):
+    """Band, rdac code and that code's vtune nearest the law's operating point for target."""
+    band, vtune = operating_point(params, target)
+    nearest = int(np.argmin(np.abs(np.asarray(params.dac_vtune) - vtune)))
+    return band, int(params.dac_codes[nearest]), float(params.dac_vtune[nearest])
+
+
 def operating_point(params, target=None):
     """Band and vtune that put the free-running oscillator on 32 x f_ref, nearest mid-range."""
     from scipy.optimize import brentq
@@ -1224,12 +1241,25 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
     band, vtune = operating_point(params)
     law_free = float(laws.frequency(params, band, vtune))
     f_free = law_free
+    loaded_ready = threading.Event()
+    loaded_found = {}
 
     def startup_task(folder, simulate):
+        """The wake deck at the code that puts the loaded law on 32 x f_ref, then a tuning
+        run of the same deck with the core on from the start, which gives the end that
+        the wake transient is fitted about. A wake deck on the unscaled law ran 3.5 to
+        5.5 MHz low, outside the lock range at slow, and slipped."""
+        loaded_ready.wait()
+        if "hz" not in loaded_found:
+            raise RunError("the wake deck has no loaded frequency to aim at")
+        wake_band, wake_code, wake_vtune = dac_point(params, params.f_target * law_free / loaded_found["hz"])
         edges = int(STARTUP_STOP / params.t_ref) + 1
-        simulate(injected_deck(run, folder, "startup", band, vtune, params.t_ref, WAKE_AT + 1e-9, edges,
-                               STARTUP_STOP, wake=WAKE_AT, wcode=params.wcode), "startup")
-        return read_table(folder / "startup.txt", 4)
+        simulate(injected_deck(run, folder, "startup", wake_band, wake_vtune, params.t_ref, WAKE_AT + 1e-9, edges,
+                               STARTUP_STOP, wake=WAKE_AT, wcode=params.wcode, dac_code=wake_code), "startup")
+        name = "tune_wake"
+        simulate(tune_deck(run, folder, wake_band, wake_vtune, name, lanes=True), name)
+        return (read_table(folder / "startup.txt", 4), settled_frequency(folder / f"{name}.txt")[0],
+                (wake_band, wake_vtune))
 
     def loaded_task(folder, simulate):
         """The loaded frequency, then the injector's sweep on it in the same worker.
@@ -1241,26 +1271,18 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
         """
         import r7_injector
         name = "tune_loaded"
-        simulate(tune_deck(run, folder, band, vtune, name, lanes=True, div32=True), name)
-        loaded = settled_frequency(folder / f"{name}.txt")[0]
+        try:
+            simulate(tune_deck(run, folder, band, vtune, name, lanes=True, div32=True), name)
+            loaded = loaded_found["hz"] = settled_frequency(folder / f"{name}.txt")[0]
+        finally:
+            loaded_ready.set()
         found = r7_injector.injector(folder, spice.includes(folder), vdd, params.wcode, band, vtune,
                                      f_free_hz=loaded, pulses=PRC_PULSES, max_step=MAX_STEP, name="prc",
                                      seed=PRC_SEED, skip_every=None)
         fitter.pool.note(folder, "prc")
         return loaded, found
 
-    def steady_task(folder, simulate):
-        """The start-up deck's own settled frequency, from a run with the core enabled
-        from the start, so that the wake transient is fitted about a measured end."""
-        name = "tune_wake"
-        simulate(tune_deck(run, folder, band, vtune, name, lanes=True), name)
-        return settled_frequency(folder / f"{name}.txt")[0]
-
     second = {"loaded": loaded_task}
-    if startup:
-        second["startup"] = startup_task
-        if not noise:
-            second["steady"] = steady_task
     if noise:
         inner = inner_nets(fitter.pool.folders[0], "gblc")[1]
 
@@ -1299,9 +1321,10 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
             return found
 
         second.update({"isf": isf_task, "edges": edges_task})
+    if startup:
+        # after the loaded run's task, so that a single worker reaches it with the loaded frequency known
+        second["startup"] = startup_task
     later = fitter.simulate(second)
-    if startup and noise:
-        later["steady"] = later["isf"][4]
 
     loaded, injection = later["loaded"]
     scale = loaded / law_free
@@ -1321,14 +1344,14 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
     params.vtune_settle_s = wake["vtune_settle_s"]
     params.checks = {}
     if startup:
-        data = later["startup"]
+        data, later["steady"], (wake_band, wake_vtune) = later["startup"]
         grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
         params.startup_s = max(grown - params.bias_restart_s, 0.0)
         params.startup_error_s = errors[0][1]
         steady_drift = laws.offset_drift(params, later["steady"])
         params.wake_drift_rad, params.wake_drift_tau_s, _ = loop.wake_drift(params, [e for _, e in errors],
                                                                              steady_drift)
-        law_drift = laws.offset_drift(params, float(laws.frequency(params, band, vtune)))
+        law_drift = laws.offset_drift(params, float(laws.frequency(params, wake_band, wake_vtune)))
         settled = relock_in_run(errors)
         params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
                          "wake_steady_hz": later["steady"],

@@ -91,3 +91,10 @@ def test_restart_without_vref_fails():
     del columns["v(vref)"]
     with pytest.raises(KeyError):
         bias_restart.restart(columns)
+
+
+def test_restart_is_not_held_by_ringing_about_the_settled_value():
+    # 0.6 % either way of the mean stays inside 1 %, so only the 2 ns rise's low samples count,
+    # while against the last sample alone the ringing itself would leave 1 % to the end
+    found = bias_restart.restart(wake_columns(ringing=6e-3))
+    assert found["restart_ns"] == pytest.approx(2 * np.log(1 / (1 - 0.99 / 0.994)), rel=0.02)

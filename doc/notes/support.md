@@ -53,8 +53,12 @@ en = 0 clamps vbp to vdd and vbn to vss. The cell holds no filter capacitor, so 
 
 gblc takes only 18 uA of its 61 uA feed from the beta multiplier at tt. The other 42 uA come from vref across 7.4 kohm of
 rsil, a current that falls as the temperature rises, so that the core keeps its start-up margin at ss and -40 C
-(doc/notes/vco.md, sections 1.2 and 5). That branch is opened at its foot in standby, and its gate takes the
-buffer's bfg through a 100 ns filter, so that enable moves vref as little as it can.
+(doc/notes/vco.md, sections 1.2 and 5). XNcf carries that current as a follower whose source cfs sits at vref.
+Its gate cfg comes from XNcr, a diode-connected quarter of the vref follower XNbfol at the same current density,
+which hangs from vref on a quarter of XPbsrc's current (2.7 uA at tt). cfg therefore sits where bfg does, and
+nothing but XNbfol's gate loads bfg. XNcr stays on in standby. In standby XNcf's drain (XNcd) and foot (XNcen) are
+opened and a weak switch (XNchold) ties cfs to vref, so that XNcf's gate and source are at their running levels
+when en rises. Section 2.6 gives the reason.
 
 The ports are listed below.
 
@@ -71,23 +75,27 @@ The ports are listed below.
 The figures below come from `python3 benches/bias_restart.py --corner C` on the schematic. Each output feeds its
 consumer's diode (4 um / 0.5 um for gblc, 4 um / 0.26 um for the others) with 20 fF, and vref carries the tank's
 centre tap (0.5 kohm and 10 pF) and 30 fF for the rdac's rail buffer gate. en rises at 20 ns with 40 ps edges
-behind 200 ohm from the standby operating point, and restart is the time until every output stays within 1 % of its
-value at 220 ns. Total power includes the nine output currents, and core power leaves them out. vref's supply
-sensitivity comes from operating points at vdd +-1 %.
+behind 200 ohm from the standby operating point. The settled values are the averages over the 20 ns that end 2 us
+after wake, and restart is the time until every output stays within 1 % of its settled value. The early errors are
+vref's and gblc's output's averages over 2 ns about 50 ns after wake, less their settled values. Total power includes
+the nine output currents, and core power leaves them out. vref's supply sensitivity comes from operating points at
+vdd +-1 %. The run uses trap with a 50 ps maximum step.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vref (V) | 0.3010 | 0.3018 | 0.2998 |
-| vref supply sensitivity (mV/V) | 1.50 | 4.43 | 0.36 |
-| vref in standby (V) | 0.3010 | 0.3018 | 0.2998 |
-| restart (ns) | 13.7 | 20.8 | 10.0 |
-| gblc output (uA) | 50.3 | 51.3 | 52.5 |
+| vref (V) | 0.3010 | 0.3019 | 0.2999 |
+| vref supply sensitivity (mV/V) | 1.42 | 4.21 | 0.36 |
+| vref in standby (V) | 0.3010 | 0.3019 | 0.2999 |
+| restart (ns) | 12.3 | 19.2 | 9.5 |
+| vref 50 ns after wake less its settled value (mV) | -0.112 | -0.103 | -0.112 |
+| gblc output 50 ns after wake less its settled value (%) | -0.020 | -0.015 | -0.023 |
+| gblc output (uA) | 61.97 | 50.54 | 82.09 |
 | cml2cmos output (uA) | 5.29 | 5.41 | 5.54 |
-| core power (uW) | 75.9 | 72.6 | 85.6 |
-| total power (uW) | 294.9 | 285.2 | 325.7 |
-| standby power (uW) | 26.5 | 24.9 | 31.5 |
+| core power (uW) | 129.5 | 111.3 | 164.2 |
+| total power (uW) | 362.6 | 323.1 | 441.6 |
+| standby power (uW) | 29.7 | 28.1 | 35.1 |
 
-The slowest output is a cml2cmos line at tt and the gblc line at slow and fast. vref's output impedance was checked
+The slowest output is the lane quaddiv's line (qdl) at every corner. vref's output impedance was checked
 by AC current injection on the same cell with the centre-tap load (scratch deck, not kept): 8 to 28 ohm at DC and a
 peak of 0.8 to 1.3 kohm near 10 MHz over tt, fast, slow and cold, and fast, hot and low. The old centre-tap divider
 had 2.5 kohm at every frequency. At power-up the bandgap needs about 2 us to reach 0.30 V, because the error
@@ -95,7 +103,8 @@ amplifier slews the large mirror gates. This happens once, since vref never stop
 
 ### 2.3 Crossings
 
-`make crossings-support` ran the same bench at the four crossings, with the figures below.
+`make crossings-support` ran the same bench at the four crossings, with the figures below. These runs were made on
+the cell before the change of section 2.6, with restart judged at 200 ns, and have not been repeated.
 
 | crossing | vref (V) | sensitivity (mV/V) | restart (ns) | gblc output (uA) | total power (uW) | standby (uW) |
 |---|---|---|---|---|---|---|
@@ -109,9 +118,10 @@ from 31 to 74 uA over the crossings, as it did before.
 
 ### 2.4 Power
 
-The 0.3 mW allotment is met at tt (294.9 uW) and at slow, and missed at fast by 26 uW. Of the total, 150 uA
-(180 uW) are the three 50 uA outputs that gblc and the quaddivs mirror, 30 uA the cml2cmos terminations, 40 uA the
-core and about 22 uA the bandgap and its buffer. The 50 uA outputs can only shrink if their consumers scale their
+The 0.3 mW allotment is missed at every corner (section 2.2). The cell before the change of section 2.6 drew
+359.2 uW at tt in the same bench, so XNcr adds 3.2 uW. Of the total at tt, 194 uA (233 uW) are the nine outputs
+(gblc 62 uA, each quaddiv 50 uA, the cml2cmos terminations 32 uA), 42 uA the mirror diode of gblc's falling share,
+40 uA the beta multiplier and about 26 uA the bandgap, the vref buffer and XNcr. The 50 uA outputs can only shrink if their consumers scale their
 diodes. Before the cut the nine outputs carried 50 uA each and the core 50 uA a branch, 682 uW in all.
 
 ### 2.5 Failures and fixes
@@ -125,6 +135,64 @@ The failures met and their fixes are listed below.
 | the bandgap relaxed with a 1.2 us period at -40 C | the cascode bias left the copies' cascodes without headroom at VEB = 0.8 V, and an 8 um pair slowed the amplifier | cascode bias 0.6 V below vdd, pair 8 um / 4 um |
 | restart took 92 ns at fast and never ended in 200 ns at ff_passive_wcs | the isolated filter capacitors, left at a rail by a long standby, were switched back onto vbp and vbn at wake (case C5) | the filter capacitors (96 fF on vbp, 294 fF on vbn) are removed; the mirror gates, an estimated 140 fF on vbp, filter the line at much the same corner; restart 9 to 21 ns |
 | total power 0.66 mW | nine outputs of 50 uA and a 50 uA core | 20 uA core, 5 uA for the six cml2cmos terminations |
+| vref 5.8 mV and gblc's output 2.6 % low 50 ns after wake at tt, with a tail near 180 ns | XNcf's gate hung on bfg through 100 kohm and 1 pF, and cfs floated to 0.68 V in standby, so the gate charge at wake loaded the buffer and moved vref | gate from its own replica, cfs tied to vref in standby (section 2.6) |
+
+### 2.6 Wake
+
+When en rises, XNcd and XNcen close and XNchold opens. XNcf's gate and source are already at their running levels, so
+the falling share returns with the beta multiplier's share, and XNcf's gate takes only the small charge of its own
+drain's step. That charge flows through XNcr into vref.
+
+The limits at tt, slow and fast are 0.3 mV for vref and 0.2 % for gblc's output 50 ns after wake, against the settled
+values 2 us after wake (section 2.2). The attempts are listed below, with the bias bench's early errors and restart
+time (`python3 benches/bias_restart.py --corner C`, schematic).
+
+| attempt | cell | vref at 50 ns (mV), tt, slow, fast | gblc at 50 ns (%), tt, slow, fast | restart (ns), tt, slow, fast |
+|---|---|---|---|---|
+| 0 | XNcf's gate on bfg through 100 kohm and 1 pF, foot opened in standby | -5.77 at tt | -2.58 at tt | 226 at tt |
+| 1 | XNcr drives cfg, drain and foot opened and cfs tied to vref in standby | -0.112, -0.103, -0.112 | -0.020, -0.015, -0.023 | 12.3, 19.2, 9.5 |
+
+Attempt 0 is the failure of section 2.5. Its tail came from cfs, which floated to 0.68 V in standby and fell to
+0.29 V at wake. The gate charge dipped cfg, which refilled from bfg through 100 kohm, so the buffer was loaded for
+about 180 ns. In attempt 1 at tt vref rises 3.2 mV for about a nanosecond after en and is within 0.2 mV of its
+settled value from 5 ns on.
+
+gblc's output is 61.97, 50.54 and 82.09 uA at tt, slow and fast, against 61.91, 50.40 and 82.07 uA before. At tt
+it is 66.02 and 62.04 uA at -40 and 105 C, against 65.97 and 61.81 uA (operating points of the bias bench's loads,
+scratch deck, not kept). XNcr's finger is half as wide as XNbfol's, which puts cfg 6 mV above bfg at tt.
+
+The bias bench's first runs of attempt 1 used a 100 ps maximum step. At fast the sensed currents then rang by
+0.55 % from step to step, and restart was read as 868 ns, because the settling test compared every sample with the
+last one. The bench is back at 50 ps, and restart is judged against the settled window's average.
+
+### 2.7 Relock in the model bench
+
+The model bench's wake deck now holds the transistor rdac at a code, so the oscillator sees vtune's own wake. The
+figures below come from `MODEL_WORKERS=2 signoff sim signoff/ilcm.toml model --corner C` (model fitted to schematic
+block runs).
+
+| run | relock_ns, tt | slow | fast |
+|---|---|---|---|
+| before (CI, the cell of attempt 0) | 2576 | 950 | 167 |
+| bias of attempt 1; wake deck on the rdac at the code of the unscaled law's operating point; bias bench at 100 ps | 136.7 | 4392 | 972 |
+| as above, with the wake deck at the code that puts the loaded law on 32 x f_ref and its own steady run; bias bench at 50 ps | not run | 272.2 | 91.4 |
+
+At tt the run of the second row gave beta 0.433, a start-up error of -32.7 ps, a wake transient of 41.8 MHz decaying in 18 ns,
+and 136.7 ns made of 12.3 ns of bias restart, 12.4 ns of start-up and 112 ns of injection settling. The transistor
+wake deck itself settled within 2 ps 145 ns after wake. At slow the same run's wake deck ran outside the lock range
+(beta 0.195, -1.31 to +8.82 MHz) and slipped 22 ps a pulse, so its transient could not be fitted (7.8 MHz at the
+1 us bound). At fast its bias line was the 868 ns of the step fault above, and the rest came to 104 ns.
+
+In the run of the third row at slow the wake deck no longer slipped (last error -0.42 ps, still moving 1.75 ps a
+pulse), and the fit gave a wake transient of 14.3 MHz
+decaying in 22.7 ns. The 272.2 ns are 19.2 ns of bias restart, 13.0 ns of start-up and 240 ns of injection settling
+from a start-up error of -51.8 ps at beta 0.193. With the wake transient decaying within about 23 ns, the relock at
+slow is held by the weak injection there (beta 0.19, lock range -1.32 to +8.81 MHz), and the row stays open at slow.
+
+At fast the same run gave 91.4 ns (9.5 ns of bias restart, 9.9 ns of start-up, 72 ns of injection settling, beta
+0.678), with a wake transient of 32.5 MHz decaying in 13.7 ns. The third row's change has not run at tt. The jitter
+row moved with beta: rj_ps was 1.386 at tt in the second row's run, and 4.367 at slow and 0.822 at fast in the third.
+The bias restart deck now runs for 2.14 us and took 25.2 CPU-seconds at fast in that run.
 
 ## 3 rdac
 
@@ -225,6 +293,7 @@ results are given below.
 | centre tap at wake less before standby (mV) | -0.33 | 0.01 | 0.35 |
 | differential swing before standby and at the end (V) | 2.15, 2.16 | 1.44, 1.45 | 2.68, 2.70 |
 
+These runs were made on the bias cell before the change of section 2.6 and have not been repeated.
 vtune holds to within 0.2 mV through standby at all three corners. The step at wake is not a drift: the running
 oscillator moves vtune's average by 2.3 to 5.8 mV against the idle tank, and vtune carries a 13 mV peak-to-peak
 ripple at twice the oscillator frequency through the varactors, which the largest deviation includes. 80 to 100 ns
@@ -284,12 +353,12 @@ standby. The figures below come from `signoff sim signoff/ilcm.toml standby --co
 
 | figure | value at tt |
 |---|---|
-| power with the reference held, power_static_uw (uW) | 48.8 |
-| power with the reference running, power_uw (uW) | 283.7 |
-| vtune (V) | 0.697 |
+| power with the reference held, power_static_uw (uW) | 59.2 |
+| power with the reference running, power_uw (uW) | 294.2 |
+| vtune (V) | 0.698 |
 | vref (V) | 0.301 |
 
-Of the static 48.8 uW, about 26 uW are the bias (bandgap and vref buffer) and 19 uW the rdac, both of which stay on
+Of the static 59.2 uW, about 30 uW are the bias (bandgap, vref buffer and XNcr) and 19 uW the rdac, both of which stay on
 so that vref, the tank's DC and vtune are kept. The 235 uW that the running reference adds are drawn by the blocks
 that it clocks through standby (dtc, pulsegen and bbpd have no enable), so the stretch row of 50 uW needs the
 reference gated at their inputs in standby. The tank's centre-tap divider of 144 uW is gone, since the centre tap
@@ -307,8 +376,10 @@ Every figure above comes from the runs below, on the schematic, one ngspice thre
 | command | corners | figures |
 |---|---|---|
 | `python3 tables/make_tables.py` | tt, slow, fast | tables/*.csv |
-| `python3 benches/bias_restart.py --corner C` | tt, slow, fast | section 2.2 |
+| `python3 benches/bias_restart.py --corner C` | tt, slow, fast | sections 2.2 and 2.6 |
 | `make crossings-support` | slow_cold, fast_hot_low, ss_passive_bcs, ff_passive_wcs | sections 2.3 and 3.4 |
 | `python3 benches/rdac_steps.py --corner C` | tt, slow, fast | section 3.3 |
 | `python3 benches/wake.py --corner C` | tt, slow, fast | section 3.5 |
 | `signoff sim signoff/ilcm.toml standby --corner tt` | tt | section 4 |
+| `MODEL_WORKERS=2 signoff sim signoff/ilcm.toml model --corner C` | tt, slow, fast | section 2.7 |
+| `OSC_WORKERS=2 signoff sim signoff/ilcm.toml osc --corner tt` | tt | section 2.7 |

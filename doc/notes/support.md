@@ -175,7 +175,7 @@ block runs).
 |---|---|---|---|
 | before (CI, the cell of attempt 0) | 2576 | 950 | 167 |
 | bias of attempt 1; wake deck on the rdac at the code of the unscaled law's operating point; bias bench at 100 ps | 136.7 | 4392 | 972 |
-| as above, with the wake deck at the code that puts the loaded law on 32 x f_ref and its own steady run; bias bench at 50 ps | not run | 272.2 | 91.4 |
+| as above, with the wake deck at the code that puts the loaded law on 32 x f_ref and its own steady run; bias bench at 50 ps | 136.8 | 272.2 | 91.4 |
 
 At tt the run of the second row gave beta 0.433, a start-up error of -32.7 ps, a wake transient of 41.8 MHz decaying in 18 ns,
 and 136.7 ns made of 12.3 ns of bias restart, 12.4 ns of start-up and 112 ns of injection settling. The transistor
@@ -190,8 +190,10 @@ from a start-up error of -51.8 ps at beta 0.193. With the wake transient decayin
 slow is held by the weak injection there (beta 0.19, lock range -1.32 to +8.81 MHz), and the row stays open at slow.
 
 At fast the same run gave 91.4 ns (9.5 ns of bias restart, 9.9 ns of start-up, 72 ns of injection settling, beta
-0.678), with a wake transient of 32.5 MHz decaying in 13.7 ns. The third row's change has not run at tt. The jitter
-row moved with beta: rj_ps was 1.386 at tt in the second row's run, and 4.367 at slow and 0.822 at fast in the third.
+0.678), with a wake transient of 32.5 MHz decaying in 13.7 ns. At tt the third row's run gave 136.8 ns
+(12.3 ns of bias restart, 12.5 ns of start-up, 112 ns of injection settling, beta 0.436), with a wake transient of
+43.5 MHz decaying in 17.9 ns. The jitter row moved with beta: rj_ps was 1.379, 4.367 and 0.822 at tt, slow and fast
+in the third row's runs.
 The bias restart deck now runs for 2.14 us and took 25.2 CPU-seconds at fast in that run.
 
 ## 3 rdac

@@ -24,9 +24,11 @@ SENSE_CODES = (0, 512, 1023)
 SUPPLY_STEP = 0.01
 
 # Carry timeline (ns)
+# Each step gets 100 us, six time constants of the hold filter.
 UP_AT_NS = 20
-DOWN_AT_NS = 1020
-STOP_NS = 2020
+DOWN_AT_NS = 100_020
+STOP_NS = 200_020
+MAX_STEP_NS = 10
 EDGE_PS = 40
 SETTLE_LSB = 0.5
 
@@ -127,7 +129,7 @@ def step_deck(includes, low=MAJOR):
         ".option method=trap",
         ".control",
         "save v(vtune)",
-        f"tran 10p {STOP_NS}n 0 50p",
+        f"tran 10p {STOP_NS}n 0 {MAX_STEP_NS}n",
         "set wr_singlescale",
         "option numdgt=7",
         f"wrdata rdac_step_{low}.txt v(vtune)",

@@ -186,9 +186,8 @@ XCpbias    vdd       pbias                 cap_cmim     w=20u  l=20u      $ keep
 *------------------------------------------------------------------------------
 * Output amplifier
 *------------------------------------------------------------------------------
-* Non-inverting, gain 3.177 set by the rppd divider XRfb1 and XRfb2. The
-* feedback is taken after the output filter, so the varactor's rectified
-* current leaves no DC error.
+* Non-inverting, gain 3.177 set by the rppd divider XRfb1 and XRfb2, with
+* the feedback taken at vfilt. The hold filter after it sets vtune's noise.
 
 * bias, a beta multiplier of about 0.8 uA, so no current in the cell follows vdd
 XPbias     pbias     pbias  vdd       vdd  sg13_lv_pmos w=8u   l=2u    ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ weak inversion, so every copy saturates at 0.1 V
@@ -213,10 +212,20 @@ XPout      aout      pbias  vdd       vdd  sg13_lv_pmos w=32u  l=2u    ng=4 as=8
 XCmiller   aout      afirst                cap_cmim     w=20u  l=20u      $ 0.6 pF
 
 * filter and feedback
-XRfilter   aout      vtune  vss            rppd         w=1u   l=38.56u   $ 10 kOhm
-XCfilter   vtune     vss                   cap_cmim     w=46u  l=46u      $ 3.2 pF, 5 MHz with XRfilter
-XRfb1      vtune     fb     vss            rppd         w=1u   l=1684.53u $ 435.4 kOhm
+XRfilter   aout      vfilt  vss            rppd         w=1u   l=38.56u   $ 10 kOhm
+XCfilter   vfilt     vss                   cap_cmim     w=46u  l=46u      $ 3.2 pF, 5 MHz with XRfilter
+XRfb1      vfilt     fb     vss            rppd         w=1u   l=1684.53u $ 435.4 kOhm
 XRfb2      fb        vss    vss            rppd         w=1u   l=773.71u  $ 200 kOhm
+
+* hold filter
+* The amplifier and vref carry 300 to 800 nV/rtHz up to a few MHz, which the
+* tuning slope turns into most of the jitter. XRhold and XChold low-pass vtune
+* at about 10 kHz, far below the injection corner. XChold goes to vref, not
+* vss, because the varactor's channel sits at vref through the centre tap, so
+* vtune follows vref's noise above the pole. The varactor's gate current
+* leaves 0.1 mV across XRhold at mid-range and 1.0 mV at code 0 (ff, 105 C).
+XRhold     vfilt     vtune  vss            rhigh        w=0.5u l=133u     $ 400 kOhm
+XChold     vtune     vref                  cap_cmim     w=165u l=165u     $ 40 pF, 16 us with XRhold
 
 *------------------------------------------------------------------------------
 * Wire estimates
@@ -305,5 +314,6 @@ Cwatail    atail     vss    2f
 Cwadiode   adiode    vss    2f
 Cwafirst   afirst    vss    2f
 Cwaout     aout      vss    3f
+Cwvfilt    vfilt     vss    3f
 Cwvtune    vtune     vss    5f
 .ends rdac

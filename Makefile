@@ -154,6 +154,13 @@ review-model:
 crossings-model:
 	$(PYTHON) benches/model_runs.py crossings --workers $(MODEL_WORKERS)
 
+# phase noise by source from the last model bench run at CORNER, which the next
+# signoff sim of the model bench removes; PN_PARAMS names another fitted set
+PN_PARAMS ?=
+.PHONY: phase-noise
+phase-noise:
+	$(PYTHON) benches/phase_noise_plot.py --corner $(CORNER) $(if $(PN_PARAMS),--params $(PN_PARAMS))
+
 # injection and spur benches
 INJECT_JOBS ?= 2
 INJECT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs

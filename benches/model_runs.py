@@ -1435,6 +1435,10 @@ def figures(run, params):
     except ValueError as error:
         missing.append(("rj_ps", str(error)))
     try:
+        found.update(jitter.phase_noise_figures(params))
+    except (ValueError, KeyError) as error:
+        missing.append(("pn_free_1mhz_dbc", f"the noise set is incomplete or garbled: {error}"))
+    try:
         relock_s, parts, residues = loop.relock(params)
         found["relock_ns"] = relock_s * 1e9
         found.update({f"relock_{name}_ns": value * 1e9 for name, value in parts.items()})

@@ -177,12 +177,21 @@ def periodic(phases_deg, values, at_deg):
 
 def oscillator_parts(params):
     """<h^2 S_w> and the flicker weighting from the impulse sensitivity and the snapshots."""
+    core, coil, flicker = oscillator_shares(params)
+    return core + coil, flicker
+
+
+def oscillator_shares(params):
+    """<h^2 S_w> of the core and of the coil apart, and the flicker weighting."""
     data = params.noise
     # the kicks land at uneven phases, so the averages run on an even grid
     phases = np.linspace(0.0, 360.0, 360, endpoint=False)
     sensitivity = periodic(data["isf_phase_deg"], data["isf_s_per_c"], phases)
-    white = periodic(data["snapshot_phase_deg"], data["snapshot_white_a2_hz"], phases) + data["coil_white_a2_hz"]
-    weighted_white = float(np.mean(sensitivity ** 2 * white))
+    white = periodic(data["snapshot_phase_deg"], data["snapshot_white_a2_hz"], phases)
+    coil = float(data["coil_white_a2_hz"])
+    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(white)) and np.all(white >= 0)
+            and math.isfinite(coil) and coil >= 0):
+        raise ValueError("the impulse sensitivity or a white density is negative or not finite")
     flicker_freq = np.asarray(data["flicker_freq_hz"], dtype=float)
     table = np.asarray(data["snapshot_flicker_a2_hz"], dtype=float)
     weights = []
@@ -193,29 +202,92 @@ def oscillator_parts(params):
     def flicker(freq):
         return np.exp(np.interp(np.log(freq), np.log(flicker_freq), np.log(np.maximum(weights, 1e-60))))
 
-    return weighted_white, flicker
+    mean_square = float(np.mean(sensitivity ** 2))
+    return float(np.mean(sensitivity ** 2 * white)), mean_square * coil, flicker
 
 
-def lines(params, dither_s, band=BAND):
-    """Each jitter line (s rms) of a fitted set, from 10 kHz to 100 MHz."""
+def tuning_slope(params):
+    """df/dvtune (Hz/V) at the operating point of the noise runs."""
     from . import laws
     data = params.noise
-    beta = laws.beta(params)
-    freq = frequencies(band)
-    white, flicker = oscillator_parts(params)
     operating = data.get("operating_vtune_v")
     band_index = data.get("operating_band")
     if operating is None:
         operating, band_index = params.checks["operating_vtune_v"], params.checks["operating_band"]
-    kvco = float((laws.frequency(params, band_index, operating + 1e-3) -
+    return float((laws.frequency(params, band_index, operating + 1e-3) -
                   laws.frequency(params, band_index, operating - 1e-3)) / 2e-3)
-    vtune_density = np.interp(freq, data["vtune_freq_hz"], data["vtune_v2_hz"])
-    fm = fm_timing(freq, kvco, vtune_density, params.f_target)
-    lane = math.hypot(data["quaddiv_jitter_s"], data["buffer_jitter_s"])
+
+
+# ------------------------------------------------------------------------------
+# Phase noise by source
+# ------------------------------------------------------------------------------
+FREE_SOURCES = ("core", "coil", "flicker", "vtune")
+PHASE_OFFSETS = ((100e3, "100khz"), (1e6, "1mhz"), (10e6, "10mhz"))
+
+
+def oscillator_sources(params, freq, kvco=None):
+    """Free-running timing density (s^2/Hz) of each oscillator source."""
+    freq = np.asarray(freq, dtype=float)
+    core, coil, flicker = oscillator_shares(params)
+    kvco = tuning_slope(params) if kvco is None else kvco
+    vtune_density = np.interp(freq, params.noise["vtune_freq_hz"], params.noise["vtune_v2_hz"])
     return {
-        "reference": integrate(freq, reference_line(freq, beta, params.f_ref)),
-        "pulsegen": integrate(freq, pulse_line(freq, data["pulse_jitter_s"], beta, params.f_ref)),
-        "oscillator": integrate(freq, oscillator_line(freq, white, beta, params.f_ref, flicker, fm)),
-        "dividers": integrate(freq, edge_line(freq, lane, params.f_target / 2)),
+        "core": free_running(freq, core),
+        "coil": free_running(freq, coil),
+        "flicker": np.asarray(flicker(freq)) ** 2 / (2 * math.pi * freq) ** 2,
+        "vtune": fm_timing(freq, kvco, vtune_density, params.f_target),
+    }
+
+
+def phase_noise_dbc(timing, f_carrier):
+    """L(f) in dBc/Hz at a carrier from a one-sided timing density: half the phase density."""
+    timing = np.asarray(timing, dtype=float)
+    if not (np.all(np.isfinite(timing)) and np.all(timing > 0)):
+        raise ValueError("a timing density is not positive and finite")
+    return 10.0 * np.log10(0.5 * (2 * math.pi * f_carrier) ** 2 * timing)
+
+
+def locked_sources(params, freq, kvco=None):
+    """Timing density (s^2/Hz) of each line with the pulses on, the oscillator's sources high-passed."""
+    freq = np.asarray(freq, dtype=float)
+    beta = _beta(params)
+    shaping = highpass(freq, beta, 1.0 / params.f_ref)
+    found = {name: density * shaping for name, density in oscillator_sources(params, freq, kvco).items()}
+    data = params.noise
+    found["reference"] = reference_line(freq, beta, params.f_ref)
+    found["pulsegen"] = pulse_line(freq, data["pulse_jitter_s"], beta, params.f_ref)
+    lane = math.hypot(data["quaddiv_jitter_s"], data["buffer_jitter_s"])
+    found["dividers"] = edge_line(freq, lane, params.f_target / 2)
+    return found
+
+
+def phase_noise_figures(params, kvco=None):
+    """Free-running L(f) at the tank's carrier at each offset, with each source's share of its power."""
+    freq = np.array([offset for offset, _ in PHASE_OFFSETS])
+    sources = oscillator_sources(params, freq, kvco)
+    summed = sum(sources.values())
+    found = {}
+    for index, (_, label) in enumerate(PHASE_OFFSETS):
+        found[f"pn_free_{label}_dbc"] = float(phase_noise_dbc(summed[index], params.f_target))
+        for name in FREE_SOURCES:
+            found[f"pn_free_{label}_{name}_share"] = float(sources[name][index] / summed[index])
+    return found
+
+
+def _beta(params):
+    from . import laws
+    return laws.beta(params)
+
+
+def lines(params, dither_s, band=BAND):
+    """Each jitter line (s rms) of a fitted set, from 10 kHz to 100 MHz."""
+    freq = frequencies(band)
+    found = locked_sources(params, freq)
+    oscillator = sum(found[name] for name in FREE_SOURCES)
+    return {
+        "reference": integrate(freq, found["reference"]),
+        "pulsegen": integrate(freq, found["pulsegen"]),
+        "oscillator": integrate(freq, oscillator),
+        "dividers": integrate(freq, found["dividers"]),
         "ftl": dither_s,
     }

@@ -382,12 +382,13 @@ def rdac_transfer(text):
 STEP_FROM, STEP_TO = 496, 528
 SLEEP_AT = 100e-9
 STEP_AFTER_WAKE = 100e-9
-STEP_WINDOW = 800e-9
+STEP_WINDOW = 100e-6      # six time constants of the rdac's hold filter
 
 
 def rdac_wake_deck(run, folder, name):
     """10 us of standby at a steady code and the wake, then a code step: vtune's hold
-    and its settling."""
+    and its settling, read against vref, which the varactor's channel follows through
+    the centre tap and the rdac's hold capacitor follows above its pole."""
     wake = SLEEP_AT + STANDBY_S
     step = wake + STEP_AFTER_WAKE
     edge = 40e-12
@@ -400,7 +401,8 @@ def rdac_wake_deck(run, folder, name):
         lines += [f"vdac{bit} dac{bit}_s 0 {pwl([(0, before), (step, before), (step + edge, after)])}",
                   f"rdac{bit} dac{bit}_s dac{bit} 200"]
     lines += [".option method=trap", ".control", f"tran 100p {step + STEP_WINDOW:.6g} 0 2n", "rusage all",
-              "set wr_singlescale", "option numdgt=8", f"wrdata {name}.txt v(vtune)", ".endc", ".end"]
+              "set wr_singlescale", "option numdgt=8", "let held = v(vtune) - v(vref)", f"wrdata {name}.txt held",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

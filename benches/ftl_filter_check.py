@@ -31,8 +31,9 @@ def lsb_hz(params):
 
 
 def settle(params, residue_hz, cycles=CYCLES, tail=TAIL):
-    """Approach (s) to within one DAC step, the largest offset after it, and the tail's
-    peak-to-peak offset (Hz), with the FTL taking a residue out behind vtune's filter."""
+    """Approach (s) to within one DAC step of the offset where the FTL comes to rest (the
+    tail's mean), the largest departure from it afterwards, that offset and the tail's
+    peak-to-peak (Hz), with the FTL taking a residue out behind vtune's filter."""
     if cycles <= tail:
         raise ValueError("the run must be longer than its tail")
     step = lsb_hz(params)
@@ -41,12 +42,14 @@ def settle(params, residue_hz, cycles=CYCLES, tail=TAIL):
     for index in range(cycles):
         offsets[index] = track.df()
         track.edge()
-    inside = np.nonzero(np.abs(offsets) < step)[0]
-    if inside.size == 0:
-        raise ValueError(f"the FTL never took {residue_hz / 1e6:+.2f} MHz to within one DAC step")
+    rest = float(np.mean(offsets[-tail:]))
+    if np.ptp(offsets[-tail:]) > 2 * step:
+        raise ValueError(f"the FTL still moves more than two DAC steps at the end of the run from "
+                         f"{residue_hz / 1e6:+.2f} MHz")
+    inside = np.nonzero(np.abs(offsets - rest) < step)[0]
     first = int(inside[0])
-    return {"approach_s": first * params.t_ref, "overshoot_hz": float(np.max(np.abs(offsets[first:]))),
-            "tail_ptp_hz": float(np.ptp(offsets[-tail:])), "lsb_hz": step}
+    return {"approach_s": first * params.t_ref, "overshoot_hz": float(np.max(np.abs(offsets[first:] - rest))),
+            "rest_hz": rest, "tail_ptp_hz": float(np.ptp(offsets[-tail:])), "lsb_hz": step}
 
 
 def main(argv):
@@ -71,9 +74,10 @@ def main(argv):
                 print(f"  residue {residue / 1e6:+.2f} MHz lies outside the lock range")
                 continue
             found = settle(params, residue)
-            print(f"  residue {residue / 1e6:+.2f} MHz: within one step ({found['lsb_hz'] / 1e3:.0f} kHz) after "
-                  f"{found['approach_s'] * 1e6:.1f} us, then at most {found['overshoot_hz'] / 1e3:.0f} kHz off, "
-                  f"last {TAIL} cycles {found['tail_ptp_hz'] / 1e3:.0f} kHz peak to peak")
+            print(f"  residue {residue / 1e6:+.2f} MHz: rests at {found['rest_hz'] / 1e3:+.0f} kHz, within one "
+                  f"step ({found['lsb_hz'] / 1e3:.0f} kHz) of it after {found['approach_s'] * 1e6:.1f} us, then "
+                  f"at most {found['overshoot_hz'] / 1e3:.0f} kHz from it, last {TAIL} cycles "
+                  f"{found['tail_ptp_hz'] / 1e3:.0f} kHz peak to peak")
     return 0
 
 

@@ -35,3 +35,9 @@ def test_a_slower_filter_and_a_larger_residue_take_longer(params):
 def test_a_run_shorter_than_its_tail_fails(params):
     with pytest.raises(ValueError):
         ftl_filter_check.settle(params, 0.5e6, cycles=100, tail=100)
+
+
+def test_a_run_that_ends_moving_fails(params):
+    params.vtune_tau_s = 16e-6
+    with pytest.raises(ValueError):
+        ftl_filter_check.settle(params, 3.0e6, cycles=6000, tail=5999)

@@ -224,7 +224,9 @@ XRfb2      fb        vss    vss            rppd         w=1u   l=773.71u  $ 200 
 * vss, because the varactor's channel sits at vref through the centre tap, so
 * vtune follows vref's noise above the pole. The varactor's gate current
 * leaves 0.1 mV across XRhold at mid-range and 1.0 mV at code 0 (ff, 105 C).
-XRhold     vfilt     vtune  vss            rhigh        w=0.5u l=133u     $ 400 kOhm
+* XRhold is rppd because with rhigh the first operating point at fast settled
+* in a false state, vtune 0.60 V at code 0.
+XRhold     vfilt     vtune  vss            rppd         w=0.5u l=778u     $ 400 kOhm
 XChold     vtune     vref                  cap_cmim     w=165u l=165u     $ 40 pF, 16 us with XRhold
 
 *------------------------------------------------------------------------------

@@ -66,7 +66,8 @@ noise comes from .noise of the coil alone. The free-running timing density is
     S_x(f) = <h^2 S_i> / (2 pi f)^2,
 
 averaged over the cycle, and the injection high-pass |1 - z^-1|^2 / |1 - (1 - beta) z^-1|^2 shapes it. The rdac's
-output noise reaches the oscillator as frequency noise through the tuning law's slope and is added before the high-pass.
+output noise, taken as v(vtune) - v(vref) from .noise of the rdac and the bias at code 512, reaches the oscillator as
+frequency noise through the tuning law's slope and is added before the high-pass.
 
 The other lines are listed below.
 
@@ -80,6 +81,111 @@ The other lines are listed below.
 An edge's jitter is its output node's noise current integrated into the node's capacitance over the transition,
 sigma_t = sqrt(S_i t / 2) / (C x slew). S_i / C^2 is the plateau of S_v (2 pi f)^2 in the .noise run of that node at
 its crossing, with the cell's inner nets tied to their values at that instant.
+
+### 3.1 Phase noise by source
+
+The bench prints the free-running phase noise at the tank's 4 GHz carrier, L(f) = (2 pi f_osc)^2 S_x(f) / 2, at
+100 kHz, 1 MHz and 10 MHz, with the share of its power that each source carries. The figures are listed below.
+
+| figure | meaning |
+|---|---|
+| pn_free_100khz_dbc, pn_free_1mhz_dbc, pn_free_10mhz_dbc | free-running L(f) of the oscillator's sources summed (dBc/Hz) |
+| pn_free_OFFSET_core_share | the core's white noise (gblc, injection pair and quaddivs at the eight snapshots) |
+| pn_free_OFFSET_coil_share | the coil's white noise |
+| pn_free_OFFSET_flicker_share | the snapshots' flicker, weighted by the impulse sensitivity |
+| pn_free_OFFSET_vtune_share | the rdac's output noise through the tuning slope |
+
+tests/test_phase_noise.py holds the noise path to a known answer. An ideal parallel tank (1 nH at 4 GHz, 500 ohm,
+0.6 V peak) whose only noise is its resistor's 4kT/R has the impulse sensitivity sin(phi) / (C A w0), and the path
+must give kT / (2P) (f0 / (Q df))^2 within 0.05 dB, that is -126.33 dBc/Hz at 1 MHz. A white vtune density must give
+K^2 S_v / (2 f^2).
+
+`make phase-noise CORNER=tt` draws doc/phase_noise.png from the model_params.json that the last model bench run at
+that corner left (PN_PARAMS names another set). It shows each source free-running and after the injection high-pass,
+the reference, pulse generator and divider lines, and both sums. The FTL's dither is a sequence, not a density, and is
+left out. The committed plot comes from the tt run of section 3.2, with XRhold in rppd.
+
+### 3.2 vtune's noise
+
+The rdac's amplifier closes its loop at vfilt, behind its 10 kohm and 3.2 pF. A hold filter follows it: XRhold
+(rppd, 400 kohm) to vtune and XChold (cap_cmim, 40 pF) from vtune to vref, a pole near 10 kHz that leaves vtune's
+noise far below the injection corner (4.4 MHz at slow, 13.5 MHz at tt). XChold sits on vref because the varactor's
+channel sits at vref through the centre tap, so v(vtune) - v(vref) is the varactor's control, and a capacitor to vss
+would leave vref's own noise on it in full. The varactor's DC gate current across XRhold is 0.016 mV at code 512 and
+0.24 mV at code 0 at tt, and 1.03 mV at code 0 at fast and 105 C (operating points of the bias, the rdac with
+XRhold in rhigh of the same value, and the varactor pair).
+
+Before the filter, the model bench gave an oscillator line of 1.060 ps at tt and 3.807 ps at slow (section 6.2), and
+split by source the core gave 0.054 and 0.159 ps (design review R26). The attempts below were judged first on the
+vtune noise deck alone at slow, with the oscillator line computed from tests/cases/plant_slow.json (beta 0.386), and
+then on the whole bench. The hold filters in the table had XRhold in rhigh.
+
+| attempt | v(vtune) - v(vref) at 10 kHz, 100 kHz, 1 MHz, 10 MHz (nV/rtHz) | oscillator line at slow (ps) |
+|---|---|---|
+| as drawn, XCmiller 0.6 pF | 865, 646, 413, 35 | 2.178 |
+| XCmiller 5.4 pF | 860, 503, 164, 35 | 1.170 |
+| XCmiller 18 pF | 800, 385, 153, 35 | 1.022 |
+| hold filter 400 kohm and 40 pF to vss | 616, 321, 156, 34 | 0.940 |
+| hold filter 200 kohm and 40 pF to vref | 729, 99, 6, 0 | 0.294 |
+| hold filter 400 kohm and 40 pF to vref, kept | 537, 51, 3, 0 | 0.210 |
+
+A slower amplifier filters vtune itself, but vref alone carries 366, 302, 156 and 34 nV/rtHz at those offsets at slow
+(bias block, mostly its bandgap devices), so v(vtune) - v(vref) stops falling near vref's own noise. Only the
+capacitor to vref removes that floor.
+
+The first bench run with the filter stopped in the rdac wake deck ("the value never settles within the window").
+vref steps by 4.6 mV at sleep and by -5.4 mV at wake and recovers within about 1 us (the bias block's wake tail), and
+vtune now follows it through XChold, while v(vtune) - v(vref) stayed between 404.84 and 404.98 mV through the whole
+deck at tt. The deck now reads v(vtune) - v(vref), and its code step runs for 100 us, six time constants of the filter.
+That run costs 92 to 161 s and 55,170 steps against about 24 s before. XRhold was first drawn in rhigh, and the fast
+run with it failed (section 8), so the kept cell has XRhold in rppd. Every figure below comes from the model fitted to
+schematic block runs, with `MODEL_WORKERS=2 signoff sim signoff/ilcm.toml model --corner CORNER`. The slow column is
+the run with XRhold in rhigh, of the same 400 kohm.
+
+| figure | tt | slow (rhigh) | fast |
+|---|---|---|---|
+| beta | 0.492 | 0.199 | 0.646 |
+| rj_ps (before the filter) | 0.279 (1.124) | 0.359 (3.810) | 0.292 (0.767) |
+| reference (ps) | 0.223 | 0.132 | 0.268 |
+| pulsegen (ps) | 0.018 | 0.017 | 0.018 |
+| oscillator (ps, before the filter) | 0.090 (1.060) | 0.317 (3.807) | 0.047 (0.691) |
+| dividers (ps) | 0.055 | 0.073 | 0.042 |
+| FTL dither (ps, before the filter) | 0.127 (0.292) | 0.072 (0.036) | 0.095 (0.192) |
+| relock_ns | 2576 | 950 | 167 |
+| vtune's time constant from the code step (us) | 16.1 | 19.7 | 13.0 |
+| vtune's change over 10 us of standby (mV) | 0.060 | 0.064 | 0.050 |
+| pn_free_100khz_dbc, vtune share | -78.3, 0.97 | -74.6, 0.95 | -81.1, 0.96 |
+| pn_free_1mhz_dbc, core, coil and vtune shares | -111.9, 0.66, 0.05, 0.29 | -107.0, 0.85, 0.09, 0.06 | -113.9, 0.29, 0.03, 0.65 |
+| pn_free_10mhz_dbc, core and coil shares | -133.4, 0.94, 0.06 | -127.3, 0.91, 0.09 | -138.9, 0.90, 0.09 |
+| block runs, CPU (s) | 1103 | 1596 | 1269 |
+
+The jitter row is met at every corner. The oscillator's line is now mostly the core's own noise, and the reference
+sets the total at tt and fast. Free-running, vtune still holds most of L(100 kHz), on the skirt of the filter's pole,
+and the injection high-pass removes it there. The tt run with XRhold in rhigh gave rj_ps 0.275 and the same beta,
+lock range and relock_ns. The relock rows are those of section 6.2, because the model's wake deck holds vtune from its
+own source.
+
+The FTL moves its accumulator by one sixty-fourth of a DAC step on each skipped cycle, one in 16 on average, so it
+slews one DAC step (161 kHz at tt) in about 8 us and stays far below 1 MHz of bandwidth. Its loop now holds the
+filter's pole as well. `python3 benches/ftl_filter_check.py --params SET` took the residues below out in TRACK on
+each run's own set at its own time constant, and `--tau 32e-9` on the tt set with XRhold in rhigh gives the loop
+without the filter.
+
+| residue (MHz) | tt, 32 ns: rest (kHz), within a step (us) | tt, 17.5 us | slow, 19.7 us | fast, 13.0 us |
+|---|---|---|---|---|
+| -1.0 | -404, 24.6 | +50, 78.1 | +26, 52.7 | -64, 92.1 |
+| -0.5 | -53, 22.1 | +91, 55.5 | +39, 34.5 | -121, 45.6 |
+| +0.5 | +190, 0.1 | +43, 30.0 | -15, 26.1 | +213, 19.6 |
+| +1.0 | +88, 39.0 | +69, 59.5 | -4, 44.1 | +191, 62.4 |
+
+With the filter the FTL never left its rest by more than one DAC step once it had reached it, and its last 16,384
+cycles moved at most 176 kHz peak to peak, so the loop is stable and settles in under 100 us. Calibration waits only
+SETTLE_CYCLES (256 ns) after a code in BAND and FINE, and RETURN_CYCLES (1 us) before TRACK, so with the filter those
+waits must grow to about five time constants (about 100 us, 12,500 cycles, more than the 13-bit timer holds) for
+calibration to read a settled frequency.
+
+The carry steps of benches/rdac_steps.py now run 100 us each with a 10 ns maximum step. They have not been run on
+the kept cell.
 
 ## 4 Relock
 
@@ -327,5 +433,7 @@ Each failure below was met while the bench was built, with its cause and fix.
 | the tuning runs at ss, 1.14 V and -40 C read 3822 and 3635 MHz against 3768 and 3709 MHz at 105 C | the tank there grows for 10 to 20 ns, and the 16 ns run was read while it grew | the runs at the other temperature last 36 ns, the frequency is read once the amplitude has reached 90 %, and they sit at the middle and a quarter of the DAC's range, away from the code-0 end |
 | the path deck's operating point failed at ss and -40 C in the bias's pnp | gmin and source stepping both failed there | 1 Tohm shunts on every node (rshunt) in the path deck |
 | at ss and -40 C the drift alone missed the two runs by 0.8 %, and the threshold shift could not meet them either | the tuning slope between the two runs doubles at -40 C (-935 against -474 MHz/V), with the swing at 0.34 to 0.41 V against 0.7 V at 105 C | the drift alone is kept and its miss printed as temperature_law_miss_pct; a miss over 2 % stops the fit |
+| the rdac wake deck stopped the bench with the hold filter in place ("the value never settles within the window") | vref steps by 4.6 mV at sleep and -5.4 mV at wake, and vtune now follows it through XChold while v(vtune) - v(vref) holds within 0.14 mV | the deck reads v(vtune) - v(vref), and its code step runs for 100 us |
+| FTL dither of 1851 ps at fast, with 32 slips in the dither run | with XRhold in rhigh, the rdac transfer deck's first operating point at fast settled at vtune 0.60 V for code 0 (rdac_ends gave 0.947 V), so every code's weight was wrong (dac_sum_miss_lsb -957 and -1077) and the model's DAC stepped by 30 MHz between codes 256 and 257 | XRhold in rppd, which converges to 0.947 V on the same deck |
 | the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |
 | the bench took 46 CPU-minutes at tt in CI and 27 in a hand run on one worker, over its 30-minute time-out | the injector sweep's 25 edges (38 % of the CPU) and the wake deck's 200 ns (23 %), with a steady run that repeated the impulse-sensitivity run's first 16 ns | a sweep of 14 pulses without skipped cycles on seed 3275 and the steady frequency read from the impulse-sensitivity run, 9 % fewer steps; the bench still needs about 24 CPU-minutes |

@@ -171,12 +171,12 @@ filter's pole as well. `python3 benches/ftl_filter_check.py --params SET` took t
 each run's own set at its own time constant, and `--tau 32e-9` on the tt set with XRhold in rhigh gives the loop
 without the filter.
 
-| residue (MHz) | tt, 32 ns: rest (kHz), within a step (us) | tt, 17.5 us | slow, 19.7 us | fast, 13.0 us |
+| residue (MHz) | tt, 32 ns: rest (kHz), within a step (us) | tt, 16.1 us | slow, 19.7 us | fast, 13.0 us |
 |---|---|---|---|---|
-| -1.0 | -404, 24.6 | +50, 78.1 | +26, 52.7 | -64, 92.1 |
-| -0.5 | -53, 22.1 | +91, 55.5 | +39, 34.5 | -121, 45.6 |
-| +0.5 | +190, 0.1 | +43, 30.0 | -15, 26.1 | +213, 19.6 |
-| +1.0 | +88, 39.0 | +69, 59.5 | -4, 44.1 | +191, 62.4 |
+| -1.0 | -404, 24.6 | +50, 78.0 | +26, 52.7 | -64, 92.1 |
+| -0.5 | -53, 22.1 | -51, 42.9 | +39, 34.5 | -121, 45.6 |
+| +0.5 | +190, 0.1 | +43, 29.1 | -15, 26.1 | +213, 19.6 |
+| +1.0 | +88, 39.0 | -60, 76.7 | -4, 44.1 | +191, 62.4 |
 
 With the filter the FTL never left its rest by more than one DAC step once it had reached it, and its last 16,384
 cycles moved at most 176 kHz peak to peak, so the loop is stable and settles in under 100 us. Calibration waits only
@@ -184,8 +184,9 @@ SETTLE_CYCLES (256 ns) after a code in BAND and FINE, and RETURN_CYCLES (1 us) b
 waits must grow to about five time constants (about 100 us, 12,500 cycles, more than the 13-bit timer holds) for
 calibration to read a settled frequency.
 
-The carry steps of benches/rdac_steps.py now run 100 us each with a 10 ns maximum step. They have not been run on
-the kept cell.
+The tuning slope is unchanged, and `OSC_WORKERS=2 signoff sim signoff/ilcm.toml osc --corner tt` met its six rows on
+the kept cell (span_min_pct 3.26 against span_need_pct 2.42). The carry steps of benches/rdac_steps.py now run
+100 us each with a 10 ns maximum step. They have not been run on the kept cell.
 
 ## 4 Relock
 

@@ -139,30 +139,29 @@ vtune now follows it through XChold, while v(vtune) - v(vref) stayed between 404
 deck at tt. The deck now reads v(vtune) - v(vref), and its code step runs for 100 us, six time constants of the filter.
 That run costs 92 to 161 s and 55,170 steps against about 24 s before. XRhold was first drawn in rhigh, and the fast
 run with it failed (section 8), so the kept cell has XRhold in rppd. Every figure below comes from the model fitted to
-schematic block runs, with `MODEL_WORKERS=2 signoff sim signoff/ilcm.toml model --corner CORNER`. The slow column is
-the run with XRhold in rhigh, of the same 400 kohm.
+schematic block runs of the kept cell, with `MODEL_WORKERS=2 signoff sim signoff/ilcm.toml model --corner CORNER`.
 
-| figure | tt | slow (rhigh) | fast |
+| figure | tt | slow | fast |
 |---|---|---|---|
 | beta | 0.492 | 0.199 | 0.646 |
-| rj_ps (before the filter) | 0.279 (1.124) | 0.359 (3.810) | 0.292 (0.767) |
+| rj_ps (before the filter) | 0.279 (1.124) | 0.362 (3.810) | 0.292 (0.767) |
 | reference (ps) | 0.223 | 0.132 | 0.268 |
 | pulsegen (ps) | 0.018 | 0.017 | 0.018 |
-| oscillator (ps, before the filter) | 0.090 (1.060) | 0.317 (3.807) | 0.047 (0.691) |
+| oscillator (ps, before the filter) | 0.090 (1.060) | 0.320 (3.807) | 0.047 (0.691) |
 | dividers (ps) | 0.055 | 0.073 | 0.042 |
-| FTL dither (ps, before the filter) | 0.127 (0.292) | 0.072 (0.036) | 0.095 (0.192) |
+| FTL dither (ps, before the filter) | 0.127 (0.292) | 0.073 (0.036) | 0.095 (0.192) |
 | relock_ns | 2576 | 950 | 167 |
-| vtune's time constant from the code step (us) | 16.1 | 19.7 | 13.0 |
-| vtune's change over 10 us of standby (mV) | 0.060 | 0.064 | 0.050 |
-| pn_free_100khz_dbc, vtune share | -78.3, 0.97 | -74.6, 0.95 | -81.1, 0.96 |
+| vtune's time constant from the code step (us) | 16.1 | 19.5 | 13.0 |
+| vtune's change over 10 us of standby (mV) | 0.060 | 0.065 | 0.050 |
+| pn_free_100khz_dbc, vtune share | -78.3, 0.97 | -74.4, 0.95 | -81.1, 0.96 |
 | pn_free_1mhz_dbc, core, coil and vtune shares | -111.9, 0.66, 0.05, 0.29 | -107.0, 0.85, 0.09, 0.06 | -113.9, 0.29, 0.03, 0.65 |
 | pn_free_10mhz_dbc, core and coil shares | -133.4, 0.94, 0.06 | -127.3, 0.91, 0.09 | -138.9, 0.90, 0.09 |
-| block runs, CPU (s) | 1103 | 1596 | 1269 |
+| block runs, CPU (s) | 1103 | 917 | 1269 |
 
 The jitter row is met at every corner. The oscillator's line is now mostly the core's own noise, and the reference
 sets the total at tt and fast. Free-running, vtune still holds most of L(100 kHz), on the skirt of the filter's pole,
-and the injection high-pass removes it there. The tt run with XRhold in rhigh gave rj_ps 0.275 and the same beta,
-lock range and relock_ns. The relock rows are those of section 6.2, because the model's wake deck holds vtune from its
+and the injection high-pass removes it there. The runs with XRhold in rhigh gave rj_ps 0.275 at tt and 0.359 at slow
+with the same beta, lock range and relock_ns. The relock rows are those of section 6.2, because the model's wake deck holds vtune from its
 own source.
 
 The FTL moves its accumulator by one sixty-fourth of a DAC step on each skipped cycle, one in 16 on average, so it
@@ -171,15 +170,15 @@ filter's pole as well. `python3 benches/ftl_filter_check.py --params SET` took t
 each run's own set at its own time constant, and `--tau 32e-9` on the tt set with XRhold in rhigh gives the loop
 without the filter.
 
-| residue (MHz) | tt, 32 ns: rest (kHz), within a step (us) | tt, 16.1 us | slow, 19.7 us | fast, 13.0 us |
+| residue (MHz) | tt, 32 ns: rest (kHz), within a step (us) | tt, 16.1 us | slow, 19.5 us | fast, 13.0 us |
 |---|---|---|---|---|
-| -1.0 | -404, 24.6 | +50, 78.0 | +26, 52.7 | -64, 92.1 |
-| -0.5 | -53, 22.1 | -51, 42.9 | +39, 34.5 | -121, 45.6 |
-| +0.5 | +190, 0.1 | +43, 29.1 | -15, 26.1 | +213, 19.6 |
-| +1.0 | +88, 39.0 | -60, 76.7 | -4, 44.1 | +191, 62.4 |
+| -1.0 | -404, 24.6 | +50, 78.0 | +26, 48.7 | -64, 92.1 |
+| -0.5 | -53, 22.1 | -51, 42.9 | +39, 34.7 | -121, 45.6 |
+| +0.5 | +190, 0.1 | +43, 29.1 | +31, 23.8 | +213, 19.6 |
+| +1.0 | +88, 39.0 | -60, 76.7 | +16, 42.3 | +191, 62.4 |
 
 With the filter the FTL never left its rest by more than one DAC step once it had reached it, and its last 16,384
-cycles moved at most 176 kHz peak to peak, so the loop is stable and settles in under 100 us. Calibration waits only
+cycles moved at most 146 kHz peak to peak, so the loop is stable and settles in under 100 us. Calibration waits only
 SETTLE_CYCLES (256 ns) after a code in BAND and FINE, and RETURN_CYCLES (1 us) before TRACK, so with the filter those
 waits must grow to about five time constants (about 100 us, 12,500 cycles, more than the 13-bit timer holds) for
 calibration to read a settled frequency.

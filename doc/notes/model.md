@@ -185,7 +185,10 @@ calibration to read a settled frequency.
 
 The tuning slope is unchanged, and `OSC_WORKERS=2 signoff sim signoff/ilcm.toml osc --corner tt` met its six rows on
 the kept cell (span_min_pct 3.26 against span_need_pct 2.42). The carry steps of benches/rdac_steps.py now run
-100 us each with a 10 ns maximum step. They have not been run on the kept cell.
+100 us each with a 10 ns maximum step. `python3 benches/rdac_steps.py --corner tt --carries 511` on the kept cell
+(schematic) gave a major carry that settles to half an LSB in 12.0 us, peaks at 0.507 mV from its final value, which
+is the step itself, and leaves -8236 mV ns, the step times the filter's time constant. The oscillator then moves by
+about 160 kHz over microseconds, far inside the lock range. The other carries were not run.
 
 ## 4 Relock
 

@@ -482,7 +482,7 @@ FINE, and on the tt set the band's remaining settling then moves a count by abou
 The relock timer also runs after a recalibration, so a relock limit shorter than a calibration's own lock time would
 recalibrate again.
 
-The model's own TRACK (model/loop.py) still hops with one band step, while the logic never hops (section 7.4).
+The model's own TRACK (model/loop.py) hops no band either, and counts an FTL code at a DAC end as a loss of lock.
 
 The temperature ramps follow the FTL's slew (1 DAC step in 1024 cycles) along the codes that tracking needs. The
 whole bench took 549 s of cocotb CPU time on the three sets (signoff sim, section 12.3), within the bench's 30

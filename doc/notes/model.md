@@ -10,8 +10,8 @@ measured from the landing phase at which a pulse neither advances nor retards th
 where beta(e) e is the correction of one pulse, read from the injector's measured phase response, and f_free comes from
 the tuning law at the band, the DAC code and the temperature. The detector, the DTC and the logic's TRACK registers sit
 around that equation in model/loop.py, which follows rtl/ilcm_ctrl.sv register by register: the skip LFSR, the FTL
-accumulator (ten DAC bits above six fraction bits), the align loop, the slips near the DTC's ends, the band hops with
-the steps that FINE measures at codes 896 and 127, and the lock detector's windows. model/plant.py holds the same laws
+accumulator (ten DAC bits above six fraction bits), the align loop, the slips near the DTC's ends and the lock
+detector's windows. TRACK hops no band, and an FTL code at a DAC end is a loss of lock, as in the logic. model/plant.py holds the same laws
 with the oscillator's phase kept in cycles and the divider edges read from it, for the logic's cocotb bench.
 
 The laws are fitted at each corner by benches/model_runs.py from block runs that the same script makes, and kept as a
@@ -370,7 +370,8 @@ two workers with the detector's aperture runs besides. The table below lists wha
 The tt and fast sets were written before the tuning runs at the other temperature were lengthened to 36 ns, so
 their drift comes from 16 ns runs. A tt set written again with the current script (901 s of wall time, 1392 s of block
 CPU) gave -24.1 ppm/C and the same beta, lock range, rj_ps and relock_ns, but tests/test_logic_bench.py's
-test_ramp_profile_paces_and_hops then fails, so the committed tt set is the earlier one until that test is looked at.
+the ramp test of the time (since replaced by test_ramp_profile_paces_in_one_band) failed, so the committed tt set is
+the earlier one.
 
 ### 6.2 Runs of the current tree
 

@@ -53,13 +53,8 @@ def deck(run, folder, name, vtune, band=BAND, max_step=MAX_STEP):
         ".option method=trap",
     ]
     lines += runs.supplies(run.vdd)
+    lines += runs.idle_controls(run, folder)
     lines += [
-        f"ven en 0 {run.vdd}",
-        "vref ref 0 0",
-        "vinjen inj_en 0 0",
-        "vslip slip 0 0",
-        f"vrst div_rst 0 {run.vdd}",
-        runs.instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
         "* band bit from the logic's buffer",
         f"vbit bit_s 0 {drive}",
         f"rbit bit_s bit_a {SOURCE_R}",

@@ -237,6 +237,18 @@ def read_table(path, columns):
 # ------------------------------------------------------------------------------
 
 
+def idle_controls(run, folder):
+    """Enabled front end with no reference, injection and slips off, the divider held."""
+    return [
+        f"ven en 0 {run.vdd}",
+        "vref ref 0 0",
+        "vinjen inj_en 0 0",
+        "vslip slip 0 0",
+        f"vrst div_rst 0 {run.vdd}",
+        instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
+    ]
+
+
 def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=False, stop=TUNE_STOP):
     """Free-running front end at a band and vtune, vtune held as the rdac's amplifier holds it."""
     lines = [
@@ -247,13 +259,8 @@ def tune_deck(run, folder, band, vtune, name, temp_c=None, lanes=False, div32=Fa
     if temp_c is not None:
         lines.append(f".temp {temp_c:g}")
     lines += supplies(run.vdd)
+    lines += idle_controls(run, folder)
     lines += [
-        f"ven en 0 {run.vdd}",
-        "vref ref 0 0",
-        "vinjen inj_en 0 0",
-        "vslip slip 0 0",
-        f"vrst div_rst 0 {run.vdd}",
-        instance(folder, "xpulse", "pulsegen", wcode0="lo", wcode1="lo"),
         "* vtune held as the rdac's amplifier holds it once settled, with its filter capacitor",
         f"vvt vt_s 0 {vtune:.5g}",
         "xrvt vt_s vtune 0 rppd w=2u l=0.76u",

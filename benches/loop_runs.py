@@ -57,7 +57,7 @@ JUDGED = 10
 DTC_MID = 640              # middle of a DTC segment, away from its ends
 
 # transistor run
-STEP_EDGE = 5              # the merged cells settle within 1 ps a cycle by edge 4 at tt
+STEP_EDGE = 7              # slow still moves 3.7 ps a cycle at edge 4
 AFTER_STEP = 10
 LAST_PULSE = 0.75e-9       # stop after the last edge, past its pulse
 

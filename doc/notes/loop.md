@@ -84,11 +84,12 @@ with div_rst held high and every tie at its level, and the tie then releases the
 cnt are loaded with 5 fF each, for the logic's input flops.
 
 The tank starts from the same kick as the tuning run and the first reference edge is at 2 ns, with injection on from
-the first edge. Five pulses pull the tank in before the reference steps 20 ps late at edge 5, and the run ends
-0.75 ns after edge 15, past its pulse. transistor_preroll_change_ps prints how much the error still moved between
-edges 3 and 4. On the cells before the injection pulse's replica the lock point crept with a slow mode and still
-moved 2.1 ps between edges 5 and 6 at tt, so the step stood at edge 7. On the merged cells the error moved 0.72 ps
-between edges 3 and 4 and 0.20 ps between edges 5 and 6 at tt (section 4.0), so the step moved to edge 5.
+the first edge. Seven pulses pull the tank in before the reference steps 20 ps late at edge 7, and the run ends
+0.75 ns after edge 17, past its pulse. transistor_preroll_change_ps prints how much the error still moved between
+edges 5 and 6. On the cells before the injection pulse's replica the lock point crept with a slow mode and still
+moved 2.1 ps between edges 5 and 6 at tt. On the merged cells the error moved 0.72 ps between edges 3 and 4 and
+0.20 ps between edges 5 and 6 at tt (section 4.0), but with the step at edge 5 it still moved 3.73 ps between edges 3
+and 4 at slow (signoff sim by hand), so the step stays at edge 7.
 
 The settling runs and the 40-cycle run (`make loop-long`) keep the logic in d_cosim. Their logic outputs pass an
 inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the logic's own supply, and bridge and
@@ -108,7 +109,7 @@ the script are tested in tests/test_bench_script.py.
 | lock_err_ps | settling | the larger of the two runs' peak-to-peak grid error over their last ten reference cycles. The grid error of a cycle is the tank's last rising crossing before the pulse time, less the nearest point of the 32 × f_ref grid that the latest reference edge spans. The pulse time is the reference edge plus the median pulse lag, so a skipped cycle is measured at the same point. |
 | ftl_sign | settling | 1 when, in both runs, every FTL decision in the logic's trace and the accumulator (fraction bits included) move the DAC the way that cancels the preset, the direction following the sign of the law's slope and the DAC's |
 | cycle_slips | transistor | pulse intervals from the one before the step to the last whose count of tank rising crossings is not 32 |
-| step_left_pct | transistor | magnitude of the grid error at the tenth edge after the step (edge 15) less the error just before the step, in per cent of the step |
+| step_left_pct | transistor | magnitude of the grid error at the tenth edge after the step (edge 17) less the error just before the step, in per cent of the step |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles after the step, with the four 60 fF lane loads |
 | model_agree_pct | transistor | largest difference, over the cycle of the step and the ten after it, between the transistor run's grid error less its value before the step and model.loop.step_response at the preset's offset by the local law, in per cent of the step |
 

@@ -262,6 +262,25 @@ and "this CI run" is the clean-clone CI run recorded in the README.
      - The transistor deck's first 44 ns at tt: 29 189 steps and 519 s of CPU with d_cosim, 13 983 steps and 192 s
        on tie cells. The whole transistor run at tt: 43 782 steps against 85 456 before (signoff sim by hand,
        doc/notes/loop.md section 4.0). The loop bench at three corners in this CI run (README section 1.2).
+   * - R21
+     - The gblc current's falling share disturbs vref at wake, so the oscillator drifts for hundreds of ns.
+     - blocker
+     - XNcf's gate takes its own diode-connected replica (XNcr, a quarter of the vref follower at its density)
+       with no RC filter, so only the follower's gate loads bfg. In standby XNcf's drain and foot are opened and a
+       weak switch holds cfs at vref. bias_restart judges against the value 2 µs after wake, and the model's wake
+       deck holds the transistor rdac.
+     - bias_restart.py by hand: vref −0.112, −0.103 and −0.112 mV and gblc's current −0.020, −0.015 and −0.023 %
+       50 ns after wake at tt, slow and fast (−5.77 mV and −2.58 % at tt before). The model bench by hand on the
+       merged cells: relock 144 ns at tt. relock in this CI run at three corners.
+   * - R22
+     - The injection pulse is a runt at slow: the switch conducts for 2.6 ps there and β falls to 0.2.
+     - blocker
+     - The pulse's width is set by a replica of the injection switch (XN4 at the switch's length) through one
+       NAND stage, and the pair is 14 µm. The flat top at the rail lost lock at zero offset at slow, so the pulse
+       peaks at 0.87 vdd. The inject bench prints the switch's conductance integral and β at the FTL's lock point.
+     - Inject bench by hand: 0.301, 0.244 and 0.367 S·ps at tt, slow and fast (0.36, 0.14 and 0.72 before), β at
+       the FTL's lock point 0.46, 0.28 and 0.45. Open: β 0.28 at slow and a lock range short of ±10 MHz at every
+       corner (ten recorded attempts, doc/notes/injection.md).
    * - R23
      - Quadrature error comes from a single-ended lane buffer at minimum length, and the quad bench's weak drive hides
        a duty miss.
@@ -288,6 +307,17 @@ and "this CI run" is the clean-clone CI run recorded in the README.
      - The quad bench at slow and −40 °C: duty 48.74 to 48.76 % (signoff sim by hand) and the cold rows in this CI
        run. A hand copy of the quad bench divides 4.6 GHz there (duty 49.23 to 49.25 %). div_chain finds no operating
        point at ss, 1.14 V and −40 °C (listed in signoff/pending).
+   * - R26
+     - The oscillator's jitter line is vtune's noise through the tuning slope, 37 dB above the core's own.
+     - blocker
+     - The rdac's amplifier feeds vtune through a hold filter (400 kΩ of rppd and 40 pF to vref, 16 µs at tt),
+       whose capacitor sits on vref because the varactor's channel does. The FTL comes within one DAC step of its
+       rest in 24 to 92 µs behind it and stays there (benches/ftl_filter_check.py). The model prints the
+       free-running phase noise at 100 kHz, 1 MHz and 10 MHz with each source's share, and its noise path is tested
+       on an ideal RLC tank (tests/test_phase_noise.py).
+     - Model bench by hand: rj_ps 0.279, 0.362 and 0.292 ps at tt, slow and fast (1.124, 3.810 and 0.767 before),
+       and 0.226 ps at tt on the merged cells. doc/phase_noise.png (make phase-noise). Open: calibration's settle
+       waits are shorter than vtune's time constant (listed in signoff/pending).
    * - R27
      - Two faults run long benches for nothing, and four pending entries no longer say what is true.
      - minor

@@ -242,6 +242,12 @@ and was still moving 0.35 ps a cycle at edge 17, 5.5 ps beyond it, which sets bo
 model_agree_pct. The same deck with 1 nF on vtune (a diagnostic run to edge 12) passed the pre-step point the same
 way, so vtune's filter is not the cause.
 
+The merged cells were also run at slow with the step at edge 5 (signoff sim by hand): lock_err_ps 0.191 at +2 MHz
+and 7.30 at −2 MHz, whose preset of −2.08 MHz lies below the fitted lock range (−1.73 to +7.95 MHz at β 0.354),
+ftl_sign 0, 0 slips, step_left_pct 36.5 %, power_mw 13.66, model_agree_pct 37.5 %, and
+transistor_preroll_change_ps 3.73. The transistor run took 33 677 steps and 441 s of CPU, and the bench 1685 s of
+CPU and 14 min 33 s of wall. The step therefore went back to edge 7.
+
 ### 4.1 Final bench
 
 The bench as left by this issue (one tuning run, the settling presets placed again on the whole fit, the step at edge

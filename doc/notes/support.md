@@ -214,8 +214,13 @@ sources tens of microamps while a step lasts. vref drives only that buffer's gat
 tank's centre tap.
 
 The output amplifier is a two-stage Miller amplifier with a PMOS input pair. Its feedback divider (435 and 200 kohm
-of rppd) is taken from vtune after the output filter (10 kohm and 3.2 pF, 5 MHz), so the varactor's rectified
-current leaves no DC error. A beta multiplier of about 0.8 uA a unit biases both amplifiers, so no current in the
+of rppd) is taken from vfilt after the output filter (10 kohm and 3.2 pF, 5 MHz). A hold filter then feeds vtune
+(400 kohm of rppd and 40 pF, 16 us at tt), so that the amplifier's noise near the injection corner never reaches the
+varactor (doc/notes/model.md section 3.2). Its capacitor sits on vref, because the varactor's channel does, so
+vref's own noise and its steps at sleep and wake move vtune with it. The varactor's gate current across the
+400 kohm leaves at most 1.03 mV (code 0 at fast and 105 C). The hold filter's behaviour through standby is judged
+against vref in the model bench's rdac wake deck, while benches/wake.py still judges absolute vtune and has not run
+on this cell. A beta multiplier of about 0.8 uA a unit biases both amplifiers, so no current in the
 cell follows vdd. en is not used: the cell stays on in standby.
 
 The cell holds 65 MOS devices and 26 rppd and rhigh, 91 PSP and OSDI devices against 274 before, and 27 cap_cmim.

@@ -182,6 +182,7 @@ signoff/, and prints signoff/pending. The other targets are listed below (CORNER
 | make crossings | each block's shortest bench at the crossings of the ranges |
 | make r1, r2, r7, r8, r9 | the design review's block benches |
 | make tables | the gm/ID and FO4 sizing tables |
+| make phase-noise | doc/phase_noise.png from the last model bench run at CORNER |
 
 ## 4 Files
 
@@ -196,4 +197,4 @@ The folders follow the design's views.
 | tables/ | gm/ID and FO4 tables made from the kit by tables/make_tables.py |
 | signoff/ | ilcm.toml, the locked limits copies and the pending list |
 | tests/ | measurement and model tests, own cases (the generated plant sets), and deliberate-bug patches |
-| doc/ | design_review.rst, the block notes in doc/notes/ and the lock transient |
+| doc/ | design_review.rst, the block notes in doc/notes/, the lock transient and the phase noise by source |

@@ -271,7 +271,9 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        deck holds the transistor rdac.
      - bias_restart.py by hand: vref −0.112, −0.103 and −0.112 mV and gblc's current −0.020, −0.015 and −0.023 %
        50 ns after wake at tt, slow and fast (−5.77 mV and −2.58 % at tt before). The model bench by hand on the
-       merged cells: relock 144 ns at tt. relock in this CI run at three corners.
+       merged cells: relock 144 ns at tt. This CI run's model bench: relock 144.0, 455.8 and 107.2 ns at tt, slow
+       and fast, the slow figure set by 424 ns of injection settling after a wake transient of 8.9 MHz that still
+       decays in 110 ns (open, signoff/pending).
    * - R22
      - The injection pulse is a runt at slow: the switch conducts for 2.6 ps there and β falls to 0.2.
      - blocker
@@ -289,8 +291,8 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        0.87 V at slow and 1.54 V at fast) through 1 kΩ into the coil and tank capacitance, and the restoring inverter
        of cml2cmos is AC-coupled and held at its own trip point. Open: the three 0.13 µm PMOS of each lane buffer
        still set about 1 ps each, and the quaddiv alone gives 2.14° over the same 30 samples.
-     - The quad bench with 30 samples at tt (signoff sim by hand): 7.25° at 3σ against 2.5°, duty 49.40 to
-       51.29 % at 3σ. Five recorded attempts and nine buffer sizing trials in doc/notes/divider.md section 5.
+     - The quad bench with 30 samples at tt in this CI run: 6.35° at 3σ against 2.5° (7.25° in a hand run before
+       the last buffer change). Five recorded attempts and nine buffer sizing trials in doc/notes/divider.md section 5.
    * - R24
      - A band hop in TRACK throws the oscillator out of lock, and the model cannot see it.
      - major
@@ -304,8 +306,7 @@ and "this CI run" is the clean-clone CI run recorded in the README.
      - major
      - Both quaddivs take 70 µA (50 before), which gives 367 mV of swing at ss, 1.14 V and −40 °C. The slow and cold
        duty is a row of the project's own (duty_low_cold, duty_high_cold).
-     - The quad bench at slow and −40 °C: duty 48.74 to 48.76 % (signoff sim by hand) and the cold rows in this CI
-       run. A hand copy of the quad bench divides 4.6 GHz there (duty 49.23 to 49.25 %). div_chain finds no operating
+     - The quad bench at slow and −40 °C in this CI run: duty 48.74 to 48.76 %, both cold rows met. A hand copy of the quad bench divides 4.6 GHz there (duty 49.23 to 49.25 %). div_chain finds no operating
        point at ss, 1.14 V and −40 °C (listed in signoff/pending).
    * - R26
      - The oscillator's jitter line is vtune's noise through the tuning slope, 37 dB above the core's own.
@@ -316,8 +317,8 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        free-running phase noise at 100 kHz, 1 MHz and 10 MHz with each source's share, and its noise path is tested
        on an ideal RLC tank (tests/test_phase_noise.py).
      - Model bench by hand: rj_ps 0.279, 0.362 and 0.292 ps at tt, slow and fast (1.124, 3.810 and 0.767 before),
-       and 0.226 ps at tt on the merged cells. doc/phase_noise.png (make phase-noise). Open: calibration's settle
-       waits are shorter than vtune's time constant (listed in signoff/pending).
+       and 0.226, 0.314 and 0.248 ps in this CI run on the merged cells. doc/phase_noise.png (make phase-noise).
+       Open: calibration's settle waits are shorter than vtune's time constant (listed in signoff/pending).
    * - R27
      - Two faults run long benches for nothing, and four pending entries no longer say what is true.
      - minor

@@ -31,107 +31,104 @@ met or not built yet, with its reason.
 
 ### 1.1 Sign-off rows
 
-The rows of the specification are listed below with their figures at the three corners (tt 1.2 V 27 °C, slow ss
-1.14 V 105 °C, fast ff 1.26 V −40 °C). Each comes from `signoff run signoff/ilcm.toml` in this issue's CI run on
-a clean clone, unless the run column says otherwise.
+The rows of the specification and the project's own rows are listed below with their figures at the three corners
+(tt 1.2 V 27 °C, slow ss 1.14 V 105 °C, fast ff 1.26 V −40 °C). Every figure comes from `signoff run
+signoff/ilcm.toml` in this issue's CI run on a clean clone, on the schematic, unless the run column says otherwise.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.577 | 3.381 | 3.729 | osc bench in CI |
-| range_high | at least 4.10 GHz | 4.464 | 4.375 | 4.528 | osc bench in CI |
-| band_overlap | at least 10 % | 167 | 228 | 139 | osc bench in CI |
-| phase_balance | at most 5 % | 0.22 | 2.21 | 2.07 | osc bench in CI |
-| startup_condition | at most 25 % | 4.7 | 4.2 | 15.0 | osc bench in CI |
-| startup_margin | at least 2 | 7.21 | 2.27 | 18.5 | osc bench in CI |
-| quad_error (30 samples, 3 sigma) | at most 2.5° | 7.64, missed |  |  | quad bench in CI, 30 fixed-seed samples at tt |
-| quad_error_corners | at most 2.5° | 0.013 | 0.021 | 0.004 | quad bench in CI |
-| duty_low, duty_high (30 samples, 3 sigma) | 48 to 52 % | 48.36, 51.16 |  |  | quad bench in CI, 30 fixed-seed samples at tt |
-| duty_low_corners, duty_high_corners | 48 to 52 % | 49.86, 49.86 | 51.05, 51.06 | 49.16, 49.16 | quad bench in CI |
-| ref_spur | at most −40 dBc | −52.31 | −53.12 | −53.20 | spur bench in CI at slow; tt and fast timed out in CI, tt comes from signoff sim on the merged cells and fast from signoff sim on the injection branch's cells |
-| jitter (model) | at most 1.5 ps | 1.12 | 3.81, missed | 0.77 | model bench in CI, model fitted to schematic block runs |
-| relock (model) | at most 200 ns | 2576, missed | 950, missed | 167 | model bench in CI |
-| lock_tt, lock (settling runs) | at most 5 ps | 0.154 | 0.260 | 0.115 | loop bench by hand (signoff sim) on the cells before the oscillator's last changes; timed out in both CI runs |
-| ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | the same hand runs |
-| lock_transistor_count (transistor run) | 0 slips | 0 | 0 | 0 | the same hand runs |
-| lock_transistor_correction (transistor run) | at most 50 % | 21.4 | 330.8, missed | 10.2 | the same hand runs |
-| power (transistor run) | at most 20 mW at tt | 14.32 | 12.01 | 17.30 | the same hand runs |
-| model_agreement (transistor run) | at most 20 % | 21.4, missed | 330.9, missed | 12.3 | the same hand runs |
-| logic_bench (failures) | 0 | 0 |  |  | logic bench in CI, cocotb around the three fitted plant sets |
-| logic_reset (unknown bits) | 0 | 0 of 7080 |  |  | logic bench in CI |
-| route, slack_slow, slack_fast | 0, ≥ 0 ns | not built |  |  | the logic's flow comes with the next issue |
-| standby_power (stretch) | at most 50 µW | 291.0 | 257.8 | 353.4 | standby bench in CI |
+| range_low | at most 3.90 GHz | 3.582 | 3.396 | 3.735 | osc bench in CI |
+| range_high | at least 4.10 GHz | 4.470 | 4.389 | 4.536 | osc bench in CI |
+| band_overlap | at least 10 % | 165.9 | 234.1 | 136.5 | osc bench in CI |
+| phase_balance | at most 5 % | 0.21 | 2.54 | 1.67 | osc bench in CI |
+| startup_condition | at most 25 % | 4.97 | 3.94 | 3.67 | osc bench in CI |
+| startup_margin | at least 2 | 7.22 | 2.27 | 20.8 | osc bench in CI |
+| quad_error (30 samples, 3σ) | at most 2.5° | 6.35, missed | | | quad bench in CI, 30 fixed-seed samples at tt |
+| quad_error_corners | at most 2.5° | 0.007 | 0.008 | 0.002 | quad bench in CI |
+| duty_low, duty_high (30 samples, 3σ) | 48 to 52 % | @DL@, @DH@ | | | quad bench in CI, 30 fixed-seed samples at tt |
+| duty_low_corners, duty_high_corners | 48 to 52 % | 50.33, 50.34 | 51.34, 51.35 | 49.19, 49.19 | quad bench in CI |
+| duty_low_cold, duty_high_cold (project's rows) | 48 to 52 % | | 48.74, 48.76 at −40 °C | | quad bench in CI at ss, 1.14 V, −40 °C |
+| ref_spur | at most −40 dBc | −53.22 | −52.66 | −51.92 | spur bench in CI |
+| ref_spur_stretch (stretch) | at most −45 dBc | −53.22 | −52.66 | −51.92 | spur bench in CI |
+| jitter (model) | at most 1.5 ps | 0.226 | 0.314 | 0.248 | model bench in CI, model fitted to schematic block runs |
+| relock (model) | at most 200 ns | 144.0 | 455.8, missed | 107.2 | model bench in CI |
+| lock_tt, lock (settling runs) | at most 5 ps | 0.374 | 7.30, missed | 0.117 | loop bench in CI, settling runs |
+| ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | loop bench in CI, settling runs |
+| lock_transistor_count (transistor run) | 0 slips | 0 | 0 | 0 | loop bench in CI, transistor run |
+| lock_transistor_correction (transistor run) | at most 50 % | 25.6 | 18.1 | 33.2 | loop bench in CI, transistor run |
+| power (transistor run) | at most 20 mW at tt | 17.07 | 13.66 | 21.39 | loop bench in CI, transistor run |
+| model_agreement (transistor run) | at most 20 % | 26.6, missed | 19.0 | 33.4, missed | loop bench in CI, transistor run against the model's step response |
+| inject_width_tt (project's row) | 35 to 70 ps at tt | 36.24 | | | inject bench in CI |
+| logic_bench (failures) | 0 | 0 | | | logic bench in CI, cocotb around the three fitted plant sets |
+| logic_reset (unknown bits) | 0 | 0 | | | logic bench in CI |
+| route, slack_slow, slack_fast | 0, ≥ 0 ns | not built | | | the logic's flow comes with a later issue |
+| standby_power (stretch) | at most 50 µW | 286.2 | 253.3 | 350.1 | standby bench in CI |
 
 ### 1.2 Loop bench runs
 
 The loop bench runs in the two-run form at each corner. Its settling runs hold a behavioural phase-domain tank and
 dividers, fitted at that corner to the same script's block runs, with every other block as transistors and the logic
-in d_cosim, preset to +2 MHz and to −2 MHz. Its transistor run holds every block as transistors, starts in lock,
-steps the reference 20 ps late at edge 7 and runs ten reference cycles after it. The figures below name their run.
+in d_cosim, preset to +2 MHz and to −2 MHz. Its transistor run holds every block as transistors, starts near lock,
+steps the reference 20 ps late at edge 7 and runs ten reference cycles after it. Over those cycles the logic would
+move only the DTC, whose code reaches the detector and never the tank, so the transistor run holds no logic: each of
+the logic's lines sits on a kit tie cell (sg13g2_tiehi or sg13g2_tielo) at its preset, and the deck has no XSPICE
+part. On the same deck at tt the first 44 ns took 29 189 steps and 519 s of CPU with the logic in d_cosim and
+13 983 steps and 192 s on tie cells, and the whole transistor run 43 217 steps in this CI run against 85 456 with
+d_cosim before (doc/notes/loop.md section 4.0). The figures below come from this issue's CI run.
 
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| lock_err_ps, +2 MHz / −2 MHz preset | 0.154 / 0.126 | 0.174 / 0.260 | 0.115 / 0.084 | settling runs (behavioural tank and dividers) |
-| ftl_sign, decisions in each run | 1, two | 0, the −2 MHz run's first decision followed the misplaced DTC | 1, two | settling runs |
-| cycle_slips, step_left_pct | 0, 21.4 % | 0, 330.8 % | 0, 10.2 % | transistor run |
-| power_mw | 14.32 | 12.01 | 17.30 | transistor run |
-| model_agree_pct | 21.4 | 330.9 | 12.3 | transistor run against the model's step response |
-| band, DAC code, offset at the code | 7, 496, −0.09 MHz | 4, 562, −0.09 MHz | 10, 630, −0.01 MHz | tuning runs |
-| fitted β, lock range | 0.63, −7.94 to +11.55 MHz | 0.39, −2.56 to +9.05 MHz | 0.69, −8.59 to +14.95 MHz | model fit at width code 0 |
-| wall time, total CPU | 22 min 46 s, 2377 s | 14 min 34 s, 1676 s | 23 min 13 s, 2530 s | whole bench on three workers, by hand |
-| wall time in CI | timed out at 30 min | timed out at 30 min | timed out at 30 min | signoff run in CI, beside the other benches |
-| merged cells at tt: lock_err_ps (+2 / −2 MHz), ftl_sign, slips, step_left_pct, power_mw, model_agree_pct | 0.116 / 0.137, 1, 0, 45.8 %, 15.68 mW, 46.4 % | | | signoff sim at tt on the merged cells, idle machine, 26 min 24 s of wall and 2819 s of CPU |
-| final bench: lock_err_ps (+2 / −2 MHz), ftl_sign, slips, step_left_pct, power_mw, model_agree_pct | 0.105 / 0.172, 1, 0, 45.8 %, 15.68 mW, 45.9 % | 0.354 / 15.13, 0, 0, 24.7 %, 12.37 mW, 29.3 % | not rerun | signoff sim of the final bench, tt beside slow: 28 min 48 s and 2878 s of CPU at tt, 20 min 38 s and 2249 s at slow |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock_err_ps, +2 MHz / −2 MHz preset | 0.119 / 0.374 | 0.191 / 7.30 | 0.062 / 0.117 |
+| ftl_sign | 1 | 0, the −2 MHz preset lies outside the lock range | 1 |
+| cycle_slips, step_left_pct | 0, 25.6 % | 0, 18.1 % | 0, 33.2 % |
+| power_mw | 17.07 | 13.66 | 21.39 |
+| model_agree_pct | 26.6 | 19.0 | 33.4, missed |
+| transistor_preroll_change_ps (at most 1 aimed) | 0.51 | 1.54 | 0.10 |
+| fitted β | 0.364 | 0.354 | 0.462 |
+| transistor run, steps and CPU | 43 217, 667 s | 37 996, 547 s | 43 309, 651 s |
+| whole bench, wall and CPU (bench_wall_s, bench_cpu_s) | 18 min 55 s, 2006 s | 16 min 39 s, 1746 s | 20 min 10 s, 2139 s |
 
-These hand runs (`signoff sim signoff/ilcm.toml loop --corner C`) were made on the cells before the oscillator's last
-changes (the band units' plate hold, the wider A-cell and gblc's share from vref), while other runs kept six to seven
-of the machine's eight cores busy. In CI the loop bench shared the machine with the model and spur benches at every
-corner and timed out at all three corners. On the merged cells the bench was run again by hand at tt alone (last
-line of the table). The
-transistor run alone takes 1000 to 1130 s of CPU. At tt and fast its error kept creeping after the step by 0.15 to
-0.4 ps a cycle with the oscillator's start-up tail, which sets step_left_pct and model_agree_pct there. At slow the
-tank settled at another landing phase after the step (doc/notes/loop.md).
+The transistor run's error still moves after the step where the model's response has settled, by 0.35 ps a cycle at
+tt ten edges after it in a hand run, and passes the pre-step lock point, which sets model_agree_pct (doc/notes/loop.md
+section 4.0). At slow the −2 MHz preset starts outside the fitted lock range (−1.73 to +7.95 MHz), so that settling
+run cannot lock (R13).
 
-The loop bench was changed again after these runs. One tuning run at the code of zero offset now pins the fitted
-law, in place of six that placed a local cubic, and the settling presets are placed again once the fit is whole. The
-bench timed out at every corner in the second CI run as well (5156 s in all, exit 0, SIGNOFF OPEN). Run by hand
-afterwards with only the slow run beside it, it finished at tt in 28 min 48 s (last line of the table). At slow the
-−2 MHz preset lies outside the lock range (−1.26 to +8.85 MHz at β 0.20), so that settling run cannot lock (R13). Its transistor
-run sets the time: ngspice holds its step near 1.9 ps wherever the deck has an adc_bridge, against a median of 3.6 ps
-without one, and in CI it ran 2.6 times slower than on an idle core (doc/notes/loop.md section 3).
-
-The lock transient below is from an earlier hand run of the loop bench at tt, with the model's tuning tolerance
-relaxed, as its caption says. `make` runs the loop bench at tt and writes it again.
+The lock transient below is from an earlier hand run of the loop bench at tt on earlier cells, with the model's
+tuning tolerance relaxed. `make` runs the loop bench at tt and writes it again.
 
 ![Loop bench at tt](doc/lock_transient.png)
 
 ### 1.3 Block figures
 
-The figures below come from each block's own bench on the cells named in its note.
+The figures below come from each block's own bench, run by hand on the schematic with `signoff sim` or the bench's
+own command on the cells of this issue, as the run column says. The notes in doc/notes/ give each run in full.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| band edges over 16 bands (GHz) | 3.577 to 4.464 | 3.381 to 4.375 | 3.729 to 4.528 | osc bench, final cells (doc/notes/vco.md 6.1) |
-| A-cell corner, lag | 5.41 GHz, 37.0° | 5.03 GHz, 39.4° | 5.91 GHz, 34.4° | osc bench |
-| supply pushing at fixed codes (at most 20 MHz/V) | 243 MHz/V | 403 MHz/V | 191 MHz/V | osc bench, open (R16) |
-| temperature drift at fixed codes | −41.6 ppm/°C | −103.7 ppm/°C | +3.3 ppm/°C | osc bench |
-| varactor span against band step plus twice the drift | 3.26 / 2.46 % | 4.75 / 4.43 % | 2.65 / 1.21 % | osc bench |
-| gblc power (3.0 mW allotted) | 6.07 mW | 4.07 mW | 9.44 mW | osc bench |
-| injection lock range at width code 0, β | −7.47 to +10.69 MHz, 1.01 | −0.62 to +11.38 MHz, 0.21 | −8.51 to +15.26 MHz, 0.65 | inject bench (signoff sim), open (R13) |
-| FTL null share of the lock range (0.25 to 0.75) | 0.16 | 0.05 | 0.24 | inject bench |
-| model: β and lock range at zero offset | 0.492, −3.21 to +12.80 MHz | 0.199, −1.26 to +8.85 MHz | 0.646, −8.76 to +12.03 MHz | model bench fit in CI (14-pulse sweep) |
-| model: jitter lines, reference / pulsegen / oscillator / dividers / FTL | 0.223 / 0.018 / 1.060 / 0.055 / 0.292 ps | 0.132 / 0.017 / 3.807 / 0.073 / 0.036 ps | 0.268 / 0.018 / 0.691 / 0.042 / 0.192 ps | model bench in CI |
-| model: relock lines, bias / vtune / start-up / injection settling | 87.7 / 0 / 0 / 2488 ns | 45.6 / 0 / 0 / 904 ns | 111.2 / 0 / 0 / 56 ns | model bench in CI |
-| DTC fine step, range | 0.875 ps, 818 ps | 0.897 ps, 874 ps | 0.811 ps, 748 ps | dtc bench (doc/notes/timing.md) |
-| DTC code change while the edge is inside (R8) | one edge, 0.024 ps | one edge, 0.103 ps | one edge, 0.005 ps | benches/r8_dtc_update.py |
-| detector offset | 16.8 ps | 21.9 ps | 13.8 ps | benches/bbpd_offset.py |
-| reference spur at the lane clock | −60.92 dBc | −54.45 dBc | −53.20 dBc | spur bench (signoff sim, injection branch cells) |
-| vtune hold over 8 µs of standby | 0.088 mV | −0.018 mV | 0.174 mV | benches/wake.py (doc/notes/support.md 3.5) |
-| rdac major carry, peak and area | 0.89 mV, −227 mV ns | 1.01 mV, −265 mV ns | 1.43 mV, 203 mV ns | benches/rdac_steps.py |
-| logic: unit testbench, reset unknowns, synthesis | 623 checks passed, 0 of 7080 bits, no latch | | | make rtl-test, make reset-test, make synth |
+| band edges over 16 bands (GHz) | 3.577 to 4.464 | 3.381 to 4.375 | 3.729 to 4.528 | osc bench on the cells before this issue (doc/notes/vco.md 6.1) |
+| supply pushing at fixed codes (at most 20 MHz/V) | 243 MHz/V | 403 MHz/V | 191 MHz/V | osc bench before this issue, open (R16) |
+| gblc power (3.0 mW allotted) | 6.07 mW | 4.07 mW | 9.44 mW | osc bench before this issue |
+| injection switch's conductance integral over a width code 0 pulse | 0.301 S·ps | 0.244 S·ps | 0.367 S·ps | inject bench by hand (r7_injector.py, doc/notes/injection.md) |
+| width code 0 pulse, width from the switch's turn-on | 36.2 ps | 47.6 ps | 29.0 ps | inject bench by hand |
+| injection lock range at width code 0, β at the FTL's lock point | −2.01 to +10.41 MHz, 0.46 | +0.13 to +10.41 MHz, 0.28 | −5.72 to +7.14 MHz, 0.45 | inject bench by hand, open (R13, R22) |
+| vref and gblc's current 50 ns after wake, against their values 2 µs after it | −0.112 mV, −0.020 % | −0.103 mV, −0.015 % | −0.112 mV, −0.023 % | bias_restart.py by hand (doc/notes/support.md 2.6) |
+| bias restart after wake | 12.3 ns | 19.2 ns | 9.5 ns | bias_restart.py by hand |
+| vtune's hold filter, time constant | 16.1 µs | 19.5 µs | 13.0 µs | model bench by hand (rdac wake deck, doc/notes/model.md 3.2) |
+| free-running phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | −78.3, −111.9, −133.4 | −74.4, −107.0, −127.3 | −81.1, −113.9, −138.9 | model bench by hand, model fitted to schematic block runs |
+| vtune's share of the free-running phase noise at 1 MHz | 0.29 | 0.06 | 0.65 | the same model runs |
+| rdac major carry (511 to 512), peak on vtune and settling to half an LSB | 0.507 mV, 12.0 µs | | | rdac_steps.py by hand |
+| tank band switch, time constant and band step | 0.32 ns, 48.0 MHz | 0.60 ns, 51.3 MHz | 0.19 ns, 43.9 MHz | band_switch.py by hand |
+| quaddiv swing at ss, 1.14 V, −40 °C (at least 340 mV) | | 367 mV | | quad bench by hand at the cold crossing |
+| lane buffer delay spread a path under mismatch (0.7 ps aimed) | about 2 ps | | | buffer_spread.py by hand (doc/notes/divider.md) |
+| DTC fine step, range | 0.875 ps, 818 ps | 0.897 ps, 874 ps | 0.811 ps, 748 ps | dtc bench before this issue (doc/notes/timing.md) |
+| detector offset | 16.8 ps | 21.9 ps | 13.8 ps | benches/bbpd_offset.py before this issue |
+| logic: unit testbench, reset unknowns, synthesis | 646 checks passed, 0 of 7080 bits, no latch | | | make rtl-test, make reset-test, make synth |
+| logic: temperature ramps −40 to 105 °C | | 12 704 cycles, band 4 throughout, no loss of lock | 161 540 cycles, band 10 throughout, no loss of lock | logic bench by hand (RTL around the model's plant sets) |
 
-The injector bench at tt was run once at half the loop's maximum step (design review R19): the injection-off
-frequency moved by +2.45 MHz, the lock edges by −0.01 and −0.07 MHz and β by −0.015, so every run takes its
-frequency and lock edges from runs with the loop's own step.
+The free-running phase noise by source and the locked jitter lines are drawn in doc/phase_noise.png, made by
+`make phase-noise` from the model bench's run at tt.
+
+![Phase noise by source at tt](doc/phase_noise.png)
 
 ### 1.4 Planted faults
 
@@ -140,11 +137,11 @@ results of this issue's CI run are listed below.
 
 | fault | row | result in CI |
 |---|---|---|
-| align_edge_inverted | logic_bench | caught |
-| dtc_retime_reset_lost | logic_reset | caught |
-| quaddiv_qp_load | quad_error_corners | caught |
-| pulsegen_wide_pulse | ref_spur | cannot show, because the row timed out at tt and fast without it |
-| injpair_narrow_switch | jitter | cannot show, because the row is missed at slow without it |
+| align_edge_inverted | logic_bench | @F1@ |
+| dtc_retime_reset_lost | logic_reset | @F2@ |
+| quaddiv_qp_load | quad_error_corners | @F3@ |
+| pulsegen_wide_pulse | inject_width_tt | @F4@ |
+| injpair_narrow_switch | jitter | @F5@ |
 
 ## 2 Tools
 

@@ -291,8 +291,8 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        0.87 V at slow and 1.54 V at fast) through 1 kΩ into the coil and tank capacitance, and the restoring inverter
        of cml2cmos is AC-coupled and held at its own trip point. Open: the three 0.13 µm PMOS of each lane buffer
        still set about 1 ps each, and the quaddiv alone gives 2.14° over the same 30 samples.
-     - The quad bench with 30 samples at tt in this CI run: 6.35° at 3σ against 2.5° (7.25° in a hand run before
-       the last buffer change). Five recorded attempts and nine buffer sizing trials in doc/notes/divider.md section 5.
+     - The quad bench with 30 samples at tt in this CI run: 6.35° at 3σ against 2.5° (7.25° in a hand run with
+       signoff sim). Five recorded attempts and nine buffer sizing trials in doc/notes/divider.md section 5.
    * - R24
      - A band hop in TRACK throws the oscillator out of lock, and the model cannot see it.
      - major

@@ -270,6 +270,24 @@ FTL decision reads an unlocked tank (R13). The same bench at fast was stopped to
 
 ### 4.2 In CI
 
+In this issue's CI run on a clean clone (`signoff run -j 5` on eight cores), the loop bench finished at every corner,
+with the figures listed below. Each bench had its two workers on their own cores for most of the run.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock_err_ps, +2 / −2 MHz | 0.119 / 0.374 | 0.191 / 7.30 | 0.062 / 0.117 |
+| ftl_sign | 1 | 0 | 1 |
+| cycle_slips, step_left_pct | 0, 25.6 % | 0, 18.1 % | 0, 33.2 % |
+| power_mw | 17.07 | 13.66 | 21.39 |
+| model_agree_pct | 26.6 | 19.0 | 33.4 |
+| transistor_preroll_change_ps | 0.51 | 1.54 | 0.10 |
+| fitted β, lock range | 0.364, −2.39 to +10.19 MHz | 0.354, −1.73 to +7.95 MHz | 0.462, −6.30 to +6.67 MHz |
+| transistor run, steps and CPU | 43 217, 667 s | 37 996, 547 s | 43 309, 651 s |
+| bench_wall_s, bench_cpu_s | 1135 s, 2006 s | 999 s, 1746 s | 1210 s, 2139 s |
+
+The earlier CI runs below held the transistor run's logic in d_cosim.
+
+
 In this issue's CI run on a clean clone, signoff ran the loop bench at the three corners beside the model bench
 (three corners, two workers each) and the spur bench (three corners), some fifteen ngspice runs on eight cores. The
 loop bench timed out at 30 minutes at tt, slow and fast. At tt the tuning runs ended after 11 minutes against 4 by

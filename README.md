@@ -45,7 +45,7 @@ signoff/ilcm.toml` in this issue's CI run on a clean clone, on the schematic, un
 | startup_margin | at least 2 | 7.22 | 2.27 | 20.8 | osc bench in CI |
 | quad_error (30 samples, 3σ) | at most 2.5° | 6.35, missed | | | quad bench in CI, 30 fixed-seed samples at tt |
 | quad_error_corners | at most 2.5° | 0.007 | 0.008 | 0.002 | quad bench in CI |
-| duty_low, duty_high (30 samples, 3σ) | 48 to 52 % | @DL@, @DH@ | | | quad bench in CI, 30 fixed-seed samples at tt |
+| duty_low, duty_high (30 samples, 3σ) | 48 to 52 % | 49.26, 51.58 | | | quad bench in CI, 30 fixed-seed samples at tt |
 | duty_low_corners, duty_high_corners | 48 to 52 % | 50.33, 50.34 | 51.34, 51.35 | 49.19, 49.19 | quad bench in CI |
 | duty_low_cold, duty_high_cold (project's rows) | 48 to 52 % | | 48.74, 48.76 at −40 °C | | quad bench in CI at ss, 1.14 V, −40 °C |
 | ref_spur | at most −40 dBc | −53.22 | −52.66 | −51.92 | spur bench in CI |

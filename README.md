@@ -137,11 +137,11 @@ results of this issue's CI run are listed below.
 
 | fault | row | result in CI |
 |---|---|---|
-| align_edge_inverted | logic_bench | @F1@ |
-| dtc_retime_reset_lost | logic_reset | @F2@ |
-| quaddiv_qp_load | quad_error_corners | @F3@ |
-| pulsegen_wide_pulse | inject_width_tt | @F4@ |
-| injpair_narrow_switch | jitter | @F5@ |
+| align_edge_inverted | logic_bench | caught |
+| dtc_retime_reset_lost | logic_reset | caught |
+| quaddiv_qp_load | quad_error_corners | caught |
+| pulsegen_wide_pulse | inject_width_tt | caught (206.6 ps at tt) |
+| injpair_narrow_switch | relock (jitter in the CI run) | not caught on jitter: the model bench stopped at tt and slow, and at fast rj_ps stayed at 0.370 ps while relock_ns rose from 107.2 to 467.2 ns, so the fault is now aimed at relock, which has not yet run in CI |
 
 ## 2 Tools
 

@@ -12,4 +12,4 @@ signoff/ilcm.toml names the row that must fail under it. The planted faults are 
 | quaddiv_qp_load.patch | the load resistor on qp keeps the first cell's shorter length (500 ohm against 640 ohm) | quad.quad_err_deg (row quad_error_corners) |
 | pulsegen_wide_pulse.patch | the width replica XN4 drawn at 0.8 um for 8 um, a slipped decimal | inject.w0_turn_on_width_ps (row inject_width_tt) |
 | dtc_retime_reset_lost.patch | the DTC's falling-edge register loses its reset | logic.reset_unknowns (row logic_reset) |
-| injpair_narrow_switch.patch | both injection switches drawn 1.4 um wide in place of 14 um | model.rj_ps (row jitter) |
+| injpair_narrow_switch.patch | both injection switches drawn 1.4 um wide in place of 14 um | model.relock_ns (row relock) |

@@ -408,12 +408,13 @@ tt and fast and missed at slow, and the relock row stays missed at tt and slow a
 
 ## 7 Planted fault
 
-tests/faults/injpair_narrow_switch.patch draws both injection switches at 2.4 um instead of 24 um, and signoff/ilcm.toml
-aims it at the jitter row. With the patch applied to a copy of the tree, `signoff sim signoff/ilcm.toml model --corner
-tt` (472 s) stopped after the injector sweep: every pulse advanced the oscillator by 7 to 23 degrees, the fitted
-response never crosses zero, and the lock range is -7.84 to -3.58 MHz (the injector's own lock edges from the same
-run are -8.08 and -2.47 MHz). The pulse then cannot hold the oscillator at the FTL's null, and neither row is
-measured, so both fail. Without the patch the jitter row is met at tt (1.262 ps).
+tests/faults/injpair_narrow_switch.patch draws both injection switches at 1.4 um instead of 14 um. In this issue's CI
+run signoff aimed it at the jitter row, and it was not caught: under the patch the model bench stopped at tt (the
+fitted response never holds the oscillator at zero offset, lock range +0.03 to +1.83 MHz) and at slow (the landing
+phases left a gap of 50 degrees), and at fast it ran with beta 0.070 and gave rj_ps 0.370, still within 1.5 ps,
+because with vtune's hold filter little of the oscillator's noise is left for the weaker injection to let through.
+relock_ns rose there from 107.2 to 467.2 ns, so signoff/ilcm.toml now aims the fault at the relock row, whose fast
+item it moves from met to missed. That aim has not yet run in CI.
 
 ## 8 Failures met
 

@@ -146,7 +146,7 @@ form. Every run named here is on the schematic.
        started in lock, with the block runs on parallel workers.
      - The loop bench in the two-run form, by hand on three workers (signoff sim) with other runs loading the
        machine: 22 min 46 s, 14 min 34 s and 23 min 13 s of wall at tt, slow and fast, with every run's CPU time
-       and steps printed. In this issue's CI run, where signoff ran it beside the model and spur benches, it timed
+       and steps printed. In an earlier CI run, where signoff ran it beside the model and spur benches, it timed
        out at 30 minutes at all three corners. On the merged cells alone at tt it took 26 min 24 s. With one tuning
        run in place of six and two workers it timed out again at every corner in the second CI run (5156 s in all),
        where 13 ngspice runs shared 8 cores and the transistor run ran 2.6 times slower than on an idle core. That
@@ -176,7 +176,7 @@ form. Every run named here is on the schematic.
      - major
      - The loop and model benches list all eleven leaves. The script fails under signoff when a leaf is missing
        from $SIGNOFF_NETLIST and prints where each leaf came from. The front end is the parent cells/frontend.sp.
-     - This issue's CI run: the logs of the loop, model and spur benches list every leaf as taken from
+     - An earlier CI run: the logs of the loop, model and spur benches list every leaf as taken from
        $SIGNOFF_NETLIST, and the script stops with the missing leaf's name when one is absent (tests of
        benches/spice.py).
    * - R19

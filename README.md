@@ -33,7 +33,10 @@ met or not built yet, with its reason.
 
 The rows of the specification and the project's own rows are listed below with their figures at the three corners
 (tt 1.2 V 27 °C, slow ss 1.14 V 105 °C, fast ff 1.26 V −40 °C). Every figure comes from `signoff run
-signoff/ilcm.toml` in this issue's CI run on a clean clone, on the schematic, unless the run column says otherwise.
+signoff/ilcm.toml` in the CI run of 2026-12-23 on a clean clone, on the schematic, unless the run column says otherwise.
+That run (commit 20dadbe, 5537 s of wall) ended SIGNOFF FAIL on two items that signoff/pending did not then hold:
+relock at slow, and the narrow-switch fault, which was aimed at the jitter row and did not move it. relock is listed
+in signoff/pending since, and the fault is aimed at the relock row, which has not yet run in CI.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -61,7 +64,7 @@ signoff/ilcm.toml` in this issue's CI run on a clean clone, on the schematic, un
 | inject_width_tt (project's row) | 35 to 70 ps at tt | 36.24 | | | inject bench in CI |
 | logic_bench (failures) | 0 | 0 | | | logic bench in CI, cocotb around the three fitted plant sets |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench in CI |
-| route, slack_slow, slack_fast | 0, ≥ 0 ns | not built | | | the logic's flow comes with a later issue |
+| route, slack_slow, slack_fast | 0, ≥ 0 ns | not built | | | the logic's flow is not built yet |
 | standby_power (stretch) | at most 50 µW | 286.2 | 253.3 | 350.1 | standby bench in CI |
 
 ### 1.2 Loop bench runs
@@ -74,7 +77,7 @@ move only the DTC, whose code reaches the detector and never the tank, so the tr
 the logic's lines sits on a kit tie cell (sg13g2_tiehi or sg13g2_tielo) at its preset, and the deck has no XSPICE
 part. On the same deck at tt the first 44 ns took 29 189 steps and 519 s of CPU with the logic in d_cosim and
 13 983 steps and 192 s on tie cells, and the whole transistor run 43 217 steps in this CI run against 85 456 with
-d_cosim before (doc/notes/loop.md section 4.0). The figures below come from this issue's CI run.
+d_cosim before (doc/notes/loop.md section 4.0). The figures below come from the CI run of 2026-12-23.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -82,7 +85,7 @@ d_cosim before (doc/notes/loop.md section 4.0). The figures below come from this
 | ftl_sign | 1 | 0, the −2 MHz preset lies outside the lock range | 1 |
 | cycle_slips, step_left_pct | 0, 25.6 % | 0, 18.1 % | 0, 33.2 % |
 | power_mw | 17.07 | 13.66 | 21.39 |
-| model_agree_pct | 26.6 | 19.0 | 33.4, missed |
+| model_agree_pct | 26.6, missed | 19.0 | 33.4, missed |
 | transistor_preroll_change_ps (at most 1 aimed) | 0.51 | 1.54 | 0.10 |
 | fitted β | 0.364 | 0.354 | 0.462 |
 | transistor run, steps and CPU | 43 217, 667 s | 37 996, 547 s | 43 309, 651 s |
@@ -101,13 +104,13 @@ tuning tolerance relaxed. `make` runs the loop bench at tt and writes it again.
 ### 1.3 Block figures
 
 The figures below come from each block's own bench, run by hand on the schematic with `signoff sim` or the bench's
-own command on the cells of this issue, as the run column says. The notes in doc/notes/ give each run in full.
+own command on the current cells, as the run column says. The notes in doc/notes/ give each run in full.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| band edges over 16 bands (GHz) | 3.577 to 4.464 | 3.381 to 4.375 | 3.729 to 4.528 | osc bench on the cells before this issue (doc/notes/vco.md 6.1) |
-| supply pushing at fixed codes (at most 20 MHz/V) | 243 MHz/V | 403 MHz/V | 191 MHz/V | osc bench before this issue, open (R16) |
-| gblc power (3.0 mW allotted) | 6.07 mW | 4.07 mW | 9.44 mW | osc bench before this issue |
+| band edges over 16 bands (GHz) | 3.577 to 4.464 | 3.381 to 4.375 | 3.729 to 4.528 | osc bench on earlier cells (doc/notes/vco.md 6.1) |
+| supply pushing at fixed codes (at most 20 MHz/V) | 243 MHz/V | 403 MHz/V | 191 MHz/V | osc bench on earlier cells, open (R16) |
+| gblc power (3.0 mW allotted) | 6.07 mW | 4.07 mW | 9.44 mW | osc bench on earlier cells |
 | injection switch's conductance integral over a width code 0 pulse | 0.301 S·ps | 0.244 S·ps | 0.367 S·ps | inject bench by hand (r7_injector.py, doc/notes/injection.md) |
 | width code 0 pulse, width from the switch's turn-on | 36.2 ps | 47.6 ps | 29.0 ps | inject bench by hand |
 | injection lock range at width code 0, β at the FTL's lock point | −2.01 to +10.41 MHz, 0.46 | +0.13 to +10.41 MHz, 0.28 | −5.72 to +7.14 MHz, 0.45 | inject bench by hand, open (R13, R22) |
@@ -120,8 +123,8 @@ own command on the cells of this issue, as the run column says. The notes in doc
 | tank band switch, time constant and band step | 0.32 ns, 48.0 MHz | 0.60 ns, 51.3 MHz | 0.19 ns, 43.9 MHz | band_switch.py by hand |
 | quaddiv swing at ss, 1.14 V, −40 °C (at least 340 mV) | | 367 mV | | quad bench by hand at the cold crossing |
 | lane buffer delay spread a path under mismatch (0.7 ps aimed) | about 2 ps | | | buffer_spread.py by hand (doc/notes/divider.md) |
-| DTC fine step, range | 0.875 ps, 818 ps | 0.897 ps, 874 ps | 0.811 ps, 748 ps | dtc bench before this issue (doc/notes/timing.md) |
-| detector offset | 16.8 ps | 21.9 ps | 13.8 ps | benches/bbpd_offset.py before this issue |
+| DTC fine step, range | 0.875 ps, 818 ps | 0.897 ps, 874 ps | 0.811 ps, 748 ps | dtc bench on earlier cells (doc/notes/timing.md) |
+| detector offset | 16.8 ps | 21.9 ps | 13.8 ps | benches/bbpd_offset.py on earlier cells |
 | logic: unit testbench, reset unknowns, synthesis | 646 checks passed, 0 of 7080 bits, no latch | | | make rtl-test, make reset-test, make synth |
 | logic: temperature ramps −40 to 105 °C | | 12 704 cycles, band 4 throughout, no loss of lock | 161 540 cycles, band 10 throughout, no loss of lock | logic bench by hand (RTL around the model's plant sets) |
 
@@ -133,7 +136,7 @@ The free-running phase noise by source and the locked jitter lines are drawn in 
 ### 1.4 Planted faults
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, and its row must fail under it. The
-results of this issue's CI run are listed below.
+results of the CI run of 2026-12-23 are listed below.
 
 | fault | row | result in CI |
 |---|---|---|

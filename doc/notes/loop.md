@@ -233,7 +233,7 @@ common-mode loop fourfold, left them as well (7.3, 6.1, 4.8, 3.6 and 3.0 ps). Co
 a factor of about 0.83 a cycle before the step and 0.6 to 0.79 after it, against about 0.5 that the fitted β of 0.44
 to 0.49 gives, so the transistor loop pulls in more slowly near its lock point than the model's phase response says.
 
-On the merged cells of this issue (the injection pulse set by a replica of the switch, vtune's hold filter, the
+On the merged cells (the injection pulse set by a replica of the switch, vtune's hold filter, the
 quaddivs at 70 µA and the bias block's own gate drive) the bench at tt gave lock_err_ps 0.360, ftl_sign 1, 0 slips,
 step_left_pct 27.5 %, power_mw 17.06 and model_agree_pct 28.4 %, with β 0.364 from the fit, 1948 s of CPU and
 17 min 42 s of wall beside four other workers (signoff sim by hand). Before the step the error settled within
@@ -250,7 +250,7 @@ CPU and 14 min 33 s of wall. The step therefore went back to edge 7.
 
 ### 4.1 Final bench
 
-The bench as left by this issue (one tuning run, the settling presets placed again on the whole fit, the step at edge
+The bench before the tie cells and the merged cells (one tuning run, the settling presets placed again on the whole fit, the step at edge
 7) was run by hand with `signoff sim signoff/ilcm.toml loop --corner C --out ...`, tt and slow side by side on an
 otherwise idle machine. Its figures are listed below.
 
@@ -270,7 +270,7 @@ FTL decision reads an unlocked tank (R13). The same bench at fast was stopped to
 
 ### 4.2 In CI
 
-In this issue's CI run on a clean clone (`signoff run -j 5` on eight cores), the loop bench finished at every corner,
+In the CI run of 2026-12-23 on a clean clone (`signoff run -j 5` on eight cores), the loop bench finished at every corner,
 with the figures listed below. Each bench had its two workers on their own cores for most of the run.
 
 | figure | tt | slow | fast |
@@ -288,7 +288,7 @@ with the figures listed below. Each bench had its two workers on their own cores
 The earlier CI runs below held the transistor run's logic in d_cosim.
 
 
-In this issue's CI run on a clean clone, signoff ran the loop bench at the three corners beside the model bench
+In an earlier CI run on a clean clone, signoff ran the loop bench at the three corners beside the model bench
 (three corners, two workers each) and the spur bench (three corners), some fifteen ngspice runs on eight cores. The
 loop bench timed out at 30 minutes at tt, slow and fast. At tt the tuning runs ended after 11 minutes against 4 by
 hand, and the transistor run, started at 11 minutes, was still running at the time-out. Each loop corner needs about

@@ -408,8 +408,8 @@ tt and fast and missed at slow, and the relock row stays missed at tt and slow a
 
 ## 7 Planted fault
 
-tests/faults/injpair_narrow_switch.patch draws both injection switches at 1.4 um instead of 14 um. In this issue's CI
-run signoff aimed it at the jitter row, and it was not caught: under the patch the model bench stopped at tt (the
+tests/faults/injpair_narrow_switch.patch draws both injection switches at 1.4 um instead of 14 um. In the CI run of
+2026-12-23 signoff aimed it at the jitter row, and it was not caught: under the patch the model bench stopped at tt (the
 fitted response never holds the oscillator at zero offset, lock range +0.03 to +1.83 MHz) and at slow (the landing
 phases left a gap of 50 degrees), and at fast it ran with beta 0.070 and gave rj_ps 0.370, still within 1.5 ps,
 because with vtune's hold filter little of the oscillator's noise is left for the weaker injection to let through.

@@ -96,8 +96,9 @@ tt ten edges after it in a hand run, and passes the pre-step lock point, which s
 section 4.0). At slow the −2 MHz preset starts outside the fitted lock range (−1.73 to +7.95 MHz), so that settling
 run cannot lock (R13).
 
-The lock transient below is from an earlier hand run of the loop bench at tt on earlier cells, with the model's
-tuning tolerance relaxed. `make` runs the loop bench at tt and writes it again.
+The lock transient below was written by `make` (the loop bench at tt by hand on the current cells, schematic, 851 s of
+wall), whose figures equal those of the CI run at tt. The transistor run's error passes the model's step response
+after edge 10.
 
 ![Loop bench at tt](doc/lock_transient.png)
 

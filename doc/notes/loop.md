@@ -136,6 +136,8 @@ the script are tested in tests/test_bench_script.py.
 | the first run at slow stopped in the fit, and the bench printed nothing | the fit's path run at −40 °C (ss, 1.14 V, wcs) found no operating point: gmin and source stepping failed and the transient stopped on the bias block's pnp (xbias.xq1). The same deck ran at 105 °C, and the model bench at slow has the same run | the loop's fit leaves out the far-temperature runs, and a failed fit no longer hides the transistor run's figures. The bias block's cold operating point is not fixed here |
 | the transistor run took 83197 accepted steps for 138.8 ns at tt, a median step of 1.8 ps against the 5 ps maximum | the adc_bridge that brings ref and early to the logic holds every step of the deck near 1.9 ps by its presence alone. The first 20 ns of the deck took 11896 steps as built, 10483 with only the adc_bridge left of the XSPICE parts, the same with its inputs tied to ground, with 100 ps bridge delays or with a 10 ps maximum step, and 5190 with no XSPICE part at all (hand runs at tt) | the transistor run holds no XSPICE part: the logic's lines sit on kit tie cells, since over its cycles the logic moves only the DTC. The same deck's first 44 ns at tt took 29 189 steps and 519 s of CPU with the logic in d_cosim and 13 983 steps and 192 s on tie cells, and the whole run 43 782 steps against 85 456 before (section 4) |
 | the tank's free-running frequency fell 2.2 MHz over the first 60 ns at tt and then held within 0.1 MHz | not found: the creep stayed when every quiet node of the front end (131 nodes, capacitor internals included) started at its value at 150 ns, and the amplitude settles by 15 ns. A slow mode of about 100 ns also moves the tank's DC and the A-cells' outputs by 5 to 12 mV differentially (front-end hand runs at tt, 60 and 160 ns) | not fixed here: it belongs to the oscillator's cells, and it moves the lock point by about 5 ps for each MHz |
+| the transistor run on tie cells stopped in its operating point (gmin and source stepping failed, every node nan) | with div_rst on a low tie the divider's latches have no stable DC solution, and the tie cells' outputs start unknown | the operating point is solved with every tie net held at its level and div_rst high by .ic, and the low tie releases the divider as the run starts |
+| with the step at edge 5 the slow transistor run still moved 3.73 ps a cycle before it, and model_agree_pct read 37.5 % there | the slow corner pulls in more slowly than tt, where the error had settled to 0.72 ps a cycle by edge 4 | the step stays at edge 7 (1.54 ps at slow in CI, still above the 1 ps aimed, listed in signoff/pending) |
 
 ## 4 Results
 

@@ -36,7 +36,8 @@ The rows of the specification and the project's own rows are listed below with t
 signoff/ilcm.toml` in the CI run of 2026-12-23 on a clean clone, on the schematic, unless the run column says otherwise.
 That run (commit 20dadbe, 5537 s of wall) ended SIGNOFF FAIL on two items that signoff/pending did not then hold:
 relock at slow, and the narrow-switch fault, which was aimed at the jitter row and did not move it. relock is listed
-in signoff/pending since, and the fault is aimed at the relock row, which has not yet run in CI.
+in signoff/pending since. The fault is aimed at the relock row, and it stays listed in signoff/pending as well,
+because signoff cannot judge a fault whose row is missed without it.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -145,7 +146,7 @@ results of the CI run of 2026-12-23 are listed below.
 | dtc_retime_reset_lost | logic_reset | caught |
 | quaddiv_qp_load | quad_error_corners | caught |
 | pulsegen_wide_pulse | inject_width_tt | caught (206.6 ps at tt) |
-| injpair_narrow_switch | relock (jitter in the CI run) | not caught on jitter: the model bench stopped at tt and slow, and at fast rj_ps stayed at 0.370 ps while relock_ns rose from 107.2 to 467.2 ns, so the fault is now aimed at relock, which has not yet run in CI |
+| injpair_narrow_switch | relock (jitter in the CI run) | not caught on jitter: the model bench stopped at tt and slow, and at fast rj_ps stayed at 0.370 ps while relock_ns rose from 107.2 to 467.2 ns. Aimed at relock since, and listed in signoff/pending until relock is met at slow without it |
 
 ## 2 Tools
 

@@ -414,7 +414,8 @@ fitted response never holds the oscillator at zero offset, lock range +0.03 to +
 phases left a gap of 50 degrees), and at fast it ran with beta 0.070 and gave rj_ps 0.370, still within 1.5 ps,
 because with vtune's hold filter little of the oscillator's noise is left for the weaker injection to let through.
 relock_ns rose there from 107.2 to 467.2 ns, so signoff/ilcm.toml now aims the fault at the relock row, whose fast
-item it moves from met to missed. That aim has not yet run in CI.
+item it moves from met to missed. signoff judges a fault only against a row that passes without it, and relock is
+missed at slow on the unpatched cells, so the fault is listed in signoff/pending until that item is met.
 
 ## 8 Failures met
 

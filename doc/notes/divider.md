@@ -265,11 +265,24 @@ Quadrature error over mismatch is the row that is still missed. The attempts, ea
 | 4 | gate-only load on inn, restoring inverter at the input ratio, duty centred | 6.98 | 48.54 / 50.90 |
 | 4, rerun | the same cells with the bias cell that now gives vref | 7.06 | 48.51 / 51.22 |
 | 5 | bench at the oscillator's amplitude, restoring inverter AC-coupled and self-biased, 70 uA bias, 9.6 um output PMOS | 7.25 | 49.40 / 51.29 |
+| 6 | differential first stage (NMOS pair at 0.26 um into a PMOS mirror at 0.26 um, both inputs AC-coupled and self-biased), restoring inverter, output driver, no NAND | 4.87 | 47.92 / 49.46 |
+| 7 | attempt 6 with a 4 um pair and a mirror of 2.9, restoring and output PMOS 0.18 um at one ratio, output NMOS 0.26 um | 4.34 | 48.76 / 49.94 |
 
 Attempt 5 moved the drive from 0.2 V a tank node to the oscillator's amplitude (section 4.1). On the cells of
 attempt 4 that drive alone gave 7.42 degrees and a duty low side of 47.87 % at tt (Design review, section 3, R23),
 so the weak drive had hidden a duty miss. The self-biased restoring inverter and the output PMOS of attempt 5 bring
 the duty back inside 48 to 52 % at every corner and over mismatch, but the quadrature error hardly moves.
+
+Attempts 6 and 7 come from `signoff sim signoff/ilcm.toml quad --corner tt --samples 30 -j 3` on the schematic, with the
+candidate cell in place of cells/cml2cmos.sp. Attempt 6 cut the quadrature error by a third, but its duty sat 1.3 % low
+at tt and each lane buffer drew 0.755 mW. Attempt 7 met every duty row, and `signoff sim signoff/ilcm.toml quad
+--corner slow,fast --samples 0 -j 3` gave 48.96 % at slow, 49.19 % at fast and 48.46 to 48.65 % at ss, 1.14 V, -40 C,
+with 422 mV of quaddiv swing there. Its lane buffer draws 0.683 mW at tt, 0.08 mW more than before, and
+`python3 benches/buffer_spread.py --samples 30` gives 1.43 and 1.17 ps. With `--only`, the pair, the mirror, the
+restoring NMOS and the output PMOS each give 0.4 to 0.75 ps, so no single device sets the spread any more. Each
+buffer input presents about 10 fF at 2 GHz against 27.7 fF before. Attempt 7 is not in the cells of this tree,
+because the loop, model and spur benches, which carry the same buffer in the divider path, have not run on it, and
+div32's passive loads on qp and qn, which copy the present buffer's input, would have to be refitted with it.
 
 The buffer's own spread was then taken with `python3 benches/buffer_spread.py --samples 30` (tt, schematic, seeds
 1 to 30), which drives two buffers of opposite polarity through 640 ohm from a 0.18 V sine at 2 GHz into 60 fF of

@@ -196,6 +196,45 @@ At fast the same run gave 91.4 ns (9.5 ns of bias restart, 9.9 ns of start-up, 7
 in the third row's runs.
 The bias restart deck now runs for 2.14 us and took 25.2 CPU-seconds at fast in that run.
 
+The wake deck of the CI run of 2026-12-23 at slow was copied with probes and run by hand (schematic, one thread, 5 ps
+maximum step as in the bench). Each figure below is the mean over the window from 1 ns after a pulse to 0.3 ns before
+the next, and the 8 GHz ripple is the second harmonic of vtune over 10 ns.
+
+| deck at slow | vtune held by | pulses | settled frequency (MHz) | 8 GHz ripple on vtune (mV) |
+|---|---|---|---|---|
+| wake deck | rdac | on | 4005.4 at 131 ns, 4005.7 at 187 ns | 21.6 |
+| wake deck | rdac | off | 4006.2 from 300 ns | 21.6 |
+| steady tuning deck, core on from the start | source, 100 ohm and 3.2 pF | off | 4001.7 | 5.2 |
+| steady tuning deck | rdac | off | 4006.3 | 21.5 |
+
+The decks with the rdac settle 4.47 MHz above those with a held vtune, while every probed DC level agrees within 1 mV.
+The varactor gates draw current at 8 GHz, and through the rdac's hold capacitor it returns through vref, which carries
+21 mV at 8 GHz. The bench fits the wake transient about the steady deck's frequency, so the 4.47 MHz was read as a
+transient of 8.88 MHz decaying in 110 ns. Refitted about the wake deck's own settled frequency on the CI fitted set,
+the same errors give 7.8 MHz decaying in 20.1 ns and a relock of 159.8 ns. The part that decays comes from both
+quaddivs' clock bias vb, which is 0 V in standby and recovers with a time constant of 21 ns (74 mV low 41 ns after
+wake, about -129 MHz/V, 9.5 MHz), and from gblc's common-mode loop (9 ns). vref dips 7.6 mV about 90 ns after wake and
+recovers at about 0.06 mV/ns. vtune follows it within 1 mV, so that tail moves the frequency by only about +0.7 MHz
+between 130 and 280 ns (about 116 MHz/V on the tank's level).
+
+The attempts are listed below. The probed figures come from the probed wake deck's errors on the CI fitted set, with
+the steady frequency read from the first 16 ns of the probed steady deck.
+
+| attempt | change | wake transient at slow (MHz, ns) | relock_ns at slow | run |
+|---|---|---|---|---|
+| 0 | cells of the CI run | 8.88, 110.0 | 455.8 | model bench in the CI run of 2026-12-23, model fitted to schematic block runs |
+| 1 | xcvg, 4 pF from vtune to ct in tank | 17.9, 16.5 | 143.7 | probed decks; `MODEL_WORKERS=2 signoff sim signoff/ilcm.toml model --corner slow` stopped in the injector sweep (landing phases leave a gap of 51 deg) |
+| 2 | attempt 1, and both quaddivs' clock bias left on in standby | 0.0, 11.8 | 59.3 | probed decks only |
+
+Attempt 1 cuts the 8 GHz ripple on vtune to 3.9 mV, and the wake deck then settles within about 0.3 MHz of the held
+steady deck, so the fit no longer finds a long tail. Its model bench run gave no figure, so the relock row is not
+shown met. Attempt 2 also removes the 21 ns transient, but it adds 26 uW of standby power at slow, and it is not
+kept. In both probed attempts the figure moves by up to 96 ns when the steady frequency is taken from 300 ns instead of
+16 ns, because the 16 ns read lies about 0.7 MHz low. Neither attempt is in the cells of this tree, because the model
+bench has given no figure on attempt 1. The more direct repair is in the bench, whose steady run must hold vtune
+through the rdac as the wake deck does, so that the wake transient is fitted about the frequency that the wake deck
+settles to.
+
 ## 3 rdac
 
 ### 3.1 Design

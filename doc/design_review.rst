@@ -273,7 +273,10 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        50 ns after wake at tt, slow and fast (−5.77 mV and −2.58 % at tt before). The model bench by hand on the
        merged cells: relock 144 ns at tt. This CI run's model bench: relock 144.0, 455.8 and 107.2 ns at tt, slow
        and fast, the slow figure set by 424 ns of injection settling after a wake transient of 8.9 MHz that still
-       decays in 110 ns (open, signoff/pending).
+       decays in 110 ns (open, signoff/pending). Probed copies of that wake deck at slow show no node with a
+       110 ns tail: the fit reads a 4.47 MHz gap between the bench's steady run, whose vtune is held from a source,
+       and the wake deck on the rdac, and refitted about the wake deck's own frequency the same errors give
+       159.8 ns (doc/notes/support.md section 2.7, not yet run in the bench).
    * - R22
      - The injection pulse is a runt at slow: the switch conducts for 2.6 ps there and β falls to 0.2.
      - blocker

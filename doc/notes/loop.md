@@ -287,6 +287,25 @@ with the figures listed below. Each bench had its two workers on their own cores
 | transistor run, steps and CPU | 43 217, 667 s | 37 996, 547 s | 43 309, 651 s |
 | bench_wall_s, bench_cpu_s | 1135 s, 2006 s | 999 s, 1746 s | 1210 s, 2139 s |
 
+The grid errors of that run's transistor decks were read again from their saved waves (benches/loop_runs.py grid_run
+on transistor.txt). The recovery after the step is listed below as the geometric mean of the ratio of successive
+moves over the ten edges after the step, beside the share 1 − β that the fitted β gives.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| moves after the step, first and last (ps) | 7.74, 0.37 | 7.52, 0.18 | 6.34, 0.31 |
+| ratio a cycle after the step | 0.71 | 0.66 | 0.72 |
+| 1 − β of the fitted set | 0.64 | 0.65 | 0.54 |
+| ratio a cycle before the step, first four moves | 0.40 to 0.64 | 0.62 to 0.77 | 0.50 to 0.58 |
+| error at edge 17 less edge 6 (ps) | +5.1 | +3.6 | +6.6 |
+
+At slow the recovery follows the fitted β, and model_agree_pct is met there. At tt and fast the error pulls in at
+about 0.4 to 0.6 a cycle before the step, as β says, but at about 0.7 after it, and it ends 5 to 7 ps beyond the pre-step
+point while still moving 0.3 to 0.4 ps a cycle. A lock point that drifts by some 0.4 ps a cycle, about 0.1 MHz of the
+free-running frequency a reference cycle, would give both. The drift's source has not been found. The wake deck's
+probed copies at slow (doc/notes/support.md section 2.7) found a 21 ns recovery of the quaddivs' clock bias and a
+vref tail of about 0.06 mV/ns, and neither has been probed in the transistor run.
+
 The earlier CI runs below held the transistor run's logic in d_cosim.
 
 

@@ -35,9 +35,11 @@ The rows of the specification and the project's own rows are listed below with t
 (tt 1.2 V 27 °C, slow ss 1.14 V 105 °C, fast ff 1.26 V −40 °C). Every figure comes from `signoff run
 signoff/ilcm.toml` in the CI run of 2026-12-23 on a clean clone, on the schematic, unless the run column says otherwise.
 That run (commit 20dadbe, 5537 s of wall) ended SIGNOFF FAIL on two items that signoff/pending did not then hold:
-relock at slow, and the narrow-switch fault, which was aimed at the jitter row and did not move it. relock is listed
-in signoff/pending since. The fault is aimed at the relock row, and it stays listed in signoff/pending as well,
-because signoff cannot judge a fault whose row is missed without it.
+relock at slow, and the narrow-switch fault, which was aimed at the jitter row and did not move it. Both are listed
+in signoff/pending since, the fault because signoff cannot judge a fault whose row is missed without it. A second
+clean-clone CI run the same day (commit e27d138, empty HOME) gave every row figure below again to the last digit and
+ended SIGNOFF OPEN with exit 0 in 4600 s of wall: 2376 s for the rows and 2214 s for the faults, with the loop bench
+at 900, 787 and 934 s of wall at tt, slow and fast.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|

@@ -296,6 +296,8 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        still set about 1 ps each, and the quaddiv alone gives 2.14° over the same 30 samples.
      - The quad bench with 30 samples at tt in this CI run: 6.35° at 3σ against 2.5° (7.25° in a hand run with
        signoff sim). Five recorded attempts and nine buffer sizing trials in doc/notes/divider.md section 5.
+       Attempts 6 and 7, a buffer whose differential first stage uses both inputs, gave 4.87° and 4.34° with
+       signoff sim by hand and are not in the cells (the loop, model and spur benches have not run on them).
    * - R24
      - A band hop in TRACK throws the oscillator out of lock, and the model cannot see it.
      - major

@@ -280,7 +280,7 @@ at tt and each lane buffer drew 0.755 mW. Attempt 7 met every duty row, and `sig
 with 422 mV of quaddiv swing there. Its lane buffer draws 0.683 mW at tt, 0.08 mW more than before, and
 `python3 benches/buffer_spread.py --samples 30` gives 1.43 and 1.17 ps. With `--only`, the pair, the mirror, the
 restoring NMOS and the output PMOS each give 0.4 to 0.75 ps, so no single device sets the spread any more. Each
-buffer input presents about 10 fF at 2 GHz against 27.7 fF before. Attempt 7 is not in the cells of this tree,
+buffer input presents about 10 fF at 2 GHz against 27.7 fF before (hand deck, not kept). Attempt 7 is not in the cells of this tree,
 because the loop, model and spur benches, which carry the same buffer in the divider path, have not run on it, and
 div32's passive loads on qp and qn, which copy the present buffer's input, would have to be refitted with it.
 

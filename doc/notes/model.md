@@ -443,3 +443,4 @@ Each failure below was met while the bench was built, with its cause and fix.
 | FTL dither of 1851 ps at fast, with 32 slips in the dither run | with XRhold in rhigh, the rdac transfer deck's first operating point at fast settled at vtune 0.60 V for code 0 (rdac_ends gave 0.947 V), so every code's weight was wrong (dac_sum_miss_lsb -957 and -1077) and the model's DAC stepped by 30 MHz between codes 256 and 257 | XRhold in rppd, which converges to 0.947 V on the same deck |
 | the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |
 | the bench took 46 CPU-minutes at tt in CI and 27 in a hand run on one worker, over its 30-minute time-out | the injector sweep's 25 edges (38 % of the CPU) and the wake deck's 200 ns (23 %), with a steady run that repeated the impulse-sensitivity run's first 16 ns | a sweep of 14 pulses without skipped cycles on seed 3275 and the steady frequency read from the impulse-sensitivity run, 9 % fewer steps; the bench still needs about 24 CPU-minutes |
+| relock at slow read a wake transient of 8.9 MHz decaying in 110 ns in the CI run of 2026-12-23 | the steady run holds vtune from a 100 ohm source, while the wake deck holds it through the rdac, whose hold capacitor returns the varactor gates' 8 GHz current through vref; the two settle 4.47 MHz apart at slow (probed decks, doc/notes/support.md section 2.7), and the fit took the gap for a slow transient | not made yet: the steady run must hold vtune through the rdac as the wake deck does; relock stays in signoff/pending |

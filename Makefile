@@ -2,6 +2,7 @@
 # Makefile  Build, loop run, block benches and tests of ilcm
 #------------------------------------------------------------------------------
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CORNER  ?= tt
 RUNS    := build/runs
 VVP_DIR := build/rtl
@@ -9,10 +10,11 @@ export TMPDIR ?= /tmp
 
 .PHONY: all rtl loop loop-long loop-null crossings-loop tables test pytest rtl-test signoff pending clean \
         blocks r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps cosim-check \
-        synth reset-test cocotb logic quad r9-corners crossings-divider r2-half-step crossings-dtc
+        synth reset-test cocotb logic quad r9-corners crossings-divider r2-half-step crossings-dtc \
+        layout layout-plot
 
 # main job
-all: rtl loop
+all: rtl layout loop
 
 rtl: $(VVP_DIR)/ilcm_ctrl.vvp
 
@@ -93,6 +95,15 @@ crossings-dtc:
 
 blocks: r1 r2 r7 r8 r9 vco-tune pulse-width bbpd-offset div-chain bias-restart rdac-steps
 
+# drawn quadrature divider
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
+layout:
+	$(PYTHON_EXE) layout/quaddiv.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/quaddiv.gds doc/layout_quaddiv.png \
+	    --title "quaddiv, build/layout/quaddiv.gds from make layout"
+
 # tests
 test: pytest rtl-test reset-test
 
@@ -133,7 +144,8 @@ rtl-test:
 	grep -Eq '^[0-9]+ passed, 0 failed$$' $(VVP_DIR)/ctrl_tb.log
 
 # sign-off
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/quaddiv.toml
 	signoff run signoff/ilcm.toml
 
 pending:

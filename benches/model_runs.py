@@ -1363,12 +1363,17 @@ def fit(run, noise=True, workers=WORKERS, aperture=False, wcode=None, on_law=Non
         grown, errors = startup_figures(data[:, 0], data[:, 1], data[:, 2], vdd, WAKE_AT, landing0, params.f_target)
         params.startup_s = max(grown - params.bias_restart_s, 0.0)
         params.startup_error_s = errors[0][1]
+        # The transient is fitted about the wake deck's own last pulses. The steady
+        # run holds vtune from a source, where the deck holds it through the rdac,
+        # and the two settle up to 4.7 MHz apart (doc/notes/model.md section 4).
         steady_drift = laws.offset_drift(params, later["steady"])
+        own_drift = loop.settled_drift(params, [e for _, e in errors])
         params.wake_drift_rad, params.wake_drift_tau_s, _ = loop.wake_drift(params, [e for _, e in errors],
-                                                                             steady_drift)
+                                                                             own_drift)
         law_drift = laws.offset_drift(params, float(laws.frequency(params, wake_band, wake_vtune)))
         settled = relock_in_run(errors)
         params.checks = {"startup_grown_s": grown, "wake_steady_drift_rad": steady_drift,
+                         "wake_own_drift_rad": own_drift,
                          "wake_steady_hz": later["steady"],
                          "wake_unexplained_drift_s": loop.seconds(params, steady_drift - law_drift),
                          "relock_in_run_s": None if settled is None else settled - WAKE_AT,
@@ -1491,6 +1496,9 @@ def figures(run, params):
     if len(errors) >= 2:
         found["wake_run_last_error_ps"] = errors[-1] * 1e12
         found["wake_run_last_move_ps"] = (errors[-1] - errors[-2]) * 1e12
+    for name, key in (("wake_settled_mhz", "wake_own_drift_rad"), ("wake_steady_mhz", "wake_steady_drift_rad")):
+        if params.checks.get(key) is not None:
+            found[name] = params.checks[key] / (2 * math.pi * params.t_ref) / 1e6
     if params.wake_drift_tau_s:
         found["wake_transient_mhz"] = params.wake_drift_rad / (2 * math.pi * params.t_ref) / 1e6
         found["wake_transient_tau_ns"] = params.wake_drift_tau_s * 1e9

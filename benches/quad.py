@@ -153,12 +153,9 @@ def input_load(time, voltage, current, frequency):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(vdd, includes, source_peak, kick=0.05):
-    """Tank-like source, lane quaddiv and four loaded lane buffers."""
-    lines = [
-        "quad  lane quadrature and duty at 2 GHz",
-        includes,
-        "",
+def supplies(vdd):
+    """Supplies of the divider, each lane buffer and the bias block, and the enable."""
+    return [
         "* supplies",
         f"vquad   vq       0  {vdd}",
         f"vbuf0   vb0      0  {vdd}",
@@ -168,41 +165,68 @@ def deck(vdd, includes, source_peak, kick=0.05):
         f"vbias   vbs      0  {vdd}",
         f"ven     en_s     0  {vdd}",
         "ren     en_s     en  1k",
-        "",
-        "* tank-like source",
-        f"vtp     tank_ps  0  sin({TANK_DC} {source_peak:.4f} {F_TANK:.6g} 0 0 0)",
-        f"vtn     tank_ns  0  sin({TANK_DC} {source_peak:.4f} {F_TANK:.6g} 0 0 180)",
+    ]
+
+
+def bias_block(vref_load=True):
+    """The bias block with the loop deck's nodeset, its other outputs on diodes."""
+    lines = ["* bias",
+             "xbias   en ib_gblc ib_qdl ib_qdf ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2cf ib_c2cd vref vbs 0 bias"]
+    if vref_load:
+        lines.append("cw_vref vref 0 5f")
+    lines.append(".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38")
+    lines += [f"xdummy_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p "
+              "ps=8.68u pd=8.68u" for name in OTHER_BIAS]
+    return lines
+
+
+def drive(tank_capacitor):
+    """Source resistors into the coil and tank capacitor, and the centre tap."""
+    return [
         f"rtp     tank_ps  tank_p  {SOURCE_R:.6g}",
         f"rtn     tank_ns  tank_n  {SOURCE_R:.6g}",
         "xcoil   tank_p   tank_n  ct  coil",
-        f"ctank   tank_p   tank_n  {TANK_C_DIFF:.6g}",
+        tank_capacitor,
         f"vct     ct_s     0  {TANK_DC}",
         f"rct     ct_s     ct  {CT_R:.6g}",
         "xcct    ct       0  cap_cmim w=36u l=36u",
         "vckp    tank_p   ckp  0",
         "vckn    tank_n   ckn  0",
-        "",
-        "* bias",
-        "xbias   en ib_gblc ib_qdl ib_qdf ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2cf ib_c2cd vref vbs 0 bias",
-        "cw_vref vref 0 5f",
-        ".nodeset v(xbias.vbp)=0.59 v(xbias.vbn)=0.38",
     ]
-    lines += [f"xdummy_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p "
-              "ps=8.68u pd=8.68u" for name in OTHER_BIAS]
-    lines += [
-        "",
+
+
+def divider_and_lanes(wire_loads=True):
+    """The quaddiv and its four lane buffers, each into its lane load."""
+    lines = [
         "* divider and lane buffers",
         "xdut    ckp ckn ip in qp qn ib_qdl en vq 0 quaddiv",
         "xbuf0   ip  in  clk0   ib_c2c0 en vb0   0 cml2cmos",
         "xbuf90  qp  qn  clk90  ib_c2c1 en vb90  0 cml2cmos",
         "xbuf180 in  ip  clk180 ib_c2c2 en vb180 0 cml2cmos",
         "xbuf270 qn  qp  clk270 ib_c2c3 en vb270 0 cml2cmos",
-        "cw_ip   ip  0  6f",
-        "cw_in   in  0  6f",
-        "cw_qp   qp  0  6f",
-        "cw_qn   qn  0  6f",
     ]
-    lines += [f"xload_{lane} {lane} 0 {LANE_LOAD}" for lane in LANES]
+    if wire_loads:
+        lines += [f"cw_{net}   {net}  0  6f" for net in ("ip", "in", "qp", "qn")]
+    return lines + [f"xload_{lane} {lane} 0 {LANE_LOAD}" for lane in LANES]
+
+
+def deck(vdd, includes, source_peak, kick=0.05):
+    """Tank-like source, lane quaddiv and four loaded lane buffers."""
+    lines = [
+        "quad  lane quadrature and duty at 2 GHz",
+        includes,
+        "",
+        *supplies(vdd),
+        "",
+        "* tank-like source",
+        f"vtp     tank_ps  0  sin({TANK_DC} {source_peak:.4f} {F_TANK:.6g} 0 0 0)",
+        f"vtn     tank_ns  0  sin({TANK_DC} {source_peak:.4f} {F_TANK:.6g} 0 0 180)",
+        *drive(f"ctank   tank_p   tank_n  {TANK_C_DIFF:.6g}"),
+        "",
+        *bias_block(),
+        "",
+        *divider_and_lanes(),
+    ]
     start = vdd - 0.3
     lines += [
         "",

@@ -21,22 +21,22 @@ xrv2    vx       vss      vss      rhigh w=0.5u l=9u                            
 xcv     vb       vss      cap_cmim w=8u l=8u                                       ; 100 fF, holds vb against the 8 GHz ripple
 
 * master latch, tracks while ckp is high
-xm1     mtrack   gp       tailm    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u  ; 0.18 um for less length mismatch than 0.13 um, triode when on
-xm2     mhold    gn       tailm    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
+xm1     mtrack   gp       tailm    vss  sg13_lv_nmos w=32u   l=0.18u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; 0.18 um for less length mismatch than 0.13 um, triode when on
+xm2     mhold    gn       tailm    vss  sg13_lv_nmos w=32u   l=0.18u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
 xm3     in       qn       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; gm/ID 7 at 38 uA/um, tables/gmid_nmos_slow.csv
 xm4     ip       qp       mtrack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
 xm5     ip       in       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; as wide as the data pair, so the latch divides from 0.2 V at slow
 xm6     in       ip       mhold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=16 as=17.5p ad=16p ps=101u pd=90.1u  ; 18x the diode, 1.26 mA, 0.5 um long for matching
+xm7     tailm    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=8  as=19.1p ad=16p ps=109u pd=87u    ; 18x the diode, 1.26 mA, 0.5 um long for matching
 
 * slave latch, tracks while ckn is high
-xs1     strack   gn       tails    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
-xs2     shold    gp       tails    vss  sg13_lv_nmos w=32u   l=0.18u ng=8  as=7.28p ad=6.08p ps=43.6u pd=35u
+xs1     strack   gn       tails    vss  sg13_lv_nmos w=32u   l=0.18u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
+xs2     shold    gp       tails    vss  sg13_lv_nmos w=32u   l=0.18u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
 xs3     qn       ip       strack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
 xs4     qp       in       strack   vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
 xs5     qp       qn       shold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
 xs6     qn       qp       shold    vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xs7     tails    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=16 as=17.5p ad=16p ps=101u pd=90.1u
+xs7     tails    ibias    vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=8  as=19.1p ad=16p ps=109u pd=87u
 
 * loads
 xr1     vdd      ip       vss      rppd w=2u l=4.6u                                ; 640 ohm, 0.81 V at full current
@@ -49,24 +49,5 @@ xb1     ibias    ibias    vss      vss  sg13_lv_nmos w=4.67u l=0.5u        as=1.
 xb2     ibias    enb      vss      vss  sg13_lv_nmos w=1u    l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb3     enb      en       vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb4     enb      en       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* wire load estimates
-cw1     ip       vss      4f
-cw2     in       vss      4f
-cw3     qp       vss      4f
-cw4     qn       vss      4f
-cw5     mtrack   vss      2f
-cw6     mhold    vss      2f
-cw7     strack   vss      2f
-cw8     shold    vss      2f
-cw9     tailm    vss      3f
-cw10    tails    vss      3f
-cw11    ibias    vss      2f
-cw12    enb      vss      2f
-cw13    gp       vss      3f
-cw14    gn       vss      3f
-cw15    vb       vss      2f
-cw16    vtop     vss      1f
-cw17    vx       vss      1f
 
 .ends quaddiv

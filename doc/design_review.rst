@@ -276,7 +276,8 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        decays in 110 ns (open, signoff/pending). Probed copies of that wake deck at slow show no node with a
        110 ns tail: the fit reads a 4.47 MHz gap between the bench's steady run, whose vtune is held from a source,
        and the wake deck on the rdac, and refitted about the wake deck's own frequency the same errors give
-       159.8 ns (doc/notes/support.md section 2.7, not yet run in the bench).
+       159.8 ns (doc/notes/support.md section 2.7). The bench fits about the wake deck's own settled
+       frequency since (R30).
    * - R22
      - The injection pulse is a runt at slow: the switch conducts for 2.6 ps there and β falls to 0.2.
      - blocker
@@ -332,3 +333,48 @@ and "this CI run" is the clean-clone CI run recorded in the README.
        width row of its own on the inject bench at tt. The pending list is brought up to date from this CI run.
      - tests/test_spur.py. The wide-pulse fault by hand on the spur bench at tt gave +43.84 dBc. This CI run's
        faults and pending list.
+
+5 Findings of the drawn quadrature divider
+==========================================
+
+The quaddiv was drawn (layout/quaddiv.py, doc/notes/layout.md) and its extracted netlist put into every bench of
+signoff/ilcm.toml. The cases met on the way are entered below in the same form. "By hand" names `signoff sim` or
+`signoff run` on the working tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - An I bus line beside a Q bus line couples each phase's edges into the other a quarter period away.
+     - major
+     - Each bus line has its complement on one side and a vdd shield on the other (shield, ip, in, shield, qp, qn,
+       shield), so every line carries the same load and sees the other phase only across a shield.
+     - The quad bench by hand at tt with no mismatch: 1.49° of spacing error with 5.2 fF between in and qp, 0.198°
+       with the shields, against 0.007° on the schematic. signoff/quaddiv.toml by hand: DRC clean, LVS matched,
+       fmax_ghz 6.16, 5.16 and 6.69 at tt, slow and fast, SIGNOFF PASS.
+   * - R29
+     - The extracted quaddiv has one device for each finger, and the loop bench's CPU rose by two thirds, which
+       left too little of its 30 minutes at the slower corners and of CI's 120.
+     - major
+     - The tails, which carry DC, and the clock pairs have half as many fingers, each twice as long (81 devices
+       against 113). The narrow-switch fault, which reran the model bench at three corners one after another, is
+       aimed at the inject bench's new row inject_beta_tt.
+     - The loop bench by hand at tt: 2747 CPU seconds on the first drawing, 2190 on the final one, 1648 on the
+       schematic in CI. The inject bench by hand at tt under the narrow-switch patch: w0_ftl_beta 0.079.
+   * - R30
+     - The schematic fault on the qp load no longer reaches what the benches simulate, and the relock row read a
+       bench artefact as a slow wake transient.
+     - major
+     - The load fault patches the layout script (quaddiv_short_load, rebuilt by make layout), and a second layout
+       fault drops a bus via for LVS to find (quaddiv_missing_via). The wake transient is fitted about the wake
+       deck's own last four pulses rather than a tuning run that holds vtune from a source (doc/notes/model.md
+       section 4).
+     - The quad bench by hand on a patched copy: 8.45° at tt. LVS by hand on the missing-via copy: a load
+       resistor's end on no port. The saved wake decks of the CI run refitted: relock 160.0, 135.8 and 123.2 ns at
+       tt, slow and fast, and the model bench by hand at tt on the extracted quaddiv: 135.2 ns.

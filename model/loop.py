@@ -147,8 +147,29 @@ def settle_cycles(params, error_s, df_hz=0.0, tolerance_s=SETTLE_TOLERANCE_S, cy
 
 
 WAKE_SKIP = 2
+WAKE_TAIL = 4                  # last drifts of a wake run that give its settled drift
 WAKE_TAU_MAX_S = 1e-6
 RELOCK_CYCLES = 2000           # 16 us, so that a slow relock still gives a figure
+
+
+def pulse_drifts(params, errors_s):
+    """What each pulse's error gained over its correction, d[n] = e[n+1] - e[n] + beta(e[n]) e[n] (rad).
+
+    A grid error read on the other half cycle jumps by pi between two pulses, so
+    each drift is taken within half a cycle of zero.
+    """
+    injection = Injection(params)
+    leads = [radians(params, error) for error in errors_s]
+    drifts = np.array([after - before + injection.correction(before) for before, after in zip(leads, leads[1:])])
+    return (drifts + math.pi / 2) % math.pi - math.pi / 2
+
+
+def settled_drift(params, errors_s, tail=WAKE_TAIL):
+    """Mean drift of a wake run's last pulses (rad), its own settled frequency."""
+    drifts = pulse_drifts(params, errors_s)
+    if drifts.size < tail + WAKE_SKIP:
+        raise ValueError(f"the settled drift needs {tail + WAKE_SKIP + 1} pulses or more")
+    return float(np.mean(drifts[-tail:]))
 
 
 def wake_drift(params, errors_s, end=None, skip=WAKE_SKIP):
@@ -162,11 +183,9 @@ def wake_drift(params, errors_s, end=None, skip=WAKE_SKIP):
     too. Returns (a, tau, d_end) in rad, s, rad.
     """
     from scipy.optimize import curve_fit
-    injection = Injection(params)
-    leads = [radians(params, error) for error in errors_s]
-    if len(leads) < skip + 7:
+    if len(errors_s) < skip + 7:
         raise ValueError(f"the wake transient needs {skip + 7} pulses or more")
-    drifts = np.array([after - before + injection.correction(before) for before, after in zip(leads, leads[1:])])
+    drifts = pulse_drifts(params, errors_s)
     times = np.arange(drifts.size) * params.t_ref
     drifts, times = drifts[skip:], times[skip:]
 

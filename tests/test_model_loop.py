@@ -131,6 +131,23 @@ def test_wake_drift_about_a_measured_end():
     assert loop.wake_drift(params, errors, end + 0.01, skip=0)[2] == pytest.approx(end + 0.01)
 
 
+def test_wake_drifts_ignore_a_half_cycle_jump():
+    params = synthetic(beta=0.5)
+    injection = loop.Injection(params)
+    end, amount, tau = 0.2, 0.4, 20e-9
+    error, leads = 0.0, []
+    for number in range(20):
+        leads.append(error)
+        error = loop.next_error(error, injection.beta(error), end + amount * math.exp(-number * params.t_ref / tau))
+    errors = [loop.seconds(params, lead) for lead in leads]
+    jumped = errors[:6] + [loop.seconds(params, lead + math.pi) for lead in leads[6:]]
+    assert loop.pulse_drifts(params, jumped)[5] == pytest.approx(loop.pulse_drifts(params, errors)[5], abs=1e-9)
+    assert loop.settled_drift(params, errors) == pytest.approx(end, abs=0.01)
+    found = loop.wake_drift(params, errors, loop.settled_drift(params, errors), skip=0)
+    assert found[0] == pytest.approx(amount, rel=0.05)
+    assert found[1] == pytest.approx(tau, rel=0.05)
+
+
 def test_a_wake_transient_lengthens_the_settling():
     steady = synthetic(beta=0.5)
     # a drift that makes the oscillator later each cycle, as the late start error is

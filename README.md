@@ -20,13 +20,14 @@ bias: vref (0.30 V, on in standby) for the tank's DC and the rdac; currents for 
 
 Both quaddivs are AC-coupled to the tank with their own input bias. The front end (bias, vco, pulsegen, both
 quaddivs, the lane buffers and div32 with their wire loads) is the parent cells/frontend.sp, and cells/ilcm.sp adds
-rdac, dtc and bbpd.
+rdac, dtc and bbpd. The quaddiv is drawn (layout/quaddiv.py), and every bench of signoff/ilcm.toml simulates its
+extracted netlist in both copies.
 
 ## 1 Results
 
 Every figure below comes from the schematic with the kit's models, junction areas and estimated wire loads, or from
-the model fitted to schematic block runs where the run says so. No layout has been extracted yet. Each table names
-its run, and doc/notes/ holds the runs in full. signoff/pending lists every row of the specification that is not
+the model fitted to schematic block runs where the run says so, except where a run names the extracted quaddiv
+(section 1.5). Each table names its run, and doc/notes/ holds the runs in full. signoff/pending lists every row of the specification that is not
 met or not built yet, with its reason.
 
 ### 1.1 Sign-off rows
@@ -146,9 +147,37 @@ results of the CI run of 2026-12-23 are listed below.
 |---|---|---|
 | align_edge_inverted | logic_bench | caught |
 | dtc_retime_reset_lost | logic_reset | caught |
-| quaddiv_qp_load | quad_error_corners | caught |
+| quaddiv_qp_load, a schematic patch, replaced by quaddiv_short_load (a layout patch) once the benches simulated the extracted quaddiv | quad_error_corners | caught |
 | pulsegen_wide_pulse | inject_width_tt | caught (206.6 ps at tt) |
-| injpair_narrow_switch | relock (jitter in the CI run) | not caught on jitter: the model bench stopped at tt and slow, and at fast rj_ps stayed at 0.370 ps while relock_ns rose from 107.2 to 467.2 ns. Aimed at relock since, and listed in signoff/pending until relock is met at slow without it |
+| injpair_narrow_switch | relock (jitter in the CI run) | not caught on jitter: the model bench stopped at tt and slow, and at fast rj_ps stayed at 0.370 ps while relock_ns rose from 107.2 to 467.2 ns. Aimed at inject_beta_tt since: by hand at tt under the patch the inject bench gave w0_ftl_beta 0.079 against 0.377, and lock edges of +0.13 and +1.73 MHz |
+| quaddiv_missing_via (signoff/quaddiv.toml) | lvs | by hand: LVS finds a load resistor's end on no port |
+
+### 1.5 The drawn quadrature divider
+
+layout/quaddiv.py draws the quaddiv from the kit's PCells (doc/notes/layout.md), and signoff/quaddiv.toml signs it off
+as a block of its own. In `signoff run signoff/quaddiv.toml` by hand on the working tree of 2026-12-23 the kit's
+KLayout deck found no error, netgen matched the extracted layout to cells/quaddiv.sp, and the divide bench, driven
+through the input coupling from a tank-like source and loaded with its lane buffers, divided by two up to the
+frequencies below. The run ended SIGNOFF PASS. The area is 3188 um2.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| fmax_ghz, extracted (at least 4.6 GHz) | 6.16 | 5.16 | 6.69 | divide bench in that run |
+| fmax_ghz, schematic with no wire load | 7.25 | 6.41 | 7.63 | divide bench, `signoff sim signoff/quaddiv.toml divide --schematic` by hand |
+
+The benches of signoff/ilcm.toml take the extracted netlist in place of the schematic. The figures that it moved at
+tt are given below beside the schematic's, the extracted ones from `signoff sim signoff/ilcm.toml BENCH --corner tt`
+by hand on the same tree and the schematic ones from the CI run of section 1.1. The relock figure also moved with the
+model bench's wake fit, which now takes the wake deck's own settled frequency (doc/notes/model.md section 4).
+
+| figure at tt | extracted quaddiv | schematic | bench |
+|---|---|---|---|
+| quad_err_deg, no mismatch | 0.198 | 0.007 | quad |
+| duty_min_pct, duty_max_pct, no mismatch | 50.46, 50.47 | 50.33, 50.34 | quad |
+| lock_err_ps (settling runs) | 0.091 | 0.374 | loop |
+| step_left_pct, power_mw, model_agree_pct (transistor run) | 22.6, 17.83, 23.1 | 25.6, 17.07, 26.6 | loop |
+| bench_wall_s of the loop bench | 1182 | 900 | loop |
+| rj_ps, relock_ns | 0.230, 135.2 | 0.226, 144.0 | model |
 
 ## 2 Tools
 
@@ -162,7 +191,9 @@ is listed in signoff/pending.
 | ngspice 45 | every circuit bench, with the kit's PSP models and d_cosim |
 | Icarus Verilog 13 | the control logic in d_cosim, its unit testbench and the cocotb bench |
 | Yosys with read_slang | synthesis check of the logic (no latch) |
-| Python 3 with numpy, scipy, matplotlib, pytest, cocotb | bench scripts, the model, measurements and tests |
+| Python 3 with numpy, scipy, matplotlib, pytest, cocotb, gdstk | bench scripts, the model, measurements, tests and the layout plot |
+| $PYTHON_EXE with the klayout module and gdstk | layout/quaddiv.py, which draws the kit's PCells (defaults to python3) |
+| KLayout, Magic and Netgen | the kit's DRC deck, extraction and LVS, which signoff runs on the drawn quaddiv |
 | IHP SG13G2 PDK under $PDK_ROOT | device models and standard-cell netlists |
 
 ## 3 Use
@@ -170,7 +201,7 @@ is listed in signoff/pending.
 Two commands serve on a fresh machine with the tools above:
 
 ```
-make          # compiles the logic and runs the loop bench at tt, writing doc/lock_transient.png
+make          # compiles the logic, draws the quaddiv and runs the loop bench at tt, writing doc/lock_transient.png
 make test     # measurement and model tests, the logic's unit testbench and its reset test
 ```
 
@@ -185,6 +216,7 @@ signoff/, and prints signoff/pending. The other targets are listed below (CORNER
 | make logic, make synth | the logic bench (cocotb around the model, and the reset test), and Yosys's latch check |
 | make crossings | each block's shortest bench at the crossings of the ranges |
 | make r1, r2, r7, r8, r9 | the design review's block benches |
+| make layout, make layout-plot | build/layout/quaddiv.gds, and doc/layout_quaddiv.png from it |
 | make tables | the gm/ID and FO4 sizing tables |
 | make phase-noise | doc/phase_noise.png from the last model bench run at CORNER |
 
@@ -199,6 +231,7 @@ The folders follow the design's views.
 | model/ | the sampled z-domain model of the loop, its laws, fits and noise |
 | rtl/, tb/ | ilcm_ctrl with its register block and watchdog, its unit testbench and its cocotb bench |
 | tables/ | gm/ID and FO4 tables made from the kit by tables/make_tables.py |
-| signoff/ | ilcm.toml, the locked limits copies and the pending list |
+| layout/ | the quaddiv's layout script and the script that plots a GDS |
+| signoff/ | ilcm.toml, quaddiv.toml, the locked limits copies and the pending list |
 | tests/ | measurement and model tests, own cases (the generated plant sets), and deliberate-bug patches |
-| doc/ | design_review.rst, the block notes in doc/notes/, the lock transient and the phase noise by source |
+| doc/ | design_review.rst, the block notes in doc/notes/, the lock transient, the phase noise by source and the layout |

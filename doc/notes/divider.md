@@ -366,7 +366,11 @@ differently in each of their four states, so the deck compares div edges four pe
 
 ## 6 Planted fault
 
-tests/faults/quaddiv_qp_load.patch gives the load resistor on qp the 3.6 um length of the first cell (500 ohm
+Once the benches took the extracted quaddiv, a schematic patch no longer reached what they simulate, and this fault
+became tests/faults/quaddiv_short_load.patch, which draws the latch cell's o_p load at 3.6 um in layout/quaddiv.py.
+On a patched copy the quad bench gave 8.45 deg at tt with no mismatch (`signoff sim signoff/ilcm.toml quad --corner
+tt --samples 0`, first drawing). The schematic patch before it,
+tests/faults/quaddiv_qp_load.patch, gave the load resistor on qp the 3.6 um length of the first cell (500 ohm
 against 640 ohm on qn). With the patch, quad bench runs on a patched copy (`signoff sim signoff/ilcm.toml quad --corner tt,slow,fast
 --samples 0`) gave quad_err_deg 4.75 at tt, 9.06 at slow and 3.62 at fast, so the row quad_error_corners fails at
 every corner, and duty_high_corners fails at slow (52.22 %).

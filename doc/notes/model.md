@@ -203,8 +203,17 @@ Relock from standby adds the lines below, each from its own run at the corner.
 
 The oscillator's frequency still moves at the end of the 200 ns wake deck (the tank's common mode recovers slowly from
 the core's enable step, pending item gblc_enable_step). The drift that each pulse of the wake deck leaves beyond its correction is
-fitted to d_end + a exp(-t / tau), with d_end taken from a tuning run of the same deck with the core on from the
-start. The model adds a exp(-t / tau) to the FTL residue while it settles, for up to 2000 cycles.
+fitted to d_end + a exp(-t / tau), with d_end the mean drift of the wake deck's own last four pulses. The model adds
+a exp(-t / tau) to the FTL residue while it settles, for up to 2000 cycles.
+
+The wake deck settles 3.8 to 4.9 MHz away from the tuning run of the same deck with the core on from the start
+(wake_settled_mhz and wake_steady_mhz), because the tuning run holds vtune from a source while the wake deck holds it
+through the rdac (section 8). The FTL's code is found on the rdac, so the loop returns to the wake deck's own
+frequency, and the tuning run's frequency is kept only as a printed check. A grid error read on the other half cycle
+jumps by pi between two pulses, and each drift is taken within half a cycle of zero. Refitted this way, the saved
+wake decks of the CI run of 2026-12-23 give relock_ns of 160.0, 135.8 and 123.2 at tt, slow and fast, against
+144.0, 455.8 and 107.2 from the tuning run's end, and the model bench at tt on the extracted quaddiv gives 135.2 ns
+(`signoff sim signoff/ilcm.toml model --corner tt` by hand).
 
 ## 5 Block runs and CPU time
 
@@ -414,8 +423,11 @@ fitted response never holds the oscillator at zero offset, lock range +0.03 to +
 phases left a gap of 50 degrees), and at fast it ran with beta 0.070 and gave rj_ps 0.370, still within 1.5 ps,
 because with vtune's hold filter little of the oscillator's noise is left for the weaker injection to let through.
 relock_ns rose there from 107.2 to 467.2 ns, so signoff/ilcm.toml now aims the fault at the relock row, whose fast
-item it moves from met to missed. signoff judges a fault only against a row that passes without it, and relock is
-missed at slow on the unpatched cells, so the fault is listed in signoff/pending until that item is met.
+item it moves from met to missed. The fault reran the model bench at three corners one after another, which the CI's
+time could no longer carry once the benches took the extracted quaddiv, so signoff/ilcm.toml aims it at the inject
+bench's row inject_beta_tt (beta at the FTL's lock point, at least 0.3 at tt, as the architecture asks). On a
+patched copy at tt the inject bench gave w0_ftl_beta 0.079 against 0.377 in the CI run and lock edges of +0.13 and
++1.73 MHz (`signoff sim signoff/ilcm.toml inject --corner tt`, first drawing of the quaddiv).
 
 ## 8 Failures met
 
@@ -443,4 +455,4 @@ Each failure below was met while the bench was built, with its cause and fix.
 | FTL dither of 1851 ps at fast, with 32 slips in the dither run | with XRhold in rhigh, the rdac transfer deck's first operating point at fast settled at vtune 0.60 V for code 0 (rdac_ends gave 0.947 V), so every code's weight was wrong (dac_sum_miss_lsb -957 and -1077) and the model's DAC stepped by 30 MHz between codes 256 and 257 | XRhold in rppd, which converges to 0.947 V on the same deck |
 | the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |
 | the bench took 46 CPU-minutes at tt in CI and 27 in a hand run on one worker, over its 30-minute time-out | the injector sweep's 25 edges (38 % of the CPU) and the wake deck's 200 ns (23 %), with a steady run that repeated the impulse-sensitivity run's first 16 ns | a sweep of 14 pulses without skipped cycles on seed 3275 and the steady frequency read from the impulse-sensitivity run, 9 % fewer steps; the bench still needs about 24 CPU-minutes |
-| relock at slow read a wake transient of 8.9 MHz decaying in 110 ns in the CI run of 2026-12-23 | the steady run holds vtune from a 100 ohm source, while the wake deck holds it through the rdac, whose hold capacitor returns the varactor gates' 8 GHz current through vref; the two settle 4.47 MHz apart at slow (probed decks, doc/notes/support.md section 2.7), and the fit took the gap for a slow transient | not made yet: the steady run must hold vtune through the rdac as the wake deck does; relock stays in signoff/pending |
+| relock at slow read a wake transient of 8.9 MHz decaying in 110 ns in the CI run of 2026-12-23 | the steady run holds vtune from a 100 ohm source, while the wake deck holds it through the rdac, whose hold capacitor returns the varactor gates' 8 GHz current through vref; the two settle 4.47 MHz apart at slow (probed decks, doc/notes/support.md section 2.7), and the fit took the gap for a slow transient | the transient is fitted about the wake deck's own last four pulses (section 4), with each drift taken within half a cycle of zero |

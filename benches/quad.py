@@ -53,16 +53,18 @@ TANK_PEAK = {
     "ff_passive_wcs": 1.54,
 }
 
-# Source peak for each volt of tank peak, from the nominal runs at each corner.
-# The divider's input loads the tank differently at each corner.
+# Source peak for each volt of tank peak, from the nominal runs at each corner on
+# the extracted quaddiv (the schematic's ratios scaled by the tank peak that each
+# run printed). The divider's input loads the tank differently at each corner.
+# fast_hot_low has no run of its own and takes the fast corner's scaling.
 DRIVE_RATIO = {
-    "tt":             1.766,
-    "slow":           2.06,
-    "fast":           1.564,
-    "slow_cold":      1.531,
-    "ss_passive_bcs": 2.06,
-    "fast_hot_low":   2.063,
-    "ff_passive_wcs": 1.564,
+    "tt":             1.712,
+    "slow":           2.009,
+    "fast":           1.459,
+    "slow_cold":      1.443,
+    "ss_passive_bcs": 2.009,
+    "fast_hot_low":   1.924,
+    "ff_passive_wcs": 1.459,
 }
 
 PROBES = LANES + ("ckp", "ckn", "ip", "in", "qp", "qn", "xdut.tailm", "xdut.tails")

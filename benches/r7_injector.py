@@ -199,6 +199,9 @@ def waves(path, columns=len(PROBES)):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != columns + 1 or data.shape[0] < 100:
         raise measure.MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    # wrdata prints seven digits, so two steps under 0.1 fs apart near 160 ns print
+    # the same time, and the second of them is dropped.
+    data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
     return tuple(data[:, index] for index in range(columns + 1))
 
 
@@ -643,6 +646,11 @@ def print_strength(folder, includes, vdd, codes):
         print(f"w{code}_peak_share = {strength.peak_v / vdd:.4g}")
 
 
+SWEEP_FIGURES = ("beta", "lock_low_mhz", "lock_high_mhz", "null_share", "lock_phase_deg", "dip_pct",
+                 "pulse_delay_ps", "gap_deg", "fit_rms_deg", "skip_shift_mhz", "skip_lock_low_mhz",
+                 "skip_lock_high_mhz", "skip_null_share", "ftl_beta", "ftl_lock_phase_deg")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -672,10 +680,24 @@ def main(argv):
     print(f"amplitude_v = {amplitude:.4g}")
     print(f"free_drift_mhz = {drift / 1e6:.4g}")
     print_strength(folder, includes, vdd, args.codes)
+    # A sweep whose landings leave a gap has no phase response to fit. Its figures
+    # are printed as nan, which fails every row on them, while the pulse's own
+    # figures above still stand.
+    def sweep(code):
+        try:
+            return injector(folder, includes, vdd, code, band, vtune, f_free, args.pulses, args.max_step,
+                            fold=args.fold)
+        except measure.MeasureError as error:
+            print(f"w{code} sweep failed: {error}")
+            return None
+
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda code: injector(folder, includes, vdd, code, band, vtune, f_free, args.pulses,
-                                                      args.max_step, fold=args.fold), args.codes))
+        results = list(pool.map(sweep, args.codes))
     for code, found in zip(args.codes, results):
+        if found is None:
+            for name in SWEEP_FIGURES:
+                print(f"w{code}_{name} = nan")
+            continue
         np.savetxt(folder / f"prc_w{code}.txt", found.curve, fmt="%.4f",
                    header="landing_deg step_deg dip_pct")
         print(f"w{code}_beta = {found.beta:.4g}")

@@ -34,42 +34,45 @@ met or not built yet, with its reason.
 
 The rows of the specification and the project's own rows are listed below with their figures at the three corners
 (tt 1.2 V 27 °C, slow ss 1.14 V 105 °C, fast ff 1.26 V −40 °C). Every figure comes from `signoff run
-signoff/ilcm.toml` in the CI run of 2026-12-23 on a clean clone, on the schematic, unless the run column says otherwise.
-That run (commit 20dadbe, 5537 s of wall) ended SIGNOFF FAIL on two items that signoff/pending did not then hold:
-relock at slow, and the narrow-switch fault, which was aimed at the jitter row and did not move it. Both are listed
-in signoff/pending since, the fault because signoff cannot judge a fault whose row is missed without it. A second
-clean-clone CI run the same day (commit e27d138, empty HOME) gave every row figure below again to the last digit and
-ended SIGNOFF OPEN with exit 0 in 4600 s of wall: 2376 s for the rows and 2214 s for the faults, with the loop bench
-at 900, 787 and 934 s of wall at tt, slow and fast.
+signoff/ilcm.toml` in the clean-clone CI run of 2026-12-23 on commit 957596d (empty HOME), whose benches simulate the
+extracted quaddiv, unless the run column says otherwise. The schematic's figure from the earlier CI run of the same
+day (commit e27d138, 4600 s of wall, SIGNOFF OPEN) stands in parentheses where the extracted divider moved it.
+
+Two items of that run gave no figure and were repaired after it, on the runs named in the table. At slow the model
+and loop benches stopped in the injector sweep, whose 14 landing phases left a gap of 52° against the 45° allowed,
+and the sweep now has 18 pulses. At fast and at ss, 1.14 V, −40 °C the quad bench stopped on its own amplitude check
+(tank peak 1651 mV against 1540 mV, and 923 mV against 870 mV), because its drive ratios had been fitted to the
+schematic's input load, and they are now fitted to the extracted divider's.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.582 | 3.396 | 3.735 | osc bench in CI |
-| range_high | at least 4.10 GHz | 4.470 | 4.389 | 4.536 | osc bench in CI |
-| band_overlap | at least 10 % | 165.9 | 234.1 | 136.5 | osc bench in CI |
-| phase_balance | at most 5 % | 0.21 | 2.54 | 1.67 | osc bench in CI |
-| startup_condition | at most 25 % | 4.97 | 3.94 | 3.67 | osc bench in CI |
+| range_low | at most 3.90 GHz | 3.543 (3.582) | 3.375 (3.396) | 3.693 (3.735) | osc bench in CI |
+| range_high | at least 4.10 GHz | 4.389 (4.470) | 4.315 (4.389) | 4.459 (4.536) | osc bench in CI |
+| band_overlap | at least 10 % | 163.3 | 224.4 | 135.6 | osc bench in CI |
+| phase_balance | at most 5 % | 0.37 | 2.20 | 1.45 | osc bench in CI |
+| startup_condition | at most 25 % | 6.32 | 3.11 | 6.06 | osc bench in CI |
 | startup_margin | at least 2 | 7.22 | 2.27 | 20.8 | osc bench in CI |
-| quad_error (30 samples, 3σ) | at most 2.5° | 6.35, missed | | | quad bench in CI, 30 fixed-seed samples at tt |
-| quad_error_corners | at most 2.5° | 0.007 | 0.008 | 0.002 | quad bench in CI |
-| duty_low, duty_high (30 samples, 3σ) | 48 to 52 % | 49.26, 51.58 | | | quad bench in CI, 30 fixed-seed samples at tt |
-| duty_low_corners, duty_high_corners | 48 to 52 % | 50.33, 50.34 | 51.34, 51.35 | 49.19, 49.19 | quad bench in CI |
-| duty_low_cold, duty_high_cold (project's rows) | 48 to 52 % | | 48.74, 48.76 at −40 °C | | quad bench in CI at ss, 1.14 V, −40 °C |
-| ref_spur | at most −40 dBc | −53.22 | −52.66 | −51.92 | spur bench in CI |
-| ref_spur_stretch (stretch) | at most −45 dBc | −53.22 | −52.66 | −51.92 | spur bench in CI |
-| jitter (model) | at most 1.5 ps | 0.226 | 0.314 | 0.248 | model bench in CI, model fitted to schematic block runs |
-| relock (model) | at most 200 ns | 144.0 | 455.8, missed | 107.2 | model bench in CI |
-| lock_tt, lock (settling runs) | at most 5 ps | 0.374 | 7.30, missed | 0.117 | loop bench in CI, settling runs |
-| ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | loop bench in CI, settling runs |
+| quad_error (30 samples, 3σ) | at most 2.5° | 5.87, missed (6.35) | | | quad bench in CI, 30 fixed-seed samples at tt |
+| quad_error_corners | at most 2.5° | 0.198 (0.007) | 0.211 (0.008) | 0.182 (0.002) | quad bench in CI at tt; slow and fast by hand after the drive repair |
+| duty_low, duty_high (30 samples, 3σ) | 48 to 52 % | 49.47, 51.55 | | | quad bench in CI, 30 fixed-seed samples at tt |
+| duty_low_corners, duty_high_corners | 48 to 52 % | 50.46, 50.47 | 51.38, 51.39 | 49.25, 49.26 | quad bench in CI at tt; slow and fast by hand after the drive repair |
+| duty_low_cold, duty_high_cold (project's rows) | 48 to 52 % | | 49.04, 49.08 at −40 °C (48.74, 48.76) | | quad bench by hand at ss, 1.14 V, −40 °C after the drive repair |
+| ref_spur | at most −40 dBc | −52.92 | −52.72 | −52.79 | spur bench in CI |
+| ref_spur_stretch (stretch) | at most −45 dBc | −52.92 | −52.72 | −52.79 | spur bench in CI |
+| jitter (model) | at most 1.5 ps | 0.230 | 0.267 | 0.247 | model bench in CI, model fitted to block runs; slow by hand with 18 pulses |
+| relock (model) | at most 200 ns | 135.2 (144.0) | 63.1 (455.8, missed) | 112.7 (107.2) | model bench in CI; slow by hand with 18 pulses |
+| lock_tt, lock (settling runs) | at most 5 ps | 0.091 (0.374) | 0.761 (7.30, missed) | 0.078 (0.117) | loop bench in CI, settling runs; slow by hand with 18 pulses |
+| ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | loop bench in CI, settling runs; slow by hand with 18 pulses |
 | lock_transistor_count (transistor run) | 0 slips | 0 | 0 | 0 | loop bench in CI, transistor run |
-| lock_transistor_correction (transistor run) | at most 50 % | 25.6 | 18.1 | 33.2 | loop bench in CI, transistor run |
-| power (transistor run) | at most 20 mW at tt | 17.07 | 13.66 | 21.39 | loop bench in CI, transistor run |
-| model_agreement (transistor run) | at most 20 % | 26.6, missed | 19.0 | 33.4, missed | loop bench in CI, transistor run against the model's step response |
+| lock_transistor_correction (transistor run) | at most 50 % | 22.6 (25.6) | 11.4 (18.1) | 26.8 (33.2) | loop bench in CI, transistor run |
+| power (transistor run) | at most 20 mW at tt | 17.83 (17.07) | 14.04 | 22.36 | loop bench in CI, transistor run |
+| model_agreement (transistor run) | at most 20 % | 23.1, missed (26.6) | 12.2 (19.0) | 27.0, missed (33.4) | loop bench in CI, transistor run against the model's step response; slow by hand with 18 pulses |
 | inject_width_tt (project's row) | 35 to 70 ps at tt | 36.24 | | | inject bench in CI |
+| inject_beta_tt (project's row) | at least 0.3 at tt | 0.445 | | | inject bench in CI, beta at the FTL's lock point |
 | logic_bench (failures) | 0 | 0 | | | logic bench in CI, cocotb around the three fitted plant sets |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench in CI |
 | route, slack_slow, slack_fast | 0, ≥ 0 ns | not built | | | the logic's flow is not built yet |
-| standby_power (stretch) | at most 50 µW | 286.2 | 253.3 | 350.1 | standby bench in CI |
+| standby_power (stretch) | at most 50 µW | 286.1 | 253.4 | 349.5 | standby bench in CI |
 
 ### 1.2 Loop bench runs
 
@@ -81,7 +84,9 @@ move only the DTC, whose code reaches the detector and never the tank, so the tr
 the logic's lines sits on a kit tie cell (sg13g2_tiehi or sg13g2_tielo) at its preset, and the deck has no XSPICE
 part. On the same deck at tt the first 44 ns took 29 189 steps and 519 s of CPU with the logic in d_cosim and
 13 983 steps and 192 s on tie cells, and the whole transistor run 43 217 steps in this CI run against 85 456 with
-d_cosim before (doc/notes/loop.md section 4.0). The figures below come from the CI run of 2026-12-23.
+d_cosim before (doc/notes/loop.md section 4.0). The figures below come from the CI run of 2026-12-23 on commit
+e27d138, on the schematic. The CI run on the extracted quaddiv (section 1.1) took 1454 and 1470 s of wall at tt and
+fast, and 1091 s at slow, where it stopped in the injector sweep.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -141,16 +146,17 @@ The free-running phase noise by source and the locked jitter lines are drawn in 
 ### 1.4 Planted faults
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, and its row must fail under it. The
-results of the CI run of 2026-12-23 are listed below.
+results of the CI run of 2026-12-23 on commit 957596d are listed below, with the repair made after it where the
+fault was not judged.
 
 | fault | row | result in CI |
 |---|---|---|
 | align_edge_inverted | logic_bench | caught |
 | dtc_retime_reset_lost | logic_reset | caught |
-| quaddiv_qp_load, a schematic patch, replaced by quaddiv_short_load (a layout patch) once the benches simulated the extracted quaddiv | quad_error_corners | caught |
-| pulsegen_wide_pulse | inject_width_tt | caught (206.6 ps at tt) |
-| injpair_narrow_switch | relock (jitter in the CI run) | not caught on jitter: the model bench stopped at tt and slow, and at fast rj_ps stayed at 0.370 ps while relock_ns rose from 107.2 to 467.2 ns. Aimed at inject_beta_tt since: by hand at tt under the patch the inject bench gave w0_ftl_beta 0.079 against 0.377, and lock edges of +0.13 and +1.73 MHz |
-| quaddiv_missing_via (signoff/quaddiv.toml) | lvs | by hand: LVS finds a load resistor's end on no port |
+| injpair_narrow_switch | inject_beta_tt | caught (0.079 at tt in a hand run under the patch, against 0.445) |
+| quaddiv_short_load (a layout patch, rebuilt by make layout) | quad_error_corners | not judged, because the row failed without it at fast on the quad bench's amplitude check; repaired with the drive ratios; 8.45° at tt by hand on a patched copy of the first drawing |
+| pulsegen_wide_pulse | inject_width_tt | not judged: under the patch the inject bench's sweep left a landing gap of 48° and the bench stopped before its width figures counted; it now prints the sweep's figures as nan and keeps the pulse's own (206.6 ps at tt in the schematic CI run) |
+| quaddiv_missing_via (signoff/quaddiv.toml) | lvs | not reached in CI, which stopped after signoff/ilcm.toml; by hand: LVS finds a load resistor's end on no port |
 
 ### 1.5 The drawn quadrature divider
 

@@ -392,3 +392,8 @@ because that loads the tank. Every figure is on the schematic only, as quaddiv i
 
 Each quaddiv draws 2.87 mW at tt against its 2.5 mW allotment (section 4.4), the price of the 340 mV swing at
 ss, 1.14 V and -40 C.
+
+The quad bench's drive ratios were fitted to the schematic divider's input load. On the extracted quaddiv the tank
+peaked 7 % high at fast (1651 mV against 1540 mV) and 6 % high at ss, 1.14 V and -40 C, over the bench's 5 %
+tolerance, in the CI run of 2026-12-23 on commit 957596d. Each ratio is now the schematic's scaled by the peak that
+run printed, and by hand the tank peaked at 1281, 871 and 1544 mV at tt, slow and fast.

@@ -155,7 +155,7 @@ fault was not judged.
 | dtc_retime_reset_lost | logic_reset | caught |
 | injpair_narrow_switch | inject_beta_tt | caught (0.079 at tt in a hand run under the patch, against 0.445) |
 | quaddiv_short_load (a layout patch, rebuilt by make layout) | quad_error_corners | not judged, because the row failed without it at fast on the quad bench's amplitude check; repaired with the drive ratios; 8.45° at tt by hand on a patched copy of the first drawing |
-| pulsegen_wide_pulse | inject_width_tt | not judged: under the patch the inject bench's sweep left a landing gap of 48° and the bench stopped before its width figures counted; it now prints the sweep's figures as nan and keeps the pulse's own (206.6 ps at tt in the schematic CI run) |
+| pulsegen_wide_pulse | inject_width_tt | not judged: under the patch the inject bench's sweep left a landing gap of 48° and the bench stopped before its width figures counted; it now prints the sweep's figures as nan and keeps the pulse's own, and by hand under the patch the row inject_width_tt was missed at 206.6 ps |
 | quaddiv_missing_via (signoff/quaddiv.toml) | lvs | not reached in CI, which stopped after signoff/ilcm.toml; by hand: LVS finds a load resistor's end on no port |
 
 ### 1.5 The drawn quadrature divider

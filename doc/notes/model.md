@@ -457,4 +457,4 @@ Each failure below was met while the bench was built, with its cause and fix.
 | the bench took 46 CPU-minutes at tt in CI and 27 in a hand run on one worker, over its 30-minute time-out | the injector sweep's 25 edges (38 % of the CPU) and the wake deck's 200 ns (23 %), with a steady run that repeated the impulse-sensitivity run's first 16 ns | a sweep of 14 pulses without skipped cycles on seed 3275 and the steady frequency read from the impulse-sensitivity run, 9 % fewer steps; the bench still needs about 24 CPU-minutes |
 | relock at slow read a wake transient of 8.9 MHz decaying in 110 ns in the CI run of 2026-12-23 | the steady run holds vtune from a 100 ohm source, while the wake deck holds it through the rdac, whose hold capacitor returns the varactor gates' 8 GHz current through vref; the two settle 4.47 MHz apart at slow (probed decks, doc/notes/support.md section 2.7), and the fit took the gap for a slow transient | the transient is fitted about the wake deck's own last four pulses (section 4), with each drift taken within half a cycle of zero |
 | the model and loop benches stopped at slow in the CI run of 2026-12-23 on commit 957596d ("landing phases leave a gap of 52 deg") | the injector sweep's 14 landing phases, on the tank that the extracted quaddiv loads, left a gap over the 45 deg allowed | 18 pulses; by hand on the extracted quaddiv the model bench gave rj_ps 0.267 and relock_ns 63.1 at slow and 0.228 and 112.7 at fast, and the loop bench at slow met lock (0.761 ps) and model_agreement (12.2 %) |
-| the model bench at tt with 18 pulses stopped on "time must rise strictly" | wrdata prints seven digits, so two steps under 0.1 fs apart near 164 ns printed the same time | the sweep's reader drops the second of two equal times |
+| the model bench at tt with 18 pulses stopped on "time must rise strictly" | wrdata prints seven digits, so two steps under 0.1 fs apart near 164 ns printed the same time | the sweep's reader drops the second of two equal times; by hand at tt afterwards the model bench gave rj_ps 0.230 and relock_ns 135.2 |

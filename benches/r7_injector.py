@@ -301,6 +301,10 @@ def fourier_value(coefficients, phase, fold=FOLD):
     return total
 
 
+class CoverageError(measure.MeasureError):
+    """A sweep whose landing phases leave too wide a gap to fit."""
+
+
 def lock_figures(curve, t_ref=T_REF, fold=FOLD, offset_hz=0.0):
     """Lock edges, lock point and beta from a phase response curve.
 
@@ -325,7 +329,7 @@ def lock_figures(curve, t_ref=T_REF, fold=FOLD, offset_hz=0.0):
     ordered = np.sort(landing)
     gap = np.max(np.diff(np.concatenate([ordered, [ordered[0] + fold]])))
     if gap > MAX_GAP * fold:
-        raise measure.MeasureError(f"landing phases leave a gap of {360 * gap:.0f} deg")
+        raise CoverageError(f"landing phases leave a gap of {360 * gap:.0f} deg")
     low, high = -step.max() / t_ref, -step.min() / t_ref
     fit = fourier_fit(landing, step, HARMONICS[fold], fold)
     residual = step - fourier_value(fit, landing, fold)
@@ -687,7 +691,7 @@ def main(argv):
         try:
             return injector(folder, includes, vdd, code, band, vtune, f_free, args.pulses, args.max_step,
                             fold=args.fold)
-        except measure.MeasureError as error:
+        except CoverageError as error:
             print(f"w{code} sweep failed: {error}")
             return None
 

@@ -378,3 +378,14 @@ signoff/ilcm.toml. The cases met on the way are entered below in the same form. 
      - The quad bench by hand on a patched copy: 8.45° at tt. LVS by hand on the missing-via copy: a load
        resistor's end on no port. The saved wake decks of the CI run refitted: relock 160.0, 135.8 and 123.2 ns at
        tt, slow and fast, and the model bench by hand at tt on the extracted quaddiv: 135.2 ns.
+   * - R31
+     - The clean-clone CI run on commit 957596d stopped the model and loop benches at slow in the injector sweep
+       (landing gap 52° against 45°) and the quad bench at fast and at the cold crossing on its amplitude check,
+       and the inject bench stopped under the wide-pulse fault before its width figure counted.
+     - blocker
+     - The sweep has 18 pulses and its reader drops a repeated wrdata time. The quad bench's drive ratios are
+       refitted on the extracted divider. A sweep that leaves a landing gap prints its figures as nan, which fails
+       every row on them, and keeps the pulse's own figures.
+     - By hand with signoff sim only, and no CI run yet: model bench rj_ps 0.230, 0.267 and 0.228 ps and relock_ns
+       135.2, 63.1 and 112.7 ns at tt, slow and fast; loop bench at slow lock 0.761 ps, model_agree 12.2 %; quad
+       bench tank peaks 1281, 871 and 1544 mV; inject bench under the wide-pulse patch 206.6 ps, row missed.

@@ -137,6 +137,12 @@ cocotb:
 logic:
 	$(PYTHON) tb/logic_bench.py
 
+# stock OpenROAD flow of ilcm_ctrl, routed and timed at slow and fast
+NUM_CORES ?= 2
+.PHONY: flow
+flow:
+	NUM_CORES=$(NUM_CORES) $(PYTHON) flow/flow_bench.py
+
 rtl-test:
 	mkdir -p $(VVP_DIR)
 	iverilog -g2012 -o $(VVP_DIR)/ctrl_tb.vvp -s ctrl_tb rtl/*.sv tb/ctrl_tb.sv
@@ -207,6 +213,17 @@ vco-lsb:
 	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode lsb
 r1-mismatch:
 	$(PYTHON) benches/vco_tune.py --corner $(CORNER) --mode r1 --seeds 1,2,3
+
+# tuning curves of every band over the rdac's range, on the extracted quaddiv
+TUNING_CORNERS ?= tt slow fast
+TUNING_JOBS    ?= 3
+.PHONY: tuning-curves tuning-plot
+tuning-curves: layout
+	signoff extract signoff/quaddiv.toml quaddiv
+	for corner in $(TUNING_CORNERS); do \
+	    $(PYTHON) benches/tuning_curves.py run --corner $$corner --jobs $(TUNING_JOBS) || exit 1; done
+tuning-plot:
+	$(PYTHON) benches/tuning_curves.py plot $(TUNING_CORNERS:%=build/tuning/tuning_%.csv) --output doc/tuning_curves.png
 
 # bias and rdac at the crossings of the ranges, each corner's failure reported
 SUPPORT_CROSSINGS := slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs

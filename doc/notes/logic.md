@@ -18,57 +18,12 @@ falling edge that follows, moves refd at edge n+1, and its decision is read at e
 
 ## 2 Ports
 
-The ports of ilcm_ctrl are listed below. Every analog control is a CMOS level.
-
-| port | dir | width | function |
-|---|---|---|---|
-| clk | in | 1 | ref, 125 MHz |
-| rst_n | in | 1 | reset, asserted asynchronously, released on the second ref rising edge |
-| early | in | 1 | detector decision, 1 when div was already high at refd's rising edge |
-| cnt | in | 1 | tspc16's count output, f_osc / 128 |
-| reg_write | in | 1 | register write, taken on ref's rising edge |
-| reg_address | in | 5 | register address |
-| reg_write_data | in | 16 | write data |
-| reg_read_data | out | 16 | read data of reg_address, combinational |
-| band | out | 15 | thermometer code, band[i] = 1 for i below the band index |
-| dac | out | 10 | rdac code, the FTL's integer bits |
-| dtc | out | 10 | DTC code, registered on ref's falling edge |
-| wcode | out | 2 | pulse width code |
-| inj_en | out | 1 | 0 omits the pulse at the next edge |
-| slip | out | 1 | each rising edge swallows one 2 GHz cycle in tspc16 |
-| div_rst | out | 1 | holds tspc16 with div and cnt low |
-| en | out | 1 | 0 is standby |
-| lock | out | 1 | lock status, cleared at once by the watchdog |
-| cal_fail | out | 1 | the sequencer is in CAL_FAIL |
+The ports of ilcm_ctrl are listed in doc/datasheet.md section 3.2.
 
 ## 3 Registers
 
-The register map is given below. Writable registers reset to the module's RESET_ parameters, whose defaults are
-shown. A write to a code register sets the start of a bring-up (section 10), and the live codes are read at their own
-addresses.
-
-| address | name | access | reset | function |
-|---|---|---|---|---|
-| 0 | control | rw | 0x0078 | bit 0 restart (write 1, reads 0), 1 standby, 2 bringup, 3 align_en, 4 ftl_en, 5 skip_en, 6 slip_en |
-| 1 | status | ro, w1c | 0 | bit 0 lock, 1 lost (sticky), 2 cal_fail, 3 ref_lost (watchdog), 4 recalibrated (sticky), 11:8 state |
-| 2 | band | rw | 8 | band index of a bring-up, and the last good band after a restart |
-| 3 | dac | rw | 512 | DAC code of BAND (its mid-frequency code) and of a bring-up |
-| 4 | frac | rw | 0 | FTL fraction of a bring-up |
-| 5 | dtc | rw | 512 | DTC code of a bring-up |
-| 6 | wcode | rw | 0 | pulse width code |
-| 7 | lfsr | rw | 0x53 | skip LFSR seed (0 is replaced by 1) |
-| 8 | slip_codes | rw | 770 | DTC codes in 500 ps, from the DTC's measured gain |
-| 9 | slip_margin | rw | 77 | DTC codes in 50 ps, the slip threshold at either end and the lock margin |
-| 10 | div_release | rw | 2 | bring-up cycle on which div_rst is released |
-| 11 | track_cycle | rw | 0 | first bring-up cycle whose decision is used and whose pulse may be skipped |
-| 12 | relock_limit | rw | 16 | time without lock before recalibration, in units of 4096 cycles, 0 never |
-| 16 | band_live | ro | | band index |
-| 17 | dac_live | ro | | DAC code |
-| 18 | frac_live | ro | | FTL fraction |
-| 19 | dtc_live | ro | | DTC code |
-| 20 | count_live | ro | | last window count of cnt edges |
-
-State codes are 0 BIAS, 1 BAND, 2 FINE, 3 INJECT, 4 ALIGN, 5 TRACK, 6 STANDBY, 7 WAKE and 8 CAL_FAIL.
+The register map is given in doc/datasheet.md section 4. State codes are 0 BIAS, 1 BAND, 2 FINE, 3 INJECT, 4 ALIGN,
+5 TRACK, 6 STANDBY, 7 WAKE and 8 CAL_FAIL.
 
 ## 4 Sequencer
 

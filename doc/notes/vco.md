@@ -435,3 +435,37 @@ solver would not help.
 7. **Crossings.** The start-up margin is 1.70 at ss_passive_bcs, where the A-cell's rhigh load is 25 % low. An
    A-cell load of rhigh and rppd in series would halve that spread, at half the temperature correction of failure 9
    (not tried). At slow_cold the span falls 0.30 % short of its need (section 6.3).
+
+## 8 Tuning curves
+
+doc/tuning_curves.png shows the frequency of every band against vtune at tt, slow and fast, with the DAC code on
+the top axis and 32 x f_ref = 4.0 GHz marked. `make tuning-curves` draws the quaddiv layout, extracts it with
+`signoff extract signoff/quaddiv.toml quaddiv` and runs `python3 benches/tuning_curves.py run --corner CORNER
+--jobs 3` at each corner into build/tuning/tuning_CORNER.csv. `make tuning-plot` draws the PNG from those tables.
+Every cell comes from cells/ except quaddiv, which is its extracted layout (build/extracted/quaddiv.spice), so both
+quaddiv loads on the tank carry their wiring capacitance.
+
+Each point is a run of the oscillator bench's band table (section 4): 6.5 ns from a 0.5 pC kick, the frequency
+from 2.5 ns on, trap with a 5 ps maximum step, and vtune from a bench source through the rdac's output network. The
+seven vtune levels are the rdac's outputs at codes 0, 171, 341, 512, 682, 853 and 1023, from its operating point at
+the corner. A run that gives no frequency, or whose amplitude stays under 0.2 V in the window, stops the script with
+its band and code, because a tank that does not oscillate still rings for a few ns after the kick.
+
+The table below gives the figures of one run of `make tuning-curves` (22.7 minutes of wall, tt, slow and fast in
+turn) on the extracted quaddiv. An earlier run of the same netlist gave the same tables to the last digit. The
+lowest frequency is band 15 at code 0 and the highest is band 0 at code 1023 at every corner. The band given is the
+one nearest 4.0 GHz at code 512 whose range holds 4.0 GHz. CPU is the user and system time of the corner's 112 free
+runs and its rdac operating point, printed by the script. The runs used three workers while another job shared the
+machine (load average 3 to 5 on 8 cores), so the wall times are longer than on a quiet machine.
+
+| corner | vtune, codes 1023 to 0 (V) | lowest (GHz) | highest (GHz) | band at 4.0 GHz | its frequency at code 512 (GHz) | CPU (s) | wall (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.448 to 0.948 | 3.543 | 4.389 | 6 | 4.004 | 1451 | 495 |
+| slow | 0.450 to 0.948 | 3.375 | 4.315 | 4 | 3.980 | 1146 | 390 |
+| fast | 0.446 to 0.947 | 3.693 | 4.459 | 9 | 3.991 | 1401 | 477 |
+
+The extracted quaddiv lowers the bands against the schematic. A scratch check at tt with cells/quaddiv.sp (band 0
+at code 1023 and band 15 at code 0, same runs, not kept) gave 4.460 and 3.573 GHz, within 5 MHz of the osc bench's
+cover in section 6.1. The extracted netlist takes 1.6 % off the top band and 0.8 % off the bottom one, since its
+wiring capacitance weighs most where the tank's own capacitance is least. The bands still reach from below 3.90 GHz
+to above 4.10 GHz at every corner.

@@ -57,6 +57,7 @@ PRC_PULSES = 18            # of the injector's sweep run, with no skipped cycles
 PRC_SEED = 3275           # of its shares, chosen for landing coverage (doc/notes/model.md)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023)
 DAC_CHECKS = (511, 1023)
+DAC_SUM_LIMIT_LSB = 8     # a bit weight this far off means a broken deck or law, not a fit
 STARTUP_STOP = 200e-9
 DIP_WINDOW = 2e-9
 WAKE_AT = 2e-9
@@ -383,6 +384,9 @@ def rdac_transfer(text):
     volts, _ = bit_table(found)
     lsb = (volts[-1] - volts[0]) / 1023
     misses = {code: (found[code] - volts[code]) / lsb for code in DAC_CHECKS}
+    worst = max(misses, key=lambda code: abs(misses[code]))
+    if not np.isfinite(misses[worst]) or abs(misses[worst]) > DAC_SUM_LIMIT_LSB:
+        raise RunError(f"rdac transfer: code {worst} misses the sum of its bits by {misses[worst]:+.1f} LSB")
     return list(range(1024)), [float(value) for value in volts], misses
 
 

@@ -386,6 +386,7 @@ signoff/ilcm.toml. The cases met on the way are entered below in the same form. 
      - The sweep has 18 pulses and its reader drops a repeated wrdata time. The quad bench's drive ratios are
        refitted on the extracted divider. A sweep that leaves a landing gap prints its figures as nan, which fails
        every row on them, and keeps the pulse's own figures.
-     - By hand with signoff sim only, and no CI run yet: model bench rj_ps 0.230, 0.267 and 0.228 ps and relock_ns
-       135.2, 63.1 and 112.7 ns at tt, slow and fast; loop bench at slow lock 0.761 ps, model_agree 12.2 %; quad
-       bench tank peaks 1281, 871 and 1544 mV; inject bench under the wide-pulse patch 206.6 ps, row missed.
+     - The clean-clone CI run on commit 2a24691 (doc/datasheet.md section 5): model bench rj_ps 0.230, 0.267 and
+       0.228 ps and relock_ns 135.2, 63.1 and 112.7 ns at tt, slow and fast; loop bench at slow lock 0.761 ps,
+       model_agree 12.2 %, transistor_preroll_change_ps 0.14, 0.93 and 0.35 ps; quad bench tank peaks 1281, 871 and
+       1544 mV; every planted fault caught, the wide-pulse fault at 206.6 ps and the short load at 4.95° to 9.83°.

@@ -178,6 +178,10 @@ def test_rdac_transfer_adds_bit_weights():
     assert all(abs(miss) < 0.01 for miss in misses.values())
     bent = text.replace(f"code 511 {volts(511):.7f}", f"code 511 {volts(511) + 0.002:.7f}")
     assert abs(model_runs.rdac_transfer(bent)[2][511]) > 3
+    for code in (511, 1023):
+        broken = text.replace(f"code {code} {volts(code):.7f}", f"code {code} {volts(code) - 0.01:.7f}")
+        with pytest.raises(model_runs.RunError, match=f"code {code}"):
+            model_runs.rdac_transfer(broken)
     with pytest.raises(model_runs.RunError):
         model_runs.rdac_transfer(text.replace("code 512 ", "code x "))
 

@@ -143,47 +143,44 @@ row of the specification that is not met, with its reason.
 
 ### 5.1 Sign-off rows
 
-The rows of the specification and the project's own rows are listed below with their figures at the three corners
-(tt 1.2 V 27 °C, slow ss 1.14 V 105 °C, fast ff 1.26 V −40 °C). Every figure comes from `signoff run
-signoff/ilcm.toml` in the clean-clone CI run of 2026-12-23 on commit 957596d (empty HOME), whose benches simulate the
-extracted quaddiv, unless the run column says otherwise. The schematic's figure from the earlier CI run of the same
-day (commit e27d138, 4600 s of wall, SIGNOFF OPEN) stands in parentheses where the extracted divider moved it.
-
-Two items of that run gave no figure and were repaired after it, on the runs named in the table. At slow the model
-and loop benches stopped in the injector sweep, whose 14 landing phases left a gap of 52° against the 45° allowed,
-and the sweep now has 18 pulses. At fast and at ss, 1.14 V, −40 °C the quad bench stopped on its own amplitude check
-(tank peak 1651 mV against 1540 mV, and 923 mV against 870 mV), because its drive ratios had been fitted to the
-schematic's input load, and they are now fitted to the extracted divider's.
+The rows of the specification and the project's own rows are listed below with their figures at the three corners.
+Every figure comes from `signoff run signoff/ilcm.toml` in the clean-clone CI run of 2026-12-23 on commit 2a24691
+(empty HOME), whose benches simulate the extracted quaddiv and the schematic of every other block, unless the run
+column says otherwise. The schematic's figure from an earlier CI run of the same day (commit e27d138, before the
+quaddiv was drawn) stands in parentheses where the extracted divider moved it.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.543 (3.582) | 3.375 (3.396) | 3.693 (3.735) | osc bench in CI |
-| range_high | at least 4.10 GHz | 4.389 (4.470) | 4.315 (4.389) | 4.459 (4.536) | osc bench in CI |
-| band_overlap | at least 10 % | 163.3 | 224.4 | 135.6 | osc bench in CI |
-| phase_balance | at most 5 % | 0.37 | 2.20 | 1.45 | osc bench in CI |
-| startup_condition | at most 25 % | 6.32 | 3.11 | 6.06 | osc bench in CI |
-| startup_margin | at least 2 | 7.22 | 2.27 | 20.8 | osc bench in CI |
-| quad_error (30 samples, 3σ) | at most 2.5° | 5.87, missed (6.35) | | | quad bench in CI, 30 fixed-seed samples at tt |
-| quad_error_corners | at most 2.5° | 0.198 (0.007) | 0.211 (0.008) | 0.182 (0.002) | quad bench in CI at tt; slow and fast by hand after the drive repair |
-| duty_low, duty_high (30 samples, 3σ) | 48 to 52 % | 49.47, 51.55 | | | quad bench in CI, 30 fixed-seed samples at tt |
-| duty_low_corners, duty_high_corners | 48 to 52 % | 50.46, 50.47 | 51.38, 51.39 | 49.25, 49.26 | quad bench in CI at tt; slow and fast by hand after the drive repair |
-| duty_low_cold, duty_high_cold (project's rows) | 48 to 52 % | | 49.04, 49.08 at −40 °C (48.74, 48.76) | | quad bench by hand at ss, 1.14 V, −40 °C after the drive repair |
-| ref_spur | at most −40 dBc | −52.92 | −52.72 | −52.79 | spur bench in CI |
-| ref_spur_stretch (stretch) | at most −45 dBc | −52.92 | −52.72 | −52.79 | spur bench in CI |
-| jitter (model) | at most 1.5 ps | 0.230 | 0.267 | 0.247 | model bench in CI, model fitted to block runs; slow by hand with 18 pulses |
-| relock (model) | at most 200 ns | 135.2 (144.0) | 63.1 (455.8, missed) | 112.7 (107.2) | model bench in CI; slow by hand with 18 pulses |
-| lock_tt, lock (settling runs) | at most 5 ps | 0.091 (0.374) | 0.761 (7.30, missed) | 0.078 (0.117) | loop bench in CI, settling runs; slow by hand with 18 pulses |
-| ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | loop bench in CI, settling runs; slow by hand with 18 pulses |
-| lock_transistor_count (transistor run) | 0 slips | 0 | 0 | 0 | loop bench in CI, transistor run |
-| lock_transistor_correction (transistor run) | at most 50 % | 22.6 (25.6) | 11.4 (18.1) | 26.8 (33.2) | loop bench in CI, transistor run |
-| power (transistor run) | at most 20 mW at tt | 17.83 (17.07), 25.8 with the logic's 7.96 | 14.04 | 22.36 | loop bench in CI, transistor run, the IP supply without the logic; the logic's figure from the flow bench (section 5.6) |
-| model_agreement (transistor run) | at most 20 % | 23.1, missed (26.6) | 12.2 (19.0) | 27.0, missed (33.4) | loop bench in CI, transistor run against the model's step response; slow by hand with 18 pulses |
-| inject_width_tt (project's row) | 35 to 70 ps at tt | 36.24 | | | inject bench in CI |
-| inject_beta_tt (project's row) | at least 0.3 at tt | 0.445 | | | inject bench in CI, beta at the FTL's lock point |
-| logic_bench (failures) | 0 | 0 | | | logic bench in CI, cocotb around the three fitted plant sets |
-| logic_reset (unknown bits) | 0 | 0 | | | logic bench in CI |
-| route, slack_slow, slack_fast | 0, at least 0 ns | 0, 0.117 ns, 0.103 ns | | | flow bench by hand, routed layout (section 5.6) |
-| standby_power (stretch) | at most 50 µW | 286.1 | 253.4 | 349.5 | standby bench in CI |
+| range_low | at most 3.90 GHz | 3.543 (3.582) | 3.375 (3.396) | 3.693 (3.735) | osc bench |
+| range_high | at least 4.10 GHz | 4.389 (4.470) | 4.315 (4.389) | 4.459 (4.536) | osc bench |
+| band_overlap | at least 10 % | 163.3 | 224.4 | 135.6 | osc bench |
+| phase_balance | at most 5 % | 0.37 | 2.20 | 1.45 | osc bench |
+| startup_condition | at most 25 % | 6.32 | 3.11 | 6.06 | osc bench |
+| startup_margin | at least 2 | 7.22 | 2.27 | 20.8 | osc bench |
+| quad_error (30 samples, 3σ) | at most 2.5° | 5.88, missed (6.35) | | | quad bench, 30 fixed-seed samples at tt |
+| quad_error_corners | at most 2.5° | 0.197 (0.007) | 0.211 (0.008) | 0.182 (0.002) | quad bench, no mismatch |
+| duty_low, duty_high (30 samples, 3σ) | 48 to 52 % | 49.48, 51.56 | | | quad bench, 30 fixed-seed samples at tt |
+| duty_low_corners, duty_high_corners | 48 to 52 % | 50.47, 50.48 | 51.38, 51.39 | 49.25, 49.26 | quad bench, no mismatch |
+| duty_low_cold, duty_high_cold (project's rows) | 48 to 52 % | | 49.04, 49.08 at −40 °C (48.74, 48.76) | | quad bench at ss, 1.14 V, −40 °C |
+| ref_spur | at most −40 dBc | −52.92 | −52.72 | −52.79 | spur bench |
+| ref_spur_stretch (stretch) | at most −45 dBc | −52.92 | −52.72 | −52.79 | spur bench |
+| jitter (model) | at most 1.5 ps | 0.230 | 0.267 | 0.228 | model bench, model fitted to block runs (section 5.3) |
+| relock (model) | at most 200 ns | 135.2 (144.0) | 63.1 (455.8, missed) | 112.7 (107.2) | model bench |
+| lock_tt, lock (settling runs) | at most 5 ps | 0.203 (0.374) | 0.761 (7.30, missed) | 0.086 (0.117) | loop bench, settling runs (section 5.2) |
+| ftl_sign (settling runs) | 1 | 1 | 0, missed | 1 | loop bench, settling runs |
+| lock_transistor_count (transistor run) | 0 slips | 0 | 0 | 0 | loop bench, transistor run |
+| lock_transistor_correction (transistor run) | at most 50 % | 22.6 (25.6) | 11.4 (18.1) | 26.8 (33.2) | loop bench, transistor run |
+| power (transistor run) | at most 20 mW at tt | 17.83 (17.07), 25.8 with the logic's 7.96 | 14.04 | 22.36 | loop bench, transistor run, the IP supply without the logic; the logic's figure from the flow bench (section 5.6) |
+| model_agreement (transistor run) | at most 20 % | 23.1, missed (26.6) | 12.2 (19.0) | 27.0, missed (33.4) | loop bench, transistor run against the model's step response |
+| inject_width_tt (project's row) | 35 to 70 ps at tt | 36.24 | | | inject bench |
+| inject_beta_tt (project's row) | at least 0.3 at tt | 0.445 | | | inject bench, β at the FTL's lock point |
+| logic_bench (failures) | 0 | 0 | | | logic bench, cocotb around the three fitted plant sets |
+| logic_reset (unknown bits) | 0 | 0 | | | logic bench |
+| route, slack_slow, slack_fast | 0, at least 0 ns | 0, 0.117 ns, 0.103 ns | | | flow bench, routed layout (section 5.6) |
+| standby_power (stretch) | at most 50 µW | 286.1 | 253.4 | 349.5 | standby bench |
+
+The run ended SIGNOFF OPEN, with quad_error, ftl_sign at slow and model_agreement at tt and fast missed and listed in
+signoff/pending, and every planted fault caught. The three missed rows are analysed in doc/notes/out_of_reach.md.
 
 ### 5.2 Loop bench runs
 
@@ -191,30 +188,28 @@ The loop bench runs in the two-run form at each corner. Its settling runs hold a
 dividers, fitted at that corner to the same script's block runs, with every other block as transistors and the logic
 in d_cosim, preset to +2 MHz and to −2 MHz. Its transistor run holds every block as transistors, starts near lock,
 steps the reference 20 ps late at edge 7 and runs ten reference cycles after it. Over those cycles the logic would
-move only the DTC, whose code reaches the detector and never the tank, so the transistor run holds no logic: each of
+move only the DTC, whose code reaches the detector and never the tank, so the transistor run holds no logic. Each of
 the logic's lines sits on a kit tie cell (sg13g2_tiehi or sg13g2_tielo) at its preset, and the deck has no XSPICE
-part. On the same deck at tt the first 44 ns took 29 189 steps and 519 s of CPU with the logic in d_cosim and
-13 983 steps and 192 s on tie cells, and the whole transistor run 43 217 steps in this CI run against 85 456 with
-d_cosim before (doc/notes/loop.md section 4.0). The figures below come from the CI run of 2026-12-23 on commit
-e27d138, on the schematic. The CI run on the extracted quaddiv (section 1.1) took 1454 and 1470 s of wall at tt and
-fast, and 1091 s at slow, where it stopped in the injector sweep.
+part (doc/notes/loop.md section 4.0). The figures below come from the clean-clone CI run of 2026-12-23 on commit
+2a24691, on the extracted quaddiv.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lock_err_ps, +2 MHz / −2 MHz preset | 0.119 / 0.374 | 0.191 / 7.30 | 0.062 / 0.117 |
-| ftl_sign | 1 | 0, the −2 MHz preset lies outside the lock range | 1 |
-| cycle_slips, step_left_pct | 0, 25.6 % | 0, 18.1 % | 0, 33.2 % |
-| power_mw | 17.07 | 13.66 | 21.39 |
-| model_agree_pct | 26.6, missed | 19.0 | 33.4, missed |
-| transistor_preroll_change_ps (at most 1 aimed) | 0.51 | 1.54 | 0.10 |
-| fitted β | 0.364 | 0.354 | 0.462 |
-| transistor run, steps and CPU | 43 217, 667 s | 37 996, 547 s | 43 309, 651 s |
-| whole bench, wall and CPU (bench_wall_s, bench_cpu_s) | 18 min 55 s, 2006 s | 16 min 39 s, 1746 s | 20 min 10 s, 2139 s |
+| lock_err_ps, +2 MHz / −2 MHz preset | 0.203 / 0.153 | 0.201 / 0.761 | 0.034 / 0.086 |
+| ftl_sign | 1 | 0, the −2 MHz preset starts at the edge of the lock range | 1 |
+| cycle_slips, step_left_pct | 0, 22.6 % | 0, 11.4 % | 0, 26.8 % |
+| power_mw | 17.83 | 14.04 | 22.36 |
+| model_agree_pct | 23.1, missed | 12.2 | 27.0, missed |
+| transistor_preroll_change_ps (at most 1 aimed) | 0.14 | 0.93 | 0.35 |
+| fitted β, lock range | 0.408, −3.21 to +9.14 MHz | 0.352, −1.86 to +7.72 MHz | 0.474, −7.13 to +5.99 MHz |
+| transistor run, steps and CPU | 44 377, 709 s | 37 798, 594 s | 42 859, 721 s |
+| settling runs, steps (+2 / −2 MHz) | 20 734 / 21 062 | 19 164 / 19 403 | 22 477 / 22 548 |
+| whole bench, wall and CPU (bench_wall_s, bench_cpu_s) | 22 min 12 s, 2384 s | 18 min 41 s, 1985 s | 21 min 7 s, 2323 s |
 
-The transistor run's error still moves after the step where the model's response has settled, by 0.35 ps a cycle at
-tt ten edges after it in a hand run, and passes the pre-step lock point, which sets model_agree_pct (doc/notes/loop.md
-section 4.0). At slow the −2 MHz preset starts outside the fitted lock range (−1.73 to +7.95 MHz), so that settling
-run cannot lock (R13).
+The transistor run's error still moves after the step where the model's response has settled, and passes the
+pre-step lock point, which sets model_agree_pct (doc/notes/loop.md section 4.2, doc/notes/out_of_reach.md section 3).
+At slow the −2 MHz preset starts at −1.89 MHz against the fitted lock edge of −1.86 MHz, so its FTL decisions read a
+tank at the edge of lock, although the run ends locked within 0.76 ps (R13).
 
 ### 5.3 Jitter by source
 
@@ -224,37 +219,40 @@ from .noise at eight points of the cycle, shapes the oscillator's timing noise w
 the lines below in power (doc/notes/model.md section 3). The jitter integral runs from 10 kHz to 100 MHz at the
 2 GHz lane clock.
 
-The lines below come from the model bench by hand at each corner on the schematic cells with the rdac's hold filter
-(`MODEL_WORKERS=2 signoff sim signoff/ilcm.toml model --corner CORNER`, doc/notes/model.md section 3.2), the model
-fitted to schematic block runs.
+The lines below come from the model bench in the clean-clone CI run of 2026-12-23 on commit 2a24691, the model
+fitted at each corner to block runs on the extracted quaddiv and the schematic of every other block.
 
 | line (ps rms) | tt | slow | fast |
 |---|---|---|---|
-| reference (stated source) | 0.223 | 0.132 | 0.268 |
-| pulse generator | 0.018 | 0.017 | 0.018 |
-| oscillator after the injection high-pass | 0.090 | 0.320 | 0.047 |
-| dividers and lane buffer | 0.055 | 0.073 | 0.042 |
-| FTL dither | 0.127 | 0.073 | 0.095 |
-| total, rj_ps | 0.279 | 0.362 | 0.292 |
+| reference (stated source) | 0.199 | 0.182 | 0.218 |
+| pulse generator | 0.012 | 0.018 | 0.008 |
+| oscillator after the injection high-pass | 0.104 | 0.179 | 0.058 |
+| dividers and lane buffer | 0.045 | 0.063 | 0.034 |
+| FTL dither | 0.021 | 0.043 | 0.001 |
+| total, rj_ps (at most 1.5) | 0.230 | 0.267 | 0.228 |
+| β at the FTL's lock point | 0.408 | 0.352 | 0.474 |
+| free-running phase noise at 1 MHz (dBc/Hz) | −111.3 | −108.0 | −113.6 |
 
 ### 5.4 Block figures
 
-The figures below come from each block's own bench, run by hand on the schematic with `signoff sim` or the bench's
-own command on the current cells, as the run column says. The notes in doc/notes/ give each run in full.
+The figures below come from each block's own bench, in the clean-clone CI run of 2026-12-23 on commit 2a24691 or
+by hand on the schematic with `signoff sim` or the bench's own command, as the run column says. The notes in doc/notes/ give each run in full.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| band edges over 16 bands (GHz) | 3.577 to 4.464 | 3.381 to 4.375 | 3.729 to 4.528 | osc bench on earlier cells (doc/notes/vco.md 6.1) |
-| supply pushing at fixed codes (at most 20 MHz/V) | 243 MHz/V | 403 MHz/V | 191 MHz/V | osc bench on earlier cells, open (R16) |
-| gblc power (3.0 mW allotted) | 6.07 mW | 4.07 mW | 9.44 mW | osc bench on earlier cells |
+| band edges over 16 bands (GHz) | 3.543 to 4.389 | 3.375 to 4.315 | 3.693 to 4.459 | osc bench in the CI run on commit 2a24691, extracted quaddiv |
+| supply pushing at fixed codes (at most 20 MHz/V) | 209 MHz/V | 284 MHz/V | 191 MHz/V | osc bench in the same CI run, open (R16) |
+| gblc power (3.0 mW allotted) | 6.08 mW | 4.08 mW | 9.45 mW | osc bench in the same CI run |
+| quaddiv power, each (2.5 mW allotted) | 3.23 mW | 2.70 mW | 3.80 mW | quad bench in the same CI run, no mismatch |
+| relock lines: bias, vtune, start-up, settling (ns) | 13.9, 0, 9.3, 112 | 21.0, 0, 10.1, 32 | 10.2, 0, 6.5, 96 | model bench in the same CI run |
 | injection switch's conductance integral over a width code 0 pulse | 0.301 S·ps | 0.244 S·ps | 0.367 S·ps | inject bench by hand (r7_injector.py, doc/notes/injection.md) |
 | width code 0 pulse, width from the switch's turn-on | 36.2 ps | 47.6 ps | 29.0 ps | inject bench by hand |
 | injection lock range at width code 0, β at the FTL's lock point | −2.01 to +10.41 MHz, 0.46 | +0.13 to +10.41 MHz, 0.28 | −5.72 to +7.14 MHz, 0.45 | inject bench by hand, open (R13, R22) |
 | vref and gblc's current 50 ns after wake, against their values 2 µs after it | −0.112 mV, −0.020 % | −0.103 mV, −0.015 % | −0.112 mV, −0.023 % | bias_restart.py by hand (doc/notes/support.md 2.6) |
 | bias restart after wake | 12.3 ns | 19.2 ns | 9.5 ns | bias_restart.py by hand |
 | vtune's hold filter, time constant | 16.1 µs | 19.5 µs | 13.0 µs | model bench by hand (rdac wake deck, doc/notes/model.md 3.2) |
-| free-running phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | −78.3, −111.9, −133.4 | −74.4, −107.0, −127.3 | −81.1, −113.9, −138.9 | model bench by hand, model fitted to schematic block runs |
-| vtune's share of the free-running phase noise at 1 MHz | 0.29 | 0.06 | 0.65 | the same model runs |
+| free-running phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | −78.5, −111.3, −133.1 | −75.3, −108.0, −128.5 | −81.5, −113.6, −139.5 | model bench in the same CI run |
+| vtune's share of the free-running phase noise at 1 MHz | 0.35 | 0.10 | 0.72 | the same model runs |
 | rdac major carry (511 to 512), peak on vtune and settling to half an LSB | 0.507 mV, 12.0 µs | | | rdac_steps.py by hand |
 | tank band switch, time constant and band step | 0.32 ns, 48.0 MHz | 0.60 ns, 51.3 MHz | 0.19 ns, 43.9 MHz | band_switch.py by hand |
 | quaddiv swing at ss, 1.14 V, −40 °C (at least 340 mV) | | 367 mV | | quad bench by hand at the cold crossing |
@@ -267,10 +265,11 @@ own command on the current cells, as the run column says. The notes in doc/notes
 ### 5.5 The drawn quadrature divider
 
 layout/quaddiv.py draws the quaddiv from the kit's PCells (doc/notes/layout.md), and signoff/quaddiv.toml signs it off
-as a block of its own. In `signoff run signoff/quaddiv.toml` by hand on the working tree of 2026-12-23 the kit's
-KLayout deck found no error, netgen matched the extracted layout to cells/quaddiv.sp, and the divide bench, driven
-through the input coupling from a tank-like source and loaded with its lane buffers, divided by two up to the
-frequencies below. The run ended SIGNOFF PASS. The area is 3188 um2.
+as a block of its own. In `signoff run signoff/quaddiv.toml` in the clean-clone CI run of 2026-12-23 on commit
+2a24691 the kit's KLayout deck found no error, netgen matched the extracted layout's 31 devices and 10 ports to
+cells/quaddiv.sp, extraction found 211 fF of wiring, and the divide bench, driven through the input coupling from a
+tank-like source and loaded with its lane buffers, divided by two up to the frequencies below. The run ended
+SIGNOFF PASS, and LVS caught the planted missing via. The area is 3188 µm².
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -279,7 +278,7 @@ frequencies below. The run ended SIGNOFF PASS. The area is 3188 um2.
 
 The benches of signoff/ilcm.toml take the extracted netlist in place of the schematic. The figures that it moved at
 tt are given below beside the schematic's, the extracted ones from `signoff sim signoff/ilcm.toml BENCH --corner tt`
-by hand on the same tree and the schematic ones from the CI run of section 1.1. The relock figure also moved with the
+by hand on the tree of commit 957596d and the schematic ones from the CI run on commit e27d138. The relock figure also moved with the
 model bench's wake fit, which now takes the wake deck's own settled frequency (doc/notes/model.md section 4).
 
 | figure at tt | extracted quaddiv | schematic | bench |
@@ -295,8 +294,9 @@ model bench's wake fit, which now takes the wake deck's own settled frequency (d
 
 ilcm_ctrl goes through the stock OpenROAD flow on ihp-sg13g2 (flow/, doc/notes/flow.md), repaired at the slow and
 fast corners and then timed one corner at a time on the flow's own extraction of the routed design with a derate of
-0.95 early and 1.05 late. The figures below come from `signoff sim signoff/ilcm.toml flow --corner tt` by hand with
-NUM_CORES=2, on the routed layout.
+0.95 early and 1.05 late. The figures below come from the flow bench in the clean-clone CI run of 2026-12-23 on
+commit 2a24691 (NUM_CORES 2, 607 s of flow wall time), on the routed layout, and two runs by hand with `signoff sim`
+gave the same figures.
 
 | figure | value | limit |
 |---|---|---|

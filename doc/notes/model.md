@@ -27,7 +27,7 @@ The laws and their fits are listed below.
 |---|---|---|
 | tuning | 1/(2 pi f)^2 = lc_fixed + lc_step b + lc_grade b^2 + var(v) | bands 0, 4, 8, 12 and 15 at the middle of the DAC's range, and band 8 at seven vtune values |
 | temperature | f scales by (1 + drift (T - T_fit)), and var(v) shifts along vtune | band 8 at the middle and a quarter of the DAC's range, at the far end of the temperature range |
-| DAC | vtune(code) = vtune(0) plus the weight of each set bit | operating points at code 0 and each single bit; 511 and 1023 check the sum |
+| DAC | vtune(code) = vtune(0) plus the weight of each set bit | operating points at code 0 and each single bit; 511 and 1023 check the sum, and a miss of more than 8 LSB stops the bench |
 | injection | step(phi) = mean + sum of cos and sin of 2k phi, k = 1 to 3 | the injector bench's phase response at width code 0, the logic's code out of reset |
 | DTC | delay linear between measured codes | ten codes: the ends of each coarse tap and the carry at 127 |
 | detector | early when div has risen by refd + offset | three bisection rounds of nine detectors |
@@ -452,7 +452,7 @@ Each failure below was met while the bench was built, with its cause and fix.
 | the path deck's operating point failed at ss and -40 C in the bias's pnp | gmin and source stepping both failed there | 1 Tohm shunts on every node (rshunt) in the path deck |
 | at ss and -40 C the drift alone missed the two runs by 0.8 %, and the threshold shift could not meet them either | the tuning slope between the two runs doubles at -40 C (-935 against -474 MHz/V), with the swing at 0.34 to 0.41 V against 0.7 V at 105 C | the drift alone is kept and its miss printed as temperature_law_miss_pct; a miss over 2 % stops the fit |
 | the rdac wake deck stopped the bench with the hold filter in place ("the value never settles within the window") | vref steps by 4.6 mV at sleep and -5.4 mV at wake, and vtune now follows it through XChold while v(vtune) - v(vref) holds within 0.14 mV | the deck reads v(vtune) - v(vref), and its code step runs for 100 us |
-| FTL dither of 1851 ps at fast, with 32 slips in the dither run | with XRhold in rhigh, the rdac transfer deck's first operating point at fast settled at vtune 0.60 V for code 0 (rdac_ends gave 0.947 V), so every code's weight was wrong (dac_sum_miss_lsb -957 and -1077) and the model's DAC stepped by 30 MHz between codes 256 and 257 | XRhold in rppd, which converges to 0.947 V on the same deck |
+| FTL dither of 1851 ps at fast, with 32 slips in the dither run | with XRhold in rhigh, the rdac transfer deck's first operating point at fast settled at vtune 0.60 V for code 0 (rdac_ends gave 0.947 V), so every code's weight was wrong (dac_sum_miss_lsb -957 and -1077) and the model's DAC stepped by 30 MHz between codes 256 and 257 | XRhold in rppd, which converges to 0.947 V on the same deck; the transfer now stops the bench when 511 or 1023 misses the sum of its bits by more than 8 LSB (0.54 to 1.25 LSB at tt, slow and fast in the CI run of 2026-12-23 on commit 2a24691) |
 | the bench's second round waited 330 to 390 s for the injector sweep after every other run | the sweep needs the loaded frequency, so it ran alone after the loaded run | the loaded run and the sweep are chained in one worker, beside the wake, impulse-sensitivity and edge runs |
 | the bench took 46 CPU-minutes at tt in CI and 27 in a hand run on one worker, over its 30-minute time-out | the injector sweep's 25 edges (38 % of the CPU) and the wake deck's 200 ns (23 %), with a steady run that repeated the impulse-sensitivity run's first 16 ns | a sweep of 14 pulses without skipped cycles on seed 3275 and the steady frequency read from the impulse-sensitivity run, 9 % fewer steps; the bench still needs about 24 CPU-minutes |
 | relock at slow read a wake transient of 8.9 MHz decaying in 110 ns in the CI run of 2026-12-23 | the steady run holds vtune from a 100 ohm source, while the wake deck holds it through the rdac, whose hold capacitor returns the varactor gates' 8 GHz current through vref; the two settle 4.47 MHz apart at slow (probed decks, doc/notes/support.md section 2.7), and the fit took the gap for a slow transient | the transient is fitted about the wake deck's own last four pulses (section 4), with each drift taken within half a cycle of zero |

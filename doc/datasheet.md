@@ -22,9 +22,10 @@ ref ─┬─► pulsegen ─ inj ─► injpair ═╗           band[14:0]    
 bias: vref (0.30 V, on in standby) for the tank's DC and the rdac; currents for gblc, both quaddivs and the buffers
 ```
 
-The oscillator core (gblc) follows "A 167 uW 915 MHz Gain-Boosted LC VCO", section II.A, in which A-cells boost the
-gain that the Gm-cells see at the tank (doc/notes/vco.md). Sixteen bands of switched
-MIM capacitors set the coarse frequency, and an NMOS varactor on vtune sets the fine frequency. A second quaddiv
+The oscillator core (gblc) follows "A 167 uW 915 MHz Gain-Boosted LC VCO", section II.A. In each half an inverter
+gain cell (the A-cell) amplifies the tank voltage onto the gates of the Gm-cell, whose current returns to the tank
+through a coupling capacitor (doc/notes/vco.md section 1.2). Sixteen bands of switched MIM capacitors set the coarse
+frequency, and an NMOS varactor on vtune sets the fine frequency. A second quaddiv
 and a CML-to-CMOS buffer feed tspc16, which divides the 2 GHz clock by 16 to div (125 MHz) and by 64 to cnt. A
 digitally trimmed delay (dtc) moves the reference's copy refd, and a StrongARM detector (bbpd) tells whether div
 rose before refd.

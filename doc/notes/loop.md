@@ -96,8 +96,8 @@ inverting dac_bridge with 20 ps edges and a kit inverter (sg13g2_inv_1) on the l
 d_cosim delays are 1 ps. The 40-cycle run moves its first reference edge by up to a quarter of the tank's period from
 2 ns, so that the tuning run's free-running crossing before the first pulse falls on the lock phase that the model
 gives for the offset (long_first_edge_shift_ps). A pulse locks the tank on either of two crossings half a period
-apart, so the nearer is taken. That start has not yet run, because `make loop-long` has not been run on the final
-cells. It takes its DTC preset from the model's path.
+apart, so the nearer is taken. In the run of section 4.3 it moved the first edge by 1 ps. It takes its DTC preset
+from the model's path.
 
 ## 2 Measurements
 
@@ -317,9 +317,24 @@ hand, and the transistor run, started at 11 minutes, was still running at the ti
 have beside the other benches. The loop rows therefore have no figures on the merged cells. The whole CI run took 96 minutes (5785 s), 54 of them
 for the rows and 42 for the planted faults.
 
-### 4.3 Earlier runs
+### 4.3 The 40-cycle transistor run
 
-The runs below were made with earlier forms of the bench and cells. `make loop-long` has not run with this form.
+`make loop-long CORNER=tt` ran by hand on the cells of commit c2266b8, with every cell from cells/ (the
+quaddiv's schematic without its wire loads, not the extracted layout) and the logic in d_cosim. It fitted band 7, DAC
+code 524 and β 0.394 (lock range −3.06 to +9.40 MHz), preset +2 MHz, stepped the reference 20 ps late from edge 3 and
+ran 40 reference cycles in 214 970 steps and 2709 s of CPU (3383 s of wall for the whole bench). It gave
+long_lock_err_ps 7.72 over edges 30 to 39, long_cycle_slips 0 and long_power_mw 17.82. The threshold lay 985 ps from
+div at the end, because a run from presets makes no ALIGN slip, so long_ftl_sign was left unmeasured.
+
+The grid error settled from −125 ps to −285 ps by edge 13, then crept by 1.3 to 0.4 ps a cycle to −275.1 ps at edge
+23. The skipped pulse at edge 24 moved it by −16.6 ps, and it then recovered by 1.0, 1.2, 1.4, 1.6, 1.7, 1.7, 1.6,
+1.5, 1.2, 1.0, 0.8, 0.6, 0.5, 0.3 and 0.3 ps a cycle, to −275.3 ps at edge 39. Each recovery first speeds up and then
+slows, which a first-order response of (1 − β)^n never does. It is the slow mode of section 4.2 that sets
+model_agree_pct, and over 40 cycles it keeps the judged window moving after the last skip.
+
+### 4.4 Earlier runs
+
+The runs below were made with earlier forms of the bench and cells.
 
 The whole 40-cycle transistor run (`make loop-long`), preset to +2 MHz with the reference 20 ps late from edge 3,
 ran at tt from the same fit: long_lock_err_ps 0.88 over edges 30 to 39, long_power_mw 14.47, long_cycle_slips 0,

@@ -32,8 +32,11 @@ passes the pre-step lock point and ends 5 to 7 ps beyond it while still moving 0
 point drifting by some 0.1 MHz of free-running frequency a reference cycle, which the model does not hold. The three
 recorded attempts removed three candidate sources and left the drift: the bias block's gate drive, 1 nF on vtune and
 vref, and 4 pF on gblc's common-mode node. The wake deck's probed copies show a 21 ns recovery of the quaddivs' clock
-bias and a vref tail of about 0.06 mV/ns, neither probed in the transistor run. A model that fits the drift would
-need a transistor run some ten times longer than the ten cycles that the loop bench can afford at each corner in CI.
+bias and a vref tail of about 0.06 mV/ns, neither probed in the transistor run. The 40-cycle run at tt (doc/notes/loop.md
+section 4.3) shows the same mode after each disturbance: the error's move a cycle first grows and then shrinks over
+some 15 cycles, which no first-order (1 − β)^n response does. A model that holds this mode needs its source found
+and a state of its own, fitted from transistor runs as long as the 40-cycle run, which takes 2709 s of CPU at tt
+against the ten cycles that the loop bench can afford at each corner in CI.
 
 ## 4 FTL sign at slow
 

@@ -626,24 +626,24 @@ def parallel(run, function, cases):
         return list(pool.map(lambda case: function(*case), cases))
 
 
-def rdac_levels(run):
-    """vtune at a few DAC codes, from the rdac's operating point on the bias block's vref."""
+def rdac_levels(run, codes=DAC_CODES):
+    """vtune at the given DAC codes, from the rdac's operating point on the bias block's vref."""
     names = [f"dac{index}" for index in range(10)]
     lines = ["rdac levels", spice.includes(run.folder), f"vsup    vdd   0     {run.vdd:.5g}",
              f"ven     en    0     {run.vdd:.5g}", BIAS]
-    for index, code in enumerate(DAC_CODES):
+    for index, code in enumerate(codes):
         lines.append(f"xrdac{index} {' '.join(f'{name}_{index}' for name in names)} vtune{index} vref en vdd 0  rdac")
         lines += [f"v_{name}_{index} {name}_{index} 0 {level * run.vdd:.4g}"
                   for name, level in zip(names, bits(code, 10))]
     lines += [".control", "op"]
-    lines += [f'echo "vtune_{code} = $&v(vtune{index})"' for index, code in enumerate(DAC_CODES)]
+    lines += [f'echo "vtune_{code} = $&v(vtune{index})"' for index, code in enumerate(codes)]
     lines += ['echo "vref = $&v(vref)"', ".endc", ".end"]
     _, text = simulate(run, "\n".join(lines) + "\n", "rdac_levels")
     found = spice.figures(text)
-    missing = [code for code in DAC_CODES if f"vtune_{code}" not in found]
+    missing = [code for code in codes if f"vtune_{code}" not in found]
     if missing or "vref" not in found:
         raise BenchError(f"rdac_levels: no vtune at codes {missing} or no vref in the log")
-    return {code: found[f"vtune_{code}"] for code in DAC_CODES}, found["vref"]
+    return {code: found[f"vtune_{code}"] for code in codes}, found["vref"]
 
 
 def band_table(run, ends):

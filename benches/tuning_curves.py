@@ -77,12 +77,7 @@ def netlist_label(quaddiv):
 
 def dac_levels(run):
     """vtune at every code of the sweep, from the rdac's operating point."""
-    saved = osc_bench.DAC_CODES
-    osc_bench.DAC_CODES = CODES
-    try:
-        levels, _ = osc_bench.rdac_levels(run)
-    finally:
-        osc_bench.DAC_CODES = saved
+    levels, _ = osc_bench.rdac_levels(run, CODES)
     return levels
 
 

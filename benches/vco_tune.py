@@ -107,12 +107,8 @@ def largest_lsb(root, corner, pool):
     rdac's largest code step, from its carries."""
     folder = spice.prepare(Path(root) / "lsb", corner)
     run = osc_bench.Run(folder, corner, spice.CORNERS[corner]["vdd"])
-    saved = osc_bench.DAC_CODES
-    osc_bench.DAC_CODES = tuple(sorted({code for carry in CARRIES for code in (carry, carry + 1)}))
-    try:
-        levels, _ = osc_bench.rdac_levels(run)
-    finally:
-        osc_bench.DAC_CODES = saved
+    codes = tuple(sorted({code for carry in CARRIES for code in (carry, carry + 1)}))
+    levels, _ = osc_bench.rdac_levels(run, codes)
     step = max(abs(levels[carry + 1] - levels[carry]) for carry in CARRIES)
     low, high = sorted((levels[0], levels[1023]))
     vtunes = list(np.linspace(low, high, 11))

@@ -33,7 +33,7 @@ signoff/pending lists every row that is not met, with its reason.
 In the clean-clone CI run of 2026-12-23 on commit 2a24691 (`.ci/run` with an empty HOME, 5036 s of wall on eight
 cores), `signoff run signoff/ilcm.toml` ended SIGNOFF OPEN, with quad_error, ftl_sign at slow and model_agreement at
 tt and fast missed and listed in signoff/pending, and `signoff run signoff/quaddiv.toml` ended SIGNOFF PASS. The
-clean-clone CI run on commit c2266b8 (4750 s of wall) gave the same verdicts and figures.
+clean-clone CI run on commit c2266b8 (4750 s of wall) gave the same verdicts and the same 33 figures in its report.
 
 ### 1.1 Planted faults
 

@@ -120,6 +120,13 @@ The power figure assumes an activity of 0.1 toggles a clock period on every inpu
 with both clocks switching every cycle and the clock gate open. The registers take 39.5 % of it and the clock tree
 30.7 %. This is the logic alone at 125 MHz, to stand beside the loop's supply power, and it is judged by no row.
 
+The figure misses the logic's allotment of 0.5 mW (Architecture, section 3) by a factor of 16, and with it the IP
+draws 25.8 mW at tt against the 20 mW of the power row. The cause is the design, not the activity assumed: 392
+flip-flops and their clock tree run on the 125 MHz reference in every state but STANDBY, and their clocking alone
+takes about 5.6 mW. The fix is to stop the clock of the registers that do not change, the register block between
+writes and the counters that TRACK does not use, through the same falling-edge gate that STANDBY uses. It has not
+been made, and the item stands in signoff/pending (power_with_logic).
+
 ## 5 Limits of the timing
 
 - The flow extracts one set of parasitics (the platform's OpenRCX rules), so the wires do not move between the slow

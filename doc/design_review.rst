@@ -241,7 +241,8 @@ A second reading of the plan raised the cases below. Each is entered with its st
 
 The loop at three corners was reviewed by reading its cells, benches and notes and a clean CI run, with short block
 runs to settle each point. Its findings are entered below in the same form. Every run named here is on the schematic,
-and "this CI run" is the clean-clone CI run recorded in doc/datasheet.md section 5.
+and "this CI run" is the clean-clone CI run of 2026-12-23 on commit e27d138, on the schematic, whose figures stand
+in parentheses in doc/datasheet.md section 5.1.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +262,7 @@ and "this CI run" is the clean-clone CI run recorded in doc/datasheet.md section
        bench prints its wall and CPU time (bench_wall_s, bench_cpu_s).
      - The transistor deck's first 44 ns at tt: 29 189 steps and 519 s of CPU with d_cosim, 13 983 steps and 192 s
        on tie cells. The whole transistor run at tt: 43 782 steps against 85 456 before (signoff sim by hand,
-       doc/notes/loop.md section 4.0). The loop bench at three corners in this CI run (doc/datasheet.md section 5.2).
+       doc/notes/loop.md section 4.0). The loop bench at three corners in this CI run (doc/notes/loop.md section 4.2).
    * - R21
      - The gblc current's falling share disturbs vref at wake, so the oscillator drifts for hundreds of ns.
      - blocker

@@ -329,8 +329,9 @@ after edge 10.
 
 ![Loop bench at tt](lock_transient.png)
 
-The free-running phase noise by source and the locked jitter lines are drawn in doc/phase_noise.png, made by
-`make phase-noise` from the model bench's run at tt.
+The free-running phase noise by source and the locked jitter lines are drawn below, made by `make phase-noise` from
+the model bench's run by hand at tt on the schematic cells of commit 3cc0af5 (the model fitted to schematic block runs,
+doc/notes/model.md section 3.2), before the quaddiv was drawn.
 
 ![Phase noise by source at tt](phase_noise.png)
 

@@ -272,7 +272,7 @@ FTL decision reads an unlocked tank (R13). The same bench at fast was stopped to
 
 ### 4.2 In CI
 
-In the CI run of 2026-12-23 on a clean clone (`signoff run -j 5` on eight cores), the loop bench finished at every corner,
+In the CI run of 2026-12-23 on a clean clone of commit e27d138, on the schematic (`signoff run -j 5` on eight cores), the loop bench finished at every corner,
 with the figures listed below. Each bench had its two workers on their own cores for most of the run.
 
 | figure | tt | slow | fast |

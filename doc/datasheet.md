@@ -123,7 +123,7 @@ read at their own addresses.
 | 6 | wcode | rw | 0 | pulse width code |
 | 7 | lfsr | rw | 0x53 | skip LFSR seed (0 is replaced by 1) |
 | 8 | slip_codes | rw | 770 | DTC codes in 500 ps. The reset value suits an earlier DTC, and software writes round(500 ps / DTC gain), 625 at tt (section 5.4). |
-| 9 | slip_margin | rw | 77 | DTC codes in 50 ps, the slip threshold at either end and the lock margin. Software writes round(50 ps / DTC gain), 63 at tt. |
+| 9 | slip_margin | rw | 77 | DTC codes in 50 ps, the slip threshold at either end and the lock margin. Software writes round(50 ps / DTC gain), 63 at tt (section 5.4). |
 | 10 | div_release | rw | 2 | bring-up cycle on which div_rst is released |
 | 11 | track_cycle | rw | 0 | first bring-up cycle whose decision is used and whose pulse may be skipped |
 | 12 | relock_limit | rw | 16 | time without lock before recalibration, in units of 4096 cycles, 0 never |
@@ -258,7 +258,7 @@ by hand on the schematic with `signoff sim` or the bench's own command, as the r
 | tank band switch, time constant and band step | 0.32 ns, 48.0 MHz | 0.60 ns, 51.3 MHz | 0.19 ns, 43.9 MHz | band_switch.py by hand |
 | quaddiv swing at ss, 1.14 V, −40 °C (at least 340 mV) | | 367 mV | | quad bench by hand at the cold crossing |
 | lane buffer delay spread a path under mismatch (0.7 ps aimed) | about 2 ps | | | buffer_spread.py by hand (doc/notes/divider.md) |
-| DTC gain (range / 1023) and largest step, range | 0.800 and 0.875 ps, 818 ps | 0.854 and 0.897 ps, 874 ps | 0.731 and 0.811 ps, 748 ps | dtc bench (doc/notes/timing.md section 4.1) |
+| DTC gain (range / 1023) and largest step, range | 0.800 and 0.875 ps, 818 ps | 0.854 and 0.897 ps, 874 ps | 0.731 and 0.811 ps, 748 ps | dtc bench by hand on the schematic (make r2, doc/notes/timing.md section 4.1) |
 | detector offset | 16.8 ps | 21.9 ps | 13.8 ps | benches/bbpd_offset.py on earlier cells |
 | logic: unit testbench, reset unknowns, synthesis | 646 checks passed, 0 of 7080 bits, no latch | | | make rtl-test, make reset-test, make synth |
 | logic: temperature ramps −40 to 105 °C | | 12 704 cycles, band 4 throughout, no loss of lock | 161 540 cycles, band 10 throughout, no loss of lock | logic bench by hand (RTL around the model's plant sets) |
